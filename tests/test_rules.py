@@ -1,0 +1,100 @@
+"""Issue 2: the kit rule table and the relaxed yield table, with pass/fail shapes for every row."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cases.yield_shapes import double_cut_case, row_case
+from splab130.errors import InputError
+from splab130.rules import rules
+from splab130.rules.techfile import default_techfile, read_techfile
+from splab130.rules.yield_table import yield_table
+from splab130.verify.yield_check import check_yield
+
+ENFORCED = [r.id for r in yield_table().rows if r.enforced is not None]
+REPO = Path(__file__).resolve().parents[1]
+
+
+def test_kit_values_come_from_the_tech_file():
+    tech = read_techfile()
+    R = rules()
+    # each value equals the one on the tech-file line its selector names
+    for key, rule in R.values.items():
+        if rule.source.startswith("cifoutput"):
+            continue
+        assert any(abs(r.value_um - rule.value) < 1e-9 for r in tech.rules_named(rule.source)), key
+
+
+@pytest.mark.parametrize("row_id", ENFORCED)
+def test_yield_row_pass_shape_passes(row_id):
+    res = check_yield(row_case(row_id, True), f"{row_id}_pass")
+    # a pass shape meets its own figure (xnwpts's shape still falls short of the tighter npnwlu_ptap)
+    assert not res.error and not [d for d in res.details if d.startswith(row_id + " ")], res.details
+
+
+@pytest.mark.parametrize("row_id", ENFORCED)
+def test_yield_row_fail_shape_fails(row_id):
+    res = check_yield(row_case(row_id, False), f"{row_id}_fail")
+    assert not res.passed
+    assert any(d.startswith(row_id + " ") for d in res.details), res.details
+
+
+@pytest.mark.parametrize("dc", [d.id for d in yield_table().double_cuts])
+def test_two_cuts_where_they_fit(dc):
+    assert check_yield(double_cut_case(dc, 2), f"{dc}_2").passed
+    one = check_yield(double_cut_case(dc, 1), f"{dc}_1")
+    assert not one.passed and any(d.startswith(dc) for d in one.details), one.details
+
+
+def test_reported_rows_give_a_reason():
+    rows = [r for r in yield_table().rows if r.enforced is None]
+    assert {r.doc for r in rows} == {"VEFC", "LBCD"}
+    assert all(len(r.reason) > 40 for r in rows)
+
+
+def _altered_tech(tmp_path, rule, old, new):
+    text = default_techfile().read_text()
+    pat = re.compile(rf"(spacing allndiffcont allndiffcont ){old}")
+    assert pat.search(text)
+    p = tmp_path / "altered.tech"
+    p.write_text(pat.sub(rf"\g<1>{new}", text))
+    return p
+
+
+def test_table_follows_the_tech_file(tmp_path):
+    p = _altered_tech(tmp_path, "licon.2", 170, 200)
+    # licon.2 has several lines; changing only one makes them disagree: the table refuses to guess
+    with pytest.raises(InputError, match="licon.2"):
+        rules(p)
+    text = p.read_text().replace("allpdiffcont allndiffcont 170", "allpdiffcont allndiffcont 200") \
+                        .replace("allpdiffcont allpdiffcont 170", "allpdiffcont allpdiffcont 200") \
+                        .replace("spacing pc pc 170", "spacing pc pc 200")
+    p.write_text(text)
+    assert rules(p).licon_space == pytest.approx(0.20)
+    assert rules().licon_space == pytest.approx(0.17)
+    doc = REPO / "tests" / "fixtures" / "rule_criteria.html"
+    assert yield_table(doc, p).enforced("defc_licon") == pytest.approx(0.205)
+
+
+@pytest.mark.parametrize("what", ["tech", "doc"])
+def test_bad_input_gives_one_line(tmp_path, what):
+    bad = tmp_path / "missing.file"
+    args = [sys.executable, "-m", "splab130", "rules", f"--{what}", str(bad), "--out", str(tmp_path / "o.md")]
+    p = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2
+    assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
+    assert str(bad) in p.stderr
+    garbage = tmp_path / "garbage.txt"
+    garbage.write_text("not a tech file\n")
+    args[5] = str(garbage)
+    p = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2 and "Traceback" not in p.stderr and str(garbage) in p.stderr
+
+
+def test_yield_check_bad_gds(tmp_path):
+    f = tmp_path / "x.gds"
+    f.write_bytes(b"nonsense")
+    r = check_yield(f, "x")
+    assert not r.passed and "cannot read GDS" in r.error

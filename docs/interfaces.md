@@ -1,0 +1,45 @@
+# Interfaces between the concerns
+
+## Cell data: `src/splab130/cells/library/<short>.toml` (+ `<short>.cdl`, `<short>.v` beside it)
+One TOML per cell, short name without prefix (`inv_1.toml` describes `splab130__inv_1`).
+
+```toml
+name = "splab130__inv_1"
+lab = 1
+family = "template"              # module under cells/ that draws it: template, tg, gdi, ...
+height = 2.72                    # um (5.44 for double height)
+nearest_kit = "sky130_fd_sc_hd__inv_1"
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]   # port order of the CDL .subckt (kit order)
+inputs = ["A"]
+outputs = ["Y"]
+description = "inverter, drive 1"
+[devices]                         # chosen sizes (um), as a designer states them
+nfet = { w = 0.65, l = 0.15 }
+pfet = { w = 1.00, l = 0.15 }
+[truth]                           # input bits then output bits, rows in any order
+columns = ["A", "Y"]
+rows = [[0, 1], [1, 0]]
+[[swing]]                         # internal reduced-swing nodes (labelled in the layout on li1)
+node = "n1"
+min_swing = 1.2                   # V, enforced by the truth-table check
+# cells without logic: [dc] instead of [truth], e.g. { HI = "VPWR", LO = "VGND", margin = 0.05 }
+```
+Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodies are on VPB,
+nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.
+
+`from splab130.cells.library import load, all_cells` gives CellData objects (fields as above plus
+`cdl` and `verilog` paths).
+
+## Manifest: `build/manifest.json` (written by `make cells`)
+```json
+{"cells": {"splab130__inv_1": {"lab": 1, "height": 2.72, "width": 1.38,
+   "gds": {"gdstk": "build/cells/gdstk/splab130__inv_1.gds", "pdkmaster": "build/cells/pdkmaster/splab130__inv_1.gds"},
+   "top": {"gdstk": "splab130__inv_1", "pdkmaster": "splab130__inv_1"},
+   "cdl": "src/splab130/cells/library/inv_1.cdl", "verilog": "src/splab130/cells/library/inv_1.v"}}}
+```
+
+## Checks: `splab130.verify`
+`check_cell(gds, cell, data, workdir, checks=None, jobs=4) -> list[CheckResult]` in `verify/runner.py`.
+Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor.
+`verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
+`verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
