@@ -1,0 +1,53 @@
+# splab130
+
+Graded SKY130 layout labs on pass-transistor and gate-diffusion-input (GDI) logic. Each lab has
+reference cells drawn by the project's own generators, a starter and a grader that scores a
+student's submission with no instructor looking: Magic and KLayout DRC in a tapped row and an
+abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at two corners,
+a relaxed-rule yield check, the template check and an XOR against every sky130_fd_sc_hd cell.
+
+## Set-up (two commands on a fresh machine)
+
+```sh
+make grade LAB=1 SUB=labs/lab1/reference   # the main job: builds the venv, the cells, and grades lab 1's reference
+make test                                  # what CI runs (.ci/run calls it)
+```
+
+Both make `.venv` (Python 3.11) and install the pinned packages of `pyproject.toml`. The EDA tools
+(magic, netgen, ngspice, klayout, openroad, sta, yosys) are expected on PATH and the kit under
+`$PDK_ROOT/sky130A`. The rule-criteria document is copied from `../shared/reference/` into
+`tests/fixtures/` by `make fixtures` (a prerequisite of the targets that read it).
+
+## Entry points
+
+| target | what it does |
+|---|---|
+| `make test` | the test suite in parallel (pytest-xdist, one worker per core) |
+| `make grade LAB=n SUB=dir` | grade a submission folder (one GDS or .mag per cell) |
+| `make starter LAB=n` | the empty frames of a lab's cells, as GDS and Magic .mag, into `build/starter/` |
+| `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
+| `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules |
+| `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
+| `make bench` | how long each step takes |
+
+## Where things are
+
+| folder | concern |
+|---|---|
+| `src/splab130/rules/` | the kit rule table (read from the Magic tech file), the template, the yield table |
+| `src/splab130/cells/` | cell families (one module each), the two generator paths (`backends/`), cell data (`library/`: TOML, hand-written CDL, Verilog) |
+| `src/splab130/verify/` | DRC, LVS, extraction, simulation, yield, template and kit-XOR checks |
+| `src/splab130/characterize/` | LEF, Liberty, Verilog views and the datasheet |
+| `src/splab130/grade/` | the grader |
+| `src/splab130/pnr/` | the OpenROAD block that uses every cell |
+| `labs/labN/` | handouts and criteria |
+| `views/` | committed LEF and Liberty |
+| `reports/` | short Markdown reports and pictures |
+| `tests/` | tests; `tests/cases/` holds inputs the project generates, `tests/fixtures/` files taken from elsewhere |
+| `docs/interfaces.md` | the data formats the concerns share |
+
+## Packages
+
+All named packages are served and pinned in `pyproject.toml`: pdkmaster, c4m-flexcell,
+c4m-pdk-sky130, pdkmaster-io-klayout (0.1.8: 0.1.7 does not work with KLayout 0.30), gdstk, klayout,
+numpy, jinja2, matplotlib (datasheet plots), pytest, pytest-xdist.
