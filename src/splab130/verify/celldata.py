@@ -1,0 +1,28 @@
+"""The cell data a check needs (ports, truth table, swing nodes, DC test), from whatever form the
+caller has: a CellData object, a dict, or the path of the cell's TOML."""
+from __future__ import annotations
+
+import dataclasses
+import tomllib
+from collections.abc import Mapping
+from pathlib import Path
+
+from ..errors import InputError
+
+
+def as_dict(data) -> dict:
+    if data is None:
+        return {}
+    if isinstance(data, (str, Path)):
+        path = Path(data)
+        try:
+            return tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise InputError(f"{path}: no such cell data file") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
+            raise InputError(f"{path}: not valid TOML ({e})") from None
+    if isinstance(data, Mapping):
+        return dict(data)
+    if dataclasses.is_dataclass(data):
+        return {f.name: getattr(data, f.name) for f in dataclasses.fields(data)}
+    return dict(vars(data))

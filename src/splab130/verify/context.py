@@ -1,0 +1,138 @@
+"""DRC contexts: a cell is checked where it will live, between taps and abutted in rows.
+
+Two placements go into one flat GDS top cell, side by side with a gap:
+  tapped: tap | cell | tap
+  array:  two rows of tap | cell | cell | cell | tap, the second row mirrored in y so the rows
+          share a rail (VPWR for single height, VGND for double height), as a placer puts them.
+A double-height cell gets a stack of taps (one per 2.72 um row, alternate ones mirrored).
+Flat, so both DRC tools count every error once and an error box tells which placement it is in.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from ..errors import InputError
+from ..rules import rules
+
+ROOT = Path(__file__).resolve().parents[3]
+TAP_CELL = "splab130__tap"
+ARRAY_COPIES = 3
+GAP = 10.0           # um between the two placements: far beyond any rule's reach
+
+
+@dataclass
+class Contexts:
+    gds: Path
+    top: str
+    regions: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)
+
+    def where(self, x: float, y: float) -> str:
+        for name, (x0, y0, x1, y1) in self.regions.items():
+            if x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1:
+                return name
+        return "outside"
+
+
+def default_tap() -> Path:
+    """The project's tap cell GDS: from the manifest if written, else where `make cells` puts it."""
+    manifest = ROOT / "build" / "manifest.json"
+    if manifest.is_file():
+        try:
+            entry = json.loads(manifest.read_text())["cells"][TAP_CELL]
+            return ROOT / entry["gds"]["gdstk"]
+        except (KeyError, ValueError):
+            pass
+    return ROOT / "build" / "cells" / "gdstk" / f"{TAP_CELL}.gds"
+
+
+def read_cell(gds: Path, cell: str) -> tuple[gdstk.Library, gdstk.Cell]:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise InputError(f"{gds}: no such GDS file")
+    try:
+        lib = gdstk.read_gds(str(gds))
+    except Exception as e:          # gdstk raises plain errors on junk input
+        raise InputError(f"{gds}: unreadable GDS ({e})") from None
+    for c in lib.cells:
+        if c.name == cell:
+            return lib, c
+    raise InputError(f"{gds}: no cell named {cell}")
+
+
+def cell_box(c: gdstk.Cell) -> tuple[float, float, float, float]:
+    """The placement box: prBoundary, else areaid.standardc, else the drawn extent."""
+    R = rules()
+    for layer in ("prBoundary", "areaid.standardc"):
+        ld = R.gds(layer)
+        polys = c.get_polygons(layer=ld[0], datatype=ld[1])
+        if polys:
+            return _bbox(polys)
+    box = c.bounding_box()
+    if box is None:
+        raise InputError(f"cell {c.name} is empty")
+    (x0, y0), (x1, y1) = box
+    return (x0, y0, x1, y1)
+
+
+def _bbox(polys) -> tuple[float, float, float, float]:
+    xs = [x for p in polys for x, _ in p.points]
+    ys = [y for p in polys for _, y in p.points]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def _column(top: gdstk.Cell, tap: gdstk.Cell, x: float, y: float, height: float, row_h: float) -> None:
+    """Taps stacked to cover one cell height; every second one mirrored to follow the rails."""
+    n = max(1, round(height / row_h))
+    tx0, ty0, _, _ = cell_box(tap)
+    for i in range(n):
+        if i % 2 == 0:
+            top.add(gdstk.Reference(tap, (x - tx0, y + i * row_h - ty0)))
+        else:
+            top.add(gdstk.Reference(tap, (x - tx0, y + (i + 1) * row_h + ty0), x_reflection=True))
+
+
+def _row(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, y: float, copies: int,
+         row_h: float) -> float:
+    """tap | cell * copies | tap starting at x, bottom at y; return the row's right edge."""
+    cx0, cy0, cx1, cy1 = cell_box(cell)
+    w, h = cx1 - cx0, cy1 - cy0
+    tw = cell_box(tap)[2] - cell_box(tap)[0]
+    _column(top, tap, x, y, h, row_h)
+    x += tw
+    for _ in range(copies):
+        top.add(gdstk.Reference(cell, (x - cx0, y - cy0)))
+        x += w
+    _column(top, tap, x, y, h, row_h)
+    return x + tw
+
+
+def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = None,
+                   tap_cell: str = TAP_CELL) -> Contexts:
+    """Write workdir/context.gds with both placements flattened into one top cell."""
+    _, c = read_cell(gds, cell)
+    tap_gds = Path(tap_gds) if tap_gds else default_tap()
+    _, tap = read_cell(tap_gds, tap_cell)
+    row_h = rules().template["row"]["height"]
+    h = cell_box(c)[3] - cell_box(c)[1]
+    top = gdstk.Cell(f"{cell}__ctx")
+    regions = {}
+    x1 = _row(top, c, tap, 0.0, 0.0, 1, row_h)
+    regions["tapped"] = (0.0, 0.0, x1, h)
+    ax = x1 + GAP
+    row = gdstk.Cell(f"{cell}__ctxrow")
+    ax1 = _row(row, c, tap, 0.0, 0.0, ARRAY_COPIES, row_h)
+    top.add(gdstk.Reference(row, (ax, 0.0)))
+    top.add(gdstk.Reference(row, (ax, 2 * h), x_reflection=True))
+    regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
+    top.flatten()
+    top.remove(*top.labels)
+    out = gdstk.Library(f"{cell}_ctx", unit=1e-6, precision=1e-9)
+    out.add(top)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "context.gds"
+    out.write_gds(str(path))
+    return Contexts(path.resolve(), top.name, regions)

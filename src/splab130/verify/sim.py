@@ -1,0 +1,227 @@
+"""Functional simulation of the R+C extraction with ngspice, one run per corner.
+
+Logic cells: every input combination is driven (80 ps edges, a load on each output) and each
+output level is read at the end of its vector and compared with the [truth] table: 1 must be
+above levels.high*VDD, 0 below levels.low*VDD. [[swing]] nodes (internal, reduced-swing) are
+read at the same instants; their high minus low level must reach min_swing.
+Cells without logic state a [dc] test instead: each named port must sit within `margin` volts
+of its named rail while pulled towards the other rail through pull_ohms (a real tie holds, a
+floating or weak one does not), and with all ports on their rails VPWR may deliver at most
+max_leak (no path VPWR->VGND). A tap's test is {VPB = "VPWR", VNB = "VGND"}: it ties the wells.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import tomllib
+from importlib import resources
+from pathlib import Path
+
+from ..errors import InputError, ToolError
+from . import tools
+from .celldata import as_dict
+from .common import guarded
+from .extract import read_aliases
+from .result import CheckResult
+
+SETUP = tomllib.loads(resources.files(__package__).joinpath("corners.toml").read_text())
+MODELS = "libs.tech/combined/sky130.lib.spice"
+HIGH_RAILS = ("VPWR", "VPB")
+LOW_RAILS = ("VGND", "VNB")
+MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not m:
+        raise ToolError(f"{netlist.name} has no .subckt {cell}")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def rail_net(port: str, vdd_net: str = "vdd") -> str | None:
+    if port in HIGH_RAILS:
+        return vdd_net
+    if port in LOW_RAILS:
+        return "0"
+    return None
+
+
+def vectors(data: dict) -> list[tuple[dict[str, int], dict[str, int]]]:
+    """(inputs, expected outputs) for every input combination; the table must cover them all."""
+    truth = data["truth"]
+    ins, outs = list(data.get("inputs") or []), list(data.get("outputs") or [])
+    cols = truth["columns"]
+    if not ins or not outs or any(c not in cols for c in ins + outs):
+        raise InputError(f"[truth] columns {cols} do not name every input {ins} and output {outs}")
+    table = {}
+    for row in truth["rows"]:
+        r = dict(zip(cols, row))
+        table[tuple(int(r[i]) for i in ins)] = {o: r[o] for o in outs}
+    vecs = []
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        if bits not in table:
+            raise InputError(f"[truth] has no row for {dict(zip(ins, bits))}")
+        vecs.append((dict(zip(ins, bits)), table[bits]))
+    return vecs
+
+
+def probe_node(netlist: Path, node: str) -> str:
+    """The netlist's name for a labelled node: extresist may split it into node.t0, node.n1, ..."""
+    names = set(re.findall(r"[^\s=]+", netlist.read_text()))
+    if node in names:
+        return node
+    split = sorted(n for n in names if n.startswith(node + "."))
+    if not split:
+        raise ToolError(f"swing node {node} not in the extraction (is it labelled on li1?)")
+    return split[0]
+
+
+def _pwl(levels: list[int], vdd: float, period: float, slew: float) -> str:
+    pts = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        t = k * period
+        pts += [(t, levels[k - 1] * vdd), (t + slew, levels[k] * vdd)]
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+
+
+def truth_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str) -> tuple[str, list]:
+    c, b = SETUP["corner"][corner], SETUP["bench"]
+    vecs = vectors(data)
+    ins, outs = list(data["inputs"]), list(data["outputs"])
+    nets = []
+    for p in ports:
+        net = rail_net(p) or (p if p in ins + outs else None)
+        if net is None:
+            raise InputError(f"port {p} of {cell} is neither a rail, an input nor an output")
+        nets.append(net)
+    missing = [p for p in ins + outs if p not in ports]
+    if missing:
+        raise ToolError(f"extraction of {cell} has no port {', '.join(missing)}")
+    drives = {i: _pwl([v[0][i] for v in vecs], c["vdd"], b["period"], b["slew"]) for i in ins}
+    samples, expect = [], []
+    swing = [(s["node"], probe_node(netlist, s["node"])) for s in data.get("swing", [])]
+    for k, (_, want) in enumerate(vecs):
+        at = (k + 1) * b["period"] - b["sample_before"]
+        for o in outs:
+            samples.append({"name": f"v{k}_{o}".lower(), "node": o, "at": f"{at:.4g}"})
+            expect.append((f"v{k}_{o}".lower(), k, o, want[o]))
+        for s, node in swing:
+            samples.append({"name": f"v{k}_sw_{s}".lower(), "node": f"x1.{node}", "at": f"{at:.4g}"})
+    text = tools.render("truth.sp.j2", kind="truth", cell=cell, corner=corner, vdd=c["vdd"], temp=c["temp"],
+                        lib=c["lib"], models=tools.kit(MODELS), netlist=netlist.resolve(), dut_nets=nets,
+                        outputs=outs, load=b["load"], drives=drives, step=b["step"],
+                        stop=f"{len(vecs) * b['period']:.4g}", samples=samples)
+    return text, expect
+
+
+def dc_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str) -> tuple[str, dict]:
+    """The DC bench and, for [dc] ports Magic merged into a rail, their fixed levels."""
+    c, b, d = SETUP["corner"][corner], SETUP["bench"], SETUP["dc"]
+    dc = {k: v for k, v in data["dc"].items() if k != "margin"}
+    merged = read_aliases(netlist)                 # e.g. a tap: VPWR merged into VPB
+    names = {p: {p} | {a for a, k in merged.items() if k == p} for p in ports}
+    for pin, rail in dc.items():
+        if not any(pin in n for n in names.values()) or rail_net(rail) is None:
+            raise InputError(f"[dc] {pin} = {rail}: {pin} must be a port and {rail} a rail")
+
+    def net(p: str, supply: str = "vdd") -> str:
+        # a port that is (or is merged with) a rail sits on it; a [dc] port alone is left to its pull
+        rails = [rail_net(n, supply) for n in sorted(names[p]) if rail_net(n) and n not in dc]
+        rails = rails or [rail_net(n, supply) for n in sorted(names[p]) if rail_net(n) and p not in dc]
+        return rails[0] if rails else f"{p}_{supply}"
+    nets = [net(p) if (net(p) in ("vdd", "0") or p not in dc) else p for p in ports]
+    node_of = {n: nets[i] for i, p in enumerate(ports) for n in names[p]}
+    pulls = {p: ("0" if rail_net(r) == "vdd" else "vdd") for p, r in dc.items() if node_of[p] == p}
+    leak = [net(p, "vleak") for p in ports]
+    opens = [n for n in nets + leak if n not in ("vdd", "vleak", "0") and n not in pulls]
+    stop = f"{b['period']:.4g}"
+    fixed = {p: (c["vdd"] if node_of[p] == "vdd" else 0.0) for p in dc if node_of[p] in ("vdd", "0")}
+    samples = [{"name": f"dc_{p}".lower(), "node": p, "at": stop} for p in dc if p not in fixed]
+    text = tools.render("truth.sp.j2", kind="dc", cell=cell, corner=corner, vdd=c["vdd"], temp=c["temp"],
+                        lib=c["lib"], models=tools.kit(MODELS), netlist=netlist.resolve(), dut_nets=nets,
+                        pulls=pulls, pull_ohms=d["pull_ohms"], leak_nets=leak, opens=sorted(set(opens)),
+                        samples=samples, step=b["step"], stop=stop)
+    return text, fixed
+
+
+def run_ngspice(bench: str, workdir: Path, name: str, timeout: float | None) -> dict[str, float]:
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(bench)
+    out = tools.run_tool(["ngspice", "-b", str(path)], workdir, tools.timeout_for("ngspice", timeout),
+                         log=workdir / f"{name}.log")
+    found = {k.lower(): float(v) for k, v in MEAS.findall(out)}
+    if not found:
+        raise ToolError(f"ngspice measured nothing (see {workdir / (name + '.log')})")
+    return found
+
+
+def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[str], int, dict]:
+    lv = SETUP["levels"]
+    bad, ok_vecs = [], set()
+    failed_vecs = set()
+    for key, k, out, want in expect:
+        if key not in meas:
+            raise ToolError(f"ngspice did not measure {key}")
+        v = meas[key]
+        good = v > lv["high"] * vdd if int(want) else v < lv["low"] * vdd
+        if not good:
+            failed_vecs.add(k)
+            bad.append(f"vector {k}: {out} = {v:.3f} V, want {want}")
+        ok_vecs.add(k)
+    swings = {}
+    for s in data.get("swing", []):
+        levels = [v for key, v in meas.items() if key.endswith(f"_sw_{s['node']}".lower())]
+        if not levels:
+            raise ToolError(f"swing node {s['node']} not measured (is it labelled?)")
+        hi, lo = max(levels), min(levels)
+        swings[s["node"]] = {"high": hi, "low": lo, "swing": hi - lo}
+        if hi - lo < s["min_swing"]:
+            bad.append(f"swing {s['node']}: {lo:.3f}..{hi:.3f} V = {hi - lo:.3f} V < {s['min_swing']} V")
+    return bad, len(ok_vecs) - len(failed_vecs), swings
+
+
+def judge_dc(meas: dict, data: dict, vdd: float) -> list[str]:
+    margin = float(data["dc"].get("margin", 0.05))
+    bad = []
+    for pin, rail in data["dc"].items():
+        if pin == "margin":
+            continue
+        v = meas.get(f"dc_{pin}".lower())
+        target = vdd if rail_net(rail) == "vdd" else 0.0
+        if v is None or abs(v - target) > margin:
+            bad.append(f"{pin} = {v if v is None else round(v, 3)} V, want {rail} ({target} V) +- {margin}")
+    leak = abs(meas.get("ileak", float("inf")))
+    if leak > SETUP["dc"]["max_leak"]:
+        bad.append(f"VPWR leakage {leak:.3g} A > {SETUP['dc']['max_leak']} A")
+    return bad
+
+
+def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
+              timeout: float | None = None, extract_error: str = "") -> CheckResult:
+    name = f"sim_{corner}"
+
+    def body() -> CheckResult:
+        d = as_dict(data)
+        if netlist is None:
+            raise ToolError(f"no R+C extraction: {extract_error}")
+        ports = subckt_ports(netlist, cell)
+        vdd = SETUP["corner"][corner]["vdd"]
+        where = Path(workdir) / "sim"
+        if "truth" in d:
+            bench, expect = truth_bench(cell, ports, d, netlist, corner)
+            meas = run_ngspice(bench, where, name, timeout)
+            bad, ok, swings = judge_truth(meas, expect, d, vdd)
+            n = len({k for _, k, _, _ in expect})
+            return CheckResult(name, cell, not bad, figure=f"{ok}/{n} vectors", details=bad,
+                               data={"swing": swings, "vdd": vdd})
+        if "dc" in d:
+            bench, fixed = dc_bench(cell, ports, d, netlist, corner)
+            meas = run_ngspice(bench, where, name, timeout)
+            meas.update({f"dc_{p}".lower(): v for p, v in fixed.items()})
+            bad = judge_dc(meas, d, vdd)
+            return CheckResult(name, cell, not bad, figure="dc ok" if not bad else "dc fails", details=bad,
+                               data={k: v for k, v in meas.items()})
+        raise InputError(f"cell data of {cell} has neither [truth] nor [dc]")
+    return guarded(name, cell, body)

@@ -1,0 +1,97 @@
+"""Running the EDA tools: one place that owns timeouts, logs and the 'tool wrote nothing' rule.
+
+Every tool call of every check goes through run_tool(); a timeout, a missing binary or a crash
+becomes a ToolError with one line, which the checks turn into a failed CheckResult.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import signal
+import subprocess
+import tomllib
+from importlib import resources
+from pathlib import Path
+
+import jinja2
+
+from ..errors import ToolError
+
+TIMEOUTS: dict[str, float] = tomllib.loads(resources.files(__package__).joinpath("timeouts.toml").read_text())
+
+
+def pdk_root() -> Path:
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "sky130A").is_dir():
+        raise ToolError(f"PDK_ROOT {root} has no sky130A")
+    return root
+
+
+def kit(rel: str) -> Path:
+    """A file of the sky130A kit, by its path under $PDK_ROOT/sky130A."""
+    return pdk_root() / "sky130A" / rel
+
+
+def timeout_for(tool: str, override: float | None = None) -> float:
+    return float(override) if override is not None else float(TIMEOUTS[tool])
+
+
+def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
+             stdin: str | None = None) -> str:
+    """Run one tool to completion in cwd; return its stdout+stderr. Raise ToolError on failure."""
+    name = Path(cmd[0]).name
+    if shutil.which(cmd[0]) is None:
+        raise ToolError(f"{name} not found on PATH")
+    cwd.mkdir(parents=True, exist_ok=True)
+    # A session of its own so a timeout can end the tool and everything it started.
+    proc = subprocess.Popen(cmd, cwd=cwd, stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            errors="replace", start_new_session=True)
+    try:
+        out, _ = proc.communicate(stdin, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        _kill(proc)
+        raise ToolError(f"{name} timed out after {timeout:g} s") from None
+    if log is not None:
+        log.write_text(out)
+    if proc.returncode < 0:
+        raise ToolError(f"{name} crashed (signal {-proc.returncode})")
+    return out
+
+
+def _kill(proc: subprocess.Popen) -> None:
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    proc.communicate()
+
+
+def need_output(path: Path, tool: str) -> Path:
+    if not path.is_file() or path.stat().st_size == 0:
+        raise ToolError(f"{tool} wrote no {path.name}")
+    return path
+
+
+_env = jinja2.Environment(loader=jinja2.PackageLoader("splab130.verify", "templates"),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(template: str, **values) -> str:
+    return _env.get_template(template).render(**values)
+
+
+def magic(script: str, cwd: Path, timeout: float, name: str = "magic") -> str:
+    """Run a Magic Tcl script headless with the kit's rc file; return its output."""
+    tcl = cwd / f"{name}.tcl"
+    cwd.mkdir(parents=True, exist_ok=True)
+    tcl.write_text(script)
+    rc = kit("libs.tech/magic/sky130A.magicrc")
+    return run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd, timeout,
+                    log=cwd / f"{name}.log")
+
+
+def tagged(out: str, tag: str) -> list[str]:
+    """Lines a script printed as 'SPLAB <tag> ...' (Magic mixes its chatter into stdout)."""
+    head = f"SPLAB {tag}"
+    return [l[len(head):].strip() for l in out.splitlines() if l == head or l.startswith(head + " ")]

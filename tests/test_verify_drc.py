@@ -1,0 +1,49 @@
+"""DRC checks: the good cells are clean in both contexts; a spacing cut is caught by both tools."""
+from verify_fixtures import run, subjects  # noqa: F401  (fixture)
+from verify_twins import spacing_cut
+
+from splab130.verify.context import build_contexts
+
+DRC = ["magic_drc", "klayout_drc"]
+
+
+def test_good_cells_are_clean_in_both_contexts(subjects, tmp_path):
+    for key in ("inv", "tap"):
+        s = subjects[key]
+        res = run(s, subjects["tap"], tmp_path / key, DRC)
+        for name in DRC:
+            assert res[name].passed, (key, res[name].line(), res[name].details)
+            assert res[name].data["count"] == 0
+
+
+def test_spacing_cut_is_caught_by_both_drcs(subjects, tmp_path):
+    s = subjects["inv"]
+    twin = spacing_cut(s["gds"], s["cell"], tmp_path / "cut.gds")
+    res = run(s, subjects["tap"], tmp_path / "w", DRC, gds=twin)
+    for name in DRC:
+        r = res[name]
+        assert not r.passed and not r.error, r.line()
+        assert r.data["count"] > 0
+        # the cut is inside the cell, so it shows in both placements
+        assert {"tapped", "array"} <= set(r.data["by_context"]), r.details
+    assert any("met1.2" in d for d in res["magic_drc"].details), res["magic_drc"].details
+    assert any("m1.2" in d for d in res["klayout_drc"].details), res["klayout_drc"].details
+
+
+def test_contexts_place_cell_between_taps_and_in_mirrored_rows(subjects, tmp_path):
+    s = subjects["inv"]
+    ctx = build_contexts(s["gds"], s["cell"], tmp_path, subjects["tap"]["gds"])
+    x0, y0, x1, y1 = ctx.regions["array"]
+    assert round(y1 - y0, 3) == 2 * 2.72            # two rows sharing a rail
+    tx0, _, tx1, ty1 = ctx.regions["tapped"]
+    assert round(ty1, 3) == 2.72 and tx1 > tx0
+    assert ctx.gds.is_file()
+
+
+def test_lone_cell_without_taps_is_not_clean(subjects, tmp_path):
+    """The latch-up and well-tap rules only fire in drc(full): a lone cell must show them."""
+    from splab130.verify.context import Contexts
+    from splab130.verify.magic_drc import check_magic_drc
+    s = subjects["inv"]
+    r = check_magic_drc(Contexts(s["gds"].resolve(), s["cell"], {}), s["cell"], tmp_path)
+    assert not r.passed and any("LU" in d or "nwell.4" in d for d in r.details), r.details

@@ -1,0 +1,107 @@
+"""Damaged twins for the verification tests: copies of a good cell with one defect each.
+
+Each function reads the good GDS, changes one thing and writes a new GDS (tmp_path); the cell
+keeps its name so the same CDL and data apply.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from splab130.rules import rules
+
+R = rules()
+
+
+def _load(gds: Path, cell: str) -> tuple[gdstk.Library, gdstk.Cell]:
+    lib = gdstk.read_gds(str(gds))
+    c = next(x for x in lib.cells if x.name == cell)
+    c.flatten()
+    out = gdstk.Library(unit=1e-6, precision=1e-9)
+    out.add(c)
+    return out, c
+
+
+def _save(lib: gdstk.Library, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(path))
+    return path
+
+
+def _box(c: gdstk.Cell) -> tuple[float, float, float, float]:
+    l, d = R.gds("prBoundary")
+    al, ad = R.gds("areaid.standardc")
+    polys = c.get_polygons(layer=l, datatype=d) or c.get_polygons(layer=al, datatype=ad)
+    (x0, y0), (x1, y1) = gdstk.Cell("b").add(*polys).bounding_box()
+    return x0, y0, x1, y1
+
+
+def spacing_cut(gds: Path, cell: str, out: Path) -> Path:
+    """A met1 square just above the VGND rail, closer than met1 spacing allows."""
+    lib, c = _load(gds, cell)
+    x0, y0, x1, _ = _box(c)
+    gap = R.met1_space - 0.04
+    top = y0 + R.template["row"]["rail_width"] / 2
+    side = 0.3
+    cx = round((x0 + x1) / 2 / 0.005) * 0.005
+    l, d = R.gds("met1")
+    c.add(gdstk.rectangle((cx - side / 2, top + gap), (cx + side / 2, top + gap + side), layer=l, datatype=d))
+    return _save(lib, out)
+
+
+def open_ground(gds: Path, cell: str, out: Path) -> Path:
+    """Every mcon under the VGND rail removed: the pull-down sources lose ground."""
+    lib, c = _load(gds, cell)
+    _, y0, _, _ = _box(c)
+    half = R.template["row"]["rail_width"] / 2
+    l, d = R.gds("mcon")
+    gone = [p for p in c.polygons if (p.layer, p.datatype) == (l, d)
+            and y0 - half <= p.bounding_box()[0][1] and p.bounding_box()[1][1] <= y0 + half]
+    assert gone, "no mcon on the VGND rail to remove"
+    c.remove(*gone)
+    return _save(lib, out)
+
+
+def swap_labels(gds: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """The pin labels of two inputs exchanged."""
+    lib, c = _load(gds, cell)
+    la = [x for x in c.labels if x.text == a and (x.layer, x.texttype) in _li_text()]
+    lb = [x for x in c.labels if x.text == b and (x.layer, x.texttype) in _li_text()]
+    assert la and lb, f"labels {a}, {b} not found on li1"
+    for x in la:
+        x.text = b
+    for x in lb:
+        x.text = a
+    return _save(lib, out)
+
+
+def label_off_li(gds: Path, cell: str, name: str, out: Path) -> Path:
+    """A pin label moved off every li1 shape (to the left of the cell, at mid height)."""
+    lib, c = _load(gds, cell)
+    x0, y0, _, y1 = _box(c)
+    moved = [x for x in c.labels if x.text == name and (x.layer, x.texttype) in _li_text()]
+    assert moved
+    for x in moved:
+        x.origin = (x0 - 1.0, (y0 + y1) / 2)
+    return _save(lib, out)
+
+
+def copy_kit(kit_gds: Path, kit_cell: str, name: str, out: Path) -> Path:
+    """A kit cell's shapes under our name, with a prBoundary on its areaid (a copy, made at test time)."""
+    lib = gdstk.read_gds(str(kit_gds))
+    k = next(x for x in lib.cells if x.name == kit_cell)
+    c = gdstk.Cell(name)
+    c.add(*k.get_polygons(), *[x.copy() for x in k.labels])      # paths included
+    al, ad = R.gds("areaid.standardc")
+    polys = k.get_polygons(layer=al, datatype=ad)
+    (x0, y0), (x1, y1) = gdstk.Cell("b").add(*polys).bounding_box()
+    l, d = R.gds("prBoundary")
+    c.add(gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d))
+    o = gdstk.Library(unit=1e-6, precision=1e-9)
+    o.add(c)
+    return _save(o, out)
+
+
+def _li_text() -> set[tuple[int, int]]:
+    return {R.gds("li1", "pin"), R.gds("li1", "label")}
