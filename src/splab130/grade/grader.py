@@ -1,0 +1,176 @@
+"""Grade one submission folder for one lab: intake, checks per cell in parallel, scores, report."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from ..errors import InputError, ToolError
+from ..verify.result import CheckResult
+from . import reference, report as rep, tools
+from .intake import CellIntake, Fault, take_in
+from .labdata import Lab, build_dir
+from .scoring import CellScore, blocked, score_cell
+from .worker import DEFAULT_RUNNER
+
+
+@dataclass
+class Options:
+    jobs: int = 4
+    runner: str = DEFAULT_RUNNER        # "module:function" with check_cell's signature
+    tool_timeout: float | None = None   # None: the lab's limits
+    scratch: Path | None = None         # None: build/grade/scratch/labN/<name>
+    env: dict | None = None             # environment of the worker processes (tests add PYTHONPATH)
+
+
+def sub_faults(sub: Path) -> str:
+    """One line if SUB as a whole cannot be graded, else ''."""
+    if not sub.exists():
+        return f"submission folder {sub} does not exist"
+    if not sub.is_dir():
+        return f"submission {sub} is not a folder (hand in a folder with one GDS or .mag per cell)"
+    if not any(p.is_file() for p in sub.iterdir()):
+        return f"submission folder {sub} is empty"
+    return ""
+
+
+def checks_to_run(lab: Lab, intake: CellIntake, blocks: set[str]) -> list[str]:
+    """The checks of the cell's scoring criteria that a fault does not already block."""
+    live = [c for c, p in lab.points[intake.cell].items() if p > 0 and c not in blocks]
+    out: list[str] = []
+    for crit in live:
+        out += [c for c in lab.criteria[crit].checks if c not in out]
+    return out
+
+
+def run_checks(intake: CellIntake, checks: list[str], workdir: Path, jobs: int, timeout: float,
+               opts: Options, slack: float) -> list[CheckResult]:
+    """check_cell in a child process group, killed whole if it outlives its budget."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    spec = {"runner": opts.runner, "gds": str(intake.gds), "cell": intake.cell, "workdir": str(workdir),
+            "checks": checks, "jobs": jobs, "timeout": timeout, "out": str(workdir / "results.json")}
+    spec_path = workdir / "spec.json"
+    spec_path.write_text(json.dumps(spec))
+    budget = timeout * len(checks) + slack
+    try:
+        tools.run([sys.executable, "-P", "-m", "splab130.grade.worker", str(spec_path)], workdir, budget,
+                  log=workdir / "worker.log", env=opts.env)
+    except ToolError:
+        return [CheckResult(c, intake.cell, False, error=f"checks killed after {budget:g} s (cell time limit)")
+                for c in checks]
+    try:
+        got = [CheckResult(**d) for d in json.loads((workdir / "results.json").read_text())]
+    except (OSError, ValueError, TypeError):
+        tail = (workdir / "worker.log").read_text(errors="replace").strip().splitlines()[-1:] if (workdir / "worker.log").exists() else []
+        why = f"the check process crashed{': ' + tail[0][:200] if tail else ''}"
+        return [CheckResult(c, intake.cell, False, error=why) for c in checks]
+    return got
+
+
+def grade_cell(lab: Lab, sub: Path | None, cell: str, scratch: Path, jobs: int, opts: Options) -> CellScore:
+    t0 = time.monotonic()
+    limits = lab.limits
+    if sub is None:
+        intake = CellIntake(cell, faults=[Fault("missing", f"{cell}: not graded, the submission folder is unusable")])
+    else:
+        intake = _take_in(sub, cell, scratch / cell, lab)
+    blocks = set(blocked(lab, intake))
+    checks = checks_to_run(lab, intake, blocks) if intake.usable else []
+    timeout = opts.tool_timeout if opts.tool_timeout is not None else limits["tool_timeout_s"]
+    results = run_checks(intake, checks, scratch / cell / "checks", jobs, timeout, opts, limits["cell_slack_s"]) if checks else []
+    return score_cell(lab, intake, results, time.monotonic() - t0)
+
+
+def _take_in(sub: Path, cell: str, scratch: Path, lab: Lab) -> CellIntake:
+    """take_in, with any unforeseen failure while reading the file turned into a fault of this cell."""
+    try:
+        return take_in(sub, cell, scratch, lab.limits, lab.drawing["frame_layers"])
+    except (OSError, ValueError, InputError, ToolError) as e:
+        return CellIntake(cell, faults=[Fault("unreadable", f"{cell}: could not be read ({e})")])
+
+
+def default_out(lab: Lab, sub: Path) -> Path:
+    return build_dir() / "grade" / f"lab{lab.number}" / (sub.resolve().name or "submission")
+
+
+def grade(lab: Lab, sub: Path, out: Path | None = None, opts: Options | None = None,
+          progress: Callable[[str], None] = print) -> tuple[rep.GradeReport, Path]:
+    """Grade SUB; the report is written to out (default build/grade/labN/<sub name>/) whatever happens."""
+    opts = opts or Options()
+    out = out or default_out(lab, sub)
+    report = rep.GradeReport(lab.number, lab.title, str(sub))
+    t0 = time.monotonic()
+    try:
+        folder = _submission_folder(lab, sub, opts, report)
+        scratch = opts.scratch or build_dir() / "grade" / "scratch" / f"lab{lab.number}" / f"{out.name}-{os.getpid()}"
+        _clear_stale(scratch)
+        scratch.mkdir(parents=True)
+        report.cells = _grade_cells(lab, folder, scratch, opts, progress)
+    finally:
+        report.seconds = time.monotonic() - t0
+        if not report.cells:   # something above failed before any cell was graded: still a full report
+            report.cells = [grade_cell(lab, None, c, Path("."), 1, opts) for c in lab.cells]
+        rep.write(report, lab, out)
+    return report, out
+
+
+def _clear_stale(scratch: Path) -> None:
+    """Remove this scratch folder and those of earlier grades of the same name whose process is gone
+    (the latest one stays for its logs until the next grade)."""
+    shutil.rmtree(scratch, ignore_errors=True)
+    stem, _, _ = scratch.name.rpartition("-")
+    for old in scratch.parent.glob(f"{stem}-*") if scratch.parent.is_dir() else []:
+        pid = old.name.rpartition("-")[2]
+        if pid.isdigit() and not _alive(int(pid)):
+            shutil.rmtree(old, ignore_errors=True)
+
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _submission_folder(lab: Lab, sub: Path, opts: Options, report: rep.GradeReport) -> Path | None:
+    why = sub_faults(sub)
+    if why:
+        report.messages.append(why)
+        return None
+    if reference.is_reference(sub):
+        try:
+            return reference.reference_folder(lab, sub, opts.jobs)
+        except (ToolError, InputError, OSError, ValueError) as e:
+            report.messages.append(f"reference cells could not be built: {e}")
+            return None
+    return sub
+
+
+def _grade_cells(lab: Lab, folder: Path | None, scratch: Path, opts: Options,
+                 progress: Callable[[str], None]) -> list[CellScore]:
+    cells = lab.cells
+    lanes = max(1, min(opts.jobs, len(cells)))
+    # Tools are single-threaded and a cell waits on its extraction: two lanes of work per core keep them busy.
+    per_cell = max(1, min(4, -(-2 * opts.jobs // lanes)))
+    done: dict[str, CellScore] = {}
+    with ThreadPoolExecutor(lanes) as pool:
+        futs = {pool.submit(grade_cell, lab, folder, c, scratch, per_cell, opts): c for c in cells}
+        for fut in as_completed(futs):
+            try:
+                cs = fut.result()
+            except Exception as e:   # a bug must not cost the other cells or the report
+                cell = futs[fut]
+                lost = CellIntake(cell, faults=[Fault("unreadable", f"{cell}: grading failed ({type(e).__name__}: {e})")])
+                cs = score_cell(lab, lost, [])
+            done[cs.cell] = cs
+            progress(f"[grade] {len(done)}/{len(cells)} {cs.cell:28} {cs.points}/{cs.max_points} in {cs.seconds:.1f} s")
+    return [done[c] for c in cells]

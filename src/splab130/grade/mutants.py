@@ -1,0 +1,173 @@
+"""Seed mutants: small damages to a built reference GDS, each of which the grader must catch.
+
+Every mutator reads src (a GDS with top cell `cell`), changes one thing and writes dst. Which
+criteria each mutant must lose is data in the lab's criteria.toml ([[mutants]]), not here.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import InputError
+from ..rules import rules
+
+PIN_PURPOSES = ("drawing", "pin", "label")
+
+
+def _open(src: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(cell)
+    if top is None:
+        raise InputError(f"{src}: no cell {cell}")
+    top.flatten(True)
+    return ly, top
+
+
+def _layer(ly: kdb.Layout, name: str, purpose: str = "drawing") -> int:
+    l, d = rules().gds(name, purpose)
+    return ly.layer(l, d)
+
+
+def _text_layers(ly: kdb.Layout, name: str) -> list[int]:
+    out = []
+    for purpose in PIN_PURPOSES:
+        try:
+            out.append(_layer(ly, name, purpose))
+        except KeyError:
+            continue
+    return out
+
+
+def _texts(top: kdb.Cell, layers: list[int], string: str | None = None):
+    for li in layers:
+        for sh in top.shapes(li).each(kdb.Shapes.STexts):
+            if string is None or sh.text_string == string:
+                yield sh
+
+
+def swap_labels(src: Path, cell: str, dst: Path, a: str, b: str) -> Path:
+    """Swap the names of two pin labels (every li1 text named a becomes b and back)."""
+    ly, top = _open(src, cell)
+    shapes = list(_texts(top, _text_layers(ly, "li1")))
+    hits = [sh for sh in shapes if sh.text_string in (a, b)]
+    if {sh.text_string for sh in hits} != {a, b}:
+        raise InputError(f"{src}: needs li1 labels {a} and {b} to swap")
+    for sh in hits:
+        t = sh.text
+        t.string = b if t.string == a else a
+        sh.text = t
+    ly.write(str(dst))
+    return dst
+
+
+def move_pin_off(src: Path, cell: str, dst: Path, pin: str, clearance: float = 0.2) -> Path:
+    """Move the label(s) of one pin to a free spot inside the cell, at least `clearance` um from any li1."""
+    ly, top = _open(src, cell)
+    li = kdb.Region(top.begin_shapes_rec(_layer(ly, "li1"))).merged()
+    keep_out = li.sized(int(round(clearance / ly.dbu)))
+    spot = _free_spot(ly, top, keep_out)
+    labels = list(_texts(top, _text_layers(ly, "li1"), pin))
+    if not labels:
+        raise InputError(f"{src}: no li1 label {pin}")
+    for sh in labels:
+        t = sh.text
+        t.trans = kdb.Trans(spot)
+        sh.text = t
+    ly.write(str(dst))
+    return dst
+
+
+def _free_spot(ly: kdb.Layout, top: kdb.Cell, keep_out: kdb.Region) -> kdb.Vector:
+    """The first grid point inside the cell's boundary that keep_out does not cover."""
+    box = top.bbox()
+    for marker in ("prBoundary", "areaid.standardc"):   # the cell's outline, without the nwell overhang
+        bound = kdb.Region(top.begin_shapes_rec(_layer(ly, marker)))
+        if not bound.is_empty():
+            box = bound.bbox()
+            break
+    step = int(round(rules().template["grid"]["manufacturing"] / ly.dbu)) * 10
+    rail = int(round(rules().template["row"]["rail_width"] / ly.dbu))
+    for y in range(box.bottom + rail, box.top - rail, step):
+        for x in range(box.left + step, box.right - step, step):
+            if not keep_out.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count():
+                return kdb.Vector(x, y)
+    raise InputError(f"{top.name}: no spot free of li1 to move a label to")
+
+
+def single_licon(src: Path, cell: str, dst: Path) -> Path:
+    """Of a doubled diffusion contact (exactly two licons joining one li1 shape to one diffusion), remove one."""
+    ly, top = _open(src, cell)
+    lc = _layer(ly, "licon1")
+    groups = _licon_groups(ly, top, lc)
+    pair = next((g for g in groups if len(g) == 2), None)
+    if pair is None:
+        raise InputError(f"{src}: no doubled diffusion contact to reduce")
+    top.shapes(lc).erase(pair[0])
+    ly.write(str(dst))
+    return dst
+
+
+def _licon_groups(ly: kdb.Layout, top: kdb.Cell, lc: int) -> list[list]:
+    """licon shapes grouped by the (li1 polygon, diff polygon) pair they join, in a stable order."""
+    li = list(kdb.Region(top.begin_shapes_rec(_layer(ly, "li1"))).merged().each())
+    diff = list(kdb.Region(top.begin_shapes_rec(_layer(ly, "diff"))).merged().each())
+    groups: dict[tuple[int, int], list] = {}
+    for sh in top.shapes(lc).each():
+        c = sh.bbox().center()
+        il = next((i for i, p in enumerate(li) if p.inside(c)), None)
+        idf = next((i for i, p in enumerate(diff) if p.inside(c)), None)
+        if il is not None and idf is not None:
+            groups.setdefault((il, idf), []).append(sh)
+    return [sorted(g, key=lambda s: (s.bbox().left, s.bbox().bottom)) for _, g in sorted(groups.items())]
+
+
+def open_node(src: Path, cell: str, dst: Path, net: str) -> Path:
+    """Remove every contact (licon) of the net labelled `net`: the node's li1 no longer reaches diffusion or poly."""
+    ly, top = _open(src, cell)
+    contacts = _net_shapes(ly, top, net, "licon1")
+    if contacts.is_empty():
+        raise InputError(f"{src}: net {net} has no licon")
+    lc = _layer(ly, "licon1")
+    doomed = [sh for sh in top.shapes(lc).each() if contacts.interacting(kdb.Region(sh.bbox())).count()]
+    for sh in doomed:
+        top.shapes(lc).erase(sh)
+    ly.write(str(dst))
+    return dst
+
+
+def _net_shapes(ly: kdb.Layout, top: kdb.Cell, net: str, layer: str) -> kdb.Region:
+    """Shapes on `layer` of the net that carries the li1 label `net` (connectivity diff/tap/poly-licon-li1-mcon-met1)."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    reg = {n: l2n.make_layer(_layer(ly, n), n) for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1")}
+    labels = [l2n.make_text_layer(li, f"li1_text{i}") for i, li in enumerate(_text_layers(ly, "li1"))]
+    sd = reg["diff"] - reg["poly"]          # the gate splits the diffusion into source and drain
+    l2n.register(sd, "sd")
+    for a, b in (("licon1", "poly"), ("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("licon1", "tap")):
+        l2n.connect(reg[a], reg[b])
+    l2n.connect(reg["licon1"], sd)
+    for lbl in labels:
+        l2n.connect(reg["li1"], lbl)
+    for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1"):
+        l2n.connect(reg[n])
+    l2n.connect(sd)
+    l2n.extract_netlist()
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    found = circuit.net_by_name(net) if circuit else None
+    if found is None:
+        raise InputError(f"{top.name}: no net labelled {net}")
+    return l2n.shapes_of_net(found, reg[layer], True)
+
+
+MUTATORS = {"swap_labels": swap_labels, "move_pin_off": move_pin_off,
+            "single_licon": single_licon, "open_node": open_node}
+
+
+def make(mutator: str, src: Path, cell: str, dst: Path, **args) -> Path:
+    try:
+        fn = MUTATORS[mutator]
+    except KeyError:
+        raise InputError(f"unknown mutator {mutator}; known: {', '.join(MUTATORS)}") from None
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    return fn(Path(src), cell, Path(dst), **args)

@@ -1,0 +1,219 @@
+"""The grader's own logic (intake, scoring, report, bad input, time limits) with a fake check engine."""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import gdstk
+import pytest
+
+import grade_gds as G
+from splab130.grade import grader
+from splab130.grade.labdata import load_lab
+
+TESTS = Path(__file__).resolve().parent
+CELLS = ["splab130__t1", "splab130__t2"]
+LAB = """
+lab = 99
+title = "test lab"
+[limits]
+cell_slack_s = 5.0
+max_file_bytes = 200_000
+[cells.splab130__t1]
+points = { drc = 2, lvs = 1, function = 1, yield = 1, template = 1 }
+[cells.splab130__t2]
+points = { drc = 2, lvs = 1, template = 1 }
+"""
+
+
+@pytest.fixture
+def lab(tmp_path):
+    p = tmp_path / "lab99" / "criteria.toml"
+    p.parent.mkdir()
+    p.write_text(LAB)
+    return load_lab(99, p)
+
+
+@pytest.fixture
+def sub(tmp_path):
+    d = tmp_path / "sub"
+    for c in CELLS:
+        G.good(d, c)
+    return d
+
+
+def run(lab, sub, tmp_path, fake=None, **kw):
+    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
+               SPLAB130_FAKE=json.dumps(fake or {}), SPLAB130_FAKE_LOG=str(tmp_path / "calls.jsonl"))
+    opts = grader.Options(jobs=kw.pop("jobs", 2), runner="grade_fake_runner:check_cell", env=env,
+                          scratch=tmp_path / "scratch", **kw)
+    report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
+    return report, json.loads((out / "report.json").read_text())
+
+
+def lost(js) -> dict[str, set]:
+    return {c["cell"]: {s["criterion"] for s in c["scores"] if s["points"] < s["max_points"]} for c in js["cells"]}
+
+
+def calls(tmp_path) -> list[dict]:
+    p = tmp_path / "calls.jsonl"
+    return [json.loads(l) for l in p.read_text().splitlines()] if p.exists() else []
+
+
+def test_all_pass_full_marks_and_report_written(lab, sub, tmp_path):
+    report, js = run(lab, sub, tmp_path)
+    assert (report.points, report.max_points) == (10, 10)
+    assert js["points"] == 10 and lost(js) == {c: set() for c in CELLS}
+    md = (tmp_path / "out" / "report.md").read_text()
+    assert "**10/10**" in md and "splab130__t2" in md
+
+
+def test_only_checks_with_points_run_on_the_scratch_copy(lab, sub, tmp_path):
+    run(lab, sub, tmp_path)
+    got = {c["cell"]: c for c in calls(tmp_path)}
+    assert set(got["splab130__t2"]["checks"]) == {"magic_drc", "klayout_drc", "lvs", "template"}
+    assert "sim_tt" in got["splab130__t1"]["checks"]
+    assert all(c["exists"] and str(tmp_path / "scratch") in c["gds"] for c in got.values())
+
+
+def test_failed_check_loses_exactly_its_criterion(lab, sub, tmp_path):
+    _, js = run(lab, sub, tmp_path, {"splab130__t1": {"fail": ["sim_ss", "klayout_drc"]}})
+    assert lost(js) == {"splab130__t1": {"function", "drc"}, "splab130__t2": set()}
+    reasons = [s["reason"] for c in js["cells"] for s in c["scores"] if s["reason"]]
+    assert any("klayout_drc" in r for r in reasons)
+
+
+def test_sub_missing_gives_zero_and_a_report(lab, tmp_path):
+    report, js = run(lab, tmp_path / "nope", tmp_path)
+    assert js["points"] == 0 and "does not exist" in js["messages"][0]
+    assert calls(tmp_path) == []
+
+
+def test_sub_empty(lab, tmp_path):
+    (tmp_path / "empty").mkdir()
+    _, js = run(lab, tmp_path / "empty", tmp_path)
+    assert js["points"] == 0 and "is empty" in js["messages"][0]
+
+
+def test_cell_missing_costs_that_cell_only(lab, sub, tmp_path):
+    (sub / "splab130__t2.gds").rename(sub / "t2.gds")
+    _, js = run(lab, sub, tmp_path)
+    t2 = js["cells"][1]
+    assert t2["points"] == 0 and "name it splab130__t2.gds" in t2["faults"][0]
+    assert js["cells"][0]["points"] == js["cells"][0]["max_points"]
+
+
+def test_unreadable_gds(lab, sub, tmp_path):
+    (sub / "splab130__t1.gds").write_bytes(b"this is not a GDS stream at all" * 10)
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0 and "not a readable GDS" in js["cells"][0]["faults"][0]
+
+
+def test_truncated_gds(lab, sub, tmp_path):
+    p = sub / "splab130__t1.gds"
+    p.write_bytes(p.read_bytes()[:100])
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0 and js["cells"][0]["faults"]
+
+
+def test_wrong_top_cell_name(lab, sub, tmp_path):
+    G.write(sub / "splab130__t1.gds", G.frame_cell("inv"))
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0
+    assert "top cell inv; expected exactly one top cell named splab130__t1" in js["cells"][0]["faults"][0]
+
+
+def test_two_top_cells(lab, sub, tmp_path):
+    G.write(sub / "splab130__t1.gds", G.frame_cell("splab130__t1"), G.frame_cell("other"))
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0 and "top cells other, splab130__t1" in js["cells"][0]["faults"][0]
+
+
+def test_empty_cell(lab, sub, tmp_path):
+    G.write(sub / "splab130__t1.gds", gdstk.Cell("splab130__t1"))
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0 and "holds no shapes" in js["cells"][0]["faults"][0]
+
+
+def test_unknown_layer_blocks_drc_template_yield(lab, sub, tmp_path):
+    c = G.frame_cell("splab130__t1")
+    c.add(gdstk.rectangle((0, 0), (1, 1), layer=250, datatype=7))
+    G.write(sub / "splab130__t1.gds", c)
+    _, js = run(lab, sub, tmp_path)
+    assert lost(js)["splab130__t1"] == {"drc", "template", "yield"}
+    assert "250/7" in js["cells"][0]["faults"][0]
+    t1 = next(c for c in calls(tmp_path) if c["cell"] == "splab130__t1")
+    assert set(t1["checks"]) == {"lvs", "sim_tt", "sim_ss"}
+
+
+def test_off_grid_blocks_drc_template_yield(lab, sub, tmp_path):
+    c = G.frame_cell("splab130__t1")
+    G.box(c, "li1", 0.3, 1.0, 0.5023, 1.5)
+    G.write(sub / "splab130__t1.gds", c)
+    _, js = run(lab, sub, tmp_path)
+    assert lost(js)["splab130__t1"] == {"drc", "template", "yield"}
+    assert "off the 0.005 um grid" in js["cells"][0]["faults"][0]
+
+
+def test_file_over_size_limit(lab, sub, tmp_path):
+    c = G.frame_cell("splab130__t1")
+    for i in range(6000):   # many small on-grid boxes: a valid GDS over the lab's 200 kB limit
+        G.box(c, "li1", 0.01 * (i % 100), 0.01 * (i // 100), 0.01 * (i % 100) + 0.005, 0.01 * (i // 100) + 0.005)
+    G.write(sub / "splab130__t1.gds", c)
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0 and "over the 0.2 MB limit" in js["cells"][0]["faults"][0]
+
+
+def test_frame_with_nothing_drawn_earns_nothing(lab, sub, tmp_path):
+    c = G.frame_cell("splab130__t1", drawn=False)
+    c.add(gdstk.Label("VNB", (0.5, 0.5), layer=64, texttype=59))   # a label is not a drawing
+    G.write(sub / "splab130__t1.gds", c)
+    _, js = run(lab, sub, tmp_path)
+    assert js["cells"][0]["points"] == 0
+    assert all("nothing drawn beyond the starter frame" in s["reason"] for s in js["cells"][0]["scores"])
+
+
+def test_engine_exception_is_a_failed_check(lab, sub, tmp_path):
+    _, js = run(lab, sub, tmp_path, {"splab130__t1": {"crash": True}})
+    t1 = js["cells"][0]
+    assert t1["points"] == 0 and "engine blew up" in t1["scores"][0]["reason"]
+    assert js["cells"][1]["points"] == js["cells"][1]["max_points"]
+
+
+def test_engine_process_dies(lab, sub, tmp_path):
+    _, js = run(lab, sub, tmp_path, {"splab130__t2": {"die": True}})
+    assert js["cells"][1]["points"] == 0 and "crashed" in js["cells"][1]["scores"][0]["reason"]
+
+
+def test_hung_engine_is_killed_in_time(lab, sub, tmp_path):
+    t0 = time.monotonic()
+    _, js = run(lab, sub, tmp_path, {"splab130__t1": {"sleep": 60}}, tool_timeout=0.01)
+    assert time.monotonic() - t0 < 20
+    assert js["cells"][0]["points"] == 0 and "killed after" in js["cells"][0]["scores"][0]["reason"]
+    assert calls(tmp_path)[0]["timeout"] == 0.01     # the per-tool timeout reaches the engine
+
+
+def test_cells_run_in_parallel(lab, sub, tmp_path):
+    fake = {c: {"sleep": 2} for c in CELLS}
+    t0 = time.monotonic()
+    run(lab, sub, tmp_path, fake, jobs=2)
+    assert time.monotonic() - t0 < 3.9
+
+
+def test_cli_missing_sub_one_line_exit_2(tmp_path):
+    out = tmp_path / "rep"
+    p = subprocess.run([sys.executable, "-m", "splab130", "grade", "--lab", "1", "--sub", str(tmp_path / "nope"),
+                        "--out", str(out), "-j", "2"], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2
+    assert p.stderr.strip().count("\n") == 0 and "does not exist" in p.stderr and "Traceback" not in p.stderr
+    assert json.loads((out / "report.json").read_text())["points"] == 0
+
+
+def test_cli_unknown_lab_one_line(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "splab130", "grade", "--lab", "77", "--sub", str(tmp_path)],
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode == 2 and "lab 77" in p.stderr and "Traceback" not in p.stderr

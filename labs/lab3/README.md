@@ -1,0 +1,55 @@
+# Lab 3: gate-diffusion-input (GDI) cells
+
+A GDI cell is one nfet and one pfet with a common gate G whose outer diffusions are inputs too:
+the pfet's source P and the nfet's source N. With P and N tied to signals or rails it computes
+functions an inverter cannot, in two transistors, at a reduced swing that a restoring inverter
+brings back. Template as in lab 1 (labs/lab1/README.md).
+
+## Cells to draw
+| cell | function | structure |
+|---|---|---|
+| splab130__gdi_f1 | Y = A AND NOT B | GDI F1: G = B, P = A, N = VGND gives n1 = A & !B (reduced swing); restoring inverter n1 -> n2; output inverter n2 -> Y |
+| splab130__gdi_f2 | Y = NOT A OR B | GDI F2: G = A, P = VPWR, N = B gives n1 = !A OR B (reduced swing); restoring inverter n1 -> n2; output inverter n2 -> Y |
+
+Label the GDI node `n1` on li1: the function check measures its swing (at least 1.1 V in F1,
+0.85 V in F2, as the cell data states). Device sizes: 0.42/0.15 um for
+the GDI pair and the restoring inverter; output inverter nfet 0.65/0.15, pfet 1.00/0.15. The GDI
+pfet's body stays on VPB and the nfet's on VNB (no separate wells).
+
+Truth tables:
+
+| A | B | Y (gdi_f1) | Y (gdi_f2) |
+|---|---|---|---|
+| 0 | 0 | 0 | 1 |
+| 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+
+## Start
+`make starter LAB=3` writes the empty frames (`.gds` and Magic `.mag`) into `build/starter/lab3/`
+with the pins A, B and Y on li1; `pins.md` there lists every pin box.
+
+## Hand in
+A folder with `splab130__gdi_f1.gds` (or `.mag`) and `splab130__gdi_f2.gds` (or `.mag`). Check it:
+`make grade LAB=3 SUB=path/to/folder`.
+
+## Criteria and points
+A criterion scores its points when every check it names passes, otherwise zero.
+
+| criterion | checks | gdi_f1 | gdi_f2 |
+|---|---|---|---|
+| DRC clean | Magic full DRC (alone, between taps, abutted) and the KLayout deck | 3 | 3 |
+| LVS match | netgen against the hand-written schematic, pins by name | 3 | 3 |
+| Function | ngspice with parasitics: truth table and n1 swing at tt and ss | 3 | 3 |
+| Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
+| Template | height, width on the site grid, rails, nwell, areaid, pins on li1 | 1 | 1 |
+| Own drawing | not a copy of the nearest kit cell | 1 | 1 |
+| **total** | | 12 | 12 |
+
+Lab total: 24 points (data: `labs/lab3/criteria.toml`).
+
+**What the starter scores as handed out:** 0 (a cell holding no shape beyond the frame's layers
+scores nothing on any criterion).
+
+A mistake the grader is tested on: A and B labels swapped in gdi_f1 (Y = B AND NOT A): LVS and
+function lost, the rest kept.
