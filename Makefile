@@ -33,7 +33,7 @@ test: venv fixtures
 rules: venv fixtures
 	@$(PY) -m splab130 rules
 
-cells: venv
+cells: venv fixtures
 	@$(PY) -m splab130 cells -j $(JOBS)
 
 grade: venv fixtures

@@ -63,7 +63,7 @@ class Pin:
     layer: str           # "li1" for signal pins, "met1" for the rails
     box: Box
     direction: str       # input, output, inout
-    use: str = "signal"  # signal, power, ground
+    use: str = "signal"  # signal, power, ground; "internal": a node label (text only, no pin shape, not a port)
 
 
 @dataclass

@@ -24,5 +24,7 @@ def as_dict(data) -> dict:
     if isinstance(data, Mapping):
         return dict(data)
     if dataclasses.is_dataclass(data):
-        return {f.name: getattr(data, f.name) for f in dataclasses.fields(data)}
+        # a field left None (truth on a [dc] cell) means "absent", as in the TOML
+        return {f.name: getattr(data, f.name) for f in dataclasses.fields(data)
+                if getattr(data, f.name) is not None}
     return dict(vars(data))

@@ -1,0 +1,391 @@
+"""The shared frame of every splab130 cell, and the drawing helpers the family modules use.
+
+Frame (one function per cell kind): met1 rails VGND (bottom edge) and VPWR (top edge) over the full
+width, li1 rails under them tied by one mcon per site, nwell over the top part (continuous when
+cells abut), nsdm/psdm stripes, hvtp over the pfet half, areaid.standardc and prBoundary over the
+cell, power pins and the body labels VPB (nwell) and VNB (substrate).
+
+Every position is derived from the kit rule table (splab130.rules) and the few design choices in
+cells/frame.toml; no rule value is written here.
+
+The y levels a family needs (where nfet strips may start, how high a drain's li1 may go, ...) are
+properties of `Geometry`; `Draw` places the pieces: transistor strips with their licon columns,
+gates with poly contacts, li1 wires and pins.
+"""
+from __future__ import annotations
+
+import functools
+import math
+import tomllib
+from dataclasses import dataclass
+from importlib import resources
+
+from ..rules import GRID, rules
+from ..rules.yield_table import yield_table
+from .plan import Box, CellPlan, Mos, Pin
+
+FRAME = tomllib.loads(resources.files(__package__).joinpath("frame.toml").read_text())
+
+
+def snap(v: float) -> float:
+    """Nearest point of the manufacturing grid (um)."""
+    return round(round(v / GRID) * GRID, 4)
+
+
+def snap_up(v: float) -> float:
+    return round(math.ceil(v / GRID - 1e-6) * GRID, 4)
+
+
+def snap_down(v: float) -> float:
+    return round(math.floor(v / GRID + 1e-6) * GRID, 4)
+
+
+def box(x0: float, y0: float, x1: float, y1: float) -> Box:
+    return Box(snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Frame levels for one row height, all in um from the cell's lower-left corner."""
+    height: float
+
+    @functools.cached_property
+    def R(self):
+        return rules()
+
+    @functools.cached_property
+    def Y(self):
+        """The relaxed (yield) rule table: cells are drawn to it where it is stricter than the kit."""
+        return yield_table()
+
+    def yld(self, row_id: str) -> float:
+        return self.Y.enforced(row_id)
+
+    # ---- spacings drawn to the yield table
+    @property
+    def licon_space(self) -> float:
+        return self.yld("defc_licon")
+
+    @property
+    def mcon_space(self) -> float:
+        return self.yld("cefc_mcon")
+
+    @property
+    def met1_space(self) -> float:
+        return self.yld("defc_met1_space")
+
+    @property
+    def ntap_in_nwell(self) -> float:
+        return self.yld("xnwesd")
+
+    # ---- template
+    @property
+    def site(self) -> float:
+        return self.R.template["row"]["site_width"]
+
+    @property
+    def rail_half(self) -> float:
+        return self.R.template["row"]["rail_width"] / 2
+
+    # ---- li1 rails: minimum-width li1 centred on the edges, under the met1 rails
+    @property
+    def li_rail_half(self) -> float:
+        return snap_up(self.R.li_width / 2)
+
+    @property
+    def li_lo(self) -> float:
+        """Lowest y of li1 that is not VGND (clear of the bottom li1 rail)."""
+        return snap(self.li_rail_half + self.R.li_space)
+
+    @property
+    def li_hi(self) -> float:
+        return snap(self.height - self.li_lo)
+
+    # ---- keep-outs at the cell edges, so abutted neighbours (also mirrored rows) keep spacing
+    @property
+    def diff_edge(self) -> float:
+        return snap_up(self.R.diff_space / 2)
+
+    @property
+    def li_edge(self) -> float:
+        return snap_up(self.R.li_space / 2)
+
+    @property
+    def poly_edge(self) -> float:
+        return snap_up(self.R.poly_space / 2)
+
+    @property
+    def npc_edge(self) -> float:
+        """Smallest distance from a cell side to the centre of a poly licon (its npc keeps half an npc space)."""
+        return snap_up(self.R.npc_space / 2 + self.R.npc_over_licon + self.R.licon_size / 2)
+
+    # ---- device bands
+    @property
+    def ndiff_lo(self) -> float:
+        """Bottom of the nfet strips: their gates' end caps stay half a poly space off the edge."""
+        return snap(self.poly_edge + self.R.poly_past_gate)
+
+    @property
+    def pdiff_hi(self) -> float:
+        return snap(self.height - self.ndiff_lo)
+
+    @property
+    def nwell_y0(self) -> float:
+        return FRAME["frame"]["nwell_y0"]
+
+    @property
+    def ndiff_hi(self) -> float:
+        """Highest top of an nfet strip (ndiff to nwell)."""
+        return snap(self.nwell_y0 - self.yld("npnwlu_ndiff"))
+
+    @property
+    def pdiff_lo(self) -> float:
+        """Lowest bottom of a pfet strip (pdiff enclosed by nwell)."""
+        return snap(self.nwell_y0 + self.R.pdiff_in_nwell)
+
+    @property
+    def ndiff_top(self) -> float:
+        """Where nfet strips end on top: a drain column of two cuts fits between the li1 rail's
+        keep-out and this level (drain li1 enclosing its cuts above and below)."""
+        R = self.R
+        return snap(self.li_lo + R.li_over_licon_1dir + 2 * R.licon_size + self.licon_space + R.licon_in_diff)
+
+    @property
+    def contact_y(self) -> float:
+        """Centre of a poly contact in the band between the strips, polycont_to_diff above ndiff_top."""
+        return snap(self.ndiff_top + self.R.polycont_to_diff + self.R.licon_size / 2)
+
+    @property
+    def pdiff_floor(self) -> float:
+        """Lowest pfet strip bottom that keeps polycont_to_pdiff from a contact at contact_y."""
+        return snap(max(self.pdiff_lo, self.contact_y + self.R.licon_size / 2 + self.R.polycont_to_pdiff))
+
+    # ---- contacts
+    @property
+    def cg(self) -> float:
+        """Centre distance from a diffusion licon to the gate beside it (minimum L)."""
+        return snap(self.R.licon_size / 2 + self.R.licon_to_gate_sc + self.R.poly_width / 2)
+
+
+def geometry(height: float) -> Geometry:
+    return Geometry(height)
+
+
+# ------------------------------------------------------------------------------ the frame
+def _rails(plan: CellPlan, g: Geometry, li: bool) -> None:
+    w, h = plan.width, plan.height
+    vgnd = box(0, -g.rail_half, w, g.rail_half)
+    vpwr = box(0, h - g.rail_half, w, h + g.rail_half)
+    plan.add("met1", vgnd, vpwr)
+    plan.pins += [Pin("VGND", "met1", vgnd, "inout", "ground"), Pin("VPWR", "met1", vpwr, "inout", "power")]
+    if not li:
+        return
+    r = g.li_rail_half
+    plan.add("li1", box(0, -r, w, r), box(0, h - r, w, h + r))
+    sites = round(w / g.site)
+    per = FRAME["frame"]["rail_mcons_per_site"]
+    m = g.R.mcon_size / 2
+    for k in range(sites):
+        for j in range(per):
+            x = (k + (j + 0.5) / per) * g.site
+            plan.add("mcon", box(x - m, -m, x + m, m), box(x - m, h - m, x + m, h + m))
+
+
+def _boundary(plan: CellPlan) -> None:
+    b = box(0, 0, plan.width, plan.height)
+    plan.add("prBoundary", b)
+    plan.add("areaid.standardc", b)
+
+
+def _nwell(plan: CellPlan, g: Geometry, x0: float = 0.0, x1: float | None = None) -> Box:
+    x1 = plan.width if x1 is None else x1
+    nw = box(x0, g.nwell_y0, x1, plan.height + FRAME["frame"]["nwell_over_top"])
+    plan.add("nwell", nw)
+    return nw
+
+
+def _body_labels(plan: CellPlan, g: Geometry, vnb_at: tuple[float, float]) -> None:
+    """VPB on the nwell, VNB on the substrate (Magic reads the pwell label as the substrate node)."""
+    s = g.R.li_width / 2
+    y = (g.nwell_y0 + plan.height) / 2
+    plan.pins.append(Pin("VPB", "nwell", box(plan.width / 2 - s, y - s, plan.width / 2 + s, y + s), "inout", "power"))
+    x, y = vnb_at
+    plan.pins.append(Pin("VNB", "pwell", box(x - s, y - s, x + s, y + s), "inout", "ground"))
+
+
+def logic_frame(plan: CellPlan, vnb_at: tuple[float, float] | None = None) -> Geometry:
+    """Frame of a logic cell: nfets below the nwell, pfet_01v8_hvt above it; no taps."""
+    g = geometry(plan.height)
+    _rails(plan, g, li=True)
+    _boundary(plan)
+    _nwell(plan, g)
+    w, h, y = plan.width, plan.height, g.nwell_y0
+    plan.add("nsdm", box(0, 0, w, y))
+    plan.add("psdm", box(0, y, w, h))
+    plan.add("hvtp", box(0, y, w, h))
+    _body_labels(plan, g, vnb_at or (w / 2, (g.ndiff_lo + g.ndiff_hi) / 2))
+    return g
+
+
+def fill_frame(plan: CellPlan) -> Geometry:
+    """Frame of a filler: rails, nwell, markers; nothing on the diffusion layers."""
+    g = geometry(plan.height)
+    _rails(plan, g, li=False)
+    _boundary(plan)
+    _nwell(plan, g)
+    _body_labels(plan, g, (plan.width / 2, g.nwell_y0 / 2))
+    return g
+
+
+def tap_frame(plan: CellPlan, ntap: Box) -> Geometry:
+    """Frame of the tap cell: implants swapped (psdm under the ptap, nsdm over the ntap), no hvtp.
+
+    The tap cell's nwell reaches past its own sides so a lone tap still encloses its ntap; in a row
+    it merges with the neighbours' nwell.
+    """
+    g = geometry(plan.height)
+    _rails(plan, g, li=True)
+    _boundary(plan)
+    # The split sits an implant space above the logic cells' split, so the tap's nsdm never
+    # meets a neighbour's nsdm corner to corner (same for psdm); the psdm stripes merge instead.
+    w, h, y = plan.width, plan.height, snap(g.nwell_y0 + g.R.implant_space)
+    if ntap.y0 < y + g.R.nsdm_over_diff - 1e-6:
+        raise ValueError(f"{plan.name}: ntap starts below its nsdm enclosure")
+    plan.add("psdm", box(0, 0, w, y))
+    plan.add("nsdm", box(0, y, w, h))
+    e = g.ntap_in_nwell
+    _nwell(plan, g, min(0.0, ntap.x0 - e), max(w, ntap.x1 + e))
+    return g
+
+
+# ------------------------------------------------------------------------------ drawing helpers
+@dataclass
+class Draw:
+    """Placement helpers on one plan. Units um; every result is snapped to the grid."""
+    plan: CellPlan
+    g: Geometry
+
+    @property
+    def R(self):
+        return self.g.R
+
+    def add(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Box:
+        b = box(x0, y0, x1, y1)
+        self.plan.add(layer, b)
+        return b
+
+    def li(self, x0: float, y0: float, x1: float, y1: float) -> Box:
+        return self.add("li1", x0, y0, x1, y1)
+
+    def li_col(self, x: float, y0: float, y1: float) -> Box:
+        """A minimum-width vertical li1 wire centred on x."""
+        h = self.R.li_width / 2
+        return self.li(x - h, y0, x + h, y1)
+
+    def li_row(self, y: float, x0: float, x1: float) -> Box:
+        h = self.R.li_width / 2
+        return self.li(x0, y - h, x1, y + h)
+
+    def poly(self, x0: float, y0: float, x1: float, y1: float) -> Box:
+        return self.add("poly", x0, y0, x1, y1)
+
+    def pin(self, name: str, b: Box, direction: str = "input") -> Pin:
+        p = Pin(name, "li1", b, direction)
+        self.plan.pins.append(p)
+        return p
+
+    # ---- contacts
+    def licon_ys(self, lo: float, hi: float) -> list[float]:
+        """Bottom edges of as many licons as fit between lo and hi (cut edges), spread evenly."""
+        s, sp = self.R.licon_size, self.g.licon_space
+        n = int((hi - lo + sp) / (s + sp) + 1e-6)
+        if n < 1:
+            raise ValueError(f"{self.plan.name}: no room for a licon between y={lo:.3f} and {hi:.3f}")
+        if n == 1:
+            return [snap_down((lo + hi - s) / 2)]
+        pitch = snap_down((hi - lo - s) / (n - 1))
+        y0 = snap_up(lo + (hi - lo - s - pitch * (n - 1)) / 2)
+        return [round(y0 + k * pitch, 4) for k in range(n)]
+
+    def sd_contact(self, x: float, d0: float, d1: float, li0: float | None, li1: float | None,
+                   li_to: tuple[float | None, float | None] | None = None, outer: bool = False,
+                   li_wide: bool = False) -> Box:
+        """A licon column on a diffusion strip (d0..d1) at x, with its li1 wire.
+
+        li0/li1 bound the li1 wire (None: free, e.g. a source wire that runs into a rail); the
+        cuts keep li_over_licon_1dir inside those bounds. li_to stretches the wire to cover a span
+        (e.g. down into the VGND rail). Returns the li1 box.
+        outer: the column is at a strip's end with only licon_in_diff beyond it, so the strip's top
+        and bottom must give licon_in_diff_1dir (licon.5c: one direction with the larger enclosure).
+        li_wide: the li1 encloses the cuts left and right and ends flush with them, so the cuts
+        may come li_over_licon_1dir closer to li0/li1 (a wider wire for one more cut).
+        """
+        R = self.R
+        ev = R.licon_in_diff_1dir if outer else R.licon_in_diff
+        lo = d0 + ev
+        hi = d1 - ev
+        le = 0.0 if li_wide else R.li_over_licon_1dir
+        if li0 is not None:
+            lo = max(lo, li0 + le)
+        if li1 is not None:
+            hi = min(hi, li1 - le)
+        ys = self.licon_ys(lo, hi)
+        m = R.licon_size / 2
+        for y in ys:
+            self.add("licon1", x - m, y, x + m, y + R.licon_size)
+        y0 = ys[0] - le
+        y1 = ys[-1] + R.licon_size + le
+        if li_to and li_to[0] is not None:
+            y0 = min(y0, li_to[0])
+        if li_to and li_to[1] is not None:
+            y1 = max(y1, li_to[1])
+        if li_wide:
+            w = m + R.li_over_licon_1dir
+            wide = self.li(x - w, ys[0], x + w, ys[-1] + R.licon_size)
+            if abs(y0 - wide.y0) < 1e-6 and abs(y1 - wide.y1) < 1e-6:
+                return wide
+        return self.li_col(x, y0, y1)
+
+    def poly_contact(self, x: float, y: float, li_wide: bool = True, pad_wide: bool = True) -> tuple[Box, Box]:
+        """A poly licon centred at (x, y): poly pad, npc, and the li1 over it.
+
+        li_wide: li1 encloses the cut left and right (li_over_licon_1dir) and is one cut high,
+        which saves height in the band between the strips; else it encloses above and below.
+        pad_wide: the pad encloses the cut by licon_in_poly_1dir left/right and licon_in_poly
+        above/below; else the other way round (narrower, e.g. beside a neighbouring gate).
+        Returns (poly pad, li1 box).
+        """
+        R = self.R
+        m = R.licon_size / 2
+        self.add("licon1", x - m, y - m, x + m, y + m)
+        ex, ey = R.licon_in_poly_1dir, R.licon_in_poly
+        if not pad_wide:
+            ex, ey = ey, ex
+        pad = self.poly(x - m - ex, y - m - ey, x + m + ex, y + m + ey)
+        n = R.npc_over_licon
+        self.add("npc", x - m - n, y - m - n, x + m + n, y + m + n)
+        e = R.li_over_licon_1dir
+        lib = self.li(x - m - e, y - m, x + m + e, y + m) if li_wide else self.li(x - m, y - m - e, x + m, y + m + e)
+        return pad, lib
+
+    # ---- devices
+    def strip(self, x0: float, x1: float, y0: float, y1: float, layer: str = "diff") -> Box:
+        return self.add(layer, x0, y0, x1, y1)
+
+    def gate(self, name: str, kind: str, x: float, y0: float, y1: float, d: str, g: str, s: str,
+             l: float | None = None, cap_lo: float | None = None, cap_hi: float | None = None) -> Mos:
+        """One finger: the channel (drawn by the backends from the Mos) and its poly end caps.
+
+        cap_lo/cap_hi: where the gate poly ends below/above the channel (default: the minimum
+        end cap); a poly contact or a bend continues from there with its own shapes.
+        """
+        l = self.R.poly_width if l is None else l
+        body = "VNB" if kind == "nfet" else "VPB"
+        mos = Mos(name, kind, snap(x), snap(y0), snap(y1), l, d, g, s, body)
+        self.plan.mos.append(mos)
+        e = self.R.poly_past_gate
+        lo = y0 - e if cap_lo is None else cap_lo
+        hi = y1 + e if cap_hi is None else cap_hi
+        self.poly(x - l / 2, lo, x - l / 2 + l, y0)
+        self.poly(x - l / 2, y1, x - l / 2 + l, hi)
+        return mos

@@ -1,0 +1,173 @@
+"""Lab 3 cells: GDI (gate diffusion input) F1 and F2, each restored by an inverter and buffered.
+
+The GDI cell proper is one nfet and one pfet on a shared gate G; the pfet's source is the P input,
+the nfet's source the N input, their drains the GDI node n1:  n1 = G ? N : P.
+  F1: G = B, P = A, N = VGND  ->  n1 = A & !B   (n1's low level is passed by the pfet: reduced)
+  F2: G = A, P = VPWR, N = B  ->  n1 = !A | B   (n1's high level is passed by the nfet: reduced)
+The restoring inverter (n1 -> n2) brings n1 back to full swing; F1 is an AND and F2 an OR, whose
+inverses no input inversion can reach, so the output inverter (n2 -> Y) restores the polarity.
+
+Layout, six sites, one row of columns (c: licon column, g: gate), left to right:
+  left strip  (GDI pair):             c0 (N below / P above) | gG | c1 (n1 bar)
+  right strip (restore + output inv): c2 (n2 bar) | gR | c3 (VGND below / VPWR above) | gO | c4 (Y bar)
+The gate contact G sits left of gG (low for F1, high for F2, opposite the pin column c0 carries);
+n1's contact sits in the gap between the strips, its poly jog runs under the n2 bar to gR; n2's
+li1 runs across c3's free middle to the contact on gO, which has one li space to the Y bar.
+n1 is labelled on li1 (its bar) so extraction keeps its name for the swing measurement.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .frame import Draw, Geometry, logic_frame, snap
+from .plan import CellPlan, Pin
+
+SITES = 6
+
+
+@dataclass(frozen=True)
+class GdiNets:
+    gate: str        # G: the pin on the shared gate
+    n_src: str       # N: the nfet's source (pin or VGND)
+    p_src: str       # P: the pfet's source (pin or VPWR)
+
+
+FUNCTIONS = {
+    "gdi_f1": GdiNets(gate="B", n_src="VGND", p_src="A"),
+    "gdi_f2": GdiNets(gate="A", n_src="B", p_src="VPWR"),
+}
+
+
+def _w(data, key: str) -> float:
+    return float(data.devices[key]["w"])
+
+
+def _new(data) -> CellPlan:
+    from ..rules import rules
+    return CellPlan(name=data.name, width=snap(SITES * rules().template["row"]["site_width"]), height=data.height)
+
+
+@dataclass(frozen=True)
+class Cols:
+    c0: float
+    gG: float
+    c1: float
+    c2: float
+    gR: float
+    c3: float
+    gO: float
+    c4: float
+
+
+def _columns(g: Geometry) -> Cols:
+    """x of every licon column and gate; only the two gaps are wider than the contacted pitch."""
+    R = g.R
+    m, e = R.licon_size / 2, R.licon_in_diff_1dir
+    c0 = snap(g.diff_edge + e + m)
+    gG, c1 = c0 + g.cg, c0 + 2 * g.cg
+    # n1's contact in the gap: a poly space right of gG's poly, polycont_to_diff left of the right strip
+    xn1 = snap(gG + R.poly_width / 2 + R.poly_space + m + R.licon_in_poly)
+    right0 = snap(xn1 + m + R.polycont_to_pdiff)              # left end of the right strip
+    c2 = snap(right0 + e + m)
+    # c2 and c3 both carry li1 wide around their cuts (two cuts in the output rows): one li space apart
+    wide = R.licon_size + 2 * R.li_over_licon_1dir
+    c3 = snap(c2 + max(2 * g.cg, wide + R.li_space))
+    gR, gO = snap((c2 + c3) / 2), c3 + g.cg
+    # Y's bar one li space right of the contact on gO (one cut wide li1)
+    c4 = snap(gO + m + R.li_space + R.li_width / 2)
+    return Cols(c0, gG, c1, c2, gR, c3, gO, c4)
+
+
+def plan(data) -> CellPlan:
+    try:
+        nets = FUNCTIONS[data.short]
+    except KeyError:
+        raise ValueError(f"gdi family has no cell {data.short}") from None
+    plan = _new(data)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    m, e, ls, le = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space, R.li_over_licon_1dir
+    x = _columns(g)
+    if x.c4 + m + e > plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{plan.name}: columns do not fit {SITES} sites")
+    top = plan.height
+    # ---- strips: GDI pair (left), restoring + output inverter (right, one width per row)
+    wg_n, wg_p = _w(data, "nfet"), _w(data, "pfet")
+    wo_n, wo_p = _w(data, "nfet_out"), _w(data, "pfet_out")
+    gn0, gn1, gp0, gp1 = g.ndiff_lo, g.ndiff_lo + wg_n, g.pdiff_hi - wg_p, g.pdiff_hi
+    on0, on1, op0, op1 = g.ndiff_lo, g.ndiff_lo + wo_n, g.pdiff_hi - wo_p, g.pdiff_hi
+    if on1 > g.ndiff_hi + 1e-6 or op0 < g.pdiff_lo - 1e-6:
+        raise ValueError(f"{plan.name}: output devices do not fit the frame's bands")
+    d.strip(x.c0 - m - e, x.c1 + m + e, gn0, gn1)
+    d.strip(x.c0 - m - e, x.c1 + m + e, gp0, gp1)
+    d.strip(x.c2 - m - e, x.c4 + m + e, on0, on1)
+    d.strip(x.c2 - m - e, x.c4 + m + e, op0, op1)
+
+    # ---- G: contact left of gG, low when the pin column c0 carries P (above), high otherwise
+    g_low = nets.p_src != "VPWR"
+    yg = snap(gn1 + R.polycont_to_diff + m) if g_low else snap(gp0 - R.polycont_to_pdiff - m)
+    xg = max(g.npc_edge, x.c0)
+    gpad, gli = d.poly_contact(xg, yg, li_wide=False, pad_wide=False)
+    d.poly(gpad.x0, gpad.y0, x.gG + R.poly_width / 2, gpad.y1)
+    d.gate("NG", "nfet", x.gG, gn0, gn1, "n1", nets.gate, nets.n_src)
+    d.gate("PG", "pfet", x.gG, gp0, gp1, "n1", nets.gate, nets.p_src, cap_lo=gn1)
+    g_pin = d.li(g.li_edge, gli.y0, gli.x1, gli.y1)
+    d.pin(nets.gate, g_pin, "input")
+
+    # ---- c0: N (below) and P (above); a rail source runs into its rail, a pin source is a stub
+    if nets.n_src == "VGND":
+        d.sd_contact(x.c0, gn0, gn1, None, g_pin.y0 - ls, li_to=(-g.li_rail_half, None), li_wide=True)
+    else:
+        s = d.sd_contact(x.c0, gn0, gn1, g.li_lo, None)
+        d.pin(nets.n_src, d.li_col(x.c0, s.y0, g_pin.y0 - ls), "input")
+    if nets.p_src == "VPWR":
+        d.sd_contact(x.c0, gp0, gp1, g_pin.y1 + ls, None, li_to=(None, top + g.li_rail_half), li_wide=True)
+    else:
+        s = d.sd_contact(x.c0, gp0, gp1, None, g.li_hi)
+        d.pin(nets.p_src, d.li_col(x.c0, g_pin.y1 + ls, s.y1), "input")
+
+    # ---- n1: bar on c1; contact in the gap, poly jog under the n2 bar to gR
+    bn = d.sd_contact(x.c1, gn0, gn1, g.li_lo, None)
+    bp = d.sd_contact(x.c1, gp0, gp1, None, g.li_hi)
+    n1_bar = d.li_col(x.c1, bn.y0, bp.y1)
+    xn1 = snap(x.gG + R.poly_width / 2 + R.poly_space + m + R.licon_in_poly)
+    # the jog's poly keeps poly_to_diff off the right strip's rows
+    jog_lo, jog_hi = on1 + R.poly_to_diff, op0 - R.poly_to_diff
+    yn1 = snap(jog_hi - R.poly_width / 2) if g_low else snap(jog_lo + R.poly_width / 2)
+    # keep n1's npc an npc space from G's
+    npc_h = m + R.npc_over_licon
+    need = 2 * npc_h + R.npc_space
+    if abs(yn1 - yg) < need and xn1 - xg < need:
+        yn1 = snap(yg + need) if g_low else snap(yg - need)
+    npad, nli = d.poly_contact(xn1, yn1, li_wide=False, pad_wide=False)
+    jy = min(max(yn1, jog_lo + R.poly_width / 2), jog_hi - R.poly_width / 2)
+    d.poly(npad.x0, jy - R.poly_width / 2, x.gR, jy + R.poly_width / 2)
+    d.poly(npad.x0, min(npad.y0, jy - R.poly_width / 2), npad.x1, max(npad.y1, jy + R.poly_width / 2))
+    d.li(n1_bar.x0, nli.y0, nli.x1, nli.y1)                             # pad li into the bar
+    plan.pins.append(Pin("n1", "li1", n1_bar, "internal", "internal"))
+
+    # ---- restoring inverter (gR: n1 -> n2) and output inverter (gO: n2 -> Y)
+    d.gate("NR", "nfet", x.gR, on0, on1, "VGND", "n1", "n2")
+    d.gate("PR", "pfet", x.gR, op0, op1, "VPWR", "n1", "n2", cap_lo=on1)
+    # n2's contact on gO, in the band between the wide rows (further from the pfet row: licon.9)
+    yo = snap(op0 - R.polycont_to_pdiff - m)
+    if yo < on1 + R.polycont_to_diff + m - 1e-6:
+        raise ValueError(f"{plan.name}: no room for the n2 contact between the output rows")
+    opad, oli = d.poly_contact(x.gO, yo, li_wide=False, pad_wide=False)
+    d.gate("NO", "nfet", x.gO, on0, on1, "Y", "n2", "VGND", cap_hi=opad.y0)
+    d.gate("PO", "pfet", x.gO, op0, op1, "Y", "n2", "VPWR", cap_lo=opad.y1)
+    # two cuts where the rows allow: the bars enclose their cuts sideways near the rails
+    b2n = d.sd_contact(x.c2, on0, on1, g.li_lo, None, li_wide=True)
+    b2p = d.sd_contact(x.c2, op0, op1, None, g.li_hi)
+    n2_bar = d.li_col(x.c2, b2n.y0, b2p.y1)
+    d.li(n2_bar.x0, yo - R.li_width / 2, oli.x1, yo + R.li_width / 2)  # across c3's free middle
+    # supply stubs end flush with their cuts, a li space clear of n2's contact
+    d.sd_contact(x.c3, on0, on1, None, oli.y0 - ls, li_to=(-g.li_rail_half, None), li_wide=True)
+    d.sd_contact(x.c3, op0, op1, oli.y1 + ls, None, li_to=(None, top + g.li_rail_half), li_wide=True)
+    yn = d.sd_contact(x.c4, on0, on1, g.li_lo, None, li_wide=True)
+    yp = d.sd_contact(x.c4, op0, op1, None, g.li_hi)
+    d.pin("Y", d.li_col(x.c4, yn.y0, yp.y1), "output")
+    return plan
+
+
+CELLS = {short: plan for short in FUNCTIONS}

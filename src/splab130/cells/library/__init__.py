@@ -1,0 +1,146 @@
+"""The cell library's data: one TOML per cell (docs/interfaces.md) with its CDL and Verilog beside it.
+
+    from splab130.cells.library import load, all_cells
+    inv = load("inv_1")            # or load("splab130__inv_1")
+    inv.ports, inv.truth, inv.cdl
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ...errors import InputError
+from ...rules import rules
+
+HERE = Path(__file__).resolve().parent
+REQUIRED = ("name", "lab", "family", "height", "nearest_kit", "ports", "description")
+
+
+@dataclass
+class CellData:
+    name: str                      # with the library prefix
+    short: str                     # file stem, without the prefix
+    lab: int
+    family: str
+    height: float
+    nearest_kit: str
+    ports: list[str]
+    description: str
+    inputs: list[str] = field(default_factory=list)
+    outputs: list[str] = field(default_factory=list)
+    devices: dict = field(default_factory=dict)
+    truth: dict | None = None      # {"columns": [...], "rows": [[...], ...]}
+    dc: dict | None = None         # cells without logic: the DC test
+    swing: list[dict] = field(default_factory=list)
+    toml: Path = HERE
+    cdl: Path = HERE
+    verilog: Path = HERE
+
+
+def prefix() -> str:
+    return rules().template["row"]["library_prefix"]
+
+
+def short_name(name: str) -> str:
+    p = prefix()
+    return name[len(p):] if name.startswith(p) else name
+
+
+def _read(path: Path) -> CellData:
+    try:
+        raw = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(f"{path}: unreadable cell data ({e})") from None
+    except tomllib.TOMLDecodeError as e:
+        raise InputError(f"{path}: not valid TOML ({e})") from None
+    missing = [k for k in REQUIRED if k not in raw]
+    if missing:
+        raise InputError(f"{path}: cell data lacks {', '.join(missing)}")
+    if ("truth" in raw) == ("dc" in raw):
+        raise InputError(f"{path}: cell data needs exactly one of [truth] or [dc]")
+    short = path.stem
+    if raw["name"] != prefix() + short:
+        raise InputError(f"{path}: name {raw['name']} does not match the file name (expected {prefix() + short})")
+    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc") if k in raw}
+    return CellData(name=raw["name"], short=short, lab=int(raw["lab"]), family=raw["family"],
+                    height=float(raw["height"]), nearest_kit=raw["nearest_kit"], ports=list(raw["ports"]),
+                    description=raw["description"], swing=list(raw.get("swing", [])),
+                    toml=path, cdl=path.with_suffix(".cdl"), verilog=path.with_suffix(".v"), **known)
+
+
+def load(name: str) -> CellData:
+    """The data of one cell, by short name (inv_1) or full name (splab130__inv_1)."""
+    path = HERE / f"{short_name(name)}.toml"
+    if not path.is_file():
+        raise InputError(f"no cell named {name} in {HERE}")
+    return _read(path)
+
+
+def all_cells(lab: int | None = None) -> list[CellData]:
+    """Every cell of the library (of one lab if given), ordered by lab then name."""
+    cells = [_read(p) for p in sorted(HERE.glob("*.toml"))]
+    if lab is not None:
+        cells = [c for c in cells if c.lab == lab]
+    return sorted(cells, key=lambda c: (c.lab, c.name))
+
+
+# ------------------------------------------------------------------------------ data consistency
+def _expected_rows(c: CellData) -> list[tuple[dict[str, int], dict[str, int]]]:
+    """(input bits, output bits) per row: the [truth] table, or for a tie its [dc] rails."""
+    if c.truth:
+        cols = c.truth["columns"]
+        return [({k: r[cols.index(k)] for k in c.inputs}, {k: r[cols.index(k)] for k in c.outputs})
+                for r in c.truth["rows"]]
+    outs = {k: (1 if v == "VPWR" else 0) for k, v in (c.dc or {}).items() if k in c.outputs}
+    return [({}, outs)] if outs else []
+
+
+def verilog_mismatches(c: CellData, timeout: float = 60.0) -> list[str]:
+    """Rows where the Verilog model disagrees with the cell data, evaluated by yosys (one run)."""
+    import re
+    import subprocess
+
+    from ...errors import ToolError
+    rows = _expected_rows(c)
+    cmds = [f"read_verilog {c.verilog}", f"hierarchy -top {c.name}"]
+    order = []
+    for ins, outs in rows:
+        sets = " ".join(f"-set {k} {v}" for k, v in ins.items())
+        for out, want in outs.items():
+            cmds.append(f"eval {sets} -show {out}")
+            order.append((ins, out, want))
+    try:
+        run = subprocess.run(["yosys", "-p", "; ".join(cmds)], capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise ToolError(f"yosys timed out evaluating {c.verilog.name}") from None
+    except FileNotFoundError:
+        raise ToolError("yosys is not on PATH") from None
+    if run.returncode != 0:
+        raise ToolError(f"yosys could not evaluate {c.verilog.name}: {(run.stderr or run.stdout).strip().splitlines()[-1:]}")
+    got = [int(b[-1]) for b in re.findall(r"Eval result: \S+ = \d+'([01xz]+)\.", run.stdout) if b[-1] in "01"]
+    if len(got) != len(order):
+        raise ToolError(f"yosys gave {len(got)} results for {len(order)} evaluations of {c.verilog.name}")
+    return [f"{c.name}: {ins} -> {out} = {g} in the Verilog model, {want} in the data"
+            for (ins, out, want), g in zip(order, got) if g != int(want)]
+
+
+def port_mismatches(c: CellData) -> list[str]:
+    """Disagreements between the TOML's ports and the CDL's .subckt line."""
+    import re
+    try:
+        text = c.cdl.read_text()
+    except OSError as e:
+        return [f"{c.cdl}: unreadable ({e.strerror or e})"]
+    m = re.search(rf"^\.subckt\s+{re.escape(c.name)}\s+(.*)$", text, re.I | re.M)
+    if not m:
+        return [f"{c.cdl}: no .subckt {c.name}"]
+    bad = []
+    if m.group(1).split() != c.ports:
+        bad.append(f"{c.cdl.name}: ports {m.group(1).split()} differ from the data's {c.ports}")
+    for p in c.inputs + c.outputs:
+        if p not in c.ports:
+            bad.append(f"{c.toml.name}: {p} is not a port")
+    if c.truth and c.truth["columns"] != c.inputs + c.outputs:
+        bad.append(f"{c.toml.name}: truth columns {c.truth['columns']} are not inputs + outputs")
+    return bad

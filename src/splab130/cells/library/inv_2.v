@@ -1,0 +1,14 @@
+// splab130__inv_2: behavioural model (Y = !A); the circuit is in inv_2.cdl / inv_2.toml.
+`timescale 1ns / 1ps
+module splab130__inv_2 (Y, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~A;
+endmodule

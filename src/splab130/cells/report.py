@@ -1,0 +1,73 @@
+"""reports/lab<N>.md: each cell's size and area beside its nearest kit cell, and its devices.
+
+Kit sizes are read from the kit's LEF at run time; ours come from the cell's plan.
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+from ..errors import InputError
+from .build import ROOT, plan_of
+from .library import CellData, all_cells
+
+MACRO = re.compile(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", re.M | re.S)
+SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
+
+
+def kit_lef() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set: cannot find the kit's LEF")
+    pdk = os.environ.get("PDK", "sky130A")
+    return Path(root) / pdk / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+
+
+def kit_sizes(lef: Path | None = None) -> dict[str, tuple[float, float]]:
+    lef = lef or kit_lef()
+    try:
+        text = lef.read_text()
+    except OSError as e:
+        raise InputError(f"{lef}: cannot read the kit LEF ({e.strerror or e})") from None
+    out = {}
+    for name, body in MACRO.findall(text):
+        m = SIZE.search(body)
+        if m:
+            out[name] = (float(m.group(1)), float(m.group(2)))
+    return out
+
+
+def devices_text(c: CellData) -> str:
+    parts = []
+    for key, d in c.devices.items():
+        n = int(d.get("fingers", 1))
+        parts.append(f"{key} {d['w']:.2f}/{d['l']:.2f}" + (f" x{n}" if n > 1 else ""))
+    return ", ".join(parts) or "none"
+
+
+def rows(lab: int) -> list[dict]:
+    kit = kit_sizes()
+    out = []
+    for c in all_cells(lab):
+        plan = plan_of(c)
+        kw, kh = kit.get(c.nearest_kit, (float("nan"), float("nan")))
+        out.append({"cell": c.name, "w": plan.width, "h": plan.height, "area": plan.width * plan.height,
+                    "kit": c.nearest_kit, "kit_area": kw * kh, "devices": devices_text(c), "short": c.short})
+    return out
+
+
+def write_lab_report(lab: int, out: Path | None = None) -> Path:
+    out = out or ROOT / "reports" / f"lab{lab}.md"
+    lines = [f"# Lab {lab} cells", "",
+             "Drawn by the project's generators (`python -m splab130 cells`); kit areas read from "
+             f"`{kit_lef().name}` when this report was written. Devices: W/L in um per finger.", "",
+             "| cell | size (um) | area (um2) | nearest kit cell | kit area (um2) | ratio | devices |",
+             "|---|---|---|---|---|---|---|"]
+    for r in rows(lab):
+        lines.append(f"| {r['cell']} | {r['w']:.2f} x {r['h']:.2f} | {r['area']:.2f} | {r['kit']} | "
+                     f"{r['kit_area']:.2f} | {r['area'] / r['kit_area']:.2f} | {r['devices']} |")
+    lines += ["", "Pictures: `reports/png/<path>/<cell>.png` (`python -m splab130 cells --png`).", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

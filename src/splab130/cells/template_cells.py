@@ -1,0 +1,291 @@
+"""Lab 1 cells in the fixed template: tap, fillers, inverters, buffer and tie cell.
+
+`plan(data)` turns a cell's data (cells/library/<short>.toml) into a CellPlan; the backends draw it.
+Transistor sizes come from the data's [devices]; positions are built from the frame's levels
+(cells/frame.py), so no rule value is written here.
+
+Columns: a transistor strip is a row of licon columns and gates; `cg` is the centre distance from
+a licon column to the gate beside it. Nfet strips sit on the bottom of the nfet band (ndiff_lo),
+pfet strips on the top of the pfet band (pdiff_hi), inputs are poly contacts in the band between.
+"""
+from __future__ import annotations
+
+from .frame import Draw, Geometry, fill_frame, logic_frame, snap, tap_frame
+from .plan import Box, CellPlan
+
+
+def _new(data, sites: int) -> tuple[CellPlan, Geometry]:
+    from ..rules import rules
+    w = snap(sites * rules().template["row"]["site_width"])
+    return CellPlan(name=data.name, width=w, height=data.height), None
+
+
+def _w(data, key: str) -> float:
+    return float(data.devices[key]["w"])
+
+
+def _bands(g: Geometry, name: str, wn: float, wp: float, low: bool = False) -> tuple[float, float, float, float]:
+    """(n0, n1, p0, p1): nfet strips end at ndiff_top (low: start at ndiff_lo), pfet strips at pdiff_hi."""
+    n0, n1 = (g.ndiff_lo, g.ndiff_lo + wn) if low else (g.ndiff_top - wn, g.ndiff_top)
+    p0, p1 = g.pdiff_hi - wp, g.pdiff_hi
+    if n0 < g.ndiff_lo - 1e-6 or p0 < g.pdiff_floor - 1e-6:
+        raise ValueError(f"{name}: devices nfet {wn} / pfet {wp} do not fit the frame's bands")
+    return snap(n0), snap(n1), snap(p0), snap(p1)
+
+
+# ------------------------------------------------------------------------------ no devices
+def tap(data) -> CellPlan:
+    """One ptap column tied into the VGND rail, one ntap column into VPWR, two licons each."""
+    from .frame import FRAME
+    plan, _ = _new(data, 1)
+    g = Geometry(plan.height)
+    R = g.R
+    d = Draw(plan, g)
+    x = plan.width / 2
+    n = FRAME["tap"]["licons"]
+    s, sp, e = R.licon_size, g.licon_space, R.licon_in_tap_1dir
+    length = n * s + (n - 1) * sp + 2 * e
+    m = s / 2
+    ptap = d.strip(x - m, x + m, g.diff_edge, g.diff_edge + length, "tap")
+    ntap = d.strip(x - m, x + m, plan.height - g.diff_edge - length, plan.height - g.diff_edge, "tap")
+    tap_frame(plan, ntap)
+    for t, rail in ((ptap, (-g.li_rail_half, None)), (ntap, (None, plan.height + g.li_rail_half))):
+        ys = [t.y0 + e + k * (s + sp) for k in range(n)]
+        for y in ys:
+            d.add("licon1", x - m, y, x + m, y + s)
+        lo = rail[0] if rail[0] is not None else ys[0] - R.li_over_licon_1dir
+        hi = rail[1] if rail[1] is not None else ys[-1] + s + R.li_over_licon_1dir
+        d.li_col(x, lo, hi)
+    # the body pins sit on the ties themselves: VNB on the ptap, VPB on the nwell over the ntap
+    from .plan import Pin
+    q = R.li_width / 2
+    plan.pins.append(Pin("VNB", "pwell", Box(ptap.x0, ptap.cy - q, ptap.x1, ptap.cy + q), "inout", "ground"))
+    plan.pins.append(Pin("VPB", "nwell", Box(ntap.x0, ntap.cy - q, ntap.x1, ntap.cy + q), "inout", "power"))
+    return plan
+
+
+def fill(data, sites: int) -> CellPlan:
+    plan, _ = _new(data, sites)
+    fill_frame(plan)
+    return plan
+
+
+# ------------------------------------------------------------------------------ inverters
+def inv_1(data) -> CellPlan:
+    """S | A | Y: source column left of the gate, output column right, A contact left in the middle."""
+    plan, _ = _new(data, 3)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    n0, n1, p0, p1 = _bands(g, plan.name, _w(data, "nfet"), _w(data, "pfet"))
+    xg = plan.width / 2
+    c0, c1 = xg - g.cg, xg + g.cg
+    _input_column(d, g, "A", xg, c0, c1, n0, n1, p0, p1, "Y")
+    return plan
+
+
+def _input_column(d: Draw, g: Geometry, a: str, xg: float, c0: float, c1: float,
+                  n0: float, n1: float, p0: float, p1: float, out: str, finger: str = "0") -> None:
+    """One inverter column: strips, gate, source columns into the rails, output column, A contact at c0."""
+    R = g.R
+    m, e = R.licon_size / 2, R.licon_in_diff_1dir       # strip ends give licon.5c sideways
+    d.strip(c0 - m - e, c1 + m + e, n0, n1)
+    d.strip(c0 - m - e, c1 + m + e, p0, p1)
+    # the input contact sits between the strips, clear of both by polycont_to_diff
+    pad, ali = d.poly_contact(c0, g.contact_y, li_wide=True)
+    d.gate(f"N{finger}", "nfet", xg, n0, n1, out, a, "VGND")
+    d.gate(f"P{finger}", "pfet", xg, p0, p1, out, a, "VPWR", cap_lo=n1)
+    # source columns run into the rails; they stop a li space short of the A contact
+    d.sd_contact(c0, n0, n1, None, ali.y0 - R.li_space, li_to=(-g.li_rail_half, None))
+    d.sd_contact(c0, p0, p1, ali.y1 + R.li_space, None, li_to=(None, d.plan.height + g.li_rail_half))
+    # output column: both drains on one li1 wire
+    # the drain's cuts near the VGND rail: li1 beside them rather than below, for a second cut
+    yn = d.sd_contact(c1, n0, n1, g.li_lo, None, li_wide=True)
+    yp = d.sd_contact(c1, p0, p1, None, g.li_hi)
+    y = d.li_col(c1, yn.y0, yp.y1)
+    d.pin(out, y, "output")
+    a_li = d.li(g.li_edge, ali.y0, ali.x1, ali.y1)
+    d.pin(a, a_li, "input")
+
+
+def inv_2(data) -> CellPlan:
+    """VGND | A | Y | A | VGND: two fingers sharing the output column.
+
+    The A contact sits over the left source column in the band between the strips, far enough in
+    for its npc; its li1 is one cut wide (clear of Y) and the source wires stop short of it.
+    """
+    plan, _ = _new(data, 3)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    n0, n1, p0, p1 = _bands(g, plan.name, _w(data, "nfet"), _w(data, "pfet"))
+    m, e, ls = R.licon_size / 2, R.licon_in_diff, R.li_space
+    cy = plan.width / 2
+    cols = [cy - 2 * g.cg, cy, cy + 2 * g.cg]
+    gates = [cy - g.cg, cy + g.cg]
+    d.strip(cols[0] - m - e, cols[-1] + m + e, n0, n1)
+    d.strip(cols[0] - m - e, cols[-1] + m + e, p0, p1)
+    # A sits over the left source column between the strips, far enough in for its npc; its li1
+    # is one cut wide (clear of Y), and the left source wires enclose their cuts sideways so two
+    # cuts still fit below and above it
+    ya = g.contact_y
+    xa = max(cols[0], g.npc_edge)
+    pad, ali = d.poly_contact(xa, ya, li_wide=False)
+    d.poly(pad.x0, ya - m, gates[-1] + R.poly_width / 2, ya + m)       # bar joining both gates
+    for k, xg in enumerate(gates):
+        # left finger: source on the left; right finger: drain (Y) on the left
+        s, dr = ("VGND", "Y") if k == 0 else ("Y", "VGND")
+        d.gate(f"N{k}", "nfet", xg, n0, n1, dr, "A", s)
+        sp, dp = ("VPWR", "Y") if k == 0 else ("Y", "VPWR")
+        d.gate(f"P{k}", "pfet", xg, p0, p1, dp, "A", sp, cap_lo=n1)
+    # outer columns: the strip ends only licon_in_diff past them (no room in three sites)
+    left = dict(outer=True, li_wide=True)
+    d.sd_contact(cols[0], n0, n1, None, ali.y0 - ls, li_to=(-g.li_rail_half, None), **left)
+    d.sd_contact(cols[0], p0, p1, ali.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half), **left)
+    d.sd_contact(cols[-1], n0, n1, None, None, li_to=(-g.li_rail_half, None), outer=True)
+    d.sd_contact(cols[-1], p0, p1, None, None, li_to=(None, plan.height + g.li_rail_half), outer=True)
+    yn = d.sd_contact(cols[1], n0, n1, g.li_lo, None)
+    yp = d.sd_contact(cols[1], p0, p1, None, g.li_hi)
+    d.pin("Y", d.li_col(cols[1], yn.y0, yp.y1), "output")
+    d.pin("A", d.li(g.li_edge, ali.y0, ali.x1, ali.y1), "input")
+    return plan
+
+
+# ------------------------------------------------------------------------------ buffer
+def buf_2(data) -> CellPlan:
+    """n1 | A | VGND/VPWR | B1 | X | B2 | VGND/VPWR on one strip per device type, four sites.
+
+    The input stage shares its source column with the output stage. A's contact sits over the n1
+    column between the strips; the output gates' contact sits right of B2. n1's two drains and
+    that contact are joined in met1 (a C round A and X: li1 has no way past them), which leaves
+    A's li1 free for a router's mcon.
+    """
+    plan, _ = _new(data, 4)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    m, e, ls = R.licon_size / 2, R.licon_in_diff, R.li_space
+    wn, wp = _w(data, "nfet"), _w(data, "pfet")
+    if abs(wn - _w(data, "nfet_out")) > 1e-6 or abs(wp - _w(data, "pfet_out")) > 1e-6:
+        raise ValueError(f"{plan.name}: input and output devices share one strip per type and need one width")
+    n0, n1, p0, p1 = _bands(g, plan.name, wn, wp)
+    c0 = snap(max(g.diff_edge + R.licon_in_diff_1dir + m, g.npc_edge))
+    gA, c1 = c0 + g.cg, c0 + 2 * g.cg
+    gB1, c2, gB2, c3 = c1 + g.cg, c1 + 2 * g.cg, c1 + 3 * g.cg, c1 + 4 * g.cg
+    if c3 + m + e > plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{plan.name}: strips do not fit four sites")
+    # left end wide for licon.5c sideways; the right end has only licon_in_diff (outer column)
+    for y0, y1 in ((n0, n1), (p0, p1)):
+        d.strip(c0 - m - R.licon_in_diff_1dir, c3 + m + e, y0, y1)
+    ya = g.contact_y
+    apad, ali = d.poly_contact(c0, ya, li_wide=True)
+    # B: contact right of gate B2, a li space clear of X's column, inside the npc margin
+    xb = snap(max(c2 + m + ls + m, gB2))
+    if xb > plan.width - g.npc_edge + 1e-6:
+        raise ValueError(f"{plan.name}: no room for the n1 contact right of B2")
+    bpad, bli = d.poly_contact(xb, ya, li_wide=False, pad_wide=True)
+    d.poly(gB1, ya - m, bpad.x0 + R.poly_width, ya + m)              # bar joining B1, B2 and the pad
+    d.gate("N0", "nfet", gA, n0, n1, "VGND", "A", "n1")
+    d.gate("P0", "pfet", gA, p0, p1, "VPWR", "A", "n1", cap_lo=n1)
+    d.gate("N1", "nfet", gB1, n0, n1, "X", "n1", "VGND")
+    d.gate("N2", "nfet", gB2, n0, n1, "VGND", "n1", "X")
+    d.gate("P1", "pfet", gB1, p0, p1, "X", "n1", "VPWR", cap_lo=n1)
+    d.gate("P2", "pfet", gB2, p0, p1, "VPWR", "n1", "X", cap_lo=n1)
+    nn = d.sd_contact(c0, n0, n1, g.li_lo, ali.y0 - ls, li_wide=True)   # two cuts under A
+    np_ = d.sd_contact(c0, p0, p1, ali.y1 + ls, g.li_hi)
+    d.sd_contact(c1, n0, n1, None, None, li_to=(-g.li_rail_half, None))
+    d.sd_contact(c1, p0, p1, None, None, li_to=(None, plan.height + g.li_rail_half))
+    # the outer sources pass under B's li1: wide li1 so two cuts fit below it
+    right = dict(outer=True, li_wide=True)
+    d.sd_contact(c3, n0, n1, None, bli.y0 - ls, li_to=(-g.li_rail_half, None), **right)
+    d.sd_contact(c3, p0, p1, bli.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half), **right)
+    xn = d.sd_contact(c2, n0, n1, g.li_lo, None)
+    xp = d.sd_contact(c2, p0, p1, None, g.li_hi)
+    d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
+    d.pin("A", d.li(g.li_edge, ali.y0, ali.x1, ali.y1), "input")
+    _n1_met1(d, g, nn, np_, bli)
+    return plan
+
+
+def _n1_met1(d: Draw, g: Geometry, n_li: Box, p_li: Box, b_li: Box) -> None:
+    """n1 in met1: an mcon on each drain wire and on the B contact, joined by a C of met1.
+
+    The bars run over the strips, a met1 space clear of the rails; the upright runs down the
+    right side through the B contact, so the band between the strips (A's li1) stays open.
+    """
+    R = d.R
+    s, ey = R.mcon_size, R.met1_over_mcon
+    h = s / 2
+    lo = g.rail_half + g.met1_space + ey            # lowest mcon bottom above the VGND rail
+    hi = d.plan.height - g.rail_half - g.met1_space - ey - s
+    yn = max(lo, n_li.y1 - s)                         # near the top of n1's nfet wire
+    yp = min(hi, p_li.y0)                             # near the bottom of n1's pfet wire
+    x, xb = n_li.cx, b_li.cx
+    for y in (yn, yp):
+        d.add("mcon", x - h, y, x + h, y + s)
+    d.add("mcon", xb - h, b_li.cy - h, xb + h, b_li.cy + h)
+    left, right = x - h - R.met1_over_mcon_1dir, xb + h + ey
+    d.add("met1", left, yn - ey, right, yn + s + ey)                 # nfet bar
+    d.add("met1", left, yp - ey, right, yp + s + ey)                 # pfet bar
+    d.add("met1", xb - h - ey, yn - ey, right, yp + s + ey)          # upright through B
+
+
+# ------------------------------------------------------------------------------ tie
+def conb_1(data) -> CellPlan:
+    """nfet strip LO | N | VGND | Dn | nlo, pfet strip nhi | Dp | VPWR | P | HI, three sites.
+
+    Two diode-connected devices make the gate levels: Dn (nfet, gate on drain) holds nlo at
+    VGND, Dp (pfet) holds nhi at VPWR. P (gate nlo) drives HI, N (gate nhi) drives LO. No gate
+    hangs on a rail and there is one stable state. The left gate is Dp's and N's (nhi), the right
+    one Dn's and P's (nlo); each diode's drain runs into its gate's contact between the strips.
+    """
+    plan, _ = _new(data, 3)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    m, e, ls = R.licon_size / 2, R.licon_in_diff, R.li_space
+    wn, wp = _w(data, "nfet"), _w(data, "pfet")
+    if abs(wn - _w(data, "nfet_diode")) > 1e-6 or abs(wp - _w(data, "pfet_diode")) > 1e-6:
+        raise ValueError(f"{plan.name}: each diode shares its strip with an output device and needs its width")
+    n0, n1, p0, p1 = _bands(g, plan.name, wn, wp)
+    cx = plan.width / 2
+    c0, c1, c2 = cx - 2 * g.cg, cx, cx + 2 * g.cg
+    gl, gr = cx - g.cg, cx + g.cg
+    for y0, y1 in ((n0, n1), (p0, p1)):
+        d.strip(c0 - m - e, c2 + m + e, y0, y1)
+    y = g.contact_y
+    _, hli = d.poly_contact(max(c0, g.npc_edge), y, li_wide=True)                      # nhi
+    _, lli = d.poly_contact(min(c2, plan.width - g.npc_edge), y, li_wide=False, pad_wide=False)  # nlo
+    d.gate("N0", "nfet", gl, n0, n1, "VGND", "nhi", "LO")
+    d.gate("D0", "nfet", gr, n0, n1, "nlo", "nlo", "VGND")
+    d.gate("D1", "pfet", gl, p0, p1, "VPWR", "nhi", "nhi", cap_lo=n1)
+    d.gate("P0", "pfet", gr, p0, p1, "HI", "nlo", "VPWR", cap_lo=n1)
+    # outer columns (strip ends only licon_in_diff past them); wide li1 where a contact is above
+    lo = d.sd_contact(c0, n0, n1, g.li_lo, hli.y0 - ls, outer=True, li_wide=True)
+    nlo = d.sd_contact(c2, n0, n1, g.li_lo, None, outer=True, li_wide=True)
+    d.li_col(c2, nlo.y0, lli.y1)
+    d.li(min(lli.x0, nlo.x0), lli.y0, max(lli.x1, nlo.x1), lli.y1)
+    nhi = d.sd_contact(c0, p0, p1, None, g.li_hi, outer=True)
+    d.li_col(c0, hli.y0, nhi.y1)
+    hi = d.sd_contact(c2, p0, p1, lli.y1 + ls, g.li_hi, outer=True)
+    d.sd_contact(c1, n0, n1, None, None, li_to=(-g.li_rail_half, None))
+    d.sd_contact(c1, p0, p1, None, None, li_to=(None, plan.height + g.li_rail_half))
+    d.pin("LO", lo, "output")
+    d.pin("HI", hi, "output")
+    return plan
+
+
+CELLS = {
+    "tap": tap,
+    "fill_1": lambda data: fill(data, 1),
+    "fill_2": lambda data: fill(data, 2),
+    "inv_1": inv_1,
+    "inv_2": inv_2,
+    "buf_2": buf_2,
+    "conb_1": conb_1,
+}
+
+
+def plan(data) -> CellPlan:
+    """The drawing plan of one template-family cell (data: a library CellData)."""
+    try:
+        make = CELLS[data.short]
+    except KeyError:
+        raise ValueError(f"template family has no cell {data.short}") from None
+    return make(data)
