@@ -1,5 +1,44 @@
+import json
 import sys
+import time
+from collections import defaultdict
 from pathlib import Path
 
 # tests/cases holds the project's own generated inputs; make it importable as `cases`.
 sys.path.insert(0, str(Path(__file__).parent))
+
+REPO = Path(__file__).resolve().parents[1]
+# CI stage of each test file, by file-name prefix: printed with its result and time at the end.
+STAGES = {"test_rules": "rules and yield table", "test_verify": "check engine", "test_cells": "cells (both paths)",
+          "test_grade": "grader", "test_views": "views (LEF, Liberty)", "test_datasheet": "datasheet",
+          "test_pnr": "OpenROAD block", "test_ci": "CI damage suite"}
+_stats = defaultdict(lambda: {"tests": 0, "failed": 0, "seconds": 0.0})
+_t0 = time.monotonic()
+
+
+def _stage(nodeid: str) -> str:
+    name = Path(nodeid.split("::")[0]).stem
+    return next((v for k, v in STAGES.items() if name.startswith(k)), name)
+
+
+def pytest_runtest_logreport(report):
+    s = _stats[_stage(report.nodeid)]
+    s["seconds"] += report.duration
+    if report.when == "call" or (report.when == "setup" and report.outcome != "passed"):
+        s["tests"] += 1
+        s["failed"] += report.outcome == "failed"
+
+
+def pytest_terminal_summary(terminalreporter):
+    if hasattr(terminalreporter.config, "workerinput") or not _stats:
+        return
+    wall = time.monotonic() - _t0
+    tr = terminalreporter
+    tr.section("CI stages")
+    for name, s in sorted(_stats.items()):
+        mark = "FAIL" if s["failed"] else "ok"
+        tr.write_line(f"{mark:4} {name:28} {s['tests']:4} tests {s['seconds']:8.1f} s (summed over workers)")
+    out = REPO / "build" / "test_stages.json"
+    out.parent.mkdir(exist_ok=True)
+    workers = getattr(tr.config.option, "numprocesses", None) or 1
+    out.write_text(json.dumps({"wall": wall, "workers": workers, "stages": dict(_stats)}, indent=1))

@@ -1,0 +1,77 @@
+"""`make bench`: how long each step takes, printed as a table and kept in reports/bench.md.
+
+Steps: the library build, every check on one cell (alone, then all in parallel), grading each
+lab's reference, and the CI stages as the last `make test` timed them (build/test_stages.json).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import time
+from pathlib import Path
+
+from .cells import build as cells_build
+from .cells.library import load
+from .grade.bench import bench_grade
+from .rules.refdoc import REPO
+from .verify.runner import bench as bench_checks
+
+BUILD = REPO / "build"
+STAGES = BUILD / "test_stages.json"
+
+
+def time_build(jobs: int) -> float:
+    t0 = time.monotonic()
+    if cells_build.main(["-j", str(jobs)]) != 0:
+        raise SystemExit("cell build failed")
+    return time.monotonic() - t0
+
+
+def checks_table(cell: str, jobs: int) -> list[str]:
+    data = load(cell)
+    gds = BUILD / "cells" / "gdstk" / f"{data.name}.gds"
+    tap = BUILD / "cells" / "gdstk" / f"{load('tap').name}.gds"
+    b = bench_checks(gds, data.name, data, BUILD / "bench" / "checks", jobs=jobs, tap_gds=tap)
+    rows = [f"| {k} | {v['wall']:.2f} | {'pass' if v['passed'] else 'FAIL'} |" for k, v in b["serial"].items()]
+    return ([f"## Checks on {data.name}", "", "| check | alone (s) | result |", "|---|---:|---|"] + rows +
+            [f"| **all, serial** | {b['serial_total']:.2f} | |",
+             f"| **all, parallel ({jobs} jobs)** | {b['parallel_wall']:.2f} | |", ""])
+
+
+def grade_table(jobs: int) -> list[str]:
+    res = bench_grade(jobs=jobs)
+    rows = [f"| lab {n} | {r['cells']} | {r['seconds']:.1f} | {r['per_cell']:.1f} | {r['points']}/{r['max_points']} |"
+            for n, r in res.items()]
+    return ["## Grading the references", "", "| lab | cells | seconds | s/cell | score |",
+            "|---|---:|---:|---:|---|"] + rows + [""]
+
+
+def stages_table() -> list[str]:
+    if not STAGES.exists():
+        return ["## CI stages", "", "No `make test` timing yet (build/test_stages.json is written by the test run).", ""]
+    st = json.loads(STAGES.read_text())
+    rows = [f"| {k} | {v['tests']} | {v['failed']} | {v['seconds']:.1f} |" for k, v in st["stages"].items()]
+    return (["## CI stages (last `make test`)", "", f"Wall time {st['wall']:.0f} s on {st['workers']} workers; "
+             "seconds below are summed over workers.", "", "| stage | tests | failed | seconds |",
+             "|---|---:|---:|---:|"] + rows + [""])
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="splab130 bench")
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
+    a = ap.parse_args(argv)
+    print(f"[bench] 1/4 library build, {a.jobs} jobs")
+    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {os.cpu_count()} cores.", "",
+             f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
+    print(f"[bench] 2/4 checks on {a.cell}")
+    lines += checks_table(a.cell, a.jobs)
+    print("[bench] 3/4 grading each lab's reference")
+    lines += grade_table(a.jobs)
+    print("[bench] 4/4 CI stages")
+    lines += stages_table()
+    out = REPO / "reports" / "bench.md"
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
