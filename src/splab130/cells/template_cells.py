@@ -10,8 +10,8 @@ pfet strips on the top of the pfet band (pdiff_hi), inputs are poly contacts in 
 """
 from __future__ import annotations
 
-from .frame import Draw, Geometry, fill_frame, logic_frame, snap, tap_frame
-from .plan import Box, CellPlan
+from .frame import Draw, Geometry, box, fill_frame, logic_frame, snap, tap_frame
+from .plan import Box, CellPlan, Pin
 
 
 def _new(data, sites: int) -> tuple[CellPlan, Geometry]:
@@ -57,10 +57,9 @@ def tap(data) -> CellPlan:
         hi = rail[1] if rail[1] is not None else ys[-1] + s + R.li_over_licon_1dir
         d.li_col(x, lo, hi)
     # the body pins sit on the ties themselves: VNB on the ptap, VPB on the nwell over the ntap
-    from .plan import Pin
     q = R.li_width / 2
-    plan.pins.append(Pin("VNB", "pwell", Box(ptap.x0, ptap.cy - q, ptap.x1, ptap.cy + q), "inout", "ground"))
-    plan.pins.append(Pin("VPB", "nwell", Box(ntap.x0, ntap.cy - q, ntap.x1, ntap.cy + q), "inout", "power"))
+    plan.pins.append(Pin("VNB", "pwell", box(ptap.x0, ptap.cy - q, ptap.x1, ptap.cy + q), "inout", "ground"))
+    plan.pins.append(Pin("VPB", "nwell", box(ntap.x0, ntap.cy - q, ntap.x1, ntap.cy + q), "inout", "power"))
     return plan
 
 
