@@ -17,9 +17,10 @@ n1 is labelled on li1 (its bar) so extraction keeps its name for the swing measu
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
-from .frame import Draw, Geometry, logic_frame, snap
+from .frame import Draw, Geometry, logic_frame, snap, snap_down, snap_up
 from .plan import CellPlan, Pin
 
 SITES = 6
@@ -134,11 +135,14 @@ def plan(data) -> CellPlan:
     # the jog's poly keeps poly_to_diff off the right strip's rows
     jog_lo, jog_hi = on1 + R.poly_to_diff, op0 - R.poly_to_diff
     yn1 = snap(jog_hi - R.poly_width / 2) if g_low else snap(jog_lo + R.poly_width / 2)
-    # keep n1's npc an npc space from G's
-    npc_h = m + R.npc_over_licon
-    need = 2 * npc_h + R.npc_space
-    if abs(yn1 - yg) < need and xn1 - xg < need:
-        yn1 = snap(yg + need) if g_low else snap(yg - need)
+    # the contact sits over the left strip's end: polycont_to_diff above its nfet row, licon.9 below its pfet row
+    yn1 = min(max(yn1, snap(gn1 + R.polycont_to_diff + m)), snap(gp0 - R.polycont_to_pdiff - m))
+    # keep n1's npc an npc space (corner to corner) from G's
+    npc = 2 * (m + R.npc_over_licon)
+    gx = max(0.0, xn1 - xg - npc)
+    if math.hypot(gx, max(0.0, abs(yn1 - yg) - npc)) < R.npc_space - 1e-6:
+        dy = npc + math.sqrt(max(0.0, R.npc_space ** 2 - gx ** 2))
+        yn1 = snap_up(yg + dy) if g_low else snap_down(yg - dy)
     npad, nli = d.poly_contact(xn1, yn1, li_wide=False, pad_wide=False)
     jy = min(max(yn1, jog_lo + R.poly_width / 2), jog_hi - R.poly_width / 2)
     d.poly(npad.x0, jy - R.poly_width / 2, x.gR, jy + R.poly_width / 2)

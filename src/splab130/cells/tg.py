@@ -9,8 +9,9 @@ Layout, one row of columns (s/t/c: licon columns, g: gates), left to right:
   pass gates        t0 (A0 bar) | g0 | t1 (mx bar) | g1 | t2 (A1 bar)
                     nfets: A0 -sb- mx -S- A1      pfets: A0 -S- mx -sb- A1
   contacts          right of t2: sb (high) and mx (low)
-  output stage      mux2i_1: c0 (Y bar) | gM | c1 (VGND / VPWR)
-                    mux2_1:  c0 (mb bar) | gM | c1 (VGND / VPWR) | gX | c2 (X bar)
+  output stage      mux2i_1: c0 (Y bar) | gM | c1 (VGND / VPWR)                          (8 sites)
+                    mux2_1:  c0 (mb bar) | gM | c1 (VGND / VPWR) | gX | c2 (X bar)    (9 sites)
+                    (mb crosses c1's free middle to the contact on gX, which keeps a li space to X)
 The pass gates' poly is split between the rows, so each gate column carries S in one row and sb
 in the other: S runs in poly as one piece (the select gate gS, a row through the middle band
 under the bars, down into g1's nfet and up into g0's pfet), sb's two gate pieces each get a
@@ -39,7 +40,7 @@ class Core:
     mx_pad: Box          # poly pad of the mx contact (low, right of t2)
 
 
-def _core(d: Draw, g: Geometry, data, out_n: str) -> Core:
+def _core(d: Draw, g: Geometry, data) -> Core:
     """Select inverter and pass gates; returns where the output stage starts."""
     R, plan = g.R, d.plan
     m, e, ls = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space
@@ -138,7 +139,7 @@ def mux2i_1(data) -> CellPlan:
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R
     m, e = R.licon_size / 2, R.licon_in_diff_1dir
-    core = _core(d, g, data, "Y")
+    core = _core(d, g, data)
     wn, wp = _w(data, "nfet_out"), _w(data, "pfet_out")
     on0, on1, op0, op1 = g.ndiff_lo, g.ndiff_lo + wn, g.pdiff_hi - wp, g.pdiff_hi
     c0 = snap(core.right0 + e + m)
@@ -163,7 +164,7 @@ def mux2_1(data) -> CellPlan:
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R
     m, e, ls = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space
-    core = _core(d, g, data, "mb")
+    core = _core(d, g, data)
     wn, wp = _w(data, "nfet_out"), _w(data, "pfet_out")
     on0, on1, op0, op1 = g.ndiff_lo, g.ndiff_lo + wn, g.pdiff_hi - wp, g.pdiff_hi
     c0 = snap(core.right0 + e + m)

@@ -3,7 +3,8 @@
 Logic cells: every input combination is driven (80 ps edges, a load on each output) and each
 output level is read at the end of its vector and compared with the [truth] table: 1 must be
 above levels.high*VDD, 0 below levels.low*VDD. [[swing]] nodes (internal, reduced-swing) are
-read at the same instants; their high minus low level must reach min_swing.
+read at the same instants; the worst logic 1 minus the worst logic 0 (the node's logic value is
+the output it `follows`, e.g. "!Y") must reach min_swing.
 Cells without logic state a [dc] test instead: each named port must sit within `margin` volts
 of its named rail while pulled towards the other rail through pull_ohms (a real tie holds, a
 floating or weak one does not), and with all ports on their rails VPWR may deliver at most
@@ -157,6 +158,18 @@ def run_ngspice(bench: str, workdir: Path, name: str, timeout: float | None) -> 
     return found
 
 
+def node_value(swing: dict, want_of: dict, k: int) -> int:
+    """Logic value of a swing node in vector k, from the output it `follows` ("Y" or "!Y")."""
+    f = swing.get("follows")
+    if not f:
+        raise InputError(f"swing node {swing['node']} states no `follows` output")
+    inv = f.startswith("!")
+    try:
+        return want_of[(k, f.lstrip("!"))] ^ inv
+    except KeyError:
+        raise InputError(f"swing node {swing['node']} follows {f}, which is not an output") from None
+
+
 def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[str], int, dict]:
     lv = SETUP["levels"]
     bad, ok_vecs = [], set()
@@ -170,15 +183,25 @@ def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[
             failed_vecs.add(k)
             bad.append(f"vector {k}: {out} = {v:.3f} V, want {want}")
         ok_vecs.add(k)
+    want_of = {(k, out): int(want) for _, k, out, want in expect}
     swings = {}
     for s in data.get("swing", []):
-        levels = [v for key, v in meas.items() if key.endswith(f"_sw_{s['node']}".lower())]
-        if not levels:
-            raise ToolError(f"swing node {s['node']} not measured (is it labelled?)")
-        hi, lo = max(levels), min(levels)
-        swings[s["node"]] = {"high": hi, "low": lo, "swing": hi - lo}
+        node, hi, lo = s["node"], None, None
+        for k in sorted({k for _, k, _, _ in expect}):
+            key = f"v{k}_sw_{node}".lower()
+            if key not in meas:
+                raise ToolError(f"swing node {node} not measured (is it labelled?)")
+            v, bit = meas[key], node_value(s, want_of, k)
+            # the swing a reader can rely on: the worst (lowest) logic 1 minus the worst (highest) logic 0
+            if bit:
+                hi = v if hi is None else min(hi, v)
+            else:
+                lo = v if lo is None else max(lo, v)
+        if hi is None or lo is None:
+            raise InputError(f"swing node {node}: the truth table never drives it both ways")
+        swings[node] = {"high": hi, "low": lo, "swing": hi - lo}
         if hi - lo < s["min_swing"]:
-            bad.append(f"swing {s['node']}: {lo:.3f}..{hi:.3f} V = {hi - lo:.3f} V < {s['min_swing']} V")
+            bad.append(f"swing {node}: worst 0 {lo:.3f} V, worst 1 {hi:.3f} V = {hi - lo:.3f} V < {s['min_swing']} V")
     return bad, len(ok_vecs) - len(failed_vecs), swings
 
 

@@ -1,0 +1,166 @@
+"""reports/lab23.md: the lab 2 (transmission-gate) and lab 3 (GDI) cells beside the kit.
+
+For each cell: size and area (ours from the plan, the kit's from its LEF at run time), licon and
+mcon counts (ours and the kit neighbour's, counted in the GDS files), the checks' verdicts, and the
+reduced-swing nodes at tt and ss as the truth-table check measures them (the worst level while
+the node should be 1 minus the worst while it should be 0), which is where a GDI node's threshold
+loss shows.
+
+    python -m splab130.cells.lab23_report [--out reports/lab23.md] [--jobs 4]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import InputError
+from ..rules import rules
+from ..verify.runner import check_cell
+from .backends.gdstk_backend import render
+from .build import BUILD, ROOT, plan_of
+from .library import CellData, all_cells, load
+from .report import kit_sizes
+
+LABS = (2, 3)
+CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
+WORK = BUILD / "lab23"
+
+
+def kit_gds() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set: cannot find the kit's GDS")
+    return Path(root) / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+
+
+def count_cuts(layout: kdb.Layout, cell: str) -> dict[str, int]:
+    """licon1 and mcon cuts of one cell, flattened (merged shapes, so a cut counts once)."""
+    top = layout.cell(cell)
+    if top is None:
+        raise InputError(f"no cell {cell} in the GDS")
+    out = {}
+    for name in ("licon1", "mcon"):
+        li = layout.find_layer(*rules().gds(name))
+        region = kdb.Region(top.begin_shapes_rec(li)) if li is not None else kdb.Region()
+        out[name] = region.merged().count()
+    return out
+
+
+def read_gds(path: Path) -> kdb.Layout:
+    ly = kdb.Layout()
+    try:
+        ly.read(str(path))
+    except Exception as e:  # klayout raises RuntimeError with a long message
+        raise InputError(f"{path}: cannot read GDS ({str(e).splitlines()[0]})") from None
+    return ly
+
+
+def measure(data: CellData, tap_gds: Path, jobs: int) -> dict:
+    plan = plan_of(data)
+    gds = WORK / "gds" / f"{data.name}.gds"
+    render(plan, gds)
+    results = check_cell(gds, data.name, data, WORK / "work" / data.short, checks=CHECKS, jobs=jobs,
+                         tap_gds=tap_gds)
+    res = {r.check: r for r in results}
+    return {"data": data, "plan": plan, "cuts": count_cuts(read_gds(gds), data.name), "checks": res}
+
+
+def _tap(jobs: int) -> Path:
+    """The project's tap cell, drawn here so the report does not depend on a prior `make cells`."""
+    tap = load("tap")
+    path = WORK / "gds" / f"{tap.name}.gds"
+    render(plan_of(tap), path)
+    return path
+
+
+def _fmt_checks(res: dict) -> str:
+    return ", ".join(f"{n} {'ok' if r.passed else 'FAIL'}" + ("" if r.passed else f" ({r.figure})")
+                     for n, r in res.items())
+
+
+def _swing_rows(m: dict) -> list[str]:
+    rows = []
+    for s in m["data"].swing:
+        node = s["node"]
+        for corner in ("tt", "ss"):
+            r = m["checks"].get(f"sim_{corner}")
+            sw = (r.data.get("swing") or {}).get(node) if r is not None else None
+            if sw is None:
+                rows.append(f"| {m['data'].name} | {node} | {corner} | not measured | | | {s['min_swing']} |")
+                continue
+            rows.append(f"| {m['data'].name} | {node} | {corner} | {sw['low']:.3f} | {sw['high']:.3f} | "
+                        f"{sw['swing']:.3f} | {s['min_swing']} |")
+    return rows
+
+
+def _devices(d: CellData) -> str:
+    return ", ".join(f"{k} {v['w']}/{v['l']}" for k, v in d.devices.items())
+
+
+def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict) -> Path:
+    lines = ["# Lab 2 and lab 3 cells: transmission-gate muxes and GDI F1 / F2", "",
+             "Written by `python -m splab130.cells.lab23_report` from the gdstk path's GDS; kit areas from "
+             "the kit LEF and kit contact counts from the kit GDS, read when this report was written.", "",
+             "| cell | size (um) | area (um2) | licon | mcon | nearest kit cell | kit area (um2) | kit licon | kit mcon |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for m in measured:
+        d, p = m["data"], m["plan"]
+        kw, kh = kit.get(d.nearest_kit, (float("nan"), float("nan")))
+        kc = kit_cuts.get(d.nearest_kit, {})
+        lines.append(f"| {d.name} | {p.width:.2f} x {p.height:.2f} | {p.width * p.height:.2f} | "
+                     f"{m['cuts']['licon1']} | {m['cuts']['mcon']} | {d.nearest_kit} | {kw * kh:.2f} | "
+                     f"{kc.get('licon1', '')} | {kc.get('mcon', '')} |")
+    lines += ["", "## Checks", ""]
+    lines += [f"- {m['data'].name}: {_fmt_checks(m['checks'])}" for m in measured]
+    lines += ["", "## Reduced-swing nodes (R+C extraction; tt 1.8 V 25 C, ss 1.6 V 100 C)", "",
+              "`worst 0` / `worst 1` are the worst levels over the vectors where the node should be 0 / 1 "
+              "(as the truth-table check measures them); their difference is the logic swing, which the "
+              "check holds against the stated min_swing.", "",
+              "| cell | node | corner | worst 0 (V) | worst 1 (V) | logic swing (V) | min_swing (V) |",
+              "|---|---|---|---:|---:|---:|---:|"]
+    for m in measured:
+        lines += _swing_rows(m)
+    lines += ["", "## Cells", ""]
+    lines += [f"- **{m['data'].name}** ({_devices(m['data'])}): {m['data'].description}. "
+              f"Nearest kit cell {m['data'].nearest_kit}." for m in measured]
+    lines += NOTES
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+NOTES = ["", "## Notes", "",
+         "- GDI F1 and F2 have no exact kit neighbour: the kit builds no cell around a GDI node. "
+         "F1 (Y = A & !B) is the function of and2b (X = !A_N & B with A_N = B, B = A) and F2 "
+         "(Y = !A | B) that of or2b (X = A | !B_N with A = B, B_N = A); both kit cells are static CMOS "
+         "with an input inverter and an output stage (8 transistors, 6 sites), ours are a GDI pair "
+         "plus two inverters (6 transistors, 6 sites).",
+         "- Bodies: every nfet on VNB and every pfet on VPB (not the GDI paper's body-to-source tie): "
+         "a standard-cell row has one well per type, tied by the tap cells.",
+         ]
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m splab130.cells.lab23_report")
+    ap.add_argument("--out", type=Path, default=ROOT / "reports" / "lab23.md")
+    ap.add_argument("--jobs", type=int, default=4)
+    args = ap.parse_args(argv)
+    cells = [c for lab in LABS for c in all_cells(lab)]
+    if not cells:
+        raise InputError("no lab 2 or lab 3 cells in the library")
+    tap = _tap(args.jobs)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured = list(pool.map(lambda c: measure(c, tap, max(1, args.jobs // 2)), cells))
+    kit_layout = read_gds(kit_gds())
+    kit_cuts = {c.nearest_kit: count_cuts(kit_layout, c.nearest_kit) for c in cells
+                if kit_layout.cell(c.nearest_kit) is not None}
+    print(f"wrote {write(args.out, measured, kit_sizes(), kit_cuts)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -21,7 +21,8 @@ columns = ["A", "Y"]
 rows = [[0, 1], [1, 0]]
 [[swing]]                         # internal reduced-swing nodes (labelled in the layout on li1)
 node = "n1"
-min_swing = 1.2                   # V, enforced by the truth-table check
+min_swing = 1.2                   # V: worst logic 1 minus worst logic 0, enforced by the truth-table check
+follows = "Y"                     # the output whose logic value the node carries ("!Y" if inverted)
 # cells without logic: [dc] instead of [truth], e.g. { HI = "VPWR", LO = "VGND", margin = 0.05 }
 ```
 Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodies are on VPB,
