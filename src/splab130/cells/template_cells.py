@@ -199,15 +199,17 @@ def buf_2(data) -> CellPlan:
     xp = d.sd_contact(c2, p0, p1, None, g.li_hi)
     d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
     d.pin("A", d.li(g.li_edge, ali.y0, ali.x1, ali.y1), "input")
-    _n1_met1(d, g, nn, np_, bli)
+    _n1_met1(d, g, nn, np_, bli, ali)
     return plan
 
 
-def _n1_met1(d: Draw, g: Geometry, n_li: Box, p_li: Box, b_li: Box) -> None:
+def _n1_met1(d: Draw, g: Geometry, n_li: Box, p_li: Box, b_li: Box, a_li: Box) -> None:
     """n1 in met1: an mcon on each drain wire and on the B contact, joined by a C of met1.
 
     The bars run over the strips, a met1 space clear of the rails; the upright runs down the
-    right side through the B contact, so the band between the strips (A's li1) stays open.
+    right side through the B contact, so the band between the strips (A's li1) stays open. The
+    pfet bar also stays a met1 space above the pad of a router's mcon centred on pin A (the router
+    could not reach A when the bar sat 5 nm lower).
     """
     R = d.R
     s, ey = R.mcon_size, R.met1_over_mcon
@@ -215,7 +217,8 @@ def _n1_met1(d: Draw, g: Geometry, n_li: Box, p_li: Box, b_li: Box) -> None:
     lo = g.rail_half + g.met1_space + ey            # lowest mcon bottom above the VGND rail
     hi = d.plan.height - g.rail_half - g.met1_space - ey - s
     yn = max(lo, n_li.y1 - s)                         # near the top of n1's nfet wire
-    yp = min(hi, p_li.y0)                             # near the bottom of n1's pfet wire
+    access = snap(a_li.cy + h + ey + g.met1_space + ey)  # above a router pad on A
+    yp = min(hi, max(p_li.y0, access))                # near the bottom of n1's pfet wire
     x, xb = n_li.cx, b_li.cx
     for y in (yn, yp):
         d.add("mcon", x - h, y, x + h, y + s)

@@ -1,0 +1,49 @@
+"""DEF + cell GDS -> one GDS, with KLayout's LEF/DEF reader (as ORFS's def2stream does, in-process).
+
+The layer map is the platform's KLayout tech (sky130hd.lyt), read at run time. Macros are
+resolved against the cells' own GDS (macro_layouts), so every instance carries the drawn cell,
+not its LEF abstract; a macro without a GDS cell is an error, never an empty box.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import ToolError
+from .library import Library, platform_dir
+
+
+def layout_options(lib: Library, gds_layouts: list) -> kdb.LoadLayoutOptions:
+    tech = kdb.Technology()
+    tech.load(str(platform_dir() / "sky130hd.lyt"))
+    opts = tech.load_layout_options
+    cfg = opts.lefdef_config
+    cfg.lef_files = [str(lib.tech_lef), *map(str, lib.cell_lefs)]
+    cfg.read_lef_with_def = False
+    cfg.macro_layouts = gds_layouts
+    cfg.macro_resolution_mode = 2          # always the GDS cell, never the LEF geometry
+    opts.lefdef_config = cfg
+    return opts
+
+
+def merge(lib: Library, def_path: Path, top: str, out: Path) -> Path:
+    gds_layouts = []
+    for g in lib.gds:
+        ly = kdb.Layout()
+        ly.read(str(g))
+        gds_layouts.append(ly)
+    layout = kdb.Layout()
+    layout.read(str(def_path), layout_options(lib, gds_layouts))
+    top_cell = layout.cell(top)
+    if top_cell is None:
+        raise ToolError(f"{def_path.name}: no top cell {top} after reading the DEF")
+    used = {layout.cell(i).name for i in top_cell.called_cells()}
+    empty = sorted(n for n in used if layout.cell(n).is_empty() and not n.startswith("VIA_"))
+    if empty:
+        raise ToolError(f"merge: cells without layout: {', '.join(empty)}")
+    out_ly = kdb.Layout()
+    out_ly.dbu = layout.dbu
+    out_ly.create_cell(top).copy_tree(top_cell)
+    out_ly.write(str(out))
+    return out

@@ -1,0 +1,127 @@
+"""The block flow (OpenROAD place and route, merged GDS, DRC and LVS) on the kit stand-in,
+with damaged twins: a net's wire removed, a netlist with two inputs swapped, a met1 sliver."""
+from __future__ import annotations
+
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from splab130.pnr import block, checks, library, merge, netlist
+
+TOOLS = ("openroad", "magic", "netgen", "klayout")
+pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in TOOLS), reason="EDA tools not on PATH")
+TOP = "splab130_block"
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    work = tmp_path_factory.mktemp("block")
+    rc = block.main(["--standin", "--work", str(work), "-j", "4"])
+    return work, rc
+
+
+def test_standin_block_passes(routed):
+    work, rc = routed
+    import json
+    summary = json.loads((work / "block.json").read_text())
+    assert rc == 0, summary["results"]
+    assert {r["check"] for r in summary["results"]} == {"magic_drc", "klayout_drc", "lvs"}
+    assert all(r["passed"] for r in summary["results"])
+    assert "openroad" in summary["stages"] and "merge" in summary["stages"]
+
+
+def test_block_has_taps_and_fill(routed):
+    work, _ = routed
+    data = tomllib.loads((Path(block.HERE) / "standin.toml").read_text())
+    ly = kdb.Layout()
+    ly.read(str(work / f"{TOP}.gds"))
+    used = {ly.cell(i).name for i in ly.cell(TOP).called_cells()}
+    assert data["tap"] in used
+    assert used & set(data["fills"])
+    assert {c["name"] for c in data["cells"]} <= used
+
+
+def remove_routing(def_text: str, net: str) -> str:
+    """Drop every routed segment of one net from the DEF's NETS section."""
+    out, in_net = [], False
+    for line in def_text.splitlines():
+        s = line.strip()
+        if s.startswith("- "):
+            in_net = s.split()[1] == net
+        if in_net and re.match(r"\+ ROUTED|NEW ", s):
+            out.append(line.split("+ ROUTED")[0] if "+ ROUTED" in line else "")
+            if s.endswith(";"):
+                out.append("    ;")
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def test_lvs_catches_removed_wire(routed, tmp_path):
+    work, _ = routed
+    lib = library.standin(tmp_path)
+    _, _, insts = netlist.read_verilog(work / f"{TOP}.v")
+    net = insts[0].pins[next(iter(insts[0].pins.keys() - {"A"}))] if len(insts[0].pins) > 1 else None
+    net = net or next(n for n in insts[0].pins.values())
+    broken = tmp_path / "broken.def"
+    broken.write_text(remove_routing((work / f"{TOP}.def").read_text(), net))
+    assert broken.read_text() != (work / f"{TOP}.def").read_text()
+    gds = merge.merge(lib, broken, TOP, tmp_path / "broken.gds")
+    res = checks.lvs(gds, TOP, work / f"{TOP}_schematic.spice", tmp_path / "lvs", {"extract": 120, "netgen": 60})
+    assert not res.passed and not res.error, res
+    # the same flow on the intact DEF matches, so it is the missing wire that fails
+    good = merge.merge(lib, work / f"{TOP}.def", TOP, tmp_path / "good.gds")
+    assert checks.lvs(good, TOP, work / f"{TOP}_schematic.spice", tmp_path / "lvs_good",
+                      {"extract": 120, "netgen": 60}).passed
+
+
+def test_lvs_catches_swapped_inputs(routed, tmp_path):
+    work, _ = routed
+    text = (work / f"{TOP}.v").read_text()
+    m = re.search(r"\.A0\((\w+)\), \.A1\((\w+)\)", text)
+    assert m, "the stand-in netlist has a mux2"
+    swapped = text.replace(m.group(0), f".A0({m.group(2)}), .A1({m.group(1)})")
+    v = tmp_path / "swapped.v"
+    v.write_text(swapped)
+    rc = block.main(["--standin", "--work", str(tmp_path / "w"), "--netlist", str(v),
+                     "--gds", str(work / f"{TOP}.gds"), "--checks", "lvs"])
+    assert rc == 1
+
+
+def add_sliver(src: Path, dst: Path) -> None:
+    """A met1 square far smaller than met1's minimum width, in the routed block's empty corner."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(TOP)
+    top.shapes(ly.layer(68, 20)).insert(kdb.Box(500, 500, 560, 560))
+    ly.write(str(dst))
+
+
+@pytest.mark.parametrize("check", ["magic_drc", "klayout_drc"])
+def test_drc_catches_sliver(routed, tmp_path, check):
+    work, _ = routed
+    bad = tmp_path / "sliver.gds"
+    add_sliver(work / f"{TOP}.gds", bad)
+    fn = getattr(checks, check)
+    res = fn(bad, TOP, tmp_path / check, 300)
+    assert not res.passed and not res.error and res.data["count"] > 0, res
+    assert fn(work / f"{TOP}.gds", TOP, tmp_path / f"{check}_good", 300).passed
+
+
+def test_missing_gds_is_one_line_error(tmp_path, capsys):
+    from splab130.cli import main
+    rc = main(["block", "--standin", "--work", str(tmp_path), "--netlist", str(tmp_path / "no.v")])
+    err = capsys.readouterr().err
+    assert rc == 2 and err.count("\n") == 1 and "no such file" in err
+
+
+def test_unreadable_gds_gives_failed_result(tmp_path):
+    bad = tmp_path / "junk.gds"
+    bad.write_text("not a gds")
+    for fn in (checks.magic_drc, checks.klayout_drc):
+        res = fn(bad, TOP, tmp_path / fn.__name__, 60)
+        assert not res.passed
