@@ -1,6 +1,5 @@
-"""Lab 1 cells through the verify engine: every check on every cell (DRC in tap|cell|tap and in a
-two-row array, LVS against the hand-written CDL, R+C simulation at tt and ss, yield, template,
-kit XOR), and damaged twins the engine must catch."""
+"""Damaged twins of lab 1 cells that the verify engine must catch (the intact cells pass every
+check in test_cells_library.py)."""
 from __future__ import annotations
 
 import dataclasses
@@ -9,10 +8,9 @@ import pytest
 
 from splab130.cells import template_cells
 from splab130.cells.backends import gdstk_backend
-from splab130.cells.library import all_cells, load
+from splab130.cells.library import load
 from splab130.verify.runner import check_cell
 
-LAB1 = [c.short for c in all_cells(1)]
 
 
 @pytest.fixture(scope="module")
@@ -27,15 +25,6 @@ def _checked(plan, data, tmp_path, tap_gds, checks=None):
     gdstk_backend.render(plan, gds)
     return {r.check: r for r in check_cell(gds, plan.name, data.toml, tmp_path / "work", checks=checks,
                                            jobs=4, cdl=data.cdl, tap_gds=tap_gds)}
-
-
-@pytest.mark.parametrize("short", LAB1)
-def test_cell_passes_every_check(short, tmp_path, tap_gds):
-    data = load(short)
-    res = _checked(template_cells.plan(data), data, tmp_path, tap_gds)
-    assert set(res) == {"magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"}
-    failed = [r.line() + " " + "; ".join(r.details[:3]) for r in res.values() if not r.passed]
-    assert not failed, "\n".join(failed)
 
 
 def test_twin_with_gate_on_a_contact_fails_drc(tmp_path, tap_gds):

@@ -6,23 +6,21 @@ Magic full DRC (in the verify runner's tapped and abutted contexts, each path wi
 Each check also meets a damaged twin: inv_1's plan damaged in one way, rendered by the PDKMaster
 path only, which that check must catch while the others still hold.
 
-The manifest is built here (`python -m splab130 cells`) when it is missing or older than the
-cell sources; a lock keeps parallel test workers from building it twice.
+The manifest is built here (cells.build.ensure_built) when it is missing or older than the cell
+sources.
 """
 from __future__ import annotations
 
 import dataclasses
-import fcntl
 import json
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
+from splab130.cells.build import ensure_built
 from splab130.cells.plan import Box, CellPlan
 from splab130.errors import InputError
 from splab130.rules import LAYERS, rules
@@ -33,45 +31,19 @@ from splab130.verify.runner import check_cell
 ROOT = Path(__file__).resolve().parents[1]
 # SPLAB130_MANIFEST: check another build's manifest (paths in it are relative to the repo root)
 MANIFEST = Path(os.environ.get("SPLAB130_MANIFEST", ROOT / "build" / "manifest.json"))
-SOURCES = [ROOT / "src" / "splab130" / "cells", ROOT / "src" / "splab130" / "rules"]
 PATHS = ("gdstk", "pdkmaster")
 TAP = "splab130__tap"
-BUILD_TIMEOUT = 600
 
 
 # ------------------------------------------------------------------ the manifest
-def _stale() -> bool:
-    if not MANIFEST.is_file():
-        return True
-    built = MANIFEST.stat().st_mtime
-    return any(p.stat().st_mtime > built for d in SOURCES for p in d.rglob("*")
-               if p.suffix in (".py", ".toml") and p.is_file())
-
-
 def manifest() -> dict:
     """The manifest's cells; the default one is (re)built first if older than the cell sources."""
     if "SPLAB130_MANIFEST" not in os.environ:
-        lock = ROOT / "build" / ".manifest.lock"
-        lock.parent.mkdir(exist_ok=True)
-        with open(lock, "w") as fh:
-            fcntl.flock(fh, fcntl.LOCK_EX)
-            if _stale():
-                _build()
+        ensure_built()
     try:
         return json.loads(MANIFEST.read_text())["cells"]
     except (OSError, ValueError, KeyError) as e:
         raise InputError(f"{MANIFEST}: no usable manifest ({e})") from None
-
-
-def _build() -> None:
-    try:
-        run = subprocess.run([sys.executable, "-m", "splab130", "cells"], cwd=ROOT, timeout=BUILD_TIMEOUT,
-                             capture_output=True, text=True)
-    except subprocess.TimeoutExpired:
-        raise InputError(f"`python -m splab130 cells` took over {BUILD_TIMEOUT} s") from None
-    if run.returncode != 0:
-        last = (run.stderr.strip().splitlines() or ["no output"])[-1]
-        raise InputError(f"`python -m splab130 cells` failed: {last}")
 
 
 CELLS = manifest()

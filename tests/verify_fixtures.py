@@ -7,11 +7,7 @@ small cells drawn by verify_cells stand in. Either way every file is generated a
 """
 from __future__ import annotations
 
-import fcntl
-import importlib.util
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -26,16 +22,9 @@ ASYMMETRIC = [("splab130__gdi_f1", "A", "B"), ("splab130__mux2_1", "A0", "S")]
 
 
 def _build_library() -> None:
-    """`python -m splab130 cells` once for all xdist workers (a file lock), if it can build."""
-    if MANIFEST.is_file() or importlib.util.find_spec("splab130.cells.build") is None:
-        return
-    lock = ROOT / "build" / ".cells.lock"
-    lock.parent.mkdir(exist_ok=True)
-    with open(lock, "w") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
-        if not MANIFEST.is_file():
-            subprocess.run([sys.executable, "-m", "splab130", "cells"], cwd=ROOT, timeout=600,
-                           capture_output=True)
+    """The project's library, built once for all xdist workers if stale."""
+    from splab130.cells.build import ensure_built
+    ensure_built()
 
 
 def _real(name: str) -> dict | None:

@@ -9,7 +9,6 @@ import argparse
 import json
 import os
 import time
-from pathlib import Path
 
 from .cells import build as cells_build
 from .cells.library import load

@@ -7,15 +7,18 @@ build/cells/<path>/<name>.gds and writes build/manifest.json (docs/interfaces.md
 from __future__ import annotations
 
 import argparse
+import fcntl
 import importlib
 import json
 import os
+import subprocess
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, TimeoutError as FutureTimeout, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import InputError
+from ..errors import InputError, ToolError
 from . import backends
 from .library import CellData, all_cells, load
 
@@ -101,9 +104,41 @@ def manifest(cells: list[CellData], built: list[Built]) -> dict:
     return out
 
 
+MANIFEST = BUILD / "manifest.json"
+SOURCES = (Path(__file__).parent, Path(__file__).parents[1] / "rules")   # what a cell is drawn from
+
+
+def stale(manifest: Path = MANIFEST) -> bool:
+    """The manifest is missing or older than a generator, a cell's data or the rule tables."""
+    if not manifest.is_file():
+        return True
+    newest = max((p.stat().st_mtime for d in SOURCES for p in d.rglob("*")
+                  if p.is_file() and "__pycache__" not in p.parts), default=0)
+    return newest > manifest.stat().st_mtime
+
+
+def ensure_built(jobs: int | None = None) -> Path:
+    """Build the library if stale, one builder at a time (parallel tests and grades share build/)."""
+    BUILD.mkdir(exist_ok=True)
+    with open(BUILD / ".cells.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stale():
+            log = BUILD / "cells_build.log"
+            cmd = [sys.executable, "-m", "splab130", "cells", "-j", str(jobs or os.cpu_count() or 2)]
+            try:
+                run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=TASK_TIMEOUT * 4)
+            except subprocess.TimeoutExpired:
+                raise ToolError(f"building the cells took over {TASK_TIMEOUT * 4:.0f} s") from None
+            log.write_text(run.stdout + run.stderr)
+            if run.returncode != 0:
+                last = (run.stdout.strip().splitlines() or ["no output"])[-1]
+                raise ToolError(f"building the cells failed (see {log}): {last}")
+    return MANIFEST
+
+
 def write_manifest(data: dict, path: Path | None = None) -> Path:
     """Merge into an existing manifest so a partial build (some cells, one path) keeps the rest."""
-    path = BUILD / "manifest.json" if path is None else path
+    path = MANIFEST if path is None else path
     old: dict = {}
     if path.is_file():
         try:

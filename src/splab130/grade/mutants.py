@@ -160,7 +160,41 @@ def _net_shapes(ly: kdb.Layout, top: kdb.Cell, net: str, layer: str) -> kdb.Regi
     return l2n.shapes_of_net(found, reg[layer], True)
 
 
-MUTATORS = {"swap_labels": swap_labels, "move_pin_off": move_pin_off,
+def space_cut(src: Path, cell: str, dst: Path, layer: str = "li1", short_by: float = 0.03) -> Path:
+    """Add one legal-size shape on `layer` a spacing rule minus `short_by` from the cell's own shapes."""
+    R = rules()
+    key = {"li1": ("li_space", "li_width", "li_area"), "met1": ("met1_space", "met1_width", "met1_area")}[layer]
+    space, width, area = (R[k] for k in key)
+    ly, top = _open(src, cell)
+    um = lambda v: int(round(v / ly.dbu))  # noqa: E731
+    shapes = kdb.Region(top.begin_shapes_rec(_layer(ly, layer))).merged()
+    bad, w = um(space - short_by), um(width)
+    h = um(max(2 * width, area / width + 0.01))
+    too_near, near = shapes.sized(bad - 1), shapes.sized(bad + um(0.01))
+    inner = _free_spot_box(ly, top)
+    step = um(rules().template["grid"]["manufacturing"])
+    for y in range(inner.bottom, inner.top - h, step * 4):
+        for x in range(inner.left, inner.right - w, step * 4):
+            cand = kdb.Region(kdb.Box(x, y, x + w, y + h))
+            if (cand & too_near).is_empty() and not (cand & near).is_empty() \
+                    and not (shapes + cand).space_check(um(space)).is_empty():
+                top.shapes(_layer(ly, layer)).insert(kdb.Box(x, y, x + w, y + h))
+                ly.write(str(dst))
+                return dst
+    raise InputError(f"{cell}: no place to put a {layer} shape too close to another")
+
+
+def _free_spot_box(ly: kdb.Layout, top: kdb.Cell) -> kdb.Box:
+    """The cell's outline less the rails: where a damage may add a shape."""
+    box = top.bbox()
+    bound = kdb.Region(top.begin_shapes_rec(_layer(ly, "prBoundary")))
+    if not bound.is_empty():
+        box = bound.bbox()
+    rail = int(round(rules().template["row"]["rail_width"] / ly.dbu))
+    return kdb.Box(box.left, box.bottom + rail, box.right, box.top - rail)
+
+
+MUTATORS = {"space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
             "single_licon": single_licon, "open_node": open_node}
 
 

@@ -4,20 +4,17 @@ and grades the built GDS like any student's folder.
 """
 from __future__ import annotations
 
-import fcntl
 import json
 import os
 import shutil
-import sys
 import tomllib
 from pathlib import Path
 
-from ..errors import InputError, ToolError
-from . import tools
+from ..errors import InputError
+from ..cells.build import MANIFEST, ensure_built
 from .labdata import Lab, build_dir, repo_root
 
 MARKER = "REFERENCE"
-BUILD_TIMEOUT_S = 900.0
 
 
 def is_reference(sub: Path) -> bool:
@@ -31,42 +28,14 @@ def marker(sub: Path) -> dict:
         raise InputError(f"{sub / MARKER}: not valid TOML ({e})") from None
 
 
-def manifest_path() -> Path:
-    return build_dir() / "manifest.json"
-
-
-def stale(manifest: Path) -> bool:
-    """The manifest is older than any file of the cells package (generators or cell data)."""
-    if not manifest.is_file():
-        return True
-    cells_src = Path(__file__).resolve().parents[1] / "cells"
-    newest = max((p.stat().st_mtime for p in cells_src.rglob("*") if p.is_file() and "__pycache__" not in p.parts), default=0)
-    return newest > manifest.stat().st_mtime
-
-
-def build_cells(jobs: int) -> None:
-    log = build_dir() / "grade" / "cells_build.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    res = tools.run([sys.executable, "-m", "splab130", "cells", "-j", str(jobs)], repo_root(), BUILD_TIMEOUT_S, log=log)
-    if res.returncode != 0:
-        last = (res.stdout.strip().splitlines() or ["no output"])[-1]
-        raise ToolError(f"building the reference cells failed (see {log}): {last}")
-
-
 def ensure_cells(jobs: int) -> None:
-    """Build the cells if the manifest is stale; one builder at a time (parallel tests, parallel grades)."""
-    lock = build_dir() / "grade" / ".cells.lock"
-    lock.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock, "w") as fh:
-        fcntl.flock(fh, fcntl.LOCK_EX)
-        if stale(manifest_path()):
-            build_cells(jobs)
+    ensure_built(jobs)
 
 
 def reference_folder(lab: Lab, sub: Path, jobs: int) -> Path:
     """Build (if needed) and gather the lab's reference GDS into build/grade/reference/labN/<backend>/."""
     backend = marker(sub).get("backend", "gdstk")
-    manifest = manifest_path()
+    manifest = MANIFEST
     ensure_cells(jobs)
     cells = json.loads(manifest.read_text()).get("cells", {})
     out = build_dir() / "grade" / "reference" / f"lab{lab.number}" / backend

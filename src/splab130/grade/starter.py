@@ -19,7 +19,8 @@ from ..errors import InputError
 from ..rules import rules
 from .labdata import Lab, build_dir, load_lab, repo_root
 from .magic_io import gds_to_mag
-from .reference import ensure_cells, manifest_path
+from ..cells.build import MANIFEST
+from .reference import ensure_cells
 
 BACKEND = "gdstk"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -77,9 +78,9 @@ def frame_of(ref: gdstk.Cell, name: str, height: float, signal: set[str]) -> gds
 
 
 def _reference(cell: str) -> tuple[gdstk.Cell, dict]:
-    entry = json.loads(manifest_path().read_text())["cells"].get(cell)
+    entry = json.loads(MANIFEST.read_text())["cells"].get(cell)
     if not entry:
-        raise InputError(f"{cell}: not in {manifest_path()} (run make cells)")
+        raise InputError(f"{cell}: not in {MANIFEST} (run make cells)")
     lib = gdstk.read_gds(str(repo_root() / entry["gds"][BACKEND]))
     top = next((c for c in lib.top_level() if c.name == entry["top"][BACKEND]), None)
     if top is None:
