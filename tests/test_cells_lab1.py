@@ -11,7 +11,7 @@ from splab130.cells import build, template_cells
 from splab130.cells.backends import gdstk_backend
 from splab130.cells.backends.plan_nets import assign_nets
 from splab130.cells.library import all_cells, load, port_mismatches, verilog_mismatches
-from splab130.cells.plan import Box, Pin
+from splab130.cells.plan import Box
 from splab130.cells.report import kit_sizes
 from splab130.errors import InputError
 from splab130.rules import rules

@@ -5,7 +5,6 @@ CDL, the R+C extraction against its truth table (or DC test) at tt and ss, yield
 from __future__ import annotations
 
 import json
-from pathlib import Path
 
 import pytest
 

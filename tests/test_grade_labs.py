@@ -2,7 +2,6 @@
 loses exactly the criteria its lab marks for it, and the starter scores only what it honestly meets."""
 from __future__ import annotations
 
-import importlib.util
 import json
 import shutil
 
@@ -10,16 +9,10 @@ import pytest
 
 from splab130.grade import mutants, starter
 from splab130.grade.grader import Options, grade
-from splab130.grade.labdata import labs_dir, load_lab
+from splab130.grade.labdata import available_labs, labs_dir, load_lab
 from splab130.grade.reference import reference_folder
 
-TOOLS = ("magic", "netgen", "ngspice", "klayout")
-pytestmark = [
-    pytest.mark.skipif(any(shutil.which(t) is None for t in TOOLS), reason="needs the EDA tools"),
-    pytest.mark.skipif(importlib.util.find_spec("splab130.cells.build") is None,
-                       reason="needs the cell generators (splab130.cells.build)"),
-]
-LABS = [1, 2, 3]
+LABS = available_labs()
 MUTANTS = [(n, m) for n in LABS for m in load_lab(n).mutants]
 
 

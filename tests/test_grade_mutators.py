@@ -11,7 +11,6 @@ from splab130.grade import mutants
 from splab130.rules import rules
 
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-pytestmark = pytest.mark.skipif(not KIT_GDS.is_file(), reason="needs the kit's standard-cell GDS")
 
 
 def kit_cell(name: str, tmp_path: Path) -> Path:

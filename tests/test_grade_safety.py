@@ -4,10 +4,8 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 from pathlib import Path
 
-import pytest
 
 import grade_gds as G
 from splab130.grade import grader
@@ -15,7 +13,6 @@ from splab130.grade.labdata import load_lab
 from splab130.grade.magic_io import gds_to_mag
 
 TESTS = Path(__file__).resolve().parent
-pytestmark = pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 LAB = """
 lab = 98
 title = "safety"
@@ -73,7 +70,6 @@ def test_mag_pointing_at_another_file_is_stripped(tmp_path):
     assert x1 - x0 < 2.0     # the cell's own drawing, not the 9.2 um file it pointed at
 
 
-@pytest.mark.skipif(any(shutil.which(t) is None for t in ("netgen", "ngspice", "klayout")), reason="needs the EDA tools")
 def test_absurdly_small_tool_timeout_fails_checks_not_the_grade(tmp_path):
     lab = load_lab(2).only("splab130__mux2_1")
     sub = tmp_path / "sub"

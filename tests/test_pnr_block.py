@@ -3,7 +3,6 @@ with damaged twins: a net's wire removed, a netlist with two inputs swapped, a m
 from __future__ import annotations
 
 import re
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -12,8 +11,6 @@ import pytest
 
 from splab130.pnr import block, checks, library, merge, netlist
 
-TOOLS = ("openroad", "magic", "netgen", "klayout")
-pytestmark = pytest.mark.skipif(any(shutil.which(t) is None for t in TOOLS), reason="EDA tools not on PATH")
 TOP = "splab130_block"
 
 

@@ -1,7 +1,6 @@
 """The block netlist: every logic cell once, all connected, and its SPICE conversion."""
 from __future__ import annotations
 
-from pathlib import Path
 
 import pytest
 

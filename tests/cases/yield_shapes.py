@@ -74,7 +74,6 @@ def double_cut_case(dc_id: str, cuts: int) -> Path:
         shapes = [("diff", (0, 0, L, W)), ("nsdm", (0, 0, L, W))]
     else:
         shapes = [("li1", (0, 0, L, W)), ("met1", (0, 0, L, W))]
-    x = dc.along
     for i in range(cuts):
         x0 = dc.along + i * (dc.size + dc.space)
         shapes.append((dc.cut, (x0, dc.across, x0 + dc.size, dc.across + dc.size)))

@@ -36,6 +36,8 @@ class GdiNets:
 FUNCTIONS = {
     "gdi_f1": GdiNets(gate="B", n_src="VGND", p_src="A"),
     "gdi_f2": GdiNets(gate="A", n_src="B", p_src="VPWR"),
+    # lab 5: the GDI multiplexer, n1 = S ? A1 : A0 (both levels reduced), restored by the same two inverters
+    "gdi_mux2_1": GdiNets(gate="S", n_src="A1", p_src="A0"),
 }
 
 
@@ -85,6 +87,7 @@ def plan(data) -> CellPlan:
     except KeyError:
         raise ValueError(f"gdi family has no cell {data.short}") from None
     plan = _new(data)
+    out = data.outputs[0]            # Y (lab 3) or X (lab 5: the kit's mux2 names it X)
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R
     m, e, ls, le = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space, R.li_over_licon_1dir
@@ -107,6 +110,11 @@ def plan(data) -> CellPlan:
     # ---- G: contact left of gG, low when the pin column c0 carries P (above), high otherwise
     g_low = nets.p_src != "VPWR"
     yg = snap(gn1 + R.polycont_to_diff + m) if g_low else snap(gp0 - R.polycont_to_pdiff - m)
+    n_li = None
+    if g_low and nets.n_src != "VGND":
+        # both sources are pins (the mux): G's li keeps a li space above N's contact wire
+        n_li = d.sd_contact(x.c0, gn0, gn1, g.li_lo, None)
+        yg = max(yg, snap_up(n_li.y1 + ls + m + le))
     xg = max(g.npc_edge, x.c0)
     gpad, gli = d.poly_contact(xg, yg, li_wide=False, pad_wide=False)
     d.poly(gpad.x0, gpad.y0, x.gG + R.poly_width / 2, gpad.y1)
@@ -119,8 +127,8 @@ def plan(data) -> CellPlan:
     if nets.n_src == "VGND":
         d.sd_contact(x.c0, gn0, gn1, None, g_pin.y0 - ls, li_to=(-g.li_rail_half, None), li_wide=True)
     else:
-        s = d.sd_contact(x.c0, gn0, gn1, g.li_lo, None)
-        d.pin(nets.n_src, d.li_col(x.c0, s.y0, g_pin.y0 - ls), "input")
+        s = n_li or d.sd_contact(x.c0, gn0, gn1, g.li_lo, None)
+        d.pin(nets.n_src, d.li_col(x.c0, s.y0, max(s.y1, g_pin.y0 - ls)), "input")
     if nets.p_src == "VPWR":
         d.sd_contact(x.c0, gp0, gp1, g_pin.y1 + ls, None, li_to=(None, top + g.li_rail_half), li_wide=True)
     else:
@@ -158,8 +166,8 @@ def plan(data) -> CellPlan:
     if yo < on1 + R.polycont_to_diff + m - 1e-6:
         raise ValueError(f"{plan.name}: no room for the n2 contact between the output rows")
     opad, oli = d.poly_contact(x.gO, yo, li_wide=False, pad_wide=False)
-    d.gate("NO", "nfet", x.gO, on0, on1, "Y", "n2", "VGND", cap_hi=opad.y0)
-    d.gate("PO", "pfet", x.gO, op0, op1, "Y", "n2", "VPWR", cap_lo=opad.y1)
+    d.gate("NO", "nfet", x.gO, on0, on1, out, "n2", "VGND", cap_hi=opad.y0)
+    d.gate("PO", "pfet", x.gO, op0, op1, out, "n2", "VPWR", cap_lo=opad.y1)
     # two cuts where the rows allow: the bars enclose their cuts sideways near the rails
     b2n = d.sd_contact(x.c2, on0, on1, g.li_lo, None, li_wide=True)
     b2p = d.sd_contact(x.c2, op0, op1, None, g.li_hi)
@@ -170,7 +178,7 @@ def plan(data) -> CellPlan:
     d.sd_contact(x.c3, op0, op1, oli.y1 + ls, None, li_to=(None, top + g.li_rail_half), li_wide=True)
     yn = d.sd_contact(x.c4, on0, on1, g.li_lo, None, li_wide=True)
     yp = d.sd_contact(x.c4, op0, op1, None, g.li_hi)
-    d.pin("Y", d.li_col(x.c4, yn.y0, yp.y1), "output")
+    d.pin(out, d.li_col(x.c4, yn.y0, yp.y1), "output")
     return plan
 
 

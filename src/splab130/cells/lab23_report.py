@@ -1,4 +1,5 @@
-"""reports/lab23.md: the lab 2 (transmission-gate) and lab 3 (GDI) cells beside the kit.
+"""reports/lab<NN>.md: the cells of a list of labs beside the kit (lab23.md: labs 2 and 3,
+lab456.md: labs 4 to 6).
 
 For each cell: size and area (ours from the plan, the kit's from its LEF at run time), licon and
 mcon counts (ours and the kit neighbour's, counted in the GDS files), the checks' verdicts, and the
@@ -6,7 +7,8 @@ reduced-swing nodes at tt and ss as the truth-table check measures them (the wor
 the node should be 1 minus the worst while it should be 0), which is where a GDI node's threshold
 loss shows.
 
-    python -m splab130.cells.lab23_report [--out reports/lab23.md] [--jobs 4]
+    python -m splab130.cells.lab23_report [--labs 2 3] [--out reports/lab23.md] [--jobs 4]
+    python -m splab130.cells.lab23_report --labs 4 5 6        # reports/lab456.md
 """
 from __future__ import annotations
 
@@ -25,9 +27,12 @@ from .build import BUILD, ROOT, plan_of
 from .library import CellData, all_cells, load
 from .report import kit_sizes
 
-LABS = (2, 3)
+LABS = (2, 3)          # the default lab list
+# report titles by lab list; other lists get a generic title
+TITLES = {(2, 3): "Lab 2 and lab 3 cells: transmission-gate muxes and GDI F1 / F2",
+          (4, 5, 6): "Labs 4 to 6: GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2"}
 CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
-WORK = BUILD / "lab23"
+WORK = BUILD / "lab23"   # labs 2 and 3; other lists work in BUILD / "lab<NN>"
 
 
 def kit_gds() -> Path:
@@ -59,20 +64,24 @@ def read_gds(path: Path) -> kdb.Layout:
     return ly
 
 
-def measure(data: CellData, tap_gds: Path, jobs: int) -> dict:
+def work_dir(labs) -> Path:
+    return WORK if tuple(labs) == LABS else BUILD / ("lab" + "".join(str(n) for n in labs))
+
+
+def measure(data: CellData, tap_gds: Path, jobs: int, work: Path = WORK) -> dict:
     plan = plan_of(data)
-    gds = WORK / "gds" / f"{data.name}.gds"
+    gds = work / "gds" / f"{data.name}.gds"
     render(plan, gds)
-    results = check_cell(gds, data.name, data, WORK / "work" / data.short, checks=CHECKS, jobs=jobs,
+    results = check_cell(gds, data.name, data, work / "work" / data.short, checks=CHECKS, jobs=jobs,
                          tap_gds=tap_gds)
     res = {r.check: r for r in results}
     return {"data": data, "plan": plan, "cuts": count_cuts(read_gds(gds), data.name), "checks": res}
 
 
-def _tap(jobs: int) -> Path:
+def _tap(jobs: int, work: Path = WORK) -> Path:
     """The project's tap cell, drawn here so the report does not depend on a prior `make cells`."""
     tap = load("tap")
-    path = WORK / "gds" / f"{tap.name}.gds"
+    path = work / "gds" / f"{tap.name}.gds"
     render(plan_of(tap), path)
     return path
 
@@ -101,9 +110,11 @@ def _devices(d: CellData) -> str:
     return ", ".join(f"{k} {v['w']}/{v['l']}" for k, v in d.devices.items())
 
 
-def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict) -> Path:
-    lines = ["# Lab 2 and lab 3 cells: transmission-gate muxes and GDI F1 / F2", "",
-             "Written by `python -m splab130.cells.lab23_report` from the gdstk path's GDS; kit areas from "
+def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict, labs=LABS) -> Path:
+    labs = tuple(labs)
+    title = TITLES.get(labs, "Cells of labs " + ", ".join(str(n) for n in labs))
+    lines = [f"# {title}", "",
+             f"Written by `python -m splab130.cells.lab23_report --labs {' '.join(str(n) for n in labs)}` from the gdstk path's GDS; kit areas from "
              "the kit LEF and kit contact counts from the kit GDS, read when this report was written.", "",
              "| cell | size (um) | area (um2) | licon | mcon | nearest kit cell | kit area (um2) | kit licon | kit mcon |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -127,13 +138,15 @@ def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict) -> Path:
     lines += ["", "## Cells", ""]
     lines += [f"- **{m['data'].name}** ({_devices(m['data'])}): {m['data'].description}. "
               f"Nearest kit cell {m['data'].nearest_kit}." for m in measured]
-    lines += NOTES
+    notes = [n for lab in labs for n in NOTES.get(lab, [])]
+    lines += (["", "## Notes", ""] + notes) if notes else []
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
 
 
-NOTES = ["", "## Notes", "",
+# notes by lab, printed under the report's Notes for the labs it covers
+NOTES = {3: [
          "- GDI F1 and F2 have no exact kit neighbour: the kit builds no cell around a GDI node. "
          "F1 (Y = A & !B) is the function of and2b (X = !A_N & B with A_N = B, B = A) and F2 "
          "(Y = !A | B) that of or2b (X = A | !B_N with A = B, B_N = A); both kit cells are static CMOS "
@@ -141,24 +154,35 @@ NOTES = ["", "## Notes", "",
          "plus two inverters (6 transistors, 6 sites).",
          "- Bodies: every nfet on VNB and every pfet on VPB (not the GDI paper's body-to-source tie): "
          "a standard-cell row has one well per type, tied by the tap cells.",
-         ]
+         ],
+         5: [
+         "- GDI MUX2 against the kit's mux2_1: the GDI pair needs no select inverter and no second "
+         "pass device per input (6 transistors against the transmission-gate mux's 10), at the price of "
+         "an n1 that loses a threshold at both ends; the two-inverter buffer restores it. Its worst 0 "
+         "is the level the pfet leaves A0's 0 at, its worst 1 the level the nfet leaves A1's 1 at.",
+         "- Bodies: every nfet on VNB and every pfet on VPB, as in lab 3.",
+         ]}
 
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m splab130.cells.lab23_report")
-    ap.add_argument("--out", type=Path, default=ROOT / "reports" / "lab23.md")
+    ap.add_argument("--labs", type=int, nargs="+", default=list(LABS), help="labs to report (default 2 3)")
+    ap.add_argument("--out", type=Path, help="default reports/lab<NN>.md (e.g. lab23.md)")
     ap.add_argument("--jobs", type=int, default=4)
     args = ap.parse_args(argv)
-    cells = [c for lab in LABS for c in all_cells(lab)]
+    labs = tuple(args.labs)
+    out = args.out or ROOT / "reports" / ("lab" + "".join(str(n) for n in labs) + ".md")
+    cells = [c for lab in labs for c in all_cells(lab)]
     if not cells:
-        raise InputError("no lab 2 or lab 3 cells in the library")
-    tap = _tap(args.jobs)
+        raise InputError(f"no cells of labs {', '.join(str(n) for n in labs)} in the library")
+    work = work_dir(labs)
+    tap = _tap(args.jobs, work)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        measured = list(pool.map(lambda c: measure(c, tap, max(1, args.jobs // 2)), cells))
+        measured = list(pool.map(lambda c: measure(c, tap, max(1, args.jobs // 2), work), cells))
     kit_layout = read_gds(kit_gds())
     kit_cuts = {c.nearest_kit: count_cuts(kit_layout, c.nearest_kit) for c in cells
                 if kit_layout.cell(c.nearest_kit) is not None}
-    print(f"wrote {write(args.out, measured, kit_sizes(), kit_cuts)}")
+    print(f"wrote {write(out, measured, kit_sizes(), kit_cuts, labs)}")
     return 0
 
 

@@ -65,6 +65,16 @@ class Pin:
     direction: str       # input, output, inout
     use: str = "signal"  # signal, power, ground; "internal": a node label (text only, no pin shape, not a port)
 
+    @property
+    def label_at(self) -> tuple[float, float]:
+        """The label's point: the box centre on the manufacturing grid, so every writer rounds alike."""
+        return _on_grid(self.box.cx), _on_grid(self.box.cy)
+
+
+def _on_grid(v: float) -> float:
+    from ..rules import GRID
+    return round(round(v / GRID) * GRID, 6)
+
 
 @dataclass
 class CellPlan:

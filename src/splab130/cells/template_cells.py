@@ -74,7 +74,7 @@ def inv_1(data) -> CellPlan:
     """S | A | Y: source column left of the gate, output column right, A contact left in the middle."""
     plan, _ = _new(data, 3)
     g = logic_frame(plan)
-    d, R = Draw(plan, g), g.R
+    d = Draw(plan, g)
     n0, n1, p0, p1 = _bands(g, plan.name, _w(data, "nfet"), _w(data, "pfet"))
     xg = plan.width / 2
     c0, c1 = xg - g.cg, xg + g.cg

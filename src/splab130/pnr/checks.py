@@ -4,7 +4,6 @@ never raises: a tool that fails gives a failed result with a one-line error."""
 from __future__ import annotations
 
 import json
-import os
 import re
 import time
 import xml.etree.ElementTree as ET

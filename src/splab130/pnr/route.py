@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import re
-import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path

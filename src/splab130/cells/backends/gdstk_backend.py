@@ -58,7 +58,7 @@ def build_cell(plan: CellPlan) -> gdstk.Cell:
             raise InputError(f"{plan.name}: pin {p.name} on {p.layer}, which has no label layer")
         if pin is not None and p.use != "internal":     # internal: a node name only, not a port
             cell.add(_rect(p.box, pin))
-        cell.add(gdstk.Label(p.name, (p.box.cx, p.box.cy), layer=text[0], texttype=text[1]))
+        cell.add(gdstk.Label(p.name, p.label_at, layer=text[0], texttype=text[1]))
     return cell
 
 

@@ -249,7 +249,7 @@ def _add_missing(ly, top, plan: CellPlan) -> None:
             raise InputError(f"{plan.name}: pin {p.name} on {p.layer}, which has no label layer")
         if pin is not None and p.use != "internal":     # internal: a node name only, not a port
             top.shapes(ly.layer(*pin)).insert(_dbox(p.box))
-        top.shapes(ly.layer(*text)).insert(kdb.DText(p.name, p.box.cx, p.box.cy))
+        top.shapes(ly.layer(*text)).insert(kdb.DText(p.name, *p.label_at))
 
 
 def _kit_layer(name: str, purpose: str):

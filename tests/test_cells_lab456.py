@@ -1,0 +1,205 @@
+"""Labs 4 to 6 (GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2): data, plans, every check.
+
+Cells present in the library are drawn from their plans at test time into tmp_path (both generator
+paths) and run through the verification engine; damaged twins of the same plans show the checks
+see our faults. Signal pins must be reachable by a router's li1-to-met1 via without a met1
+spacing violation against the cell's own met1 (the OpenROAD block needs it).
+"""
+from __future__ import annotations
+
+import dataclasses
+import itertools
+import re
+from pathlib import Path
+
+import pytest
+
+from splab130.cells.backends.gdstk_backend import render
+from splab130.cells.build import plan_of
+from splab130.cells.lab23_report import count_cuts, read_gds
+from splab130.cells.library import all_cells, load
+from splab130.cells.plan import Box
+from splab130.cells.report import kit_sizes
+from splab130.rules import rules
+from splab130.verify.runner import check_cell
+
+LABS = (4, 5, 6)
+CELLS = [c.short for lab in LABS for c in all_cells(lab)]
+# the stated functions, written out independently of the cell data
+FUNCTION = {
+    "gdi_and2_1": lambda A, B: A & B,
+    "gdi_or2_1": lambda A, B: A | B,
+    "gdi_mux2_1": lambda A0, A1, S: A1 if S else A0,
+    "xor2_1": lambda A, B: A ^ B,
+    "xnor2_1": lambda A, B: 1 - (A ^ B),
+}
+ALL_CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
+
+
+@pytest.fixture(scope="module")
+def tap_gds(tmp_path_factory) -> Path:
+    path = tmp_path_factory.mktemp("tap") / "splab130__tap.gds"
+    render(plan_of(load("tap")), path)
+    return path
+
+
+def test_labs_have_cells():
+    assert "gdi_mux2_1" in CELLS
+    assert set(CELLS) <= set(FUNCTION)
+
+
+# ------------------------------------------------------------------------------ data
+@pytest.mark.parametrize("short", CELLS)
+def test_truth_table_is_the_stated_function(short):
+    d = load(short)
+    rows = {tuple(r[:len(d.inputs)]): r[len(d.inputs):] for r in d.truth["rows"]}
+    assert d.truth["columns"] == d.inputs + d.outputs
+    for bits in itertools.product((0, 1), repeat=len(d.inputs)):
+        assert rows[bits] == [FUNCTION[short](*bits)], bits
+
+
+@pytest.mark.parametrize("short", CELLS)
+def test_cdl_ports_bodies_and_sizes_follow_the_data(short):
+    d = load(short)
+    text = d.cdl.read_text()
+    ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
+    devs = re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([0-9.]+)", text, re.M)
+    assert ports == d.ports
+    assert ports[-1] == d.outputs[0] and ports[-5:-1] == ["VGND", "VNB", "VPB", "VPWR"]
+    widths = {float(v["w"]) for v in d.devices.values()}
+    assert devs
+    for _, _, _, body, model, w in devs:
+        assert body == ("VNB" if model.endswith("nfet_01v8") else "VPB")
+        assert model in (rules().template["row"]["device_nfet"], rules().template["row"]["device_pfet"])
+        assert float(w) in widths
+
+
+@pytest.mark.parametrize("short", CELLS)
+def test_plan_site_grid_area_and_swing_labels(short):
+    d = load(short)
+    p = plan_of(d)
+    site = rules().template["row"]["site_width"]
+    assert abs(p.width / site - round(p.width / site)) < 1e-6
+    kw, kh = kit_sizes()[d.nearest_kit]
+    assert p.width * p.height <= kw * kh + 1e-6
+    labels = {q.name for q in p.pins if q.use == "internal" and q.layer == "li1"}
+    assert d.swing and {s["node"] for s in d.swing} <= labels
+
+
+# ------------------------------------------------------------------------------ router access
+def _space(a: Box, b: Box) -> float:
+    dx = max(0.0, max(a.x0, b.x0) - min(a.x1, b.x1))
+    dy = max(0.0, max(a.y0, b.y0) - min(a.y1, b.y1))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def access_points(plan, pin: str) -> list[Box]:
+    """Router pads (mcon plus met1 at 0.03/0.06, either way round) on the pin's li1 that keep the
+    kit's met1 space from every met1 shape of the cell."""
+    R = rules()
+    s, e1, e2, sp = R.mcon_size, R.met1_over_mcon, R.met1_over_mcon_1dir, R.met1_space
+    box = next(q.box for q in plan.pins if q.name == pin)
+    met1 = plan.shapes.get("met1", [])
+    step = 0.005
+    out = []
+    nx = int((box.w - s) / step + 1e-6) + 1
+    ny = int((box.h - s) / step + 1e-6) + 1
+    for i, j in itertools.product(range(max(nx, 0)), range(max(ny, 0))):
+        x0, y0 = box.x0 + i * step, box.y0 + j * step
+        for ex, ey in ((e1, e2), (e2, e1)):
+            pad = Box(x0 - ex, y0 - ey, x0 + s + ex, y0 + s + ey)
+            if all(_space(pad, m) >= sp - 1e-6 for m in met1):
+                out.append(pad)
+    return out
+
+
+@pytest.mark.parametrize("short", CELLS)
+def test_every_signal_pin_has_router_access(short):
+    d = load(short)
+    p = plan_of(d)
+    for pin in d.inputs + d.outputs:
+        assert access_points(p, pin), pin
+
+
+def test_access_twin_met1_over_a_pin_is_caught():
+    """Damaged twin: met1 laid over the select pin leaves no pad position."""
+    d = load("gdi_mux2_1")
+    p = plan_of(d)
+    b = next(q.box for q in p.pins if q.name == "S")
+    p.add("met1", Box(b.x0 - 0.3, b.y0 - 0.3, b.x1 + 0.3, b.y1 + 0.3))
+    assert not access_points(p, "S")
+
+
+# ------------------------------------------------------------------------------ all checks, both paths
+def _results(gds: Path, d, work: Path, tap: Path, checks=None) -> dict:
+    return {r.check: r for r in check_cell(gds, d.name, d, work, checks=checks, jobs=4, tap_gds=tap)}
+
+
+@pytest.mark.parametrize("short", CELLS)
+@pytest.mark.parametrize("path", ["gdstk", "pdkmaster"])
+def test_every_check_passes(short, path, tmp_path, tap_gds):
+    d = load(short)
+    gds = tmp_path / f"{d.name}.gds"
+    if path == "gdstk":
+        render(plan_of(d), gds)
+    else:
+        from splab130.cells.backends.pdkmaster_backend import render as render_pdkm
+        render_pdkm(plan_of(d), gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds)
+    bad = {n: (r.figure, r.error, r.details[:3]) for n, r in res.items() if not r.passed}
+    assert not bad
+    assert set(res) == set(ALL_CHECKS)
+    cuts = count_cuts(read_gds(gds), d.name)
+    assert cuts["licon1"] > 0
+    for corner in ("tt", "ss"):
+        levels = res[f"sim_{corner}"].data["swing"]
+        for s in d.swing:
+            assert levels[s["node"]]["swing"] >= s["min_swing"], (corner, levels)
+
+
+def test_gdi_mux_node_loses_a_threshold_both_ways(tmp_path, tap_gds):
+    """The physics lab 5 teaches: n1's 0 is held up by the pfet, its 1 held down by the nfet."""
+    d = load("gdi_mux2_1")
+    gds = tmp_path / f"{d.name}.gds"
+    render(plan_of(d), gds)
+    sw = _results(gds, d, tmp_path / "w", tap_gds, checks=["sim_tt"])["sim_tt"].data["swing"]["n1"]
+    assert sw["low"] > 0.2 and sw["high"] < 1.8 - 0.4
+
+
+# ------------------------------------------------------------------------------ damaged twins
+def _swap_pins(p, a: str, b: str) -> None:
+    p.pins = [dataclasses.replace(q, name={a: b, b: a}.get(q.name, q.name)) for q in p.pins]
+
+
+SWAPS = {"gdi_mux2_1": ("A0", "A1"), "gdi_and2_1": ("A", "B"), "gdi_or2_1": ("A", "B"),
+         "xor2_1": ("A", "B"), "xnor2_1": ("A", "B")}
+
+
+@pytest.mark.parametrize("short", CELLS)
+def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
+    d = load(short)
+    p = plan_of(d)
+    a, b = SWAPS[short]
+    _swap_pins(p, a, b)
+    gds = tmp_path / "twin.gds"
+    render(p, gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
+    assert not res["lvs"].passed
+    # a symmetric function (xor, and, or) keeps its truth table under swapped inputs: only the
+    # asymmetric ones must lose the simulation too
+    if short == "gdi_mux2_1":
+        assert not res["sim_tt"].passed
+
+
+@pytest.mark.parametrize("short", CELLS)
+def test_twin_swing_above_what_the_node_reaches_fails_sim(short, tmp_path, tap_gds):
+    d = load(short)
+    gds = tmp_path / f"{d.name}.gds"
+    render(plan_of(d), gds)
+    first = _results(gds, d, tmp_path / "w0", tap_gds, checks=["sim_ss"])["sim_ss"]
+    reached = {n: v["swing"] for n, v in first.data["swing"].items()}
+    # state each node's minimum just above what it reaches at ss
+    d2 = dataclasses.replace(d, swing=[dict(s, min_swing=round(reached[s["node"]] + 0.02, 3)) for s in d.swing])
+    res = _results(gds, d2, tmp_path / "w1", tap_gds, checks=["sim_ss"])["sim_ss"]
+    assert not res.passed
+    assert any(x.startswith("swing ") for x in res.details), res.details
