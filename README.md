@@ -30,6 +30,21 @@ Both make `.venv` (Python 3.11) and install the pinned packages of `pyproject.to
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
 | `make bench` | how long each step takes |
 
+## What CI checks
+
+`.ci/run` runs `make test` on a clean clone; the test run ends with one line per stage (result and
+time) and writes `build/test_stages.json`, which `make bench` tabulates.
+
+| stage (tests) | what must hold |
+|---|---|
+| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit; the table follows an altered tech file; bad files give one line |
+| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout |
+| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row and a mirrored abutment array, LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
+| grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
+| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
+| OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC and matches its netlist in LVS; a cut net and a swapped netlist are caught |
+| CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
+
 ## Where things are
 
 | folder | concern |
