@@ -79,11 +79,13 @@ def pins(gds: Path, cell: str) -> dict[tuple[str, str], tuple]:
         for t in texts.each():
             p = t.position()
             if shapes is None:
-                out[(t.string, layer)] = (p.x, p.y)
+                out.setdefault((t.string, layer), []).append((p.x, p.y))
                 continue
             under = [poly.bbox() for poly in shapes.each() if poly.inside(p) or poly.bbox().contains(p)]
-            out[(t.string, layer)] = tuple((b.left, b.bottom, b.right, b.top) for b in under) or ("no pin shape", p.x, p.y)
-    return out
+            out.setdefault((t.string, layer), []).append(
+                tuple((b.left, b.bottom, b.right, b.top) for b in under) or ("no pin shape", p.x, p.y))
+    # a name labelled more than once (a double-height cell's two VGND rails): every place, in order
+    return {k: v[0] if len(v) == 1 else tuple(sorted(v)) for k, v in out.items()}
 
 
 def same_pins(a: dict, b: dict) -> list[str]:

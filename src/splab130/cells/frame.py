@@ -389,3 +389,102 @@ class Draw:
         self.poly(x - l / 2, lo, x - l / 2 + l, y0)
         self.poly(x - l / 2, y1, x - l / 2 + l, hi)
         return mos
+
+
+# ------------------------------------------------------------------------------ double height
+# A double-height cell (template [double]) is two rows: the bottom one as a single row, the top one
+# mirrored in y, so VPWR is the shared middle rail and VGND runs on both outer edges; the nwell
+# spans the middle. A family draws each row on a bare single-height plan (same width, no frame)
+# with the usual Geometry and Draw, then `stack_rows` mirrors the top row into the double plan.
+# Rows are joined by li1 columns that run to the middle line in both rows ("crossings"): the
+# middle li1 rail is left open around them (the met1 VPWR rail above them carries no cut there).
+def row_plan(plan: CellPlan, tag: str) -> CellPlan:
+    """A bare single-height plan of the double plan's width, to draw one row on."""
+    from ..rules import rules
+    return CellPlan(name=f"{plan.name}:{tag}", width=plan.width, height=rules().template["row"]["height"])
+
+
+def _mirror(b: Box, h: float) -> Box:
+    return box(b.x0, h - b.y1, b.x1, h - b.y0)
+
+
+def stack_rows(plan: CellPlan, bottom: CellPlan, top: CellPlan) -> None:
+    """Add the bottom row as drawn and the top row mirrored (y -> height - y) into plan."""
+    import dataclasses
+    for row, flip in ((bottom, False), (top, True)):
+        f = (lambda b: _mirror(b, plan.height)) if flip else (lambda b: b)
+        for layer, boxes in row.shapes.items():
+            plan.add(layer, *(f(b) for b in boxes))
+        for m in row.mos:
+            b = f(Box(m.gate_x, m.y0, m.gate_x, m.y1))
+            plan.mos.append(dataclasses.replace(m, y0=b.y0, y1=b.y1))
+        plan.pins += [dataclasses.replace(p, box=f(p.box)) for p in row.pins]
+
+
+def _middle_rail(plan: CellPlan, g: Geometry, y: float, crossings: list[float]) -> None:
+    """The middle li1 rail in pieces, open around each crossing column, with its mcons.
+
+    Each piece keeps a li space from the crossing wires and holds one mcon per site centre that
+    fits inside it, or two (yield) where a piece is long enough but holds fewer.
+    """
+    R, r = g.R, g.li_rail_half
+    half_gap = R.li_width / 2 + R.li_space
+    gaps = sorted((snap(x - half_gap), snap(x + half_gap)) for x in crossings)
+    pieces, x = [], 0.0
+    for a, b in gaps:
+        if a > x + 1e-6:
+            pieces.append((x, a))
+        x = max(x, b)
+    if plan.width > x + 1e-6:
+        pieces.append((x, plan.width))
+    s, sp = R.mcon_size, g.mcon_space
+    for a, b in pieces:
+        plan.add("li1", box(a, y - r, b, y + r))
+        # pieces at the cell's sides continue into the neighbour's rail: cuts keep off the side
+        lo = a + (sp / 2 if a < 1e-6 else 0.0)
+        hi = b - (sp / 2 if b > plan.width - 1e-6 else 0.0)
+        xs = [(k + 0.5) * g.site for k in range(round(plan.width / g.site))]
+        xs = [c for c in xs if lo + s / 2 - 1e-6 <= c <= hi - s / 2 + 1e-6]
+        if len(xs) < 2 and hi - lo >= 2 * s + sp - 1e-6:
+            xs = [snap_up(lo + s / 2), snap_down(hi - s / 2)]
+        for c in xs:
+            plan.add("mcon", box(c - s / 2, y - s / 2, c + s / 2, y + s / 2))
+
+
+def double_frame(plan: CellPlan, crossings: list[float] = ()) -> Geometry:
+    """Frame of a double-height logic cell; returns the Geometry each row is drawn with.
+
+    met1 rails VGND (bottom), VPWR (middle), VGND (top); li1 rails with one mcon per site on the
+    outer edges, the middle one open around the crossings; one nwell from the bottom row's nwell
+    line to the top row's (mirrored), hvtp and psdm over it, nsdm below and above.
+    """
+    T = rules().template
+    if abs(plan.height - T["double"]["height"]) > 1e-6:
+        raise ValueError(f"{plan.name}: a double-height frame needs height {T['double']['height']}")
+    rails = T["double"]["rails"]
+    g = geometry(T["row"]["height"])
+    w, h = plan.width, plan.height
+    ys = [i * h / (len(rails) - 1) for i in range(len(rails))]
+    for net, y in zip(rails, ys):
+        m1 = box(0, y - g.rail_half, w, y + g.rail_half)
+        plan.add("met1", m1)
+        plan.pins.append(Pin(net, "met1", m1, "inout", "ground" if net == "VGND" else "power"))
+    r, m, per = g.li_rail_half, g.R.mcon_size / 2, FRAME["frame"]["rail_mcons_per_site"]
+    for y in (ys[0], ys[-1]):
+        plan.add("li1", box(0, y - r, w, y + r))
+        for k in range(round(w / g.site)):
+            for j in range(per):
+                x = (k + (j + 0.5) / per) * g.site
+                plan.add("mcon", box(x - m, y - m, x + m, y + m))
+    _middle_rail(plan, g, ys[1], list(crossings))
+    _boundary(plan)
+    y0, y1 = g.nwell_y0, h - g.nwell_y0
+    plan.add("nwell", box(0, y0, w, y1))
+    plan.add("nsdm", box(0, 0, w, y0), box(0, y1, w, h))
+    plan.add("psdm", box(0, y0, w, y1))
+    plan.add("hvtp", box(0, y0, w, y1))
+    s = g.R.li_width / 2
+    plan.pins.append(Pin("VPB", "nwell", box(w / 2 - s, ys[1] - s, w / 2 + s, ys[1] + s), "inout", "power"))
+    vy = (g.ndiff_lo + g.ndiff_hi) / 2
+    plan.pins.append(Pin("VNB", "pwell", box(w / 2 - s, vy - s, w / 2 + s, vy + s), "inout", "ground"))
+    return g

@@ -30,7 +30,8 @@ from .report import kit_sizes
 LABS = (2, 3)          # the default lab list
 # report titles by lab list; other lists get a generic title
 TITLES = {(2, 3): "Lab 2 and lab 3 cells: transmission-gate muxes and GDI F1 / F2",
-          (4, 5, 6): "Labs 4 to 6: GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2"}
+          (4, 5, 6): "Labs 4 to 6: GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2",
+          (7, 8, 9): "Labs 7 to 9: double-height cells (5.44 um)"}
 CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
 WORK = BUILD / "lab23"   # labs 2 and 3; other lists work in BUILD / "lab<NN>"
 
@@ -154,6 +155,12 @@ NOTES = {3: [
          "plus two inverters (6 transistors, 6 sites).",
          "- Bodies: every nfet on VNB and every pfet on VPB (not the GDI paper's body-to-source tie): "
          "a standard-cell row has one well per type, tied by the tap cells.",
+         ],
+         7: [
+         "- Double height (5.44 um): two rows, the top one mirrored, VPWR shared in the middle and VGND "
+         "on both outer edges. The kit's mux4_1 is single height (2.72 um); areas are compared as they are. "
+         "Signals change rows through li1 where the middle li1 rail is left open (and the S0 gate poly "
+         "under it); met1 never crosses the VPWR rail.",
          ],
          5: [
          "- GDI MUX2 against the kit's mux2_1: the GDI pair needs no select inverter and no second "

@@ -1,0 +1,28 @@
+# Labs 7 to 9: double-height cells (5.44 um)
+
+Written by `python -m splab130.cells.lab23_report --labs 7 8 9` from the gdstk path's GDS; kit areas from the kit LEF and kit contact counts from the kit GDS, read when this report was written.
+
+| cell | size (um) | area (um2) | licon | mcon | nearest kit cell | kit area (um2) | kit licon | kit mcon |
+|---|---|---|---|---|---|---|---|---|
+| splab130__mux4_1 | 5.52 x 5.44 | 30.03 | 49 | 45 | sky130_fd_sc_hd__mux4_1 | 26.28 | 48 | 51 |
+
+## Checks
+
+- splab130__mux4_1: magic_drc ok, klayout_drc ok, lvs ok, sim_tt ok, sim_ss ok, yield ok, template ok, kit_xor ok
+
+## Reduced-swing nodes (R+C extraction; tt 1.8 V 25 C, ss 1.6 V 100 C)
+
+`worst 0` / `worst 1` are the worst levels over the vectors where the node should be 0 / 1 (as the truth-table check measures them); their difference is the logic swing, which the check holds against the stated min_swing.
+
+| cell | node | corner | worst 0 (V) | worst 1 (V) | logic swing (V) | min_swing (V) |
+|---|---|---|---:|---:|---:|---:|
+| splab130__mux4_1 | mx | tt | 0.000 | 1.800 | 1.800 | 1.5 |
+| splab130__mux4_1 | mx | ss | 0.000 | 1.599 | 1.599 | 1.5 |
+
+## Cells
+
+- **splab130__mux4_1** (nfet 0.42/0.15, pfet 0.42/0.15, nfet_out 0.69/0.15, pfet_out 0.96/0.15): 4:1 mux X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), double height: two levels of transmission gates (S0 picks A0/A1 onto m0 and A2/A3 onto m1, S1 picks m0/m1 onto mx), restored by two inverters (mx -> mb -> X); 20 transistors. Nearest kit cell sky130_fd_sc_hd__mux4_1.
+
+## Notes
+
+- Double height (5.44 um): two rows, the top one mirrored, VPWR shared in the middle and VGND on both outer edges. The kit's mux4_1 is single height (2.72 um); areas are compared as they are. Signals change rows through li1 where the middle li1 rail is left open (and the S0 gate poly under it); met1 never crosses the VPWR rail.
