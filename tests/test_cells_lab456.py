@@ -203,3 +203,28 @@ def test_twin_swing_above_what_the_node_reaches_fails_sim(short, tmp_path, tap_g
     res = _results(gds, d2, tmp_path / "w1", tap_gds, checks=["sim_ss"])["sim_ss"]
     assert not res.passed
     assert any(x.startswith("swing ") for x in res.details), res.details
+
+
+def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
+    """Damaged twin: the AND2's bb reaches the GDI nfet's source only through met1; drop the met1
+    and LVS must see bb split in two."""
+    if "gdi_and2_1" not in CELLS:
+        pytest.skip("gdi_and2_1 not in the library")
+    d = load("gdi_and2_1")
+    p = plan_of(d)
+    assert p.shapes.get("met1")
+    rails = {q.box for q in p.pins if q.layer == "met1"}
+    p.shapes["met1"] = [b for b in p.shapes["met1"] if b in rails]
+    gds = tmp_path / "twin.gds"
+    render(p, gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
+    assert not res["lvs"].passed
+
+
+def test_and2_fits_the_kit_and2_width():
+    """Lab 4's AND2 is drawn in the kit and2_1's five sites (not just its area)."""
+    if "gdi_and2_1" not in CELLS:
+        pytest.skip("gdi_and2_1 not in the library")
+    d = load("gdi_and2_1")
+    kw, _ = kit_sizes()[d.nearest_kit]
+    assert plan_of(d).width <= kw + 1e-6

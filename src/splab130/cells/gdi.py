@@ -82,6 +82,8 @@ def _columns(g: Geometry) -> Cols:
 
 
 def plan(data) -> CellPlan:
+    if data.short in OWN_PLANS:          # lab 4 cells with a layout of their own (below)
+        return OWN_PLANS[data.short](data)
     try:
         nets = FUNCTIONS[data.short]
     except KeyError:
@@ -183,3 +185,136 @@ def plan(data) -> CellPlan:
 
 
 CELLS = {short: plan for short in FUNCTIONS}
+
+
+# ------------------------------------------------------------------------------ lab 4: GDI AND2
+AND2_SITES = 5
+
+
+def and2_1(data) -> CellPlan:
+    """X = A & B in five sites: input inverter bb = !B, GDI pair (G = A, P = VPWR, N = bb) gives
+    n1 = A ? !B : 1 = !(A & B) (its 1 passed by the nfet: reduced), output inverter n1 -> X.
+
+    Columns (c: licon column, g: gate), left strip = input and output inverter sharing a rail column:
+      c0 (bb / bb) | gB | c1 (VGND / VPWR) | gO | c2 (X bar)   gap   c3 (n1 bar) | gA | c4 (bb / VPWR)
+    The B contact sits in c0's free middle (pin B runs right across c1's free middle); n1's
+    contact sits on its bar and its poly runs left through the gap, under the X bar, to gO; A's
+    contact sits right of gA, whose poly steps round n1's pad. bb: c0's two stubs and c4's nfet
+    stub are joined in met1 (an upright over c0, a bar over the nfet row), since li1 has no way
+    past B's contact or the X and n1 bars.
+    """
+    plan = CellPlan(name=data.name, width=snap(AND2_SITES * _site()), height=data.height)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    m, e, ee, ls = R.licon_size / 2, R.licon_in_diff_1dir, R.licon_in_diff, R.li_space
+    pw, top = R.poly_width, plan.height
+    # ---- columns: contacted pitch 2*cg, strip ends with licon_in_diff sideways (outer columns)
+    c0 = snap(g.diff_edge + ee + m)
+    gB, c1, gO, c2 = c0 + g.cg, c0 + 2 * g.cg, c0 + 3 * g.cg, c0 + 4 * g.cg
+    c3 = snap(c2 + 2 * (m + ee) + R.diff_space)
+    gA, c4 = c3 + g.cg, c3 + 2 * g.cg
+    if c4 + m + ee > plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{plan.name}: columns do not fit {AND2_SITES} sites")
+    # ---- strips: inverters (left, one width per row), GDI pair (right)
+    wi_n, wi_p, wg_n, wg_p = _w(data, "nfet_inv"), _w(data, "pfet_inv"), _w(data, "nfet"), _w(data, "pfet")
+    ln0, ln1, lp0, lp1 = g.ndiff_lo, g.ndiff_lo + wi_n, g.pdiff_hi - wi_p, g.pdiff_hi
+    rn0, rn1, rp0, rp1 = g.ndiff_lo, g.ndiff_lo + wg_n, g.pdiff_hi - wg_p, g.pdiff_hi
+    for y0, y1 in ((ln0, ln1), (lp0, lp1)):
+        d.strip(c0 - m - ee, c2 + m + ee, y0, y1)
+    for y0, y1 in ((rn0, rn1), (rp0, rp1)):
+        d.strip(c3 - m - ee, c4 + m + ee, y0, y1)
+    # ---- B: contact in c0's free middle (left strip band), li1 pin across c1's middle
+    yb = snap(ln1 + R.polycont_to_diff + m)
+    if yb + m + R.polycont_to_pdiff > lp0 + 1e-6:
+        raise ValueError(f"{plan.name}: no room for B's contact between the inverter rows")
+    xb = max(g.npc_edge, c0)
+    bpad, bli = d.poly_contact(xb, yb, li_wide=True, pad_wide=False)
+    d.poly(bpad.x0, bpad.y0, gB + pw / 2, bpad.y1)
+    b_pin = d.li(g.li_edge, bli.y0, c1 + m + R.li_over_licon_1dir, bli.y1)
+    d.pin("B", b_pin, "input")
+    d.gate("NI", "nfet", gB, ln0, ln1, "VGND", "B", "bb")
+    d.gate("PI", "pfet", gB, lp0, lp1, "VPWR", "B", "bb", cap_lo=ln1)
+    # ---- A: contact right of gA, high in the right band (licon.9 under the GDI pfet); the pfet
+    # part of gA runs down into its pad, the nfet part steps right round n1's pad below it
+    ya = snap(rp0 - R.polycont_to_pdiff - m)
+    xa = snap(plan.width - g.npc_edge)
+    apad, ali = d.poly_contact(xa, ya, li_wide=False, pad_wide=False)
+    d.gate("PG", "pfet", gA, rp0, rp1, "VPWR", "A", "n1", cap_lo=apad.y0)
+    d.poly(gA - pw / 2, apad.y0, apad.x1, apad.y1)
+    # ---- n1: pad on its bar, a poly space under A's pad; poly row left to gO through the gap
+    n_pad_h = m + R.licon_in_poly                               # pad_wide: licon_in_poly above/below
+    yn = snap(apad.y0 - R.poly_space - n_pad_h)
+    npad, nli = d.poly_contact(c3, yn, li_wide=False, pad_wide=True)
+    row_hi = min(npad.y1, lp0 - R.poly_to_diff)
+    row_lo = row_hi - pw
+    if row_lo < npad.y0 - 1e-6 or row_lo < ln1 + R.poly_to_diff - 1e-6:
+        raise ValueError(f"{plan.name}: n1's poly row does not fit the left band and n1's pad")
+    d.poly(gO - pw / 2, row_lo, npad.x0, row_hi)
+    d.gate("NO", "nfet", gO, ln0, ln1, "X", "n1", "VGND", cap_hi=row_hi)
+    d.gate("PO", "pfet", gO, lp0, lp1, "X", "n1", "VPWR", cap_lo=row_lo)
+    # gA's nfet part: up to a jog a poly space under n1's pad, right to an upright a poly space
+    # clear of n1's pad, up into A's pad
+    jy1 = snap(npad.y0 - R.poly_space)
+    if jy1 - pw < rn1 + R.poly_to_diff - 1e-6:
+        raise ValueError(f"{plan.name}: no room for gA's jog over the GDI nfet")
+    ux0 = snap(npad.x1 + R.poly_space)
+    if ux0 + pw > plan.width - g.poly_edge + 1e-6:
+        raise ValueError(f"{plan.name}: gA's upright does not fit right of n1's pad")
+    d.gate("NG", "nfet", gA, rn0, rn1, "bb", "A", "n1", cap_hi=jy1)
+    d.poly(gA - pw / 2, jy1 - pw, ux0 + pw, jy1)
+    d.poly(ux0, jy1 - pw, ux0 + pw, apad.y1)
+    # npc of the two pads as one shape (they are closer than an npc space)
+    grow = R.npc_over_licon
+    d.add("npc", npad.cx - m - grow, npad.cy - m - grow, apad.cx + m + grow, apad.cy + m + grow)
+    d.pin("A", ali, "input")
+    # ---- li1 columns
+    # c0: bb stubs a li space clear of B's pin
+    bbn = d.sd_contact(c0, ln0, ln1, g.li_lo, b_pin.y0 - ls, outer=True, li_wide=True)
+    bbp = d.sd_contact(c0, lp0, lp1, b_pin.y1 + ls, g.li_hi, outer=True, li_to=(b_pin.y1 + ls, None))
+    # c1: supply stubs into the rails, a li space clear of B's pin
+    d.sd_contact(c1, ln0, ln1, None, b_pin.y0 - ls, li_to=(-g.li_rail_half, None))
+    d.sd_contact(c1, lp0, lp1, b_pin.y1 + ls, None, li_to=(None, top + g.li_rail_half))
+    # c2: X bar (wide round its nfet cuts, so two fit above li_lo)
+    xn = d.sd_contact(c2, ln0, ln1, g.li_lo, None, outer=True, li_wide=True)
+    xp = d.sd_contact(c2, lp0, lp1, None, g.li_hi, outer=True)
+    d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
+    # c3: n1 bar (its pad's li lies on it)
+    nn = d.sd_contact(c3, rn0, rn1, g.li_lo, None, outer=True)
+    np_ = d.sd_contact(c3, rp0, rp1, None, g.li_hi, outer=True)
+    n1_bar = d.li_col(c3, nn.y0, np_.y1)
+    plan.pins.append(Pin("n1", "li1", n1_bar, "internal", "internal"))
+    # c4: bb stub (nfet) a li space under A's pin, VPWR stub (pfet) into the rail
+    bbr = d.sd_contact(c4, rn0, rn1, g.li_lo, None, outer=True)
+    d.sd_contact(c4, rp0, rp1, ali.y1 + ls, None, li_to=(None, top + g.li_rail_half), outer=True, li_wide=True)
+    # ---- bb in met1: bar over the nfet row from c0 to c4, upright over c0 up to its pfet stub
+    _bb_met1(d, g, c0, c4, bbn, bbp, bbr)
+    return plan
+
+
+def _site() -> float:
+    from ..rules import rules
+    return rules().template["row"]["site_width"]
+
+
+def _bb_met1(d: Draw, g: Geometry, x0: float, x1: float, bbn, bbp, bbr) -> None:
+    """bb in met1: mcons on the three stubs, a bar a met1 space above the VGND rail, an upright."""
+    R = d.R
+    s, h, ey, ex = R.mcon_size, R.mcon_size / 2, R.met1_over_mcon, R.met1_over_mcon_1dir
+    yb = snap_up(g.rail_half + g.met1_space + ey)                     # mcon bottom of the bar
+    for b in (bbn, bbr):
+        if yb < b.y0 - 1e-6 or yb + s > b.y1 + 1e-6:
+            raise ValueError(f"{d.plan.name}: bb's nfet stub cannot hold the met1 bar's mcon")
+    # two mcons on the pfet stub (yield: two cuts on a hop where they fit), the upright ending
+    # met1_over_mcon_1dir past the upper one and a met1 space under the VPWR rail
+    yt = snap_down(min(bbp.y1, d.plan.height - g.rail_half - g.met1_space - ex) - s)
+    yt2 = snap_down(yt - s - g.mcon_space)
+    if yt2 < bbp.y0 - 1e-6:
+        raise ValueError(f"{d.plan.name}: bb's pfet stub cannot hold two mcons")
+    for x, y in ((x0, yb), (x1, yb), (x0, yt), (x0, yt2)):
+        d.add("mcon", x - h, y, x + h, y + s)
+    d.add("met1", x0 - h - ex, yb - ey, x1 + h + ex, yb + s + ey)
+    d.add("met1", x0 - h - ey, yb - ey, x0 + h + ey, yt + s + ex)
+
+
+OWN_PLANS = {"gdi_and2_1": and2_1}
+CELLS.update(OWN_PLANS)

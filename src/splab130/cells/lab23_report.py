@@ -147,7 +147,20 @@ def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict, labs=LABS)
 
 
 # notes by lab, printed under the report's Notes for the labs it covers
-NOTES = {3: [
+NOTES = {4: [
+         "- GDI AND2 against the kit's and2_1: the same six transistors and the same five sites, but a "
+         "GDI pair (G = A, P = VPWR, N = bb) and an input inverter in place of the kit's static NAND2; "
+         "n1's 1 for A = 1, B = 0 is passed by the nfet and stops a threshold short, the output "
+         "inverter restores it. In the bench's vector order that vector follows A = 0, B = 1, where n1 "
+         "is already 1 through the pfet, so the measured worst 1 stays near VDD.",
+         "- Layout: inverters (input and output, sharing the rail column) on the left, GDI pair on the "
+         "right; bb reaches the GDI nfet's source in met1 (a bar a met1 space above VGND and an upright "
+         "over the input inverter's drain column), since li1 has no way past B's contact and the X and "
+         "n1 bars. Pins A, B, X keep room for a router's mcon clear of that met1.",
+         "- Unfinished: lab 4's OR2 and lab 6's XOR2 / XNOR2 have no layout in the library yet "
+         "(their schematics simulate correctly; layouts at or under the kit widths are still to be drawn).",
+         ],
+         3: [
          "- GDI F1 and F2 have no exact kit neighbour: the kit builds no cell around a GDI node. "
          "F1 (Y = A & !B) is the function of and2b (X = !A_N & B with A_N = B, B = A) and F2 "
          "(Y = !A | B) that of or2b (X = A | !B_N with A = B, B_N = A); both kit cells are static CMOS "

@@ -59,12 +59,33 @@ def vectors(data: dict) -> list[tuple[dict[str, int], dict[str, int]]]:
     for row in truth["rows"]:
         r = dict(zip(cols, row))
         table[tuple(int(r[i]) for i in ins)] = {o: r[o] for o in outs}
-    vecs = []
     for bits in itertools.product((0, 1), repeat=len(ins)):
         if bits not in table:
             raise InputError(f"[truth] has no row for {dict(zip(ins, bits))}")
-        vecs.append((dict(zip(ins, bits)), table[bits]))
-    return vecs
+    return [(dict(zip(ins, bits)), table[bits]) for bits in drive_order(len(ins))]
+
+
+def drive_order(n: int) -> list[tuple[int, ...]]:
+    """The order the input combinations are driven in.
+
+    Pass-transistor and GDI nodes are weakest on particular transitions (a pfet pulling a node
+    down that a previous vector left high), so up to SETUP["bench"]["all_pairs_max_inputs"] inputs
+    every ordered pair of combinations occurs once (an Euler circuit of the complete digraph);
+    above that, counting order then Gray-code order (each input toggled from many states).
+    """
+    states = list(itertools.product((0, 1), repeat=n))
+    if n > SETUP["bench"]["all_pairs_max_inputs"]:
+        gray = [tuple((i ^ (i >> 1)) >> b & 1 for b in reversed(range(n))) for i in range(2 ** n)]
+        return states + gray
+    unused = {s: list(reversed(states)) for s in states}   # edges still to walk from each state
+    stack, path = [states[0]], []
+    while stack:                                            # Hierholzer
+        v = stack[-1]
+        if unused[v]:
+            stack.append(unused[v].pop())
+        else:
+            path.append(stack.pop())
+    return path[::-1]
 
 
 def probe_node(netlist: Path, node: str) -> str:
