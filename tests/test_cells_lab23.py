@@ -120,12 +120,44 @@ def test_gdi_nodes_are_reduced_and_tg_node_is_not(tmp_path, tap_gds):
         render(plan_of(d), gds)
         res = _results(gds, d, tmp_path / short, tap_gds, checks=["sim_tt"])
         out[short] = res["sim_tt"].data["swing"]
-    assert out["gdi_f1"]["n1"]["low"] > 0.2           # pfet passes 0 only down to about |Vtp|
-    assert out["gdi_f2"]["n1"]["high"] < vdd - 0.4    # nfet passes 1 only up to about VDD - Vtn
+    for short in ("gdi_f1", "gdi_f2"):                # both nodes are F2's: n1 = !A | B
+        assert out[short]["n1"]["high"] < vdd - 0.4   # nfet passes 1 only up to about VDD - Vtn
+        assert out[short]["n1"]["low"] < 0.05         # its 0 (from B through the nfet) is full
     assert out["mux2i_1"]["mx"]["swing"] > vdd - 0.05
 
 
 # ------------------------------------------------------------------------------ damaged twins
+F1_OWN_NODE_CDL = """* F1's own node: G = B, P = A, N = VGND, restoring and output inverter (the former gdi_f1)
+.SUBCKT splab130__gdi_f1 A B VGND VNB VPB VPWR Y
+XPG n1 B A VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNG n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XNR n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPR n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XNO Y n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XPO Y n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ENDS
+"""
+
+
+def test_twin_f1_own_node_is_misread_after_a_falls(tmp_path, tap_gds, monkeypatch):
+    """Why gdi_f1 uses the F2 node: F1's own node passes its 0 through the hvt pfet, which stops
+    above the restoring inverter's switching point when A falls with B = 0; the function check
+    (every ordered pair of vectors) must see Y wrong."""
+    monkeypatch.setitem(gdi.FUNCTIONS, "gdi_f1", gdi.GdiNets(gate="B", n_src="VGND", p_src="A"))
+    cdl = tmp_path / "f1_own.cdl"
+    cdl.write_text(F1_OWN_NODE_CDL)
+    d = dataclasses.replace(load("gdi_f1"), cdl=cdl, swing=[dict(s, follows="Y", min_swing=0.0) for s in load("gdi_f1").swing])
+    p = plan_of(d)
+    assert len(p.mos) == 6
+    gds = tmp_path / "twin.gds"
+    render(p, gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
+    assert res["lvs"].passed, res["lvs"].details          # the twin is the circuit its CDL states
+    assert not res["sim_tt"].passed
+    assert any(x.startswith("vector") and "Y = " in x for x in res["sim_tt"].details), res["sim_tt"].details
+    assert res["sim_tt"].data["swing"]["n1"]["low"] > 0.6  # the pfet's 0 stops far above VGND
+
+
 def _damaged(short: str, damage) -> tuple:
     d = load(short)
     p = plan_of(d)

@@ -44,7 +44,8 @@ def tap_gds(tmp_path_factory) -> Path:
 
 
 def test_labs_have_cells():
-    assert "gdi_mux2_1" in CELLS
+    # the GDI mux (lab 5) is out of the library: its pfet-passed 0 and nfet-passed 1 overlap at ss
+    assert "gdi_and2_1" in CELLS
     assert set(CELLS) <= set(FUNCTION)
 
 
@@ -122,12 +123,13 @@ def test_every_signal_pin_has_router_access(short):
 
 
 def test_access_twin_met1_over_a_pin_is_caught():
-    """Damaged twin: met1 laid over the select pin leaves no pad position."""
-    d = load("gdi_mux2_1")
+    """Damaged twin: met1 laid over an input pin leaves no pad position."""
+    d = load("gdi_and2_1")
     p = plan_of(d)
-    b = next(q.box for q in p.pins if q.name == "S")
+    assert access_points(p, "A")
+    b = next(q.box for q in p.pins if q.name == "A")
     p.add("met1", Box(b.x0 - 0.3, b.y0 - 0.3, b.x1 + 0.3, b.y1 + 0.3))
-    assert not access_points(p, "S")
+    assert not access_points(p, "A")
 
 
 # ------------------------------------------------------------------------------ all checks, both paths
@@ -157,13 +159,14 @@ def test_every_check_passes(short, path, tmp_path, tap_gds):
             assert levels[s["node"]]["swing"] >= s["min_swing"], (corner, levels)
 
 
-def test_gdi_mux_node_loses_a_threshold_both_ways(tmp_path, tap_gds):
-    """The physics lab 5 teaches: n1's 0 is held up by the pfet, its 1 held down by the nfet."""
-    d = load("gdi_mux2_1")
+def test_and2_node_loses_a_threshold_at_its_1_only(tmp_path, tap_gds):
+    """The physics lab 4 teaches: n1's 1 (A = 1, B = 0) comes through the nfet a threshold short;
+    its 0 comes through the nfet from bb, full."""
+    d = load("gdi_and2_1")
     gds = tmp_path / f"{d.name}.gds"
     render(plan_of(d), gds)
     sw = _results(gds, d, tmp_path / "w", tap_gds, checks=["sim_tt"])["sim_tt"].data["swing"]["n1"]
-    assert sw["low"] > 0.2 and sw["high"] < 1.8 - 0.4
+    assert sw["high"] < 1.8 - 0.4 and sw["low"] < 0.05
 
 
 # ------------------------------------------------------------------------------ damaged twins
@@ -187,7 +190,14 @@ def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
     assert not res["lvs"].passed
     # a symmetric function (xor, and, or) keeps its truth table under swapped inputs: only the
     # asymmetric ones must lose the simulation too
-    if short == "gdi_mux2_1":
+    ia, ib = d.inputs.index(a), d.inputs.index(b)
+
+    def swapped(bits):
+        out = list(bits)
+        out[ia], out[ib] = out[ib], out[ia]
+        return out
+    rows = list(itertools.product((0, 1), repeat=len(d.inputs)))
+    if any(FUNCTION[short](*bits) != FUNCTION[short](*swapped(bits)) for bits in rows):
         assert not res["sim_tt"].passed
 
 

@@ -145,6 +145,8 @@ def write_manifest(data: dict, path: Path | None = None) -> Path:
             old = json.loads(path.read_text()).get("cells", {})
         except ValueError:
             old = {}
+    known = {c.name for c in all_cells()}
+    old = {k: v for k, v in old.items() if k in known}   # a cell taken out of the library leaves it
     for name, entry in data["cells"].items():
         prev = old.get(name, {})
         entry["gds"] = {**prev.get("gds", {}), **entry["gds"]}

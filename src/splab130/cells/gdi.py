@@ -1,26 +1,33 @@
-"""Lab 3 cells: GDI (gate diffusion input) F1 and F2, each restored by an inverter and buffered.
+"""Lab 3 cells: GDI (gate diffusion input) F1 and F2, restored by inverters.
 
 The GDI cell proper is one nfet and one pfet on a shared gate G; the pfet's source is the P input,
 the nfet's source the N input, their drains the GDI node n1:  n1 = G ? N : P.
-  F1: G = B, P = A, N = VGND  ->  n1 = A & !B   (n1's low level is passed by the pfet: reduced)
   F2: G = A, P = VPWR, N = B  ->  n1 = !A | B   (n1's high level is passed by the nfet: reduced)
-The restoring inverter (n1 -> n2) brings n1 back to full swing; F1 is an AND and F2 an OR, whose
-inverses no input inversion can reach, so the output inverter (n2 -> Y) restores the polarity.
+The restoring inverter (n1 -> n2) brings n1 back to full swing (its switching point is low, with
+the hvt pfet, so it reads an nfet-passed 1); F2 is an OR, whose inverse no input inversion can
+reach, so the output inverter (n2 -> Y) restores the polarity.
+  F1 (Y = A & !B): F1's own node (G = B, P = A, N = VGND) passes its 0 through the hvt pfet, which
+stops near 0.9 V, above that switching point, when A falls with B = 0. So gdi_f1 is Y = !(!A | B):
+the F2 node (n1 = !A | B = !Y, only nfet-passed 1s reduced) and ONE inverter n1 -> Y, which is both
+the restoring inverter and the input/output inversion the function needs.
 
-Layout, six sites, one row of columns (c: licon column, g: gate), left to right:
+Layout, one row of columns (c: licon column, g: gate), left to right:
   left strip  (GDI pair):             c0 (N below / P above) | gG | c1 (n1 bar)
   right strip (restore + output inv): c2 (n2 bar) | gR | c3 (VGND below / VPWR above) | gO | c4 (Y bar)
-The gate contact G sits left of gG (low for F1, high for F2, opposite the pin column c0 carries);
-n1's contact sits in the gap between the strips, its poly jog runs under the n2 bar to gR; n2's
-li1 runs across c3's free middle to the contact on gO, which has one li space to the Y bar.
-n1 is labelled on li1 (its bar) so extraction keeps its name for the swing measurement.
+  (one inverter, gdi_f1: c2 (Y bar) | gR | c3 (VGND / VPWR), in as few sites as that needs)
+The gate contact G sits left of gG (low when P is a pin, high otherwise, opposite the pin column
+c0 carries); n1's contact sits in the gap between the strips, its poly jog runs under the c2 bar
+to gR; n2's li1 runs across c3's free middle to the contact on gO, which has one li space to the
+Y bar. n1 is labelled on li1 (its bar) so extraction keeps its name for the swing measurement.
+The GDI mux (lab 5, G = S, P = A0, N = A1) is out of the library (its pfet-passed 0 and nfet-passed
+1 overlap at ss, so no inverter threshold reads both); its entry stays for the draft.
 """
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
 
-from .frame import Draw, Geometry, logic_frame, snap, snap_down, snap_up
+from .frame import Draw, Geometry, geometry, logic_frame, snap, snap_down, snap_up
 from .plan import CellPlan, Pin
 
 SITES = 6
@@ -31,12 +38,17 @@ class GdiNets:
     gate: str        # G: the pin on the shared gate
     n_src: str       # N: the nfet's source (pin or VGND)
     p_src: str       # P: the pfet's source (pin or VPWR)
+    inverters: int = 2   # 1: the restoring inverter drives the output (the function's complement is GDI-made)
 
 
 FUNCTIONS = {
-    "gdi_f1": GdiNets(gate="B", n_src="VGND", p_src="A"),
+    # F1's own node (G = B, P = A, N = VGND) passes its 0 through the hvt pfet, which the restoring
+    # inverter misreads after A falls; A & !B = !(!A | B) is F2's core (G = A, P = VPWR, N = B: only
+    # nfet-passed 1s) and one restoring inverter, which also gives the inversion the function needs
+    "gdi_f1": GdiNets(gate="A", n_src="B", p_src="VPWR", inverters=1),
     "gdi_f2": GdiNets(gate="A", n_src="B", p_src="VPWR"),
-    # lab 5: the GDI multiplexer, n1 = S ? A1 : A0 (both levels reduced), restored by the same two inverters
+    # lab 5 draft (out of the library, see the module docstring): the GDI multiplexer,
+    # n1 = S ? A1 : A0 (both levels reduced), restored by the same two inverters
     "gdi_mux2_1": GdiNets(gate="S", n_src="A1", p_src="A0"),
 }
 
@@ -45,9 +57,17 @@ def _w(data, key: str) -> float:
     return float(data.devices[key]["w"])
 
 
-def _new(data) -> CellPlan:
-    from ..rules import rules
-    return CellPlan(name=data.name, width=snap(SITES * rules().template["row"]["site_width"]), height=data.height)
+def _new(data, sites: int = SITES) -> CellPlan:
+    return CellPlan(name=data.name, width=snap(sites * _site()), height=data.height)
+
+
+def _sites(data, nets: GdiNets) -> int:
+    """Six sites for GDI pair + two inverters; the one-inverter form ends after c3's strip end."""
+    if nets.inverters == 2:
+        return SITES
+    g = geometry(data.height)
+    x, R = _columns(g), g.R
+    return math.ceil((x.c3 + R.licon_size / 2 + R.licon_in_diff_1dir + g.diff_edge) / _site() - 1e-6)
 
 
 @dataclass(frozen=True)
@@ -88,14 +108,15 @@ def plan(data) -> CellPlan:
         nets = FUNCTIONS[data.short]
     except KeyError:
         raise ValueError(f"gdi family has no cell {data.short}") from None
-    plan = _new(data)
+    plan = _new(data, _sites(data, nets))
     out = data.outputs[0]            # Y (lab 3) or X (lab 5: the kit's mux2 names it X)
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R
     m, e, ls, le = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space, R.li_over_licon_1dir
     x = _columns(g)
-    if x.c4 + m + e > plan.width - g.diff_edge + 1e-6:
-        raise ValueError(f"{plan.name}: columns do not fit {SITES} sites")
+    last = x.c4 if nets.inverters == 2 else x.c3
+    if last + m + e > plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{plan.name}: columns do not fit {round(plan.width / _site())} sites")
     top = plan.height
     # ---- strips: GDI pair (left), restoring + output inverter (right, one width per row)
     wg_n, wg_p = _w(data, "nfet"), _w(data, "pfet")
@@ -106,8 +127,8 @@ def plan(data) -> CellPlan:
         raise ValueError(f"{plan.name}: output devices do not fit the frame's bands")
     d.strip(x.c0 - m - e, x.c1 + m + e, gn0, gn1)
     d.strip(x.c0 - m - e, x.c1 + m + e, gp0, gp1)
-    d.strip(x.c2 - m - e, x.c4 + m + e, on0, on1)
-    d.strip(x.c2 - m - e, x.c4 + m + e, op0, op1)
+    d.strip(x.c2 - m - e, last + m + e, on0, on1)
+    d.strip(x.c2 - m - e, last + m + e, op0, op1)
 
     # ---- G: contact left of gG, low when the pin column c0 carries P (above), high otherwise
     g_low = nets.p_src != "VPWR"
@@ -159,6 +180,9 @@ def plan(data) -> CellPlan:
     d.poly(npad.x0, min(npad.y0, jy - R.poly_width / 2), npad.x1, max(npad.y1, jy + R.poly_width / 2))
     d.li(n1_bar.x0, nli.y0, nli.x1, nli.y1)                             # pad li into the bar
     plan.pins.append(Pin("n1", "li1", n1_bar, "internal", "internal"))
+    if nets.inverters == 1:
+        _output_inverter(d, g, x, out, (on0, on1, op0, op1))
+        return plan
 
     # ---- restoring inverter (gR: n1 -> n2) and output inverter (gO: n2 -> Y)
     d.gate("NR", "nfet", x.gR, on0, on1, "VGND", "n1", "n2")
@@ -184,6 +208,19 @@ def plan(data) -> CellPlan:
     return plan
 
 
+def _output_inverter(d: Draw, g: Geometry, x: Cols, out: str, rows: tuple) -> None:
+    """One inverter (gR: n1 -> out): the output bar on c2 (over n1's poly jog), supplies on c3."""
+    on0, on1, op0, op1 = rows
+    top = d.plan.height
+    d.gate("NO", "nfet", x.gR, on0, on1, "VGND", "n1", out)
+    d.gate("PO", "pfet", x.gR, op0, op1, "VPWR", "n1", out, cap_lo=on1)
+    yn = d.sd_contact(x.c2, on0, on1, g.li_lo, None, li_wide=True)
+    yp = d.sd_contact(x.c2, op0, op1, None, g.li_hi)
+    d.pin(out, d.li_col(x.c2, yn.y0, yp.y1), "output")
+    d.sd_contact(x.c3, on0, on1, None, None, li_to=(-g.li_rail_half, None), li_wide=True)
+    d.sd_contact(x.c3, op0, op1, None, None, li_to=(None, top + g.li_rail_half), li_wide=True)
+
+
 CELLS = {short: plan for short in FUNCTIONS}
 
 
@@ -197,16 +234,17 @@ def and2_1(data) -> CellPlan:
 
     Columns (c: licon column, g: gate), left strip = input and output inverter sharing a rail column:
       c0 (bb / bb) | gB | c1 (VGND / VPWR) | gO | c2 (X bar)   gap   c3 (n1 bar) | gA | c4 (bb / VPWR)
-    The B contact sits in c0's free middle (pin B runs right across c1's free middle); n1's
-    contact sits on its bar and its poly runs left through the gap, under the X bar, to gO; A's
-    contact sits right of gA, whose poly steps round n1's pad. bb: c0's two stubs and c4's nfet
-    stub are joined in met1 (an upright over c0, a bar over the nfet row), since li1 has no way
-    past B's contact or the X and n1 bars.
+    The B contact sits in c0's free middle (pin B runs right across c1's free middle); gA runs
+    straight from the GDI nfet (full band height, for n1's reduced 1) into A's contact right of it;
+    n1's contact sits in the gap, a poly space left of gA, low in the band, and its poly runs left
+    under the X bar to gO; the X bar steps left round that contact's li1. bb: c0's two stubs and
+    c4's nfet stub are joined in met1 (an upright over c0, a bar over the nfet row), since li1 has
+    no way past B's contact or the X and n1 bars.
     """
     plan = CellPlan(name=data.name, width=snap(AND2_SITES * _site()), height=data.height)
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R
-    m, e, ee, ls = R.licon_size / 2, R.licon_in_diff_1dir, R.licon_in_diff, R.li_space
+    m, ee, ls = R.licon_size / 2, R.licon_in_diff, R.li_space
     pw, top = R.poly_width, plan.height
     # ---- columns: contacted pitch 2*cg, strip ends with licon_in_diff sideways (outer columns)
     c0 = snap(g.diff_edge + ee + m)
@@ -230,42 +268,41 @@ def and2_1(data) -> CellPlan:
     xb = max(g.npc_edge, c0)
     bpad, bli = d.poly_contact(xb, yb, li_wide=True, pad_wide=False)
     d.poly(bpad.x0, bpad.y0, gB + pw / 2, bpad.y1)
-    b_pin = d.li(g.li_edge, bli.y0, c1 + m + R.li_over_licon_1dir, bli.y1)
+    xjog = _x_jog(c2, c3, gA, R)
+    # across c1's middle, a li space clear of the X bar where it steps left round n1's contact
+    b_pin = d.li(g.li_edge, bli.y0, min(c1 + m + R.li_over_licon_1dir, c2 - m - xjog - ls), bli.y1)
     d.pin("B", b_pin, "input")
     d.gate("NI", "nfet", gB, ln0, ln1, "VGND", "B", "bb")
     d.gate("PI", "pfet", gB, lp0, lp1, "VPWR", "B", "bb", cap_lo=ln1)
-    # ---- A: contact right of gA, high in the right band (licon.9 under the GDI pfet); the pfet
-    # part of gA runs down into its pad, the nfet part steps right round n1's pad below it
+    # ---- A: contact right of gA, high in the right band (licon.9 under the GDI pfet); gA runs
+    # straight from the GDI nfet up into its pad and on into the GDI pfet
     ya = snap(rp0 - R.polycont_to_pdiff - m)
     xa = snap(plan.width - g.npc_edge)
     apad, ali = d.poly_contact(xa, ya, li_wide=False, pad_wide=False)
     d.gate("PG", "pfet", gA, rp0, rp1, "VPWR", "A", "n1", cap_lo=apad.y0)
+    d.gate("NG", "nfet", gA, rn0, rn1, "bb", "A", "n1", cap_hi=apad.y0)
     d.poly(gA - pw / 2, apad.y0, apad.x1, apad.y1)
-    # ---- n1: pad on its bar, a poly space under A's pad; poly row left to gO through the gap
-    n_pad_h = m + R.licon_in_poly                               # pad_wide: licon_in_poly above/below
-    yn = snap(apad.y0 - R.poly_space - n_pad_h)
-    npad, nli = d.poly_contact(c3, yn, li_wide=False, pad_wide=True)
-    row_hi = min(npad.y1, lp0 - R.poly_to_diff)
-    row_lo = row_hi - pw
-    if row_lo < npad.y0 - 1e-6 or row_lo < ln1 + R.poly_to_diff - 1e-6:
-        raise ValueError(f"{plan.name}: n1's poly row does not fit the left band and n1's pad")
+    # ---- n1: pad in the gap left of the GDI strip, a poly space clear of gA, low in the band
+    # (polycont_to_diff above both nfet rows, licon.9 under the inverters' pfet row, which its
+    # poly row passes under to gO); the GDI nfet is as wide as that band allows
+    xn = snap_down(gA - pw / 2 - R.poly_space - m - R.licon_in_poly)
+    yn = snap_up(max(rn1, ln1) + R.polycont_to_diff + m)
+    if yn > lp0 - R.polycont_to_pdiff - m + 1e-6:
+        raise ValueError(f"{plan.name}: no room for n1's contact between the GDI nfet and the inverters' pfet row")
+    npad, nli = d.poly_contact(xn, yn, li_wide=False, pad_wide=False)
+    row_lo, row_hi = snap(yn - pw / 2), snap(yn + pw / 2)
+    if row_lo < ln1 + R.poly_to_diff - 1e-6 or row_hi > lp0 - R.poly_to_diff + 1e-6:
+        raise ValueError(f"{plan.name}: n1's poly row does not fit the left band")
     d.poly(gO - pw / 2, row_lo, npad.x0, row_hi)
     d.gate("NO", "nfet", gO, ln0, ln1, "X", "n1", "VGND", cap_hi=row_hi)
     d.gate("PO", "pfet", gO, lp0, lp1, "X", "n1", "VPWR", cap_lo=row_lo)
-    # gA's nfet part: up to a jog a poly space under n1's pad, right to an upright a poly space
-    # clear of n1's pad, up into A's pad
-    jy1 = snap(npad.y0 - R.poly_space)
-    if jy1 - pw < rn1 + R.poly_to_diff - 1e-6:
-        raise ValueError(f"{plan.name}: no room for gA's jog over the GDI nfet")
-    ux0 = snap(npad.x1 + R.poly_space)
-    if ux0 + pw > plan.width - g.poly_edge + 1e-6:
-        raise ValueError(f"{plan.name}: gA's upright does not fit right of n1's pad")
-    d.gate("NG", "nfet", gA, rn0, rn1, "bb", "A", "n1", cap_hi=jy1)
-    d.poly(gA - pw / 2, jy1 - pw, ux0 + pw, jy1)
-    d.poly(ux0, jy1 - pw, ux0 + pw, apad.y1)
-    # npc of the two pads as one shape (they are closer than an npc space)
-    grow = R.npc_over_licon
-    d.add("npc", npad.cx - m - grow, npad.cy - m - grow, apad.cx + m + grow, apad.cy + m + grow)
+    # the two pads' npc closer than an npc space join into one shape: a bridge from n1's pad centre
+    # to A's pad (a rectangle over both would reach X's pfet cuts on the left)
+    npc = 2 * (m + R.npc_over_licon)
+    gap = math.hypot(max(0.0, apad.cx - npad.cx - npc), max(0.0, apad.cy - npad.cy - npc))
+    if gap < R.npc_space - 1e-6:
+        grow = m + R.npc_over_licon
+        d.add("npc", npad.cx, npad.cy - grow, apad.cx + grow, apad.cy + grow)
     d.pin("A", ali, "input")
     # ---- li1 columns
     # c0: bb stubs a li space clear of B's pin
@@ -277,11 +314,12 @@ def and2_1(data) -> CellPlan:
     # c2: X bar (wide round its nfet cuts, so two fit above li_lo)
     xn = d.sd_contact(c2, ln0, ln1, g.li_lo, None, outer=True, li_wide=True)
     xp = d.sd_contact(c2, lp0, lp1, None, g.li_hi, outer=True)
-    d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
+    _x_bar(d, c2, xn, xp, nli, xjog)
     # c3: n1 bar (its pad's li lies on it)
     nn = d.sd_contact(c3, rn0, rn1, g.li_lo, None, outer=True)
     np_ = d.sd_contact(c3, rp0, rp1, None, g.li_hi, outer=True)
     n1_bar = d.li_col(c3, nn.y0, np_.y1)
+    d.li(nli.x0, nli.y0, n1_bar.x1, nli.y1)                      # n1's pad li into the bar
     plan.pins.append(Pin("n1", "li1", n1_bar, "internal", "internal"))
     # c4: bb stub (nfet) a li space under A's pin, VPWR stub (pfet) into the rail
     bbr = d.sd_contact(c4, rn0, rn1, g.li_lo, None, outer=True)
@@ -289,6 +327,27 @@ def and2_1(data) -> CellPlan:
     # ---- bb in met1: bar over the nfet row from c0 to c4, upright over c0 up to its pfet stub
     _bb_met1(d, g, c0, c4, bbn, bbp, bbr)
     return plan
+
+
+def _x_jog(c2: float, c3: float, gA: float, R) -> float:
+    """How far the X bar steps left so n1's contact (a poly space left of gA) keeps a li space."""
+    m = R.licon_size / 2
+    xn = snap_down(gA - R.poly_width / 2 - R.poly_space - m - R.licon_in_poly)
+    return max(0.0, snap_up(c2 + m + R.li_space - (xn - m)))
+
+
+def _x_bar(d: Draw, c2: float, xn, xp, nli, jog: float) -> None:
+    """X's bar on c2; beside n1's contact (a li space each way) it runs `jog` further left.
+    The pin is the longer straight part."""
+    ls, m = d.R.li_space, d.R.licon_size / 2
+    if jog <= 0:
+        d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
+        return
+    j0, j1 = max(xn.y1, nli.y0 - ls), min(xp.y0, nli.y1 + ls)
+    lo, hi = d.li_col(c2, xn.y0, j0), d.li_col(c2, j1, xp.y1)
+    # overlapping the straight parts by a li width, so no neck forms where they meet
+    d.li(c2 - m - jog, j0 - d.R.li_width, c2 + m - jog, j1 + d.R.li_width)
+    d.pin("X", max(lo, hi, key=lambda b: b.h), "output")
 
 
 def _site() -> float:

@@ -151,10 +151,12 @@ NOTES = {4: [
          "- GDI AND2 against the kit's and2_1: the same six transistors and the same five sites, but a "
          "GDI pair (G = A, P = VPWR, N = bb) and an input inverter in place of the kit's static NAND2; "
          "n1's 1 for A = 1, B = 0 is passed by the nfet and stops a threshold short, the output "
-         "inverter restores it. In the bench's vector order that vector follows A = 0, B = 1, where n1 "
-         "is already 1 through the pfet, so the measured worst 1 stays near VDD.",
+         "inverter restores it. The bench drives every ordered pair of input vectors, so the worst 1 "
+         "is that nfet-passed level after n1 was 0 (A = 1, B = 1 before); with a 0.42 um GDI nfet it "
+         "reached 0.81 V at ss and X was misread, so the GDI nfet is 0.69 um (full band height).",
          "- Layout: inverters (input and output, sharing the rail column) on the left, GDI pair on the "
-         "right; bb reaches the GDI nfet's source in met1 (a bar a met1 space above VGND and an upright "
+         "right; gA runs straight from the GDI nfet into A's contact, n1's contact sits in the gap a "
+         "poly space left of it and the X bar steps left round its li1; bb reaches the GDI nfet's source in met1 (a bar a met1 space above VGND and an upright "
          "over the input inverter's drain column), since li1 has no way past B's contact and the X and "
          "n1 bars. Pins A, B, X keep room for a router's mcon clear of that met1.",
          "- Unfinished: lab 4's OR2 and lab 6's XOR2 / XNOR2 have no layout in the library yet "
@@ -164,8 +166,13 @@ NOTES = {4: [
          "- GDI F1 and F2 have no exact kit neighbour: the kit builds no cell around a GDI node. "
          "F1 (Y = A & !B) is the function of and2b (X = !A_N & B with A_N = B, B = A) and F2 "
          "(Y = !A | B) that of or2b (X = A | !B_N with A = B, B_N = A); both kit cells are static CMOS "
-         "with an input inverter and an output stage (8 transistors, 6 sites), ours are a GDI pair "
-         "plus two inverters (6 transistors, 6 sites).",
+         "with an input inverter and an output stage (8 transistors, 6 sites); F2 is a GDI pair plus "
+         "two inverters (6 transistors, 6 sites), F1 the same GDI node (G = A, P = VPWR, N = B) plus one "
+         "inverter (4 transistors, 5 sites): Y = A & !B = !(!A | B).",
+         "- Why F1 is not built on F1's own node (G = B, P = A, N = VGND): its 0 is passed by the hvt "
+         "pfet, which stops near 0.9 V when A falls with B = 0, above the restoring inverter's switching "
+         "point (low with the hvt pfet); the truth-table check, which drives every ordered pair of "
+         "vectors, read Y = 1 there. An nfet-passed 1 (about VDD - Vt) is read correctly.",
          "- Bodies: every nfet on VNB and every pfet on VPB (not the GDI paper's body-to-source tie): "
          "a standard-cell row has one well per type, tied by the tap cells.",
          ],
@@ -176,11 +183,10 @@ NOTES = {4: [
          "under it); met1 never crosses the VPWR rail.",
          ],
          5: [
-         "- GDI MUX2 against the kit's mux2_1: the GDI pair needs no select inverter and no second "
-         "pass device per input (6 transistors against the transmission-gate mux's 10), at the price of "
-         "an n1 that loses a threshold at both ends; the two-inverter buffer restores it. Its worst 0 "
-         "is the level the pfet leaves A0's 0 at, its worst 1 the level the nfet leaves A1's 1 at.",
-         "- Bodies: every nfet on VNB and every pfet on VPB, as in lab 3.",
+         "- The GDI MUX2 (G = S, P = A0, N = A1, two inverters) is out of the library and lab 5 is "
+         "withdrawn: with every ordered pair of vectors its pfet-passed 0 stops at 0.76-0.85 V and its "
+         "nfet-passed 1 at 0.85-0.93 V at ss (schematic, 2 ns vectors), so no inverter switching point "
+         "reads both; a keeper cannot help, since the pass pfet alone cannot take n1 below that point.",
          ]}
 
 

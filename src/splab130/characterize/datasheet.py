@@ -1,0 +1,271 @@
+"""`python -m splab130 datasheet` (make datasheet): reports/datasheet.md and reports/plots/*.png.
+
+Every built cell beside its nearest sky130_fd_sc_hd cell (the TOML's nearest_kit): area, contacts
+(licon, mcon, via counted in both GDS files), worst-arc delay at both corners at one stated slew and
+load (characterize.toml [datasheet]; the kit's figure interpolated in its own Liberty tables at the
+same point, ours in ours), energy per output transition at that point, leakage, and the DC levels
+of the labelled reduced-swing nodes. Our figures come from the characterization results in
+build/characterize/ (the same numbers as views/lib); a cell whose results are missing or older
+than its GDS is characterized first.
+"""
+from __future__ import annotations
+
+import argparse
+import functools
+import time
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+from ..errors import InputError
+from ..verify import tools
+from . import engine, geometry, libparse, plot, views
+
+CONTACTS = ("licon1", "mcon", "via")
+REPORT = views.ROOT / "reports" / "datasheet.md"
+PLOTS = views.ROOT / "reports" / "plots"
+
+
+# ---------------------------------------------------------------- figures
+
+def worst_delay_tables(res: engine.Result) -> list[libparse.Table]:
+    i1, i2 = np.array(res.index_1), np.array(res.index_2)
+    return [libparse.Table(i1, i2, np.array(a[k])) for a in res.arcs for k in ("cell_rise", "cell_fall")]
+
+
+def our_delay(res: engine.Result, slew: float, load: float) -> float | None:
+    tabs = worst_delay_tables(res)
+    return max(t.at(slew, load) for t in tabs) if tabs else None
+
+
+def our_energy(res: engine.Result, slew: float, load: float) -> float | None:
+    """Mean energy per output transition (pJ): internal (kit split model) + C V^2 / 2. The
+    internal part is averaged as the Liberty holds it: per related input (its mean over that
+    input's arcs), then over inputs and both edges - the same for the kit's tables."""
+    if not res.arcs:
+        return None
+    i1, i2 = np.array(res.index_1), np.array(res.index_2)
+    per_pin = {}
+    for pin in sorted({a["pin"] for a in res.arcs}):
+        arcs = [a for a in res.arcs if a["pin"] == pin]
+        per_pin[pin] = [np.mean([libparse.Table(i1, i2, np.array(a[k])).at(slew, load) for a in arcs])
+                        for k in ("rise_energy", "fall_energy")]
+    e = np.mean([v for vs in per_pin.values() for v in vs])
+    return float(e + 0.5 * load * res.voltage ** 2)
+
+
+def kit_cell(name: str, corner: str) -> libparse.Group | None:
+    return libparse.read_cell(str(engine.kit_lib(corner)), name)
+
+
+def kit_delay(cell: libparse.Group | None, slew: float, load: float) -> float | None:
+    vals = [tg.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
+            for tg in pin.find("timing") for k in ("cell_rise", "cell_fall") if tg.one(k) is not None]
+    return max(vals) if vals else None
+
+
+def kit_energy(cell: libparse.Group | None, slew: float, load: float, vdd: float) -> float | None:
+    vals = [ip.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
+            if pin.attrs.get("direction") == "output"
+            for ip in pin.find("internal_power") for k in ("rise_power", "fall_power") if ip.one(k)]
+    return float(np.mean(vals) + 0.5 * load * vdd ** 2) if vals else None
+
+
+def kit_delay_curve(cell: libparse.Group | None, slew: float, loads: np.ndarray) -> np.ndarray | None:
+    if cell is None or kit_delay(cell, slew, loads[0]) is None:
+        return None
+    return np.array([kit_delay(cell, slew, x) for x in loads])
+
+
+def our_delay_curve(res: engine.Result, slew: float, loads: np.ndarray) -> np.ndarray | None:
+    return np.array([our_delay(res, slew, x) for x in loads]) if res.arcs else None
+
+
+@functools.cache
+def _kit_gds() -> gdstk.Library:
+    return gdstk.read_gds(str(tools.kit("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")))
+
+
+def kit_contacts(name: str) -> dict[str, int] | None:
+    found = [c for c in _kit_gds().cells if c.name == name]
+    if not found:
+        return None
+    c = found[0].copy(name + "_flat", deep_copy=True)
+    c.flatten()
+    from ..rules import rules
+    R = rules()
+    return {k: sum((p.layer, p.datatype) == R.gds(k) for p in c.polygons) for k in CONTACTS}
+
+
+def kit_area(name: str) -> float | None:
+    cell = kit_cell(name, "tt")
+    if cell is not None and "area" in cell.attrs:
+        return float(cell.attrs["area"])
+    import re
+    text = tools.kit("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef").read_text()
+    m = re.search(r"^MACRO %s\s*\n(?:.*\n){0,6}?\s*SIZE ([\d.]+) BY ([\d.]+)" % re.escape(name), text, re.M)
+    return float(m.group(1)) * float(m.group(2)) if m else None
+
+
+# ---------------------------------------------------------------- results
+
+def results_for(cells: list[views.Built], jobs: int) -> dict[tuple[str, str], engine.Result]:
+    """Saved characterization results, characterizing the cells that have none or stale ones."""
+    corners = list(engine.CONFIG["corners"])
+    have, stale = {}, []
+    for b in cells:
+        ok = True
+        for c in corners:
+            p = views.CHAR_DIR / c / f"{b.cell.name}.json"
+            if p.is_file() and p.stat().st_mtime >= b.gds.stat().st_mtime:
+                have[(b.cell.name, c)] = engine.Result.load(p)
+            else:
+                ok = False
+        if not ok:
+            stale.append(b)
+    if stale:
+        print(f"[datasheet] characterizing {len(stale)} cell(s) first: "
+              + ", ".join(b.cell.name for b in stale), flush=True)
+        have.update(views.characterize_all(stale, corners, jobs))
+    return have
+
+
+# ---------------------------------------------------------------- report
+
+def _f(x: float | None, scale: float = 1.0, digits: int = 0) -> str:
+    return "-" if x is None else f"{x * scale:.{digits}f}"
+
+
+def _swing(levels: dict[str, float], vdd: float) -> str:
+    """A node's swing as its worst levels: the highest of its low states, the lowest of its high."""
+    lows = [v for v in levels.values() if v < vdd / 2]
+    highs = [v for v in levels.values() if v >= vdd / 2]
+    lo = f"low {max(lows):.2f}" if lows else "never low"
+    hi = f"high {min(highs):.2f}" if highs else "never high"
+    return f"{lo} / {hi} V"
+
+
+def _levels(res_tt: engine.Result, res_ss: engine.Result) -> str:
+    parts = []
+    for node in sorted(res_tt.levels):
+        parts.append(f"{node}: {_swing(res_tt.levels[node], res_tt.voltage)} tt, "
+                     f"{_swing(res_ss.levels.get(node, {}), res_ss.voltage)} ss")
+    return "; ".join(parts) or "-"
+
+
+def rows(cells: list[views.Built], results: dict) -> list[dict]:
+    ds = engine.CONFIG["datasheet"]
+    slew, load = ds["slew_ns"], ds["load_pf"]
+    out = []
+    for b in cells:
+        g = geometry.read(b.gds, b.top)
+        r = {c: results[(b.cell.name, c)] for c in engine.CONFIG["corners"]}
+        kit = {c: kit_cell(b.cell.nearest_kit, c) for c in r}
+        out.append(dict(
+            cell=b.cell.name, kit=b.cell.nearest_kit,
+            area=g.width_um * g.height_um, kit_area=kit_area(b.cell.nearest_kit),
+            contacts={k: geometry.count(g, k) for k in CONTACTS}, kit_contacts=kit_contacts(b.cell.nearest_kit),
+            delay={c: our_delay(r[c], slew, load) for c in r},
+            kit_delay={c: kit_delay(kit[c], slew, load) for c in r},
+            energy={c: our_energy(r[c], slew, load) for c in r},
+            kit_energy={c: kit_energy(kit[c], slew, load, r[c].voltage) for c in r},
+            leak={c: float(np.mean([l["nW"] for l in r[c].leakage])) if r[c].leakage else None for c in r},
+            kit_leak={c: float(kit[c].attrs["cell_leakage_power"]) if kit[c] is not None else None for c in r},
+            levels=_levels(r["tt"], r["ss"])))
+    return out
+
+
+def markdown(rs: list[dict]) -> str:
+    ds = engine.CONFIG["datasheet"]
+    cc = lambda d: "-" if d is None else "/".join(str(d[k]) for k in CONTACTS)
+    L = ["# splab130 datasheet", "",
+         "Generated by `make datasheet` (`python -m splab130 datasheet`); do not edit by hand.", "",
+         f"Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). Delay: the "
+         f"worst arc (largest of cell_rise and cell_fall over every input) at input slew "
+         f"{ds['slew_ns']} ns and load {ds['load_pf'] * 1000:g} fF, both libraries interpolated in "
+         f"their own Liberty tables; tt = 1.80 V 25 C, ss = 1.60 V 100 C. Energy: mean energy per "
+         f"output transition at that point (internal energy of the Liberty + C V^2 / 2 of the load). "
+         f"Reduced-swing nodes: DC operating-point levels over every input state (the highest "
+         f"level among its low states, the lowest among its high ones), on the R+C extraction. "
+         f"Contacts: licon/mcon/via shapes counted in each GDS. Ours are characterized on the Magic "
+         f"R+C extraction with ngspice; the kit's figures are its own Liberty's.", "",
+         "| cell | nearest kit cell | area um2 | contacts licon/mcon/via | delay tt ps | delay ss ps "
+         "| energy tt fJ | energy ss fJ | leakage tt nW | leakage ss nW | reduced-swing nodes (DC levels) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rs:
+        def pair(ours, kit, scale=1.0, digits=0):
+            return f"{_f(ours, scale, digits)} / *{_f(kit, scale, digits)}*"
+        L.append(f"| {r['cell']} | {r['kit']} | {pair(r['area'], r['kit_area'], 1, 2)} "
+                 f"| {cc(r['contacts'])} / *{cc(r['kit_contacts'])}* "
+                 f"| {pair(r['delay']['tt'], r['kit_delay']['tt'], 1000)} "
+                 f"| {pair(r['delay']['ss'], r['kit_delay']['ss'], 1000)} "
+                 f"| {pair(r['energy']['tt'], r['kit_energy']['tt'], 1000, 1)} "
+                 f"| {pair(r['energy']['ss'], r['kit_energy']['ss'], 1000, 1)} "
+                 f"| {pair(r['leak']['tt'], r['kit_leak']['tt'], 1, 4)} "
+                 f"| {pair(r['leak']['ss'], r['kit_leak']['ss'], 1, 4)} | {r['levels']} |")
+    L += ["", "Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.", ""]
+    L += [f"![{r['cell']}](plots/{r['cell']}.png)" for r in rs if r["delay"]["tt"] is not None]
+    return "\n".join(L) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="python -m splab130 datasheet", description=__doc__.split("\n")[0])
+    ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap.add_argument("--manifest", type=Path, default=views.BUILD / "manifest.json")
+    ap.add_argument("--path", default="gdstk")
+    ap.add_argument("--out", type=Path, default=REPORT)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    cells = views.built_cells(a.manifest, None, a.path)
+    results = results_for(cells, max(1, a.jobs))
+    rs = rows(cells, results)
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text(markdown(rs))
+    plots = plot.write_all(cells, results, a.out.parent / "plots")
+    print(f"[datasheet] {a.out} and {len(plots)} plots in {time.monotonic() - t0:.0f} s")
+    return 0
+
+
+# ---------------------------------------------------------------- consistency (for the tests)
+
+def parse(md: str) -> dict[str, dict[str, str]]:
+    """The datasheet's table: cell -> column header -> cell text."""
+    lines = [l for l in md.splitlines() if l.startswith("|")]
+    head = [h.strip() for h in lines[0].strip("|").split("|")]
+    return {cols[0]: dict(zip(head, cols)) for cols in
+            ([c.strip() for c in l.strip("|").split("|")] for l in lines[2:])}
+
+
+def _ours_kit(text: str) -> tuple[float | None, float | None]:
+    a, _, b = text.partition(" / ")
+    num = lambda s: None if s.strip("* ") in ("-", "") else float(s.strip("* "))
+    return num(a), num(b)
+
+
+def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[str]:
+    """Delays and energies the datasheet states, recomputed from the committed Liberty files (ours)
+    and the kit's (theirs) at the stated point; a figure off by more than its rounding is listed."""
+    from . import liberty
+    ds = engine.CONFIG["datasheet"]
+    slew, load = ds["slew_ns"], ds["load_pf"]
+    table = parse(md)
+    problems = []
+    for cell in cells:
+        row = table.get(cell.name)
+        if row is None:
+            problems.append(f"{cell.name}: no row in the datasheet")
+            continue
+        for c, path in libs.items():
+            res, _ = liberty.results_from(libparse.read_library(path), cell, c)
+            kit = kit_cell(cell.nearest_kit, c)
+            checks = [(f"delay {c} ps", our_delay(res, slew, load), kit_delay(kit, slew, load), 1000, 0.5),
+                      (f"energy {c} fJ", our_energy(res, slew, load),
+                       kit_energy(kit, slew, load, res.voltage), 1000, 0.05)]
+            for col, ours, theirs, scale, half in checks:
+                got = _ours_kit(row.get(col, "-"))
+                for who, want, have in (("ours", ours, got[0]), ("kit", theirs, got[1])):
+                    if (want is None) != (have is None) or (
+                            want is not None and abs(want * scale - have) > half + 1e-9):
+                        problems.append(f"{cell.name} {col} {who}: datasheet {have}, Liberty {want and want * scale}")
+    return problems

@@ -1,0 +1,192 @@
+"""Liberty (NLDM) files from characterization results, and reading them back.
+
+Layout of the file follows the kit's sky130_fd_sc_hd Liberty (same units, thresholds, templates,
+pg_pins), so STA tools treat both libraries alike and the datasheet compares like with like.
+Per output and related input there is one timing group per sense (the kit writes mux2's S as a
+positive and a negative arc); its tables are the worst (largest) over the side-input states of
+that sense. Internal power per related input is the mean over all its states.
+"""
+from __future__ import annotations
+
+from collections import defaultdict
+
+import numpy as np
+
+from . import libparse, logic
+from .engine import CONFIG, Result
+
+FMT = "{:.7g}"
+
+
+def _num(x: float) -> str:
+    return FMT.format(0.0 if abs(x) < 1e-15 else float(x))
+
+
+def _list(xs) -> str:
+    return '"' + ", ".join(_num(x) for x in xs) + '"'
+
+
+def _table(kind: str, template: str, idx1, idx2, values, ind: str) -> list[str]:
+    rows = np.asarray(values)
+    lines = [f'{ind}{kind} ("{template}") {{', f"{ind}    index_1({_list(idx1)});"]
+    if rows.ndim == 2:
+        lines.append(f"{ind}    index_2({_list(idx2)});")
+        body = ", \\\n".join(f"{ind}        {_list(r)}" for r in rows)
+        lines.append(f"{ind}    values( \\\n{body});")
+    else:
+        lines.append(f"{ind}    values({_list(rows)});")
+    return lines + [f"{ind}}}"]
+
+
+def header(corner: str) -> list[str]:
+    c, lib = CONFIG["corners"][corner], CONFIG["library"]
+    v = c["voltage"]
+    oc = c["lib_name"].split("__", 1)[1]
+    L = [f'library ("{c["lib_name"]}") {{',
+         '    technology("cmos");', '    delay_model : "table_lookup";',
+         '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+         '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
+         '    capacitive_load_unit(1.0, "pf");',
+         f'    default_operating_conditions : "{oc}";',
+         f'    operating_conditions ("{oc}") {{',
+         f"        voltage : {_num(v)};", "        process : 1.0;",
+         f"        temperature : {_num(c['temperature'])};", '        tree_type : "balanced_tree";', "    }",
+         f"    nom_voltage : {_num(v)};", "    nom_process : 1.0;",
+         f"    nom_temperature : {_num(c['temperature'])};",
+         f"    default_max_transition : {_num(lib['input_max_transition'])};",
+         "    default_cell_leakage_power : 0.0;", "    default_fanout_load : 1.0;",
+         "    default_inout_pin_cap : 0.0;", "    default_input_pin_cap : 0.0;",
+         "    default_output_pin_cap : 0.0;", "    default_leakage_power_density : 0.0;"]
+    for edge in ("rise", "fall"):
+        L += [f"    input_threshold_pct_{edge} : {_num(lib['delay_threshold_pct'])};",
+              f"    output_threshold_pct_{edge} : {_num(lib['delay_threshold_pct'])};",
+              f"    slew_lower_threshold_pct_{edge} : {_num(lib['slew_lower_pct'])};",
+              f"    slew_upper_threshold_pct_{edge} : {_num(lib['slew_upper_pct'])};"]
+    L += ["    slew_derate_from_library : 1.0;",
+          '    voltage_map("VPWR", %s);' % _num(v), '    voltage_map("VGND", 0.0);',
+          '    voltage_map("VPB", %s);' % _num(v), '    voltage_map("VNB", 0.0);',
+          '    lu_table_template ("del_1_7_7") {', '        variable_1 : "input_net_transition";',
+          '        variable_2 : "total_output_net_capacitance";',
+          '        index_1("1, 2, 3, 4, 5, 6, 7");', '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }",
+          '    power_lut_template ("power_outputs_1") {', '        variable_1 : "input_transition_time";',
+          '        variable_2 : "total_output_net_capacitance";',
+          '        index_1("1, 2, 3, 4, 5, 6, 7");', '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }"]
+    return L
+
+
+PG = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+      "VPB": ("nwell", None), "VNB": ("pwell", None)}
+
+
+def _pg_pins(cell) -> list[str]:
+    L = []
+    for p in sorted(p for p in cell.ports if p in PG):
+        kind, bias = PG[p]
+        L += [f'        pg_pin ("{p}") {{', f'            pg_type : "{kind}";']
+        L.append(f'            related_bias_pin : "{bias}";' if bias
+                 else '            physical_connection : "device_layer";')
+        L += [f'            voltage_name : "{p}";', "        }"]
+    return L
+
+
+def _groups(res: Result, out: str) -> dict[tuple[str, str], list[dict]]:
+    g: dict[tuple[str, str], list[dict]] = defaultdict(list)
+    for a in res.arcs:
+        if a["out"] == out:
+            g[(a["pin"], a["sense"])].append(a)
+    return g
+
+
+def worst(arcs: list[dict], key: str) -> np.ndarray:
+    return np.max([np.asarray(a[key]) for a in arcs], axis=0)
+
+
+def _output_pin(cell, res: Result, out: str) -> list[str]:
+    i1, i2 = res.index_1, res.index_2
+    L = [f'        pin ("{out}") {{', '            direction : "output";',
+         f'            function : "{logic.function(cell, out)}";',
+         '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    groups = _groups(res, out)
+    if groups:
+        L.append(f"            max_capacitance : {_num(i2[-1])};")
+        by_pin: dict[str, list[dict]] = defaultdict(list)
+        for (pin, _), arcs in groups.items():
+            by_pin[pin] += arcs
+        for pin in sorted(by_pin):
+            L += ["            internal_power () {", f'                related_pin : "{pin}";']
+            for edge in ("rise", "fall"):
+                mean = np.mean([a[f"{edge}_energy"] for a in by_pin[pin]], axis=0)
+                L += _table(f"{edge}_power", "power_outputs_1", i1, i2, mean, " " * 16)
+            L.append("            }")
+        for (pin, sense) in sorted(groups):
+            arcs = groups[(pin, sense)]
+            L += ["            timing () {", f'                related_pin : "{pin}";',
+                  f'                timing_sense : "{sense}";', '                timing_type : "combinational";']
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                L += _table(key, "del_1_7_7", i1, i2, worst(arcs, key), " " * 16)
+            L.append("            }")
+    return L + ["        }"]
+
+
+def cell_group(cell, res: Result, area: float) -> list[str]:
+    leak = res.leakage
+    L = [f'    cell ("{cell.name}") {{', f"        area : {_num(area)};",
+         f"        cell_leakage_power : {_num(np.mean([l['nW'] for l in leak]) if leak else 0.0)};"]
+    for lk in leak:
+        if lk["when"] and lk["when"] != "static":
+            L += ["        leakage_power () {", f'            when : "{lk["when"]}";',
+                  f"            value : {_num(lk['nW'])};", "        }"]
+    L += _pg_pins(cell)
+    for pin in sorted(cell.inputs):
+        cap = res.input_cap.get(pin, {"rise": 0.0, "fall": 0.0})
+        L += [f'        pin ("{pin}") {{', '            direction : "input";',
+              f"            capacitance : {_num((cap['rise'] + cap['fall']) / 2)};",
+              f"            rise_capacitance : {_num(cap['rise'])};",
+              f"            fall_capacitance : {_num(cap['fall'])};",
+              f"            max_transition : {_num(CONFIG['library']['input_max_transition'])};",
+              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";', "        }"]
+    for out in sorted(cell.outputs):
+        L += _output_pin(cell, res, out)
+    return L + ["    }"]
+
+
+def library(corner: str, cells: list[tuple[object, Result, float]]) -> str:
+    L = header(corner)
+    for cell, res, area in cells:
+        L.append("")
+        L += cell_group(cell, res, area)
+    return "\n".join(L + ["}"]) + "\n"
+
+
+# ---------------------------------------------------------------- reading back
+
+def results_from(lib: libparse.Group, cell, corner: str) -> tuple[Result, float]:
+    """A Result rebuilt from a Liberty cell group (tables per (pin, sense) group, with the side
+    states collapsed), and the cell's area: writing it again must give the same text."""
+    g = lib.one("cell", cell.name)
+    if g is None:
+        raise KeyError(cell.name)
+    c = CONFIG["corners"][corner]
+    res = Result(cell.name, corner, c["voltage"], c["temperature"])
+    for lk in g.find("leakage_power"):
+        st = [0 if t.startswith("!") else 1 for t in lk.attrs["when"].split("&")]
+        res.leakage.append(dict(state=st, when=lk.attrs["when"], nW=float(lk.attrs["value"])))
+    if not res.leakage:
+        res.leakage.append(dict(state=[], when="static", nW=float(g.attrs.get("cell_leakage_power", 0))))
+    for pin in g.find("pin"):
+        if pin.attrs.get("direction") == "input":
+            res.input_cap[pin.name] = dict(rise=float(pin.attrs["rise_capacitance"]),
+                                           fall=float(pin.attrs["fall_capacitance"]))
+            continue
+        power = {ip.attrs["related_pin"]: ip for ip in pin.find("internal_power")}
+        for tg in pin.find("timing"):
+            rel = tg.attrs["related_pin"]
+            arc = dict(pin=rel, out=pin.name, sense=tg.attrs["timing_sense"], side={})
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                t = tg.one(key).table()
+                res.index_1, res.index_2 = t.index_1.tolist(), t.index_2.tolist()
+                arc[key] = t.values.tolist()
+            for edge in ("rise", "fall"):
+                arc[f"{edge}_energy"] = power[rel].one(f"{edge}_power").table().values.tolist()
+            res.arcs.append(arc)
+    return res, float(g.attrs["area"])

@@ -1,0 +1,123 @@
+"""Do the STA and synthesis tools accept our views? OpenSTA reads each Liberty and times a path
+through every timed cell; Yosys reads the Liberty and both Verilog views and maps logic onto the
+library. Each returns the tool's complaints (warnings, errors, missing paths), empty when clean."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import jinja2
+
+from ..verify import tools
+from . import engine, libparse
+
+_env = jinja2.Environment(loader=jinja2.PackageLoader("splab130.characterize", "templates"),
+                          undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                          trim_blocks=True, lstrip_blocks=True)
+TIMEOUT = 60
+
+
+def instance_netlist(lib: libparse.Group, top: str = "top") -> tuple[str, list[tuple[str, str]]]:
+    """A Verilog netlist with one instance of every cell that has an output pin, each input on a
+    primary input and each output on a primary output; and (instance, output) for the timed ones."""
+    ports, body, through = [], [], []
+    for k, cell in enumerate(lib.find("cell")):
+        conns = []
+        for pin in cell.find("pin"):
+            net = f"u{k}_{pin.name}"
+            ports.append((pin.attrs.get("direction"), net))
+            conns.append(f".{pin.name}({net})")
+            if pin.attrs.get("direction") == "output" and pin.find("timing"):
+                through.append((f"u{k}", pin.name))
+        if any(d == "output" for d in (p.attrs.get("direction") for p in cell.find("pin"))):
+            body.append(f"  {cell.name} u{k} ({', '.join(conns)});")
+        else:
+            ports = [p for p in ports if not p[1].startswith(f"u{k}_")]
+    decl = [f"  {d} {n};" for d, n in ports]
+    head = f"module {top} ({', '.join(n for _, n in ports)});"
+    return "\n".join([head] + decl + body + ["endmodule"]) + "\n", through
+
+
+def sta_paths(lib_path: Path, workdir: Path) -> tuple[list[str], str]:
+    lib = libparse.read_library(lib_path)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text, through = instance_netlist(lib)
+    (workdir / "top.v").write_text(text)
+    ds = engine.CONFIG["datasheet"]
+    script = _env.get_template("sta_paths.tcl.j2").render(
+        lib=Path(lib_path).resolve(), netlist=(workdir / "top.v").resolve(), top="top",
+        slew=ds["slew_ns"], load=ds["load_pf"], through=through)
+    (workdir / "sta.tcl").write_text(script)
+    out = tools.run_tool(["sta", "-no_init", "-exit", "sta.tcl"], workdir, TIMEOUT, log=workdir / "sta.log")
+    problems = [l.strip() for l in out.splitlines() if re.match(r"\s*(Warning|Error)", l)]
+    if "SPLAB done" not in out:
+        problems.append("sta stopped before the end (see sta.log)")
+    for inst, pin in through:
+        section = out.split(f"SPLAB path {inst}/{pin}", 1)[-1].split("SPLAB ", 1)[0]
+        if not re.search(rf"\b{inst}/{pin} \(", section):
+            problems.append(f"no path reported through {inst}/{pin}")
+    return problems, out
+
+
+def yosys(script: str, workdir: Path) -> tuple[list[str], str]:
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "run.ys").write_text(script)
+    out = tools.run_tool(["yosys", "-s", "run.ys"], workdir, TIMEOUT, log=workdir / "yosys.log")
+    problems = [l.strip() for l in out.splitlines() if re.match(r"\s*(Warning|ERROR)", l)]
+    if "End of script" not in out:
+        problems.append("yosys stopped before the end (see yosys.log)")
+    return problems, out
+
+
+def verilog_expr(func: str, names: dict[str, str]) -> str:
+    """A Liberty function as a Verilog expression over the given net names."""
+    def token(m: re.Match) -> str:
+        t = m.group(0)
+        return f"1'b{t}" if t in ("0", "1") else names[t]
+    return re.sub(r"[A-Za-z_]\w*|\b[01]\b", token, func).replace("!", "~")
+
+
+def function_design(lib: libparse.Group, top: str = "d") -> str:
+    """A behavioural module with one output per function of the library (fresh inputs each), so
+    that a mapping onto the library always exists and every function is exercised."""
+    ins, outs, assigns = [], [], []
+    for k, cell in enumerate(lib.find("cell")):
+        for pin in cell.find("pin"):
+            func = pin.attrs.get("function")
+            if pin.attrs.get("direction") != "output" or not func or func in ("0", "1"):
+                continue
+            names = {p.name: f"c{k}_{p.name}" for p in cell.find("pin") if p.attrs.get("direction") == "input"}
+            ins += list(names.values())
+            outs.append(f"c{k}_{pin.name}")
+            assigns.append(f"  assign c{k}_{pin.name} = {verilog_expr(func, names)};")
+    head = f"module {top} ({', '.join(ins + outs)});"
+    decl = [f"  input {n};" for n in ins] + [f"  output {n};" for n in outs]
+    return "\n".join([head] + decl + assigns + ["endmodule"]) + "\n"
+
+
+def yosys_map_and_prove(lib_path: Path, functional_v: Path, workdir: Path) -> tuple[list[str], str]:
+    """Synthesize function_design onto the Liberty with ABC, then prove the mapped netlist (cells
+    replaced by our functional Verilog models) equal to the behavioural design with SAT."""
+    lib = libparse.read_library(lib_path)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "d.v").write_text(function_design(lib))
+    L, F = Path(lib_path).resolve(), Path(functional_v).resolve()
+    script = f"""read_liberty -lib {L}
+read_verilog d.v
+synth -top d
+abc -liberty {L}
+opt_clean
+stat -liberty {L}
+write_verilog -noattr mapped.v
+design -reset
+read_verilog {F}
+read_verilog mapped.v
+rename d gate
+read_verilog d.v
+rename d gold
+proc
+flatten
+miter -equiv -flatten -make_assert gold gate miter
+sat -verify -prove-asserts miter
+"""
+    return yosys(script, workdir)

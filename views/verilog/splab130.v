@@ -1,0 +1,201 @@
+// splab130 cell models, gathered from src/splab130/cells/library/*.v by `python -m splab130 views`.
+// splab130__buf_2: behavioural model (X = A); the circuit is in buf_2.cdl / buf_2.toml.
+`timescale 1ns / 1ps
+module splab130__buf_2 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A;
+endmodule
+
+// splab130__conb_1: behavioural model (HI = 1, LO = 0); the circuit is in conb_1.cdl / conb_1.toml.
+`timescale 1ns / 1ps
+module splab130__conb_1 (HI, LO
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output HI, LO;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+
+// splab130__fill_1: filler, no logic; the circuit is in fill_1.cdl / fill_1.toml.
+`timescale 1ns / 1ps
+module splab130__fill_1 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+// splab130__fill_2: filler, no logic; the circuit is in fill_2.cdl / fill_2.toml.
+`timescale 1ns / 1ps
+module splab130__fill_2 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+// splab130__inv_1: behavioural model (Y = !A); the circuit is in inv_1.cdl / inv_1.toml.
+`timescale 1ns / 1ps
+module splab130__inv_1 (Y, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+// splab130__inv_2: behavioural model (Y = !A); the circuit is in inv_2.cdl / inv_2.toml.
+`timescale 1ns / 1ps
+module splab130__inv_2 (Y, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+// splab130__tap: well tap, no logic; the circuit is in tap.cdl / tap.toml.
+`timescale 1ns / 1ps
+module splab130__tap (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+// splab130__mux2_1: behavioural model (X = S ? A1 : A0); the circuit is in mux2_1.cdl / mux2_1.toml.
+`timescale 1ns / 1ps
+module splab130__mux2_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A0, A1, S;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = S ? A1 : A0;
+endmodule
+
+// splab130__mux2i_1: behavioural model (Y = ~(S ? A1 : A0)); the circuit is in mux2i_1.cdl / mux2i_1.toml.
+`timescale 1ns / 1ps
+module splab130__mux2i_1 (Y, A0, A1, S
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A0, A1, S;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~(S ? A1 : A0);
+endmodule
+
+// splab130__gdi_f1: behavioural model (Y = A & ~B); the circuit is in gdi_f1.cdl / gdi_f1.toml.
+`timescale 1ns / 1ps
+module splab130__gdi_f1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = A & ~B;
+endmodule
+
+// splab130__gdi_f2: behavioural model (Y = ~A | B); the circuit is in gdi_f2.cdl / gdi_f2.toml.
+`timescale 1ns / 1ps
+module splab130__gdi_f2 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~A | B;
+endmodule
+
+// splab130__gdi_and2_1: behavioural model (X = A & B); the circuit is in gdi_and2_1.cdl / gdi_and2_1.toml.
+`timescale 1ns / 1ps
+module splab130__gdi_and2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A & B;
+endmodule
+
+// splab130__mux4_1: behavioural model (X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)); the circuit is in mux4_1.cdl / mux4_1.toml.
+`timescale 1ns / 1ps
+module splab130__mux4_1 (X, A0, A1, A2, A3, S0, S1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A0, A1, A2, A3, S0, S1;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);
+endmodule
+
+// splab130__xor3_1: behavioural model (X = A ^ B ^ C); the circuit is in xor3_1.cdl / xor3_1.toml.
+`timescale 1ns / 1ps
+module splab130__xor3_1 (X, A, B, C
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A, B, C;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A ^ B ^ C;
+endmodule

@@ -8,13 +8,18 @@ brings back. Template as in lab 1 (labs/lab1/README.md).
 ## Cells to draw
 | cell | function | structure |
 |---|---|---|
-| splab130__gdi_f1 | Y = A AND NOT B | GDI F1: G = B, P = A, N = VGND gives n1 = A & !B (reduced swing); restoring inverter n1 -> n2; output inverter n2 -> Y |
+| splab130__gdi_f1 | Y = A AND NOT B | Y = !(!A OR B): GDI pair G = A, P = VPWR, N = B gives n1 = !A OR B = !Y (reduced 1 only); one restoring inverter n1 -> Y gives the input/output inversion needed. 4 transistors |
 | splab130__gdi_f2 | Y = NOT A OR B | GDI F2: G = A, P = VPWR, N = B gives n1 = !A OR B (reduced swing); restoring inverter n1 -> n2; output inverter n2 -> Y |
 
-Label the GDI node `n1` on li1: the function check measures its swing (at least 1.1 V in F1,
-0.85 V in F2, as the cell data states). Device sizes: 0.42/0.15 um for
-the GDI pair and the restoring inverter; output inverter nfet 0.65/0.15, pfet 1.00/0.15. The GDI
-pfet's body stays on VPB and the nfet's on VNB (no separate wells).
+Why gdi_f1 is not F1's own node (G = B, P = A, N = VGND): its 0 (A falling with B = 0) is passed
+by the hvt pfet, which stops near 0.9 V, above the restoring inverter's switching point (low, with
+the hvt pfet): the function check, which drives every ordered pair of input vectors, reads Y = 1.
+An nfet-passed 1 (about VDD - Vt) is read correctly, so gdi_f1 uses the F2 node with an inverter.
+
+Label the GDI node `n1` on li1: the function check measures its swing (at least 0.85 V in both,
+as the cell data states). Device sizes: GDI nfet 0.69/0.15 (it passes n1's reduced 1: wide, so
+n1 gets closer to VDD - Vt within a vector), GDI pfet 0.42/0.15; inverters nfet 0.65/0.15, pfet
+1.00/0.15. The GDI pfet's body stays on VPB and the nfet's on VNB (no separate wells).
 
 Truth tables:
 

@@ -12,9 +12,11 @@ The output inverter n1 -> X restores the level and gives the AND. Template as in
 |---|---|---|
 | splab130__gdi_and2_1 | X = A & B | input inverter B -> bb; GDI pair (G = A, P = VPWR, N = bb) -> n1 = !(A & B) (reduced 1); output inverter n1 -> X. 6 transistors |
 
-Label the GDI node `n1` on li1: the function check measures its swing (at least 1.2 V, as the
-cell data states). Device sizes: 0.42/0.15 um for the GDI pair; both inverters nfet 0.65/0.15,
-pfet 1.00/0.15. Bodies stay on VPB / VNB (no separate wells).
+Label the GDI node `n1` on li1: the function check measures its swing (at least 0.85 V, as the
+cell data states) with every ordered pair of input vectors. Device sizes: GDI nfet 0.69/0.15 (wide,
+so the reduced 1 gets within a vector to where the output inverter, whose switching point is low
+with the hvt pfet, reads it: with 0.42 it stops near 0.81 V at ss and X is misread), GDI pfet
+0.42/0.15; both inverters nfet 0.65/0.15, pfet 0.90/0.15. Bodies stay on VPB / VNB (no separate wells).
 
 Truth table:
 
