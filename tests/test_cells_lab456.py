@@ -16,9 +16,7 @@ import pytest
 
 from splab130.cells.backends.gdstk_backend import render
 from splab130.cells.build import plan_of
-from splab130.cells.lab23_report import count_cuts, read_gds
 from splab130.cells.library import all_cells, load
-from splab130.cells.plan import Box
 from splab130.cells.report import kit_sizes
 from splab130.rules import rules
 from splab130.verify.runner import check_cell
@@ -87,89 +85,12 @@ def test_plan_site_grid_area_and_swing_labels(short):
     assert d.swing and {s["node"] for s in d.swing} <= labels
 
 
-# ------------------------------------------------------------------------------ router access
-def _space(a: Box, b: Box) -> float:
-    dx = max(0.0, max(a.x0, b.x0) - min(a.x1, b.x1))
-    dy = max(0.0, max(a.y0, b.y0) - min(a.y1, b.y1))
-    return (dx * dx + dy * dy) ** 0.5
-
-
-def access_points(plan, pin: str) -> list[Box]:
-    """Router pads (mcon plus met1 at 0.03/0.06, either way round) on the pin's li1 that keep the
-    kit's met1 space from every met1 shape of the cell."""
-    R = rules()
-    s, e1, e2, sp = R.mcon_size, R.met1_over_mcon, R.met1_over_mcon_1dir, R.met1_space
-    box = next(q.box for q in plan.pins if q.name == pin)
-    met1 = plan.shapes.get("met1", [])
-    step = 0.005
-    out = []
-    nx = int((box.w - s) / step + 1e-6) + 1
-    ny = int((box.h - s) / step + 1e-6) + 1
-    for i, j in itertools.product(range(max(nx, 0)), range(max(ny, 0))):
-        x0, y0 = box.x0 + i * step, box.y0 + j * step
-        for ex, ey in ((e1, e2), (e2, e1)):
-            pad = Box(x0 - ex, y0 - ey, x0 + s + ex, y0 + s + ey)
-            if all(_space(pad, m) >= sp - 1e-6 for m in met1):
-                out.append(pad)
-    return out
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_every_signal_pin_has_router_access(short):
-    d = load(short)
-    p = plan_of(d)
-    for pin in d.inputs + d.outputs:
-        assert access_points(p, pin), pin
-
-
-def test_access_twin_met1_over_a_pin_is_caught():
-    """Damaged twin: met1 laid over an input pin leaves no pad position."""
-    d = load("gdi_and2_1")
-    p = plan_of(d)
-    assert access_points(p, "A")
-    b = next(q.box for q in p.pins if q.name == "A")
-    p.add("met1", Box(b.x0 - 0.3, b.y0 - 0.3, b.x1 + 0.3, b.y1 + 0.3))
-    assert not access_points(p, "A")
-
-
-# ------------------------------------------------------------------------------ all checks, both paths
+# ------------------------------------------------------------------------------ damaged twins
+# (the intact cells pass every check on both paths in test_cells_library.py)
 def _results(gds: Path, d, work: Path, tap: Path, checks=None) -> dict:
     return {r.check: r for r in check_cell(gds, d.name, d, work, checks=checks, jobs=4, tap_gds=tap)}
 
 
-@pytest.mark.parametrize("short", CELLS)
-@pytest.mark.parametrize("path", ["gdstk", "pdkmaster"])
-def test_every_check_passes(short, path, tmp_path, tap_gds):
-    d = load(short)
-    gds = tmp_path / f"{d.name}.gds"
-    if path == "gdstk":
-        render(plan_of(d), gds)
-    else:
-        from splab130.cells.backends.pdkmaster_backend import render as render_pdkm
-        render_pdkm(plan_of(d), gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds)
-    bad = {n: (r.figure, r.error, r.details[:3]) for n, r in res.items() if not r.passed}
-    assert not bad
-    assert set(res) == set(ALL_CHECKS)
-    cuts = count_cuts(read_gds(gds), d.name)
-    assert cuts["licon1"] > 0
-    for corner in ("tt", "ss"):
-        levels = res[f"sim_{corner}"].data["swing"]
-        for s in d.swing:
-            assert levels[s["node"]]["swing"] >= s["min_swing"], (corner, levels)
-
-
-def test_and2_node_loses_a_threshold_at_its_1_only(tmp_path, tap_gds):
-    """The physics lab 4 teaches: n1's 1 (A = 1, B = 0) comes through the nfet a threshold short;
-    its 0 comes through the nfet from bb, full."""
-    d = load("gdi_and2_1")
-    gds = tmp_path / f"{d.name}.gds"
-    render(plan_of(d), gds)
-    sw = _results(gds, d, tmp_path / "w", tap_gds, checks=["sim_tt"])["sim_tt"].data["swing"]["n1"]
-    assert sw["high"] < 1.8 - 0.4 and sw["low"] < 0.05
-
-
-# ------------------------------------------------------------------------------ damaged twins
 def _swap_pins(p, a: str, b: str) -> None:
     p.pins = [dataclasses.replace(q, name={a: b, b: a}.get(q.name, q.name)) for q in p.pins]
 

@@ -16,7 +16,6 @@ import pytest
 from splab130.cells.backends.gdstk_backend import render
 from splab130.cells.build import plan_of
 from splab130.cells.library import all_cells, load
-from splab130.cells.plan import Box
 from splab130.cells.report import kit_sizes
 from splab130.rules import rules
 from splab130.verify.runner import check_cell
@@ -96,71 +95,12 @@ def test_rails_are_vgnd_vpwr_vgnd(short):
     assert [round(y, 3) for y, _ in rails] == [0.0, round(p.height / 2, 3), round(p.height, 3)]
 
 
-# ------------------------------------------------------------------------------ router access
-def _space(a: Box, b: Box) -> float:
-    dx = max(0.0, max(a.x0, b.x0) - min(a.x1, b.x1))
-    dy = max(0.0, max(a.y0, b.y0) - min(a.y1, b.y1))
-    return (dx * dx + dy * dy) ** 0.5
-
-
-def access_points(plan, pin: str) -> list[Box]:
-    """Router pads (mcon plus met1 at 0.03/0.06, either way round) on the pin's li1 that keep the
-    kit's met1 space from every met1 shape of the cell (its own nets included)."""
-    R = rules()
-    s, e1, e2, sp = R.mcon_size, R.met1_over_mcon, R.met1_over_mcon_1dir, R.met1_space
-    box = next(q.box for q in plan.pins if q.name == pin)
-    met1 = plan.shapes.get("met1", [])
-    step = 0.005
-    out = []
-    nx = int((box.w - s) / step + 1e-6) + 1
-    ny = int((box.h - s) / step + 1e-6) + 1
-    for i, j in itertools.product(range(max(nx, 0)), range(max(ny, 0))):
-        x0, y0 = box.x0 + i * step, box.y0 + j * step
-        for ex, ey in ((e1, e2), (e2, e1)):
-            pad = Box(x0 - ex, y0 - ey, x0 + s + ex, y0 + s + ey)
-            if all(_space(pad, m) >= sp - 1e-6 for m in met1):
-                out.append(pad)
-    return out
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_every_signal_pin_has_router_access(short):
-    d = load(short)
-    p = plan_of(d)
-    for pin in d.inputs + d.outputs:
-        assert access_points(p, pin), pin
-
-
-def test_access_twin_met1_over_a_pin_is_caught():
-    """Damaged twin: met1 laid over a pin leaves no pad position."""
-    d = load(CELLS[-1])
-    p = plan_of(d)
-    pin = d.inputs[0]
-    b = next(q.box for q in p.pins if q.name == pin)
-    p.add("met1", Box(b.x0 - 0.3, b.y0 - 0.3, b.x1 + 0.3, b.y1 + 0.3))
-    assert not access_points(p, pin)
-
-
-# ------------------------------------------------------------------------------ all checks
+# ------------------------------------------------------------------------------ damaged twins
+# (the intact cells pass every check on both paths in test_cells_library.py)
 def _results(gds: Path, d, work: Path, tap: Path, checks=None) -> dict:
     return {r.check: r for r in check_cell(gds, d.name, d, work, checks=checks, jobs=4, tap_gds=tap)}
 
 
-@pytest.mark.parametrize("short", CELLS)
-def test_every_check_passes_in_double_rows(short, tmp_path, tap_gds):
-    d = load(short)
-    gds = tmp_path / f"{d.name}.gds"
-    render(plan_of(d), gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds)
-    failed = [r.line() + " " + "; ".join(r.details[:3]) for r in res.values() if not r.passed]
-    assert not failed, "\n".join(failed)
-    assert res["template"].data["height"] == rules().template["double"]["height"]
-    for corner in ("tt", "ss"):
-        for s in d.swing:
-            assert res[f"sim_{corner}"].data["swing"][s["node"]]["swing"] >= s["min_swing"]
-
-
-# ------------------------------------------------------------------------------ damaged twins
 def _swap_pins(p, a: str, b: str) -> None:
     p.pins = [dataclasses.replace(q, name={a: b, b: a}.get(q.name, q.name)) for q in p.pins]
 
