@@ -2,6 +2,8 @@
 from verify_fixtures import run, subjects  # noqa: F401  (fixture)
 from verify_twins import open_ground, swap_labels
 
+from splab130.verify.sim import drive_order
+
 CHECKS = ["lvs", "sim_tt", "sim_ss"]
 
 
@@ -9,7 +11,9 @@ def test_good_inverter_matches_and_simulates(subjects, tmp_path):
     res = run(subjects["inv"], subjects["tap"], tmp_path, CHECKS)
     for name in CHECKS:
         assert res[name].passed, (res[name].line(), res[name].details)
-    assert res["sim_tt"].figure == "2/2 vectors"
+    # one input: both levels, and every transition between them, are driven
+    n = len(drive_order(1))
+    assert res["sim_tt"].figure == f"{n}/{n} vectors" and n == 5
 
 
 def test_good_two_input_cell_matches_and_simulates(subjects, tmp_path):

@@ -138,7 +138,7 @@ def ensure_built(jobs: int | None = None) -> Path:
 
 def write_manifest(data: dict, path: Path | None = None) -> Path:
     """Merge into an existing manifest so a partial build (some cells, one path) keeps the rest."""
-    path = MANIFEST if path is None else path
+    path = BUILD / "manifest.json" if path is None else path   # BUILD at call time: tests move it
     old: dict = {}
     if path.is_file():
         try:
