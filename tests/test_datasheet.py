@@ -2,10 +2,9 @@
 from __future__ import annotations
 
 import gdstk
-import numpy as np
 import pytest
 
-from splab130.characterize import datasheet, engine, geometry, libparse
+from splab130.characterize import datasheet, engine, geometry
 from splab130.rules import rules
 from views_fixtures import LIBS, ROOT, built
 

@@ -3,7 +3,6 @@ a path through each timed cell; Yosys maps logic onto the library and the mapped
 our functional Verilog models in place of the cells, is proved equal to the design."""
 from __future__ import annotations
 
-import re
 
 import pytest
 

@@ -18,7 +18,6 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from ..errors import InputError
 from ..verify import tools
 from . import engine, geometry, libparse, plot, views
 

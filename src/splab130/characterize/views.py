@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells.library import all_cells, load
-from ..errors import InputError, ToolError
+from ..errors import InputError
 from . import compare, engine, geometry, lef, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[3]

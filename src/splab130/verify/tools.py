@@ -36,6 +36,11 @@ def timeout_for(tool: str, override: float | None = None) -> float:
     return float(override) if override is not None else float(TIMEOUTS[tool])
 
 
+# ngspice is built with OpenMP and starts a thread per core in every run; checks already run tools
+# side by side, so one thread each (on 2 cores the extra threads only thrash).
+TOOL_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
+
+
 def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
              stdin: str | None = None) -> str:
     """Run one tool to completion in cwd; return its stdout+stderr. Raise ToolError on failure."""
@@ -46,7 +51,7 @@ def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
     # A session of its own so a timeout can end the tool and everything it started.
     proc = subprocess.Popen(cmd, cwd=cwd, stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            errors="replace", start_new_session=True)
+                            errors="replace", start_new_session=True, env=TOOL_ENV)
     try:
         out, _ = proc.communicate(stdin, timeout=timeout)
     except subprocess.TimeoutExpired:
