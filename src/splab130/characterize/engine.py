@@ -25,7 +25,7 @@ import jinja2
 import numpy as np
 
 from ..errors import InputError, ToolError
-from ..verify import tools
+from ..verify import models, tools
 from . import libparse, logic
 
 CONFIG = tomllib.loads(resources.files(__package__).joinpath("characterize.toml").read_text())
@@ -250,7 +250,7 @@ def render(cell, netlist: Path, subckt: str, corner: str, points: list[dict],
     c = CONFIG["corners"][corner]
     return _env.get_template("char.sp.j2").render(
         cell=cell.name, corner=corner, vdd=c["voltage"], temp=c["temperature"],
-        models=tools.kit("libs.tech/combined/sky130.lib.spice"), section=c["model_section"],
+        models=models.lib_for([Path(netlist)]), section=c["model_section"],
         netlist=Path(netlist).resolve(), subckt=subckt, copies=copies, points=points,
         probe=list(probe_nodes(cell, netlist).values()),
         vmid=_g(c["voltage"] * CONFIG["library"]["delay_threshold_pct"] / 100))

@@ -19,14 +19,13 @@ from importlib import resources
 from pathlib import Path
 
 from ..errors import InputError, ToolError
-from . import tools
+from . import models, tools
 from .celldata import as_dict
 from .common import guarded
 from .extract import read_aliases
 from .result import CheckResult
 
 SETUP = tomllib.loads(resources.files(__package__).joinpath("corners.toml").read_text())
-MODELS = "libs.tech/combined/sky130.lib.spice"
 HIGH_RAILS = ("VPWR", "VPB")
 LOW_RAILS = ("VGND", "VNB")
 MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -131,7 +130,7 @@ def truth_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: 
         for s, node in swing:
             samples.append({"name": f"v{k}_sw_{s}".lower(), "node": f"x1.{node}", "at": f"{at:.4g}"})
     text = tools.render("truth.sp.j2", kind="truth", cell=cell, corner=corner, vdd=c["vdd"], temp=c["temp"],
-                        lib=c["lib"], models=tools.kit(MODELS), netlist=netlist.resolve(), dut_nets=nets,
+                        lib=c["lib"], models=models.lib_for([netlist]), netlist=netlist.resolve(), dut_nets=nets,
                         outputs=outs, load=b["load"], drives=drives, step=b["step"],
                         stop=f"{len(vecs) * b['period']:.4g}", samples=samples)
     return text, expect
@@ -161,7 +160,7 @@ def dc_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str
     fixed = {p: (c["vdd"] if node_of[p] == "vdd" else 0.0) for p in dc if node_of[p] in ("vdd", "0")}
     samples = [{"name": f"dc_{p}".lower(), "node": p, "at": stop} for p in dc if p not in fixed]
     text = tools.render("truth.sp.j2", kind="dc", cell=cell, corner=corner, vdd=c["vdd"], temp=c["temp"],
-                        lib=c["lib"], models=tools.kit(MODELS), netlist=netlist.resolve(), dut_nets=nets,
+                        lib=c["lib"], models=models.lib_for([netlist]), netlist=netlist.resolve(), dut_nets=nets,
                         pulls=pulls, pull_ohms=d["pull_ohms"], leak_nets=leak, opens=sorted(set(opens)),
                         samples=samples, step=b["step"], stop=stop)
     return text, fixed
