@@ -13,13 +13,13 @@ loss shows.
 from __future__ import annotations
 
 import argparse
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ..errors import InputError
+from ..kit import sc_hd
 from ..rules import rules
 from ..verify.runner import check_cell
 from .backends.gdstk_backend import render
@@ -37,10 +37,7 @@ WORK = BUILD / "lab23"   # labs 2 and 3; other lists work in BUILD / "lab<NN>"
 
 
 def kit_gds() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError("PDK_ROOT is not set: cannot find the kit's GDS")
-    return Path(root) / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+    return sc_hd("gds", "gds")
 
 
 def count_cuts(layout: kdb.Layout, cell: str) -> dict[str, int]:

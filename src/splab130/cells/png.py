@@ -35,6 +35,7 @@ def _main(argv: list[str]) -> int:
     from pathlib import Path
 
     from ..errors import ToolError
+    from ..kit import pdk_dir
     from .build import BUILD, ROOT
     from .library import load
 
@@ -53,7 +54,7 @@ def _main(argv: list[str]) -> int:
     if not jobs:
         print("[png] nothing to draw")
         return 0
-    pdk = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
+    pdk = pdk_dir()
     lyp = pdk / "libs.tech" / "klayout" / "tech" / f"{pdk.name}.lyp"
     cmd = ["klayout", "-zz", "-r", str(Path(__file__).resolve()), "-rd", "jobs=" + ";".join(jobs), "-rd", f"lyp={lyp}"]
     try:

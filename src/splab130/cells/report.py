@@ -4,11 +4,11 @@ Kit sizes are read from the kit's LEF at run time; ours come from the cell's pla
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
 from ..errors import InputError
+from ..kit import sc_hd
 from .build import ROOT, plan_of
 from .library import CellData, all_cells
 
@@ -17,11 +17,7 @@ SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
 
 def kit_lef() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError("PDK_ROOT is not set: cannot find the kit's LEF")
-    pdk = os.environ.get("PDK", "sky130A")
-    return Path(root) / pdk / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    return sc_hd("lef", "lef")
 
 
 def kit_sizes(lef: Path | None = None) -> dict[str, tuple[float, float]]:

@@ -7,12 +7,12 @@ import subprocess
 from pathlib import Path
 
 from ..errors import ToolError
+from ..kit import pdk_dir
 
 
 def kit_magicrc() -> Path:
-    root = os.environ.get("PDK_ROOT", "")
-    pdk = os.environ.get("PDK", "sky130A")
-    return Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    pdk = pdk_dir()
+    return pdk / "libs.tech" / "magic" / f"{pdk.name}.magicrc"
 
 
 def magic_cmd(script: Path) -> list[str]:

@@ -13,8 +13,9 @@ from pathlib import Path
 import jinja2
 
 from ..errors import InputError, ToolError
+from ..kit import kit_file
 from ..verify.result import CheckResult
-from .library import HERE, env_dir
+from .library import HERE
 from .tools import run
 
 KLAYOUT_SWITCHES = ("feol", "beol", "offgrid")
@@ -36,7 +37,7 @@ def guarded(check: str, cell: str):
 
 
 def magic_cmd(script: Path) -> list[str]:
-    rc = env_dir("PDK_ROOT") / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rc = kit_file("libs.tech/magic/sky130A.magicrc")
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)]
 
 
@@ -72,7 +73,7 @@ def klayout_drc(gds: Path, top: str, work: Path, timeout: float, threads: int = 
     @guarded("klayout_drc", top)
     def go() -> CheckResult:
         work.mkdir(parents=True, exist_ok=True)
-        deck = env_dir("PDK_ROOT") / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+        deck = kit_file("libs.tech/klayout/drc/sky130A_mr.drc")
         report = (work / "klayout_drc.lyrdb").resolve()
         report.unlink(missing_ok=True)
         cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
@@ -112,7 +113,7 @@ def lvs(gds: Path, top: str, schematic: Path, work: Path, timeouts: dict) -> Che
     @guarded("lvs", top)
     def go() -> CheckResult:
         layout = extract(gds, top, work / "extract", timeouts["extract"])
-        setup = env_dir("PDK_ROOT") / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+        setup = kit_file("libs.tech/netgen/sky130A_setup.tcl")
         report = (work / "lvs.txt").resolve()
         report.unlink(missing_ok=True)
         report.with_suffix(".json").unlink(missing_ok=True)

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from ..cells import library as cell_library
 from ..errors import InputError
+from ..kit import pdk_dir
 from .netlist import LogicCell
 
 HERE = Path(__file__).parent
@@ -55,7 +56,7 @@ def standin(work: Path) -> Library:
     The kit LEF is copied under another name into build/: OpenROAD names a library after its
     file, and the platform tech LEF is also called sky130_fd_sc_hd, which would hide the cells."""
     data = tomllib.loads((HERE / "standin.toml").read_text())
-    pdk = env_dir("PDK_ROOT")
+    pdk = pdk_dir()
     lef = work / "kit_cells.lef"
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(need(pdk / data["lef"], "kit LEF"), lef)

@@ -4,12 +4,12 @@ Nothing here knows a rule value: every figure comes from the file under PDK_ROOT
 """
 from __future__ import annotations
 
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import InputError
+from ..kit import pdk_dir
 
 RULE_NAME = re.compile(r"\b([a-z0-9]+(?:/[a-z0-9]+)?\.[0-9][0-9a-z]*)\b")
 RULE_KINDS = {"width", "spacing", "surround", "overhang", "extend", "area", "widespacing",
@@ -17,11 +17,8 @@ RULE_KINDS = {"width", "spacing", "surround", "overhang", "extend", "area", "wid
 
 
 def default_techfile() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise InputError("PDK_ROOT is not set: cannot find the kit's Magic tech file")
-    pdk = os.environ.get("PDK", "sky130A")
-    return Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.tech"
+    pdk = pdk_dir()
+    return pdk / "libs.tech" / "magic" / f"{pdk.name}.tech"
 
 
 @dataclass(frozen=True)

@@ -16,20 +16,9 @@ from pathlib import Path
 import jinja2
 
 from ..errors import ToolError
+from ..kit import kit_file as kit  # noqa: F401  (the checks' name for it)
 
 TIMEOUTS: dict[str, float] = tomllib.loads(resources.files(__package__).joinpath("timeouts.toml").read_text())
-
-
-def pdk_root() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    if not (root / "sky130A").is_dir():
-        raise ToolError(f"PDK_ROOT {root} has no sky130A")
-    return root
-
-
-def kit(rel: str) -> Path:
-    """A file of the sky130A kit, by its path under $PDK_ROOT/sky130A."""
-    return pdk_root() / "sky130A" / rel
 
 
 def timeout_for(tool: str, override: float | None = None) -> float:
