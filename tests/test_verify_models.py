@@ -27,6 +27,7 @@ def _run(lib: Path, corner: str, netlist: Path, work: Path) -> dict[str, float]:
     deck.write_text(f"""* model test
 .lib {lib} {corner}
 .include {netlist}
+.options num_threads=1
 Vdd vdd 0 1.8
 Va a 0 PWL(0 0 1n 0 1.1n 1.8)
 X1 a y vdd 0 inv

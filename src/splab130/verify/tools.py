@@ -25,8 +25,9 @@ def timeout_for(tool: str, override: float | None = None) -> float:
     return float(override) if override is not None else float(TIMEOUTS[tool])
 
 
-# ngspice is built with OpenMP and starts a thread per core in every run; checks already run tools
-# side by side, so one thread each (on 2 cores the extra threads only thrash).
+# Tools built with OpenMP start a thread per core in every run; checks already run tools side by
+# side, so one thread each (on 2 cores the extra threads only thrash). ngspice sets its own count
+# and ignores this: its benches say `.options num_threads=1` (verify/templates/truth.sp.j2).
 TOOL_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
 
 
