@@ -10,6 +10,7 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -80,7 +81,13 @@ def test_plan_site_grid_area_and_swing_labels(short):
     site = rules().template["row"]["site_width"]
     assert abs(p.width / site - round(p.width / site)) < 1e-6
     kw, kh = kit_sizes()[d.nearest_kit]
-    assert p.width * p.height <= kw * kh + 1e-6
+    # a cell whose data states max_sites (with the reason: more transistors than the kit cell) is
+    # held to that width; every other cell to the kit neighbour's area
+    max_sites = tomllib.loads(d.toml.read_text()).get("max_sites")
+    if max_sites is None:
+        assert p.width * p.height <= kw * kh + 1e-6
+    else:
+        assert p.width <= max_sites * site + 1e-6 and p.height <= kh + 1e-6
     labels = {q.name for q in p.pins if q.use == "internal" and q.layer == "li1"}
     assert d.swing and {s["node"] for s in d.swing} <= labels
 
@@ -152,6 +159,25 @@ def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
     assert not res["lvs"].passed
 
 
+def test_or2_twin_without_the_ab_link_fails_lvs(tmp_path, tap_gds):
+    """Damaged twin: the OR2's ab reaches the GDI gate only through the li1 run from the input
+    inverter's bar to G's contact; cut it and LVS must see ab split in two."""
+    if "gdi_or2_1" not in CELLS:
+        pytest.skip("gdi_or2_1 not in the library")
+    d = load("gdi_or2_1")
+    p = plan_of(d)
+    # the link: the li1 row that leaves the input inverter's ab bar (its drain column) to the right
+    gi = next(m.gate_x for m in p.mos if m.g == "A")
+    bar = max((b for b in p.shapes["li1"] if b.x0 < gi + 0.21 < b.x1), key=lambda b: b.y1 - b.y0)
+    links = [b for b in p.shapes["li1"] if abs(b.x0 - bar.x0) < 1e-6 and b.x1 > bar.x1 + 0.1]
+    assert len(links) == 1, links
+    p.shapes["li1"] = [b for b in p.shapes["li1"] if b not in links]
+    gds = tmp_path / "twin.gds"
+    render(p, gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
+    assert not res["lvs"].passed
+
+
 def test_and2_fits_the_kit_and2_width():
     """Lab 4's AND2 is drawn in the kit and2_1's five sites (not just its area)."""
     if "gdi_and2_1" not in CELLS:
@@ -159,3 +185,31 @@ def test_and2_fits_the_kit_and2_width():
     d = load("gdi_and2_1")
     kw, _ = kit_sizes()[d.nearest_kit]
     assert plan_of(d).width <= kw + 1e-6
+
+
+@pytest.mark.parametrize("short", ["xor2_1", "xnor2_1"])
+def test_xor2_twin_without_the_a_met1_fails_lvs(short, tmp_path, tap_gds):
+    """Damaged twin: lab 6's A pin (the last column's stub) reaches A's gate contact only through a
+    met1 row; drop the met1 on the pin and LVS must see A split in two (xnor2_1 is drawn mirrored)."""
+    if short not in CELLS:
+        pytest.skip(f"{short} not in the library")
+    d = load(short)
+    p = plan_of(d)
+    a = next(q.box for q in p.pins if q.name == "A")
+    on_a = [b for b in p.shapes["met1"] if b.x0 < a.x1 and a.x0 < b.x1 and b.y0 < a.y1 and a.y0 < b.y1]
+    assert len(on_a) == 1, on_a
+    p.shapes["met1"] = [b for b in p.shapes["met1"] if b not in on_a]
+    gds = tmp_path / "twin.gds"
+    render(p, gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
+    assert not res["lvs"].passed
+
+
+def test_xor2_xnor2_fit_the_kit_width():
+    """Lab 6's XOR2 / XNOR2 are drawn in the kit xor2_1 / xnor2_1's seven sites (not just their area)."""
+    for short in ("xor2_1", "xnor2_1"):
+        if short not in CELLS:
+            continue
+        d = load(short)
+        kw, _ = kit_sizes()[d.nearest_kit]
+        assert plan_of(d).width <= kw + 1e-6

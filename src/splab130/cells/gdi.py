@@ -25,6 +25,7 @@ The GDI mux (lab 5, G = S, P = A0, N = A1) is out of the library (its pfet-passe
 from __future__ import annotations
 
 import math
+import tomllib
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, geometry, logic_frame, snap, snap_down, snap_up
@@ -82,11 +83,13 @@ class Cols:
     c4: float
 
 
-def _columns(g: Geometry) -> Cols:
-    """x of every licon column and gate; only the two gaps are wider than the contacted pitch."""
+def _columns(g: Geometry, x0: float | None = None) -> Cols:
+    """x of every licon column and gate; only the two gaps are wider than the contacted pitch.
+    x0: where the GDI strip starts (default the cell's diffusion keep-out; OR2 puts its input
+    inverter left of it)."""
     R = g.R
     m, e = R.licon_size / 2, R.licon_in_diff_1dir
-    c0 = snap(g.diff_edge + e + m)
+    c0 = snap((g.diff_edge if x0 is None else x0) + e + m)
     gG, c1 = c0 + g.cg, c0 + 2 * g.cg
     # n1's contact in the gap: a poly space right of gG's poly, polycont_to_diff left of the right strip
     xn1 = snap(gG + R.poly_width / 2 + R.poly_space + m + R.licon_in_poly)
@@ -111,9 +114,15 @@ def plan(data) -> CellPlan:
     plan = _new(data, _sites(data, nets))
     out = data.outputs[0]            # Y (lab 3) or X (lab 5: the kit's mux2 names it X)
     g = logic_frame(plan)
-    d, R = Draw(plan, g), g.R
+    _gdi(Draw(plan, g), g, _columns(g), data, nets, out)
+    return plan
+
+
+def _gdi(d: Draw, g: Geometry, x: Cols, data, nets: GdiNets, out: str, gate_from: float | None = None) -> None:
+    """The GDI pair and its inverter(s) on columns x. gate_from: None, G is an input pin whose li1
+    runs to the cell's left edge; else G is an internal net whose li1 runs left to that x (a bar)."""
+    plan, R = d.plan, g.R
     m, e, ls, le = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space, R.li_over_licon_1dir
-    x = _columns(g)
     last = x.c4 if nets.inverters == 2 else x.c3
     if last + m + e > plan.width - g.diff_edge + 1e-6:
         raise ValueError(f"{plan.name}: columns do not fit {round(plan.width / _site())} sites")
@@ -143,8 +152,9 @@ def plan(data) -> CellPlan:
     d.poly(gpad.x0, gpad.y0, x.gG + R.poly_width / 2, gpad.y1)
     d.gate("NG", "nfet", x.gG, gn0, gn1, "n1", nets.gate, nets.n_src)
     d.gate("PG", "pfet", x.gG, gp0, gp1, "n1", nets.gate, nets.p_src, cap_lo=gn1)
-    g_pin = d.li(g.li_edge, gli.y0, gli.x1, gli.y1)
-    d.pin(nets.gate, g_pin, "input")
+    g_pin = d.li(g.li_edge if gate_from is None else gate_from, gli.y0, gli.x1, gli.y1)
+    if gate_from is None:
+        d.pin(nets.gate, g_pin, "input")
 
     # ---- c0: N (below) and P (above); a rail source runs into its rail, a pin source is a stub
     if nets.n_src == "VGND":
@@ -182,7 +192,7 @@ def plan(data) -> CellPlan:
     plan.pins.append(Pin("n1", "li1", n1_bar, "internal", "internal"))
     if nets.inverters == 1:
         _output_inverter(d, g, x, out, (on0, on1, op0, op1))
-        return plan
+        return
 
     # ---- restoring inverter (gR: n1 -> n2) and output inverter (gO: n2 -> Y)
     d.gate("NR", "nfet", x.gR, on0, on1, "VGND", "n1", "n2")
@@ -205,7 +215,6 @@ def plan(data) -> CellPlan:
     yn = d.sd_contact(x.c4, on0, on1, g.li_lo, None, li_wide=True)
     yp = d.sd_contact(x.c4, op0, op1, None, g.li_hi)
     d.pin(out, d.li_col(x.c4, yn.y0, yp.y1), "output")
-    return plan
 
 
 def _output_inverter(d: Draw, g: Geometry, x: Cols, out: str, rows: tuple) -> None:
@@ -375,5 +384,57 @@ def _bb_met1(d: Draw, g: Geometry, x0: float, x1: float, bbn, bbp, bbr) -> None:
     d.add("met1", x0 - h - ey, yb - ey, x0 + h + ey, yt + s + ex)
 
 
-OWN_PLANS = {"gdi_and2_1": and2_1}
+# ------------------------------------------------------------------------------ lab 4: GDI OR2
+OR2_NETS = GdiNets(gate="ab", n_src="B", p_src="VPWR")
+
+
+def or2_1(data) -> CellPlan:
+    """X = A | B: input inverter ab = !A, then gdi_f2's GDI pair (G = ab, P = VPWR, N = B:
+    n1 = ab ? B : 1 = A | B, only its nfet-passed 1 reduced) and its two inverters n1 -> n2 -> X.
+
+    Columns: the input inverter's strip, then gdi_f2's columns (see _columns) one diffusion space
+    to its right:
+      c0i (VGND below / VPWR above) | gI | c1i (ab bar)   gap   gdi_f2: c0 (B / VPWR) | gG | c1 ...
+    A's contact sits in c0i's free middle (its li1 pin runs to the left edge); ab's li1 runs right
+    from its bar to G's contact, which gdi_f2 puts in c0's free middle, high.
+    Width: the GDI nfet (B and n1 on its two sides, neither shared) needs a strip of its own and
+    the three inverter nfets two more (only two of them can share a VGND column), so the nfet row
+    holds three strips: 3.24 um from the cell's left edge to its right at the least, more than
+    seven sites (3.22 um), let alone the kit or2_1's five; the cell is max_sites (8) of its data wide.
+    """
+    sites = int(tomllib.loads(data.toml.read_text())["max_sites"])   # the width its data states
+    plan = CellPlan(name=data.name, width=snap(sites * _site()), height=data.height)
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    m, ee, ls, pw, top = R.licon_size / 2, R.licon_in_diff, R.li_space, R.poly_width, plan.height
+    # ---- input inverter strip (strip-end columns: licon_in_diff sideways, outer above/below)
+    c0, c1 = snap(g.diff_edge + ee + m), snap(g.diff_edge + ee + m + 2 * g.cg)
+    gI = c0 + g.cg
+    wn, wp = _w(data, "nfet_in"), _w(data, "pfet_in")
+    n0, n1, p0, p1 = g.ndiff_lo, g.ndiff_lo + wn, g.pdiff_hi - wp, g.pdiff_hi
+    d.strip(c0 - m - ee, c1 + m + ee, n0, n1)
+    d.strip(c0 - m - ee, c1 + m + ee, p0, p1)
+    # A: contact in c0's free middle (polycont_to_diff above the nfet, licon.9 under the pfet)
+    ya = snap(n1 + R.polycont_to_diff + m)
+    if ya > p0 - R.polycont_to_pdiff - m + 1e-6:
+        raise ValueError(f"{plan.name}: no room for A's contact between the input inverter's rows")
+    apad, ali = d.poly_contact(max(g.npc_edge, c0), ya, li_wide=False, pad_wide=False)
+    d.poly(apad.x0, apad.y0, gI + pw / 2, apad.y1)
+    d.gate("NI", "nfet", gI, n0, n1, "ab", "A", "VGND", cap_hi=apad.y0)
+    d.gate("PI", "pfet", gI, p0, p1, "ab", "A", "VPWR", cap_lo=apad.y1)
+    a_pin = d.li(g.li_edge, ali.y0, ali.x1, ali.y1)
+    d.pin("A", a_pin, "input")
+    # supply stubs into the rails, a li space clear of A's pin
+    d.sd_contact(c0, n0, n1, None, a_pin.y0 - ls, li_to=(-g.li_rail_half, None), outer=True, li_wide=True)
+    d.sd_contact(c0, p0, p1, a_pin.y1 + ls, None, li_to=(None, top + g.li_rail_half), outer=True, li_wide=True)
+    abn = d.sd_contact(c1, n0, n1, g.li_lo, None, outer=True)
+    abp = d.sd_contact(c1, p0, p1, None, g.li_hi, outer=True)
+    ab_bar = d.li_col(c1, abn.y0, abp.y1)
+    # ---- gdi_f2's pair and inverters, a diffusion space right of the input inverter's strip
+    x = _columns(g, c1 + m + ee + R.diff_space)
+    _gdi(d, g, x, data, OR2_NETS, data.outputs[0], gate_from=ab_bar.x0)
+    return plan
+
+
+OWN_PLANS = {"gdi_and2_1": and2_1, "gdi_or2_1": or2_1}
 CELLS.update(OWN_PLANS)
