@@ -10,7 +10,6 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -83,11 +82,10 @@ def test_plan_site_grid_area_and_swing_labels(short):
     kw, kh = kit_sizes()[d.nearest_kit]
     # a cell whose data states max_sites (with the reason: more transistors than the kit cell) is
     # held to that width; every other cell to the kit neighbour's area
-    max_sites = tomllib.loads(d.toml.read_text()).get("max_sites")
-    if max_sites is None:
+    if d.max_sites is None:
         assert p.width * p.height <= kw * kh + 1e-6
     else:
-        assert p.width <= max_sites * site + 1e-6 and p.height <= kh + 1e-6
+        assert p.width <= d.max_sites * site + 1e-6 and p.height <= kh + 1e-6
     labels = {q.name for q in p.pins if q.use == "internal" and q.layer == "li1"}
     assert d.swing and {s["node"] for s in d.swing} <= labels
 
@@ -213,3 +211,13 @@ def test_xor2_xnor2_fit_the_kit_width():
         d = load(short)
         kw, _ = kit_sizes()[d.nearest_kit]
         assert plan_of(d).width <= kw + 1e-6
+
+
+def test_or2_does_not_fit_one_site_less_than_it_states():
+    """gdi_or2_1 states max_sites from its three nfet strips: one site fewer must not draw."""
+    if "gdi_or2_1" not in CELLS:
+        pytest.skip("gdi_or2_1 not in the library")
+    d = load("gdi_or2_1")
+    plan_of(d)
+    with pytest.raises(ValueError, match="do not fit"):
+        plan_of(dataclasses.replace(d, max_sites=d.max_sites - 1))

@@ -25,7 +25,6 @@ The GDI mux (lab 5, G = S, P = A0, N = A1) is out of the library (its pfet-passe
 from __future__ import annotations
 
 import math
-import tomllib
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, geometry, logic_frame, snap, snap_down, snap_up
@@ -402,7 +401,7 @@ def or2_1(data) -> CellPlan:
     holds three strips: 3.24 um from the cell's left edge to its right at the least, more than
     seven sites (3.22 um), let alone the kit or2_1's five; the cell is max_sites (8) of its data wide.
     """
-    sites = int(tomllib.loads(data.toml.read_text())["max_sites"])   # the width its data states
+    sites = data.max_sites          # the width its data states
     plan = CellPlan(name=data.name, width=snap(sites * _site()), height=data.height)
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R

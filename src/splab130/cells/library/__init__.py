@@ -33,6 +33,9 @@ class CellData:
     truth: dict | None = None      # {"columns": [...], "rows": [[...], ...]}
     dc: dict | None = None         # cells without logic: the DC test
     swing: list[dict] = field(default_factory=list)
+    # the width the cell may take where its function needs more transistors than the kit
+    # neighbour (stated with the reason in its TOML); None: held to the kit neighbour's area
+    max_sites: int | None = None
     toml: Path = HERE
     cdl: Path = HERE
     verilog: Path = HERE
@@ -62,7 +65,7 @@ def _read(path: Path) -> CellData:
     short = path.stem
     if raw["name"] != prefix() + short:
         raise InputError(f"{path}: name {raw['name']} does not match the file name (expected {prefix() + short})")
-    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc") if k in raw}
+    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "max_sites") if k in raw}
     return CellData(name=raw["name"], short=short, lab=int(raw["lab"]), family=raw["family"],
                     height=float(raw["height"]), nearest_kit=raw["nearest_kit"], ports=list(raw["ports"]),
                     description=raw["description"], swing=list(raw.get("swing", [])),
