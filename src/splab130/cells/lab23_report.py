@@ -13,6 +13,7 @@ loss shows.
 from __future__ import annotations
 
 import argparse
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -136,55 +137,18 @@ def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict, labs=LABS)
     lines += ["", "## Cells", ""]
     lines += [f"- **{m['data'].name}** ({_devices(m['data'])}): {m['data'].description}. "
               f"Nearest kit cell {m['data'].nearest_kit}." for m in measured]
-    notes = [n for lab in labs for n in NOTES.get(lab, [])]
-    lines += (["", "## Notes", ""] + notes) if notes else []
+    lab_notes = notes(labs)
+    lines += (["", "## Notes", ""] + lab_notes) if lab_notes else []
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
 
 
-# notes by lab, printed under the report's Notes for the labs it covers
-NOTES = {4: [
-         "- GDI AND2 against the kit's and2_1: the same six transistors and the same five sites, but a "
-         "GDI pair (G = A, P = VPWR, N = bb) and an input inverter in place of the kit's static NAND2; "
-         "n1's 1 for A = 1, B = 0 is passed by the nfet and stops a threshold short, the output "
-         "inverter restores it. The bench drives every ordered pair of input vectors, so the worst 1 "
-         "is that nfet-passed level after n1 was 0 (A = 1, B = 1 before); with a 0.42 um GDI nfet it "
-         "reached 0.81 V at ss and X was misread, so the GDI nfet is 0.69 um (full band height).",
-         "- Layout: inverters (input and output, sharing the rail column) on the left, GDI pair on the "
-         "right; gA runs straight from the GDI nfet into A's contact, n1's contact sits in the gap a "
-         "poly space left of it and the X bar steps left round its li1; bb reaches the GDI nfet's source in met1 (a bar a met1 space above VGND and an upright "
-         "over the input inverter's drain column), since li1 has no way past B's contact and the X and "
-         "n1 bars. Pins A, B, X keep room for a router's mcon clear of that met1.",
-         "- Unfinished: lab 4's OR2 and lab 6's XOR2 / XNOR2 have no layout in the library yet "
-         "(their schematics simulate correctly; layouts at or under the kit widths are still to be drawn).",
-         ],
-         3: [
-         "- GDI F1 and F2 have no exact kit neighbour: the kit builds no cell around a GDI node. "
-         "F1 (Y = A & !B) is the function of and2b (X = !A_N & B with A_N = B, B = A) and F2 "
-         "(Y = !A | B) that of or2b (X = A | !B_N with A = B, B_N = A); both kit cells are static CMOS "
-         "with an input inverter and an output stage (8 transistors, 6 sites); F2 is a GDI pair plus "
-         "two inverters (6 transistors, 6 sites), F1 the same GDI node (G = A, P = VPWR, N = B) plus one "
-         "inverter (4 transistors, 5 sites): Y = A & !B = !(!A | B).",
-         "- Why F1 is not built on F1's own node (G = B, P = A, N = VGND): its 0 is passed by the hvt "
-         "pfet, which stops near 0.9 V when A falls with B = 0, above the restoring inverter's switching "
-         "point (low with the hvt pfet); the truth-table check, which drives every ordered pair of "
-         "vectors, read Y = 1 there. An nfet-passed 1 (about VDD - Vt) is read correctly.",
-         "- Bodies: every nfet on VNB and every pfet on VPB (not the GDI paper's body-to-source tie): "
-         "a standard-cell row has one well per type, tied by the tap cells.",
-         ],
-         7: [
-         "- Double height (5.44 um): two rows, the top one mirrored, VPWR shared in the middle and VGND "
-         "on both outer edges. The kit's mux4_1 is single height (2.72 um); areas are compared as they are. "
-         "Signals change rows through li1 where the middle li1 rail is left open (and the S0 gate poly "
-         "under it); met1 never crosses the VPWR rail.",
-         ],
-         5: [
-         "- The GDI MUX2 (G = S, P = A0, N = A1, two inverters) is out of the library and lab 5 is "
-         "withdrawn: with every ordered pair of vectors its pfet-passed 0 stops at 0.76-0.85 V and its "
-         "nfet-passed 1 at 0.85-0.93 V at ss (schematic, 2 ns vectors), so no inverter switching point "
-         "reads both; a keeper cannot help, since the pass pfet alone cannot take n1 below that point.",
-         ]}
+def notes(labs) -> list[str]:
+    """The notes of these labs (cells/lab_notes.toml), as Markdown list items."""
+    data = tomllib.loads((Path(__file__).with_name("lab_notes.toml")).read_text())
+    by_lab = {e["number"]: e["notes"] for e in data["lab"]}
+    return [f"- {n}" for lab in labs for n in by_lab.get(lab, [])]
 
 
 def main(argv: list[str] | None = None) -> int:
