@@ -147,3 +147,24 @@ def test_twin_middle_rail_cut_fails_drc(tmp_path, tap_gds):
     render(p, gds)
     res = _results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc"])
     assert not res["magic_drc"].passed
+
+
+def test_twin_fa_gate_crossing_cut_fails_lvs_and_sim(tmp_path, tap_gds):
+    """fa_1's two pairs of transmission gates share their pfet gate pieces (m, mb) through the middle
+    rail; cut each a poly space short of it (end caps still legal) and the top pair's mb gate floats."""
+    d = load("fa_1")
+    p = plan_of(d)
+    mid, half = p.height / 2, rules().poly_space / 2
+    cut = []
+    for b in p.shapes["poly"]:
+        if abs(b.y1 - mid) < 1e-6:
+            b = dataclasses.replace(b, y1=round(mid - half, 4))
+        elif abs(b.y0 - mid) < 1e-6:
+            b = dataclasses.replace(b, y0=round(mid + half, 4))
+        cut.append(b)
+    assert cut != p.shapes["poly"]
+    p.shapes["poly"] = cut
+    gds = tmp_path / "twin.gds"
+    render(p, gds)
+    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc", "lvs", "sim_tt"])
+    assert res["magic_drc"].passed and not res["lvs"].passed and not res["sim_tt"].passed

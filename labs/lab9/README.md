@@ -1,0 +1,70 @@
+# Lab 9: a double-height pass-transistor full adder ("CPL full adder")
+
+The third double-height cell (5.44 um, two rows of the lab 1 template, the top one mirrored; VPWR
+shared in the middle, VGND on both outer edges; see lab 7). A full adder whose logic is done by
+pass devices and whose two outputs are restored to the rails by inverters.
+
+The lab is named after complementary pass-transistor logic (CPL): nMOS pass networks on
+complementary rails (A / Ab, B / Bb, C / Cb) make SUM / SUMb and COUT / COUTb, whose 1s are a
+threshold short (at ss, 1.60 V, an nfet-passed 1 is well under 1 V), so a CPL adder needs a
+cross-coupled pMOS pair on every complementary pair of nodes and output inverters: 28
+transistors, 17 of them nfets that each need their own poly contact. The library allows a
+double-height cell at most 1.5 times the kit's single-height sky130_fd_sc_hd__fa_1 (7.36 x 2.72
+um), which is 12 sites, and that many separately contacted gates do not fit 12 sites drawn the way
+labs 7 and 8 are. The reference therefore draws the transmission-gate form below (22
+transistors, every internal node full swing), which fits 12 sites exactly: 5.52 x 5.44 um, 1.5
+times the kit cell's area. A CPL cell that meets every check scores as well; it is wider than the
+reference if it fits at all.
+
+Signals change rows where the middle li1 rail is left open: an li1 wire may run across the middle
+line under the met1 VPWR rail (no mcon there), and poly may run under both. met1 may not cross the
+VPWR rail. Width on the 0.46 um site grid; pins on li1; no taps.
+
+## Cell to draw
+| cell | function | structure |
+|---|---|---|
+| splab130__fa_1 | COUT = A & B \| CIN & (A ^ B), SUM = A ^ B ^ CIN | inverter A -> Ab; XOR m = A ^ B: a transmission gate (nfet Ab, pfet A) passes B while A = 0, a B-gated pair (pfet to A, nfet to Ab) drives !B while A = 1; inverters m -> mb and CIN -> cinb; transmission gates steered by m pass CIN (m = 1) or cinb (m = 0) onto sx = !SUM, and cinb (m = 1) or Ab (m = 0) onto cx = !COUT; output inverters sx -> SUM, cx -> COUT. 22 transistors |
+
+Label the nodes `sx` and `cx` on li1: the function check measures their swing (at least 1.5 V;
+sx is the inverse of SUM, cx of COUT). Device sizes: 0.42/0.15 um for every transistor. Bodies on
+VPB / VNB.
+
+The function check drives all 8 input combinations, every ordered pair of them (both outputs
+follow the functions above).
+
+A layout that fits 12 sites: bottom row the XOR on A (lab 7's core with its second gate column
+B-gated and its last column split: nfet Ab, pfet A, B's gate contact between the two) | lab 7's core
+on m (m -> mb, transmission gates Ab, cinb -> cx); top row inverters cx -> COUT, sx -> SUM,
+CIN -> cinb | transmission gates cinb, CIN -> sx straight above the bottom pair. Both pairs are
+steered by m, so their pfet gate pieces can run on through the middle rail from one row into the
+other: the top pair then needs only one gate contact (mb's, on mb's bar crossing up).
+
+## Start
+`make starter LAB=9` writes the empty double-height frame (`.gds` and Magic `.mag`) into
+`build/starter/lab9/`, with the pins A, B, CIN, COUT and SUM on li1; `pins.md` lists every pin box.
+
+## Hand in
+A folder with `splab130__fa_1.gds` (or `.mag`), top cell named as the file. Check it:
+`make grade LAB=9 SUB=path/to/folder`.
+
+## Criteria and points
+A criterion scores its points when every check it names passes, otherwise zero.
+
+| criterion | checks | fa_1 |
+|---|---|---|
+| DRC clean | Magic full DRC (alone, between stacked taps, two double rows abutted) and the KLayout deck | 3 |
+| LVS match | netgen against the hand-written schematic, pins by name | 3 |
+| Function | ngspice with parasitics: truth table (8 vectors, both outputs) and sx, cx swing at tt and ss | 3 |
+| Yield rules | doubled contacts, wider spacing where there is room | 1 |
+| Template | 5.44 um height, width on the site grid, rails VGND / VPWR / VGND, areaid, pins on li1 | 1 |
+| Own drawing | not a copy of the nearest kit cell | 1 |
+| **total** | | 12 |
+
+Lab total: 12 points (data: `labs/lab9/criteria.toml`).
+
+**What the starter scores as handed out:** 0. A cell holding no shape beyond the frame's layers
+scores nothing on any criterion, however clean the empty frame is.
+
+Typical mistakes the grader catches (its test suite holds them as seed mutants): A and B labels
+swapped (LVS lost; the function holds, the adder being symmetric in A and B, and DRC is kept); the
+contacts of the node sx left out (LVS and function lost).
