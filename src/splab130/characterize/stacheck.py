@@ -87,7 +87,7 @@ def function_design(lib: libparse.Group, top: str = "d") -> str:
             if pin.attrs.get("direction") != "output" or not func or func in ("0", "1"):
                 continue
             names = {p.name: f"c{k}_{p.name}" for p in cell.find("pin") if p.attrs.get("direction") == "input"}
-            ins += list(names.values())
+            ins += [n for n in names.values() if n not in ins]     # a cell's outputs share its inputs
             outs.append(f"c{k}_{pin.name}")
             assigns.append(f"  assign c{k}_{pin.name} = {verilog_expr(func, names)};")
     head = f"module {top} ({', '.join(ins + outs)});"

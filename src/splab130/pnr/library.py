@@ -56,7 +56,7 @@ def standin(work: Path) -> Library:
     The kit LEF is copied under another name into build/: OpenROAD names a library after its
     file, and the platform tech LEF is also called sky130_fd_sc_hd, which would hide the cells."""
     data = tomllib.loads((HERE / "standin.toml").read_text())
-    pdk = pdk_dir()
+    pdk = pdk_dir()              # the toml's paths are under $PDK_ROOT/$PDK
     lef = work / "kit_cells.lef"
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(need(pdk / data["lef"], "kit LEF"), lef)

@@ -114,10 +114,8 @@ def _write(path: Path, text: str) -> None:
 
 def lib_for(netlists: list[Path], build: Path | None = None) -> Path:
     """The .lib file to load for these netlists (sections named as the kit's corners)."""
-    devices = devices_in(netlists)
+    devices = devices_in(netlists)      # none (a fill, a tap): the parameters alone
     kit_lib = tools.kit(KIT_LIB)
-    if not devices:
-        return kit_lib
     build = build or Path(__file__).resolve().parents[3] / "build"
     stamp = f"{sorted(devices)}|{kit_lib}|{kit_lib.stat().st_mtime_ns}|{(kit_lib.parent / FET_FILE).stat().st_mtime_ns}"
     stem = build / "models" / f"sky130_{hashlib.sha1(stamp.encode()).hexdigest()[:12]}"
