@@ -47,3 +47,33 @@ def test_lone_cell_without_taps_is_not_clean(subjects, tmp_path):
     s = subjects["inv"]
     r = check_magic_drc(Contexts(s["gds"].resolve(), s["cell"], {}), s["cell"], tmp_path)
     assert not r.passed and any("LU" in d or "nwell.4" in d for d in r.details), r.details
+
+
+def test_contexts_include_a_staggered_row_pair(subjects, tmp_path):
+    s = subjects["inv"]
+    ctx = build_contexts(s["gds"], s["cell"], tmp_path, subjects["tap"]["gds"])
+    x0, y0, x1, y1 = ctx.regions["staggered"]
+    assert round(y0, 3) == -2.72 and round(y1, 3) == 2.72      # a mirrored row under the bottom rail
+
+
+def test_implants_stopping_at_the_cell_edge_are_caught(subjects, tmp_path):
+    """Damaged twin: the frame before implants reached past the row edges. In a placed block its
+    nsdm met a diagonal neighbour's corner to corner; the contexts must show it."""
+    import dataclasses
+
+    from splab130.cells.backends.gdstk_backend import render
+    from splab130.cells.build import plan_of
+    from splab130.cells.library import load
+    from splab130.cells.plan import Box
+    d = load("inv_1")
+    p = plan_of(d)
+    for layer in ("nsdm", "psdm", "hvtp"):
+        p.shapes[layer] = [dataclasses.replace(b, y0=max(b.y0, 0.0), y1=min(b.y1, p.height)) for b in p.shapes[layer]]
+    assert all(isinstance(b, Box) for b in p.shapes["nsdm"])
+    twin = tmp_path / "twin.gds"
+    render(p, twin)
+    s = dict(subjects["inv"], cell=d.name)
+    res = run(s, subjects["tap"], tmp_path / "w", ["klayout_drc"], gds=twin)
+    r = res["klayout_drc"]
+    assert not r.passed and not r.error, r.line()
+    assert any(k.startswith(("nsdm", "psdm", "hvtp")) for k in " ".join(r.details).split()), r.details

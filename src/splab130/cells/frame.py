@@ -78,6 +78,19 @@ class Geometry:
     def ntap_in_nwell(self) -> float:
         return self.yld("xnwesd")
 
+    @property
+    def ptap_to_nwell(self) -> float:
+        return self.yld("npnwlu_ptap")
+
+    # ---- implants at the row edges: every cell (logic, fill, tap) has nsdm over its VGND edge and
+    # psdm (with hvtp where it has any) over its VPWR edge, reaching half an implant width past the
+    # edge. Cells then meet across a shared rail edge to edge, never corner to corner: without the
+    # overhang a cell diagonal to another across a rail, with a tap or fill beside both, touched it
+    # at one point (nsdm.1 / nsdm.2 in a placed block).
+    @property
+    def implant_over_edge(self) -> float:
+        return snap_up(max(self.R.nsdm_width, self.R.psdm_width, self.R.hvtp_width) / 2)
+
     # ---- template
     @property
     def site(self) -> float:
@@ -219,26 +232,41 @@ def logic_frame(plan: CellPlan, vnb_at: tuple[float, float] | None = None) -> Ge
     _rails(plan, g, li=True)
     _boundary(plan)
     _nwell(plan, g)
-    w, h, y = plan.width, plan.height, g.nwell_y0
-    plan.add("nsdm", box(0, 0, w, y))
-    plan.add("psdm", box(0, y, w, h))
-    plan.add("hvtp", box(0, y, w, h))
-    _body_labels(plan, g, vnb_at or (w / 2, (g.ndiff_lo + g.ndiff_hi) / 2))
+    _implants(plan, g)
+    _body_labels(plan, g, vnb_at or (plan.width / 2, (g.ndiff_lo + g.ndiff_hi) / 2))
     return g
 
 
+def _implants(plan: CellPlan, g: Geometry) -> None:
+    """nsdm below the nwell line, psdm and hvtp above it, each past its row edge (implant_over_edge)."""
+    w, h, y, e = plan.width, plan.height, g.nwell_y0, g.implant_over_edge
+    plan.add("nsdm", box(0, -e, w, y))
+    plan.add("psdm", box(0, y, w, h + e))
+    plan.add("hvtp", box(0, y, w, h + e))
+
+
 def fill_frame(plan: CellPlan) -> Geometry:
-    """Frame of a filler: rails, nwell, markers; nothing on the diffusion layers."""
+    """Frame of a filler: rails, nwell, markers and a logic cell's implants (so its neighbours'
+    implants meet it edge to edge); nothing on the diffusion layers."""
     g = geometry(plan.height)
     _rails(plan, g, li=False)
     _boundary(plan)
     _nwell(plan, g)
+    _implants(plan, g)
     _body_labels(plan, g, (plan.width / 2, g.nwell_y0 / 2))
     return g
 
 
+def tap_split(g: Geometry) -> float:
+    """Where the tap's psdm (below) meets its nsdm: an implant space above the logic cells' split,
+    so the tap's nsdm never meets a neighbour's nsdm corner to corner."""
+    return snap(g.nwell_y0 + g.R.implant_space)
+
+
 def tap_frame(plan: CellPlan, ntap: Box) -> Geometry:
-    """Frame of the tap cell: implants swapped (psdm under the ptap, nsdm over the ntap), no hvtp.
+    """Frame of the tap cell: implants swapped (psdm over the ptap, nsdm over the ntap) between
+    edge bands like every cell's (nsdm over the VGND edge, psdm over the VPWR edge, each half an
+    implant width inside and past the edge); no hvtp.
 
     The tap cell's nwell reaches past its own sides so a lone tap still encloses its ntap; in a row
     it merges with the neighbours' nwell.
@@ -248,11 +276,11 @@ def tap_frame(plan: CellPlan, ntap: Box) -> Geometry:
     _boundary(plan)
     # The split sits an implant space above the logic cells' split, so the tap's nsdm never
     # meets a neighbour's nsdm corner to corner (same for psdm); the psdm stripes merge instead.
-    w, h, y = plan.width, plan.height, snap(g.nwell_y0 + g.R.implant_space)
-    if ntap.y0 < y + g.R.nsdm_over_diff - 1e-6:
-        raise ValueError(f"{plan.name}: ntap starts below its nsdm enclosure")
-    plan.add("psdm", box(0, 0, w, y))
-    plan.add("nsdm", box(0, y, w, h))
+    w, h, y, e = plan.width, plan.height, tap_split(g), g.implant_over_edge
+    if ntap.y0 < y + g.R.nsdm_over_diff - 1e-6 or ntap.y1 > h - e - g.R.nsdm_over_diff + 1e-6:
+        raise ValueError(f"{plan.name}: ntap outside its nsdm enclosure")
+    plan.add("nsdm", box(0, -e, w, e), box(0, y, w, h - e))
+    plan.add("psdm", box(0, e, w, y), box(0, h - e, w, h + e))
     e = g.ntap_in_nwell
     _nwell(plan, g, min(0.0, ntap.x0 - e), max(w, ntap.x1 + e))
     return g
@@ -480,7 +508,8 @@ def double_frame(plan: CellPlan, crossings: list[float] = ()) -> Geometry:
     _boundary(plan)
     y0, y1 = g.nwell_y0, h - g.nwell_y0
     plan.add("nwell", box(0, y0, w, y1))
-    plan.add("nsdm", box(0, 0, w, y0), box(0, y1, w, h))
+    e = g.implant_over_edge
+    plan.add("nsdm", box(0, -e, w, y0), box(0, y1, w, h + e))
     plan.add("psdm", box(0, y0, w, y1))
     plan.add("hvtp", box(0, y0, w, y1))
     s = g.R.li_width / 2

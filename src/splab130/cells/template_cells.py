@@ -10,7 +10,9 @@ pfet strips on the top of the pfet band (pdiff_hi), inputs are poly contacts in 
 """
 from __future__ import annotations
 
-from .frame import Draw, Geometry, box, fill_frame, logic_frame, snap, tap_frame
+import math
+
+from .frame import Draw, Geometry, box, fill_frame, logic_frame, snap, snap_up, tap_frame
 from .plan import Box, CellPlan, Pin
 
 
@@ -35,21 +37,23 @@ def _bands(g: Geometry, name: str, wn: float, wp: float, low: bool = False) -> t
 
 # ------------------------------------------------------------------------------ no devices
 def tap(data) -> CellPlan:
-    """One ptap column tied into the VGND rail, one ntap column into VPWR, two licons each."""
-    from .frame import FRAME
+    """One ptap column tied into the VGND rail, one ntap column into VPWR, as many licons each as
+    fit (at most frame.toml's [tap] licons) between the frame's implant bands and the nwell line."""
+    from .frame import FRAME, tap_split
     plan, _ = _new(data, 1)
     g = Geometry(plan.height)
     R = g.R
     d = Draw(plan, g)
     x = plan.width / 2
-    n = FRAME["tap"]["licons"]
     s, sp, e = R.licon_size, g.licon_space, R.licon_in_tap_1dir
-    length = n * s + (n - 1) * sp + 2 * e
-    m = s / 2
-    ptap = d.strip(x - m, x + m, g.diff_edge, g.diff_edge + length, "tap")
-    ntap = d.strip(x - m, x + m, plan.height - g.diff_edge - length, plan.height - g.diff_edge, "tap")
+    m, enc = s / 2, R.nsdm_over_diff           # the kit states one implant enclosure of diff for both
+    room_p = (snap(g.implant_over_edge + enc), snap(g.nwell_y0 - g.ptap_to_nwell))
+    room_n = (snap(tap_split(g) + enc), snap(plan.height - g.implant_over_edge - enc))
+    ptap = d.strip(x - m, x + m, room_p[0], room_p[0] + _tap_length(room_p, R, g), "tap")
+    ntap = d.strip(x - m, x + m, room_n[1] - _tap_length(room_n, R, g), room_n[1], "tap")
     tap_frame(plan, ntap)
     for t, rail in ((ptap, (-g.li_rail_half, None)), (ntap, (None, plan.height + g.li_rail_half))):
+        n = round((t.h - 2 * e + sp) / (s + sp))
         ys = [t.y0 + e + k * (s + sp) for k in range(n)]
         for y in ys:
             d.add("licon1", x - m, y, x + m, y + s)
@@ -61,6 +65,17 @@ def tap(data) -> CellPlan:
     plan.pins.append(Pin("VNB", "pwell", box(ptap.x0, ptap.cy - q, ptap.x1, ptap.cy + q), "inout", "ground"))
     plan.pins.append(Pin("VPB", "nwell", box(ntap.x0, ntap.cy - q, ntap.x1, ntap.cy + q), "inout", "power"))
     return plan
+
+
+def _tap_length(room: tuple[float, float], R, g: Geometry) -> float:
+    """Length of a tie strip holding as many licons as fit in room (lo, hi), at most [tap] licons."""
+    from .frame import FRAME
+    s, sp, e = R.licon_size, g.licon_space, R.licon_in_tap_1dir
+    n = min(FRAME["tap"]["licons"], math.floor((room[1] - room[0] - 2 * e + sp) / (s + sp) + 1e-6))
+    if n < 1:
+        raise ValueError(f"no room for a tap licon between {room[0]} and {room[1]}")
+    # and long enough for the tap minimum area, the strip being one cut wide
+    return max(n * s + (n - 1) * sp + 2 * e, snap_up(R.tap_area / s))
 
 
 def fill(data, sites: int) -> CellPlan:

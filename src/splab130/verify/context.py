@@ -4,6 +4,9 @@ Two placements go into one flat GDS top cell, side by side with a gap:
   tapped: tap | cell | tap
   array:  two rows of tap | cell | cell | cell | tap, the second row mirrored in y so the rows
           share a rail (VPWR for single height, VGND for double height), as a placer puts them.
+  staggered: tap | cell | tap over a mirrored row that shares the bottom rail and starts its cell
+          where the upper cell ends (taps before it): each corner of the cell on that rail meets
+          a tap beside it and a cell diagonally, the case where implants touched corner to corner.
 A double-height cell gets a stack of taps (one per 2.72 um row, alternate ones mirrored).
 Flat, so both DRC tools count every error once and an error box tells which placement it is in.
 """
@@ -110,6 +113,25 @@ def _row(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, y: float,
     return x + tw
 
 
+def _staggered(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, row_h: float) -> float:
+    """tap | cell | tap at (x, 0); below it, mirrored in y to share the bottom rail, taps up to the
+    upper cell's right edge, then the cell and a tap. Returns the width."""
+    cx0, cy0, cx1, cy1 = cell_box(cell)
+    w, h = cx1 - cx0, cy1 - cy0
+    tw = cell_box(tap)[2] - cell_box(tap)[0]
+    x1 = _row(top, cell, tap, x, 0.0, 1, row_h)
+    lower = gdstk.Cell(f"{cell.name}__ctxlow")
+    n = round((tw + w) / tw)
+    for i in range(n):
+        _column(lower, tap, i * tw, 0.0, h, row_h)
+    top.add(gdstk.Reference(lower, (x, 0.0), x_reflection=True))
+    top.add(gdstk.Reference(cell, (x + n * tw - cx0, cy0), x_reflection=True))
+    _column_mirrored = gdstk.Cell(f"{cell.name}__ctxlowtap")
+    _column(_column_mirrored, tap, 0.0, 0.0, h, row_h)
+    top.add(gdstk.Reference(_column_mirrored, (x + n * tw + w, 0.0), x_reflection=True))
+    return max(x1, x + n * tw + w + tw) - x
+
+
 def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = None,
                    tap_cell: str = TAP_CELL) -> Contexts:
     """Write workdir/context.gds with both placements flattened into one top cell."""
@@ -128,6 +150,8 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     top.add(gdstk.Reference(row, (ax, 0.0)))
     top.add(gdstk.Reference(row, (ax, 2 * h), x_reflection=True))
     regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
+    sx = ax + ax1 + GAP
+    regions["staggered"] = (sx, -h, sx + _staggered(top, c, tap, sx, row_h), h)
     top.flatten()
     top.remove(*top.labels)
     out = gdstk.Library(f"{cell}_ctx", unit=1e-6, precision=1e-9)
