@@ -426,8 +426,8 @@ MACRO splab130__tap
   OBS
       LAYER li1 ;
         RECT 0.000 2.635 0.460 2.805 ;
-        RECT 0.145 1.870 0.315 2.635 ;
-        RECT 0.145 0.085 0.315 0.850 ;
+        RECT 0.145 2.030 0.315 2.635 ;
+        RECT 0.145 0.085 0.315 0.685 ;
         RECT 0.000 -0.085 0.460 0.085 ;
   END
 END splab130__tap
@@ -887,6 +887,275 @@ MACRO splab130__gdi_and2_1
   END
 END splab130__gdi_and2_1
 
+MACRO splab130__gdi_or2_1
+  CLASS CORE ;
+  FOREIGN splab130__gdi_or2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.085 1.035 0.405 1.365 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.135 0.255 1.305 1.410 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.270 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.270 3.680 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.680 2.960 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.280 0.845 3.450 2.465 ;
+        RECT 3.200 0.275 3.530 0.845 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 3.680 2.805 ;
+        RECT 2.730 2.445 2.900 2.635 ;
+        RECT 0.175 2.425 0.345 2.635 ;
+        RECT 1.135 2.360 1.305 2.635 ;
+        RECT 1.055 2.190 1.385 2.360 ;
+        RECT 0.095 1.645 0.425 2.425 ;
+        RECT 2.650 1.525 2.980 2.445 ;
+        RECT 2.230 1.250 2.400 2.465 ;
+        RECT 2.940 1.250 3.110 1.330 ;
+        RECT 2.230 1.080 3.110 1.250 ;
+        RECT 2.940 1.000 3.110 1.080 ;
+        RECT 2.230 0.845 2.400 1.080 ;
+        RECT 2.150 0.275 2.480 0.845 ;
+        RECT 0.595 1.910 0.765 2.465 ;
+        RECT 0.595 1.580 1.305 1.910 ;
+        RECT 0.595 0.255 0.765 1.580 ;
+        RECT 1.555 1.365 1.725 2.410 ;
+        RECT 1.555 1.035 1.935 1.365 ;
+        RECT 1.555 0.255 1.725 1.035 ;
+        RECT 0.095 0.295 0.425 0.865 ;
+        RECT 2.650 0.275 2.980 0.830 ;
+        RECT 0.175 0.085 0.345 0.295 ;
+        RECT 2.730 0.085 2.900 0.275 ;
+        RECT 0.000 -0.085 3.680 0.085 ;
+  END
+END splab130__gdi_or2_1
+
+MACRO splab130__xnor2_1
+  CLASS CORE ;
+  FOREIGN splab130__xnor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.635 1.660 2.805 2.420 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.795 0.300 1.965 2.420 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 1.270 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.270 3.220 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.220 2.960 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.300 0.345 2.420 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 3.220 2.805 ;
+        RECT 0.725 2.140 0.895 2.635 ;
+        RECT 1.275 1.140 1.445 2.420 ;
+        RECT 1.275 0.810 1.525 1.140 ;
+        RECT 1.275 0.300 1.445 0.810 ;
+        RECT 2.215 0.310 2.385 2.410 ;
+        RECT 0.935 1.580 1.105 1.910 ;
+        RECT 2.555 1.275 2.885 1.445 ;
+        RECT 0.515 0.810 0.685 1.140 ;
+        RECT 2.635 0.300 2.805 0.630 ;
+        RECT 0.725 0.085 0.895 0.585 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+      LAYER met1 ;
+        RECT 0.875 1.630 2.865 1.860 ;
+        RECT 1.735 1.245 2.865 1.475 ;
+        RECT 0.455 0.860 2.445 1.090 ;
+        RECT 1.215 0.395 2.865 0.625 ;
+  END
+END splab130__xnor2_1
+
+MACRO splab130__xor2_1
+  CLASS CORE ;
+  FOREIGN splab130__xor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.220 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.635 0.300 2.805 1.060 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.795 0.300 1.965 2.420 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.220 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.220 1.270 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.270 3.220 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 3.220 2.960 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.175 0.300 0.345 2.420 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 3.220 2.805 ;
+        RECT 0.725 2.135 0.895 2.635 ;
+        RECT 1.275 1.910 1.445 2.420 ;
+        RECT 1.275 1.580 1.525 1.910 ;
+        RECT 1.275 0.300 1.445 1.580 ;
+        RECT 2.635 2.090 2.805 2.420 ;
+        RECT 2.215 0.310 2.385 2.410 ;
+        RECT 0.515 1.580 0.685 1.910 ;
+        RECT 2.555 1.275 2.885 1.445 ;
+        RECT 0.935 0.810 1.105 1.140 ;
+        RECT 0.725 0.085 0.895 0.580 ;
+        RECT 0.000 -0.085 3.220 0.085 ;
+      LAYER met1 ;
+        RECT 1.215 2.095 2.865 2.325 ;
+        RECT 0.455 1.630 2.445 1.860 ;
+        RECT 1.735 1.245 2.865 1.475 ;
+        RECT 0.875 0.860 2.865 1.090 ;
+  END
+END splab130__xor2_1
+
 MACRO splab130__mux4_1
   CLASS CORE ;
   FOREIGN splab130__mux4_1 ;
@@ -1159,5 +1428,153 @@ MACRO splab130__xor3_1
         RECT 0.000 -0.240 5.060 0.240 ;
   END
 END splab130__xor3_1
+
+MACRO splab130__fa_1
+  CLASS CORE ;
+  FOREIGN splab130__fa_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 5.520 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE splab130_dbl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.085 0.780 0.405 1.910 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.175 0.310 1.345 2.410 ;
+    END
+  END B
+  PIN CIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.395 3.030 4.565 5.130 ;
+    END
+  END CIN
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.615 3.030 0.785 5.130 ;
+    END
+  END COUT
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 3.030 1.765 5.130 ;
+    END
+  END SUM
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 5.200 5.520 5.680 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 4.170 5.520 5.440 ;
+        RECT 0.000 0.000 5.520 1.270 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.270 5.520 4.170 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 5.520 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 5.355 5.520 5.525 ;
+        RECT 2.155 5.090 2.325 5.355 ;
+        RECT 0.195 5.080 0.365 5.355 ;
+        RECT 1.175 5.080 1.345 5.355 ;
+        RECT 2.075 4.920 2.405 5.090 ;
+        RECT 0.115 4.910 0.445 5.080 ;
+        RECT 1.095 4.910 1.425 5.080 ;
+        RECT 2.575 3.030 2.745 5.130 ;
+        RECT 3.555 3.030 3.725 5.130 ;
+        RECT 3.975 3.030 4.145 5.130 ;
+        RECT 2.995 4.345 3.375 4.675 ;
+        RECT 2.995 1.095 3.165 4.345 ;
+        RECT 2.995 0.765 3.375 1.095 ;
+        RECT 2.995 0.310 3.165 0.765 ;
+        RECT 2.195 4.345 2.365 4.675 ;
+        RECT 0.235 3.935 0.405 4.265 ;
+        RECT 5.180 2.125 5.350 4.185 ;
+        RECT 1.215 3.530 1.385 3.860 ;
+        RECT 4.735 2.465 4.905 3.315 ;
+        RECT 4.395 2.295 4.905 2.465 ;
+        RECT 4.735 2.080 4.905 2.295 ;
+        RECT 4.395 0.310 4.565 2.295 ;
+        RECT 0.115 3.080 0.445 3.250 ;
+        RECT 1.095 3.080 1.425 3.250 ;
+        RECT 2.075 3.080 2.405 3.250 ;
+        RECT 0.195 2.805 0.365 3.080 ;
+        RECT 1.175 2.805 1.345 3.080 ;
+        RECT 2.155 2.805 2.325 3.080 ;
+        RECT 0.000 2.635 2.825 2.805 ;
+        RECT 0.195 2.360 0.365 2.635 ;
+        RECT 2.575 2.360 2.745 2.635 ;
+        RECT 0.115 2.190 0.445 2.360 ;
+        RECT 2.495 2.190 2.825 2.360 ;
+        RECT 3.335 2.635 4.565 2.805 ;
+        RECT 2.015 1.660 2.185 2.440 ;
+        RECT 3.975 0.310 4.145 2.410 ;
+        RECT 0.615 1.095 0.785 2.410 ;
+        RECT 0.615 0.765 0.995 1.095 ;
+        RECT 0.615 0.310 0.785 0.765 ;
+        RECT 1.595 0.310 1.765 2.410 ;
+        RECT 3.555 0.310 3.725 2.410 ;
+        RECT 2.615 1.255 2.785 1.910 ;
+        RECT 4.735 1.580 4.905 1.910 ;
+        RECT 2.015 0.765 2.185 1.095 ;
+        RECT 0.195 0.085 0.365 0.610 ;
+        RECT 2.575 0.085 2.745 0.610 ;
+        RECT 0.000 -0.085 5.520 0.085 ;
+        RECT 2.015 0.520 2.185 0.595 ;
+        RECT 1.935 0.350 2.265 0.520 ;
+      LAYER met1 ;
+        RECT 2.135 4.395 4.625 4.625 ;
+        RECT 0.175 3.985 5.410 4.215 ;
+        RECT 1.155 3.580 4.205 3.810 ;
+        RECT 2.515 3.115 4.965 3.345 ;
+        RECT 3.915 2.095 5.410 2.325 ;
+        RECT 0.175 1.630 2.245 1.860 ;
+        RECT 2.935 1.630 4.965 1.860 ;
+        RECT 1.535 1.225 2.845 1.455 ;
+        RECT 1.115 0.815 2.245 1.045 ;
+        RECT 0.555 0.395 3.785 0.625 ;
+        RECT 0.000 -0.240 5.520 0.240 ;
+  END
+END splab130__fa_1
 
 END LIBRARY

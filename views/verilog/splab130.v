@@ -170,6 +170,51 @@ module splab130__gdi_and2_1 (X, A, B
     assign X = A & B;
 endmodule
 
+// splab130__gdi_or2_1: behavioural model (X = A | B); the circuit is in gdi_or2_1.cdl / gdi_or2_1.toml.
+`timescale 1ns / 1ps
+module splab130__gdi_or2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A | B;
+endmodule
+
+// splab130__xnor2_1: behavioural model (Y = ~(A ^ B)); the circuit is in xnor2_1.cdl / xnor2_1.toml.
+`timescale 1ns / 1ps
+module splab130__xnor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~(A ^ B);
+endmodule
+
+// splab130__xor2_1: behavioural model (X = A ^ B); the circuit is in xor2_1.cdl / xor2_1.toml.
+`timescale 1ns / 1ps
+module splab130__xor2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A ^ B;
+endmodule
+
 // splab130__mux4_1: behavioural model (X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)); the circuit is in mux4_1.cdl / mux4_1.toml.
 `timescale 1ns / 1ps
 module splab130__mux4_1 (X, A0, A1, A2, A3, S0, S1
@@ -198,4 +243,20 @@ module splab130__xor3_1 (X, A, B, C
     inout  VGND, VNB, VPB, VPWR;
 `endif
     assign X = A ^ B ^ C;
+endmodule
+
+// splab130__fa_1: behavioural model (COUT = majority(A, B, CIN), SUM = A ^ B ^ CIN); the circuit is in fa_1.cdl / fa_1.toml.
+`timescale 1ns / 1ps
+module splab130__fa_1 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output COUT, SUM;
+    input  A, B, CIN;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign COUT = (A & B) | (CIN & (A ^ B));
+    assign SUM = A ^ B ^ CIN;
 endmodule

@@ -151,6 +151,45 @@ module splab130__gdi_and2_1 (X, A, B
 endmodule
 
 (* blackbox *)
+module splab130__gdi_or2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__xnor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__xor2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
 module splab130__mux4_1 (X, A0, A1, A2, A3, S0, S1
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -171,6 +210,19 @@ module splab130__xor3_1 (X, A, B, C
 );
     output X;
     input  A, B, C;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__fa_1 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output COUT, SUM;
+    input  A, B, CIN;
 `ifdef USE_POWER_PINS
     inout  VGND, VNB, VPB, VPWR;
 `endif

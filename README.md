@@ -17,6 +17,24 @@ Both make `.venv` (Python 3.11) and install the pinned packages of `pyproject.to
 (magic, netgen, ngspice, klayout, openroad, sta, yosys) are expected on PATH and the kit under
 `$PDK_ROOT/sky130A`. The rule-criteria document is copied from `../shared/reference/` into
 `tests/fixtures/` by `make fixtures` (a prerequisite of the targets that read it).
+ngspice loads a model library derived at run time from the kit's (`build/models/`, only the FETs a
+netlist names: `src/splab130/verify/models.py`), which gives the kit's figures in a fifth of the time.
+
+## Labs
+
+| lab | cells | what it teaches |
+|---|---|---|
+| 1 | inv_1, inv_2, buf_2, tap, fill_1, fill_2, conb_1 | the row template |
+| 2 | mux2_1, mux2i_1 | transmission-gate multiplexers |
+| 3 | gdi_f1, gdi_f2 | GDI F1 and F2, restored |
+| 4 | gdi_and2_1, gdi_or2_1 | GDI AND2 / OR2 with input inverters |
+| 5 | (withdrawn) | a GDI MUX2 cannot restore both its weak levels at ss: see `reports/lab456.md` |
+| 6 | xor2_1, xnor2_1 | pass-transistor XOR2 / XNOR2 |
+| 7 | mux4_1 (double height) | TG mux4 |
+| 8 | xor3_1 (double height) | pass-transistor XOR3 |
+| 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
+
+Not yet: phase 2 (the antenna lab and the thick-oxide g5v0d10v5 TG row).
 
 ## Entry points
 
@@ -39,7 +57,7 @@ time) and writes `build/test_stages.json`, which `make bench` tabulates.
 |---|---|
 | rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit; the table follows an altered tech file; bad files give one line |
 | check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout |
-| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row and a mirrored abutment array, LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
+| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC and matches its netlist in LVS; a cut net and a swapped netlist are caught |
