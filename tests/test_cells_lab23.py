@@ -1,4 +1,4 @@
-"""Lab 2 (transmission-gate mux) and lab 3 (GDI F1 / F2) cells: data, plans and every check.
+"""Lab 2 (transmission-gate mux) and lab 3 (GDI F1 / F2) cells: swings, cuts and damaged twins.
 
 The cells are drawn from their plans at test time into tmp_path (both generator paths) and run
 through the verification engine; damaged twins of the same plans show the checks see our faults.
@@ -6,81 +6,20 @@ through the verification engine; damaged twins of the same plans show the checks
 from __future__ import annotations
 
 import dataclasses
-import itertools
-import re
-from pathlib import Path
 
 import pytest
+from cell_twins import results, tap_gds  # noqa: F401  (fixture)
 
 from splab130.cells import gdi, tg
 from splab130.cells.backends.gdstk_backend import render
 from splab130.cells.build import plan_of
 from splab130.cells.lab23_report import count_cuts, read_gds
 from splab130.cells.library import load
-from splab130.cells.report import kit_sizes
-from splab130.rules import rules
-from splab130.verify.runner import check_cell
 
 CELLS = ["mux2_1", "mux2i_1", "gdi_f1", "gdi_f2"]
-# the stated functions, written out independently of the cell data
-FUNCTION = {
-    "mux2_1": lambda A0, A1, S: A1 if S else A0,
-    "mux2i_1": lambda A0, A1, S: 1 - (A1 if S else A0),
-    "gdi_f1": lambda A, B: A & (1 - B),
-    "gdi_f2": lambda A, B: (1 - A) | B,
-}
 
 
-@pytest.fixture(scope="module")
-def tap_gds(tmp_path_factory) -> Path:
-    path = tmp_path_factory.mktemp("tap") / "splab130__tap.gds"
-    render(plan_of(load("tap")), path)
-    return path
-
-
-# ------------------------------------------------------------------------------ data
-@pytest.mark.parametrize("short", CELLS)
-def test_truth_table_is_the_stated_function(short):
-    d = load(short)
-    rows = {tuple(r[:len(d.inputs)]): r[len(d.inputs):] for r in d.truth["rows"]}
-    assert d.truth["columns"] == d.inputs + d.outputs
-    for bits in itertools.product((0, 1), repeat=len(d.inputs)):
-        assert rows[bits] == [FUNCTION[short](*bits)], bits
-
-
-def _cdl_devices(path: Path) -> tuple[list[str], list[tuple[str, ...]]]:
-    text = path.read_text()
-    ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
-    devs = re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([0-9.]+)", text, re.M)
-    return ports, devs
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_cdl_ports_bodies_and_sizes_follow_the_data(short):
-    d = load(short)
-    ports, devs = _cdl_devices(d.cdl)
-    assert ports == d.ports
-    assert ports[-1] == d.outputs[0] and ports[-5:-1] == ["VGND", "VNB", "VPB", "VPWR"]
-    widths = {float(v["w"]) for v in d.devices.values()}
-    for _, _, _, body, model, w in devs:
-        assert body == ("VNB" if model.endswith("nfet_01v8") else "VPB")
-        assert model in (rules().template["row"]["device_nfet"], rules().template["row"]["device_pfet"])
-        assert float(w) in widths
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_plan_matches_site_grid_and_kit_area(short):
-    d = load(short)
-    p = plan_of(d)
-    site = rules().template["row"]["site_width"]
-    assert abs(p.width / site - round(p.width / site)) < 1e-6
-    kw, kh = kit_sizes()[d.nearest_kit]
-    assert p.width * p.height <= kw * kh + 1e-6
-    # every swing node is a labelled (internal) li1 node of the plan
-    labels = {q.name for q in p.pins if q.use == "internal" and q.layer == "li1"}
-    assert {s["node"] for s in d.swing} <= labels
-
-
+# ------------------------------------------------------------------------------ plans
 def test_unknown_cell_is_refused():
     d = dataclasses.replace(load("mux2_1"), short="mux4_1")
     with pytest.raises(ValueError):
@@ -90,8 +29,6 @@ def test_unknown_cell_is_refused():
 
 
 # ------------------------------------------------------------------------------ all checks, both paths
-def _results(gds: Path, d, work: Path, tap: Path, checks=None) -> dict:
-    return {r.check: r for r in check_cell(gds, d.name, d, work, checks=checks, jobs=4, tap_gds=tap)}
 
 
 @pytest.mark.parametrize("short", CELLS)
@@ -100,7 +37,7 @@ def test_swing_nodes_reach_their_minimum_at_both_corners(short, tmp_path, tap_gd
     d = load(short)
     gds = tmp_path / f"{d.name}.gds"
     render(plan_of(d), gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["sim_tt", "sim_ss"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["sim_tt", "sim_ss"])
     for corner in ("tt", "ss"):
         levels = res[f"sim_{corner}"].data["swing"]
         for s in d.swing:
@@ -118,7 +55,7 @@ def test_gdi_nodes_are_reduced_and_tg_node_is_not(tmp_path, tap_gds):
         d = load(short)
         gds = tmp_path / f"{d.name}.gds"
         render(plan_of(d), gds)
-        res = _results(gds, d, tmp_path / short, tap_gds, checks=["sim_tt"])
+        res = results(gds, d, tmp_path / short, tap_gds, checks=["sim_tt"])
         out[short] = res["sim_tt"].data["swing"]
     for short in ("gdi_f1", "gdi_f2"):                # both nodes are F2's: n1 = !A | B
         assert out[short]["n1"]["high"] < vdd - 0.4   # nfet passes 1 only up to about VDD - Vtn
@@ -151,7 +88,7 @@ def test_twin_f1_own_node_is_misread_after_a_falls(tmp_path, tap_gds, monkeypatc
     assert len(p.mos) == 6
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
     assert res["lvs"].passed, res["lvs"].details          # the twin is the circuit its CDL states
     assert not res["sim_tt"].passed
     assert any(x.startswith("vector") and "Y = " in x for x in res["sim_tt"].details), res["sim_tt"].details
@@ -173,7 +110,7 @@ def test_twin_swapped_inputs_fails_lvs_or_sim(tmp_path, tap_gds):
     d, p = _damaged("mux2i_1", lambda p: _swap_pins(p, "A0", "A1"))
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
     assert not res["lvs"].passed and not res["sim_tt"].passed
 
 
@@ -181,7 +118,7 @@ def test_twin_unlabelled_swing_node_fails_sim(tmp_path, tap_gds):
     d, p = _damaged("gdi_f1", lambda p: setattr(p, "pins", [q for q in p.pins if q.use != "internal"]))
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["sim_tt"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["sim_tt"])
     assert not res["sim_tt"].passed and "n1" in (res["sim_tt"].error or "")
 
 
@@ -191,7 +128,7 @@ def test_twin_swing_below_the_stated_minimum_fails_sim(tmp_path, tap_gds):
     gds = tmp_path / f"{d.name}.gds"
     render(plan_of(d), gds)
     d = dataclasses.replace(d, swing=[dict(s, min_swing=1.5) for s in d.swing])
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["sim_tt"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["sim_tt"])
     assert not res["sim_tt"].passed
     assert any(x.startswith("swing n1") for x in res["sim_tt"].details), res["sim_tt"].details
 
@@ -206,7 +143,7 @@ def test_twin_missing_cut_fails_yield(tmp_path, tap_gds):
     d, p = _damaged("gdi_f2", drop_one_licon)
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["yield", "lvs"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["yield", "lvs"])
     assert res["lvs"].passed and not res["yield"].passed
 
 
@@ -220,5 +157,5 @@ def test_twin_shifted_gate_fails_drc(tmp_path, tap_gds):
     d, p = _damaged("mux2_1", shift)
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc", "klayout_drc"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc", "klayout_drc"])
     assert not res["magic_drc"].passed

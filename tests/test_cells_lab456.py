@@ -1,4 +1,4 @@
-"""Labs 4 to 6 (GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2): data, plans, every check.
+"""Labs 4 to 6 (GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2): damaged twins.
 
 Cells present in the library are drawn from their plans at test time into tmp_path (both generator
 paths) and run through the verification engine; damaged twins of the same plans show the checks
@@ -9,91 +9,26 @@ from __future__ import annotations
 
 import dataclasses
 import itertools
-import re
-from pathlib import Path
 
 import pytest
+from cell_functions import FUNCTION
+from cell_twins import results, tap_gds  # noqa: F401  (fixture)
 
 from splab130.cells.backends.gdstk_backend import render
 from splab130.cells.build import plan_of
 from splab130.cells.library import all_cells, load
 from splab130.cells.report import kit_sizes
-from splab130.rules import rules
-from splab130.verify.runner import check_cell
 
 LABS = (4, 5, 6)
 CELLS = [c.short for lab in LABS for c in all_cells(lab)]
-# the stated functions, written out independently of the cell data
-FUNCTION = {
-    "gdi_and2_1": lambda A, B: A & B,
-    "gdi_or2_1": lambda A, B: A | B,
-    "gdi_mux2_1": lambda A0, A1, S: A1 if S else A0,
-    "xor2_1": lambda A, B: A ^ B,
-    "xnor2_1": lambda A, B: 1 - (A ^ B),
-}
 ALL_CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
 
 
-@pytest.fixture(scope="module")
-def tap_gds(tmp_path_factory) -> Path:
-    path = tmp_path_factory.mktemp("tap") / "splab130__tap.gds"
-    render(plan_of(load("tap")), path)
-    return path
-
-
-def test_labs_have_cells():
-    # the GDI mux (lab 5) is out of the library: its pfet-passed 0 and nfet-passed 1 overlap at ss
-    assert "gdi_and2_1" in CELLS
-    assert set(CELLS) <= set(FUNCTION)
-
-
 # ------------------------------------------------------------------------------ data
-@pytest.mark.parametrize("short", CELLS)
-def test_truth_table_is_the_stated_function(short):
-    d = load(short)
-    rows = {tuple(r[:len(d.inputs)]): r[len(d.inputs):] for r in d.truth["rows"]}
-    assert d.truth["columns"] == d.inputs + d.outputs
-    for bits in itertools.product((0, 1), repeat=len(d.inputs)):
-        assert rows[bits] == [FUNCTION[short](*bits)], bits
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_cdl_ports_bodies_and_sizes_follow_the_data(short):
-    d = load(short)
-    text = d.cdl.read_text()
-    ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
-    devs = re.findall(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=([0-9.]+)", text, re.M)
-    assert ports == d.ports
-    assert ports[-1] == d.outputs[0] and ports[-5:-1] == ["VGND", "VNB", "VPB", "VPWR"]
-    widths = {float(v["w"]) for v in d.devices.values()}
-    assert devs
-    for _, _, _, body, model, w in devs:
-        assert body == ("VNB" if model.endswith("nfet_01v8") else "VPB")
-        assert model in (rules().template["row"]["device_nfet"], rules().template["row"]["device_pfet"])
-        assert float(w) in widths
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_plan_site_grid_area_and_swing_labels(short):
-    d = load(short)
-    p = plan_of(d)
-    site = rules().template["row"]["site_width"]
-    assert abs(p.width / site - round(p.width / site)) < 1e-6
-    kw, kh = kit_sizes()[d.nearest_kit]
-    # a cell whose data states max_sites (with the reason: more transistors than the kit cell) is
-    # held to that width; every other cell to the kit neighbour's area
-    if d.max_sites is None:
-        assert p.width * p.height <= kw * kh + 1e-6
-    else:
-        assert p.width <= d.max_sites * site + 1e-6 and p.height <= kh + 1e-6
-    labels = {q.name for q in p.pins if q.use == "internal" and q.layer == "li1"}
-    assert d.swing and {s["node"] for s in d.swing} <= labels
 
 
 # ------------------------------------------------------------------------------ damaged twins
 # (the intact cells pass every check on both paths in test_cells_library.py)
-def _results(gds: Path, d, work: Path, tap: Path, checks=None) -> dict:
-    return {r.check: r for r in check_cell(gds, d.name, d, work, checks=checks, jobs=4, tap_gds=tap)}
 
 
 def _swap_pins(p, a: str, b: str) -> None:
@@ -112,7 +47,7 @@ def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
     _swap_pins(p, a, b)
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
     assert not res["lvs"].passed
     # a symmetric function (xor, and, or) keeps its truth table under swapped inputs: only the
     # asymmetric ones must lose the simulation too
@@ -132,11 +67,11 @@ def test_twin_swing_above_what_the_node_reaches_fails_sim(short, tmp_path, tap_g
     d = load(short)
     gds = tmp_path / f"{d.name}.gds"
     render(plan_of(d), gds)
-    first = _results(gds, d, tmp_path / "w0", tap_gds, checks=["sim_ss"])["sim_ss"]
+    first = results(gds, d, tmp_path / "w0", tap_gds, checks=["sim_ss"])["sim_ss"]
     reached = {n: v["swing"] for n, v in first.data["swing"].items()}
     # state each node's minimum just above what it reaches at ss
     d2 = dataclasses.replace(d, swing=[dict(s, min_swing=round(reached[s["node"]] + 0.02, 3)) for s in d.swing])
-    res = _results(gds, d2, tmp_path / "w1", tap_gds, checks=["sim_ss"])["sim_ss"]
+    res = results(gds, d2, tmp_path / "w1", tap_gds, checks=["sim_ss"])["sim_ss"]
     assert not res.passed
     assert any(x.startswith("swing ") for x in res.details), res.details
 
@@ -153,7 +88,7 @@ def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
     p.shapes["met1"] = [b for b in p.shapes["met1"] if b in rails]
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
     assert not res["lvs"].passed
 
 
@@ -172,7 +107,7 @@ def test_or2_twin_without_the_ab_link_fails_lvs(tmp_path, tap_gds):
     p.shapes["li1"] = [b for b in p.shapes["li1"] if b not in links]
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
     assert not res["lvs"].passed
 
 
@@ -199,7 +134,7 @@ def test_xor2_twin_without_the_a_met1_fails_lvs(short, tmp_path, tap_gds):
     p.shapes["met1"] = [b for b in p.shapes["met1"] if b not in on_a]
     gds = tmp_path / "twin.gds"
     render(p, gds)
-    res = _results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
+    res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
     assert not res["lvs"].passed
 
 

@@ -1,0 +1,17 @@
+"""The stated function of every logic cell of labs 2 to 9, written out independently of the cell
+data (the truth tables in src/splab130/cells/library/ are checked against these). A cell with
+several outputs returns them as a tuple, in the order of its data's outputs."""
+FUNCTION = {
+    "mux2_1": lambda A0, A1, S: A1 if S else A0,
+    "mux2i_1": lambda A0, A1, S: 1 - (A1 if S else A0),
+    "gdi_f1": lambda A, B: A & (1 - B),
+    "gdi_f2": lambda A, B: (1 - A) | B,
+    "gdi_and2_1": lambda A, B: A & B,
+    "gdi_or2_1": lambda A, B: A | B,
+    "gdi_mux2_1": lambda A0, A1, S: A1 if S else A0,
+    "xor2_1": lambda A, B: A ^ B,
+    "xnor2_1": lambda A, B: 1 - (A ^ B),
+    "mux4_1": lambda A0, A1, A2, A3, S0, S1: (A3 if S0 else A2) if S1 else (A1 if S0 else A0),
+    "xor3_1": lambda A, B, C: A ^ B ^ C,
+    "fa_1": lambda A, B, CIN: ((A & B) | (CIN & (A ^ B)), A ^ B ^ CIN),
+}
