@@ -21,10 +21,6 @@ from splab130.cells.report import kit_sizes
 
 LABS = (4, 5, 6)
 CELLS = [c.short for lab in LABS for c in all_cells(lab)]
-ALL_CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
-
-
-# ------------------------------------------------------------------------------ data
 
 
 # ------------------------------------------------------------------------------ damaged twins
