@@ -16,7 +16,7 @@ from splab130.cells.library import all_cells, load
 from splab130.cells.report import kit_sizes
 from splab130.rules import rules
 
-CELLS = [c.short for c in all_cells() if c.lab >= 2]
+CELLS = [c.short for c in all_cells() if c.lab >= 2 and c.truth]
 # a double-height cell is set beside the kit's single-height neighbour: within this factor of its area
 DOUBLE_AREA_FACTOR = 1.5
 

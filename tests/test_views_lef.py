@@ -52,6 +52,8 @@ def test_classes_follow_the_kit():
             assert cls == "CORE WELLTAP"
         elif "fill" in name:
             assert cls == "CORE SPACER"
+        elif "diode" in name:
+            assert cls == "CORE ANTENNACELL"
         else:
             assert cls == "CORE"
     assert set(classes) == set(built_names())

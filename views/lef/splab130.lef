@@ -21,6 +21,7 @@ MACRO splab130__buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.080 0.485 1.250 ;
@@ -63,6 +64,7 @@ MACRO splab130__buf_2
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.445500 ;
     PORT
       LAYER li1 ;
         RECT 1.075 0.255 1.245 2.465 ;
@@ -98,6 +100,7 @@ MACRO splab130__conb_1
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.260000 ;
     PORT
       LAYER li1 ;
         RECT 1.025 1.500 1.195 2.465 ;
@@ -106,6 +109,7 @@ MACRO splab130__conb_1
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.169000 ;
     PORT
       LAYER li1 ;
         RECT 0.105 0.300 0.435 0.830 ;
@@ -255,6 +259,7 @@ MACRO splab130__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.080 0.645 1.250 ;
@@ -297,6 +302,7 @@ MACRO splab130__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.462000 ;
     PORT
       LAYER li1 ;
         RECT 0.815 0.850 0.985 2.465 ;
@@ -322,6 +328,7 @@ MACRO splab130__inv_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.495000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.000 0.405 1.330 ;
@@ -364,6 +371,7 @@ MACRO splab130__inv_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.445500 ;
     PORT
       LAYER li1 ;
         RECT 0.605 0.255 0.775 2.465 ;
@@ -442,6 +450,8 @@ MACRO splab130__mux2_1
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 1.175 0.310 1.345 2.410 ;
@@ -450,6 +460,8 @@ MACRO splab130__mux2_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 2.015 0.310 2.185 2.410 ;
@@ -458,6 +470,7 @@ MACRO splab130__mux2_1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -500,6 +513,7 @@ MACRO splab130__mux2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.643500 ;
     PORT
       LAYER li1 ;
         RECT 3.790 0.255 3.960 2.465 ;
@@ -543,6 +557,8 @@ MACRO splab130__mux2i_1
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 1.175 0.310 1.345 2.410 ;
@@ -551,6 +567,8 @@ MACRO splab130__mux2i_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 2.015 0.310 2.185 2.410 ;
@@ -559,6 +577,7 @@ MACRO splab130__mux2i_1
   PIN S
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -601,6 +620,7 @@ MACRO splab130__mux2i_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.462000 ;
     PORT
       LAYER li1 ;
         RECT 2.820 0.845 2.990 2.465 ;
@@ -638,6 +658,7 @@ MACRO splab130__gdi_f1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.166500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -646,6 +667,8 @@ MACRO splab130__gdi_f1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
         RECT 0.195 0.255 0.365 1.410 ;
@@ -688,6 +711,7 @@ MACRO splab130__gdi_f1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.528000 ;
     PORT
       LAYER li1 ;
         RECT 1.290 0.845 1.460 2.465 ;
@@ -720,6 +744,7 @@ MACRO splab130__gdi_f2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.166500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -728,6 +753,8 @@ MACRO splab130__gdi_f2
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
         RECT 0.195 0.255 0.365 1.410 ;
@@ -770,6 +797,7 @@ MACRO splab130__gdi_f2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.676500 ;
     PORT
       LAYER li1 ;
         RECT 2.340 0.845 2.510 2.465 ;
@@ -808,6 +836,7 @@ MACRO splab130__gdi_and2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.166500 ;
     PORT
       LAYER li1 ;
         RECT 1.895 1.580 2.065 1.910 ;
@@ -816,6 +845,7 @@ MACRO splab130__gdi_and2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.232500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.075 0.815 1.245 ;
@@ -858,6 +888,7 @@ MACRO splab130__gdi_and2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.403000 ;
     PORT
       LAYER li1 ;
         RECT 1.015 1.705 1.185 2.465 ;
@@ -897,6 +928,7 @@ MACRO splab130__gdi_or2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.238500 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.035 0.405 1.365 ;
@@ -905,6 +937,8 @@ MACRO splab130__gdi_or2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
         RECT 1.135 0.255 1.305 1.410 ;
@@ -947,6 +981,7 @@ MACRO splab130__gdi_or2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.676500 ;
     PORT
       LAYER li1 ;
         RECT 3.280 0.845 3.450 2.465 ;
@@ -992,6 +1027,8 @@ MACRO splab130__xnor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.109200 ;
     PORT
       LAYER li1 ;
         RECT 2.635 1.660 2.805 2.420 ;
@@ -1000,6 +1037,8 @@ MACRO splab130__xnor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.218400 ;
     PORT
       LAYER li1 ;
         RECT 1.795 0.300 1.965 2.420 ;
@@ -1042,6 +1081,7 @@ MACRO splab130__xnor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.327600 ;
     PORT
       LAYER li1 ;
         RECT 0.175 0.300 0.345 2.420 ;
@@ -1079,6 +1119,8 @@ MACRO splab130__xor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.109200 ;
     PORT
       LAYER li1 ;
         RECT 2.635 0.300 2.805 1.060 ;
@@ -1087,6 +1129,8 @@ MACRO splab130__xor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.218400 ;
     PORT
       LAYER li1 ;
         RECT 1.795 0.300 1.965 2.420 ;
@@ -1129,6 +1173,7 @@ MACRO splab130__xor2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.327600 ;
     PORT
       LAYER li1 ;
         RECT 0.175 0.300 0.345 2.420 ;
@@ -1166,6 +1211,8 @@ MACRO splab130__mux4_1
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 1.175 0.310 1.345 2.410 ;
@@ -1174,6 +1221,8 @@ MACRO splab130__mux4_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 2.015 0.310 2.185 2.410 ;
@@ -1182,6 +1231,8 @@ MACRO splab130__mux4_1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 1.175 3.030 1.345 5.130 ;
@@ -1190,6 +1241,8 @@ MACRO splab130__mux4_1
   PIN A3
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 2.015 3.030 2.185 5.130 ;
@@ -1198,6 +1251,7 @@ MACRO splab130__mux4_1
   PIN S0
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.378000 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -1206,6 +1260,7 @@ MACRO splab130__mux4_1
   PIN S1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
         RECT 2.845 1.580 3.165 1.910 ;
@@ -1249,6 +1304,7 @@ MACRO splab130__mux4_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.643500 ;
     PORT
       LAYER li1 ;
         RECT 3.790 2.975 3.960 5.185 ;
@@ -1313,6 +1369,7 @@ MACRO splab130__xor3_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.580 1.385 1.910 ;
@@ -1321,6 +1378,8 @@ MACRO splab130__xor3_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 2.155 0.310 2.325 2.410 ;
@@ -1329,6 +1388,7 @@ MACRO splab130__xor3_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.252000 ;
     PORT
       LAYER li1 ;
         RECT 0.645 3.530 0.965 3.860 ;
@@ -1372,6 +1432,7 @@ MACRO splab130__xor3_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.462000 ;
     PORT
       LAYER li1 ;
         RECT 3.300 4.555 3.630 5.165 ;
@@ -1439,6 +1500,8 @@ MACRO splab130__fa_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    ANTENNADIFFAREA 0.117600 ;
     PORT
       LAYER li1 ;
         RECT 0.085 0.780 0.405 1.910 ;
@@ -1447,6 +1510,8 @@ MACRO splab130__fa_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 1.175 0.310 1.345 2.410 ;
@@ -1455,6 +1520,8 @@ MACRO splab130__fa_1
   PIN CIN
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 4.395 3.030 4.565 5.130 ;
@@ -1463,6 +1530,7 @@ MACRO splab130__fa_1
   PIN COUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 0.615 3.030 0.785 5.130 ;
@@ -1471,6 +1539,7 @@ MACRO splab130__fa_1
   PIN SUM
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
         RECT 1.595 3.030 1.765 5.130 ;
@@ -1576,5 +1645,63 @@ MACRO splab130__fa_1
         RECT 0.000 -0.240 5.520 0.240 ;
   END
 END splab130__fa_1
+
+MACRO splab130__diode_2
+  CLASS CORE ANTENNACELL ;
+  FOREIGN splab130__diode_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN DIODE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.000000 ;
+    ANTENNADIFFAREA 0.448500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.095 0.295 0.825 2.465 ;
+    END
+  END DIODE
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.270 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.270 0.920 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 0.920 2.960 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 0.920 2.805 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+  END
+END splab130__diode_2
 
 END LIBRARY

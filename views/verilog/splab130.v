@@ -260,3 +260,16 @@ module splab130__fa_1 (COUT, SUM, A, B, CIN
     assign COUT = (A & B) | (CIN & (A ^ B));
     assign SUM = A ^ B ^ CIN;
 endmodule
+
+// splab130__diode_2: antenna diode, no logic; the circuit is in diode_2.cdl / diode_2.toml.
+`timescale 1ns / 1ps
+module splab130__diode_2 (DIODE
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input DIODE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule

@@ -227,3 +227,15 @@ module splab130__fa_1 (COUT, SUM, A, B, CIN
     inout  VGND, VNB, VPB, VPWR;
 `endif
 endmodule
+
+(* blackbox *)
+module splab130__diode_2 (DIODE
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input DIODE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule

@@ -58,6 +58,30 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class Diode:
+    """One junction diode: a diffusion rectangle under a diode marker (areaid.diode).
+
+    The family draws the diffusion and the marker in plan.shapes like any strip; this record says
+    which diffusion is a device, its kind and its terminals (a PDKMaster backend instantiates it).
+    kind "ndiode": n+ diffusion in the p-substrate (sky130_fd_pr__diode_pw2nd_05v5), the cathode
+    is the diffusion's net, the anode the substrate (body VNB).
+    """
+    name: str
+    kind: str
+    box: Box
+    cathode: str
+    anode: str
+
+    @property
+    def area(self) -> float:
+        return self.box.w * self.box.h
+
+    @property
+    def perim(self) -> float:
+        return 2 * (self.box.w + self.box.h)
+
+
+@dataclass(frozen=True)
 class Pin:
     name: str
     layer: str           # "li1" for signal pins, "met1" for the rails
@@ -85,6 +109,7 @@ class CellPlan:
     # Everything drawn besides the gates themselves; diffusion strips (diff/tap) are included in full.
     shapes: dict[str, list[Box]] = field(default_factory=dict)
     pins: list[Pin] = field(default_factory=list)
+    diodes: list[Diode] = field(default_factory=list)
 
     def add(self, layer: str, *boxes: Box) -> None:
         self.shapes.setdefault(layer, []).extend(boxes)

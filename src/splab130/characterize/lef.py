@@ -10,6 +10,8 @@ Per macro: signal pins = the merged li1 polygon under the pin's label (all of it
 VPWR / VGND = the met1 rail under their label, USE POWER / GROUND, SHAPE ABUTMENT; VPB = the
 nwell under its label; VNB = the cell's p-substrate, i.e. the boundary less the nwell (no pwell is
 drawn in a bulk process; the kit's LEF also gives VNB on pwell). OBS = li1 and met1 not in a pin.
+Signal pins carry the antenna figures of characterize/antenna.py (gate area on inputs, diffusion
+area on outputs and on any pin whose net reaches diffusion), computed from the cell's plan.
 """
 from __future__ import annotations
 
@@ -22,6 +24,7 @@ import gdstk
 from ..errors import InputError
 from ..rules import rules
 from ..verify import tools
+from . import antenna
 from . import geometry as G
 
 POWER = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
@@ -102,6 +105,7 @@ def macro(cell, gds: Path, top: str | None = None) -> tuple[str, str | None]:
     g = G.read(gds, top or cell.name)
     pins = net_shapes(g, cell)
     site, site_def = site_for(g.height_um)
+    areas = antenna.pin_areas(cell)
     lines = [f"MACRO {cell.name}", f"  CLASS {kit_class(cell.nearest_kit)} ;",
              f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {g.width_um:.3f} BY {g.height_um:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
@@ -109,6 +113,7 @@ def macro(cell, gds: Path, top: str | None = None) -> tuple[str, str | None]:
         layer, ps = pins[pin]
         direction = "INPUT" if pin in cell.inputs else "OUTPUT" if pin in cell.outputs else "INOUT"
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
+        lines += antenna.lef_lines(cell, pin, areas)
         if layer == "met1":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {layer} ;"] + _rect_lines(_rects(ps), "        ")

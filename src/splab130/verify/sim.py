@@ -9,11 +9,19 @@ Cells without logic state a [dc] test instead: each named port must sit within `
 of its named rail while pulled towards the other rail through pull_ohms (a real tie holds, a
 floating or weak one does not), and with all ports on their rails VPWR may deliver at most
 max_leak (no path VPWR->VGND). A tap's test is {VPB = "VPWR", VNB = "VGND"}: it ties the wells.
+A port listed in `float` (an antenna diode's input) belongs to no rail: in two more copies of the
+cell (every other port on its rail) it is pulled through pull_ohms to VPWR in one and to VGND in
+the other, and must reach within `margin` of each, i.e. draw no more than margin / pull_ohms
+(a reverse-biased diode only leaks; a short or a forward path does not hold). In a third copy it
+is pulled to -VDD and must stay above `clamp` volts: the diode's forward junction to the substrate
+clamps it (an open pin, or one that reaches no diode, follows the pull down).
 """
 from __future__ import annotations
 
 import itertools
+import os
 import re
+import tempfile
 import tomllib
 from importlib import resources
 from pathlib import Path
@@ -37,6 +45,34 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     if not m:
         raise ToolError(f"{netlist.name} has no .subckt {cell}")
     return m.group(1).replace("\n+", " ").split()
+
+
+DIODE_LINE = re.compile(r"^(X\S*\s.*\ssky130_fd_pr__diode_\w+\s.*)$", re.M)
+
+
+def model_units(netlist: Path) -> Path:
+    """The netlist with diode geometry in the units the kit's ngspice models take.
+
+    Magic (the tech file's `a=area*1E12 p=perim*1E6`) writes a diode's area and perimeter as the
+    kit's spice/ netlists do, e.g. area=4.485e+11 perim=2.68e+06 for 0.4485 um2 and 2.68 um; the
+    combined ngspice library reads them as plain um2 and um (measured here: a 0.65 x 0.69 um
+    pw2nd diode given 4.485e+11 passes 0.89 mA reversed at 1.8 V, given 0.4485 under 2 pA). So the
+    bench loads a copy with both scaled back; a netlist without diodes is used as it is.
+    """
+    text = netlist.read_text()
+    if not DIODE_LINE.search(text):
+        return netlist
+
+    def scale(m: re.Match) -> str:
+        line = re.sub(r"\barea=([-+0-9.eE]+)", lambda a: f"area={float(a.group(1)) * 1e-12:.6g}", m.group(1))
+        return re.sub(r"\bperim=([-+0-9.eE]+)", lambda p: f"perim={float(p.group(1)) * 1e-6:.6g}", line)
+    out = netlist.with_name(netlist.stem + "_ngspice.spice")
+    # atomic: the tt and ss checks run side by side on the same extraction
+    fd, tmp = tempfile.mkstemp(dir=out.parent, suffix=".tmp")
+    with os.fdopen(fd, "w") as f:
+        f.write(DIODE_LINE.sub(scale, text))
+    os.replace(tmp, out)
+    return out
 
 
 def rail_net(port: str, vdd_net: str = "vdd") -> str | None:
@@ -139,7 +175,8 @@ def truth_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: 
 def dc_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str) -> tuple[str, dict]:
     """The DC bench and, for [dc] ports Magic merged into a rail, their fixed levels."""
     c, b, d = SETUP["corner"][corner], SETUP["bench"], SETUP["dc"]
-    dc = {k: v for k, v in data["dc"].items() if k != "margin"}
+    dc = {k: v for k, v in data["dc"].items() if k not in ("margin", "float", "clamp")}
+    floats = list(data["dc"].get("float", []))
     merged = read_aliases(netlist)                 # e.g. a tap: VPWR merged into VPB
     names = {p: {p} | {a for a, k in merged.items() if k == p} for p in ports}
     for pin, rail in dc.items():
@@ -159,9 +196,28 @@ def dc_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str
     stop = f"{b['period']:.4g}"
     fixed = {p: (c["vdd"] if node_of[p] == "vdd" else 0.0) for p in dc if node_of[p] in ("vdd", "0")}
     samples = [{"name": f"dc_{p}".lower(), "node": p, "at": stop} for p in dc if p not in fixed]
+    floating = []
+    for f in floats:
+        group = next((p for p in ports if f in names[p]), None)
+        if group is None or rail_net(f) is not None:
+            raise InputError(f"[dc] float {f}: must be a signal port of {cell}")
+        tied = [rail_net(n) for n in sorted(names[group]) if rail_net(n)]
+        if tied:
+            # Magic merged the port into a rail: it sits on that rail whatever pulls it
+            for tag in ("up", "dn", "neg"):
+                fixed[f"{f}_{tag}"] = c["vdd"] if tied[0] == "vdd" else 0.0
+            continue
+        for tag, rail in (("up", "vdd"), ("dn", "0"), ("neg", "vneg")):
+            node = f"{f}_{tag}"
+            # every other port on its rail (an unused signal port on its own open net)
+            inst = [node if p == group else (rail_net(p) or f"{p}_{tag}") for p in ports]
+            opens += [n for n in inst if n not in ("vdd", "0", node)]
+            floating.append({"nets": inst, "node": node, "rail": rail})
+            samples.append({"name": f"dc_{node}".lower(), "node": node, "at": stop})
     text = tools.render("truth.sp.j2", kind="dc", cell=cell, corner=corner, vdd=c["vdd"], temp=c["temp"],
                         lib=c["lib"], models=models.lib_for([netlist]), netlist=netlist.resolve(), dut_nets=nets,
                         pulls=pulls, pull_ohms=d["pull_ohms"], leak_nets=leak, opens=sorted(set(opens)),
+                        floating=floating,
                         samples=samples, step=b["step"], stop=stop)
     return text, fixed
 
@@ -228,8 +284,18 @@ def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[
 def judge_dc(meas: dict, data: dict, vdd: float) -> list[str]:
     margin = float(data["dc"].get("margin", 0.05))
     bad = []
+    for pin in data["dc"].get("float", []):
+        for tag, target in (("up", vdd), ("dn", 0.0)):
+            v = meas.get(f"dc_{pin}_{tag}".lower())
+            if v is None or abs(v - target) > margin:
+                rail = "VPWR" if tag == "up" else "VGND"
+                bad.append(f"{pin} pulled to {rail} = {v if v is None else round(v, 3)} V, want {target} V +- {margin}")
+        # pulled below VGND, the forward junction must clamp it (a pin that reaches no diode does not)
+        v, floor = meas.get(f"dc_{pin}_neg".lower()), float(data["dc"]["clamp"])
+        if v is None or v < floor:
+            bad.append(f"{pin} pulled to -VDD = {v if v is None else round(v, 3)} V, want a clamp above {floor} V")
     for pin, rail in data["dc"].items():
-        if pin == "margin":
+        if pin in ("margin", "float", "clamp"):
             continue
         v = meas.get(f"dc_{pin}".lower())
         target = vdd if rail_net(rail) == "vdd" else 0.0
@@ -250,17 +316,18 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
         if netlist is None:
             raise ToolError(f"no R+C extraction: {extract_error}")
         ports = subckt_ports(netlist, cell)
+        net = model_units(Path(netlist))
         vdd = SETUP["corner"][corner]["vdd"]
         where = Path(workdir) / "sim"
         if "truth" in d:
-            bench, expect = truth_bench(cell, ports, d, netlist, corner)
+            bench, expect = truth_bench(cell, ports, d, net, corner)
             meas = run_ngspice(bench, where, name, timeout)
             bad, ok, swings = judge_truth(meas, expect, d, vdd)
             n = len({k for _, k, _, _ in expect})
             return CheckResult(name, cell, not bad, figure=f"{ok}/{n} vectors", details=bad,
                                data={"swing": swings, "vdd": vdd})
         if "dc" in d:
-            bench, fixed = dc_bench(cell, ports, d, netlist, corner)
+            bench, fixed = dc_bench(cell, ports, d, net, corner)
             meas = run_ngspice(bench, where, name, timeout)
             meas.update({f"dc_{p}".lower(): v for p, v in fixed.items()})
             bad = judge_dc(meas, d, vdd)

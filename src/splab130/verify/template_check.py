@@ -7,7 +7,7 @@
 - every signal pin (inputs and outputs of the cell data) labelled on li1 (text on li1 pin or
   label purpose) inside a li1 drawing shape, and no li1 shape carrying two different pin names;
 - areaid.standardc covering the whole boundary;
-- devices only the template's nfet and pfet (from the plain extraction when given), and hvtp over
+- devices only the template's nfet, pfet and antenna diode (from the plain extraction when given), and hvtp over
   every pfet gate (the hvt pull-up needs it; from the layers).
 """
 from __future__ import annotations
@@ -166,7 +166,8 @@ def check_devices(netlist: Path | None) -> list[str]:
     if netlist is None:
         return []
     T = rules().template["row"]
-    allowed = {T["device_nfet"], T["device_pfet"]}
+    # the antenna diode is a template device too (lab 10's diode_2); nothing else is
+    allowed = {T["device_nfet"], T["device_pfet"], T["device_diode"]}
     models = set(re.findall(r"^X\S*\s.*?\s(sky130_\w+)", netlist.read_text(), re.M))
     return [f"device {m} is not a template device" for m in sorted(models - allowed)]
 

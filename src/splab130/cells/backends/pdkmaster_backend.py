@@ -26,6 +26,8 @@ from ..plan import Box, CellPlan, Mos
 from .plan_nets import CONDUCTORS, CUTS, Node, assign_nets, channel, inside, overlap
 
 DEVICES = {"nfet": "nfet_01v8_sc", "pfet": "pfet_01v8_hvt"}
+# plan Diode kind -> c4m Diode primitive (ndiode: difftap under nsdm and areaid_diode, in the substrate)
+DIODES = {"ndiode": "ndiode"}
 LAYERS = tomllib.loads(resources.files(__package__).joinpath("pdkmaster_layers.toml").read_text())
 
 
@@ -90,6 +92,7 @@ def _cell_class():
             nodes, nets = assign_nets(plan)
             self._new_nets(plan, nets)
             self._place_mos(plan, nodes)
+            self._place_diodes(plan)
             self._draw_shapes(plan, nodes, nets)
             self._place_cuts(plan, nodes, nets)
             self._draw_pins(plan)
@@ -98,6 +101,7 @@ def _cell_class():
         def _new_nets(self, plan: CellPlan, nets: list[str]) -> None:
             external = {p.name for p in plan.pins if p.use != "internal"}
             names = set(nets) | external | {n for m in plan.mos for n in (m.d, m.g, m.s, m.b)}
+            names |= {n for d in plan.diodes for n in (d.anode, d.cathode)}
             for name in sorted(names - set(self.circuit.nets.keys())):
                 self.circuit.new_net(name=name, external=name in external)
 
@@ -113,6 +117,19 @@ def _cell_class():
                 for port, net in (("sourcedrain1", m.s), ("gate", m.g), ("sourcedrain2", m.d), ("bulk", m.b)):
                     self.net(net).childports += inst.ports[port]
                 self.layouter.place(inst, x=m.gate_x, y=(m.y0 + m.y1) / 2, **_mos_params(prim, m, nodes))
+
+        def _place_diodes(self, plan: CellPlan) -> None:
+            """Each diode as the kit's Diode primitive, its diffusion the plan's box. The primitive
+            also draws its implant and marker a little past the box: cut back to the plan's after
+            export ([clip]), as for the MOSFETs' implants."""
+            for d in plan.diodes:
+                if d.kind not in DIODES:
+                    raise InputError(f"{plan.name}: diode {d.name} has kind '{d.kind}'; known: {', '.join(DIODES)}")
+                prim = self.prims[DIODES[d.kind]]
+                inst = self.circuit.instantiate(prim, name=d.name, width=round(d.box.w, 3), height=round(d.box.h, 3))
+                self.net(d.anode).childports += inst.ports["anode"]
+                self.net(d.cathode).childports += inst.ports["cathode"]
+                self.layouter.place(inst, x=d.box.cx, y=d.box.cy)
 
         def _draw_shapes(self, plan: CellPlan, nodes: list[Node], nets: list[str]) -> None:
             for node, net in zip(nodes, nets):

@@ -106,7 +106,7 @@ def _join_cuts(plan: CellPlan, nodes: list[Node], u: _Union) -> None:
 
 
 def _seeds(plan: CellPlan, nodes: list[Node]):
-    """(node index, net name) pairs: transistor terminals and pins."""
+    """(node index, net name) pairs: transistor and diode terminals and pins."""
     for m in plan.mos:
         ch = channel(m)
         for i, n in enumerate(nodes):
@@ -117,6 +117,11 @@ def _seeds(plan: CellPlan, nodes: list[Node]):
                     yield i, m.d
             elif n.layer == "poly" and overlap(n.box, ch):
                 yield i, m.g
+    for dio in plan.diodes:
+        # a diode's diffusion is its cathode (ndiode: n+ in the substrate) node
+        for i, n in enumerate(nodes):
+            if n.layer == "diff" and inside(n.box, dio.box):
+                yield i, dio.cathode
     for p in plan.pins:
         for i, n in enumerate(nodes):
             if n.layer == p.layer and overlap(n.box, p.box):

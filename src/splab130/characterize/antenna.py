@@ -1,0 +1,80 @@
+"""LEF antenna figures of a cell's signal pins, computed from its drawing plan (never typed).
+
+ANTENNAGATEAREA (inputs): the gate area W*L of every transistor whose gate the pin's net drives;
+a router sums it over a net to judge the charge a long wire may dump onto gate oxide.
+ANTENNADIFFAREA (outputs, and any pin whose net reaches diffusion: a pass-transistor input, the
+antenna diode's DIODE): the area of the diffusion on the pin's net (drains, sources, the diode),
+the junctions through which that charge drains away.
+
+The plan is what both generator paths draw; the net of each diffusion piece is found by the same
+connectivity the PDKMaster path uses (backends/plan_nets.py), the diffusion cut at the channels.
+"""
+from __future__ import annotations
+
+import re
+
+import gdstk
+
+from ..cells.backends.plan_nets import assign_nets
+from ..cells.build import plan_of
+
+DECIMALS = 6            # as the kit's LEF states them (um2)
+
+
+def pin_areas(cell) -> dict[str, dict[str, float]]:
+    """Signal pin -> {"gate": um2, "diff": um2} from the cell's plan."""
+    plan = plan_of(cell)
+    nodes, nets = assign_nets(plan)
+    out = {}
+    for pin in list(cell.inputs) + list(cell.outputs):
+        gate = sum(m.w * m.l for m in plan.mos if m.g == pin)
+        boxes = [n.box for n, net in zip(nodes, nets) if n.layer == "diff" and net == pin]
+        rects = [gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1)) for b in boxes]
+        # the union, so overlapping strip pieces are counted once
+        diff = sum(p.area() for p in gdstk.boolean(rects, [], "or", precision=1e-4)) if rects else 0.0
+        out[pin] = {"gate": round(gate, DECIMALS), "diff": round(diff, DECIMALS)}
+    return out
+
+
+def lef_lines(cell, pin: str, areas: dict[str, dict[str, float]], indent: str = "    ") -> list[str]:
+    """The antenna lines of one pin: gate area on every input, diffusion area where there is any
+    (and on every output)."""
+    if pin not in areas:
+        return []
+    a, lines = areas[pin], []
+    if pin in cell.inputs:
+        lines.append(f"{indent}ANTENNAGATEAREA {a['gate']:.{DECIMALS}f} ;")
+    if pin in cell.outputs or a["diff"] > 0:
+        lines.append(f"{indent}ANTENNADIFFAREA {a['diff']:.{DECIMALS}f} ;")
+    return lines
+
+
+def read(text: str, macro: str) -> dict[str, dict[str, float]]:
+    """pin -> {"gate"/"diff": value} as one MACRO of a LEF states them."""
+    m = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}$", text, re.M | re.S)
+    if not m:
+        return {}
+    out: dict[str, dict[str, float]] = {}
+    for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", m.group(1), re.M | re.S):
+        for kind, v in re.findall(r"ANTENNA(GATE|DIFF)AREA ([-+0-9.eE]+) ;", body):
+            out.setdefault(pin, {})[kind.lower()] = float(v)
+    return out
+
+
+def check(text: str, cell) -> list[str]:
+    """Where a LEF's antenna figures of one cell differ from those recomputed from its plan (or
+    are missing): a list of problems, empty when every figure matches to the stated decimals."""
+    want, got = pin_areas(cell), read(text, cell.name)
+    tol = 0.5 * 10 ** -DECIMALS + 1e-12
+    problems = []
+    for pin in want:
+        for kind, label in (("gate", "ANTENNAGATEAREA"), ("diff", "ANTENNADIFFAREA")):
+            expected = any(l.split()[0] == label for l in lef_lines(cell, pin, want))
+            have = got.get(pin, {}).get(kind)
+            if expected and have is None:
+                problems.append(f"{cell.name} {pin}: no {label}")
+            elif expected and abs(have - want[pin][kind]) > tol:
+                problems.append(f"{cell.name} {pin}: {label} {have} in the LEF, {want[pin][kind]} recomputed")
+            elif not expected and have is not None:
+                problems.append(f"{cell.name} {pin}: {label} {have} where the pin has none")
+    return problems

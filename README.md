@@ -33,8 +33,9 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 7 | mux4_1 (double height) | TG mux4 |
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
 | 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
+| 10 | diode_2 | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5) and the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA |
 
-Not yet: phase 2 (the antenna lab and the thick-oxide g5v0d10v5 TG row).
+Not yet: phase 2's thick-oxide g5v0d10v5 TG lab in its own row.
 
 ## Entry points
 

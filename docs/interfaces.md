@@ -24,6 +24,8 @@ node = "n1"
 min_swing = 1.2                   # V: worst logic 1 minus worst logic 0, enforced by the truth-table check
 follows = "Y"                     # the output whose logic value the node carries ("!Y" if inverted)
 # cells without logic: [dc] instead of [truth], e.g. { HI = "VPWR", LO = "VGND", margin = 0.05 }
+# an antenna diode's input: { float = ["DIODE"], margin = 0.05, clamp = -1.0 } (pulled to each rail
+# it holds within margin; pulled to -VDD it stays above clamp V; verify/sim.py)
 ```
 Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodies are on VPB,
 nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.
