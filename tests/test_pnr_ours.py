@@ -18,3 +18,24 @@ def test_block_of_our_cells(tmp_path):
     manifest = json.loads((REPO / "build/manifest.json").read_text())["cells"]
     used = (tmp_path / "splab130_block.def").read_text()
     assert all(f" {name} " in used for name in manifest), "every cell of the manifest is placed"
+
+
+def test_antenna_twin_tiny_gate_areas_are_caught(tmp_path, monkeypatch):
+    """Damaged twin: a LEF stating gate areas 10^4 times too small makes every routed net's
+    metal-to-gate ratio break the tech LEF's antenna rules; the block's antenna check must see it."""
+    import re
+    import shutil
+
+    from splab130.pnr import library
+    ensure_built()
+    views = tmp_path / "views"
+    shutil.copytree(REPO / "views", views)
+    lef = views / "lef" / "splab130.lef"
+    text = lef.read_text()
+    assert "ANTENNAGATEAREA" in text
+    lef.write_text(re.sub(r"ANTENNAGATEAREA ([0-9.]+)", lambda m: f"ANTENNAGATEAREA {float(m.group(1)) * 1e-4:.8f}", text))
+    monkeypatch.setattr(library, "views_dir", lambda settings: views)
+    rc = block.main(["--work", str(tmp_path / "w"), "-j", "4", "--checks", "antenna"])
+    summary = json.loads((tmp_path / "w" / "block.json").read_text())
+    (res,) = summary["results"]
+    assert rc == 1 and res["check"] == "antenna" and not res["passed"] and not res["error"], res

@@ -33,7 +33,8 @@ def parse(argv: list[str]) -> argparse.Namespace:
     p.add_argument("--netlist", type=Path, help="use this structural Verilog instead of generating one")
     p.add_argument("--gds", type=Path, help="skip place and route: check this merged GDS against --netlist")
     p.add_argument("--manifest", type=Path, help="cell manifest (default build/manifest.json)")
-    p.add_argument("--checks", default="magic_drc,klayout_drc,lvs", help="comma list of checks to run")
+    p.add_argument("--checks", default="magic_drc,klayout_drc,lvs,antenna",
+                   help="comma list of checks to run (antenna reads the routing run: not with --gds)")
     return p.parse_args(argv)
 
 
@@ -70,6 +71,7 @@ def run_checks(names: list[str], gds: Path, top: str, schematic: Path, work: Pat
         "klayout_drc": lambda: checks.klayout_drc(gds, top, work / "klayout_drc", t["klayout_drc"],
                                                   max(1, jobs - 2)),
         "lvs": lambda: checks.lvs(gds, top, schematic, work / "lvs", t),
+        "antenna": lambda: checks.antenna(work / "openroad.log", top),
     }
     unknown = set(names) - set(jobs_of)
     if unknown:

@@ -69,6 +69,25 @@ def magic_drc(gds: Path, top: str, work: Path, timeout: float) -> CheckResult:
     return go()
 
 
+ANTENNA = re.compile(r"Found (\d+) (net|pin) violations")
+
+
+def antenna(log: Path, top: str) -> CheckResult:
+    """OpenROAD's check_antennas on the routed block (its lines in the flow's log): the ratios of
+    metal to the gate area each LEF input states, against the tech LEF's antenna rules."""
+    @guarded("antenna", top)
+    def go() -> CheckResult:
+        if not log.is_file():
+            raise InputError(f"no OpenROAD log {log}: the antenna check reads the routed run's")
+        found = {kind: int(n) for n, kind in ANTENNA.findall(log.read_text())}
+        if set(found) != {"net", "pin"}:
+            raise ToolError(f"check_antennas reported nothing (log {log})")
+        n = found["net"] + found["pin"]
+        return CheckResult("antenna", top, n == 0, f"{found['net']} nets, {found['pin']} pins",
+                           data={"count": n, **found})
+    return go()
+
+
 def klayout_drc(gds: Path, top: str, work: Path, timeout: float, threads: int = 2) -> CheckResult:
     @guarded("klayout_drc", top)
     def go() -> CheckResult:
