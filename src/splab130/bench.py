@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import time
 
 from .cells import build as cells_build
@@ -15,6 +14,7 @@ from .cells.library import load
 from .grade.bench import bench_grade
 from .rules.refdoc import REPO
 from .verify.runner import bench as bench_checks
+from .jobs import cores
 
 BUILD = REPO / "build"
 STAGES = BUILD / "test_stages.json"
@@ -58,11 +58,11 @@ def stages_table() -> list[str]:
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="splab130 bench")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
     a = ap.parse_args(argv)
     print(f"[bench] 1/4 library build, {a.jobs} jobs")
-    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {os.cpu_count()} cores.", "",
+    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores.", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
     print(f"[bench] 2/4 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)

@@ -10,7 +10,6 @@ import argparse
 import fcntl
 import importlib
 import json
-import os
 import subprocess
 import sys
 import time
@@ -21,6 +20,7 @@ from pathlib import Path
 from ..errors import InputError, ToolError
 from . import backends
 from .library import CellData, all_cells, load
+from ..jobs import cores
 
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build"
@@ -124,7 +124,7 @@ def ensure_built(jobs: int | None = None) -> Path:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if stale():
             log = BUILD / "cells_build.log"
-            cmd = [sys.executable, "-m", "splab130", "cells", "-j", str(jobs or os.cpu_count() or 2)]
+            cmd = [sys.executable, "-m", "splab130", "cells", "-j", str(jobs or cores())]
             try:
                 run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=TASK_TIMEOUT * 4)
             except subprocess.TimeoutExpired:
@@ -159,7 +159,7 @@ def write_manifest(data: dict, path: Path | None = None) -> Path:
 
 def parse(argv: list[str]) -> argparse.Namespace:
     ap = argparse.ArgumentParser(prog="python -m splab130 cells", description=__doc__.splitlines()[0])
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--path", action="append", choices=sorted(backends.PATHS), help="generator path(s); default all")
     ap.add_argument("--lab", type=int, help="only this lab's cells")
     ap.add_argument("--png", action="store_true", help="also draw a PNG of each cell (build/png, reports/png)")

@@ -9,6 +9,7 @@ import time
 from .grader import Options, grade
 from .labdata import available_labs, build_dir, labs_dir, load_lab
 from .reference import ensure_cells
+from ..jobs import cores
 
 
 def bench_grade(labs: list[int] | None = None, jobs: int = 4, progress=print) -> dict[int, dict]:
@@ -32,9 +33,8 @@ def bench_grade(labs: list[int] | None = None, jobs: int = 4, progress=print) ->
 def main(argv: list[str]) -> int:
     import argparse
     import json
-    import os
     p = argparse.ArgumentParser(prog="python -m splab130.grade.bench")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--lab", type=int, action="append")
     a = p.parse_args(argv)
     res = bench_grade(a.lab, a.jobs)

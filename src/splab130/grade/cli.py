@@ -8,7 +8,6 @@ submission folder is unusable (the report, all zeros, is written all the same), 
 from __future__ import annotations
 
 import argparse
-import os
 from pathlib import Path
 
 from ..errors import InputError
@@ -16,13 +15,14 @@ from . import report as rep
 from .grader import Options, grade
 from .labdata import load_lab
 from .worker import DEFAULT_RUNNER
+from ..jobs import cores
 
 
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="splab130 grade", description="grade a submission folder for one lab")
     p.add_argument("--lab", type=int, required=True, help="lab number (labs/labN/criteria.toml)")
     p.add_argument("--sub", type=Path, required=True, help="folder with one GDS or .mag per cell")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--out", type=Path, help="report folder (default build/grade/labN/<sub name>)")
     p.add_argument("--timeout", type=float, help="seconds per tool call (default: the lab's limit)")
     p.add_argument("--expect-full", action="store_true", help="exit 1 unless the score is full marks")

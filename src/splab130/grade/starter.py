@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 from pathlib import Path
 
 import gdstk
@@ -21,6 +20,7 @@ from .labdata import Lab, build_dir, load_lab, repo_root
 from .magic_io import gds_to_mag
 from ..cells.build import MANIFEST
 from .reference import ensure_cells
+from ..jobs import cores
 
 BACKEND = "gdstk"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
@@ -139,7 +139,7 @@ def main(argv: list[str]) -> int:
     p = argparse.ArgumentParser(prog="splab130 starter", description="build a lab's starter frames")
     p.add_argument("--lab", type=int, required=True)
     p.add_argument("--out", type=Path, help="default build/starter/labN")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("-j", "--jobs", type=int, default=cores())
     a = p.parse_args(argv)
     lab = load_lab(a.lab)
     out = a.out or build_dir() / "starter" / f"lab{lab.number}"

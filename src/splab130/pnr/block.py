@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +17,7 @@ from pathlib import Path
 from ..errors import InputError
 from . import checks, library, merge, netlist, route
 from .library import HERE, REPO
+from ..jobs import cores
 
 
 def settings() -> dict:
@@ -28,7 +28,7 @@ def parse(argv: list[str]) -> argparse.Namespace:
     p = argparse.ArgumentParser(prog="splab130 block", description=__doc__.splitlines()[0])
     p.add_argument("--standin", action="store_true",
                    help="build from the kit's sky130_fd_sc_hd cells (flow development only)")
-    p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2, help="threads / parallel checks")
+    p.add_argument("-j", "--jobs", type=int, default=cores(), help="threads / parallel checks")
     p.add_argument("--work", type=Path, help="output folder (default build/pnr/ours or build/pnr/standin)")
     p.add_argument("--netlist", type=Path, help="use this structural Verilog instead of generating one")
     p.add_argument("--gds", type=Path, help="skip place and route: check this merged GDS against --netlist")
