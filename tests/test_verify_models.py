@@ -67,3 +67,12 @@ def test_netlist_with_a_device_outside_the_fets_gets_the_kit_library(tmp_path):
     net = tmp_path / "r.sp"
     net.write_text("XR a b sky130_fd_pr__res_generic_po w=0.33 l=1\n")
     assert models.lib_for([net], build=tmp_path / "build") == tools.kit(models.KIT_LIB)
+
+
+def test_antenna_diode_gets_the_kit_diode_file_not_the_full_library(tmp_path):
+    net = tmp_path / "d.sp"
+    net.write_text(f"XD 0 a sky130_fd_pr__diode_pw2nd_05v5 area=0.4485 perim=2.68\n"
+                   f"XN y a 0 0 {NFET} w=0.65 l=0.15\n")
+    lib = models.lib_for([net], build=tmp_path / "build")
+    assert lib != tools.kit(models.KIT_LIB)
+    assert models.DIODE_FILE in lib.read_text()

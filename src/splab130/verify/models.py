@@ -10,7 +10,8 @@ section keeps the kit section's own .param lines and parameter files, and the ki
 of models_fet.spice it keeps the file-level .param lines and only the .subckt blocks of the devices
 the netlists name. Nothing is retyped: the lines are the kit's, read at run time, and the derived
 file lives in the ignored build/ (the kit stays where it lies). A netlist naming a kit device that
-is not a FET in models_fet.spice (a resistor, a diode, a BJT) gets the full kit library.
+is neither a FET of models_fet.spice nor a diode of models_diodes.spice (kept whole: it is small)
+gets the full kit library.
 """
 from __future__ import annotations
 
@@ -24,11 +25,13 @@ from . import tools
 
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
 FET_FILE = "continuous/models_fet.spice"
+# a small kit file kept whole where a netlist names one of its devices (an antenna diode)
+DIODE_FILE = "continuous/models_diodes.spice"
 # kit includes a trimmed section keeps besides the trimmed FETs: the per-corner parameters and
 # the global models; the rest (BJT, diodes, R, C, legacy RF/SONOS/SRAM) belongs to other devices
 KEEP = re.compile(r"^continuous/(parameters_\w+|models_global)\.spice$")
 DEVICE = re.compile(r"\b(sky130_fd_pr__\w+)\b")
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
 
 
 def devices_in(netlists: list[Path]) -> set[str]:
@@ -78,15 +81,18 @@ def _sections(lib_text: str) -> dict[str, list[str]]:
 
 
 def _trimmed(devices: set[str], fets_path: Path) -> tuple[str, str] | None:
-    """(library text, FET file text), or None when a device is not a FET of models_fet.spice.
+    """(library text, FET file text), or None when a device is neither a FET of models_fet.spice
+    nor a diode of models_diodes.spice.
     The FETs go in a file of their own, which every corner section includes."""
     base = tools.kit(KIT_LIB).parent
     head, blocks = _fet_blocks((base / FET_FILE).read_text())
-    if not devices <= blocks.keys():
+    diodes = devices - blocks.keys()
+    if diodes and not diodes <= set(SUBCKT.findall((base / DIODE_FILE).read_text())):
         return None
-    fets = [f"* the kit's {base / FET_FILE}, only: " + ", ".join(sorted(devices)), *head]
-    for d in sorted(devices):
+    fets = [f"* the kit's {base / FET_FILE}, only: " + ", ".join(sorted(devices - diodes)), *head]
+    for d in sorted(devices - diodes):
         fets += blocks[d]
+    whole = {DIODE_FILE} if diodes else set()
     out = [f"* derived by splab130.verify.models from {tools.kit(KIT_LIB)}; not a source file"]
     for corner, lines in _sections(tools.kit(KIT_LIB).read_text()).items():
         body = []
@@ -97,7 +103,7 @@ def _trimmed(devices: set[str], fets_path: Path) -> tuple[str, str] | None:
                     body.append(s)
             elif inc.group(1) == FET_FILE:
                 body.append(f".include {fets_path}")
-            elif KEEP.match(inc.group(1)):
+            elif KEEP.match(inc.group(1)) or inc.group(1) in whole:
                 body.append(f".include {base / inc.group(1)}")
         out += [f".lib {corner}", *body, f".endl {corner}", ""]
     return "\n".join(out) + "\n", "\n".join(fets) + "\n"
