@@ -43,7 +43,8 @@ def test_cdl_ports_bodies_and_sizes_follow_the_data(short):
     ports = re.search(r"^\.SUBCKT\s+\S+\s+(.*)$", text, re.M | re.I).group(1).split()
     assert ports == d.ports
     assert ports[-len(d.outputs) - 4:-len(d.outputs)] == ["VGND", "VNB", "VPB", "VPWR"]
-    T = rules().template["row"]
+    # the hv row (lab 11) has the thick-oxide pair instead
+    T = rules().template["thick_oxide" if d.row == "hv" else "row"]
     widths = {float(v["w"]) for v in d.devices.values()}
     devs = re.findall(r"^X\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(\S+)\s+w=([0-9.]+)", text, re.M)
     assert devs

@@ -14,6 +14,7 @@ from splab130.cells.library import all_cells
 from splab130.cells.build import plan_of
 from splab130.cells.library import load
 from splab130.cells.plan import Box
+from splab130.rules import rules
 from splab130.verify.runner import CHECKS, check_cell
 from pin_access import access_points
 
@@ -26,7 +27,8 @@ def test_cell_passes_every_check(short, path, tmp_path):
     cells = json.loads(ensure_built().read_text())["cells"]
     data = next(c for c in all_cells() if c.short == short)
     entry = cells[data.name]
-    tap = cells[f"{data.name.removesuffix(short)}tap"]
+    # a cell is checked between its own row's taps (lab 11's hv row has hv_tap)
+    tap = cells[f"{data.name.removesuffix(short)}{'tap' if data.row == 'std' else rules().template[data.row]['tap']}"]
     res = check_cell(ROOT / entry["gds"][path], entry["top"][path], data, tmp_path, jobs=4,
                      tap_gds=ROOT / tap["gds"][path], tap_cell=tap["top"][path])
     assert {r.check for r in res} == set(CHECKS)

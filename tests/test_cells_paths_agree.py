@@ -125,8 +125,20 @@ def _ports(spice: str, cell: str) -> set[str]:
 def drc(gds: Path, cell: str, tap_gds: Path, work: Path):
     """Magic full DRC in the verify runner's contexts, with the same path's tap cell."""
     (res,) = check_cell(gds, cell, {"name": cell, "height": CELLS[cell]["height"]}, work,
-                        checks=["magic_drc"], tap_gds=tap_gds)
+                        checks=["magic_drc"], tap_gds=tap_gds, tap_cell=_tap_name(cell))
     return res
+
+
+def _tap_name(cell: str) -> str:
+    """The tap of the cell's row: lab 11's hv row has its own (template [hv] tap)."""
+    from splab130.cells.library import load
+    from splab130.rules import rules
+    row = load(cell).row
+    return TAP if row == "std" else TAP.removesuffix("tap") + rules().template[row]["tap"]
+
+
+def _tap_of(cell: str) -> str:
+    return _tap_name(cell)
 
 
 # ------------------------------------------------------------------ every cell, both paths
@@ -155,7 +167,7 @@ def test_same_netlist(cell, tmp_path):
 @pytest.mark.parametrize("path", PATHS)
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_drc_clean(cell, path, tmp_path):
-    res = drc(gds_of(cell, path), cell, gds_of(TAP, path), tmp_path)
+    res = drc(gds_of(cell, path), cell, gds_of(_tap_of(cell), path), tmp_path)
     assert res.passed, f"{path}: {res.line()} {res.details}"
 
 

@@ -26,7 +26,7 @@ def test_standin_block_passes(routed):
     import json
     summary = json.loads((work / "block.json").read_text())
     assert rc == 0, summary["results"]
-    assert {r["check"] for r in summary["results"]} == {"magic_drc", "klayout_drc", "lvs"}
+    assert {r["check"] for r in summary["results"]} == {"magic_drc", "klayout_drc", "lvs", "antenna"}
     assert all(r["passed"] for r in summary["results"])
     assert "openroad" in summary["stages"] and "merge" in summary["stages"]
 

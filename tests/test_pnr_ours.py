@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import json
 from splab130.cells.build import ensure_built
-from splab130.pnr import block
+from splab130.pnr import block, library
 from splab130.pnr.library import REPO
 
 
@@ -17,7 +17,9 @@ def test_block_of_our_cells(tmp_path):
     assert rc == 0 and not failed, failed
     manifest = json.loads((REPO / "build/manifest.json").read_text())["cells"]
     used = (tmp_path / "splab130_block.def").read_text()
-    assert all(f" {name} " in used for name in manifest), "every cell of the manifest is placed"
+    # every cell of the block's row: lab 11's hv-row cells stay out (pnr/library.py)
+    row_cells = [name for name in manifest if library._row(name) == "std"]
+    assert all(f" {name} " in used for name in row_cells), "every cell of the manifest is placed"
 
 
 def test_antenna_twin_tiny_gate_areas_are_caught(tmp_path, monkeypatch):

@@ -19,7 +19,7 @@ def evaluate(func: str, values: dict[str, int]) -> int:
     return int(bool(eval(expr)))   # the text only holds 0/1, not/and/or and parentheses
 
 
-LOGIC = [c for c in all_cells() if c.truth]
+LOGIC = [c for c in all_cells() if c.truth and c.row == "std"]   # the hv row has no 1.8 V views
 
 
 @pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)

@@ -79,6 +79,13 @@ def lefs_for(folder: Path, names: set[str]) -> list[Path]:
     return sorted({found[n] for n in names})
 
 
+def _row(name: str) -> str:
+    try:
+        return cell_library.load(name).row
+    except InputError:
+        return "std"       # not a library cell (e.g. a test's stand-in): the block's own row
+
+
 def views_dir(settings: dict) -> Path:
     for d in settings["views"]:
         if (REPO / d / "lef").is_dir():
@@ -93,6 +100,9 @@ def ours(settings: dict, generator: str = "gdstk") -> Library:
         cells = json.loads(mpath.read_text())["cells"]
     except (OSError, ValueError, KeyError):
         raise InputError(f"cannot read {mpath}: run `python -m splab130 cells`") from None
+    # the block is one row template: cells of another row (lab 11's hv row, `row = "hv"` in
+    # their data; an hv nwell keeps 2 um from any other) stay out of it
+    cells = {n: c for n, c in cells.items() if _row(n) == "std"}
     views = views_dir(settings)
     physical = {settings["tap"], *settings["fills"]}
     missing = physical - set(cells)

@@ -80,7 +80,7 @@ def rules(techfile: str | Path | None = None) -> RuleTable:
     tech = read_techfile(techfile)
     sels = _data("kit_rules.toml")
     table = RuleTable(tech)
-    for key, sel in sels["drc"].items():
+    for key, sel in [*sels["drc"].items(), *sels.get("drc_hv", {}).items()]:
         table.values[key] = _select_drc(tech, key, sel)
     for key, sel in sels["cif"].items():
         table.values[key] = _select_cif(tech, key, sel)

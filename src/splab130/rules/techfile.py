@@ -13,7 +13,8 @@ from ..kit import pdk_dir
 
 RULE_NAME = re.compile(r"\b([a-z0-9]+(?:/[a-z0-9]+)?\.[0-9][0-9a-z]*)\b")
 RULE_KINDS = {"width", "spacing", "surround", "overhang", "extend", "area", "widespacing",
-              "notch", "exact_overlap", "rect_only", "cifmaxwidth", "edge4way", "angles"}
+              "notch", "exact_overlap", "rect_only", "cifmaxwidth", "edge4way", "angles",
+              "cifspacing"}   # cifspacing: the hv rules nwell.8 and hvi.5 (lab 11)
 
 
 def default_techfile() -> Path:

@@ -40,16 +40,24 @@ class Contexts:
         return "outside"
 
 
-def default_tap() -> Path:
+def row_tap(row: str) -> str:
+    """The tap cell of a row template: TAP_CELL for the standard rows, the template's own for
+    another row (lab 11's hv row: [hv] tap)."""
+    if row in (None, "", "std"):
+        return TAP_CELL
+    return TAP_CELL.removesuffix("tap") + rules().template[row]["tap"]
+
+
+def default_tap(tap_cell: str = TAP_CELL) -> Path:
     """The project's tap cell GDS: from the manifest if written, else where `make cells` puts it."""
     manifest = ROOT / "build" / "manifest.json"
     if manifest.is_file():
         try:
-            entry = json.loads(manifest.read_text())["cells"][TAP_CELL]
+            entry = json.loads(manifest.read_text())["cells"][tap_cell]
             return ROOT / entry["gds"]["gdstk"]
         except (KeyError, ValueError):
             pass
-    return ROOT / "build" / "cells" / "gdstk" / f"{TAP_CELL}.gds"
+    return ROOT / "build" / "cells" / "gdstk" / f"{tap_cell}.gds"
 
 
 def read_cell(gds: Path, cell: str) -> tuple[gdstk.Library, gdstk.Cell]:
@@ -136,7 +144,7 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
                    tap_cell: str = TAP_CELL) -> Contexts:
     """Write workdir/context.gds with both placements flattened into one top cell."""
     _, c = read_cell(gds, cell)
-    tap_gds = Path(tap_gds) if tap_gds else default_tap()
+    tap_gds = Path(tap_gds) if tap_gds else default_tap(tap_cell)
     _, tap = read_cell(tap_gds, tap_cell)
     row_h = rules().template["row"]["height"]
     h = cell_box(c)[3] - cell_box(c)[1]

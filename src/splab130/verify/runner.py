@@ -13,7 +13,7 @@ from pathlib import Path
 from ..errors import InputError, ToolError
 from .celldata import as_dict
 from .common import guarded
-from .context import TAP_CELL, build_contexts
+from .context import TAP_CELL, build_contexts, row_tap
 from .extract import extract
 from .kit_xor import check_kit_xor
 from .klayout_drc import check_klayout_drc
@@ -66,6 +66,9 @@ def check_cell(gds, cell: str, data, workdir, checks=None, jobs: int = 4, cdl=No
     except InputError as e:
         return [CheckResult(c, cell, False, figure="not run", error=str(e)) for c in wanted]
     cdl = _cdl_of(d, cdl)
+    if tap_cell == TAP_CELL and row_tap(d.get("row")) != TAP_CELL:
+        # a cell of another row (lab 11's hv row) sits between that row's taps, not the 1.8 V one
+        tap_cell, tap_gds = row_tap(d.get("row")), None
     futures: dict[str, Future] = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         plain = rcx = None

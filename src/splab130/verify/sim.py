@@ -142,8 +142,23 @@ def _pwl(levels: list[int], vdd: float, period: float, slew: float) -> str:
     return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
 
 
+def corner_of(data: dict, corner: str) -> dict:
+    """The corner's settings, with the cell's own supply where its data states one ([vdd], e.g.
+    the 3.3 V hv row of lab 11)."""
+    c = dict(SETUP["corner"][corner])
+    own = (data.get("vdd") or {}).get(corner)
+    if own is not None:
+        c["vdd"] = float(own)
+    return c
+
+
+def dont_care(v) -> bool:
+    """A [truth] entry that is not judged: "x" (e.g. a switch's output while it is open)."""
+    return isinstance(v, str) and v.lower() == "x"
+
+
 def truth_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str) -> tuple[str, list]:
-    c, b = SETUP["corner"][corner], SETUP["bench"]
+    c, b = corner_of(data, corner), SETUP["bench"]
     vecs = vectors(data)
     ins, outs = list(data["inputs"]), list(data["outputs"])
     nets = []
@@ -174,7 +189,7 @@ def truth_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: 
 
 def dc_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str) -> tuple[str, dict]:
     """The DC bench and, for [dc] ports Magic merged into a rail, their fixed levels."""
-    c, b, d = SETUP["corner"][corner], SETUP["bench"], SETUP["dc"]
+    c, b, d = corner_of(data, corner), SETUP["bench"], SETUP["dc"]
     dc = {k: v for k, v in data["dc"].items() if k not in ("margin", "float", "clamp")}
     floats = list(data["dc"].get("float", []))
     merged = read_aliases(netlist)                 # e.g. a tap: VPWR merged into VPB
@@ -254,12 +269,15 @@ def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[
         if key not in meas:
             raise ToolError(f"ngspice did not measure {key}")
         v = meas[key]
+        if dont_care(want):
+            ok_vecs.add(k)
+            continue
         good = v > lv["high"] * vdd if int(want) else v < lv["low"] * vdd
         if not good:
             failed_vecs.add(k)
             bad.append(f"vector {k}: {out} = {v:.3f} V, want {want}")
         ok_vecs.add(k)
-    want_of = {(k, out): int(want) for _, k, out, want in expect}
+    want_of = {(k, out): int(want) for _, k, out, want in expect if not dont_care(want)}
     swings = {}
     for s in data.get("swing", []):
         node, hi, lo = s["node"], None, None
@@ -317,7 +335,7 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
             raise ToolError(f"no R+C extraction: {extract_error}")
         ports = subckt_ports(netlist, cell)
         net = model_units(Path(netlist))
-        vdd = SETUP["corner"][corner]["vdd"]
+        vdd = corner_of(d, corner)["vdd"]
         where = Path(workdir) / "sim"
         if "truth" in d:
             bench, expect = truth_bench(cell, ports, d, net, corner)

@@ -82,33 +82,36 @@ def boundary(L: Layout) -> kdb.Box:
     return L.cell.bbox()
 
 
-def check_size(L: Layout, b: kdb.Box) -> list[str]:
+def check_size(L: Layout, b: kdb.Box, row: str = "std") -> list[str]:
     T = rules().template
     w, h = L.um(b.width()), L.um(b.height())
     bad = []
-    if not any(abs(h - x) < 1e-6 for x in (T["row"]["height"], T["double"]["height"])):
+    if row == "hv":         # lab 11's thick-oxide row: one height of its own
+        if abs(h - T["hv"]["height"]) > 1e-6:
+            bad.append(f"height {h} um is not the hv row's {T['hv']['height']}")
+    elif not any(abs(h - x) < 1e-6 for x in (T["row"]["height"], T["double"]["height"])):
         bad.append(f"height {h} um is neither {T['row']['height']} nor {T['double']['height']}")
-    site = T["row"]["site_width"]
+    site = T["hv" if row == "hv" else "row"]["site_width"]
     if w <= 0 or abs(w / site - round(w / site)) > 1e-6:
         bad.append(f"width {w} um is not a multiple of the {site} um site")
     return bad
 
 
-def rail_nets(L: Layout, b: kdb.Box) -> list[tuple[str, int]]:
+def rail_nets(L: Layout, b: kdb.Box, row: str = "std") -> list[tuple[str, int]]:
     """(net, y in dbu) of each rail line, bottom to top."""
     T = rules().template
     double = abs(L.um(b.height()) - T["double"]["height"]) < 1e-6
-    nets = T["double"]["rails"] if double else T["single"]["rails"]
+    nets = T["hv"]["rails"] if row == "hv" else T["double"]["rails"] if double else T["single"]["rails"]
     step = b.height() // (len(nets) - 1)
     return [(n, b.bottom + i * step) for i, n in enumerate(nets)]
 
 
-def check_rails(L: Layout, b: kdb.Box) -> list[str]:
+def check_rails(L: Layout, b: kdb.Box, row: str = "std") -> list[str]:
     half = round(rules().template["row"]["rail_width"] / 2 / L.dbu)
     met1 = L.region("met1")
     labels = L.texts("met1")
     bad = []
-    for net, y in rail_nets(L, b):
+    for net, y in rail_nets(L, b, row):
         rail = kdb.Region(kdb.Box(b.left, y - half, b.right, y + half))
         if not (rail - met1).is_empty():
             bad.append(f"{net} rail: met1 does not cover {L.um(b.width())} x {2 * L.um(half)} um at y={L.um(y)}")
@@ -162,12 +165,27 @@ def check_hvtp(L: Layout) -> list[str]:
     return []
 
 
-def check_devices(netlist: Path | None) -> list[str]:
+def check_hvi(L: Layout) -> list[str]:
+    """hv row: every gate under hvi (else it is a 1.8 V device), and no hvtp (not a g5v0 layer)."""
+    gates = L.region("poly") & L.region("diff")
+    bad = []
+    uncovered = gates - L.region("hvi")
+    if not uncovered.is_empty():
+        bad.append(f"{uncovered.count()} gate(s) without hvi")
+    if not L.region("hvtp").is_empty():
+        bad.append("hvtp in an hv cell")
+    return bad
+
+
+def check_devices(netlist: Path | None, row: str = "std") -> list[str]:
     if netlist is None:
         return []
     T = rules().template["row"]
     # the antenna diode is a template device too (lab 10's diode_2); nothing else is
     allowed = {T["device_nfet"], T["device_pfet"], T["device_diode"]}
+    if row == "hv":         # the hv row has the thick-oxide pair only
+        H = rules().template["thick_oxide"]
+        allowed = {H["device_nfet"], H["device_pfet"]}
     models = set(re.findall(r"^X\S*\s.*?\s(sky130_\w+)", netlist.read_text(), re.M))
     return [f"device {m} is not a template device" for m in sorted(models - allowed)]
 
@@ -182,11 +200,12 @@ def check_template(gds: Path, cell: str, data=None, netlist: Path | None = None)
         b = boundary(L)
         if b.empty():
             raise InputError(f"{cell} is empty")
-        parts = {"size": check_size(L, b)}
-        parts["rails"] = check_rails(L, b) if not parts["size"] else ["rails not checked: size wrong"]
+        row = as_dict(data).get("row", "std")
+        parts = {"size": check_size(L, b, row)}
+        parts["rails"] = check_rails(L, b, row) if not parts["size"] else ["rails not checked: size wrong"]
         parts["pins"] = check_pins(L, signal_pins(as_dict(data)))
         parts["areaid"] = check_areaid(L, b)
-        parts["devices"] = check_devices(netlist) + check_hvtp(L)
+        parts["devices"] = check_devices(netlist, row) + (check_hvi(L) if row == "hv" else check_hvtp(L))
         bad = [f"{k}: {m}" for k, ms in parts.items() for m in ms]
         ok = [k for k, ms in parts.items() if not ms]
         return CheckResult(NAME, cell, not bad, figure=f"{len(ok)}/{len(parts)} ok", details=bad,

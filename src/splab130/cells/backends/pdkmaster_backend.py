@@ -25,7 +25,9 @@ from ...rules import rules
 from ..plan import Box, CellPlan, Mos
 from .plan_nets import CONDUCTORS, CUTS, Node, assign_nets, channel, inside, overlap
 
-DEVICES = {"nfet": "nfet_01v8_sc", "pfet": "pfet_01v8_hvt"}
+DEVICES = {"nfet": "nfet_01v8_sc", "pfet": "pfet_01v8_hvt",
+           # lab 11's hv row (cells/hv.py): the thick-oxide pair, drawn by c4m under its hvi
+           "nfet_hv": "nfet_g5v0d10v5", "pfet_hv": "pfet_g5v0d10v5"}
 # plan Diode kind -> c4m Diode primitive (ndiode: difftap under nsdm and areaid_diode, in the substrate)
 DIODES = {"ndiode": "ndiode"}
 LAYERS = tomllib.loads(resources.files(__package__).joinpath("pdkmaster_layers.toml").read_text())

@@ -36,6 +36,9 @@ class CellData:
     # the width the cell may take where its function needs more transistors than the kit
     # neighbour (stated with the reason in its TOML); None: held to the kit neighbour's area
     max_sites: int | None = None
+    # the row template the cell sits in: "std" ([row]/[double]) or "hv" (template [hv], lab 11)
+    row: str = "std"
+    vdd: dict | None = None        # {corner: volts}: the cell's own supply (hv row), else the corner's
     toml: Path = HERE
     cdl: Path = HERE
     verilog: Path = HERE
@@ -65,7 +68,7 @@ def _read(path: Path) -> CellData:
     short = path.stem
     if raw["name"] != prefix() + short:
         raise InputError(f"{path}: name {raw['name']} does not match the file name (expected {prefix() + short})")
-    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "max_sites") if k in raw}
+    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "max_sites", "row", "vdd") if k in raw}
     return CellData(name=raw["name"], short=short, lab=int(raw["lab"]), family=raw["family"],
                     height=float(raw["height"]), nearest_kit=raw["nearest_kit"], ports=list(raw["ports"]),
                     description=raw["description"], swing=list(raw.get("swing", [])),
@@ -111,6 +114,8 @@ def verilog_mismatches(c: CellData, timeout: float = 60.0) -> list[str]:
     for ins, outs in rows:
         sets = " ".join(f"-set {k} {v}" for k, v in ins.items())
         for out, want in outs.items():
+            if isinstance(want, str) and want.lower() == "x":
+                continue        # not judged (a switch's open state): the model may give z
             cmds.append(f"eval {sets} -show {out}")
             order.append((ins, out, want))
     try:

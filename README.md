@@ -34,8 +34,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
 | 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
 | 10 | diode_2 | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5) and the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA |
-
-Not yet: phase 2's thick-oxide g5v0d10v5 TG lab in its own row.
+| 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
 
 ## Entry points
 

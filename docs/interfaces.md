@@ -26,6 +26,9 @@ follows = "Y"                     # the output whose logic value the node carrie
 # cells without logic: [dc] instead of [truth], e.g. { HI = "VPWR", LO = "VGND", margin = 0.05 }
 # an antenna diode's input: { float = ["DIODE"], margin = 0.05, clamp = -1.0 } (pulled to each rail
 # it holds within margin; pulled to -VDD it stays above clamp V; verify/sim.py)
+# lab 11's hv row: row = "hv" (template [hv]: its height, SITE and tap; out of the 1.8 V block and
+# views), [vdd] = { tt = 3.3, ss = 3.0 } (the benches' supply instead of the corner's), and "x" in
+# a [truth] output column for a state that is not judged (a switch that is open)
 ```
 Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodies are on VPB,
 nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.
