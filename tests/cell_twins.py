@@ -18,6 +18,16 @@ def tap_gds(tmp_path_factory) -> Path:
     return path
 
 
+def render_per_path(short: str, folder: Path) -> dict[str, Path]:
+    """One cell rendered by each generator path into folder/<path>/: generator path -> GDS."""
+    from splab130.cells.backends import available
+    out = {}
+    for path, render_fn in available().items():
+        out[path] = folder / path / f"{load(short).name}.gds"
+        render_fn(plan_of(load(short)), out[path])
+    return out
+
+
 def results(gds: Path, d, work: Path, tap: Path, checks=None) -> dict:
     """check name -> CheckResult of the engine on one GDS."""
     return {r.check: r for r in check_cell(gds, d.name, d, work, checks=checks, jobs=4, tap_gds=tap)}

@@ -6,6 +6,7 @@ import dataclasses
 import re
 
 import pytest
+from cell_twins import render_per_path
 
 from splab130.cells import antenna as family
 from splab130.cells.backends import available, gdstk_backend
@@ -23,12 +24,7 @@ PATHS = sorted(available())
 @pytest.fixture(scope="module")
 def tap(tmp_path_factory):
     """The tap cell of each path, rendered here (the checks place the diode between taps)."""
-    out = {}
-    d = tmp_path_factory.mktemp("tap")
-    for path, render in available().items():
-        out[path] = d / path / "splab130__tap.gds"
-        render(plan_of(load("tap")), out[path])
-    return out
+    return render_per_path("tap", tmp_path_factory.mktemp("tap"))
 
 
 def _check(plan, tmp_path, tap_gds, checks=None, render=gdstk_backend.render):

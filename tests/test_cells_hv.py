@@ -4,15 +4,14 @@ filter, and damaged twins the checks must catch."""
 from __future__ import annotations
 
 import dataclasses
-import json
 
 import pytest
+from cell_twins import render_per_path
 
 from splab130.cells import hv
 from splab130.cells.backends import available, gdstk_backend
 from splab130.cells.build import plan_of
 from splab130.cells.library import all_cells, load, port_mismatches, verilog_mismatches
-from splab130.cells.plan import Pin
 from splab130.rules import rules
 from splab130.verify.runner import CHECKS, check_cell
 
@@ -23,12 +22,7 @@ PATHS = sorted(available())
 @pytest.fixture(scope="module")
 def tap(tmp_path_factory):
     """The hv tap of each path, rendered here (the checks place an hv cell between hv taps)."""
-    out = {}
-    d = tmp_path_factory.mktemp("hvtap")
-    for path, render in available().items():
-        out[path] = d / path / "splab130__hv_tap.gds"
-        render(plan_of(load("hv_tap")), out[path])
-    return out
+    return render_per_path("hv_tap", tmp_path_factory.mktemp("hv_tap"))
 
 
 def _check(plan, short, work, tap_gds, checks=None, render=gdstk_backend.render):

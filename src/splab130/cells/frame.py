@@ -218,7 +218,8 @@ def _nwell(plan: CellPlan, g: Geometry, x0: float = 0.0, x1: float | None = None
 
 
 def _body_labels(plan: CellPlan, g: Geometry, vnb_at: tuple[float, float]) -> None:
-    """VPB on the nwell, VNB on the substrate (Magic reads the pwell label as the substrate node)."""
+    """VPB on the nwell, VNB on the substrate (Magic reads the pwell label as the substrate node).
+    g: any row's geometry with nwell_y0 and R (the hv row's too)."""
     s = g.R.li_width / 2
     y = (g.nwell_y0 + plan.height) / 2
     plan.pins.append(Pin("VPB", "nwell", box(plan.width / 2 - s, y - s, plan.width / 2 + s, y + s), "inout", "power"))

@@ -30,7 +30,7 @@ import functools
 import math
 
 from ..rules import rules
-from .frame import FRAME, Draw, Geometry, _boundary, _rails, box, snap, snap_up
+from .frame import FRAME, Draw, Geometry, _body_labels, _boundary, _rails, box, snap, snap_up
 from .plan import Box, CellPlan, Mos, Pin
 
 KINDS = {"nfet": "nfet_hv", "pfet": "pfet_hv"}   # plan Mos kinds: the backends map them to g5v0d10v5
@@ -117,14 +117,6 @@ def _hvi(plan: CellPlan) -> None:
     x1 = max([plan.width] + [b.x1 for b in nw])
     y1 = max([plan.height] + [b.y1 for b in nw])
     plan.add("hvi", box(x0, 0.0, x1, y1))
-
-
-def _body_labels(plan: CellPlan, g: HvGeometry, vnb_at: tuple[float, float]) -> None:
-    s = g.R.li_width / 2
-    y = (g.nwell_y0 + plan.height) / 2
-    plan.pins.append(Pin("VPB", "nwell", box(plan.width / 2 - s, y - s, plan.width / 2 + s, y + s), "inout", "power"))
-    x, y = vnb_at
-    plan.pins.append(Pin("VNB", "pwell", box(x - s, y - s, x + s, y + s), "inout", "ground"))
 
 
 def hv_frame(plan: CellPlan, vnb_at: tuple[float, float] | None = None) -> HvGeometry:
