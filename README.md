@@ -51,7 +51,8 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 ## What CI checks
 
 `.ci/run` runs `make test` on a clean clone; the test run ends with one line per stage (result and
-time) and writes `build/test_stages.json`, which `make bench` tabulates.
+time) and writes `build/test_stages.json`, which `make bench` tabulates. Measured on fresh clones of this
+machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 
 | stage (tests) | what must hold |
 |---|---|
