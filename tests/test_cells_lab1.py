@@ -144,3 +144,15 @@ def test_gdstk_rejects_an_unknown_layer(tmp_path):
     plan.add("nosuchlayer", Box(0, 0, 1, 1))
     with pytest.raises(InputError, match="nosuchlayer"):
         gdstk_backend.render(plan, tmp_path / "x.gds")
+
+
+def test_a_failed_library_build_names_its_error(tmp_build, monkeypatch):
+    """ensure_built runs the builder in a subprocess: when it fails, the one-line error names what
+    the builder said on stderr (its stdout holds only progress)."""
+    fake = tmp_build / "fake_python"
+    fake.write_text("#!/bin/sh\necho '[cells] 1/2 gdstk splab130__inv_1'\necho 'cells: error: no module x' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(build.sys, "executable", str(fake))
+    monkeypatch.setattr(build, "stale", lambda *a, **k: True)
+    with pytest.raises(build.ToolError, match="no module x"):
+        build.ensure_built(jobs=1)

@@ -131,7 +131,8 @@ def ensure_built(jobs: int | None = None) -> Path:
                 raise ToolError(f"building the cells took over {TASK_TIMEOUT * 4:.0f} s") from None
             log.write_text(run.stdout + run.stderr)
             if run.returncode != 0:
-                last = (run.stdout.strip().splitlines() or ["no output"])[-1]
+                # the builder's own error line is on stderr (stdout holds the progress)
+                last = ((run.stderr.strip() or run.stdout.strip()).splitlines() or ["no output"])[-1]
                 raise ToolError(f"building the cells failed (see {log}): {last}")
     return MANIFEST
 
