@@ -13,7 +13,7 @@ cuts and runs up to the VPWR rail's keep-out, so a router has the height of the 
 from __future__ import annotations
 
 from .frame import Draw, geometry, logic_frame, snap
-from .plan import CellPlan, Diode
+from .plan import CellPlan, Diode, plan_by_name
 
 
 def diode_2(data) -> CellPlan:
@@ -55,8 +55,4 @@ CELLS = {"diode_2": diode_2}
 
 def plan(data) -> CellPlan:
     """The drawing plan of one antenna-family cell (data: a library CellData)."""
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"antenna family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "antenna", data)

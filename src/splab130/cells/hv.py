@@ -31,7 +31,7 @@ import math
 
 from ..rules import rules
 from .frame import FRAME, Draw, Geometry, _body_labels, _boundary, _rails, box, snap, snap_up
-from .plan import Box, CellPlan, Mos, Pin
+from .plan import Box, CellPlan, Mos, Pin, plan_by_name
 
 KINDS = {"nfet": "nfet_hv", "pfet": "pfet_hv"}   # plan Mos kinds: the backends map them to g5v0d10v5
 
@@ -273,8 +273,4 @@ CELLS = {"hv_tap": hv_tap, "hv_tg_1": hv_tg_1}
 
 def plan(data) -> CellPlan:
     """The drawing plan of one hv-family cell (data: a library CellData)."""
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"hv family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "hv", data)

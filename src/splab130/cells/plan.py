@@ -113,3 +113,12 @@ class CellPlan:
 
     def add(self, layer: str, *boxes: Box) -> None:
         self.shapes.setdefault(layer, []).extend(boxes)
+
+
+def plan_by_name(cells: dict, family: str, data) -> CellPlan:
+    """A family's plan(data): the drawing function its CELLS table names for data.short."""
+    try:
+        make = cells[data.short]
+    except KeyError:
+        raise ValueError(f"{family} family has no cell {data.short}") from None
+    return make(data)

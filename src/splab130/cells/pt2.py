@@ -36,7 +36,7 @@ from __future__ import annotations
 import dataclasses
 
 from .frame import Draw, Geometry, logic_frame, snap
-from .plan import Box, CellPlan, Pin
+from .plan import Box, CellPlan, Pin, plan_by_name
 from .tg import _met1_hop
 
 SITES = 7
@@ -182,8 +182,4 @@ CELLS = {short: _cell for short in CELLS_DATA}
 
 
 def plan(data) -> CellPlan:
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"pt2 family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "pt2", data)

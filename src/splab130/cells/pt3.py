@@ -18,7 +18,7 @@ the contact rows; Bb on a track over the nfets.
 from __future__ import annotations
 
 from .frame import Draw, Geometry, double_frame, row_plan, snap, stack_rows
-from .plan import Box, CellPlan
+from .plan import Box, CellPlan, plan_by_name
 from .tg import _bar, _jog_to, _met1_hop
 from .tg4 import _drop, core
 
@@ -157,8 +157,4 @@ CELLS = {"xor3_1": xor3_1}
 
 
 def plan(data) -> CellPlan:
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"pt3 family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "pt3", data)

@@ -13,7 +13,7 @@ from __future__ import annotations
 import math
 
 from .frame import Draw, Geometry, box, fill_frame, logic_frame, snap, snap_up, tap_frame
-from .plan import Box, CellPlan, Pin
+from .plan import Box, CellPlan, Pin, plan_by_name
 
 
 def _new(data, sites: int) -> tuple[CellPlan, Geometry]:
@@ -301,8 +301,4 @@ CELLS = {
 
 def plan(data) -> CellPlan:
     """The drawing plan of one template-family cell (data: a library CellData)."""
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"template family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "template", data)

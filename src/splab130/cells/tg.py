@@ -24,7 +24,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, logic_frame, snap
-from .plan import Box, CellPlan, Pin
+from .plan import Box, CellPlan, Pin, plan_by_name
 
 SITES = {"mux2i_1": 8, "mux2_1": 9}
 
@@ -205,8 +205,4 @@ CELLS = {"mux2i_1": mux2i_1, "mux2_1": mux2_1}
 
 def plan(data) -> CellPlan:
     """The drawing plan of one tg-family cell (data: a library CellData)."""
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"tg family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "tg", data)

@@ -20,7 +20,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, double_frame, row_plan, snap, stack_rows
-from .plan import Box, CellPlan, Pin
+from .plan import Box, CellPlan, Pin, plan_by_name
 from .tg import _bar, _jog_to, _met1_hop
 
 SITES = 12
@@ -199,8 +199,4 @@ CELLS = {"mux4_1": mux4_1}
 
 
 def plan(data) -> CellPlan:
-    try:
-        make = CELLS[data.short]
-    except KeyError:
-        raise ValueError(f"tg4 family has no cell {data.short}") from None
-    return make(data)
+    return plan_by_name(CELLS, "tg4", data)
