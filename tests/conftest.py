@@ -11,7 +11,7 @@ REPO = Path(__file__).resolve().parents[1]
 # CI stage of each test file, by file-name prefix: printed with its result and time at the end.
 STAGES = {"test_rules": "rules and yield table", "test_verify": "check engine", "test_cells": "cells (both paths)",
           "test_grade": "grader", "test_views": "views (LEF, Liberty)", "test_datasheet": "datasheet",
-          "test_pnr": "OpenROAD block", "test_ci": "CI damage suite"}
+          "test_pnr": "OpenROAD block", "test_ci": "CI damage suite", "test_unmet": "unmet list"}
 _stats = defaultdict(lambda: {"tests": 0, "failed": 0, "seconds": 0.0})
 _t0 = time.monotonic()
 
@@ -42,3 +42,8 @@ def pytest_terminal_summary(terminalreporter):
     out.parent.mkdir(exist_ok=True)
     workers = getattr(tr.config.option, "numprocesses", None) or 1
     out.write_text(json.dumps({"wall": wall, "workers": workers, "stages": dict(_stats)}, indent=1))
+    # The one list of figures not yet met, from the measured figures, last in every run (CI prints it).
+    from splab130 import unmet
+    tr.section("Figures not yet met (reports/unmet.md)")
+    for line in unmet.markdown(unmet.rows()).splitlines()[4:]:
+        tr.write_line(line)

@@ -1,0 +1,132 @@
+"""The one list of figures not yet met: reports/unmet.md.
+
+`python -m splab130 unmet [--check] [--print]` reads the measured figures the project commits
+(reports/datasheet.md, reports/block.json, the labs' criteria) against targets.toml and writes the
+list. --check exits 1 if the committed list is not what the figures give; --print prints it.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+REPORT = ROOT / "reports" / "unmet.md"
+TARGETS = Path(__file__).with_name("targets.toml")
+
+
+@dataclass(frozen=True)
+class Row:
+    what: str         # the cell, lab or block
+    figure: str       # which figure
+    target: str
+    measured: str
+
+
+def targets(path: Path = TARGETS) -> dict:
+    return tomllib.loads(path.read_text())
+
+
+def _num(text: str) -> tuple[float | None, float | None]:
+    """'343 / *186*' -> (343.0, 186.0); '-' -> None."""
+    a, _, b = text.partition(" / ")
+    f = lambda s: None if s.strip("* ") in ("-", "") else float(s.strip("* "))
+    return f(a), f(b)
+
+
+def cell_rows(datasheet_md: str, t: dict) -> list[Row]:
+    from ..characterize.datasheet import parse
+    out = []
+    for cell, row in parse(datasheet_md).items():
+        checks = [("area", "area um2", t["area_ratio_max"])]
+        checks += [(f"delay {c}", f"delay {c} ps", t["delay_ratio_max"]) for c in _corners(row, "delay")]
+        checks += [(f"energy {c}", f"energy {c} fJ", t["energy_ratio_max"]) for c in _corners(row, "energy")]
+        for name, col, limit in checks:
+            ours, kit = _num(row[col])
+            if ours is None or not kit:
+                continue
+            if ours / kit > limit + 1e-9:
+                out.append(Row(cell, f"{name} / {row['nearest kit cell']}", f"<= {limit:g}x",
+                               f"{ours / kit:.2f}x ({ours:g} / {kit:g})"))
+    return out
+
+
+def _corners(row: dict, what: str) -> list[str]:
+    return [h.split()[1] for h in row if h.startswith(what + " ")]
+
+
+def lab_rows(t: dict) -> list[Row]:
+    from ..grade.labdata import available_labs, load_lab
+    offered = set(available_labs())
+    out = []
+    for n, cell in sorted(((int(k), v) for k, v in t.items()), key=lambda kv: kv[0]):
+        if n not in offered:
+            out.append(Row(f"lab {n}", "offered and graded", f"grades {cell}", "not offered"))
+        elif cell not in load_lab(n).cells:
+            out.append(Row(f"lab {n}", "offered and graded", f"grades {cell}",
+                           f"offered without it ({', '.join(load_lab(n).cells)})"))
+    return out
+
+
+def block_rows(block: dict | None, t: dict) -> list[Row]:
+    if block is None:
+        return [Row("block gcd", "area and fmax beside the kit", "measured", "not run (no reports/block.json)")]
+    out = []
+    ours, kit = block["splab130"], block.get("kit")
+    if kit is None:
+        return [Row("block gcd", "area and fmax beside the kit", "measured", "no kit row")]
+    ratio = ours["design_area_um2"] / kit["design_area_um2"]
+    if ratio > t["area_ratio_max"] + 1e-9:
+        out.append(Row("block gcd", "design area / kit", f"<= {t['area_ratio_max']:g}x",
+                       f"{ratio:.2f}x ({ours['design_area_um2']:g} / {kit['design_area_um2']:g} um2)"))
+    for corner, f in ours["fmax_mhz"].items():
+        k = kit["fmax_mhz"].get(corner)
+        if k and f / k < t["fmax_ratio_min"] - 1e-9:
+            out.append(Row("block gcd", f"fmax {corner} / kit", f">= {t['fmax_ratio_min']:g}x",
+                           f"{f / k:.2f}x ({f:.0f} / {k:.0f} MHz)"))
+    return out
+
+
+def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
+    t = t or targets()
+    ds = root / "reports" / "datasheet.md"
+    block = root / "reports" / "block.json"
+    return (lab_rows(t["labs"]) + cell_rows(ds.read_text(), t["cells"])
+            + block_rows(json.loads(block.read_text()) if block.is_file() else None, t["block"]))
+
+
+def markdown(rs: list[Row]) -> str:
+    L = ["# Figures not yet met", "",
+         "Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, "
+         "reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. "
+         "CI prints it at the end of every run; `make release` refuses while it has a row.", ""]
+    if not rs:
+        return "\n".join(L + ["None: every target is met.", ""])
+    L += [f"{len(rs)} rows.", "", "| what | figure | target | measured |", "|---|---|---|---|"]
+    L += [f"| {r.what} | {r.figure} | {r.target} | {r.measured} |" for r in rs]
+    return "\n".join(L) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="python -m splab130 unmet", description=__doc__.split("\n")[0])
+    ap.add_argument("--check", action="store_true", help="exit 1 if reports/unmet.md is not current")
+    ap.add_argument("--print", action="store_true", help="print the list")
+    ap.add_argument("--release", action="store_true", help="exit 1 while the list holds a row")
+    a = ap.parse_args(argv)
+    rs = rows()
+    text = markdown(rs)
+    if a.check:
+        if not REPORT.is_file() or REPORT.read_text() != text:
+            print("reports/unmet.md is not what the measured figures give: run `python -m splab130 unmet`")
+            return 1
+    else:
+        REPORT.write_text(text)
+    if a.print or a.release:
+        print(text, end="")
+    if a.release and rs:
+        print(f"release refused: {len(rs)} figures not met (above)", file=sys.stderr)
+        return 1
+    return 0

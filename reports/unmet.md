@@ -1,0 +1,51 @@
+# Figures not yet met
+
+Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
+
+43 rows.
+
+| what | figure | target | measured |
+|---|---|---|---|
+| lab 5 | offered and graded | grades splab130__gdi_mux2_1 | not offered |
+| lab 9 | offered and graded | grades splab130__fa_cpl_1 | offered without it (splab130__fa_1) |
+| lab 12 | offered and graded | grades splab130__dfxtp_1 | not offered |
+| splab130__buf_2 | energy tt / sky130_fd_sc_hd__buf_2 | <= 1x | 1.09x (23.1 / 21.1) |
+| splab130__buf_2 | energy ss / sky130_fd_sc_hd__buf_2 | <= 1x | 1.07x (18.7 / 17.4) |
+| splab130__inv_1 | delay tt / sky130_fd_sc_hd__inv_1 | <= 1x | 1.26x (106 / 84) |
+| splab130__inv_1 | delay ss / sky130_fd_sc_hd__inv_1 | <= 1x | 1.20x (132 / 110) |
+| splab130__inv_1 | energy tt / sky130_fd_sc_hd__inv_1 | <= 1x | 1.07x (11.4 / 10.7) |
+| splab130__inv_1 | energy ss / sky130_fd_sc_hd__inv_1 | <= 1x | 1.03x (9.2 / 8.9) |
+| splab130__inv_2 | delay tt / sky130_fd_sc_hd__inv_2 | <= 1x | 1.17x (81 / 69) |
+| splab130__inv_2 | delay ss / sky130_fd_sc_hd__inv_2 | <= 1x | 1.08x (98 / 91) |
+| splab130__inv_2 | energy tt / sky130_fd_sc_hd__inv_2 | <= 1x | 1.07x (12.7 / 11.9) |
+| splab130__inv_2 | energy ss / sky130_fd_sc_hd__inv_2 | <= 1x | 1.06x (10.3 / 9.7) |
+| splab130__mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 | <= 1x | 1.06x (19.4 / 18.3) |
+| splab130__mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 1.04x (15.6 / 15) |
+| splab130__mux2i_1 | delay tt / sky130_fd_sc_hd__mux2i_1 | <= 1x | 1.06x (231 / 217) |
+| splab130__gdi_f1 | delay tt / sky130_fd_sc_hd__and2b_1 | <= 1x | 1.10x (243 / 221) |
+| splab130__gdi_f1 | delay ss / sky130_fd_sc_hd__and2b_1 | <= 1x | 1.86x (752 / 404) |
+| splab130__gdi_f2 | delay tt / sky130_fd_sc_hd__or2b_1 | <= 1x | 1.14x (284 / 249) |
+| splab130__gdi_f2 | delay ss / sky130_fd_sc_hd__or2b_1 | <= 1x | 1.47x (784 / 532) |
+| splab130__gdi_f2 | energy tt / sky130_fd_sc_hd__or2b_1 | <= 1x | 1.29x (22 / 17) |
+| splab130__gdi_f2 | energy ss / sky130_fd_sc_hd__or2b_1 | <= 1x | 1.28x (17.8 / 13.9) |
+| splab130__gdi_and2_1 | delay tt / sky130_fd_sc_hd__and2_1 | <= 1x | 1.84x (343 / 186) |
+| splab130__gdi_and2_1 | delay ss / sky130_fd_sc_hd__and2_1 | <= 1x | 2.42x (846 / 349) |
+| splab130__gdi_and2_1 | energy tt / sky130_fd_sc_hd__and2_1 | <= 1x | 1.15x (20.4 / 17.8) |
+| splab130__gdi_and2_1 | energy ss / sky130_fd_sc_hd__and2_1 | <= 1x | 1.19x (17.4 / 14.6) |
+| splab130__gdi_or2_1 | area / sky130_fd_sc_hd__or2_1 | <= 1x | 1.60x (10.01 / 6.26) |
+| splab130__gdi_or2_1 | delay tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.07x (271 / 254) |
+| splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.41x (757 / 535) |
+| splab130__gdi_or2_1 | energy tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.44x (24.7 / 17.2) |
+| splab130__gdi_or2_1 | energy ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.42x (20 / 14.1) |
+| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.39x (278 / 200) |
+| splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.42x (439 / 309) |
+| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.10x (408 / 194) |
+| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.11x (681 / 323) |
+| splab130__mux4_1 | area / sky130_fd_sc_hd__mux4_1 | <= 1x | 1.14x (30.03 / 26.28) |
+| splab130__xor3_1 | area / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.16x (27.53 / 23.77) |
+| splab130__xor3_1 | delay tt / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.27x (539 / 424) |
+| splab130__xor3_1 | delay ss / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.16x (979 / 842) |
+| splab130__fa_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 1.50x (30.03 / 20.02) |
+| splab130__fa_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 2.23x (37.5 / 16.8) |
+| splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 2.48x (29.5 / 11.9) |
+| block gcd | area and fmax beside the kit | measured | not run (no reports/block.json) |
