@@ -1,16 +1,21 @@
 # splab130: graded SKY130 layout labs. Entry points others read: test, grade, cells, rules,
 # datasheet, bench. Every target makes the venv it needs first.
 SHELL := /bin/bash
+# Student folder names never reach an environment: make would expand them there (see shq below).
+unexport SUB DIR
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell md5sum pyproject.toml | cut -c1-8)
 JOBS ?= $(shell nproc)
 LAB ?= 1
-SUB ?= labs/lab$(LAB)/reference
+# A variable's own text as one shell word: make does not expand it (a "$(...)" in a folder name stays
+# text) and the shell gets it single-quoted (backticks, spaces and "$" stay text). Folder names come
+# from students: never put $(SUB) or $(DIR) in a recipe bare.
+shq = '$(subst ','\'',$(value $(1)))'
 REF := ../shared/reference
 
-.PHONY: venv fixtures test rules cells grade starter datasheet bench clean
+.PHONY: venv fixtures test rules cells grade starter datasheet bench unmet release clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -37,16 +42,24 @@ cells: venv fixtures
 	@$(PY) -m splab130 cells -j $(JOBS)
 
 grade: venv fixtures
-	@$(PY) -m splab130 grade --lab $(LAB) --sub $(SUB) -j $(JOBS)
+	@$(PY) -m splab130 grade --lab $(call shq,LAB) $(if $(value SUB),--sub $(call shq,SUB),--reference) -j $(JOBS)
 
 starter: venv
-	@$(PY) -m splab130 starter --lab $(LAB)
+	@$(PY) -m splab130 starter --lab $(call shq,LAB)
 
 datasheet: venv
 	@$(PY) -m splab130 datasheet -j $(JOBS)
 
 bench: venv fixtures
 	@$(PY) -m splab130 bench -j $(JOBS)
+
+# reports/unmet.md from the measured figures; a release (a version tag) refuses while it has a row.
+unmet: venv
+	@$(PY) -m splab130 unmet --print
+
+release: venv
+	@$(PY) -m splab130 unmet --release
+	@v=$$($(PY) -c 'import importlib.metadata as m; print(m.version("splab130"))'); git tag -a "v$$v" -m "splab130 $$v" && echo "tagged v$$v"
 
 clean:
 	rm -rf build

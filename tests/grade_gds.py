@@ -14,7 +14,7 @@ def box(cell: gdstk.Cell, layer: str, x0, y0, x1, y1, purpose="drawing"):
 
 
 def frame_cell(name: str, width=1.38, drawn=True) -> gdstk.Cell:
-    """A frame like the starter's (rails, nwell, areaid, boundary), plus a diff box when drawn."""
+    """A frame like the starter's (rails, nwell, areaid, boundary), plus a gate (poly across a diff box) when drawn."""
     c = gdstk.Cell(name)
     h = rules().template["row"]["height"]
     box(c, "prBoundary", 0, 0, width, h)
@@ -24,6 +24,7 @@ def frame_cell(name: str, width=1.38, drawn=True) -> gdstk.Cell:
     box(c, "met1", 0, h - 0.24, width, h + 0.24)
     if drawn:
         box(c, "diff", 0.3, 0.5, 1.0, 0.9)
+        box(c, "poly", 0.6, 0.37, 0.75, 1.03)
     return c
 
 

@@ -36,7 +36,7 @@ def test_reference_full_marks(n, tmp_path):
 @pytest.mark.parametrize("n,mutant", MUTANTS, ids=[m.name for _, m in MUTANTS])
 def test_mutant_loses_exactly_its_criteria(n, mutant, tmp_path):
     lab = load_lab(n)
-    ref = reference_folder(lab, labs_dir() / f"lab{n}" / "reference", 4)
+    ref = reference_folder(lab, jobs=4)
     sub = tmp_path / "sub"
     mutants.make(mutant.mutator, ref / f"{mutant.cell}.gds", mutant.cell, sub / f"{mutant.cell}.gds", **mutant.args)
     report, _ = grade(lab.only(mutant.cell), sub, tmp_path / "rep", Options(jobs=4), progress=lambda s: None)

@@ -174,7 +174,7 @@ def test_frame_with_nothing_drawn_earns_nothing(lab, sub, tmp_path):
     G.write(sub / "splab130__t1.gds", c)
     _, js = run(lab, sub, tmp_path)
     assert js["cells"][0]["points"] == 0
-    assert all("nothing drawn beyond the starter frame" in s["reason"] for s in js["cells"][0]["scores"])
+    assert all("none of the devices its schematic needs is drawn" in s["reason"] for s in js["cells"][0]["scores"])
 
 
 def test_engine_exception_is_a_failed_check(lab, sub, tmp_path):

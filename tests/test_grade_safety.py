@@ -81,3 +81,204 @@ def test_absurdly_small_tool_timeout_fails_checks_not_the_grade(tmp_path):
     assert scores["drc"].points == 0
     for crit in ("lvs", "function"):    # extraction (Magic) times out before netgen and ngspice
         assert scores[crit].points == 0 and "timed out" in scores[crit].reason, scores[crit]
+
+
+# ---------------------------------------------------------------- hostile submissions (issue 18)
+def _fake_grade(tmp_path, sub, lab=None, **fake):
+    """Grade SUB on the stand-in engine (every check it is asked for passes): what intake lets through."""
+    if lab is None:
+        lab_toml = tmp_path / "lab98" / "criteria.toml"
+        lab_toml.parent.mkdir(exist_ok=True)
+        lab_toml.write_text(LAB)
+        lab = load_lab(98, lab_toml)
+    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
+               SPLAB130_FAKE=json.dumps(fake), SPLAB130_FAKE_LOG=str(tmp_path / "calls.jsonl"))
+    opts = grader.Options(jobs=1, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
+    report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
+    assert (out / "report.md").is_file()
+    return report
+
+
+def _faults(report) -> str:
+    return " | ".join(s.reason for c in report.cells for s in c.scores if s.reason)
+
+
+def test_a_reference_marker_in_a_student_folder_grades_the_student(tmp_path):
+    """A file named REFERENCE (the old marker) never makes the grader grade the project's cells."""
+    lab = load_lab(2)
+    sub = tmp_path / "sub"
+    sub.mkdir()
+    (sub / "REFERENCE").write_text('backend = "../../../tmp"\n')
+    report = _fake_grade(tmp_path, sub, lab)
+    assert report.points == 0
+    assert all(s.reason for c in report.cells for s in c.scores)
+    assert not (tmp_path / "scratch").exists() or not any((tmp_path / "scratch").glob("*/*.gds"))
+
+
+def test_the_reference_is_the_lab_folder_itself_not_a_copy_or_a_link(tmp_path):
+    from splab130.grade.labdata import labs_dir
+    from splab130.grade.reference import is_reference_folder
+    lab = load_lab(2)
+    own = labs_dir() / "lab2" / "reference"
+    assert is_reference_folder(lab, own)
+    copy = tmp_path / "reference"
+    copy.mkdir()
+    for p in own.iterdir():
+        (copy / p.name).write_bytes(p.read_bytes())
+    assert not is_reference_folder(lab, copy)
+    link = tmp_path / "link"
+    link.symlink_to(own)
+    assert not is_reference_folder(lab, link)
+    assert not is_reference_folder(load_lab(3), own)      # another lab's reference folder
+
+
+def test_reference_path_name_is_checked():
+    import pytest
+    from splab130.errors import InputError
+    from splab130.grade.reference import reference_folder
+    with pytest.raises(InputError):
+        reference_folder(load_lab(2), "../../x")
+
+
+def test_subcell_names_never_reach_a_tool(tmp_path):
+    """A subcell named with ../ is flattened away: Magic sees one flat cell and writes nothing outside."""
+    import gdstk
+    inner = G.frame_cell("../../escaped")
+    top = gdstk.Cell("splab130__t1")
+    top.add(gdstk.Reference(inner))
+    sub = tmp_path / "sub"
+    G.write(sub / "splab130__t1.gds", top, inner)
+    report = _fake_grade(tmp_path, sub)
+    graded = tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds"
+    lib = gdstk.read_gds(str(graded))
+    assert [c.name for c in lib.cells] == ["splab130__t1"] and not lib.cells[0].references
+    assert report.points == report.max_points      # the instance draws the cell: graded as that cell
+
+
+def test_deep_nesting_and_huge_arrays_are_bounded(tmp_path):
+    import gdstk
+    cells = [G.frame_cell("splab130__leaf")]
+    for k in range(40):                              # 40 levels
+        c = gdstk.Cell(f"lvl{k}")
+        c.add(gdstk.Reference(cells[-1]))
+        cells.append(c)
+    top = gdstk.Cell("splab130__t1")
+    top.add(gdstk.Reference(cells[-1]))
+    sub = tmp_path / "deep"
+    G.write(sub / "splab130__t1.gds", top, *cells)
+    (tmp_path / "a").mkdir()
+    report = _fake_grade(tmp_path / "a", sub)
+    assert report.points == 0 and "nested" in _faults(report)
+    for n, why in ((30_000, "shapes once subcells and arrays"), (60_000, "array whose column or row count")):
+        arr = gdstk.Cell("splab130__t1")       # 60 000 does not fit GDS's field: read back as 2**64-1
+        arr.add(gdstk.Reference(G.frame_cell("blob"), columns=n, rows=n, spacing=(2, 3)))
+        sub = tmp_path / f"array{n}"
+        G.write(sub / "splab130__t1.gds", arr, G.frame_cell("blob"))
+        assert (sub / "splab130__t1.gds").stat().st_size < 4000
+        (tmp_path / f"b{n}").mkdir()
+        report = _fake_grade(tmp_path / f"b{n}", sub)
+        assert report.points == 0 and why in _faults(report)
+
+
+def test_a_boundary_millimetres_wide_is_refused(tmp_path):
+    sub = tmp_path / "sub"
+    c = G.frame_cell("splab130__t1")
+    G.box(c, "prBoundary", 0, 0, 3000.0, 2.72)
+    G.write(sub / "splab130__t1.gds", c)
+    report = _fake_grade(tmp_path, sub)
+    assert report.points == 0 and "beyond the" in _faults(report)
+
+
+def test_any_database_unit_grades_the_same_cell(tmp_path):
+    """The same cell saved with a 1 nm user unit is read in um: full marks, same graded geometry."""
+    import gdstk
+    sub = tmp_path / "sub"
+    cell = G.frame_cell("splab130__t1")
+    sub.mkdir()
+    lib = gdstk.Library(unit=1e-9, precision=1e-9)
+    big = cell.copy("splab130__t1")
+    for p in big.polygons:
+        p.scale(1000)
+    lib.add(big)
+    lib.write_gds(str(sub / "splab130__t1.gds"))
+    report = _fake_grade(tmp_path, sub)
+    assert report.points == report.max_points, _faults(report)
+    graded = gdstk.read_gds(str(tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds"))
+    assert graded.unit == 1e-6
+    (x0, y0), (x1, y1) = graded.top_level()[0].bounding_box()
+    assert abs(x1 - x0 - 1.38 - 0.38) < 1e-6 and abs(y1 - 2.91 - 0.24 + 0.24) < 1
+
+
+def test_a_stray_shape_on_the_starter_is_not_a_drawing(tmp_path):
+    """Starter plus one met2 square scores nothing: the criteria need a device."""
+    sub = tmp_path / "sub"
+    c = G.frame_cell("splab130__t1", drawn=False)
+    G.box(c, "met2", 0.3, 0.5, 0.8, 1.0)
+    G.write(sub / "splab130__t1.gds", c)
+    report = _fake_grade(tmp_path, sub)
+    assert report.points == 0 and "devices its schematic needs" in _faults(report)
+
+
+def test_shapes_far_outside_the_boundary_lose_template(tmp_path):
+    sub = tmp_path / "sub"
+    c = G.frame_cell("splab130__t1")
+    G.box(c, "met2", 20.0, 0.5, 20.5, 1.0)
+    G.write(sub / "splab130__t1.gds", c)
+    report = _fake_grade(tmp_path, sub)
+    lost = {s.criterion for s in report.cells[0].scores if s.points < s.max_points}
+    assert lost == {"template", "drc"}, _faults(report)
+    assert "outside the prBoundary" in _faults(report)
+
+
+def test_gds_and_mag_both_says_which_was_graded(tmp_path):
+    sub = tmp_path / "sub"
+    src = G.good(sub, "splab130__t1")
+    gds_to_mag(src, "splab130__t1", sub)
+    report = _fake_grade(tmp_path, sub)
+    md = (tmp_path / "out" / "report.md").read_text()
+    assert "splab130__t1.gds is graded" in md and report.points == report.max_points
+
+
+def test_mag_use_line_with_a_path_is_refused(tmp_path):
+    sub = tmp_path / "sub"
+    mag = gds_to_mag(G.good(tmp_path / "draw", "splab130__t1"), "splab130__t1", sub)
+    mag.write_text(mag.read_text().replace("<< end >>", "use secret secret_0 /etc\ntransform 1 0 0 0 1 0\nbox 0 0 1 1\n<< end >>"))
+    report = _fake_grade(tmp_path, sub)
+    assert report.points == 0 and "subcells must be plain names" in _faults(report)
+
+
+def test_label_text_that_is_not_a_net_name_is_dropped_and_said(tmp_path):
+    import gdstk
+    sub = tmp_path / "sub"
+    c = G.frame_cell("splab130__t1")
+    l, d = __import__("splab130.rules", fromlist=["rules"]).rules().gds("li1", "label")
+    c.add(gdstk.Label("[exec touch pwned]", (0.5, 0.5), layer=l, texttype=d))
+    G.write(sub / "splab130__t1.gds", c)
+    _fake_grade(tmp_path, sub)
+    md = (tmp_path / "out" / "report.md").read_text()
+    assert "dropped" in md
+    graded = gdstk.read_gds(str(tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds"))
+    assert not graded.top_level()[0].labels
+
+
+def test_non_utf8_file_names_give_a_report_not_a_traceback(tmp_path):
+    sub = tmp_path / "sub"
+    sub.mkdir()
+    os.mkdir(os.path.join(os.fsencode(sub), b"x"))
+    open(os.path.join(os.fsencode(sub), b"splab130__t1\xff.gds"), "wb").write(b"junk")
+    open(os.path.join(os.fsencode(sub), b"t1_\xfe\xff.mag"), "wb").write(b"junk")
+    report = _fake_grade(tmp_path, sub)
+    assert report.points == 0
+    assert "no splab130__t1.gds" in (tmp_path / "out" / "report.md").read_text()
+
+
+def test_make_grade_keeps_a_hostile_folder_name_as_text(tmp_path):
+    """make expands $(...) and the shell runs backticks: neither may happen to SUB."""
+    import subprocess
+    root = TESTS.parent
+    sub = tmp_path / "a b`touch splab130_pwn1`$(shell touch splab130_pwn2)"
+    sub.mkdir()
+    res = subprocess.run(["make", "-s", "-C", str(root), "grade", "LAB=2", f"SUB={sub}", "JOBS=1"],
+                         capture_output=True, text=True, timeout=300)
+    assert not list(root.glob("splab130_pwn*")) and not list(Path.cwd().glob("splab130_pwn*"))
+    assert res.returncode != 0 and "is empty" in res.stdout + res.stderr, res.stdout + res.stderr

@@ -8,14 +8,14 @@ from __future__ import annotations
 import time
 from .grader import Options, grade
 from .labdata import available_labs, build_dir, labs_dir, load_lab
-from .reference import ensure_cells
+from ..cells.build import ensure_built
 from ..jobs import cores
 
 
 def bench_grade(labs: list[int] | None = None, jobs: int = 4, progress=print) -> dict[int, dict]:
     """Grade labs/labN/reference for each lab; the cell build (if stale) happens first and is not timed."""
     labs = labs or available_labs()
-    ensure_cells(jobs)
+    ensure_built(jobs)
     out = {}
     for n in labs:
         lab = load_lab(n)

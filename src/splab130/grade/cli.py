@@ -13,7 +13,9 @@ from pathlib import Path
 from ..errors import InputError
 from . import report as rep
 from .grader import Options, grade
-from .labdata import load_lab
+from .labdata import labs_dir, load_lab
+from .reference import DEFAULT_BACKEND
+from ..cells.backends import PATHS
 from .worker import DEFAULT_RUNNER
 from ..jobs import cores
 
@@ -21,7 +23,10 @@ from ..jobs import cores
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="splab130 grade", description="grade a submission folder for one lab")
     p.add_argument("--lab", type=int, required=True, help="lab number (labs/labN/criteria.toml)")
-    p.add_argument("--sub", type=Path, required=True, help="folder with one GDS or .mag per cell")
+    p.add_argument("--sub", type=Path, help="folder with one GDS or .mag per cell")
+    p.add_argument("--reference", nargs="?", const=DEFAULT_BACKEND, choices=sorted(PATHS), metavar="PATH",
+                   help=f"grade the lab's reference cells built by generator PATH (default {DEFAULT_BACKEND}); "
+                        "also what --sub labs/labN/reference means")
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--out", type=Path, help="report folder (default build/grade/labN/<sub name>)")
     p.add_argument("--timeout", type=float, help="seconds per tool call (default: the lab's limit)")
@@ -34,9 +39,13 @@ def main(argv: list[str]) -> int:
     a = parser().parse_args(argv)
     if a.jobs < 1:
         raise InputError(f"-j {a.jobs}: need at least one job")
+    if a.sub is None and a.reference is None:
+        raise InputError("give --sub DIR (a submission folder) or --reference")
     lab = load_lab(a.lab)
-    print(f"[grade] lab {lab.number} ({lab.title}): {len(lab.cells)} cells from {a.sub}, {a.jobs} jobs")
-    report, out = grade(lab, a.sub, a.out, Options(jobs=a.jobs, runner=a.runner, tool_timeout=a.timeout))
+    sub = a.sub if a.sub is not None else labs_dir() / f"lab{lab.number}" / "reference"
+    print(f"[grade] lab {lab.number} ({lab.title}): {len(lab.cells)} cells from {'the reference (' + a.reference + ')' if a.reference else sub}, {a.jobs} jobs")
+    report, out = grade(lab, sub, a.out, Options(jobs=a.jobs, runner=a.runner, tool_timeout=a.timeout,
+                                              reference=a.reference))
     print(rep.terminal(report, lab))
     print(f"[grade] score {report.points}/{report.max_points} in {report.seconds:.1f} s; report: {out / 'report.md'}, {out / 'report.json'}")
     if report.messages:

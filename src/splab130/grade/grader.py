@@ -14,7 +14,7 @@ from typing import Callable
 from ..errors import InputError, ToolError
 from ..verify.result import CheckResult
 from . import reference, report as rep, tools
-from .intake import CellIntake, Fault, take_in
+from .intake import CellIntake, Fault, device_evidence, printable, take_in
 from .labdata import Lab, build_dir
 from .scoring import CellScore, blocked, score_cell
 from .worker import DEFAULT_RUNNER
@@ -27,6 +27,7 @@ class Options:
     tool_timeout: float | None = None   # None: the lab's limits
     scratch: Path | None = None         # None: build/grade/scratch/labN/<name>
     env: dict | None = None             # environment of the worker processes (tests add PYTHONPATH)
+    reference: str | None = None        # grade the lab's reference cells of this generator path
 
 
 def sub_faults(sub: Path) -> str:
@@ -90,7 +91,7 @@ def grade_cell(lab: Lab, sub: Path | None, cell: str, scratch: Path, jobs: int, 
 def _take_in(sub: Path, cell: str, scratch: Path, lab: Lab) -> CellIntake:
     """take_in, with any unforeseen failure while reading the file turned into a fault of this cell."""
     try:
-        return take_in(sub, cell, scratch, lab.limits, lab.drawing["frame_layers"])
+        return take_in(sub, cell, scratch, lab.limits, device_evidence(cell))
     except (OSError, ValueError, InputError, ToolError) as e:
         return CellIntake(cell, faults=[Fault("unreadable", f"{cell}: could not be read ({e})")])
 
@@ -104,7 +105,7 @@ def grade(lab: Lab, sub: Path, out: Path | None = None, opts: Options | None = N
     """Grade SUB; the report is written to out (default build/grade/labN/<sub name>/) whatever happens."""
     opts = opts or Options()
     out = out or default_out(lab, sub)
-    report = rep.GradeReport(lab.number, lab.title, str(sub))
+    report = rep.GradeReport(lab.number, lab.title, printable(str(sub)))
     t0 = time.monotonic()
     try:
         folder = _submission_folder(lab, sub, opts, report)
@@ -142,16 +143,18 @@ def _alive(pid: int) -> bool:
 
 
 def _submission_folder(lab: Lab, sub: Path, opts: Options, report: rep.GradeReport) -> Path | None:
+    """The folder whose cell files are graded. The reference is the caller's choice (opts.reference,
+    or the lab's own reference folder named as SUB), never a file inside SUB."""
+    if opts.reference is not None or reference.is_reference_folder(lab, sub):
+        try:
+            return reference.reference_folder(lab, opts.reference or reference.DEFAULT_BACKEND, opts.jobs)
+        except (ToolError, InputError, OSError, ValueError) as e:
+            report.messages.append(f"reference cells could not be built: {e}")
+            return None
     why = sub_faults(sub)
     if why:
         report.messages.append(why)
         return None
-    if reference.is_reference(sub):
-        try:
-            return reference.reference_folder(lab, sub, opts.jobs)
-        except (ToolError, InputError, OSError, ValueError) as e:
-            report.messages.append(f"reference cells could not be built: {e}")
-            return None
     return sub
 
 

@@ -19,6 +19,12 @@ from ..rules import rules
 from . import tools
 
 GDS_SUFFIXES = (".gds", ".GDS", ".gds2", ".gdsii")
+# Names that may reach a tool (a .mag file or subcell Magic loads, a label that becomes a net name):
+# no path separator, no shell or Tcl meta-character, no space; short.
+SAFE_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.$<>:#\[\]-]{0,63}$")
+SAFE_CELL = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_$-]{0,63}$")
+# a .mag `use` line: cell, instance name and (Magic 8.3) an optional library path
+MAG_USE = re.compile(r"^use\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?\s*$")
 # .mag properties that make Magic read another file when it writes GDS: a submission's .mag is
 # layout only, so they are dropped on the copy.
 MAG_UNSAFE_PROPS = re.compile(r"^string\s+(GDS_FILE|GDS_START|GDS_END|LEFview)\b")
@@ -34,33 +40,52 @@ class Fault:
 class CellIntake:
     cell: str
     source: Path | None = None      # the file in the submission
-    gds: Path | None = None         # the GDS in the scratch folder the checks read
+    gds: Path | None = None         # the GDS in the scratch folder the checks read (flat, in um)
     faults: list[Fault] = field(default_factory=list)
-    drawn: bool = False             # holds shapes beyond the starter frame's layers
+    drawn: bool = False             # holds the devices its schematic needs (a gate, a diode, a tie)
 
     @property
     def usable(self) -> bool:
         return self.gds is not None
 
 
-def find_cell_file(sub: Path, cell: str) -> tuple[Path | None, str]:
-    """The cell's file in SUB (GDS preferred over .mag), or None and a one-line hint."""
-    for suffix in GDS_SUFFIXES + (".mag",):
-        p = sub / f"{cell}{suffix}"
-        if p.is_file():
-            return p, ""
+def printable(name: str) -> str:
+    """A file name as a report can show it (a name that is not UTF-8 keeps its bytes as escapes)."""
+    return name.encode("utf-8", "backslashreplace").decode("utf-8").encode("ascii", "backslashreplace").decode()
+
+
+def _own_file(p: Path) -> bool:
+    """A regular file of the folder itself: a link (to anywhere) is not read."""
+    return not p.is_symlink() and p.is_file()
+
+
+def find_cell_file(sub: Path, cell: str) -> tuple[list[Path], str]:
+    """The cell's files in SUB (its GDS and/or .mag), or [] and a one-line hint."""
+    found = [sub / f"{cell}{suffix}" for suffix in GDS_SUFFIXES + (".mag",)]
+    found = [p for p in found if _own_file(p)]
+    if found:
+        return found, ""
     short = cell.split("__", 1)[-1]
-    near = sorted(p.name for p in sub.iterdir() if p.is_file() and short in p.stem) if sub.is_dir() else []
-    hint = f"; found {', '.join(near)}: name it {cell}.gds (or .mag)" if near else ""
-    return None, f"{cell}: no {cell}.gds or {cell}.mag in {sub}{hint}"
+    near = sorted(printable(p.name) for p in sub.iterdir() if _own_file(p) and short in p.stem) if sub.is_dir() else []
+    hint = f"; found {', '.join(near[:5])}: name it {cell}.gds (or .mag)" if near else ""
+    return [], f"{cell}: no {cell}.gds or {cell}.mag in the submission{hint}"
 
 
 def copy_mag_tree(sub: Path, scratch: Path, max_bytes: int) -> None:
-    """Copy the .mag files of SUB (flat, subcells included) without the properties that point Magic at other files."""
+    """Copy the .mag files of SUB (flat, subcells included) without the properties that point Magic at
+    other files. ToolError if a `use` line names a path or a cell name a tool should not see: Magic
+    would read that file from outside the scratch folder."""
     for p in sub.glob("*.mag"):
-        if p.is_file() and p.stat().st_size <= max_bytes:
-            lines = p.read_text(errors="replace").splitlines()
-            (scratch / p.name).write_text("\n".join(l for l in lines if not MAG_UNSAFE_PROPS.match(l)) + "\n")
+        if not (_own_file(p) and SAFE_CELL.match(p.stem)) or p.stat().st_size > max_bytes:
+            continue
+        lines = p.read_text(errors="replace").splitlines()
+        for line in lines:
+            m = MAG_USE.match(line)
+            if m and (m.group(3) or not SAFE_CELL.match(m.group(1))):
+                raise ToolError(f"{printable(p.name)} uses subcell '{printable(m.group(1))}'"
+                                f"{' from ' + printable(m.group(3)) if m.group(3) else ''}: subcells must be "
+                                "plain names of .mag files in the same folder")
+        (scratch / p.name).write_text("\n".join(l for l in lines if not MAG_UNSAFE_PROPS.match(l)) + "\n")
 
 
 def mag_to_gds(cell: str, scratch: Path, timeout: float) -> Path:
@@ -99,28 +124,86 @@ def _cifinput_layers(techfile: Path) -> set[tuple[int, int]]:
     return out
 
 
-def frame_pairs(frame_layers: list[str]) -> set[tuple[int, int]]:
-    R = rules()
-    out = set()
-    for name in frame_layers:
-        for purpose in ("drawing", "pin", "label"):
-            try:
-                out.add(R.gds(name, purpose))
-            except KeyError:
-                continue
-    return out
-
-
 def read_gds(gds: Path, cell: str) -> tuple[gdstk.Library | None, list[Fault]]:
+    """The GDS with its geometry in um whatever user unit it was saved in, and one top cell named cell."""
     try:
-        lib = gdstk.read_gds(str(gds))
+        lib = gdstk.read_gds(str(gds), unit=UM)
     except Exception as e:   # gdstk raises plain RuntimeError/OSError on a broken stream
         return None, [Fault("unreadable", f"{cell}: {gds.name} is not a readable GDS file ({str(e).splitlines()[0] if str(e) else type(e).__name__})")]
     tops = [c.name for c in lib.top_level()]
     if tops != [cell]:
-        what = "no top cell" if not tops else f"top cell{'s' if len(tops) > 1 else ''} {', '.join(sorted(tops))}"
+        shown = ", ".join(printable(t) for t in sorted(tops)[:5])
+        what = "no top cell" if not tops else f"top cell{'s' if len(tops) > 1 else ''} {shown}"
         return None, [Fault("top_cell", f"{cell}: {gds.name} has {what}; expected exactly one top cell named {cell}")]
     return lib, []
+
+
+UM = 1e-6
+
+
+class _TooBig(Exception):
+    pass
+
+
+def _flat_size(cell: gdstk.Cell, limits: dict, depth: int = 0, memo: dict | None = None) -> int:
+    """Shapes the cell holds once flattened (arrays counted in full), without flattening it.
+    _TooBig past the limits, so a 2 kB file cannot make a flattening that fills the memory."""
+    memo = {} if memo is None else memo
+    if depth > limits["max_depth"]:
+        raise _TooBig(f"subcells nested more than {limits['max_depth']} deep (or a cell that holds itself)")
+    if id(cell) in memo:
+        return memo[id(cell)]
+    n = sum(_copies(e.repetition) for e in (*cell.polygons, *cell.paths, *cell.labels))
+    for ref in cell.references:
+        if isinstance(ref.cell, gdstk.Cell):
+            n += _copies(ref.repetition) * _flat_size(ref.cell, limits, depth + 1, memo)
+        if n > limits["max_shapes"]:
+            raise _TooBig(f"more than {limits['max_shapes']} shapes once subcells and arrays are expanded")
+    memo[id(cell)] = n
+    return n
+
+
+def _copies(rep: gdstk.Repetition) -> int:
+    """How many copies an array makes; an array GDS cannot hold (gdstk reads it as 2**64-1 columns
+    and size 1, and would crash expanding it) is refused."""
+    if rep.columns is not None:
+        if not (1 <= rep.columns <= 65535 and 1 <= rep.rows <= 65535):
+            raise _TooBig("an array whose column or row count is not valid")
+        return rep.columns * rep.rows
+    return max(1, rep.size)
+
+
+def flatten(lib: gdstk.Library, cell: str, out: Path, limits: dict) -> tuple[gdstk.Cell | None, list[Fault]]:
+    """Write the top cell flat, in um, to out: subcell names (which Magic would turn into file names)
+    never reach a tool, and a cell drawn as an instance or a 1x1 array is graded as the cell it draws.
+    Labels whose text is not a plain net name are dropped, with a fault."""
+    top = lib.top_level()[0]
+    try:
+        _flat_size(top, limits)
+    except _TooBig as e:
+        return None, [Fault("too_large", f"{cell}: {e}")]
+    flat = gdstk.Cell(cell)
+    flat.add(*top.get_polygons(include_paths=True))
+    faults = []
+    labels = top.get_labels()
+    bad = [l.text for l in labels if not SAFE_NAME.match(l.text)]
+    if bad:
+        faults.append(Fault("label_names", f"{cell}: label{'s' if len(bad) > 1 else ''} "
+                            f"{', '.join(repr(printable(t))[:40] for t in bad[:3])} dropped: a label is a net name "
+                            "(letters, digits, _ . $ < > : # [ ] -, at most 64)"))
+    flat.add(*[gdstk.Label(l.text, l.origin, layer=l.layer, texttype=l.texttype) for l in labels
+               if SAFE_NAME.match(l.text)])
+    bb = flat.bounding_box()
+    if bb is not None:
+        (x0, y0), (x1, y1) = bb
+        reach = limits["max_extent_um"]
+        if min(x0, y0) < -reach or max(x1, y1) > reach:
+            return None, faults + [Fault("too_large", f"{cell}: shapes reach ({x0:.2f}, {y0:.2f}) to ({x1:.2f}, {y1:.2f}) um, "
+                                          f"beyond the {reach:g} um a standard cell may span")]
+    new = gdstk.Library(cell, unit=UM, precision=1e-9)
+    new.add(flat)
+    new.write_gds(str(out))
+    return flat, faults
 
 
 def shape_faults(top: gdstk.Cell, cell: str, grid: float, known: set) -> tuple[list[Fault], set]:
@@ -151,43 +234,95 @@ def _off_grid(polys, grid: float):
     return tuple(pts[rows[0]]) if rows.size else None
 
 
-def take_in(sub: Path, cell: str, scratch: Path, limits: dict, frame_layers: list[str]) -> CellIntake:
+def take_in(sub: Path, cell: str, scratch: Path, limits: dict, needs: str = "mos") -> CellIntake:
     """Everything above for one cell; never raises on bad input (faults say what is wrong)."""
     got = CellIntake(cell)
-    src, hint = find_cell_file(sub, cell)
-    if src is None:
+    files, hint = find_cell_file(sub, cell)
+    if not files:
         got.faults.append(Fault("missing", hint))
         return got
-    got.source = src
+    src = got.source = files[0]
+    if len(files) > 1:
+        got.faults.append(Fault("two_files", f"{cell}: {', '.join(p.name for p in files)} all found: "
+                                f"{src.name} is graded, the other{'s are' if len(files) > 2 else ' is'} ignored"))
     size = src.stat().st_size
     if size > limits["max_file_bytes"]:
         got.faults.append(Fault("too_large", f"{cell}: {src.name} is {size / 1e6:.1f} MB, over the {limits['max_file_bytes'] / 1e6:g} MB limit"))
         return got
     scratch.mkdir(parents=True, exist_ok=True)
     try:
-        gds = _to_scratch(src, sub, cell, scratch, limits)
+        raw = _to_scratch(src, sub, cell, scratch, limits)
     except ToolError as e:
         got.faults.append(Fault("convert", f"{cell}: {e}"))
         return got
-    lib, faults = read_gds(gds, cell)
+    lib, faults = read_gds(raw, cell)
     got.faults += faults
     if lib is None:
         return got
-    top = lib.top_level()[0]
+    gds = scratch / f"{cell}.gds"
+    top, faults = flatten(lib, cell, gds, limits)
+    got.faults += faults
+    if top is None:
+        return got
     faults, used = shape_faults(top, cell, rules().template["grid"]["manufacturing"], known_layers())
     got.faults += faults
     if any(f.kind == "empty" for f in faults):
         return got
+    got.faults += outside_faults(top, cell, limits["outline_slack_um"])
     got.gds = gds
-    drawn_pairs = {(p.layer, p.datatype) for p in top.get_polygons()}   # shapes, not labels
-    got.drawn = bool(drawn_pairs - frame_pairs(frame_layers))
+    got.drawn = has_devices(top, needs)
     return got
 
 
+def device_evidence(cell: str) -> str:
+    """What has_devices looks for, from the cell's hand-written schematic: "mos", "diode" or "tie"."""
+    from ..cells.library import load
+    try:
+        cdl = load(cell).cdl.read_text().lower()
+    except Exception:        # a cell outside the library (a test lab): a logic cell
+        return "mos"
+    devices = [l for l in cdl.splitlines() if l[:1] in ("x", "m", "d")]
+    if any("fet" in l for l in devices):
+        return "mos"
+    return "diode" if any("diode" in l for l in devices) else "tie"
+
+
+def outside_faults(top: gdstk.Cell, cell: str, slack: float) -> list[Fault]:
+    """Shapes farther than slack um outside the cell's prBoundary (the wells and implants reach a
+    little past it; a shape far out is not part of the cell a placer abuts)."""
+    l, d = rules().gds("prBoundary", "drawing")
+    bounds = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == (l, d)]
+    bb = top.bounding_box()
+    if not bounds or bb is None:
+        return []      # the template check says what is missing
+    x0 = min(b[0][0] for b in bounds); y0 = min(b[0][1] for b in bounds)
+    x1 = max(b[1][0] for b in bounds); y1 = max(b[1][1] for b in bounds)
+    (a0, b0), (a1, b1) = bb
+    over = max(x0 - a0, y0 - b0, a1 - x1, b1 - y1)
+    if over > slack + 1e-9:
+        return [Fault("outside", f"{cell}: shapes reach {over:.2f} um outside the prBoundary "
+                                 f"({a0:.2f}, {b0:.2f}) to ({a1:.2f}, {b1:.2f}); at most {slack:g} um may")]
+    return []
+
+
+def has_devices(top: gdstk.Cell, needs: str) -> bool:
+    """The layout holds what its schematic's devices need: "mos", a gate (poly crossing diff);
+    "diode", diffusion under the diode marker; "tie", a tap. A stray shape on another layer is not a cell."""
+    R = rules()
+    def on(layer):
+        l, d = R.gds(layer, "drawing")
+        return [p for p in top.polygons if (p.layer, p.datatype) == (l, d)]
+    a, b = {"mos": ("poly", "diff"), "diode": ("areaid.diode", "diff"), "tie": ("tap", "tap")}[needs]
+    if a == b:
+        return bool(on(a))
+    return any(p.area() > 0 for p in gdstk.boolean(on(a), on(b), "and"))
+
+
 def _to_scratch(src: Path, sub: Path, cell: str, scratch: Path, limits: dict) -> Path:
+    """The submission's file as a GDS in the scratch folder (read as it was handed in)."""
     if src.suffix == ".mag":
         copy_mag_tree(sub, scratch, limits["max_file_bytes"])
         return mag_to_gds(cell, scratch, limits["convert_timeout_s"])
-    dst = scratch / f"{cell}.gds"
+    dst = scratch / f"_{cell}.handed_in.gds"
     shutil.copyfile(src, dst)
     return dst

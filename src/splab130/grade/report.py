@@ -68,6 +68,8 @@ def markdown(report: GradeReport, lab: Lab) -> str:
     out += ["| " + " | ".join(r) + " |" for r in rows[1:]]
     out += ["", "## Why points were lost", ""]
     out += [f"- `{cell}` {crits}: {reason}" for cell, crits, reason in lost_lines(report, lab)] or ["- none"]
+    notes = [f"- `{cs.cell}`: {f}" for cs in report.cells for f in cs.faults]
+    out += ["", "## What was found in the files", ""] + (notes or ["- nothing to report"])
     out += ["", "## Criteria", ""]
     out += [f"- **{c.title}** ({', '.join(c.checks)}): {c.what}" for c in lab.criteria.values()]
     return "\n".join(out) + "\n"

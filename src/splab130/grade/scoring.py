@@ -53,7 +53,7 @@ def blocked(lab: Lab, intake: CellIntake) -> dict[str, str]:
             out.setdefault(crit, f.message)
     if intake.usable and not intake.drawn and lab.needs_drawing.get(intake.cell, True):
         for crit in lab.drawing["needs_drawing"]:
-            out.setdefault(crit, f"{intake.cell}: nothing drawn beyond the starter frame")
+            out.setdefault(crit, f"{intake.cell}: none of the devices its schematic needs is drawn")
     return out
 
 

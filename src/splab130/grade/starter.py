@@ -19,7 +19,7 @@ from ..rules import rules
 from .labdata import Lab, build_dir, load_lab, repo_root
 from .magic_io import gds_to_mag
 from ..cells.build import MANIFEST
-from .reference import ensure_cells
+from ..cells.build import ensure_built
 from ..jobs import cores
 
 BACKEND = "gdstk"
@@ -96,7 +96,7 @@ def _signals(cell: str) -> set[str]:
 
 
 def build_starter(lab: Lab, out: Path, jobs: int = 4) -> list[dict]:
-    ensure_cells(jobs)
+    ensure_built(jobs)
     out.mkdir(parents=True, exist_ok=True)
     rows = []
     for cell in lab.cells:

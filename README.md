@@ -9,7 +9,7 @@ a relaxed-rule yield check, the template check and an XOR against every sky130_f
 ## Set-up (two commands on a fresh machine)
 
 ```sh
-make grade LAB=1 SUB=labs/lab1/reference   # the main job: builds the venv, the cells, and grades lab 1's reference
+make grade LAB=1                           # the main job: builds the venv, the cells, and grades lab 1's reference
 make test                                  # what CI runs (.ci/run calls it)
 ```
 
@@ -41,12 +41,14 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | target | what it does |
 |---|---|
 | `make test` | the test suite in parallel (pytest-xdist, one worker per core) |
-| `make grade LAB=n SUB=dir` | grade a submission folder (one GDS or .mag per cell) |
+| `make grade LAB=n SUB=dir` | grade a submission folder (one GDS or .mag per cell; rules in `labs/HANDIN.md`); without SUB, or with `SUB=labs/labN/reference`, the lab's reference cells |
 | `make starter LAB=n` | the empty frames of a lab's cells, as GDS and Magic .mag, into `build/starter/` |
 | `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
 | `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
 | `make bench` | how long each step takes |
+| `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`), printed at the end of every test run |
+| `make release` | a version tag, refused while `reports/unmet.md` has a row |
 
 ## What CI checks
 

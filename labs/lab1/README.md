@@ -44,6 +44,7 @@ the rails is part of the work) and the pins on li1.
 One folder with one file per cell, `splab130__inv_1.gds` (top cell `splab130__inv_1`) or
 `splab130__inv_1.mag`, and so on. Grade it yourself: `make grade LAB=1 SUB=path/to/folder`.
 Only the cell files are read; nothing else in the folder is run or read.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

@@ -33,6 +33,7 @@ with the pin DIODE on li1; `pins.md` gives its box.
 ## Hand in
 A folder with `splab130__diode_2.gds` (or `.mag`), top cell named as the file. Check it:
 `make grade LAB=10 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

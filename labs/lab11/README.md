@@ -41,6 +41,7 @@ judged). The switch is symmetric (source and drain interchange), so the bench ch
 ## Hand in
 A folder with `splab130__hv_tap.gds` and `splab130__hv_tg_1.gds` (or `.mag`), top cells named as
 the files. Check it: `make grade LAB=11 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

@@ -34,6 +34,7 @@ with the pins A0, A1, S and X (or Y) on li1; `pins.md` there lists every pin box
 ## Hand in
 A folder with `splab130__mux2_1.gds` (or `.mag`) and `splab130__mux2i_1.gds` (or `.mag`), top cells
 named as the files. Check it: `make grade LAB=2 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

@@ -37,6 +37,7 @@ with the pins A, B and Y on li1; `pins.md` there lists every pin box.
 ## Hand in
 A folder with `splab130__gdi_f1.gds` (or `.mag`) and `splab130__gdi_f2.gds` (or `.mag`). Check it:
 `make grade LAB=3 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

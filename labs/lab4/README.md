@@ -45,6 +45,7 @@ with the pins A, B and X on li1; `pins.md` there lists every pin box.
 ## Hand in
 A folder with `splab130__gdi_and2_1.gds` (or `.mag`) and `splab130__gdi_or2_1.gds` (or `.mag`),
 top cells named as the files. Check it: `make grade LAB=4 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

@@ -46,6 +46,7 @@ with the pins A, B and X (or Y) on li1; `pins.md` there lists every pin box.
 ## Hand in
 A folder with `splab130__xor2_1.gds` (or `.mag`) and `splab130__xnor2_1.gds` (or `.mag`), top cells
 named as the files. Check it: `make grade LAB=6 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

@@ -29,6 +29,7 @@ The function check drives all 64 input combinations (X follows the function abov
 ## Hand in
 A folder with `splab130__mux4_1.gds` (or `.mag`), top cell named as the file. Check it:
 `make grade LAB=7 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

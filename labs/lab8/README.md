@@ -32,6 +32,7 @@ no met1 between the rows if the second core's m0 bar sits straight above the fir
 ## Hand in
 A folder with `splab130__xor3_1.gds` (or `.mag`), top cell named as the file. Check it:
 `make grade LAB=8 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

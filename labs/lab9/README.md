@@ -46,6 +46,7 @@ other: the top pair then needs only one gate contact (mb's, on mb's bar crossing
 ## Hand in
 A folder with `splab130__fa_1.gds` (or `.mag`), top cell named as the file. Check it:
 `make grade LAB=9 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.

@@ -1,0 +1,22 @@
+# Handing in a lab (every lab)
+
+The grader reads your folder as untrusted input. What it takes and what it refuses:
+
+- **One file per cell**, named after the cell: `splab130__mux2_1.gds` or `splab130__mux2_1.mag`
+  (Magic subcells as `.mag` files beside it, by plain name: a `use` line with a path is refused).
+  If both a `.gds` and a `.mag` of a cell are there, the `.gds` is graded and the report says so.
+  Links (symlinks) are not followed; nothing else in the folder is read, and nothing in it is run.
+- **Flat or not, the same cell.** The grader flattens your top cell before any tool sees it, so a
+  cell drawn as one instance of a subcell, or as a 1x1 array, is graded as what it draws. Nesting
+  deeper than 16 levels, or more than 200 000 shapes once arrays are expanded, scores zero.
+- **Any database unit.** The GDS is read in micrometres whatever user unit it was saved in.
+- **Stay near your boundary.** Every shape lies within 50 um of the origin, and at most 1 um outside
+  the prBoundary (wells and implants reach a little past it); a shape farther out costs the Template
+  and DRC points.
+- **Labels are net names**: letters, digits and `_ . $ < > : # [ ] -`, at most 64 characters. Other
+  labels are dropped (and the report says which), which usually costs LVS and Function.
+- **A cell is its devices.** Until the layout holds what its schematic needs (a gate, poly across
+  diffusion; a diode under its marker; a tap), it scores nothing but what a filler would: the
+  starter, with or without stray shapes, scores 0.
+- The reference cells are graded only by the instructor's command (`make grade LAB=n`, or
+  `SUB=labs/labN/reference`); no file in a folder can ask for them.
