@@ -39,6 +39,7 @@ class TechFile:
     drc: list[DrcRule] = field(default_factory=list)
     cif_ops: dict[str, list[tuple[str, list[str]]]] = field(default_factory=dict)  # GDS-output layer -> ops
     gds: dict[str, tuple[int, int]] = field(default_factory=dict)                 # GDS-output layer -> (layer, type)
+    extract: "ExtractAntenna | None" = None      # the extract section's antenna data (None: none stated)
 
     def rules_named(self, name: str) -> list[DrcRule]:
         return [r for r in self.drc if name in r.names]
@@ -132,6 +133,58 @@ def _parse_cifoutput(body: str):
     return ops, gds
 
 
+@dataclass(frozen=True)
+class AntennaLine:
+    """One `antenna TYPES MODEL RATIO [DIFF_CONST DIFF_SLOPE]` line of the extract section.
+    ratio: the largest antenna area over gate area with no diffusion on the net; with diffusion of
+    area A (um2) the limit is ratio + diff_const + diff_slope x A (None: diffusion does not help)."""
+    types: tuple[str, ...]
+    model: str            # "sidewall" (perimeter x height) or "surface" (drawn area)
+    ratio: float
+    diff_const: float | None
+    diff_slope: float | None
+    line: int
+
+
+@dataclass
+class ExtractAntenna:
+    model: str = ""                                                  # "partial" or "cumulative"
+    heights: dict[str, tuple[float, float, int]] = field(default_factory=dict)   # type -> (z, thickness um, line)
+    antenna: list[AntennaLine] = field(default_factory=list)
+    tiedown: tuple[str, ...] = ()                                    # types that count as diffusion
+
+    def rule_for(self, magic_type: str) -> AntennaLine | None:
+        return next((a for a in self.antenna if magic_type in a.types), None)
+
+
+def _parse_extract(body: str) -> ExtractAntenna:
+    """The first extract style's `height`, `model`, `antenna` and `tiedown` lines."""
+    out, styles = ExtractAntenna(), 0
+    for lineno, line in _logical_lines(body):
+        words = line.split()
+        if words[0] == "style":
+            styles += 1
+            if styles > 1:
+                break
+        elif words[0] == "height" and len(words) >= 4:
+            for t in words[1].split(","):
+                out.heights.setdefault(t, (float(words[2]), float(words[3]), lineno))
+        elif words[0] == "model" and len(words) >= 2:
+            out.model = words[1]
+        elif words[0] == "tiedown" and len(words) >= 2:
+            out.tiedown = tuple(words[1].split(","))
+        elif words[0] == "antenna" and len(words) >= 4:
+            rest = words[4:]
+            if rest and rest[0] == "none":
+                const = slope = None
+            else:
+                const = float(rest[0]) if len(rest) > 0 else None
+                slope = float(rest[1]) if len(rest) > 1 else None
+            out.antenna.append(AntennaLine(tuple(words[1].split(",")), words[2], float(words[3]),
+                                           const, slope, lineno))
+    return out
+
+
 def read_techfile(path: str | Path | None = None) -> TechFile:
     p = Path(path) if path else default_techfile()
     try:
@@ -144,6 +197,8 @@ def read_techfile(path: str | Path | None = None) -> TechFile:
     tf = TechFile(p)
     tf.drc = _parse_drc(sections["drc"])
     tf.cif_ops, tf.gds = _parse_cifoutput(sections["cifoutput"])
+    if "extract" in sections:
+        tf.extract = _parse_extract(sections["extract"])
     if not tf.drc or not tf.gds:
         raise InputError(f"{p}: no DRC rules or GDS layers found in the Magic tech file")
     return tf
