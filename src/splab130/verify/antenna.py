@@ -1,0 +1,254 @@
+"""The antenna check: per net reaching a gate, the partial (per-layer) antenna ratio.
+
+For each layer of the antenna table (rules/antenna_table.py), lowest first, the net is followed
+from the gate through that layer and the layers below only (the partial model: a jump up to a
+higher layer breaks the run a lower layer's etch sees). On that piece of the net:
+    wire ratio  = (side area of the layer (perimeter x thickness) + surface of the cuts landing on
+                   it) / gate area reached
+    cut ratio   = drawn cut area / gate area reached
+against the tech file's limit: ratio, raised by const + slope x A where diffusion of area A (a diode,
+a drain) is on the same piece. Thicknesses are the stricter of the document and the kit.
+
+check_antenna() is the project's own computation (KLayout geometry); magic_antenna() runs Magic's
+`antennacheck` on the same GDS, and the report gives both.
+"""
+from __future__ import annotations
+
+import math
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import InputError
+from ..rules import LAYERS, rules
+from ..rules.antenna_table import AntennaLayer, antenna_table
+from . import tools
+from .result import CheckResult
+
+# kit layers read from the GDS; each conductor's cut to the one below (None: bottom)
+CONDUCTORS = ("poly", "li1", "met1", "met2")
+CUTS = {"licon1": ("diffnode", "poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2")}
+# the cuts whose surface counts into a wire's antenna area: those that land on it from below or above
+# (Magic's extractor adds a contact's cut area to the metal of the plane it searches)
+LANDING = {"poly": ("licon1",), "li1": ("licon1", "mcon"), "met1": ("mcon", "via"), "met2": ("via",)}
+# Magic's plane names in its antennacheck messages -> kit layer (the plane's wire)
+MAGIC_PLANES = {"locali": "li1", "metal1": "met1", "metal2": "met2"}
+MAGIC_CUT_OF = {"li1": "licon1", "met1": "mcon", "met2": "via"}
+
+
+@dataclass
+class LayerRatio:
+    layer: str
+    ratio: float          # antenna area / gate area
+    limit: float
+    gate: float           # um2 of gate reached on this piece
+    diff: float           # um2 of diffusion reached on this piece
+    area: float           # antenna area (um2)
+
+    @property
+    def passed(self) -> bool:
+        return self.ratio <= self.limit + 1e-9
+
+    def to_dict(self) -> dict:
+        return {"ratio": round(self.ratio, 3), "limit": round(self.limit, 3), "gate": round(self.gate, 6),
+                "diff": round(self.diff, 6), "area": round(self.area, 6)}
+
+
+@dataclass
+class NetRatios:
+    net: str
+    layers: dict[str, LayerRatio] = field(default_factory=dict)
+
+
+def _read(gds: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except Exception as e:
+        raise InputError(f"{gds}: cannot read GDS ({str(e).splitlines()[0]})") from None
+    if not layout.has_cell(cell):
+        raise InputError(f"{gds}: no cell named {cell}")
+    return layout, layout.cell(cell)
+
+
+def _level_of(kit: str) -> int:
+    return antenna_table().layer(kit).level
+
+
+def _extract(layout: kdb.Layout, top: kdb.Cell, max_level: int):
+    """Connectivity through the conductors and cuts of level <= max_level; returns (l2n, layers)."""
+    R = rules()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    L = {}
+    for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2"):
+        L[name] = l2n.make_layer(layout.layer(*R.gds(name)), name)
+    L["gate"] = L["poly"] & L["diff"]
+    l2n.register(L["gate"], "gate")
+    L["diffnode"] = (L["diff"] - L["poly"]) + L["tap"]
+    l2n.register(L["diffnode"], "diffnode")
+    texts = []
+    for kit in ("li1", "met1", "met2"):
+        for purpose in ("label", "pin"):
+            name = LAYERS.get(purpose, {}).get(kit)
+            if name and name in R.tech.gds:
+                t = l2n.make_text_layer(layout.layer(*R.tech.gds[name]), f"{kit}_{purpose}")
+                texts.append((kit, t))
+    live = [c for c in CONDUCTORS if _level_of(c) <= max_level]
+    for c in live + ["gate", "diffnode"]:
+        l2n.connect(L[c])
+    l2n.connect(L["gate"], L["poly"])
+    for cut, sides in CUTS.items():
+        if _level_of(cut) > max_level:
+            continue
+        l2n.connect(L[cut])
+        for s in sides:
+            if s in L and (s in ("diffnode", "poly") or s in live):
+                l2n.connect(L[cut], L[s])
+    for kit, t in texts:
+        if kit in live:
+            l2n.connect(L[kit], t)
+    l2n.extract_netlist()
+    return l2n, L
+
+
+def _area(region: kdb.Region, dbu: float) -> float:
+    return region.merged().area() * dbu * dbu
+
+
+def _perimeter(region: kdb.Region, dbu: float) -> float:
+    return region.merged().perimeter() * dbu
+
+
+def net_ratios(gds: str | Path, cell: str) -> list[NetRatios]:
+    """Every net that reaches a gate, with the ratio of each antenna layer (only layers it uses)."""
+    layout, top = _read(Path(gds), cell)
+    dbu = layout.dbu
+    table = antenna_table()
+    judged = [l for l in table.layers if l.kit in CONDUCTORS or l.kit in CUTS]
+    levels = sorted({l.level for l in judged})
+    nets: dict[str, NetRatios] = {}
+    for level in levels:
+        l2n, L = _extract(layout, top, level)
+        circuit = l2n.netlist().top_circuit()
+        if circuit is None:
+            continue
+        for net in circuit.each_net():
+            gate = _area(l2n.shapes_of_net(net, L["gate"], True), dbu)
+            if gate <= 0:
+                continue
+            key = _net_key(l2n, net, L, dbu)
+            diff = _area(l2n.shapes_of_net(net, L["diffnode"], True), dbu)
+            entry = nets.setdefault(key, NetRatios(key))
+            for lay in (l for l in judged if l.level == level):
+                shapes = l2n.shapes_of_net(net, L[lay.kit], True)
+                if shapes.is_empty():
+                    continue
+                area = lay.antenna_area(_perimeter(shapes, dbu), _area(shapes, dbu))
+                if lay.model == "sidewall":
+                    area += sum(_area(l2n.shapes_of_net(net, L[c], True) & shapes, dbu)
+                                for c in LANDING.get(lay.kit, ()))
+                prev = entry.layers.get(lay.kit)
+                r = LayerRatio(lay.kit, area / gate, limit_of(lay, diff), gate, diff, area)
+                if prev is None or r.ratio / r.limit > prev.ratio / prev.limit:
+                    entry.layers[lay.kit] = r
+    return sorted(nets.values(), key=lambda n: n.net)
+
+
+def limit_of(lay: AntennaLayer, diff: float) -> float:
+    """The tech file's limit with diff um2 of diffusion on the piece; a layer whose diode term is
+    `none` is not judged at all once diffusion is there (as Magic does)."""
+    if diff > 0 and lay.diff_const is None:
+        return math.inf
+    return lay.limit(diff)
+
+
+def _net_key(l2n, net, L, dbu: float) -> str:
+    """A stable name: the net's label if it has one, else where its first gate lies."""
+    if net.name:
+        return net.name
+    b = l2n.shapes_of_net(net, L["gate"], True).bbox()
+    return f"gate@({b.left * dbu:.3f},{b.bottom * dbu:.3f})"
+
+
+def check_antenna(gds: str | Path, cell: str, magic: bool = False, workdir: Path | None = None,
+                  timeout: float | None = None) -> CheckResult:
+    """The project's antenna check on one GDS; with magic=True, Magic's antennacheck beside it (the
+    two must agree on pass/fail, or the check fails and says so)."""
+    t0 = time.monotonic()
+    res = CheckResult("antenna", cell, False)
+    try:
+        nets = net_ratios(gds, cell)
+    except InputError as e:
+        res.error, res.figure = str(e), "not run"
+        return res
+    worst: dict[str, float] = {}
+    for n in nets:
+        for lay, r in n.layers.items():
+            worst[lay] = max(worst.get(lay, 0.0), r.ratio / r.limit if r.limit else math.inf)
+            if not r.passed:
+                res.details.append(f"{n.net} {lay}: ratio {r.ratio:.1f} > limit {r.limit:.1f} "
+                                   f"(gate {r.gate:.4f} um2, diffusion {r.diff:.4f} um2)")
+    res.data = {"nets": {n.net: {k: v.to_dict() for k, v in n.layers.items()} for n in nets},
+                "worst_fraction": {k: round(v, 4) for k, v in worst.items()},
+                "failing_layers": sorted({d.split()[1].rstrip(":") for d in res.details})}
+    ours_pass = not res.details
+    res.passed = ours_pass
+    if magic:
+        mres = magic_antenna(gds, cell, Path(workdir or Path(gds).parent / "antenna"), timeout)
+        for v in mres.get("violations", []):
+            # Magic's fraction of its limit, times our limit on the same layer's worst net
+            ours = [n.layers[v["layer"]] for n in nets if v["layer"] in n.layers]
+            if ours:
+                worst_r = max(ours, key=lambda r: r.ratio / r.limit)
+                v["ratio"] = round(v["fraction"] * worst_r.limit, 3)
+        res.data["magic"] = mres
+        if mres.get("error"):
+            res.passed, res.error = False, f"magic antennacheck: {mres['error']}"
+        elif mres["passed"] != ours_pass:
+            res.passed = False
+            res.details.append(f"Magic antennacheck {'passes' if mres['passed'] else 'fails'} where this "
+                               f"check {'passes' if ours_pass else 'fails'}")
+    res.figure = ", ".join(f"{k} {v:.0%} of limit" for k, v in worst.items() if k in ("li1", "met1", "met2")) \
+        or "no gate"
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+VIOLATION = re.compile(r"Antenna violation detected at plane (\S+)( contact)?\s*\n"
+                       r"Effective antenna ratio ([-0-9.e+]+) > limit ([-0-9.e+]+)\s*\n"
+                       r"Gate rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)")
+
+
+def magic_antenna(gds: str | Path, cell: str, workdir: Path, timeout: float | None = None) -> dict:
+    """Magic's antennacheck: {"passed", "violations": [{layer, ratio, limit, fraction, gate}]}.
+    Magic prints a ratio only where it finds a violation, scaled to the largest limit of its table;
+    'fraction' (ratio / limit) is comparable to ours, 'ratio' is that fraction of our layer's limit."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    from ..errors import ToolError
+    try:
+        script = tools.render("magic_antenna.tcl.j2", gds=Path(gds).resolve(), cell=cell)
+        log = tools.magic(script, workdir, tools.timeout_for("extract", timeout), name="antenna")
+    except (ToolError, InputError) as e:
+        return {"passed": False, "violations": [], "error": str(e).splitlines()[0]}
+    if not tools.tagged(log, "done"):
+        return {"passed": False, "violations": [], "error": f"stopped early (see {workdir / 'antenna.log'})"}
+    table = antenna_table()
+    out = []
+    for m in VIOLATION.finditer(log):
+        plane, contact, ratio, limit = m.group(1), bool(m.group(2)), float(m.group(3)), float(m.group(4))
+        layer = MAGIC_PLANES.get(plane, plane)
+        if contact:
+            layer = MAGIC_CUT_OF.get(layer, layer + " cut")
+        frac = ratio / limit if limit else math.inf
+        try:
+            ours = table.layer(layer).ratio
+        except KeyError:
+            ours = None
+        out.append({"layer": layer, "magic_ratio": ratio, "magic_limit": limit, "fraction": round(frac, 7),
+                    "ratio": round(frac * ours, 3) if ours else None,
+                    "gate": [int(m.group(i)) for i in range(5, 9)]})
+    return {"passed": not out, "violations": out}
