@@ -245,3 +245,47 @@ def test_missing_diode_diff_area_is_caught(built_lef):
     damaged = re.sub(r"    ANTENNADIFFAREA 0\.448500 ;\n", "", text)
     assert damaged != text
     assert any("no ANTENNADIFFAREA" in p for p in antenna.check(damaged, dio))
+
+
+# ------------------------------------------------------------------------------ li1 partial side area (issue 15)
+def test_lef_states_the_li1_partial_side_area(built_lef, tmp_path):
+    text, cells = built_lef
+    for c in cells:
+        gds = tmp_path / f"{c.name}.gds"
+        gdstk_backend.render(plan_of(c), gds)
+        assert antenna.check_sides(text, c, gds) == [], c.name
+        assert set(antenna.read_sides(text, c.name)) == set(c.inputs)
+    inv = re.search(r"MACRO splab130__inv_1\n.*?  PIN A\n(.*?)  END A", text, re.S).group(1)
+    side = float(re.search(r"ANTENNAPARTIALSIDEAREA (\S+) LAYER li1 ;", inv).group(1))
+    assert 0 < side < 1.0          # a pin pad's side wall: a few um of perimeter x 0.1 um
+
+
+def _spurred(tmp_path, length: float):
+    """inv_1 with an li1 spur `length` um long running left from its A pin (a damaged twin)."""
+    import gdstk
+    data = load("inv_1")
+    gds = tmp_path / f"{data.name}.gds"
+    gdstk_backend.render(plan_of(data), gds)
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == data.name)
+    li = rules().gds("li1")
+    lab = next(l for l in top.labels if l.text == "A")
+    x, y = lab.origin
+    top.add(gdstk.rectangle((x - length, y - 0.085), (x, y + 0.085), layer=li[0], datatype=li[1]))
+    lib.write_gds(str(gds))
+    return data, gds
+
+
+def test_cell_inputs_pass_the_li1_ratio():
+    from views_fixtures import built
+    for b in built():
+        assert antenna.li_ratio_problems(b.cell, b.gds, b.top) == [], b.cell.name
+
+
+def test_long_li1_spur_on_an_input_is_caught(tmp_path):
+    """Twin: inv_1's A pin with a 100 um li1 spur: its own li1 breaks the li1 ratio (75)."""
+    data, gds = _spurred(tmp_path, 100.0)
+    problems = antenna.li_ratio_problems(data, gds)
+    assert len(problems) == 1 and "splab130__inv_1 A: li1 ratio" in problems[0], problems
+    short, gds2 = _spurred(tmp_path / "short", 1.0) if (tmp_path / "short").mkdir() is None else (None, None)
+    assert antenna.li_ratio_problems(short, gds2) == []

@@ -22,6 +22,7 @@ MACRO splab130__buf_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.247500 ;
+    ANTENNAPARTIALSIDEAREA 0.114000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.080 0.485 1.250 ;
@@ -260,6 +261,7 @@ MACRO splab130__inv_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.247500 ;
+    ANTENNAPARTIALSIDEAREA 0.146000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.080 0.645 1.250 ;
@@ -329,6 +331,7 @@ MACRO splab130__inv_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.495000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.000 0.405 1.330 ;
@@ -451,6 +454,7 @@ MACRO splab130__mux2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -461,6 +465,7 @@ MACRO splab130__mux2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -471,6 +476,7 @@ MACRO splab130__mux2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -558,6 +564,7 @@ MACRO splab130__mux2i_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -568,6 +575,7 @@ MACRO splab130__mux2i_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -578,6 +586,7 @@ MACRO splab130__mux2i_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -659,6 +668,7 @@ MACRO splab130__gdi_f1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.166500 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -668,6 +678,7 @@ MACRO splab130__gdi_f1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.265000 LAYER li1 ;
     ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
@@ -745,6 +756,7 @@ MACRO splab130__gdi_f2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.166500 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -754,6 +766,7 @@ MACRO splab130__gdi_f2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.265000 LAYER li1 ;
     ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
@@ -837,6 +850,7 @@ MACRO splab130__gdi_and2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.166500 ;
+    ANTENNAPARTIALSIDEAREA 0.100000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 1.895 1.580 2.065 1.910 ;
@@ -846,6 +860,7 @@ MACRO splab130__gdi_and2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.232500 ;
+    ANTENNAPARTIALSIDEAREA 0.180000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.075 0.815 1.245 ;
@@ -929,6 +944,7 @@ MACRO splab130__gdi_or2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.238500 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.035 0.405 1.365 ;
@@ -938,6 +954,7 @@ MACRO splab130__gdi_or2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.265000 LAYER li1 ;
     ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
@@ -1028,6 +1045,7 @@ MACRO splab130__xnor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
+    ANTENNAPARTIALSIDEAREA 0.186000 LAYER li1 ;
     ANTENNADIFFAREA 0.109200 ;
     PORT
       LAYER li1 ;
@@ -1038,6 +1056,7 @@ MACRO splab130__xnor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
+    ANTENNAPARTIALSIDEAREA 0.458000 LAYER li1 ;
     ANTENNADIFFAREA 0.218400 ;
     PORT
       LAYER li1 ;
@@ -1120,6 +1139,7 @@ MACRO splab130__xor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
+    ANTENNAPARTIALSIDEAREA 0.186000 LAYER li1 ;
     ANTENNADIFFAREA 0.109200 ;
     PORT
       LAYER li1 ;
@@ -1130,6 +1150,7 @@ MACRO splab130__xor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
+    ANTENNAPARTIALSIDEAREA 0.458000 LAYER li1 ;
     ANTENNADIFFAREA 0.218400 ;
     PORT
       LAYER li1 ;
@@ -1212,6 +1233,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1222,6 +1244,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1232,6 +1255,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1242,6 +1266,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1252,6 +1277,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.378000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -1261,6 +1287,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 2.845 1.580 3.165 1.910 ;
@@ -1370,6 +1397,7 @@ MACRO splab130__xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.580 1.385 1.910 ;
@@ -1379,6 +1407,7 @@ MACRO splab130__xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1389,6 +1418,7 @@ MACRO splab130__xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
+    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.645 3.530 0.965 3.860 ;
@@ -1501,6 +1531,7 @@ MACRO splab130__fa_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
+    ANTENNAPARTIALSIDEAREA 0.290000 LAYER li1 ;
     ANTENNADIFFAREA 0.117600 ;
     PORT
       LAYER li1 ;
@@ -1511,6 +1542,7 @@ MACRO splab130__fa_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1521,6 +1553,7 @@ MACRO splab130__fa_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
+    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1657,6 +1690,7 @@ MACRO splab130__diode_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
+    ANTENNAPARTIALSIDEAREA 0.580000 LAYER li1 ;
     ANTENNADIFFAREA 0.448500 ;
     PORT
       LAYER li1 ;

@@ -11,7 +11,8 @@ VPWR / VGND = the met1 rail under their label, USE POWER / GROUND, SHAPE ABUTMEN
 nwell under its label; VNB = the cell's p-substrate, i.e. the boundary less the nwell (no pwell is
 drawn in a bulk process; the kit's LEF also gives VNB on pwell). OBS = li1 and met1 not in a pin.
 Signal pins carry the antenna figures of characterize/antenna.py (gate area on inputs, diffusion
-area on outputs and on any pin whose net reaches diffusion), computed from the cell's plan.
+area on outputs and on any pin whose net reaches diffusion, computed from the cell's plan; the li1
+partial side area of inputs, measured on the GDS).
 """
 from __future__ import annotations
 
@@ -106,6 +107,7 @@ def macro(cell, gds: Path, top: str | None = None) -> tuple[str, str | None]:
     pins = net_shapes(g, cell)
     site, site_def = site_for(g.height_um)
     areas = antenna.pin_areas(cell)
+    sides = antenna.side_areas(cell, gds, top)
     lines = [f"MACRO {cell.name}", f"  CLASS {kit_class(cell.nearest_kit)} ;",
              f"  FOREIGN {cell.name} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {g.width_um:.3f} BY {g.height_um:.3f} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
@@ -113,7 +115,7 @@ def macro(cell, gds: Path, top: str | None = None) -> tuple[str, str | None]:
         layer, ps = pins[pin]
         direction = "INPUT" if pin in cell.inputs else "OUTPUT" if pin in cell.outputs else "INOUT"
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {POWER.get(pin, 'SIGNAL')} ;"]
-        lines += antenna.lef_lines(cell, pin, areas)
+        lines += antenna.lef_lines(cell, pin, areas, sides=sides)
         if layer == "met1":
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {layer} ;"] + _rect_lines(_rects(ps), "        ")

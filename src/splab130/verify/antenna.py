@@ -252,3 +252,21 @@ def magic_antenna(gds: str | Path, cell: str, workdir: Path, timeout: float | No
                     "ratio": round(frac * ours, 3) if ours else None,
                     "gate": [int(m.group(i)) for i in range(5, 9)]})
     return {"passed": not out, "violations": out}
+
+
+def pin_side_areas(gds: str | Path, cell: str, pins: list[str], layer: str = "li1") -> dict[str, float]:
+    """Side area (perimeter x thickness, um2) of `layer` on each labelled pin's net, followed through
+    that layer and the ones below only (what a LEF's ANTENNAPARTIALSIDEAREA states for the cell's own
+    wiring). A pin whose label is not found gets no entry."""
+    layout, top = _read(Path(gds), cell)
+    lay = antenna_table().layer(layer)
+    l2n, L = _extract(layout, top, lay.level)
+    circuit = l2n.netlist().top_circuit()
+    out = {}
+    for pin in pins:
+        net = circuit.net_by_name(pin) if circuit is not None else None
+        if net is None:
+            continue
+        shapes = l2n.shapes_of_net(net, L[layer], True)
+        out[pin] = _perimeter(shapes, layout.dbu) * lay.thickness
+    return out
