@@ -98,8 +98,11 @@ def inv_1(data) -> CellPlan:
 
 
 def _input_column(d: Draw, g: Geometry, a: str, xg: float, c0: float, c1: float,
-                  n0: float, n1: float, p0: float, p1: float, out: str, finger: str = "0") -> None:
-    """One inverter column: strips, gate, source columns into the rails, output column, A contact at c0."""
+                  n0: float, n1: float, p0: float, p1: float, out: str, finger: str = "0",
+                  a_x0: float | None = None, a_pin: bool = True) -> Box:
+    """One inverter column: strips, gate, source columns into the rails, output column, A contact at c0.
+    The A li1 runs from a_x0 (default the cell side's keep-out) to the contact and carries the pin
+    unless a_pin is False; returns it."""
     R = g.R
     m, e = R.licon_size / 2, R.licon_in_diff_1dir       # strip ends give licon.5c sideways
     d.strip(c0 - m - e, c1 + m + e, n0, n1)
@@ -117,8 +120,10 @@ def _input_column(d: Draw, g: Geometry, a: str, xg: float, c0: float, c1: float,
     yp = d.sd_contact(c1, p0, p1, None, g.li_hi)
     y = d.li_col(c1, yn.y0, yp.y1)
     d.pin(out, y, "output")
-    a_li = d.li(g.li_edge, ali.y0, ali.x1, ali.y1)
-    d.pin(a, a_li, "input")
+    a_li = d.li(g.li_edge if a_x0 is None else a_x0, ali.y0, ali.x1, ali.y1)
+    if a_pin:
+        d.pin(a, a_li, "input")
+    return a_li
 
 
 def inv_2(data) -> CellPlan:
