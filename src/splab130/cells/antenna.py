@@ -81,13 +81,15 @@ def _antinv_layout(data):
     s1 = yield_table().enforced("defc_met1_space")
     mc, e_m1, e_m1b = R.mcon_size, R.met1_over_mcon, R.met1_over_mcon_1dir
     pad_w, pad_h = snap(mc + 2 * e_m1b), snap(mc + 2 * e_m1)       # met1 landing: 1dir along x
-    xa = snap(3 * site)                                              # serpentine's left end
+    xt = snap(3 * site)                                              # the tap column (latch-up)
+    xa = snap(5 * site)                                              # serpentine's left end
     xb = snap(xa + len_m1)
     pad_x0 = snap(xb + s1)                                           # right pads: past the serpentine
     xg = snap(pad_x0 + pad_w + R.li_space + 3 * site / 2)            # the inverter's gate
     if xg + 3 * site / 2 > plan.width + 1e-6:
         raise ValueError(f"{plan.name}: {data.max_sites} sites do not hold a {len_m1} um serpentine and the inverter")
     g = logic_frame(plan, vnb_at=(snap((xa + xb) / 2), snap(g0.ndiff_lo + 0.2)))
+    _embed_tap(plan, xt, site)
     d = Draw(plan, g)
     parts: dict[str, list[tuple[str, Box]]] = {"diode": [], "li_run": []}
     # the inverter at the right end; its A li1 ends at the contact (no pin there)
@@ -116,8 +118,7 @@ def _antinv_layout(data):
     d.pin("A", a_li_pad, "input")
     top_pad = landing(ys[-1], pad_x0, up=False)
     # the stub: li1 from under the top pad down to the contact's height, then right to the contact
-    stub_x1 = snap(top_pad.x0 + R.li_width)
-    d.li(top_pad.x0, a_li.y0, stub_x1, top_pad.y1)
+    d.li(top_pad.x0, a_li.y0, top_pad.x1, top_pad.y1)
     d.li(top_pad.x0, a_li.y0, a_li.x1, a_li.y1)
     # the diode of diode_2's kind at the left, below its own met1 pad on the first track
     dv = data.devices["diode"]
@@ -137,7 +138,7 @@ def _antinv_layout(data):
     parts["diode"].append(("li1", dli))
     # its met1: a pad over the diode's li1, joined to the first track's left end
     mp = box(dli.x0, ys[0], dli.x0 + pad_w, ys[0] + pad_h)
-    parts["diode"] += [("met1", mp), ("met1", box(mp.x0, ys[0], xa, ys[0] + w1)),
+    parts["diode"] += [("met1", mp), ("met1", box(mp.x0, ys[0], xa, ys[0] + w1)), ("li1", mp),
                        ("mcon", box(mp.x0 + e_m1b, mp.y0 + e_m1, mp.x0 + e_m1b + mc, mp.y0 + e_m1 + mc))]
     plan.diodes.append(Diode("D0", "ndiode", diff, "A", "VNB"))
     # the starter's li1 run: a comb of tracks at the li1 pitch, one on the contact's height, all
@@ -156,6 +157,29 @@ def _antinv_layout(data):
     parts["li_run"].append(("li1", box(xa, tracks[0], xa + R.li_width, tracks[-1] + R.li_width)))
     parts["li_run"].append(("li1", box(lx1, yc, top_pad.x0, yc + R.li_width)))
     return plan, parts
+
+
+def _embed_tap(plan: CellPlan, x: float, site: float) -> None:
+    """The library's tap cell drawn into the plan at x (one site): a cell wider than a latch-up
+    reach carries its own ties. The logic implants stop at the tap's sides, as beside a tap cell.
+    Its li1 stops at the rails' keep-out: the ties hold the substrate (VNB) and the nwell (VPB)
+    without joining them to VGND and VPWR inside the cell (the tap cells of the row do that), so
+    the cell keeps the four supply pins of every logic cell."""
+    from .frame import geometry
+    from .library import load
+    from .template_cells import tap
+    t = tap(load("tap"))
+    g = geometry(plan.height)
+    # the rail li1 is the cell's own: what lies wholly in the rails' keep-out goes
+    t.shapes["li1"] = [box(b.x0, max(b.y0, g.li_lo), b.x1, min(b.y1, g.li_hi)) for b in t.shapes["li1"]
+                       if min(b.y1, g.li_hi) > max(b.y0, g.li_lo)]
+    for layer in ("nsdm", "psdm", "hvtp"):
+        plan.shapes[layer] = [q for b in plan.shapes.get(layer, [])
+                              for q in (box(b.x0, b.y0, x, b.y1), box(x + t.width, b.y0, b.x1, b.y1))]
+    for layer, boxes in t.shapes.items():
+        if layer in ("prBoundary", "areaid.standardc", "met1", "mcon"):
+            continue
+        plan.add(layer, *[box(b.x0 + x, b.y0, b.x1 + x, b.y1) for b in boxes])
 
 
 def antinv_1(data) -> CellPlan:
