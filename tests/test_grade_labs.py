@@ -54,7 +54,9 @@ def test_starter_scores_only_what_it_honestly_meets(n, tmp_path):
     for sub in (tmp_path / "starter", mags):      # as GDS, and as the .mag files Magic opens
         report, _ = grade(lab, sub, tmp_path / f"rep_{sub.name}", Options(jobs=4), progress=lambda s: None)
         for cs in report.cells:
-            if lab.needs_drawing[cs.cell]:
+            if cs.cell in lab.starter_loses:   # handed out as a layout to fix: loses what it marks
+                assert lost(report)[cs.cell] == set(lab.starter_loses[cs.cell]), f"{cs.cell} {why(report)}"
+            elif lab.needs_drawing[cs.cell]:
                 assert cs.points == 0, f"{cs.cell} {why(report)}"
             else:     # a fill cell is its frame: the starter is already right
                 assert cs.points == cs.max_points, f"{cs.cell} {why(report)}"

@@ -47,8 +47,8 @@ def built_cells(manifest: Path, names: list[str] | None = None, path: str = "gds
     for cell in all_cells():
         if cell.name not in data or (wanted and cell.name not in wanted):
             continue
-        if cell.row != "std" and not wanted:
-            continue        # another row's cells (lab 11's 3.3 V hv row) are not in the 1.8 V views
+        if (cell.row != "std" or cell.exercise) and not wanted:
+            continue        # another row's cells (lab 11's 3.3 V hv row), a lab's exercise layout: not in the views
         entry = data[cell.name]
         gds = Path(entry["gds"][path])
         gds = gds if gds.is_absolute() else ROOT / gds

@@ -13,7 +13,8 @@ from pathlib import Path
 
 from ..errors import InputError
 
-KNOWN_CHECKS = ("magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor")
+KNOWN_CHECKS = ("magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor",
+                "antenna_li1", "antenna_met1")
 
 
 def repo_root() -> Path:
@@ -63,6 +64,9 @@ class Lab:
     intake: dict
     drawing: dict
     mutants: list[Mutant] = field(default_factory=list)
+    # cell -> the criteria its handed-out starter loses, for a cell whose starter is a whole layout
+    # to fix (lab 10's antinv_1), not an empty frame; cells not named here start from the frame
+    starter_loses: dict[str, tuple[str, ...]] = field(default_factory=dict)
 
     @property
     def cells(self) -> list[str]:
@@ -154,7 +158,19 @@ def load_lab(number: int, path: Path | None = None) -> Lab:
     return Lab(number=int(data.get("lab", number)), title=data.get("title", f"Lab {number}"),
                folder=path.parent, criteria=criteria, points=points, needs_drawing=drawn,
                limits=merged["limits"], intake=merged["intake"], drawing=merged["drawing"],
-               mutants=_mutants(path, data.get("mutants", []), criteria, cells))
+               mutants=_mutants(path, data.get("mutants", []), criteria, cells),
+               starter_loses=_starter_loses(path, cells, criteria))
+
+
+def _starter_loses(path: Path, cells: dict, criteria: dict) -> dict[str, tuple[str, ...]]:
+    out = {}
+    for cell, spec in cells.items():
+        if "starter_loses" in spec:
+            bad = [k for k in spec["starter_loses"] if k not in criteria]
+            if bad:
+                raise InputError(f"{path}: cell {cell}: starter_loses names unknown criteria {', '.join(bad)}")
+            out[cell] = tuple(spec["starter_loses"])
+    return out
 
 
 def available_labs() -> list[int]:

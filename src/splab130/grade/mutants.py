@@ -194,7 +194,42 @@ def _free_spot_box(ly: kdb.Layout, top: kdb.Cell) -> kdb.Box:
     return kdb.Box(box.left, box.bottom + rail, box.right, box.top - rail)
 
 
-MUTATORS = {"space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
+def remove_diode(src: Path, cell: str, dst: Path) -> Path:
+    """Remove every antenna diode: the diffusion under areaid.diode, its licons and the marker
+    (the li1 and met1 that reached it stay, now ending on nothing)."""
+    ly, top = _open(src, cell)
+    marker = kdb.Region(top.begin_shapes_rec(_layer(ly, "areaid.diode"))).merged()
+    if marker.is_empty():
+        raise InputError(f"{src}: no areaid.diode to remove")
+    for name in ("diff", "licon1"):
+        li = _layer(ly, name)
+        keep = kdb.Region(top.shapes(li)).merged()
+        gone = keep.interacting(marker) if name == "diff" else keep & marker
+        top.shapes(li).clear()
+        top.shapes(li).insert(keep - gone if name == "licon1" else keep.not_interacting(marker))
+    top.shapes(_layer(ly, "areaid.diode")).clear()
+    ly.write(str(dst))
+    return dst
+
+
+def add_part(src: Path, cell: str, dst: Path, part: str) -> Path:
+    """Add one named part of the cell's family drawing (cells/antenna.py parts(), e.g. lab 10's
+    starter li1 run) to the GDS: a fix undone the way a student might undo it."""
+    from ..cells import antenna
+    from ..cells.library import load
+    shapes = antenna.parts(load(cell)).get(part)
+    if not shapes:
+        raise InputError(f"{cell}: no part {part} to add")
+    ly, top = _open(src, cell)
+    dbu = ly.dbu
+    for layer, b in shapes:
+        top.shapes(_layer(ly, layer)).insert(kdb.Box(round(b.x0 / dbu), round(b.y0 / dbu),
+                                                     round(b.x1 / dbu), round(b.y1 / dbu)))
+    ly.write(str(dst))
+    return dst
+
+
+MUTATORS = {"remove_diode": remove_diode, "add_part": add_part, "space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
             "single_licon": single_licon, "open_node": open_node}
 
 

@@ -102,15 +102,32 @@ def build_starter(lab: Lab, out: Path, jobs: int = 4) -> list[dict]:
     for cell in lab.cells:
         ref, entry = _reference(cell)
         signal = _signals(cell)
-        lib = gdstk.Library()
-        lib.add(frame_of(ref, cell, entry["height"], signal))
         gds = out / f"{cell}.gds"
-        lib.write_gds(str(gds))
+        if not exercise(cell, gds):
+            lib = gdstk.Library()
+            lib.add(frame_of(ref, cell, entry["height"], signal))
+            lib.write_gds(str(gds))
+        lib = gdstk.read_gds(str(gds))
         gds_to_mag(gds, cell, out)
         rows.append({"cell": cell, "width": entry["width"], "height": entry["height"],
                      "pins": _pin_table(lib.cells[0], signal)})
     (out / "pins.md").write_text(pins_markdown(rows))
     return rows
+
+
+def exercise(cell: str, gds: Path) -> bool:
+    """A cell whose family draws a starter of its own (lab 10's antinv_1: the layout to fix) gets
+    that drawing instead of the empty frame; True when it was written."""
+    import importlib
+    from ..cells.backends import gdstk_backend
+    from ..cells.library import load
+    data = load(cell)
+    family = importlib.import_module(f"splab130.cells.{data.family}")
+    make = getattr(family, "STARTERS", {}).get(data.short)
+    if make is None:
+        return False
+    gdstk_backend.render(make(data), gds)
+    return True
 
 
 def _pin_table(cell: gdstk.Cell, signal: set[str]) -> list[dict]:

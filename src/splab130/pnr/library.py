@@ -81,7 +81,8 @@ def lefs_for(folder: Path, names: set[str]) -> list[Path]:
 
 def _row(name: str) -> str:
     try:
-        return cell_library.load(name).row
+        c = cell_library.load(name)
+        return "exercise" if c.exercise else c.row     # a lab's exercise layout joins no block
     except InputError:
         return "std"       # not a library cell (e.g. a test's stand-in): the block's own row
 

@@ -270,3 +270,32 @@ def pin_side_areas(gds: str | Path, cell: str, pins: list[str], layer: str = "li
         shapes = l2n.shapes_of_net(net, L[layer], True)
         out[pin] = _perimeter(shapes, layout.dbu) * lay.thickness
     return out
+
+
+def check_layer(gds: str | Path, cell: str, layer: str, workdir: Path,
+                timeout: float | None = None) -> CheckResult:
+    """One layer's ratio as a check of its own (`antenna_li1`, `antenna_met1`): every net's ratio
+    on that layer within its limit by this check and by Magic's antennacheck. The figure gives the
+    worst net's ratio and limit, and Magic's ratio where it reports one."""
+    t0 = time.monotonic()
+    full = check_antenna(gds, cell, magic=True, workdir=Path(workdir) / "antenna", timeout=timeout)
+    name = f"antenna_{layer}"
+    if full.error and "magic" not in full.data:
+        return CheckResult(name, cell, False, figure="not run", error=full.error,
+                           seconds=time.monotonic() - t0)
+    ours = [(net, v[layer]) for net, v in full.data["nets"].items() if layer in v]
+    magic = full.data.get("magic", {})
+    mviol = [v for v in magic.get("violations", []) if v["layer"] == layer]
+    res = CheckResult(name, cell, False, error=full.error if magic.get("error") else "")
+    res.details = [d for d in full.details if d.split()[1].rstrip(":") == layer]
+    res.details += [f"Magic antennacheck: {layer} ratio {v['ratio']} over its limit" for v in mviol]
+    res.passed = not res.error and all(r["ratio"] <= r["limit"] + 1e-9 for _, r in ours) and not mviol
+    if ours:
+        net, worst = max(ours, key=lambda nr: nr[1]["ratio"] / nr[1]["limit"])
+        m = f"Magic {mviol[0]['ratio']:.1f}" if mviol else "Magic under its limit"
+        res.figure = f"{layer} ratio {worst['ratio']:.1f} / {worst['limit']:.0f} on {net} ({m})"
+    else:
+        res.figure = f"no {layer} on a gate's net"
+    res.data = {"nets": {n: r for n, r in ours}, "magic": mviol}
+    res.seconds = time.monotonic() - t0
+    return res

@@ -24,6 +24,8 @@ from .sim import check_sim
 from .template_check import check_template
 
 CHECKS = ("magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor")
+# run only when named (lab 10 scores them): each layer's antenna ratio, ours and Magic's (verify/antenna.py)
+ON_REQUEST = ("antenna_li1", "antenna_met1")
 
 
 def _cdl_of(data: dict, cdl: Path | None) -> Path | None:
@@ -56,10 +58,10 @@ def check_cell(gds, cell: str, data, workdir, checks=None, jobs: int = 4, cdl=No
                tap_gds=None, tap_cell: str = TAP_CELL, timeout: float | None = None) -> list[CheckResult]:
     """Run the named checks (all by default) on one cell; results in CHECKS order."""
     gds, workdir = Path(gds).resolve(), Path(workdir).resolve()
-    wanted = [c for c in CHECKS if checks is None or c in checks]
-    unknown = set(checks or ()) - set(CHECKS)
+    wanted = [c for c in CHECKS if checks is None or c in checks] + [c for c in ON_REQUEST if c in (checks or ())]
+    unknown = set(checks or ()) - set(CHECKS) - set(ON_REQUEST)
     if unknown:
-        raise InputError(f"unknown check(s) {', '.join(sorted(unknown))}; known: {', '.join(CHECKS)}")
+        raise InputError(f"unknown check(s) {', '.join(sorted(unknown))}; known: {', '.join(CHECKS + ON_REQUEST)}")
     workdir.mkdir(parents=True, exist_ok=True)
     try:
         d = as_dict(data)
@@ -113,6 +115,10 @@ def _one(name, gds, cell, d, cdl, workdir, timeout, plain, rcx, ctx) -> CheckRes
         return guarded(name, cell, lambda: _template(plain, gds, cell, d))
     if name == "kit_xor":
         return check_kit_xor(gds, cell, timeout)
+    if name in ON_REQUEST:
+        from .antenna import check_layer
+        return guarded(name, cell, lambda: check_layer(gds, cell, name.removeprefix("antenna_"),
+                                                       workdir / name, timeout))
     return _yield(gds, cell)
 
 
