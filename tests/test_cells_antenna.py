@@ -289,3 +289,36 @@ def test_long_li1_spur_on_an_input_is_caught(tmp_path):
     assert len(problems) == 1 and "splab130__inv_1 A: li1 ratio" in problems[0], problems
     short, gds2 = _spurred(tmp_path / "short", 1.0) if (tmp_path / "short").mkdir() is None else (None, None)
     assert antenna.li_ratio_problems(short, gds2) == []
+
+
+# ------------------------------------------------------------------------------ lab 10's exercise (issue 15)
+@pytest.fixture(scope="module")
+def lab10_rows(tmp_path_factory):
+    from splab130.cells import lab10_report
+    return lab10_report.measure(tmp_path_factory.mktemp("lab10"))
+
+
+def test_exercise_ratios_before_half_and_after_the_fix(lab10_rows):
+    """The starter breaks both layers (ours and Magic), the jump to met1 mends li1 only, the
+    diode on met1 mends met1; each Magic verdict agrees with ours."""
+    over = {r["variant"]: {l: r[l][0] > r[l][1] for l in ("li1", "met1")} for r in lab10_rows}
+    assert over == {"starter": {"li1": True, "met1": True}, "jumped": {"li1": False, "met1": True},
+                    "fixed": {"li1": False, "met1": False}}
+    for r in lab10_rows:
+        for layer in ("li1", "met1"):
+            ratio, limit, diff, magic = r[layer]
+            assert (magic is not None) == (ratio > limit), (r["variant"], layer)
+            if magic is not None:
+                assert magic == pytest.approx(ratio, rel=0.01)
+    fixed = next(r for r in lab10_rows if r["variant"] == "fixed")
+    assert fixed["met1"][2] == pytest.approx(0.4485) and fixed["li1"][2] == 0   # the diode is on met1 only
+
+
+def test_handout_figures_are_the_measured_ones(lab10_rows):
+    from splab130.cells import lab10_report
+    handout = lab10_report.HANDOUT.read_text()
+    assert lab10_report.handout_section(handout) == lab10_report.text(lab10_rows)
+    # twin: a handout whose starter li1 ratio was edited no longer matches
+    r0 = f"{lab10_rows[0]['li1'][0]:.1f} / "
+    edited = handout.replace(r0, "70.0 / ", 1)
+    assert edited != handout and lab10_report.handout_section(edited) != lab10_report.text(lab10_rows)

@@ -63,7 +63,7 @@ def diode_2(data) -> CellPlan:
 # li1 run. The starter (`parts(data)["li_run"]` added, the diode left out) carries a comb of li1
 # tracks on the stub: its li1 ratio and its met1 ratio both fail.
 def _route(data):
-    r = data.devices["route"]
+    r = data.route
     return int(r["met1_tracks"]), float(r["met1_length"]), int(r["li1_tracks"]), float(r["li1_length"])
 
 
@@ -85,7 +85,9 @@ def _antinv_layout(data):
     xa = snap(5 * site)                                              # serpentine's left end
     xb = snap(xa + len_m1)
     pad_x0 = snap(xb + s1)                                           # right pads: past the serpentine
-    xg = snap(pad_x0 + pad_w + R.li_space + 3 * site / 2)            # the inverter's gate
+    # A's li1 runs on past its met1 pad: room for a router's mcon and met1 pad a met1 space away
+    a_reach = snap(R.met1_space + e_m1b + mc + e_m1)
+    xg = snap(pad_x0 + pad_w + a_reach + R.li_space + 3 * site / 2)  # the inverter's gate
     if xg + 3 * site / 2 > plan.width + 1e-6:
         raise ValueError(f"{plan.name}: {data.max_sites} sites do not hold a {len_m1} um serpentine and the inverter")
     g = logic_frame(plan, vnb_at=(snap((xa + xb) / 2), snap(g0.ndiff_lo + 0.2)))
@@ -114,7 +116,7 @@ def _antinv_layout(data):
         d.add("mcon", x0 + e_m1b, y0 + e_m1, x0 + e_m1b + mc, y0 + e_m1 + mc)
         return pad
     a_pad = landing(ys[0], pad_x0, up=True)
-    a_li_pad = d.li(a_pad.x0, a_pad.y0, a_pad.x1, a_pad.y1)
+    a_li_pad = d.li(a_pad.x0, a_pad.y0, a_pad.x1 + a_reach, a_pad.y1)
     d.pin("A", a_li_pad, "input")
     top_pad = landing(ys[-1], pad_x0, up=False)
     # the stub: li1 from under the top pad down to the contact's height, then right to the contact
@@ -196,6 +198,13 @@ def antinv_1_starter(data) -> CellPlan:
     plan.diodes.clear()
     for layer, b in parts["li_run"]:
         plan.add(layer, b)
+    return plan
+
+
+def antinv_1_jumped(data) -> CellPlan:
+    """Half the fix: the li1 run gone (the met1 comes down at the gate), no diode yet."""
+    plan, _ = _antinv_layout(data)
+    plan.diodes.clear()
     return plan
 
 

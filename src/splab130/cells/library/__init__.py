@@ -41,6 +41,7 @@ class CellData:
     vdd: dict | None = None        # {corner: volts}: the cell's own supply (hv row), else the corner's
     # a lab's exercise layout (lab 10's antinv_1), not a cell for routers: out of views, datasheet, block
     exercise: bool = False
+    route: dict | None = None      # an exercise's route sizes (lab 10's antinv_1)
     toml: Path = HERE
     cdl: Path = HERE
     verilog: Path = HERE
@@ -70,7 +71,7 @@ def _read(path: Path) -> CellData:
     short = path.stem
     if raw["name"] != prefix() + short:
         raise InputError(f"{path}: name {raw['name']} does not match the file name (expected {prefix() + short})")
-    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "max_sites", "row", "vdd", "exercise") if k in raw}
+    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "max_sites", "row", "vdd", "exercise", "route") if k in raw}
     return CellData(name=raw["name"], short=short, lab=int(raw["lab"]), family=raw["family"],
                     height=float(raw["height"]), nearest_kit=raw["nearest_kit"], ports=list(raw["ports"]),
                     description=raw["description"], swing=list(raw.get("swing", [])),

@@ -1,58 +1,108 @@
-# Lab 10: an antenna diode cell
+# Lab 10: antennas
 
-During plasma etch a long metal wire collects charge; if the only thing it reaches is a gate, the
-charge goes through the gate oxide and can damage it. A router guards such a net by connecting a
-junction diode to it: in operation the diode is reverse biased and only leaks, during etch it drains
-the charge. The kit's standard antenna diode is `sky130_fd_pr__diode_pw2nd_05v5`: n+ diffusion in
-the p-substrate, marked with `areaid.diode`. You draw the library's antenna cell on the lab 1 template.
+## Why a long wire can break a gate
+A wire is etched in a plasma. While it is being etched its sides collect charge, and until the
+wire reaches a junction that charge has one way out: through the gate oxide of the transistors the
+wire already touches. The thin oxide (a few nm) takes only so much charge per area before it is
+damaged. So a fab bounds the **antenna ratio**: the area of the wire that collects charge over the
+gate area it reaches.
 
-## Cell to draw
-| cell | function | structure |
-|---|---|---|
-| splab130__diode_2 | - (no logic output) | one `sky130_fd_pr__diode_pw2nd_05v5`, 0.65 x 0.69 um of n+ diffusion (nsdm) under `areaid.diode`, in the p-substrate below the nwell; its cathode on the li1 pin DIODE, its anode the substrate (VNB). Two sites, 2.72 um high |
+SKY130 counts a wire by its side walls, the surface the etch exposes: perimeter x thickness. The
+rule-criteria document gives the thicknesses to use ("LI1 thickness for antenna ratio
+calculations" LiThick, "Metal 1 thickness ..." Met1Thick); the kit's Magic tech file gives the
+limits (its `antenna` lines) and its own layer heights (its `height` lines). Where the two
+thicknesses differ the check takes the larger one, the stricter (met1: 0.35 um in the document,
+0.36 um in the kit). All of it is read from the two files, never typed: `make rules` writes
+[reports/antenna_rules.md](../../reports/antenna_rules.md).
 
-Draw the diffusion rectangle exactly 0.65 um wide and 0.69 um high, with `areaid.diode` over it: LVS
-compares the diode's area (0.4485 um2) and perimeter (2.68 um) with the schematic within 2 %.
-Contact it with as many licons as fit (doubled contacts count for yield) and give the li1 pin room
-for a router's via. Rails, nwell, implants and areaid.standardc as in lab 1; no taps and no
-transistors. Compare with the kit's sky130_fd_sc_hd__diode_2 (0.92 x 2.72 um).
+The ratio is **partial**: each layer on its own, counting only what reaches the gate through that
+layer and the layers below. When li1 is etched, met1 does not exist yet, so a route that goes up
+to met1 splits the li1 into pieces, and only the piece on the gate counts. Diffusion on the same
+piece (a diode, a drain) drains the charge and raises the limit to ratio + const + slope x A,
+where A is the diffusion's area. Cuts count by their surface.
 
-The function check is a DC test at tt and ss: DIODE pulled through 100 kohm to VPWR and to VGND must
-reach each within 0.05 V (a reverse-biased diode passes picoamperes; a short or a forward path does
-not hold); pulled the same way to -VDD it must stay above -1.0 V (the diode's forward junction to
-the substrate clamps it near -0.7 V; a DIODE pin that reaches no diode follows the pull down); and
-with every port on its rail VPWR delivers under 1 uA.
+<!-- antenna-figures: begin -->
+| layer | tech file limit (no diode) | with diffusion A um2 | document thickness | kit height | used |
+|---|---:|---|---|---:|---:|
+| li1 | 75 | 75 + 0 + 450 x A | LiThick = 0.1 um | 0.1 um | 0.1 um |
+| met1 | 400 | 400 + 2200 + 400 x A | Met1Thick = 0.35 um | 0.36 um | 0.36 um |
 
-The LEF the library writes for this cell (`python -m splab130 views`) gives DIODE an
-ANTENNADIFFAREA equal to the diode's area, computed from the drawing: that is what a router reads.
+| layout | li1 ratio / limit | Magic li1 | met1 ratio / limit | Magic met1 |
+|---|---:|---:|---:|---:|
+| handed out: li1 run on the gate's stub, no diode | 107.6 / 75 **over** | 107.4 | 491.7 / 400 **over** | 491.7 |
+| li1 run removed: the route jumps to met1 at the gate | 4.5 / 75 | under its limit | 491.7 / 400 **over** | 491.7 |
+| and a diode of diode_2's kind on the met1 (the reference) | 4.5 / 75 | under its limit | 503.7 / 2779 | under its limit |
+<!-- antenna-figures: end -->
 
-## Start
-`make starter LAB=10` writes the empty frame (`.gds` and Magic `.mag`) into `build/starter/lab10/`,
-with the pin DIODE on li1; `pins.md` gives its box.
+(The tables above are written by `python -m splab130.cells.lab10_report --write` from the layouts
+the project draws; a test regenerates them. Magic's `antennacheck` prints a ratio only where it
+finds a violation; it counts a cut's area into the metal it lands on, as the project's check does.)
+
+## Cells
+| cell | what you do |
+|---|---|
+| splab130__diode_2 | draw the library's antenna diode (below) |
+| splab130__antinv_1 | fix the handed-out layout: an inverter whose input A comes a long way |
+
+### splab130__diode_2: the antenna diode cell
+One `sky130_fd_pr__diode_pw2nd_05v5`: n+ diffusion in the p-substrate, marked with
+`areaid.diode`, 0.65 x 0.69 um (area 0.4485 um2, perimeter 2.68 um: LVS compares both within 2 %),
+its cathode on the li1 pin DIODE, its anode the substrate (VNB), two sites wide on the lab 1
+template, no taps and no transistors. Contact it with as many licons as fit and give the li1 pin
+room for a router's via. In operation the diode is reverse biased and only leaks; during etch it
+drains the charge. Function: DIODE pulled through 100 kohm to VPWR and to VGND reaches each within
+0.05 V; pulled to -VDD it stays above -1.0 V (the junction clamps it near -0.7 V); with every port
+on its rail VPWR delivers under 1 uA. The LEF gives DIODE an ANTENNADIFFAREA equal to the diode's
+area; every input of the library also states the side area of the cell's own li1
+(ANTENNAPARTIALSIDEAREA ... LAYER li1), so a router counts the li1 inside the cell.
+
+### splab130__antinv_1: the route to fix
+`make starter LAB=10` hands it out (`build/starter/lab10/`, `.gds` and `.mag`): 41 sites, an
+inverter (minimum fets: 0.126 um2 of gate) at the right end, its input pin A on li1 at the bottom
+right. From A the net climbs to met1 and runs a serpentine of six tracks out to the left and back
+(14 um each), comes down to li1 beside the inverter and reaches its poly contact through a short
+li1 stub; on that stub hangs a comb of six li1 tracks 10 um long. A tap column near the left end
+holds the substrate and the nwell (the cell is wider than the latch-up reach); the diode's place at
+the left end is free. Both ratios are over their limits (first row above).
+
+Fix it the ways a designer does:
+- **shorten the lower-layer run / jump to a higher layer**: the li1 comb goes; the route already
+  comes down from met1 right at the gate, so the li1 the gate sees is only its stub;
+- **an antenna diode**: the met1 serpentine alone is still over 400. Put a diode of diode_2's kind
+  (0.65 x 0.69 um of n+ under `areaid.diode`, licons, li1) at the free left end and join its li1
+  to the first met1 track with an mcon. Give it its own li1, not the gate's: on the gate's li1 it
+  would raise the li1 limit too (to 75 + 450 x 0.4485 = 277) and hide a long li1 run.
+
+Keep VNB, VPB, VGND and VPWR apart inside the cell (the tap column's li1 does not reach the rails),
+and the function: Y = !A. LVS compares against `antinv_1.cdl`: the inverter and the diode on A.
 
 ## Hand in
-A folder with `splab130__diode_2.gds` (or `.mag`), top cell named as the file. Check it:
-`make grade LAB=10 SUB=path/to/folder`.
+A folder with `splab130__diode_2.gds` and `splab130__antinv_1.gds` (or `.mag`), top cells named as
+the files. Check it: `make grade LAB=10 SUB=path/to/folder`.
 What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.
 
-| criterion | checks | diode_2 |
-|---|---|---|
-| DRC clean | Magic full DRC (alone, between taps, abutted in two rows) and the KLayout deck | 3 |
-| LVS match | netgen against the hand-written schematic: one pw2nd diode, area and perimeter within 2 % | 3 |
-| Function | ngspice on the extraction with parasitics: the DC test above at tt and ss | 2 |
-| Yield rules | doubled contacts, wider spacing where there is room | 1 |
-| Template | height, width on the site grid, rails, areaid, pin on li1, only template devices | 1 |
-| Own drawing | not a copy of the nearest kit cell | 1 |
-| **total** | | 11 |
+| criterion | checks | diode_2 | antinv_1 |
+|---|---|---|---|
+| DRC clean | Magic full DRC (alone, between taps, abutted in two rows) and the KLayout deck | 3 | 2 |
+| LVS match | netgen against the hand-written schematic | 3 | 2 |
+| Function | ngspice on the extraction with parasitics at tt and ss (diode_2: the DC test above; antinv_1: Y = !A) | 2 | 1 |
+| Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
+| Template | height, width on the site grid, rails, areaid, pins on li1, only template devices | 1 | 1 |
+| Own drawing | not a copy of the nearest kit cell | 1 | 1 |
+| Antenna li1 | every gate's net: li1 ratio within its limit, by the project's check and by Magic | - | 3 |
+| Antenna met1 | every gate's net: met1 ratio within its limit, by the project's check and by Magic | - | 3 |
+| **total** | | 11 | 14 |
 
-Lab total: 11 points (data: `labs/lab10/criteria.toml`).
+Lab total: 25 points (data: `labs/lab10/criteria.toml`).
 
-**What the starter scores as handed out:** 0. A cell holding no shape beyond the frame's layers
-scores nothing on any criterion, however clean the empty frame is.
+**What the starter scores as handed out:** diode_2 0 (an empty frame scores nothing on any
+criterion, however clean); antinv_1 loses LVS (no diode yet) and both antenna criteria: it scores
+DRC, function, yield, template and own drawing, 6 of 14.
 
-Typical mistakes the grader catches (its test suite holds them as seed mutants): the DIODE label off
-its li1 (LVS, function and template lost); the diode's contacts left out (LVS and function lost: the
-pin no longer reaches the cathode, and nothing clamps it below VGND).
+Typical mistakes the grader catches (its test suite holds them as seed mutants): the DIODE label
+off its li1 (LVS, function and template lost); the diode's contacts left out (LVS and function
+lost); antinv_1's diode removed again (LVS and antenna met1 lost); the li1 run put back on the
+gate's stub (antenna li1 lost: the diode does not help, it reaches the gate only through met1).
