@@ -98,3 +98,25 @@ def test_yield_check_bad_gds(tmp_path):
     f.write_bytes(b"nonsense")
     r = check_yield(f, "x")
     assert not r.passed and "cannot read GDS" in r.error
+
+
+def test_antenna_report_lists_figures_with_source_kit_and_used(tmp_path):
+    """`make rules` writes reports/antenna_rules.md: each document thickness beside the kit height it
+    meets and the one used; an altered tech file (met1 height below the document's) flips the source."""
+    from splab130.rules.antenna_table import antenna_table
+    from splab130.rules.report import antenna_markdown
+    text = antenna_markdown(antenna_table())
+    li = next(l for l in text.splitlines() if l.startswith("| li1 |"))
+    m1 = next(l for l in text.splitlines() if l.startswith("| met1 |"))
+    assert "LiThick" in li and "| 0.1 | 0.1 | 0.1 | both |" in li
+    assert "Met1Thick" in m1 and "| 0.35 | 0.36 | 0.36 | kit |" in m1
+    assert "- met1: document Met1Thick 0.35 um, kit height 0.36 um; the check uses 0.36 um (kit)." in text
+    tech = default_techfile().read_text()
+    pat = re.compile(r"^(\s*height\s+allm1\s+\S+\s+)0\.36", re.M)
+    assert pat.search(tech)
+    p = tmp_path / "altered.tech"
+    p.write_text(pat.sub(r"\g<1>0.30", tech))
+    t = antenna_table(None, p)
+    assert t.layer("met1").kit_thickness == 0.30 and t.layer("met1").thickness == 0.35
+    assert t.layer("met1").used_from == "document"
+    assert read_techfile(p).extract.rule_for("m1").ratio == 400

@@ -29,14 +29,17 @@ from . import tools
 from .result import CheckResult
 
 # kit layers read from the GDS; each conductor's cut to the one below (None: bottom)
-CONDUCTORS = ("poly", "li1", "met1", "met2")
-CUTS = {"licon1": ("diffnode", "poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2")}
+CONDUCTORS = ("poly", "li1", "met1", "met2", "met3", "met4", "met5")
+CUTS = {"licon1": ("diffnode", "poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2"),
+        "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via4": ("met4", "met5")}
 # the cuts whose surface counts into a wire's antenna area: those that land on it from below or above
 # (Magic's extractor adds a contact's cut area to the metal of the plane it searches)
-LANDING = {"poly": ("licon1",), "li1": ("licon1", "mcon"), "met1": ("mcon", "via"), "met2": ("via",)}
+LANDING = {"poly": ("licon1",), "li1": ("licon1", "mcon"), "met1": ("mcon", "via"), "met2": ("via", "via2"),
+           "met3": ("via2", "via3"), "met4": ("via3", "via4"), "met5": ("via4",)}
 # Magic's plane names in its antennacheck messages -> kit layer (the plane's wire)
-MAGIC_PLANES = {"locali": "li1", "metal1": "met1", "metal2": "met2"}
-MAGIC_CUT_OF = {"li1": "licon1", "met1": "mcon", "met2": "via"}
+MAGIC_PLANES = {"locali": "li1", "metal1": "met1", "metal2": "met2", "metal3": "met3", "metal4": "met4",
+                "metal5": "met5"}
+MAGIC_CUT_OF = {"li1": "licon1", "met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3", "met5": "via4"}
 
 
 @dataclass
@@ -83,14 +86,14 @@ def _extract(layout: kdb.Layout, top: kdb.Cell, max_level: int):
     R = rules()
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     L = {}
-    for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2"):
+    for name in ("diff", "tap", "poly", *CUTS, *CONDUCTORS[1:]):
         L[name] = l2n.make_layer(layout.layer(*R.gds(name)), name)
     L["gate"] = L["poly"] & L["diff"]
     l2n.register(L["gate"], "gate")
     L["diffnode"] = (L["diff"] - L["poly"]) + L["tap"]
     l2n.register(L["diffnode"], "diffnode")
     texts = []
-    for kit in ("li1", "met1", "met2"):
+    for kit in ("li1", "met1", "met2", "met3", "met4", "met5"):
         for purpose in ("label", "pin"):
             name = LAYERS.get(purpose, {}).get(kit)
             if name and name in R.tech.gds:

@@ -13,8 +13,11 @@ A wire's antenna area is its side wall: perimeter x thickness. The check uses th
 | met1 | sidewall | 400 | 2200 | 400 | Met1Thick (Metal 1 thickness for antenna ratio calculations (S8D*)) | 0.35 | 0.36 | 0.36 | kit | 4953 |
 | via | surface | 3 | 0 | 18 | - | - | - | - | - | 4954 |
 | met2 | sidewall | 400 | 2200 | 400 | Met2Thick (Metal 2 thickness for antenna ratio calculations (S8D*)) | 0.35 | 0.36 | 0.36 | kit | 4953 |
+| via2 | surface | 6 | 0 | 36 | - | - | - | - | - | 4955 |
 | met3 | sidewall | 400 | 2200 | 400 | Met3thick_p (Metal 3 thickness for antenna ratio calculation (S8P*/SP8P*)) | 0.8 | 0.845 | 0.845 | kit | 4953 |
+| via3 | surface | 6 | 0 | 36 | - | - | - | - | - | 4957 |
 | met4 | sidewall | 400 | 2200 | 400 | Met4Thick_p (Metal4 thickness for antenna ratio calculation (S8P*/SP8P*)) | 0.8 | 0.845 | 0.845 | kit | 4956 |
+| via4 | surface | 6 | 0 | 36 | - | - | - | - | - | 4957 |
 | met5 | sidewall | 400 | 2200 | 400 | Met5Thickp_12 (Metal5 thickness for antenna ratio calculation (S8P*/SP8P* with 1.2um thick metal)) | 1.2 | 1.26 | 1.26 | kit | 4956 |
 
 ## Where the two sources differ
