@@ -256,7 +256,7 @@ def test_lef_states_the_li1_partial_side_area(built_lef, tmp_path):
         assert antenna.check_sides(text, c, gds) == [], c.name
         assert set(antenna.read_sides(text, c.name)) == set(c.inputs)
     inv = re.search(r"MACRO splab130__inv_1\n.*?  PIN A\n(.*?)  END A", text, re.S).group(1)
-    side = float(re.search(r"ANTENNAPARTIALSIDEAREA (\S+) LAYER li1 ;", inv).group(1))
+    side = float(re.search(r"ANTENNAPARTIALMETALSIDEAREA (\S+) LAYER li1 ;", inv).group(1))
     assert 0 < side < 1.0          # a pin pad's side wall: a few um of perimeter x 0.1 um
 
 

@@ -22,7 +22,7 @@ MACRO splab130__buf_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.247500 ;
-    ANTENNAPARTIALSIDEAREA 0.114000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.114000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.080 0.485 1.250 ;
@@ -261,7 +261,7 @@ MACRO splab130__inv_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.247500 ;
-    ANTENNAPARTIALSIDEAREA 0.146000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.146000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.080 0.645 1.250 ;
@@ -331,7 +331,7 @@ MACRO splab130__inv_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.495000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.000 0.405 1.330 ;
@@ -454,7 +454,7 @@ MACRO splab130__mux2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -465,7 +465,7 @@ MACRO splab130__mux2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -476,7 +476,7 @@ MACRO splab130__mux2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -564,7 +564,7 @@ MACRO splab130__mux2i_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -575,7 +575,7 @@ MACRO splab130__mux2i_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -586,7 +586,7 @@ MACRO splab130__mux2i_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -668,7 +668,7 @@ MACRO splab130__gdi_f1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.166500 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -678,7 +678,7 @@ MACRO splab130__gdi_f1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.265000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.265000 LAYER li1 ;
     ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
@@ -756,7 +756,7 @@ MACRO splab130__gdi_f2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.166500 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -766,7 +766,7 @@ MACRO splab130__gdi_f2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.265000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.265000 LAYER li1 ;
     ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
@@ -850,7 +850,7 @@ MACRO splab130__gdi_and2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.166500 ;
-    ANTENNAPARTIALSIDEAREA 0.100000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.100000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 1.895 1.580 2.065 1.910 ;
@@ -860,7 +860,7 @@ MACRO splab130__gdi_and2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.232500 ;
-    ANTENNAPARTIALSIDEAREA 0.180000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.180000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.075 0.815 1.245 ;
@@ -944,7 +944,7 @@ MACRO splab130__gdi_or2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.238500 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.035 0.405 1.365 ;
@@ -954,7 +954,7 @@ MACRO splab130__gdi_or2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.265000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.265000 LAYER li1 ;
     ANTENNADIFFAREA 0.193200 ;
     PORT
       LAYER li1 ;
@@ -1045,7 +1045,7 @@ MACRO splab130__xnor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
-    ANTENNAPARTIALSIDEAREA 0.186000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.186000 LAYER li1 ;
     ANTENNADIFFAREA 0.109200 ;
     PORT
       LAYER li1 ;
@@ -1056,7 +1056,7 @@ MACRO splab130__xnor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNAPARTIALSIDEAREA 0.458000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.458000 LAYER li1 ;
     ANTENNADIFFAREA 0.218400 ;
     PORT
       LAYER li1 ;
@@ -1139,7 +1139,7 @@ MACRO splab130__xor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
-    ANTENNAPARTIALSIDEAREA 0.186000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.186000 LAYER li1 ;
     ANTENNADIFFAREA 0.109200 ;
     PORT
       LAYER li1 ;
@@ -1150,7 +1150,7 @@ MACRO splab130__xor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNAPARTIALSIDEAREA 0.458000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.458000 LAYER li1 ;
     ANTENNADIFFAREA 0.218400 ;
     PORT
       LAYER li1 ;
@@ -1233,7 +1233,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1244,7 +1244,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1255,7 +1255,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1266,7 +1266,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1277,7 +1277,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.378000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.085 1.580 0.405 1.910 ;
@@ -1287,7 +1287,7 @@ MACRO splab130__mux4_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 2.845 1.580 3.165 1.910 ;
@@ -1397,7 +1397,7 @@ MACRO splab130__xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.580 1.385 1.910 ;
@@ -1407,7 +1407,7 @@ MACRO splab130__xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1418,7 +1418,7 @@ MACRO splab130__xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.252000 ;
-    ANTENNAPARTIALSIDEAREA 0.130000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.130000 LAYER li1 ;
     PORT
       LAYER li1 ;
         RECT 0.645 3.530 0.965 3.860 ;
@@ -1531,7 +1531,7 @@ MACRO splab130__fa_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
-    ANTENNAPARTIALSIDEAREA 0.290000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.290000 LAYER li1 ;
     ANTENNADIFFAREA 0.117600 ;
     PORT
       LAYER li1 ;
@@ -1542,7 +1542,7 @@ MACRO splab130__fa_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1553,7 +1553,7 @@ MACRO splab130__fa_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.126000 ;
-    ANTENNAPARTIALSIDEAREA 0.454000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.454000 LAYER li1 ;
     ANTENNADIFFAREA 0.235200 ;
     PORT
       LAYER li1 ;
@@ -1690,7 +1690,7 @@ MACRO splab130__diode_2
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.000000 ;
-    ANTENNAPARTIALSIDEAREA 0.580000 LAYER li1 ;
+    ANTENNAPARTIALMETALSIDEAREA 0.580000 LAYER li1 ;
     ANTENNADIFFAREA 0.448500 ;
     PORT
       LAYER li1 ;

@@ -5,7 +5,7 @@ a router sums it over a net to judge the charge a long wire may dump onto gate o
 ANTENNADIFFAREA (outputs, and any pin whose net reaches diffusion: a pass-transistor input, the
 antenna diode's DIODE): the area of the diffusion on the pin's net (drains, sources, the diode),
 the junctions through which that charge drains away.
-ANTENNAPARTIALSIDEAREA ... LAYER li1 (inputs): the side wall (perimeter x the antenna table's li1
+ANTENNAPARTIALMETALSIDEAREA ... LAYER li1 (inputs): the side wall (perimeter x the antenna table's li1
 thickness) of the cell's own li1 on the pin's net, measured on the GDS (verify/antenna.py), so that a
 router adds the li1 inside the cell to the li1 it draws.
 
@@ -55,7 +55,7 @@ def lef_lines(cell, pin: str, areas: dict[str, dict[str, float]], indent: str = 
     if pin in cell.inputs:
         lines.append(f"{indent}ANTENNAGATEAREA {a['gate']:.{DECIMALS}f} ;")
         if sides and pin in sides:
-            lines.append(f"{indent}ANTENNAPARTIALSIDEAREA {sides[pin]:.{DECIMALS}f} LAYER li1 ;")
+            lines.append(f"{indent}ANTENNAPARTIALMETALSIDEAREA {sides[pin]:.{DECIMALS}f} LAYER li1 ;")
     if pin in cell.outputs or a["diff"] > 0:
         lines.append(f"{indent}ANTENNADIFFAREA {a['diff']:.{DECIMALS}f} ;")
     return lines
@@ -74,13 +74,13 @@ def read(text: str, macro: str) -> dict[str, dict[str, float]]:
 
 
 def read_sides(text: str, macro: str) -> dict[str, float]:
-    """pin -> ANTENNAPARTIALSIDEAREA on li1 as one MACRO of a LEF states it."""
+    """pin -> ANTENNAPARTIALMETALSIDEAREA on li1 as one MACRO of a LEF states it."""
     m = re.search(rf"^MACRO {re.escape(macro)}\n(.*?)^END {re.escape(macro)}$", text, re.M | re.S)
     if not m:
         return {}
     out = {}
     for pin, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", m.group(1), re.M | re.S):
-        for v in re.findall(r"ANTENNAPARTIALSIDEAREA ([-+0-9.eE]+) LAYER li1 ;", body):
+        for v in re.findall(r"ANTENNAPARTIALMETALSIDEAREA ([-+0-9.eE]+) LAYER li1 ;", body):
             out[pin] = float(v)
     return out
 
@@ -110,9 +110,9 @@ def check_sides(text: str, cell, gds, top: str | None = None) -> list[str]:
     problems = []
     for pin, v in want.items():
         if pin not in got:
-            problems.append(f"{cell.name} {pin}: no ANTENNAPARTIALSIDEAREA on li1")
+            problems.append(f"{cell.name} {pin}: no ANTENNAPARTIALMETALSIDEAREA on li1")
         elif abs(got[pin] - v) > tol:
-            problems.append(f"{cell.name} {pin}: ANTENNAPARTIALSIDEAREA {got[pin]} in the LEF, {v} measured")
+            problems.append(f"{cell.name} {pin}: ANTENNAPARTIALMETALSIDEAREA {got[pin]} in the LEF, {v} measured")
     return problems
 
 

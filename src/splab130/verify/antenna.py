@@ -74,15 +74,22 @@ def _read(gds: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
         raise InputError(f"{gds}: cannot read GDS ({str(e).splitlines()[0]})") from None
     if not layout.has_cell(cell):
         raise InputError(f"{gds}: no cell named {cell}")
-    return layout, layout.cell(cell)
+    top = layout.cell(cell)
+    top.flatten(True)          # a routed block is hierarchical: its cells' nets join the routing's
+    for c in [layout.cell(i) for i in layout.each_top_cell()]:
+        if c.cell_index() != top.cell_index():
+            c.delete()         # other top cells would make a second top circuit
+    return layout, top
 
 
 def _level_of(kit: str) -> int:
     return antenna_table().layer(kit).level
 
 
-def _extract(layout: kdb.Layout, top: kdb.Cell, max_level: int):
-    """Connectivity through the conductors and cuts of level <= max_level; returns (l2n, layers)."""
+def _extract(layout: kdb.Layout, top: kdb.Cell, max_level: int, texts: dict | None = None):
+    """Connectivity through the conductors and cuts of level <= max_level; returns (l2n, layers).
+    texts: kit layer -> [(gds layer, datatype)] whose texts name the nets (default: the label and
+    pin purposes of li1 to met5)."""
     R = rules()
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     L = {}
@@ -92,13 +99,17 @@ def _extract(layout: kdb.Layout, top: kdb.Cell, max_level: int):
     l2n.register(L["gate"], "gate")
     L["diffnode"] = (L["diff"] - L["poly"]) + L["tap"]
     l2n.register(L["diffnode"], "diffnode")
-    texts = []
-    for kit in ("li1", "met1", "met2", "met3", "met4", "met5"):
-        for purpose in ("label", "pin"):
-            name = LAYERS.get(purpose, {}).get(kit)
-            if name and name in R.tech.gds:
-                t = l2n.make_text_layer(layout.layer(*R.tech.gds[name]), f"{kit}_{purpose}")
-                texts.append((kit, t))
+    if texts is None:
+        texts = {}
+        for kit in ("li1", "met1", "met2", "met3", "met4", "met5"):
+            for purpose in ("label", "pin"):
+                name = LAYERS.get(purpose, {}).get(kit)
+                if name and name in R.tech.gds:
+                    texts.setdefault(kit, []).append(R.tech.gds[name])
+    text_layers = []
+    for kit, pairs in texts.items():
+        for i, pair in enumerate(pairs):
+            text_layers.append((kit, l2n.make_text_layer(layout.layer(*pair), f"{kit}_text{i}")))
     live = [c for c in CONDUCTORS if _level_of(c) <= max_level]
     for c in live + ["gate", "diffnode"]:
         l2n.connect(L[c])
@@ -110,7 +121,7 @@ def _extract(layout: kdb.Layout, top: kdb.Cell, max_level: int):
         for s in sides:
             if s in L and (s in ("diffnode", "poly") or s in live):
                 l2n.connect(L[cut], L[s])
-    for kit, t in texts:
+    for kit, t in text_layers:
         if kit in live:
             l2n.connect(L[kit], t)
     l2n.extract_netlist()
@@ -125,8 +136,10 @@ def _perimeter(region: kdb.Region, dbu: float) -> float:
     return region.merged().perimeter() * dbu
 
 
-def net_ratios(gds: str | Path, cell: str) -> list[NetRatios]:
-    """Every net that reaches a gate, with the ratio of each antenna layer (only layers it uses)."""
+def net_ratios(gds: str | Path, cell: str, texts: dict | None = None) -> list[NetRatios]:
+    """Every net that reaches a gate, with the ratio of each antenna layer (only layers it uses).
+    Pieces of one net that carry the same name (a partial model splits a net) share one entry: the
+    worst piece of each layer. texts: as _extract's."""
     layout, top = _read(Path(gds), cell)
     dbu = layout.dbu
     table = antenna_table()
@@ -134,7 +147,7 @@ def net_ratios(gds: str | Path, cell: str) -> list[NetRatios]:
     levels = sorted({l.level for l in judged})
     nets: dict[str, NetRatios] = {}
     for level in levels:
-        l2n, L = _extract(layout, top, level)
+        l2n, L = _extract(layout, top, level, texts)
         circuit = l2n.netlist().top_circuit()
         if circuit is None:
             continue
@@ -259,7 +272,7 @@ def magic_antenna(gds: str | Path, cell: str, workdir: Path, timeout: float | No
 
 def pin_side_areas(gds: str | Path, cell: str, pins: list[str], layer: str = "li1") -> dict[str, float]:
     """Side area (perimeter x thickness, um2) of `layer` on each labelled pin's net, followed through
-    that layer and the ones below only (what a LEF's ANTENNAPARTIALSIDEAREA states for the cell's own
+    that layer and the ones below only (what a LEF's ANTENNAPARTIALMETALSIDEAREA states for the cell's own
     wiring). A pin whose label is not found gets no entry."""
     layout, top = _read(Path(gds), cell)
     lay = antenna_table().layer(layer)

@@ -54,7 +54,7 @@ drains the charge. Function: DIODE pulled through 100 kohm to VPWR and to VGND r
 0.05 V; pulled to -VDD it stays above -1.0 V (the junction clamps it near -0.7 V); with every port
 on its rail VPWR delivers under 1 uA. The LEF gives DIODE an ANTENNADIFFAREA equal to the diode's
 area; every input of the library also states the side area of the cell's own li1
-(ANTENNAPARTIALSIDEAREA ... LAYER li1), so a router counts the li1 inside the cell.
+(ANTENNAPARTIALMETALSIDEAREA ... LAYER li1), so a router counts the li1 inside the cell.
 
 ### splab130__antinv_1: the route to fix
 `make starter LAB=10` hands it out (`build/starter/lab10/`, `.gds` and `.mag`): 41 sites, an
