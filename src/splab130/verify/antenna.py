@@ -10,7 +10,14 @@ against the tech file's limit: ratio, raised by const + slope x A where diffusio
 a drain) is on the same piece. Thicknesses are the stricter of the document and the kit.
 
 check_antenna() is the project's own computation (KLayout geometry); magic_antenna() runs Magic's
-`antennacheck` on the same GDS, and the report gives both.
+`antennacheck` on the same GDS, and the report gives both. Measured against Magic 8.3 on the
+generated shapes (tests/cases/antenna_shapes.py): without diffusion on the net the two give the same
+ratio to 0.01 (Magic too adds each cut's area to the metal it lands on), so they agree one grid step
+each side of every limit. With a diode on the net Magic's limit is laxer than the tech file's
+formula: with 0.4489 um2 of diode on an li1 piece it reported its li1 limit reached only at a ratio
+of about 1100, where the formula gives 75 + 450 x 0.4489 = 277. This check keeps the formula (the
+stricter; OpenROAD's limits on the block are the same figures, pnr/antenna_cross.py) and fails
+such a net whatever Magic says; a pass needs both.
 """
 from __future__ import annotations
 
@@ -146,16 +153,22 @@ def net_ratios(gds: str | Path, cell: str, texts: dict | None = None) -> list[Ne
     judged = [l for l in table.layers if l.kit in CONDUCTORS or l.kit in CUTS]
     levels = sorted({l.level for l in judged})
     nets: dict[str, NetRatios] = {}
-    for level in levels:
+    named: dict[tuple, str] = {}       # gate box -> the name its net has where it is joined highest
+    for level in reversed(levels):     # highest first: a lower piece takes the name of its whole net
         l2n, L = _extract(layout, top, level, texts)
         circuit = l2n.netlist().top_circuit()
         if circuit is None:
             continue
         for net in circuit.each_net():
-            gate = _area(l2n.shapes_of_net(net, L["gate"], True), dbu)
+            gates = l2n.shapes_of_net(net, L["gate"], True)
+            gate = _area(gates, dbu)
             if gate <= 0:
                 continue
-            key = _net_key(l2n, net, L, dbu)
+            boxes = [tuple(p.bbox().to_s() for _ in [0]) for p in gates.merged().each()]
+            if net.name:
+                for b in boxes:
+                    named.setdefault(b, net.name)
+            key = net.name or next((named[b] for b in boxes if b in named), None) or _net_key(l2n, net, L, dbu)
             diff = _area(l2n.shapes_of_net(net, L["diffnode"], True), dbu)
             entry = nets.setdefault(key, NetRatios(key))
             for lay in (l for l in judged if l.level == level):
