@@ -33,7 +33,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 7 | mux4_1 (double height) | TG mux4 |
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
 | 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
-| 10 | diode_2 | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5) and the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA |
+| 10 | diode_2, antinv_1 (exercise) | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5), and a handed-out inverter reached by a long li1 and met1 route whose antenna ratios fail (thicknesses from the rule-criteria document: LiThick, Met1Thick), fixed with a diode, a jump to met1 and a shorter li1 run; scored per layer by the project's check and Magic's antennacheck |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
 
 ## Entry points
@@ -44,7 +44,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | `make grade LAB=n SUB=dir` | grade a submission folder (one GDS or .mag per cell; rules in `labs/HANDIN.md`); without SUB, or with `SUB=labs/labN/reference`, the lab's reference cells |
 | `make starter LAB=n` | the empty frames of a lab's cells, as GDS and Magic .mag, into `build/starter/` |
 | `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
-| `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules |
+| `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules; `reports/antenna_rules.md`: the antenna rules (tech file) beside the document's thicknesses, and the one used |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
 | `make bench` | how long each step takes |
 | `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`), printed at the end of every test run |
@@ -58,12 +58,12 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 
 | stage (tests) | what must hold |
 |---|---|
-| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit; the table follows an altered tech file; bad files give one line |
-| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout |
+| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit; the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
+| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit |
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
-| OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas); a cut net, a swapped netlist and gate areas stated too small are caught |
+| OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
 
 ## Where things are

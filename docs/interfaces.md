@@ -29,6 +29,8 @@ follows = "Y"                     # the output whose logic value the node carrie
 # lab 11's hv row: row = "hv" (template [hv]: its height, SITE and tap; out of the 1.8 V block and
 # views), [vdd] = { tt = 3.3, ss = 3.0 } (the benches' supply instead of the corner's), and "x" in
 # a [truth] output column for a state that is not judged (a switch that is open)
+# a lab's exercise layout (lab 10's antinv_1): exercise = true (out of the views, datasheet and
+# block), [route] its route sizes; its family's STARTERS table draws the handed-out variant
 ```
 Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodies are on VPB,
 nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.
@@ -46,6 +48,13 @@ nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row
 
 ## Checks: `splab130.verify`
 `check_cell(gds, cell, data, workdir, checks=None, jobs=4) -> list[CheckResult]` in `verify/runner.py`.
-Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor.
+Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor; run only when
+named: antenna_li1, antenna_met1 (lab 10: one layer's antenna ratio by the project's check and by
+Magic's antennacheck).
+`verify/antenna.py: check_antenna(gds, cell, magic=False) -> CheckResult` (every net reaching a gate,
+each layer's partial ratio against the tech file's limit with the diode term; `data["nets"]`),
+`net_ratios(gds, cell)`, `pin_side_areas(gds, cell, pins)` (the LEF's li1 ANTENNAPARTIALMETALSIDEAREA).
+Antenna rules: `rules/antenna_table.py: antenna_table()` (tech file `antenna`/`height` lines and the
+document's thicknesses, tied in `rules/antenna_rules.toml`).
 `verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
 `verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
