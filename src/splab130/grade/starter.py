@@ -118,12 +118,11 @@ def build_starter(lab: Lab, out: Path, jobs: int = 4) -> list[dict]:
 def exercise(cell: str, gds: Path) -> bool:
     """A cell whose family draws a starter of its own (lab 10's antinv_1: the layout to fix) gets
     that drawing instead of the empty frame; True when it was written."""
-    import importlib
     from ..cells.backends import gdstk_backend
+    from ..cells.build import family_module
     from ..cells.library import load
     data = load(cell)
-    family = importlib.import_module(f"splab130.cells.{data.family}")
-    make = getattr(family, "STARTERS", {}).get(data.short)
+    make = getattr(family_module(data.family), "STARTERS", {}).get(data.short)
     if make is None:
         return False
     gdstk_backend.render(make(data), gds)
