@@ -322,3 +322,16 @@ def test_handout_figures_are_the_measured_ones(lab10_rows):
     r0 = f"{lab10_rows[0]['li1'][0]:.1f} / "
     edited = handout.replace(r0, "70.0 / ", 1)
     assert edited != handout and lab10_report.handout_section(edited) != lab10_report.text(lab10_rows)
+
+
+def test_altered_side_area_in_the_lef_is_caught(built_lef, tmp_path):
+    """Twin: inv_1's ANTENNAPARTIALMETALSIDEAREA doubled in a copy of the LEF."""
+    text, cells = built_lef
+    inv = next(c for c in cells if c.short == "inv_1")
+    gds = tmp_path / f"{inv.name}.gds"
+    gdstk_backend.render(plan_of(inv), gds)
+    start = text.index("MACRO splab130__inv_1\n")
+    m = re.compile(r"ANTENNAPARTIALMETALSIDEAREA ([0-9.]+) LAYER li1 ;").search(text, start)
+    damaged = text[:m.start()] + f"ANTENNAPARTIALMETALSIDEAREA {2 * float(m.group(1)):.6f} LAYER li1 ;" + text[m.end():]
+    problems = antenna.check_sides(damaged, inv, gds)
+    assert problems and all("splab130__inv_1 A: ANTENNAPARTIALMETALSIDEAREA" in p for p in problems), problems
