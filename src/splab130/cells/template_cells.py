@@ -288,6 +288,169 @@ def conb_1(data) -> CellPlan:
     return plan
 
 
+# ------------------------------------------------------------------------------ lab 13: drive strengths
+# The drive set reuses lab 1's frame and helpers: devices stay at most the frame's band widths
+# (nfet 0.65, pfet 1.00), so drive comes from fingers. Columns sit on a 2*cg pitch: a licon column
+# between every pair of gates, except the series nodes of the static gates (no contact there).
+def _centred_cols(plan: CellPlan, g: Geometry, n: int) -> list[float]:
+    """n licon columns on the 2*cg pitch, centred in the cell."""
+    cx = plan.width / 2
+    return [snap(cx + (k - (n - 1) / 2) * 2 * g.cg) for k in range(n)]
+
+
+def _strips(d: Draw, g: Geometry, cols: list[float], n0: float, n1: float, p0: float, p1: float) -> None:
+    """One strip per device type from the first to the last column (outer columns: licon_in_diff past them)."""
+    m, e = g.R.licon_size / 2, g.R.licon_in_diff
+    if cols[0] - m - e < g.diff_edge - 1e-6 or cols[-1] + m + e > d.plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{d.plan.name}: strips do not fit {round(d.plan.width / g.site)} sites")
+    for y0, y1 in ((n0, n1), (p0, p1)):
+        d.strip(cols[0] - m - e, cols[-1] + m + e, y0, y1)
+
+
+def _rail_column(d: Draw, g: Geometry, x: float, n0: float, n1: float, p0: float, p1: float,
+                 gap: Box | None, outer: bool) -> None:
+    """A source column into both rails; it stops a li space short of `gap` (li1 in the band above it)."""
+    ls, kw = g.R.li_space, dict(outer=outer, li_wide=outer)
+    d.sd_contact(x, n0, n1, None, gap.y0 - ls if gap else None, li_to=(-g.li_rail_half, None), **kw)
+    d.sd_contact(x, p0, p1, gap.y1 + ls if gap else None, None, li_to=(None, d.plan.height + g.li_rail_half), **kw)
+
+
+def _out_column(d: Draw, g: Geometry, x: float, n0: float, n1: float, p0: float, p1: float,
+                outer: bool = False) -> Box:
+    """A drain column of both strips joined in li1 across the band (an inverter output)."""
+    yn = d.sd_contact(x, n0, n1, g.li_lo, None, outer=outer)
+    yp = d.sd_contact(x, p0, p1, None, g.li_hi, outer=outer)
+    return d.li_col(x, yn.y0, yp.y1)
+
+
+def _band_row(d: Draw, g: Geometry, x0: float, x1: float) -> Box:
+    """A minimum-width li1 row in the band at contact_y from column x0 to column x1 (joins outputs)."""
+    h = g.R.li_width / 2
+    return d.li(x0 - h, g.contact_y - h, x1 + h, g.contact_y + h)
+
+
+def _fingers(data, key: str) -> int:
+    return int(data.devices[key].get("fingers", 1))
+
+
+def inv_n(data) -> CellPlan:
+    """Y | A | VGND/VPWR | ... : `fingers` fingers per device on one strip each, alternate columns
+    rails and outputs; A's contact over the left rail column (as inv_2), one poly bar joining the
+    gates, the output columns joined by a li1 row in the band (the rail columns stop short of it)."""
+    nf = _fingers(data, "nfet")
+    if nf != _fingers(data, "pfet") or nf % 2:
+        raise ValueError(f"{data.name}: inv_n draws an even number of fingers, the same for both devices")
+    plan, _ = _new(data, data.max_sites or _sites(data))
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    n0, n1, p0, p1 = _bands(g, plan.name, _w(data, "nfet"), _w(data, "pfet"))
+    m, ls = R.licon_size / 2, R.li_space
+    cols = _centred_cols(plan, g, nf + 1)
+    _strips(d, g, cols, n0, n1, p0, p1)
+    gates = [c + g.cg for c in cols[:-1]]
+    xa = max(cols[0], g.npc_edge)
+    pad, ali = d.poly_contact(xa, g.contact_y, li_wide=False)
+    d.poly(pad.x0, g.contact_y - m, gates[-1] + R.poly_width / 2, g.contact_y + m)
+    for k, xg in enumerate(gates):
+        s, dr = ("VGND", "Y") if k % 2 == 0 else ("Y", "VGND")
+        d.gate(f"N{k}", "nfet", xg, n0, n1, dr, "A", s)
+        d.gate(f"P{k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "A", s.replace("VGND", "VPWR"), cap_lo=n1)
+    row = _band_row(d, g, cols[1], cols[-2])
+    for k, x in enumerate(cols):
+        if k % 2:
+            y = _out_column(d, g, x, n0, n1, p0, p1)
+        else:
+            _rail_column(d, g, x, n0, n1, p0, p1, ali if k == 0 else row, outer=k in (0, len(cols) - 1))
+    d.pin("Y", y, "output")
+    d.pin("A", d.li(g.li_edge, ali.y0, ali.x1, ali.y1), "input")
+    return plan
+
+
+def _sites(data) -> int:
+    """The kit neighbour's width in sites (the width a lab-13 cell is held to)."""
+    from .report import kit_sizes
+    from ..rules import rules
+    return round(kit_sizes()[data.nearest_kit][0] / rules().template["row"]["site_width"])
+
+
+def buffer(data) -> CellPlan:
+    """Input inverter A -> n1 (one or two fingers), output inverter n1 -> X (fingers_out), on one
+    strip per device type; the output stage starts on the input stage's last rail column.
+
+    One input finger: n1 | A | rail | B | X | B | rail ... (buf_2's arrangement, A's contact over
+    the n1 column, n1's two drains joined in met1). Two: rail | A | n1 | A | rail | B | X ..., n1
+    crossing the band in li1 beside A's contact. The output gates' contact sits right of the last
+    output column; n1 reaches it by buf_2's met1 C. The output columns are joined by a li1 row in
+    the band, which the rail columns under it stop short of.
+    """
+    plan, _ = _new(data, data.max_sites or _sites(data))
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    m, ls = R.licon_size / 2, R.li_space
+    wn, wp = _w(data, "nfet"), _w(data, "pfet")
+    if abs(wn - _w(data, "nfet_out")) > 1e-6 or abs(wp - _w(data, "pfet_out")) > 1e-6:
+        raise ValueError(f"{plan.name}: input and output devices share one strip per type and need one width")
+    fi, fo = _fingers(data, "nfet"), _fingers(data, "nfet_out")
+    if fi not in (1, 2) or fi != _fingers(data, "pfet") or fo != _fingers(data, "pfet_out"):
+        raise ValueError(f"{plan.name}: buffer draws one or two input fingers, the same for both devices")
+    n0, n1, p0, p1 = _bands(g, plan.name, wn, wp)
+    c0 = snap(max(g.diff_edge + R.licon_in_diff_1dir + m, g.npc_edge))
+    cols = [snap(c0 + 2 * k * g.cg) for k in range(fi + fo + 1)]
+    out_x = [cols[fi + k] for k in range(1, fo + 1, 2)]
+    # the output gates' contact: a li space right of the last output column's li1
+    xb = snap(max(out_x[-1] + m + ls + m, cols[-1] - g.cg if fo % 2 == 0 else 0.0))
+    if xb > plan.width - g.npc_edge + 1e-6:
+        raise ValueError(f"{plan.name}: no room for the n1 contact right of the last output column")
+    # an output column at the end (one output finger) takes licon_in_diff_1dir sideways, so its
+    # drain keeps two cuts under li_lo's bound
+    x_last = fo % 2 == 1
+    right = cols[-1] + m + (R.licon_in_diff_1dir if x_last else R.licon_in_diff)
+    if right > plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{plan.name}: strips do not fit {round(plan.width / g.site)} sites")
+    left = R.licon_in_diff_1dir if fi == 1 else R.licon_in_diff
+    for y0, y1 in ((n0, n1), (p0, p1)):
+        d.strip(cols[0] - m - left, right, y0, y1)
+    ya = g.contact_y
+    gin = [cols[k] + g.cg for k in range(fi)]
+    gout = [cols[fi + k] + g.cg for k in range(fo)]
+    apad, ali = d.poly_contact(c0, ya, li_wide=(fi == 1))
+    if fi == 2:
+        d.poly(apad.x0, ya - m, gin[-1] + R.poly_width / 2, ya + m)   # bar joining both A gates
+    bpad, bli = d.poly_contact(xb, ya, li_wide=False, pad_wide=True)
+    d.poly(gout[0] - R.poly_width / 2, ya - m, max(bpad.x0 + R.poly_width, gout[-1] + R.poly_width / 2), ya + m)
+    for k, xg in enumerate(gin):
+        # fi == 1: n1 | A | rail; fi == 2: rail | A | n1 | A | rail
+        s, dr = ("n1", "VGND") if fi == 1 else (("VGND", "n1") if k == 0 else ("n1", "VGND"))
+        d.gate(f"N{k}", "nfet", xg, n0, n1, dr, "A", s)
+        d.gate(f"P{k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "A", s.replace("VGND", "VPWR"), cap_lo=n1)
+    for k, xg in enumerate(gout):
+        s, dr = ("VGND", "X") if k % 2 == 0 else ("X", "VGND")
+        d.gate(f"N{fi + k}", "nfet", xg, n0, n1, dr, "n1", s)
+        d.gate(f"P{fi + k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "n1", s.replace("VGND", "VPWR"), cap_lo=n1)
+    row = _band_row(d, g, out_x[0], out_x[-1]) if len(out_x) > 1 else None
+    if fi == 1:
+        nn = d.sd_contact(c0, n0, n1, g.li_lo, ali.y0 - ls, li_wide=True)   # two cuts under A
+        np_ = d.sd_contact(c0, p0, p1, ali.y1 + ls, g.li_hi)
+    else:
+        _rail_column(d, g, cols[0], n0, n1, p0, p1, ali, outer=True)
+        nn = d.sd_contact(cols[1], n0, n1, g.li_lo, None)
+        np_ = d.sd_contact(cols[1], p0, p1, None, g.li_hi)
+        d.li_col(cols[1], nn.y0, np_.y1)
+    for k in range(fi, len(cols)):
+        x = cols[k]
+        if x in out_x:
+            y = _out_column(d, g, x, n0, n1, p0, p1)
+        elif k == len(cols) - 1:
+            _rail_column(d, g, x, n0, n1, p0, p1, bli, outer=True)
+        else:
+            under = row if row and out_x[0] < x < out_x[-1] else None
+            _rail_column(d, g, x, n0, n1, p0, p1, under, outer=False)
+    d.pin("X", row if row else y, "output")
+    d.pin("A", d.li(g.li_edge, ali.y0, ali.x1, ali.y1), "input")
+    _n1_met1(d, g, nn, np_, bli, ali)
+    return plan
+
+
 CELLS = {
     "tap": tap,
     "fill_1": lambda data: fill(data, 1),
@@ -296,6 +459,14 @@ CELLS = {
     "inv_2": inv_2,
     "buf_2": buf_2,
     "conb_1": conb_1,
+    # lab 13: drive strengths
+    "fill_4": lambda data: fill(data, 4),
+    "fill_8": lambda data: fill(data, 8),
+    "inv_4": inv_n,
+    "buf_1": buffer,
+    "buf_4": buffer,
+    "buf_8": buffer,
+    "clkbuf_4": buffer,
 }
 
 

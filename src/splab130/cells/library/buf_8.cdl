@@ -1,0 +1,27 @@
+* splab130__buf_8: X = A; input inverter A -> n1 (2 finger(s)), output inverter n1 -> X (8 finger(s))
+* Hand-written schematic: LVS compares the extracted layout against this file. Bodies: nfet on VNB, pfet on VPB.
+.SUBCKT splab130__buf_8 A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+* input stage
+XN0 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP0 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+* output stage
+XN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP3 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP4 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN5 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP5 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN6 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP6 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN7 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP7 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN8 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP8 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XN9 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XP9 X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ENDS

@@ -1,0 +1,5 @@
+* splab130__fill_4: filler, no devices.
+* Hand-written schematic: LVS compares the extracted layout against this file.
+.SUBCKT splab130__fill_4 VGND VNB VPB VPWR
+*.PININFO VGND:I VNB:I VPB:I VPWR:I
+.ENDS
