@@ -451,6 +451,62 @@ def buffer(data) -> CellPlan:
     return plan
 
 
+def _static2(data, series: str) -> CellPlan:
+    """nand2_1 (series = "nfet") and nor2_1 (series = "pfet") in three sites, like inv_2's columns.
+
+    Series strip: rail | A | s1 | B | Y (s1 has no contact); parallel strip: rail | A | Y | B | rail.
+    A's contact sits over the left columns, B's over the right ones (both rail columns there stop
+    short of them, as inv_2's). Y leaves the parallel strip's middle column across the band between
+    the two contacts and turns along the series strip's far edge (over s1, which has no contact)
+    to the series strip's Y column.
+    """
+    plan, _ = _new(data, data.max_sites or _sites(data))
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    n0, n1, p0, p1 = _bands(g, plan.name, _w(data, "nfet"), _w(data, "pfet"))
+    ls = R.li_space
+    cols = _centred_cols(plan, g, 3)
+    _strips(d, g, cols, n0, n1, p0, p1)
+    gates = [c + g.cg for c in cols[:-1]]
+    ya = g.contact_y
+    _, ali = d.poly_contact(max(cols[0], g.npc_edge), ya, li_wide=False)
+    _, bli = d.poly_contact(min(cols[-1], plan.width - g.npc_edge), ya, li_wide=False)
+    rail = {"nfet": "VGND", "pfet": "VPWR"}
+    par = "pfet" if series == "nfet" else "nfet"
+    # series strip: rail -A- s1 -B- Y
+    for k, (xg, inp) in enumerate(zip(gates, ("A", "B"))):
+        s_, d_ = (rail[series], "s1") if k == 0 else ("s1", "Y")
+        d.gate(f"{series[0].upper()}{k}", series, xg, *((n0, n1) if series == "nfet" else (p0, p1)), d_, inp, s_,
+               **({} if series == "nfet" else {"cap_lo": n1}))
+    # parallel strip: rail -A- Y -B- rail
+    for k, (xg, inp) in enumerate(zip(gates, ("A", "B"))):
+        s_, d_ = (rail[par], "Y") if k == 0 else ("Y", rail[par])
+        d.gate(f"{par[0].upper()}{k}", par, xg, *((n0, n1) if par == "nfet" else (p0, p1)), d_, inp, s_,
+               **({} if par == "nfet" else {"cap_lo": n1}))
+    lw = dict(outer=True, li_wide=True)
+    gnd, vdd = (-g.li_rail_half, None), (None, plan.height + g.li_rail_half)
+    # left columns: rails on both strips, stopping short of A
+    d.sd_contact(cols[0], n0, n1, None, ali.y0 - ls, li_to=gnd, **lw)
+    d.sd_contact(cols[0], p0, p1, ali.y1 + ls, None, li_to=vdd, **lw)
+    h = R.li_width / 2
+    if series == "nfet":
+        d.sd_contact(cols[-1], p0, p1, bli.y1 + ls, None, li_to=vdd, **lw)
+        yp = d.sd_contact(cols[1], p0, p1, None, g.li_hi)
+        yn = d.sd_contact(cols[-1], n0, n1, g.li_lo, bli.y0 - ls, **lw)
+        y = d.li_col(cols[1], g.li_lo, yp.y1)
+        d.li(cols[1] - h, g.li_lo, yn.x1, g.li_lo + R.li_width)
+    else:
+        d.sd_contact(cols[-1], n0, n1, None, bli.y0 - ls, li_to=gnd, **lw)
+        yn = d.sd_contact(cols[1], n0, n1, g.li_lo, None)
+        yp = d.sd_contact(cols[-1], p0, p1, bli.y1 + ls, g.li_hi, **lw)
+        y = d.li_col(cols[1], yn.y0, g.li_hi)
+        d.li(cols[1] - h, g.li_hi - R.li_width, yp.x1, g.li_hi)
+    d.pin("Y", y, "output")
+    d.pin("A", d.li(g.li_edge, ali.y0, ali.x1, ali.y1), "input")
+    d.pin("B", d.li(bli.x0, bli.y0, plan.width - g.li_edge, bli.y1), "input")
+    return plan
+
+
 CELLS = {
     "tap": tap,
     "fill_1": lambda data: fill(data, 1),
@@ -467,6 +523,8 @@ CELLS = {
     "buf_4": buffer,
     "buf_8": buffer,
     "clkbuf_4": buffer,
+    "nand2_1": lambda data: _static2(data, "nfet"),
+    "nor2_1": lambda data: _static2(data, "pfet"),
 }
 
 
