@@ -1,4 +1,4 @@
-"""The stated function of every logic cell of labs 2 to 9, written out independently of the cell
+"""The stated function of every logic cell of labs 2 to 13, written out independently of the cell
 data (the truth tables in src/splab130/cells/library/ are checked against these). A cell with
 several outputs returns them as a tuple, in the order of its data's outputs."""
 FUNCTION = {
@@ -16,4 +16,14 @@ FUNCTION = {
     "fa_1": lambda A, B, CIN: ((A & B) | (CIN & (A ^ B)), A ^ B ^ CIN),
     # lab 11's switch: Z follows A while EN; open ("x", not judged) while not
     "hv_tg_1": lambda A, EN: A if EN else "x",
+    # lab 13's drive set
+    "inv_4": lambda A: 1 - A,
+    "buf_1": lambda A: A,
+    "buf_4": lambda A: A,
+    "buf_8": lambda A: A,
+    "clkbuf_4": lambda A: A,
+    "nand2_1": lambda A, B: 1 - (A & B),
+    "nor2_1": lambda A, B: 1 - (A | B),
+    "a21oi_1": lambda A1, A2, B1: 1 - ((A1 & A2) | B1),
+    "o21ai_1": lambda A1, A2, B1: 1 - ((A1 | A2) & B1),
 }

@@ -507,6 +507,128 @@ def _static2(data, series: str) -> CellPlan:
     return plan
 
 
+def _aoi21(data, series: str) -> CellPlan:
+    """a21oi_1 (series = "nfet") and o21ai_1 (series = "pfet") in four sites.
+
+    Series strip: rail | A1 | s1 | A2 | Y | B1 | rail (s1 has no contact); the other strip:
+    n2 | A1 | rail | A2 | n2 | B1 | Y. One row of poly contacts in the band: A1 over the left
+    columns, A2 on its gate, B1 over the right columns; their npc is one piece (three contacts on
+    the 2*cg gate pitch leave less than an npc space between their own npc).
+    The band is full, so A2's li1 turns onto a leg over s1 (where a router reaches it), and n2 and Y
+    are joined in met1: n2 by a bar over the other strip (as buf_2's n1), Y by an L from its drain on
+    the series strip to its drain on the other one, kept a met1 space from the router pads of A2
+    (on the leg) and B1.
+
+    Two drain columns sit side by side on the nfet strip of o21ai (n2, Y) and the right one is under
+    B1's contact: the left one takes wide li1 (two cuts under A2), the right one narrow li1 with
+    the strip running licon_in_diff_1dir past it, and the contact row sits as high as the pfet strip
+    lets it (o21ai's pfets are 0.98 um for that), which leaves two cuts under B1's wide li1. There,
+    the L passes below B1's contact, so B1's li1 rises over the right pfet column (whose cuts start
+    above it) to give the router room above the L.
+    """
+    plan, _ = _new(data, data.max_sites or _sites(data))
+    g = logic_frame(plan)
+    d, R = Draw(plan, g), g.R
+    n0, n1, p0, p1 = _bands(g, plan.name, _w(data, "nfet"), _w(data, "pfet"))
+    ls, lw, s, m = R.li_space, R.li_width, R.mcon_size, R.licon_size / 2
+    ey, ex = R.met1_over_mcon, R.met1_over_mcon_1dir
+    cols = _centred_cols(plan, g, 4)
+    x0, x1 = cols[0] - m - R.licon_in_diff, cols[-1] + m + R.licon_in_diff_1dir
+    if x0 < g.diff_edge - 1e-6 or x1 > plan.width - g.diff_edge + 1e-6:
+        raise ValueError(f"{plan.name}: strips do not fit {round(plan.width / g.site)} sites")
+    for y0, y1 in ((n0, n1), (p0, p1)):
+        d.strip(x0, x1, y0, y1)
+    gates = [c + g.cg for c in cols[:-1]]
+    ya = snap(p0 - R.polycont_to_pdiff - m)          # the contact row as high as the pfets allow
+    if ya < g.contact_y - 1e-6:
+        raise ValueError(f"{plan.name}: pfet {p1 - p0} too wide for the contact row")
+    _, a1 = d.poly_contact(max(cols[0], g.npc_edge), ya, li_wide=False)
+    # A2's and B1's li1 one cut high (wide): the drains under them keep two cuts
+    _, a2 = d.poly_contact(gates[1], ya, li_wide=True, pad_wide=False)
+    _, b1 = d.poly_contact(min(cols[-1], plan.width - g.npc_edge), ya, li_wide=True)
+    n = R.npc_over_licon
+    d.add("npc", a1.x0 - n, ya - m - n, b1.x1 - R.li_over_licon_1dir + n, ya + m + n)
+    par = "pfet" if series == "nfet" else "nfet"
+    rail = {"nfet": "VGND", "pfet": "VPWR"}
+    band = {"nfet": (n0, n1), "pfet": (p0, p1)}
+    cap = {"nfet": {}, "pfet": {"cap_lo": n1}}
+    for k, (xg, inp) in enumerate(zip(gates, ("A1", "A2", "B1"))):
+        ss, sd = [(rail[series], "s1"), ("s1", "Y"), ("Y", rail[series])][k]
+        d.gate(f"{series[0].upper()}{k}", series, xg, *band[series], sd, inp, ss, **cap[series])
+        ps, pd = [("n2", rail[par]), (rail[par], "n2"), ("n2", "Y")][k]
+        d.gate(f"{par[0].upper()}{k}", par, xg, *band[par], pd, inp, ps, **cap[par])
+    # li1 of the columns stops a li space short of the contacts' li1: under / over A1, A2, B1
+    lo1, hi1 = a1.y0 - ls, a1.y1 + ls
+    lo2, hi2 = a2.y0 - ls, a2.y1 + ls
+    lo3, hi3 = b1.y0 - ls, b1.y1 + ls
+    gnd, vdd = (-g.li_rail_half, None), (None, plan.height + g.li_rail_half)
+    wide = dict(li_wide=True)
+    # A2: the contact's li1 runs left onto a leg over s1 (column 1 of the series strip)
+    leg_x0, leg_x1 = cols[1] - lw / 2, cols[1] + lw / 2
+    d.li(leg_x0, a2.y0, a2.x1, a2.y1)
+    if series == "nfet":
+        leg = d.li(leg_x0, g.li_lo, leg_x1, a2.y1)
+    else:
+        leg = d.li(leg_x0, a2.y0, leg_x1, g.li_hi)
+    h = s / 2
+    if series == "nfet":
+        # nfet: VGND | A1 | s1 | A2 | Y | B1 | VGND
+        d.sd_contact(cols[0], n0, n1, None, lo1, li_to=gnd, outer=True, li_wide=True)
+        d.sd_contact(cols[3], n0, n1, None, lo3, li_to=gnd)
+        yn = d.sd_contact(cols[2], n0, n1, g.li_lo, lo2, **wide)
+        # pfet: n2 | A1 | VPWR | A2 | n2 | B1 | Y
+        d.sd_contact(cols[1], p0, p1, hi2, None, li_to=vdd)
+        n2a = d.sd_contact(cols[0], p0, p1, hi1, g.li_hi, outer=True, li_wide=True)
+        n2b = d.sd_contact(cols[2], p0, p1, hi2, g.li_hi)
+        yp = d.sd_contact(cols[3], p0, p1, hi3, g.li_hi, **wide)
+        yb = snap(plan.height - g.rail_half - g.met1_space - ey - s)     # n2's bar, under VPWR
+        # Y: up column 2 from the nfet drain, then right at the pfet drain's foot (a met1 space
+        # above a router pad on B1)
+        yl = yn.y1 - s
+        yu = max(yp.y0, snap(b1.cy + h + ey + g.met1_space + ey))
+        d.add("mcon", cols[2] - h, yl, cols[2] + h, yl + s)
+        d.add("mcon", cols[3] - h, yu, cols[3] + h, yu + s)
+        d.add("met1", cols[2] - h - ey, yl - ex, cols[2] + h + ey, yu + s + ey)
+        d.add("met1", cols[2] - h - ey, yu - ey, cols[3] + h + ex, yu + s + ey)
+        b1_pin = d.li(b1.x0, b1.y0, plan.width - g.li_edge, b1.y1)
+        n2_ends = (ex, ex)
+    else:
+        # nfet: n2 | A1 | VGND | A2 | n2 | B1 | Y
+        d.sd_contact(cols[1], n0, n1, None, lo2, li_to=gnd)
+        n2a = d.sd_contact(cols[0], n0, n1, g.li_lo, lo1, outer=True, li_wide=True)
+        n2b = d.sd_contact(cols[2], n0, n1, g.li_lo, lo2, **wide)
+        yn = d.sd_contact(cols[3], n0, n1, g.li_lo, lo3)
+        # n2's bar over the nfets, a met1 space above VGND; its right cut is enclosed by the larger
+        # value up and down (met1.5) so the bar ends short of Y's pad on column 3
+        yb = snap(g.rail_half + g.met1_space + ex)
+        # Y: down column 2 from the pfet drain to a met1 space above n2's bar, then right and
+        # down onto the nfet drain's top (clear of the bar sideways)
+        y_lo = snap(yb + s + ex + g.met1_space + ey)
+        yl = yn.y1 - s
+        b1_pin = d.li(b1.cx - lw / 2, b1.y0, b1.cx + lw / 2, snap(y_lo + s + ey + g.met1_space + s + 2 * ey))
+        # pfet: VPWR | A1 | s1 | A2 | Y | B1 | VPWR
+        d.sd_contact(cols[0], p0, p1, hi1, None, li_to=vdd, outer=True, li_wide=True)
+        d.sd_contact(cols[3], p0, p1, b1_pin.y1 + ls, None, li_to=vdd, **wide)
+        yp = d.sd_contact(cols[2], p0, p1, hi2, g.li_hi)
+        yu = yp.y0
+        d.add("mcon", cols[2] - h, yu, cols[2] + h, yu + s)
+        d.add("mcon", cols[3] - h, yl, cols[3] + h, yl + s)
+        d.add("met1", cols[2] - h - ey, y_lo - ey, cols[2] + h + ey, yu + s + ex)
+        d.add("met1", cols[2] - h - ey, y_lo - ey, cols[3] + h + ex, y_lo + s + ey)
+        d.add("met1", cols[3] - h - ex, yl - ey, cols[3] + h + ex, y_lo + s + ey)
+        n2_ends = (ex, ey)
+        d.add("met1", cols[2] - h - ey, yb - ex, cols[2] + h + ey, yb + s + ex)
+    # n2: a bar over the other strip joining its two drains
+    for b in (n2a, n2b):
+        d.add("mcon", b.cx - h, yb, b.cx + h, yb + s)
+    d.add("met1", n2a.cx - h - n2_ends[0], yb - ey, n2b.cx + h + n2_ends[1], yb + s + ey)
+    d.pin("Y", yp, "output")
+    d.pin("A1", d.li(g.li_edge, a1.y0, a1.x1, a1.y1), "input")
+    d.pin("A2", leg, "input")
+    d.pin("B1", b1_pin, "input")
+    return plan
+
+
 CELLS = {
     "tap": tap,
     "fill_1": lambda data: fill(data, 1),
@@ -525,6 +647,8 @@ CELLS = {
     "clkbuf_4": buffer,
     "nand2_1": lambda data: _static2(data, "nfet"),
     "nor2_1": lambda data: _static2(data, "pfet"),
+    "a21oi_1": lambda data: _aoi21(data, "nfet"),
+    "o21ai_1": lambda data: _aoi21(data, "pfet"),
 }
 
 

@@ -1,0 +1,12 @@
+* splab130__o21ai_1: Y = !((A1 | A2) & B1)
+* pull-up: A1, A2 in series (A1 at VPWR) parallel with B1; pull-down: A1 || A2 from VGND to n2, then B1 to Y
+* Hand-written schematic: LVS compares the extracted layout against this file. Bodies: nfet on VNB, pfet on VPB.
+.SUBCKT splab130__o21ai_1 A1 A2 B1 VGND VNB VPB VPWR Y
+*.PININFO A1:I A2:I B1:I VGND:I VNB:I VPB:I VPWR:I Y:O
+XP0 s1 A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.98 l=0.15
+XP1 Y A2 s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.98 l=0.15
+XP2 Y B1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.98 l=0.15
+XN0 n2 A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN1 n2 A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XN2 Y B1 n2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ENDS
