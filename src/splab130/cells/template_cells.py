@@ -10,6 +10,7 @@ pfet strips on the top of the pfet band (pdiff_hi), inputs are poly contacts in 
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 
 from .frame import Draw, Geometry, box, fill_frame, logic_frame, snap, snap_up, tap_frame
@@ -436,6 +437,9 @@ def buffer(data) -> CellPlan:
         nn = d.sd_contact(cols[1], n0, n1, g.li_lo, None)
         np_ = d.sd_contact(cols[1], p0, p1, None, g.li_hi)
         d.li_col(cols[1], nn.y0, np_.y1)
+        # n1 crosses the band in li1: its nfet-side cut for the met1 C sits as low as the VGND rail
+        # lets it, so the bar stays clear of a router pad on X's li1 row in the band
+        nn = dataclasses.replace(nn, y1=snap(g.rail_half + g.met1_space + R.met1_over_mcon + R.mcon_size))
     for k in range(fi, len(cols)):
         x = cols[k]
         if x in out_x:
