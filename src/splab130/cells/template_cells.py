@@ -391,9 +391,12 @@ def buffer(data) -> CellPlan:
     wn, wp = _w(data, "nfet"), _w(data, "pfet")
     if abs(wn - _w(data, "nfet_out")) > 1e-6 or abs(wp - _w(data, "pfet_out")) > 1e-6:
         raise ValueError(f"{plan.name}: input and output devices share one strip per type and need one width")
-    fi, fo = _fingers(data, "nfet"), _fingers(data, "nfet_out")
-    if fi not in (1, 2) or fi != _fingers(data, "pfet") or fo != _fingers(data, "pfet_out"):
-        raise ValueError(f"{plan.name}: buffer draws one or two input fingers, the same for both devices")
+    # input fingers: fi pfets; nfi nfets, one fewer where the pfet/nfet ratio of the input stage
+    # is raised (clkbuf_4: the first pfet finger's gate then stops in the band, over no nfet)
+    fi, nfi, fo = _fingers(data, "pfet"), _fingers(data, "nfet"), _fingers(data, "nfet_out")
+    if (nfi, fi) not in ((1, 1), (2, 2), (1, 2)) or fo != _fingers(data, "pfet_out"):
+        raise ValueError(f"{plan.name}: buffer draws 1 or 2 input pfet fingers with as many nfets or one")
+    lone_p = nfi < fi
     n0, n1, p0, p1 = _bands(g, plan.name, wn, wp)
     c0 = snap(max(g.diff_edge + R.licon_in_diff_1dir + m, g.npc_edge))
     cols = [snap(c0 + 2 * k * g.cg) for k in range(fi + fo + 1)]
@@ -409,8 +412,8 @@ def buffer(data) -> CellPlan:
     if right > plan.width - g.diff_edge + 1e-6:
         raise ValueError(f"{plan.name}: strips do not fit {round(plan.width / g.site)} sites")
     left = R.licon_in_diff_1dir if fi == 1 else R.licon_in_diff
-    for y0, y1 in ((n0, n1), (p0, p1)):
-        d.strip(cols[0] - m - left, right, y0, y1)
+    d.strip(cols[1] - m - R.licon_in_diff_1dir if lone_p else cols[0] - m - left, right, n0, n1)
+    d.strip(cols[0] - m - left, right, p0, p1)
     ya = g.contact_y
     gin = [cols[k] + g.cg for k in range(fi)]
     gout = [cols[fi + k] + g.cg for k in range(fo)]
@@ -422,6 +425,9 @@ def buffer(data) -> CellPlan:
     for k, xg in enumerate(gin):
         # fi == 1: n1 | A | rail; fi == 2: rail | A | n1 | A | rail
         s, dr = ("n1", "VGND") if fi == 1 else (("VGND", "n1") if k == 0 else ("n1", "VGND"))
+        if lone_p and k == 0:       # a pfet finger alone: its gate starts at the bar in the band
+            d.gate(f"P{k}", "pfet", xg, p0, p1, "n1", "A", "VPWR", cap_lo=ya - m)
+            continue
         d.gate(f"N{k}", "nfet", xg, n0, n1, dr, "A", s)
         d.gate(f"P{k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "A", s.replace("VGND", "VPWR"), cap_lo=n1)
     for k, xg in enumerate(gout):
@@ -433,7 +439,11 @@ def buffer(data) -> CellPlan:
         nn = d.sd_contact(c0, n0, n1, g.li_lo, ali.y0 - ls, li_wide=True)   # two cuts under A
         np_ = d.sd_contact(c0, p0, p1, ali.y1 + ls, g.li_hi)
     else:
-        _rail_column(d, g, cols[0], n0, n1, p0, p1, ali, outer=True)
+        if lone_p:
+            d.sd_contact(cols[0], p0, p1, ali.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half),
+                         outer=True, li_wide=True)
+        else:
+            _rail_column(d, g, cols[0], n0, n1, p0, p1, ali, outer=True)
         nn = d.sd_contact(cols[1], n0, n1, g.li_lo, None)
         np_ = d.sd_contact(cols[1], p0, p1, None, g.li_hi)
         d.li_col(cols[1], nn.y0, np_.y1)
