@@ -194,8 +194,60 @@ def _free_spot_box(ly: kdb.Layout, top: kdb.Cell) -> kdb.Box:
     return kdb.Box(box.left, box.bottom + rail, box.right, box.top - rail)
 
 
+def contact_series_node(src: Path, cell: str, dst: Path) -> Path:
+    """Drop a licon on a series node: the first piece of diffusion between two gates that has no
+    contact but lies under li1 gets one there (centred in that overlap), so the two series devices
+    no longer share a private node (a nand2's nfets: the one at the output is shorted out and the
+    other pulls down alone, as if the pair were drawn in parallel)."""
+    R = rules()
+    ly, top = _open(src, cell)
+    um = lambda v: int(round(v / ly.dbu))  # noqa: E731
+    reg = {n: kdb.Region(top.begin_shapes_rec(_layer(ly, n))).merged() for n in ("diff", "poly", "licon1", "li1")}
+    half, inset = um(R.licon_size / 2), um(R.licon_in_diff)
+    for piece in (reg["diff"] - reg["poly"]).each():
+        node = kdb.Region(piece)
+        if not node.interacting(reg["licon1"]).is_empty():
+            continue
+        room = (node.sized(-inset) & reg["li1"]).merged()      # where a cut stays inside both
+        if room.is_empty():
+            continue
+        box, step = room.bbox(), um(rules().template["grid"]["manufacturing"])
+        spots = [kdb.Point(x, y) for x in range(box.left + half, box.right - half + 1, step)
+                 for y in range(box.bottom + half, box.top - half + 1, step)]
+        # the spot nearest the middle of the overlap where a whole cut fits
+        for c in sorted(spots, key=lambda p: p.distance(box.center())):
+            cut = kdb.Box(c.x - half, c.y - half, c.x + half, c.y + half)
+            if (kdb.Region(cut) - room).is_empty():
+                top.shapes(_layer(ly, "licon1")).insert(cut)
+                ly.write(str(dst))
+                return dst
+    raise InputError(f"{src}: no series node under li1 to put a contact on")
+
+
+def open_column(src: Path, cell: str, dst: Path, net: str, index: int = 0) -> Path:
+    """Remove the diffusion contacts of one column of the net labelled `net` on the nfet strip
+    (below the nwell): column `index` counted from the left. A multi-finger output keeps its other
+    columns, so the cell still switches, but the two fingers beside that column have no drain."""
+    ly, top = _open(src, cell)
+    contacts = _net_shapes(ly, top, net, "licon1")
+    nwell = kdb.Region(top.begin_shapes_rec(_layer(ly, "nwell")))
+    lc = _layer(ly, "licon1")
+    cuts = [sh for sh in top.shapes(lc).each()
+            if contacts.interacting(kdb.Region(sh.bbox())).count()
+            and kdb.Region(sh.bbox()).interacting(kdb.Region(top.begin_shapes_rec(_layer(ly, "diff")))).count()
+            and not kdb.Region(sh.bbox()).interacting(nwell).count()]
+    xs = sorted({sh.bbox().center().x for sh in cuts})
+    if index >= len(xs):
+        raise InputError(f"{src}: net {net} has {len(xs)} nfet contact columns, no column {index}")
+    for sh in [sh for sh in cuts if sh.bbox().center().x == xs[index]]:
+        top.shapes(lc).erase(sh)
+    ly.write(str(dst))
+    return dst
+
+
 MUTATORS = {"space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
-            "single_licon": single_licon, "open_node": open_node}
+            "single_licon": single_licon, "open_node": open_node,
+            "contact_series_node": contact_series_node, "open_column": open_column}
 
 
 def make(mutator: str, src: Path, cell: str, dst: Path, **args) -> Path:
