@@ -78,3 +78,40 @@ def test_open_node_removes_every_licon_of_the_net(tmp_path):
 def test_unknown_mutator_one_line(tmp_path):
     with pytest.raises(Exception, match="unknown mutator"):
         mutants.make("nope", tmp_path / "x.gds", "c", tmp_path / "y.gds")
+
+
+def _ours(short: str, tmp_path: Path) -> tuple[Path, str]:
+    """One of our cells drawn from its plan (the gdstk path) into tmp_path."""
+    from splab130.cells.backends.gdstk_backend import render
+    from splab130.cells.build import plan_of
+    from splab130.cells.library import load
+    d = load(short)
+    p = tmp_path / f"{short}.gds"
+    render(plan_of(d), p)
+    return p, d.name
+
+
+def test_contact_series_node_adds_one_cut_on_the_series_node(tmp_path):
+    src, cell = _ours("nand2_1", tmp_path)
+    dst = mutants.make("contact_series_node", src, cell, tmp_path / "m.gds")
+    assert count(dst, "licon1") == count(src, "licon1") + 1
+    ly, top = mutants._open(dst, cell)
+    # the new cut joins the series node to Y: Y's net now holds one more licon
+    before = mutants._net_shapes(*mutants._open(src, cell), "Y", "licon1").count()
+    assert mutants._net_shapes(ly, top, "Y", "licon1").count() == before + 1
+
+
+def test_contact_series_node_twin_without_series_node_fails(tmp_path):
+    """An inverter has no contactless node between gates: the mutator says so in one line."""
+    src, cell = _ours("inv_1", tmp_path)
+    with pytest.raises(Exception, match="no series node"):
+        mutants.make("contact_series_node", src, cell, tmp_path / "m.gds")
+
+
+def test_open_column_removes_one_nfet_column(tmp_path):
+    src, cell = _ours("buf_4", tmp_path)
+    dst = mutants.make("open_column", src, cell, tmp_path / "m.gds", net="X", index=0)
+    removed = count(src, "licon1") - count(dst, "licon1")
+    assert removed == 2           # the column's two cuts (yield: two per column)
+    with pytest.raises(Exception, match="no column 2"):
+        mutants.make("open_column", src, cell, tmp_path / "m2.gds", net="X", index=2)

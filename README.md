@@ -35,6 +35,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
 | 10 | diode_2 | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5) and the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
+| 13 | inv_4, buf_1, buf_4, buf_8, clkbuf_4, nand2_1, nor2_1, a21oi_1, o21ai_1, fill_4, fill_8 | drive strengths: multi-finger inverters and buffers, a clock buffer with balanced edges, static NAND2 / NOR2 / AOI21 / OAI21 (series nodes without contacts), long fillers |
 
 ## Entry points
 
