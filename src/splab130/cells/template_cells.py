@@ -393,9 +393,14 @@ def buffer(data) -> CellPlan:
         raise ValueError(f"{plan.name}: input and output devices share one strip per type and need one width")
     # input fingers: fi pfets; nfi nfets, one fewer where the pfet/nfet ratio of the input stage
     # is raised (clkbuf_4: the first pfet finger's gate then stops in the band, over no nfet)
-    fi, nfi, fo = _fingers(data, "pfet"), _fingers(data, "nfet"), _fingers(data, "nfet_out")
-    if (nfi, fi) not in ((1, 1), (2, 2), (1, 2)) or fo != _fingers(data, "pfet_out"):
+    fi, nfi, fo = _fingers(data, "pfet"), _fingers(data, "nfet"), _fingers(data, "pfet_out")
+    if (nfi, fi) not in ((1, 1), (2, 2), (1, 2)):
         raise ValueError(f"{plan.name}: buffer draws 1 or 2 input pfet fingers with as many nfets or one")
+    # output fingers: fo pfets; as many nfets or one fewer (the last finger a pfet alone, its gate
+    # starting at the bar in the band), which lowers the output stage's pull-down / pull-up ratio
+    lone_out = _fingers(data, "nfet_out") == fo - 1
+    if _fingers(data, "nfet_out") not in (fo, fo - 1) or (lone_out and fo % 2):
+        raise ValueError(f"{plan.name}: buffer draws as many output nfets as pfets or one fewer (even count)")
     lone_p = nfi < fi
     n0, n1, p0, p1 = _bands(g, plan.name, wn, wp)
     c0 = snap(max(g.diff_edge + R.licon_in_diff_1dir + m, g.npc_edge))
@@ -412,7 +417,8 @@ def buffer(data) -> CellPlan:
     if right > plan.width - g.diff_edge + 1e-6:
         raise ValueError(f"{plan.name}: strips do not fit {round(plan.width / g.site)} sites")
     left = R.licon_in_diff_1dir if fi == 1 else R.licon_in_diff
-    d.strip(cols[1] - m - R.licon_in_diff_1dir if lone_p else cols[0] - m - left, right, n0, n1)
+    right_n = cols[-2] + m + R.licon_in_diff_1dir if lone_out else right
+    d.strip(cols[1] - m - R.licon_in_diff_1dir if lone_p else cols[0] - m - left, right_n, n0, n1)
     d.strip(cols[0] - m - left, right, p0, p1)
     ya = g.contact_y
     gin = [cols[k] + g.cg for k in range(fi)]
@@ -432,6 +438,9 @@ def buffer(data) -> CellPlan:
         d.gate(f"P{k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "A", s.replace("VGND", "VPWR"), cap_lo=n1)
     for k, xg in enumerate(gout):
         s, dr = ("VGND", "X") if k % 2 == 0 else ("X", "VGND")
+        if lone_out and k == fo - 1:
+            d.gate(f"P{fi + k}", "pfet", xg, p0, p1, "VPWR", "n1", "X", cap_lo=ya - m)
+            continue
         d.gate(f"N{fi + k}", "nfet", xg, n0, n1, dr, "n1", s)
         d.gate(f"P{fi + k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "n1", s.replace("VGND", "VPWR"), cap_lo=n1)
     row = _band_row(d, g, out_x[0], out_x[-1]) if len(out_x) > 1 else None
@@ -454,6 +463,9 @@ def buffer(data) -> CellPlan:
         x = cols[k]
         if x in out_x:
             y = _out_column(d, g, x, n0, n1, p0, p1)
+        elif k == len(cols) - 1 and lone_out:
+            d.sd_contact(x, p0, p1, bli.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half),
+                         outer=True, li_wide=True)
         elif k == len(cols) - 1:
             _rail_column(d, g, x, n0, n1, p0, p1, bli, outer=True)
         else:

@@ -19,7 +19,7 @@ drain column serves the fingers on both sides of it. Each column keeps two conta
 | splab130__buf_1 | X = A | inverter A -> n1, inverter n1 -> X, one finger each | 4 (kit: 3) |
 | splab130__buf_4 | X = A | one-finger input inverter, four-finger output inverter | 6 |
 | splab130__buf_8 | X = A | two-finger input inverter, eight-finger output inverter | 12 |
-| splab130__clkbuf_4 | X = A | input stage of one nfet and two pfets, four-finger output; rise and fall delay agree | 7 (kit: 6) |
+| splab130__clkbuf_4 | X = A | input stage of one nfet and two pfets, output of three nfets and four pfets; rise and fall delay agree | 7 (kit: 6) |
 | splab130__nand2_1 | Y = !(A & B) | nfets in series (A at VGND, B at Y), pfets in parallel | 3 |
 | splab130__nor2_1 | Y = !(A \| B) | pfets in series (A at VPWR, B at Y), nfets in parallel | 3 |
 | splab130__a21oi_1 | Y = !((A1 & A2) \| B1) | pull-down A1-A2 in series beside B1; pull-up A1 \|\| A2 then B1 | 4 |
@@ -64,11 +64,13 @@ inv_4: Y = !A; buf_1, buf_4, buf_8, clkbuf_4: X = A.
 - **Buffers.** The output gates' poly contact sits right of the last output column; n1 reaches it
   in met1 (buf_2's C shape). In three sites buf_1's output contact has nowhere to go but over a
   column that crosses the band, hence four sites.
-- **clkbuf_4.** Its edges are balanced at the input stage: with one input pfet (buf_4's layout) X
+- **clkbuf_4.** Its edges are balanced stage by stage. With one input pfet (buf_4's layout) X
   falls 17 to 28 % later than it rises at tt (0.1 ns input slew, 5 fF), for any nfet width from
-  0.36 to 0.65 um, because the hvt pfet lifts n1 slowly. A second input pfet finger, whose gate
-  ends at the poly bar in the band over no nfet, gives rise / fall 128 / 125 ps (+2 %) at 5 fF and
-  162 / 145 ps (+12 %) at 20 fF, measured on the reference's R+C extraction at tt.
+  0.36 to 0.65 um, because the hvt pfet lifts n1 slowly: a second input pfet finger, whose gate
+  ends at the poly bar in the band over no nfet, fixes the input stage. In the output stage the
+  last finger is a pfet alone (three nfets, four pfets), so the pull-up keeps pace as the load
+  grows. Rise / fall on the reference's R+C extraction at tt: 121 / 126 ps at 5 fF (-4 %),
+  154 / 149 ps at 20 fF (+3 %), 215 / 188 ps at 50 fF (+14 %); at ss 167 / 164 ps at 5 fF.
 - **o21ai_1** has two drain columns side by side on its nfet strip (n2, Y), the right one under
   B1's contact. Its pfets are 0.98 um so the contact row sits 20 nm higher and both columns keep
   two contacts.
