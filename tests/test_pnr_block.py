@@ -122,3 +122,23 @@ def test_unreadable_gds_gives_failed_result(tmp_path):
     for fn in (checks.magic_drc, checks.klayout_drc):
         res = fn(bad, TOP, tmp_path / fn.__name__, 60)
         assert not res.passed
+
+
+def test_io_pins_are_drawn_metal(tmp_path):
+    """The block's own IO pins go onto the drawing purpose (the KLayout deck's min-area rule saw a
+    short route into a pin as a lone piece of met3 when the pin was on the pin purpose only); a
+    cell's pin inside an instance is left as the cell drew it."""
+    import klayout.db as kdb
+
+    from splab130.rules import rules
+    R = rules()
+    ly = kdb.Layout()
+    top, sub = ly.create_cell("top"), ly.create_cell("sub")
+    pin, drawing = ly.layer(*R.gds("met3", "pin")), ly.layer(*R.gds("met3"))
+    top.shapes(pin).insert(kdb.Box(0, 0, 800, 300))
+    sub.shapes(pin).insert(kdb.Box(0, 0, 100, 100))
+    top.insert(kdb.CellInstArray(sub.cell_index(), kdb.Trans(5000, 0)))
+    assert top.shapes(drawing).is_empty()
+    merge._draw_io_pins(ly, top)
+    assert [str(s.bbox()) for s in top.shapes(drawing).each()] == ["(0,0;800,300)"]
+    assert sub.shapes(drawing).is_empty()

@@ -45,5 +45,26 @@ def merge(lib: Library, def_path: Path, top: str, out: Path) -> Path:
     out_ly = kdb.Layout()
     out_ly.dbu = layout.dbu
     out_ly.create_cell(top).copy_tree(top_cell)
+    _draw_io_pins(out_ly, out_ly.cell(top))
     out_ly.write(str(out))
     return out
+
+
+def _draw_io_pins(ly: kdb.Layout, top: kdb.Cell) -> None:
+    """The block's own IO pins (DEF PINS) are metal the router lands on: the platform's layer
+    map writes them on the pin purpose only, so copy them onto the drawing purpose. Without this
+    a short route into a pin leaves a piece under the metal's minimum area in the KLayout deck
+    (which reads drawing only; Magic merges the pin purpose into the metal)."""
+    from ..rules import rules
+    R = rules()
+    for name in ("met1", "met2", "met3", "met4", "met5"):
+        try:
+            pin, drawing = R.gds(name, "pin"), R.gds(name, "drawing")
+        except KeyError:
+            continue
+        li = ly.find_layer(*pin)
+        if li is None:
+            continue
+        shapes = kdb.Region(top.shapes(li))       # the top cell's own: the cells' pins stay as drawn
+        if not shapes.is_empty():
+            top.shapes(ly.layer(*drawing)).insert(shapes)
