@@ -19,8 +19,9 @@ The gate contact G sits left of gG (low when P is a pin, high otherwise, opposit
 c0 carries); n1's contact sits in the gap between the strips, its poly jog runs under the c2 bar
 to gR; n2's li1 runs across c3's free middle to the contact on gO, which has one li space to the
 Y bar. n1 is labelled on li1 (its bar) so extraction keeps its name for the swing measurement.
-The GDI mux (lab 5, G = S, P = A0, N = A1) is out of the library (its pfet-passed 0 and nfet-passed
-1 overlap at ss, so no inverter threshold reads both); its entry stays for the draft.
+The GDI mux (lab 5, G = S, P = A0, N = A1) cannot be restored by an inverter (its pfet-passed 0 and
+nfet-passed 1 overlap at ss, so no switching point reads both): lab 5's mux is cells/gdimux.py, two
+such GDI cells on true and inverted data into a restoring latch.
 """
 from __future__ import annotations
 
@@ -47,9 +48,6 @@ FUNCTIONS = {
     # nfet-passed 1s) and one restoring inverter, which also gives the inversion the function needs
     "gdi_f1": GdiNets(gate="A", n_src="B", p_src="VPWR", inverters=1),
     "gdi_f2": GdiNets(gate="A", n_src="B", p_src="VPWR"),
-    # lab 5 draft (out of the library, see the module docstring): the GDI multiplexer,
-    # n1 = S ? A1 : A0 (both levels reduced), restored by the same two inverters
-    "gdi_mux2_1": GdiNets(gate="S", n_src="A1", p_src="A0"),
 }
 
 
@@ -111,7 +109,7 @@ def plan(data) -> CellPlan:
     except KeyError:
         raise ValueError(f"gdi family has no cell {data.short}") from None
     plan = _new(data, _sites(data, nets))
-    out = data.outputs[0]            # Y (lab 3) or X (lab 5: the kit's mux2 names it X)
+    out = data.outputs[0]            # Y (lab 3)
     g = logic_frame(plan)
     _gdi(Draw(plan, g), g, _columns(g), data, nets, out)
     return plan
