@@ -107,6 +107,22 @@ def test_or2_twin_without_the_ab_link_fails_lvs(tmp_path, tap_gds):
     assert not res["lvs"].passed
 
 
+def test_mux_twin_without_its_latch_fails_at_ss_on_swing(tmp_path, tap_gds):
+    """Damaged twin: lab 5's GDI mux with its restoring latch unpowered (the latch's supply contacts
+    removed): n1 and n1b keep the pass devices' weak levels, which overlap at ss, so the swing check
+    fails there (and the truth table with it); the intact cell passes the same bench."""
+    from splab130.grade import mutants
+    d = load("gdi_mux2_1")
+    gds = tmp_path / f"{d.name}.gds"
+    render(plan_of(d), gds)
+    twin = mutants.make("unpower", gds, d.name, tmp_path / "twin" / f"{d.name}.gds",
+                        gates=["n1", "n1b"], drains=["n1", "n1b"])
+    res = results(twin, d, tmp_path / "work", tap_gds, checks=["sim_ss"])["sim_ss"]
+    assert not res.passed
+    assert any(x.startswith("swing n1") for x in res.details), res.details
+    assert all(v["swing"] < 0.5 for v in res.data["swing"].values()), res.data["swing"]
+
+
 def test_and2_fits_the_kit_and2_width():
     """Lab 4's AND2 is drawn in the kit and2_1's five sites (not just its area)."""
     if "gdi_and2_1" not in CELLS:

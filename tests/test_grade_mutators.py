@@ -78,3 +78,21 @@ def test_open_node_removes_every_licon_of_the_net(tmp_path):
 def test_unknown_mutator_one_line(tmp_path):
     with pytest.raises(Exception, match="unknown mutator"):
         mutants.make("nope", tmp_path / "x.gds", "c", tmp_path / "y.gds")
+
+
+def test_unpower_removes_only_the_supply_contacts_of_the_named_transistors(tmp_path):
+    """kit inv_1: unpowering the transistors gated by A with Y on their other side removes the
+    supply contacts beside them (VGND's and VPWR's) and none of Y's."""
+    src = kit_cell("sky130_fd_sc_hd__inv_1", tmp_path)
+    dst = mutants.make("unpower", src, "sky130_fd_sc_hd__inv_1", tmp_path / "m.gds", gates=["A"], drains=["Y"])
+    assert count(dst, "licon1") < count(src, "licon1")
+    ly, top = mutants._open(dst, "sky130_fd_sc_hd__inv_1")
+    before_ly, before_top = mutants._open(src, "sky130_fd_sc_hd__inv_1")
+    # Y keeps every contact; what went were the rail side's
+    assert mutants._net_shapes(ly, top, "Y", "licon1").count() == mutants._net_shapes(before_ly, before_top, "Y", "licon1").count()
+
+
+def test_unpower_twin_gates_on_no_such_drain_is_refused(tmp_path):
+    src = kit_cell("sky130_fd_sc_hd__inv_1", tmp_path)
+    with pytest.raises(Exception, match="gate no transistor"):
+        mutants.make("unpower", src, "sky130_fd_sc_hd__inv_1", tmp_path / "m.gds", gates=["Y"], drains=["A"])

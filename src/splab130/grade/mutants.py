@@ -137,27 +137,75 @@ def open_node(src: Path, cell: str, dst: Path, net: str) -> Path:
     return dst
 
 
-def _net_shapes(ly: kdb.Layout, top: kdb.Cell, net: str, layer: str) -> kdb.Region:
-    """Shapes on `layer` of the net that carries the li1 label `net` (connectivity diff/tap/poly-licon-li1-mcon-met1)."""
+def _connectivity(ly: kdb.Layout, top: kdb.Cell, label_layers: tuple[str, ...] = ("li1",)):
+    """The cell's nets (diff/tap/poly-licon-li1-mcon-met1, source and drain split by the gates),
+    named by the texts on label_layers. Returns (l2n, layers by name, the top circuit)."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     reg = {n: l2n.make_layer(_layer(ly, n), n) for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1")}
-    labels = [l2n.make_text_layer(li, f"li1_text{i}") for i, li in enumerate(_text_layers(ly, "li1"))]
     sd = reg["diff"] - reg["poly"]          # the gate splits the diffusion into source and drain
     l2n.register(sd, "sd")
+    reg["sd"] = sd
     for a, b in (("licon1", "poly"), ("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("licon1", "tap")):
         l2n.connect(reg[a], reg[b])
     l2n.connect(reg["licon1"], sd)
-    for lbl in labels:
-        l2n.connect(reg["li1"], lbl)
+    for name in label_layers:
+        for i, li in enumerate(_text_layers(ly, name)):
+            l2n.connect(reg[name], l2n.make_text_layer(li, f"{name}_text{i}"))
     for n in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1"):
         l2n.connect(reg[n])
     l2n.connect(sd)
     l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name(top.name)
+    return l2n, reg, l2n.netlist().circuit_by_name(top.name)
+
+
+def _net_shapes(ly: kdb.Layout, top: kdb.Cell, net: str, layer: str) -> kdb.Region:
+    """Shapes on `layer` of the net that carries the li1 label `net`."""
+    l2n, reg, circuit = _connectivity(ly, top)
     found = circuit.net_by_name(net) if circuit else None
     if found is None:
         raise InputError(f"{top.name}: no net labelled {net}")
     return l2n.shapes_of_net(found, reg[layer], True)
+
+
+RAILS = ("VGND", "VPWR")
+
+
+def unpower(src: Path, cell: str, dst: Path, gates: list[str], drains: list[str]) -> Path:
+    """Remove the supply contacts of the transistors gated by one of the nets `gates` whose other
+    terminal is one of the nets `drains`: every licon on a source/drain region that touches such a
+    gate and belongs to a rail (VGND or VPWR, named by the li1 or met1 texts). Those transistors
+    stay drawn but switch nothing (a restoring latch or a cross-coupled pull-up taken out of the
+    circuit without touching the rest)."""
+    ly, top = _open(src, cell)
+    l2n, reg, circuit = _connectivity(ly, top, ("li1", "met1"))
+
+    def net_region(name: str, layer: str) -> kdb.Region:
+        found = circuit.net_by_name(name) if circuit else None
+        if found is None:
+            raise InputError(f"{top.name}: no net labelled {name}")
+        return l2n.shapes_of_net(found, reg[layer], True)
+    diff = kdb.Region(top.begin_shapes_rec(_layer(ly, "diff")))
+    gate = kdb.Region()
+    for name in gates:
+        gate += net_region(name, "poly") & diff
+    drain = kdb.Region()
+    for name in drains:
+        drain += net_region(name, "sd")
+    gate = gate.interacting(drain.sized(1))          # the gates beside a drain of those nets
+    if gate.is_empty():
+        raise InputError(f"{top.name}: nets {', '.join(gates)} gate no transistor on {', '.join(drains)}")
+    rail_sd = kdb.Region()
+    for name in RAILS:
+        rail_sd += net_region(name, "sd")
+    powered = rail_sd.interacting(gate.sized(1))     # source/drain pieces beside those gates
+    lc = _layer(ly, "licon1")
+    doomed = [sh for sh in top.shapes(lc).each() if powered.interacting(kdb.Region(sh.bbox())).count()]
+    if not doomed:
+        raise InputError(f"{top.name}: no supply contact beside the gates of {', '.join(gates)}")
+    for sh in doomed:
+        top.shapes(lc).erase(sh)
+    ly.write(str(dst))
+    return dst
 
 
 def space_cut(src: Path, cell: str, dst: Path, layer: str = "li1", short_by: float = 0.03) -> Path:
@@ -195,7 +243,7 @@ def _free_spot_box(ly: kdb.Layout, top: kdb.Cell) -> kdb.Box:
 
 
 MUTATORS = {"space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
-            "single_licon": single_licon, "open_node": open_node}
+            "single_licon": single_licon, "open_node": open_node, "unpower": unpower}
 
 
 def make(mutator: str, src: Path, cell: str, dst: Path, **args) -> Path:
