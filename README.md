@@ -28,7 +28,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 2 | mux2_1, mux2i_1 | transmission-gate multiplexers |
 | 3 | gdi_f1, gdi_f2 | GDI F1 and F2, restored |
 | 4 | gdi_and2_1, gdi_or2_1 | GDI AND2 / OR2 with input inverters |
-| 5 | (withdrawn) | a GDI MUX2 cannot restore both its weak levels at ss: see `reports/lab456.md` |
+| 5 | gdi_mux2_1 | GDI MUX2: two GDI pairs on true and inverted data into a restoring latch (a plain GDI mux cannot be restored at ss: `labs/lab5/README.md`) |
 | 6 | xor2_1, xnor2_1 | pass-transistor XOR2 / XNOR2 |
 | 7 | mux4_1 (double height) | TG mux4 |
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
