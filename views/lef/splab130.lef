@@ -1017,6 +1017,138 @@ MACRO splab130__gdi_or2_1
   END
 END splab130__gdi_or2_1
 
+MACRO splab130__gdi_mux2_1
+  CLASS CORE ;
+  FOREIGN splab130__gdi_mux2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 2.720 ;
+  SYMMETRY X Y ;
+  SITE unithd ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.224000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.745 1.215 4.915 1.910 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.126000 ;
+    ANTENNADIFFAREA 0.117600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.615 0.765 0.785 1.415 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.366000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.555 1.450 3.725 1.530 ;
+        RECT 3.555 1.280 4.155 1.450 ;
+        RECT 3.555 1.200 3.725 1.280 ;
+    END
+  END S
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.440 1.270 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.270 6.440 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 6.440 2.960 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.341600 ;
+    PORT
+      LAYER li1 ;
+        RECT 5.725 0.300 5.895 2.465 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 6.440 2.805 ;
+        RECT 2.365 2.445 2.535 2.635 ;
+        RECT 5.305 2.425 5.475 2.635 ;
+        RECT 0.615 2.360 0.785 2.635 ;
+        RECT 4.745 2.360 4.915 2.635 ;
+        RECT 0.535 2.190 0.865 2.360 ;
+        RECT 4.665 2.190 4.995 2.360 ;
+        RECT 5.225 1.745 5.555 2.425 ;
+        RECT 2.285 1.725 2.615 2.445 ;
+        RECT 1.595 1.015 1.765 2.465 ;
+        RECT 2.750 1.015 2.920 1.095 ;
+        RECT 1.595 0.845 2.920 1.015 ;
+        RECT 2.750 0.765 2.920 0.845 ;
+        RECT 1.595 0.300 1.765 0.845 ;
+        RECT 1.980 1.450 2.150 1.530 ;
+        RECT 3.135 1.450 3.305 2.465 ;
+        RECT 1.980 1.280 3.305 1.450 ;
+        RECT 1.980 1.200 2.150 1.280 ;
+        RECT 3.135 0.300 3.305 1.280 ;
+        RECT 3.475 2.255 4.495 2.425 ;
+        RECT 3.475 1.745 3.805 2.255 ;
+        RECT 4.325 0.300 4.495 2.255 ;
+        RECT 1.095 1.745 1.425 2.425 ;
+        RECT 1.175 1.700 1.345 1.745 ;
+        RECT 0.195 0.300 0.365 2.420 ;
+        RECT 1.175 1.200 1.345 1.530 ;
+        RECT 5.305 0.765 5.475 1.095 ;
+        RECT 1.175 0.530 1.345 1.015 ;
+        RECT 1.095 0.360 1.425 0.530 ;
+        RECT 3.555 0.530 3.725 0.595 ;
+        RECT 3.475 0.360 3.805 0.530 ;
+        RECT 0.535 0.360 0.865 0.530 ;
+        RECT 2.285 0.360 2.615 0.530 ;
+        RECT 4.665 0.360 4.995 0.530 ;
+        RECT 5.225 0.360 5.555 0.530 ;
+        RECT 0.615 0.085 0.785 0.360 ;
+        RECT 2.365 0.085 2.535 0.360 ;
+        RECT 4.745 0.085 4.915 0.360 ;
+        RECT 5.305 0.085 5.475 0.360 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+      LAYER met1 ;
+        RECT 1.115 1.670 4.975 1.900 ;
+        RECT 1.115 1.250 3.785 1.480 ;
+        RECT 0.555 0.815 1.405 1.045 ;
+        RECT 3.075 0.815 5.535 1.045 ;
+        RECT 0.135 0.395 3.785 0.625 ;
+  END
+END splab130__gdi_mux2_1
+
 MACRO splab130__xnor2_1
   CLASS CORE ;
   FOREIGN splab130__xnor2_1 ;

@@ -164,6 +164,19 @@ module splab130__gdi_or2_1 (X, A, B
 endmodule
 
 (* blackbox *)
+module splab130__gdi_mux2_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A0, A1, S;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
 module splab130__xnor2_1 (Y, A, B
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
