@@ -19,6 +19,7 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__gdi_f2 | sky130_fd_sc_hd__or2b_1 | 7.51 / *7.51* | 24/12/0 / *17/12/0* | 284 / *249* | 784 / *532* | 22.0 / *17.0* | 17.8 / *13.9* | 0.0039 / *0.0036* | 0.0475 / *6.9983* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.38 V ss |
 | splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 6.26 / *6.26* | 21/14/0 / *12/10/0* | 343 / *186* | 846 / *349* | 20.4 / *17.8* | 17.4 / *14.6* | 0.0045 / *0.0027* | 0.0441 / *4.0915* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.38 V ss |
 | splab130__gdi_or2_1 | sky130_fd_sc_hd__or2_1 | 10.01 / *6.26* | 33/16/0 / *13/10/0* | 271 / *254* | 757 / *535* | 24.7 / *17.2* | 20.0 / *14.1* | 0.0053 / *0.0018* | 0.0526 / *3.1591* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.38 V ss |
+| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 17.52 / *11.26* | 36/38/0 / *23/18/0* | 1082 / *341* | 1548 / *740* | 48.0 / *18.3* | 36.4 / *15.0* | 0.0091 / *0.0040* | 0.0176 / *6.1278* | n1: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; n1b: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 8.76 / *8.76* | 16/22/0 / *21/14/0* | 278 / *200* | 439 / *309* | 12.6 / *20.8* | 10.1 / *16.7* | 0.0082 / *0.0021* | 0.0093 / *3.1283* | m: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xor2_1 | sky130_fd_sc_hd__xor2_1 | 8.76 / *8.76* | 16/22/0 / *23/14/0* | 408 / *194* | 681 / *323* | 15.9 / *15.9* | 12.8 / *13.0* | 0.0082 / *0.0043* | 0.0089 / *4.6948* | m: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 30.03 / *26.28* | 49/45/0 / *48/51/0* | 423 / *570* | 695 / *1265* | 20.3 / *22.0* | 16.3 / *18.2* | 0.0192 / *0.0105* | 0.0251 / *19.1605* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
@@ -37,6 +38,7 @@ Plots of delay against load (both corners, beside the kit cell): `reports/plots/
 ![splab130__gdi_f2](plots/splab130__gdi_f2.png)
 ![splab130__gdi_and2_1](plots/splab130__gdi_and2_1.png)
 ![splab130__gdi_or2_1](plots/splab130__gdi_or2_1.png)
+![splab130__gdi_mux2_1](plots/splab130__gdi_mux2_1.png)
 ![splab130__xnor2_1](plots/splab130__xnor2_1.png)
 ![splab130__xor2_1](plots/splab130__xor2_1.png)
 ![splab130__mux4_1](plots/splab130__mux4_1.png)

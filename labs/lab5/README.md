@@ -47,7 +47,26 @@ both; output inverter nfet 0.42/0.15, pfet 0.80/0.15. Bodies stay on VPB / VNB.
 | 1 | 1 | 1 | 1 |
 
 ## What GDI buys and costs here
-GDI_FIGURES
+Measured on the R+C extraction (`reports/datasheet.md`: worst arc at the datasheet's slew and
+load; the kit's figures from its Liberty), beside the kit's mux2_1 and lab 2's transmission-gate
+mux:
+
+| | splab130__gdi_mux2_1 | splab130__mux2_1 (lab 2) | sky130_fd_sc_hd__mux2_1 |
+|---|---|---|---|
+| transistors | 14 | 10 | 12 |
+| area (um2) | 17.52 (14 sites) | 11.26 (9 sites) | 11.26 (9 sites) |
+| delay tt / ss (ps) | 1082 / 1548 | 262 / 390 | 341 / 740 |
+| energy per transition tt / ss (fJ) | 48.0 / 36.4 | 19.4 / 15.6 | 18.3 / 15.0 |
+
+What GDI buys: the selecting itself is two transistors per data polarity with no select inverter
+(S drives both devices of each pair directly), and the GDI node is a pass node, so a mux tree of
+GDI cells has few devices per level. What it costs here, with hvt pfets at 1.6 V: neither weak
+level can be read, so the cell needs the inverted data (two inverters), a second GDI pair and a
+latch that the pass devices must overpower. That makes it 1.6 times the kit cell's area, about
+three to four times slower (each change of X waits for the pass devices to win the fight with the
+latch) and 2.6 times the energy. The transmission-gate mux of lab 2, which never loses a threshold,
+is smaller and faster than both. GDI pays off where its reduced levels can be read (lab 3's F2,
+lab 4's AND2, where only the nfet passes a weak 1), not in a multiplexer at this supply.
 
 A layout that fits 14 sites (the reference, `src/splab130/cells/gdimux.py`), one row of four
 strips: input inverter A1 drawn mirrored (a1b bar, gate, supply column with A1's contact) | the
