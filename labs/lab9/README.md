@@ -8,13 +8,15 @@ The lab is named after complementary pass-transistor logic (CPL): nMOS pass netw
 complementary rails (A / Ab, B / Bb, C / Cb) make SUM / SUMb and COUT / COUTb, whose 1s are a
 threshold short (at ss, 1.60 V, an nfet-passed 1 is well under 1 V), so a CPL adder needs a
 cross-coupled pMOS pair on every complementary pair of nodes and output inverters: 28
-transistors, 17 of them nfets that each need their own poly contact. The library allows a
-double-height cell at most 1.5 times the kit's single-height sky130_fd_sc_hd__fa_1 (7.36 x 2.72
-um), which is 12 sites, and that many separately contacted gates do not fit 12 sites drawn the way
-labs 7 and 8 are. The reference therefore draws the transmission-gate form below (22
-transistors, every internal node full swing), which fits 12 sites exactly: 5.52 x 5.44 um, 1.5
-times the kit cell's area. A CPL cell that meets every check scores as well; it is wider than the
-reference if it fits at all.
+transistors, 17 of them nfets that each need their own poly contact. That circuit is written out in
+[`fa_cpl_1.cdl`](fa_cpl_1.cdl) (hand-written) and simulated on its schematic with every ordered pair of
+input vectors: SUMb, sp, COUTb and cp swing 0.00 / 1.80 V at tt and 0.00 / 1.60 V at ss; with the
+pull-up of SUMb taken out, SUMb stops at 1.08 V at tt and 0.85 V at ss and the adder fails 14 of
+its 65 vectors at ss. It is not drawn yet: its pass chains (nfets only) and pull-up pairs (pfets
+only) each carry two gate nets and three or four column nets, and with the crossings between the
+rows about six nets run side by side where a row has five met1 tracks (the open issue 14). Until
+it is, the reference draws the transmission-gate form below (22 transistors, every internal node
+full swing), which fits 12 sites: 5.52 x 5.44 um, 1.5 times the kit cell's area.
 
 Signals change rows where the middle li1 rail is left open: an li1 wire may run across the middle
 line under the met1 VPWR rail (no mcon there), and poly may run under both. met1 may not cross the
