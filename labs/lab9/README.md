@@ -14,7 +14,7 @@ input vectors: SUMb, sp, COUTb and cp swing 0.00 / 1.80 V at tt and 0.00 / 1.60 
 pull-up of SUMb taken out, SUMb stops at 1.08 V at tt and 0.85 V at ss and the adder fails 14 of
 its 65 vectors at ss. It is not drawn yet: its pass chains (nfets only) and pull-up pairs (pfets
 only) each carry two gate nets and three or four column nets, and with the crossings between the
-rows about six nets run side by side where a row has five met1 tracks (the open issue 14). Until
+rows about six nets ran side by side in the layout tried, where a row has five met1 tracks. Until
 it is, the reference draws the transmission-gate form below (22 transistors, every internal node
 full swing), which fits 12 sites: 5.52 x 5.44 um, 1.5 times the kit cell's area.
 
