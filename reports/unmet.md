@@ -2,11 +2,10 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-43 rows.
+47 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
-| lab 5 | offered and graded | grades splab130__gdi_mux2_1 | not offered |
 | lab 9 | offered and graded | grades splab130__fa_cpl_1 | offered without it (splab130__fa_1) |
 | lab 12 | offered and graded | grades splab130__dfxtp_1 | not offered |
 | splab130__buf_2 | energy tt / sky130_fd_sc_hd__buf_2 | <= 1x | 1.09x (23.1 / 21.1) |
@@ -37,6 +36,11 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.41x (757 / 535) |
 | splab130__gdi_or2_1 | energy tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.44x (24.7 / 17.2) |
 | splab130__gdi_or2_1 | energy ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.42x (20 / 14.1) |
+| splab130__gdi_mux2_1 | area / sky130_fd_sc_hd__mux2_1 | <= 1x | 1.56x (17.52 / 11.26) |
+| splab130__gdi_mux2_1 | delay tt / sky130_fd_sc_hd__mux2_1 | <= 1x | 3.17x (1082 / 341) |
+| splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.09x (1548 / 740) |
+| splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.62x (48 / 18.3) |
+| splab130__gdi_mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.43x (36.4 / 15) |
 | splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.39x (278 / 200) |
 | splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.42x (439 / 309) |
 | splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.10x (408 / 194) |

@@ -62,9 +62,10 @@ What GDI buys: the selecting itself is two transistors per data polarity with no
 (S drives both devices of each pair directly), and the GDI node is a pass node, so a mux tree of
 GDI cells has few devices per level. What it costs here, with hvt pfets at 1.6 V: neither weak
 level can be read, so the cell needs the inverted data (two inverters), a second GDI pair and a
-latch that the pass devices must overpower. That makes it 1.6 times the kit cell's area, about
-three to four times slower (each change of X waits for the pass devices to win the fight with the
-latch) and 2.6 times the energy. The transmission-gate mux of lab 2, which never loses a threshold,
+latch that the pass devices must overpower. That makes it 1.6 times the kit cell's area, 3.2
+times slower than the kit cell at tt and 2.1 times at ss, four times slower than lab 2's mux (each
+change of X waits for the pass devices to win the fight with the latch), and 2.4 to 2.6 times the
+energy. The transmission-gate mux of lab 2, which never loses a threshold,
 is smaller and faster than both. GDI pays off where its reduced levels can be read (lab 3's F2,
 lab 4's AND2, where only the nfet passes a weak 1), not in a multiplexer at this supply.
 
