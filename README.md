@@ -32,7 +32,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 6 | xor2_1, xnor2_1 | pass-transistor XOR2 / XNOR2 |
 | 7 | mux4_1 (double height) | TG mux4 |
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
-| 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
+| 9 | fa_1 (double height) | full adder: the transmission-gate adder; the CPL adder (fa_cpl_1, `labs/lab9/fa_cpl_1.cdl`) is drafted in `cells/cpl.py`, not yet in the library (`labs/lab9/README.md`) |
 | 10 | diode_2 | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5) and the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
 

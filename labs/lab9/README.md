@@ -12,10 +12,12 @@ transistors, 17 of them nfets that each need their own poly contact. That circui
 [`fa_cpl_1.cdl`](fa_cpl_1.cdl) (hand-written) and simulated on its schematic with every ordered pair of
 input vectors: SUMb, sp, COUTb and cp swing 0.00 / 1.80 V at tt and 0.00 / 1.60 V at ss; with the
 pull-up of SUMb taken out, SUMb stops at 1.08 V at tt and 0.85 V at ss and the adder fails 14 of
-its 65 vectors at ss. It is not drawn yet: its pass chains (nfets only) and pull-up pairs (pfets
-only) each carry two gate nets and three or four column nets, and with the crossings between the
-rows about six nets ran side by side in the layout tried, where a row has five met1 tracks. Until
-it is, the reference draws the transmission-gate form below (22 transistors, every internal node
+its 65 vectors at ss. A draft layout (`src/splab130/cells/cpl.py`: each stage's pass chain in one
+row and its pull-up pair straight across the middle rail in the other, the outputs as li1 columns
+through the rail) matches that schematic in LVS and passes the bench at tt, but takes 29 sites
+(13.34 um): three such cells between two taps leave the middle one's diffusion more than 15 um from
+a tap (LU.2 / LU.3), and two vectors are still too slow at ss. Until it is drawn in about 21 sites
+or fewer, the reference draws the transmission-gate form below (22 transistors, every internal node
 full swing), which fits 12 sites: 5.52 x 5.44 um, 1.5 times the kit cell's area.
 
 Signals change rows where the middle li1 rail is left open: an li1 wire may run across the middle
