@@ -15,6 +15,12 @@ from ...rules import rules
 
 HERE = Path(__file__).resolve().parent
 REQUIRED = ("name", "lab", "family", "height", "nearest_kit", "ports", "description")
+# what a cell's function is judged by: exactly one of these tables
+KINDS = ("truth", "dc", "sequential")
+# [sequential]: the keys every kind needs, and the optional pins (each names an input port)
+SEQ_KINDS = ("flop", "latch")
+SEQ_REQUIRED = ("kind", "clock", "data", "output")
+SEQ_OPTIONAL = ("enable", "reset_b")
 
 
 @dataclass
@@ -32,6 +38,9 @@ class CellData:
     devices: dict = field(default_factory=dict)
     truth: dict | None = None      # {"columns": [...], "rows": [[...], ...]}
     dc: dict | None = None         # cells without logic: the DC test
+    # sequential cells (lab 12): {kind: "flop"|"latch", clock, data, output, [enable], [reset_b]},
+    # judged by the sequence check instead of a truth table
+    sequential: dict | None = None
     swing: list[dict] = field(default_factory=list)
     # the width the cell may take where its function needs more transistors than the kit
     # neighbour (stated with the reason in its TOML); None: held to the kit neighbour's area
@@ -63,16 +72,35 @@ def _read(path: Path) -> CellData:
     missing = [k for k in REQUIRED if k not in raw]
     if missing:
         raise InputError(f"{path}: cell data lacks {', '.join(missing)}")
-    if ("truth" in raw) == ("dc" in raw):
-        raise InputError(f"{path}: cell data needs exactly one of [truth] or [dc]")
+    if sum(k in raw for k in KINDS) != 1:
+        raise InputError(f"{path}: cell data needs exactly one of [truth], [dc] or [sequential]")
+    if "sequential" in raw:
+        _check_sequential(path, raw)
     short = path.stem
     if raw["name"] != prefix() + short:
         raise InputError(f"{path}: name {raw['name']} does not match the file name (expected {prefix() + short})")
-    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "max_sites", "row", "vdd") if k in raw}
+    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "sequential", "max_sites", "row", "vdd") if k in raw}
     return CellData(name=raw["name"], short=short, lab=int(raw["lab"]), family=raw["family"],
                     height=float(raw["height"]), nearest_kit=raw["nearest_kit"], ports=list(raw["ports"]),
                     description=raw["description"], swing=list(raw.get("swing", [])),
                     toml=path, cdl=path.with_suffix(".cdl"), verilog=path.with_suffix(".v"), **known)
+
+
+def _check_sequential(path: Path, raw: dict) -> None:
+    """[sequential] names its kind and, among the cell's inputs and outputs, its pins."""
+    seq = raw["sequential"]
+    missing = [k for k in SEQ_REQUIRED if k not in seq]
+    if missing:
+        raise InputError(f"{path}: [sequential] lacks {', '.join(missing)}")
+    unknown = sorted(set(seq) - set(SEQ_REQUIRED) - set(SEQ_OPTIONAL))
+    if unknown:
+        raise InputError(f"{path}: [sequential] has unknown keys {', '.join(unknown)}")
+    if seq["kind"] not in SEQ_KINDS:
+        raise InputError(f"{path}: [sequential] kind {seq['kind']!r} is not one of {', '.join(SEQ_KINDS)}")
+    ins, outs = raw.get("inputs", []), raw.get("outputs", [])
+    for k in SEQ_REQUIRED[1:] + SEQ_OPTIONAL:
+        if k in seq and seq[k] not in (outs if k == "output" else ins):
+            raise InputError(f"{path}: [sequential] {k} = {seq[k]!r} is not one of the cell's {'outputs' if k == 'output' else 'inputs'}")
 
 
 def load(name: str) -> CellData:
