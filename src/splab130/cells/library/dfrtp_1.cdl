@@ -1,5 +1,5 @@
 * splab130__dfrtp_1: positive-edge D flip-flop with active-low asynchronous reset, TG master-slave.
-* As dfxtp_1 (clock inverters CLK -> ckb -> ckd; master TG1 D -> m1 while CLK = 0, slave TG3 m2 -> s1
+* As dfxtp_1 (clock inverters CLK -> ckb -> ckd; master TG1 D -> m1 while CLK = 0 steered by CLK and ckb, slave TG3 m2 -> s1
 * while CLK = 1, each latch held by a feedback TG while its input TG is open), with two inverters
 * made NANDs with RESET_B: the master's m1 -> m2 stage (RESET_B = 0 forces m2 = 1, which the slave
 * passes while CLK = 1) and the slave's feedback stage Q -> s3 (RESET_B = 0 forces s3 = 1, which
@@ -15,7 +15,7 @@ XNC2 ckd ckb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPC2 ckd ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master: TG1 D -> m1 while CLK = 0
 XN1 m1 ckb D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP1 m1 ckd D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1 m1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master NAND m2 = !(m1 & RESET_B): RESET_B = 0 forces m2 = 1
 XNM m2 m1 mr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNMR mr RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -25,14 +25,14 @@ XPMR m2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNMF m3 m2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPMF m3 m2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master feedback TG2 m3 -> m1 while CLK = 1
-XN2 m1 ckd m3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN2 m1 CLK m3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP2 m1 ckb m3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave: TG3 m2 -> s1 while CLK = 1
 XN3 s1 ckd m2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3 s1 ckb m2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output inverter s1 -> Q
-XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15
+XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave feedback NAND s3 = !(Q & RESET_B): RESET_B = 0 forces s3 = 1
 XNSF s3 Q sr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNSR sr RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
