@@ -182,12 +182,14 @@ def xor6(d: Draw, g: Geometry, r: Rows, c: Cols) -> None:
 
 
 def pass_pair(d: Draw, g: Geometry, r: Rows, c: Cols, S: str, sb: str, A0: str, A1: str, mx: str,
-              rpad: bool) -> tuple[Box, Box, Box]:
+              rpad: bool, cross: bool = True) -> tuple[Box, Box, Box]:
     """Two transmission gates steered by S (X = S ? A1 : A0): nfets A0 -sb- mx -S- A1, pfets
-    A0 -S- mx -sb- A1. The pfet pieces run on to the row's top edge (into the other row's pair).
+    A0 -S- mx -sb- A1. If cross, the pfet pieces run on to the row's top edge (into the other
+    row's pair, double height); else they end with the minimum end cap (a single-height cell).
     The S row joins g0's pfet and g1's nfet; g0's nfet piece jogs left to xsb (its contact is the
     caller's); g1's pfet piece gets its contact right of t2 if rpad. Returns the three bars."""
-    R, top = g.R, d.plan.height
+    R = g.R
+    top = d.plan.height if cross else None
     m, e, pw = R.licon_size / 2, R.licon_in_diff_1dir, R.poly_width
     d.strip(c.t0 - m - e, c.t2 + m + e, r.n0, r.n1)
     d.strip(c.t0 - m - e, c.t2 + m + e, r.p0, r.p1)
