@@ -29,7 +29,7 @@ from .tgfa import Cols, Rows, _select, columns, inverter, pass_pair, rows
 
 # sites per cell: more than the kit neighbour where the cell needs it (stated as max_sites in its
 # TOML with the reason)
-SITES = {"dlxtp_1": 11, "dfxtp_1": 21}
+SITES = {"dlxtp_1": 11, "dfxtp_1": 21, "dfrtp_1": 24, "edfxtp_1": 27}
 
 
 @dataclass
@@ -63,6 +63,47 @@ def block(d: Draw, g: Geometry, r: Rows, x0: float, S: str, sb: str, A0: str, A1
         _wire(d, r.yh, [c.s1, rli.cx])
     right0 = snap(c.xr + R.licon_size / 2 + R.polycont_to_pdiff)
     return Block(c, sli, sb_bar, tuple(bars), rli, right0)
+
+
+@dataclass
+class Nand:
+    a_li: Box       # A's input contact (li1, over the supply column)
+    b_li: Box       # B's input contact (li1, right of the strip)
+    out_x: float    # the output's nfet column (an mcon lands on its stub or its jog row)
+    right0: float
+
+
+def nand(d: Draw, g: Geometry, r: Rows, x0: float, y_a: float, y_b: float, A: str, B: str, out: str) -> Nand:
+    """out = !(A & B) at offset x0: columns c0 | gA | c1 | gB | c2. nfets VGND -A- (series node,
+    no contact) -B- out; pfets VPWR -A- out -B- VPWR. out joins its pfet column c1 to its nfet
+    column c2 in li1 on row y_b; A's contact sits over c0 (the supply stubs stop short of it), B's
+    right of c2 (its poly jogs along y_b under the out row)."""
+    R, top = g.R, d.plan.height
+    m, e, ls, pw = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space, R.poly_width
+    c0 = snap(x0 + g.diff_edge + e + m)
+    gA, c1 = c0 + g.cg, c0 + 2 * g.cg
+    gB, c2 = c1 + g.cg, c1 + 2 * g.cg
+    xr = snap(c2 + 2 * m + ls)
+    d.strip(c0 - m - e, c2 + m + e, r.n0, r.n1)
+    d.strip(c0 - m - e, c2 + m + e, r.p0, r.p1)
+    apad, ali = d.poly_contact(max(snap(x0 + g.npc_edge), c0), y_a, li_wide=False, pad_wide=False)
+    d.poly(apad.x0, apad.y0, gA + pw / 2, apad.y1)
+    bpad, bli = d.poly_contact(xr, y_b, li_wide=False, pad_wide=False)
+    d.poly(gB - pw / 2, y_b - pw / 2, bpad.x1, y_b + pw / 2)
+    d.gate(f"N{out}A", "nfet", gA, r.n0, r.n1, f"{out}_n", A, "VGND")
+    d.gate(f"P{out}A", "pfet", gA, r.p0, r.p1, out, A, "VPWR", cap_lo=r.n1)
+    d.gate(f"N{out}B", "nfet", gB, r.n0, r.n1, out, B, f"{out}_n")
+    d.gate(f"P{out}B", "pfet", gB, r.p0, r.p1, "VPWR", B, out, cap_lo=r.n1)
+    d.sd_contact(c0, r.n0, r.n1, None, ali.y0 - ls, li_to=(-g.li_rail_half, None), li_wide=True)
+    d.sd_contact(c0, r.p0, r.p1, ali.y1 + ls, None, li_to=(None, top + g.li_rail_half), li_wide=True)
+    d.sd_contact(c2, r.p0, r.p1, None, None, li_to=(None, top + g.li_rail_half))
+    pn = d.sd_contact(c2, r.n0, r.n1, g.li_lo, None)
+    pp = d.sd_contact(c1, r.p0, r.p1, None, g.li_hi)
+    h = R.li_width / 2
+    d.li_col(c2, pn.y0, y_b + h)
+    d.li_col(c1, y_b - h, pp.y1)
+    d.li_row(y_b, c1 - h, c2 + h)
+    return Nand(ali, bli, c2, snap(xr + m + R.polycont_to_pdiff))
 
 
 def _after(g: Geometry, bar: Box) -> float:
@@ -113,42 +154,81 @@ def dlxtp_1(data) -> CellPlan:
 def dfxtp_1(data) -> CellPlan:
     plan, g, d, r = _new(data)
     m = _master_slave(plan, g, d, r, 0.0, "D")
-    d.pin("CLK", m["clk_li"], "input")
+    d.pin("D", m["din_bar"], "input")
     return plan
 
 
-def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din: str) -> dict:
-    """The flip-flop from x0: master block, its two inverters, slave block, output and feedback
-    inverters. din: the master's input net (a pin, or the enable mux's node)."""
+def dfrtp_1(data) -> CellPlan:
+    plan, g, d, r = _new(data)
+    m = _master_slave(plan, g, d, r, 0.0, "D", reset="RESET_B")
+    d.pin("D", m["din_bar"], "input")
+    return plan
+
+
+def edfxtp_1(data) -> CellPlan:
+    """The enable mux (block DE -> deb: Q -> dm while DE = 0, D -> dm while DE = 1) before dfxtp_1."""
+    plan, g, d, r = _new(data)
+    b0 = block(d, g, r, 0.0, "DE", "deb", "Q", "D", "dm")
+    q_in, dm_bar, d_bar = b0.bars
+    d.pin("DE", b0.sli, "input")
+    d.pin("D", d_bar, "input")
+    m = _master_slave(plan, g, d, r, b0.right0, "dm")
+    _wire(d, r.yl, [dm_bar.cx, m["din_bar"].cx])        # dm to the master's input gate
+    _wire(d, r.yt, [q_in.cx, m["q_bar"].cx])             # Q back to the mux
+    return plan
+
+
+def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din: str,
+                  reset: str | None = None) -> dict:
+    """The flip-flop from x0: master block, its two stages, slave block, output inverter and the
+    slave's feedback stage. din: the master's input net (a pin, or the enable mux's node).
+    reset: the master's m1 -> m2 stage and the slave's feedback stage are NANDs with this
+    active-low input (joined in met1 on the top row, the pin on the first NAND's contact)."""
     R = g.R
     hm = R.mcon_size / 2
     b1 = block(d, g, r, x0, "CLK", "ckb", din, "m3", "m1", sb_hop=False)
     d_bar, m1_bar, m3_bar = b1.bars
-    li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
-    li2, m3o_bar = inverter(d, g, r, _after(g, m2_bar), r.yl, "m2", "m3")
+    if reset:
+        n1 = nand(d, g, r, b1.right0, r.yh, r.yl, "m1", reset, "m2")
+        li1, m2_x, x = n1.a_li, n1.out_x, n1.right0
+    else:
+        li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
+        m2_x, x = m2_bar.cx, _after(g, m2_bar)
+    li2, m3o_bar = inverter(d, g, r, x, r.yl, "m2", "m3")
     b2 = block(d, g, r, _after(g, m3o_bar), "ckb", "ckd", "m2", "s3", "s1")
     m2s_bar, s1_bar, s3_bar = b2.bars
     li3, q_bar = inverter(d, g, r, b2.right0, r.ym, "s1", "Q")
-    li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
-    _fits(plan, g, _strip_end(g, s3o_bar))
+    if reset:
+        n2 = nand(d, g, r, _after(g, q_bar), r.yl, r.yl, "Q", reset, "s3")
+        li4, s3_x, end = n2.a_li, n2.out_x, snap(n2.out_x + R.licon_size / 2 + R.licon_in_diff_1dir)
+        # RESET_B: each NAND's B contact up to the top row, joined there
+        for b in (n1.b_li, n2.b_li):
+            d.li_col(b.cx, b.y0, snap(r.yt + hm))
+        _wire(d, r.yt, [n1.b_li.cx, n2.b_li.cx])
+        d.pin(reset, Box(n1.b_li.x0, n1.b_li.y0, n1.b_li.x1, snap(r.yt + hm)), "input")
+        if n2.b_li.cx + g.npc_edge > plan.width + 1e-6:
+            raise ValueError(f"{plan.name}: the last NAND's B contact is too close to the right side")
+    else:
+        li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
+        s3_x, end = s3o_bar.cx, _strip_end(g, s3o_bar)
+    _fits(plan, g, end)
     # ckb: the master's sb bar, its right contact (li1 down to ym) and the slave's select input
     # (li1 down to ym): one met1 row at ym
     d.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
     d.li_col(b2.sli.cx, snap(r.ym - hm), b2.sli.y1)
     _wire(d, r.ym, [b1.c.s1, b1.rli.cx, b2.sli.cx])
-    _wire(d, r.yh, [m1_bar.cx, li1.cx])                # m1 to the master inverter
+    _wire(d, r.yh, [m1_bar.cx, li1.cx])                # m1 to the master's m1 -> m2 stage
     _wire(d, r.y_lo, [m3_bar.cx, m3o_bar.cx])          # m3 back to the master's feedback gate
-    _wire(d, r.yl, [m2_bar.cx, li2.cx, m2s_bar.cx])    # m2 to the feedback inverter and the slave
+    _wire(d, r.yl, [m2_x, li2.cx, m2s_bar.cx])         # m2 to the feedback inverter and the slave
     _wire(d, r.ym, [s1_bar.cx, li3.cx])                # s1 to the output inverter
-    _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback inverter
-    _wire(d, r.y_lo, [s3_bar.cx, s3o_bar.cx])          # s3 back to the slave's feedback gate
+    _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback stage
+    _wire(d, r.y_lo, [s3_bar.cx, s3_x])                # s3 back to the slave's feedback gate
     d.pin("Q", q_bar, "output")
-    if din in ("D",):
-        d.pin("D", d_bar, "input")
-    return {"clk_li": b1.sli, "din_bar": d_bar, "q_bar": q_bar}
+    d.pin("CLK", b1.sli, "input")
+    return {"din_bar": d_bar, "q_bar": q_bar}
 
 
-CELLS = {"dlxtp_1": dlxtp_1, "dfxtp_1": dfxtp_1}
+CELLS = {"dlxtp_1": dlxtp_1, "dfxtp_1": dfxtp_1, "dfrtp_1": dfrtp_1, "edfxtp_1": edfxtp_1}
 
 
 def plan(data) -> CellPlan:

@@ -17,8 +17,8 @@ XPC2 ckd ckb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 m1 ckb D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 m1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master NAND m2 = !(m1 & RESET_B): RESET_B = 0 forces m2 = 1
-XNM m2 m1 mr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNMR mr RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNM mr m1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNMR m2 RESET_B mr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPM m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPMR m2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master feedback inverter m2 -> m3
@@ -34,8 +34,8 @@ XP3 s1 ckb m2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave feedback NAND s3 = !(Q & RESET_B): RESET_B = 0 forces s3 = 1
-XNSF s3 Q sr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNSR sr RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNSF sr Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNSR s3 RESET_B sr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPSF s3 Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPSR s3 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * slave feedback TG4 s3 -> s1 while CLK = 0
