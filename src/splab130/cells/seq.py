@@ -16,20 +16,28 @@ row it sits on).
             | m1 -> m2 | m2 -> m3
             | block ckb -> ckd (A0 = m2, A1 = s3, mx = s1: the slave, transparent while CLK = 1)
             | s1 -> Q | Q -> s3
+  dfrtp_1   double height (one row would be 24 sites, too wide for the latch-up reach of the
+            taps, LU.2 / LU.3): the master in the bottom row with its m1 -> m2 stage a NAND with
+            RESET_B, the slave in the top row with its feedback stage Q -> s3 a NAND with RESET_B
+  edfxtp_1  double height: the enable block DE -> deb (A0 = Q, A1 = D, mx = dm) and the master in
+            the bottom row, the slave in the top row
 The master is steered by CLK and ckb, the slave by ckb and ckd (one inverter later): at the rising
 edge the master closes (CLK) before the slave opens (ckb, ckd), so D cannot race through both.
+In the double-height cells the nets between the rows cross the middle rail in li1 columns
+(frame.double_frame crossings): one at each side of the cell, and one above a block's right
+contact or beside the outermost column.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .frame import Draw, Geometry, logic_frame, snap
+from .frame import Draw, Geometry, double_frame, logic_frame, row_plan, snap, stack_rows
 from .plan import Box, CellPlan, plan_by_name
 from .tgfa import Cols, Rows, _select, columns, inverter, pass_pair, rows
 
 # sites per cell: more than the kit neighbour where the cell needs it (stated as max_sites in its
 # TOML with the reason)
-SITES = {"dlxtp_1": 11, "dfxtp_1": 21, "dfrtp_1": 24, "edfxtp_1": 27}
+SITES = {"dlxtp_1": 11, "dfxtp_1": 21, "dfrtp_1": 15, "edfxtp_1": 18}
 
 
 @dataclass
@@ -158,23 +166,147 @@ def dfxtp_1(data) -> CellPlan:
     return plan
 
 
+def _double(data) -> tuple[CellPlan, CellPlan, CellPlan, Geometry, Draw, Draw, Rows]:
+    from ..rules import rules
+    T = rules().template
+    plan = CellPlan(name=data.name, width=snap(SITES[data.short] * T["row"]["site_width"]), height=data.height)
+    bottom, top = row_plan(plan, "bottom"), row_plan(plan, "top")
+    g = Geometry(bottom.height)
+    return plan, bottom, top, g, Draw(bottom, g), Draw(top, g), rows(g, data)
+
+
+def _left(g: Geometry) -> tuple[float, float]:
+    """The crossing column at the cell's left side and the x0 of the first block right of it
+    (its supply stubs, wide li1, a li1 space from the column)."""
+    R = g.R
+    m = R.licon_size / 2
+    x1 = snap(R.li_width / 2 + R.li_space)     # the middle rail keeps a li1 space, none left of it
+    x0 = snap(x1 + R.li_width / 2 + R.li_space + m + R.li_over_licon_1dir - (g.diff_edge + R.licon_in_diff_1dir + m))
+    return x1, x0
+
+
+def _cross(d: Draw, x: float, y: float) -> None:
+    """A crossing: li1 at x from an mcon row at y up to the row's top edge (the middle rail)."""
+    d.li_col(x, snap(y - d.R.mcon_size / 2), d.plan.height)
+
+
+def _right_col(plan: CellPlan, g: Geometry, after: float) -> float:
+    """The crossing column at the cell's right side (the middle rail ends a li1 space before
+    it, none right of it), which must clear the li1 column at after."""
+    R = g.R
+    x = snap(plan.width - R.li_width / 2 - R.li_space)
+    if x < _next_col(g, after) - 1e-6:
+        raise ValueError(f"{plan.name}: no room for the right crossing column")
+    return x
+
+
+def _next_col(g: Geometry, x: float) -> float:
+    """The next li1 column right of one at x."""
+    return snap(x + g.R.li_width + g.R.li_space)
+
+
 def dfrtp_1(data) -> CellPlan:
-    plan, g, d, r = _new(data)
-    m = _master_slave(plan, g, d, r, 0.0, "D", reset="RESET_B")
-    d.pin("D", m["din_bar"], "input")
+    """Double height: the master (block CLK -> ckb, NAND m1, RESET_B -> m2, inverter m2 -> m3) in
+    the bottom row, the slave (block ckb -> ckd, inverter s1 -> Q, NAND Q, RESET_B -> s3) in the
+    top row; ckb, m2 and RESET_B cross the middle rail in li1 columns."""
+    plan, bottom, top, g, db, dt, r = _double(data)
+    R = g.R
+    hm = R.mcon_size / 2
+    xc, x0 = _left(g)
+    # ---- bottom row: master
+    b1 = block(db, g, r, x0, "CLK", "ckb", "D", "m3", "m1", sb_hop=False)
+    d_bar, m1_bar, m3_bar = b1.bars
+    n1 = nand(db, g, r, b1.right0, r.yh, r.yl, "m1", "RESET_B", "m2")
+    li2, m3o_bar = inverter(db, g, r, n1.right0, r.yl, "m2", "m3")
+    xm = _right_col(plan, g, _next_col(g, m3o_bar.cx))    # m2 crossing
+    xr_ = snap(xm - R.li_width - R.li_space)    # RESET_B crossing, beside it (no rail piece between)
+    db.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
+    _wire(db, r.ym, [xc, b1.c.s1, b1.rli.cx])                # ckb to its crossing
+    _cross(db, xc, r.ym)
+    _wire(db, r.yh, [m1_bar.cx, n1.a_li.cx])                  # m1
+    _wire(db, r.y_lo, [m3_bar.cx, m3o_bar.cx])                # m3
+    _wire(db, r.yl, [n1.out_x, li2.cx, xm])                   # m2 to the inverter and its crossing
+    _cross(db, xm, r.yl)
+    rb = db.li_col(n1.b_li.cx, n1.b_li.y0, snap(r.yt + hm))  # RESET_B up to the top met1 row
+    _wire(db, r.yt, [n1.b_li.cx, xr_])
+    _cross(db, xr_, r.yt)
+    db.pin("CLK", b1.sli, "input")
+    db.pin("D", d_bar, "input")
+    db.pin("RESET_B", rb, "input")
+    # ---- top row: slave
+    b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
+    m2_bar, s1_bar, s3_bar = b2.bars
+    li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
+    n2 = nand(dt, g, r, _after(g, q_bar), r.yl, r.yl, "Q", "RESET_B", "s3")
+    if n2.b_li.x1 + R.li_space > xr_ - R.li_width / 2 + 1e-6:
+        raise ValueError(f"{plan.name}: the slave's NAND runs into the RESET_B crossing")
+    dt.li_col(b2.sli.cx, snap(r.ym - hm), b2.sli.y1)
+    _wire(dt, r.ym, [xc, b2.sli.cx])                          # ckb from its crossing
+    _cross(dt, xc, r.ym)
+    _wire(dt, r.ym, [s1_bar.cx, li3.cx])                      # s1
+    _wire(dt, r.yl, [q_bar.cx, n2.a_li.cx])                   # Q
+    _wire(dt, r.y_lo, [s3_bar.cx, n2.out_x])                  # s3
+    dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
+    _wire(dt, r.yh, [n2.b_li.cx, xr_])                        # RESET_B from its crossing
+    _cross(dt, xr_, r.yh)
+    _wire(dt, r.yt, [m2_bar.cx, xm])                          # m2 from its crossing
+    _cross(dt, xm, r.yt)
+    dt.pin("Q", q_bar, "output")
+    double_frame(plan, crossings=[xc, xr_, xm])
+    stack_rows(plan, bottom, top)
     return plan
 
 
 def edfxtp_1(data) -> CellPlan:
-    """The enable mux (block DE -> deb: Q -> dm while DE = 0, D -> dm while DE = 1) before dfxtp_1."""
-    plan, g, d, r = _new(data)
-    b0 = block(d, g, r, 0.0, "DE", "deb", "Q", "D", "dm")
+    """Double height: the enable mux (block DE -> deb: Q -> dm while DE = 0, D -> dm while DE = 1),
+    the master (block CLK -> ckb, inverters m1 -> m2 -> m3) in the bottom row; the slave (block
+    ckb -> ckd, inverters s1 -> Q -> s3) in the top row. ckb crosses the middle rail at the left
+    side, Q above the master block's right contact, m2 right of the master's last inverter."""
+    plan, bottom, top, g, db, dt, r = _double(data)
+    R = g.R
+    hm = R.mcon_size / 2
+    xc, x0 = _left(g)
+    # ---- bottom row: enable mux and master
+    b0 = block(db, g, r, x0, "DE", "deb", "Q", "D", "dm")
     q_in, dm_bar, d_bar = b0.bars
-    d.pin("DE", b0.sli, "input")
-    d.pin("D", d_bar, "input")
-    m = _master_slave(plan, g, d, r, b0.right0, "dm")
-    _wire(d, r.yl, [dm_bar.cx, m["din_bar"].cx])        # dm to the master's input gate
-    _wire(d, r.yt, [q_in.cx, m["q_bar"].cx])             # Q back to the mux
+    b1 = block(db, g, r, b0.right0, "CLK", "ckb", "dm", "m3", "m1", sb_hop=False)
+    dm_in, m1_bar, m3_bar = b1.bars
+    li1, m2_bar = inverter(db, g, r, b1.right0, r.yh, "m1", "m2")
+    li2, m3o_bar = inverter(db, g, r, _after(g, m2_bar), r.yl, "m2", "m3")
+    xq = b1.rli.cx                              # Q crossing, above the master's right contact
+    xm = _right_col(plan, g, m3o_bar.cx)        # m2 crossing
+    db.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
+    _wire(db, r.ym, [xc, b1.c.s1, b1.rli.cx])                # ckb to its crossing
+    _cross(db, xc, r.ym)
+    _wire(db, r.yl, [dm_bar.cx, dm_in.cx])                    # dm
+    _wire(db, r.yh, [m1_bar.cx, li1.cx])                      # m1
+    _wire(db, r.y_lo, [m3_bar.cx, m3o_bar.cx])                # m3
+    _wire(db, r.yl, [m2_bar.cx, li2.cx, xm])                  # m2 to the inverter and its crossing
+    _cross(db, xm, r.yl)
+    _wire(db, r.yt, [q_in.cx, xq])                            # Q from its crossing to the mux
+    _cross(db, xq, r.yt)
+    db.pin("DE", b0.sli, "input")
+    db.pin("D", d_bar, "input")
+    db.pin("CLK", b1.sli, "input")
+    # ---- top row: slave
+    b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
+    m2s_bar, s1_bar, s3_bar = b2.bars
+    li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
+    li4, s3o_bar = inverter(dt, g, r, _after(g, q_bar), r.yl, "Q", "s3")
+    if s3o_bar.x1 + R.li_space > xq - R.li_width / 2 + 1e-6:
+        raise ValueError(f"{plan.name}: the slave's inverters run into the Q crossing")
+    dt.li_col(b2.sli.cx, snap(r.ym - hm), b2.sli.y1)
+    _wire(dt, r.ym, [xc, b2.sli.cx])                          # ckb from its crossing
+    _cross(dt, xc, r.ym)
+    _wire(dt, r.ym, [s1_bar.cx, li3.cx])                      # s1
+    _wire(dt, r.yl, [q_bar.cx, li4.cx, xq])                   # Q to the feedback inverter and down
+    _cross(dt, xq, r.yl)
+    _wire(dt, r.y_lo, [s3_bar.cx, s3o_bar.cx])                # s3
+    _wire(dt, r.yt, [m2s_bar.cx, xm])                         # m2 from its crossing
+    _cross(dt, xm, r.yt)
+    dt.pin("Q", q_bar, "output")
+    double_frame(plan, crossings=[xc, xq, xm])
+    stack_rows(plan, bottom, top)
     return plan
 
 
