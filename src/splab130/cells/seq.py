@@ -48,6 +48,7 @@ class Block:
     bars: tuple     # A0, mx, A1 bars
     rli: Box        # li1 of sb's right contact (high row)
     right0: float   # where the next strip's keep-out may start
+    s_pin: Box      # S's contact stretched down (clear of the VGND stub) for router access
 
 
 def _wire(d: Draw, y: float, xs: list[float]) -> None:
@@ -65,12 +66,12 @@ def block(d: Draw, g: Geometry, r: Rows, x0: float, S: str, sb: str, A0: str, A1
     sb_hop: sb's right contact joins sb's bar in met1 on the high row (else the caller joins them)."""
     R = g.R
     c = columns(g, x0)
-    sli, sb_bar, _, _ = _select(d, g, r, c, S, sb)
+    sli, sb_bar, _, nstub = _select(d, g, r, c, S, sb)
     *bars, rli = pass_pair(d, g, r, c, S, sb, A0, A1, mx, rpad=True, cross=False)
     if sb_hop:
         _wire(d, r.yh, [c.s1, rli.cx])
     right0 = snap(c.xr + R.licon_size / 2 + R.polycont_to_pdiff)
-    return Block(c, sli, sb_bar, tuple(bars), rli, right0)
+    return Block(c, sli, sb_bar, tuple(bars), rli, right0, _pin_down(d, g, x0, sli, nstub.y1))
 
 
 @dataclass
@@ -122,7 +123,7 @@ def _after(g: Geometry, bar: Box) -> float:
 
 def _pin_down(d: Draw, g: Geometry, x0: float, sli: Box, nstub_top: float) -> Box:
     """An input contact's li1 stretched down (clear of the supply stub below) for router access."""
-    return d.li(snap(x0 + g.li_edge), snap(nstub_top + g.R.li_space), sli.x1, sli.y1)
+    return d.li(sli.x0, snap(nstub_top + g.R.li_space), sli.x1, sli.y1)
 
 
 def _new(data) -> tuple[CellPlan, Geometry, Draw, Rows]:
@@ -150,7 +151,7 @@ def dlxtp_1(data) -> CellPlan:
     li1, nb_bar = inverter(d, g, r, b.right0, r.ym, "n1", "nb")
     li2, out_bar = inverter(d, g, r, _after(g, nb_bar), r.yl, "nb", "Q")
     _fits(plan, g, _strip_end(g, out_bar))
-    d.pin("GATE", b.sli, "input")
+    d.pin("GATE", b.s_pin, "input")
     d.pin("D", d_bar, "input")
     d.pin("Q", out_bar, "output")
     _wire(d, r.ym, [n1_bar.cx, li1.cx])                # n1 to the storage inverter
@@ -230,7 +231,7 @@ def dfrtp_1(data) -> CellPlan:
     rb = db.li_col(n1.b_li.cx, n1.b_li.y0, snap(r.yt + hm))  # RESET_B up to the top met1 row
     _wire(db, r.yt, [n1.b_li.cx, xr_])
     _cross(db, xr_, r.yt)
-    db.pin("CLK", b1.sli, "input")
+    db.pin("CLK", b1.s_pin, "input")
     db.pin("D", d_bar, "input")
     db.pin("RESET_B", rb, "input")
     # ---- top row: slave
@@ -285,9 +286,9 @@ def edfxtp_1(data) -> CellPlan:
     _cross(db, xm, r.yl)
     _wire(db, r.yt, [q_in.cx, xq])                            # Q from its crossing to the mux
     _cross(db, xq, r.yt)
-    db.pin("DE", b0.sli, "input")
+    db.pin("DE", b0.s_pin, "input")
     db.pin("D", d_bar, "input")
-    db.pin("CLK", b1.sli, "input")
+    db.pin("CLK", b1.s_pin, "input")
     # ---- top row: slave
     b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
     m2s_bar, s1_bar, s3_bar = b2.bars
@@ -356,7 +357,7 @@ def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din:
     _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback stage
     _wire(d, r.y_lo, [s3_bar.cx, s3_x])                # s3 back to the slave's feedback gate
     d.pin("Q", q_bar, "output")
-    d.pin("CLK", b1.sli, "input")
+    d.pin("CLK", b1.s_pin, "input")
     return {"din_bar": d_bar, "q_bar": q_bar}
 
 
