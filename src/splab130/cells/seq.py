@@ -32,7 +32,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, double_frame, logic_frame, row_plan, snap, stack_rows
-from .plan import Box, CellPlan, plan_by_name
+from .plan import Box, CellPlan, Pin, plan_by_name
 from .tgfa import Cols, Rows, _select, columns, inverter, pass_pair, rows
 
 # sites per cell: more than the kit neighbour where the cell needs it (stated as max_sites in its
@@ -144,7 +144,7 @@ def _strip_end(g: Geometry, bar: Box) -> float:
     return snap(bar.cx + R.licon_size / 2 + R.licon_in_diff_1dir)
 
 
-def dlxtp_1(data) -> CellPlan:
+def dlxtp_1(data, fault: str | None = None) -> CellPlan:
     plan, g, d, r = _new(data)
     b = block(d, g, r, 0.0, "GATE", "gn", "Q", "D", "n1")
     q_bar, n1_bar, d_bar = b.bars
@@ -160,9 +160,9 @@ def dlxtp_1(data) -> CellPlan:
     return plan
 
 
-def dfxtp_1(data) -> CellPlan:
+def dfxtp_1(data, fault: str | None = None) -> CellPlan:
     plan, g, d, r = _new(data)
-    m = _master_slave(plan, g, d, r, 0.0, "D")
+    m = _master_slave(plan, g, d, r, 0.0, "D", fault)
     d.pin("D", m["din_bar"], "input")
     return plan
 
@@ -206,7 +206,7 @@ def _next_col(g: Geometry, x: float) -> float:
     return snap(x + g.R.li_width + g.R.li_space)
 
 
-def dfrtp_1(data) -> CellPlan:
+def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     """Double height: the master (block CLK -> ckb, NAND m1, RESET_B -> m2, inverter m2 -> m3) in
     the bottom row, the slave (block ckb -> ckd, inverter s1 -> Q, NAND Q, RESET_B -> s3) in the
     top row; ckb, m2 and RESET_B cross the middle rail in li1 columns."""
@@ -235,8 +235,7 @@ def dfrtp_1(data) -> CellPlan:
     db.pin("D", d_bar, "input")
     db.pin("RESET_B", rb, "input")
     # ---- top row: slave
-    b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
-    m2_bar, s1_bar, s3_bar = b2.bars
+    b2, (m2_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
     li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
     n2 = nand(dt, g, r, _after(g, q_bar), r.yl, r.yl, "Q", "RESET_B", "s3")
     if n2.b_li.x1 + R.li_space > xr_ - R.li_width / 2 + 1e-6:
@@ -247,8 +246,11 @@ def dfrtp_1(data) -> CellPlan:
     _wire(dt, r.ym, [s1_bar.cx, li3.cx])                      # s1
     _wire(dt, r.yl, [q_bar.cx, n2.a_li.cx])                   # Q
     _wire(dt, r.y_lo, [s3_bar.cx, n2.out_x])                  # s3
-    dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
-    _wire(dt, r.yh, [n2.b_li.cx, xr_])                        # RESET_B from its crossing
+    if fault == "reset_misses_slave":       # the slave's NAND input on VPWR: RESET_B stops at the master
+        dt.li_col(n2.b_li.cx, n2.b_li.y0, top.height)
+    else:
+        dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
+        _wire(dt, r.yh, [n2.b_li.cx, xr_])                    # RESET_B from its crossing
     _cross(dt, xr_, r.yh)
     _wire(dt, r.yt, [m2_bar.cx, xm])                          # m2 from its crossing
     _cross(dt, xm, r.yt)
@@ -258,7 +260,7 @@ def dfrtp_1(data) -> CellPlan:
     return plan
 
 
-def edfxtp_1(data) -> CellPlan:
+def edfxtp_1(data, fault: str | None = None) -> CellPlan:
     """Double height: the enable mux (block DE -> deb: Q -> dm while DE = 0, D -> dm while DE = 1),
     the master (block CLK -> ckb, inverters m1 -> m2 -> m3) in the bottom row; the slave (block
     ckb -> ckd, inverters s1 -> Q -> s3) in the top row. ckb crosses the middle rail at the left
@@ -290,8 +292,7 @@ def edfxtp_1(data) -> CellPlan:
     db.pin("D", d_bar, "input")
     db.pin("CLK", b1.s_pin, "input")
     # ---- top row: slave
-    b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
-    m2s_bar, s1_bar, s3_bar = b2.bars
+    b2, (m2s_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
     li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
     li4, s3o_bar = inverter(dt, g, r, _after(g, q_bar), r.yl, "Q", "s3")
     if s3o_bar.x1 + R.li_space > xq - R.li_width / 2 + 1e-6:
@@ -311,59 +312,60 @@ def edfxtp_1(data) -> CellPlan:
     return plan
 
 
-def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din: str,
-                  reset: str | None = None) -> dict:
-    """The flip-flop from x0: master block, its two stages, slave block, output inverter and the
-    slave's feedback stage. din: the master's input net (a pin, or the enable mux's node).
-    reset: the master's m1 -> m2 stage and the slave's feedback stage are NANDs with this
-    active-low input (joined in met1 on the top row, the pin on the first NAND's contact)."""
+def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din: str, fault: str | None) -> dict:
+    """The single-row flip-flop from x0: master block, its two inverters, slave block, output
+    and feedback inverters. din: the master's input net (a pin, or the enable mux's node)."""
     R = g.R
     hm = R.mcon_size / 2
     b1 = block(d, g, r, x0, "CLK", "ckb", din, "m3", "m1", sb_hop=False)
     d_bar, m1_bar, m3_bar = b1.bars
-    if reset:
-        n1 = nand(d, g, r, b1.right0, r.yh, r.yl, "m1", reset, "m2")
-        li1, m2_x, x = n1.a_li, n1.out_x, n1.right0
-    else:
-        li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
-        m2_x, x = m2_bar.cx, _after(g, m2_bar)
-    li2, m3o_bar = inverter(d, g, r, x, r.yl, "m2", "m3")
-    b2 = block(d, g, r, _after(g, m3o_bar), "ckb", "ckd", "m2", "s3", "s1")
-    m2s_bar, s1_bar, s3_bar = b2.bars
+    li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
+    li2, m3o_bar = inverter(d, g, r, _after(g, m2_bar), r.yl, "m2", "m3")
+    b2, (m2s_bar, s1_bar, s3_bar) = slave(d, g, r, _after(g, m3o_bar), fault)
     li3, q_bar = inverter(d, g, r, b2.right0, r.ym, "s1", "Q")
-    if reset:
-        n2 = nand(d, g, r, _after(g, q_bar), r.yl, r.yl, "Q", reset, "s3")
-        li4, s3_x, end = n2.a_li, n2.out_x, snap(n2.out_x + R.licon_size / 2 + R.licon_in_diff_1dir)
-        # RESET_B: each NAND's B contact up to the top row, joined there
-        for b in (n1.b_li, n2.b_li):
-            d.li_col(b.cx, b.y0, snap(r.yt + hm))
-        _wire(d, r.yt, [n1.b_li.cx, n2.b_li.cx])
-        d.pin(reset, Box(n1.b_li.x0, n1.b_li.y0, n1.b_li.x1, snap(r.yt + hm)), "input")
-        if n2.b_li.cx + g.npc_edge > plan.width + 1e-6:
-            raise ValueError(f"{plan.name}: the last NAND's B contact is too close to the right side")
-    else:
-        li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
-        s3_x, end = s3o_bar.cx, _strip_end(g, s3o_bar)
-    _fits(plan, g, end)
+    li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
+    _fits(plan, g, _strip_end(g, s3o_bar))
     # ckb: the master's sb bar, its right contact (li1 down to ym) and the slave's select input
     # (li1 down to ym): one met1 row at ym
     d.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
     d.li_col(b2.sli.cx, snap(r.ym - hm), b2.sli.y1)
     _wire(d, r.ym, [b1.c.s1, b1.rli.cx, b2.sli.cx])
-    _wire(d, r.yh, [m1_bar.cx, li1.cx])                # m1 to the master's m1 -> m2 stage
+    _wire(d, r.yh, [m1_bar.cx, li1.cx])                # m1 to the master inverter
     _wire(d, r.y_lo, [m3_bar.cx, m3o_bar.cx])          # m3 back to the master's feedback gate
-    _wire(d, r.yl, [m2_x, li2.cx, m2s_bar.cx])         # m2 to the feedback inverter and the slave
+    _wire(d, r.yl, [m2_bar.cx, li2.cx, m2s_bar.cx])    # m2 to the feedback inverter and the slave
     _wire(d, r.ym, [s1_bar.cx, li3.cx])                # s1 to the output inverter
-    _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback stage
-    _wire(d, r.y_lo, [s3_bar.cx, s3_x])                # s3 back to the slave's feedback gate
+    _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback inverter
+    _wire(d, r.y_lo, [s3_bar.cx, s3o_bar.cx])          # s3 back to the slave's feedback gate
     d.pin("Q", q_bar, "output")
     d.pin("CLK", b1.s_pin, "input")
     return {"din_bar": d_bar, "q_bar": q_bar}
 
 
+def slave(d: Draw, g: Geometry, r: Rows, x0: float, fault: str | None) -> tuple[Block, tuple[Box, Box, Box]]:
+    """The slave's block at x0 (ckb -> ckd; m2 -> s1 while CLK = 1, s3 -> s1 while CLK = 0) and
+    the bars m2, s1, s3 (s3 labelled on li1). Fault "slave_phase_swapped": m2 and s3 trade
+    gates, so the slave is transparent while CLK = 0, on the master's phase."""
+    if fault == "slave_phase_swapped":
+        b = block(d, g, r, x0, "ckb", "ckd", "s3", "m2", "s1")
+        s3_bar, s1_bar, m2_bar = b.bars
+    else:
+        b = block(d, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
+        m2_bar, s1_bar, s3_bar = b.bars
+    d.plan.pins.append(Pin("s3", "li1", s3_bar, "internal", "internal"))
+    return b, (m2_bar, s1_bar, s3_bar)
+
+
 CELLS = {"dlxtp_1": dlxtp_1, "dfxtp_1": dfxtp_1, "dfrtp_1": dfrtp_1, "edfxtp_1": edfxtp_1}
+# Circuit faults a cell can be drawn with (grade/mutants.py "redraw": the seed mutants of lab 12),
+# and the cells that have each
+FAULTS = {"slave_phase_swapped": ("dfxtp_1", "dfrtp_1", "edfxtp_1"), "reset_misses_slave": ("dfrtp_1",)}
 
 
-def plan(data) -> CellPlan:
-    """The drawing plan of one seq-family cell (data: a library CellData)."""
-    return plan_by_name(CELLS, "seq", data)
+def plan(data, fault: str | None = None) -> CellPlan:
+    """The drawing plan of one seq-family cell (data: a library CellData), with a fault if named."""
+    if fault is None:
+        return plan_by_name(CELLS, "seq", data)
+    if data.short not in FAULTS.get(fault, ()):
+        raise ValueError(f"seq family: no fault {fault!r} for {data.short}; known: "
+                         + ", ".join(f"{f} ({', '.join(c)})" for f, c in FAULTS.items()))
+    return CELLS[data.short](data, fault)

@@ -2,6 +2,9 @@
 
 Every mutator reads src (a GDS with top cell `cell`), changes one thing and writes dst. Which
 criteria each mutant must lose is data in the lab's criteria.toml ([[mutants]]), not here.
+One mutator (redraw) does not edit src: a wiring fault that moves contacts between nets (a latch
+pair steered on the wrong clock phase, an input tied off instead of reaching a stage) is drawn
+again by the cell's own generator with that fault (its family's FAULTS), on the gdstk path.
 """
 from __future__ import annotations
 
@@ -194,8 +197,27 @@ def _free_spot_box(ly: kdb.Layout, top: kdb.Cell) -> kdb.Box:
     return kdb.Box(box.left, box.bottom + rail, box.right, box.top - rail)
 
 
+def redraw(src: Path, cell: str, dst: Path, fault: str) -> Path:
+    """The cell drawn by its generator with a named circuit fault (the family's FAULTS); src is
+    only checked to hold the cell."""
+    from ..cells import build
+    from ..cells.backends import gdstk_backend
+    from ..cells.library import load
+    _open(src, cell)
+    data = load(cell)
+    module = build.family_module(data.family)
+    if not hasattr(module, "FAULTS"):
+        raise InputError(f"{cell}: its family {data.family} draws no faults")
+    try:
+        plan = module.plan(data, fault=fault)
+    except ValueError as e:
+        raise InputError(str(e)) from None
+    gdstk_backend.render(plan, dst)
+    return dst
+
+
 MUTATORS = {"space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
-            "single_licon": single_licon, "open_node": open_node}
+            "single_licon": single_licon, "open_node": open_node, "redraw": redraw}
 
 
 def make(mutator: str, src: Path, cell: str, dst: Path, **args) -> Path:
