@@ -344,6 +344,17 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
             n = len({k for _, k, _, _ in expect})
             return CheckResult(name, cell, not bad, figure=f"{ok}/{n} vectors", details=bad,
                                data={"swing": swings, "vdd": vdd})
+        if "sequential" in d:
+            from . import seq
+            bench, st = seq.bench(cell, ports, d, net, corner)
+            if not d.get("verilog"):
+                raise InputError(f"cell data of {cell} names no Verilog model")
+            want = seq.expected(Path(d["verilog"]), d.get("name", cell), d["sequential"], st,
+                                SETUP["bench"]["slew"], where / f"model_{corner}", timeout)
+            meas = run_ngspice(bench, where, name, timeout)
+            bad, ok, n = seq.judge(meas, want, st, vdd)
+            return CheckResult(name, cell, not bad, figure=f"{ok}/{n} samples", details=bad,
+                               data={"vdd": vdd})
         if "dc" in d:
             bench, fixed = dc_bench(cell, ports, d, net, corner)
             meas = run_ngspice(bench, where, name, timeout)
@@ -351,5 +362,5 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
             bad = judge_dc(meas, d, vdd)
             return CheckResult(name, cell, not bad, figure="dc ok" if not bad else "dc fails", details=bad,
                                data={k: v for k, v in meas.items()})
-        raise InputError(f"cell data of {cell} has neither [truth] nor [dc]")
+        raise InputError(f"cell data of {cell} has none of [truth], [dc] or [sequential]")
     return guarded(name, cell, body)
