@@ -36,16 +36,18 @@ KINDS = ("flop", "latch")
 @dataclass
 class Stimulus:
     start: dict[str, int]                                   # pin -> level at t = 0
-    events: list[tuple[float, str, int]] = field(default_factory=list)   # (ramp start s, pin, level)
+    slew: float                                             # s, 0-100 % ramp of an edge
+    # (ramp start s, pin, level, ramp s or None for the usual slew)
+    events: list[tuple[float, str, int, float | None]] = field(default_factory=list)
     samples: list[tuple[str, float, str]] = field(default_factory=list)  # (name, s, what it tests)
     stop: float = 0.0
 
-    def levels(self, pin: str) -> list[tuple[float, int]]:
-        """The pin's level changes in time order (repeats dropped), from its start level."""
+    def levels(self, pin: str) -> list[tuple[float, int, float]]:
+        """The pin's level changes (time, level, ramp) in time order, repeats dropped."""
         out, cur = [], self.start[pin]
-        for t, p, v in sorted(e for e in self.events if e[1] == pin):
+        for t, p, v, r in sorted((e for e in self.events if e[1] == pin), key=lambda e: e[0]):
             if v != cur:
-                out.append((t, v))
+                out.append((t, v, r or self.slew))
                 cur = v
         return out
 
@@ -66,7 +68,7 @@ def pins(d: dict) -> dict:
     return s
 
 
-def stimulus(s: dict, cfg: dict = SEQ) -> Stimulus:
+def stimulus(s: dict, cfg: dict = SEQ, slew: float = SETUP["bench"]["slew"]) -> Stimulus:
     """The clocked stimulus for the pins of a [sequential] table (see the module text)."""
     ck, dpin, en, rb = s["clock"], s["data"], s.get("enable"), s.get("reset_b")
     # first phase: before the capturing edge (a flop's clock low, a latch's gate high)
@@ -77,31 +79,33 @@ def stimulus(s: dict, cfg: dict = SEQ) -> Stimulus:
         start[en] = 1
     if rb:
         start[rb] = 1
-    st = Stimulus(start)
+    st = Stimulus(start, slew)
     t = half          # a first half cycle with D = 0 before anything happens
     k = 0
 
-    def cycle(dv: int, de: int = 1, first: float = half, second: float = half, reset: str = "", why: str = ""):
+    def cycle(dv: int, de: int = 1, first: float = half, second: float = half, reset: str = "", why: str = "",
+              ramp: float | None = None):
         nonlocal t, k
         edge, other = t + first, t + first + second
-        st.events.append((edge - setup, dpin, dv))
+        after = edge + (ramp or slew) + late       # D moves this long after the edge's ramp ends
+        st.events.append((edge - setup, dpin, dv, None))
         if en:
-            st.events.append((edge - setup, en, de))
+            st.events.append((edge - setup, en, de, None))
         if reset == "first":        # inside the phase before the edge, released well before it
             lo, hi = t + first / 8, t + 5 * first / 8
         elif reset == "second":     # inside the phase after the edge, after D has moved
-            lo, hi = edge + late + second / 8, edge + 5 * second / 8
+            lo, hi = after + second / 8, edge + 5 * second / 8
         elif reset == "across":     # held low across the capturing edge
             lo, hi = edge - first / 2, edge + second / 4
         if reset:
-            st.events += [(lo, rb, 0), (hi, rb, 1)]
+            st.events += [(lo, rb, 0, None), (hi, rb, 1, None)]
             st.samples.append((f"c{k}_rel", hi - back, f"cycle {k}: RESET_B low in the {reset} phase"))
         st.samples.append((f"c{k}_cap", edge - back, f"cycle {k}: before the capturing edge ({why or f'D = {dv}'})"))
-        st.events.append((edge, ck, 1 - before))
-        st.events.append((edge + late, dpin, 1 - dv))
+        st.events.append((edge, ck, 1 - before, ramp))
+        st.events.append((after, dpin, 1 - dv, None))
         st.samples.append((f"c{k}_hold", other - back, f"cycle {k}: D = {1 - dv} after the edge, not captured"))
-        st.events.append((other, ck, before))
-        t, k = other, k + 1
+        st.events.append((other, ck, before, ramp))
+        t, k = other + (ramp or 0.0), k + 1     # a slow edge ends before the next phase counts
 
     for dv in (1, 1, 0, 0, 1):                 # 1 after 1, 0 after 1, 0 after 0, 1 after 0
         cycle(dv)
@@ -110,6 +114,12 @@ def stimulus(s: dict, cfg: dict = SEQ) -> Stimulus:
     cycle(1, first=cfg["stall"], why="after a stalled first phase holding 0")
     cycle(0, second=cfg["stall"], why="after a stalled second phase")
     cycle(1, second=cfg["stall"], why="after a stalled second phase")
+    cycle(1)
+    # clock edges as slow as the Liberty's max_transition: a slave that closes while the master
+    # opens sees the new D for a moment; its feedback must restore the stored level
+    slow = half + cfg["slow_clock"]           # each phase longer by the ramp
+    cycle(0, first=slow, second=slow, ramp=cfg["slow_clock"], why="slow clock edges")
+    cycle(1, first=slow, second=slow, ramp=cfg["slow_clock"], why="slow clock edges")
     cycle(1)
     if en:                                     # Q = 1: enable low with D = 0, then Q = 0 likewise
         cycle(0, de=0, why="enable low, D = 0")
@@ -126,22 +136,22 @@ def stimulus(s: dict, cfg: dict = SEQ) -> Stimulus:
     return st
 
 
-def pwl(levels: list[tuple[float, int]], v0: int, vdd: float, slew: float) -> str:
+def pwl(levels: list[tuple[float, int, float]], v0: int, vdd: float) -> str:
     pts, cur = [(0.0, v0 * vdd)], v0
-    for t, v in levels:
-        pts += [(t, cur * vdd), (t + slew, v * vdd)]
+    for t, v, ramp in levels:
+        pts += [(t, cur * vdd), (t + ramp, v * vdd)]
         cur = v
     return " ".join(f"{t:.12g} {v:.4g}" for t, v in pts)
 
 
-def expected(verilog: Path, module: str, s: dict, st: Stimulus, slew: float, workdir: Path,
+def expected(verilog: Path, module: str, s: dict, st: Stimulus, workdir: Path,
              timeout: float | None = None) -> dict[str, str]:
     """Q at every sample instant as the Verilog model gives it ('0', '1' or 'x'), by iverilog.
     Inputs switch at the middle of their analog ramps; times in ps."""
     workdir.mkdir(parents=True, exist_ok=True)
     ps = lambda x: int(round(x * 1e12))             # noqa: E731
     inputs = list(st.start)
-    timed = sorted([(ps(t + slew / 2), 0, f"{p} = 1'b{v};") for t, p, v in st.events]
+    timed = sorted([(ps(t + (r or st.slew) / 2), 0, f"{p} = 1'b{v};") for t, p, v, r in st.events]
                    + [(ps(t), 1, f'$display("SPLAB {n} %b", {s["output"]});') for n, t, _ in st.samples])
     body, now = [], 0
     for at, _, stmt in timed:
@@ -180,7 +190,7 @@ def bench(cell: str, ports: list[str], d: dict, netlist: Path, corner: str) -> t
     missing = [p for p in list(st.start) + [s["output"]] if p not in ports]
     if missing:
         raise ToolError(f"extraction of {cell} has no port {', '.join(missing)}")
-    drives = {p: pwl(st.levels(p), st.start[p], c["vdd"], SETUP["bench"]["slew"]) for p in st.start}
+    drives = {p: pwl(st.levels(p), st.start[p], c["vdd"]) for p in st.start}
     samples = [{"name": n, "node": s["output"], "at": f"{t:.12g}"} for n, t, _ in st.samples]
     text = tools.render("truth.sp.j2", kind="truth", cell=cell, corner=corner, vdd=c["vdd"], temp=c["temp"],
                         lib=c["lib"], models=models.lib_for([netlist]), netlist=netlist.resolve(),

@@ -350,7 +350,7 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
             if not d.get("verilog"):
                 raise InputError(f"cell data of {cell} names no Verilog model")
             want = seq.expected(Path(d["verilog"]), d.get("name", cell), d["sequential"], st,
-                                SETUP["bench"]["slew"], where / f"model_{corner}", timeout)
+                                where / f"model_{corner}", timeout)
             meas = run_ngspice(bench, where, name, timeout)
             bad, ok, n = seq.judge(meas, want, st, vdd)
             return CheckResult(name, cell, not bad, figure=f"{ok}/{n} samples", details=bad,
