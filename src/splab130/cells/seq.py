@@ -115,6 +115,19 @@ def nand(d: Draw, g: Geometry, r: Rows, x0: float, y_a: float, y_b: float, A: st
     return Nand(ali, bli, c2, snap(xr + m + R.polycont_to_pdiff))
 
 
+def out_rows(g: Geometry, r: Rows, data) -> Rows:
+    """The output inverter's rows: nfet_out / pfet_out, its input contact on ym (the widths are
+    chosen so the contact keeps polycont_to_diff and polycont_to_pdiff there)."""
+    import dataclasses
+    R, m = g.R, g.R.licon_size / 2
+    n1 = snap(r.n0 + float(data.devices["nfet_out"]["w"]))
+    p0 = snap(r.p1 - float(data.devices["pfet_out"]["w"]))
+    if n1 > r.ym - m - R.polycont_to_diff + 1e-6 or p0 < r.ym + m + R.polycont_to_pdiff - 1e-6 \
+            or n1 > g.ndiff_hi + 1e-6 or p0 < g.pdiff_lo - 1e-6:
+        raise ValueError(f"{data.name}: output devices too wide for an input contact on ym")
+    return dataclasses.replace(r, n1=n1, p0=p0)
+
+
 def _after(g: Geometry, bar: Box) -> float:
     """The x0 of the next strip right of an inverter whose output bar is bar."""
     R = g.R
@@ -148,21 +161,21 @@ def dlxtp_1(data, fault: str | None = None) -> CellPlan:
     plan, g, d, r = _new(data)
     b = block(d, g, r, 0.0, "GATE", "gn", "Q", "D", "n1")
     q_bar, n1_bar, d_bar = b.bars
-    li1, nb_bar = inverter(d, g, r, b.right0, r.ym, "n1", "nb")
-    li2, out_bar = inverter(d, g, r, _after(g, nb_bar), r.yl, "nb", "Q")
+    li1, nb_bar = inverter(d, g, r, b.right0, r.yl, "n1", "nb")
+    li2, out_bar = inverter(d, g, out_rows(g, r, data), _after(g, nb_bar), r.ym, "nb", "Q")
     _fits(plan, g, _strip_end(g, out_bar))
     d.pin("GATE", b.s_pin, "input")
     d.pin("D", d_bar, "input")
     d.pin("Q", out_bar, "output")
-    _wire(d, r.ym, [n1_bar.cx, li1.cx])                # n1 to the storage inverter
-    _wire(d, r.yl, [nb_bar.cx, li2.cx])                # nb to the output inverter
+    _wire(d, r.yl, [n1_bar.cx, li1.cx])                # n1 to the storage inverter
+    _wire(d, r.ym, [nb_bar.cx, li2.cx])                # nb to the output inverter
     _wire(d, r.y_lo, [q_bar.cx, out_bar.cx])           # Q back to the feedback gate
     return plan
 
 
 def dfxtp_1(data, fault: str | None = None) -> CellPlan:
     plan, g, d, r = _new(data)
-    m = _master_slave(plan, g, d, r, 0.0, "D", fault)
+    m = _master_slave(plan, g, d, r, data, 0.0, "D", fault)
     d.pin("D", m["din_bar"], "input")
     return plan
 
@@ -236,7 +249,7 @@ def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     db.pin("RESET_B", rb, "input")
     # ---- top row: slave
     b2, (m2_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
-    li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
+    li3, q_bar = inverter(dt, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     n2 = nand(dt, g, r, _after(g, q_bar), r.yl, r.yl, "Q", "RESET_B", "s3")
     if n2.b_li.x1 + R.li_space > xr_ - R.li_width / 2 + 1e-6:
         raise ValueError(f"{plan.name}: the slave's NAND runs into the RESET_B crossing")
@@ -293,7 +306,7 @@ def edfxtp_1(data, fault: str | None = None) -> CellPlan:
     db.pin("CLK", b1.s_pin, "input")
     # ---- top row: slave
     b2, (m2s_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
-    li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
+    li3, q_bar = inverter(dt, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     li4, s3o_bar = inverter(dt, g, r, _after(g, q_bar), r.yl, "Q", "s3")
     if s3o_bar.x1 + R.li_space > xq - R.li_width / 2 + 1e-6:
         raise ValueError(f"{plan.name}: the slave's inverters run into the Q crossing")
@@ -312,7 +325,8 @@ def edfxtp_1(data, fault: str | None = None) -> CellPlan:
     return plan
 
 
-def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din: str, fault: str | None) -> dict:
+def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float, din: str,
+                  fault: str | None) -> dict:
     """The single-row flip-flop from x0: master block, its two inverters, slave block, output
     and feedback inverters. din: the master's input net (a pin, or the enable mux's node)."""
     R = g.R
@@ -322,7 +336,7 @@ def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din:
     li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
     li2, m3o_bar = inverter(d, g, r, _after(g, m2_bar), r.yl, "m2", "m3")
     b2, (m2s_bar, s1_bar, s3_bar) = slave(d, g, r, _after(g, m3o_bar), fault)
-    li3, q_bar = inverter(d, g, r, b2.right0, r.ym, "s1", "Q")
+    li3, q_bar = inverter(d, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
     _fits(plan, g, _strip_end(g, s3o_bar))
     # ckb: the master's sb bar, its right contact (li1 down to ym) and the slave's select input

@@ -31,8 +31,8 @@ XP2 m1 ckb m3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN3 s1 ckd m2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3 s1 ckb m2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output inverter s1 -> Q
-XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
 * slave feedback NAND s3 = !(Q & RESET_B): RESET_B = 0 forces s3 = 1
 XNSF sr Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNSR s3 RESET_B sr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

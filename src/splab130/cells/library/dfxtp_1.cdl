@@ -30,8 +30,8 @@ XP2 m1 ckb m3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN3 s1 ckd m2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP3 s1 ckb m2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output inverter s1 -> Q
-XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNO Q s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XPO Q s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
 * slave feedback inverter Q -> s3
 XNSF s3 Q VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPSF s3 Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

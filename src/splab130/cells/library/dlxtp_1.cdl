@@ -16,8 +16,8 @@ XPI n1 gn D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNS nb n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPS nb n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output inverter nb -> Q
-XNO Q nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO Q nb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XNO Q nb VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XPO Q nb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
 * feedback transmission gate: Q -> n1 while GATE = 0
 XNF n1 gn Q VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPF n1 GATE Q VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
