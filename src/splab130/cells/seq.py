@@ -29,6 +29,7 @@ contact or beside the outermost column.
 """
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, double_frame, logic_frame, row_plan, snap, stack_rows
@@ -230,14 +231,17 @@ def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     # ---- bottom row: master
     b1 = block(db, g, r, x0, "CLK", "ckb", "D", "m3", "m1", sb_hop=False)
     d_bar, m1_bar, m3_bar = b1.bars
-    n1 = nand(db, g, r, b1.right0, r.yh, r.yl, "m1", "RESET_B", "m2")
+    # the master's NAND has wide pfets (both its contacts on ym): RESET_B = 0 in the second phase
+    # reaches Q through m2, TG3 and s1, so its pull-up sets the reset-to-Q delay
+    n1 = nand(db, g, dataclasses.replace(r, p0=snap(r.p1 - float(data.devices["pfet_nand"]["w"]))),
+              b1.right0, r.ym, r.ym, "m1", "RESET_B", "m2")
     li2, m3o_bar = inverter(db, g, r, n1.right0, r.yl, "m2", "m3")
     xm = _right_col(plan, g, _next_col(g, m3o_bar.cx))    # m2 crossing
     xr_ = snap(xm - R.li_width - R.li_space)    # RESET_B crossing, beside it (no rail piece between)
-    db.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
-    _wire(db, r.ym, [xc, b1.c.s1, b1.rli.cx])                # ckb to its crossing
-    _cross(db, xc, r.ym)
-    _wire(db, r.yh, [m1_bar.cx, n1.a_li.cx])                  # m1
+    db.li_col(b1.rli.cx, b1.rli.y0, snap(r.yt + hm))
+    _wire(db, r.yt, [xc, b1.c.s1, b1.rli.cx])                # ckb to its crossing
+    _cross(db, xc, r.yt)
+    _wire(db, r.ym, [m1_bar.cx, n1.a_li.cx])                  # m1
     _wire(db, r.y_lo, [m3_bar.cx, m3o_bar.cx])                # m3
     _wire(db, r.yl, [n1.out_x, li2.cx, xm])                   # m2 to the inverter and its crossing
     _cross(db, xm, r.yl)

@@ -19,8 +19,8 @@ XP1 m1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * master NAND m2 = !(m1 & RESET_B): RESET_B = 0 forces m2 = 1
 XNM mr m1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XNMR m2 RESET_B mr VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPM m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPMR m2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XPM m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
+XPMR m2 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.82 l=0.15
 * master feedback inverter m2 -> m3
 XNMF m3 m2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPMF m3 m2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
