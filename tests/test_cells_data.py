@@ -1,4 +1,4 @@
-"""Cell data of labs 2 to 9 against what it states: truth tables, hand-written CDL, plans.
+"""Cell data of labs 2 to 12 against what it states: truth tables, hand-written CDL, plans.
 
 (The intact cells pass every check on both paths in test_cells_library.py; each lab's file holds
 the damaged twins of its own cells.)
@@ -17,6 +17,8 @@ from splab130.cells.report import kit_sizes
 from splab130.rules import rules
 
 CELLS = [c.short for c in all_cells() if c.lab >= 2 and c.truth]
+# CDL and plan checks hold for the sequential cells too (lab 12: no truth table)
+DRAWN = CELLS + [c.short for c in all_cells() if c.sequential]
 # a double-height cell is set beside the kit's single-height neighbour: within this factor of its area
 DOUBLE_AREA_FACTOR = 1.5
 
@@ -36,7 +38,7 @@ def test_truth_table_is_the_stated_function(short):
         assert rows[bits] == (want if isinstance(want, tuple) else (want,)), bits
 
 
-@pytest.mark.parametrize("short", CELLS)
+@pytest.mark.parametrize("short", DRAWN)
 def test_cdl_ports_bodies_and_sizes_follow_the_data(short):
     d = load(short)
     text = d.cdl.read_text()
@@ -54,7 +56,7 @@ def test_cdl_ports_bodies_and_sizes_follow_the_data(short):
         assert float(w) in widths
 
 
-@pytest.mark.parametrize("short", CELLS)
+@pytest.mark.parametrize("short", DRAWN)
 def test_plan_site_grid_area_and_swing_labels(short):
     """On the site grid; no larger than the kit neighbour (single height), than the width its data
     states with a reason (max_sites), or than 1.5x the kit's single-height area (double height);
