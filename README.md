@@ -35,6 +35,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 9 | fa_1 (double height) | full adder: a TG adder, as CPL does not fit 1.5x the kit area (`labs/lab9/README.md`) |
 | 10 | diode_2 | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5) and the LEF's ANTENNAGATEAREA / ANTENNADIFFAREA |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
+| 12 | dlxtp_1, dfxtp_1, dfrtp_1 (double height), edfxtp_1 (double height) | transmission-gate latch and master-slave flip-flops: clock phases, switched feedback, asynchronous reset, data enable; function is a clocked sequence against the Verilog model |
 
 ## Entry points
 

@@ -23,6 +23,11 @@ rows = [[0, 1], [1, 0]]
 node = "n1"
 min_swing = 1.2                   # V: worst logic 1 minus worst logic 0, enforced by the truth-table check
 follows = "Y"                     # the output whose logic value the node carries ("!Y" if inverted)
+# sequential cells (lab 12): [sequential] instead of [truth], judged by the sequence check
+# (verify/seq.py: a clocked stimulus on the R+C extraction, Q against the cell's Verilog model):
+#   kind = "flop" (captures on the clock's rising edge) or "latch" (transparent while the clock is 1),
+#   clock = "CLK", data = "D", output = "Q", and optionally enable = "DE" (Q holds while it is 0)
+#   and reset_b = "RESET_B" (active low, asynchronous); every named pin is one of inputs / outputs
 # cells without logic: [dc] instead of [truth], e.g. { HI = "VPWR", LO = "VGND", margin = 0.05 }
 # an antenna diode's input: { float = ["DIODE"], margin = 0.05, clamp = -1.0 } (pulled to each rail
 # it holds within margin; pulled to -VDD it stays above clamp V; verify/sim.py)
@@ -34,7 +39,7 @@ Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodi
 nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.
 
 `from splab130.cells.library import load, all_cells` gives CellData objects (fields as above plus
-`cdl` and `verilog` paths).
+`cdl` and `verilog` paths; exactly one of `truth`, `dc`, `sequential` is set).
 
 ## Manifest: `build/manifest.json` (written by `make cells`)
 ```json
