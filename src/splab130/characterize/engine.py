@@ -47,6 +47,8 @@ class Result:
     leakage: list[dict] = field(default_factory=list)       # {state, when, nW}
     levels: dict[str, dict[str, float]] = field(default_factory=dict)     # swing node -> when -> V
     seconds: float = 0.0
+    # flops and latches (seqchar.py): {"index": [slews], "constraints": [{kind, pin, rise/fall/high/low}]}
+    seq: dict = field(default_factory=dict)
 
     def save(self, path: Path) -> Path:
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,8 @@ that sense. Internal power per related input is the mean over all its states.
 """
 from __future__ import annotations
 
+import fnmatch
+import re
 from collections import defaultdict
 
 import numpy as np
@@ -68,6 +70,11 @@ def header(corner: str) -> list[str]:
           '    lu_table_template ("del_1_7_7") {', '        variable_1 : "input_net_transition";',
           '        variable_2 : "total_output_net_capacitance";',
           '        index_1("1, 2, 3, 4, 5, 6, 7");', '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }",
+          '    lu_table_template ("del_1_3_3") {', '        variable_1 : "input_net_transition";',
+          '        variable_2 : "total_output_net_capacitance";',
+          '        index_1("1, 2, 3");', '        index_2("1, 2, 3");', "    }",
+          '    lu_table_template ("constraint_3_0_1") {', '        variable_1 : "related_pin_transition";',
+          '        index_1("1, 2, 3");', "    }",
           '    power_lut_template ("power_outputs_1") {', '        variable_1 : "input_transition_time";',
           '        variable_2 : "total_output_net_capacitance";',
           '        index_1("1, 2, 3, 4, 5, 6, 7");', '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }"]
@@ -128,9 +135,25 @@ def _output_pin(cell, res: Result, out: str) -> list[str]:
     return L + ["        }"]
 
 
+def footprint(cell) -> str:
+    """The kit's cell_footprint: the cell name without its drive suffix (inv_1, inv_2 -> inv)."""
+    return re.sub(r"_\d+$", "", cell.name)
+
+
+def flow_attributes(cell) -> list[str]:
+    """cell_footprint, and the [attributes] of characterize.toml that name this cell."""
+    L = [f'        cell_footprint : "{footprint(cell)}";']
+    for attr, patterns in CONFIG["attributes"].items():
+        if any(fnmatch.fnmatchcase(cell.short, p) for p in patterns):
+            L.append(f'        {attr} : "true";')
+    return L
+
+
 def cell_group(cell, res: Result, area: float) -> list[str]:
+    if getattr(cell, "sequential", None):
+        return seq_cell_group(cell, res, area)
     leak = res.leakage
-    L = [f'    cell ("{cell.name}") {{', f"        area : {_num(area)};",
+    L = [f'    cell ("{cell.name}") {{', f"        area : {_num(area)};"] + flow_attributes(cell) + [
          f"        cell_leakage_power : {_num(np.mean([l['nW'] for l in leak]) if leak else 0.0)};"]
     for lk in leak:
         if lk["when"] and lk["when"] != "static":
@@ -150,6 +173,122 @@ def cell_group(cell, res: Result, area: float) -> list[str]:
     return L + ["    }"]
 
 
+# ---------------------------------------------------------------- flops and latches
+# timing_type of each constraint kind (seqchar.searches), for a flop (rising) and a latch (falling)
+CONSTRAINT_TYPES = {"setup": "setup_{e}", "hold": "hold_{e}", "recovery": "recovery_{e}",
+                    "removal": "removal_{e}", "mpw": "min_pulse_width"}
+# which table each search edge fills: a pulse's high width is the rise constraint, its low the fall
+EDGE_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint", "high": "rise_constraint",
+              "low": "fall_constraint"}
+
+
+def state_group(cell) -> list[str]:
+    """The ff / latch group, as the kit writes them."""
+    s = cell.sequential
+    if s["kind"] == "latch":
+        L = ['        latch ("IQ","IQ_N") {', f'            data_in : "{s["data"]}";',
+             f'            enable : "{s["clock"]}";']
+    else:
+        nxt = s["data"] if not s.get("enable") else f'({s["data"]}&{s["enable"]}) | (IQ&!{s["enable"]})'
+        L = ['        ff ("IQ","IQ_N") {']
+        if s.get("reset_b"):
+            L.append(f'            clear : "!{s["reset_b"]}";')
+        L += [f'            clocked_on : "{s["clock"]}";', f'            next_state : "{nxt}";']
+    if s["kind"] == "latch" and s.get("reset_b"):
+        L.append(f'            clear : "!{s["reset_b"]}";')
+    return L + ["        }"]
+
+
+def _constraint_groups(cell, res: Result, pin: str) -> list[str]:
+    s, L = cell.sequential, []
+    edge = "falling" if s["kind"] == "latch" else "rising"
+    idx = res.seq["index"]
+    for c in res.seq["constraints"]:
+        if c["pin"] != pin:
+            continue
+        L += ["            timing () {", f'                related_pin : "{s["clock"]}";']
+        if c["kind"] == "mpw":
+            L.append(f'                related_output_pin : "{s["output"]}";')
+        L.append(f'                timing_type : "{CONSTRAINT_TYPES[c["kind"]].format(e=edge)}";')
+        for e in ("rise", "fall", "high", "low"):
+            if e in c:
+                L += _table(EDGE_TABLE[e], "constraint_3_0_1", idx, None, c[e], " " * 16)
+        L.append("            }")
+    return L
+
+
+def seq_cell_group(cell, res: Result, area: float) -> list[str]:
+    s = cell.sequential
+    leak = res.leakage
+    L = [f'    cell ("{cell.name}") {{', f"        area : {_num(area)};"] + flow_attributes(cell) + [
+         f"        cell_leakage_power : {_num(np.mean([l['nW'] for l in leak]) if leak else 0.0)};"]
+    L += state_group(cell)
+    L += _pg_pins(cell)
+    for pin in sorted(cell.inputs):
+        cap = res.input_cap.get(pin, {"rise": 0.0, "fall": 0.0})
+        L += [f'        pin ("{pin}") {{', f"            capacitance : {_num((cap['rise'] + cap['fall']) / 2)};",
+              f'            clock : "{"true" if pin == s["clock"] else "false"}";',
+              '            direction : "input";',
+              f"            fall_capacitance : {_num(cap['fall'])};",
+              f"            max_transition : {_num(CONFIG['library']['input_max_transition'])};",
+              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
+              f"            rise_capacitance : {_num(cap['rise'])};"]
+        L += _constraint_groups(cell, res, pin)
+        L.append("        }")
+    i1, i2 = res.index_1, res.index_2
+    L += [f'        pin ("{s["output"]}") {{', '            direction : "output";', '            function : "IQ";',
+          f"            max_capacitance : {_num(i2[-1])};",
+          '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    for a in res.arcs:
+        L += ["            timing () {", f'                related_pin : "{a["pin"]}";',
+              f'                timing_sense : "{a["sense"]}";', f'                timing_type : "{a["timing_type"]}";']
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if key in a:
+                L += _table(key, "del_1_3_3", i1, i2, a[key], " " * 16)
+        L.append("            }")
+    return L + ["        }", "    }"]
+
+
+def seq_results_from(g: libparse.Group, cell, corner: str) -> Result:
+    """A sequential cell's Result read back from its Liberty group (see results_from)."""
+    c = CONFIG["corners"][corner]
+    res = Result(cell.name, corner, c["voltage"], c["temperature"])
+    res.leakage = [dict(state=[], when="static", nW=float(g.attrs.get("cell_leakage_power", 0)))]
+    s = cell.sequential
+    kinds = {v.format(e=e): k for k, v in CONSTRAINT_TYPES.items() for e in ("rising", "falling")}
+    back = {v: k for k, v in EDGE_TABLE.items()}
+    cons = []
+    for pin in g.find("pin"):
+        if pin.attrs.get("direction") == "input":
+            res.input_cap[pin.name] = dict(rise=float(pin.attrs["rise_capacitance"]),
+                                           fall=float(pin.attrs["fall_capacitance"]))
+            for tg in pin.find("timing"):
+                kind = kinds[tg.attrs["timing_type"]]
+                entry = dict(kind=kind, pin=pin.name)
+                for key in ("rise_constraint", "fall_constraint"):
+                    tab = tg.one(key)
+                    if tab is not None:
+                        t = tab.table()
+                        res.seq["index"] = t.index_1.tolist()
+                        e = back[key] if kind != "mpw" else ("high" if key == "rise_constraint" else "low")
+                        entry[e] = t.values[:, 0].tolist()
+                cons.append(entry)
+            continue
+        for tg in pin.find("timing"):
+            arc = dict(pin=tg.attrs["related_pin"], out=pin.name, sense=tg.attrs["timing_sense"], side={},
+                       timing_type=tg.attrs["timing_type"])
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                tab = tg.one(key)
+                if tab is not None:
+                    t = tab.table()
+                    res.index_1, res.index_2 = t.index_1.tolist(), t.index_2.tolist()
+                    arc[key] = t.values.tolist()
+            res.arcs.append(arc)
+    res.seq["constraints"] = sorted(cons, key=lambda d: (d["kind"], d["pin"]))
+    del s
+    return res
+
+
 def library(corner: str, cells: list[tuple[object, Result, float]]) -> str:
     L = header(corner)
     for cell, res, area in cells:
@@ -166,6 +305,8 @@ def results_from(lib: libparse.Group, cell, corner: str) -> tuple[Result, float]
     g = lib.one("cell", cell.name)
     if g is None:
         raise KeyError(cell.name)
+    if getattr(cell, "sequential", None):
+        return seq_results_from(g, cell, corner), float(g.attrs["area"])
     c = CONFIG["corners"][corner]
     res = Result(cell.name, corner, c["voltage"], c["temperature"])
     for lk in g.find("leakage_power"):

@@ -20,7 +20,7 @@ from pathlib import Path
 
 from ..cells.library import all_cells, load
 from ..errors import InputError
-from . import compare, engine, geometry, lef, liberty, verilog
+from . import compare, engine, geometry, lef, liberty, seqchar, verilog
 
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build"
@@ -99,6 +99,14 @@ def netlist_for(b: Built, workdir: Path) -> Path | None:
     return canonical(net) if has_devices(net) else None
 
 
+def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, chunk: tuple[int, int]) -> engine.Result:
+    if b.cell.sequential:
+        if netlist is None:
+            raise InputError(f"{b.cell.name}: the extraction has no transistor")
+        return seqchar.characterize(b.cell, netlist, b.top, corner, workdir)
+    return engine.characterize(b.cell, netlist, b.top, corner, workdir, chunk=chunk)
+
+
 def characterize_all(cells: list[Built], corners: list[str], jobs: int,
                      char_dir: Path = CHAR_DIR) -> dict[tuple[str, str], engine.Result]:
     """Extract every cell, then run (cell, corner) benches in parallel; longest cells first."""
@@ -109,13 +117,14 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
             nets[futs[f].cell.name] = f.result()
     todo = [(b, c, k, engine.n_chunks(b.cell)) for c in corners for b in cells
             for k in range(engine.n_chunks(b.cell))]
-    todo.sort(key=lambda t: -len(t[0].cell.inputs))     # more arcs, longer runs: start first
+    # flops (a bisection of many runs) first, then more arcs (longer runs)
+    todo.sort(key=lambda t: (not t[0].cell.sequential, -len(t[0].cell.inputs)))
     parts: dict[tuple[str, str], dict[int, engine.Result]] = {}
     results: dict[tuple[str, str], engine.Result] = {}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(engine.characterize, b.cell, nets[b.cell.name], b.top, c,
-                          char_dir / b.cell.name / c, chunk=(k, n)): (b, c, k, n) for b, c, k, n in todo}
+        futs = {ex.submit(_characterize, b, nets[b.cell.name], c, char_dir / b.cell.name / c, (k, n)): (b, c, k, n)
+                for b, c, k, n in todo}
         for done, f in enumerate(as_completed(futs), 1):
             b, c, k, n = futs[f]
             got = parts.setdefault((b.cell.name, c), {})

@@ -94,7 +94,7 @@ def stimulus(s: dict, cfg: dict = SEQ, slew: float = SETUP["bench"]["slew"]) -> 
         if reset == "first":        # inside the phase before the edge, released well before it
             lo, hi = t + first / 8, t + 5 * first / 8
         elif reset == "second":     # inside the phase after the edge, after D has moved
-            lo, hi = after + second / 8, edge + 5 * second / 8
+            lo, hi = after + second / 16, edge + 6 * second / 8
         elif reset == "across":     # held low across the capturing edge
             lo, hi = edge - first / 2, edge + second / 4
         if reset:
