@@ -37,6 +37,8 @@ def test_liberty_structure_regenerates(corner):
 def test_table_indices_are_the_kits(corner):
     lib = libparse.read_library(LIBS[corner])
     for b in built():
+        if b.cell.sequential:
+            continue        # 3 x 3 tables of their own (test_views_seq.py)
         g = lib.one("cell", b.cell.name)
         for pin in g.find("pin"):
             for tg in pin.find("timing"):

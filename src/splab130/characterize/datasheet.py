@@ -28,9 +28,14 @@ PLOTS = views.ROOT / "reports" / "plots"
 
 # ---------------------------------------------------------------- figures
 
+def comb_arcs(res: engine.Result) -> list[dict]:
+    """The combinational arcs (a flop's clock-to-Q and clear arcs have a timing_type of their own)."""
+    return [a for a in res.arcs if "timing_type" not in a]
+
+
 def worst_delay_tables(res: engine.Result) -> list[libparse.Table]:
     i1, i2 = np.array(res.index_1), np.array(res.index_2)
-    return [libparse.Table(i1, i2, np.array(a[k])) for a in res.arcs for k in ("cell_rise", "cell_fall")]
+    return [libparse.Table(i1, i2, np.array(a[k])) for a in comb_arcs(res) for k in ("cell_rise", "cell_fall")]
 
 
 def our_delay(res: engine.Result, slew: float, load: float) -> float | None:
@@ -42,12 +47,12 @@ def our_energy(res: engine.Result, slew: float, load: float) -> float | None:
     """Mean energy per output transition (pJ): internal (kit split model) + C V^2 / 2. The
     internal part is averaged as the Liberty holds it: per related input (its mean over that
     input's arcs), then over inputs and both edges - the same for the kit's tables."""
-    if not res.arcs:
+    if not comb_arcs(res):
         return None
     i1, i2 = np.array(res.index_1), np.array(res.index_2)
     per_pin = {}
-    for pin in sorted({a["pin"] for a in res.arcs}):
-        arcs = [a for a in res.arcs if a["pin"] == pin]
+    for pin in sorted({a["pin"] for a in comb_arcs(res)}):
+        arcs = [a for a in comb_arcs(res) if a["pin"] == pin]
         per_pin[pin] = [np.mean([libparse.Table(i1, i2, np.array(a[k])).at(slew, load) for a in arcs])
                         for k in ("rise_energy", "fall_energy")]
     e = np.mean([v for vs in per_pin.values() for v in vs])
@@ -60,7 +65,8 @@ def kit_cell(name: str, corner: str) -> libparse.Group | None:
 
 def kit_delay(cell: libparse.Group | None, slew: float, load: float) -> float | None:
     vals = [tg.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
-            for tg in pin.find("timing") for k in ("cell_rise", "cell_fall") if tg.one(k) is not None]
+            for tg in pin.find("timing") for k in ("cell_rise", "cell_fall") if tg.one(k) is not None
+            and tg.attrs.get("timing_type", "combinational") == "combinational"]
     return max(vals) if vals else None
 
 
@@ -78,7 +84,7 @@ def kit_delay_curve(cell: libparse.Group | None, slew: float, loads: np.ndarray)
 
 
 def our_delay_curve(res: engine.Result, slew: float, loads: np.ndarray) -> np.ndarray | None:
-    return np.array([our_delay(res, slew, x) for x in loads]) if res.arcs else None
+    return np.array([our_delay(res, slew, x) for x in loads]) if comb_arcs(res) else None
 
 
 @functools.cache
@@ -130,6 +136,81 @@ def results_for(cells: list[views.Built], jobs: int) -> dict[tuple[str, str], en
     return have
 
 
+# ---------------------------------------------------------------- flops and latches
+# clock-to-Q at the kit's own quoted point for its flops (10 ps clock slew, 5 fF); setup and hold
+# (the data pin's worst edge) at that clock slew, the data pin switching at the constraints' slew
+SEQ_COLS = ("clock-to-Q tt ps", "clock-to-Q ss ps", "setup tt ps", "setup ss ps", "hold tt ps", "hold ss ps")
+
+
+def our_seq(res: engine.Result, cell, slew: float, load: float) -> dict[str, float | None]:
+    i1, i2 = np.array(res.index_1), np.array(res.index_2)
+    cq = [libparse.Table(i1, i2, np.array(a[k])).at(slew, load) for a in res.arcs
+          if a.get("timing_type") == "rising_edge" for k in ("cell_rise", "cell_fall") if k in a]
+    out = {"clock-to-Q": max(cq) if cq else None}
+    idx = np.array(res.seq.get("index", []))
+    for kind in ("setup", "hold"):
+        vals = [float(np.interp(slew, idx, c[e])) for c in res.seq.get("constraints", [])
+                if c["kind"] == kind and c["pin"] == cell.sequential["data"] for e in ("rise", "fall") if e in c]
+        out[kind] = max(vals) if vals else None
+    return out
+
+
+def kit_seq(kit: libparse.Group | None, cell, slew: float, load: float) -> dict[str, float | None]:
+    out: dict[str, float | None] = {"clock-to-Q": None, "setup": None, "hold": None}
+    if kit is None:
+        return out
+    d_slew = engine.CONFIG["sequential"]["constrained_slew"]
+    cq = [tg.one(k).table().at(slew, load) for pin in kit.find("pin") for tg in pin.find("timing")
+          if tg.attrs.get("timing_type") == "rising_edge" for k in ("cell_rise", "cell_fall") if tg.one(k)]
+    out["clock-to-Q"] = max(cq) if cq else None
+    data = kit.one("pin", cell.sequential["data"])
+    for kind in ("setup", "hold"):
+        vals = [tg.one(k).table().at(slew, d_slew) for tg in (data.find("timing") if data else [])
+                if tg.attrs.get("timing_type", "").startswith(kind + "_")
+                for k in ("rise_constraint", "fall_constraint") if tg.one(k)]
+        out[kind] = max(vals) if vals else None
+    return out
+
+
+def seq_rows(cells: list[views.Built], results: dict) -> list[dict]:
+    ds = engine.CONFIG["datasheet"]
+    slew, load = ds["seq_slew_ns"], ds["load_pf"]
+    out = []
+    for b in cells:
+        if not b.cell.sequential:
+            continue
+        g = geometry.read(b.gds, b.top)
+        row = dict(cell=b.cell.name, kit=b.cell.nearest_kit, area=g.width_um * g.height_um,
+                   kit_area=kit_area(b.cell.nearest_kit))
+        for c in engine.CONFIG["corners"]:
+            ours = our_seq(results[(b.cell.name, c)], b.cell, slew, load)
+            theirs = kit_seq(kit_cell(b.cell.nearest_kit, c), b.cell, slew, load)
+            for k in ours:
+                row[f"{k} {c} ps"] = (ours[k], theirs[k])
+        out.append(row)
+    return out
+
+
+def seq_markdown(rs: list[dict]) -> list[str]:
+    if not rs:
+        return []
+    ds, sq = engine.CONFIG["datasheet"], engine.CONFIG["sequential"]
+    L = ["", "## Flip-flops and latches", "",
+         f"Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a latch's "
+         f"gate opening) at clock slew {ds['seq_slew_ns'] * 1000:g} ps and load {ds['load_pf'] * 1000:g} fF "
+         f"(the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's "
+         f"worst edge at that clock slew, the data pin switching at {sq['constrained_slew']} ns; ours by "
+         f"bisection on a {sq['push_out'] * 100:g} % clock-to-Q push-out (characterize.toml [sequential]), "
+         f"the kit's from its Liberty at the same point.", "",
+         "| cell | nearest kit cell | area um2 | " + " | ".join(SEQ_COLS) + " |",
+         "|---|---|---|" + "---|" * len(SEQ_COLS)]
+    for r in rs:
+        cols = [f"{_f(r[c][0], 1000)} / *{_f(r[c][1], 1000)}*" for c in SEQ_COLS]
+        L.append(f"| {r['cell']} | {r['kit']} | {_f(r['area'], 1, 2)} / *{_f(r['kit_area'], 1, 2)}* | "
+                 + " | ".join(cols) + " |")
+    return L
+
+
 # ---------------------------------------------------------------- report
 
 def _f(x: float | None, scale: float = 1.0, digits: int = 0) -> str:
@@ -175,7 +256,7 @@ def rows(cells: list[views.Built], results: dict) -> list[dict]:
     return out
 
 
-def markdown(rs: list[dict]) -> str:
+def markdown(rs: list[dict], srs: list[dict] | None = None) -> str:
     ds = engine.CONFIG["datasheet"]
     cc = lambda d: "-" if d is None else "/".join(str(d[k]) for k in CONTACTS)
     L = ["# splab130 datasheet", "",
@@ -203,6 +284,7 @@ def markdown(rs: list[dict]) -> str:
                  f"| {pair(r['energy']['ss'], r['kit_energy']['ss'], 1000, 1)} "
                  f"| {pair(r['leak']['tt'], r['kit_leak']['tt'], 1, 4)} "
                  f"| {pair(r['leak']['ss'], r['kit_leak']['ss'], 1, 4)} | {r['levels']} |")
+    L += seq_markdown(srs or [])
     L += ["", "Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.", ""]
     L += [f"![{r['cell']}](plots/{r['cell']}.png)" for r in rs if r["delay"]["tt"] is not None]
     return "\n".join(L) + "\n"
@@ -220,7 +302,7 @@ def main(argv: list[str]) -> int:
     results = results_for(cells, max(1, a.jobs))
     rs = rows(cells, results)
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(markdown(rs))
+    a.out.write_text(markdown(rs, seq_rows(cells, results)))
     plots = plot.write_all(cells, results, a.out.parent / "plots")
     print(f"[datasheet] {a.out} and {len(plots)} plots in {time.monotonic() - t0:.0f} s")
     return 0
@@ -229,11 +311,19 @@ def main(argv: list[str]) -> int:
 # ---------------------------------------------------------------- consistency (for the tests)
 
 def parse(md: str) -> dict[str, dict[str, str]]:
-    """The datasheet's table: cell -> column header -> cell text."""
-    lines = [l for l in md.splitlines() if l.startswith("|")]
-    head = [h.strip() for h in lines[0].strip("|").split("|")]
-    return {cols[0]: dict(zip(head, cols)) for cols in
-            ([c.strip() for c in l.strip("|").split("|")] for l in lines[2:])}
+    """The datasheet's tables: cell -> column header -> cell text (a cell in two tables, e.g. a
+    flop in the main one and in the flops' one, has the columns of both)."""
+    out: dict[str, dict[str, str]] = {}
+    head, prev = None, ""
+    for l in md.splitlines():
+        if l.startswith("|"):
+            cols = [c.strip() for c in l.strip("|").split("|")]
+            if not prev.startswith("|"):
+                head = cols
+            elif not set(l) <= set("|-: "):
+                out.setdefault(cols[0], {}).update(zip(head, cols))
+        prev = l
+    return out
 
 
 def _ours_kit(text: str) -> tuple[float | None, float | None]:
@@ -258,6 +348,13 @@ def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[s
         for c, path in libs.items():
             res, _ = liberty.results_from(libparse.read_library(path), cell, c)
             kit = kit_cell(cell.nearest_kit, c)
+            if cell.sequential:
+                ours, theirs = our_seq(res, cell, ds["seq_slew_ns"], load), kit_seq(kit, cell, ds["seq_slew_ns"], load)
+                for k in ours:
+                    got = _ours_kit(row.get(f"{k} {c} ps", "-"))
+                    for who, want, have in (("ours", ours[k], got[0]), ("kit", theirs[k], got[1])):
+                        if (want is None) != (have is None) or (want is not None and abs(want * 1000 - have) > 0.5 + 1e-9):
+                            problems.append(f"{cell.name} {k} {c} ps {who}: datasheet {have}, Liberty {want and want * 1000}")
             checks = [(f"delay {c} ps", our_delay(res, slew, load), kit_delay(kit, slew, load), 1000, 0.5),
                       (f"energy {c} fJ", our_energy(res, slew, load),
                        kit_energy(kit, slew, load, res.voltage), 1000, 0.05)]

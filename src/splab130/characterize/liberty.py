@@ -44,7 +44,15 @@ def header(corner: str) -> list[str]:
     c, lib = CONFIG["corners"][corner], CONFIG["library"]
     v = c["voltage"]
     oc = c["lib_name"].split("__", 1)[1]
+    sq = CONFIG["sequential"]
     L = [f'library ("{c["lib_name"]}") {{',
+         "    /* Flip-flops and latches (characterize/seqchar.py, characterize.toml [sequential]), on the",
+         "       Magic R+C extraction: setup, hold and recovery are the smallest times (bisection) for",
+         f"       which the clock-to-Q delay grows by at most {sq['push_out'] * 100:g} % over its value with the input",
+         "       settled long before; removal the smallest for which the clock edge captures nothing; min_pulse_width",
+         f"       the narrowest clock pulse within the same {sq['push_out'] * 100:g} % push-out. Kept small for the",
+         f"       simulation time: {len(sq['slews'])} x {len(sq['loads'])} clock-to-Q tables, constraint tables over the",
+         f"       clock transition only ({len(sq['slews'])} points, the constrained pin at {sq['constrained_slew']} ns). */",
          '    technology("cmos");', '    delay_model : "table_lookup";',
          '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
          '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
@@ -254,7 +262,6 @@ def seq_results_from(g: libparse.Group, cell, corner: str) -> Result:
     c = CONFIG["corners"][corner]
     res = Result(cell.name, corner, c["voltage"], c["temperature"])
     res.leakage = [dict(state=[], when="static", nW=float(g.attrs.get("cell_leakage_power", 0)))]
-    s = cell.sequential
     kinds = {v.format(e=e): k for k, v in CONSTRAINT_TYPES.items() for e in ("rising", "falling")}
     back = {v: k for k, v in EDGE_TABLE.items()}
     cons = []
@@ -285,7 +292,6 @@ def seq_results_from(g: libparse.Group, cell, corner: str) -> Result:
                     arc[key] = t.values.tolist()
             res.arcs.append(arc)
     res.seq["constraints"] = sorted(cons, key=lambda d: (d["kind"], d["pin"]))
-    del s
     return res
 
 

@@ -48,3 +48,63 @@ def check(lib_path: Path, cell, netlist: Path, subckt: str, corner: str, workdir
                 f"Liberty {want[k]:.4g} ns ({100 * (want[k] / got[k] - 1):+.0f} %)"
                 for k in KEYS if abs(want[k] - got[k]) > TOLERANCE * abs(got[k])]
     return problems, figures
+
+
+def seq_liberty_point(lib: libparse.Group, cell) -> tuple[dict[str, float], tuple[str, str, int, float]]:
+    """A sequential cell's clock-to-Q figures at (the first clock slew, the constraint load) and
+    its data pin's largest setup entry (edge, index, value), as the Liberty states them."""
+    from . import seqchar
+    g = lib.one("cell", cell.name)
+    if g is None:
+        raise KeyError(cell.name)
+    s = cell.sequential
+    j = seqchar.S["loads"].index(seqchar.S["constraint_load"])
+    cq = {}
+    for tg in g.one("pin", s["output"]).find("timing"):
+        if tg.attrs.get("timing_type") == "rising_edge":
+            cq = {k: float(tg.one(k).table().values[0, j]) for k in KEYS}
+    best = None
+    for tg in g.one("pin", s["data"]).find("timing"):
+        if tg.attrs.get("timing_type", "").startswith("setup_"):
+            for key, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+                tab = tg.one(key)
+                if tab is None:
+                    continue
+                vals = tab.table().values[:, 0]
+                i = int(abs(vals).argmax())
+                if best is None or abs(vals[i]) > abs(best[3]):
+                    best = ("setup", edge, i, float(vals[i]))
+    if not cq or best is None:
+        raise KeyError(f"{cell.name}: no clock-to-Q arc or setup table")
+    return cq, best
+
+
+def check_seq(lib_path: Path, cell, netlist: Path, subckt: str, corner: str, workdir: Path) -> tuple[list[str], dict]:
+    """A flop's or latch's clock-to-Q at one point and its largest setup entry, re-simulated (the
+    setup by the same bisection) against the Liberty: within TOLERANCE."""
+    from . import seqchar
+    lib = libparse.read_library(lib_path)
+    cq, (kind, edge, i, setup_lib) = seq_liberty_point(lib, cell)
+    S = seqchar.S
+    bench = seqchar.Bench(cell, netlist, subckt, corner, Path(workdir))
+    copies = {v: seqchar.clk_q(cell, v, S["slews"][0], S["constraint_load"]) for v in (1, 0)}
+    vals = bench.run(list(copies.values()))
+    got = {"cell_rise": bench.delay(vals, copies[1]), "cell_fall": bench.delay(vals, copies[0]),
+           "rise_transition": vals.get(f"c{copies[1].id}_t", float("nan")) * 1e9,
+           "fall_transition": vals.get(f"c{copies[0].id}_t", float("nan")) * 1e9}
+    refs = {}
+    if not cell.sequential["kind"] == "latch":
+        ref = {v: seqchar.clk_q(cell, v, S["slews"][i], S["constraint_load"]) for v in (1, 0)}
+        rv = bench.run(list(ref.values()))
+        refs = {(v, i): bench.delay(rv, c) for v, c in ref.items()}
+    search = next(s for s in seqchar.searches(cell) if s.key == (kind, cell.sequential["data"], edge, i, 0))
+    found, _ = seqchar.bisect(bench, [search], refs=refs, log=lambda *_: None)
+    setup_sim = found[search.key]
+    figures = {k: (got[k], cq[k]) for k in KEYS}
+    figures["setup"] = (setup_sim, setup_lib)
+    problems = [f"{cell.name} {corner} clock-to-Q {k}: simulated {a:.4g} ns, Liberty {b:.4g} ns"
+                for k, (a, b) in figures.items() if k != "setup" and not (a == a and abs(b - a) <= TOLERANCE * abs(a))]
+    if abs(setup_lib - setup_sim) > TOLERANCE * abs(setup_sim):
+        problems.append(f"{cell.name} {corner} setup {edge} at clock slew {S['slews'][i]}: simulated "
+                        f"{setup_sim:.4g} ns, Liberty {setup_lib:.4g} ns")
+    return problems, figures

@@ -17,15 +17,18 @@ _env = jinja2.Environment(loader=jinja2.PackageLoader("splab130.characterize", "
 TIMEOUT = 60
 
 
-def instance_netlist(lib: libparse.Group, top: str = "top") -> tuple[str, list[tuple[str, str]]]:
+def instance_netlist(lib: libparse.Group, top: str = "top") -> tuple[str, list[tuple[str, str]], list[str]]:
     """A Verilog netlist with one instance of every cell that has an output pin, each input on a
-    primary input and each output on a primary output; and (instance, output) for the timed ones."""
-    ports, body, through = [], [], []
+    primary input and each output on a primary output; (instance, output) for the timed ones;
+    and the primary inputs on a clock pin (clock : "true", a flop's or latch's)."""
+    ports, body, through, clocks = [], [], [], []
     for k, cell in enumerate(lib.find("cell")):
         conns = []
         for pin in cell.find("pin"):
             net = f"u{k}_{pin.name}"
             ports.append((pin.attrs.get("direction"), net))
+            if pin.attrs.get("clock") == "true":
+                clocks.append(net)
             conns.append(f".{pin.name}({net})")
             if pin.attrs.get("direction") == "output" and pin.find("timing"):
                 through.append((f"u{k}", pin.name))
@@ -35,18 +38,20 @@ def instance_netlist(lib: libparse.Group, top: str = "top") -> tuple[str, list[t
             ports = [p for p in ports if not p[1].startswith(f"u{k}_")]
     decl = [f"  {d} {n};" for d, n in ports]
     head = f"module {top} ({', '.join(n for _, n in ports)});"
-    return "\n".join([head] + decl + body + ["endmodule"]) + "\n", through
+    clocks = [c for c in clocks if any(n == c for _, n in ports)]
+    return "\n".join([head] + decl + body + ["endmodule"]) + "\n", through, clocks
 
 
 def sta_paths(lib_path: Path, workdir: Path) -> tuple[list[str], str]:
     lib = libparse.read_library(lib_path)
     workdir.mkdir(parents=True, exist_ok=True)
-    text, through = instance_netlist(lib)
+    text, through, clocks = instance_netlist(lib)
     (workdir / "top.v").write_text(text)
     ds = engine.CONFIG["datasheet"]
+    inputs = [n for n in re.findall(r"^\s*input (\S+);", text, re.M) if n not in clocks]
     script = _env.get_template("sta_paths.tcl.j2").render(
         lib=Path(lib_path).resolve(), netlist=(workdir / "top.v").resolve(), top="top",
-        slew=ds["slew_ns"], load=ds["load_pf"], through=through)
+        slew=ds["slew_ns"], load=ds["load_pf"], through=through, clocks=clocks, inputs=inputs)
     (workdir / "sta.tcl").write_text(script)
     out = tools.run_tool(["sta", "-no_init", "-exit", "sta.tcl"], workdir, TIMEOUT, log=workdir / "sta.log")
     problems = [l.strip() for l in out.splitlines() if re.match(r"\s*(Warning|Error)", l)]
@@ -82,6 +87,8 @@ def function_design(lib: libparse.Group, top: str = "d") -> str:
     that a mapping onto the library always exists and every function is exercised."""
     ins, outs, assigns = [], [], []
     for k, cell in enumerate(lib.find("cell")):
+        if cell.one("ff") is not None or cell.one("latch") is not None:
+            continue        # state, not a function of the inputs (mapped by dfflibmap, yosys_map_design)
         for pin in cell.find("pin"):
             func = pin.attrs.get("function")
             if pin.attrs.get("direction") != "output" or not func or func in ("0", "1"):
@@ -121,3 +128,30 @@ miter -equiv -flatten -make_assert gold gate miter
 sat -verify -prove-asserts miter
 """
     return yosys(script, workdir)
+
+
+def yosys_map_design(lib_path: Path, rtl: Path, top: str, workdir: Path, tie: tuple[str, str, str]) -> tuple[list[str], str, dict[str, int]]:
+    """Synthesize an RTL design onto the Liberty alone: flops by dfflibmap, logic by abc, constants
+    by the tie cell (cell, high pin, low pin). Returns the complaints, the log and the cell counts
+    of the mapped netlist (every instance's type; a type the Liberty lacks, e.g. one of Yosys's own
+    $_DFF_ cells left unmapped, shows up as itself)."""
+    L, R = Path(lib_path).resolve(), Path(rtl).resolve()
+    cell, hi, lo = tie
+    script = f"""read_verilog {R}
+synth -flatten -top {top}
+dfflibmap -liberty {L}
+abc -liberty {L}
+hilomap -singleton -hicell {cell} {hi} -locell {cell} {lo}
+opt_clean -purge
+stat -liberty {L}
+write_verilog -noattr -noexpr mapped.v
+"""
+    problems, out = yosys(script, workdir)
+    counts: dict[str, int] = {}
+    mapped = workdir / "mapped.v"
+    if mapped.is_file():
+        body = re.sub(r"^\s*module .*?;", "", mapped.read_text(), flags=re.S | re.M)
+        for m in re.finditer(r"^\s*(\\?\$?[\w$\\]+)\s+(\\?\S+)\s*\(", body, re.M):
+            if m.group(1) not in ("module", "assign", "input", "output", "wire", "reg"):
+                counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return problems, out, counts

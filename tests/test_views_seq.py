@@ -1,0 +1,142 @@
+"""Flip-flops and latches in the committed Liberty: their ff/latch groups, clock pins and
+constraint tables; one clock-to-Q point and one setup entry re-simulate within 10 % (a Liberty
+with the setup halved is caught); the attributes a flow reads; and Yosys maps the gcd design of
+OpenROAD-flow-scripts onto splab130 cells only (a Liberty without the flops fails)."""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from splab130.characterize import libparse, liberty, resim, stacheck
+from views_fixtures import LIBS, built, netlist
+
+GCD = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "designs" / "src" / "gcd" / "gcd.v"
+TIE = ("splab130__conb_1", "HI", "LO")
+
+
+def seq_cells():
+    return [b for b in built() if b.cell.sequential]
+
+
+def test_library_has_the_four_sequential_cells():
+    assert sorted(b.cell.short for b in seq_cells()) == ["dfrtp_1", "dfxtp_1", "dlxtp_1", "edfxtp_1"]
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_sequential_groups_clock_pins_and_constraints(corner):
+    lib = libparse.read_library(LIBS[corner])
+    for b in seq_cells():
+        s, g = b.cell.sequential, lib.one("cell", b.cell.name)
+        state = g.one("latch" if s["kind"] == "latch" else "ff")
+        assert state is not None, b.cell.name
+        ck = g.one("pin", s["clock"])
+        assert ck.attrs["clock"] == "true"
+        types = {tg.attrs["timing_type"] for p in g.find("pin") for tg in p.find("timing")}
+        edge = "falling" if s["kind"] == "latch" else "rising"
+        want = {f"setup_{edge}", f"hold_{edge}", "min_pulse_width", "rising_edge"}
+        if s.get("reset_b"):
+            want |= {"recovery_rising", "removal_rising", "clear"}
+            assert state.attrs["clear"] == f"!{s['reset_b']}"
+        assert want <= types, (b.cell.name, want - types)
+        for tg in g.one("pin", s["data"]).find("timing"):
+            for key in ("rise_constraint", "fall_constraint"):
+                t = tg.one(key).table()
+                assert t.values.shape == (3, 1) and (abs(t.values) < 2.0).all()
+        q = g.one("pin", s["output"])
+        for tg in q.find("timing"):
+            if tg.attrs["timing_type"] == "rising_edge":
+                assert tg.one("cell_rise").table().values.shape == (3, 3)
+                assert (tg.one("cell_rise").table().values > 0).all()
+
+
+def test_liberty_states_the_push_out_criterion():
+    text = LIBS["tt"].read_text()
+    assert re.search(r"grows by at most 10 % over its value", text)
+
+
+def test_flow_attributes():
+    lib = libparse.read_library(LIBS["tt"])
+    cells = {g.name: g for g in lib.find("cell")}
+    foot = {n: g.attrs.get("cell_footprint") for n, g in cells.items()}
+    assert foot["splab130__inv_1"] == foot["splab130__inv_2"] == "splab130__inv"
+    assert foot["splab130__buf_2"] == "splab130__buf"
+    assert all(foot.values())
+    for short in ("fill_1", "fill_2", "tap", "diode_2", "conb_1"):
+        g = cells[f"splab130__{short}"]
+        assert g.attrs.get("dont_use") == "true" and g.attrs.get("dont_touch") == "true", short
+    assert cells["splab130__fill_1"].attrs.get("is_filler_cell") == "true"
+    assert cells["splab130__tap"].attrs.get("is_tap_cell") == "true"
+    assert "dont_use" not in cells["splab130__dfxtp_1"].attrs
+    assert "dont_use" not in cells["splab130__inv_1"].attrs
+
+
+def test_missing_attribute_is_caught_by_the_regenerated_text(tmp_path):
+    """Twin: dont_use dropped from the tie cell in a copy: the text written from the data differs."""
+    from splab130.characterize import compare
+    text = LIBS["tt"].read_text()
+    i = text.index('cell ("splab130__conb_1")')
+    bad = text[:i] + text[i:].replace('        dont_use : "true";\n', "", 1)
+    lib = libparse.read_library(LIBS["tt"])
+    from test_views_liberty import area
+    cells = [(b.cell, liberty.results_from(lib, b.cell, "tt")[0], area(b)) for b in built()]
+    assert compare.texts(bad, liberty.library("tt", cells), "bad.lib") != []
+
+
+def _resim(lib_path, tmp_path):
+    b = next(b for b in seq_cells() if b.cell.short == "dfxtp_1")
+    net = netlist(b, tmp_path)
+    return resim.check_seq(lib_path, b.cell, net, b.top, "tt", tmp_path / "sim")
+
+
+def test_flop_clock_to_q_and_setup_resimulate_within_10_percent(tmp_path):
+    problems, figures = _resim(LIBS["tt"], tmp_path)
+    assert problems == [], (problems, figures)
+    assert figures["setup"][1] != 0
+
+
+def test_halved_setup_is_caught(tmp_path):
+    """Twin: every setup value of dfxtp_1 halved in a copy of the Liberty."""
+    text = LIBS["tt"].read_text()
+    i = text.index('cell ("splab130__dfxtp_1")')
+    j = text.index("\n    cell (", i + 1)
+    cell = text[i:j]
+
+    def halve(m):
+        return m.group(1) + '"' + ", ".join(f"{float(x) / 2:.7g}" for x in m.group(2).split(",")) + '"'
+    blocks = re.split(r"(timing \(\) \{)", cell)
+    out = []
+    for part in blocks:
+        if 'timing_type : "setup_rising"' in part:
+            part = re.sub(r'(values\()"([^"]*)"', halve, part)
+        out.append(part)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:i] + "".join(out) + text[j:])
+    assert bad.read_text() != text
+    problems, _ = _resim(bad, tmp_path / "r")
+    assert any("setup" in p for p in problems), problems
+
+
+def test_yosys_maps_gcd_onto_splab130_cells_only(tmp_path):
+    problems, out, counts = stacheck.yosys_map_design(LIBS["tt"], GCD, "gcd", tmp_path, TIE)
+    assert problems == [], problems
+    assert counts and all(c.startswith("splab130__") for c in counts), counts
+    flops = {c: n for c, n in counts.items() if re.match(r"splab130__(df|edf)", c)}
+    assert sum(flops.values()) >= 30, counts          # gcd has 35 state bits
+
+
+def test_yosys_gcd_twin_without_flops_fails(tmp_path):
+    """Twin: the Liberty with every ff and latch cell removed: dfflibmap has nothing to map to."""
+    text = LIBS["tt"].read_text()
+    for b in seq_cells():
+        i = text.index(f'    cell ("{b.cell.name}")')
+        j = text.find("\n    cell (", i + 1)
+        j = j if j > 0 else text.rindex("}")
+        text = text[:i] + text[j + 1:]
+    bad = tmp_path / "noflops.lib"
+    bad.write_text(text)
+    problems, out, counts = stacheck.yosys_map_design(bad, GCD, "gcd", tmp_path / "run", TIE)
+    assert problems, counts
+    assert any("ERROR" in p for p in problems) or any(not c.startswith("splab130__") for c in counts), problems

@@ -60,9 +60,32 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 | check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout |
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
-| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
+| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
+
+## Flip-flops and latches (lab 12)
+
+- The sequence check (`sim_tt`, `sim_ss` for a cell with `[sequential]`; `verify/seq.py`) drives a
+  clocked pattern into the R+C extraction: every D value captured after each value, D moved just
+  after each capturing edge (not captured), each phase stalled 0.5 us holding a 1 and a 0, two
+  cycles with clock edges as slow as the Liberty's max_transition, the enable low holding Q, the
+  reset pulsed inside each clock phase and across an edge. Q is read just before every clock edge
+  and reset release and compared with the cell's own Verilog model run by iverilog on the same
+  stimulus (corners.toml `[seq]`).
+- Characterization (`characterize/seqchar.py`, characterize.toml `[sequential]`): setup, hold and
+  recovery are the smallest times, by bisection (7 halvings of a 1.5 ns bracket, 12 ps), for which
+  the clock-to-Q delay grows by at most 10 % over its value with the input settled long before
+  (the **10 % push-out criterion**, also stated in the Liberty's header); removal the smallest for
+  which the edge captures nothing; min_pulse_width the narrowest clock pulse within the same
+  push-out; a latch's setup is the latest D change still held after the gate closes and its hold
+  the earliest change Q does not follow past 50 %. To keep the simulation time modest the
+  clock-to-Q tables are 3 x 3 (clock slew x load) and the constraint tables have 3 points over
+  the clock's transition only (the constrained pin at 0.1 ns), not the kit's 7 x 7 and 3 x 3.
+- Liberty attributes a flow reads (characterize.toml `[attributes]`): `cell_footprint` as the kit
+  writes it (the name without its drive suffix, so each inverter and buffer family shares one);
+  `dont_touch` and `dont_use` on fill, tap, diode and the tie cell; `is_filler_cell` and
+  `is_tap_cell`, quoted as the kit quotes its booleans.
 
 ## Where things are
 

@@ -47,5 +47,7 @@ nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row
 ## Checks: `splab130.verify`
 `check_cell(gds, cell, data, workdir, checks=None, jobs=4) -> list[CheckResult]` in `verify/runner.py`.
 Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor.
+A cell with `[sequential]` gets the sequence check as its sim_tt / sim_ss (verify/seq.py): figure
+"passed/judged samples"; the expected Q comes from the cell's `.v` run by iverilog.
 `verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
 `verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
