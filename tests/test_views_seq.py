@@ -124,7 +124,8 @@ def test_yosys_maps_gcd_onto_splab130_cells_only(tmp_path):
     assert problems == [], problems
     assert counts and all(c.startswith("splab130__") for c in counts), counts
     flops = {c: n for c, n in counts.items() if re.match(r"splab130__(df|edf)", c)}
-    assert sum(flops.values()) >= 30, counts          # gcd has 35 state bits
+    assert sum(flops.values()) == 35, counts          # gcd has 35 state bits (ORFS maps 32 edfxtp + 3 dfxtp)
+    assert "splab130__dlxtp_1" not in counts          # the RTL's inferred latches are optimized away
 
 
 def test_yosys_gcd_twin_without_flops_fails(tmp_path):

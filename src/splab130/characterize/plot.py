@@ -18,7 +18,7 @@ def delay_plot(cell, results: dict, out: Path) -> Path | None:
     """Worst-arc delay (ps) against load (fF) at the datasheet's slew, our tables and the kit's."""
     slew = engine.CONFIG["datasheet"]["slew_ns"]
     corners = list(engine.CONFIG["corners"])
-    if not results[(cell.name, corners[0])].arcs:
+    if not datasheet.comb_arcs(results[(cell.name, corners[0])]):
         return None
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for c in corners:

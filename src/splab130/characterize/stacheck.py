@@ -130,6 +130,9 @@ sat -verify -prove-asserts miter
     return yosys(script, workdir)
 
 
+RTL_NOTE = re.compile(r"^Warning: Latch inferred for signal ")
+
+
 def yosys_map_design(lib_path: Path, rtl: Path, top: str, workdir: Path, tie: tuple[str, str, str]) -> tuple[list[str], str, dict[str, int]]:
     """Synthesize an RTL design onto the Liberty alone: flops by dfflibmap, logic by abc, constants
     by the tie cell (cell, high pin, low pin). Returns the complaints, the log and the cell counts
@@ -147,6 +150,12 @@ stat -liberty {L}
 write_verilog -noattr -noexpr mapped.v
 """
     problems, out = yosys(script, workdir)
+    # the RTL's own front-end notes, not the library's: gcd.v's control block assigns do_sub and
+    # do_swap in an always @(*) with a default, which proc first reads as a latch and synth then
+    # removes (ORFS's own flow prints the same); a latch that survived would show in the counts
+    rtl = [p for p in problems if RTL_NOTE.search(p)]
+    if rtl:
+        problems = [p for p in problems if p not in rtl and not re.match(r"Warnings: \d+ unique", p)]
     counts: dict[str, int] = {}
     mapped = workdir / "mapped.v"
     if mapped.is_file():
