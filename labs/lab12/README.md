@@ -86,10 +86,10 @@ contact row, one midway, one below the VPWR rail).
 
 ## The function check: a clocked sequence
 For these cells the function check is a sequence, not a truth table. On the extraction with
-parasitics, at tt and ss, with 5 fF on Q, it drives a clock of 4 ns and Q is read just before
-each clock edge and each reset release, against the cell's Verilog model run on the same
-stimulus:
-- D settles 1 ns before each capturing edge; every value is captured after each value;
+parasitics, at tt and ss, with 5 fF on Q, it drives a clock and Q is read just before each clock
+edge and each reset release, against the cell's Verilog model run on the same stimulus (times
+from `src/splab130/verify/corners.toml` [seq]; today a 6 ns period):
+- D settles 1.5 ns before each capturing edge; every value is captured after each value;
 - D changes 0.3 ns after each edge: it must not be captured (hold), and Q must hold through the
   other phase;
 - each phase is once stalled for 500 ns with D at the other value (a storage node without its
@@ -97,7 +97,8 @@ stimulus:
 - two cycles have clock edges as slow as 2.5 ns (both phases overlap longer: the feedback must
   restore the stored level);
 - edfxtp_1: DE low with D at the other value, holding a 1 and a 0;
-- dfrtp_1: RESET_B pulsed low (0.6 ns) inside each phase with Q = 1, and once across an edge.
+- dfrtp_1: RESET_B pulsed low inside each phase with Q = 1 (about 1.1 ns), and once across an
+  edge.
 
 ## Start
 `make starter LAB=12` writes the empty frames (`.gds` and Magic `.mag`, dfrtp_1 and edfxtp_1
