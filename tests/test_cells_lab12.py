@@ -166,3 +166,14 @@ def test_unknown_fault_and_a_family_without_faults_are_refused(tmp_path):
     gdstk_backend.render(plan_of(load("inv_1")), src)
     with pytest.raises(InputError, match="draws no faults"):
         mutants.make("redraw", src, "splab130__inv_1", tmp_path / "x" / "inv.gds", fault="slave_phase_swapped")
+
+
+def test_cell_data_read_from_its_toml_names_the_model_beside_it(tmp_path):
+    """`python -m splab130 check` hands the checks the TOML's path: the sequence check needs the
+    Verilog model beside it. Twin: the same TOML alone in a folder names none."""
+    from splab130.verify.celldata import as_dict
+    d = load("dfxtp_1")
+    assert as_dict(d.toml)["verilog"] == d.verilog and as_dict(d.toml)["cdl"] == d.cdl
+    alone = tmp_path / d.toml.name
+    alone.write_text(d.toml.read_text())
+    assert "verilog" not in as_dict(alone) and "cdl" not in as_dict(alone)

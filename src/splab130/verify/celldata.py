@@ -16,11 +16,16 @@ def as_dict(data) -> dict:
     if isinstance(data, (str, Path)):
         path = Path(data)
         try:
-            return tomllib.loads(path.read_text())
+            raw = tomllib.loads(path.read_text())
         except FileNotFoundError:
             raise InputError(f"{path}: no such cell data file") from None
         except (tomllib.TOMLDecodeError, UnicodeDecodeError) as e:
             raise InputError(f"{path}: not valid TOML ({e})") from None
+        # the files a CellData names beside its TOML (the sequence check runs the Verilog model)
+        for key, suffix in (("cdl", ".cdl"), ("verilog", ".v")):
+            if key not in raw and path.with_suffix(suffix).is_file():
+                raw[key] = path.with_suffix(suffix)
+        return raw
     if isinstance(data, Mapping):
         return dict(data)
     if dataclasses.is_dataclass(data):
