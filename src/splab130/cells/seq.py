@@ -1,4 +1,4 @@
-"""Lab 12 cells: transmission-gate latch and flip-flops, single height.
+"""Lab 12 cells: transmission-gate latch and flip-flops (two single height, two double height).
 
 Every cell is built from two pieces of the lab 9 drawing (cells/tgfa.py), each on a strip of its own:
   block     a select inverter S -> sb and a pair of transmission gates on one shared node mx
@@ -72,7 +72,7 @@ def block(d: Draw, g: Geometry, r: Rows, x0: float, S: str, sb: str, A0: str, A1
     if sb_hop:
         _wire(d, r.yh, [c.s1, rli.cx])
     right0 = snap(c.xr + R.licon_size / 2 + R.polycont_to_pdiff)
-    return Block(c, sli, sb_bar, tuple(bars), rli, right0, _pin_down(d, g, x0, sli, nstub.y1))
+    return Block(c, sli, sb_bar, tuple(bars), rli, right0, _pin_down(d, g, sli, nstub.y1))
 
 
 @dataclass
@@ -119,7 +119,6 @@ def nand(d: Draw, g: Geometry, r: Rows, x0: float, y_a: float, y_b: float, A: st
 def out_rows(g: Geometry, r: Rows, data) -> Rows:
     """The output inverter's rows: nfet_out / pfet_out, its input contact on ym (the widths are
     chosen so the contact keeps polycont_to_diff and polycont_to_pdiff there)."""
-    import dataclasses
     R, m = g.R, g.R.licon_size / 2
     n1 = snap(r.n0 + float(data.devices["nfet_out"]["w"]))
     p0 = snap(r.p1 - float(data.devices["pfet_out"]["w"]))
@@ -135,7 +134,7 @@ def _after(g: Geometry, bar: Box) -> float:
     return snap(bar.cx + R.licon_size / 2 + R.licon_in_diff_1dir + R.diff_space - g.diff_edge)
 
 
-def _pin_down(d: Draw, g: Geometry, x0: float, sli: Box, nstub_top: float) -> Box:
+def _pin_down(d: Draw, g: Geometry, sli: Box, nstub_top: float) -> Box:
     """An input contact's li1 stretched down (clear of the supply stub below) for router access."""
     return d.li(sli.x0, snap(nstub_top + g.R.li_space), sli.x1, sli.y1)
 
