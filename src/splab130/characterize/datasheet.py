@@ -73,7 +73,8 @@ def kit_delay(cell: libparse.Group | None, slew: float, load: float) -> float | 
 def kit_energy(cell: libparse.Group | None, slew: float, load: float, vdd: float) -> float | None:
     vals = [ip.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
             if pin.attrs.get("direction") == "output"
-            for ip in pin.find("internal_power") for k in ("rise_power", "fall_power") if ip.one(k)]
+            for ip in pin.find("internal_power") for k in ("rise_power", "fall_power")
+            if ip.one(k) and "index_1" in ip.one(k).complex]     # a "scalar" table (a flop's reset) has no point
     return float(np.mean(vals) + 0.5 * load * vdd ** 2) if vals else None
 
 

@@ -25,6 +25,21 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 27.53 / *23.77* | 46/46/0 / *44/45/0* | 539 / *424* | 979 / *842* | 27.4 / *41.1* | 21.7 / *33.9* | 0.0179 / *0.0152* | 0.0237 / *19.5044* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 30.03 / *20.02* | 48/55/0 / *41/41/0* | 561 / *561* | 969 / *1166* | 37.5 / *16.8* | 29.5 / *11.9* | 0.0225 / *0.0073* | 0.0252 / *9.6992* | cx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; sx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__diode_2 | sky130_fd_sc_hd__diode_2 | 2.50 / *2.50* | 4/4/0 / *4/4/0* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *0.0000* | 0.0000 / *0.0014* | - |
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 57/68/0 / *50/50/0* | - / *-* | - / *-* | - / *24.6* | - / *20.1* | 5.1748 / *0.0117* | 5.9925 / *18.8462* | - |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 50/60/0 / *50/38/0* | - / *-* | - / *-* | - / *27.3* | - / *22.6* | 0.0198 / *0.0084* | 0.0264 / *14.6520* | - |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 27/30/0 / *37/28/0* | - / *352* | - / *704* | - / *27.7* | - / *22.6* | 0.0116 / *0.0079* | 0.0142 / *12.6630* | - |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 63/79/0 / *70/58/0* | - / *-* | - / *-* | - / *29.5* | - / *24.1* | 0.0279 / *0.0098* | 0.0331 / *18.1612* | - |
+
+## Flip-flops and latches
+
+Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a latch's gate opening) at clock slew 10 ps and load 5 fF (the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's worst edge at that clock slew, the data pin switching at 0.1 ns; ours by bisection on a 10 % clock-to-Q push-out (characterize.toml [sequential]), the kit's from its Liberty at the same point.
+
+| cell | nearest kit cell | area um2 | clock-to-Q tt ps | clock-to-Q ss ps | setup tt ps | setup ss ps | hold tt ps | hold ss ps |
+|---|---|---|---|---|---|---|---|---|
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 337 / *353* | 548 / *729* | 150 / *146* | 267 / *305* | -49 / *-51* | -49 / *-94* |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 313 / *302* | 533 / *621* | 150 / *143* | 255 / *298* | -49 / *-47* | -49 / *-89* |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 225 / *306* | 367 / *633* | 103 / *210* | 150 / *445* | -61 / *-56* | -108 / *-80* |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 357 / *359* | 566 / *797* | 255 / *279* | 466 / *564* | -108 / *-127* | -143 / *-270* |
 
 Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.
 
