@@ -263,7 +263,7 @@ def seq_results_from(g: libparse.Group, cell, corner: str) -> Result:
     res = Result(cell.name, corner, c["voltage"], c["temperature"])
     res.leakage = [dict(state=[], when="static", nW=float(g.attrs.get("cell_leakage_power", 0)))]
     kinds = {v.format(e=e): k for k, v in CONSTRAINT_TYPES.items() for e in ("rising", "falling")}
-    back = {v: k for k, v in EDGE_TABLE.items()}
+    back = {"rise_constraint": "rise", "fall_constraint": "fall"}
     cons = []
     for pin in g.find("pin"):
         if pin.attrs.get("direction") == "input":

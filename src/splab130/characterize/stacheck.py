@@ -109,6 +109,10 @@ def yosys_map_and_prove(lib_path: Path, functional_v: Path, workdir: Path) -> tu
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "d.v").write_text(function_design(lib))
     L, F = Path(lib_path).resolve(), Path(functional_v).resolve()
+    # the flops' and latch's models hold state (a latch model is, rightly, an inferred latch):
+    # function_design never uses them, so they leave the combinational proof before proc
+    state = [c.name for c in lib.find("cell") if c.one("ff") is not None or c.one("latch") is not None]
+    drop = f"delete {' '.join(state)}\n" if state else ""
     script = f"""read_liberty -lib {L}
 read_verilog d.v
 synth -top d
@@ -118,7 +122,7 @@ stat -liberty {L}
 write_verilog -noattr mapped.v
 design -reset
 read_verilog {F}
-read_verilog mapped.v
+{drop}read_verilog mapped.v
 rename d gate
 read_verilog d.v
 rename d gold
