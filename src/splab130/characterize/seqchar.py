@@ -36,7 +36,9 @@ class Copy:
     load: float = S["constraint_load"]
     tref: float = 0.0                            # ns, the reference edge's 50 % point
     v: int = 1                                   # the level Q must reach (or keep)
-    mode: str = "switch"                         # switch / final / hold
+    # switch: Q reaches v within the push-out; final: Q ends at v; hold: Q ends at v and never
+    # crosses 50 % the other way after tref; none: not judged (an input-charge copy)
+    mode: str = "switch"
     transition: bool = False
     leak: bool = False
     charge: str = ""                             # the input whose source charge is integrated
