@@ -273,3 +273,72 @@ module splab130__diode_2 (DIODE
     inout  VGND, VNB, VPB, VPWR;
 `endif
 endmodule
+
+// splab130__dfrtp_1: behavioural model (Q takes D at each rising CLK edge; RESET_B = 0 clears Q at once); the circuit is in dfrtp_1.cdl / dfrtp_1.toml.
+`timescale 1ns / 1ps
+module splab130__dfrtp_1 (Q, CLK, D, RESET_B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  CLK, D, RESET_B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    reg Q;
+    always @(posedge CLK or negedge RESET_B)
+        if (!RESET_B) Q <= 1'b0;
+        else Q <= D;
+endmodule
+
+// splab130__dfxtp_1: behavioural model (Q takes D at each rising CLK edge); the circuit is in dfxtp_1.cdl / dfxtp_1.toml.
+`timescale 1ns / 1ps
+module splab130__dfxtp_1 (Q, CLK, D
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  CLK, D;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    reg Q;
+    always @(posedge CLK)
+        Q <= D;
+endmodule
+
+// splab130__dlxtp_1: behavioural model (Q follows D while GATE = 1, holds while GATE = 0); the circuit is in dlxtp_1.cdl / dlxtp_1.toml.
+`timescale 1ns / 1ps
+module splab130__dlxtp_1 (Q, D, GATE
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  D, GATE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    reg Q;
+    always @(*)
+        if (GATE) Q = D;
+endmodule
+
+// splab130__edfxtp_1: behavioural model (Q takes D at a rising CLK edge while DE = 1, holds while DE = 0); the circuit is in edfxtp_1.cdl / edfxtp_1.toml.
+`timescale 1ns / 1ps
+module splab130__edfxtp_1 (Q, CLK, D, DE
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  CLK, D, DE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    reg Q;
+    always @(posedge CLK)
+        if (DE) Q <= D;
+endmodule

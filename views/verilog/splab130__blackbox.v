@@ -239,3 +239,55 @@ module splab130__diode_2 (DIODE
     inout  VGND, VNB, VPB, VPWR;
 `endif
 endmodule
+
+(* blackbox *)
+module splab130__dfrtp_1 (Q, CLK, D, RESET_B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  CLK, D, RESET_B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__dfxtp_1 (Q, CLK, D
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  CLK, D;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__dlxtp_1 (Q, D, GATE
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  D, GATE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__edfxtp_1 (Q, CLK, D, DE
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Q;
+    input  CLK, D, DE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
