@@ -185,21 +185,6 @@ module splab130__gdi_or2_1 (X, A, B
     assign X = A | B;
 endmodule
 
-// splab130__gdi_mux2_1: behavioural model (X = S ? A1 : A0); the circuit is in gdi_mux2_1.cdl / gdi_mux2_1.toml.
-`timescale 1ns / 1ps
-module splab130__gdi_mux2_1 (X, A0, A1, S
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-    output X;
-    input  A0, A1, S;
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-    assign X = S ? A1 : A0;
-endmodule
-
 // splab130__xnor2_1: behavioural model (Y = ~(A ^ B)); the circuit is in xnor2_1.cdl / xnor2_1.toml.
 `timescale 1ns / 1ps
 module splab130__xnor2_1 (Y, A, B
@@ -289,161 +274,71 @@ module splab130__diode_2 (DIODE
 `endif
 endmodule
 
-// splab130__a21oi_1: behavioural model (Y = !((A1 & A2) | B1)); the circuit is in a21oi_1.cdl / a21oi_1.toml.
+// splab130__dfrtp_1: behavioural model (Q takes D at each rising CLK edge; RESET_B = 0 clears Q at once); the circuit is in dfrtp_1.cdl / dfrtp_1.toml.
 `timescale 1ns / 1ps
-module splab130__a21oi_1 (Y, A1, A2, B1
+module splab130__dfrtp_1 (Q, CLK, D, RESET_B
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
 `endif
 );
-    output Y;
-    input  A1, A2, B1;
+    output Q;
+    input  CLK, D, RESET_B;
 `ifdef USE_POWER_PINS
     inout  VGND, VNB, VPB, VPWR;
 `endif
-    assign Y = ~((A1 & A2) | B1);
+    reg Q;
+    always @(posedge CLK or negedge RESET_B)
+        if (!RESET_B) Q <= 1'b0;
+        else Q <= D;
 endmodule
 
-// splab130__buf_1: behavioural model (X = A); the circuit is in buf_1.cdl / buf_1.toml.
+// splab130__dfxtp_1: behavioural model (Q takes D at each rising CLK edge); the circuit is in dfxtp_1.cdl / dfxtp_1.toml.
 `timescale 1ns / 1ps
-module splab130__buf_1 (X, A
+module splab130__dfxtp_1 (Q, CLK, D
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
 `endif
 );
-    output X;
-    input  A;
+    output Q;
+    input  CLK, D;
 `ifdef USE_POWER_PINS
     inout  VGND, VNB, VPB, VPWR;
 `endif
-    assign X = A;
+    reg Q;
+    always @(posedge CLK)
+        Q <= D;
 endmodule
 
-// splab130__buf_4: behavioural model (X = A); the circuit is in buf_4.cdl / buf_4.toml.
+// splab130__dlxtp_1: behavioural model (Q follows D while GATE = 1, holds while GATE = 0); the circuit is in dlxtp_1.cdl / dlxtp_1.toml.
 `timescale 1ns / 1ps
-module splab130__buf_4 (X, A
+module splab130__dlxtp_1 (Q, D, GATE
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
 `endif
 );
-    output X;
-    input  A;
+    output Q;
+    input  D, GATE;
 `ifdef USE_POWER_PINS
     inout  VGND, VNB, VPB, VPWR;
 `endif
-    assign X = A;
+    reg Q;
+    always @(*)
+        if (GATE) Q = D;
 endmodule
 
-// splab130__buf_8: behavioural model (X = A); the circuit is in buf_8.cdl / buf_8.toml.
+// splab130__edfxtp_1: behavioural model (Q takes D at a rising CLK edge while DE = 1, holds while DE = 0); the circuit is in edfxtp_1.cdl / edfxtp_1.toml.
 `timescale 1ns / 1ps
-module splab130__buf_8 (X, A
+module splab130__edfxtp_1 (Q, CLK, D, DE
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
 `endif
 );
-    output X;
-    input  A;
+    output Q;
+    input  CLK, D, DE;
 `ifdef USE_POWER_PINS
     inout  VGND, VNB, VPB, VPWR;
 `endif
-    assign X = A;
-endmodule
-
-// splab130__clkbuf_4: behavioural model (X = A); the circuit is in clkbuf_4.cdl / clkbuf_4.toml.
-`timescale 1ns / 1ps
-module splab130__clkbuf_4 (X, A
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-    output X;
-    input  A;
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-    assign X = A;
-endmodule
-
-// splab130__fill_4: filler, no logic; the circuit is in fill_4.cdl / fill_4.toml.
-`timescale 1ns / 1ps
-module splab130__fill_4 (
-`ifdef USE_POWER_PINS
-    VGND, VNB, VPB, VPWR
-`endif
-);
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-endmodule
-
-// splab130__fill_8: filler, no logic; the circuit is in fill_8.cdl / fill_8.toml.
-`timescale 1ns / 1ps
-module splab130__fill_8 (
-`ifdef USE_POWER_PINS
-    VGND, VNB, VPB, VPWR
-`endif
-);
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-endmodule
-
-// splab130__inv_4: behavioural model (Y = !A); the circuit is in inv_4.cdl / inv_4.toml.
-`timescale 1ns / 1ps
-module splab130__inv_4 (Y, A
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-    output Y;
-    input  A;
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-    assign Y = ~A;
-endmodule
-
-// splab130__nand2_1: behavioural model (Y = !(A & B)); the circuit is in nand2_1.cdl / nand2_1.toml.
-`timescale 1ns / 1ps
-module splab130__nand2_1 (Y, A, B
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-    output Y;
-    input  A, B;
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-    assign Y = ~(A & B);
-endmodule
-
-// splab130__nor2_1: behavioural model (Y = !(A | B)); the circuit is in nor2_1.cdl / nor2_1.toml.
-`timescale 1ns / 1ps
-module splab130__nor2_1 (Y, A, B
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-    output Y;
-    input  A, B;
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-    assign Y = ~(A | B);
-endmodule
-
-// splab130__o21ai_1: behavioural model (Y = !((A1 | A2) & B1)); the circuit is in o21ai_1.cdl / o21ai_1.toml.
-`timescale 1ns / 1ps
-module splab130__o21ai_1 (Y, A1, A2, B1
-`ifdef USE_POWER_PINS
-    , VGND, VNB, VPB, VPWR
-`endif
-);
-    output Y;
-    input  A1, A2, B1;
-`ifdef USE_POWER_PINS
-    inout  VGND, VNB, VPB, VPWR;
-`endif
-    assign Y = ~((A1 | A2) & B1);
+    reg Q;
+    always @(posedge CLK)
+        if (DE) Q <= D;
 endmodule

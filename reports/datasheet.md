@@ -19,24 +19,27 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__gdi_f2 | sky130_fd_sc_hd__or2b_1 | 7.51 / *7.51* | 24/12/0 / *17/12/0* | 284 / *249* | 784 / *532* | 22.0 / *17.0* | 17.8 / *13.9* | 0.0039 / *0.0036* | 0.0475 / *6.9983* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.38 V ss |
 | splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 6.26 / *6.26* | 21/14/0 / *12/10/0* | 343 / *186* | 846 / *349* | 20.4 / *17.8* | 17.4 / *14.6* | 0.0045 / *0.0027* | 0.0441 / *4.0915* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.38 V ss |
 | splab130__gdi_or2_1 | sky130_fd_sc_hd__or2_1 | 10.01 / *6.26* | 33/16/0 / *13/10/0* | 271 / *254* | 757 / *535* | 24.7 / *17.2* | 20.0 / *14.1* | 0.0053 / *0.0018* | 0.0526 / *3.1591* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.38 V ss |
-| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 17.52 / *11.26* | 36/38/0 / *23/18/0* | 1082 / *341* | 1548 / *740* | 48.0 / *18.3* | 36.4 / *15.0* | 0.0091 / *0.0040* | 0.0176 / *6.1278* | n1: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; n1b: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 8.76 / *8.76* | 16/22/0 / *21/14/0* | 278 / *200* | 439 / *309* | 12.6 / *20.8* | 10.1 / *16.7* | 0.0082 / *0.0021* | 0.0093 / *3.1283* | m: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xor2_1 | sky130_fd_sc_hd__xor2_1 | 8.76 / *8.76* | 16/22/0 / *23/14/0* | 408 / *194* | 681 / *323* | 15.9 / *15.9* | 12.8 / *13.0* | 0.0082 / *0.0043* | 0.0089 / *4.6948* | m: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 30.03 / *26.28* | 49/45/0 / *48/51/0* | 423 / *570* | 695 / *1265* | 20.3 / *22.0* | 16.3 / *18.2* | 0.0192 / *0.0105* | 0.0251 / *19.1605* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 27.53 / *23.77* | 46/46/0 / *44/45/0* | 539 / *424* | 979 / *842* | 27.4 / *41.1* | 21.7 / *33.9* | 0.0179 / *0.0152* | 0.0237 / *19.5044* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 30.03 / *20.02* | 48/55/0 / *41/41/0* | 561 / *561* | 969 / *1166* | 37.5 / *16.8* | 29.5 / *11.9* | 0.0225 / *0.0073* | 0.0252 / *9.6992* | cx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; sx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__diode_2 | sky130_fd_sc_hd__diode_2 | 2.50 / *2.50* | 4/4/0 / *4/4/0* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *0.0000* | 0.0000 / *0.0014* | - |
-| splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / *5.00* | 21/12/0 / *14/8/0* | 216 / *189* | 296 / *290* | 14.8 / *14.0* | 11.9 / *11.3* | 0.0015 / *0.0017* | 0.0064 / *2.0551* | - |
-| splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 5.00 / *3.75* | 17/11/0 / *11/6/0* | 127 / *122* | 170 / *194* | 18.1 / *16.0* | 14.7 / *13.1* | 0.0029 / *0.0012* | 0.0105 / *4.3936* | - |
-| splab130__buf_4 | sky130_fd_sc_hd__buf_4 | 7.51 / *7.51* | 32/15/0 / *23/12/0* | 172 / *154* | 233 / *251* | 34.9 / *31.7* | 27.9 / *26.3* | 0.0073 / *0.0048* | 0.0189 / *6.9405* | - |
-| splab130__buf_8 | sky130_fd_sc_hd__buf_8 | 15.01 / *15.01* | 57/27/0 / *50/24/0* | 167 / *135* | 223 / *213* | 60.3 / *58.5* | 48.0 / *48.4* | 0.0145 / *0.0074* | 0.0341 / *12.2146* | - |
-| splab130__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 8.76 / *7.51* | 33/17/0 / *21/12/0* | 126 / *157* | 167 / *250* | 33.6 / *29.9* | 27.0 / *24.4* | 0.0085 / *0.0046* | 0.0167 / *6.4644* | - |
-| splab130__fill_4 | sky130_fd_sc_hd__fill_4 | 5.00 / *5.00* | 0/0/0 / *0/8/0* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *-* | 0.0000 / *-* | - |
-| splab130__fill_8 | sky130_fd_sc_hd__fill_8 | 10.01 / *10.01* | 0/0/0 / *0/16/0* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *-* | 0.0000 / *-* | - |
-| splab130__inv_4 | sky130_fd_sc_hd__inv_4 | 6.26 / *6.26* | 26/10/0 / *21/10/0* | 71 / *64* | 86 / *83* | 17.3 / *15.8* | 14.1 / *13.1* | 0.0058 / *0.0045* | 0.0136 / *6.1004* | - |
-| splab130__nand2_1 | sky130_fd_sc_hd__nand2_1 | 3.75 / *3.75* | 15/6/0 / *15/6/0* | 121 / *100* | 152 / *143* | 13.1 / *11.6* | 10.6 / *9.5* | 0.0015 / *0.0021* | 0.0050 / *2.2681* | - |
-| splab130__nor2_1 | sky130_fd_sc_hd__nor2_1 | 3.75 / *3.75* | 14/6/0 / *14/6/0* | 181 / *144* | 248 / *224* | 13.3 / *12.1* | 10.7 / *9.9* | 0.0015 / *0.0020* | 0.0055 / *2.1169* | - |
-| splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 5.00 / *5.00* | 18/12/0 / *14/8/0* | 217 / *173* | 300 / *273* | 14.5 / *13.6* | 11.7 / *11.0* | 0.0018 / *0.0010* | 0.0058 / *2.2211* | - |
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 57/68/0 / *50/50/0* | - / *-* | - / *-* | - / *24.6* | - / *20.1* | 5.1748 / *0.0117* | 5.9925 / *18.8462* | - |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 50/60/0 / *50/38/0* | - / *-* | - / *-* | - / *27.3* | - / *22.6* | 0.0198 / *0.0084* | 0.0264 / *14.6520* | - |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 27/30/0 / *37/28/0* | - / *352* | - / *704* | - / *27.7* | - / *22.6* | 0.0116 / *0.0079* | 0.0142 / *12.6630* | - |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 63/79/0 / *70/58/0* | - / *-* | - / *-* | - / *29.5* | - / *24.1* | 0.0279 / *0.0098* | 0.0331 / *18.1612* | - |
+
+## Flip-flops and latches
+
+Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a latch's gate opening) at clock slew 10 ps and load 5 fF (the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's worst edge at that clock slew, the data pin switching at 0.1 ns; ours by bisection on a 10 % clock-to-Q push-out (characterize.toml [sequential]), the kit's from its Liberty at the same point.
+
+| cell | nearest kit cell | area um2 | clock-to-Q tt ps | clock-to-Q ss ps | setup tt ps | setup ss ps | hold tt ps | hold ss ps |
+|---|---|---|---|---|---|---|---|---|
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 337 / *353* | 548 / *729* | 150 / *146* | 267 / *305* | -49 / *-51* | -49 / *-94* |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 313 / *302* | 533 / *621* | 150 / *143* | 255 / *298* | -49 / *-47* | -49 / *-89* |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 225 / *306* | 367 / *633* | 103 / *210* | 150 / *445* | -61 / *-56* | -108 / *-80* |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 357 / *359* | 566 / *797* | 255 / *279* | 466 / *564* | -108 / *-127* | -143 / *-270* |
 
 Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.
 
@@ -49,18 +52,8 @@ Plots of delay against load (both corners, beside the kit cell): `reports/plots/
 ![splab130__gdi_f2](plots/splab130__gdi_f2.png)
 ![splab130__gdi_and2_1](plots/splab130__gdi_and2_1.png)
 ![splab130__gdi_or2_1](plots/splab130__gdi_or2_1.png)
-![splab130__gdi_mux2_1](plots/splab130__gdi_mux2_1.png)
 ![splab130__xnor2_1](plots/splab130__xnor2_1.png)
 ![splab130__xor2_1](plots/splab130__xor2_1.png)
 ![splab130__mux4_1](plots/splab130__mux4_1.png)
 ![splab130__xor3_1](plots/splab130__xor3_1.png)
 ![splab130__fa_1](plots/splab130__fa_1.png)
-![splab130__a21oi_1](plots/splab130__a21oi_1.png)
-![splab130__buf_1](plots/splab130__buf_1.png)
-![splab130__buf_4](plots/splab130__buf_4.png)
-![splab130__buf_8](plots/splab130__buf_8.png)
-![splab130__clkbuf_4](plots/splab130__clkbuf_4.png)
-![splab130__inv_4](plots/splab130__inv_4.png)
-![splab130__nand2_1](plots/splab130__nand2_1.png)
-![splab130__nor2_1](plots/splab130__nor2_1.png)
-![splab130__o21ai_1](plots/splab130__o21ai_1.png)
