@@ -108,6 +108,7 @@ double height) into `build/starter/lab12/`, with the pins on li1; `pins.md` list
 A folder with `splab130__dlxtp_1.gds`, `splab130__dfxtp_1.gds`, `splab130__dfrtp_1.gds` and
 `splab130__edfxtp_1.gds` (or `.mag`), top cells named as the files. Check it:
 `make grade LAB=12 SUB=path/to/folder`.
+What every folder must respect (flat or not, units, labels, what is refused): [../HANDIN.md](../HANDIN.md).
 
 ## Criteria and points
 A criterion scores its points when every check it names passes, otherwise zero.
