@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.yield_shapes import double_cut_case, row_case
+from cases.yield_shapes import double_cut_case, row_case, split_hop_case
 from splab130.errors import InputError
 from splab130.rules import rules
 from splab130.rules.techfile import default_techfile, read_techfile
@@ -45,6 +45,15 @@ def test_yield_row_fail_shape_fails(row_id):
 def test_two_cuts_where_they_fit(dc):
     assert check_yield(double_cut_case(dc, 2), f"{dc}_2").passed
     one = check_yield(double_cut_case(dc, 1), f"{dc}_1")
+    assert not one.passed and any(d.startswith(dc) for d in one.details), one.details
+
+
+@pytest.mark.parametrize("dc", [d.id for d in yield_table().double_cuts])
+def test_a_hop_split_over_two_overlaps_is_counted_as_one_hop(dc):
+    """Damaged twin (#18 item 12): a hop's two cuts sit in separate overlap polygons of one pair of
+    conductors. Losing one leaves a single-cut hop that a count per overlap polygon never saw."""
+    assert check_yield(split_hop_case(dc, 2), f"{dc}_split_2").passed
+    one = check_yield(split_hop_case(dc, 1), f"{dc}_split_1")
     assert not one.passed and any(d.startswith(dc) for d in one.details), one.details
 
 

@@ -36,7 +36,8 @@ def _write(lib: gdstk.Library, path: Path) -> Path:
 
 def _region_layers(name: str) -> list[str]:
     """Kit layers that make up a derived layer of the yield check."""
-    return {"ndiff": ["diff", "nsdm"], "ptap": ["tap", "psdm"], "ntap": ["tap", "nsdm"]}.get(name, [name])
+    return {"ndiff": ["diff", "nsdm"], "ptap": ["tap", "psdm"], "ntap": ["tap", "nsdm"],
+            "diff_node": ["diff", "nsdm"]}.get(name, [name])
 
 
 def row_shapes(row, value: float):
@@ -70,12 +71,33 @@ def double_cut_case(dc_id: str, cuts: int) -> Path:
     t = yield_table()
     dc = next(d for d in t.double_cuts if d.id == dc_id)
     L, W = dc.room_along, dc.room_across
-    if dc.region == "diff_node":
-        shapes = [("diff", (0, 0, L, W)), ("nsdm", (0, 0, L, W))]
-    else:
-        shapes = [("li1", (0, 0, L, W)), ("met1", (0, 0, L, W))]
+    # both conductors the cuts join cover the node (a cut joining nothing is no hop)
+    shapes = [(l, (0, 0, L, W)) for c in dc.conductors for l in _region_layers(c)]
     for i in range(cuts):
         x0 = dc.along + i * (dc.size + dc.space)
         shapes.append((dc.cut, (x0, dc.across, x0 + dc.size, dc.across + dc.size)))
     name = f"{dc_id}_{cuts}"
+    return _write(_lib(name, shapes), HERE / f"{name}.gds")
+
+
+def split_hop_case(dc_id: str, cuts: int) -> Path:
+    """One connected pair of conductors (lower piece, upper piece) whose overlap falls in two
+    separate polygons, each with room for one cut only: a bar of the lower conductor under the two
+    arms of a U of the upper one. `cuts` cuts, one per arm from the left. With two the hop is
+    doubled; with one it is single though a second fits in the other arm, which a count per
+    overlap polygon never sees."""
+    t = yield_table()
+    dc = next(d for d in t.double_cuts if d.id == dc_id)
+    lower, upper = dc.conductors
+    one = dc.size + 2 * dc.along           # an arm: room for one cut along, exactly
+    W = dc.size + 2 * dc.across            # the bar's width: room for one cut across, exactly
+    span = 2.0                              # arm to arm: far beyond the cut spacing
+    H = 1.0                                 # the U's height; its cross bar stays off the lower bar
+    shapes = [(l, (0, 0, span, W)) for l in _region_layers(lower)]
+    shapes += [(l, box) for l in _region_layers(upper)
+               for box in ((0, 0, one, H), (span - one, 0, span, H), (0, H - one, span, H))]
+    for i in range(cuts):
+        x0 = dc.along + i * (span - one)
+        shapes.append((dc.cut, (x0, dc.across, x0 + dc.size, dc.across + dc.size)))
+    name = f"{dc_id}_split_{cuts}"
     return _write(_lib(name, shapes), HERE / f"{name}.gds")

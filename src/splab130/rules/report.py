@@ -22,14 +22,16 @@ def markdown(table) -> str:
             out.append(f"| {r.doc} | {r.note} | {r.doc_value:g} | {r.kit_rule} | {r.kit_value:g} | "
                        f"{r.enforced:g} | {r.reason} |")
     out += ["", "## Two cuts where the width allows", "",
-            "A node must hold two cuts when a box of (2 x cut + enforced cut spacing + 2 x enclosure along) by "
-            "(cut + 2 x enclosure across) fits inside it, in either orientation; a node with no cut is not "
-            "counted (it is an uncontacted series node).", "",
-            "| requirement | node | cut (um) | spacing (um) | enclosure along / across (um) | room needed (um) |",
-            "|---|---|---:|---:|---:|---:|"]
+            "Cuts are counted per hop: per connected pair of conductors a cut joins (a piece of the lower and a "
+            "piece of the upper conductor), wherever on the pair the cuts sit. A hop must hold two cuts when a box "
+            "of (2 x cut + enforced cut spacing + 2 x enclosure along) by (cut + 2 x enclosure across) fits inside "
+            "its node, in either orientation, or two of its separate overlaps each hold one cut's box; a node with "
+            "no cut is not counted (it is an uncontacted series node).", "",
+            "| requirement | node | conductors | cut (um) | spacing (um) | enclosure along / across (um) | room needed (um) |",
+            "|---|---|---|---:|---:|---:|---:|"]
     for c in table.double_cuts:
-        out.append(f"| {c.id} | {c.region} | {c.size:g} | {c.space:g} | {c.along:g} / {c.across:g} | "
-                   f"{c.room_along:.3f} x {c.room_across:.3f} |")
+        out.append(f"| {c.id} | {c.region} | {' / '.join(c.conductors)} | {c.size:g} | {c.space:g} | "
+                   f"{c.along:g} / {c.across:g} | {c.room_along:.3f} x {c.room_across:.3f} |")
     return "\n".join(out) + "\n"
 
 

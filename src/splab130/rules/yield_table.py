@@ -37,6 +37,7 @@ class DoubleCut:
     space: float
     along: float
     across: float
+    conductors: tuple[str, str]   # (lower, upper): the pair of conductors a cut joins
 
     @property
     def room_along(self) -> float:
@@ -91,5 +92,6 @@ def yield_table(doc: str | Path | None = None, techfile: str | Path | None = Non
     rows = [_row(f, figures, kit, grid) for f in spec["figure"]]
     by_id = {r.id: r for r in rows}
     cuts = [DoubleCut(c["id"], c["cut"], c["region"], kit[c["size"]], by_id[c["space"]].enforced,
-                      kit[c["along"]], kit[c["across"]]) for c in spec["double_cut"]]
+                      kit[c["along"]], kit[c["across"]], tuple(c["conductors"]))
+            for c in spec["double_cut"]]
     return YieldTable(grid, rows, cuts)

@@ -85,28 +85,64 @@ def check_row(row: YieldRow, d: dict[str, kdb.Region], dbu: float) -> list[str]:
     return _edges_where(ep, dbu)
 
 
-def fits_two(region: kdb.Region, dc: DoubleCut, dbu: float) -> bool:
-    """True when two cuts with the yield spacing and kit enclosures fit in the region, in x or y."""
-    along, across = _um(dc.room_along, dbu), _um(dc.room_across, dbu)
-    for dx, dy in ((along, across), (across, along)):
+def _fits(region: kdb.Region, dx: int, dy: int) -> bool:
+    """True when a dx by dy box (dbu), in either orientation, fits inside the region."""
+    for a, b in ((dx, dy), (dy, dx)):
         # erosion by (just under) half the box in each axis leaves something iff such a box fits
         # (Manhattan shapes); just under, so that a node of exactly the room counts as fitting
-        if not region.sized(-(dx // 2 - 1), -(dy // 2 - 1), 2).is_empty():
+        if not region.sized(-(a // 2 - 1), -(b // 2 - 1), 2).is_empty():
             return True
     return False
 
 
+def fits_two(region: kdb.Region, dc: DoubleCut, dbu: float) -> bool:
+    """True when two cuts with the yield spacing and kit enclosures fit in the region: both in one
+    polygon, or one in each of two polygons (the overlaps of one hop may be apart)."""
+    if _fits(region, _um(dc.room_along, dbu), _um(dc.room_across, dbu)):
+        return True
+    one = (_um(dc.size + 2 * dc.along, dbu), _um(dc.room_across, dbu))
+    return sum(_fits(kdb.Region(p), *one) for p in region.each()) >= 2
+
+
+def _piece(pieces: list[kdb.Region], cut: kdb.Region) -> int | None:
+    """The index of the one piece a cut lands on (None when on none or, oddly, on two)."""
+    hit = [i for i, p in enumerate(pieces) if not p.interacting(cut).is_empty()]
+    return hit[0] if len(hit) == 1 else None
+
+
+def hops(dc: DoubleCut, d: dict[str, kdb.Region]):
+    """Cuts grouped by the connected pair of conductor pieces they join: ({(lower, upper): cuts},
+    lower pieces, upper pieces).
+    A cut that does not join one piece of each is no hop (it is not counted)."""
+    lower, upper = ([kdb.Region(p) for p in d[c].each()] for c in dc.conductors)
+    out: dict[tuple[int, int], list] = {}
+    for cut in d[dc.cut].each():
+        r = kdb.Region(cut)
+        a, b = _piece(lower, r), _piece(upper, r)
+        if a is not None and b is not None:
+            out.setdefault((a, b), []).append(cut)
+    return out, lower, upper
+
+
 def check_double_cut(dc: DoubleCut, d: dict[str, kdb.Region], dbu: float) -> list[str]:
-    """Nodes that hold one cut where two fit."""
+    """Hops that hold one cut where two fit. A hop's room is the cut region (`dc.region`) on its
+    pieces: on each conductor the region lies within (li1_met1 on both li1 and met1; diff_node on
+    the diffusion piece only, as the li1 over it can grow at no cost)."""
     short = []
-    cuts = d[dc.cut]
-    for poly in d[dc.region].each():
-        node = kdb.Region(poly)
-        n = (cuts & node).count()
-        if n == 1 and fits_two(node, dc, dbu):
-            b = poly.bbox()
-            short.append(f"{dc.region} at ({b.left * dbu:.3f},{b.bottom * dbu:.3f})-({b.right * dbu:.3f},{b.top * dbu:.3f}): "
-                         f"1 {dc.cut} where 2 fit")
+    room_all = d[dc.region]
+    within = [(room_all - d[c]).is_empty() for c in dc.conductors]
+    groups, lower, upper = hops(dc, d)
+    for (a, b), cuts in groups.items():
+        if len(cuts) != 1:
+            continue
+        room = room_all
+        for inside, piece in zip(within, (lower[a], upper[b])):
+            if inside:
+                room = room & piece
+        if fits_two(room, dc, dbu):
+            b_ = room.bbox()
+            short.append(f"{dc.region} at ({b_.left * dbu:.3f},{b_.bottom * dbu:.3f})-({b_.right * dbu:.3f},"
+                         f"{b_.top * dbu:.3f}): 1 {dc.cut} where 2 fit")
     return short
 
 

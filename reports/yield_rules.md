@@ -17,9 +17,9 @@ Each figure of the SKY130 rule-criteria document tied to the kit rule it bounds 
 
 ## Two cuts where the width allows
 
-A node must hold two cuts when a box of (2 x cut + enforced cut spacing + 2 x enclosure along) by (cut + 2 x enclosure across) fits inside it, in either orientation; a node with no cut is not counted (it is an uncontacted series node).
+Cuts are counted per hop: per connected pair of conductors a cut joins (a piece of the lower and a piece of the upper conductor), wherever on the pair the cuts sit. A hop must hold two cuts when a box of (2 x cut + enforced cut spacing + 2 x enclosure along) by (cut + 2 x enclosure across) fits inside its node, in either orientation, or two of its separate overlaps each hold one cut's box; a node with no cut is not counted (it is an uncontacted series node).
 
-| requirement | node | cut (um) | spacing (um) | enclosure along / across (um) | room needed (um) |
-|---|---|---:|---:|---:|---:|
-| licon_per_diff_node | diff_node | 0.17 | 0.175 | 0.06 / 0.04 | 0.635 x 0.250 |
-| mcon_per_li1_met1_hop | li1_met1 | 0.17 | 0.195 | 0.06 / 0.03 | 0.655 x 0.230 |
+| requirement | node | conductors | cut (um) | spacing (um) | enclosure along / across (um) | room needed (um) |
+|---|---|---|---:|---:|---:|---:|
+| licon_per_diff_node | diff_node | diff_node / li1 | 0.17 | 0.175 | 0.06 / 0.04 | 0.635 x 0.250 |
+| mcon_per_li1_met1_hop | li1_met1 | li1 / met1 | 0.17 | 0.195 | 0.06 / 0.03 | 0.655 x 0.230 |
