@@ -1,6 +1,6 @@
 """DRC checks: the good cells are clean in both contexts; a spacing cut is caught by both tools."""
 from verify_fixtures import run, subjects  # noqa: F401  (fixture)
-from verify_twins import spacing_cut
+from verify_twins import met1_hair_inside_right_edge, spacing_cut
 
 from splab130.verify.context import build_contexts
 
@@ -77,3 +77,17 @@ def test_implants_stopping_at_the_cell_edge_are_caught(subjects, tmp_path):
     r = res["klayout_drc"]
     assert not r.passed and not r.error, r.line()
     assert any(k.startswith(("nsdm", "psdm", "hvtp")) for k in " ".join(r.details).split()), r.details
+
+
+def test_met1_a_hair_inside_the_right_edge_is_caught_by_a_mirrored_neighbour(subjects, tmp_path):
+    """Damaged twin: placers mirror cells left-right, so two right edges meet. Beside a tap or an
+    unmirrored copy the square is clean; only the mirrored neighbour shows it."""
+    s = subjects["inv"]
+    twin = met1_hair_inside_right_edge(s["gds"], s["cell"], tmp_path / "hair.gds")
+    res = run(s, subjects["tap"], tmp_path / "w", DRC, gds=twin)
+    for name in DRC:
+        r = res[name]
+        assert not r.passed and not r.error, r.line()
+        assert set(r.data["by_context"]) == {"array"}, r.details
+    assert any("met1.2" in d for d in res["magic_drc"].details), res["magic_drc"].details
+    assert any("m1.2" in d for d in res["klayout_drc"].details), res["klayout_drc"].details

@@ -2,8 +2,10 @@
 
 Two placements go into one flat GDS top cell, side by side with a gap:
   tapped: tap | cell | tap
-  array:  two rows of tap | cell | cell | cell | tap, the second row mirrored in y so the rows
-          share a rail (VPWR for single height, VGND for double height), as a placer puts them.
+  array:  two rows of tap | cell | cell | llec | cell | tap (llec: the cell mirrored left-right, as
+          placers flip cells), the second row mirrored in y so the rows share a rail (VPWR for single
+          height, VGND for double height), as a placer puts them. Each row meets every abutment a
+          placer makes: right edge to left edge, right to right, left to left.
   staggered: tap | cell | tap over a mirrored row that shares the bottom rail and starts its cell
           where the upper cell ends (taps before it): each corner of the cell on that rail meets
           a tap beside it and a cell diagonally, the case where implants touched corner to corner.
@@ -13,6 +15,7 @@ Flat, so both DRC tools count every error once and an error box tells which plac
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,7 +26,8 @@ from ..rules import rules
 
 ROOT = Path(__file__).resolve().parents[3]
 TAP_CELL = "splab130__tap"
-ARRAY_COPIES = 3
+# The array row's copies, left to right: False as drawn, True mirrored left-right (x -> -x).
+ARRAY_FLIPS = (False, False, True, False)
 GAP = 10.0           # um between the two placements: far beyond any rule's reach
 
 
@@ -106,16 +110,20 @@ def _column(top: gdstk.Cell, tap: gdstk.Cell, x: float, y: float, height: float,
             top.add(gdstk.Reference(tap, (x - tx0, y + (i + 1) * row_h + ty0), x_reflection=True))
 
 
-def _row(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, y: float, copies: int,
-         row_h: float) -> float:
-    """tap | cell * copies | tap starting at x, bottom at y; return the row's right edge."""
+def _row(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, y: float,
+         flips: tuple[bool, ...], row_h: float) -> float:
+    """tap | cell per flip | tap starting at x, bottom at y; return the row's right edge. A copy
+    whose flip is True is mirrored left-right in place (its right edge faces left)."""
     cx0, cy0, cx1, cy1 = cell_box(cell)
     w, h = cx1 - cx0, cy1 - cy0
     tw = cell_box(tap)[2] - cell_box(tap)[0]
     _column(top, tap, x, y, h, row_h)
     x += tw
-    for _ in range(copies):
-        top.add(gdstk.Reference(cell, (x - cx0, y - cy0)))
+    for flip in flips:
+        if flip:   # rotation by pi after reflection in x: (x, y) -> (-x, y)
+            top.add(gdstk.Reference(cell, (x + cx1, y - cy0), rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, (x - cx0, y - cy0)))
         x += w
     _column(top, tap, x, y, h, row_h)
     return x + tw
@@ -127,7 +135,7 @@ def _staggered(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, row
     cx0, cy0, cx1, cy1 = cell_box(cell)
     w, h = cx1 - cx0, cy1 - cy0
     tw = cell_box(tap)[2] - cell_box(tap)[0]
-    x1 = _row(top, cell, tap, x, 0.0, 1, row_h)
+    x1 = _row(top, cell, tap, x, 0.0, (False,), row_h)
     lower = gdstk.Cell(f"{cell.name}__ctxlow")
     n = round((tw + w) / tw)
     for i in range(n):
@@ -150,11 +158,11 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     h = cell_box(c)[3] - cell_box(c)[1]
     top = gdstk.Cell(f"{cell}__ctx")
     regions = {}
-    x1 = _row(top, c, tap, 0.0, 0.0, 1, row_h)
+    x1 = _row(top, c, tap, 0.0, 0.0, (False,), row_h)
     regions["tapped"] = (0.0, 0.0, x1, h)
     ax = x1 + GAP
     row = gdstk.Cell(f"{cell}__ctxrow")
-    ax1 = _row(row, c, tap, 0.0, 0.0, ARRAY_COPIES, row_h)
+    ax1 = _row(row, c, tap, 0.0, 0.0, ARRAY_FLIPS, row_h)
     top.add(gdstk.Reference(row, (ax, 0.0)))
     top.add(gdstk.Reference(row, (ax, 2 * h), x_reflection=True))
     regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
