@@ -1,6 +1,8 @@
 """Template and own-work checks: good cells pass; a label off li1 and a kit copy are caught."""
 from pathlib import Path
 
+import pytest
+
 from verify_fixtures import run, subjects  # noqa: F401  (fixture)
 from verify_twins import copy_kit, label_off_li
 
@@ -34,6 +36,18 @@ def test_kit_copy_is_caught_by_xor(tmp_path):
     r = check_kit_xor(twin, "splab130__nand2_copy")
     assert not r.passed and not r.error
     assert any("sky130_fd_sc_hd__nand2_1" in d for d in r.details), r.details
+
+
+@pytest.mark.parametrize("trick", ["moved", "mirrored", "extra_li1"])
+@pytest.mark.parametrize("kit_cell", ["sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"])
+def test_disguised_kit_copy_is_caught(kit_cell, trick, tmp_path):
+    """Damaged twins (#18 item 8): a kit copy moved 5 nm inside its boundary, mirrored, or with one
+    more li1 square; inv_1 is the kit cell the library's own inverter comes nearest to."""
+    kit = tools.kit("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    twin = copy_kit(kit, kit_cell, "splab130__copy", tmp_path / "copy.gds", trick)
+    r = check_kit_xor(twin, "splab130__copy")
+    assert not r.passed and not r.error, r.line()
+    assert any(kit_cell in d for d in r.details), r.details
 
 
 def test_wrong_width_and_missing_rail_fail_template(subjects, tmp_path):

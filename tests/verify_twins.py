@@ -87,15 +87,34 @@ def label_off_li(gds: Path, cell: str, name: str, out: Path) -> Path:
     return _save(lib, out)
 
 
-def copy_kit(kit_gds: Path, kit_cell: str, name: str, out: Path) -> Path:
-    """A kit cell's shapes under our name, with a prBoundary on its areaid (a copy, made at test time)."""
+def copy_kit(kit_gds: Path, kit_cell: str, name: str, out: Path, trick: str = "exact") -> Path:
+    """A kit cell's shapes under our name, with a prBoundary on its areaid (a copy, made at test
+    time), disguised by one trick: "exact"; "moved" (every shape 5 nm right and up, the boundary
+    kept); "mirrored" (left-right, in its boundary); "extra_li1" (one more li1 square, 0.17 um, in
+    the middle of the cell)."""
     lib = gdstk.read_gds(str(kit_gds))
     k = next(x for x in lib.cells if x.name == kit_cell)
-    c = gdstk.Cell(name)
-    c.add(*k.get_polygons(), *[x.copy() for x in k.labels])      # paths included
     al, ad = R.gds("areaid.standardc")
     polys = k.get_polygons(layer=al, datatype=ad)
     (x0, y0), (x1, y1) = gdstk.Cell("b").add(*polys).bounding_box()
+    shapes = k.get_polygons()                      # paths included
+    labels = [x.copy() for x in k.labels]
+    if trick == "moved":
+        for p in shapes:
+            p.translate(0.005, 0.005)
+    elif trick == "mirrored":
+        for p in shapes:
+            p.mirror(((x0 + x1) / 2, 0), ((x0 + x1) / 2, 1))
+        for lb in labels:
+            lb.origin = (x0 + x1 - lb.origin[0], lb.origin[1])
+    elif trick == "extra_li1":
+        l, d = R.gds("li1")
+        cx, cy = round((x0 + x1) / 2 / 0.005) * 0.005, round((y0 + y1) / 2 / 0.005) * 0.005
+        shapes.append(gdstk.rectangle((cx - 0.085, cy - 0.085), (cx + 0.085, cy + 0.085), layer=l, datatype=d))
+    elif trick != "exact":
+        raise ValueError(trick)
+    c = gdstk.Cell(name)
+    c.add(*shapes, *labels)
     l, d = R.gds("prBoundary")
     c.add(gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d))
     o = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -105,3 +124,16 @@ def copy_kit(kit_gds: Path, kit_cell: str, name: str, out: Path) -> Path:
 
 def _li_text() -> set[tuple[int, int]]:
     return {R.gds("li1", "pin"), R.gds("li1", "label")}
+
+
+def met1_hair_inside_right_edge(gds: Path, cell: str, out: Path, hair: float = 0.03) -> Path:
+    """A met1 square at mid height whose right side is `hair` inside the cell's right edge: clean
+    beside a tap or the cell's own left side, but a left-right mirrored neighbour brings its twin
+    2 * hair away (met1.2)."""
+    lib, c = _load(gds, cell)
+    x0, y0, x1, y1 = _box(c)
+    side = 0.3
+    cy = round((y0 + y1) / 2 / 0.005) * 0.005
+    l, d = R.gds("met1")
+    c.add(gdstk.rectangle((x1 - hair - side, cy - side / 2), (x1 - hair, cy + side / 2), layer=l, datatype=d))
+    return _save(lib, out)

@@ -1,14 +1,19 @@
-"""Own-work check: a cell must differ from every kit cell of its size.
+"""Own-work check: a cell must not be a kit cell, moved, mirrored or lightly edited.
 
-The cell's diff, tap, poly, li1 and met1 are XORed, boundary corner on boundary corner, against
-each sky130_fd_sc_hd cell with the same boundary size (read from the kit GDS at run time, never
-copied). If all five layers XOR empty against one kit cell, the cell is that kit cell: fail.
-The kit library is loaded once per process and indexed by size.
+The cell's layers (kit_xor.toml) are compared with each sky130_fd_sc_hd cell of the same boundary
+size (read from the kit GDS at run time, never copied): per layer, the overlap of the kit's shapes
+with the cell's, grown by a tolerance, over the larger of the two areas. The score against one kit
+cell is the lowest layer's, at the best of four orientations and, per layer, the better of two
+alignments (boundary corners, or the layer's own bounding boxes), so shifting or mirroring a copy,
+whole or layer by layer, does not lower it, and a few added shapes lower it only a little. A score
+at the threshold or above is a copy: fail. The kit library is loaded once per process, by size.
 """
 from __future__ import annotations
 
 import functools
 import threading
+import tomllib
+from importlib import resources
 from pathlib import Path
 
 import klayout.db as kdb
@@ -21,7 +26,18 @@ from .result import CheckResult
 
 NAME = "kit_xor"
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-LAYERS = ("diff", "tap", "poly", "li1", "met1")
+SPEC = tomllib.loads(resources.files(__package__).joinpath("kit_xor.toml").read_text())
+LAYERS: tuple[str, ...] = tuple(SPEC["layers"])
+THRESHOLD: float = float(SPEC["threshold"])
+TOLERANCE = int(SPEC["tolerance_nm"])
+# The orientations a placer or a student can give a copy: name -> transformation of a w x h cell
+# (nm) that keeps it in the box (0, 0)-(w, h).
+ORIENTATIONS = {
+    "as drawn": lambda w, h: kdb.ICplxTrans(),
+    "mirrored left-right": lambda w, h: kdb.ICplxTrans(1, 180, True, w, 0),
+    "mirrored up-down": lambda w, h: kdb.ICplxTrans(1, 0, True, 0, h),
+    "rotated 180": lambda w, h: kdb.ICplxTrans(1, 180, False, w, h),
+}
 _lock = threading.Lock()
 
 
@@ -41,7 +57,7 @@ def _size(ly: kdb.Layout, box: kdb.Box) -> tuple[int, int]:
     return (round(box.width() * ly.dbu * 1000), round(box.height() * ly.dbu * 1000))  # nm
 
 
-def _layers(ly: kdb.Layout, cell: kdb.Cell, scale: float = 1.0) -> dict[str, kdb.Region]:
+def _layers(ly: kdb.Layout, cell: kdb.Cell) -> dict[str, kdb.Region]:
     """The compared layers, moved so the boundary's corner is the origin, in nm units."""
     box = _boundary(ly, cell)
     move = kdb.ICplxTrans(ly.dbu * 1000, 0, False, -box.left * ly.dbu * 1000, -box.bottom * ly.dbu * 1000)
@@ -51,6 +67,46 @@ def _layers(ly: kdb.Layout, cell: kdb.Cell, scale: float = 1.0) -> dict[str, kdb
         reg = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
         out[name] = reg.transformed(move).merged()
     return out
+
+
+def _own(reg: kdb.Region) -> kdb.Region:
+    """The region moved so its own bounding box starts at the origin."""
+    b = reg.bbox()
+    return reg.moved(-b.left, -b.bottom)
+
+
+class Side:
+    """One cell's compared layers, aligned both ways: by boundary corner and by own bbox."""
+
+    def __init__(self, layers: dict[str, kdb.Region]):
+        self.by_box = layers
+        self.by_own = {n: _own(r) for n, r in layers.items()}
+        self.area = {n: r.area() for n, r in layers.items()}
+
+
+def layer_score(kit: Side, mine_box: kdb.Region, mine_own: kdb.Region, name: str) -> float:
+    """|kit AND grown(mine)| / max(|kit|, |mine|) at the better alignment; 0 if one side lacks it."""
+    k, m = kit.by_box[name], mine_box
+    if k.is_empty() or m.is_empty():
+        return 0.0
+    big = max(kit.area[name], m.area())
+    best = 0.0
+    for kk, mm in ((k, m), (kit.by_own[name], mine_own)):
+        best = max(best, (kk & mm.sized(TOLERANCE)).area() / big)
+    return best
+
+
+def score(kit: Side, mine: dict[str, Side]) -> tuple[float, str, dict[str, float]]:
+    """The cell's score against one kit cell: (lowest layer score, orientation, per layer) at the
+    best orientation. Layers neither side has do not count."""
+    best = (-1.0, "", {})
+    for orient, side in mine.items():
+        per = {n: layer_score(kit, side.by_box[n], side.by_own[n], n) for n in LAYERS
+               if not (kit.by_box[n].is_empty() and side.by_box[n].is_empty())}
+        low = min(per.values()) if per else 0.0
+        if low > best[0]:
+            best = (low, orient, per)
+    return best
 
 
 class KitIndex:
@@ -64,15 +120,15 @@ class KitIndex:
             if cell.is_empty():
                 continue
             self.by_size.setdefault(_size(self.ly, _boundary(self.ly, cell)), []).append(cell.cell_index())
-        self._regions: dict[int, dict[str, kdb.Region]] = {}
+        self._sides: dict[int, Side] = {}
 
-    def same_size(self, size: tuple[int, int]) -> list[tuple[str, dict[str, kdb.Region]]]:
+    def same_size(self, size: tuple[int, int]) -> list[tuple[str, Side]]:
         out = []
         for ci in self.by_size.get(size, []):
             with _lock:
-                if ci not in self._regions:
-                    self._regions[ci] = _layers(self.ly, self.ly.cell(ci))
-            out.append((self.ly.cell(ci).name, self._regions[ci]))
+                if ci not in self._sides:
+                    self._sides[ci] = Side(_layers(self.ly, self.ly.cell(ci)))
+            out.append((self.ly.cell(ci).name, self._sides[ci]))
         return out
 
 
@@ -101,9 +157,10 @@ def read_layers(gds: Path, cell: str) -> tuple[tuple[int, int], dict[str, kdb.Re
     return _size(ly, _boundary(ly, c)), _layers(ly, c)
 
 
-def xor_area(a: dict[str, kdb.Region], b: dict[str, kdb.Region]) -> int:
-    """Total XOR area (nm^2) over the compared layers."""
-    return sum((a[n] ^ b[n]).area() for n in LAYERS)
+def orientations(size: tuple[int, int], layers: dict[str, kdb.Region]) -> dict[str, Side]:
+    """The cell in each orientation, each kept in its own boundary box."""
+    return {name: Side({n: r.transformed(t(*size)) for n, r in layers.items()})
+            for name, t in ORIENTATIONS.items()}
 
 
 def check_kit_xor(gds: Path, cell: str, timeout: float | None = None) -> CheckResult:
@@ -112,12 +169,17 @@ def check_kit_xor(gds: Path, cell: str, timeout: float | None = None) -> CheckRe
         if all(r.is_empty() for r in mine.values()):
             raise InputError(f"{cell} has none of the layers {', '.join(LAYERS)}")
         kits = kit_index().same_size(size)
-        scores = {name: xor_area(mine, theirs) for name, theirs in kits}
-        same = sorted(n for n, a in scores.items() if a == 0)
-        near = min(scores, key=scores.get) if scores else ""
-        figure = f"{len(same)} identical of {len(kits)} kit cells {size[0] / 1000:g}x{size[1] / 1000:g}"
-        details = [f"identical to {n} on {', '.join(LAYERS)}" for n in same]
-        return CheckResult(NAME, cell, not same, figure=figure, details=details,
+        sides = orientations(size, mine)
+        scores = {name: score(theirs, sides) for name, theirs in kits}
+        copies = sorted((n for n, s in scores.items() if s[0] >= THRESHOLD), key=lambda n: -scores[n][0])
+        near = max(scores, key=lambda n: scores[n][0]) if scores else ""
+        figure = (f"{len(copies)} of {len(kits)} kit cells {size[0] / 1000:g}x{size[1] / 1000:g} score >= "
+                  f"{THRESHOLD:g} (nearest {scores[near][0]:.2f})" if near else
+                  f"no kit cell {size[0] / 1000:g}x{size[1] / 1000:g}")
+        details = [f"a copy of {n} ({scores[n][1]}): score {scores[n][0]:.2f} >= {THRESHOLD:g}; "
+                   + ", ".join(f"{k} {v:.2f}" for k, v in scores[n][2].items()) for n in copies]
+        return CheckResult(NAME, cell, not copies, figure=figure, details=details,
                            data={"compared": len(kits), "nearest": near,
-                                 "nearest_xor_um2": scores[near] / 1e6 if near else None})
+                                 "nearest_score": round(scores[near][0], 4) if near else None,
+                                 "threshold": THRESHOLD})
     return guarded(NAME, cell, body)

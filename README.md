@@ -4,7 +4,8 @@ Graded SKY130 layout labs on pass-transistor and gate-diffusion-input (GDI) logi
 reference cells drawn by the project's own generators, a starter and a grader that scores a
 student's submission with no instructor looking: Magic and KLayout DRC in a tapped row and an
 abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at two corners,
-a relaxed-rule yield check, the template check and an XOR against every sky130_fd_sc_hd cell.
+a relaxed-rule yield check, the template check and an overlap score against every sky130_fd_sc_hd cell of the same size
+(moved, mirrored or edited copies included).
 
 ## Set-up (two commands on a fresh machine)
 
@@ -59,8 +60,8 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 | stage (tests) | what must hold |
 |---|---|
 | rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit, counted per hop (a hop split over two overlaps); the table follows an altered tech file; bad files give one line |
-| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout |
-| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
+| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), tool timeout |
+| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas); a cut net, a swapped netlist and gate areas stated too small are caught |

@@ -18,5 +18,8 @@ The grader reads your folder as untrusted input. What it takes and what it refus
 - **A cell is its devices.** Until the layout holds what its schematic needs (a gate, poly across
   diffusion; a diode under its marker; a tap), it scores nothing but what a filler would: the
   starter, with or without stray shapes, scores 0.
+- **Draw your own.** Own drawing compares each of your layers with every sky130_fd_sc_hd cell of
+  your cell's size, in all four orientations and aligned at best: a kit cell moved a few nm,
+  mirrored, or with a few shapes added or removed is still that kit cell and scores 0 there.
 - The reference cells are graded only by the instructor's command (`make grade LAB=n`, or
   `SUB=labs/labN/reference`); no file in a folder can ask for them.
