@@ -91,3 +91,10 @@ def test_met1_a_hair_inside_the_right_edge_is_caught_by_a_mirrored_neighbour(sub
         assert set(r.data["by_context"]) == {"array"}, r.details
     assert any("met1.2" in d for d in res["magic_drc"].details), res["magic_drc"].details
     assert any("m1.2" in d for d in res["klayout_drc"].details), res["klayout_drc"].details
+    # the markers the report draws sit on the cell's own right edge, mapped back from the copy
+    import gdstk
+    from splab130.verify.context import cell_box
+    x1 = cell_box(next(c for c in gdstk.read_gds(str(twin)).cells if c.name == s["cell"]))[2]
+    for name in DRC:
+        marks = res[name].data["markers"]
+        assert marks and all(abs((m[2] + m[4]) / 2 - x1) < 0.2 and m[1] == "array" for m in marks), (name, x1, marks)

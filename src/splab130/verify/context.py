@@ -29,6 +29,39 @@ TAP_CELL = "splab130__tap"
 # The array row's copies, left to right: False as drawn, True mirrored left-right (x -> -x).
 ARRAY_FLIPS = (False, False, True, False)
 GAP = 10.0           # um between the two placements: far beyond any rule's reach
+MARGIN = 0.5         # um: an error this near a copy of the cell is shown on that copy
+
+
+# An affine map of the plane, (a, b, c, d, e, f): (x, y) -> (a x + b y + e, c x + d y + f).
+Affine = tuple[float, float, float, float, float, float]
+IDENTITY: Affine = (1.0, 0.0, 0.0, 1.0, 0.0, 0.0)
+
+
+def _compose(outer: Affine, inner: Affine) -> Affine:
+    a, b, c, d, e, f = outer
+    A, B, C, D, E, F = inner
+    return (a * A + b * C, a * B + b * D, c * A + d * C, c * B + d * D, a * E + b * F + e, c * E + d * F + f)
+
+
+def _apply(t: Affine, x: float, y: float) -> tuple[float, float]:
+    a, b, c, d, e, f = t
+    return (a * x + b * y + e, c * x + d * y + f)
+
+
+def _invert(t: Affine) -> Affine:
+    a, b, c, d, e, f = t
+    det = a * d - b * c
+    ia, ib, ic, id_ = d / det, -b / det, -c / det, a / det
+    return (ia, ib, ic, id_, -(ia * e + ib * f), -(ic * e + id_ * f))
+
+
+def _ref_affine(ref: gdstk.Reference) -> Affine:
+    """A gdstk reference's map: reflect in x (y -> -y) if asked, rotate, then move to the origin."""
+    co, si = round(math.cos(ref.rotation or 0.0), 12), round(math.sin(ref.rotation or 0.0), 12)
+    m = ref.magnification or 1.0
+    r = -1.0 if ref.x_reflection else 1.0
+    ox, oy = ref.origin
+    return (m * co, -m * si * r, m * si, m * co * r, ox, oy)
 
 
 @dataclass
@@ -36,12 +69,26 @@ class Contexts:
     gds: Path
     top: str
     regions: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)
+    # every copy of the cell in the contexts: (its box in context coordinates, map cell -> context)
+    copies: list[tuple[tuple[float, float, float, float], Affine]] = field(default_factory=list)
 
     def where(self, x: float, y: float) -> str:
         for name, (x0, y0, x1, y1) in self.regions.items():
             if x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1:
                 return name
         return "outside"
+
+    def in_cell(self, box: tuple[float, float, float, float]) -> tuple[float, float, float, float] | None:
+        """An error box of the contexts in the cell's own coordinates: mapped back through the
+        first copy of the cell that holds its centre (a neighbour's error at the edge maps into the
+        copy it touches); None when no copy is within reach (an error inside a tap)."""
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        for (x0, y0, x1, y1), t in self.copies:
+            if x0 - MARGIN <= cx <= x1 + MARGIN and y0 - MARGIN <= cy <= y1 + MARGIN:
+                inv = _invert(t)
+                (ax, ay), (bx, by) = _apply(inv, box[0], box[1]), _apply(inv, box[2], box[3])
+                return (float(min(ax, bx)), float(min(ay, by)), float(max(ax, bx)), float(max(ay, by)))
+        return None
 
 
 def row_tap(row: str) -> str:
@@ -168,6 +215,7 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
     sx = ax + ax1 + GAP
     regions["staggered"] = (sx, -h, sx + _staggered(top, c, tap, sx, row_h), h)
+    copies = [(_box_of(cell_box(c), t), t) for t in _copies(top, c, IDENTITY)]
     top.flatten()
     top.remove(*top.labels)
     out = gdstk.Library(f"{cell}_ctx", unit=1e-6, precision=1e-9)
@@ -175,4 +223,21 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "context.gds"
     out.write_gds(str(path))
-    return Contexts(path.resolve(), top.name, regions)
+    return Contexts(path.resolve(), top.name, regions, copies)
+
+
+def _copies(parent: gdstk.Cell, cell: gdstk.Cell, t: Affine) -> list[Affine]:
+    """The maps of every reference to `cell` under `parent`, composed down the hierarchy."""
+    out = []
+    for ref in parent.references:
+        rt = _compose(t, _ref_affine(ref))
+        if ref.cell is cell:
+            out.append(rt)
+        elif isinstance(ref.cell, gdstk.Cell):
+            out += _copies(ref.cell, cell, rt)
+    return out
+
+
+def _box_of(box: tuple[float, float, float, float], t: Affine) -> tuple[float, float, float, float]:
+    (ax, ay), (bx, by) = _apply(t, box[0], box[1]), _apply(t, box[2], box[3])
+    return (float(min(ax, bx)), float(min(ay, by)), float(max(ax, bx)), float(max(ay, by)))

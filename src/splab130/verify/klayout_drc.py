@@ -33,8 +33,8 @@ def run_klayout_drc(ctx: Contexts, workdir: Path, timeout: float | None = None) 
     return read_lyrdb(tools.need_output(report, "klayout"), ctx)
 
 
-def read_lyrdb(report: Path, ctx: Contexts) -> list[tuple[str, str, str]]:
-    """(rule, context, value) for every <item> of a KLayout report database."""
+def read_lyrdb(report: Path, ctx: Contexts) -> list[tuple]:
+    """(rule, context, value, box in the cell or None) for every <item> of a KLayout report database."""
     try:
         root = ET.parse(report).getroot()
     except ET.ParseError as e:
@@ -43,16 +43,18 @@ def read_lyrdb(report: Path, ctx: Contexts) -> list[tuple[str, str, str]]:
     for item in root.iter("item"):
         cat = (item.findtext("category") or "?").strip().strip("'")
         value = item.findtext("values/value") or ""
-        errors.append((cat, _where(value, ctx), value))
+        where, box = _where(value, ctx)
+        errors.append((cat, where, value, ctx.in_cell(box) if box else None))
     return errors
 
 
-def _where(value: str, ctx: Contexts) -> str:
+def _where(value: str, ctx: Contexts) -> tuple[str, tuple[float, float, float, float] | None]:
+    """The context an item's geometry lies in, and its bounding box (context coordinates)."""
     nums = [float(v) for v in NUM.findall(value.split(":", 1)[-1])]
     if len(nums) < 2:
-        return "?"
+        return "?", None
     xs, ys = nums[0::2], nums[1::2]
-    return ctx.where(sum(xs) / len(xs), sum(ys) / len(ys))
+    return ctx.where(sum(xs) / len(xs), sum(ys) / len(ys)), (min(xs), min(ys), max(xs), max(ys))
 
 
 def check_klayout_drc(ctx: Contexts, cell: str, workdir: Path, timeout: float | None = None) -> CheckResult:

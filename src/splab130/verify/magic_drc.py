@@ -13,10 +13,12 @@ from .result import CheckResult
 
 NAME = "magic_drc"
 RULE = re.compile(r"\(([^()]+)\)\s*$")
+MAX_MARKERS = 200     # error boxes kept per check for the report's picture (a broken cell has thousands)
 
 
 def run_magic_drc(ctx: Contexts, workdir: Path, timeout: float | None = None) -> dict:
-    """Run Magic on the context GDS; return {'count': int, 'errors': [(rule, context, why)]}."""
+    """Run Magic on the context GDS; return {'count': int, 'errors': [(rule, context, why, box)]}
+    with box the error's box in the cell's own coordinates (None if it maps to no copy)."""
     script = tools.render("magic_drc.tcl.j2", gds=ctx.gds, top=ctx.top)
     out = tools.magic(script, workdir, tools.timeout_for("magic_drc", timeout), name="magic_drc")
     if not tools.tagged(out, "done"):
@@ -28,7 +30,8 @@ def run_magic_drc(ctx: Contexts, workdir: Path, timeout: float | None = None) ->
         coords, why = line.split(" | ", 1)
         x0, y0, x1, y1 = (float(v) * scale for v in coords.split())
         m = RULE.search(why)
-        errors.append((m.group(1) if m else why, ctx.where((x0 + x1) / 2, (y0 + y1) / 2), why))
+        errors.append((m.group(1) if m else why, ctx.where((x0 + x1) / 2, (y0 + y1) / 2), why,
+                       ctx.in_cell((x0, y0, x1, y1))))
     return {"count": count, "errors": errors}
 
 
@@ -39,12 +42,16 @@ def check_magic_drc(ctx: Contexts, cell: str, workdir: Path, timeout: float | No
     return guarded(NAME, cell, body)
 
 
-def drc_result(check: str, cell: str, count: int, errors: list[tuple[str, str, str]]) -> CheckResult:
-    """Zero means zero: any count or any listed box in any context fails."""
+def drc_result(check: str, cell: str, count: int, errors: list[tuple]) -> CheckResult:
+    """Zero means zero: any count or any listed box in any context fails. errors holds
+    (rule, context, why[, box in the cell's coordinates or None]); the boxes become data["markers"]
+    ([rule, context, x0, y0, x1, y1], at most MAX_MARKERS), which the grade report draws."""
     total = max(count, len(errors))
-    per = Counter((rule, where) for rule, where, _ in errors)
+    per = Counter((e[0], e[1]) for e in errors)
     details = [f"{rule} x{n} in {where}" for (rule, where), n in sorted(per.items())]
-    by_ctx = Counter(where for _, where, _ in errors)
+    by_ctx = Counter(e[1] for e in errors)
+    markers = [[e[0], e[1], *(round(v, 4) for v in e[3])] for e in errors if len(e) > 3 and e[3]]
     return CheckResult(check, cell, total == 0, figure=f"{total} errors", details=details,
                        data={"count": total, "by_context": dict(by_ctx),
-                             "by_rule": dict(Counter(rule for rule, _, _ in errors))})
+                             "by_rule": dict(Counter(e[0] for e in errors)),
+                             "markers": markers[:MAX_MARKERS]})
