@@ -2,7 +2,7 @@
 # datasheet, bench. Every target makes the venv it needs first.
 SHELL := /bin/bash
 # Student folder names never reach an environment: make would expand them there (see shq below).
-unexport SUB DIR
+unexport SUB DIR OUT
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -11,11 +11,11 @@ JOBS ?= $(shell nproc)
 LAB ?= 1
 # A variable's own text as one shell word: make does not expand it (a "$(...)" in a folder name stays
 # text) and the shell gets it single-quoted (backticks, spaces and "$" stay text). Folder names come
-# from students: never put $(SUB) or $(DIR) in a recipe bare.
+# from students: never put $(SUB), $(DIR) or $(OUT) in a recipe bare.
 shq = '$(subst ','\'',$(value $(1)))'
 REF := ../shared/reference
 
-.PHONY: venv fixtures test rules cells grade starter datasheet bench unmet release clean
+.PHONY: venv fixtures test rules cells grade grade-class starter datasheet bench unmet release clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -43,6 +43,11 @@ cells: venv fixtures
 
 grade: venv fixtures
 	@$(PY) -m splab130 grade --lab $(call shq,LAB) $(if $(value SUB),--sub $(call shq,SUB),--reference) -j $(JOBS)
+
+# Every student folder under DIR, in parallel: reports, results.json and build/grade/class/labN/<DIR>/grades.csv
+# (or under OUT).
+grade-class: venv fixtures
+	@$(if $(value DIR),,echo "give DIR=folder of student folders"; exit 2;) $(PY) -m splab130 grade-class --lab $(call shq,LAB) --dir $(call shq,DIR) $(if $(value OUT),--out $(call shq,OUT)) -j $(JOBS)
 
 starter: venv
 	@$(PY) -m splab130 starter --lab $(call shq,LAB)

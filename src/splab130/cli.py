@@ -15,6 +15,7 @@ COMMANDS = {
     "cells": ("splab130.cells.build", "build every cell of both generator paths into build/ and write build/manifest.json"),
     "check": ("splab130.verify.cli", "run every check on one cell GDS"),
     "grade": ("splab130.grade.cli", "grade a student's submission for one lab"),
+    "grade-class": ("splab130.grade.classrun", "grade every student folder of a class for one lab: reports and a gradebook"),
     "starter": ("splab130.grade.starter", "build the starter of one lab into build/"),
     "views": ("splab130.characterize.views", "write LEF, Liberty and Verilog views"),
     "datasheet": ("splab130.characterize.datasheet", "write reports/datasheet.md beside sky130_fd_sc_hd"),

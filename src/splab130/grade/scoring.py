@@ -23,6 +23,7 @@ class CellScore:
     faults: list[str] = field(default_factory=list)
     checks: list[dict] = field(default_factory=list)
     seconds: float = 0.0
+    gds: str = field(default="", repr=False)   # the flat GDS the checks read (scratch; not reported)
 
     @property
     def points(self) -> int:
@@ -34,6 +35,7 @@ class CellScore:
 
     def to_dict(self) -> dict:
         d = asdict(self)
+        d.pop("gds")
         d["points"], d["max_points"] = self.points, self.max_points
         return d
 
@@ -76,4 +78,4 @@ def score_cell(lab: Lab, intake: CellIntake, results: list[CheckResult], seconds
     scores = [score_criterion(name, lab.criteria[name].checks, pts, by_check, blocks.get(name))
               for name, pts in lab.points[intake.cell].items() if pts > 0]
     return CellScore(intake.cell, scores, [f.message for f in intake.faults],
-                     [r.to_dict() for r in results], seconds)
+                     [r.to_dict() for r in results], seconds, str(intake.gds or ""))

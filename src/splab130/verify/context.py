@@ -80,11 +80,11 @@ class Contexts:
 
     def in_cell(self, box: tuple[float, float, float, float]) -> tuple[float, float, float, float] | None:
         """An error box of the contexts in the cell's own coordinates: mapped back through the
-        first copy of the cell that holds its centre (a neighbour's error at the edge maps into the
-        copy it touches); None when no copy is within reach (an error inside a tap)."""
+        first copy of the cell that holds its centre, else the first within MARGIN of it (an error
+        in a tap beside the cell); None when no copy is within reach."""
         cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-        for (x0, y0, x1, y1), t in self.copies:
-            if x0 - MARGIN <= cx <= x1 + MARGIN and y0 - MARGIN <= cy <= y1 + MARGIN:
+        for m, ((x0, y0, x1, y1), t) in ((m, c) for m in (0.0, MARGIN) for c in self.copies):
+            if x0 - m <= cx <= x1 + m and y0 - m <= cy <= y1 + m:
                 inv = _invert(t)
                 (ax, ay), (bx, by) = _apply(inv, box[0], box[1]), _apply(inv, box[2], box[3])
                 return (float(min(ax, bx)), float(min(ay, by)), float(max(ax, bx)), float(max(ay, by)))

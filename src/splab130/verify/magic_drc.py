@@ -50,7 +50,11 @@ def drc_result(check: str, cell: str, count: int, errors: list[tuple]) -> CheckR
     per = Counter((e[0], e[1]) for e in errors)
     details = [f"{rule} x{n} in {where}" for (rule, where), n in sorted(per.items())]
     by_ctx = Counter(e[1] for e in errors)
-    markers = [[e[0], e[1], *(round(v, 4) for v in e[3])] for e in errors if len(e) > 3 and e[3]]
+    markers, seen = [], set()
+    for e in errors:            # one marker per rule and place in the cell (its copies repeat it)
+        if len(e) > 3 and e[3] and (key := (e[0], *(round(v, 4) for v in e[3]))) not in seen:
+            seen.add(key)
+            markers.append([e[0], e[1], *key[1:]])
     return CheckResult(check, cell, total == 0, figure=f"{total} errors", details=details,
                        data={"count": total, "by_context": dict(by_ctx),
                              "by_rule": dict(Counter(e[0] for e in errors)),

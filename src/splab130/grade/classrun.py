@@ -1,0 +1,320 @@
+"""Grade a whole class: `python -m splab130 grade-class --lab N --dir DIR [-j N] [--out DIR]`.
+
+Every folder directly under DIR is one student's submission. All cells of all students go into one
+queue, graded side by side exactly as a single grade grades them (grader.grade_cell: one checked
+worker process per cell), so a class costs the same CPU time per cell as one grade and nothing is
+set up again per student. Then, under the output folder (default build/grade/class/labN/<DIR name>/):
+
+  <student>/report.md, report.json   the student's grade, as `make grade` writes it, plus a picture
+                                     of each cell with its DRC error boxes and the LVS mismatch list
+  <student>/results.json             Gradescope's format: one test per cell and criterion
+  <student>/cells/<cell>.png         the pictures
+  grades.csv                         the gradebook: student, each criterion of each cell, total
+  class.md, class.json               the run: who was graded, who was not and why, times
+
+Student folders are untrusted: a link is not followed (its row says so), names are shown escaped
+and never reach a shell, a report folder's name is made from the student's (safe characters only),
+and any failure while grading or reporting one student is that student's zero, never the run's end.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import json
+import os
+import re
+import resource
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from ..errors import InputError
+from ..jobs import cores
+from . import pictures, report as rep
+from .grader import Options, _clear_stale, grade_cell, sub_faults
+from .intake import CellIntake, Fault, printable
+from .labdata import Lab, build_dir, load_lab
+from .scoring import CellScore, score_cell
+from .worker import DEFAULT_RUNNER
+
+SLUG_BAD = re.compile(r"[^A-Za-z0-9_.-]+")
+# A spreadsheet runs a cell that starts with one of these as a formula: such a name is quoted.
+FORMULA_START = ("=", "+", "-", "@", "\t", "\r")
+
+
+@dataclass
+class Student:
+    name: str                   # the folder's name as a report shows it (escaped if not UTF-8)
+    folder: Path
+    slug: str                   # its report folder under the class output: safe characters only
+    note: str = ""              # why it is not graded ("" when it is)
+    report: rep.GradeReport | None = None
+    cells: dict[str, CellScore] = field(default_factory=dict)
+    error: str = ""             # a failure while writing its report
+
+
+@dataclass
+class ClassRun:
+    lab: int
+    folder: str
+    out: Path
+    students: list[Student]
+    ignored: list[str]          # loose files and hidden entries of DIR: not students
+    seconds: float = 0.0
+    cpu_seconds: float = 0.0    # this process and every worker and tool it ran
+    cells_graded: int = 0
+    pictures_failed: dict = field(default_factory=dict)
+
+    def to_dict(self) -> dict:
+        return {"lab": self.lab, "folder": self.folder, "seconds": round(self.seconds, 2),
+                "cpu_seconds": round(self.cpu_seconds, 2), "cells_graded": self.cells_graded,
+                "cpu_per_cell": round(self.cpu_seconds / self.cells_graded, 2) if self.cells_graded else None,
+                "ignored": self.ignored,
+                "students": [{"student": s.name, "report": s.slug if not s.note else None, "note": s.note,
+                              "points": s.report.points if s.report else 0,
+                              "max_points": s.report.max_points if s.report else None,
+                              "error": s.error} for s in self.students]}
+
+
+def cpu_now() -> float:
+    """CPU seconds of this process and of its waited-for children (workers and the tools they ran)."""
+    me, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return me.ru_utime + me.ru_stime + kids.ru_utime + kids.ru_stime
+
+
+def slug(name: str, taken: set[str]) -> str:
+    """A report folder name from a student's: safe characters, short, unique in the class."""
+    base = SLUG_BAD.sub("_", printable(name)).strip("._")[:48] or "student"
+    out, i = base, 2
+    while out.lower() in taken:
+        out, i = f"{base}_{i}", i + 1
+    taken.add(out.lower())
+    return out
+
+
+def list_students(folder: Path) -> tuple[list[Student], list[str]]:
+    """(students, ignored entries) of DIR: each folder directly under it, in name order. A link is
+    listed with a note and never followed; loose files and hidden entries are ignored."""
+    entries = sorted(os.scandir(folder), key=lambda e: os.fsencode(e.name))
+    students, ignored, taken = [], [], set()
+    for e in entries:
+        name = printable(e.name)
+        if e.name.startswith("."):
+            ignored.append(f"{name}: hidden")
+        elif e.is_symlink():
+            students.append(Student(name, Path(e.path), slug(e.name, taken),
+                                    note="a link, not a folder: links are not followed (hand in the folder itself)"))
+        elif e.is_dir(follow_symlinks=False):
+            students.append(Student(name, Path(e.path), slug(e.name, taken)))
+        else:
+            ignored.append(f"{name}: not a folder")
+    return students, ignored
+
+
+def _not_graded(lab: Lab, why: str) -> dict[str, CellScore]:
+    return {c: score_cell(lab, CellIntake(c, faults=[Fault("missing", f"{c}: not graded, {why}")]), [])
+            for c in lab.cells}
+
+
+def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options | None = None,
+                progress: Callable[[str], None] = print) -> ClassRun:
+    """Grade every student folder under FOLDER; write the reports, gradebook and class summary."""
+    opts = opts or Options()
+    folder = Path(folder)
+    if folder.is_symlink() or not folder.is_dir():
+        raise InputError(f"{printable(str(folder))}: not a folder of student folders")
+    out = Path(out) if out else build_dir() / "grade" / "class" / f"lab{lab.number}" / (slug(folder.resolve().name, set()))
+    students, ignored = list_students(folder)
+    run = ClassRun(lab.number, printable(str(folder)), out, students, ignored)
+    t0, cpu0 = time.monotonic(), cpu_now()
+    scratch = opts.scratch or build_dir() / "grade" / "scratch" / f"class-lab{lab.number}" / f"{out.name}-{os.getpid()}"
+    _clear_stale(scratch)
+    scratch.mkdir(parents=True)
+    out.mkdir(parents=True, exist_ok=True)
+
+    tasks: list[tuple[Student, str]] = []
+    for s in students:
+        s.report = rep.GradeReport(lab.number, lab.title, s.name)
+        why = s.note or sub_faults(s.folder)
+        if why:
+            if not s.note:
+                s.report.messages.append(why)
+            s.cells = _not_graded(lab, "the submission folder is unusable" if not s.note else "a link is not followed")
+        else:
+            tasks += [(s, c) for c in lab.cells]
+    progress(f"[class] lab {lab.number}: {len(students)} students ({sum(1 for s in students if not s.cells)} to grade), "
+             f"{len(tasks)} cells, {opts.jobs} jobs")
+
+    lanes = max(1, min(opts.jobs, len(tasks) or 1))
+    per_cell = max(1, min(4, -(-2 * opts.jobs // lanes)))    # as a single grade: two tool lanes per core
+    lock = threading.Lock()
+    left = {id(s): len(lab.cells) for s in students if not s.cells}
+    done = 0
+
+    def one(s: Student, cell: str) -> CellScore:
+        try:
+            return grade_cell(lab, s.folder, cell, scratch / s.slug, per_cell, opts)
+        except Exception as e:   # a bug on one student's file costs that cell, never the class
+            return score_cell(lab, CellIntake(cell, faults=[Fault("unreadable", f"{cell}: grading failed ({type(e).__name__}: {e})")]), [])
+
+    with ThreadPoolExecutor(lanes) as pool:
+        futs = {pool.submit(one, s, c): (s, c) for s, c in tasks}
+        for fut in as_completed(futs):
+            s, cell = futs[fut]
+            cs = fut.result()
+            with lock:
+                s.cells[cell] = cs
+                done += 1
+                left[id(s)] -= 1
+            progress(f"[class] {done}/{len(tasks)} {s.name} {cell.removeprefix('splab130__')} "
+                     f"{cs.points}/{cs.max_points} in {cs.seconds:.1f} s, {len(tasks) - done} left")
+            if left[id(s)] == 0:
+                _finish(s, lab, out)
+    for s in students:
+        if s.note or s.report.messages:
+            _finish(s, lab, out)
+    run.cells_graded = len(tasks)
+    run.pictures_failed = _pictures(run, lab, progress)
+    run.seconds, run.cpu_seconds = time.monotonic() - t0, cpu_now() - cpu0
+    write_gradebook(run, lab, out / "grades.csv")
+    (out / "class.json").write_text(json.dumps(run.to_dict(), indent=1))
+    (out / "class.md").write_text(class_markdown(run, lab))
+    progress(f"[class] {len(students)} students, {len(tasks)} cells in {run.seconds:.1f} s "
+             f"({run.cpu_seconds:.0f} CPU s); gradebook {out / 'grades.csv'}")
+    return run
+
+
+def _finish(s: Student, lab: Lab, out: Path) -> None:
+    """The student's report, as soon as its last cell is graded (pictures are added at the end)."""
+    try:
+        s.report.cells = [s.cells[c] for c in lab.cells]
+        s.report.seconds = sum(c.seconds for c in s.report.cells)
+        if s.note:
+            return          # a link: its row in the gradebook says why; nothing is written for it
+        folder = out / s.slug
+        rep.write(s.report, lab, folder)
+        (folder / "results.json").write_text(json.dumps(gradescope(s.report, lab), indent=1))
+    except Exception as e:   # a report that cannot be written is noted in the class summary
+        s.error = f"report not written: {type(e).__name__}: {e}"
+
+
+def _pictures(run: ClassRun, lab: Lab, progress) -> dict:
+    """Draw every graded cell of the class in one KLayout run, then add them to the reports."""
+    items = [(cs, run.out / s.slug / "cells" / f"{cs.cell}.png")
+             for s in run.students if not s.note and not s.error for cs in s.cells.values() if cs.gds]
+    failed = pictures.draw_cells(items, progress)
+    for s in run.students:
+        if s.note or s.error or s.report is None:
+            continue
+        try:
+            (run.out / s.slug / "report.md").write_text(rep.markdown(s.report, lab) + picture_section(s, lab, run.out, failed))
+        except Exception as e:
+            s.error = f"pictures not added: {type(e).__name__}: {e}"
+    return {f"{c} ({p.parent.parent.name})": why for (c, p), why in failed.items()}
+
+
+def picture_section(s: Student, lab: Lab, out: Path, failed: dict) -> str:
+    lines = ["", "## Where: each cell with its DRC errors (red frames) and the LVS mismatches", ""]
+    for cell in lab.cells:
+        cs = s.cells[cell]
+        png = out / s.slug / "cells" / f"{cell}.png"
+        lines += [f"### `{cell}`", ""]
+        if png.is_file() and (cell, png) not in failed:
+            lines += [f"![{cell}](cells/{png.name})", ""]
+        else:
+            lines += [f"- no picture: {failed.get((cell, png), 'the cell was not graded')}", ""]
+        marks = pictures.markers(cs)
+        if marks:
+            rules = sorted({f"{m[0]} {m[1]}" for m in marks})
+            lines += [f"- DRC: {len(marks)} error boxes shown ({', '.join(rules[:8])})"]
+            lines += [f"  - {m[0]} {m[1]} in {m[2]} at ({m[3]:.3f}, {m[4]:.3f})-({m[5]:.3f}, {m[6]:.3f})"
+                      for m in marks[:20]]
+        lvs = pictures.lvs_lines(cs)
+        if lvs:
+            lines += ["- LVS mismatches:"] + [f"  - {printable(l)}" for l in lvs]
+        if not marks and not lvs:
+            lines += ["- no DRC error box, no LVS mismatch"]
+        lines += [""]
+    return "\n".join(lines)
+
+
+def gradescope(report: rep.GradeReport, lab: Lab) -> dict:
+    """Gradescope's results.json: one test per cell and criterion (name, score, max_score, output)."""
+    tests = []
+    for cs in report.cells:
+        for sc in cs.scores:
+            tests.append({"name": f"{cs.cell} {lab.criteria[sc.criterion].title}", "score": sc.points,
+                          "max_score": sc.max_points,
+                          "output": sc.reason or "full marks"})
+    return {"score": report.points, "execution_time": round(report.seconds, 1),
+            "output": "\n".join(report.messages) or f"lab {report.lab}: {report.points}/{report.max_points}",
+            "tests": tests}
+
+
+def columns(lab: Lab) -> list[tuple[str, str]]:
+    """(cell, criterion) of every scored column of the gradebook, in handout order."""
+    return [(c, crit) for c in lab.cells for crit, pts in lab.points[c].items() if pts > 0]
+
+
+def _cell_text(v: str) -> str:
+    return "'" + v if v.startswith(FORMULA_START) else v
+
+
+def write_gradebook(run: ClassRun, lab: Lab, path: Path) -> Path:
+    """grades.csv: student, one column per cell and criterion (points), total, max, note."""
+    cols = columns(lab)
+    with path.open("w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["student"] + [f"{c.removeprefix('splab130__')} {lab.criteria[k].title}" for c, k in cols]
+                   + ["total", "max", "note"])
+        for s in run.students:
+            got = {(c, sc.criterion): sc.points for c, cs in s.cells.items() for sc in cs.scores}
+            total = sum(got.values())
+            mx = sum(lab.points[c][k] for c, k in cols)
+            note = s.note or "; ".join(s.report.messages if s.report else []) or s.error
+            w.writerow([_cell_text(s.name)] + [got.get(ck, 0) for ck in cols] + [total, mx, _cell_text(note)])
+    return path
+
+
+def md_name(name: str) -> str:
+    """A student's name as Markdown table text: in a code span long enough for its backticks."""
+    ticks = "`" * (max((len(m) for m in re.findall(r"`+", name)), default=0) + 1)
+    return f"{ticks} {name.replace('|', '/')} {ticks}"
+
+
+def class_markdown(run: ClassRun, lab: Lab) -> str:
+    out = [f"# Lab {run.lab}: class run", "", f"Folder: `{run.folder}`  ",
+           f"{len(run.students)} students, {run.cells_graded} cells graded in {run.seconds:.1f} s "
+           f"({run.cpu_seconds:.0f} CPU s, {run.cpu_seconds / max(run.cells_graded, 1):.1f} per cell)", "",
+           "| student | score | report | note |", "|---|---:|---|---|"]
+    for s in run.students:
+        pts = f"{s.report.points}/{s.report.max_points}" if s.report and s.report.cells else "0"
+        link = f"[{s.slug}]({s.slug}/report.md)" if not s.note and not s.error else "-"
+        note = s.note or "; ".join(s.report.messages if s.report else []) or s.error
+        out.append(f"| {md_name(s.name)} | {pts} | {link} | {note.replace('|', '/')} |")
+    if run.ignored:
+        out += ["", "Not students (ignored): " + ", ".join(md_name(i) for i in run.ignored)]
+    if run.pictures_failed:
+        out += ["", "Pictures not drawn: " + "; ".join(f"{k}: {v}" for k, v in run.pictures_failed.items())]
+    return "\n".join(out) + "\n"
+
+
+def main(argv: list[str]) -> int:
+    p = argparse.ArgumentParser(prog="splab130 grade-class",
+                                description="grade every student folder under DIR for one lab")
+    p.add_argument("--lab", type=int, required=True)
+    p.add_argument("--dir", type=Path, required=True, help="folder of student folders")
+    p.add_argument("-j", "--jobs", type=int, default=cores())
+    p.add_argument("--out", type=Path, help="output folder (default build/grade/class/labN/<DIR name>)")
+    p.add_argument("--timeout", type=float, help="seconds per tool call (default: the lab's limit)")
+    p.add_argument("--runner", default=DEFAULT_RUNNER, help=argparse.SUPPRESS)   # tests inject a fake engine
+    a = p.parse_args(argv)
+    if a.jobs < 1:
+        raise InputError(f"-j {a.jobs}: need at least one job")
+    lab = load_lab(a.lab)
+    run = grade_class(lab, a.dir, a.out, Options(jobs=a.jobs, runner=a.runner, tool_timeout=a.timeout))
+    print(f"[class] reports in {run.out}; class.md lists every student")
+    return 0
