@@ -11,7 +11,7 @@ import time
 
 from .cells import build as cells_build
 from .cells.library import load
-from .grade.bench import bench_grade
+from .grade.bench import bench_class, bench_grade
 from .rules.refdoc import REPO
 from .verify.runner import bench as bench_checks
 from .jobs import cores
@@ -46,6 +46,15 @@ def grade_table(jobs: int) -> list[str]:
             "|---|---:|---:|---:|---|"] + rows + [""]
 
 
+def class_table(jobs: int) -> list[str]:
+    r = bench_class(lab=2, students=30, jobs=jobs)
+    return ["## Grading a class (lab 2, 30 folders of the reference)", "",
+            "| run | cells | seconds | CPU s per cell |", "|---|---:|---:|---:|",
+            f"| one grade | {r['cells'] // r['students']} | {r['single_seconds']:.1f} | {r['single_cpu_per_cell']:.1f} |",
+            f"| class of {r['students']} | {r['cells']} | {r['class_seconds']:.1f} | {r['class_cpu_per_cell']:.1f} |",
+            "", f"{r['full_marks']}/{r['students']} folders at full marks.", ""]
+
+
 def stages_table() -> list[str]:
     if not STAGES.exists():
         return ["## CI stages", "", "No `make test` timing yet (build/test_stages.json is written by the test run).", ""]
@@ -61,14 +70,16 @@ def main(argv: list[str]) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
     a = ap.parse_args(argv)
-    print(f"[bench] 1/4 library build, {a.jobs} jobs")
+    print(f"[bench] 1/5 library build, {a.jobs} jobs")
     lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores.", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
-    print(f"[bench] 2/4 checks on {a.cell}")
+    print(f"[bench] 2/5 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)
-    print("[bench] 3/4 grading each lab's reference")
+    print("[bench] 3/5 grading each lab's reference")
     lines += grade_table(a.jobs)
-    print("[bench] 4/4 CI stages")
+    print("[bench] 4/5 grading a class of 30 (lab 2)")
+    lines += class_table(a.jobs)
+    print("[bench] 5/5 CI stages")
     lines += stages_table()
     out = REPO / "reports" / "bench.md"
     out.write_text("\n".join(lines) + "\n")

@@ -2,11 +2,16 @@
 
     from splab130.grade.bench import bench_grade
     bench_grade(jobs=8)   # -> {1: {"seconds": 9.1, "cells": 7, "per_cell": 1.3, "points": 70, "max_points": 70}, ...}
+    bench_class(lab=2, students=30, jobs=8)   # a class of reference folders beside one grade, CPU per cell
 """
 from __future__ import annotations
 
+import shutil
 import time
+
+from .classrun import cpu_now, grade_class
 from .grader import Options, grade
+from .sample_class import make_class
 from .labdata import available_labs, build_dir, labs_dir, load_lab
 from ..cells.build import ensure_built
 from ..jobs import cores
@@ -28,6 +33,34 @@ def bench_grade(labs: list[int] | None = None, jobs: int = 4, progress=print) ->
         progress(f"[bench] grade lab {n}: {len(lab.cells)} cells in {secs:.1f} s "
                  f"({secs / len(lab.cells):.1f} s/cell, {jobs} jobs), reference {report.points}/{report.max_points}")
     return out
+
+
+def bench_class(lab: int = 2, students: int = 30, jobs: int = 4, progress=print) -> dict:
+    """CPU and wall time of one grade of the lab's reference, then of a class of `students` copies
+    of it (the same cells, so CPU per cell compares like with like: the class run must add no set-up
+    per student)."""
+    ensure_built(jobs)
+    L = load_lab(lab)
+    where = build_dir() / "bench" / "class"
+    shutil.rmtree(where, ignore_errors=True)
+    make_class(L, where / "subs", ["reference"] * students, jobs)
+    one = next(p for p in (where / "subs").iterdir() if p.is_dir())
+    t0, c0 = time.monotonic(), cpu_now()
+    single, _ = grade(L, one, where / "single", Options(jobs=jobs), progress=lambda s: None)
+    single_wall, single_cpu = time.monotonic() - t0, cpu_now() - c0
+    progress(f"[bench] one grade of lab {lab}: {single_wall:.1f} s, {single_cpu:.0f} CPU s "
+             f"({single_cpu / len(L.cells):.1f} per cell)")
+    run = grade_class(L, where / "subs", where / "out", Options(jobs=jobs),
+                      progress=lambda s: progress(s) if s.endswith(" 0 left") or "[pictures]" in s else None)
+    full = sum(1 for s in run.students if s.report and s.report.points == s.report.max_points)
+    res = {"lab": lab, "students": students, "cells": run.cells_graded, "jobs": jobs,
+           "single_seconds": round(single_wall, 1), "single_cpu_per_cell": round(single_cpu / len(L.cells), 2),
+           "class_seconds": round(run.seconds, 1), "class_cpu_per_cell": round(run.cpu_seconds / run.cells_graded, 2),
+           "full_marks": full}
+    progress(f"[bench] class of {students} (lab {lab}): {run.seconds:.1f} s for {run.cells_graded} cells, "
+             f"{res['class_cpu_per_cell']:.1f} CPU s per cell (one grade: {res['single_cpu_per_cell']:.1f}); "
+             f"{full}/{students} full marks")
+    return res
 
 
 def main(argv: list[str]) -> int:

@@ -49,3 +49,19 @@ nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row
 Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor.
 `verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
 `verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
+`magic_drc` and `klayout_drc` results carry `data.markers`: `[rule, context, x0, y0, x1, y1]` per
+error place (um, in the cell's own coordinates, mapped back through the copy of the cell the error
+sits on; at most 200), which the class report draws.
+`kit_xor` results carry `data.nearest` (kit cell) and `data.nearest_score` (0-1; `verify/kit_xor.toml`
+holds the layers, tolerance and threshold).
+
+## Class run: `make grade-class LAB=n DIR=folder [OUT=folder]`
+Every folder directly under DIR is a student (links and hidden entries are not). Output (default
+`build/grade/class/labN/<DIR name>/`):
+- `grades.csv`: `student`, one column per cell and criterion (`mux2_1 DRC clean`, ...), `total`,
+  `max`, `note` (why a folder was not graded). A name a spreadsheet would run (`=`, `+`, `-`, `@`)
+  is written with a leading `'`.
+- `<student>/report.md`, `report.json` (as `make grade`), `results.json` (Gradescope: `score`,
+  `execution_time`, `output`, `tests` of `name`, `score`, `max_score`, `output`),
+  `cells/<cell>.png` (the cell with its DRC error boxes in red).
+- `class.md`, `class.json`: every student, score, note, wall and CPU time.

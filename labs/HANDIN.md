@@ -21,5 +21,12 @@ The grader reads your folder as untrusted input. What it takes and what it refus
 - **Draw your own.** Own drawing compares each of your layers with every sky130_fd_sc_hd cell of
   your cell's size, in all four orientations and aligned at best: a kit cell moved a few nm,
   mirrored, or with a few shapes added or removed is still that kit cell and scores 0 there.
+- **A class is graded in one run** (`make grade-class LAB=n DIR=...`): your folder is one folder
+  directly under the class folder, named as you like; a link to a folder is not a folder and is not
+  graded. Your report shows each cell drawn with its DRC errors framed in red, and the LVS
+  mismatches, so you see where, not only how many.
+- **Placers mirror cells.** DRC places your cell beside taps, beside copies of itself and beside a
+  copy mirrored left-right (right edge against right edge), in rows mirrored up-down: a shape near
+  any edge must be clean against its own mirror image.
 - The reference cells are graded only by the instructor's command (`make grade LAB=n`, or
   `SUB=labs/labN/reference`); no file in a folder can ask for them.

@@ -51,7 +51,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 
 | criterion | checks | inv_1 | inv_2 | buf_2 | tap | fill_1 | fill_2 | conb_1 |
 |---|---|---|---|---|---|---|---|---|
-| DRC clean | Magic full DRC (alone, between taps, abutted in two rows) and the kit's KLayout deck | 3 | 3 | 3 | 3 | 1 | 1 | 3 |
+| DRC clean | Magic full DRC (alone, between taps, abutted in two rows, also to its left-right mirror image) and the kit's KLayout deck | 3 | 3 | 3 | 3 | 1 | 1 | 3 |
 | LVS match | netgen: Magic extraction against the hand-written schematic | 3 | 3 | 3 | 2 | 1 | 1 | 2 |
 | Function | ngspice on the extraction with parasitics, truth table at tt and ss | 2 | 2 | 2 | - | - | - | 2 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 | 1 | 1 | - | - | 1 |

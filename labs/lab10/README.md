@@ -40,7 +40,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 
 | criterion | checks | diode_2 |
 |---|---|---|
-| DRC clean | Magic full DRC (alone, between taps, abutted in two rows) and the KLayout deck | 3 |
+| DRC clean | Magic full DRC (alone, between taps, abutted in two rows, also to its left-right mirror image) and the KLayout deck | 3 |
 | LVS match | netgen against the hand-written schematic: one pw2nd diode, area and perimeter within 2 % | 3 |
 | Function | ngspice on the extraction with parasitics: the DC test above at tt and ss | 2 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 |

@@ -48,7 +48,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 
 | criterion | checks | hv_tap | hv_tg_1 |
 |---|---|---|---|
-| DRC clean | Magic full DRC (alone, between hv taps, abutted in two rows) and the KLayout deck | 3 | 3 |
+| DRC clean | Magic full DRC (alone, between hv taps, abutted in two rows, also to its left-right mirror image) and the KLayout deck | 3 | 3 |
 | LVS match | netgen against the hand-written schematic (g5v0d10v5 devices) | 2 | 3 |
 | Function | ngspice on the extraction with parasitics at tt and ss: the tap's DC test, the switch's table above | 1 | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |

@@ -52,7 +52,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 
 | criterion | checks | gdi_and2_1 | gdi_or2_1 |
 |---|---|---|---|
-| DRC clean | Magic full DRC (alone, between taps, abutted) and the KLayout deck | 3 | 3 |
+| DRC clean | Magic full DRC (alone, between taps, abutted, also to its left-right mirror image) and the KLayout deck | 3 | 3 |
 | LVS match | netgen against the hand-written schematic, pins by name | 3 | 3 |
 | Function | ngspice with parasitics: truth table and n1 swing at tt and ss | 3 | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |

@@ -36,7 +36,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 
 | criterion | checks | mux4_1 |
 |---|---|---|
-| DRC clean | Magic full DRC (alone, between stacked taps, two double rows abutted) and the KLayout deck | 3 |
+| DRC clean | Magic full DRC (alone, between stacked taps, two double rows abutted, also to its left-right mirror image) and the KLayout deck | 3 |
 | LVS match | netgen against the hand-written schematic, pins by name | 3 |
 | Function | ngspice with parasitics: truth table (64 vectors) and mx swing at tt and ss | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 |
