@@ -24,7 +24,6 @@ import json
 import os
 import re
 import resource
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -87,7 +86,7 @@ def cpu_now() -> float:
 
 def slug(name: str, taken: set[str]) -> str:
     """A report folder name from a student's: safe characters, short, unique in the class."""
-    base = SLUG_BAD.sub("_", printable(name)).strip("._")[:48] or "student"
+    base = SLUG_BAD.sub("_", printable(name)).strip("._-")[:48] or "student"
     out, i = base, 2
     while out.lower() in taken:
         out, i = f"{base}_{i}", i + 1
@@ -150,7 +149,6 @@ def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options |
 
     lanes = max(1, min(opts.jobs, len(tasks) or 1))
     per_cell = max(1, min(4, -(-2 * opts.jobs // lanes)))    # as a single grade: two tool lanes per core
-    lock = threading.Lock()
     left = {id(s): len(lab.cells) for s in students if not s.cells}
     done = 0
 
@@ -165,10 +163,9 @@ def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options |
         for fut in as_completed(futs):
             s, cell = futs[fut]
             cs = fut.result()
-            with lock:
-                s.cells[cell] = cs
-                done += 1
-                left[id(s)] -= 1
+            s.cells[cell] = cs          # results arrive here, in this thread, one at a time
+            done += 1
+            left[id(s)] -= 1
             progress(f"[class] {done}/{len(tasks)} {s.name} {cell.removeprefix('splab130__')} "
                      f"{cs.points}/{cs.max_points} in {cs.seconds:.1f} s, {len(tasks) - done} left")
             if left[id(s)] == 0:
