@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.yield_shapes import double_cut_case, row_case, split_hop_case
+from cases.yield_shapes import double_cut_case, row_case, split_hop_case, two_hops_case
 from splab130.errors import InputError
 from splab130.rules import rules
 from splab130.rules.techfile import default_techfile, read_techfile
@@ -55,6 +55,15 @@ def test_a_hop_split_over_two_overlaps_is_counted_as_one_hop(dc):
     assert check_yield(split_hop_case(dc, 2), f"{dc}_split_2").passed
     one = check_yield(split_hop_case(dc, 1), f"{dc}_split_1")
     assert not one.passed and any(d.startswith(dc) for d in one.details), one.details
+
+
+def test_a_node_with_two_single_cut_hops_falls_short():
+    """Damaged twin (#18 item 12): two licons on one diffusion node, but each joins it to a
+    different li1 piece; each hop has one cut where the node has room for two (a licon's room is
+    the diffusion node: the li1 over it can grow)."""
+    dc = "licon_per_diff_node"
+    res = check_yield(two_hops_case(dc), f"{dc}_two_hops")
+    assert sum(d.startswith(dc) for d in res.details) == 2, res.details
 
 
 def test_reported_rows_give_a_reason():

@@ -101,3 +101,22 @@ def split_hop_case(dc_id: str, cuts: int) -> Path:
         shapes.append((dc.cut, (x0, dc.across, x0 + dc.size, dc.across + dc.size)))
     name = f"{dc_id}_split_{cuts}"
     return _write(_lib(name, shapes), HERE / f"{name}.gds")
+
+
+def two_hops_case(dc_id: str) -> Path:
+    """One node of the lower conductor (room for two cuts) joined to two separate pieces of the
+    upper one, one cut each: the node holds two cuts, but each hop holds one. A count per node
+    passes it; per connected pair of conductors both hops fall short."""
+    t = yield_table()
+    dc = next(d for d in t.double_cuts if d.id == dc_id)
+    lower, upper = dc.conductors
+    L, W = dc.room_along, dc.room_across
+    shapes = [(l, (0, 0, L, W)) for l in _region_layers(lower)]
+    for i in range(2):
+        x0 = dc.along + i * (dc.size + dc.space)
+        shapes.append((dc.cut, (x0, dc.across, x0 + dc.size, dc.across + dc.size)))
+        # each upper piece covers its own cut only (split at the middle of the cut space)
+        ux0, ux1 = (0, x0 + dc.size + dc.space / 2 - 0.04) if i == 0 else (x0 - dc.space / 2 + 0.04, L)
+        shapes += [(l, (ux0, 0, ux1, W)) for l in _region_layers(upper)]
+    name = f"{dc_id}_two_hops"
+    return _write(_lib(name, shapes), HERE / f"{name}.gds")
