@@ -6,6 +6,7 @@ lab's reference, and the CI stages as the last `make test` timed them (build/tes
 from __future__ import annotations
 
 import argparse
+import os
 import json
 import time
 
@@ -49,9 +50,12 @@ def grade_table(jobs: int) -> list[str]:
 def class_table(jobs: int) -> list[str]:
     r = bench_class(lab=2, students=30, jobs=jobs)
     return ["## Grading a class (lab 2, 30 folders of the reference)", "",
-            "| run | cells | seconds | CPU s per cell |", "|---|---:|---:|---:|",
-            f"| one grade | {r['cells'] // r['students']} | {r['single_seconds']:.1f} | {r['single_cpu_per_cell']:.1f} |",
-            f"| class of {r['students']} | {r['cells']} | {r['class_seconds']:.1f} | {r['class_cpu_per_cell']:.1f} |",
+            "| run | cells | seconds | CPU s per cell, grading | CPU s per cell, pictures |",
+            "|---|---:|---:|---:|---:|",
+            f"| one grade (mean of 3) | {r['cells'] // r['students']} | {r['single_seconds']:.1f} | "
+            f"{r['single_cpu_per_cell']:.1f} | - |",
+            f"| class of {r['students']} | {r['cells']} | {r['class_seconds']:.1f} | {r['class_cpu_per_cell']:.1f} | "
+            f"{r['picture_cpu_per_cell']:.2f} |",
             "", f"{r['full_marks']}/{r['students']} folders at full marks.", ""]
 
 
@@ -71,7 +75,8 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
     a = ap.parse_args(argv)
     print(f"[bench] 1/5 library build, {a.jobs} jobs")
-    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores.", "",
+    load = os.getloadavg()[0]
+    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores (load average {load:.1f} at the start).", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
     print(f"[bench] 2/5 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)

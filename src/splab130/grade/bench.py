@@ -35,31 +35,35 @@ def bench_grade(labs: list[int] | None = None, jobs: int = 4, progress=print) ->
     return out
 
 
-def bench_class(lab: int = 2, students: int = 30, jobs: int = 4, progress=print) -> dict:
-    """CPU and wall time of one grade of the lab's reference, then of a class of `students` copies
-    of it (the same cells, so CPU per cell compares like with like: the class run must add no set-up
-    per student)."""
+def bench_class(lab: int = 2, students: int = 30, jobs: int = 4, singles: int = 3, progress=print) -> dict:
+    """CPU and wall time of single grades of the lab's reference (the mean of `singles`), then of a
+    class of `students` copies of it: the same cells, so CPU per cell compares like with like (the
+    class run must add no set-up per student). The class's pictures, which a single grade does not
+    draw, are timed apart."""
     ensure_built(jobs)
     L = load_lab(lab)
     where = build_dir() / "bench" / "class"
     shutil.rmtree(where, ignore_errors=True)
     make_class(L, where / "subs", ["reference"] * students, jobs)
-    one = next(p for p in (where / "subs").iterdir() if p.is_dir())
+    folders = sorted(p for p in (where / "subs").iterdir() if p.is_dir())
     t0, c0 = time.monotonic(), cpu_now()
-    single, _ = grade(L, one, where / "single", Options(jobs=jobs), progress=lambda s: None)
-    single_wall, single_cpu = time.monotonic() - t0, cpu_now() - c0
-    progress(f"[bench] one grade of lab {lab}: {single_wall:.1f} s, {single_cpu:.0f} CPU s "
+    for i, one in enumerate(folders[:singles]):
+        grade(L, one, where / "single" / str(i), Options(jobs=jobs), progress=lambda s: None)
+    n = min(singles, len(folders))
+    single_wall, single_cpu = (time.monotonic() - t0) / n, (cpu_now() - c0) / n
+    progress(f"[bench] one grade of lab {lab} (mean of {n}): {single_wall:.1f} s, {single_cpu:.0f} CPU s "
              f"({single_cpu / len(L.cells):.1f} per cell)")
     run = grade_class(L, where / "subs", where / "out", Options(jobs=jobs),
                       progress=lambda s: progress(s) if s.endswith(" 0 left") or "[pictures]" in s else None)
     full = sum(1 for s in run.students if s.report and s.report.points == s.report.max_points)
+    grading = run.cpu_seconds - run.picture_cpu_seconds
     res = {"lab": lab, "students": students, "cells": run.cells_graded, "jobs": jobs,
            "single_seconds": round(single_wall, 1), "single_cpu_per_cell": round(single_cpu / len(L.cells), 2),
-           "class_seconds": round(run.seconds, 1), "class_cpu_per_cell": round(run.cpu_seconds / run.cells_graded, 2),
-           "full_marks": full}
+           "class_seconds": round(run.seconds, 1), "class_cpu_per_cell": round(grading / run.cells_graded, 2),
+           "picture_cpu_per_cell": round(run.picture_cpu_seconds / run.cells_graded, 2), "full_marks": full}
     progress(f"[bench] class of {students} (lab {lab}): {run.seconds:.1f} s for {run.cells_graded} cells, "
-             f"{res['class_cpu_per_cell']:.1f} CPU s per cell (one grade: {res['single_cpu_per_cell']:.1f}); "
-             f"{full}/{students} full marks")
+             f"{res['class_cpu_per_cell']:.1f} CPU s per cell grading (one grade: {res['single_cpu_per_cell']:.1f}) "
+             f"+ {res['picture_cpu_per_cell']:.2f} drawing; {full}/{students} full marks")
     return res
 
 

@@ -64,12 +64,14 @@ class ClassRun:
     ignored: list[str]          # loose files and hidden entries of DIR: not students
     seconds: float = 0.0
     cpu_seconds: float = 0.0    # this process and every worker and tool it ran
+    picture_cpu_seconds: float = 0.0   # of which drawing the pictures (a single grade draws none)
     cells_graded: int = 0
     pictures_failed: dict = field(default_factory=dict)
 
     def to_dict(self) -> dict:
         return {"lab": self.lab, "folder": self.folder, "seconds": round(self.seconds, 2),
-                "cpu_seconds": round(self.cpu_seconds, 2), "cells_graded": self.cells_graded,
+                "cpu_seconds": round(self.cpu_seconds, 2), "picture_cpu_seconds": round(self.picture_cpu_seconds, 2),
+                "cells_graded": self.cells_graded,
                 "cpu_per_cell": round(self.cpu_seconds / self.cells_graded, 2) if self.cells_graded else None,
                 "ignored": self.ignored,
                 "students": [{"student": s.name, "report": s.slug if not s.note else None, "note": s.note,
@@ -174,7 +176,9 @@ def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options |
         if s.note or s.report.messages:
             _finish(s, lab, out)
     run.cells_graded = len(tasks)
+    c1 = cpu_now()
     run.pictures_failed = _pictures(run, lab, progress)
+    run.picture_cpu_seconds = cpu_now() - c1
     run.seconds, run.cpu_seconds = time.monotonic() - t0, cpu_now() - cpu0
     write_gradebook(run, lab, out / "grades.csv")
     (out / "class.json").write_text(json.dumps(run.to_dict(), indent=1))
