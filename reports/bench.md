@@ -1,51 +1,61 @@
 # Benchmark
 
-Measured with 8 jobs on 8 cores.
+Measured with 3 jobs on 8 cores (load average 10.7 at the start).
 
-Library build (both generator paths): 5.8 s
+Library build (both generator paths): 20.4 s
 
 ## Checks on splab130__mux2_1
 
 | check | alone (s) | result |
 |---|---:|---|
-| magic_drc | 1.35 | pass |
-| klayout_drc | 3.36 | pass |
-| lvs | 0.40 | pass |
-| sim_tt | 1.98 | pass |
-| sim_ss | 1.75 | pass |
-| yield | 0.05 | pass |
-| template | 0.44 | pass |
-| kit_xor | 0.11 | pass |
-| **all, serial** | 9.43 | |
-| **all, parallel (8 jobs)** | 4.37 | |
+| magic_drc | 3.87 | pass |
+| klayout_drc | 15.02 | pass |
+| lvs | 0.96 | pass |
+| sim_tt | 3.23 | pass |
+| sim_ss | 4.41 | pass |
+| yield | 0.18 | pass |
+| template | 0.77 | pass |
+| kit_xor | 0.48 | pass |
+| **all, serial** | 28.91 | |
+| **all, parallel (3 jobs)** | 10.48 | |
 
 ## Grading the references
 
 | lab | cells | seconds | s/cell | score |
 |---|---:|---:|---:|---|
-| lab 1 | 7 | 8.0 | 1.1 | 57/57 |
-| lab 2 | 2 | 5.1 | 2.5 | 24/24 |
-| lab 3 | 2 | 4.8 | 2.4 | 24/24 |
-| lab 4 | 2 | 4.8 | 2.4 | 24/24 |
-| lab 6 | 2 | 5.2 | 2.6 | 24/24 |
-| lab 7 | 1 | 8.2 | 8.2 | 12/12 |
-| lab 8 | 1 | 4.9 | 4.9 | 12/12 |
-| lab 9 | 1 | 5.3 | 5.3 | 12/12 |
-| lab 10 | 1 | 4.6 | 4.6 | 11/11 |
-| lab 11 | 2 | 4.8 | 2.4 | 21/21 |
+| lab 1 | 7 | 39.9 | 5.7 | 57/57 |
+| lab 2 | 2 | 19.6 | 9.8 | 24/24 |
+| lab 3 | 2 | 14.3 | 7.1 | 24/24 |
+| lab 4 | 2 | 15.1 | 7.5 | 24/24 |
+| lab 6 | 2 | 17.6 | 8.8 | 24/24 |
+| lab 7 | 1 | 18.4 | 18.4 | 12/12 |
+| lab 8 | 1 | 18.7 | 18.7 | 12/12 |
+| lab 9 | 1 | 14.7 | 14.7 | 12/12 |
+| lab 10 | 1 | 13.8 | 13.8 | 11/11 |
+| lab 11 | 2 | 12.4 | 6.2 | 21/21 |
+
+## Grading a class (lab 2, 30 folders of the reference)
+
+| run | cells | seconds | CPU s per cell, grading | CPU s per cell, pictures |
+|---|---:|---:|---:|---:|
+| one grade (mean of 3) | 2 | 29.7 | 20.1 | - |
+| class of 30 | 60 | 438.6 | 17.8 | 0.20 |
+
+30/30 folders at full marks.
 
 ## CI stages (last `make test`)
 
-Wall time 212 s on 8 workers; seconds below are summed over workers.
+Wall time 1047 s on 3 workers; seconds below are summed over workers.
 
 | stage | tests | failed | seconds |
 |---|---:|---:|---:|
-| cells (both paths) | 312 | 0 | 855.7 |
-| CI damage suite | 4 | 0 | 41.6 |
-| datasheet | 9 | 0 | 20.3 |
-| grader | 80 | 0 | 425.5 |
-| OpenROAD block | 17 | 0 | 128.0 |
-| rules and yield table | 24 | 0 | 1.4 |
-| check engine | 26 | 0 | 74.8 |
-| views (LEF, Liberty) | 85 | 0 | 40.0 |
+| cells (both paths) | 313 | 0 | 1858.4 |
+| CI damage suite | 4 | 0 | 80.8 |
+| grader | 97 | 0 | 826.8 |
+| datasheet | 9 | 0 | 14.9 |
+| OpenROAD block | 17 | 0 | 113.3 |
+| check engine | 33 | 0 | 71.3 |
+| rules and yield table | 27 | 0 | 0.9 |
+| unmet list | 5 | 0 | 0.0 |
+| views (LEF, Liberty) | 85 | 0 | 37.8 |
 
