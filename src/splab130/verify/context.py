@@ -2,8 +2,10 @@
 
 Two placements go into one flat GDS top cell, side by side with a gap:
   tapped: tap | cell | tap
-  array:  two rows of tap | cell | cell | cell | tap, the second row mirrored in y so the rows
-          share a rail (VPWR for single height, VGND for double height), as a placer puts them.
+  array:  two rows of tap | cell | cell | llec | cell | tap (llec: the cell mirrored left-right, as
+          placers flip cells), the second row mirrored in y so the rows share a rail (VPWR for single
+          height, VGND for double height), as a placer puts them. Each row meets every abutment a
+          placer makes: right edge to left edge, right to right, left to left.
   staggered: tap | cell | tap over a mirrored row that shares the bottom rail and starts its cell
           where the upper cell ends (taps before it): each corner of the cell on that rail meets
           a tap beside it and a cell diagonally, the case where implants touched corner to corner.
@@ -13,6 +15,7 @@ Flat, so both DRC tools count every error once and an error box tells which plac
 from __future__ import annotations
 
 import json
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,8 +26,42 @@ from ..rules import rules
 
 ROOT = Path(__file__).resolve().parents[3]
 TAP_CELL = "splab130__tap"
-ARRAY_COPIES = 3
+# The array row's copies, left to right: False as drawn, True mirrored left-right (x -> -x).
+ARRAY_FLIPS = (False, False, True, False)
 GAP = 10.0           # um between the two placements: far beyond any rule's reach
+MARGIN = 0.5         # um: an error this near a copy of the cell is shown on that copy
+
+
+# An affine map of the plane, (a, b, c, d, e, f): (x, y) -> (a x + b y + e, c x + d y + f).
+Affine = tuple[float, float, float, float, float, float]
+IDENTITY: Affine = (1.0, 0.0, 0.0, 1.0, 0.0, 0.0)
+
+
+def _compose(outer: Affine, inner: Affine) -> Affine:
+    a, b, c, d, e, f = outer
+    A, B, C, D, E, F = inner
+    return (a * A + b * C, a * B + b * D, c * A + d * C, c * B + d * D, a * E + b * F + e, c * E + d * F + f)
+
+
+def _apply(t: Affine, x: float, y: float) -> tuple[float, float]:
+    a, b, c, d, e, f = t
+    return (a * x + b * y + e, c * x + d * y + f)
+
+
+def _invert(t: Affine) -> Affine:
+    a, b, c, d, e, f = t
+    det = a * d - b * c
+    ia, ib, ic, id_ = d / det, -b / det, -c / det, a / det
+    return (ia, ib, ic, id_, -(ia * e + ib * f), -(ic * e + id_ * f))
+
+
+def _ref_affine(ref: gdstk.Reference) -> Affine:
+    """A gdstk reference's map: reflect in x (y -> -y) if asked, rotate, then move to the origin."""
+    co, si = round(math.cos(ref.rotation or 0.0), 12), round(math.sin(ref.rotation or 0.0), 12)
+    m = ref.magnification or 1.0
+    r = -1.0 if ref.x_reflection else 1.0
+    ox, oy = ref.origin
+    return (m * co, -m * si * r, m * si, m * co * r, ox, oy)
 
 
 @dataclass
@@ -32,12 +69,26 @@ class Contexts:
     gds: Path
     top: str
     regions: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)
+    # every copy of the cell in the contexts: (its box in context coordinates, map cell -> context)
+    copies: list[tuple[tuple[float, float, float, float], Affine]] = field(default_factory=list)
 
     def where(self, x: float, y: float) -> str:
         for name, (x0, y0, x1, y1) in self.regions.items():
             if x0 - 1 <= x <= x1 + 1 and y0 - 1 <= y <= y1 + 1:
                 return name
         return "outside"
+
+    def in_cell(self, box: tuple[float, float, float, float]) -> tuple[float, float, float, float] | None:
+        """An error box of the contexts in the cell's own coordinates: mapped back through the
+        first copy of the cell that holds its centre, else the first within MARGIN of it (an error
+        in a tap beside the cell); None when no copy is within reach."""
+        cx, cy = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        for m, ((x0, y0, x1, y1), t) in ((m, c) for m in (0.0, MARGIN) for c in self.copies):
+            if x0 - m <= cx <= x1 + m and y0 - m <= cy <= y1 + m:
+                inv = _invert(t)
+                (ax, ay), (bx, by) = _apply(inv, box[0], box[1]), _apply(inv, box[2], box[3])
+                return (float(min(ax, bx)), float(min(ay, by)), float(max(ax, bx)), float(max(ay, by)))
+        return None
 
 
 def row_tap(row: str) -> str:
@@ -106,16 +157,20 @@ def _column(top: gdstk.Cell, tap: gdstk.Cell, x: float, y: float, height: float,
             top.add(gdstk.Reference(tap, (x - tx0, y + (i + 1) * row_h + ty0), x_reflection=True))
 
 
-def _row(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, y: float, copies: int,
-         row_h: float) -> float:
-    """tap | cell * copies | tap starting at x, bottom at y; return the row's right edge."""
+def _row(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, y: float,
+         flips: tuple[bool, ...], row_h: float) -> float:
+    """tap | cell per flip | tap starting at x, bottom at y; return the row's right edge. A copy
+    whose flip is True is mirrored left-right in place (its right edge faces left)."""
     cx0, cy0, cx1, cy1 = cell_box(cell)
     w, h = cx1 - cx0, cy1 - cy0
     tw = cell_box(tap)[2] - cell_box(tap)[0]
     _column(top, tap, x, y, h, row_h)
     x += tw
-    for _ in range(copies):
-        top.add(gdstk.Reference(cell, (x - cx0, y - cy0)))
+    for flip in flips:
+        if flip:   # rotation by pi after reflection in x: (x, y) -> (-x, y)
+            top.add(gdstk.Reference(cell, (x + cx1, y - cy0), rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, (x - cx0, y - cy0)))
         x += w
     _column(top, tap, x, y, h, row_h)
     return x + tw
@@ -127,7 +182,7 @@ def _staggered(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, row
     cx0, cy0, cx1, cy1 = cell_box(cell)
     w, h = cx1 - cx0, cy1 - cy0
     tw = cell_box(tap)[2] - cell_box(tap)[0]
-    x1 = _row(top, cell, tap, x, 0.0, 1, row_h)
+    x1 = _row(top, cell, tap, x, 0.0, (False,), row_h)
     lower = gdstk.Cell(f"{cell.name}__ctxlow")
     n = round((tw + w) / tw)
     for i in range(n):
@@ -150,16 +205,17 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     h = cell_box(c)[3] - cell_box(c)[1]
     top = gdstk.Cell(f"{cell}__ctx")
     regions = {}
-    x1 = _row(top, c, tap, 0.0, 0.0, 1, row_h)
+    x1 = _row(top, c, tap, 0.0, 0.0, (False,), row_h)
     regions["tapped"] = (0.0, 0.0, x1, h)
     ax = x1 + GAP
     row = gdstk.Cell(f"{cell}__ctxrow")
-    ax1 = _row(row, c, tap, 0.0, 0.0, ARRAY_COPIES, row_h)
+    ax1 = _row(row, c, tap, 0.0, 0.0, ARRAY_FLIPS, row_h)
     top.add(gdstk.Reference(row, (ax, 0.0)))
     top.add(gdstk.Reference(row, (ax, 2 * h), x_reflection=True))
     regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
     sx = ax + ax1 + GAP
     regions["staggered"] = (sx, -h, sx + _staggered(top, c, tap, sx, row_h), h)
+    copies = [(_box_of(cell_box(c), t), t) for t in _copies(top, c, IDENTITY)]
     top.flatten()
     top.remove(*top.labels)
     out = gdstk.Library(f"{cell}_ctx", unit=1e-6, precision=1e-9)
@@ -167,4 +223,21 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / "context.gds"
     out.write_gds(str(path))
-    return Contexts(path.resolve(), top.name, regions)
+    return Contexts(path.resolve(), top.name, regions, copies)
+
+
+def _copies(parent: gdstk.Cell, cell: gdstk.Cell, t: Affine) -> list[Affine]:
+    """The maps of every reference to `cell` under `parent`, composed down the hierarchy."""
+    out = []
+    for ref in parent.references:
+        rt = _compose(t, _ref_affine(ref))
+        if ref.cell is cell:
+            out.append(rt)
+        elif isinstance(ref.cell, gdstk.Cell):
+            out += _copies(ref.cell, cell, rt)
+    return out
+
+
+def _box_of(box: tuple[float, float, float, float], t: Affine) -> tuple[float, float, float, float]:
+    (ax, ay), (bx, by) = _apply(t, box[0], box[1]), _apply(t, box[2], box[3])
+    return (float(min(ax, bx)), float(min(ay, by)), float(max(ax, bx)), float(max(ay, by)))

@@ -4,7 +4,8 @@ Graded SKY130 layout labs on pass-transistor and gate-diffusion-input (GDI) logi
 reference cells drawn by the project's own generators, a starter and a grader that scores a
 student's submission with no instructor looking: Magic and KLayout DRC in a tapped row and an
 abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at two corners,
-a relaxed-rule yield check, the template check and an XOR against every sky130_fd_sc_hd cell.
+a relaxed-rule yield check, the template check and an overlap score against every sky130_fd_sc_hd cell of the same size
+(moved, mirrored or edited copies included).
 
 ## Set-up (two commands on a fresh machine)
 
@@ -44,11 +45,12 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 |---|---|
 | `make test` | the test suite in parallel (pytest-xdist, one worker per core) |
 | `make grade LAB=n SUB=dir` | grade a submission folder (one GDS or .mag per cell; rules in `labs/HANDIN.md`); without SUB, or with `SUB=labs/labN/reference`, the lab's reference cells |
+| `make grade-class LAB=n DIR=dir` | grade every student folder under DIR in parallel: a report per student with a picture of each cell (DRC error boxes) and the LVS mismatches, Gradescope `results.json`, and a gradebook `grades.csv` (formats in `docs/interfaces.md`) |
 | `make starter LAB=n` | the empty frames of a lab's cells, as GDS and Magic .mag, into `build/starter/` |
 | `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
 | `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules; `reports/antenna_rules.md`: the antenna rules (tech file) beside the document's thicknesses, and the one used |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
-| `make bench` | how long each step takes |
+| `make bench` | how long each step takes, and the CPU time per cell of a class of 30 folders of lab 2 beside one grade |
 | `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`), printed at the end of every test run |
 | `make release` | a version tag, refused while `reports/unmet.md` has a row |
 
@@ -60,10 +62,10 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 
 | stage (tests) | what must hold |
 |---|---|
-| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit; the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
-| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit |
-| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
-| grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
+| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit, counted per hop (a hop split over two overlaps); the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
+| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit |
+| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
+| grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |

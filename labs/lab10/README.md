@@ -86,7 +86,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 
 | criterion | checks | diode_2 | antinv_1 |
 |---|---|---|---|
-| DRC clean | Magic full DRC (alone, between taps, abutted in two rows) and the KLayout deck | 3 | 2 |
+| DRC clean | Magic full DRC (alone, between taps, abutted in two rows, also to its left-right mirror image) and the KLayout deck | 3 | 2 |
 | LVS match | netgen against the hand-written schematic | 3 | 2 |
 | Function | ngspice on the extraction with parasitics at tt and ss (diode_2: the DC test above; antinv_1: Y = !A) | 2 | 1 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
