@@ -185,6 +185,21 @@ module splab130__gdi_or2_1 (X, A, B
     assign X = A | B;
 endmodule
 
+// splab130__gdi_mux2_1: behavioural model (X = S ? A1 : A0); the circuit is in gdi_mux2_1.cdl / gdi_mux2_1.toml.
+`timescale 1ns / 1ps
+module splab130__gdi_mux2_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A0, A1, S;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = S ? A1 : A0;
+endmodule
+
 // splab130__xnor2_1: behavioural model (Y = ~(A ^ B)); the circuit is in xnor2_1.cdl / xnor2_1.toml.
 `timescale 1ns / 1ps
 module splab130__xnor2_1 (Y, A, B
@@ -341,4 +356,163 @@ module splab130__edfxtp_1 (Q, CLK, D, DE
     reg Q;
     always @(posedge CLK)
         if (DE) Q <= D;
+endmodule
+
+// splab130__a21oi_1: behavioural model (Y = !((A1 & A2) | B1)); the circuit is in a21oi_1.cdl / a21oi_1.toml.
+`timescale 1ns / 1ps
+module splab130__a21oi_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A1, A2, B1;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~((A1 & A2) | B1);
+endmodule
+
+// splab130__buf_1: behavioural model (X = A); the circuit is in buf_1.cdl / buf_1.toml.
+`timescale 1ns / 1ps
+module splab130__buf_1 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A;
+endmodule
+
+// splab130__buf_4: behavioural model (X = A); the circuit is in buf_4.cdl / buf_4.toml.
+`timescale 1ns / 1ps
+module splab130__buf_4 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A;
+endmodule
+
+// splab130__buf_8: behavioural model (X = A); the circuit is in buf_8.cdl / buf_8.toml.
+`timescale 1ns / 1ps
+module splab130__buf_8 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A;
+endmodule
+
+// splab130__clkbuf_4: behavioural model (X = A); the circuit is in clkbuf_4.cdl / clkbuf_4.toml.
+`timescale 1ns / 1ps
+module splab130__clkbuf_4 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign X = A;
+endmodule
+
+// splab130__fill_4: filler, no logic; the circuit is in fill_4.cdl / fill_4.toml.
+`timescale 1ns / 1ps
+module splab130__fill_4 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+// splab130__fill_8: filler, no logic; the circuit is in fill_8.cdl / fill_8.toml.
+`timescale 1ns / 1ps
+module splab130__fill_8 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+// splab130__inv_4: behavioural model (Y = !A); the circuit is in inv_4.cdl / inv_4.toml.
+`timescale 1ns / 1ps
+module splab130__inv_4 (Y, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~A;
+endmodule
+
+// splab130__nand2_1: behavioural model (Y = !(A & B)); the circuit is in nand2_1.cdl / nand2_1.toml.
+`timescale 1ns / 1ps
+module splab130__nand2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~(A & B);
+endmodule
+
+// splab130__nor2_1: behavioural model (Y = !(A | B)); the circuit is in nor2_1.cdl / nor2_1.toml.
+`timescale 1ns / 1ps
+module splab130__nor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~(A | B);
+endmodule
+
+// splab130__o21ai_1: behavioural model (Y = !((A1 | A2) & B1)); the circuit is in o21ai_1.cdl / o21ai_1.toml.
+`timescale 1ns / 1ps
+module splab130__o21ai_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A1, A2, B1;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = ~((A1 | A2) & B1);
 endmodule

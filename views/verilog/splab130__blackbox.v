@@ -164,6 +164,19 @@ module splab130__gdi_or2_1 (X, A, B
 endmodule
 
 (* blackbox *)
+module splab130__gdi_mux2_1 (X, A0, A1, S
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A0, A1, S;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
 module splab130__xnor2_1 (Y, A, B
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
@@ -287,6 +300,145 @@ module splab130__edfxtp_1 (Q, CLK, D, DE
 );
     output Q;
     input  CLK, D, DE;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__a21oi_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A1, A2, B1;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__buf_1 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__buf_4 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__buf_8 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__clkbuf_4 (X, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output X;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__fill_4 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__fill_8 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__inv_4 (Y, A
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__nand2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__nor2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A, B;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
+module splab130__o21ai_1 (Y, A1, A2, B1
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output Y;
+    input  A1, A2, B1;
 `ifdef USE_POWER_PINS
     inout  VGND, VNB, VPB, VPWR;
 `endif

@@ -108,8 +108,17 @@ def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, ch
 
 
 def characterize_all(cells: list[Built], corners: list[str], jobs: int,
-                     char_dir: Path = CHAR_DIR) -> dict[tuple[str, str], engine.Result]:
-    """Extract every cell, then run (cell, corner) benches in parallel; longest cells first."""
+                     char_dir: Path = CHAR_DIR, reuse: tuple[str, ...] = ()) -> dict[tuple[str, str], engine.Result]:
+    """Extract every cell, then run (cell, corner) benches in parallel; longest cells first.
+    Cells named in reuse take their saved results (char_dir/<corner>/<cell>.json) instead: a flop's
+    bisections take tens of CPU-minutes, and regenerating the library around an unchanged flop
+    should not redo them (the views tests re-simulate its points all the same)."""
+    results: dict[tuple[str, str], engine.Result] = {}
+    for b in [b for b in cells if b.cell.name in reuse]:
+        for c in corners:
+            results[(b.cell.name, c)] = engine.Result.load(char_dir / c / f"{b.cell.name}.json")
+            print(f"[views] {b.cell.name:22} {c}  saved result reused", flush=True)
+    cells = [b for b in cells if b.cell.name not in reuse]
     nets: dict[str, Path | None] = {}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(netlist_for, b, char_dir / b.cell.name): b for b in cells}
@@ -120,7 +129,6 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
     # flops (a bisection of many runs) first, then more arcs (longer runs)
     todo.sort(key=lambda t: (not t[0].cell.sequential, -len(t[0].cell.inputs)))
     parts: dict[tuple[str, str], dict[int, engine.Result]] = {}
-    results: dict[tuple[str, str], engine.Result] = {}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(_characterize, b, nets[b.cell.name], c, char_dir / b.cell.name / c, (k, n)): (b, c, k, n)
@@ -165,11 +173,14 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--path", default="gdstk", help="generator path of the manifest to use")
     ap.add_argument("--out", type=Path, default=ROOT / "views")
     ap.add_argument("--check", action="store_true", help="regenerate into build/views and compare")
+    ap.add_argument("--reuse", default="", help="comma-separated short names whose saved results in "
+                    "build/characterize/ are used as they are (not re-simulated)")
     a = ap.parse_args(argv)
     cells = built_cells(a.manifest, a.cells.split(",") if a.cells else None, a.path)
     corners = list(engine.CONFIG["corners"])
     t0 = time.monotonic()
-    results = characterize_all(cells, corners, max(1, a.jobs))
+    reuse = tuple(load(n).name for n in a.reuse.split(",") if n)
+    results = characterize_all(cells, corners, max(1, a.jobs), reuse=reuse)
     out = BUILD / "views" if a.check else a.out
     written = write_views(cells, results, corners, out)
     print(f"[views] {len(cells)} cells, {len(corners)} corners in {time.monotonic() - t0:.0f} s: "
