@@ -38,10 +38,13 @@ def test_openroad_and_our_check_agree_on_the_block(tmp_path):
     # every signal net reaching a gate is reported, on met1 and met2 at least
     assert len({r["net"] for r in rows}) >= 10 and {"met1", "met2"} <= {r["layer"] for r in rows}
     assert res.passed, res.details
+    plain = min(r["openroad_limit"] for r in rows if r["layer"] == "met2")
     for r in rows:
         assert r["ours"] is not None and r["ours_pass"] == r["openroad_pass"]
-        # OpenROAD's thickness is the document's (0.35 on met2), ours the kit's 0.36: a few per cent
-        if r["layer"] == "met2":
+        # OpenROAD's thickness is the document's (0.35 on met2), ours the kit's 0.36: a few per cent.
+        # On a net with a driver's diffusion (its limit raised by the diode term) each side takes its
+        # own worst piece, which need not be the same piece: there only pass/fail is compared.
+        if r["layer"] == "met2" and r["openroad_limit"] == plain:
             assert r["openroad"] <= r["ours"] <= 1.15 * r["openroad"] + 0.5, r
 
 

@@ -88,10 +88,13 @@ def _antinv_layout(data):
     # A's li1 runs on past its met1 pad: room for a router's mcon and met1 pad a met1 space away
     a_reach = snap(R.met1_space + e_m1b + mc + e_m1)
     xg = snap(pad_x0 + pad_w + a_reach + R.li_space + 3 * site / 2)  # the inverter's gate
-    if xg + 3 * site / 2 > plan.width + 1e-6:
+    if xg + 3 * site / 2 > plan.width - site + 1e-6:
         raise ValueError(f"{plan.name}: {data.max_sites} sites do not hold a {len_m1} um serpentine and the inverter")
     g = logic_frame(plan, vnb_at=(snap((xa + xb) / 2), snap(g0.ndiff_lo + 0.2)))
+    # ties at both ends: a placer mirrors the cell, and the inverter's end then meets a mirrored
+    # copy's inverter end, a cell width from the other tap column
     _embed_tap(plan, xt, site)
+    _embed_tap(plan, snap(plan.width - site), site)
     d = Draw(plan, g)
     parts: dict[str, list[tuple[str, Box]]] = {"diode": [], "li_run": []}
     # the inverter at the right end; its A li1 ends at the contact (no pin there)
@@ -177,7 +180,8 @@ def _embed_tap(plan: CellPlan, x: float, site: float) -> None:
                        if min(b.y1, g.li_hi) > max(b.y0, g.li_lo)]
     for layer in ("nsdm", "psdm", "hvtp"):
         plan.shapes[layer] = [q for b in plan.shapes.get(layer, [])
-                              for q in (box(b.x0, b.y0, x, b.y1), box(x + t.width, b.y0, b.x1, b.y1))]
+                              for q in ((box(b.x0, b.y0, min(b.x1, x), b.y1),) if b.x0 < x else ())
+                              + ((box(max(b.x0, x + t.width), b.y0, b.x1, b.y1),) if b.x1 > x + t.width else ())]
     for layer, boxes in t.shapes.items():
         if layer in ("prBoundary", "areaid.standardc", "met1", "mcon"):
             continue

@@ -2,10 +2,10 @@
 
 Two placements go into one flat GDS top cell, side by side with a gap:
   tapped: tap | cell | tap
-  array:  two rows of tap | cell | cell | llec | cell | tap (llec: the cell mirrored left-right, as
-          placers flip cells), the second row mirrored in y so the rows share a rail (VPWR for single
-          height, VGND for double height), as a placer puts them. Each row meets every abutment a
-          placer makes: right edge to left edge, right to right, left to left.
+  array:  tap | cell | cell | cell | tap under tap | cell | llec | cell | tap (llec: the cell
+          mirrored left-right, as placers flip cells), the upper row mirrored in y so the rows share
+          a rail (VPWR for single height, VGND for double height), as a placer puts them. Together
+          they meet every abutment a placer makes: right edge to left, right to right, left to left.
   staggered: tap | cell | tap over a mirrored row that shares the bottom rail and starts its cell
           where the upper cell ends (taps before it): each corner of the cell on that rail meets
           a tap beside it and a cell diagonally, the case where implants touched corner to corner.
@@ -26,8 +26,11 @@ from ..rules import rules
 
 ROOT = Path(__file__).resolve().parents[3]
 TAP_CELL = "splab130__tap"
-# The array row's copies, left to right: False as drawn, True mirrored left-right (x -> -x).
-ARRAY_FLIPS = (False, False, True, False)
+# The array rows' copies, left to right: False as drawn, True mirrored left-right (x -> -x). The
+# lower row abuts right edge to left edge, the upper one (mirrored in y) right to right and left to
+# left: every pairing a placer makes, with three copies a row so that a wide cell's middle copy stays
+# as near a tap as a placer's tap pitch keeps it (a fourth copy put 15 um cells past LU.2's reach).
+ARRAY_FLIPS = ((False, False, False), (False, True, False))
 GAP = 10.0           # um between the two placements: far beyond any rule's reach
 MARGIN = 0.5         # um: an error this near a copy of the cell is shown on that copy
 
@@ -208,10 +211,11 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     x1 = _row(top, c, tap, 0.0, 0.0, (False,), row_h)
     regions["tapped"] = (0.0, 0.0, x1, h)
     ax = x1 + GAP
-    row = gdstk.Cell(f"{cell}__ctxrow")
-    ax1 = _row(row, c, tap, 0.0, 0.0, ARRAY_FLIPS, row_h)
-    top.add(gdstk.Reference(row, (ax, 0.0)))
-    top.add(gdstk.Reference(row, (ax, 2 * h), x_reflection=True))
+    lower, upper = gdstk.Cell(f"{cell}__ctxrow"), gdstk.Cell(f"{cell}__ctxrowm")
+    ax1 = _row(lower, c, tap, 0.0, 0.0, ARRAY_FLIPS[0], row_h)
+    _row(upper, c, tap, 0.0, 0.0, ARRAY_FLIPS[1], row_h)
+    top.add(gdstk.Reference(lower, (ax, 0.0)))
+    top.add(gdstk.Reference(upper, (ax, 2 * h), x_reflection=True))
     regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
     sx = ax + ax1 + GAP
     regions["staggered"] = (sx, -h, sx + _staggered(top, c, tap, sx, row_h), h)

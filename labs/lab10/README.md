@@ -57,7 +57,7 @@ area; every input of the library also states the side area of the cell's own li1
 (ANTENNAPARTIALMETALSIDEAREA ... LAYER li1), so a router counts the li1 inside the cell.
 
 ### splab130__antinv_1: the route to fix
-`make starter LAB=10` hands it out (`build/starter/lab10/`, `.gds` and `.mag`): 41 sites, an
+`make starter LAB=10` hands it out (`build/starter/lab10/`, `.gds` and `.mag`): 42 sites, an
 inverter (minimum fets: 0.126 um2 of gate) at the right end, its input pin A on li1 at the bottom
 right. From A the net climbs to met1 and runs a serpentine of six tracks out to the left and back
 (14 um each), comes down to li1 beside the inverter and reaches its poly contact through a short
