@@ -75,25 +75,89 @@ def render_verilog(top: str, inputs: list[str], outputs: list[str], insts: list[
     return "\n".join(lines) + "\n"
 
 
-_MODULE = re.compile(r"module\s+(\w+)\s*\(([^)]*)\)\s*;(.*?)endmodule", re.S)
-_INST = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\)\s*;", re.S | re.M)
-_CONN = re.compile(r"\.(\w+)\s*\(\s*(\w*)\s*\)")
-_KEYWORDS = {"input", "output", "wire", "inout", "assign"}
+_TOKEN = re.compile(r"\\\S+\s|[A-Za-z_][\w$]*(?:\s*\[\s*\d+\s*\])?|\d+'[bBhHdD][0-9a-fA-FxXzZ_]+|\[\s*\d+\s*:\s*\d+\s*\]|\S")
+_RANGE = re.compile(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]")
+_KEYWORDS = {"input", "output", "wire", "inout", "assign", "reg", "supply0", "supply1", "tri"}
+
+
+def _net(tok: str) -> str:
+    """A net as SPICE names it: an escaped identifier loses its backslash, a bit keeps its index."""
+    tok = tok.strip()
+    return tok[1:] if tok.startswith("\\") else re.sub(r"\s+", "", tok)
+
+
+def _statements(text: str) -> list[list[str]]:
+    out, cur = [], []
+    for t in _TOKEN.findall(text):
+        if t == ";":
+            out.append(cur)
+            cur = []
+        else:
+            cur.append(t)
+    return out
 
 
 def read_verilog(path: Path) -> tuple[str, list[str], list[Instance]]:
-    """Parse the structural subset we write (named connections only)."""
+    """Parse a structural netlist: the subset we write, and what Yosys and OpenROAD write (bus
+    ports expanded to bits, escaped names, named connections). `assign a = b;` joins two names of one
+    net; a constant (on a pin or assigned) has no cell to stand for it in the layout: an InputError."""
     try:
-        text = re.sub(r"//.*", "", path.read_text())
+        text = re.sub(r"/\*.*?\*/", "", re.sub(r"//.*", "", path.read_text()), flags=re.S)
     except OSError as e:
         raise InputError(f"cannot read netlist {path}: {e.strerror}") from None
-    m = _MODULE.search(text)
+    m = re.search(r"\bmodule\b(.*?)\bendmodule\b", text, re.S)
     if not m:
         raise InputError(f"{path}: no module found")
-    ports = [p.strip() for p in m.group(2).split(",") if p.strip()]
-    insts = [Instance(n, c, dict(_CONN.findall(body)))
-             for c, n, body in _INST.findall(m.group(3)) if c not in _KEYWORDS]
-    return m.group(1), ports, insts
+    stmts = _statements(m.group(1))
+    head = stmts[0]
+    top = head[0]
+    order = [_net(t) for t in head[1:] if t not in "(),"]
+    widths: dict[str, list[str]] = {}
+    aliases: dict[str, str] = {}
+    insts: list[Instance] = []
+    for st in stmts[1:]:
+        if not st:
+            continue
+        kind = st[0]
+        if kind in ("input", "output", "inout"):
+            rng = next((_RANGE.match(t) for t in st if _RANGE.match(t)), None)
+            for name in (_net(t) for t in st[1:] if t not in "," and not _RANGE.match(t) and t not in _KEYWORDS):
+                if rng:
+                    hi, lo = int(rng.group(1)), int(rng.group(2))
+                    step = -1 if hi >= lo else 1
+                    widths[name] = [f"{name}[{i}]" for i in range(hi, lo + step, step)]
+                else:
+                    widths[name] = [name]
+        elif kind == "assign":
+            # OpenROAD names a port's net apart from the port: `assign port = net;` is one net
+            if len(st) != 4 or st[2] != "=" or re.match(r"\d+'", st[3]):
+                raise InputError(f"{path}: assign {' '.join(st[1:])}: only a net alias has a place in the layout")
+            aliases[_net(st[3])] = _net(st[1])
+        elif kind in _KEYWORDS:
+            continue
+        elif len(st) >= 3 and st[2] == "(":
+            pins: dict[str, str] = {}
+            i = 3
+            while i < len(st):
+                if st[i] == "." and i + 2 < len(st) and st[i + 2] == "(":
+                    pin = st[i + 1]
+                    j = i + 3
+                    net = ""
+                    while st[j] != ")":
+                        net += st[j]
+                        j += 1
+                    if re.match(r"\d+'", net):
+                        raise InputError(f"{path}: constant {net} on {st[1]}.{pin}: no tie cell")
+                    if net:
+                        pins[pin] = _net(net)
+                    i = j + 1
+                else:
+                    i += 1
+            insts.append(Instance(_net(st[1]), st[0], pins))
+    ports = [b for p in order for b in widths.get(p, [p])]
+    for i in insts:
+        i.pins = {p: aliases.get(n, n) for p, n in i.pins.items()}
+    return top, ports, insts
 
 
 def subckt_ports(schematics: list[Path]) -> dict[str, list[str]]:
@@ -119,10 +183,9 @@ def verilog_to_spice(vpath: Path, schematics: list[Path]) -> str:
     for i in insts:
         if i.cell not in cell_ports:
             raise InputError(f"{vpath.name}: cell {i.cell} of {i.name} has no schematic")
-        nets = [i.pins.get(p) or SUPPLY_OF.get(p) for p in cell_ports[i.cell]]
-        if None in nets:
-            missing = cell_ports[i.cell][nets.index(None)]
-            raise InputError(f"{vpath.name}: pin {missing} of {i.name} ({i.cell}) unconnected")
+        # a pin the netlist leaves open (a clock tree's dummy load's output) is a net of its own,
+        # as it is in the layout
+        nets = [i.pins.get(p) or SUPPLY_OF.get(p) or f"{i.name}.{p}.open" for p in cell_ports[i.cell]]
         lines.append(f"X{i.name} {' '.join(nets)} {i.cell}")
     lines += [".ends", ""]
     return "\n".join(lines)

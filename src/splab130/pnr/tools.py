@@ -13,7 +13,7 @@ from ..errors import ToolError
 
 
 def run(cmd: list[str], log: Path, timeout: float, cwd: Path | None = None,
-        on_line: Callable[[str], None] | None = None) -> str:
+        on_line: Callable[[str], None] | None = None, env: dict | None = None) -> str:
     """Run cmd, copy its output to log (and each line to on_line), return the output.
     A timeout kills the tool's whole process group."""
     log.parent.mkdir(parents=True, exist_ok=True)
@@ -21,7 +21,7 @@ def run(cmd: list[str], log: Path, timeout: float, cwd: Path | None = None,
     try:
         proc = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, text=True, errors="replace",
-                                start_new_session=True)
+                                start_new_session=True, env=env)
     except OSError as e:
         raise ToolError(f"cannot start {cmd[0]}: {e.strerror}") from None
     with open(log, "w") as fh:

@@ -1,0 +1,422 @@
+"""`python -m splab130 flow`: a real design (default the gcd of OpenROAD-flow-scripts) synthesized,
+placed, routed and signed off on one library: ours (splab130) or the kit's sky130_fd_sc_hd.
+
+Steps, one tool process each, laid out and named as ORFS's scripts (pnr/scripts/): Yosys synthesis,
+then OpenROAD floorplan, tapcell, pdn, global_place, resize (repair_design), detail_place, cts
+(with repair_timing), global_route (repair_design, repair_timing, repair_antennas with the
+library's diode), detail_route, fillcell, final_report (DEF, netlist, OpenRCX SPEF). Sign-off on
+the merged GDS: Magic full DRC, the kit's KLayout deck, netgen LVS of Magic's hierarchical
+extraction against the routed netlist, check_antennas, and OpenSTA at tt and ss.
+
+Direct scripts rather than ORFS's Makefile: ORFS's own LVS (`make lvs`) fails as installed and its
+DRC is not the project's, its synthesis wraps the platform's adder and latch maps, which name kit
+cells, and its Makefile needs the library laid out as a platform. The scripts keep ORFS's step
+order, names and result files (results/1_synth.v ... 6_final.odb), and run through the same
+environment variables, so either library goes through the same Tcl.
+
+Everything is written under build/flow/<design>/<library>/; each step's progress and time are
+printed and kept in flow.json. Exit 0 only if every sign-off check passes.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..errors import InputError, ToolError
+from ..jobs import cores
+from ..kit import pdk_dir
+from ..verify.result import CheckResult
+from . import checks, library, merge, netlist
+from .library import HERE, REPO, Library, env_dir, need, platform_dir
+from .route import tap_distance
+from .tools import run
+
+SCRIPTS = HERE / "scripts"
+DESIGNS = HERE / "designs"
+# (step, script): ORFS's step order; synth runs in Yosys, the rest in OpenROAD
+PNR_STEPS = ["floorplan", "tapcell", "pdn", "global_place", "resize", "detail_place", "cts",
+             "global_route", "detail_route", "fillcell", "final_report"]
+CORNERS = ("tt", "ss")
+
+
+def settings() -> dict:
+    return tomllib.loads((HERE / "flow.toml").read_text())
+
+
+def block_settings() -> dict:
+    return tomllib.loads((HERE / "block.toml").read_text())
+
+
+def load_design(name: str) -> dict:
+    path = DESIGNS / f"{name}.toml"
+    if not path.is_file():
+        known = ", ".join(sorted(p.stem for p in DESIGNS.glob("*.toml")))
+        raise InputError(f"no design {name} (known: {known})")
+    return tomllib.loads(path.read_text())
+
+
+@dataclass
+class FlowLib:
+    """A library as the flow needs it: the block's Library plus Liberty per corner and the cells
+    the flow picks by role (tie, diode, clock buffers, the buffer for port-to-port wires)."""
+    key: str
+    label: str
+    base: Library
+    corner_libs: dict[str, list[Path]]
+    tie: list[str]
+    diode: str
+    clock_buffers: list[str]
+    min_buf: list[str]            # cell, input pin, output pin
+    dont_use: list[str]
+    cells: set[str] = field(default_factory=set)
+
+
+def liberty_cells(paths: list[Path]) -> set[str]:
+    names: set[str] = set()
+    for p in paths:
+        names |= set(re.findall(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', p.read_text(), re.M))
+    return names
+
+
+def present(wanted: list[str], have: set[str], role: str, lib: str) -> list[str]:
+    found = [c for c in wanted if c in have]
+    if not found:
+        raise InputError(f"{lib}: no {role} in its Liberty (looked for {', '.join(wanted)})")
+    return found
+
+
+def buffer_of(wanted: list[list[str]], have: set[str], lib: str) -> list[str]:
+    cell = present([w[0] for w in wanted], have, "buffer", lib)[0]
+    return next(w for w in wanted if w[0] == cell)
+
+
+def flow_lib(key: str, work: Path) -> FlowLib:
+    cfg = settings()["libs"].get(key)
+    if cfg is None:
+        raise InputError(f"no library {key} (known: {', '.join(settings()['libs'])})")
+    if key == "ours":
+        lib_cfg = block_settings()["library"]
+        base = library.ours(lib_cfg)
+        views = library.views_dir(lib_cfg)
+        corner_libs = {c: sorted((views / "lib").glob(f"*{c}_*.lib")) for c in CORNERS}
+    else:
+        pdk = pdk_dir()
+        lef = work / "kit_cells.lef"      # OpenROAD names a library after its file: not the tech LEF's name
+        work.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(need(pdk / cfg["lef"], "kit LEF"), lef)
+        base = Library(need(platform_dir() / "lef/sky130_fd_sc_hd.tlef", "platform tech LEF"), [lef],
+                       [need(pdk / cfg["lib"]["tt"], "kit Liberty")], [need(pdk / cfg["gds"], "kit GDS")],
+                       [need(pdk / cfg["spice"], "kit SPICE")], [], cfg["tap"], list(cfg["fills"]))
+        corner_libs = {c: [need(pdk / cfg["lib"][c], f"kit {c} Liberty")] for c in CORNERS}
+    for c, libs in corner_libs.items():
+        if not libs:
+            raise InputError(f"{cfg['label']}: no {c} Liberty")
+    have = liberty_cells(corner_libs["tt"])
+    present([cfg["tie"][0]], have, "tie cell", cfg["label"])
+    present([cfg["diode"]], have, "antenna diode", cfg["label"])
+    return FlowLib(key, cfg["label"], base, corner_libs, cfg["tie"], cfg["diode"],
+                   present(cfg["clock_buffers"], have, "clock buffer", cfg["label"]),
+                   buffer_of(cfg["min_buf"], have, cfg["label"]), list(cfg["dont_use"]), have)
+
+
+def write_sdc(design: dict, path: Path, clock_port: str) -> Path:
+    """The design's constraints, from its TOML (as ORFS's constraint.sdc states them)."""
+    c = design["clock"]
+    period = c["period"]
+    path.write_text(f"""# {design['name']}: written by splab130 flow from designs/{design['name']}.toml
+current_design {design['top']}
+create_clock -name {c['name']} -period {period} [get_ports {{{clock_port}}}]
+set_input_delay {period * c['io_pct']:.4f} -clock {c['name']} [delete_from_list [all_inputs] [get_ports {{{clock_port}}}]]
+set_output_delay {period * c['io_pct']:.4f} -clock {c['name']} [all_outputs]
+""")
+    return path
+
+
+class Clock:
+    """Prints each step with its time and keeps the times (what `make bench` tabulates)."""
+
+    def __init__(self, tag: str) -> None:
+        self.tag, self.times, self.start = tag, {}, time.monotonic()
+
+    def say(self, text: str) -> None:
+        print(f"[flow {self.tag}] {text}", flush=True)
+
+    def step(self, name: str, fn, *args):
+        self.say(f"{name} ...")
+        t = time.monotonic()
+        out = fn(*args)
+        self.times[name] = round(time.monotonic() - t, 2)
+        self.say(f"{name} done in {self.times[name]:.1f} s")
+        return out
+
+
+class Flow:
+    def __init__(self, design: dict, lib: FlowLib, work: Path, jobs: int, clock: Clock, timeout: float):
+        self.design, self.lib, self.work, self.jobs, self.clock, self.timeout = design, lib, work, jobs, clock, timeout
+        self.results, self.reports, self.logs = (work / d for d in ("results", "reports", "logs"))
+        for d in (self.results, self.reports, self.logs):
+            d.mkdir(parents=True, exist_ok=True)
+        self.top = design["top"]
+
+    def env(self, **extra) -> dict:
+        d, lib, blk = self.design, self.lib, block_settings()
+        pdn, rt = blk["pdn"], blk["route"]
+        template = tomllib.loads((HERE.parent / "rules" / "template.toml").read_text())
+        fl = settings()["flow"]
+        e = dict(os.environ)
+        e.update({
+            "DESIGN_NAME": self.top, "SCRIPTS_DIR": str(SCRIPTS), "PLATFORM_DIR": str(platform_dir()),
+            "RESULTS_DIR": str(self.results), "REPORTS_DIR": str(self.reports), "LOG_DIR": str(self.logs),
+            "NUM_CORES": str(self.jobs),
+            "TECH_LEF": str(lib.base.tech_lef), "SC_LEF": " ".join(map(str, lib.base.cell_lefs)),
+            "LIB_FILES": " ".join(map(str, lib.corner_libs["tt"])),
+            "SYNTH_LIB": str(lib.corner_libs["tt"][0]),
+            "VERILOG_FILES": " ".join(str(env_dir("FLOW_HOME") / f) for f in d["rtl"]),
+            "SDC_FILE": str(self.results / "1_synth.sdc"),
+            "ABC_CLOCK_PERIOD_IN_PS": str(int(d["clock"]["period"] * 1000)),
+            "DONT_USE_CELLS": " ".join(lib.dont_use),
+            "TIEHI_CELL_AND_PORT": f"{lib.tie[0]} {lib.tie[1]}", "TIELO_CELL_AND_PORT": f"{lib.tie[0]} {lib.tie[2]}",
+            "MIN_BUF_CELL_AND_PORTS": " ".join(lib.min_buf),
+            "CORE_UTILIZATION": str(d["floorplan"]["utilization"]),
+            "CORE_ASPECT_RATIO": str(d["floorplan"]["aspect_ratio"]),
+            "CORE_MARGIN": str(d["floorplan"]["core_margin"]),
+            "PLACE_SITE": "unithd", "ADDITIONAL_SITES": " ".join(lib.base.extra_sites),
+            "IO_PLACER_H": blk["pins"]["hor_layer"], "IO_PLACER_V": blk["pins"]["ver_layer"],
+            "TAP_CELL_NAME": lib.base.tap, "TAP_DISTANCE": tap_distance(),
+            "PDN_PIN_LAYER": pdn["pin_layer"], "PDN_RAIL_LAYER": pdn["rail_layer"],
+            "PDN_RAIL_WIDTH": str(template["row"]["rail_width"]), "PDN_STRAP_LAYER": pdn["strap_layer"],
+            "PDN_STRAP_WIDTH": str(pdn["strap_width"]), "PDN_STRAP_PITCH": str(pdn["strap_pitch"]),
+            "PDN_STRAP_OFFSET": str(pdn["strap_offset"]),
+            "PLACE_DENSITY": str(d["place"]["density"]),
+            "CTS_BUF_LIST": " ".join(lib.clock_buffers),
+            "TNS_END_PERCENT": str(fl["tns_end_percent"]),
+            "MIN_ROUTING_LAYER": rt["min_layer"], "MAX_ROUTING_LAYER": rt["max_layer"],
+            "ROUTING_LAYER_ADJUSTMENT": str(fl["routing_layer_adjustment"]),
+            "ANTENNA_ITERATIONS": str(fl["antenna_iterations"]),
+            "DIODE_CELL": lib.diode, "DROUTE_END_ITER": str(rt["droute_end_iter"]),
+            "FILL_CELLS": " ".join(lib.base.fills),
+            "RCX_RULES": str(platform_dir() / "rcx_patterns.rules"),
+        })
+        e.update(extra)
+        return e
+
+    # --- synthesis
+    def synth(self) -> Path:
+        log = self.logs / "1_synth.log"
+        try:
+            run(["yosys", "-q", "-c", str(SCRIPTS / "synth.tcl")], log, self.timeout, cwd=self.work,
+                env=self.env())
+        except ToolError:
+            raise InputError(yosys_error(log)) from None
+        out = self.results / "1_synth.v"
+        if not out.is_file():
+            raise ToolError(f"yosys wrote no netlist (log {log})")
+        used = {i.cell for i in netlist.read_verilog(out)[2]}
+        foreign = sorted(used - self.lib.cells)
+        if foreign:
+            raise ToolError(f"synthesis used cells outside {self.lib.label}: {', '.join(foreign[:5])}")
+        return out
+
+    def check_clock(self, verilog: Path) -> str:
+        port = self.design["clock"]["port"]
+        _, ports, _ = netlist.read_verilog(verilog)
+        if port not in ports:
+            raise InputError(f"{self.top}: no clock port {port} (ports: {', '.join(p for p in ports if '[' not in p)})")
+        write_sdc(self.design, self.results / "1_synth.sdc", port)
+        return port
+
+    # --- OpenROAD steps
+    def openroad(self, step: str) -> str:
+        log = self.logs / f"{step}.log"
+        try:
+            out = run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPTS / f"{step}.tcl")], log,
+                      self.timeout, cwd=self.work, env=self.env())
+        except ToolError as e:
+            from .route import first_error
+            raise ToolError(first_error(log) or str(e)) from None
+        return out
+
+    def sta(self, corner: str) -> dict:
+        log = self.logs / f"sta_{corner}.log"
+        out = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], log, self.timeout,
+                  cwd=self.work, env=self.env(CORNER=corner, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner]))))
+        return parse_sta(out, log)
+
+
+def yosys_error(log: Path) -> str:
+    """Yosys's own error line, said once: a parse error, a missing top, a library without flops."""
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    m = re.search(r"^ERROR: (.*)$", text, re.M)
+    msg = m.group(1).strip() if m else "yosys failed"
+    for tag, what in (("RTL_PARSE", "RTL does not parse"), ("RTL_TOP", "top not found")):
+        t = re.search(rf"{tag} (\S+): (.*)", text)
+        if t:
+            inner = re.search(r"ERROR: (.*)", t.group(2))
+            return f"{what}: {t.group(1)}: {(inner.group(1) if inner else t.group(2)).strip()}"
+    return f"synthesis: {msg} (log {log})"
+
+
+def parse_sta(out: str, log: Path) -> dict:
+    vals = dict(re.findall(r"^STA (\w+) (\S+)", out, re.M))
+    need_keys = {"wns", "tns", "hold", "period", "power"}
+    if not need_keys <= set(vals):
+        raise ToolError(f"sta reported no {', '.join(sorted(need_keys - set(vals)))} (log {log})")
+    return {k: float(v) for k, v in vals.items()}
+
+
+AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization", re.M)
+CORE = re.compile(r"^CORE_AREA ([\d.]+)", re.M)
+
+
+def flops_of(lib: FlowLib) -> set[str]:
+    """Cells of the Liberty with an ff or latch group: what the report counts as flops."""
+    text = lib.corner_libs["tt"][0].read_text()
+    names = set()
+    for m in re.finditer(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', text, re.M):
+        body = text[m.end(): m.end() + 20000]
+        end = re.search(r'^\s*cell\s*\(', body, re.M)
+        body = body[: end.start()] if end else body
+        if re.search(r"^\s*(ff|latch)\s*\(", body, re.M):
+            names.add(m.group(1))
+    return names
+
+
+def figures(fl: Flow) -> dict:
+    """Cell, flop and area figures of the routed block, before fill (report_design_area in the
+    detail_route step: design area counts the cells and taps, not the fill)."""
+    out = (fl.logs / "detail_route.log").read_text()
+    lib = fl.lib
+    _, _, insts = netlist.read_verilog(fl.results / "6_final.v")
+    physical = {lib.base.tap, *lib.base.fills}
+    logic = [i for i in insts if i.cell not in physical]
+    flop_cells = flops_of(lib)
+    a = AREA.findall(out)
+    c = CORE.search(out)
+    if not a or not c:
+        raise ToolError(f"detail_route printed no area (log {fl.logs / 'detail_route.log'})")
+    return {"cells": len(logic), "flops": sum(i.cell in flop_cells for i in logic),
+            "diodes": sum(i.cell == lib.diode for i in logic),
+            "design_area": float(a[-1][0]), "utilization": float(a[-1][1]), "core_area": float(c.group(1))}
+
+
+def signoff(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
+    t = block_settings()["timeout"]
+    jobs_of = {
+        "magic_drc": lambda: checks.magic_drc(gds, fl.top, fl.work / "magic_drc", t["magic_drc"]),
+        "klayout_drc": lambda: checks.klayout_drc(gds, fl.top, fl.work / "klayout_drc", t["klayout_drc"],
+                                                  max(1, fl.jobs - 2)),
+        "lvs": lambda: checks.lvs(gds, fl.top, schematic, fl.work / "lvs", t),
+        "antenna": lambda: checks.antenna(fl.logs / "detail_route.log", fl.top),
+    }
+    unknown = set(names) - set(jobs_of)
+    if unknown:
+        raise InputError(f"unknown check {', '.join(sorted(unknown))} (known: {', '.join(jobs_of)})")
+    with ThreadPoolExecutor(max_workers=max(1, min(len(names), fl.jobs))) as pool:
+        futures = [pool.submit(jobs_of[n]) for n in names]
+        return [f.result() for f in futures]
+
+
+def timing(fl: Flow, corner: str) -> dict:
+    s = fl.sta(corner)
+    period = fl.design["clock"]["period"]
+    s["fmax_mhz"] = round(1000.0 / (period - s["wns"]), 1)   # wns: worst setup slack, signed
+    return s
+
+
+def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check_names: list[str],
+            start: str = "synth") -> dict:
+    clock = Clock(key)
+    work = root / key
+    steps = ["synth", *PNR_STEPS, "signoff"]
+    if start not in steps:
+        raise InputError(f"no step {start} (steps: {', '.join(steps)})")
+    first = steps.index(start)
+    if first == 0 and work.exists():
+        shutil.rmtree(work)
+    elif first and not (work / "results").is_dir():
+        raise InputError(f"--from {start}: no earlier run in {work}")
+    work.mkdir(parents=True, exist_ok=True)
+    lib = flow_lib(key, work)
+    fl = Flow(design, lib, work, jobs, clock, timeout)
+    clock.say(f"{design['name']} on {lib.label}: clock {design['clock']['period']} ns, "
+              f"utilisation {design['floorplan']['utilization']} %")
+    if first == 0:
+        fl.check_clock(clock.step("synth", fl.synth))
+    for step in PNR_STEPS[max(0, first - 1):]:
+        clock.step(step, fl.openroad, step)
+    gds = clock.step("merge", merge.merge, lib.base, fl.results / "6_final.def", fl.top, fl.results / "6_final.gds")
+    schematic = fl.results / "6_final_schematic.spice"
+    schematic.write_text(netlist.verilog_to_spice(fl.results / "6_final.v", lib.base.schematics))
+    results = signoff_timed(clock, fl, gds, schematic, check_names)
+    sta = {c: clock.step(f"sta_{c}", timing, fl, c) for c in CORNERS}
+    for r in results:
+        clock.say(r.line())
+        for d in r.details[:10]:
+            clock.say(f"      {d}")
+    for c, s in sta.items():
+        clock.say(f"sta {c}: WNS {s['wns']:.3f} ns, TNS {s['tns']:.3f} ns, hold {s['hold']:.3f} ns, "
+                  f"fmax {s['fmax_mhz']} MHz, power {s['power'] * 1e3:.3f} mW")
+    total = round(time.monotonic() - clock.start, 2)
+    row = {"library": lib.label, "key": key, "design": design["name"], "period": design["clock"]["period"],
+           "figures": figures(fl), "sta": sta, "steps": clock.times, "total": total,
+           "results": [r.to_dict() for r in results], "gds": str(gds)}
+    (work / "flow.json").write_text(json.dumps(row, indent=1))
+    clock.say(f"total {total:.1f} s")
+    return row
+
+
+def signoff_timed(clock: Clock, fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
+    """The sign-off checks side by side; each one's own time is kept as its step time."""
+    results = clock.step("signoff", signoff, fl, gds, schematic, names)
+    for r in results:
+        clock.times[r.check] = round(r.seconds, 2)
+    return results
+
+
+def parse(argv: list[str]) -> argparse.Namespace:
+    p = argparse.ArgumentParser(prog="splab130 flow", description=__doc__.splitlines()[0])
+    p.add_argument("--design", default="gcd", help="a design of pnr/designs/ (default gcd)")
+    p.add_argument("--libs", default="ours", help="comma list: ours, kit (default ours)")
+    p.add_argument("--rtl", type=Path, action="append", help="RTL file(s) instead of the design's")
+    p.add_argument("--top", help="top module instead of the design's")
+    p.add_argument("--clock", help="clock port instead of the design's")
+    p.add_argument("--period", type=float, help="clock period (ns) instead of the design's")
+    p.add_argument("--work", type=Path, help="output folder (default build/flow/<design>)")
+    p.add_argument("--checks", default="magic_drc,klayout_drc,lvs,antenna", help="sign-off checks")
+    p.add_argument("--from", dest="start", default="synth", help="resume at this step (an earlier run's results)")
+    p.add_argument("-j", "--jobs", type=int, default=cores(), help="threads")
+    p.add_argument("--timeout", type=float, default=900, help="seconds per tool call")
+    p.add_argument("--report", action="store_true", help="write reports/block.md and its picture")
+    return p.parse_args(argv)
+
+
+def main(argv: list[str]) -> int:
+    a = parse(argv)
+    design = load_design(a.design)
+    if a.rtl:
+        for f in a.rtl:
+            if not f.is_file():
+                raise InputError(f"no such RTL file: {f}")
+        design["rtl"] = [str(f.resolve()) for f in a.rtl]
+    if a.top:
+        design["top"] = a.top
+    if a.clock:
+        design["clock"]["port"] = a.clock
+    if a.period:
+        design["clock"]["period"] = a.period
+    keys = [k for k in a.libs.split(",") if k]
+    root = (a.work or REPO / "build" / "flow" / design["name"]).resolve()
+    rows = [run_row(design, k, root, a.jobs, a.timeout, a.checks.split(","), a.start) for k in keys]
+    (root / "rows.json").write_text(json.dumps(rows, indent=1))
+    if a.report:
+        from . import flow_report
+        flow_report.write(rows, root)
+    return 0 if all(all(r["passed"] for r in row["results"]) for row in rows) else 1

@@ -1,0 +1,23 @@
+# 5_1 global route, timing repair on the routed estimate, antenna repair with the library's diode.
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 4_1_cts.odb 4_cts.sdc
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) $::env(ROUTING_LAYER_ADJUSTMENT)
+pin_access
+global_route -congestion_report_file $::env(REPORTS_DIR)/congestion.rpt
+set_propagated_clock [all_clocks]
+estimate_parasitics -global_routing
+repair_design -verbose
+global_route -start_incremental
+detailed_placement
+global_route -end_incremental
+estimate_parasitics -global_routing
+repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
+global_route -start_incremental
+detailed_placement
+global_route -end_incremental
+repair_antennas $::env(DIODE_CELL) -iterations 5
+check_placement -verbose
+check_antennas -report_file $::env(REPORTS_DIR)/grt_antennas.log
+write_guides $::env(RESULTS_DIR)/route.guide
+write_step 5_1_grt.odb 5_1_grt.sdc

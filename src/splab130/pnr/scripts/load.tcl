@@ -1,0 +1,33 @@
+# Shared by every OpenROAD step (ORFS's load.tcl in outline): read the tech and cell LEFs and the
+# Liberty, then either the synthesized netlist or the previous step's database, and the SDC.
+proc now_ms {} { return [clock milliseconds] }
+
+proc read_libs {} {
+  read_lef $::env(TECH_LEF)
+  foreach lef $::env(SC_LEF) { read_lef $lef }
+  foreach lib $::env(LIB_FILES) { read_liberty $lib }
+}
+
+proc load_design {odb sdc} {
+  read_libs
+  read_db $::env(RESULTS_DIR)/$odb
+  read_sdc $::env(RESULTS_DIR)/$sdc
+  source $::env(PLATFORM_DIR)/setRC.tcl
+  if {[info exists ::env(DONT_USE_CELLS)] && $::env(DONT_USE_CELLS) ne ""} {
+    set_dont_use $::env(DONT_USE_CELLS)
+  }
+}
+
+proc write_step {odb sdc} {
+  write_db $::env(RESULTS_DIR)/$odb
+  write_sdc $::env(RESULTS_DIR)/$sdc
+}
+
+# one line the driver reads for the report: the design's area and utilisation now
+proc report_area_line {} {
+  report_design_area
+  set core [ord::get_db_core]
+  puts "CORE_AREA [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]"
+}
+
+set_thread_count $::env(NUM_CORES)
