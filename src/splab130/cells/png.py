@@ -28,14 +28,35 @@ def _draw(jobs: str, lyp: str) -> None:
         view.save_image(png, PX, h)
 
 
-def _main(argv: list[str]) -> int:
-    import json
-    import shutil
+def draw(pairs: list, timeout: float | None = None) -> None:
+    """Draw each (gds, png) pair with KLayout in batch (one klayout process); ToolError if one is missing."""
     import subprocess
     from pathlib import Path
 
     from ..errors import ToolError
     from ..kit import pdk_dir
+
+    pdk = pdk_dir()
+    lyp = pdk / "libs.tech" / "klayout" / "tech" / f"{pdk.name}.lyp"
+    jobs = ";".join(f"{g}|{p}" for g, p in pairs)
+    cmd = ["klayout", "-zz", "-r", str(Path(__file__).resolve()), "-rd", "jobs=" + jobs, "-rd", f"lyp={lyp}"]
+    try:
+        run = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout or 60 + 5 * len(pairs))
+    except subprocess.TimeoutExpired:
+        raise ToolError("klayout timed out drawing the PNGs") from None
+    except FileNotFoundError:
+        raise ToolError("klayout is not on PATH") from None
+    missing = [p for _, p in pairs if not Path(p).is_file()]
+    if run.returncode != 0 or missing:
+        why = (run.stderr or run.stdout).strip().splitlines()[-1:] or ["no output"]
+        raise ToolError(f"klayout drew {len(pairs) - len(missing)}/{len(pairs)} PNGs ({why[0]})")
+
+
+def _main(argv: list[str]) -> int:
+    import json
+    import shutil
+
+    from ..errors import ToolError
     from .build import BUILD, ROOT
     from .library import load
 
@@ -44,29 +65,17 @@ def _main(argv: list[str]) -> int:
         raise ToolError(f"{manifest}: no manifest; run `python -m splab130 cells` first")
     cells = json.loads(manifest.read_text())["cells"]
     wanted = {load(n).name for n in argv} if argv else set(cells)
-    jobs, copies = [], []
+    pairs, copies = [], []
     for name in sorted(wanted & set(cells)):
         for path, gds in cells[name]["gds"].items():
             out = BUILD / "png" / path / f"{name}.png"
             out.parent.mkdir(parents=True, exist_ok=True)
-            jobs.append(f"{ROOT / gds}|{out}")
+            pairs.append((ROOT / gds, out))
             copies.append((out, ROOT / "reports" / "png" / path / out.name))
-    if not jobs:
+    if not pairs:
         print("[png] nothing to draw")
         return 0
-    pdk = pdk_dir()
-    lyp = pdk / "libs.tech" / "klayout" / "tech" / f"{pdk.name}.lyp"
-    cmd = ["klayout", "-zz", "-r", str(Path(__file__).resolve()), "-rd", "jobs=" + ";".join(jobs), "-rd", f"lyp={lyp}"]
-    try:
-        run = subprocess.run(cmd, capture_output=True, text=True, timeout=60 + 5 * len(jobs))
-    except subprocess.TimeoutExpired:
-        raise ToolError("klayout timed out drawing the PNGs") from None
-    except FileNotFoundError:
-        raise ToolError("klayout is not on PATH") from None
-    missing = [src for src, _ in copies if not src.is_file()]
-    if run.returncode != 0 or missing:
-        why = (run.stderr or run.stdout).strip().splitlines()[-1:] or ["no output"]
-        raise ToolError(f"klayout drew {len(copies) - len(missing)}/{len(copies)} PNGs ({why[0]})")
+    draw(pairs)
     for src, dst in copies:
         dst.parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(src, dst)

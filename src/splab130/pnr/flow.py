@@ -266,10 +266,11 @@ def yosys_error(log: Path) -> str:
 
 def parse_sta(out: str, log: Path) -> dict:
     vals = dict(re.findall(r"^STA (\w+) (\S+)", out, re.M))
-    need_keys = {"wns", "tns", "hold", "period", "power"}
+    need_keys = {"wns", "tns", "hold", "power"}
     if not need_keys <= set(vals):
         raise ToolError(f"sta reported no {', '.join(sorted(need_keys - set(vals)))} (log {log})")
-    return {k: float(v) for k, v in vals.items()}
+    # OpenSTA's Tcl values are in SI units: seconds to ns, watts kept
+    return {k: float(v) * (1 if k == "power" else 1e9) for k, v in vals.items()}
 
 
 AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization", re.M)
@@ -327,7 +328,8 @@ def signoff(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[Chec
 def timing(fl: Flow, corner: str) -> dict:
     s = fl.sta(corner)
     period = fl.design["clock"]["period"]
-    s["fmax_mhz"] = round(1000.0 / (period - s["wns"]), 1)   # wns: worst setup slack, signed
+    # the worst setup slack, signed: a clock of period - slack just meets the worst path
+    s["fmax_mhz"] = round(1000.0 / (period - s["wns"]), 1)
     return s
 
 

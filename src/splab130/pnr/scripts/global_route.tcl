@@ -3,7 +3,6 @@ source $::env(SCRIPTS_DIR)/load.tcl
 load_design 4_1_cts.odb 4_cts.sdc
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) $::env(ROUTING_LAYER_ADJUSTMENT)
-pin_access
 global_route -congestion_report_file $::env(REPORTS_DIR)/congestion.rpt
 set_propagated_clock [all_clocks]
 estimate_parasitics -global_routing

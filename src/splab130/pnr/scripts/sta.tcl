@@ -11,6 +11,5 @@ report_checks -path_delay min -digits 3 > $::env(REPORTS_DIR)/sta_$::env(CORNER)
 puts "STA wns [sta::worst_slack_cmd max]"
 puts "STA tns [sta::total_negative_slack_cmd max]"
 puts "STA hold [sta::worst_slack_cmd min]"
-puts "STA period [sta::find_clk_min_period [lindex [all_clocks] 0] 0]"
 set p [sta::design_power [sta::cmd_scene]]
 puts "STA power [lindex $p 3]"
