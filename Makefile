@@ -1,5 +1,5 @@
 # splab130: graded SKY130 layout labs. Entry points others read: test, grade, cells, rules,
-# datasheet, bench. Every target makes the venv it needs first.
+# datasheet, block, bench. Every target makes the venv it needs first.
 SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
@@ -9,8 +9,10 @@ JOBS ?= $(shell nproc)
 LAB ?= 1
 SUB ?= labs/lab$(LAB)/reference
 REF := ../shared/reference
+DESIGN ?= gcd
+BLOCK_LIBS ?= ours,kit
 
-.PHONY: venv fixtures test rules cells grade starter datasheet bench clean
+.PHONY: venv fixtures test rules cells grade starter datasheet block bench clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -27,8 +29,9 @@ tests/fixtures/rule_criteria.html:
 	@mkdir -p tests/fixtures
 	@cp $(REF)/001_caf19dad6872f31c.txt $@
 
+# loadgroup: the tests that share one long run (the gcd block) stay on one worker
 test: venv fixtures
-	@$(PY) -m pytest -n $(JOBS) -q -p no:cacheprovider
+	@$(PY) -m pytest -n $(JOBS) --dist loadgroup -q -p no:cacheprovider
 
 rules: venv fixtures
 	@$(PY) -m splab130 rules
@@ -44,6 +47,11 @@ starter: venv
 
 datasheet: venv
 	@$(PY) -m splab130 datasheet -j $(JOBS)
+
+# a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md
+block: venv fixtures
+	@$(PY) -m splab130 cells -j $(JOBS) >/dev/null
+	@$(PY) -m splab130 flow --design $(DESIGN) --libs $(BLOCK_LIBS) -j $(JOBS) --report
 
 bench: venv fixtures
 	@$(PY) -m splab130 bench -j $(JOBS)

@@ -11,7 +11,7 @@ REPO = Path(__file__).resolve().parents[1]
 # CI stage of each test file, by file-name prefix: printed with its result and time at the end.
 STAGES = {"test_rules": "rules and yield table", "test_verify": "check engine", "test_cells": "cells (both paths)",
           "test_grade": "grader", "test_views": "views (LEF, Liberty)", "test_datasheet": "datasheet",
-          "test_pnr": "OpenROAD block", "test_ci": "CI damage suite"}
+          "test_pnr_flow": "synthesized block (gcd)", "test_pnr": "OpenROAD block", "test_ci": "CI damage suite"}
 _stats = defaultdict(lambda: {"tests": 0, "failed": 0, "seconds": 0.0})
 _t0 = time.monotonic()
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from pnr_helpers import remove_routing
 from splab130.pnr import block, checks, library, merge, netlist
 
 TOP = "splab130_block"
@@ -40,22 +41,6 @@ def test_block_has_taps_and_fill(routed):
     assert data["tap"] in used
     assert used & set(data["fills"])
     assert {c["name"] for c in data["cells"]} <= used
-
-
-def remove_routing(def_text: str, net: str) -> str:
-    """Drop every routed segment of one net from the DEF's NETS section."""
-    out, in_net = [], False
-    for line in def_text.splitlines():
-        s = line.strip()
-        if s.startswith("- "):
-            in_net = s.split()[1] == net
-        if in_net and re.match(r"\+ ROUTED|NEW ", s):
-            out.append(line.split("+ ROUTED")[0] if "+ ROUTED" in line else "")
-            if s.endswith(";"):
-                out.append("    ;")
-            continue
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def test_lvs_catches_removed_wire(routed, tmp_path):

@@ -252,16 +252,19 @@ class Flow:
 
 
 def yosys_error(log: Path) -> str:
-    """Yosys's own error line, said once: a parse error, a missing top, a library without flops."""
+    """Yosys's own first error, said once: RTL that does not parse (file:line), a missing top, a
+    Liberty without a flip-flop for dfflibmap."""
     text = log.read_text(errors="replace") if log.is_file() else ""
-    m = re.search(r"^ERROR: (.*)$", text, re.M)
-    msg = m.group(1).strip() if m else "yosys failed"
-    for tag, what in (("RTL_PARSE", "RTL does not parse"), ("RTL_TOP", "top not found")):
-        t = re.search(rf"{tag} (\S+): (.*)", text)
-        if t:
-            inner = re.search(r"ERROR: (.*)", t.group(2))
-            return f"{what}: {t.group(1)}: {(inner.group(1) if inner else t.group(2)).strip()}"
-    return f"synthesis: {msg} (log {log})"
+    m = re.search(r"^(?:(\S+?):(\d+): )?ERROR: (.*)$", text, re.M)
+    if not m:
+        return f"synthesis: yosys failed (log {log})"
+    where, line, msg = m.groups()
+    if where:
+        return f"RTL does not parse: {where}:{line}: {msg.strip()}"
+    top = re.match(r"Module `\\?(\S+?)' not found", msg)
+    if top:
+        return f"top module {top.group(1)} not found in the RTL"
+    return f"synthesis: {msg.strip()} (log {log})"
 
 
 def parse_sta(out: str, log: Path) -> dict:

@@ -8,10 +8,9 @@ foreach c $::env(DONT_USE_CELLS) { lappend dont_use -dont_use $c }
 
 # the cells as black boxes with pin directions, so that `check` knows their outputs
 read_liberty -lib -overwrite -setattr liberty_cell $lib
-foreach f $::env(VERILOG_FILES) {
-  if {[catch {read_verilog -defer -sv $f} err]} { error "RTL_PARSE $f: $err" }
-}
-if {[catch {hierarchy -check -top $::env(DESIGN_NAME)} err]} { error "RTL_TOP $::env(DESIGN_NAME): $err" }
+# Yosys stops at the first error with its own line (file:line: ERROR: ...), which the driver reports
+foreach f $::env(VERILOG_FILES) { read_verilog -defer -sv $f }
+hierarchy -check -top $::env(DESIGN_NAME)
 synth -top $::env(DESIGN_NAME) -flatten
 opt -purge
 

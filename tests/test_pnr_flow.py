@@ -1,0 +1,118 @@
+"""The synthesized block: the gcd of OpenROAD-flow-scripts on splab130 cells, through Yosys and
+OpenROAD, signed off (Magic and KLayout DRC, LVS, antennas, OpenSTA at tt and ss); with damaged
+twins: a routed net cut, a cell's LEF pins moved, the flops' setup halved in the Liberty; and bad
+input (RTL that does not parse, a missing top, a clock that does not exist)."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pnr_helpers import move_input_pins, remove_routing, scale_setup
+from splab130.cells.build import ensure_built
+from splab130.cli import main as cli
+from splab130.pnr import checks, flow, library, merge, netlist
+from splab130.pnr.library import REPO
+
+LIB = "ours"
+CASES = Path(__file__).parent / "cases" / "flow"
+COUNTER = ["--rtl", str(CASES / "counter.v"), "--top", "counter"]
+# one worker runs the gcd block once for every test that reads it
+pytestmark = pytest.mark.xdist_group("flow_gcd")
+
+
+@pytest.fixture(scope="module")
+def gcd(tmp_path_factory):
+    ensure_built()
+    root = tmp_path_factory.mktemp("flow")
+    rc = flow.main(["--libs", LIB, "--work", str(root), "-j", "2"])
+    row = json.loads((root / LIB / "flow.json").read_text())
+    return root / LIB, rc, row
+
+
+def test_gcd_signs_off_on_our_cells(gcd):
+    work, rc, row = gcd
+    failed = [(r["check"], r["figure"], r["error"], r["details"][:3]) for r in row["results"] if not r["passed"]]
+    assert rc == 0 and not failed, failed
+    assert {r["check"] for r in row["results"]} == {"magic_drc", "klayout_drc", "lvs", "antenna"}
+    _, _, insts = netlist.read_verilog(work / "results" / "6_final.v")
+    cells = {i.cell for i in insts}
+    assert cells and all(c.startswith("splab130__") for c in cells), "no kit cell in the block"
+    assert row["figures"]["flops"] > 0 and row["figures"]["cells"] > row["figures"]["flops"]
+    assert set(row["sta"]) == {"tt", "ss"}
+    for c in ("tt", "ss"):
+        assert row["sta"][c]["power"] > 0 and row["sta"][c]["fmax_mhz"] > 0
+    # the slower corner is slower
+    assert row["sta"]["ss"]["fmax_mhz"] < row["sta"]["tt"]["fmax_mhz"]
+    assert all(s in row["steps"] for s in ["synth", *flow.PNR_STEPS, "lvs", "sta_tt", "sta_ss"])
+
+
+def test_routed_net_cut_fails_lvs(gcd, tmp_path):
+    """Damaged twin: one signal net's routing removed from the DEF, merged again into a GDS."""
+    work, _, _ = gcd
+    res = work / "results"
+    lib = flow.flow_lib(LIB, tmp_path / "lib").base
+    _, _, insts = netlist.read_verilog(res / "6_final.v")
+    supplies = set(netlist.SUPPLY_OF.values())
+    net = next(n for i in insts for p, n in i.pins.items() if n not in supplies and not n.startswith("clk"))
+    text = (res / "6_final.def").read_text()
+    broken = tmp_path / "cut.def"
+    broken.write_text(remove_routing(text, net))
+    assert broken.read_text() != text
+    gds = merge.merge(lib, broken, "gcd", tmp_path / "cut.gds")
+    t = flow.block_settings()["timeout"]
+    r = checks.lvs(gds, "gcd", res / "6_final_schematic.spice", tmp_path / "lvs", t)
+    assert not r.passed and not r.error, r
+
+
+def test_setup_halved_changes_slack(gcd, tmp_path):
+    """Damaged twin: the tt Liberty with every flop's setup tables halved: OpenSTA on the same
+    routed block reports less negative total slack."""
+    work, _, _ = gcd
+    design = flow.load_design("gcd")
+    lib = flow.flow_lib(LIB, tmp_path / "lib")
+    fl = flow.Flow(design, lib, work, 2, flow.Clock("twin"), 120)
+    base = fl.sta("tt")
+    src = lib.corner_libs["tt"][0]
+    text, n = scale_setup(src.read_text(), flow.flops_of(lib), 0.5)
+    assert n > 0, "the Liberty states setup for its flops"
+    damaged = tmp_path / src.name
+    damaged.write_text(text)
+    lib.corner_libs["tt"] = [damaged]
+    after = fl.sta("tt")
+    assert after["wns"] != base["wns"] or after["tns"] != base["tns"]
+    assert after["tns"] >= base["tns"]
+
+
+def test_moved_lef_pins_fail_signoff(tmp_path, monkeypatch):
+    """Damaged twin: the flops' input pins moved one site in the LEF (the GDS is the drawn cell):
+    the router connects where the LEF says, so the merged block fails DRC or LVS."""
+    ensure_built()
+    settings = flow.block_settings()["library"]
+    views = tmp_path / "views"
+    shutil.copytree(library.views_dir(settings), views)
+    lef = next(f for f in (views / "lef").glob("*.lef") if "MACRO" in f.read_text())
+    lib = flow.flow_lib(LIB, tmp_path / "lib")
+    text, n = move_input_pins(lef.read_text(), flow.flops_of(lib), 0.46)
+    assert n > 0
+    lef.write_text(text)
+    monkeypatch.setattr(library, "views_dir", lambda s: views)
+    rc = flow.main(["--libs", LIB, "--work", str(tmp_path / "w"), "-j", "2", *COUNTER,
+                    "--checks", "magic_drc,lvs"])
+    row = json.loads((tmp_path / "w" / LIB / "flow.json").read_text())
+    failed = {r["check"] for r in row["results"] if not r["passed"] and not r["error"]}
+    assert rc == 1 and failed & {"magic_drc", "lvs"}, row["results"]
+
+
+@pytest.mark.parametrize("args, says", [
+    (["--rtl", str(CASES / "broken.v"), "--top", "counter"], "does not parse"),
+    ([*COUNTER[:2], "--top", "no_such_top"], "no_such_top"),
+    ([*COUNTER, "--clock", "no_such_clock"], "no clock port no_such_clock"),
+])
+def test_bad_input_is_one_line(tmp_path, capsys, args, says):
+    ensure_built()
+    rc = cli(["flow", "--libs", LIB, "--work", str(tmp_path), *args])
+    err = capsys.readouterr().err
+    assert rc == 2 and err.count("\n") == 1 and says in err and "Traceback" not in err, err
