@@ -50,7 +50,6 @@ datasheet: venv
 
 # a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md
 block: venv fixtures
-	@$(PY) -m splab130 cells -j $(JOBS) >/dev/null
 	@$(PY) -m splab130 flow --design $(DESIGN) --libs $(BLOCK_LIBS) -j $(JOBS) --report
 
 bench: venv fixtures

@@ -419,6 +419,10 @@ def main(argv: list[str]) -> int:
         design["clock"]["period"] = a.period
     keys = [k for k in a.libs.split(",") if k]
     root = (a.work or REPO / "build" / "flow" / design["name"]).resolve()
+    if "ours" in keys:
+        from ..cells.build import ensure_built
+        print("[flow] our cells: building any that are stale", flush=True)
+        ensure_built(a.jobs)
     rows = [run_row(design, k, root, a.jobs, a.timeout, a.checks.split(","), a.start) for k in keys]
     (root / "rows.json").write_text(json.dumps(rows, indent=1))
     if a.report:
