@@ -1,7 +1,8 @@
 """`make bench`: how long each step takes, printed as a table and kept in reports/bench.md.
 
 Steps: the library build, every check on one cell (alone, then all in parallel), grading each
-lab's reference, and the CI stages as the last `make test` timed them (build/test_stages.json).
+lab's reference, the synthesized block (gcd on our cells and on the kit's, each step's time), and
+the CI stages as the last `make test` timed them (build/test_stages.json).
 """
 from __future__ import annotations
 
@@ -46,6 +47,21 @@ def grade_table(jobs: int) -> list[str]:
             "|---|---:|---:|---:|---|"] + rows + [""]
 
 
+def block_table(jobs: int, design: str) -> list[str]:
+    """Run the block flow on both libraries and tabulate each step's wall time."""
+    from .pnr import flow
+    root = BUILD / "bench" / "flow"
+    rc = flow.main(["--design", design, "--libs", "ours,kit", "-j", str(jobs), "--work", str(root)])
+    rows = json.loads((root / "rows.json").read_text())
+    steps = list(dict.fromkeys(k for r in rows for k in r["steps"]))
+    out = [f"## Block flow ({design}, {jobs} jobs)", "", "| step | " + " | ".join(r["library"] for r in rows) + " |",
+           "|---|" + "---:|" * len(rows)]
+    out += [f"| {s} | " + " | ".join(f"{r['steps'].get(s, 0):.1f}" for r in rows) + " |" for s in steps]
+    out += ["| **total** | " + " | ".join(f"{r['total']:.1f}" for r in rows) + " |", "",
+            f"Sign-off {'passed' if rc == 0 else 'FAILED'} (the checks run side by side: their times overlap).", ""]
+    return out
+
+
 def stages_table() -> list[str]:
     if not STAGES.exists():
         return ["## CI stages", "", "No `make test` timing yet (build/test_stages.json is written by the test run).", ""]
@@ -60,15 +76,18 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="splab130 bench")
     ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
+    ap.add_argument("--design", default="gcd", help="design of the block flow")
     a = ap.parse_args(argv)
-    print(f"[bench] 1/4 library build, {a.jobs} jobs")
+    print(f"[bench] 1/5 library build, {a.jobs} jobs")
     lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores.", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
-    print(f"[bench] 2/4 checks on {a.cell}")
+    print(f"[bench] 2/5 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)
-    print("[bench] 3/4 grading each lab's reference")
+    print("[bench] 3/5 grading each lab's reference")
     lines += grade_table(a.jobs)
-    print("[bench] 4/4 CI stages")
+    print(f"[bench] 4/5 block flow ({a.design}, ours and the kit's)")
+    lines += block_table(a.jobs, a.design)
+    print("[bench] 5/5 CI stages")
     lines += stages_table()
     out = REPO / "reports" / "bench.md"
     out.write_text("\n".join(lines) + "\n")
