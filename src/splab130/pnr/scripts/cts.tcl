@@ -1,15 +1,15 @@
 # 4_1 clock tree with the library's clock buffers, then repair_timing (setup and hold).
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 3_5_place_dp.odb 1_synth.sdc
-clock_tree_synthesis -sink_clustering_enable -repair_clock_nets -buf_list $::env(CTS_BUF_LIST) \
+timed clock_tree_synthesis -sink_clustering_enable -repair_clock_nets -buf_list $::env(CTS_BUF_LIST) \
   -root_buf [lindex $::env(CTS_BUF_LIST) end]
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 set_placement_padding -global -left 1 -right 1
-detailed_placement
+timed detailed_placement
 estimate_parasitics -placement
-repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
-detailed_placement
+timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
+timed detailed_placement
 check_placement -verbose
 report_area_line
 write_step 4_1_cts.odb 4_cts.sdc

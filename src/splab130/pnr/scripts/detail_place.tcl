@@ -2,7 +2,7 @@
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 3_4_place_resized.odb 1_synth.sdc
 set_placement_padding -global -left 1 -right 1
-detailed_placement
+timed detailed_placement
 optimize_mirroring
 check_placement -verbose
 write_step 3_5_place_dp.odb 1_synth.sdc

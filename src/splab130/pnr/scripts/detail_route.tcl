@@ -3,7 +3,7 @@ source $::env(SCRIPTS_DIR)/load.tcl
 load_design 5_1_grt.odb 5_1_grt.sdc
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 read_guides $::env(RESULTS_DIR)/route.guide
-detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -droute_end_iter $::env(DROUTE_END_ITER) -verbose 1
+timed detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -droute_end_iter $::env(DROUTE_END_ITER) -verbose 1
 check_antennas -report_file $::env(REPORTS_DIR)/drt_antennas.log
 report_area_line
 write_step 5_2_route.odb 5_1_grt.sdc

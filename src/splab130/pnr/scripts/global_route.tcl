@@ -3,19 +3,19 @@ source $::env(SCRIPTS_DIR)/load.tcl
 load_design 4_1_cts.odb 4_cts.sdc
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) $::env(ROUTING_LAYER_ADJUSTMENT)
-global_route -congestion_report_file $::env(REPORTS_DIR)/congestion.rpt
+timed global_route -congestion_report_file $::env(REPORTS_DIR)/congestion.rpt
 set_propagated_clock [all_clocks]
 estimate_parasitics -global_routing
-repair_design -verbose
-global_route -start_incremental
-detailed_placement
-global_route -end_incremental
+timed repair_design -verbose
+timed global_route -start_incremental
+timed detailed_placement
+timed global_route -end_incremental
 estimate_parasitics -global_routing
-repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
-global_route -start_incremental
-detailed_placement
-global_route -end_incremental
-repair_antennas $::env(DIODE_CELL) -iterations 5
+timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
+timed global_route -start_incremental
+timed detailed_placement
+timed global_route -end_incremental
+timed repair_antennas $::env(DIODE_CELL) -iterations $::env(ANTENNA_ITERATIONS)
 check_placement -verbose
 check_antennas -report_file $::env(REPORTS_DIR)/grt_antennas.log
 write_guides $::env(RESULTS_DIR)/route.guide

@@ -2,6 +2,14 @@
 # Liberty, then either the synthesized netlist or the previous step's database, and the SDC.
 proc now_ms {} { return [clock milliseconds] }
 
+# run one command and print its wall time: "[time] command seconds" (the log shows where a step's time goes)
+proc timed {args} {
+  set t [now_ms]
+  set r [uplevel 1 $args]
+  puts [format "\[time\] %s %.2f" [lindex $args 0] [expr {([now_ms] - $t) / 1000.0}]]
+  return $r
+}
+
 proc read_libs {} {
   read_lef $::env(TECH_LEF)
   foreach lef $::env(SC_LEF) { read_lef $lef }

@@ -24,7 +24,7 @@ add_pdn_stripe -grid grid -layer $::env(PDN_RAIL_LAYER) -width $::env(PDN_RAIL_W
 add_pdn_stripe -grid grid -layer $::env(PDN_STRAP_LAYER) -width $::env(PDN_STRAP_WIDTH) \
   -pitch $::env(PDN_STRAP_PITCH) -offset $::env(PDN_STRAP_OFFSET)
 add_pdn_connect -grid grid -layers [list $::env(PDN_RAIL_LAYER) $::env(PDN_STRAP_LAYER)]
-pdngen
+timed pdngen
 foreach r $other_rows {
   lassign $r name site origin orient dir count spacing
   odb::dbRow_create $block $name $site {*}$origin $orient $dir $count $spacing

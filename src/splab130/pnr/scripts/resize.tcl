@@ -4,6 +4,6 @@ load_design 3_3_place_gp.odb 1_synth.sdc
 estimate_parasitics -placement
 repair_tie_fanout -separation 5 [lindex $::env(TIELO_CELL_AND_PORT) 0]/[lindex $::env(TIELO_CELL_AND_PORT) 1]
 repair_tie_fanout -separation 5 [lindex $::env(TIEHI_CELL_AND_PORT) 0]/[lindex $::env(TIEHI_CELL_AND_PORT) 1]
-repair_design -verbose
+timed repair_design -verbose
 report_area_line
 write_step 3_4_place_resized.odb 1_synth.sdc
