@@ -46,6 +46,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
 | `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
+| `make block [DESIGN=gcd]` | a design (default the gcd of OpenROAD-flow-scripts) synthesized, placed, routed and signed off on our cells and, through the same scripts, on sky130_fd_sc_hd: `reports/block.md` and a PNG |
 | `make bench` | how long each step takes |
 
 ## What CI checks
@@ -61,6 +62,7 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
+| synthesized block (`test_pnr_flow.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt and ss; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack; RTL that does not parse, a missing top and a missing clock give one line |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
 
@@ -73,12 +75,31 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 | `src/splab130/verify/` | DRC, LVS, extraction, simulation, yield, template and kit-XOR checks |
 | `src/splab130/characterize/` | LEF, Liberty, Verilog views and the datasheet |
 | `src/splab130/grade/` | the grader |
-| `src/splab130/pnr/` | the OpenROAD block that uses every cell |
+| `src/splab130/pnr/` | the OpenROAD block that uses every cell; the synthesized block flow (`flow.py`, `scripts/`, `designs/`) |
 | `labs/labN/` | handouts and criteria |
 | `views/` | committed LEF and Liberty |
 | `reports/` | short Markdown reports and pictures |
 | `tests/` | tests; `tests/cases/` holds inputs the project generates, `tests/fixtures/` files taken from elsewhere |
 | `docs/interfaces.md` | the data formats the concerns share |
+
+## The synthesized block (`make block`)
+
+`python -m splab130 flow --design gcd --libs ours,kit [--report]` reads the RTL where it lies
+(`$FLOW_HOME/designs/src/gcd`), and runs one script a step, named and ordered as
+OpenROAD-flow-scripts' (`src/splab130/pnr/scripts/`: synth, floorplan, tapcell, pdn, global_place,
+resize, detail_place, cts, global_route, detail_route, fillcell, final_report), each in its own
+Yosys or OpenROAD process with its settings in the environment, as ORFS passes them. Results go to
+`build/flow/<design>/<library>/{results,logs,reports}` under ORFS's file names.
+Sign-off on the merged GDS: Magic full DRC, the kit's KLayout deck, netgen LVS of Magic's
+hierarchical extraction (via cells flattened, no parasitics: seconds, not minutes) against the
+routed netlist, OpenROAD's check_antennas, and OpenSTA on OpenRCX parasitics at tt and ss.
+
+Direct scripts, not ORFS's Makefile, because: ORFS's `make lvs` fails as installed and its DRC
+is not the project's sign-off; its synthesis maps through the platform's adder, latch and
+clock-gate files, which name kit cells; and a library enters ORFS only as a platform folder plus
+ADDITIONAL_* variables, with the kit's cells still loaded. The same Tcl runs for both libraries:
+only the environment (LEF, Liberty, tap, fill, tie, diode, clock buffers: `pnr/flow.toml`) differs.
+`--from STEP` resumes a run at a step; `--rtl/--top/--clock/--period` override the design's TOML.
 
 ## Packages
 
