@@ -179,6 +179,7 @@ class Flow:
             "TECH_LEF": str(lib.base.tech_lef), "SC_LEF": " ".join(map(str, lib.base.cell_lefs)),
             "LIB_FILES": " ".join(map(str, lib.corner_libs["tt"])),
             "SYNTH_LIB": str(lib.corner_libs["tt"][0]),
+            "SYNTH_MAP_FLOPS": "1" if flops_of(lib) else "0",
             "VERILOG_FILES": " ".join(str(env_dir("FLOW_HOME") / f) for f in d["rtl"]),
             "SDC_FILE": str(self.results / "1_synth.sdc"),
             "ABC_CLOCK_PERIOD_IN_PS": str(int(d["clock"]["period"] * 1000)),
@@ -220,6 +221,10 @@ class Flow:
         if not out.is_file():
             raise ToolError(f"yosys wrote no netlist (log {log})")
         used = {i.cell for i in netlist.read_verilog(out)[2]}
+        generic = sorted(c for c in used if c.startswith("$"))
+        if generic:
+            raise InputError(f"{self.lib.label} has no cell for {', '.join(generic[:3])} "
+                             f"({'no flip-flop in its Liberty' if any('DFF' in c or 'LATCH' in c for c in generic) else 'unmapped'})")
         foreign = sorted(used - self.lib.cells)
         if foreign:
             raise ToolError(f"synthesis used cells outside {self.lib.label}: {', '.join(foreign[:5])}")

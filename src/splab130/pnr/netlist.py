@@ -153,7 +153,7 @@ def read_verilog(path: Path) -> tuple[str, list[str], list[Instance]]:
                     i = j + 1
                 else:
                     i += 1
-            insts.append(Instance(_net(st[1]), st[0], pins))
+            insts.append(Instance(_net(st[1]), _net(st[0]), pins))
     ports = [b for p in order for b in widths.get(p, [p])]
     for i in insts:
         i.pins = {p: aliases.get(n, n) for p, n in i.pins.items()}

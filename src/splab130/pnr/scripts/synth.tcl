@@ -14,8 +14,9 @@ hierarchy -check -top $::env(DESIGN_NAME)
 synth -top $::env(DESIGN_NAME) -flatten
 opt -purge
 
-# flip-flops: only the Liberty's; a library without one stops here with Yosys's own message
-dfflibmap -liberty $lib {*}$dont_use
+# flip-flops: only the Liberty's (a library without any skips the mapping; the driver then names
+# the flops that were left unmapped)
+if {$::env(SYNTH_MAP_FLOPS)} { dfflibmap -liberty $lib {*}$dont_use }
 opt
 # logic: abc against the Liberty, delay target the clock period
 abc -D $::env(ABC_CLOCK_PERIOD_IN_PS) -liberty $lib {*}$dont_use
