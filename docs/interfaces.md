@@ -49,3 +49,18 @@ nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row
 Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor.
 `verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
 `verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
+
+## Block flow: `build/flow/<design>/<library>/` (written by `python -m splab130 flow`)
+Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 2_1_floorplan.odb ...
+5_3_fillcell.odb, 6_final.{odb,def,v,spef,sdc,gds}, 6_final_schematic.spice), `logs/` (one per step,
+`[time] command seconds` lines for the heavy commands), `reports/`. `flow.json` is one row:
+```json
+{"library": "splab130", "key": "ours", "design": "gcd", "period": 1.1,
+ "figures": {"cells": 0, "flops": 0, "diodes": 0, "design_area": 0.0, "utilization": 0.0, "core_area": 0.0},
+ "sta": {"tt": {"wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0}, "ss": {}},
+ "steps": {"synth": 0.0, "floorplan": 0.0}, "total": 0.0, "results": [CheckResult.to_dict()], "gds": "..."}
+```
+Times in ns, power in W, areas in um². `build/flow/<design>/rows.json` holds the rows of one run
+(what `reports/block.md` is written from). A design is `src/splab130/pnr/designs/<name>.toml`
+(RTL under `$FLOW_HOME`, top, clock port, period, IO delay, utilisation, density); a library's
+roles (tie, diode, clock buffers, buffer, dont_use) are in `src/splab130/pnr/flow.toml`.
