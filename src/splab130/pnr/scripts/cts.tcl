@@ -5,7 +5,6 @@ timed clock_tree_synthesis -sink_clustering_enable -repair_clock_nets -buf_list 
   -root_buf [lindex $::env(CTS_BUF_LIST) end]
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
-set_placement_padding -global -left 1 -right 1
 timed detailed_placement
 estimate_parasitics -placement
 timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)

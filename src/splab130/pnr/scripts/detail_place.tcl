@@ -1,7 +1,6 @@
 # 3_5 detailed placement.
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 3_4_place_resized.odb 1_synth.sdc
-set_placement_padding -global -left 1 -right 1
 timed detailed_placement
 optimize_mirroring
 check_placement -verbose
