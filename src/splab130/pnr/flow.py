@@ -123,7 +123,7 @@ def flow_lib(key: str, work: Path) -> FlowLib:
     present([cfg["tie"][0]], have, "tie cell", cfg["label"])
     present([cfg["diode"]], have, "antenna diode", cfg["label"])
     return FlowLib(key, cfg["label"], base, corner_libs, cfg["tie"], cfg["diode"],
-                   present(cfg["clock_buffers"], have, "clock buffer", cfg["label"]),
+                   present(cfg["clock_buffers"], have, "clock buffer", cfg["label"])[:1],
                    buffer_of(cfg["min_buf"], have, cfg["label"]), list(cfg["dont_use"]), have)
 
 
