@@ -10,6 +10,7 @@ pfet strips on the top of the pfet band (pdiff_hi), inputs are poly contacts in 
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 
 from .frame import Draw, Geometry, box, fill_frame, logic_frame, snap, snap_up, tap_frame
@@ -390,9 +391,17 @@ def buffer(data) -> CellPlan:
     wn, wp = _w(data, "nfet"), _w(data, "pfet")
     if abs(wn - _w(data, "nfet_out")) > 1e-6 or abs(wp - _w(data, "pfet_out")) > 1e-6:
         raise ValueError(f"{plan.name}: input and output devices share one strip per type and need one width")
-    fi, fo = _fingers(data, "nfet"), _fingers(data, "nfet_out")
-    if fi not in (1, 2) or fi != _fingers(data, "pfet") or fo != _fingers(data, "pfet_out"):
-        raise ValueError(f"{plan.name}: buffer draws one or two input fingers, the same for both devices")
+    # input fingers: fi pfets; nfi nfets, one fewer where the pfet/nfet ratio of the input stage
+    # is raised (clkbuf_4: the first pfet finger's gate then stops in the band, over no nfet)
+    fi, nfi, fo = _fingers(data, "pfet"), _fingers(data, "nfet"), _fingers(data, "pfet_out")
+    if (nfi, fi) not in ((1, 1), (2, 2), (1, 2)):
+        raise ValueError(f"{plan.name}: buffer draws 1 or 2 input pfet fingers with as many nfets or one")
+    # output fingers: fo pfets; as many nfets or one fewer (the last finger a pfet alone, its gate
+    # starting at the bar in the band), which lowers the output stage's pull-down / pull-up ratio
+    lone_out = _fingers(data, "nfet_out") == fo - 1
+    if _fingers(data, "nfet_out") not in (fo, fo - 1) or (lone_out and fo % 2):
+        raise ValueError(f"{plan.name}: buffer draws as many output nfets as pfets or one fewer (even count)")
+    lone_p = nfi < fi
     n0, n1, p0, p1 = _bands(g, plan.name, wn, wp)
     c0 = snap(max(g.diff_edge + R.licon_in_diff_1dir + m, g.npc_edge))
     cols = [snap(c0 + 2 * k * g.cg) for k in range(fi + fo + 1)]
@@ -408,8 +417,9 @@ def buffer(data) -> CellPlan:
     if right > plan.width - g.diff_edge + 1e-6:
         raise ValueError(f"{plan.name}: strips do not fit {round(plan.width / g.site)} sites")
     left = R.licon_in_diff_1dir if fi == 1 else R.licon_in_diff
-    for y0, y1 in ((n0, n1), (p0, p1)):
-        d.strip(cols[0] - m - left, right, y0, y1)
+    right_n = cols[-2] + m + R.licon_in_diff_1dir if lone_out else right
+    d.strip(cols[1] - m - R.licon_in_diff_1dir if lone_p else cols[0] - m - left, right_n, n0, n1)
+    d.strip(cols[0] - m - left, right, p0, p1)
     ya = g.contact_y
     gin = [cols[k] + g.cg for k in range(fi)]
     gout = [cols[fi + k] + g.cg for k in range(fo)]
@@ -421,10 +431,16 @@ def buffer(data) -> CellPlan:
     for k, xg in enumerate(gin):
         # fi == 1: n1 | A | rail; fi == 2: rail | A | n1 | A | rail
         s, dr = ("n1", "VGND") if fi == 1 else (("VGND", "n1") if k == 0 else ("n1", "VGND"))
+        if lone_p and k == 0:       # a pfet finger alone: its gate starts at the bar in the band
+            d.gate(f"P{k}", "pfet", xg, p0, p1, "n1", "A", "VPWR", cap_lo=ya - m)
+            continue
         d.gate(f"N{k}", "nfet", xg, n0, n1, dr, "A", s)
         d.gate(f"P{k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "A", s.replace("VGND", "VPWR"), cap_lo=n1)
     for k, xg in enumerate(gout):
         s, dr = ("VGND", "X") if k % 2 == 0 else ("X", "VGND")
+        if lone_out and k == fo - 1:
+            d.gate(f"P{fi + k}", "pfet", xg, p0, p1, "VPWR", "n1", "X", cap_lo=ya - m)
+            continue
         d.gate(f"N{fi + k}", "nfet", xg, n0, n1, dr, "n1", s)
         d.gate(f"P{fi + k}", "pfet", xg, p0, p1, dr.replace("VGND", "VPWR"), "n1", s.replace("VGND", "VPWR"), cap_lo=n1)
     row = _band_row(d, g, out_x[0], out_x[-1]) if len(out_x) > 1 else None
@@ -432,14 +448,24 @@ def buffer(data) -> CellPlan:
         nn = d.sd_contact(c0, n0, n1, g.li_lo, ali.y0 - ls, li_wide=True)   # two cuts under A
         np_ = d.sd_contact(c0, p0, p1, ali.y1 + ls, g.li_hi)
     else:
-        _rail_column(d, g, cols[0], n0, n1, p0, p1, ali, outer=True)
+        if lone_p:
+            d.sd_contact(cols[0], p0, p1, ali.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half),
+                         outer=True, li_wide=True)
+        else:
+            _rail_column(d, g, cols[0], n0, n1, p0, p1, ali, outer=True)
         nn = d.sd_contact(cols[1], n0, n1, g.li_lo, None)
         np_ = d.sd_contact(cols[1], p0, p1, None, g.li_hi)
         d.li_col(cols[1], nn.y0, np_.y1)
+        # n1 crosses the band in li1: its nfet-side cut for the met1 C sits as low as the VGND rail
+        # lets it, so the bar stays clear of a router pad on X's li1 row in the band
+        nn = dataclasses.replace(nn, y1=snap(g.rail_half + g.met1_space + R.met1_over_mcon + R.mcon_size))
     for k in range(fi, len(cols)):
         x = cols[k]
         if x in out_x:
             y = _out_column(d, g, x, n0, n1, p0, p1)
+        elif k == len(cols) - 1 and lone_out:
+            d.sd_contact(x, p0, p1, bli.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half),
+                         outer=True, li_wide=True)
         elif k == len(cols) - 1:
             _rail_column(d, g, x, n0, n1, p0, p1, bli, outer=True)
         else:
