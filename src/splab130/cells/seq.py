@@ -29,10 +29,11 @@ contact or beside the outermost column.
 """
 from __future__ import annotations
 
+import dataclasses
 from dataclasses import dataclass
 
 from .frame import Draw, Geometry, double_frame, logic_frame, row_plan, snap, stack_rows
-from .plan import Box, CellPlan, plan_by_name
+from .plan import Box, CellPlan, Pin, plan_by_name
 from .tgfa import Cols, Rows, _select, columns, inverter, pass_pair, rows
 
 # sites per cell: more than the kit neighbour where the cell needs it (stated as max_sites in its
@@ -48,6 +49,7 @@ class Block:
     bars: tuple     # A0, mx, A1 bars
     rli: Box        # li1 of sb's right contact (high row)
     right0: float   # where the next strip's keep-out may start
+    s_pin: Box      # S's contact stretched down (clear of the VGND stub) for router access
 
 
 def _wire(d: Draw, y: float, xs: list[float]) -> None:
@@ -65,12 +67,12 @@ def block(d: Draw, g: Geometry, r: Rows, x0: float, S: str, sb: str, A0: str, A1
     sb_hop: sb's right contact joins sb's bar in met1 on the high row (else the caller joins them)."""
     R = g.R
     c = columns(g, x0)
-    sli, sb_bar, _, _ = _select(d, g, r, c, S, sb)
+    sli, sb_bar, _, nstub = _select(d, g, r, c, S, sb)
     *bars, rli = pass_pair(d, g, r, c, S, sb, A0, A1, mx, rpad=True, cross=False)
     if sb_hop:
         _wire(d, r.yh, [c.s1, rli.cx])
     right0 = snap(c.xr + R.licon_size / 2 + R.polycont_to_pdiff)
-    return Block(c, sli, sb_bar, tuple(bars), rli, right0)
+    return Block(c, sli, sb_bar, tuple(bars), rli, right0, _pin_down(d, g, x0, sli, nstub.y1))
 
 
 @dataclass
@@ -114,6 +116,19 @@ def nand(d: Draw, g: Geometry, r: Rows, x0: float, y_a: float, y_b: float, A: st
     return Nand(ali, bli, c2, snap(xr + m + R.polycont_to_pdiff))
 
 
+def out_rows(g: Geometry, r: Rows, data) -> Rows:
+    """The output inverter's rows: nfet_out / pfet_out, its input contact on ym (the widths are
+    chosen so the contact keeps polycont_to_diff and polycont_to_pdiff there)."""
+    import dataclasses
+    R, m = g.R, g.R.licon_size / 2
+    n1 = snap(r.n0 + float(data.devices["nfet_out"]["w"]))
+    p0 = snap(r.p1 - float(data.devices["pfet_out"]["w"]))
+    if n1 > r.ym - m - R.polycont_to_diff + 1e-6 or p0 < r.ym + m + R.polycont_to_pdiff - 1e-6 \
+            or n1 > g.ndiff_hi + 1e-6 or p0 < g.pdiff_lo - 1e-6:
+        raise ValueError(f"{data.name}: output devices too wide for an input contact on ym")
+    return dataclasses.replace(r, n1=n1, p0=p0)
+
+
 def _after(g: Geometry, bar: Box) -> float:
     """The x0 of the next strip right of an inverter whose output bar is bar."""
     R = g.R
@@ -122,7 +137,7 @@ def _after(g: Geometry, bar: Box) -> float:
 
 def _pin_down(d: Draw, g: Geometry, x0: float, sli: Box, nstub_top: float) -> Box:
     """An input contact's li1 stretched down (clear of the supply stub below) for router access."""
-    return d.li(snap(x0 + g.li_edge), snap(nstub_top + g.R.li_space), sli.x1, sli.y1)
+    return d.li(sli.x0, snap(nstub_top + g.R.li_space), sli.x1, sli.y1)
 
 
 def _new(data) -> tuple[CellPlan, Geometry, Draw, Rows]:
@@ -143,25 +158,25 @@ def _strip_end(g: Geometry, bar: Box) -> float:
     return snap(bar.cx + R.licon_size / 2 + R.licon_in_diff_1dir)
 
 
-def dlxtp_1(data) -> CellPlan:
+def dlxtp_1(data, fault: str | None = None) -> CellPlan:
     plan, g, d, r = _new(data)
     b = block(d, g, r, 0.0, "GATE", "gn", "Q", "D", "n1")
     q_bar, n1_bar, d_bar = b.bars
-    li1, nb_bar = inverter(d, g, r, b.right0, r.ym, "n1", "nb")
-    li2, out_bar = inverter(d, g, r, _after(g, nb_bar), r.yl, "nb", "Q")
+    li1, nb_bar = inverter(d, g, r, b.right0, r.yl, "n1", "nb")
+    li2, out_bar = inverter(d, g, out_rows(g, r, data), _after(g, nb_bar), r.ym, "nb", "Q")
     _fits(plan, g, _strip_end(g, out_bar))
-    d.pin("GATE", b.sli, "input")
+    d.pin("GATE", b.s_pin, "input")
     d.pin("D", d_bar, "input")
     d.pin("Q", out_bar, "output")
-    _wire(d, r.ym, [n1_bar.cx, li1.cx])                # n1 to the storage inverter
-    _wire(d, r.yl, [nb_bar.cx, li2.cx])                # nb to the output inverter
+    _wire(d, r.yl, [n1_bar.cx, li1.cx])                # n1 to the storage inverter
+    _wire(d, r.ym, [nb_bar.cx, li2.cx])                # nb to the output inverter
     _wire(d, r.y_lo, [q_bar.cx, out_bar.cx])           # Q back to the feedback gate
     return plan
 
 
-def dfxtp_1(data) -> CellPlan:
+def dfxtp_1(data, fault: str | None = None) -> CellPlan:
     plan, g, d, r = _new(data)
-    m = _master_slave(plan, g, d, r, 0.0, "D")
+    m = _master_slave(plan, g, d, r, data, 0.0, "D", fault)
     d.pin("D", m["din_bar"], "input")
     return plan
 
@@ -205,7 +220,7 @@ def _next_col(g: Geometry, x: float) -> float:
     return snap(x + g.R.li_width + g.R.li_space)
 
 
-def dfrtp_1(data) -> CellPlan:
+def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     """Double height: the master (block CLK -> ckb, NAND m1, RESET_B -> m2, inverter m2 -> m3) in
     the bottom row, the slave (block ckb -> ckd, inverter s1 -> Q, NAND Q, RESET_B -> s3) in the
     top row; ckb, m2 and RESET_B cross the middle rail in li1 columns."""
@@ -216,27 +231,29 @@ def dfrtp_1(data) -> CellPlan:
     # ---- bottom row: master
     b1 = block(db, g, r, x0, "CLK", "ckb", "D", "m3", "m1", sb_hop=False)
     d_bar, m1_bar, m3_bar = b1.bars
-    n1 = nand(db, g, r, b1.right0, r.yh, r.yl, "m1", "RESET_B", "m2")
+    # the master's NAND has wide pfets (both its contacts on ym): RESET_B = 0 in the second phase
+    # reaches Q through m2, TG3 and s1, so its pull-up sets the reset-to-Q delay
+    n1 = nand(db, g, dataclasses.replace(r, p0=snap(r.p1 - float(data.devices["pfet_nand"]["w"]))),
+              b1.right0, r.ym, r.ym, "m1", "RESET_B", "m2")
     li2, m3o_bar = inverter(db, g, r, n1.right0, r.yl, "m2", "m3")
     xm = _right_col(plan, g, _next_col(g, m3o_bar.cx))    # m2 crossing
     xr_ = snap(xm - R.li_width - R.li_space)    # RESET_B crossing, beside it (no rail piece between)
-    db.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
-    _wire(db, r.ym, [xc, b1.c.s1, b1.rli.cx])                # ckb to its crossing
-    _cross(db, xc, r.ym)
-    _wire(db, r.yh, [m1_bar.cx, n1.a_li.cx])                  # m1
+    db.li_col(b1.rli.cx, b1.rli.y0, snap(r.yt + hm))
+    _wire(db, r.yt, [xc, b1.c.s1, b1.rli.cx])                # ckb to its crossing
+    _cross(db, xc, r.yt)
+    _wire(db, r.ym, [m1_bar.cx, n1.a_li.cx])                  # m1
     _wire(db, r.y_lo, [m3_bar.cx, m3o_bar.cx])                # m3
     _wire(db, r.yl, [n1.out_x, li2.cx, xm])                   # m2 to the inverter and its crossing
     _cross(db, xm, r.yl)
     rb = db.li_col(n1.b_li.cx, n1.b_li.y0, snap(r.yt + hm))  # RESET_B up to the top met1 row
     _wire(db, r.yt, [n1.b_li.cx, xr_])
     _cross(db, xr_, r.yt)
-    db.pin("CLK", b1.sli, "input")
+    db.pin("CLK", b1.s_pin, "input")
     db.pin("D", d_bar, "input")
     db.pin("RESET_B", rb, "input")
     # ---- top row: slave
-    b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
-    m2_bar, s1_bar, s3_bar = b2.bars
-    li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
+    b2, (m2_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
+    li3, q_bar = inverter(dt, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     n2 = nand(dt, g, r, _after(g, q_bar), r.yl, r.yl, "Q", "RESET_B", "s3")
     if n2.b_li.x1 + R.li_space > xr_ - R.li_width / 2 + 1e-6:
         raise ValueError(f"{plan.name}: the slave's NAND runs into the RESET_B crossing")
@@ -246,8 +263,11 @@ def dfrtp_1(data) -> CellPlan:
     _wire(dt, r.ym, [s1_bar.cx, li3.cx])                      # s1
     _wire(dt, r.yl, [q_bar.cx, n2.a_li.cx])                   # Q
     _wire(dt, r.y_lo, [s3_bar.cx, n2.out_x])                  # s3
-    dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
-    _wire(dt, r.yh, [n2.b_li.cx, xr_])                        # RESET_B from its crossing
+    if fault == "reset_misses_slave":       # the slave's NAND input on VPWR: RESET_B stops at the master
+        dt.li_col(n2.b_li.cx, n2.b_li.y0, top.height)
+    else:
+        dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
+        _wire(dt, r.yh, [n2.b_li.cx, xr_])                    # RESET_B from its crossing
     _cross(dt, xr_, r.yh)
     _wire(dt, r.yt, [m2_bar.cx, xm])                          # m2 from its crossing
     _cross(dt, xm, r.yt)
@@ -257,7 +277,7 @@ def dfrtp_1(data) -> CellPlan:
     return plan
 
 
-def edfxtp_1(data) -> CellPlan:
+def edfxtp_1(data, fault: str | None = None) -> CellPlan:
     """Double height: the enable mux (block DE -> deb: Q -> dm while DE = 0, D -> dm while DE = 1),
     the master (block CLK -> ckb, inverters m1 -> m2 -> m3) in the bottom row; the slave (block
     ckb -> ckd, inverters s1 -> Q -> s3) in the top row. ckb crosses the middle rail at the left
@@ -285,13 +305,12 @@ def edfxtp_1(data) -> CellPlan:
     _cross(db, xm, r.yl)
     _wire(db, r.yt, [q_in.cx, xq])                            # Q from its crossing to the mux
     _cross(db, xq, r.yt)
-    db.pin("DE", b0.sli, "input")
+    db.pin("DE", b0.s_pin, "input")
     db.pin("D", d_bar, "input")
-    db.pin("CLK", b1.sli, "input")
+    db.pin("CLK", b1.s_pin, "input")
     # ---- top row: slave
-    b2 = block(dt, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
-    m2s_bar, s1_bar, s3_bar = b2.bars
-    li3, q_bar = inverter(dt, g, r, b2.right0, r.ym, "s1", "Q")
+    b2, (m2s_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
+    li3, q_bar = inverter(dt, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     li4, s3o_bar = inverter(dt, g, r, _after(g, q_bar), r.yl, "Q", "s3")
     if s3o_bar.x1 + R.li_space > xq - R.li_width / 2 + 1e-6:
         raise ValueError(f"{plan.name}: the slave's inverters run into the Q crossing")
@@ -310,59 +329,61 @@ def edfxtp_1(data) -> CellPlan:
     return plan
 
 
-def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, x0: float, din: str,
-                  reset: str | None = None) -> dict:
-    """The flip-flop from x0: master block, its two stages, slave block, output inverter and the
-    slave's feedback stage. din: the master's input net (a pin, or the enable mux's node).
-    reset: the master's m1 -> m2 stage and the slave's feedback stage are NANDs with this
-    active-low input (joined in met1 on the top row, the pin on the first NAND's contact)."""
+def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float, din: str,
+                  fault: str | None) -> dict:
+    """The single-row flip-flop from x0: master block, its two inverters, slave block, output
+    and feedback inverters. din: the master's input net (a pin, or the enable mux's node)."""
     R = g.R
     hm = R.mcon_size / 2
     b1 = block(d, g, r, x0, "CLK", "ckb", din, "m3", "m1", sb_hop=False)
     d_bar, m1_bar, m3_bar = b1.bars
-    if reset:
-        n1 = nand(d, g, r, b1.right0, r.yh, r.yl, "m1", reset, "m2")
-        li1, m2_x, x = n1.a_li, n1.out_x, n1.right0
-    else:
-        li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
-        m2_x, x = m2_bar.cx, _after(g, m2_bar)
-    li2, m3o_bar = inverter(d, g, r, x, r.yl, "m2", "m3")
-    b2 = block(d, g, r, _after(g, m3o_bar), "ckb", "ckd", "m2", "s3", "s1")
-    m2s_bar, s1_bar, s3_bar = b2.bars
-    li3, q_bar = inverter(d, g, r, b2.right0, r.ym, "s1", "Q")
-    if reset:
-        n2 = nand(d, g, r, _after(g, q_bar), r.yl, r.yl, "Q", reset, "s3")
-        li4, s3_x, end = n2.a_li, n2.out_x, snap(n2.out_x + R.licon_size / 2 + R.licon_in_diff_1dir)
-        # RESET_B: each NAND's B contact up to the top row, joined there
-        for b in (n1.b_li, n2.b_li):
-            d.li_col(b.cx, b.y0, snap(r.yt + hm))
-        _wire(d, r.yt, [n1.b_li.cx, n2.b_li.cx])
-        d.pin(reset, Box(n1.b_li.x0, n1.b_li.y0, n1.b_li.x1, snap(r.yt + hm)), "input")
-        if n2.b_li.cx + g.npc_edge > plan.width + 1e-6:
-            raise ValueError(f"{plan.name}: the last NAND's B contact is too close to the right side")
-    else:
-        li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
-        s3_x, end = s3o_bar.cx, _strip_end(g, s3o_bar)
-    _fits(plan, g, end)
+    li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
+    li2, m3o_bar = inverter(d, g, r, _after(g, m2_bar), r.yl, "m2", "m3")
+    b2, (m2s_bar, s1_bar, s3_bar) = slave(d, g, r, _after(g, m3o_bar), fault)
+    li3, q_bar = inverter(d, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
+    li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
+    _fits(plan, g, _strip_end(g, s3o_bar))
     # ckb: the master's sb bar, its right contact (li1 down to ym) and the slave's select input
     # (li1 down to ym): one met1 row at ym
     d.li_col(b1.rli.cx, snap(r.ym - hm), b1.rli.y1)
     d.li_col(b2.sli.cx, snap(r.ym - hm), b2.sli.y1)
     _wire(d, r.ym, [b1.c.s1, b1.rli.cx, b2.sli.cx])
-    _wire(d, r.yh, [m1_bar.cx, li1.cx])                # m1 to the master's m1 -> m2 stage
+    _wire(d, r.yh, [m1_bar.cx, li1.cx])                # m1 to the master inverter
     _wire(d, r.y_lo, [m3_bar.cx, m3o_bar.cx])          # m3 back to the master's feedback gate
-    _wire(d, r.yl, [m2_x, li2.cx, m2s_bar.cx])         # m2 to the feedback inverter and the slave
+    _wire(d, r.yl, [m2_bar.cx, li2.cx, m2s_bar.cx])    # m2 to the feedback inverter and the slave
     _wire(d, r.ym, [s1_bar.cx, li3.cx])                # s1 to the output inverter
-    _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback stage
-    _wire(d, r.y_lo, [s3_bar.cx, s3_x])                # s3 back to the slave's feedback gate
+    _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback inverter
+    _wire(d, r.y_lo, [s3_bar.cx, s3o_bar.cx])          # s3 back to the slave's feedback gate
     d.pin("Q", q_bar, "output")
-    d.pin("CLK", b1.sli, "input")
+    d.pin("CLK", b1.s_pin, "input")
     return {"din_bar": d_bar, "q_bar": q_bar}
 
 
+def slave(d: Draw, g: Geometry, r: Rows, x0: float, fault: str | None) -> tuple[Block, tuple[Box, Box, Box]]:
+    """The slave's block at x0 (ckb -> ckd; m2 -> s1 while CLK = 1, s3 -> s1 while CLK = 0) and
+    the bars m2, s1, s3 (s3 labelled on li1). Fault "slave_phase_swapped": m2 and s3 trade
+    gates, so the slave is transparent while CLK = 0, on the master's phase."""
+    if fault == "slave_phase_swapped":
+        b = block(d, g, r, x0, "ckb", "ckd", "s3", "m2", "s1")
+        s3_bar, s1_bar, m2_bar = b.bars
+    else:
+        b = block(d, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
+        m2_bar, s1_bar, s3_bar = b.bars
+    d.plan.pins.append(Pin("s3", "li1", s3_bar, "internal", "internal"))
+    return b, (m2_bar, s1_bar, s3_bar)
+
+
 CELLS = {"dlxtp_1": dlxtp_1, "dfxtp_1": dfxtp_1, "dfrtp_1": dfrtp_1, "edfxtp_1": edfxtp_1}
+# Circuit faults a cell can be drawn with (grade/mutants.py "redraw": the seed mutants of lab 12),
+# and the cells that have each
+FAULTS = {"slave_phase_swapped": ("dfxtp_1", "dfrtp_1", "edfxtp_1"), "reset_misses_slave": ("dfrtp_1",)}
 
 
-def plan(data) -> CellPlan:
-    """The drawing plan of one seq-family cell (data: a library CellData)."""
-    return plan_by_name(CELLS, "seq", data)
+def plan(data, fault: str | None = None) -> CellPlan:
+    """The drawing plan of one seq-family cell (data: a library CellData), with a fault if named."""
+    if fault is None:
+        return plan_by_name(CELLS, "seq", data)
+    if data.short not in FAULTS.get(fault, ()):
+        raise ValueError(f"seq family: no fault {fault!r} for {data.short}; known: "
+                         + ", ".join(f"{f} ({', '.join(c)})" for f, c in FAULTS.items()))
+    return CELLS[data.short](data, fault)
