@@ -56,3 +56,37 @@ def test_cell_without_schematic_is_input_error(tmp_path):
     cdl.write_text(CDL.split(".SUBCKT lib__conb_1")[0])
     with pytest.raises(InputError, match="lib__conb_1"):
         verilog_to_spice(v, [cdl])
+
+
+ROUTED = r"""module top (clk, \d[1] , d, q);
+  input clk;
+  input [1:0] d;
+  output q;
+  wire \a.b[0] ;
+  wire q_int;
+  lib__nand2_1 _1_ (.A(d[1]), .B(\a.b[0] ), .Y(q_int));
+  lib__inv_1 \u.x  (.A(d[0]), .Y(\a.b[0] ));
+  assign q = q_int;
+endmodule
+"""
+
+
+def test_reads_what_yosys_and_openroad_write(tmp_path):
+    """Bus ports expand to bits (msb first), escaped names lose the backslash, and an assign
+    between two nets makes them one net (OpenROAD names a port's net apart from the port)."""
+    v = tmp_path / "r.v"
+    v.write_text(ROUTED.replace(r"\d[1] , ", ""))
+    top, ports, insts = read_verilog(v)
+    assert top == "top" and ports == ["clk", "d[1]", "d[0]", "q"]
+    assert [(i.name, i.cell) for i in insts] == [("_1_", "lib__nand2_1"), ("u.x", "lib__inv_1")]
+    assert insts[0].pins == {"A": "d[1]", "B": "a.b[0]", "Y": "q"}
+    assert insts[1].pins == {"A": "d[0]", "Y": "a.b[0]"}
+
+
+@pytest.mark.parametrize("damage", ["assign q = 1'b0;", "lib__inv_1 _9_ (.A(1'b1), .Y(q_int));"])
+def test_constants_have_no_cell(tmp_path, damage):
+    """Damaged twin: a constant, assigned or on a pin, stands for nothing in the layout."""
+    v = tmp_path / "r.v"
+    v.write_text(ROUTED.replace(r"\d[1] , ", "").replace("  assign q = q_int;", "  " + damage))
+    with pytest.raises(InputError, match="constant|assign"):
+        read_verilog(v)
