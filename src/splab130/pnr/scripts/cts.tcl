@@ -7,7 +7,7 @@ set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 timed detailed_placement
 estimate_parasitics -placement
-timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
+repair_timing_helper
 timed detailed_placement
 check_placement -verbose
 report_area_line

@@ -11,7 +11,7 @@ timed global_route -start_incremental
 timed detailed_placement
 timed global_route -end_incremental
 estimate_parasitics -global_routing
-timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
+repair_timing_helper
 timed global_route -start_incremental
 timed detailed_placement
 timed global_route -end_incremental
