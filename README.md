@@ -124,6 +124,11 @@ clock-gate files, which name kit cells; and a library enters ORFS only as a plat
 ADDITIONAL_* variables, with the kit's cells still loaded. The same Tcl runs for both libraries:
 only the environment (LEF, Liberty, tap, fill, tie, diode, clock buffers: `pnr/flow.toml`) differs.
 `--from STEP` resumes a run at a step; `--rtl/--top/--clock/--period` override the design's TOML.
+Where the scripts part from ORFS's, both libraries take the same path: global placement is not
+timing driven (its rebuffering crashed OpenROAD 26Q2 on our library), repair_timing falls back to
+a pass without buffer insertion when the resizer stops on RSZ-0501 (the log says
+`REPAIR_TIMING_FALLBACK`), a tap closes each row end, the clock tree is of one clkbuf_4, and every
+step but detailed routing runs on one thread (on a busy machine threads mostly wait on each other).
 
 ## Packages
 
