@@ -5,6 +5,7 @@ input (RTL that does not parse, a missing top, a clock that does not exist)."""
 from __future__ import annotations
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -54,10 +55,11 @@ def test_routed_net_cut_fails_lvs(gcd, tmp_path):
     work, _, _ = gcd
     res = work / "results"
     lib = flow.flow_lib(LIB, tmp_path / "lib").base
-    _, _, insts = netlist.read_verilog(res / "6_final.v")
-    supplies = set(netlist.SUPPLY_OF.values())
-    net = next(n for i in insts for p, n in i.pins.items() if n not in supplies and not n.startswith("clk"))
     text = (res / "6_final.def").read_text()
+    # a routed signal net with a plain name (DEF escapes the others), not the clock
+    nets = text[text.index("\nNETS "):]
+    net = next(m.group(1) for m in re.finditer(r"^\s*- (\w+)\s.*?;", nets, re.M | re.S)
+               if "ROUTED" in m.group(0) and not m.group(1).startswith("clk"))
     broken = tmp_path / "cut.def"
     broken.write_text(remove_routing(text, net))
     assert broken.read_text() != text

@@ -354,6 +354,9 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
     elif first and not (work / "results").is_dir():
         raise InputError(f"--from {start}: no earlier run in {work}")
     work.mkdir(parents=True, exist_ok=True)
+    if first and (work / "flow.json").is_file():      # a resumed run keeps the earlier steps' times
+        old = json.loads((work / "flow.json").read_text())["steps"]
+        clock.times.update({s: old[s] for s in steps[:first] if s in old})
     lib = flow_lib(key, work)
     fl = Flow(design, lib, work, jobs, clock, timeout)
     clock.say(f"{design['name']} on {lib.label}: clock {design['clock']['period']} ns, "

@@ -5,6 +5,14 @@ set_thread_count $::env(NUM_CORES)
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 read_guides $::env(RESULTS_DIR)/route.guide
 timed detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -droute_end_iter $::env(DROUTE_END_ITER) -verbose 1
+# as ORFS does after routing: diodes where the routed metal still breaks a ratio, routed again
+set iters 0
+while {[check_antennas] > 0 && $iters < $::env(ANTENNA_ITERATIONS)} {
+  if {![timed repair_antennas $::env(DIODE_CELL)]} { break }
+  timed detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -droute_end_iter $::env(DROUTE_END_ITER) -verbose 1
+  incr iters
+}
+# the sign-off count (the driver reads this, the last check_antennas of the log)
 check_antennas -report_file $::env(REPORTS_DIR)/drt_antennas.log
 report_area_line
 write_step 5_2_route.odb 5_1_grt.sdc
