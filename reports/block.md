@@ -5,26 +5,26 @@ Written by `make block DESIGN=gcd` (`python -m splab130 flow --libs ours,kit --r
 | | splab130 | sky130_fd_sc_hd |
 |---|---:|---:|
 | clock period (ns) | 1.1 | 1.1 |
-| cells (without taps and fill) | 310 | 223 |
+| cells (without taps and fill) | 310 | 224 |
 | flip-flops | 35 | 35 |
-| antenna diodes inserted | 0 | 3 |
-| design area (um², cells and taps) | 3123 | 2913 |
+| antenna diodes inserted | 0 | 4 |
+| design area (um², cells and taps) | 3123 | 2915 |
 | core area (um²) | 6350 | 5107 |
 | utilisation (%) | 49 | 57 |
-| worst setup slack tt (ns) | -4.440 | -2.521 |
+| worst setup slack tt (ns) | -4.440 | -2.522 |
 | TNS tt (ns) | -172.66 | -103.98 |
 | fmax tt (MHz) | 180 | 276 |
 | hold slack tt (ns) | 0.033 | 0.028 |
 | total power tt at the clock (mW) | 2.78 | 4.44 |
 | worst setup slack ss (ns) | -8.448 | -5.960 |
-| TNS ss (ns) | -347.92 | -287.33 |
+| TNS ss (ns) | -347.92 | -287.34 |
 | fmax ss (MHz) | 105 | 142 |
-| hold slack ss (ns) | -0.067 | -0.092 |
+| hold slack ss (ns) | -0.067 | -0.093 |
 | total power ss at the clock (mW) | 2.20 | 3.48 |
 | DRC Magic (full) | 0 errors | 0 errors |
 | DRC KLayout (kit deck) | 0 errors | 0 errors |
 | LVS (netgen) | match | match |
-| antenna (check_antennas) | 0 nets, 0 pins | 1 nets, 1 pins (FAIL) |
+| antenna (check_antennas) | 0 nets, 0 pins | 0 nets, 0 pins |
 | time: synth (s) | 1.7 | 2.3 |
 | time: floorplan (s) | 0.4 | 1.6 |
 | time: tapcell (s) | 0.7 | 1.6 |
@@ -34,18 +34,18 @@ Written by `make block DESIGN=gcd` (`python -m splab130 flow --libs ours,kit --r
 | time: detail_place (s) | 0.6 | 1.4 |
 | time: cts (s) | 8.2 | 7.4 |
 | time: global_route (s) | 7.7 | 7.9 |
-| time: detail_route (s) | 331.1 | 104.8 |
-| time: fillcell (s) | 0.3 | 1.6 |
-| time: final_report (s) | 0.5 | 1.4 |
-| time: merge (s) | 0.1 | 0.2 |
-| time: signoff (s) | 16.8 | 17.8 |
-| time: magic_drc (s) | 8.9 | 10.0 |
-| time: klayout_drc (s) | 16.8 | 17.8 |
-| time: lvs (s) | 4.0 | 5.6 |
+| time: detail_route (s) | 396.1 | 379.0 |
+| time: fillcell (s) | 0.4 | 2.0 |
+| time: final_report (s) | 0.6 | 2.2 |
+| time: merge (s) | 0.2 | 0.3 |
+| time: signoff (s) | 37.4 | 17.9 |
+| time: magic_drc (s) | 19.5 | 9.2 |
+| time: klayout_drc (s) | 37.4 | 17.9 |
+| time: lvs (s) | 9.3 | 6.5 |
 | time: antenna (s) | 0.0 | 0.0 |
-| time: sta_tt (s) | 0.2 | 1.3 |
-| time: sta_ss (s) | 0.2 | 1.1 |
-| time: total (s) | 371 | 155 |
+| time: sta_tt (s) | 0.4 | 1.4 |
+| time: sta_ss (s) | 0.3 | 1.3 |
+| time: total (s) | 436 | 404 |
 
 - design area 1.07x the kit's (target at most 1.3x): met
 - fmax at tt 0.65x the kit's (target at least 0.8x): not met
