@@ -3,7 +3,6 @@ each routed block (reports/png/block/). Written by `python -m splab130 flow --re
 rows the run measured (rows.json), nothing typed in."""
 from __future__ import annotations
 
-import os
 import tomllib
 from pathlib import Path
 
@@ -94,9 +93,9 @@ def write(rows: list[dict], root: Path) -> Path:
             "Slack and power from OpenSTA on the OpenRCX parasitics with each library's Liberty at that corner; "
             "fmax is 1 / (period - worst setup slack). Sign-off on the merged GDS.",
             "",
-            f"Wall times on {cores()} cores, load average {os.getloadavg()[0]:.0f} when written (a shared "
-            "machine: detailed routing's time is mostly waiting). A run resumed with `--from` keeps the "
-            "earlier steps' times.",
+            f"Wall times on a {cores()}-core machine shared with other jobs (under load, detailed routing's "
+            "time is mostly waiting: see `[time]` lines and cpu times in its log). A run resumed with "
+            "`--from` keeps the earlier steps' times.",
             "",
             *lines_for(rows), "", *verdicts(rows), ""]
     text += [f"![{p.stem}](png/block/{p.name})" for p in pngs] + [""]

@@ -2,7 +2,7 @@
 
 Written by `make block DESIGN=gcd` (`python -m splab130 flow --libs ours,kit --report`): the RTL of OpenROAD-flow-scripts, one clock, the same scripts (`src/splab130/pnr/scripts/`), utilisation and density for every library. Slack and power from OpenSTA on the OpenRCX parasitics with each library's Liberty at that corner; fmax is 1 / (period - worst setup slack). Sign-off on the merged GDS.
 
-Wall times on 8 cores, load average 8 when written (a shared machine: detailed routing's time is mostly waiting). A run resumed with `--from` keeps the earlier steps' times.
+Wall times on a 8-core machine shared with other jobs (under load, detailed routing's time is mostly waiting: see `[time]` lines and cpu times in its log). A run resumed with `--from` keeps the earlier steps' times.
 
 | | splab130 | sky130_fd_sc_hd |
 |---|---:|---:|
