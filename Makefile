@@ -1,5 +1,5 @@
 # splab130: graded SKY130 layout labs. Entry points others read: test, grade, cells, rules,
-# datasheet, bench. Every target makes the venv it needs first.
+# datasheet, block, bench. Every target makes the venv it needs first.
 SHELL := /bin/bash
 # Student folder names never reach an environment: make would expand them there (see shq below).
 unexport SUB DIR OUT
@@ -14,8 +14,10 @@ LAB ?= 1
 # from students: never put $(SUB), $(DIR) or $(OUT) in a recipe bare.
 shq = '$(subst ','\'',$(value $(1)))'
 REF := ../shared/reference
+DESIGN ?= gcd
+BLOCK_LIBS ?= ours,kit
 
-.PHONY: venv fixtures test rules cells grade grade-class starter datasheet bench unmet release clean
+.PHONY: venv fixtures test rules cells grade grade-class starter datasheet block bench unmet release clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -32,8 +34,9 @@ tests/fixtures/rule_criteria.html:
 	@mkdir -p tests/fixtures
 	@cp $(REF)/001_caf19dad6872f31c.txt $@
 
+# loadgroup: the tests that share one long run (the gcd block) stay on one worker
 test: venv fixtures
-	@$(PY) -m pytest -n $(JOBS) -q -p no:cacheprovider
+	@$(PY) -m pytest -n $(JOBS) --dist loadgroup -q -p no:cacheprovider
 
 rules: venv fixtures
 	@$(PY) -m splab130 rules
@@ -54,6 +57,10 @@ starter: venv
 
 datasheet: venv
 	@$(PY) -m splab130 datasheet -j $(JOBS)
+
+# a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md
+block: venv fixtures
+	@$(PY) -m splab130 flow --design $(DESIGN) --libs $(BLOCK_LIBS) -j $(JOBS) --report
 
 bench: venv fixtures
 	@$(PY) -m splab130 bench -j $(JOBS)

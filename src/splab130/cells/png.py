@@ -38,7 +38,7 @@ def _draw(jobs: str, lyp: str, marker: str = "") -> None:
         view.save_image(png, PX, h)
 
 
-def draw(jobs: list[tuple], marker: tuple[int, int] | None = None) -> None:
+def draw(jobs: list[tuple], marker: tuple[int, int] | None = None, timeout: float | None = None) -> None:
     """Draw each (gds, png) in one KLayout run (one start-up for all). ToolError unless every PNG
     is written. The paths must not hold ';' or '|' (the job list's separators)."""
     import subprocess
@@ -61,7 +61,7 @@ def draw(jobs: list[tuple], marker: tuple[int, int] | None = None) -> None:
     for _, png in jobs:
         Path(png).unlink(missing_ok=True)
     try:
-        run = subprocess.run(cmd, capture_output=True, text=True, timeout=60 + 5 * len(jobs))
+        run = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout or 60 + 5 * len(jobs))
     except subprocess.TimeoutExpired:
         raise ToolError("klayout timed out drawing the PNGs") from None
     except FileNotFoundError:

@@ -81,3 +81,18 @@ Every folder directly under DIR is a student (links and hidden entries are not).
   `execution_time`, `output`, `tests` of `name`, `score`, `max_score`, `output`),
   `cells/<cell>.png` (the cell with its DRC error boxes in red).
 - `class.md`, `class.json`: every student, score, note, wall and CPU time.
+
+## Block flow: `build/flow/<design>/<library>/` (written by `python -m splab130 flow`)
+Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 2_1_floorplan.odb ...
+5_3_fillcell.odb, 6_final.{odb,def,v,spef,sdc,gds}, 6_final_schematic.spice), `logs/` (one per step,
+`[time] command seconds` lines for the heavy commands), `reports/`. `flow.json` is one row:
+```json
+{"library": "splab130", "key": "ours", "design": "gcd", "period": 1.1,
+ "figures": {"cells": 0, "flops": 0, "diodes": 0, "design_area": 0.0, "utilization": 0.0, "core_area": 0.0},
+ "sta": {"tt": {"wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0}, "ss": {}},
+ "steps": {"synth": 0.0, "floorplan": 0.0}, "total": 0.0, "results": [CheckResult.to_dict()], "gds": "..."}
+```
+Times in ns, power in W, areas in um². `build/flow/<design>/rows.json` holds the rows of one run
+(what `reports/block.md` is written from). A design is `src/splab130/pnr/designs/<name>.toml`
+(RTL under `$FLOW_HOME`, top, clock port, period, IO delay, utilisation, density); a library's
+roles (tie, diode, clock buffers, buffer, dont_use) are in `src/splab130/pnr/flow.toml`.
