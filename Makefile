@@ -60,7 +60,7 @@ datasheet: venv
 
 # a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md
 block: venv fixtures
-	@$(PY) -m splab130 flow --design $(DESIGN) --libs $(BLOCK_LIBS) -j $(JOBS) --report
+	@$(PY) -m splab130 flow --design $(call shq,DESIGN) --libs $(call shq,BLOCK_LIBS) -j $(JOBS) --report
 
 bench: venv fixtures
 	@$(PY) -m splab130 bench -j $(JOBS)

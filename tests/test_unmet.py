@@ -32,12 +32,12 @@ def test_lab_rows_name_missing_labs_and_cells():
 
 def test_block_rows():
     t = unmet.targets()["block"]
-    good = {"splab130": {"design_area_um2": 120, "fmax_mhz": {"tt": 90, "ss": 50}},
-            "kit": {"design_area_um2": 100, "fmax_mhz": {"tt": 100, "ss": 60}}}
+    good = {"ours": {"figures": {"design_area": 120}, "fmax_mhz": {"tt": 90, "ss": 50}},
+            "kit": {"figures": {"design_area": 100}, "fmax_mhz": {"tt": 100, "ss": 60}}}
     assert unmet.block_rows(good, t) == []
     slow = json.loads(json.dumps(good))
-    slow["splab130"]["fmax_mhz"]["ss"] = 40
-    slow["splab130"]["design_area_um2"] = 140
+    slow["ours"]["fmax_mhz"]["ss"] = 40
+    slow["ours"]["figures"]["design_area"] = 140
     assert [r.figure for r in unmet.block_rows(slow, t)] == ["design area / kit", "fmax ss / kit"]
     assert unmet.block_rows(None, t)[0].measured.startswith("not run")
 

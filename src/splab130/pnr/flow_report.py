@@ -3,6 +3,7 @@ each routed block (reports/png/block/). Written by `python -m splab130 flow --re
 rows the run measured (rows.json), nothing typed in."""
 from __future__ import annotations
 
+import json
 import tomllib
 from pathlib import Path
 
@@ -10,11 +11,14 @@ from ..jobs import cores
 from .library import HERE, REPO
 
 OUT = REPO / "reports" / "block.md"
+FIGURES = REPO / "reports" / "block.json"
 PNG_DIR = REPO / "reports" / "png" / "block"
 
 
 def targets() -> dict:
-    return tomllib.loads((HERE / "flow.toml").read_text())["targets"]
+    """The block's targets: the project's one table of them (src/splab130/unmet/targets.toml)."""
+    from ..unmet import targets as all_targets
+    return all_targets()["block"]
 
 
 def check_cell(row: dict, name: str) -> str:
@@ -65,12 +69,12 @@ def verdicts(rows: list[dict]) -> list[str]:
         return []
     t = targets()
     area = ours["figures"]["design_area"] / kit["figures"]["design_area"]
-    out = [f"- design area {area:.2f}x the kit's (target at most {t['area_ratio']}x): "
-           f"{'met' if area <= t['area_ratio'] else 'not met'}"]
+    out = [f"- design area {area:.2f}x the kit's (target at most {t['area_ratio_max']}x): "
+           f"{'met' if area <= t['area_ratio_max'] else 'not met'}"]
     for c in ("tt", "ss"):
         f = ours["sta"][c]["fmax_mhz"] / kit["sta"][c]["fmax_mhz"]
-        out.append(f"- fmax at {c} {f:.2f}x the kit's (target at least {t['fmax_ratio']}x): "
-                   f"{'met' if f >= t['fmax_ratio'] else 'not met'}")
+        out.append(f"- fmax at {c} {f:.2f}x the kit's (target at least {t['fmax_ratio_min']}x): "
+                   f"{'met' if f >= t['fmax_ratio_min'] else 'not met'}")
     return out
 
 
@@ -100,5 +104,9 @@ def write(rows: list[dict], root: Path) -> Path:
             *lines_for(rows), "", *verdicts(rows), ""]
     text += [f"![{p.stem}](png/block/{p.name})" for p in pngs] + [""]
     OUT.write_text("\n".join(text))
+    # the figures reports/unmet.md reads, beside the table a person reads
+    FIGURES.write_text(json.dumps({r["key"]: {"library": r["library"], "design": r["design"], "figures": r["figures"],
+                                               "fmax_mhz": {c: r["sta"][c]["fmax_mhz"] for c in r["sta"]}}
+                                   for r in rows}, indent=1) + "\n")
     print(f"[flow] wrote {OUT.relative_to(REPO)} and {len(pngs)} PNG(s)")
     return OUT

@@ -72,20 +72,21 @@ def lab_rows(t: dict) -> list[Row]:
 
 
 def block_rows(block: dict | None, t: dict) -> list[Row]:
+    """reports/block.json (written by `make block`): {"ours": {...}, "kit": {...}} with figures and fmax."""
     if block is None:
         return [Row("block gcd", "area and fmax beside the kit", "measured", "not run (no reports/block.json)")]
+    ours, kit = block.get("ours"), block.get("kit")
+    if ours is None or kit is None:
+        return [Row("block gcd", "area and fmax beside the kit", "measured", "no row for both libraries")]
+    what = f"block {ours.get('design', 'gcd')}"
     out = []
-    ours, kit = block["splab130"], block.get("kit")
-    if kit is None:
-        return [Row("block gcd", "area and fmax beside the kit", "measured", "no kit row")]
-    ratio = ours["design_area_um2"] / kit["design_area_um2"]
-    if ratio > t["area_ratio_max"] + 1e-9:
-        out.append(Row("block gcd", "design area / kit", f"<= {t['area_ratio_max']:g}x",
-                       f"{ratio:.2f}x ({ours['design_area_um2']:g} / {kit['design_area_um2']:g} um2)"))
+    a, k = ours["figures"]["design_area"], kit["figures"]["design_area"]
+    if a / k > t["area_ratio_max"] + 1e-9:
+        out.append(Row(what, "design area / kit", f"<= {t['area_ratio_max']:g}x", f"{a / k:.2f}x ({a:g} / {k:g} um2)"))
     for corner, f in ours["fmax_mhz"].items():
         k = kit["fmax_mhz"].get(corner)
         if k and f / k < t["fmax_ratio_min"] - 1e-9:
-            out.append(Row("block gcd", f"fmax {corner} / kit", f">= {t['fmax_ratio_min']:g}x",
+            out.append(Row(what, f"fmax {corner} / kit", f">= {t['fmax_ratio_min']:g}x",
                            f"{f / k:.2f}x ({f:.0f} / {k:.0f} MHz)"))
     return out
 

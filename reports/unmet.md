@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-82 rows.
+83 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -87,4 +87,5 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | delay ss / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.10x (300 / 273) |
 | splab130__o21ai_1 | energy tt / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.07x (14.5 / 13.6) |
 | splab130__o21ai_1 | energy ss / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.06x (11.7 / 11) |
-| block gcd | area and fmax beside the kit | measured | not run (no reports/block.json) |
+| block gcd | fmax tt / kit | >= 0.8x | 0.65x (180 / 276 MHz) |
+| block gcd | fmax ss / kit | >= 0.8x | 0.74x (105 / 142 MHz) |
