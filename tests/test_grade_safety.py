@@ -282,3 +282,13 @@ def test_make_grade_keeps_a_hostile_folder_name_as_text(tmp_path):
                          capture_output=True, text=True, timeout=300)
     assert not list(root.glob("splab130_pwn*")) and not list(Path.cwd().glob("splab130_pwn*"))
     assert res.returncode != 0 and "is empty" in res.stdout + res.stderr, res.stdout + res.stderr
+
+
+def test_a_mag_magic_cannot_read_is_said_so(tmp_path):
+    """Not "the top cell holds no shapes": the file itself is at fault, in Magic's words."""
+    sub = tmp_path / "sub"
+    sub.mkdir()
+    (sub / "splab130__t1.mag").write_text("garbage line\n<< nonsense >>\nrect 1 2\n")
+    report = _fake_grade(tmp_path, sub)
+    assert report.points == 0
+    assert "Magic could not read splab130__t1.mag" in _faults(report) and "no shapes" not in _faults(report)

@@ -24,6 +24,8 @@ GDS_SUFFIXES = (".gds", ".GDS", ".gds2", ".gdsii")
 SAFE_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.$<>:#\[\]-]{0,63}$")
 SAFE_CELL = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_$-]{0,63}$")
 # a .mag `use` line: cell, instance name and (Magic 8.3) an optional library path
+# Magic's complaints while reading a .mag (its first line, a section or a layer it does not know)
+MAG_READ_ERROR = re.compile(r"First line in file must be|[Uu]nknown layer|[Ee]rror|[Cc]ould not|[Cc]an't|[Cc]annot")
 MAG_USE = re.compile(r"^use\s+(\S+)(?:\s+(\S+))?(?:\s+(\S+))?\s*$")
 # .mag properties that make Magic read another file when it writes GDS: a submission's .mag is
 # layout only, so they are dropped on the copy.
@@ -99,6 +101,12 @@ def mag_to_gds(cell: str, scratch: Path, timeout: float) -> Path:
     gds = scratch / f"{cell}.gds"
     gds.unlink(missing_ok=True)
     res = tools.run(tools.magic_cmd(script), scratch, timeout, log=scratch / f"_convert_{cell}.log")
+    # what Magic says of the file itself (after it starts on our script): a .mag it could not parse
+    # reads as an empty cell, which is a fault of the file, not "no shapes"
+    said = res.stdout.split("from command line.", 1)[-1].splitlines()
+    bad = next((l.strip() for l in said if MAG_READ_ERROR.search(l)), "")
+    if bad:
+        raise ToolError(f"Magic could not read {cell}.mag: {bad[:160]}")
     if not gds.is_file() or gds.stat().st_size == 0:
         why = next((l for l in res.stdout.splitlines() if "SPLAB130-ERROR" in l or "rror" in l), "")
         raise ToolError(f"Magic wrote no GDS from {cell}.mag{': ' + why.strip() if why else ''}")
