@@ -137,10 +137,6 @@ def _tap_name(cell: str) -> str:
     return TAP if row == "std" else TAP.removesuffix("tap") + rules().template[row]["tap"]
 
 
-def _tap_of(cell: str) -> str:
-    return _tap_name(cell)
-
-
 # ------------------------------------------------------------------ every cell, both paths
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_same_size(cell):
@@ -164,11 +160,8 @@ def test_same_netlist(cell, tmp_path):
     assert same_netlist(gds_of(cell, "gdstk"), gds_of(cell, "pdkmaster"), cell, cdl, tmp_path) == []
 
 
-@pytest.mark.parametrize("path", PATHS)
-@pytest.mark.parametrize("cell", sorted(CELLS))
-def test_drc_clean(cell, path, tmp_path):
-    res = drc(gds_of(cell, path), cell, gds_of(_tap_of(cell), path), tmp_path)
-    assert res.passed, f"{path}: {res.line()} {res.details}"
+# Each path's DRC in every context is test_cells_library.py's (every check of every cell and path);
+# here only the twin below, drawn through one path, shows the contexts catch what that path draws.
 
 
 # ------------------------------------------------------------------ damaged twins
