@@ -34,6 +34,8 @@ Library build (both generator paths): 20.4 s
 | lab 10 | 1 | 13.8 | 13.8 | 11/11 |
 | lab 11 | 2 | 12.4 | 6.2 | 21/21 |
 
+Labs 5, 12 and 13 joined after this table was measured: single grades of their references took 8-80 s on the loaded machine (lab 12 80.5 s, its flops' sequence benches on 8 jobs; lab 13 32 s on 3 jobs; lab 10 23 s). The block flow's step times are in `reports/block.md`.
+
 ## Grading a class (lab 2, 30 folders of the reference)
 
 | run | cells | seconds | CPU s per cell, grading | CPU s per cell, pictures |
@@ -43,19 +45,20 @@ Library build (both generator paths): 20.4 s
 
 30/30 folders at full marks.
 
-## CI stages (last `make test`)
+## CI stages (a fresh clone on 2 cores, `taskset -c 0,1 env CI=true bash .ci/run`: 34 min 49 s in all)
 
-Wall time 1047 s on 3 workers; seconds below are summed over workers.
+Wall time 2034 s on 2 workers; seconds below are summed over workers.
 
 | stage | tests | failed | seconds |
 |---|---:|---:|---:|
-| cells (both paths) | 313 | 0 | 1858.4 |
-| CI damage suite | 4 | 0 | 80.8 |
-| grader | 97 | 0 | 826.8 |
-| datasheet | 9 | 0 | 14.9 |
-| OpenROAD block | 17 | 0 | 113.3 |
-| check engine | 33 | 0 | 71.3 |
-| rules and yield table | 27 | 0 | 0.9 |
-| unmet list | 5 | 0 | 0.0 |
-| views (LEF, Liberty) | 85 | 0 | 37.8 |
+| cells (both paths) | 543 | 0 | 1744.3 |
+| synthesized block (gcd) | 7 | 0 | 448.4 |
+| CI damage suite | 4 | 0 | 29.2 |
+| datasheet | 9 | 0 | 28.9 |
+| grader | 122 | 0 | 1394.3 |
+| OpenROAD block | 24 | 0 | 170.7 |
+| rules and yield table | 28 | 0 | 1.3 |
+| unmet list | 5 | 0 | 0.1 |
+| check engine | 52 | 0 | 145.6 |
+| views (LEF, Liberty) | 143 | 0 | 60.7 |
 
