@@ -75,8 +75,6 @@ def test_twin_swing_above_what_the_node_reaches_fails_sim(short, tmp_path, tap_g
 def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
     """Damaged twin: the AND2's bb reaches the GDI nfet's source only through met1; drop the met1
     and LVS must see bb split in two."""
-    if "gdi_and2_1" not in CELLS:
-        pytest.skip("gdi_and2_1 not in the library")
     d = load("gdi_and2_1")
     p = plan_of(d)
     assert p.shapes.get("met1")
@@ -91,8 +89,6 @@ def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
 def test_or2_twin_without_the_ab_link_fails_lvs(tmp_path, tap_gds):
     """Damaged twin: the OR2's ab reaches the GDI gate only through the li1 run from the input
     inverter's bar to G's contact; cut it and LVS must see ab split in two."""
-    if "gdi_or2_1" not in CELLS:
-        pytest.skip("gdi_or2_1 not in the library")
     d = load("gdi_or2_1")
     p = plan_of(d)
     # the link: the li1 row that leaves the input inverter's ab bar (its drain column) to the right
@@ -125,8 +121,6 @@ def test_mux_twin_without_its_latch_fails_at_ss_on_swing(tmp_path, tap_gds):
 
 def test_and2_fits_the_kit_and2_width():
     """Lab 4's AND2 is drawn in the kit and2_1's five sites (not just its area)."""
-    if "gdi_and2_1" not in CELLS:
-        pytest.skip("gdi_and2_1 not in the library")
     d = load("gdi_and2_1")
     kw, _ = kit_sizes()[d.nearest_kit]
     assert plan_of(d).width <= kw + 1e-6
@@ -136,8 +130,6 @@ def test_and2_fits_the_kit_and2_width():
 def test_xor2_twin_without_the_a_met1_fails_lvs(short, tmp_path, tap_gds):
     """Damaged twin: lab 6's A pin (the last column's stub) reaches A's gate contact only through a
     met1 row; drop the met1 on the pin and LVS must see A split in two (xnor2_1 is drawn mirrored)."""
-    if short not in CELLS:
-        pytest.skip(f"{short} not in the library")
     d = load(short)
     p = plan_of(d)
     a = next(q.box for q in p.pins if q.name == "A")
@@ -153,8 +145,6 @@ def test_xor2_twin_without_the_a_met1_fails_lvs(short, tmp_path, tap_gds):
 def test_xor2_xnor2_fit_the_kit_width():
     """Lab 6's XOR2 / XNOR2 are drawn in the kit xor2_1 / xnor2_1's seven sites (not just their area)."""
     for short in ("xor2_1", "xnor2_1"):
-        if short not in CELLS:
-            continue
         d = load(short)
         kw, _ = kit_sizes()[d.nearest_kit]
         assert plan_of(d).width <= kw + 1e-6
@@ -162,8 +152,6 @@ def test_xor2_xnor2_fit_the_kit_width():
 
 def test_or2_does_not_fit_one_site_less_than_it_states():
     """gdi_or2_1 states max_sites from its three nfet strips: one site fewer must not draw."""
-    if "gdi_or2_1" not in CELLS:
-        pytest.skip("gdi_or2_1 not in the library")
     d = load("gdi_or2_1")
     plan_of(d)
     with pytest.raises(ValueError, match="do not fit"):
