@@ -13,16 +13,23 @@ def test_committed_list_is_current():
 
 DS = """| cell | nearest kit cell | area um2 | delay tt ps | energy tt fJ |
 |---|---|---|---|---|
-| splab130__x | kit_x | {area} / *5.00* | {delay} / *100* | 10 / *10* |
+| splab130__x | kit_x | {area} / *5.00* | {delay} / *90* | 10 / *10* |
+
+| cell | nearest kit cell | flow delay tt ps | ratio delay tt | flow energy tt fJ | ratio energy tt |
+|---|---|---|---|---|---|
+| splab130__x | kit_x | {delay} / *{kit}* | - | 10 / *10* | 1.00x |
 """
 
 
 def test_cell_rows_follow_the_figures():
+    """Delay against the kit through our flow (100 ps), not its Liberty (90 ps); area against the kit cell."""
     t = unmet.targets()["cells"]
-    assert unmet.cell_rows(DS.format(area="5.00", delay="100"), t) == []
-    rs = unmet.cell_rows(DS.format(area="6.26", delay="131"), t)
+    assert unmet.cell_rows(DS.format(area="5.00", delay="100", kit="100"), t) == []
+    rs = unmet.cell_rows(DS.format(area="6.26", delay="131", kit="100"), t)
     assert [r.figure.split(" /")[0] for r in rs] == ["area", "delay tt"]
-    assert rs[1].measured.startswith("1.31x")
+    assert rs[1].measured.startswith("1.31x") and "through our flow" in rs[1].figure
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="100", kit="-"), t)
+    assert [(r.figure.split(" /")[0], r.measured) for r in rs] == [("delay tt", "kit cell not measured")]
 
 
 def test_lab_rows_name_missing_labs_and_cells():

@@ -19,7 +19,7 @@ import gdstk
 import numpy as np
 
 from ..verify import tools
-from . import engine, geometry, libparse, plot, views
+from . import engine, geometry, kitflow, libparse, plot, views
 
 CONTACTS = ("licon1", "mcon", "via")
 REPORT = views.ROOT / "reports" / "datasheet.md"
@@ -173,7 +173,7 @@ def kit_seq(kit: libparse.Group | None, cell, slew: float, load: float) -> dict[
     return out
 
 
-def seq_rows(cells: list[views.Built], results: dict) -> list[dict]:
+def seq_rows(cells: list[views.Built], results: dict, kres: dict | None = None) -> list[dict]:
     ds = engine.CONFIG["datasheet"]
     slew, load = ds["seq_slew_ns"], ds["load_pf"]
     out = []
@@ -188,6 +188,11 @@ def seq_rows(cells: list[views.Built], results: dict) -> list[dict]:
             theirs = kit_seq(kit_cell(b.cell.nearest_kit, c), b.cell, slew, load)
             for k in ours:
                 row[f"{k} {c} ps"] = (ours[k], theirs[k])
+        for c in kitflow.corners():
+            ours, theirs = results.get((b.cell.name, c)), (kres or {}).get((b.cell.nearest_kit, c))
+            a = our_seq(ours, b.cell, slew, load)["clock-to-Q"] if ours is not None else None
+            k = our_seq(theirs, b.cell, slew, load)["clock-to-Q"] if theirs is not None and theirs.seq else None
+            row[f"flow clock-to-Q {c} ps"] = (a, k)
         out.append(row)
     return out
 
@@ -209,6 +214,17 @@ def seq_markdown(rs: list[dict]) -> list[str]:
         cols = [f"{_f(r[c][0], 1000)} / *{_f(r[c][1], 1000)}*" for c in SEQ_COLS]
         L.append(f"| {r['cell']} | {r['kit']} | {_f(r['area'], 1, 2)} / *{_f(r['kit_area'], 1, 2)}* | "
                  + " | ".join(cols) + " |")
+    flow = [k for k in rs[0] if k.startswith("flow clock-to-Q ")]
+    L += ["", "The same clock-to-Q beside the kit cell through our flow (ours / *kit through our flow*, "
+          "both by the same extraction and engine, `characterize/kitflow.py`) and the ratio:", "",
+          "| cell | nearest kit cell | " + " | ".join(f"{k} | ratio {k[5:-3]}" for k in flow) + " |",
+          "|---|---|" + "---|---|" * len(flow)]
+    for r in rs:
+        cols = []
+        for k in flow:
+            a, b = _f(r[k][0], 1000), _f(r[k][1], 1000)
+            cols += [f"{a} / *{b}*", ratio_text(a, b)]
+        L.append(f"| {r['cell']} | {r['kit']} | " + " | ".join(cols) + " |")
     return L
 
 
@@ -235,7 +251,7 @@ def _levels(res_tt: engine.Result, res_ss: engine.Result) -> str:
     return "; ".join(parts) or "-"
 
 
-def rows(cells: list[views.Built], results: dict) -> list[dict]:
+def rows(cells: list[views.Built], results: dict, kres: dict | None = None) -> list[dict]:
     ds = engine.CONFIG["datasheet"]
     slew, load = ds["slew_ns"], ds["load_pf"]
     out = []
@@ -253,8 +269,91 @@ def rows(cells: list[views.Built], results: dict) -> list[dict]:
             kit_energy={c: kit_energy(kit[c], slew, load, r[c].voltage) for c in r},
             leak={c: float(np.mean([l["nW"] for l in r[c].leakage])) if r[c].leakage else None for c in r},
             kit_leak={c: float(kit[c].attrs["cell_leakage_power"]) if kit[c] is not None else None for c in r},
-            levels=_levels(r["tt"], r["ss"])))
+            levels=_levels(r["tt"], r["ss"]),
+            flow=flow_figures(b.cell, results, kres or {})))
     return out
+
+
+# ---------------------------------------------------------------- the kit cell through our flow
+
+def flow_figures(cell, results: dict, kres: dict) -> dict[str, dict]:
+    """Per corner of verify/corners.toml: ours and the nearest kit cell's figures, both through
+    our extraction and engine (kitflow.py), at the datasheet's point; the kit Liberty's leakage
+    beside the kit models' (ours: None where a result is missing)."""
+    ds = engine.CONFIG["datasheet"]
+    slew, load = ds["slew_ns"], ds["load_pf"]
+    out = {}
+    for c in kitflow.corners():
+        ours, theirs = results.get((cell.name, c)), kres.get((cell.nearest_kit, c))
+        kit = kit_cell(cell.nearest_kit, c) if c in engine.CONFIG["corners"] else None
+        f = dict(delay=None, kdelay=None, energy=None, kenergy=None, kleak=None, kleak_lib=None, seq=None, kseq=None)
+        if ours is not None:
+            f.update(delay=our_delay(ours, slew, load), energy=our_energy(ours, slew, load))
+            if cell.sequential:
+                f["seq"] = our_seq(ours, cell, ds["seq_slew_ns"], load)
+        if theirs is not None:
+            f.update(kdelay=our_delay(theirs, slew, load), kenergy=our_energy(theirs, slew, load),
+                     kleak=float(np.mean([l["nW"] for l in theirs.leakage])) if theirs.leakage else None)
+            if cell.sequential and theirs.seq:
+                f["kseq"] = our_seq(theirs, cell, ds["seq_slew_ns"], load)
+        if kit is not None and "cell_leakage_power" in kit.attrs:
+            f["kleak_lib"] = float(kit.attrs["cell_leakage_power"])
+        out[c] = f
+    return out
+
+
+def ratio_text(ours: str, kit: str) -> str:
+    """ours / kit from the two figures as printed (so the ratio is what a reader recomputes)."""
+    try:
+        a, b = float(ours), float(kit)
+    except ValueError:
+        return "-"
+    return f"{a / b:.2f}x" if b else "-"
+
+
+def _leak_text(lib: float | None, models: float | None) -> str:
+    """The kit Liberty's leakage beside the kit models' (the kit cell through our flow); flagged
+    where they part by more than characterize.toml [kitflow] leakage_disagree."""
+    if lib is None or models is None:
+        return "-"
+    if not models:
+        return f"{lib:.4f} / 0.0000"
+    k = lib / models
+    limit = engine.CONFIG["kitflow"]["leakage_disagree"]
+    note = f" Liberty {k:.0f}x models: disagree" if k > limit or k < 1 / limit else f" ({k:.2g}x)"
+    return f"{lib:.4f} / {models:.4f}{note}"
+
+
+def flow_markdown(rs: list[dict]) -> list[str]:
+    cs = kitflow.corners()
+    ds = engine.CONFIG["datasheet"]
+    lim = engine.CONFIG["kitflow"]["leakage_disagree"]
+    head = ["cell", "nearest kit cell"]
+    for c in cs:
+        head += [f"flow delay {c} ps", f"ratio delay {c}", f"flow energy {c} fJ", f"ratio energy {c}"]
+    head += [f"kit leakage {c} nW Liberty / models" for c in cs]
+    L = ["", "## Beside the kit cell through our flow", "",
+         f"The kit's Liberty comes from another flow. Here the nearest kit cell is read from the kit's "
+         f"GDS, extracted with R and C by the same Magic script and characterized by the same engine "
+         f"at the same point (slew {ds['slew_ns']} ns, load {ds['load_pf'] * 1000:g} fF) as ours "
+         f"(`characterize/kitflow.py`), at every corner of `verify/corners.toml`. \"flow\" columns: "
+         f"ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the "
+         f"figures as printed; it is what the unmet list holds against its targets. Leakage: the kit "
+         f"Liberty's figure beside what the kit's own models give for the kit cell (mean over input "
+         f"states); \"disagree\" where they part by more than {lim:g}x.", "",
+         "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in rs:
+        if r["delay"].get("tt") is None and not any(f["kleak"] is not None for f in r["flow"].values()):
+            continue        # no devices, or none timed nor held (fill, tap)
+        cols = [r["cell"], r["kit"]]
+        for c in cs:
+            f = r["flow"][c]
+            for ours, kit, scale, dig in ((f["delay"], f["kdelay"], 1000, 0), (f["energy"], f["kenergy"], 1000, 1)):
+                a, b = _f(ours, scale, dig), _f(kit, scale, dig)
+                cols += [f"{a} / *{b}*", ratio_text(a, b)]
+        cols += [_leak_text(r["flow"][c]["kleak_lib"], r["flow"][c]["kleak"]) for c in cs]
+        L.append("| " + " | ".join(cols) + " |")
+    return L
 
 
 def markdown(rs: list[dict], srs: list[dict] | None = None) -> str:
@@ -285,6 +384,7 @@ def markdown(rs: list[dict], srs: list[dict] | None = None) -> str:
                  f"| {pair(r['energy']['ss'], r['kit_energy']['ss'], 1000, 1)} "
                  f"| {pair(r['leak']['tt'], r['kit_leak']['tt'], 1, 4)} "
                  f"| {pair(r['leak']['ss'], r['kit_leak']['ss'], 1, 4)} | {r['levels']} |")
+    L += flow_markdown(rs)
     L += seq_markdown(srs or [])
     L += ["", "Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.", ""]
     L += [f"![{r['cell']}](plots/{r['cell']}.png)" for r in rs if r["delay"]["tt"] is not None]
@@ -301,9 +401,10 @@ def main(argv: list[str]) -> int:
     t0 = time.monotonic()
     cells = views.built_cells(a.manifest, None, a.path)
     results = results_for(cells, max(1, a.jobs))
-    rs = rows(cells, results)
+    kres = kitflow.results([(b.cell.nearest_kit, b.cell) for b in cells], max(1, a.jobs))
+    rs = rows(cells, results, kres)
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(markdown(rs, seq_rows(cells, results)))
+    a.out.write_text(markdown(rs, seq_rows(cells, results, kres)))
     plots = plot.write_all(cells, results, a.out.parent / "plots")
     print(f"[datasheet] {a.out} and {len(plots)} plots in {time.monotonic() - t0:.0f} s")
     return 0
@@ -365,4 +466,23 @@ def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[s
                     if (want is None) != (have is None) or (
                             want is not None and abs(want * scale - have) > half + 1e-9):
                         problems.append(f"{cell.name} {col} {who}: datasheet {have}, Liberty {want and want * scale}")
+    return problems
+
+
+def check_flow_table(md: str) -> list[str]:
+    """The "flow" columns against the rest of the datasheet: each ratio is ours / kit through our
+    flow as printed, and ours is the main table's (or the flops' table's) figure."""
+    problems = []
+    for cell, row in parse(md).items():
+        for h, text in row.items():
+            if not h.startswith("flow "):
+                continue
+            what = h[5:].rsplit(" ", 1)[0]              # "delay tt", "clock-to-Q ss"
+            ours, kit = text.partition(" / ")[::2]
+            want = ratio_text(ours, kit.strip("*"))
+            if row.get(f"ratio {what}") != want:
+                problems.append(f"{cell} ratio {what}: datasheet {row.get(f'ratio {what}')}, figures give {want}")
+            main = row.get(h[5:])
+            if main is not None and main.partition(" / ")[0] != ours:
+                problems.append(f"{cell} {h}: ours {ours}, the table beside the kit Liberty {main.partition(' / ')[0]}")
     return problems

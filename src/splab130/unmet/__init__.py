@@ -38,24 +38,32 @@ def _num(text: str) -> tuple[float | None, float | None]:
 
 
 def cell_rows(datasheet_md: str, t: dict) -> list[Row]:
+    """Area against the kit cell's; delay (a flop's clock-to-Q) and energy against the kit cell
+    run through our own flow (the datasheet's "flow" columns: ours / kit through our flow), at
+    every corner the datasheet has."""
     from ..characterize.datasheet import parse
     out = []
     for cell, row in parse(datasheet_md).items():
-        checks = [("area", "area um2", t["area_ratio_max"])]
-        checks += [(f"delay {c}", f"delay {c} ps", t["delay_ratio_max"]) for c in _corners(row, "delay")]
-        checks += [(f"energy {c}", f"energy {c} fJ", t["energy_ratio_max"]) for c in _corners(row, "energy")]
-        for name, col, limit in checks:
+        checks = [("area", "area um2", t["area_ratio_max"], "")]
+        for what, unit, key in (("delay", "ps", "delay_ratio_max"), ("clock-to-Q", "ps", "delay_ratio_max"),
+                                ("energy", "fJ", "energy_ratio_max")):
+            checks += [(f"{what} {c}", f"flow {what} {c} {unit}", t[key], " through our flow")
+                       for c in _corners(row, f"flow {what}")]
+        for name, col, limit, how in checks:
             ours, kit = _num(row[col])
-            if ours is None or not kit:
+            if ours is None:
                 continue
-            if ours / kit > limit + 1e-9:
-                out.append(Row(cell, f"{name} / {row['nearest kit cell']}", f"<= {limit:g}x",
+            if kit is None:
+                out.append(Row(cell, f"{name} / {row['nearest kit cell']}{how}", f"<= {limit:g}x",
+                               "kit cell not measured"))
+            elif kit and ours / kit > limit + 1e-9:
+                out.append(Row(cell, f"{name} / {row['nearest kit cell']}{how}", f"<= {limit:g}x",
                                f"{ours / kit:.2f}x ({ours:g} / {kit:g})"))
     return out
 
 
 def _corners(row: dict, what: str) -> list[str]:
-    return [h.split()[1] for h in row if h.startswith(what + " ")]
+    return [h[len(what) + 1:].split()[0] for h in row if h.startswith(what + " ")]
 
 
 def lab_rows(t: dict) -> list[Row]:
