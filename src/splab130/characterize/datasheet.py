@@ -191,7 +191,7 @@ def seq_rows(cells: list[views.Built], results: dict, kres: dict | None = None) 
         for c in kitflow.corners():
             ours, theirs = results.get((b.cell.name, c)), (kres or {}).get((b.cell.nearest_kit, c))
             a = our_seq(ours, b.cell, slew, load)["clock-to-Q"] if ours is not None else None
-            k = our_seq(theirs, b.cell, slew, load)["clock-to-Q"] if theirs is not None and theirs.seq else None
+            k = our_seq(theirs, b.cell, slew, load)["clock-to-Q"] if theirs is not None else None
             row[f"flow clock-to-Q {c} ps"] = (a, k)
         out.append(row)
     return out
@@ -294,7 +294,7 @@ def flow_figures(cell, results: dict, kres: dict) -> dict[str, dict]:
         if theirs is not None:
             f.update(kdelay=our_delay(theirs, slew, load), kenergy=our_energy(theirs, slew, load),
                      kleak=float(np.mean([l["nW"] for l in theirs.leakage])) if theirs.leakage else None)
-            if cell.sequential and theirs.seq:
+            if cell.sequential:
                 f["kseq"] = our_seq(theirs, cell, ds["seq_slew_ns"], load)
         if kit is not None and "cell_leakage_power" in kit.attrs:
             f["kleak_lib"] = float(kit.attrs["cell_leakage_power"])

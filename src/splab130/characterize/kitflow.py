@@ -5,7 +5,8 @@ ratio ours / kit Liberty mixes the layout's difference with the method's. Here e
 nearest sky130_fd_sc_hd cell is read from the kit's GDS where it lies, written alone into
 build/kitflow/<cell>/src/ (Magic reads a one-cell file; never into the repo), extracted with R and C by
 the same Magic script as ours (verify/extract.py) and characterized by the same engine
-(engine.characterize, seqchar for flops) at every corner of verify/corners.toml.
+(engine.characterize; a flop's clock-to-Q by seqchar's copies) at every corner of
+verify/corners.toml.
 
 Only the table points that bracket the datasheet's point are simulated (the datasheet reads
 both libraries by bilinear interpolation inside that bracket, so the rest of the table would
@@ -153,11 +154,43 @@ def characterize(data: CellData, corner: str, workdir: Path, rc: bool = True,
     if data.sequential:
         if net is None:
             raise InputError(f"{data.name}: the extraction has no transistor")
-        return seqchar.characterize(data, net, data.name, corner, workdir / corner)
+        return clock_to_q(data, net, corner, workdir / corner)
     if net is None or not (data.truth or not data.inputs):
         c = engine.CONFIG["corners"][corner]
         return engine.Result(data.name, corner, c["voltage"], c["temperature"])
     return engine.characterize(data, net, data.name, corner, workdir / corner, points_subset=bracket())
+
+
+def clock_to_q(data: CellData, net: Path, corner: str, workdir: Path) -> engine.Result:
+    """A flop's or latch's clock-to-Q at the table points around the datasheet's point, by the
+    same copies as seqchar's clock-to-Q tables, in one ngspice run; leakage from the copies at
+    rest holding 1 and 0, as seqchar's. Setup and hold (bisections: tens of CPU-minutes per cell
+    and corner) are not run for the kit's cells."""
+    t0 = time.monotonic()
+    S, ds = seqchar.S, engine.CONFIG["datasheet"]
+    sl, loads = S["slews"], S["loads"]
+    si = libparse._segment(np.array(sl), ds["seq_slew_ns"])
+    lj = libparse._segment(np.array(loads), ds["load_pf"])
+    pts = [(i, j) for i in (si, si + 1) for j in (lj, lj + 1)]
+    bench = seqchar.Bench(data, net, data.name, corner, Path(workdir))
+    fixed = {(v, i, j): seqchar.clk_q(data, v, sl[i], loads[j]) for v in (1, 0) for i, j in pts}
+    for v in (1, 0):
+        fixed[(v, *pts[0])].leak = True
+    vals = bench.run(list(fixed.values()))
+    c = engine.CONFIG["corners"][corner]
+    res = engine.Result(data.name, corner, c["voltage"], c["temperature"], list(sl), list(loads))
+    tabs = {k: np.full((len(sl), len(loads)), np.nan) for k in ("cell_rise", "cell_fall")}
+    for (v, i, j), cp in fixed.items():
+        d = bench.delay(vals, cp)
+        if d is None or not bench.level_ok(vals, cp):
+            raise InputError(f"{data.name} {corner}: Q does not switch in {cp.what}")
+        tabs["cell_rise" if v else "cell_fall"][i, j] = d
+    res.arcs.append(dict(pin=data.sequential["clock"], out=data.sequential["output"], sense="non_unate",
+                         side={}, timing_type="rising_edge", **{k: t.tolist() for k, t in tabs.items()}))
+    leak = [-vals.get(f"c{cp.id}_i", 0.0) for cp in fixed.values() if cp.leak]
+    res.leakage = [dict(state=[], when="static", nW=float(np.mean(leak)) * c["voltage"] * 1e9)]
+    res.seconds = time.monotonic() - t0
+    return res
 
 
 def _cached(name: str, corner: str, key: str) -> engine.Result | None:
