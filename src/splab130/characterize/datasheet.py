@@ -6,7 +6,9 @@ load (characterize.toml [datasheet]; the kit's figure interpolated in its own Li
 same point, ours in ours), energy per output transition at that point, leakage, and the DC levels
 of the labelled reduced-swing nodes. Our figures come from the characterization results in
 build/characterize/ (the same numbers as views/lib); a cell whose results are missing or older
-than its GDS is characterized first.
+than its GDS is characterized first. Beside them, the nearest kit cell through our own extraction
+and engine (kitflow.py, cached in build/kitflow/) and the ratio ours / kit through our flow at
+every corner of verify/corners.toml: the comparison the unmet list holds.
 """
 from __future__ import annotations
 

@@ -96,3 +96,10 @@ Times in ns, power in W, areas in um². `build/flow/<design>/rows.json` holds th
 (what `reports/block.md` is written from). A design is `src/splab130/pnr/designs/<name>.toml`
 (RTL under `$FLOW_HOME`, top, clock port, period, IO delay, utilisation, density); a library's
 roles (tie, diode, clock buffers, buffer, dont_use) are in `src/splab130/pnr/flow.toml`.
+
+## Kit cells through our flow: `build/kitflow/` (written by `make datasheet`, `characterize/kitflow.py`)
+`<kit cell>/src/<kit cell>.{gds,cdl}`: the kit cell alone, read from the kit's GDS and CDL (build/
+only); `<kit cell>/extract_rc/`: its Magic R+C extraction (verify/extract.py);
+`<corner>/<kit cell>.json`: its `engine.Result` at the table points around the datasheet's point
+(a flop: clock-to-Q only), `<corner>/<kit cell>.key`: the settings it was made with (a change
+re-runs it). Corners: those of `verify/corners.toml`. The datasheet's "flow" columns read them.
