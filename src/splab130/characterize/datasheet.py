@@ -322,7 +322,12 @@ def _leak_text(lib: float | None, models: float | None) -> str:
         return f"{lib:.4f} / 0.0000"
     k = lib / models
     limit = engine.CONFIG["kitflow"]["leakage_disagree"]
-    note = f" Liberty {k:.0f}x models: disagree" if k > limit or k < 1 / limit else f" ({k:.2g}x)"
+    if k > limit:
+        note = f": Liberty {k:.0f}x the models, disagree"
+    elif k < 1 / limit:
+        note = f": models {1 / k:.0f}x the Liberty, disagree"
+    else:
+        note = f" ({k:.2g}x)"
     return f"{lib:.4f} / {models:.4f}{note}"
 
 

@@ -116,21 +116,22 @@ def kit_source(name: str, where: Path) -> tuple[Path, Path]:
 
 # ---------------------------------------------------------------- characterization
 
-def bracket() -> list[tuple[int, int]]:
-    """The (slew, load) table points around the datasheet's point: the ones its interpolation reads."""
+def bracket(name: str, corner: str) -> list[tuple[int, int]]:
+    """The (slew, load) points of the kit cell's table (its own indices at that corner, as our
+    cell's tables have) around the datasheet's point: the ones its interpolation reads."""
     ds = engine.CONFIG["datasheet"]
-    i1, i2 = engine.kit_index(None, "tt")
+    i1, i2 = engine.kit_index(name, corner)
     si, lj = libparse._segment(np.array(i1), ds["slew_ns"]), libparse._segment(np.array(i2), ds["load_pf"])
     return [(i, j) for i in (si, si + 1) for j in (lj, lj + 1)]
 
 
-def settings_key(corner: str, rc: bool = True) -> str:
+def settings_key(name: str, corner: str, rc: bool = True) -> str:
     """What a cached result depends on: the engine's settings for that corner, its sources and
     bench templates, the extraction script and the kit's GDS (another corner added to
     characterize.toml leaves the others' results valid)."""
     cfg = engine.CONFIG
     h = hashlib.sha256()
-    h.update(json.dumps([rc, bracket(), cfg["corners"][corner]]
+    h.update(json.dumps([rc, bracket(name, corner), cfg["corners"][corner]]
                         + [cfg[k] for k in ("library", "sim", "datasheet", "sequential")], sort_keys=True).encode())
     here = Path(__file__).parent
     for p in sorted([here / "engine.py", here / "seqchar.py", here / "templates" / "char.sp.j2",
@@ -147,10 +148,14 @@ def netlist(data: CellData, workdir: Path, rc: bool = True) -> Path | None:
     return views.canonical(net) if views.has_devices(net) else None
 
 
+_EXTRACT = object()
+
+
 def characterize(data: CellData, corner: str, workdir: Path, rc: bool = True,
-                 net: Path | None = None) -> engine.Result:
-    """One kit cell at one corner through our flow (net: its extraction, made here if not given)."""
-    net = net if net is not None else netlist(data, workdir, rc)
+                 net: Path | None | object = _EXTRACT) -> engine.Result:
+    """One kit cell at one corner through our flow (net: its extraction, None for a cell without
+    transistors; made here if not given)."""
+    net = netlist(data, workdir, rc) if net is _EXTRACT else net
     if data.sequential:
         if net is None:
             raise InputError(f"{data.name}: the extraction has no transistor")
@@ -158,7 +163,7 @@ def characterize(data: CellData, corner: str, workdir: Path, rc: bool = True,
     if net is None or not (data.truth or not data.inputs):
         c = engine.CONFIG["corners"][corner]
         return engine.Result(data.name, corner, c["voltage"], c["temperature"])
-    return engine.characterize(data, net, data.name, corner, workdir / corner, points_subset=bracket())
+    return engine.characterize(data, net, data.name, corner, workdir / corner, points_subset=bracket(data.name, corner))
 
 
 def clock_to_q(data: CellData, net: Path, corner: str, workdir: Path) -> engine.Result:
@@ -215,7 +220,7 @@ def results(pairs: list[tuple[str, CellData | None]], jobs: int = 4,
             continue
         datas[name] = d
         for c in which or corners():
-            got = _cached(name, c, settings_key(c))
+            got = _cached(name, c, settings_key(name, c))
             if got is not None:
                 out[(name, c)] = got
             else:
@@ -234,7 +239,7 @@ def results(pairs: list[tuple[str, CellData | None]], jobs: int = 4,
             n, c = futs[f]
             res = f.result()
             res.save(DIR / c / f"{n}.json")
-            (DIR / c / f"{n}.key").write_text(settings_key(c))
+            (DIR / c / f"{n}.key").write_text(settings_key(n, c))
             out[(n, c)] = res
             print(f"[kitflow] {n:32} {c}  {res.seconds:6.1f} s   {len(todo) - done} left, "
                   f"{time.monotonic() - t0:.0f} s so far", flush=True)
