@@ -42,6 +42,41 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__nor2_1 | sky130_fd_sc_hd__nor2_1 | 3.75 / *3.75* | 14/6/0 / *14/6/0* | 181 / *144* | 248 / *224* | 13.3 / *12.1* | 10.7 / *9.9* | 0.0015 / *0.0020* | 0.0055 / *2.1169* | - |
 | splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 5.00 / *5.00* | 18/12/0 / *14/8/0* | 217 / *173* | 300 / *273* | 14.5 / *13.6* | 11.7 / *11.0* | 0.0018 / *0.0010* | 0.0058 / *2.2211* | - |
 
+## Beside the kit cell through our flow
+
+The kit's Liberty comes from another flow. Here the nearest kit cell is read from the kit's GDS, extracted with R and C by the same Magic script and characterized by the same engine at the same point (slew 0.1 ns, load 5 fF) as ours (`characterize/kitflow.py`), at every corner of `verify/corners.toml`. "flow" columns: ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the figures as printed; it is what the unmet list holds against its targets. Leakage: the kit Liberty's figure beside what the kit's own models give for the kit cell (mean over input states); "disagree" where they part by more than 10x.
+
+| cell | nearest kit cell | flow delay tt ps | ratio delay tt | flow energy tt fJ | ratio energy tt | flow delay ss ps | ratio delay ss | flow energy ss fJ | ratio energy ss | kit leakage tt nW Liberty / models | kit leakage ss nW Liberty / models |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| splab130__buf_2 | sky130_fd_sc_hd__buf_2 | 137 / *161* | 0.85x | 23.1 / *21.9* | 1.05x | 182 / *222* | 0.82x | 18.7 / *17.6* | 1.06x | 0.0039 / 0.0042 (0.93x) | 5.6221 / 0.0093: Liberty 605x the models, disagree |
+| splab130__inv_1 | sky130_fd_sc_hd__inv_1 | 106 / *106* | 1.00x | 11.4 / *11.5* | 0.99x | 132 / *132* | 1.00x | 9.2 / *9.3* | 0.99x | 0.0053 / 0.0015 (3.6x) | 4.0264 / 0.0052: Liberty 776x the models, disagree |
+| splab130__inv_2 | sky130_fd_sc_hd__inv_2 | 81 / *81* | 1.00x | 12.7 / *13.0* | 0.98x | 98 / *99* | 0.99x | 10.3 / *10.6* | 0.97x | 0.0042 / 0.0029 (1.5x) | 4.5745 / 0.0068: Liberty 671x the models, disagree |
+| splab130__mux2_1 | sky130_fd_sc_hd__mux2_1 | 262 / *364* | 0.72x | 19.4 / *20.8* | 0.93x | 390 / *614* | 0.64x | 15.6 / *16.6* | 0.94x | 0.0040 / 0.0066 (0.61x) | 6.1278 / 0.0116: Liberty 529x the models, disagree |
+| splab130__mux2i_1 | sky130_fd_sc_hd__mux2i_1 | 231 / *233* | 0.99x | 13.0 / *17.3* | 0.75x | 345 / *334* | 1.03x | 10.4 / *13.9* | 0.75x | 0.0059 / 0.0037 (1.6x) | 5.4821 / 0.0130: Liberty 422x the models, disagree |
+| splab130__gdi_f1 | sky130_fd_sc_hd__and2b_1 | 243 / *243* | 1.00x | 15.8 / *19.7* | 0.80x | 752 / *370* | 2.03x | 12.5 / *15.8* | 0.79x | 0.0053 / 0.0062 (0.85x) | 6.9134 / 0.0090: Liberty 770x the models, disagree |
+| splab130__gdi_f2 | sky130_fd_sc_hd__or2b_1 | 284 / *269* | 1.06x | 22.0 / *19.2* | 1.15x | 784 / *450* | 1.74x | 17.8 / *15.4* | 1.16x | 0.0036 / 0.0050 (0.72x) | 6.9983 / 0.0105: Liberty 666x the models, disagree |
+| splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 343 / *194* | 1.77x | 20.4 / *18.0* | 1.13x | 846 / *289* | 2.93x | 17.4 / *14.5* | 1.20x | 0.0027 / 0.0041 (0.64x) | 4.0915 / 0.0075: Liberty 549x the models, disagree |
+| splab130__gdi_or2_1 | sky130_fd_sc_hd__or2_1 | 271 / *273* | 0.99x | 24.7 / *17.9* | 1.38x | 757 / *443* | 1.71x | 20.0 / *14.4* | 1.39x | 0.0018 / 0.0029 (0.63x) | 3.1591 / 0.0083: Liberty 381x the models, disagree |
+| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 1082 / *364* | 2.97x | 48.0 / *20.8* | 2.31x | 1548 / *614* | 2.52x | 36.4 / *16.6* | 2.19x | 0.0040 / 0.0066 (0.61x) | 6.1278 / 0.0116: Liberty 529x the models, disagree |
+| splab130__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 278 / *210* | 1.32x | 12.6 / *17.9* | 0.70x | 439 / *289* | 1.52x | 10.1 / *14.4* | 0.70x | 0.0021 / 0.0036 (0.57x) | 3.1283 / 0.0114: Liberty 274x the models, disagree |
+| splab130__xor2_1 | sky130_fd_sc_hd__xor2_1 | 408 / *226* | 1.81x | 15.9 / *18.9* | 0.84x | 681 / *311* | 2.19x | 12.8 / *15.3* | 0.84x | 0.0043 / 0.0024 (1.8x) | 4.6948 / 0.0150: Liberty 312x the models, disagree |
+| splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 423 / *641* | 0.66x | 20.3 / *26.9* | 0.75x | 695 / *1131* | 0.61x | 16.3 / *20.4* | 0.80x | 0.0105 / 0.0140 (0.75x) | 19.1605 / 0.0266: Liberty 720x the models, disagree |
+| splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 539 / *453* | 1.19x | 27.4 / *41.5* | 0.66x | 979 / *733* | 1.34x | 21.7 / *33.6* | 0.65x | 0.0152 / 0.0156 (0.98x) | 19.5044 / 0.0561: Liberty 348x the models, disagree |
+| splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 561 / *602* | 0.93x | 37.5 / *35.2* | 1.07x | 969 / *1003* | 0.97x | 29.5 / *27.7* | 1.06x | 0.0073 / 0.0087 (0.84x) | 9.6992 / 0.0168: Liberty 579x the models, disagree |
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0117 / 9.2308: models 792x the Liberty, disagree | 18.8462 / 11.2048 (1.7x) |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0084 / 5.5763: models 661x the Liberty, disagree | 14.6520 / 6.5720 (2.2x) |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0079 / 6.3032: models 795x the Liberty, disagree | 12.6630 / 7.4718 (1.7x) |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0098 / 10.6796: models 1091x the Liberty, disagree | 18.1612 / 12.8592 (1.4x) |
+| splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 216 / *221* | 0.98x | 14.8 / *14.7* | 1.01x | 296 / *301* | 0.98x | 11.9 / *11.8* | 1.01x | 0.0017 / 0.0015 (1.1x) | 2.0551 / 0.0065: Liberty 318x the models, disagree |
+| splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 127 / *134* | 0.95x | 18.1 / *16.1* | 1.12x | 170 / *183* | 0.93x | 14.7 / *13.0* | 1.13x | 0.0012 / 0.0028 (0.43x) | 4.3936 / 0.0068: Liberty 645x the models, disagree |
+| splab130__buf_4 | sky130_fd_sc_hd__buf_4 | 172 / *170* | 1.01x | 34.9 / *33.9* | 1.03x | 233 / *229* | 1.02x | 27.9 / *27.1* | 1.03x | 0.0048 / 0.0073 (0.65x) | 6.9405 / 0.0188: Liberty 368x the models, disagree |
+| splab130__buf_8 | sky130_fd_sc_hd__buf_8 | 167 / *140* | 1.19x | 60.3 / *61.6* | 0.98x | 223 / *185* | 1.21x | 48.0 / *49.4* | 0.97x | 0.0074 / 0.0160 (0.46x) | 12.2146 / 0.0393: Liberty 311x the models, disagree |
+| splab130__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 126 / *168* | 0.75x | 33.6 / *30.8* | 1.09x | 167 / *231* | 0.72x | 27.0 / *24.5* | 1.10x | 0.0046 / 0.0069 (0.66x) | 6.4644 / 0.0075: Liberty 865x the models, disagree |
+| splab130__inv_4 | sky130_fd_sc_hd__inv_4 | 71 / *72* | 0.99x | 17.3 / *18.0* | 0.96x | 86 / *87* | 0.99x | 14.1 / *14.7* | 0.96x | 0.0045 / 0.0058 (0.77x) | 6.1004 / 0.0136: Liberty 448x the models, disagree |
+| splab130__nand2_1 | sky130_fd_sc_hd__nand2_1 | 121 / *121* | 1.00x | 13.1 / *13.2* | 0.99x | 152 / *153* | 0.99x | 10.6 / *10.7* | 0.99x | 0.0021 / 0.0015 (1.5x) | 2.2681 / 0.0050: Liberty 453x the models, disagree |
+| splab130__nor2_1 | sky130_fd_sc_hd__nor2_1 | 181 / *179* | 1.01x | 13.3 / *13.2* | 1.01x | 248 / *246* | 1.01x | 10.7 / *10.7* | 1.00x | 0.0020 / 0.0015 (1.3x) | 2.1169 / 0.0055: Liberty 388x the models, disagree |
+| splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 217 / *209* | 1.04x | 14.5 / *14.2* | 1.02x | 300 / *288* | 1.04x | 11.7 / *11.4* | 1.03x | 0.0010 / 0.0018 (0.58x) | 2.2211 / 0.0061: Liberty 365x the models, disagree |
+
 ## Flip-flops and latches
 
 Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a latch's gate opening) at clock slew 10 ps and load 5 fF (the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's worst edge at that clock slew, the data pin switching at 0.1 ns; ours by bisection on a 10 % clock-to-Q push-out (characterize.toml [sequential]), the kit's from its Liberty at the same point.
@@ -52,6 +87,15 @@ Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a l
 | splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 313 / *302* | 533 / *621* | 150 / *143* | 255 / *298* | -49 / *-47* | -49 / *-89* |
 | splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 225 / *306* | 367 / *633* | 103 / *210* | 150 / *445* | -61 / *-56* | -108 / *-80* |
 | splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 357 / *359* | 566 / *797* | 255 / *279* | 466 / *564* | -108 / *-127* | -143 / *-270* |
+
+The same clock-to-Q beside the kit cell through our flow (ours / *kit through our flow*, both by the same extraction and engine, `characterize/kitflow.py`) and the ratio:
+
+| cell | nearest kit cell | flow clock-to-Q tt ps | ratio clock-to-Q tt | flow clock-to-Q ss ps | ratio clock-to-Q ss |
+|---|---|---|---|---|---|
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 337 / *373* | 0.90x | 548 / *623* | 0.88x |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 313 / *318* | 0.98x | 533 / *512* | 1.04x |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 225 / *326* | 0.69x | 367 / *526* | 0.70x |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 357 / *385* | 0.93x | 566 / *656* | 0.86x |
 
 Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.
 
