@@ -347,7 +347,10 @@ def flow_markdown(rs: list[dict]) -> list[str]:
          f"ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the "
          f"figures as printed; it is what the unmet list holds against its targets. Leakage: the kit "
          f"Liberty's figure beside what the kit's own models give for the kit cell (mean over input "
-         f"states); \"disagree\" where they part by more than {lim:g}x.", "",
+         f"states); \"disagree\" where they part by more than {lim:g}x. A flop's or latch's models figure is "
+         f"seqchar's, the mean supply current over the last ns of its clock-to-Q bench: the kit's flops "
+         f"are still settling then (a slowly discharging internal node), so for them it is an upper "
+         f"bound, not their leakage.", "",
          "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in rs:
         if r["delay"].get("tt") is None and not any(f["kleak"] is not None for f in r["flow"].values()):

@@ -44,7 +44,7 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 
 ## Beside the kit cell through our flow
 
-The kit's Liberty comes from another flow. Here the nearest kit cell is read from the kit's GDS, extracted with R and C by the same Magic script and characterized by the same engine at the same point (slew 0.1 ns, load 5 fF) as ours (`characterize/kitflow.py`), at every corner of `verify/corners.toml`. "flow" columns: ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the figures as printed; it is what the unmet list holds against its targets. Leakage: the kit Liberty's figure beside what the kit's own models give for the kit cell (mean over input states); "disagree" where they part by more than 10x.
+The kit's Liberty comes from another flow. Here the nearest kit cell is read from the kit's GDS, extracted with R and C by the same Magic script and characterized by the same engine at the same point (slew 0.1 ns, load 5 fF) as ours (`characterize/kitflow.py`), at every corner of `verify/corners.toml`. "flow" columns: ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the figures as printed; it is what the unmet list holds against its targets. Leakage: the kit Liberty's figure beside what the kit's own models give for the kit cell (mean over input states); "disagree" where they part by more than 10x. A flop's or latch's models figure is seqchar's, the mean supply current over the last ns of its clock-to-Q bench: the kit's flops are still settling then (a slowly discharging internal node), so for them it is an upper bound, not their leakage.
 
 | cell | nearest kit cell | flow delay tt ps | ratio delay tt | flow energy tt fJ | ratio energy tt | flow delay ss ps | ratio delay ss | flow energy ss fJ | ratio energy ss | kit leakage tt nW Liberty / models | kit leakage ss nW Liberty / models |
 |---|---|---|---|---|---|---|---|---|---|---|---|
