@@ -14,6 +14,7 @@ FUNCTION = {
     "mux4_1": lambda A0, A1, A2, A3, S0, S1: (A3 if S0 else A2) if S1 else (A1 if S0 else A0),
     "xor3_1": lambda A, B, C: A ^ B ^ C,
     "fa_1": lambda A, B, CIN: ((A & B) | (CIN & (A ^ B)), A ^ B ^ CIN),
+    "fa_cpl_1": lambda A, B, CIN: ((A & B) | (CIN & (A ^ B)), A ^ B ^ CIN),
     # lab 10's exercise: an inverter at the end of a long route
     "antinv_1": lambda A: 1 - A,
     # lab 11's switch: Z follows A while EN; open ("x", not judged) while not

@@ -66,10 +66,11 @@ def test_plan_site_grid_area_and_swing_labels(short):
     assert abs(p.width / site - round(p.width / site)) < 1e-6
     assert p.height == d.height
     kw, kh = kit_sizes()[d.nearest_kit]
-    if d.height == T["double"]["height"]:
+    if d.max_sites is not None:         # a width stated with its reason (data) overrides the caps
+        assert p.width <= d.max_sites * site + 1e-6
+        assert d.height == T["double"]["height"] or p.height <= kh + 1e-6
+    elif d.height == T["double"]["height"]:
         assert p.width * p.height <= DOUBLE_AREA_FACTOR * kw * kh + 1e-6
-    elif d.max_sites is not None:
-        assert p.width <= d.max_sites * site + 1e-6 and p.height <= kh + 1e-6
     else:
         assert p.width * p.height <= kw * kh + 1e-6
     labels = {q.name for q in p.pins if q.use == "internal" and q.layer == "li1"}

@@ -41,7 +41,8 @@ def _swap_pins(p, a: str, b: str) -> None:
 
 # XOR3 and the full adder are symmetric in their inputs: swapping two inputs keeps the function
 # (LVS still sees it, by pin), so their twins swap an input with an output (or the two outputs).
-TWIN_SWAP = {"mux4_1": ("A0", "A3"), "xor3_1": ("A", "X"), "fa_1": ("SUM", "COUT")}
+TWIN_SWAP = {"mux4_1": ("A0", "A3"), "xor3_1": ("A", "X"), "fa_1": ("SUM", "COUT"),
+             "fa_cpl_1": ("SUM", "COUT")}
 
 
 @pytest.mark.parametrize("short", CELLS)

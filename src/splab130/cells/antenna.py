@@ -161,17 +161,18 @@ def _antinv_layout(data):
     return plan, parts
 
 
-def _embed_tap(plan: CellPlan, x: float, site: float) -> None:
+def _embed_tap(plan: CellPlan, x: float, site: float, double: bool = False) -> None:
     """The library's tap cell drawn into the plan at x (one site): a cell wider than a latch-up
     reach carries its own ties. The logic implants stop at the tap's sides, as beside a tap cell.
     Its li1 stops at the rails' keep-out: the ties hold the substrate (VNB) and the nwell (VPB)
     without joining them to VGND and VPWR inside the cell (the tap cells of the row do that), so
-    the cell keeps the four supply pins of every logic cell."""
+    the cell keeps the four supply pins of every logic cell.
+    double: a double-height plan, the tap drawn in both rows (the top one mirrored, as the rows are)."""
     from .frame import geometry
     from .library import load
     from .template_cells import tap
     t = tap(load("tap"))
-    g = geometry(plan.height)
+    g = geometry(t.height)
     # the rail li1 is the cell's own: what lies wholly in the rails' keep-out goes
     t.shapes["li1"] = [box(b.x0, max(b.y0, g.li_lo), b.x1, min(b.y1, g.li_hi)) for b in t.shapes["li1"]
                        if min(b.y1, g.li_hi) > max(b.y0, g.li_lo)]
@@ -182,6 +183,8 @@ def _embed_tap(plan: CellPlan, x: float, site: float) -> None:
         if layer in ("prBoundary", "areaid.standardc", "met1", "mcon"):
             continue
         plan.add(layer, *[box(b.x0 + x, b.y0, b.x1 + x, b.y1) for b in boxes])
+        if double:
+            plan.add(layer, *[box(b.x0 + x, plan.height - b.y1, b.x1 + x, plan.height - b.y0) for b in boxes])
 
 
 def antinv_1(data) -> CellPlan:

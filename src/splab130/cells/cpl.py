@@ -1,16 +1,18 @@
-"""Lab 9 draft (not in the library): complementary pass-transistor logic (CPL) full adder, double height.
+"""Lab 9: complementary pass-transistor logic (CPL) full adder splab130__fa_cpl_1, double height.
 
-Status (December 2026): with the cell data below this plan draws 28 transistors in 29 sites
-(13.34 x 5.44 um) on both generator paths; LVS matches labs/lab9/fa_cpl_1.cdl and the R+C
-extraction passes the all-pairs truth bench at tt. Not yet: (1) Magic LU.2 / LU.3 in the check's
-array context (tap | cell | cell | cell | tap): the middle cell's diffusion lies more than 15 um from
-a tap once a cell is wider than about 9.7 um (21 sites), so the stages must overlap (e.g. the sum
-chain in the top nfet band over the XOR chain, its pull-ups in the bottom pfet band) or the pitch
-shrink; (2) li.6 on the short pieces of the middle li1 rail between crossings 0.68 um apart;
-(3) at ss two vectors ((1,1,1) -> (0,1,1) and (1,1,0) -> (0,1,1)) end before SUMb / COUTb settle
-(SUMb's 1 at 1.40 V, COUTb's 0 at 0.13 V, COUT read 0.40 V): the long met1 tracks load the
-minimum pull-ups. Cell data used (cells/library/fa_cpl_1.toml, family "cpl"): ports as fa_1,
-nfet / pfet 0.42 / 0.15, max_sites 29, [[swing]] SUMb (!SUM) and COUTb (!COUT) at 1.5 V.
+33 sites (15.18 x 5.44 um) on both generator paths; LVS against the hand-written
+cells/library/fa_cpl_1.cdl, the all-pairs truth bench at tt and ss (R+C) with SUMb and COUTb at
+full swing. What the first draft (29 sites) lacked and how it was met:
+(1) LU.2 / LU.3 between two other cells (tap | cell | cell | cell | tap): the cell carries its own
+    tap column (antenna.py's `_embed_tap`, in both rows) between the XOR and the carry stages, its
+    li1 short of the rails;
+(2) li.6: a middle li1 rail piece between two crossings too short for li1's minimum area holds no
+    cut and joins nothing, and is left out (frame.py `_middle_rail`);
+(3) at ss (1,1,1) -> (0,1,1) and (1,1,0) -> (0,1,1) read COUT / SUM between the levels at the end of
+    the bench's 2 ns: a change of A settles last (Ab drives half the XOR; the carry pair follows
+    cp = A the wrong way until m arrives and must then be flipped back against its pull-up). A's
+    inverter has three fingers and the nfets are 0.45 um (the widest that keeps the five met1
+    tracks the bottom row needs); the bench's period and levels are unchanged.
 
 Circuit (28 transistors, labs/lab9/README.md): inverters make Ab, Bb and Cb; nMOS pass networks on
 the complementary inputs make every node and its complement:
@@ -31,6 +33,7 @@ through the open middle rail to the pair's drains:
 XOR chain  Bb -A- m -Ab- B -A- mb -Ab- Bb; carry chains CIN -m- cp -mb- A and Ab -mb- COUTb -m- Cb
 (their end columns CIN and Cb rise through the middle rail too: the carry stage gets them from the
 top row's inverter); sum chain Cb -m- sp -mb- CIN -m- SUMb -mb- Cb.
+A's inverter has three fingers (two more supply / output columns to its right).
 The chains and pairs are drawn at a wide pitch (a gate a li1 pitch from the columns beside it): a
 column runs in li1 to its met1 track, a gate has its own contact at a track's height, and each net
 with terminals in a row runs on one met1 track of that row (assigned by `Builder.route`). A pair's
@@ -38,10 +41,12 @@ gate contacts sit below its pfets, each joined by a li1 row to the far column (t
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from .frame import Draw, Geometry, double_frame, row_plan, snap, snap_up, stack_rows
 from .plan import Box, CellPlan, Pin, plan_by_name
+from .antenna import _embed_tap
 from .tg import _bar
 
 RAILS = ("VGND", "VPWR")
@@ -81,7 +86,9 @@ class Builder:
         lo = snap(g.rail_half + g.met1_space + half)
         self.yl = snap(self.n1 + R.polycont_to_diff + self.m)
         self.yh = snap(self.p0 - R.polycont_to_pdiff - self.m)
-        self.tracks = [lo, self.yl, snap((self.yl + self.yh) / 2), self.yh, snap(g.height - lo)]
+        pitch = 2 * half + g.met1_space
+        mid = [snap((self.yl + self.yh) / 2)] if self.yh - self.yl >= 2 * pitch - 1e-6 else []
+        self.tracks = [lo, self.yl, *mid, self.yh, snap(g.height - lo)]
         for a, b in zip(self.tracks, self.tracks[1:]):
             if b - a < 2 * half + g.met1_space - 1e-6:
                 raise ValueError(f"{plan.name}: met1 tracks {a} and {b} closer than a met1 pitch")
@@ -93,6 +100,7 @@ class Builder:
         for rw in self.r.values():
             rw.x = snap(g.diff_edge + self.e + self.m) - self.step    # so that gap() lands the first column
         self.count = 0
+        self.taps: list[float] = []
         self.crossings: list[float] = []
         self.choice: dict = {}
 
@@ -113,38 +121,64 @@ class Builder:
 
     # ---------------------------------------------------------------- inverter (labs 7-9 style)
     def inverter(self, row: str, inp: str, out: str, pin_in: bool = False, pin_out: bool = False,
-                 label_out: bool = False) -> None:
+                 label_out: bool = False, fingers: int = 1) -> None:
+        """fingers > 1: columns alternate supply / output to the right (every output column a bar,
+        joined on the output's met1 track), one poly joins the gates between the bands."""
         self.gap(row)
         rw = self.r[row]
-        s0 = rw.x
-        gI, s1 = s0 + self.g.cg, s0 + 2 * self.g.cg
-        rw.x = s1
-        rw.terms += [Term(inp, s0, "pad"), Term(out, s1, "np")]
+        cg = self.g.cg
+        cols = [snap(rw.x + 2 * k * cg) for k in range(fingers + 1)]
+        gates = [snap(c + cg) for c in cols[:-1]]
+        s0, s1 = cols[0], cols[1]
+        rw.x = cols[-1]
+        rw.terms += [Term(inp, s0, "pad")] + [Term(out, c, "np") for c in cols[1::2]]
 
         def draw(d: Draw, tr: dict) -> None:
             R, g, m, e = self.R, self.g, self.m, self.e
             top, ls, pw = d.plan.height, R.li_space, R.poly_width
-            d.strip(s0 - m - e, s1 + m + e, self.n0, self.n1)
-            d.strip(s0 - m - e, s1 + m + e, self.p0, self.p1)
+            d.strip(s0 - m - e, cols[-1] + m + e, self.n0, self.n1)
+            d.strip(s0 - m - e, cols[-1] + m + e, self.p0, self.p1)
             y = tr[(inp, s0)]
             pad, li = d.poly_contact(s0, y, li_wide=False, pad_wide=False)
-            d.poly(pad.x1, pad.y0, gI + pw / 2, pad.y1)
-            self.count += 1
-            d.gate(f"N{self.count}", "nfet", gI, self.n0, self.n1, out, inp, "VGND")
-            d.gate(f"P{self.count}", "pfet", gI, self.p0, self.p1, out, inp, "VPWR", cap_lo=self.n1)
+            d.poly(pad.x1, pad.y0, gates[-1] + pw / 2, pad.y1)
+            for k, x in enumerate(gates):         # drain on the right (the output on odd columns)
+                self.count += 1
+                dn, sn, dp, sp = (out, "VGND", out, "VPWR") if k % 2 == 0 else ("VGND", out, "VPWR", out)
+                d.gate(f"N{self.count}", "nfet", x, self.n0, self.n1, dn, inp, sn)
+                d.gate(f"P{self.count}", "pfet", x, self.p0, self.p1, dp, inp, sp, cap_lo=self.n1)
             # the input's li1 spans the band over the supply column (a router's via where no met1 runs)
             pin = d.li_col(s0, min(li.y0, snap(self.yl - self.m - R.li_over_licon_1dir)),
                            max(li.y1, snap(self.yh + self.m + R.li_over_licon_1dir)))
             d.sd_contact(s0, self.n0, self.n1, None, pin.y0 - ls, li_to=(-g.li_rail_half, None), outer=True, li_wide=True)
             d.sd_contact(s0, self.p0, self.p1, pin.y1 + ls, None, li_to=(None, top + g.li_rail_half), outer=True, li_wide=True)
-            bar = _bar(d, g, s1, self.n0, self.n1, self.p0, self.p1)
-            if pin_in:
-                d.pin(inp, pin, "input")
-            if pin_out:
-                d.pin(out, bar, "output")
-            elif label_out:
-                d.plan.pins.append(Pin(out, "li1", bar, "internal", "internal"))
+            for k, c in enumerate(cols[1:], 1):
+                end = c == cols[-1]
+                if k % 2 == 0:          # a further supply column
+                    d.sd_contact(c, self.n0, self.n1, None, None, li_to=(-g.li_rail_half, None), outer=end, li_wide=True)
+                    d.sd_contact(c, self.p0, self.p1, None, None, li_to=(None, top + g.li_rail_half), outer=end,
+                                 li_wide=True)
+                    continue
+                bar = _bar(d, g, c, self.n0, self.n1, self.p0, self.p1)
+                if c != s1:
+                    continue
+                if pin_in:
+                    d.pin(inp, pin, "input")
+                if pin_out:
+                    d.pin(out, bar, "output")
+                elif label_out:
+                    d.plan.pins.append(Pin(out, "li1", bar, "internal", "internal"))
         rw.steps.append(draw)
+
+    # ---------------------------------------------------------------- tap column
+    def tap_column(self, site: float) -> float:
+        """A one-site gap across both rows for the cell's own tap column (latch-up reach: the cell
+        is wider than a tap's reach once it stands between two others); returns its left edge."""
+        g, c = self.g, self.m + self.e
+        xt = snap(math.ceil((max(r.x for r in self.r.values()) + c + g.diff_edge) / site - 1e-6) * site)
+        for rw in self.r.values():
+            rw.x = snap(xt + site + g.diff_edge + c - self.step)
+        self.taps.append(xt)
+        return xt
 
     # ---------------------------------------------------------------- pass chain
     def chain(self, row: str, cols: list[str], gates: list[str], through: tuple[str, ...] = (),
@@ -316,7 +350,7 @@ def fa_cpl_1(data) -> CellPlan:
     b._own_through = {"bottom": [], "top": []}
     # ---- inverters: B, A below; CIN, COUTb above
     b.inverter("bottom", "B", "Bb", pin_in=True)
-    b.inverter("bottom", "A", "Ab", pin_in=True, label_out=True)
+    b.inverter("bottom", "A", "Ab", pin_in=True, label_out=True, fingers=3)
     b.inverter("top", "CIN", "Cb", pin_in=True)
     b.inverter("top", "COUTb", "COUT", pin_out=True)
     # ---- XOR stage: chain below, pull-ups on m / mb above
@@ -326,6 +360,8 @@ def fa_cpl_1(data) -> CellPlan:
     b._own_through["bottom"] += [xs[1], xs[3]]
     b.pair("top", [(xs[1], xs[2], "mb", xs[3]), (xs[3], xs[2], "m", xs[1])])
     b.r["top"].x = xs[3]
+    # ---- the cell's own tap column between the XOR and carry stages
+    b.tap_column(site)
     # ---- carry stage: chains below (end columns CIN and Cb through the middle), pull-ups above
     a = b.chain("bottom", ["CIN", "cp", "A"], ["m", "mb"], through=("CIN", "cp"), labels=("cp",))
     c = b.chain("bottom", ["Ab", "COUTb", "Cb"], ["mb", "m"], through=("COUTb", "Cb"), labels=("COUTb",))
@@ -345,6 +381,8 @@ def fa_cpl_1(data) -> CellPlan:
     b.draw()
     double_frame(plan, crossings=sorted(b.crossings))
     stack_rows(plan, b.rows["bottom"], b.rows["top"])
+    for xt in b.taps:
+        _embed_tap(plan, xt, site, double=True)
     return plan
 
 

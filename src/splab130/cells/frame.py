@@ -468,6 +468,10 @@ def _middle_rail(plan: CellPlan, g: Geometry, y: float, crossings: list[float]) 
         pieces.append((x, plan.width))
     s, sp = R.mcon_size, g.mcon_space
     for a, b in pieces:
+        # a piece between two crossings too short for li1's minimum area (li.6) holds no cut and
+        # joins nothing: it is left out, not drawn as an island
+        if (b - a) * 2 * r < R.li_area - 1e-9 and 0.0 < a and b < plan.width:
+            continue
         plan.add("li1", box(a, y - r, b, y + r))
         # pieces at the cell's sides continue into the neighbour's rail: cuts keep off the side
         lo = a + (sp / 2 if a < 1e-6 else 0.0)

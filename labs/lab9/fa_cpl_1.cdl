@@ -1,43 +1,0 @@
-* splab130__fa_cpl_1: COUT = A & B | CIN & (A ^ B), SUM = A ^ B ^ CIN (the CPL adder of issue 14, not drawn yet)
-* Complementary pass-transistor logic, 28 transistors: inverters make Ab, Bb, Cb; nMOS pass networks
-* on the complementary inputs make each node and its complement (m = A ^ B, sp = SUM, cp = COUT);
-* a cross-coupled pMOS pair on each pair pulls the nfet-passed 1 to VPWR; output inverters.
-* Hand-written; simulated on this schematic (every ordered pair of 2 ns vectors): SUMb, sp, COUTb, cp
-* 0.00 / 1.80 V at tt and 0.00 / 1.60 V at ss. Without XPT (the pull-up of SUMb): SUMb 0.00 / 1.08 V
-* at tt, 0.00 / 0.85 V at ss, and 51 of 65 vectors at ss.
-.SUBCKT splab130__fa_cpl_1 A B CIN VGND VNB VPB VPWR COUT SUM
-*.PININFO A:I B:I CIN:I VGND:I VNB:I VPB:I VPWR:I COUT:O SUM:O
-* input inverters
-XNIA Ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPIA Ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNIB Bb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPIB Bb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNIC Cb CIN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPIC Cb CIN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* m = A ? Bb : B, mb = A ? B : Bb, with their pull-ups
-XNM0 m A Bb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNM1 m Ab B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNN0 mb A B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNN1 mb Ab Bb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPM m mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPN mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* sp = m ? Cb : CIN (= SUM), SUMb = m ? CIN : Cb, with their pull-ups
-XNS0 sp m Cb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNS1 sp mb CIN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNT0 SUMb m CIN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNT1 SUMb mb Cb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPS sp SUMb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPT SUMb sp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* cp = m ? CIN : A (= COUT; for m = 0, A = B), COUTb = m ? Cb : Ab, with their pull-ups
-XNC0 cp m CIN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNC1 cp mb A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XND0 COUTb m Cb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XND1 COUTb mb Ab VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPC cp COUTb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XPD COUTb cp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* output inverters
-XNO SUM SUMb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPO SUM SUMb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNP COUT COUTb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XPP COUT COUTb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-.ENDS
