@@ -103,3 +103,16 @@ def test_twin_fa_gate_crossing_cut_fails_lvs_and_sim(tmp_path, tap_gds):
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc", "lvs", "sim_tt"])
     assert res["magic_drc"].passed and not res["lvs"].passed and not res["sim_tt"].passed
+
+
+def test_twin_cpl_pullup_unpowered_fails_swing_at_ss(tmp_path, tap_gds):
+    """fa_cpl_1 with one cross-coupled pMOS taken out (COUTb's pull-up, gated by cp, its supply
+    contacts removed): COUTb's 1 is the pass nfet's, a threshold short; the ss bench sees the swing."""
+    from splab130.grade.mutants import unpower
+    d = load("fa_cpl_1")
+    gds = tmp_path / "cell.gds"
+    render(plan_of(d), gds)
+    twin = unpower(gds, d.name, tmp_path / "twin.gds", gates=["cp"], drains=["COUTb"])
+    res = results(twin, d, tmp_path / "work", tap_gds, checks=["sim_ss"])
+    assert not res["sim_ss"].passed
+    assert any(x.startswith("swing COUTb") for x in res["sim_ss"].details), res["sim_ss"].details
