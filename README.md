@@ -32,7 +32,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 6 | xor2_1, xnor2_1 | pass-transistor XOR2 / XNOR2 |
 | 7 | mux4_1 (double height) | TG mux4 |
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
-| 9 | fa_1 (double height) | full adder: the transmission-gate adder; the CPL adder (fa_cpl_1, `labs/lab9/fa_cpl_1.cdl`) is drafted in `cells/cpl.py`, not yet in the library (`labs/lab9/README.md`) |
+| 9 | fa_cpl_1 (double height); fa_1 | CPL full adder: nMOS pass networks on complementary inputs, cross-coupled pMOS restoring pairs, output inverters, its own tap column (33 sites); the transmission-gate adder fa_1 stays in the library for comparison |
 | 10 | diode_2, antinv_1 (exercise) | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5), and a handed-out inverter reached by a long li1 and met1 route whose antenna ratios fail (thicknesses from the rule-criteria document: LiThick, Met1Thick), fixed with a diode, a jump to met1 and a shorter li1 run; scored per layer by the project's check and Magic's antennacheck |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
 | 13 | inv_4, buf_1, buf_4, buf_8, clkbuf_4, nand2_1, nor2_1, a21oi_1, o21ai_1, fill_4, fill_8 | drive strengths: multi-finger inverters and buffers, a clock buffer with balanced edges, static NAND2 / NOR2 / AOI21 / OAI21 (series nodes without contacts), long fillers |
