@@ -242,6 +242,19 @@ module splab130__fa_1 (COUT, SUM, A, B, CIN
 endmodule
 
 (* blackbox *)
+module splab130__fa_cpl_1 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    output COUT, SUM;
+    input  A, B, CIN;
+`ifdef USE_POWER_PINS
+    inout  VGND, VNB, VPB, VPWR;
+`endif
+endmodule
+
+(* blackbox *)
 module splab130__diode_2 (DIODE
 `ifdef USE_POWER_PINS
     , VGND, VNB, VPB, VPWR
