@@ -25,6 +25,7 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 30.03 / *26.28* | 49/45/0 / *48/51/0* | 423 / *570* | 695 / *1265* | 20.3 / *22.0* | 16.3 / *18.2* | 0.0192 / *0.0105* | 0.0251 / *19.1605* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 27.53 / *23.77* | 46/46/0 / *44/45/0* | 539 / *424* | 979 / *842* | 27.4 / *41.1* | 21.7 / *33.9* | 0.0179 / *0.0152* | 0.0237 / *19.5044* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 30.03 / *20.02* | 48/55/0 / *41/41/0* | 561 / *561* | 969 / *1166* | 37.5 / *16.8* | 29.5 / *11.9* | 0.0225 / *0.0073* | 0.0252 / *9.6992* | cx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; sx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
+| splab130__fa_cpl_1 | sky130_fd_sc_hd__fa_1 | 82.58 / *20.02* | 77/126/0 / *41/41/0* | 897 / *561* | 1602 / *1166* | 95.7 / *16.8* | 75.3 / *11.9* | 0.0269 / *0.0073* | 0.0392 / *9.6992* | coutb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; sumb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__diode_2 | sky130_fd_sc_hd__diode_2 | 2.50 / *2.50* | 4/4/0 / *4/4/0* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *0.0000* | 0.0000 / *0.0014* | - |
 | splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / *5.00* | 21/12/0 / *14/8/0* | 216 / *189* | 296 / *290* | 14.8 / *14.0* | 11.9 / *11.3* | 0.0015 / *0.0017* | 0.0064 / *2.0551* | - |
 | splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 5.00 / *3.75* | 17/11/0 / *11/6/0* | 127 / *122* | 170 / *194* | 18.1 / *16.0* | 14.7 / *13.1* | 0.0029 / *0.0012* | 0.0105 / *4.3936* | - |
@@ -55,6 +56,7 @@ Plots of delay against load (both corners, beside the kit cell): `reports/plots/
 ![splab130__mux4_1](plots/splab130__mux4_1.png)
 ![splab130__xor3_1](plots/splab130__xor3_1.png)
 ![splab130__fa_1](plots/splab130__fa_1.png)
+![splab130__fa_cpl_1](plots/splab130__fa_cpl_1.png)
 ![splab130__a21oi_1](plots/splab130__a21oi_1.png)
 ![splab130__buf_1](plots/splab130__buf_1.png)
 ![splab130__buf_4](plots/splab130__buf_4.png)

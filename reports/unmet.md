@@ -2,11 +2,10 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-80 rows.
+84 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
-| lab 9 | offered and graded | grades splab130__fa_cpl_1 | offered without it (splab130__fa_1) |
 | lab 12 | offered and graded | grades splab130__dfxtp_1 | not offered |
 | splab130__buf_2 | energy tt / sky130_fd_sc_hd__buf_2 | <= 1x | 1.09x (23.1 / 21.1) |
 | splab130__buf_2 | energy ss / sky130_fd_sc_hd__buf_2 | <= 1x | 1.07x (18.7 / 17.4) |
@@ -52,6 +51,11 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__fa_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 1.50x (30.03 / 20.02) |
 | splab130__fa_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 2.23x (37.5 / 16.8) |
 | splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 2.48x (29.5 / 11.9) |
+| splab130__fa_cpl_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 4.12x (82.58 / 20.02) |
+| splab130__fa_cpl_1 | delay tt / sky130_fd_sc_hd__fa_1 | <= 1x | 1.60x (897 / 561) |
+| splab130__fa_cpl_1 | delay ss / sky130_fd_sc_hd__fa_1 | <= 1x | 1.37x (1602 / 1166) |
+| splab130__fa_cpl_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 5.70x (95.7 / 16.8) |
+| splab130__fa_cpl_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 6.33x (75.3 / 11.9) |
 | splab130__a21oi_1 | delay tt / sky130_fd_sc_hd__a21oi_1 | <= 1x | 1.14x (216 / 189) |
 | splab130__a21oi_1 | delay ss / sky130_fd_sc_hd__a21oi_1 | <= 1x | 1.02x (296 / 290) |
 | splab130__a21oi_1 | energy tt / sky130_fd_sc_hd__a21oi_1 | <= 1x | 1.06x (14.8 / 14) |
