@@ -8,10 +8,10 @@ cx = !COUT (COUT = m ? CIN : A, since A = B while m = 0); inverters restore SUM 
 pass device is a full transmission gate, or the XOR pair that drives from A and Ab, so sx and cx
 swing rail to rail.
 
-Why not complementary pass-transistor logic (CPL): a CPL adder needs 17 nfets (16 pass devices
-on complementary rails plus inverters) each with its own poly contact, and 28 transistors; the
-library's area cap for a double cell (1.5 x the kit's single-height fa_1) leaves 12 sites, which
-the lab 7 / 8 drawing style cannot fill with that many separately contacted gates.
+Beside the CPL adder (cells/cpl.py, splab130__fa_cpl_1, lab 9's graded cell): a CPL adder needs
+17 nfets (16 pass devices on complementary rails plus inverters) each with its own poly contact and
+28 transistors, and takes 33 sites with its own tap column; this form fits 12 (1.5 x the kit's
+single-height fa_1) and keeps every internal node full swing.
 
 Layout, 12 sites, on the columns of lab 7's pass-gate core (tg4.core):
   bottom row: XOR core on A (select inverter A -> Ab | gate Ab/A: B -> m | gate B: m -> Ab/A)

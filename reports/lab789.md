@@ -39,7 +39,7 @@ Written by `python -m splab130.cells.lab23_report --labs 7 8 9` from the gdstk p
 
 - **splab130__mux4_1** (nfet 0.42/0.15, pfet 0.42/0.15, nfet_out 0.69/0.15, pfet_out 0.96/0.15): 4:1 mux X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), double height: two levels of transmission gates (S0 picks A0/A1 onto m0 and A2/A3 onto m1, S1 picks m0/m1 onto mx), restored by two inverters (mx -> mb -> X); 20 transistors. Nearest kit cell sky130_fd_sc_hd__mux4_1.
 - **splab130__xor3_1** (nfet 0.42/0.15, pfet 0.42/0.15, nfet_out 0.69/0.15, pfet_out 0.96/0.15): 3-input XOR X = A ^ B ^ C, double height: transmission gates steered by A pass B or Bb onto m0 = A ^ B, an inverter makes m1 = !m0, transmission gates steered by C pass m1 or m0 onto mx = !(A ^ B ^ C), restored by the output inverter; 18 transistors. Nearest kit cell sky130_fd_sc_hd__xor3_1.
-- **splab130__fa_1** (nfet 0.42/0.15, pfet 0.42/0.15): Full adder COUT = A & B | CIN & (A ^ B), SUM = A ^ B ^ CIN, double height, transmission-gate form (not CPL: its 28 transistors, 17 of them separately contacted nfets, do not fit the 12 sites the 1.5 x kit-area cap allows): an inverter makes Ab; a six-transistor XOR makes m = A ^ B (a transmission gate passes B while A = 0, a B-gated pair from A and Ab drives !B while A = 1); inverters make mb = !m and cinb = !CIN; transmission gates steered by m pass CIN or cinb onto sx = !SUM and cinb or Ab onto cx = !COUT (COUT = m ? CIN : A); output inverters restore SUM and COUT; 22 transistors, 12 sites (5.52 x 5.44 um, 1.5 x the area of the kit single-height fa_1, 7.36 x 2.72 um). Nearest kit cell sky130_fd_sc_hd__fa_1.
+- **splab130__fa_1** (nfet 0.42/0.15, pfet 0.42/0.15): Full adder COUT = A & B | CIN & (A ^ B), SUM = A ^ B ^ CIN, double height, transmission-gate form (lab 9's graded CPL adder is splab130__fa_cpl_1, 33 sites; this form keeps every node full swing in 12): an inverter makes Ab; a six-transistor XOR makes m = A ^ B (a transmission gate passes B while A = 0, a B-gated pair from A and Ab drives !B while A = 1); inverters make mb = !m and cinb = !CIN; transmission gates steered by m pass CIN or cinb onto sx = !SUM and cinb or Ab onto cx = !COUT (COUT = m ? CIN : A); output inverters restore SUM and COUT; 22 transistors, 12 sites (5.52 x 5.44 um, 1.5 x the area of the kit single-height fa_1, 7.36 x 2.72 um). Nearest kit cell sky130_fd_sc_hd__fa_1.
 - **splab130__fa_cpl_1** (nfet 0.45/0.15, pfet 0.42/0.15): Full adder COUT = A & B | CIN & (A ^ B), SUM = A ^ B ^ CIN, double height, complementary pass-transistor logic (CPL): inverters make Ab, Bb and Cb; nMOS pass networks on the complementary inputs make m = A ^ B and mb, sp = SUM and SUMb, cp = COUT and COUTb; a cross-coupled pMOS pair on each pair pulls the nfet-passed 1 to VPWR; output inverters SUM = !SUMb, COUT = !COUTb; 32 transistors (A's inverter in three fingers), its own tap column, 33 sites (15.18 x 5.44 um). Nearest kit cell sky130_fd_sc_hd__fa_1.
 
 ## Notes
