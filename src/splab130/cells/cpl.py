@@ -13,6 +13,12 @@ full swing. What the first draft (29 sites) lacked and how it was met:
     cp = A the wrong way until m arrives and must then be flipped back against its pull-up). A's
     inverter has three fingers and the nfets are 0.45 um (the widest that keeps the five met1
     tracks the bottom row needs); the bench's period and levels are unchanged.
+Left (December 2026): the routed block cannot place it. OpenROAD's tapcell (the platform's
+-distance 14, taps staggered between rows) leaves at most about 13.5 um between the taps a
+double-height cell spans, and the cell is 15.18 um: detailed placement fails (DPL-0036 on the
+fa_cpl_1 instance; tests/test_pnr_ours.py and test_pnr_antenna.py). It must come down to 29 sites
+or less (13.34 um) while keeping its own tap column and the ss fix, e.g. by stacking the carry
+chains over the XOR chain in the same nfet band.
 
 Circuit (28 transistors, labs/lab9/README.md): inverters make Ab, Bb and Cb; nMOS pass networks on
 the complementary inputs make every node and its complement:
