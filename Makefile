@@ -1,8 +1,8 @@
 # splab130: graded SKY130 layout labs. Entry points others read: test, grade, cells, rules,
-# datasheet, bench. Every target makes the venv it needs first.
+# datasheet, block, bench. Every target makes the venv it needs first.
 SHELL := /bin/bash
 # Student folder names never reach an environment: make would expand them there (see shq below).
-unexport SUB DIR
+unexport SUB DIR OUT
 PYTHON ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -11,11 +11,13 @@ JOBS ?= $(shell nproc)
 LAB ?= 1
 # A variable's own text as one shell word: make does not expand it (a "$(...)" in a folder name stays
 # text) and the shell gets it single-quoted (backticks, spaces and "$" stay text). Folder names come
-# from students: never put $(SUB) or $(DIR) in a recipe bare.
+# from students: never put $(SUB), $(DIR) or $(OUT) in a recipe bare.
 shq = '$(subst ','\'',$(value $(1)))'
 REF := ../shared/reference
+DESIGN ?= gcd
+BLOCK_LIBS ?= ours,kit
 
-.PHONY: venv fixtures test rules cells grade starter datasheet bench unmet release clean
+.PHONY: venv fixtures test rules cells grade grade-class starter datasheet block bench unmet release clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -32,8 +34,9 @@ tests/fixtures/rule_criteria.html:
 	@mkdir -p tests/fixtures
 	@cp $(REF)/001_caf19dad6872f31c.txt $@
 
+# loadgroup: the tests that share one long run (the gcd block) stay on one worker
 test: venv fixtures
-	@$(PY) -m pytest -n $(JOBS) -q -p no:cacheprovider
+	@$(PY) -m pytest -n $(JOBS) --dist loadgroup -q -p no:cacheprovider
 
 rules: venv fixtures
 	@$(PY) -m splab130 rules
@@ -44,11 +47,20 @@ cells: venv fixtures
 grade: venv fixtures
 	@$(PY) -m splab130 grade --lab $(call shq,LAB) $(if $(value SUB),--sub $(call shq,SUB),--reference) -j $(JOBS)
 
+# Every student folder under DIR, in parallel: reports, results.json and build/grade/class/labN/<DIR>/grades.csv
+# (or under OUT).
+grade-class: venv fixtures
+	@$(if $(value DIR),,echo "give DIR=folder of student folders"; exit 2;) $(PY) -m splab130 grade-class --lab $(call shq,LAB) --dir $(call shq,DIR) $(if $(value OUT),--out $(call shq,OUT)) -j $(JOBS)
+
 starter: venv
 	@$(PY) -m splab130 starter --lab $(call shq,LAB)
 
 datasheet: venv
 	@$(PY) -m splab130 datasheet -j $(JOBS)
+
+# a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md
+block: venv fixtures
+	@$(PY) -m splab130 flow --design $(call shq,DESIGN) --libs $(call shq,BLOCK_LIBS) -j $(JOBS) --report
 
 bench: venv fixtures
 	@$(PY) -m splab130 bench -j $(JOBS)

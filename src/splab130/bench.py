@@ -1,17 +1,19 @@
 """`make bench`: how long each step takes, printed as a table and kept in reports/bench.md.
 
 Steps: the library build, every check on one cell (alone, then all in parallel), grading each
-lab's reference, and the CI stages as the last `make test` timed them (build/test_stages.json).
+lab's reference, the synthesized block (gcd on our cells and on the kit's, each step's time), and
+the CI stages as the last `make test` timed them (build/test_stages.json).
 """
 from __future__ import annotations
 
 import argparse
+import os
 import json
 import time
 
 from .cells import build as cells_build
 from .cells.library import load
-from .grade.bench import bench_grade
+from .grade.bench import bench_class, bench_grade
 from .rules.refdoc import REPO
 from .verify.runner import bench as bench_checks
 from .jobs import cores
@@ -46,6 +48,33 @@ def grade_table(jobs: int) -> list[str]:
             "|---|---:|---:|---:|---|"] + rows + [""]
 
 
+def class_table(jobs: int) -> list[str]:
+    r = bench_class(lab=2, students=30, jobs=jobs)
+    return ["## Grading a class (lab 2, 30 folders of the reference)", "",
+            "| run | cells | seconds | CPU s per cell, grading | CPU s per cell, pictures |",
+            "|---|---:|---:|---:|---:|",
+            f"| one grade (mean of 3) | {r['cells'] // r['students']} | {r['single_seconds']:.1f} | "
+            f"{r['single_cpu_per_cell']:.1f} | - |",
+            f"| class of {r['students']} | {r['cells']} | {r['class_seconds']:.1f} | {r['class_cpu_per_cell']:.1f} | "
+            f"{r['picture_cpu_per_cell']:.2f} |",
+            "", f"{r['full_marks']}/{r['students']} folders at full marks.", ""]
+
+
+def block_table(jobs: int, design: str) -> list[str]:
+    """Run the block flow on both libraries and tabulate each step's wall time."""
+    from .pnr import flow
+    root = BUILD / "bench" / "flow"
+    rc = flow.main(["--design", design, "--libs", "ours,kit", "-j", str(jobs), "--work", str(root)])
+    rows = json.loads((root / "rows.json").read_text())
+    steps = list(dict.fromkeys(k for r in rows for k in r["steps"]))
+    out = [f"## Block flow ({design}, {jobs} jobs)", "", "| step | " + " | ".join(r["library"] for r in rows) + " |",
+           "|---|" + "---:|" * len(rows)]
+    out += [f"| {s} | " + " | ".join(f"{r['steps'].get(s, 0):.1f}" for r in rows) + " |" for s in steps]
+    out += ["| **total** | " + " | ".join(f"{r['total']:.1f}" for r in rows) + " |", "",
+            f"Sign-off {'passed' if rc == 0 else 'FAILED'} (the checks run side by side: their times overlap).", ""]
+    return out
+
+
 def stages_table() -> list[str]:
     if not STAGES.exists():
         return ["## CI stages", "", "No `make test` timing yet (build/test_stages.json is written by the test run).", ""]
@@ -60,15 +89,21 @@ def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="splab130 bench")
     ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
+    ap.add_argument("--design", default="gcd", help="design of the block flow")
     a = ap.parse_args(argv)
-    print(f"[bench] 1/4 library build, {a.jobs} jobs")
-    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores.", "",
+    print(f"[bench] 1/6 library build, {a.jobs} jobs")
+    load = os.getloadavg()[0]
+    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores (load average {load:.1f} at the start).", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
-    print(f"[bench] 2/4 checks on {a.cell}")
+    print(f"[bench] 2/6 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)
-    print("[bench] 3/4 grading each lab's reference")
+    print("[bench] 3/6 grading each lab's reference")
     lines += grade_table(a.jobs)
-    print("[bench] 4/4 CI stages")
+    print("[bench] 4/6 grading a class of 30 (lab 2)")
+    lines += class_table(a.jobs)
+    print(f"[bench] 5/6 block flow ({a.design}, ours and the kit's)")
+    lines += block_table(a.jobs, a.design)
+    print("[bench] 6/6 CI stages")
     lines += stages_table()
     out = REPO / "reports" / "bench.md"
     out.write_text("\n".join(lines) + "\n")

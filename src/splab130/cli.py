@@ -15,10 +15,12 @@ COMMANDS = {
     "cells": ("splab130.cells.build", "build every cell of both generator paths into build/ and write build/manifest.json"),
     "check": ("splab130.verify.cli", "run every check on one cell GDS"),
     "grade": ("splab130.grade.cli", "grade a student's submission for one lab"),
+    "grade-class": ("splab130.grade.classrun", "grade every student folder of a class for one lab: reports and a gradebook"),
     "starter": ("splab130.grade.starter", "build the starter of one lab into build/"),
     "views": ("splab130.characterize.views", "write LEF, Liberty and Verilog views"),
     "datasheet": ("splab130.characterize.datasheet", "write reports/datasheet.md beside sky130_fd_sc_hd"),
     "block": ("splab130.pnr.block", "place and route a block of every cell with OpenROAD, then DRC and LVS it"),
+    "flow": ("splab130.pnr.flow", "synthesize, place, route and sign off a design (default gcd) on our cells or the kit's"),
     "unmet": ("splab130.unmet", "write reports/unmet.md: the figures not yet met, from the measured ones"),
     "bench": ("splab130.bench", "time each step: checks, grading, CI stages"),
 }

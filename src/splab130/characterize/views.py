@@ -20,7 +20,7 @@ from pathlib import Path
 
 from ..cells.library import all_cells, load
 from ..errors import InputError
-from . import compare, engine, geometry, lef, liberty, verilog
+from . import compare, engine, geometry, lef, liberty, seqchar, verilog
 
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build"
@@ -99,9 +99,26 @@ def netlist_for(b: Built, workdir: Path) -> Path | None:
     return canonical(net) if has_devices(net) else None
 
 
+def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, chunk: tuple[int, int]) -> engine.Result:
+    if b.cell.sequential:
+        if netlist is None:
+            raise InputError(f"{b.cell.name}: the extraction has no transistor")
+        return seqchar.characterize(b.cell, netlist, b.top, corner, workdir)
+    return engine.characterize(b.cell, netlist, b.top, corner, workdir, chunk=chunk)
+
+
 def characterize_all(cells: list[Built], corners: list[str], jobs: int,
-                     char_dir: Path = CHAR_DIR) -> dict[tuple[str, str], engine.Result]:
-    """Extract every cell, then run (cell, corner) benches in parallel; longest cells first."""
+                     char_dir: Path = CHAR_DIR, reuse: tuple[str, ...] = ()) -> dict[tuple[str, str], engine.Result]:
+    """Extract every cell, then run (cell, corner) benches in parallel; longest cells first.
+    Cells named in reuse take their saved results (char_dir/<corner>/<cell>.json) instead: a flop's
+    bisections take tens of CPU-minutes, and regenerating the library around an unchanged flop
+    should not redo them (the views tests re-simulate its points all the same)."""
+    results: dict[tuple[str, str], engine.Result] = {}
+    for b in [b for b in cells if b.cell.name in reuse]:
+        for c in corners:
+            results[(b.cell.name, c)] = engine.Result.load(char_dir / c / f"{b.cell.name}.json")
+            print(f"[views] {b.cell.name:22} {c}  saved result reused", flush=True)
+    cells = [b for b in cells if b.cell.name not in reuse]
     nets: dict[str, Path | None] = {}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(netlist_for, b, char_dir / b.cell.name): b for b in cells}
@@ -109,13 +126,13 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
             nets[futs[f].cell.name] = f.result()
     todo = [(b, c, k, engine.n_chunks(b.cell)) for c in corners for b in cells
             for k in range(engine.n_chunks(b.cell))]
-    todo.sort(key=lambda t: -len(t[0].cell.inputs))     # more arcs, longer runs: start first
+    # flops (a bisection of many runs) first, then more arcs (longer runs)
+    todo.sort(key=lambda t: (not t[0].cell.sequential, -len(t[0].cell.inputs)))
     parts: dict[tuple[str, str], dict[int, engine.Result]] = {}
-    results: dict[tuple[str, str], engine.Result] = {}
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(engine.characterize, b.cell, nets[b.cell.name], b.top, c,
-                          char_dir / b.cell.name / c, chunk=(k, n)): (b, c, k, n) for b, c, k, n in todo}
+        futs = {ex.submit(_characterize, b, nets[b.cell.name], c, char_dir / b.cell.name / c, (k, n)): (b, c, k, n)
+                for b, c, k, n in todo}
         for done, f in enumerate(as_completed(futs), 1):
             b, c, k, n = futs[f]
             got = parts.setdefault((b.cell.name, c), {})
@@ -156,11 +173,14 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--path", default="gdstk", help="generator path of the manifest to use")
     ap.add_argument("--out", type=Path, default=ROOT / "views")
     ap.add_argument("--check", action="store_true", help="regenerate into build/views and compare")
+    ap.add_argument("--reuse", default="", help="comma-separated short names whose saved results in "
+                    "build/characterize/ are used as they are (not re-simulated)")
     a = ap.parse_args(argv)
     cells = built_cells(a.manifest, a.cells.split(",") if a.cells else None, a.path)
     corners = list(engine.CONFIG["corners"])
     t0 = time.monotonic()
-    results = characterize_all(cells, corners, max(1, a.jobs))
+    reuse = tuple(load(n).name for n in a.reuse.split(",") if n)
+    results = characterize_all(cells, corners, max(1, a.jobs), reuse=reuse)
     out = BUILD / "views" if a.check else a.out
     written = write_views(cells, results, corners, out)
     print(f"[views] {len(cells)} cells, {len(corners)} corners in {time.monotonic() - t0:.0f} s: "

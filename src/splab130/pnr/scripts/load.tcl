@@ -1,0 +1,55 @@
+# Shared by every OpenROAD step (ORFS's load.tcl in outline): read the tech and cell LEFs and the
+# Liberty, then either the synthesized netlist or the previous step's database, and the SDC.
+proc now_ms {} { return [clock milliseconds] }
+
+# run one command and print its wall time: "[time] command seconds" (the log shows where a step's time goes)
+proc timed {args} {
+  set t [now_ms]
+  set r [uplevel 1 $args]
+  puts [format "\[time\] %s %.2f" [lindex $args 0] [expr {([now_ms] - $t) / 1000.0}]]
+  return $r
+}
+
+proc read_libs {} {
+  read_lef $::env(TECH_LEF)
+  foreach lef $::env(SC_LEF) { read_lef $lef }
+  foreach lib $::env(LIB_FILES) { read_liberty $lib }
+}
+
+proc load_design {odb sdc} {
+  read_libs
+  read_db $::env(RESULTS_DIR)/$odb
+  read_sdc $::env(RESULTS_DIR)/$sdc
+  source $::env(PLATFORM_DIR)/setRC.tcl
+  if {[info exists ::env(DONT_USE_CELLS)] && $::env(DONT_USE_CELLS) ne ""} {
+    set_dont_use $::env(DONT_USE_CELLS)
+  }
+}
+
+proc write_step {odb sdc} {
+  write_db $::env(RESULTS_DIR)/$odb
+  write_sdc $::env(RESULTS_DIR)/$sdc
+}
+
+# one line the driver reads for the report: the design's area and utilisation now
+proc report_area_line {} {
+  report_design_area
+  set core [ord::get_db_core]
+  puts "CORE_AREA [expr {[ord::dbu_to_microns [$core dx]] * [ord::dbu_to_microns [$core dy]]}]"
+}
+
+# One thread but for detailed routing: on a block this size the placer's and the clock tree's
+# threads mostly wait for each other, and on a busy machine that waiting dominates (measured on a
+# small design under load: global placement 47 s, clock tree 56 s with threads).
+set_thread_count 1
+
+# repair_timing as ORFS runs it; if the resizer's rebuffering stops on RSZ-0501 ("area recovery
+# cannot reproduce solution", an OpenROAD failure met on our library), the pass is run again
+# without buffer insertion (sizing, pin swaps, cloning) and the fallback is said in the log.
+proc repair_timing_helper {} {
+  if {[catch {timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)} err]} {
+    if {![string match "*RSZ-0501*" $err]} { error $err }
+    puts "REPAIR_TIMING_FALLBACK without buffering after: $err"
+    timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT) -skip_buffering
+  }
+}

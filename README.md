@@ -4,7 +4,8 @@ Graded SKY130 layout labs on pass-transistor and gate-diffusion-input (GDI) logi
 reference cells drawn by the project's own generators, a starter and a grader that scores a
 student's submission with no instructor looking: Magic and KLayout DRC in a tapped row and an
 abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at two corners,
-a relaxed-rule yield check, the template check and an XOR against every sky130_fd_sc_hd cell.
+a relaxed-rule yield check, the template check and an overlap score against every sky130_fd_sc_hd cell of the same size
+(moved, mirrored or edited copies included).
 
 ## Set-up (two commands on a fresh machine)
 
@@ -35,6 +36,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 9 | fa_cpl_1 (double height); fa_1 | CPL full adder: nMOS pass networks on complementary inputs, cross-coupled pMOS restoring pairs, output inverters, its own tap column (33 sites); the transmission-gate adder fa_1 stays in the library for comparison |
 | 10 | diode_2, antinv_1 (exercise) | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5), and a handed-out inverter reached by a long li1 and met1 route whose antenna ratios fail (thicknesses from the rule-criteria document: LiThick, Met1Thick), fixed with a diode, a jump to met1 and a shorter li1 run; scored per layer by the project's check and Magic's antennacheck |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
+| 12 | dlxtp_1, dfxtp_1, dfrtp_1 (double height), edfxtp_1 (double height) | transmission-gate latch and master-slave flip-flops: clock phases, switched feedback, asynchronous reset, data enable; function is a clocked sequence against the Verilog model |
 | 13 | inv_4, buf_1, buf_4, buf_8, clkbuf_4, nand2_1, nor2_1, a21oi_1, o21ai_1, fill_4, fill_8 | drive strengths: multi-finger inverters and buffers, a clock buffer with balanced edges, static NAND2 / NOR2 / AOI21 / OAI21 (series nodes without contacts), long fillers |
 
 ## Entry points
@@ -43,11 +45,13 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 |---|---|
 | `make test` | the test suite in parallel (pytest-xdist, one worker per core) |
 | `make grade LAB=n SUB=dir` | grade a submission folder (one GDS or .mag per cell; rules in `labs/HANDIN.md`); without SUB, or with `SUB=labs/labN/reference`, the lab's reference cells |
+| `make grade-class LAB=n DIR=dir` | grade every student folder under DIR in parallel: a report per student with a picture of each cell (DRC error boxes) and the LVS mismatches, Gradescope `results.json`, and a gradebook `grades.csv` (formats in `docs/interfaces.md`) |
 | `make starter LAB=n` | the empty frames of a lab's cells, as GDS and Magic .mag, into `build/starter/` |
 | `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
 | `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules; `reports/antenna_rules.md`: the antenna rules (tech file) beside the document's thicknesses, and the one used |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour |
-| `make bench` | how long each step takes |
+| `make block [DESIGN=gcd]` | a design (default the gcd of OpenROAD-flow-scripts) synthesized, placed, routed and signed off on our cells and, through the same scripts, on sky130_fd_sc_hd: `reports/block.md` and a PNG |
+| `make bench` | how long each step takes, and the CPU time per cell of a class of 30 folders of lab 2 beside one grade |
 | `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`), printed at the end of every test run |
 | `make release` | a version tag, refused while `reports/unmet.md` has a row |
 
@@ -55,17 +59,41 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 
 `.ci/run` runs `make test` on a clean clone; the test run ends with one line per stage (result and
 time) and writes `build/test_stages.json`, which `make bench` tabulates. Measured on fresh clones of this
-machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
+machine's kind (937 tests): 34 min 49 s on 2 cores (`taskset -c 0,1`), 14 min 46 s on 6 (while the 2-core run went on).
 
 | stage (tests) | what must hold |
 |---|---|
-| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit; the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
-| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy (XOR), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit |
-| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, a mirrored abutment array and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and kit XOR; the two paths agree in size, pins and netlist |
-| grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled |
-| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught |
+| rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit, counted per hop (a hop split over two overlaps); the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
+| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit |
+| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
+| grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student |
+| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
+| synthesized block (`test_pnr_flow.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt and ss; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack; RTL that does not parse, a missing top and a missing clock give one line |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
+
+## Flip-flops and latches (lab 12)
+
+- The sequence check (`sim_tt`, `sim_ss` for a cell with `[sequential]`; `verify/seq.py`) drives a
+  clocked pattern into the R+C extraction: every D value captured after each value, D moved just
+  after each capturing edge (not captured), each phase stalled 0.5 us holding a 1 and a 0, two
+  cycles with clock edges as slow as the Liberty's max_transition, the enable low holding Q, the
+  reset pulsed inside each clock phase and across an edge. Q is read just before every clock edge
+  and reset release and compared with the cell's own Verilog model run by iverilog on the same
+  stimulus (corners.toml `[seq]`).
+- Characterization (`characterize/seqchar.py`, characterize.toml `[sequential]`): setup, hold and
+  recovery are the smallest times, by bisection (7 halvings of a 1.5 ns bracket, 12 ps), for which
+  the clock-to-Q delay grows by at most 10 % over its value with the input settled long before
+  (the **10 % push-out criterion**, also stated in the Liberty's header); removal the smallest for
+  which the edge captures nothing; min_pulse_width the narrowest clock pulse within the same
+  push-out; a latch's setup is the latest D change still held after the gate closes and its hold
+  the earliest change Q does not follow past 50 %. To keep the simulation time modest the
+  clock-to-Q tables are 3 x 3 (clock slew x load) and the constraint tables have 3 points over
+  the clock's transition only (the constrained pin at 0.1 ns), not the kit's 7 x 7 and 3 x 3.
+- Liberty attributes a flow reads (characterize.toml `[attributes]`): `cell_footprint` as the kit
+  writes it (the name without its drive suffix, so each inverter and buffer family shares one);
+  `dont_touch` and `dont_use` on fill, tap, diode and the tie cell; `is_filler_cell` and
+  `is_tap_cell`, quoted as the kit quotes its booleans.
 
 ## Where things are
 
@@ -76,12 +104,36 @@ machine's kind: about 13 minutes on 2 cores (`taskset -c 0,1`), 5 minutes on 6.
 | `src/splab130/verify/` | DRC, LVS, extraction, simulation, yield, template and kit-XOR checks |
 | `src/splab130/characterize/` | LEF, Liberty, Verilog views and the datasheet |
 | `src/splab130/grade/` | the grader |
-| `src/splab130/pnr/` | the OpenROAD block that uses every cell |
+| `src/splab130/pnr/` | the OpenROAD block that uses every cell; the synthesized block flow (`flow.py`, `scripts/`, `designs/`) |
 | `labs/labN/` | handouts and criteria |
 | `views/` | committed LEF and Liberty |
 | `reports/` | short Markdown reports and pictures |
 | `tests/` | tests; `tests/cases/` holds inputs the project generates, `tests/fixtures/` files taken from elsewhere |
 | `docs/interfaces.md` | the data formats the concerns share |
+
+## The synthesized block (`make block`)
+
+`python -m splab130 flow --design gcd --libs ours,kit [--report]` reads the RTL where it lies
+(`$FLOW_HOME/designs/src/gcd`), and runs one script a step, named and ordered as
+OpenROAD-flow-scripts' (`src/splab130/pnr/scripts/`: synth, floorplan, tapcell, pdn, global_place,
+resize, detail_place, cts, global_route, detail_route, fillcell, final_report), each in its own
+Yosys or OpenROAD process with its settings in the environment, as ORFS passes them. Results go to
+`build/flow/<design>/<library>/{results,logs,reports}` under ORFS's file names.
+Sign-off on the merged GDS: Magic full DRC, the kit's KLayout deck, netgen LVS of Magic's
+hierarchical extraction (via cells flattened, no parasitics: seconds, not minutes) against the
+routed netlist, OpenROAD's check_antennas, and OpenSTA on OpenRCX parasitics at tt and ss.
+
+Direct scripts, not ORFS's Makefile, because: ORFS's `make lvs` fails as installed and its DRC
+is not the project's sign-off; its synthesis maps through the platform's adder, latch and
+clock-gate files, which name kit cells; and a library enters ORFS only as a platform folder plus
+ADDITIONAL_* variables, with the kit's cells still loaded. The same Tcl runs for both libraries:
+only the environment (LEF, Liberty, tap, fill, tie, diode, clock buffers: `pnr/flow.toml`) differs.
+`--from STEP` resumes a run at a step; `--rtl/--top/--clock/--period` override the design's TOML.
+Where the scripts part from ORFS's, both libraries take the same path: global placement is not
+timing driven (its rebuffering crashed OpenROAD 26Q2 on our library), repair_timing falls back to
+a pass without buffer insertion when the resizer stops on RSZ-0501 (the log says
+`REPAIR_TIMING_FALLBACK`), a tap closes each row end, the clock tree is of one clkbuf_4, and every
+step but detailed routing runs on one thread (on a busy machine threads mostly wait on each other).
 
 ## Packages
 

@@ -23,6 +23,11 @@ rows = [[0, 1], [1, 0]]
 node = "n1"
 min_swing = 1.2                   # V: worst logic 1 minus worst logic 0, enforced by the truth-table check
 follows = "Y"                     # the output whose logic value the node carries ("!Y" if inverted)
+# sequential cells (lab 12): [sequential] instead of [truth], judged by the sequence check
+# (verify/seq.py: a clocked stimulus on the R+C extraction, Q against the cell's Verilog model):
+#   kind = "flop" (captures on the clock's rising edge) or "latch" (transparent while the clock is 1),
+#   clock = "CLK", data = "D", output = "Q", and optionally enable = "DE" (Q holds while it is 0)
+#   and reset_b = "RESET_B" (active low, asynchronous); every named pin is one of inputs / outputs
 # cells without logic: [dc] instead of [truth], e.g. { HI = "VPWR", LO = "VGND", margin = 0.05 }
 # an antenna diode's input: { float = ["DIODE"], margin = 0.05, clamp = -1.0 } (pulled to each rail
 # it holds within margin; pulled to -VDD it stays above clamp V; verify/sim.py)
@@ -36,7 +41,7 @@ Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodi
 nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.
 
 `from splab130.cells.library import load, all_cells` gives CellData objects (fields as above plus
-`cdl` and `verilog` paths).
+`cdl` and `verilog` paths; exactly one of `truth`, `dc`, `sequential` is set).
 
 ## Manifest: `build/manifest.json` (written by `make cells`)
 ```json
@@ -56,5 +61,38 @@ each layer's partial ratio against the tech file's limit with the diode term; `d
 `net_ratios(gds, cell)`, `pin_side_areas(gds, cell, pins)` (the LEF's li1 ANTENNAPARTIALMETALSIDEAREA).
 Antenna rules: `rules/antenna_table.py: antenna_table()` (tech file `antenna`/`height` lines and the
 document's thicknesses, tied in `rules/antenna_rules.toml`).
+A cell with `[sequential]` gets the sequence check as its sim_tt / sim_ss (verify/seq.py): figure
+"passed/judged samples"; the expected Q comes from the cell's `.v` run by iverilog.
 `verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
 `verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
+`magic_drc` and `klayout_drc` results carry `data.markers`: `[rule, context, x0, y0, x1, y1]` per
+error place (um, in the cell's own coordinates, mapped back through the copy of the cell the error
+sits on; at most 200), which the class report draws.
+`kit_xor` results carry `data.nearest` (kit cell) and `data.nearest_score` (0-1; `verify/kit_xor.toml`
+holds the layers, tolerance and threshold).
+
+## Class run: `make grade-class LAB=n DIR=folder [OUT=folder]`
+Every folder directly under DIR is a student (links and hidden entries are not). Output (default
+`build/grade/class/labN/<DIR name>/`):
+- `grades.csv`: `student`, one column per cell and criterion (`mux2_1 DRC clean`, ...), `total`,
+  `max`, `note` (why a folder was not graded). A name a spreadsheet would run (`=`, `+`, `-`, `@`)
+  is written with a leading `'`.
+- `<student>/report.md`, `report.json` (as `make grade`), `results.json` (Gradescope: `score`,
+  `execution_time`, `output`, `tests` of `name`, `score`, `max_score`, `output`),
+  `cells/<cell>.png` (the cell with its DRC error boxes in red).
+- `class.md`, `class.json`: every student, score, note, wall and CPU time.
+
+## Block flow: `build/flow/<design>/<library>/` (written by `python -m splab130 flow`)
+Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 2_1_floorplan.odb ...
+5_3_fillcell.odb, 6_final.{odb,def,v,spef,sdc,gds}, 6_final_schematic.spice), `logs/` (one per step,
+`[time] command seconds` lines for the heavy commands), `reports/`. `flow.json` is one row:
+```json
+{"library": "splab130", "key": "ours", "design": "gcd", "period": 1.1,
+ "figures": {"cells": 0, "flops": 0, "diodes": 0, "design_area": 0.0, "utilization": 0.0, "core_area": 0.0},
+ "sta": {"tt": {"wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0}, "ss": {}},
+ "steps": {"synth": 0.0, "floorplan": 0.0}, "total": 0.0, "results": [CheckResult.to_dict()], "gds": "..."}
+```
+Times in ns, power in W, areas in um². `build/flow/<design>/rows.json` holds the rows of one run
+(what `reports/block.md` is written from). A design is `src/splab130/pnr/designs/<name>.toml`
+(RTL under `$FLOW_HOME`, top, clock port, period, IO delay, utilisation, density); a library's
+roles (tie, diode, clock buffers, buffer, dont_use) are in `src/splab130/pnr/flow.toml`.

@@ -2,11 +2,11 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-84 rows.
+83 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
-| lab 12 | offered and graded | grades splab130__dfxtp_1 | not offered |
+| lab 9 | offered and graded | grades splab130__fa_cpl_1 | offered without it (splab130__fa_1) |
 | splab130__buf_2 | energy tt / sky130_fd_sc_hd__buf_2 | <= 1x | 1.09x (23.1 / 21.1) |
 | splab130__buf_2 | energy ss / sky130_fd_sc_hd__buf_2 | <= 1x | 1.07x (18.7 / 17.4) |
 | splab130__inv_1 | delay tt / sky130_fd_sc_hd__inv_1 | <= 1x | 1.26x (106 / 84) |
@@ -51,11 +51,9 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__fa_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 1.50x (30.03 / 20.02) |
 | splab130__fa_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 2.23x (37.5 / 16.8) |
 | splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 2.48x (29.5 / 11.9) |
-| splab130__fa_cpl_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 4.12x (82.58 / 20.02) |
-| splab130__fa_cpl_1 | delay tt / sky130_fd_sc_hd__fa_1 | <= 1x | 1.60x (897 / 561) |
-| splab130__fa_cpl_1 | delay ss / sky130_fd_sc_hd__fa_1 | <= 1x | 1.37x (1602 / 1166) |
-| splab130__fa_cpl_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 5.70x (95.7 / 16.8) |
-| splab130__fa_cpl_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 6.33x (75.3 / 11.9) |
+| splab130__dfrtp_1 | area / sky130_fd_sc_hd__dfrtp_1 | <= 1x | 1.50x (37.54 / 25.02) |
+| splab130__dfxtp_1 | area / sky130_fd_sc_hd__dfxtp_1 | <= 1x | 1.31x (26.28 / 20.02) |
+| splab130__edfxtp_1 | area / sky130_fd_sc_hd__edfxtp_1 | <= 1x | 1.50x (45.04 / 30.03) |
 | splab130__a21oi_1 | delay tt / sky130_fd_sc_hd__a21oi_1 | <= 1x | 1.14x (216 / 189) |
 | splab130__a21oi_1 | delay ss / sky130_fd_sc_hd__a21oi_1 | <= 1x | 1.02x (296 / 290) |
 | splab130__a21oi_1 | energy tt / sky130_fd_sc_hd__a21oi_1 | <= 1x | 1.06x (14.8 / 14) |
@@ -89,4 +87,5 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | delay ss / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.10x (300 / 273) |
 | splab130__o21ai_1 | energy tt / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.07x (14.5 / 13.6) |
 | splab130__o21ai_1 | energy ss / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.06x (11.7 / 11) |
-| block gcd | area and fmax beside the kit | measured | not run (no reports/block.json) |
+| block gcd | fmax tt / kit | >= 0.8x | 0.65x (180 / 276 MHz) |
+| block gcd | fmax ss / kit | >= 0.8x | 0.74x (105 / 142 MHz) |
