@@ -104,7 +104,9 @@ class Builder:
         self.h2 = snap(self.h1 - (self.m + R.li_over_licon_1dir) - R.li_space - R.li_width / 2)
         self.r = {t: Row() for t in ROWS}
         for rw in self.r.values():
-            rw.x = snap(g.diff_edge + self.e + self.m) - self.step    # so that gap() lands the first column
+            # so that gap() lands the first column; it holds an inverter's input pad, whose npc keeps
+            # half an npc space from the side (a left-right mirrored copy abuts there)
+            rw.x = snap(max(g.diff_edge + self.e + self.m, g.npc_edge) - self.step)
         self.count = 0
         self.taps: list[float] = []
         self.crossings: list[float] = []
@@ -180,7 +182,9 @@ class Builder:
         """A one-site gap across both rows for the cell's own tap column (latch-up reach: the cell
         is wider than a tap's reach once it stands between two others); returns its left edge."""
         g, c = self.g, self.m + self.e
-        xt = snap(math.ceil((max(r.x for r in self.r.values()) + c + g.diff_edge) / site - 1e-6) * site)
+        # off the site grid: the tap's diffusion keeps its distance from the logic's by the same
+        # diff_edge as at a cell edge; snapping it to a site cost up to 0.36 um the cell has not got
+        xt = snap(max(r.x for r in self.r.values()) + c + g.diff_edge)
         for rw in self.r.values():
             rw.x = snap(xt + site + g.diff_edge + c - self.step)
         self.taps.append(xt)
@@ -354,15 +358,19 @@ def fa_cpl_1(data) -> CellPlan:
     plan = CellPlan(name=data.name, width=snap(data.max_sites * site), height=data.height)
     b = Builder(plan, data)
     b._own_through = {"bottom": [], "top": []}
-    # ---- inverters: B, A below; CIN, COUTb above
+    # ---- inverters: B, A below; CIN, COUTb and SUMb above (the top row's left end is free: the
+    # sum stage's pull-ups stand above its chain, not beside it)
     b.inverter("bottom", "B", "Bb", pin_in=True)
     b.inverter("bottom", "A", "Ab", pin_in=True, label_out=True, fingers=3)
     b.inverter("top", "CIN", "Cb", pin_in=True)
     b.inverter("top", "COUTb", "COUT", pin_out=True)
-    # ---- XOR stage: chain below, pull-ups on m / mb above
-    x0 = max(r.x for r in b.r.values())
+    b.inverter("top", "SUMb", "SUM", pin_out=True)
+    # ---- XOR stage: chain below, pull-ups on m / mb above (the pair's pfets clear the top row's
+    # inverters by a diffusion space: the chain need not wait for them)
     xs = b.chain("bottom", ["Bb", "m", "B", "mb", "Bb"], ["A", "Ab", "A", "Ab"], through=("m", "mb"),
-                 labels=("m", "mb"), at=x0 + b.step)
+                 labels=("m", "mb"))
+    if xs[1] - b.m - b.e < b.r["top"].x + b.m + b.e + b.R.diff_space - 1e-6:
+        raise ValueError(f"{plan.name}: the XOR pull-ups meet the top row's inverters")
     b._own_through["bottom"] += [xs[1], xs[3]]
     b.pair("top", [(xs[1], xs[2], "mb", xs[3]), (xs[3], xs[2], "m", xs[1])])
     b.r["top"].x = xs[3]
@@ -373,14 +381,15 @@ def fa_cpl_1(data) -> CellPlan:
     c = b.chain("bottom", ["Ab", "COUTb", "Cb"], ["mb", "m"], through=("COUTb", "Cb"), labels=("COUTb",))
     b._own_through["bottom"] += [a[0], a[1], c[1], c[2]]
     b.pair("top", [(a[1], a[2], "COUTb", c[1]), (c[1], c[0], "cp", a[1])])
-    b.r["top"].x = c[2]
-    # ---- sum stage: chain above, pull-ups on sp / SUMb below
-    s = b.chain("top", ["Cb", "sp", "CIN", "SUMb", "Cb"], ["m", "mb", "m", "mb"], through=("sp", "SUMb"),
-                labels=("sp", "SUMb"), at=max(r.x for r in b.r.values()) + b.step)
-    b._own_through["top"] += [s[1], s[3]]
-    b.pair("bottom", [(s[1], s[2], "SUMb", s[3]), (s[3], s[2], "sp", s[1])])
-    b.r["bottom"].x = s[3]
-    b.inverter("top", "SUMb", "SUM", pin_out=True)
+    b.r["top"].x = c[1]
+    # ---- sum stage: its chain goes on in the same diffusion from the carry chain's Cb column (one
+    # column shared), pull-ups on sp / SUMb above
+    b.r["bottom"].x = c[2] - b.step
+    s = b.chain("bottom", ["Cb", "sp", "CIN", "SUMb", "Cb"], ["m", "mb", "m", "mb"], through=("sp", "SUMb"),
+                labels=("sp", "SUMb"), at=c[2])
+    b._own_through["bottom"] += [s[1], s[3]]
+    b.pair("top", [(s[1], s[2], "SUMb", s[3]), (s[3], s[2], "sp", s[1])])
+    b.r["top"].x = s[3]
     end = max(r.x for r in b.r.values()) + b.m + b.e + b.g.diff_edge
     if end > plan.width + 1e-6:
         raise ValueError(f"{plan.name}: columns do not fit {data.max_sites} sites (need {end:.2f} um)")
