@@ -1,24 +1,26 @@
 """Lab 9: complementary pass-transistor logic (CPL) full adder splab130__fa_cpl_1, double height.
 
-33 sites (15.18 x 5.44 um) on both generator paths; LVS against the hand-written
+29 sites (13.34 x 5.44 um) on both generator paths; LVS against the hand-written
 cells/library/fa_cpl_1.cdl, the all-pairs truth bench at tt and ss (R+C) with SUMb and COUTb at
-full swing. What the first draft (29 sites) lacked and how it was met:
+full swing. What it had to meet:
 (1) LU.2 / LU.3 between two other cells (tap | cell | cell | cell | tap): the cell carries its own
     tap column (antenna.py's `_embed_tap`, in both rows) between the XOR and the carry stages, its
-    li1 short of the rails;
+    li1 short of the rails; it stands off the site grid, a diff_edge from the XOR chain (snapped to
+    a site it cost up to 0.36 um);
 (2) li.6: a middle li1 rail piece between two crossings too short for li1's minimum area holds no
     cut and joins nothing, and is left out (frame.py `_middle_rail`);
 (3) at ss (1,1,1) -> (0,1,1) and (1,1,0) -> (0,1,1) read COUT / SUM between the levels at the end of
     the bench's 2 ns: a change of A settles last (Ab drives half the XOR; the carry pair follows
     cp = A the wrong way until m arrives and must then be flipped back against its pull-up). A's
     inverter has three fingers and the nfets are 0.45 um (the widest that keeps the five met1
-    tracks the bottom row needs); the bench's period and levels are unchanged.
-Left (December 2026): the routed block cannot place it. OpenROAD's tapcell (the platform's
--distance 14, taps staggered between rows) leaves at most about 13.5 um between the taps a
-double-height cell spans, and the cell is 15.18 um: detailed placement fails (DPL-0036 on the
-fa_cpl_1 instance; tests/test_pnr_ours.py and test_pnr_antenna.py). It must come down to 29 sites
-or less (13.34 um) while keeping its own tap column and the ss fix, e.g. by stacking the carry
-chains over the XOR chain in the same nfet band.
+    tracks the bottom row needs); the bench's period and levels are unchanged;
+(4) the routed block: OpenROAD's tapcell (the platform's -distance 14, taps staggered between rows)
+    leaves about 13.5 um between the taps a double-height cell spans; at 33 sites (15.18 um) detailed
+    placement failed (DPL-0036). 29 sites (13.34 um) is the limit: the sum chain goes on in the
+    carry chains' diffusion from their common Cb column (its pull-ups above it, not beside), SUM's
+    inverter takes the top row's spare left end, and the tap column is off the site grid;
+(5) npc.2 against a left-right mirrored copy: the first column (an inverter's input pad) keeps
+    frame's npc_edge from the side.
 
 Circuit (28 transistors, labs/lab9/README.md): inverters make Ab, Bb and Cb; nMOS pass networks on
 the complementary inputs make every node and its complement:
@@ -33,12 +35,14 @@ Layout: each CPL stage stands across the two rows. Its pass chain (nfets only) l
 nfet band; its pull-up pair (pfets only) in the other row's pfet band, straight across the middle
 rail from the chain's output columns; the two outputs are li1 columns from the chain's contacts
 through the open middle rail to the pair's drains:
-  x:       inverters        XOR stage           carry stage                      sum stage     inverter
-  top:     CIN->Cb, COUTb   pull-ups m / mb     pull-ups cp / COUTb              sum chain     SUMb->SUM
-  bottom:  B->Bb, A->Ab     XOR chain           carry chains (CIN.., ..Cb)       pull-ups sp / SUMb
+  x:       inverters              XOR stage         tap   carry stage                sum stage
+  top:     CIN->Cb, COUTb, SUMb   pull-ups m / mb   tap   pull-ups cp / COUTb        pull-ups sp / SUMb
+  bottom:  B->Bb, A->Ab           XOR chain         tap   carry chains (CIN.., ..Cb) sum chain (from Cb)
 XOR chain  Bb -A- m -Ab- B -A- mb -Ab- Bb; carry chains CIN -m- cp -mb- A and Ab -mb- COUTb -m- Cb
 (their end columns CIN and Cb rise through the middle rail too: the carry stage gets them from the
-top row's inverter); sum chain Cb -m- sp -mb- CIN -m- SUMb -mb- Cb.
+top row's inverter); sum chain Cb -m- sp -mb- CIN -m- SUMb -mb- Cb in the same diffusion as the
+second carry chain (one Cb column); sp and SUMb rise to their pull-ups and SUMb on to SUM's
+inverter in the top row.
 A's inverter has three fingers (two more supply / output columns to its right).
 The chains and pairs are drawn at a wide pitch (a gate a li1 pitch from the columns beside it): a
 column runs in li1 to its met1 track, a gate has its own contact at a track's height, and each net
@@ -47,7 +51,6 @@ gate contacts sit below its pfets, each joined by a li1 row to the far column (t
 """
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 from .frame import Draw, Geometry, double_frame, row_plan, snap, snap_up, stack_rows

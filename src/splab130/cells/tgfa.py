@@ -10,7 +10,7 @@ swing rail to rail.
 
 Beside the CPL adder (cells/cpl.py, splab130__fa_cpl_1, lab 9's graded cell): a CPL adder needs
 17 nfets (16 pass devices on complementary rails plus inverters) each with its own poly contact and
-28 transistors, and takes 33 sites with its own tap column; this form fits 12 (1.5 x the kit's
+28 transistors, and takes 29 sites with its own tap column; this form fits 12 (1.5 x the kit's
 single-height fa_1) and keeps every internal node full swing.
 
 Layout, 12 sites, on the columns of lab 7's pass-gate core (tg4.core):

@@ -33,7 +33,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | 6 | xor2_1, xnor2_1 | pass-transistor XOR2 / XNOR2 |
 | 7 | mux4_1 (double height) | TG mux4 |
 | 8 | xor3_1 (double height) | pass-transistor XOR3 |
-| 9 | fa_cpl_1 (double height); fa_1 | CPL full adder: nMOS pass networks on complementary inputs, cross-coupled pMOS restoring pairs, output inverters, its own tap column (33 sites); the transmission-gate adder fa_1 stays in the library for comparison |
+| 9 | fa_cpl_1 (double height); fa_1 | CPL full adder: nMOS pass networks on complementary inputs, cross-coupled pMOS restoring pairs, output inverters, its own tap column (29 sites, the widest that fits between a routed block's staggered taps); the transmission-gate adder fa_1 stays in the library for comparison |
 | 10 | diode_2, antinv_1 (exercise) | phase 2, antennas: the antenna diode cell (sky130_fd_pr__diode_pw2nd_05v5), and a handed-out inverter reached by a long li1 and met1 route whose antenna ratios fail (thicknesses from the rule-criteria document: LiThick, Met1Thick), fixed with a diode, a jump to met1 and a shorter li1 run; scored per layer by the project's check and Magic's antennacheck |
 | 11 | hv_tap, hv_tg_1 (hv row) | phase 2, thick oxide: a g5v0d10v5 transmission gate under hvi at 3.3 V, in a row of its own (template `[hv]`, 2.72 um, SITE splab130_hv) with its own tap; kept out of the 1.8 V block and views |
 | 12 | dlxtp_1, dfxtp_1, dfrtp_1 (double height), edfxtp_1 (double height) | transmission-gate latch and master-slave flip-flops: clock phases, switched feedback, asynchronous reset, data enable; function is a clocked sequence against the Verilog model |

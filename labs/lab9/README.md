@@ -4,7 +4,7 @@ The third double-height cell (5.44 um, two rows of the lab 1 template, the top o
 shared in the middle, VGND on both outer edges; see lab 7). A full adder whose logic is done by
 pass devices and whose two outputs are restored to the rails by inverters.
 
-The lab is named after complemeThe cell is a complementary pass-transistor logic (CPL) adder: nMOS pass networks on
+The cell is a complementary pass-transistor logic (CPL) adder: nMOS pass networks on
 complementary rails (A / Ab, B / Bb, C / Cb) make SUM / SUMb and COUT / COUTb, whose 1s are a
 threshold short (at ss, 1.60 V, an nfet-passed 1 is well under 1 V), so every complementary pair of
 nodes gets a cross-coupled pMOS pair that pulls its 1 to VPWR, and output inverters drive SUM and
@@ -13,11 +13,16 @@ With the pull-up of SUMb taken out, SUMb stops at 1.08 V at tt and 0.85 V at ss.
 
 What the reference (`src/splab130/cells/cpl.py`) had to solve, and what a student layout meets too:
 - **Width and taps.** 28 transistors, 17 of them pass nfets that each need their own gate contact:
-  the reference takes 33 sites (15.18 x 5.44 um = 82.6 um2, beside 20.02 um2 for the kit's
+  the reference takes 29 sites (13.34 x 5.44 um = 72.6 um2, beside 20.02 um2 for the kit's
   sky130_fd_sc_hd__fa_1 and 30.03 um2 for the transmission-gate adder splab130__fa_1 below). A cell
   wider than about 21 sites, standing between two others in a tapped row, has diffusion more than
   15 um from the row's taps (LU.2 / LU.3): the cell carries its own tap column in both rows (the
-  library's tap drawn in, its li1 stopping short of the rails, as lab 10's antinv_1).
+  library's tap drawn in, its li1 stopping short of the rails, as lab 10's antinv_1). The cell
+  must also fit between the taps of a routed block: OpenROAD's tapcell (distance 14 um, staggered
+  between rows) leaves about 13.5 um between the taps a double-height cell spans, so 29 sites
+  (13.34 um) is the most a placer can put there. The reference gets there by sharing: the sum
+  chain goes on in the carry chains' diffusion from their common Cb column, the top row's spare
+  left end takes SUM's inverter, and the tap column stands off the site grid.
 - **Speed at ss.** A change of A settles last: Ab gates half the XOR, and until m arrives the carry
   pair follows cp = A the wrong way and must be flipped back against its own pull-up. With every
   device at the minimum, (1,1,1) -> (0,1,1) and (1,1,0) -> (0,1,1) read COUT / SUM between the levels
@@ -55,8 +60,8 @@ For comparison, the transmission-gate adder in the library:
 The reference's layout: each CPL stage stands across the two rows, its pass chain (nfets only) in
 one row's nfet band and its pull-up pair straight across the middle rail in the other row's pfet
 band; the pair's nodes are li1 columns through the open middle rail. Bottom row: inverters B, A |
-XOR chain | tap | carry chains | sum pull-ups; top row: inverters CIN, COUTb | XOR pull-ups | tap |
-carry pull-ups | sum chain | inverter SUMb.
+XOR chain | tap | carry chains and sum chain in one diffusion (Cb shared); top row: inverters CIN,
+COUTb, SUMb | XOR pull-ups | tap | carry pull-ups | sum pull-ups.
 
 ## Start
 `make starter LAB=9` writes the empty double-height frame (`.gds` and Magic `.mag`) into
