@@ -2,11 +2,10 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-83 rows.
+87 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
-| lab 9 | offered and graded | grades splab130__fa_cpl_1 | offered without it (splab130__fa_1) |
 | splab130__buf_2 | energy tt / sky130_fd_sc_hd__buf_2 | <= 1x | 1.09x (23.1 / 21.1) |
 | splab130__buf_2 | energy ss / sky130_fd_sc_hd__buf_2 | <= 1x | 1.07x (18.7 / 17.4) |
 | splab130__inv_1 | delay tt / sky130_fd_sc_hd__inv_1 | <= 1x | 1.26x (106 / 84) |
@@ -51,6 +50,11 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__fa_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 1.50x (30.03 / 20.02) |
 | splab130__fa_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 2.23x (37.5 / 16.8) |
 | splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 2.48x (29.5 / 11.9) |
+| splab130__fa_cpl_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 3.62x (72.57 / 20.02) |
+| splab130__fa_cpl_1 | delay tt / sky130_fd_sc_hd__fa_1 | <= 1x | 1.56x (876 / 561) |
+| splab130__fa_cpl_1 | delay ss / sky130_fd_sc_hd__fa_1 | <= 1x | 1.33x (1549 / 1166) |
+| splab130__fa_cpl_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 5.51x (92.5 / 16.8) |
+| splab130__fa_cpl_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 6.09x (72.5 / 11.9) |
 | splab130__dfrtp_1 | area / sky130_fd_sc_hd__dfrtp_1 | <= 1x | 1.50x (37.54 / 25.02) |
 | splab130__dfxtp_1 | area / sky130_fd_sc_hd__dfxtp_1 | <= 1x | 1.31x (26.28 / 20.02) |
 | splab130__edfxtp_1 | area / sky130_fd_sc_hd__edfxtp_1 | <= 1x | 1.50x (45.04 / 30.03) |
