@@ -25,6 +25,7 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 30.03 / *26.28* | 49/45/0 / *48/51/0* | 423 / *570* | 695 / *1265* | 20.3 / *22.0* | 16.3 / *18.2* | 0.0192 / *0.0105* | 0.0251 / *19.1605* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 27.53 / *23.77* | 46/46/0 / *44/45/0* | 539 / *424* | 979 / *842* | 27.4 / *41.1* | 21.7 / *33.9* | 0.0179 / *0.0152* | 0.0237 / *19.5044* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 30.03 / *20.02* | 48/55/0 / *41/41/0* | 561 / *561* | 969 / *1166* | 37.5 / *16.8* | 29.5 / *11.9* | 0.0225 / *0.0073* | 0.0252 / *9.6992* | cx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; sx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
+| splab130__fa_cpl_1 | sky130_fd_sc_hd__fa_1 | 72.57 / *20.02* | 77/114/0 / *41/41/0* | 876 / *561* | 1549 / *1166* | 92.5 / *16.8* | 72.5 / *11.9* | 0.0269 / *0.0073* | 0.0381 / *9.6992* | coutb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss; sumb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss |
 | splab130__diode_2 | sky130_fd_sc_hd__diode_2 | 2.50 / *2.50* | 4/4/0 / *4/4/0* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *0.0000* | 0.0000 / *0.0014* | - |
 | splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 57/68/0 / *50/50/0* | - / *-* | - / *-* | - / *24.6* | - / *20.1* | 5.1748 / *0.0117* | 5.9925 / *18.8462* | - |
 | splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 50/60/0 / *50/38/0* | - / *-* | - / *-* | - / *27.3* | - / *22.6* | 0.0198 / *0.0084* | 0.0264 / *14.6520* | - |
@@ -114,6 +115,7 @@ Plots of delay against load (both corners, beside the kit cell): `reports/plots/
 ![splab130__mux4_1](plots/splab130__mux4_1.png)
 ![splab130__xor3_1](plots/splab130__xor3_1.png)
 ![splab130__fa_1](plots/splab130__fa_1.png)
+![splab130__fa_cpl_1](plots/splab130__fa_cpl_1.png)
 ![splab130__a21oi_1](plots/splab130__a21oi_1.png)
 ![splab130__buf_1](plots/splab130__buf_1.png)
 ![splab130__buf_4](plots/splab130__buf_4.png)
