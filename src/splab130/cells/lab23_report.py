@@ -22,7 +22,9 @@ import klayout.db as kdb
 from ..errors import InputError
 from ..kit import sc_hd
 from ..rules import rules
+from ..verify import runner
 from ..verify.runner import check_cell
+from ..verify.sim import CORNERS, SETUP
 from .backends.gdstk_backend import render
 from .build import BUILD, ROOT, plan_of
 from .library import CellData, all_cells, load
@@ -33,7 +35,7 @@ LABS = (2, 3)          # the default lab list
 TITLES = {(2, 3): "Lab 2 and lab 3 cells: transmission-gate muxes and GDI F1 / F2",
           (4, 5, 6): "Labs 4 to 6: GDI AND2 / OR2, GDI MUX2, pass-transistor XOR2 / XNOR2",
           (7, 8, 9): "Labs 7 to 9: double-height cells (5.44 um)"}
-CHECKS = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
+CHECKS = list(runner.CHECKS)
 WORK = BUILD / "lab23"   # labs 2 and 3; other lists work in BUILD / "lab<NN>"
 
 
@@ -94,7 +96,7 @@ def _swing_rows(m: dict) -> list[str]:
     rows = []
     for s in m["data"].swing:
         node = s["node"]
-        for corner in ("tt", "ss"):
+        for corner in CORNERS:
             r = m["checks"].get(f"sim_{corner}")
             sw = (r.data.get("swing") or {}).get(node) if r is not None else None
             if sw is None:
@@ -126,7 +128,8 @@ def write(out: Path, measured: list[dict], kit: dict, kit_cuts: dict, labs=LABS)
                      f"{kc.get('licon1', '')} | {kc.get('mcon', '')} |")
     lines += ["", "## Checks", ""]
     lines += [f"- {m['data'].name}: {_fmt_checks(m['checks'])}" for m in measured]
-    lines += ["", "## Reduced-swing nodes (R+C extraction; tt 1.8 V 25 C, ss 1.6 V 100 C)", "",
+    corners = "; ".join(f"{c} {SETUP['corner'][c]['vdd']:g} V {SETUP['corner'][c]['temp']:g} C" for c in CORNERS)
+    lines += ["", f"## Reduced-swing nodes (R+C extraction; {corners})", "",
               "`worst 0` / `worst 1` are the worst levels over the vectors where the node should be 0 / 1 "
               "(as the truth-table check measures them); their difference is the logic swing, which the "
               "check holds against the stated min_swing.", "",

@@ -1,7 +1,8 @@
 """`python -m splab130 datasheet` (make datasheet): reports/datasheet.md and reports/plots/*.png.
 
 Every built cell beside its nearest sky130_fd_sc_hd cell (the TOML's nearest_kit): area, contacts
-(licon, mcon, via counted in both GDS files), worst-arc delay at both corners at one stated slew and
+(licon, mcon, via counted in both GDS files), worst-arc delay at every corner of characterize.toml
+(tt, ss, ff, each against the kit's Liberty of the same corner) at one stated slew and
 load (characterize.toml [datasheet]; the kit's figure interpolated in its own Liberty tables at the
 same point, ours in ours), energy per output transition at that point, leakage, and the DC levels
 of the labelled reduced-swing nodes. Our figures come from the characterization results in
@@ -140,7 +141,14 @@ def results_for(cells: list[views.Built], jobs: int) -> dict[tuple[str, str], en
 # ---------------------------------------------------------------- flops and latches
 # clock-to-Q at the kit's own quoted point for its flops (10 ps clock slew, 5 fF); setup and hold
 # (the data pin's worst edge) at that clock slew, the data pin switching at the constraints' slew
-SEQ_COLS = ("clock-to-Q tt ps", "clock-to-Q ss ps", "setup tt ps", "setup ss ps", "hold tt ps", "hold ss ps")
+CORNERS = list(engine.CONFIG["corners"])
+SEQ_COLS = tuple(f"{k} {c} ps" for k in ("clock-to-Q", "setup", "hold") for c in CORNERS)
+
+
+def corner_text(c: str) -> str:
+    """'tt = 1.80 V 25 C' from characterize.toml."""
+    cfg = engine.CONFIG["corners"][c]
+    return f"{c} = {cfg['voltage']:.2f} V {cfg['temperature']:g} C"
 
 
 def our_seq(res: engine.Result, cell, slew: float, load: float) -> dict[str, float | None]:
@@ -227,11 +235,13 @@ def _swing(levels: dict[str, float], vdd: float) -> str:
     return f"{lo} / {hi} V"
 
 
-def _levels(res_tt: engine.Result, res_ss: engine.Result) -> str:
+def _levels(res: dict[str, engine.Result]) -> str:
+    """Each swing node's levels at every corner (res: corner -> Result, in the table's order)."""
+    first = next(iter(res.values()))
     parts = []
-    for node in sorted(res_tt.levels):
-        parts.append(f"{node}: {_swing(res_tt.levels[node], res_tt.voltage)} tt, "
-                     f"{_swing(res_ss.levels.get(node, {}), res_ss.voltage)} ss")
+    for node in sorted(first.levels):
+        parts.append(f"{node}: " + ", ".join(f"{_swing(r.levels.get(node, {}), r.voltage)} {c}"
+                                             for c, r in res.items()))
     return "; ".join(parts) or "-"
 
 
@@ -253,7 +263,7 @@ def rows(cells: list[views.Built], results: dict) -> list[dict]:
             kit_energy={c: kit_energy(kit[c], slew, load, r[c].voltage) for c in r},
             leak={c: float(np.mean([l["nW"] for l in r[c].leakage])) if r[c].leakage else None for c in r},
             kit_leak={c: float(kit[c].attrs["cell_leakage_power"]) if kit[c] is not None else None for c in r},
-            levels=_levels(r["tt"], r["ss"])))
+            levels=_levels(r)))
     return out
 
 
@@ -265,28 +275,28 @@ def markdown(rs: list[dict], srs: list[dict] | None = None) -> str:
          f"Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). Delay: the "
          f"worst arc (largest of cell_rise and cell_fall over every input) at input slew "
          f"{ds['slew_ns']} ns and load {ds['load_pf'] * 1000:g} fF, both libraries interpolated in "
-         f"their own Liberty tables; tt = 1.80 V 25 C, ss = 1.60 V 100 C. Energy: mean energy per "
+         f"their own Liberty tables; {', '.join(corner_text(c) for c in CORNERS)}, each against the "
+         f"kit's Liberty of the same corner. Energy: mean energy per "
          f"output transition at that point (internal energy of the Liberty + C V^2 / 2 of the load). "
          f"Reduced-swing nodes: DC operating-point levels over every input state (the highest "
          f"level among its low states, the lowest among its high ones), on the R+C extraction. "
          f"Contacts: licon/mcon/via shapes counted in each GDS. Ours are characterized on the Magic "
          f"R+C extraction with ngspice; the kit's figures are its own Liberty's.", "",
-         "| cell | nearest kit cell | area um2 | contacts licon/mcon/via | delay tt ps | delay ss ps "
-         "| energy tt fJ | energy ss fJ | leakage tt nW | leakage ss nW | reduced-swing nodes (DC levels) |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | nearest kit cell | area um2 | contacts licon/mcon/via | "
+         + " | ".join(f"{k} {c} {u}" for k, u in (("delay", "ps"), ("energy", "fJ"), ("leakage", "nW"))
+                      for c in CORNERS) + " | reduced-swing nodes (DC levels) |",
+         "|---|---|---|---|" + "---|" * (3 * len(CORNERS)) + "---|"]
     for r in rs:
         def pair(ours, kit, scale=1.0, digits=0):
             return f"{_f(ours, scale, digits)} / *{_f(kit, scale, digits)}*"
+        figs = ([pair(r["delay"][c], r["kit_delay"][c], 1000) for c in CORNERS]
+                + [pair(r["energy"][c], r["kit_energy"][c], 1000, 1) for c in CORNERS]
+                + [pair(r["leak"][c], r["kit_leak"][c], 1, 4) for c in CORNERS])
         L.append(f"| {r['cell']} | {r['kit']} | {pair(r['area'], r['kit_area'], 1, 2)} "
-                 f"| {cc(r['contacts'])} / *{cc(r['kit_contacts'])}* "
-                 f"| {pair(r['delay']['tt'], r['kit_delay']['tt'], 1000)} "
-                 f"| {pair(r['delay']['ss'], r['kit_delay']['ss'], 1000)} "
-                 f"| {pair(r['energy']['tt'], r['kit_energy']['tt'], 1000, 1)} "
-                 f"| {pair(r['energy']['ss'], r['kit_energy']['ss'], 1000, 1)} "
-                 f"| {pair(r['leak']['tt'], r['kit_leak']['tt'], 1, 4)} "
-                 f"| {pair(r['leak']['ss'], r['kit_leak']['ss'], 1, 4)} | {r['levels']} |")
+                 f"| {cc(r['contacts'])} / *{cc(r['kit_contacts'])}* | " + " | ".join(figs)
+                 + f" | {r['levels']} |")
     L += seq_markdown(srs or [])
-    L += ["", "Plots of delay against load (both corners, beside the kit cell): `reports/plots/<cell>.png`.", ""]
+    L += ["", "Plots of delay against load (every corner, beside the kit cell): `reports/plots/<cell>.png`.", ""]
     L += [f"![{r['cell']}](plots/{r['cell']}.png)" for r in rs if r["delay"]["tt"] is not None]
     return "\n".join(L) + "\n"
 

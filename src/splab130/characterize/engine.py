@@ -65,8 +65,21 @@ class Result:
 
 # ---------------------------------------------------------------- kit look-ups
 
+def corner_cfg(name: str) -> dict:
+    """A corner of characterize.toml, its model section checked against the kit's model library
+    (a table naming a section the kit lacks stops here, in one line, not inside ngspice)."""
+    if name not in CONFIG["corners"]:
+        raise InputError(f"no corner {name!r} in characterize.toml (corners: {', '.join(CONFIG['corners'])})")
+    c = CONFIG["corners"][name]
+    models.check_section(c["model_section"], f"characterize.toml [corners.{name}] model_section")
+    return c
+
+
 def kit_lib(corner: str) -> Path:
-    return tools.kit(f"libs.ref/{CONFIG['library']['kit']}/lib/{CONFIG['corners'][corner]['kit_lib']}")
+    path = tools.kit(f"libs.ref/{CONFIG['library']['kit']}/lib/{CONFIG['corners'][corner]['kit_lib']}")
+    if not path.is_file():
+        raise InputError(f"characterize.toml [corners.{corner}] kit_lib: the kit has no {path}")
+    return path
 
 
 def kit_index(kit_cell: str | None, corner: str) -> tuple[list[float], list[float]]:
@@ -249,7 +262,7 @@ def points_for(index_1: list[float], index_2: list[float], stretch: float = 1.0)
 
 def render(cell, netlist: Path, subckt: str, corner: str, points: list[dict],
            copies: list[Copy]) -> str:
-    c = CONFIG["corners"][corner]
+    c = corner_cfg(corner)
     return _env.get_template("char.sp.j2").render(
         cell=cell.name, corner=corner, vdd=c["voltage"], temp=c["temperature"],
         models=models.lib_for([Path(netlist)]), section=c["model_section"],

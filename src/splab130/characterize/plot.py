@@ -11,7 +11,8 @@ import numpy as np  # noqa: E402
 
 from . import datasheet, engine  # noqa: E402
 
-STYLE = {"tt": "-", "ss": "--"}
+# line style per corner, in characterize.toml order (tt solid, ss dashed, ff dotted)
+LINES = ("-", "--", ":", "-.")
 
 
 def delay_plot(cell, results: dict, out: Path) -> Path | None:
@@ -21,14 +22,14 @@ def delay_plot(cell, results: dict, out: Path) -> Path | None:
     if not datasheet.comb_arcs(results[(cell.name, corners[0])]):
         return None
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for c in corners:
+    for c, style in zip(corners, LINES * len(corners)):
         res = results[(cell.name, c)]
         loads = np.geomspace(res.index_2[0], res.index_2[-1], 40)
-        ax.plot(loads * 1e3, datasheet.our_delay_curve(res, slew, loads) * 1e3, STYLE[c],
+        ax.plot(loads * 1e3, datasheet.our_delay_curve(res, slew, loads) * 1e3, style,
                 color="C0", label=f"{cell.name} {c}")
         kit = datasheet.kit_delay_curve(datasheet.kit_cell(cell.nearest_kit, c), slew, loads)
         if kit is not None:
-            ax.plot(loads * 1e3, kit * 1e3, STYLE[c], color="C1", label=f"{cell.nearest_kit} {c}")
+            ax.plot(loads * 1e3, kit * 1e3, style, color="C1", label=f"{cell.nearest_kit} {c}")
     ax.set_xscale("log")
     ax.set_yscale("log")
     ax.set_xlabel("load (fF)")

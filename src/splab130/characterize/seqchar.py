@@ -16,7 +16,7 @@ from pathlib import Path
 
 from ..errors import InputError, ToolError
 from ..verify import models
-from .engine import CONFIG, Result, _env, _g, run_bench, subckt_ports
+from .engine import CONFIG, Result, _env, _g, corner_cfg, run_bench, subckt_ports
 
 S = CONFIG["sequential"]
 FRAC = (CONFIG["library"]["slew_upper_pct"] - CONFIG["library"]["slew_lower_pct"]) / 100
@@ -67,7 +67,7 @@ class Bench:
 
     def __init__(self, cell, netlist: Path, subckt: str, corner: str, workdir: Path):
         self.cell, self.netlist, self.subckt, self.corner, self.workdir = cell, netlist, subckt, corner, workdir
-        c = CONFIG["corners"][corner]
+        c = corner_cfg(corner)
         self.vdd, self.temp, self.section = c["voltage"], c["temperature"], c["model_section"]
         self.seq = cell.sequential
         self.ports = subckt_ports(netlist, subckt)

@@ -1,9 +1,9 @@
-"""`python -m splab130 views`: LEF, Liberty (tt and ss) and Verilog of every built cell.
+"""`python -m splab130 views`: LEF, Liberty (one per corner of characterize.toml) and Verilog of every built cell.
 
     python -m splab130 views [-j N] [--cells inv_1,mux2_1] [--out views] [--check]
 
 Reads build/manifest.json (written by `make cells`), extracts each cell with R and C (Magic),
-characterizes it at both corners with ngspice (one run per cell and corner, run in parallel),
+characterizes it at every corner with ngspice (one run per cell and corner, run in parallel),
 keeps the results in build/characterize/, and writes views/lef, views/lib, views/verilog.
 --check writes into build/views/ instead and compares with the committed views/ (exit 1 on a
 difference beyond floating-point noise).
@@ -110,21 +110,27 @@ def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, ch
 def characterize_all(cells: list[Built], corners: list[str], jobs: int,
                      char_dir: Path = CHAR_DIR, reuse: tuple[str, ...] = ()) -> dict[tuple[str, str], engine.Result]:
     """Extract every cell, then run (cell, corner) benches in parallel; longest cells first.
-    Cells named in reuse take their saved results (char_dir/<corner>/<cell>.json) instead: a flop's
+    Cells named in reuse take their saved results (char_dir/<corner>/<cell>.json) instead, at each
+    corner that has one (a corner added later is simulated alone): a flop's
     bisections take tens of CPU-minutes, and regenerating the library around an unchanged flop
     should not redo them (the views tests re-simulate its points all the same)."""
     results: dict[tuple[str, str], engine.Result] = {}
     for b in [b for b in cells if b.cell.name in reuse]:
         for c in corners:
-            results[(b.cell.name, c)] = engine.Result.load(char_dir / c / f"{b.cell.name}.json")
-            print(f"[views] {b.cell.name:22} {c}  saved result reused", flush=True)
-    cells = [b for b in cells if b.cell.name not in reuse]
+            saved = char_dir / c / f"{b.cell.name}.json"
+            if saved.is_file():
+                results[(b.cell.name, c)] = engine.Result.load(saved)
+                print(f"[views] {b.cell.name:22} {c}  saved result reused", flush=True)
+            else:       # a corner added since (ff): simulated, the other corners still reused
+                print(f"[views] {b.cell.name:22} {c}  no saved result: simulated", flush=True)
+    todo_pairs = [(b, c) for c in corners for b in cells if (b.cell.name, c) not in results]
+    cells = [b for b in cells if any(bb is b for bb, _ in todo_pairs)]
     nets: dict[str, Path | None] = {}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(netlist_for, b, char_dir / b.cell.name): b for b in cells}
         for f in as_completed(futs):
             nets[futs[f].cell.name] = f.result()
-    todo = [(b, c, k, engine.n_chunks(b.cell)) for c in corners for b in cells
+    todo = [(b, c, k, engine.n_chunks(b.cell)) for b, c in todo_pairs
             for k in range(engine.n_chunks(b.cell))]
     # flops (a bisection of many runs) first, then more arcs (longer runs)
     todo.sort(key=lambda t: (not t[0].cell.sequential, -len(t[0].cell.inputs)))

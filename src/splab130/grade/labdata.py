@@ -12,9 +12,11 @@ from importlib import resources
 from pathlib import Path
 
 from ..errors import InputError
+from ..verify.runner import CHECKS, ON_REQUEST
 
-KNOWN_CHECKS = ("magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor",
-                "antenna_li1", "antenna_met1")
+# the check engine's names (one sim_<corner> per corner of verify/corners.toml), and the ones it
+# runs only when named
+KNOWN_CHECKS = (*CHECKS, *ON_REQUEST)
 
 
 def repo_root() -> Path:

@@ -6,7 +6,8 @@ then OpenROAD floorplan, tapcell, pdn, global_place, resize (repair_design), det
 (with repair_timing), global_route (repair_design, repair_timing, repair_antennas with the
 library's diode), detail_route, fillcell, final_report (DEF, netlist, OpenRCX SPEF). Sign-off on
 the merged GDS: Magic full DRC, the kit's KLayout deck, netgen LVS of Magic's hierarchical
-extraction against the routed netlist, check_antennas, and OpenSTA at tt and ss.
+extraction against the routed netlist, check_antennas, and OpenSTA at every corner of flow.toml
+[sta] (tt, ss, ff; hold judged at ff).
 
 Direct scripts rather than ORFS's Makefile: ORFS's own LVS (`make lvs`) fails as installed and its
 DRC is not the project's, its synthesis wraps the platform's adder and latch maps, which name kit
@@ -44,11 +45,27 @@ DESIGNS = HERE / "designs"
 # (step, script): ORFS's step order; synth runs in Yosys, the rest in OpenROAD
 PNR_STEPS = ["floorplan", "tapcell", "pdn", "global_place", "resize", "detail_place", "cts",
              "global_route", "detail_route", "fillcell", "final_report"]
-CORNERS = ("tt", "ss")
 
 
 def settings() -> dict:
     return tomllib.loads((HERE / "flow.toml").read_text())
+
+
+# OpenSTA's corners and the one hold is judged at (flow.toml [sta])
+CORNERS = tuple(settings()["sta"]["corners"])
+HOLD_CORNER = settings()["sta"]["hold_corner"]
+
+
+def our_corner_libs(views: Path) -> dict[str, list[Path]]:
+    """Our Liberty of each STA corner: views/lib/<characterize.toml lib_name>.lib."""
+    from ..characterize.engine import CONFIG
+    out = {}
+    for c in CORNERS:
+        if c not in CONFIG["corners"]:
+            raise InputError(f"flow.toml [sta] corner {c}: not a corner of characterize.toml")
+        p = views / "lib" / f"{CONFIG['corners'][c]['lib_name']}.lib"
+        out[c] = [p] if p.is_file() else []
+    return out
 
 
 def block_settings() -> dict:
@@ -106,7 +123,7 @@ def flow_lib(key: str, work: Path) -> FlowLib:
         lib_cfg = block_settings()["library"]
         base = library.ours(lib_cfg)
         views = library.views_dir(lib_cfg)
-        corner_libs = {c: sorted((views / "lib").glob(f"*{c}_*.lib")) for c in CORNERS}
+        corner_libs = our_corner_libs(views)
     else:
         pdk = pdk_dir()
         lef = work / "kit_cells.lef"      # OpenROAD names a library after its file: not the tech LEF's name
@@ -115,6 +132,8 @@ def flow_lib(key: str, work: Path) -> FlowLib:
         base = Library(need(platform_dir() / "lef/sky130_fd_sc_hd.tlef", "platform tech LEF"), [lef],
                        [need(pdk / cfg["lib"]["tt"], "kit Liberty")], [need(pdk / cfg["gds"], "kit GDS")],
                        [need(pdk / cfg["spice"], "kit SPICE")], [], cfg["tap"], list(cfg["fills"]))
+        if any(c not in cfg["lib"] for c in CORNERS):
+            raise InputError(f"flow.toml [libs.kit] names no Liberty for {', '.join(c for c in CORNERS if c not in cfg['lib'])}")
         corner_libs = {c: [need(pdk / cfg["lib"][c], f"kit {c} Liberty")] for c in CORNERS}
     for c, libs in corner_libs.items():
         if not libs:
@@ -379,7 +398,7 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
                   f"fmax {s['fmax_mhz']} MHz, power {s['power'] * 1e3:.3f} mW")
     total = round(time.monotonic() - clock.start, 2)
     row = {"library": lib.label, "key": key, "design": design["name"], "period": design["clock"]["period"],
-           "figures": figures(fl), "sta": sta, "steps": clock.times, "total": total,
+           "figures": figures(fl), "sta": sta, "hold_corner": HOLD_CORNER, "steps": clock.times, "total": total,
            "results": [r.to_dict() for r in results], "gds": str(gds)}
     (work / "flow.json").write_text(json.dumps(row, indent=1))
     clock.say(f"total {total:.1f} s")

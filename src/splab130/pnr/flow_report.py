@@ -43,7 +43,8 @@ def lines_for(rows: list[dict]) -> list[str]:
     add("design area (um², cells and taps)", f("design_area", "{:.0f}"))
     add("core area (um²)", f("core_area", "{:.0f}"))
     add("utilisation (%)", f("utilization", "{:.0f}"))
-    for c in ("tt", "ss"):
+    corners = list(dict.fromkeys(c for r in rows for c in r["sta"]))
+    for c in corners:
         add(f"worst setup slack {c} (ns)", lambda r, c=c: f"{r['sta'][c]['wns']:.3f}")
         add(f"TNS {c} (ns)", lambda r, c=c: f"{r['sta'][c]['tns']:.2f}")
         add(f"fmax {c} (MHz)", lambda r, c=c: f"{r['sta'][c]['fmax_mhz']:.0f}")
@@ -71,10 +72,18 @@ def verdicts(rows: list[dict]) -> list[str]:
     area = ours["figures"]["design_area"] / kit["figures"]["design_area"]
     out = [f"- design area {area:.2f}x the kit's (target at most {t['area_ratio_max']}x): "
            f"{'met' if area <= t['area_ratio_max'] else 'not met'}"]
-    for c in ("tt", "ss"):
+    for c in ours["sta"]:
+        if c not in kit["sta"]:
+            continue
         f = ours["sta"][c]["fmax_mhz"] / kit["sta"][c]["fmax_mhz"]
         out.append(f"- fmax at {c} {f:.2f}x the kit's (target at least {t['fmax_ratio_min']}x): "
                    f"{'met' if f >= t['fmax_ratio_min'] else 'not met'}")
+    hc = ours.get("hold_corner")
+    if hc in ours["sta"]:
+        for r in (ours, kit):
+            h = r["sta"][hc]["hold"]
+            out.append(f"- hold slack at {hc} on {r['library']} {h:.3f} ns (target at least "
+                       f"{t['hold_slack_min_ns']} ns): {'met' if h >= t['hold_slack_min_ns'] else 'not met'}")
     return out
 
 
@@ -106,7 +115,9 @@ def write(rows: list[dict], root: Path) -> Path:
     OUT.write_text("\n".join(text))
     # the figures reports/unmet.md reads, beside the table a person reads
     FIGURES.write_text(json.dumps({r["key"]: {"library": r["library"], "design": r["design"], "figures": r["figures"],
-                                               "fmax_mhz": {c: r["sta"][c]["fmax_mhz"] for c in r["sta"]}}
+                                               "fmax_mhz": {c: r["sta"][c]["fmax_mhz"] for c in r["sta"]},
+                                               "hold_ns": {c: r["sta"][c]["hold"] for c in r["sta"]},
+                                               "hold_corner": r.get("hold_corner")}
                                    for r in rows}, indent=1) + "\n")
     print(f"[flow] wrote {OUT.relative_to(REPO)} and {len(pngs)} PNG(s)")
     return OUT

@@ -88,6 +88,17 @@ def block_rows(block: dict | None, t: dict) -> list[Row]:
         if k and f / k < t["fmax_ratio_min"] - 1e-9:
             out.append(Row(what, f"fmax {corner} / kit", f">= {t['fmax_ratio_min']:g}x",
                            f"{f / k:.2f}x ({f:.0f} / {k:.0f} MHz)"))
+    # hold at the flow's hold corner, each library's own block (the kit's too: the same scripts)
+    for key, r in (("ours", ours), ("kit", kit)):
+        hc = r.get("hold_corner")
+        if hc is None or hc not in r.get("hold_ns", {}):
+            out.append(Row(f"{what} {r.get('library', key)}", "hold slack", "measured at the hold corner",
+                           "no hold figure in reports/block.json"))
+            continue
+        h = r["hold_ns"][hc]
+        if h < t["hold_slack_min_ns"] - 1e-9:
+            out.append(Row(f"{what} {r.get('library', key)}", f"hold slack {hc}",
+                           f">= {t['hold_slack_min_ns']:g} ns", f"{h:.3f} ns"))
     return out
 
 

@@ -15,12 +15,14 @@ gets the full kit library.
 """
 from __future__ import annotations
 
+import functools
 import hashlib
 import os
 import re
 import tempfile
 from pathlib import Path
 
+from ..errors import InputError
 from . import tools
 
 KIT_LIB = "libs.tech/combined/sky130.lib.spice"
@@ -107,6 +109,25 @@ def _trimmed(devices: set[str], fets_path: Path) -> tuple[str, str] | None:
                 body.append(f".include {base / inc.group(1)}")
         out += [f".lib {corner}", *body, f".endl {corner}", ""]
     return "\n".join(out) + "\n", "\n".join(fets) + "\n"
+
+
+def kit_sections() -> list[str]:
+    """The corner sections of the kit's combined model library, in its order."""
+    return list(_sections(tools.kit(KIT_LIB).read_text()))
+
+
+def check_section(name: str, where: str) -> None:
+    """A corner table's model section must be one the kit has: ngspice would otherwise stop with
+    a bare "could not find library section" deep in a run (or, worse, load none)."""
+    have = _kit_sections_cached()
+    if name not in have:
+        raise InputError(f"{where} = {name!r}: the kit's {KIT_LIB} has no section {name!r} "
+                         f"(it has {', '.join(have)})")
+
+
+@functools.cache
+def _kit_sections_cached() -> tuple[str, ...]:
+    return tuple(kit_sections())
 
 
 def _write(path: Path, text: str) -> None:

@@ -20,10 +20,12 @@ from .klayout_drc import check_klayout_drc
 from .lvs import check_lvs
 from .magic_drc import check_magic_drc
 from .result import CheckResult
-from .sim import check_sim
+from .sim import CORNERS, check_sim
 from .template_check import check_template
 
-CHECKS = ("magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor")
+# one sim check per corner of verify/corners.toml (sim_tt, sim_ss, sim_ff)
+SIMS = tuple(f"sim_{c}" for c in CORNERS)
+CHECKS = ("magic_drc", "klayout_drc", "lvs", *SIMS, "yield", "template", "kit_xor")
 # run only when named (lab 10 scores them): each layer's antenna ratio, ours and Magic's (verify/antenna.py)
 ON_REQUEST = ("antenna_li1", "antenna_met1")
 
@@ -76,7 +78,7 @@ def check_cell(gds, cell: str, data, workdir, checks=None, jobs: int = 4, cdl=No
         plain = rcx = None
         if cdl is not None and {"lvs", "template"} & set(wanted):
             plain = _extraction(pool, gds, cell, cdl, workdir, False, timeout)
-        if cdl is not None and {"sim_tt", "sim_ss"} & set(wanted):
+        if cdl is not None and set(SIMS) & set(wanted):
             rcx = _extraction(pool, gds, cell, cdl, workdir, True, timeout)
         ctx = None
         if {"magic_drc", "klayout_drc"} & set(wanted):
@@ -109,7 +111,7 @@ def _one(name, gds, cell, d, cdl, workdir, timeout, plain, rcx, ctx) -> CheckRes
         return fn(c, cell, workdir / name, timeout)
     if name == "lvs":
         return guarded(name, cell, lambda: _lvs(plain, cell, cdl, workdir, timeout))
-    if name in ("sim_tt", "sim_ss"):
+    if name in SIMS:
         return guarded(name, cell, lambda: _sim(rcx, cell, d, name[4:], workdir, timeout))
     if name == "template":
         return guarded(name, cell, lambda: _template(plain, gds, cell, d))

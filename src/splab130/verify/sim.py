@@ -34,6 +34,8 @@ from .extract import read_aliases
 from .result import CheckResult
 
 SETUP = tomllib.loads(resources.files(__package__).joinpath("corners.toml").read_text())
+# the corners every cell is simulated at, in the table's order (each is a check sim_<corner>)
+CORNERS = tuple(SETUP["corner"])
 HIGH_RAILS = ("VPWR", "VPB")
 LOW_RAILS = ("VGND", "VNB")
 MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -67,7 +69,7 @@ def model_units(netlist: Path) -> Path:
         line = re.sub(r"\barea=([-+0-9.eE]+)", lambda a: f"area={float(a.group(1)) * 1e-12:.6g}", m.group(1))
         return re.sub(r"\bperim=([-+0-9.eE]+)", lambda p: f"perim={float(p.group(1)) * 1e-6:.6g}", line)
     out = netlist.with_name(netlist.stem + "_ngspice.spice")
-    # atomic: the tt and ss checks run side by side on the same extraction
+    # atomic: the corners' checks run side by side on the same extraction
     fd, tmp = tempfile.mkstemp(dir=out.parent, suffix=".tmp")
     with os.fdopen(fd, "w") as f:
         f.write(DIODE_LINE.sub(scale, text))
@@ -145,8 +147,14 @@ def _pwl(levels: list[int], vdd: float, period: float, slew: float) -> str:
 def corner_of(data: dict, corner: str) -> dict:
     """The corner's settings, with the cell's own supply where its data states one ([vdd], e.g.
     the 3.3 V hv row of lab 11)."""
+    if corner not in SETUP["corner"]:
+        raise InputError(f"no corner {corner!r} in verify/corners.toml (corners: {', '.join(CORNERS)})")
     c = dict(SETUP["corner"][corner])
-    own = (data.get("vdd") or {}).get(corner)
+    models.check_section(c["lib"], f"verify/corners.toml [corner.{corner}] lib")
+    stated = data.get("vdd") or {}
+    if stated and corner not in stated:
+        raise InputError(f"[vdd] states the supply for {', '.join(stated)} but not for corner {corner}")
+    own = stated.get(corner)
     if own is not None:
         c["vdd"] = float(own)
     return c
