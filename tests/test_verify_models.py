@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from splab130.verify import models, tools
+from splab130.characterize import engine
+from splab130.errors import InputError
+from splab130.verify import models, sim, tools
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
@@ -46,7 +48,7 @@ def test_devices_are_read_from_instances(tmp_path):
     assert models.devices_in([_inverter(tmp_path / "inv.sp")]) == {NFET, PFET}
 
 
-@pytest.mark.parametrize("corner", ["ss"])
+@pytest.mark.parametrize("corner", ["ss", "ff"])
 def test_trimmed_library_gives_the_kit_figures(tmp_path, corner):
     net = _inverter(tmp_path / "inv.sp")
     lib = models.lib_for([net], build=tmp_path / "build")
@@ -76,3 +78,27 @@ def test_antenna_diode_gets_the_kit_diode_file_not_the_full_library(tmp_path):
     lib = models.lib_for([net], build=tmp_path / "build")
     assert lib != tools.kit(models.KIT_LIB)
     assert models.DIODE_FILE in lib.read_text()
+
+
+def test_every_corner_names_a_kit_section():
+    """The corner tables (verify/corners.toml, characterize.toml) pass their own check."""
+    for c in sim.CORNERS:
+        assert sim.corner_of({}, c)["lib"] in models.kit_sections()
+    for c in engine.CONFIG["corners"]:
+        assert engine.corner_cfg(c)["model_section"] in models.kit_sections()
+        assert engine.kit_lib(c).is_file()
+
+
+def test_twin_corner_naming_a_section_the_kit_lacks(monkeypatch):
+    """Damaged twin: a corner whose model section (or kit Liberty) the kit does not have stops in
+    one line that names the table, the section and the kit's sections, before any ngspice run."""
+    monkeypatch.setitem(sim.SETUP["corner"], "fx", {"lib": "ff_typo", "vdd": 1.95, "temp": -40})
+    with pytest.raises(InputError, match=r"corners.toml \[corner.fx\] lib = 'ff_typo'.*no section 'ff_typo'.*\bff\b"):
+        sim.corner_of({}, "fx")
+    bad = dict(engine.CONFIG["corners"]["ff"], model_section="ff_typo")
+    monkeypatch.setitem(engine.CONFIG["corners"], "fx", bad)
+    with pytest.raises(InputError, match=r"\[corners.fx\] model_section = 'ff_typo'.*no section"):
+        engine.corner_cfg("fx")
+    monkeypatch.setitem(engine.CONFIG["corners"], "fx", dict(bad, kit_lib="sky130_fd_sc_hd__ff_n40C_9v99.lib"))
+    with pytest.raises(InputError, match=r"kit_lib: the kit has no .*ff_n40C_9v99.lib"):
+        engine.kit_lib("fx")

@@ -39,6 +39,19 @@ def test_damaged_flops_fail(damage, cell, tmp_path):
         assert any("RESET_B low in the first phase" in d for d in res.details), res.details
 
 
+def test_twin_slow_master_clock_fails_at_ff_only(tmp_path):
+    """Damaged twin with a fast-corner failure: the master's clock pair through a resistive line
+    (seq_netlists.SLOW_MASTER, 30 kohm and 20 fF). At tt the master closes before the D change that
+    follows the capturing edge arrives; at ff its gates turn off later on the same RC ramp (lower
+    thresholds, higher VDD) while D arrives sooner, and the change races through to Q (measured:
+    tt and ss pass from 20 to about 33 kohm; ff fails from about 27 kohm)."""
+    tt = run(tmp_path / "tt", "dfxtp", "slow_master", "tt")
+    assert tt.passed, (tt.line(), tt.details, tt.error)
+    ff = run(tmp_path / "ff", "dfxtp", "slow_master", "ff")
+    assert not ff.passed and not ff.error, ff.line()
+    assert any("not captured" in d for d in ff.details), ff.details
+
+
 def test_expected_values_come_from_the_model(tmp_path):
     """The good flop judged against a negative-edge model fails: nothing is hard-coded."""
     m = seq_netlists.make("dfxtp", tmp_path / "n")

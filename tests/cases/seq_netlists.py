@@ -10,6 +10,12 @@ Damages (each one defect a layout can have):
   swapped  the slave's clock phases exchanged: master and slave transparent on the same phase
   open_fb  the slave's feedback gate left out: the slave node floats while it should hold
   reset_master_only  RESET_B clears the master but not the slave's feedback
+  slow_master  the master's clock pair reaches its gates through a resistive line (a clock run
+               in poly or a long li1 wire: R and C that do not speed up with the devices): the
+               master closes late after the capturing edge; how late depends on the corner
+               (each gate turns off where the RC ramp crosses its threshold, later at ff's low
+               thresholds and high VDD, while the data path gets faster), so a D change just
+               after the edge races in at ff only (SLOW_MASTER: the line's R and C)
 """
 from __future__ import annotations
 
@@ -17,6 +23,7 @@ from pathlib import Path
 
 N, P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 WN, WP = 0.42, 0.42
+SLOW_MASTER = {"r": 30e3, "c": 20e-15}      # ohm, F of the slow_master twin's clock line
 
 # kit pin orders (sky130_fd_sc_hd)
 PORTS = {
@@ -86,13 +93,19 @@ def netlist(cell: str, damage: str | None = None) -> str:
         n.inv("Q", "l2")
         return _wrap(cell, n)
     # master: transparent while CLK = 0, holds while CLK = 1
-    n.tg(d_in, "m1", "ckn", "ckp")
+    mn, mp = "ckn", "ckp"
+    if damage == "slow_master":
+        mn, mp = "ckn_m", "ckp_m"
+        for src, dst in (("ckn", mn), ("ckp", mp)):
+            n.lines.append(f"R{len(n.lines)} {src} {dst} {SLOW_MASTER['r']:g}")
+            n.lines.append(f"C{len(n.lines)} {dst} VGND {SLOW_MASTER['c']:g}")
+    n.tg(d_in, "m1", mn, mp)
     if reset:
         n.nand("m2", "m1", reset)      # reset forces m2 = 1 (Q = 0)
     else:
         n.inv("m2", "m1")
     n.inv("mfb", "m2")
-    n.tg("mfb", "m1", "ckp", "ckn")
+    n.tg("mfb", "m1", mp, mn)
     # slave: transparent while CLK = 1 (the swapped twin: while CLK = 0, as the master)
     on_n, on_p = ("ckn", "ckp") if damage == "swapped" else ("ckp", "ckn")
     n.tg("m2", "s1", on_n, on_p)
