@@ -32,9 +32,10 @@ def _blocks(text: str, opener: re.Pattern):
                 break
 
 
-def scale_setup(lib_text: str, cells: set[str], factor: float) -> tuple[str, int]:
-    """Scale the setup_rising constraint tables of the given cells; returns the text and how many
-    timing groups changed."""
+def scale_setup(lib_text: str, cells: set[str], factor: float, kind: str = "setup_rising",
+                add: float = 0.0) -> tuple[str, int]:
+    """Scale (and shift by add, ns) the constraint tables of one timing_type (setup_rising, or
+    hold_rising) of the given cells; returns the text and how many timing groups changed."""
     out, last, n = [], 0, 0
     for cs, ce in _blocks(lib_text, re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', re.M)):
         name = re.match(r'\s*cell\s*\(\s*"?([\w$]+)', lib_text[cs:ce]).group(1)
@@ -44,10 +45,10 @@ def scale_setup(lib_text: str, cells: set[str], factor: float) -> tuple[str, int
         parts, clast = [], 0
         for ts, te in _blocks(cell, re.compile(r"^\s*timing\s*\(\s*\)", re.M)):
             group = cell[ts:te]
-            if "setup_rising" not in group:
+            if kind not in group:
                 continue
             group = re.sub(r'values\s*\((.*?)\)', lambda m: "values(" + re.sub(
-                r"-?\d+\.?\d*(?:[eE]-?\d+)?", lambda v: f"{float(v.group(0)) * factor:.6g}", m.group(1)) + ")",
+                r"-?\d+\.?\d*(?:[eE]-?\d+)?", lambda v: f"{float(v.group(0)) * factor + add:.6g}", m.group(1)) + ")",
                 group, flags=re.S)
             parts += [cell[clast:ts], group]
             clast = te

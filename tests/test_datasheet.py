@@ -22,18 +22,27 @@ def test_figures_agree_with_the_committed_liberty_and_the_kit():
     assert datasheet.check_against_liberty(REPORT.read_text(), LIBS, [b.cell for b in built()]) == []
 
 
-def test_changed_figure_is_caught():
-    """Twin: inv_1's tt delay edited in a copy of the datasheet."""
+def test_every_corner_has_its_columns():
+    """delay, energy and leakage columns for each corner of characterize.toml (tt, ss, ff)."""
+    heads = next(l for l in REPORT.read_text().splitlines() if l.startswith("| cell"))
+    for c in engine.CONFIG["corners"]:
+        for col in (f"delay {c} ps", f"energy {c} fJ", f"leakage {c} nW"):
+            assert f"| {col} |" in heads, col
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_changed_figure_is_caught(corner):
+    """Twin: inv_1's delay at tt (or ff, against the kit's ff Liberty) edited in a copy of the datasheet."""
     md = REPORT.read_text()
     row = next(l for l in md.splitlines() if l.startswith("| splab130__inv_1 |"))
     cols = row.split("|")
     heads = [h.strip() for h in next(l for l in md.splitlines() if l.startswith("| cell")).split("|")]
-    k = heads.index("delay tt ps")
+    k = heads.index(f"delay {corner} ps")
     ours, kit = cols[k].split(" / ")
     cols[k] = f" {int(ours) + 7} / {kit}"
     bad = md.replace(row, "|".join(cols))
     problems = datasheet.check_against_liberty(bad, LIBS, [b.cell for b in built() if b.cell.name == "splab130__inv_1"])
-    assert len(problems) == 1 and "delay tt ps ours" in problems[0], problems
+    assert len(problems) == 1 and f"delay {corner} ps ours" in problems[0], problems
 
 
 def test_contacts_and_area_match_the_gds():

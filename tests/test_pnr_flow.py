@@ -1,5 +1,5 @@
 """The synthesized block: the gcd of OpenROAD-flow-scripts on splab130 cells, through Yosys and
-OpenROAD, signed off (Magic and KLayout DRC, LVS, antennas, OpenSTA at tt and ss); with damaged
+OpenROAD, signed off (Magic and KLayout DRC, LVS, antennas, OpenSTA at tt, ss and ff); with damaged
 twins: a routed net cut, a cell's LEF pins moved, the flops' setup halved in the Liberty; and bad
 input (RTL that does not parse, a missing top, a clock that does not exist)."""
 from __future__ import annotations
@@ -42,12 +42,13 @@ def test_gcd_signs_off_on_our_cells(gcd):
     cells = {i.cell for i in insts}
     assert cells and all(c.startswith("splab130__") for c in cells), "no kit cell in the block"
     assert row["figures"]["flops"] > 0 and row["figures"]["cells"] > row["figures"]["flops"]
-    assert set(row["sta"]) == {"tt", "ss"}
-    for c in ("tt", "ss"):
+    assert set(row["sta"]) == set(flow.CORNERS) and flow.HOLD_CORNER in row["sta"]
+    assert row["hold_corner"] == flow.HOLD_CORNER
+    for c in flow.CORNERS:
         assert row["sta"][c]["power"] > 0 and row["sta"][c]["fmax_mhz"] > 0
-    # the slower corner is slower
-    assert row["sta"]["ss"]["fmax_mhz"] < row["sta"]["tt"]["fmax_mhz"]
-    assert all(s in row["steps"] for s in ["synth", *flow.PNR_STEPS, "lvs", "sta_tt", "sta_ss"])
+    # the slower corner is slower, the fast one faster
+    assert row["sta"]["ss"]["fmax_mhz"] < row["sta"]["tt"]["fmax_mhz"] < row["sta"]["ff"]["fmax_mhz"]
+    assert all(s in row["steps"] for s in ["synth", *flow.PNR_STEPS, "lvs", *(f"sta_{c}" for c in flow.CORNERS)])
 
 
 def test_routed_net_cut_fails_lvs(gcd, tmp_path):
@@ -86,6 +87,23 @@ def test_setup_halved_changes_slack(gcd, tmp_path):
     after = fl.sta("tt")
     assert after["wns"] != base["wns"] or after["tns"] != base["tns"]
     assert after["tns"] >= base["tns"]
+
+
+def test_hold_raised_at_ff_lowers_the_hold_slack(gcd, tmp_path):
+    """Damaged twin: the ff Liberty with every flop's hold raised by 0.3 ns: OpenSTA on the same
+    routed block at the hold corner reports the worst hold slack lower by about that much."""
+    work, _, _ = gcd
+    lib = flow.flow_lib(LIB, tmp_path / "lib")
+    fl = flow.Flow(flow.load_design("gcd"), lib, work, 2, flow.Clock("twin"), 120)
+    hc = flow.HOLD_CORNER
+    base = fl.sta(hc)
+    src = lib.corner_libs[hc][0]
+    text, n = scale_setup(src.read_text(), flow.flops_of(lib), 1.0, kind="hold_rising", add=0.3)
+    assert n > 0, "the ff Liberty states hold for its flops"
+    (tmp_path / src.name).write_text(text)
+    lib.corner_libs[hc] = [tmp_path / src.name]
+    after = fl.sta(hc)
+    assert after["hold"] < base["hold"] - 0.2, (base["hold"], after["hold"])
 
 
 def test_moved_lef_pins_fail_signoff(tmp_path, monkeypatch):

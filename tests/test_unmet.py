@@ -32,13 +32,24 @@ def test_lab_rows_name_missing_labs_and_cells():
 
 def test_block_rows():
     t = unmet.targets()["block"]
-    good = {"ours": {"figures": {"design_area": 120}, "fmax_mhz": {"tt": 90, "ss": 50}},
-            "kit": {"figures": {"design_area": 100}, "fmax_mhz": {"tt": 100, "ss": 60}}}
-    assert unmet.block_rows(good, t) == []
+    hold = {"hold_corner": "ff", "hold_ns": {"tt": 0.05, "ss": -0.1, "ff": 0.02}}
+    good = {"ours": {"figures": {"design_area": 120}, "fmax_mhz": {"tt": 90, "ss": 50, "ff": 150}, **hold},
+            "kit": {"figures": {"design_area": 100}, "fmax_mhz": {"tt": 100, "ss": 60, "ff": 160}, **hold}}
+    assert unmet.block_rows(good, t) == []      # a negative hold slack at ss is not judged: ff is
     slow = json.loads(json.dumps(good))
     slow["ours"]["fmax_mhz"]["ss"] = 40
     slow["ours"]["figures"]["design_area"] = 140
     assert [r.figure for r in unmet.block_rows(slow, t)] == ["design area / kit", "fmax ss / kit"]
+    # twin: the kit's block failing hold at ff is a row of its own, named after the kit
+    racy = json.loads(json.dumps(good))
+    racy["kit"]["hold_ns"]["ff"] = -0.03
+    racy["kit"]["library"] = "sky130_fd_sc_hd"
+    assert [(r.what, r.figure, r.measured) for r in unmet.block_rows(racy, t)] == [
+        ("block gcd sky130_fd_sc_hd", "hold slack ff", "-0.030 ns")]
+    # a block.json from before the hold corner says so instead of passing quietly
+    old = json.loads(json.dumps(good))
+    del old["ours"]["hold_ns"]
+    assert [r.measured for r in unmet.block_rows(old, t)] == ["no hold figure in reports/block.json"]
     assert unmet.block_rows(None, t)[0].measured.startswith("not run")
 
 

@@ -3,7 +3,7 @@
 Their structure (cells, pins, functions, areas from the GDS, arcs, the kit's table indices) is
 regenerated here from the committed numbers; the numbers themselves are checked by re-simulating
 one arc per cell at one table point (within 10 %), and inv_1 (a single arc) is characterized in
-full at both corners and must equal its committed tables within float noise.
+full at every corner and must equal its committed tables within float noise.
 """
 from __future__ import annotations
 
@@ -22,15 +22,38 @@ def area(b) -> float:
     return round(g.width_um * g.height_um, 6)
 
 
+def regenerated(path, corner: str) -> list[str]:
+    """The Liberty written again from its own numbers and today's cells: the differences, and
+    each built cell the file lacks."""
+    lib = libparse.read_library(path)
+    cells, missing = [], []
+    for b in built():
+        try:
+            res, _ = liberty.results_from(lib, b.cell, corner)
+        except KeyError:
+            missing.append(f"{path.name}: no cell {b.cell.name}")
+            continue
+        cells.append((b.cell, res, area(b)))
+    return missing + compare.texts(path.read_text(), liberty.library(corner, cells), path.name)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_liberty_structure_regenerates(corner):
-    """Written again from its own numbers and today's cells, the file is the same text."""
-    lib = libparse.read_library(LIBS[corner])
-    cells = []
-    for b in built():
-        res, _ = liberty.results_from(lib, b.cell, corner)
-        cells.append((b.cell, res, area(b)))
-    assert compare.texts(LIBS[corner].read_text(), liberty.library(corner, cells), LIBS[corner].name) == []
+    """Written again from its own numbers and today's cells, the file is the same text: one
+    Liberty per corner of characterize.toml (tt, ss, ff), each holding every built cell."""
+    assert LIBS[corner].is_file(), f"no {corner} Liberty: {LIBS[corner]}"
+    assert regenerated(LIBS[corner], corner) == []
+
+
+def test_twin_ff_liberty_missing_a_cell(tmp_path):
+    """Damaged twin: the ff Liberty with one cell's group (a flop's) cut out fails the check."""
+    text = LIBS["ff"].read_text()
+    start = text.index('    cell ("splab130__dfxtp_1")')
+    end = text.index("\n    }\n", start) + 7
+    bad = tmp_path / LIBS["ff"].name
+    bad.write_text(text[:start] + text[end:])
+    problems = regenerated(bad, "ff")
+    assert problems and problems[0] == f"{bad.name}: no cell splab130__dfxtp_1", problems[:3]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -56,11 +79,16 @@ def timed_names() -> list[str]:
 TIMED = timed_names()
 
 
+# re-simulated corners: tt, and the fast corner ff (its Liberty's numbers checked the same way)
+RESIM = ["tt", "ff"]
+
+
+@pytest.mark.parametrize("corner", RESIM)
 @pytest.mark.parametrize("name", TIMED)
-def test_one_arc_resimulates_within_10_percent(name, tmp_path):
+def test_one_arc_resimulates_within_10_percent(name, corner, tmp_path):
     b = one(name)
     net = netlist(b, tmp_path)
-    problems, figures = resim.check(LIBS["tt"], b.cell, net, b.top, "tt", tmp_path)
+    problems, figures = resim.check(LIBS[corner], b.cell, net, b.top, corner, tmp_path)
     assert figures, f"{name}: no timing arc in the Liberty"
     assert problems == [], problems
 

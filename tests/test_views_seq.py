@@ -85,14 +85,15 @@ def test_missing_attribute_is_caught_by_the_regenerated_text(tmp_path):
     assert compare.texts(bad, liberty.library("tt", cells), "bad.lib") != []
 
 
-def _resim(lib_path, tmp_path):
+def _resim(lib_path, tmp_path, corner="tt"):
     b = next(b for b in seq_cells() if b.cell.short == "dfxtp_1")
     net = netlist(b, tmp_path)
-    return resim.check_seq(lib_path, b.cell, net, b.top, "tt", tmp_path / "sim")
+    return resim.check_seq(lib_path, b.cell, net, b.top, corner, tmp_path / "sim")
 
 
-def test_flop_clock_to_q_and_setup_resimulate_within_10_percent(tmp_path):
-    problems, figures = _resim(LIBS["tt"], tmp_path)
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_flop_clock_to_q_and_setup_resimulate_within_10_percent(tmp_path, corner):
+    problems, figures = _resim(LIBS[corner], tmp_path, corner)
     assert problems == [], (problems, figures)
     assert figures["setup"][1] != 0
 
