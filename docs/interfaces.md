@@ -32,7 +32,8 @@ follows = "Y"                     # the output whose logic value the node carrie
 # an antenna diode's input: { float = ["DIODE"], margin = 0.05, clamp = -1.0 } (pulled to each rail
 # it holds within margin; pulled to -VDD it stays above clamp V; verify/sim.py)
 # lab 11's hv row: row = "hv" (template [hv]: its height, SITE and tap; out of the 1.8 V block and
-# views), [vdd] = { tt = 3.3, ss = 3.0 } (the benches' supply instead of the corner's), and "x" in
+# views), [vdd] = { tt = 3.3, ss = 3.0, ff = 3.6 } (the benches' supply instead of the corner's; one
+# per corner, a missing one is an error), and "x" in
 # a [truth] output column for a state that is not judged (a switch that is open)
 # a lab's exercise layout (lab 10's antinv_1): exercise = true (out of the views, datasheet and
 # block), [route] its route sizes; its family's STARTERS table draws the handed-out variant
@@ -53,7 +54,8 @@ nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row
 
 ## Checks: `splab130.verify`
 `check_cell(gds, cell, data, workdir, checks=None, jobs=4) -> list[CheckResult]` in `verify/runner.py`.
-Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, yield, template, kit_xor; run only when
+Check names: magic_drc, klayout_drc, lvs, sim_tt, sim_ss, sim_ff (one `sim_<corner>` per corner of
+`verify/corners.toml`: tt 1.8 V 25 C, ss 1.6 V 100 C, ff 1.95 V -40 C), yield, template, kit_xor; run only when
 named: antenna_li1, antenna_met1 (lab 10: one layer's antenna ratio by the project's check and by
 Magic's antennacheck).
 `verify/antenna.py: check_antenna(gds, cell, magic=False) -> CheckResult` (every net reaching a gate,
@@ -61,7 +63,7 @@ each layer's partial ratio against the tech file's limit with the diode term; `d
 `net_ratios(gds, cell)`, `pin_side_areas(gds, cell, pins)` (the LEF's li1 ANTENNAPARTIALMETALSIDEAREA).
 Antenna rules: `rules/antenna_table.py: antenna_table()` (tech file `antenna`/`height` lines and the
 document's thicknesses, tied in `rules/antenna_rules.toml`).
-A cell with `[sequential]` gets the sequence check as its sim_tt / sim_ss (verify/seq.py): figure
+A cell with `[sequential]` gets the sequence check as its sim_tt / sim_ss / sim_ff (verify/seq.py): figure
 "passed/judged samples"; the expected Q comes from the cell's `.v` run by iverilog.
 `verify/extract.py: extract(gds, cell, cdl, workdir, rc=False) -> Path` (plain for LVS, R+C for simulation).
 `verify/yield_check.py: check_yield(gds, cell) -> CheckResult`.
@@ -89,7 +91,8 @@ Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 2_1_floor
 ```json
 {"library": "splab130", "key": "ours", "design": "gcd", "period": 1.1,
  "figures": {"cells": 0, "flops": 0, "diodes": 0, "design_area": 0.0, "utilization": 0.0, "core_area": 0.0},
- "sta": {"tt": {"wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0}, "ss": {}},
+ "sta": {"tt": {"wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0}, "ss": {}, "ff": {}},
+ "hold_corner": "ff",
  "steps": {"synth": 0.0, "floorplan": 0.0}, "total": 0.0, "results": [CheckResult.to_dict()], "gds": "..."}
 ```
 Times in ns, power in W, areas in um². `build/flow/<design>/rows.json` holds the rows of one run
