@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-124 rows.
+123 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -128,5 +128,4 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | energy ff / sky130_fd_sc_hd__o21ai_1 | <= 1x | 1.13x (16.7 / 14.8) |
 | block gcd | fmax tt / kit | >= 0.8x | 0.65x (180 / 276 MHz) |
 | block gcd | fmax ss / kit | >= 0.8x | 0.74x (105 / 142 MHz) |
-| block gcd splab130 | hold slack | measured at the hold corner | no hold figure in reports/block.json |
-| block gcd sky130_fd_sc_hd | hold slack | measured at the hold corner | no hold figure in reports/block.json |
+| block gcd | fmax ff / kit | >= 0.8x | 0.58x (247 / 423 MHz) |
