@@ -7,7 +7,8 @@ li1 pin DIODE; the anode is the substrate (VNB). In normal operation the diode i
 wire collects before the gate it feeds gets oxide damage.
 
 The diffusion's size is the data's [devices] diode (w across, l up); it is centred across the cell
-between the frame's side keep-out and spans the nfet band from ndiff_lo. The li1 pin covers the
+between the frame's side keep-out and spans the nfet band from ndiff_lo, moved down (no gate end
+cap below it) so its top stays under the kit's nsdm level at the sides (ndiff_side_hi). The li1 pin covers the
 cuts and runs up to the VPWR rail's keep-out, so a router has the height of the cell to land on.
 """
 from __future__ import annotations
@@ -23,9 +24,9 @@ def diode_2(data) -> CellPlan:
     d = data.devices["diode"]
     w, h = float(d["w"]), float(d["l"])
     g0 = geometry(plan.height)
-    x0, y0 = snap((plan.width - w) / 2), g0.ndiff_lo
+    x0, y0 = snap((plan.width - w) / 2), snap(min(g0.ndiff_lo, g0.ndiff_side_hi - h))
     x1, y1 = snap(x0 + w), snap(y0 + h)
-    if x0 < g0.diff_edge - 1e-6 or y1 > g0.ndiff_hi + 1e-6:
+    if x0 < g0.diff_edge - 1e-6 or y0 < g0.diff_edge - 1e-6 or y1 > g0.ndiff_hi + 1e-6:
         raise ValueError(f"{plan.name}: a {w} x {h} um diode does not fit the frame's nfet band")
     # the VNB label goes on the substrate between the diode and the nwell, not on the diode
     g = logic_frame(plan, vnb_at=(plan.width / 2, snap((y1 + g0.nwell_y0) / 2)))

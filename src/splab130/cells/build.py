@@ -17,6 +17,7 @@ from concurrent.futures import ProcessPoolExecutor, TimeoutError as FutureTimeou
 from dataclasses import dataclass
 from pathlib import Path
 
+from .frame import fit_edges
 from ..errors import InputError, ToolError
 from . import backends
 from .library import CellData, all_cells, load
@@ -51,7 +52,12 @@ def family_module(family: str):
 
 
 def plan_of(data: CellData):
-    return family_module(data.family).plan(data)
+    """The cell's plan as its family draws it; a standard-row cell's implants and npc then fitted
+    to what it drew, keeping its sides the kit's (cells/frame.py fit_edges)."""
+    plan = family_module(data.family).plan(data)
+    if data.row == "std":
+        fit_edges(plan)
+    return plan
 
 
 def gds_path(path: str, cell: str) -> Path:

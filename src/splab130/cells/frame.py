@@ -5,8 +5,14 @@ width, li1 rails under them tied by one mcon per site, nwell over the top part (
 cells abut), nsdm/psdm stripes, hvtp over the pfet half, areaid.standardc and prBoundary over the
 cell, power pins and the body labels VPB (nwell) and VNB (substrate).
 
-Every position is derived from the kit rule table (splab130.rules) and the few design choices in
-cells/frame.toml; no rule value is written here.
+The edges follow the kit's row conventions as measured from its GDS (cells/kit_rows.toml): nwell
+line and implant levels, nwell past the outline on the sides and the top, hvtp to the top edge, so
+a cell abuts any sky130_fd_sc_hd cell on either side and its nwell encloses its own p diffusion
+drawn alone. Inside, an implant may reach further where a strip needs it (`fit_implants`), kept an
+edge band off the sides so the edges stay the kit's.
+
+Every position is derived from the kit rule table (splab130.rules), the measured kit conventions and
+the few design choices in cells/frame.toml; no rule value is written here.
 
 The y levels a family needs (where nfet strips may start, how high a drain's li1 may go, ...) are
 properties of `Geometry`; `Draw` places the pieces: transistor strips with their licon columns,
@@ -25,6 +31,7 @@ from ..rules.yield_table import yield_table
 from .plan import Box, CellPlan, Mos, Pin
 
 FRAME = tomllib.loads(resources.files(__package__).joinpath("frame.toml").read_text())
+KIT = tomllib.loads(resources.files(__package__).joinpath("kit_rows.toml").read_text())
 
 
 def snap(v: float) -> float:
@@ -142,19 +149,83 @@ class Geometry:
     def pdiff_hi(self) -> float:
         return snap(self.height - self.ndiff_lo)
 
+    # ---- the kit's row conventions (kit_rows.toml), for one row drawn upright
     @property
     def nwell_y0(self) -> float:
-        return FRAME["frame"]["nwell_y0"]
+        return KIT["edge"]["nwell"][0][0]
+
+    @property
+    def nwell_past_side(self) -> float:
+        return KIT["nwell_past"]["left"]
+
+    @property
+    def nwell_past_top(self) -> float:
+        return KIT["nwell_past"]["top"]
+
+    @property
+    def nsdm_top(self) -> float:
+        """Top of nsdm at the side edges (the kit's; inside it may rise: fit_implants)."""
+        return KIT["edge"]["nsdm"][0][1]
+
+    @property
+    def psdm_bottom(self) -> float:
+        return KIT["edge"]["psdm"][0][0]
+
+    @property
+    def hvtp_bottom(self) -> float:
+        return KIT["edge"]["hvtp"][0][0]
+
+    @property
+    def hvtp_over_top(self) -> float:
+        """hvtp ends this far past the top edge (the kit's: at it, so rows sharing VPWR meet edge to edge)."""
+        return snap(KIT["edge"]["hvtp"][0][1] - self.height)
+
+    @property
+    def implant_band(self) -> float:
+        """Width of the band at each side where the implants keep the kit's levels: two of our cells
+        abutted with raised implants inside leave a notch of two bands, one implant space."""
+        return snap_up(self.R.implant_space / 2)
+
+    @property
+    def tap_psdm_top(self) -> float:
+        """The tap's psdm ends an implant space below the lowest psdm any kit cell has at a side,
+        and its nsdm starts one above the highest nsdm: no implant of a neighbour meets the tap's
+        corner to corner or by a neck narrower than an implant width (as the kit's own tap)."""
+        return snap(KIT["extremes"]["psdm_bottom"] - self.R.implant_space)
+
+    @property
+    def tap_nsdm_bottom(self) -> float:
+        return snap(KIT["extremes"]["nsdm_top"] + self.R.implant_space)
 
     @property
     def ndiff_hi(self) -> float:
-        """Highest top of an nfet strip (ndiff to nwell)."""
-        return snap(self.nwell_y0 - self.yld("npnwlu_ndiff"))
+        """Highest top of an nfet strip (ndiff to nwell, and nsdm raised inside no nearer than an
+        implant space, diagonally, to a kit tap's nsdm beside the cell: fit_implants)."""
+        return snap(min(self.nwell_y0 - self.yld("npnwlu_ndiff"), self.nsdm_raise_max - self.R.nsdm_over_diff))
+
+    @property
+    def ndiff_side_hi(self) -> float:
+        """Highest top of an nfet strip within an implant band plus the enclosure of a side: there
+        nsdm keeps the kit's level (fit_implants)."""
+        return snap(self.nsdm_top - self.R.nsdm_over_diff)
+
+    @property
+    def nsdm_raise_max(self) -> float:
+        """Highest nsdm inside the edge bands: its corner at the band keeps an implant space from
+        a kit tap's nsdm (tap_nsdm_bottom) at the side."""
+        s, b = self.R.implant_space, self.implant_band
+        return snap_down(self.tap_nsdm_bottom - math.sqrt(max(0.0, s * s - b * b)))
+
+    @property
+    def psdm_lower_min(self) -> float:
+        s, b = self.R.implant_space, self.implant_band
+        return snap_up(self.tap_psdm_top + math.sqrt(max(0.0, s * s - b * b)))
 
     @property
     def pdiff_lo(self) -> float:
-        """Lowest bottom of a pfet strip (pdiff enclosed by nwell)."""
-        return snap(self.nwell_y0 + self.R.pdiff_in_nwell)
+        """Lowest bottom of a pfet strip (pdiff enclosed by nwell, psdm lowered inside at most to
+        psdm_lower_min)."""
+        return snap(max(self.nwell_y0 + self.R.pdiff_in_nwell, self.psdm_lower_min + self.R.nsdm_over_diff))
 
     @property
     def ndiff_top(self) -> float:
@@ -210,9 +281,12 @@ def _boundary(plan: CellPlan) -> None:
     plan.add("areaid.standardc", b)
 
 
-def _nwell(plan: CellPlan, g: Geometry, x0: float = 0.0, x1: float | None = None) -> Box:
-    x1 = plan.width if x1 is None else x1
-    nw = box(x0, g.nwell_y0, x1, plan.height + FRAME["frame"]["nwell_over_top"])
+def _nwell(plan: CellPlan, g: Geometry, x0: float | None = None, x1: float | None = None) -> Box:
+    """From the nwell line to past the top edge, and past both sides (the kit's reach), so a cell
+    drawn alone encloses its own p diffusion and abutted cells share one well."""
+    x0 = -g.nwell_past_side if x0 is None else x0
+    x1 = plan.width + g.nwell_past_side if x1 is None else x1
+    nw = box(x0, g.nwell_y0, x1, plan.height + g.nwell_past_top)
     plan.add("nwell", nw)
     return nw
 
@@ -239,11 +313,90 @@ def logic_frame(plan: CellPlan, vnb_at: tuple[float, float] | None = None) -> Ge
 
 
 def _implants(plan: CellPlan, g: Geometry) -> None:
-    """nsdm below the nwell line, psdm and hvtp above it, each past its row edge (implant_over_edge)."""
-    w, h, y, e = plan.width, plan.height, g.nwell_y0, g.implant_over_edge
-    plan.add("nsdm", box(0, -e, w, y))
-    plan.add("psdm", box(0, y, w, h + e))
-    plan.add("hvtp", box(0, y, w, h + e))
+    """The kit's levels: nsdm from past the VGND edge up to nsdm_top, psdm from psdm_bottom to past
+    the VPWR edge, hvtp from hvtp_bottom to the top edge; no implant in the band between (poly
+    contacts only). A strip that needs more gets it inside the edge bands (fit_implants)."""
+    w, h, e = plan.width, plan.height, g.implant_over_edge
+    plan.add("nsdm", box(0, -e, w, g.nsdm_top))
+    plan.add("psdm", box(0, g.psdm_bottom, w, h + e))
+    plan.add("hvtp", box(0, g.hvtp_bottom, w, h + g.hvtp_over_top))
+
+
+def fit_edges(plan: CellPlan) -> None:
+    """What a standard-row cell needs at its sides once drawn: implants fitted to its strips, and
+    npc near a side carried to it over the kit's npc band."""
+    fit_implants(plan)
+    fit_npc(plan)
+
+
+def fit_npc(plan: CellPlan) -> None:
+    """An npc shape nearer a side than an npc space would meet a kit neighbour's npc band (drawn
+    from side to side at KIT [edge] npc) corner to corner or by a narrow gap: carry it to the side,
+    over its own height and the kit's band, so the two merge (the KLayout deck's npc.1 / npc.2).
+    Per row, the top row of a double-height cell mirrored."""
+    from ..rules import rules
+    row_h = rules().template["row"]["height"]
+    g = geometry(row_h)
+    sp, w = g.R.npc_space, plan.width
+    k0, k1 = KIT["edge"]["npc"][0]
+    for b in list(plan.shapes.get("npc", [])):
+        r = int(min(b.cy // row_h, round(plan.height / row_h) - 1))
+        y0 = r * row_h
+        up = r % 2 == 0
+        lo, hi = (k0, k1) if up else (row_h - k1, row_h - k0)
+        ya, yb = min(b.y0, y0 + lo), max(b.y1, y0 + hi)
+        if b.x0 < sp - 1e-6:
+            plan.add("npc", box(0, ya, b.x1, yb))
+        if b.x1 > w - sp + 1e-6:
+            plan.add("npc", box(b.x0, ya, w, yb))
+
+
+def fit_implants(plan: CellPlan) -> None:
+    """Raise nsdm (lower psdm) inside the edge bands where a diffusion strip reaches past the
+    kit's levels less the implant enclosure: one box over the cell between the bands, to what the
+    highest such strip needs, per row (double height: the top row mirrored). A strip that would
+    need it within a band, or beyond nsdm_raise_max / psdm_lower_min, is an error: the edges must
+    stay the kit's."""
+    from ..rules import rules
+    row_h = rules().template["row"]["height"]
+    rows = round(plan.height / row_h)
+    g = geometry(row_h)
+    enc, b, w = g.R.nsdm_over_diff, g.implant_band, plan.width
+    strips = [(layer, s) for layer in ("diff", "tap") for s in plan.shapes.get(layer, [])]
+    for r in range(rows):
+        up = r % 2 == 0           # row r is drawn upright (even) or mirrored (odd)
+        y0 = r * row_h
+
+        def local(v: float) -> float:
+            return v - y0 if up else y0 + row_h - v
+
+        need_n, need_p = g.nsdm_top, g.psdm_bottom
+        for layer, s in strips:
+            lo, hi = sorted((local(s.y0), local(s.y1)))
+            if hi <= 0 or lo >= row_h:
+                continue
+            n_side = lo < g.nwell_y0 if layer == "diff" else False
+            if n_side and hi + enc > g.nsdm_top + 1e-6:
+                need_n = max(need_n, snap_up(hi + enc))
+            elif not n_side and layer == "diff" and lo - enc < g.psdm_bottom - 1e-6:
+                need_p = min(need_p, snap_down(lo - enc))
+            else:
+                continue
+            if s.x0 - enc < b - 1e-6 or s.x1 + enc > w - b + 1e-6:
+                raise ValueError(f"{plan.name}: a strip at x {s.x0:.3f}..{s.x1:.3f} needs its implant "
+                                 f"past the kit's level within {b} um of a side")
+        if need_n > g.nsdm_raise_max + 1e-6 or need_p < g.psdm_lower_min - 1e-6:
+            raise ValueError(f"{plan.name}: strips need nsdm to {need_n} / psdm from {need_p}, beyond "
+                             f"{g.nsdm_raise_max} / {g.psdm_lower_min} (a kit tap beside the cell)")
+
+        def glob(a: float, c: float) -> tuple[float, float]:
+            return (y0 + a, y0 + c) if up else (y0 + row_h - c, y0 + row_h - a)
+        if need_n > g.nsdm_top + 1e-6:
+            ya, yb = glob(g.nsdm_top, need_n)
+            plan.add("nsdm", box(b, ya, w - b, yb))
+        if need_p < g.psdm_bottom - 1e-6:
+            ya, yb = glob(need_p, g.psdm_bottom)
+            plan.add("psdm", box(b, ya, w - b, yb))
 
 
 def fill_frame(plan: CellPlan) -> Geometry:
@@ -258,32 +411,26 @@ def fill_frame(plan: CellPlan) -> Geometry:
     return g
 
 
-def tap_split(g: Geometry) -> float:
-    """Where the tap's psdm (below) meets its nsdm: an implant space above the logic cells' split,
-    so the tap's nsdm never meets a neighbour's nsdm corner to corner."""
-    return snap(g.nwell_y0 + g.R.implant_space)
-
-
-def tap_frame(plan: CellPlan, ntap: Box) -> Geometry:
-    """Frame of the tap cell: implants swapped (psdm over the ptap, nsdm over the ntap) between
-    edge bands like every cell's (nsdm over the VGND edge, psdm over the VPWR edge, each half an
-    implant width inside and past the edge); no hvtp.
-
-    The tap cell's nwell reaches past its own sides so a lone tap still encloses its ntap; in a row
-    it merges with the neighbours' nwell.
+def tap_frame(plan: CellPlan, ntap: Box, ptap: Box) -> Geometry:
+    """Frame of the tap cell: implants swapped between edge bands like every cell's (nsdm over the
+    VGND edge, psdm over the VPWR edge, each half an implant width inside and past the edge): psdm
+    over the ptap up to tap_psdm_top, nsdm over the ntap from tap_nsdm_bottom, each an implant space
+    from the other kind any neighbour (ours or the kit's) has at its side; hvtp and the nwell as
+    every cell's (the nwell past the sides also encloses the ntap drawn alone).
     """
     g = geometry(plan.height)
     _rails(plan, g, li=True)
     _boundary(plan)
-    # The split sits an implant space above the logic cells' split, so the tap's nsdm never
-    # meets a neighbour's nsdm corner to corner (same for psdm); the psdm stripes merge instead.
-    w, h, y, e = plan.width, plan.height, tap_split(g), g.implant_over_edge
-    if ntap.y0 < y + g.R.nsdm_over_diff - 1e-6 or ntap.y1 > h - e - g.R.nsdm_over_diff + 1e-6:
+    w, h, e, enc = plan.width, plan.height, g.implant_over_edge, g.R.nsdm_over_diff
+    if ntap.y0 < g.tap_nsdm_bottom + enc - 1e-6 or ntap.y1 > h - e - enc + 1e-6:
         raise ValueError(f"{plan.name}: ntap outside its nsdm enclosure")
-    plan.add("nsdm", box(0, -e, w, e), box(0, y, w, h - e))
-    plan.add("psdm", box(0, e, w, y), box(0, h - e, w, h + e))
-    e = g.ntap_in_nwell
-    _nwell(plan, g, min(0.0, ntap.x0 - e), max(w, ntap.x1 + e))
+    if ptap.y0 < e + enc - 1e-6 or ptap.y1 > g.tap_psdm_top - enc + 1e-6:
+        raise ValueError(f"{plan.name}: ptap outside its psdm enclosure")
+    plan.add("nsdm", box(0, -e, w, e), box(0, g.tap_nsdm_bottom, w, h - e))
+    plan.add("psdm", box(0, e, w, g.tap_psdm_top), box(0, h - e, w, h + e))
+    plan.add("hvtp", box(0, g.hvtp_bottom, w, h + g.hvtp_over_top))
+    n = g.ntap_in_nwell
+    _nwell(plan, g, min(-g.nwell_past_side, ntap.x0 - n), max(w + g.nwell_past_side, ntap.x1 + n))
     return g
 
 
@@ -485,7 +632,8 @@ def double_frame(plan: CellPlan, crossings: list[float] = ()) -> Geometry:
 
     met1 rails VGND (bottom), VPWR (middle), VGND (top); li1 rails with one mcon per site on the
     outer edges, the middle one open around the crossings; one nwell from the bottom row's nwell
-    line to the top row's (mirrored), hvtp and psdm over it, nsdm below and above.
+    line to the top row's (mirrored) and past the sides, hvtp and psdm over it, nsdm below and above,
+at the kit's levels.
     """
     T = rules().template
     if abs(plan.height - T["double"]["height"]) > 1e-6:
@@ -507,12 +655,12 @@ def double_frame(plan: CellPlan, crossings: list[float] = ()) -> Geometry:
                 plan.add("mcon", box(x - m, y - m, x + m, y + m))
     _middle_rail(plan, g, ys[1], list(crossings))
     _boundary(plan)
-    y0, y1 = g.nwell_y0, h - g.nwell_y0
-    plan.add("nwell", box(0, y0, w, y1))
+    # each row's edges as a single row's (the top row mirrored): the kit's double-height cells too
+    plan.add("nwell", box(-g.nwell_past_side, g.nwell_y0, w + g.nwell_past_side, h - g.nwell_y0))
     e = g.implant_over_edge
-    plan.add("nsdm", box(0, -e, w, y0), box(0, y1, w, h + e))
-    plan.add("psdm", box(0, y0, w, y1))
-    plan.add("hvtp", box(0, y0, w, y1))
+    plan.add("nsdm", box(0, -e, w, g.nsdm_top), box(0, h - g.nsdm_top, w, h + e))
+    plan.add("psdm", box(0, g.psdm_bottom, w, h - g.psdm_bottom))
+    plan.add("hvtp", box(0, g.hvtp_bottom, w, h - g.hvtp_bottom))
     s = g.R.li_width / 2
     plan.pins.append(Pin("VPB", "nwell", box(w / 2 - s, ys[1] - s, w / 2 + s, ys[1] + s), "inout", "power"))
     vy = (g.ndiff_lo + g.ndiff_hi) / 2

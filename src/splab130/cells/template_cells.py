@@ -40,7 +40,6 @@ def _bands(g: Geometry, name: str, wn: float, wp: float, low: bool = False) -> t
 def tap(data) -> CellPlan:
     """One ptap column tied into the VGND rail, one ntap column into VPWR, as many licons each as
     fit (at most frame.toml's [tap] licons) between the frame's implant bands and the nwell line."""
-    from .frame import FRAME, tap_split
     plan, _ = _new(data, 1)
     g = Geometry(plan.height)
     R = g.R
@@ -48,11 +47,11 @@ def tap(data) -> CellPlan:
     x = plan.width / 2
     s, sp, e = R.licon_size, g.licon_space, R.licon_in_tap_1dir
     m, enc = s / 2, R.nsdm_over_diff           # the kit states one implant enclosure of diff for both
-    room_p = (snap(g.implant_over_edge + enc), snap(g.nwell_y0 - g.ptap_to_nwell))
-    room_n = (snap(tap_split(g) + enc), snap(plan.height - g.implant_over_edge - enc))
+    room_p = (snap(g.implant_over_edge + enc), snap(min(g.nwell_y0 - g.ptap_to_nwell, g.tap_psdm_top - enc)))
+    room_n = (snap(g.tap_nsdm_bottom + enc), snap(plan.height - g.implant_over_edge - enc))
     ptap = d.strip(x - m, x + m, room_p[0], room_p[0] + _tap_length(room_p, R, g), "tap")
     ntap = d.strip(x - m, x + m, room_n[1] - _tap_length(room_n, R, g), room_n[1], "tap")
-    tap_frame(plan, ntap)
+    tap_frame(plan, ntap, ptap)
     for t, rail in ((ptap, (-g.li_rail_half, None)), (ntap, (None, plan.height + g.li_rail_half))):
         n = round((t.h - 2 * e + sp) / (s + sp))
         ys = [t.y0 + e + k * (s + sp) for k in range(n)]

@@ -9,19 +9,35 @@ Two placements go into one flat GDS top cell, side by side with a gap:
   staggered: tap | cell | tap over a mirrored row that shares the bottom rail and starts its cell
           where the upper cell ends (taps before it): each corner of the cell on that rail meets
           a tap beside it and a cell diagonally, the case where implants touched corner to corner.
-A double-height cell gets a stack of taps (one per 2.72 um row, alternate ones mirrored).
-Flat, so both DRC tools count every error once and an error box tells which placement it is in.
+  alone: the cell by itself. Only the rules that need a tap within reach may fire there
+          (ALLOWED_ALONE: Magic's LU.2, LU.3, nwell.4); anything else is an error of the cell's own.
+  kit_taps: the kit's tapvpwrvgnd_1 | cell | the kit's tapvpwrvgnd_1.
+  kit: the cell beside the kit's cells (KIT_NEIGHBOURS: fill_1, inv_1, dfxtp_1), each once on its
+          left and once on its right, with the kit's taps between, and above it a row of kit cells
+          that shares its top rail (mirrored for a single-height cell, as a placer flips rows):
+            ktap | N1 | cell | N2 | ktap | N2 | cell | N3 | ktap | N3 | cell | N1 | ktap
+          A double-height cell has a different kit cell in each of its rows (KIT_DOUBLE), each
+          neighbour column padded with the kit's fills to one width on its far side.
+The kit's cells are read from its GDS where it lies at run time (never copied). Every placement
+goes into one flat top cell, so both DRC tools run once per cell. A double-height cell gets a stack
+of taps (one per 2.72 um row, alternate ones mirrored). Flat, so both DRC tools count every error
+once and an error box tells which placement it is in. Cells of another row (lab 11's hv row, whose
+nwell must keep 2 um from any 1.8 V nwell: nwell.8) never sit beside hd cells: they get no alone or
+kit placements.
 """
 from __future__ import annotations
 
+import functools
 import json
 import math
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
 from ..errors import InputError
+from ..kit import sc_hd
 from ..rules import rules
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -31,8 +47,24 @@ TAP_CELL = "splab130__tap"
 # left: every pairing a placer makes, with three copies a row so that a wide cell's middle copy stays
 # as near a tap as a placer's tap pitch keeps it (a fourth copy put 15 um cells past LU.2's reach).
 ARRAY_FLIPS = ((False, False, False), (False, True, False))
-GAP = 10.0           # um between the two placements: far beyond any rule's reach
+GAP = 10.0           # um between the placements: far beyond any rule's reach
 MARGIN = 0.5         # um: an error this near a copy of the cell is shown on that copy
+# Magic's rules that need a well tap within reach: the only ones a cell may show drawn alone
+# (issue 17: every other rule holds for the cell by itself, as for the kit's cells).
+ALLOWED_ALONE = ("LU.2", "LU.3", "nwell.4")
+ALONE = "alone"
+KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_FILLS = ("sky130_fd_sc_hd__fill_8", "sky130_fd_sc_hd__fill_4", "sky130_fd_sc_hd__fill_2",
+             "sky130_fd_sc_hd__fill_1")
+# single height: the neighbours N1, N2, N3 of the kit placement (each on both sides of the cell)
+KIT_NEIGHBOURS = ("sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1")
+# double height: (lower row, upper row) of N1, N2, N3: a different kit cell in each row
+KIT_DOUBLE = (("sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__inv_1"),
+              ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1"),
+              ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__fill_1"))
+# the kit row above the kit placement, repeated to its width (a tap every few cells, as a placer)
+KIT_ABOVE = ("sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__fill_2")
 
 
 # An affine map of the plane, (a, b, c, d, e, f): (x, y) -> (a x + b y + e, c x + d y + f).
@@ -74,6 +106,10 @@ class Contexts:
     regions: dict[str, tuple[float, float, float, float]] = field(default_factory=dict)
     # every copy of the cell in the contexts: (its box in context coordinates, map cell -> context)
     copies: list[tuple[tuple[float, float, float, float], Affine]] = field(default_factory=list)
+
+    def allowed(self, rule: str, where: str) -> bool:
+        """An error the cell may show: a tap rule (ALLOWED_ALONE) in the alone placement."""
+        return where == ALONE and rule in ALLOWED_ALONE
 
     def where(self, x: float, y: float) -> str:
         for name, (x0, y0, x1, y1) in self.regions.items():
@@ -198,9 +234,104 @@ def _staggered(top: gdstk.Cell, cell: gdstk.Cell, tap: gdstk.Cell, x: float, row
     return max(x1, x + n * tw + w + tw) - x
 
 
+_kit_lock = threading.Lock()
+
+
+@functools.lru_cache(maxsize=1)
+def _kit_library(path: str) -> dict[str, gdstk.Cell]:
+    lib = gdstk.read_gds(path)
+    return {c.name: c for c in lib.cells}
+
+
+def kit_cells() -> dict[str, gdstk.Cell]:
+    """The kit's sky130_fd_sc_hd cells by name, read from its GDS where it lies (once a process)."""
+    path = sc_hd("gds", "gds")
+    if not path.is_file():
+        raise InputError(f"{path}: no kit GDS (PDK_ROOT)")
+    with _kit_lock:
+        return _kit_library(str(path))
+
+
+def _width(c: gdstk.Cell) -> float:
+    b = cell_box(c)
+    return b[2] - b[0]
+
+
+def _place(top: gdstk.Cell, c: gdstk.Cell, x: float, y: float, mirror_y: bool = False,
+           mirror_x: bool = False) -> float:
+    """Put c with its box's lower-left corner at (x, y) (mirrored in place as asked); return its width."""
+    cx0, cy0, cx1, cy1 = cell_box(c)
+    if mirror_x and mirror_y:
+        top.add(gdstk.Reference(c, (x + cx1, y + cy1), rotation=math.pi))
+    elif mirror_x:
+        top.add(gdstk.Reference(c, (x + cx1, y - cy0), rotation=math.pi, x_reflection=True))
+    elif mirror_y:
+        top.add(gdstk.Reference(c, (x - cx0, y + cy1), x_reflection=True))
+    else:
+        top.add(gdstk.Reference(c, (x - cx0, y - cy0)))
+    return cx1 - cx0
+
+
+def _padded(names: tuple[str, ...], kit: dict[str, gdstk.Cell], left: bool) -> list[list[gdstk.Cell]]:
+    """One kit cell per row, each row padded with the kit's fills on its far side to the widest
+    row's width (left: the column stands left of the cell, so the named cells end on its right)."""
+    rows = [[kit[n]] for n in names]
+    width = max(_width(r[0]) for r in rows)
+    for r in rows:
+        room = width - _width(r[0])
+        for f in KIT_FILLS:
+            while room >= _width(kit[f]) - 1e-6:
+                (r.insert(0, kit[f]) if left else r.append(kit[f]))
+                room -= _width(kit[f])
+    return rows
+
+
+def _kit_column(top: gdstk.Cell, rows: list[list[gdstk.Cell]], x: float, row_h: float) -> float:
+    """Rows of kit cells stacked from y = 0 (odd rows mirrored in y); return the column's width."""
+    w = 0.0
+    for i, r in enumerate(rows):
+        xx = x
+        for c in r:
+            xx += _place(top, c, xx, i * row_h, mirror_y=i % 2 == 1)
+        w = max(w, xx - x)
+    return w
+
+
+def _kit_placement(top: gdstk.Cell, cell: gdstk.Cell, x: float, row_h: float) -> tuple[float, float]:
+    """The kit placement from x, bottom at 0; returns (its width, its height)."""
+    kit = kit_cells()
+    tap = kit[KIT_TAP]
+    cx0, cy0, cx1, cy1 = cell_box(cell)
+    h = cy1 - cy0
+    n = max(1, round(h / row_h))
+    names = KIT_NEIGHBOURS if n == 1 else KIT_DOUBLE
+    cols = [tuple(v) if isinstance(v, tuple) else (v,) for v in names]
+    x0 = x
+
+    def taps(xx: float) -> float:
+        return _kit_column(top, [[tap]] * n, xx, row_h)
+    for k in range(3):                        # N1 | cell | N2 ... with N(k), N(k+1)
+        left, right = cols[k % 3], cols[(k + 1) % 3]
+        x += taps(x)
+        x += _kit_column(top, _padded(left, kit, True), x, row_h)
+        x += _place(top, cell, x, 0.0)
+        x += _kit_column(top, _padded(right, kit, False), x, row_h)
+    x += taps(x)
+    # the row above, sharing the top rail: mirrored after an odd number of rows, as a placer flips
+    # them; kit cells in turn (KIT_ABOVE), padded with fill_1 and closed by a tap at the right end
+    width, xx, i = x - x0, 0.0, 0
+    while xx < width - 1e-6:
+        c = kit[KIT_ABOVE[i % len(KIT_ABOVE)]]
+        if xx + _width(c) > width - _width(tap) + 1e-6:
+            c = kit[KIT_FILLS[-1]] if xx < width - _width(tap) - 1e-6 else tap
+        xx += _place(top, c, x0 + xx, h, mirror_y=n % 2 == 1)
+        i += 1
+    return x - x0, h + row_h
+
+
 def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = None,
-                   tap_cell: str = TAP_CELL) -> Contexts:
-    """Write workdir/context.gds with both placements flattened into one top cell."""
+                   tap_cell: str = TAP_CELL, row: str = "std") -> Contexts:
+    """Write workdir/context.gds with every placement flattened into one top cell."""
     _, c = read_cell(gds, cell)
     tap_gds = Path(tap_gds) if tap_gds else default_tap(tap_cell)
     _, tap = read_cell(tap_gds, tap_cell)
@@ -218,7 +349,21 @@ def build_contexts(gds: Path, cell: str, workdir: Path, tap_gds: Path | None = N
     top.add(gdstk.Reference(upper, (ax, 2 * h), x_reflection=True))
     regions["array"] = (ax, 0.0, ax + ax1, 2 * h)
     sx = ax + ax1 + GAP
-    regions["staggered"] = (sx, -h, sx + _staggered(top, c, tap, sx, row_h), h)
+    sw = _staggered(top, c, tap, sx, row_h)
+    regions["staggered"] = (sx, -h, sx + sw, h)
+    if row in (None, "", "std"):
+        x = sx + sw + GAP
+        _place(top, c, x, 0.0)
+        regions[ALONE] = (x, 0.0, x + cell_box(c)[2] - cell_box(c)[0], h)
+        x = regions[ALONE][2] + GAP
+        ktaps = [[kit_cells()[KIT_TAP]]] * max(1, round(h / row_h))
+        kx = x + _kit_column(top, ktaps, x, row_h)
+        kx += _place(top, c, kx, 0.0)
+        kx += _kit_column(top, ktaps, kx, row_h)
+        regions["kit_taps"] = (x, 0.0, kx, h)
+        x = kx + GAP
+        kw, kh = _kit_placement(top, c, x, row_h)
+        regions["kit"] = (x, 0.0, x + kw, kh)
     copies = [(_box_of(cell_box(c), t), t) for t in _copies(top, c, IDENTITY)]
     top.flatten()
     top.remove(*top.labels)

@@ -44,6 +44,8 @@ def read_lyrdb(report: Path, ctx: Contexts) -> list[tuple]:
         cat = (item.findtext("category") or "?").strip().strip("'")
         value = item.findtext("values/value") or ""
         where, box = _where(value, ctx)
+        if ctx.allowed(cat, where):       # the deck has no tap rules today; kept for symmetry with Magic
+            continue
         errors.append((cat, where, value, ctx.in_cell(box) if box else None))
     return errors
 

@@ -25,14 +25,18 @@ def run_magic_drc(ctx: Contexts, workdir: Path, timeout: float | None = None) ->
         raise ToolError(f"magic stopped before the end of DRC (see {workdir / 'magic_drc.log'})")
     scale = float(tools.tagged(out, "scale")[0])
     count = int(tools.tagged(out, "count")[0])
-    errors = []
+    errors, allowed = [], 0
     for line in tools.tagged(out, "box"):
         coords, why = line.split(" | ", 1)
         x0, y0, x1, y1 = (float(v) * scale for v in coords.split())
         m = RULE.search(why)
-        errors.append((m.group(1) if m else why, ctx.where((x0 + x1) / 2, (y0 + y1) / 2), why,
-                       ctx.in_cell((x0, y0, x1, y1))))
-    return {"count": count, "errors": errors}
+        rule, where = m.group(1) if m else why, ctx.where((x0 + x1) / 2, (y0 + y1) / 2)
+        if ctx.allowed(rule, where):      # a tap rule in the alone placement (context.ALLOWED_ALONE)
+            allowed += 1
+            continue
+        errors.append((rule, where, why, ctx.in_cell((x0, y0, x1, y1))))
+    # Magic's count holds the allowed boxes too: take them off, never below the boxes listed
+    return {"count": max(count - allowed, len(errors)), "errors": errors, "allowed": allowed}
 
 
 def check_magic_drc(ctx: Contexts, cell: str, workdir: Path, timeout: float | None = None) -> CheckResult:

@@ -80,16 +80,16 @@ def check_cell(gds, cell: str, data, workdir, checks=None, jobs: int = 4, cdl=No
             rcx = _extraction(pool, gds, cell, cdl, workdir, True, timeout)
         ctx = None
         if {"magic_drc", "klayout_drc"} & set(wanted):
-            ctx = pool.submit(_contexts, gds, cell, workdir, tap_gds, tap_cell)
+            ctx = pool.submit(_contexts, gds, cell, workdir, tap_gds, tap_cell, d.get("row") or "std")
         for name in wanted:
             futures[name] = pool.submit(_one, name, gds, cell, d, cdl, workdir, timeout, plain, rcx, ctx)
         results = {n: f.result() for n, f in futures.items()}
     return [results[n] for n in wanted]
 
 
-def _contexts(gds, cell, workdir, tap_gds, tap_cell):
+def _contexts(gds, cell, workdir, tap_gds, tap_cell, row):
     try:
-        return build_contexts(gds, cell, workdir / "context", tap_gds, tap_cell), ""
+        return build_contexts(gds, cell, workdir / "context", tap_gds, tap_cell, row), ""
     except (InputError, ToolError) as e:
         return None, str(e).splitlines()[0]
 

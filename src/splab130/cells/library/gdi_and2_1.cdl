@@ -11,7 +11,7 @@ XNI bb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPI bb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
 * GDI cell proper
 XPG n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNG n1 A bb VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XNG n1 A bb VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * output (restoring) inverter
 XNO X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPO X n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
