@@ -41,3 +41,16 @@ def test_antenna_twin_tiny_gate_areas_are_caught(tmp_path, monkeypatch):
     summary = json.loads((tmp_path / "w" / "block.json").read_text())
     (res,) = summary["results"]
     assert rc == 1 and res["check"] == "antenna" and not res["passed"] and not res["error"], res
+
+
+def test_block_with_the_kits_taps_and_fills_is_drc_clean(tmp_path):
+    """Issue 17: the same block with the kit's tapvpwrvgnd_1 and fill cells placed in our rows
+    (block --kit-physical): kit cells abut ours on both sides and across rails; both DRCs clean."""
+    ensure_built()
+    rc = block.main(["--work", str(tmp_path), "-j", "4", "--kit-physical", "--checks", "magic_drc,klayout_drc"])
+    summary = json.loads((tmp_path / "block.json").read_text())
+    failed = [(r["check"], r["figure"], r["error"], r["details"][:3]) for r in summary["results"] if not r["passed"]]
+    assert rc == 0 and not failed, failed
+    used = (tmp_path / "splab130_block.def").read_text()
+    assert " sky130_fd_sc_hd__tapvpwrvgnd_1 " in used and " sky130_fd_sc_hd__fill_" in used
+    assert " splab130__tap " not in used

@@ -98,3 +98,75 @@ def test_met1_a_hair_inside_the_right_edge_is_caught_by_a_mirrored_neighbour(sub
     for name in DRC:
         marks = res[name].data["markers"]
         assert marks and all(abs((m[2] + m[4]) / 2 - x1) < 0.2 and m[1] == "array" for m in marks), (name, x1, marks)
+
+
+def test_contexts_include_alone_kit_taps_and_kit_neighbours(subjects, tmp_path):
+    """The placements of issue 17: alone, between the kit's taps, beside the kit's cells with a
+    kit row above sharing the top rail; all in the one flat GDS both tools run on."""
+    s = subjects["inv"]
+    ctx = build_contexts(s["gds"], s["cell"], tmp_path, subjects["tap"]["gds"])
+    assert {"alone", "kit_taps", "kit"} <= set(ctx.regions)
+    x0, y0, x1, y1 = ctx.regions["kit"]
+    assert round(y1 - y0, 3) == 2 * 2.72
+    # the cell once alone, once between kit taps, three times beside kit cells
+    inside = [c for c in ctx.copies if ctx.where((c[0][0] + c[0][2]) / 2, (c[0][1] + c[0][3]) / 2) in ("alone", "kit_taps", "kit")]
+    assert len(inside) == 5
+    import gdstk
+    [top] = gdstk.read_gds(str(ctx.gds)).top_level()
+    assert not top.references            # flat: each tool counts every error once
+
+
+def test_only_tap_rules_are_allowed_and_only_alone():
+    from splab130.verify.context import ALLOWED_ALONE, Contexts
+    ctx = Contexts(None, "t", {"alone": (0, 0, 1, 1), "tapped": (20, 0, 21, 1)})
+    assert all(ctx.allowed(r, "alone") for r in ALLOWED_ALONE)
+    assert not any(ctx.allowed(r, "tapped") for r in ALLOWED_ALONE)
+    assert not ctx.allowed("diff/tap.8", "alone") and not ctx.allowed("met1.2", "alone")
+
+
+def _twin(tmp_path, short, damage) -> tuple[dict, object]:
+    from splab130.cells.backends.gdstk_backend import render
+    from splab130.cells.build import plan_of
+    from splab130.cells.library import load
+    d = load(short)
+    p = plan_of(d)
+    damage(p)
+    twin = tmp_path / "twin.gds"
+    render(p, twin)
+    return d, twin
+
+
+def test_nwell_cut_back_to_the_outline_fails_alone(subjects, tmp_path):
+    """Damaged twin: a cell whose nwell stops at its outline encloses its p diffusion only with a
+    neighbour's help: clean between taps and in arrays, not alone (and not by a tap rule)."""
+    import dataclasses
+
+    from splab130.verify.context import ALLOWED_ALONE
+
+    def cut(p):
+        p.shapes["nwell"] = [dataclasses.replace(b, x0=0.0, x1=p.width) for b in p.shapes["nwell"]]
+    s = subjects["two_input"]          # a pfet strip at the side (gdi_f1), which the nwell must enclose
+    d, twin = _twin(tmp_path, s["cell"].removeprefix("splab130__"), cut)
+    res = run(s, subjects["tap"], tmp_path / "w", ["magic_drc"], gds=twin)
+    r = res["magic_drc"]
+    assert not r.passed and not r.error, r.line()
+    assert "alone" in r.data["by_context"], r.details
+    assert any(d.endswith("in alone") and d.split()[0] not in ALLOWED_ALONE for d in r.details), r.details
+
+
+def test_implant_split_moved_fails_beside_the_kit(subjects, tmp_path):
+    """Damaged twin: nsdm's top and psdm's bottom moved up 0.1 um. Alone the cell is as clean as
+    before; beside the kit's tap its nsdm comes nearer than an implant space to the tap's. The
+    KLayout deck's catch: Magic derives the implants from its diffusion types and ignores drawn ones."""
+    import dataclasses
+
+    def move(p):
+        p.shapes["nsdm"] = [dataclasses.replace(b, y1=b.y1 + 0.1) if b.y0 < 0 else b for b in p.shapes["nsdm"]]
+        p.shapes["psdm"] = [dataclasses.replace(b, y0=b.y0 + 0.1) if b.y1 > p.height else b for b in p.shapes["psdm"]]
+    d, twin = _twin(tmp_path, "inv_1", move)
+    res = run(dict(subjects["inv"], cell=d.name), subjects["tap"], tmp_path / "w", ["klayout_drc"], gds=twin)
+    for name in ["klayout_drc"]:
+        r = res[name]
+        assert not r.passed and not r.error, r.line()
+        assert {"kit_taps", "kit"} & set(r.data["by_context"]), (name, r.details)
+        assert "alone" not in r.data["by_context"], (name, r.details)

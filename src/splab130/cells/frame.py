@@ -337,7 +337,8 @@ def fit_npc(plan: CellPlan) -> None:
     from ..rules import rules
     row_h = rules().template["row"]["height"]
     g = geometry(row_h)
-    sp, w = g.R.npc_space, plan.width
+    # npc's width rule equals its space (0.27 um, npc.1 / npc.2); the rule table holds the space
+    sp, nw, w = g.R.npc_space, g.R.npc_space, plan.width
     k0, k1 = KIT["edge"]["npc"][0]
     for b in list(plan.shapes.get("npc", [])):
         r = int(min(b.cy // row_h, round(plan.height / row_h) - 1))
@@ -345,24 +346,26 @@ def fit_npc(plan: CellPlan) -> None:
         up = r % 2 == 0
         lo, hi = (k0, k1) if up else (row_h - k1, row_h - k0)
         ya, yb = min(b.y0, y0 + lo), max(b.y1, y0 + hi)
+        # one npc width from the side: it overlaps the shape (nearer than a space) and keeps
+        # clear of the cell's other npc as the shape itself does
         if b.x0 < sp - 1e-6:
-            plan.add("npc", box(0, ya, b.x1, yb))
+            plan.add("npc", box(0, ya, max(nw, b.x0), yb))
         if b.x1 > w - sp + 1e-6:
-            plan.add("npc", box(b.x0, ya, w, yb))
+            plan.add("npc", box(min(w - nw, b.x1), ya, w, yb))
 
 
 def fit_implants(plan: CellPlan) -> None:
-    """Raise nsdm (lower psdm) inside the edge bands where a diffusion strip reaches past the
-    kit's levels less the implant enclosure: one box over the cell between the bands, to what the
-    highest such strip needs, per row (double height: the top row mirrored). A strip that would
-    need it within a band, or beyond nsdm_raise_max / psdm_lower_min, is an error: the edges must
-    stay the kit's."""
+    """Raise nsdm (lower psdm) where a diffusion strip reaches past the kit's levels less the
+    implant enclosure: one box per row over the span of such strips (grown by the enclosure), to
+    what the highest one needs (double height: the top row mirrored). The span must stay an
+    implant band off each side, and the level within nsdm_raise_max / psdm_lower_min: the edges
+    stay the kit's, so a kit tap beside the cell keeps its implant space; else an error."""
     from ..rules import rules
     row_h = rules().template["row"]["height"]
     rows = round(plan.height / row_h)
     g = geometry(row_h)
     enc, b, w = g.R.nsdm_over_diff, g.implant_band, plan.width
-    strips = [(layer, s) for layer in ("diff", "tap") for s in plan.shapes.get(layer, [])]
+    strips = plan.shapes.get("diff", [])
     for r in range(rows):
         up = r % 2 == 0           # row r is drawn upright (even) or mirrored (odd)
         y0 = r * row_h
@@ -370,33 +373,36 @@ def fit_implants(plan: CellPlan) -> None:
         def local(v: float) -> float:
             return v - y0 if up else y0 + row_h - v
 
-        need_n, need_p = g.nsdm_top, g.psdm_bottom
-        for layer, s in strips:
+        def glob(a: float, c: float) -> tuple[float, float]:
+            return (y0 + a, y0 + c) if up else (y0 + row_h - c, y0 + row_h - a)
+
+        need = {"nsdm": [g.nsdm_top, None], "psdm": [g.psdm_bottom, None]}     # level, x span
+        for s in strips:
             lo, hi = sorted((local(s.y0), local(s.y1)))
             if hi <= 0 or lo >= row_h:
                 continue
-            n_side = lo < g.nwell_y0 if layer == "diff" else False
-            if n_side and hi + enc > g.nsdm_top + 1e-6:
-                need_n = max(need_n, snap_up(hi + enc))
-            elif not n_side and layer == "diff" and lo - enc < g.psdm_bottom - 1e-6:
-                need_p = min(need_p, snap_down(lo - enc))
+            if lo < g.nwell_y0 and hi + enc > g.nsdm_top + 1e-6:
+                layer, level = "nsdm", max(need["nsdm"][0], snap_up(hi + enc))
+            elif lo >= g.nwell_y0 and lo - enc < g.psdm_bottom - 1e-6:
+                layer, level = "psdm", min(need["psdm"][0], snap_down(lo - enc))
             else:
                 continue
-            if s.x0 - enc < b - 1e-6 or s.x1 + enc > w - b + 1e-6:
+            span = need[layer][1]
+            x0, x1 = s.x0 - enc, s.x1 + enc
+            need[layer] = [level, (min(span[0], x0), max(span[1], x1)) if span else (x0, x1)]
+            if x0 < b - 1e-6 or x1 > w - b + 1e-6:
                 raise ValueError(f"{plan.name}: a strip at x {s.x0:.3f}..{s.x1:.3f} needs its implant "
                                  f"past the kit's level within {b} um of a side")
-        if need_n > g.nsdm_raise_max + 1e-6 or need_p < g.psdm_lower_min - 1e-6:
-            raise ValueError(f"{plan.name}: strips need nsdm to {need_n} / psdm from {need_p}, beyond "
+        (n_level, n_span), (p_level, p_span) = need["nsdm"], need["psdm"]
+        if n_level > g.nsdm_raise_max + 1e-6 or p_level < g.psdm_lower_min - 1e-6:
+            raise ValueError(f"{plan.name}: strips need nsdm to {n_level} / psdm from {p_level}, beyond "
                              f"{g.nsdm_raise_max} / {g.psdm_lower_min} (a kit tap beside the cell)")
-
-        def glob(a: float, c: float) -> tuple[float, float]:
-            return (y0 + a, y0 + c) if up else (y0 + row_h - c, y0 + row_h - a)
-        if need_n > g.nsdm_top + 1e-6:
-            ya, yb = glob(g.nsdm_top, need_n)
-            plan.add("nsdm", box(b, ya, w - b, yb))
-        if need_p < g.psdm_bottom - 1e-6:
-            ya, yb = glob(need_p, g.psdm_bottom)
-            plan.add("psdm", box(b, ya, w - b, yb))
+        if n_span:
+            ya, yb = glob(g.nsdm_top, n_level)
+            plan.add("nsdm", box(n_span[0], ya, n_span[1], yb))
+        if p_span:
+            ya, yb = glob(p_level, g.psdm_bottom)
+            plan.add("psdm", box(p_span[0], ya, p_span[1], yb))
 
 
 def fill_frame(plan: CellPlan) -> Geometry:

@@ -28,6 +28,8 @@ def parse(argv: list[str]) -> argparse.Namespace:
     p = argparse.ArgumentParser(prog="splab130 block", description=__doc__.splitlines()[0])
     p.add_argument("--standin", action="store_true",
                    help="build from the kit's sky130_fd_sc_hd cells (flow development only)")
+    p.add_argument("--kit-physical", action="store_true",
+                   help="our logic cells with the kit's tap and fill cells in the rows (block.toml [kit_physical])")
     p.add_argument("-j", "--jobs", type=int, default=cores(), help="threads / parallel checks")
     p.add_argument("--work", type=Path, help="output folder (default build/pnr/ours or build/pnr/standin)")
     p.add_argument("--netlist", type=Path, help="use this structural Verilog instead of generating one")
@@ -91,6 +93,8 @@ def main(argv: list[str]) -> int:
     if args.manifest:
         cfg["library"]["manifest"] = str(args.manifest.resolve())
     lib = library.standin(work) if args.standin else library.ours(cfg["library"])
+    if args.kit_physical and not args.standin:
+        lib = library.with_kit_physical(lib, cfg["kit_physical"], work)
     if args.gds and not args.netlist:
         raise InputError("--gds needs --netlist (the netlist the GDS is checked against)")
     for f in (args.netlist, args.gds):

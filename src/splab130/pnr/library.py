@@ -125,3 +125,17 @@ def ours(settings: dict, generator: str = "gdstk") -> Library:
     extra = [template["double"]["site_name"]] if template["double"]["height"] in heights else []
     return Library(need(platform_dir() / "lef/sky130_fd_sc_hd.tlef", "platform tech LEF"), lefs, libs, gds,
                    cdls, logic, settings["tap"], list(settings["fills"]), extra)
+
+
+def with_kit_physical(lib: Library, settings: dict, work: Path) -> Library:
+    """Our cells with the kit's tap and fill cells as the row's physical cells (block.toml
+    [kit_physical]): the kit's cells abut ours in every row (issue 17). The kit's LEF, GDS and SPICE
+    are read where they lie (the LEF copied under another name into the work folder, as standin())."""
+    data = tomllib.loads((HERE / "standin.toml").read_text())
+    pdk = pdk_dir()
+    lef = work / "kit_cells.lef"
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(need(pdk / data["lef"], "kit LEF"), lef)
+    return Library(lib.tech_lef, [*lib.cell_lefs, lef], lib.libs, [*lib.gds, need(pdk / data["gds"], "kit GDS")],
+                   [*lib.schematics, need(pdk / data["spice"], "kit SPICE")], lib.logic,
+                   settings["tap"], list(settings["fills"]), lib.extra_sites)

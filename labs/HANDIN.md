@@ -28,5 +28,13 @@ The grader reads your folder as untrusted input. What it takes and what it refus
 - **Placers mirror cells.** DRC places your cell beside taps, beside copies of itself and beside a
   copy mirrored left-right (right edge against right edge), in rows mirrored up-down: a shape near
   any edge must be clean against its own mirror image.
+- **Your cell must stand alone and abut the kit's cells.** DRC also places it alone (only the tap
+  rules LU.2, LU.3 and nwell.4 may fire there), between the kit's tapvpwrvgnd_1 cells, and beside
+  the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row: a cell that is clean
+  only beside our own cells loses its DRC points. Draw the edges as the kit does (measured from its
+  GDS: `src/splab130/cells/kit_rows.toml`): nwell from y = 1.305 um to 0.19 um past the top and
+  0.19 um past both sides; nsdm up to 1.015 um and psdm from 1.355 um at the sides (nothing
+  between), hvtp from 1.25 um to the top edge; npc that comes within 0.27 um of a side runs to it
+  over 0.975 to 1.345 um.
 - The reference cells are graded only by the instructor's command (`make grade LAB=n`, or
   `SUB=labs/labN/reference`); no file in a folder can ask for them.

@@ -96,6 +96,8 @@ A criterion scores its points when every check it names passes, otherwise zero.
 | Antenna met1 | every gate's net: met1 ratio within its limit, by the project's check and by Magic | - | 3 |
 | **total** | | 11 | 14 |
 
+DRC also places each cell alone (there only the tap rules LU.2, LU.3 and nwell.4 may fire) and beside the kit's own cells (sky130_fd_sc_hd tapvpwrvgnd_1, fill_1, inv_1, dfxtp_1, both sides, rows flipped): a cell clean only beside our cells loses its DRC points (edges: labs/HANDIN.md).
+
 Lab total: 25 points (data: `labs/lab10/criteria.toml`).
 
 **What the starter scores as handed out:** diode_2 0 (an empty frame scores nothing on any

@@ -44,6 +44,8 @@ A criterion scores its points when every check it names passes, otherwise zero.
 | Own drawing | not a copy of the nearest kit cell | 1 |
 | **total** | | 12 |
 
+DRC also places each cell alone (there only the tap rules LU.2, LU.3 and nwell.4 may fire) and beside the kit's own cells (sky130_fd_sc_hd tapvpwrvgnd_1, fill_1, inv_1, dfxtp_1, both sides, rows flipped): a cell clean only beside our cells loses its DRC points (edges: labs/HANDIN.md).
+
 Lab total: 12 points (data: `labs/lab7/criteria.toml`).
 
 **What the starter scores as handed out:** 0. A cell holding no shape beyond the frame's layers
