@@ -8,7 +8,7 @@
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Y:O
 * GDI F2 cell proper
 XPG n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNG n1 A B VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNG n1 A B VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 * restoring inverter
 XNR n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPR n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

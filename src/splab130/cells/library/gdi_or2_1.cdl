@@ -7,11 +7,11 @@
 .SUBCKT splab130__gdi_or2_1 A B VGND VNB VPB VPWR X
 *.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I X:O
 * input inverter
-XNI ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNI ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XPI ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
 * GDI cell proper
 XPG n1 ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNG n1 ab B VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNG n1 ab B VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 * restoring inverter
 XNR n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPR n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15

@@ -14,9 +14,9 @@ XP0 mx S A0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN1 mx S A1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XP1 mx sb A1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * restoring inverter
-XNR mb mx VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNR mb mx VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XPR mb mx VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.96 l=0.15
 * output inverter
-XNO X mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XNO X mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XPO X mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.96 l=0.15
 .ENDS
