@@ -344,7 +344,7 @@ def redraw(src: Path, cell: str, dst: Path, fault: str) -> Path:
     if not hasattr(module, "FAULTS"):
         raise InputError(f"{cell}: its family {data.family} draws no faults")
     try:
-        plan = module.plan(data, fault=fault)
+        plan = build.plan_of(data, fault=fault)
     except ValueError as e:
         raise InputError(str(e)) from None
     gdstk_backend.render(plan, dst)
