@@ -67,7 +67,7 @@ def test_gdi_nodes_are_reduced_and_tg_node_is_not(tmp_path, tap_gds):
 F1_OWN_NODE_CDL = """* F1's own node: G = B, P = A, N = VGND, restoring and output inverter (the former gdi_f1)
 .SUBCKT splab130__gdi_f1 A B VGND VNB VPB VPWR Y
 XPG n1 B A VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNG n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XNG n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XNR n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPR n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XNO Y n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

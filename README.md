@@ -2,7 +2,7 @@
 
 Graded SKY130 layout labs on pass-transistor and gate-diffusion-input (GDI) logic. Each lab has
 reference cells drawn by the project's own generators, a starter and a grader that scores a
-student's submission with no instructor looking: Magic and KLayout DRC in a tapped row and an
+student's submission with no instructor looking: Magic and KLayout DRC alone, beside the kit's cells, in a tapped row and an
 abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at two corners,
 a relaxed-rule yield check, the template check and an overlap score against every sky130_fd_sc_hd cell of the same size
 (moved, mirrored or edited copies included).
@@ -65,11 +65,11 @@ machine's kind (937 tests): 34 min 49 s on 2 cores (`taskset -c 0,1`), 14 min 46
 |---|---|
 | rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit, counted per hop (a hop split over two overlaps); the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
 | check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit |
-| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
+| cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), alone (only the tap rules LU.2, LU.3, nwell.4 allowed), between the kit's tapvpwrvgnd_1 cells and beside the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row (double height: a different kit cell in each row); its side edges are the kit's row conventions measured from the kit GDS (`cells/kit_rows.toml`, re-measured by `test_cells_edges.py`), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt and ss, yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty equal the regenerated ones; one arc per cell re-simulates within 10 %; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | synthesized block (`test_pnr_flow.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt and ss; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack; RTL that does not parse, a missing top and a missing clock give one line |
-| OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC, matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
+| OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
 
 ## Flip-flops and latches (lab 12)

@@ -68,6 +68,11 @@ A cell with `[sequential]` gets the sequence check as its sim_tt / sim_ss (verif
 `magic_drc` and `klayout_drc` results carry `data.markers`: `[rule, context, x0, y0, x1, y1]` per
 error place (um, in the cell's own coordinates, mapped back through the copy of the cell the error
 sits on; at most 200), which the class report draws.
+The contexts (`verify/context.py`, one flat GDS per cell): `tapped`, `array`, `staggered` (our tap),
+and for a standard-row cell `alone`, `kit_taps` and `kit` (the kit's cells read from its GDS at run
+time). Only Magic's LU.2, LU.3 and nwell.4 in `alone` are not errors (`context.ALLOWED_ALONE`).
+`cells/kit_rows.toml`: the kit's row conventions measured from its GDS (`python -m
+splab130.cells.kit_rows [--check]`), which `cells/frame.py` draws every cell's edges to.
 `kit_xor` results carry `data.nearest` (kit cell) and `data.nearest_score` (0-1; `verify/kit_xor.toml`
 holds the layers, tolerance and threshold).
 
