@@ -301,7 +301,7 @@ def _kit_placement(top: gdstk.Cell, cell: gdstk.Cell, x: float, row_h: float) ->
     """The kit placement from x, bottom at 0; returns (its width, its height)."""
     kit = kit_cells()
     tap = kit[KIT_TAP]
-    cx0, cy0, cx1, cy1 = cell_box(cell)
+    _, cy0, _, cy1 = cell_box(cell)
     h = cy1 - cy0
     n = max(1, round(h / row_h))
     names = KIT_NEIGHBOURS if n == 1 else KIT_DOUBLE
