@@ -17,7 +17,7 @@ REF := ../shared/reference
 DESIGN ?= gcd
 BLOCK_LIBS ?= ours,kit
 
-.PHONY: venv fixtures test rules cells grade grade-class starter datasheet block bench unmet release clean
+.PHONY: venv fixtures test rules cells grade grade-class starter datasheet block bench unmet release ci-time clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -68,6 +68,10 @@ bench: venv fixtures
 # reports/unmet.md from the measured figures; a release (a version tag) refuses while it has a row.
 unmet: venv
 	@$(PY) -m splab130 unmet --print
+
+# .ci/run on a fresh clone held to CORES cores (default 2): reports/ci.json, the unmet list's CI row.
+ci-time: venv
+	@bash .ci/measure
 
 release: venv
 	@$(PY) -m splab130 unmet --release

@@ -37,6 +37,17 @@ def test_lab_rows_name_missing_labs_and_cells():
     assert [(r.what, r.measured.split(" (")[0]) for r in rs] == [("lab 3", "offered without it"), ("lab 99", "not offered")]
 
 
+def test_ci_rows():
+    t = unmet.targets()["ci"]
+    run = {"cores": 2, "wall_s": 2000.0, "failed": 0, "commit": "abc"}
+    assert unmet.ci_rows(run, t) == []
+    # twins: over the budget, a failing run, a run on more cores, no measurement at all
+    assert unmet.ci_rows({**run, "wall_s": 50 * 60}, t)[0].measured.startswith("50.0 min")
+    assert unmet.ci_rows({**run, "failed": 1}, t)[0].measured.startswith("33.3 min, 1 failed")
+    assert unmet.ci_rows({**run, "cores": 8}, t)[0].measured == "measured on 8 cores"
+    assert unmet.ci_rows(None, t)[0].measured.startswith("not measured")
+
+
 def test_block_rows():
     t = unmet.targets()["block"]
     hold = {"hold_corner": "ff", "hold_ns": {"tt": 0.05, "ss": -0.1, "ff": 0.02}}

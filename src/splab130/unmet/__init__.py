@@ -1,7 +1,7 @@
 """The one list of figures not yet met: reports/unmet.md.
 
 `python -m splab130 unmet [--check] [--print]` reads the measured figures the project commits
-(reports/datasheet.md, reports/block.json, the labs' criteria) against targets.toml and writes the
+(reports/datasheet.md, reports/block.json, reports/ci.json, the labs' criteria) against targets.toml and writes the
 list. --check exits 1 if the committed list is not what the figures give; --print prints it.
 """
 from __future__ import annotations
@@ -110,18 +110,34 @@ def block_rows(block: dict | None, t: dict) -> list[Row]:
     return out
 
 
+def ci_rows(ci: dict | None, t: dict) -> list[Row]:
+    """reports/ci.json (written by `make ci-time`: a fresh clone's CI run on t["cores"] cores): its
+    wall time against the budget. A run on more cores says nothing of the budget, so it is a row."""
+    what, target = "CI", f"<= {t['minutes_max']:g} min on {t['cores']} cores"
+    if ci is None:
+        return [Row(what, "wall time of a fresh clone", target, "not measured (no reports/ci.json)")]
+    if ci.get("cores") != t["cores"]:
+        return [Row(what, "wall time of a fresh clone", target, f"measured on {ci.get('cores')} cores")]
+    minutes = ci["wall_s"] / 60
+    if ci.get("failed") or minutes > t["minutes_max"] + 1e-9:
+        return [Row(what, "wall time of a fresh clone", target,
+                    f"{minutes:.1f} min, {ci.get('failed', 0)} failed ({ci.get('commit', '?')})")]
+    return []
+
+
 def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
     t = t or targets()
     ds = root / "reports" / "datasheet.md"
-    block = root / "reports" / "block.json"
+    block, ci = root / "reports" / "block.json", root / "reports" / "ci.json"
     return (lab_rows(t["labs"]) + cell_rows(ds.read_text(), t["cells"])
-            + block_rows(json.loads(block.read_text()) if block.is_file() else None, t["block"]))
+            + block_rows(json.loads(block.read_text()) if block.is_file() else None, t["block"])
+            + ci_rows(json.loads(ci.read_text()) if ci.is_file() else None, t["ci"]))
 
 
 def markdown(rs: list[Row]) -> str:
     L = ["# Figures not yet met", "",
          "Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, "
-         "reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. "
+         "reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. "
          "CI prints it at the end of every run; `make release` refuses while it has a row.", ""]
     if not rs:
         return "\n".join(L + ["None: every target is met.", ""])
