@@ -126,8 +126,8 @@ def results_for(cells: list[views.Built], jobs: int) -> dict[tuple[str, str], en
     for b in cells:
         ok = True
         for c in corners:
-            p = views.CHAR_DIR / c / f"{b.cell.name}.json"
-            if p.is_file() and p.stat().st_mtime >= b.gds.stat().st_mtime:
+            p, stamp = views.CHAR_DIR / c / f"{b.cell.name}.json", views.gds_stamp(views.CHAR_DIR, c, b)
+            if p.is_file() and stamp.is_file() and stamp.read_text() == views.gds_hash(b):
                 have[(b.cell.name, c)] = engine.Result.load(p)
             else:
                 ok = False

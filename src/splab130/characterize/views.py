@@ -11,6 +11,7 @@ difference beyond floating-point noise).
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import sys
 import time
@@ -107,6 +108,16 @@ def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, ch
     return engine.characterize(b.cell, netlist, b.top, corner, workdir, chunk=chunk)
 
 
+def gds_stamp(char_dir: Path, corner: str, b: Built) -> Path:
+    """The sha256 of the GDS a saved result was made from, beside it: a rebuild that writes the same
+    bytes leaves the result fresh (an mtime would not)."""
+    return char_dir / corner / f"{b.cell.name}.gds.sha256"
+
+
+def gds_hash(b: Built) -> str:
+    return hashlib.sha256(b.gds.read_bytes()).hexdigest()
+
+
 def characterize_all(cells: list[Built], corners: list[str], jobs: int,
                      char_dir: Path = CHAR_DIR, reuse: tuple[str, ...] = ()) -> dict[tuple[str, str], engine.Result]:
     """Extract every cell, then run (cell, corner) benches in parallel; longest cells first.
@@ -120,6 +131,7 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
             saved = char_dir / c / f"{b.cell.name}.json"
             if saved.is_file():
                 results[(b.cell.name, c)] = engine.Result.load(saved)
+                gds_stamp(char_dir, c, b).write_text(gds_hash(b))     # reused: taken as made from this GDS
                 print(f"[views] {b.cell.name:22} {c}  saved result reused", flush=True)
             else:       # a corner added since (ff): simulated, the other corners still reused
                 print(f"[views] {b.cell.name:22} {c}  no saved result: simulated", flush=True)
@@ -149,6 +161,7 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
             if len(got) == n:
                 res = engine.merge([got[i] for i in range(n)])
                 res.save(char_dir / c / f"{b.cell.name}.json")
+                gds_stamp(char_dir, c, b).write_text(gds_hash(b))
                 results[(b.cell.name, c)] = res
     return results
 
