@@ -246,6 +246,15 @@ def and2_1(data) -> CellPlan:
     under the X bar to gO; the X bar steps left round that contact's li1. bb: c0's two stubs and
     c4's nfet stub are joined in met1 (an upright over c0, a bar over the nfet row), since li1 has
     no way past B's contact or the X and n1 bars.
+    Speed (issue 16, not met): the slow arc is B falling with A = 1, where n1 rises through the GDI
+    nfet as a source follower towards VPWR - Vt (1.38 V at ss) and X falls slowly while n1 creeps
+    through the output inverter's switching point: 343 / 846 ps tt / ss through our R+C
+    extraction and characterization (0.1 ns, 5 fF) against the kit and2_1's 194 / 289 ps through
+    the same flow. Resizing within this drawing does not move it (a wider inverter nfet: 335 / 843;
+    a narrower inverter pfet, which slows bb: 361 / 863). What does: a pfet gated by B from VPWR to
+    n1 beside the GDI pfet, so n1's 1 for A = 1, B = 0 comes full through a pfet (on the
+    schematic, 620 -> 175 ps at ss); a seventh transistor needs one more contacted pitch in the
+    pfet row, which five sites do not leave with this two-strip drawing.
     """
     plan = CellPlan(name=data.name, width=snap(AND2_SITES * _site()), height=data.height)
     g = logic_frame(plan)
@@ -398,6 +407,11 @@ def or2_1(data) -> CellPlan:
     the three inverter nfets two more (only two of them can share a VGND column), so the nfet row
     holds three strips: 3.24 um from the cell's left edge to its right at the least, more than
     seven sites (3.22 um), let alone the kit or2_1's five; the cell is max_sites (8) of its data wide.
+    Sizes (issue 16): the restoring and output inverters share one strip per row, so one width
+    each; 0.69 / 0.70 um (were 0.65 / 1.00) put the restoring inverter's switching point lower, so
+    it reads n1's nfet-passed 1 sooner (the slow arc, B rising with A = 0): 757 -> 709 ps at ss
+    through our R+C extraction and characterization (0.1 ns, 5 fF), with less energy; a narrower
+    pfet still (0.50) gains nothing more at ss and loses at tt (the output's rise).
     """
     sites = data.max_sites          # the width its data states
     plan = CellPlan(name=data.name, width=snap(sites * _site()), height=data.height)

@@ -36,11 +36,11 @@ two poly-contact-to-diffusion rules, so the mirror holds; xnor2_1's data states 
 Sizes (issue 16, faster than the 0.42 um everywhere of the first drawing: measured through our
 R+C extraction and characterization, 0.1 ns / 5 fF, xor2_1 408 / 681 ps tt / ss, xnor2_1 278 /
 439 ps): with only two met1 rows left between the device rows (A moved over the nfets), the lower
-drawn row takes 0.61 um and the upper one 0.51 um, the most the contact rows leave. The wider
+drawn row takes 0.615 um and the upper one 0.515 um, the most the contact rows leave. The wider
 row is the nfet row in xor2_1 and, mirrored, the pfet row in xnor2_1 (measured figures in the
 cell TOMLs). The slow arc of xor2_1 (A falling with B = 0: Ab rises through the A
 inverter's pfet, then m through the B inverter's pfet, two hvt pfets in series) is limited by the
-upper row's 0.51 um; a faster XOR needs that row wider than this single-height, 7-site drawing
+upper row's 0.515 um; a faster XOR needs that row wider than this single-height, 7-site drawing
 leaves room for.
 """
 from __future__ import annotations
