@@ -22,6 +22,16 @@ CELLS = [c.short for lab in LABS for c in all_cells(lab)]
 
 
 # ------------------------------------------------------------------------------ plans
+def test_xor3_b_inverter_is_as_wide_as_its_input_contact_allows():
+    """xor3_1's B inverter (issue 16: speed) takes the pfet row as far down as licon.9 under its
+    input contact on the middle track allows: one grid step more must not draw."""
+    d = load("xor3_1")
+    plan_of(d)
+    w = dict(d.devices["pfet_inv"], w=round(float(d.devices["pfet_inv"]["w"]) + 0.005, 3))
+    with pytest.raises(ValueError, match="input contact does not fit"):
+        plan_of(dataclasses.replace(d, devices={**d.devices, "pfet_inv": w}))
+
+
 @pytest.mark.parametrize("short", CELLS)
 def test_rails_are_vgnd_vpwr_vgnd(short):
     """The rail pins of the plan, bottom to top, are the template's [double] rails."""

@@ -14,6 +14,18 @@ The rows are joined by two li1 crossings through the open middle rail: m0 (the f
 bar runs on into the second core's m0 bar, which sits straight above it) and m1 (a column at the
 right edge, met1 in each row on to its bars). B reaches the first core in met1 on the row between
 the contact rows; Bb on a track over the nfets.
+
+Sizes (issue 16): the B inverter, the m1 inverter and the output inverter each have sizes of
+their own (cell TOML); the select inverters and pass gates keep 0.42, all the cores' contact rows
+and two met1 tracks leave (an unequal split, 0.405 / 0.48, measured faster but broke the cores'
+split-gate poly spacing). The B inverter is as wide as its strip and its input contact on the
+middle track allow (0.69 / 0.825): Bb drives the first pass pair, whose output m0 runs through the
+second pair into the output inverter on the slowest arc (B falling with A = C = 1). The m1
+inverter is only a little wider than the cores (0.48 / 0.60) since it loads m0 on that arc, and
+the output inverter's pfet narrower than lab 7's (0.62, was 0.96) so X falls as soon as mx rises.
+Through our R+C extraction and characterization (0.1 ns, 5 fF, worst arc) 539 / 979 -> 429 / 721
+ps tt / ss, the kit xor3_1 through the same flow 453 / 733 ps. The area (11 sites, double height)
+stays above the kit's 19 single-height sites.
 """
 from __future__ import annotations
 
@@ -34,7 +46,8 @@ def _bands(g: Geometry, data, n: str, p: str) -> tuple[float, float, float, floa
     return g.ndiff_lo, g.ndiff_lo + wn, g.pdiff_hi - wp, g.pdiff_hi
 
 
-def input_inverter(d: Draw, g: Geometry, data, x0: float, y_in: float, inp: str, out: str) -> tuple[Box, float]:
+def input_inverter(d: Draw, g: Geometry, data, x0: float, y_in: float, inp: str, out: str,
+                   n: str = "nfet", p: str = "pfet") -> tuple[Box, float]:
     """An inverter at offset x0 with its input contact over the supply column at height y_in.
 
     Columns: supply (VGND / VPWR stubs, free in the middle band) | gate | output bar.
@@ -42,7 +55,9 @@ def input_inverter(d: Draw, g: Geometry, data, x0: float, y_in: float, inp: str,
     """
     R, top = g.R, d.plan.height
     m, e, ls, pw = R.licon_size / 2, R.licon_in_diff_1dir, R.li_space, R.poly_width
-    n0, n1, p0, p1 = _bands(g, data, "nfet", "pfet")
+    n0, n1, p0, p1 = _bands(g, data, n, p)
+    if y_in - m - R.polycont_to_diff < n1 - 1e-6 or y_in + m + R.polycont_to_pdiff > p0 + 1e-6:
+        raise ValueError(f"{d.plan.name}: inverter {out}'s input contact does not fit between its rows")
     s0 = snap(x0 + g.diff_edge + e + m)
     gI, s1 = s0 + g.cg, s0 + 2 * g.cg
     d.strip(s0 - m - e, s1 + m + e, n0, n1)
@@ -114,7 +129,7 @@ def xor3_1(data) -> CellPlan:
     yl = snap(n1 + R.polycont_to_diff + m)
     yh = snap(p0 - R.polycont_to_pdiff - m)
     ym, y_lo = tracks(g, yl, yh)
-    bli, xbb = input_inverter(db, g, data, 0.0, ym, "B", "Bb")
+    bli, xbb = input_inverter(db, g, data, 0.0, ym, "B", "Bb", "nfet_inv", "pfet_inv")
     # the core keeps a diffusion space from the inverter's strip and a li space from its Bb bar
     x0 = snap(max(xbb + m + R.licon_in_diff_1dir + R.diff_space - g.diff_edge,
                   xbb + lw / 2 + ls - g.li_edge))
@@ -123,7 +138,7 @@ def xor3_1(data) -> CellPlan:
     _met1_hop(db, g, bli.cx, c1.t0, ym)                           # B to the core's B bar
     _met1_hop(db, g, xbb, c1.t2, y_lo)                            # Bb to the core's Bb bar
     _met1_hop(db, g, c1.t1, c1.xr, c1.yl)                         # m0 to the inverter's pad
-    xm1, xs = pad_inverter(db, g, data, c1.right0, pad1, "m0", "m1", "nfet", "pfet")
+    xm1, xs = pad_inverter(db, g, data, c1.right0, pad1, "m0", "m1", "nfet_m1", "pfet_m1")
     # m1's crossing: right of the inverter's supply column (li space), and far enough right that
     # the middle li1 rail leaves no sliver beside the cell's edge
     gap = lw / 2 + ls
