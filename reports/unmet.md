@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-83 rows.
+84 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -31,23 +31,24 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__gdi_and2_1 | energy tt / sky130_fd_sc_hd__and2_1 | <= 1x | 1.15x (20.4 / 17.8) |
 | splab130__gdi_and2_1 | energy ss / sky130_fd_sc_hd__and2_1 | <= 1x | 1.19x (17.4 / 14.6) |
 | splab130__gdi_or2_1 | area / sky130_fd_sc_hd__or2_1 | <= 1x | 1.60x (10.01 / 6.26) |
-| splab130__gdi_or2_1 | delay tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.07x (271 / 254) |
-| splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.41x (757 / 535) |
-| splab130__gdi_or2_1 | energy tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.44x (24.7 / 17.2) |
-| splab130__gdi_or2_1 | energy ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.42x (20 / 14.1) |
+| splab130__gdi_or2_1 | delay tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.05x (267 / 254) |
+| splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.33x (709 / 535) |
+| splab130__gdi_or2_1 | energy tt / sky130_fd_sc_hd__or2_1 | <= 1x | 1.37x (23.5 / 17.2) |
+| splab130__gdi_or2_1 | energy ss / sky130_fd_sc_hd__or2_1 | <= 1x | 1.35x (19 / 14.1) |
 | splab130__gdi_mux2_1 | area / sky130_fd_sc_hd__mux2_1 | <= 1x | 1.56x (17.52 / 11.26) |
 | splab130__gdi_mux2_1 | delay tt / sky130_fd_sc_hd__mux2_1 | <= 1x | 3.17x (1082 / 341) |
 | splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.09x (1548 / 740) |
 | splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.62x (48 / 18.3) |
 | splab130__gdi_mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.43x (36.4 / 15) |
-| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.39x (278 / 200) |
-| splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.42x (439 / 309) |
-| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.10x (408 / 194) |
-| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.11x (681 / 323) |
+| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.14x (228 / 200) |
+| splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.07x (331 / 309) |
+| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.90x (369 / 194) |
+| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.75x (564 / 323) |
+| splab130__xor2_1 | energy tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.08x (17.1 / 15.9) |
+| splab130__xor2_1 | energy ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.06x (13.8 / 13) |
 | splab130__mux4_1 | area / sky130_fd_sc_hd__mux4_1 | <= 1x | 1.14x (30.03 / 26.28) |
 | splab130__xor3_1 | area / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.16x (27.53 / 23.77) |
-| splab130__xor3_1 | delay tt / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.27x (539 / 424) |
-| splab130__xor3_1 | delay ss / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.16x (979 / 842) |
+| splab130__xor3_1 | delay tt / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.01x (429 / 424) |
 | splab130__fa_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 1.50x (30.03 / 20.02) |
 | splab130__fa_1 | energy tt / sky130_fd_sc_hd__fa_1 | <= 1x | 2.23x (37.5 / 16.8) |
 | splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 | <= 1x | 2.48x (29.5 / 11.9) |
