@@ -26,8 +26,8 @@ pair of input vectors (at least 0.85 V in gdi_and2_1, 0.90 V in gdi_or2_1, as th
 states). Device sizes: GDI nfet 0.69/0.15 (wide, so the reduced 1 gets within a vector to where the
 inverter after it reads it: with 0.42 it stops near 0.81 V at ss in the AND2 and X is misread), GDI
 pfet 0.42/0.15. gdi_and2_1: both inverters nfet 0.65/0.15, pfet 0.90/0.15. gdi_or2_1: input
-inverter nfet 0.69/0.15, pfet 0.90/0.15; restoring and output inverter nfet 0.65/0.15, pfet
-1.00/0.15. Bodies stay on VPB / VNB (no separate wells).
+inverter nfet 0.69/0.15, pfet 0.90/0.15; restoring and output inverter nfet 0.69/0.15, pfet
+0.70/0.15. Bodies stay on VPB / VNB (no separate wells).
 
 Truth tables:
 

@@ -16,8 +16,10 @@ VPWR rail. Width on the 0.46 um site grid; pins on li1; no taps.
 | splab130__xor3_1 | X = A ^ B ^ C | inverters A -> Ab, B -> Bb, C -> Cb; first level: transmission gates steered by A (A, Ab) pass B (A = 0) or Bb (A = 1) onto m0 = A ^ B; inverter m0 -> m1; second level: transmission gates steered by C (C, Cb) pass m1 (C = 0) or m0 (C = 1) onto mx = !(A ^ B ^ C); output inverter mx -> X. 18 transistors |
 
 Label the second-level node `mx` on li1: the function check measures its swing (at least 1.5 V;
-mx is the inverse of X). Device sizes: 0.42/0.15 um for the three input inverters, the m1 inverter
-and every pass gate; the output inverter nfet 0.69/0.15, pfet 0.96/0.15. Bodies on VPB / VNB.
+mx is the inverse of X). Device sizes: 0.42/0.15 um for the A and C inverters and every pass
+gate; the B inverter nfet 0.69/0.15, pfet 0.825/0.15; the m1 inverter nfet 0.48/0.15, pfet
+0.60/0.15; the output inverter nfet 0.69/0.15, pfet 0.62/0.15 (sized for speed: the reference's
+TOML says why). Bodies on VPB / VNB.
 
 The function check drives all 8 input combinations (X follows the function above).
 
