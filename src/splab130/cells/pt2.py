@@ -22,10 +22,11 @@ Poly contacts in the band between the rows: A's on gA and B's right of gB over c
 (low contact row), m's on gm and Ab's in the gap between the strips (high row); an A poly row
 runs from gA right under c2 and c3 to g1's nfet, an Ab poly row from Ab's pad to g1's pfet. The
 three pads of gm, gA and Ab share one npc shape. met1, four rows: A as an L from gA's contact down
-to a row over the nfets (a met1 space above the VGND rail) and along it to c5's nfet stub; B from
+to a low row (one via pad above the lowest met1 row, which stays free for a router's via on the
+A and B pins) and along it to c5's nfet stub; B from
 its bar to its contact (low row); m from its bar to gm's contact (high row, one met1 pitch above
-B's); Ab from its bar to c5's pfet stub over the pfets. The A pin is c5's nfet stub, long enough
-above the A row for a router's via pad; B the c3 bar, X the c0 bar; m is labelled on its bar for
+B's); Ab from its bar to c5's pfet stub over the pfets. The A pin is c5's nfet stub (router access
+under the A row); B the c3 bar, X the c0 bar; m is labelled on its bar for
 the swing measurement.
 xnor2_1 is the same drawing mirrored top to bottom with the device kinds swapped (nfet <-> pfet,
 VGND <-> VPWR): the nfets' A row becomes the pfets', which is the swap of A and Ab the circuit
@@ -35,7 +36,7 @@ two poly-contact-to-diffusion rules, so the mirror holds; xnor2_1's data states 
 
 Sizes (issue 16, faster than the 0.42 um everywhere of the first drawing: measured through our
 R+C extraction and characterization, 0.1 ns / 5 fF, xor2_1 408 / 681 ps tt / ss, xnor2_1 278 /
-439 ps): with only two met1 rows left between the device rows (A moved over the nfets), the lower
+439 ps): with only two met1 rows left between the device rows (A moved below yl), the lower
 drawn row takes 0.615 um and the upper one 0.515 um, the most the contact rows leave. The wider
 row is the nfet row in xor2_1 and, mirrored, the pfet row in xnor2_1 (measured figures in the
 cell TOMLs). The slow arc of xor2_1 (A falling with B = 0: Ab rises through the A
@@ -87,15 +88,19 @@ def _draw(d: Draw, g: Geometry, data, out: str, mirrored: bool = False) -> None:
     half = R.mcon_size / 2 + R.met1_over_mcon
     pitch = 2 * half + g.met1_space
     yl = snap_up(n1 + pc)
-    # met1 rows: A over the nfets (a met1 space above the VGND rail), B on yl, m on yh one met1
-    # pitch above, Ab over the pfets: only two rows between the device rows, which leaves the
-    # devices the rest of the band height
-    yA = snap_up(g.rail_half + g.met1_space + half)
-    yAb = snap(H - yA)
-    # c5's A stub (the A pin) reaches above the A row far enough for a router's mcon and met1
-    # pad a met1 space clear of it; B's contact (its li1 one cut high) a li space above that
-    a_top = snap_up(yA + half + g.met1_space + 2 * R.met1_over_mcon + R.mcon_size)
-    yB = max(yl, snap_up(a_top + R.li_space + m))
+    # met1 rows: A low (between the VGND rail and yl), B on or above yl, m on yh one met1 pitch
+    # above, Ab over the pfets: only two rows between the device rows, which leaves the devices
+    # the rest of the band height. The lowest met1 row (a met1 space above the VGND rail) is kept
+    # free over the A and B pins for a router's via (the platform's L1M1 via and met1 track sit
+    # there), so A's row runs one via height and a met1 space above it; the top row, mirrored,
+    # does the same for xnor2_1's pins.
+    y_via = snap_up(g.rail_half + g.met1_space + half)
+    yA = snap_up(y_via + 2 * half + R.met1_space)
+    yAb = snap(H - y_via)
+    # c5's A stub (the A pin) holds the A row's mcon; B's contact (its li1 one cut high) a li space
+    # above it, and B's row a met1 pitch above A's
+    a_top = snap_up(yA + R.mcon_size / 2)
+    yB = max(yl, snap_up(a_top + R.li_space + m), snap_up(yA + pitch))
     # ---- columns
     pad_hx = m + R.licon_in_poly                       # half width of a narrow poly pad
     c0 = snap(g.diff_edge + ee + m)
@@ -164,13 +169,13 @@ def _draw(d: Draw, g: Geometry, data, out: str, mirrored: bool = False) -> None:
     m_bar = d.li_col(c4, mn.y0, mp.y1)
     plan.pins.append(Pin("m", "li1", m_bar, "internal", "internal"))
     s = R.mcon_size / 2
-    # c5's A stub ends a li space under B's contact and holds the A row's mcon over the nfets
+    # c5's A stub ends a li space under B's contact and holds the A row's mcon
     sa = d.sd_contact(c5, n0, n1, g.li_lo, Bli.y0 - ls, outer=True)
     d.pin("A", d.li_col(c5, sa.y0, max(sa.y1, a_top)), "input")
     sb = d.sd_contact(c5, p0, p1, Bli.y1 + ls, g.li_hi, outer=True)
     d.li_col(c5, min(sb.y0, snap(yAb - s)), sb.y1)
     # ---- met1
-    # A: an L from gA's contact down to a row over the nfets and along it to c5's nfet stub
+    # A: an L from gA's contact down to its low row and along it to c5's nfet stub
     ex, ey = R.met1_over_mcon_1dir, R.met1_over_mcon
     for x, y in ((gA, yl), (c5, yA)):
         d.add("mcon", x - s, y - s, x + s, y + s)
