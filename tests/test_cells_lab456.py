@@ -150,18 +150,6 @@ def test_xor2_xnor2_fit_the_kit_width():
         assert plan_of(d).width <= kw + 1e-6
 
 
-@pytest.mark.parametrize("short", ["xor2_1", "xnor2_1"])
-def test_xor2_rows_are_as_wide_as_the_drawing_leaves(short):
-    """Lab 6's device rows are the widest the contact rows leave (issue 16: speed): each drawn row
-    one grid step wider must not draw (xnor2_1's nfets are drawn in the upper row, mirrored)."""
-    d = load(short)
-    plan_of(d)
-    for key in ("nfet", "pfet"):
-        w = dict(d.devices[key], w=round(float(d.devices[key]["w"]) + 0.005, 3))
-        with pytest.raises(ValueError, match="do not fit"):
-            plan_of(dataclasses.replace(d, devices={**d.devices, key: w}))
-
-
 def test_or2_does_not_fit_one_site_less_than_it_states():
     """gdi_or2_1 states max_sites from its three nfet strips: one site fewer must not draw."""
     d = load("gdi_or2_1")

@@ -18,38 +18,24 @@ g: gate); the left strip is the output and the A inverter sharing the supply col
 strip the four middle devices, drawn for xor2_1:
   left strip   c0 (X bar) | gm | c1 (VGND / VPWR) | gA | c2 (Ab bar)
   right strip  c3 (B bar) | g1 (nfet A / pfet Ab) | c4 (m bar) | gB | c5 (nfet A / pfet Ab)
-Poly contacts in the band between the rows: A's on gA and B's right of gB over c5's free middle
-(low contact row), m's on gm and Ab's in the gap between the strips (high row); an A poly row
-runs from gA right under c2 and c3 to g1's nfet, an Ab poly row from Ab's pad to g1's pfet. The
-three pads of gm, gA and Ab share one npc shape. met1, four rows: A as an L from gA's contact down
-to a low row (one via pad above the lowest met1 row, which stays free for a router's via on the
-A and B pins) and along it to c5's nfet stub; B from
-its bar to its contact (low row); m from its bar to gm's contact (high row, one met1 pitch above
-B's); Ab from its bar to c5's pfet stub over the pfets. The A pin is c5's nfet stub (router access
-under the A row); B the c3 bar, X the c0 bar; m is labelled on its bar for
-the swing measurement.
+Poly contacts in the band between the rows: m's on gm (high row), A's on gA (low row), from which
+an A poly row runs right under c2 and c3 to g1's nfet; Ab's in the gap between the strips (its
+li1 on the Ab bar, high row), its poly row on to g1's pfet; B's right of gB over c5's free middle.
+gm and gA keep a li space between their contacts' li1 and the X and Ab bars (those gaps are wider
+than the contacted pitch). met1, four rows: A from gA's contact to c5's nfet stub (low contact
+row), B from its contact to the B bar, m from its bar to gm's contact (high contact row), Ab from
+its bar to c5's pfet stub (over the pfets). The A pin is c5's nfet stub (router access under the
+A row), B the c3 bar, X the c0 bar; m is labelled on its bar for the swing measurement.
 xnor2_1 is the same drawing mirrored top to bottom with the device kinds swapped (nfet <-> pfet,
 VGND <-> VPWR): the nfets' A row becomes the pfets', which is the swap of A and Ab the circuit
-needs. Each drawn row must fit both device bands, and both contact rows keep the stricter of the
-two poly-contact-to-diffusion rules, so the mirror holds; xnor2_1's data states its real widths
-(its nfets are drawn in the pfet row before the mirror).
-
-Sizes (issue 16, faster than the 0.42 um everywhere of the first drawing: measured through our
-R+C extraction and characterization, 0.1 ns / 5 fF, xor2_1 408 / 681 ps tt / ss, xnor2_1 278 /
-439 ps): with only two met1 rows left between the device rows (A moved below yl), the lower
-drawn row takes 0.615 um and the upper one 0.515 um, the most the contact rows leave. The wider
-row is the nfet row in xor2_1 and, mirrored, the pfet row in xnor2_1 (measured figures in the
-cell TOMLs). The slow arc of xor2_1 (A falling with B = 0: Ab rises through the A
-inverter's pfet, then m through the B inverter's pfet, two hvt pfets in series) is limited by the
-upper row's 0.515 um; a faster XOR needs that row wider than this single-height, 7-site drawing
-leaves room for.
+needs. The mirror is exact because both rows use one device width and the contact rows sit
+symmetrically about the middle, at the stricter of the two poly-contact-to-diffusion rules.
 """
 from __future__ import annotations
 
 import dataclasses
-import math
 
-from .frame import Draw, Geometry, logic_frame, snap, snap_up
+from .frame import Draw, Geometry, logic_frame, snap
 from .plan import Box, CellPlan, Pin, plan_by_name
 from .tg import _met1_hop
 
@@ -67,40 +53,27 @@ def _site() -> float:
     return rules().template["row"]["site_width"]
 
 
-def _draw(d: Draw, g: Geometry, data, out: str, mirrored: bool = False) -> None:
-    """The xor2_1 drawing (no frame) on d.plan; mirrored: the plan will be mirrored (xnor2_1), so
-    its nfets are drawn in the pfet row and its pfets in the nfet row."""
+def _draw(d: Draw, g: Geometry, data, out: str) -> None:
+    """The xor2_1 drawing (no frame) on d.plan."""
     R, plan = g.R, d.plan
     H, W = plan.height, plan.width
     m, ee, ls, lw, pw = R.licon_size / 2, R.licon_in_diff, R.li_space, R.li_width, R.poly_width
     wn, wp = _w(data, "nfet"), _w(data, "pfet")
-    if mirrored:
-        wn, wp = wp, wn
+    if abs(wn - wp) > 1e-6:
+        raise ValueError(f"{plan.name}: the mirrored xnor needs one device width in both rows")
     n0, n1, p0, p1 = g.ndiff_lo, g.ndiff_lo + wn, g.pdiff_hi - wp, g.pdiff_hi
     if abs((n0 + p1) - H) > 1e-6:
         raise ValueError(f"{plan.name}: the device rows are not symmetric about the middle")
-    # mirrored (xnor2_1), each row lands in the other's band: both widths must fit both bands
-    if max(wn, wp) > min(g.ndiff_hi - g.ndiff_lo, g.pdiff_hi - g.pdiff_lo) + 1e-6:
-        raise ValueError(f"{plan.name}: a device row does not fit the other row's band (mirrored)")
-    # contact rows: A's and B's contacts on yl, m's and Ab's on yh, each the stricter of licon.14
-    # (ndiff) and licon.9 (pdiff) from its row, so the drawing holds mirrored as well
-    pc = max(R.polycont_to_diff, R.polycont_to_pdiff) + m
+    # contact rows symmetric about the middle: the stricter of licon.14 (ndiff) and licon.9 (pdiff)
+    yl = snap(max(n1 + R.polycont_to_diff + m, H - (p0 - R.polycont_to_pdiff - m)))
+    yh = snap(H - yl)
+    # met1 rows: A on yl, m on yh (both on their contacts), B between, Ab over the pfets
     half = R.mcon_size / 2 + R.met1_over_mcon
     pitch = 2 * half + g.met1_space
-    yl = snap_up(n1 + pc)
-    # met1 rows: A low (between the VGND rail and yl), B on or above yl, m on yh one met1 pitch
-    # above, Ab over the pfets: only two rows between the device rows, which leaves the devices
-    # the rest of the band height. The lowest met1 row (a met1 space above the VGND rail) is kept
-    # free over the A and B pins for a router's via (the platform's L1M1 via and met1 track sit
-    # there), so A's row runs one via height and a met1 space above it; the top row, mirrored,
-    # does the same for xnor2_1's pins.
-    y_via = snap_up(g.rail_half + g.met1_space + half)
-    yA = snap_up(y_via + 2 * half + R.met1_space)
-    yAb = snap(H - y_via)
-    # c5's A stub (the A pin) holds the A row's mcon; B's contact (its li1 one cut high) a li space
-    # above it, and B's row a met1 pitch above A's
-    a_top = snap_up(yA + R.mcon_size / 2)
-    yB = max(yl, snap_up(a_top + R.li_space + m), snap_up(yA + pitch))
+    yB = snap(yl + pitch)
+    yAb = snap(H - g.rail_half - g.met1_space - half)
+    if yB + pitch > yh + 1e-6 or yh + pitch > yAb + 1e-6:
+        raise ValueError(f"{plan.name}: the four met1 rows do not fit between the rails")
     # ---- columns
     pad_hx = m + R.licon_in_poly                       # half width of a narrow poly pad
     c0 = snap(g.diff_edge + ee + m)
@@ -114,15 +87,6 @@ def _draw(d: Draw, g: Geometry, data, out: str, mirrored: bool = False) -> None:
     g1, c4, gB, c5 = c3 + g.cg, c3 + 2 * g.cg, c3 + 3 * g.cg, c3 + 4 * g.cg
     if c5 + m + ee > W - g.diff_edge + 1e-6:
         raise ValueError(f"{plan.name}: columns do not fit {SITES} sites")
-    # m's row one met1 pitch above B's, and m's and Ab's pads on yh a poly space (corner to
-    # corner) from A's pad on yl, whose neighbours they are (narrow pads: licon_in_poly sideways)
-    px, py = m + R.licon_in_poly, m + R.licon_in_poly_1dir
-    hx = min(gA - gm, xAb - gA) - 2 * px
-    # (and m's row a met1 space above the top of A's upright on gA)
-    yh = snap_up(max(yB + pitch, yl + 2 * py + math.sqrt(max(0.0, R.poly_space ** 2 - hx ** 2)),
-                     yl + R.mcon_size / 2 + R.met1_over_mcon_1dir + g.met1_space + half))
-    if yh > p0 - pc + 1e-6 or yh + pitch > yAb + 1e-6:
-        raise ValueError(f"{plan.name}: the contact rows do not fit between the device rows")
     # ---- strips
     for a, b in ((c0, c2), (c3, c5)):
         d.strip(a - m - ee, b + m + ee, n0, n1)
@@ -137,10 +101,6 @@ def _draw(d: Draw, g: Geometry, data, out: str, mirrored: bool = False) -> None:
     d.poly(gA - pw / 2, yl - pw / 2, g1 + pw / 2, yl + pw / 2)          # A row to g1's nfet
     abpad, abli = d.poly_contact(xAb, yh, li_wide=False, pad_wide=False)
     d.poly(abpad.x0, yh - pw / 2, g1 + pw / 2, yh + pw / 2)               # Ab row to g1's pfet
-    # the three pads' npc closer than an npc space: one shape over them (the band between the
-    # device rows holds no diffusion contact)
-    grow = m + R.npc_over_licon
-    d.add("npc", gm - grow, yl - grow, xAb + grow, yh + grow)
     d.gate("N1", "nfet", g1, n0, n1, "m", "A", "B", cap_hi=yl + pw / 2)
     d.gate("P1", "pfet", g1, p0, p1, "m", "Ab", "B", cap_lo=yh - pw / 2)
     # B's pad over c5's free middle, wide so it overlaps gB; its li1 wide (low), so it keeps a
@@ -169,18 +129,15 @@ def _draw(d: Draw, g: Geometry, data, out: str, mirrored: bool = False) -> None:
     m_bar = d.li_col(c4, mn.y0, mp.y1)
     plan.pins.append(Pin("m", "li1", m_bar, "internal", "internal"))
     s = R.mcon_size / 2
-    # c5's A stub ends a li space under B's contact and holds the A row's mcon
-    sa = d.sd_contact(c5, n0, n1, g.li_lo, Bli.y0 - ls, outer=True)
+    a_top = snap(yl + s)                                                 # the A mcon's top
+    if a_top + ls > Bli.y0 + 1e-6:
+        raise ValueError(f"{plan.name}: c5's A stub runs into B's contact")
+    sa = d.sd_contact(c5, n0, n1, g.li_lo, None, outer=True)
     d.pin("A", d.li_col(c5, sa.y0, max(sa.y1, a_top)), "input")
     sb = d.sd_contact(c5, p0, p1, Bli.y1 + ls, g.li_hi, outer=True)
     d.li_col(c5, min(sb.y0, snap(yAb - s)), sb.y1)
     # ---- met1
-    # A: an L from gA's contact down to its low row and along it to c5's nfet stub
-    ex, ey = R.met1_over_mcon_1dir, R.met1_over_mcon
-    for x, y in ((gA, yl), (c5, yA)):
-        d.add("mcon", x - s, y - s, x + s, y + s)
-    d.add("met1", gA - s - ey, yA - s - ey, c5 + s + ex, yA + s + ey)
-    d.add("met1", gA - s - ey, yA - s - ey, gA + s + ey, yl + s + ex)
+    _met1_hop(d, g, gA, c5, yl)          # A: contact on gA to c5's nfet stub
     _met1_hop(d, g, c3, c5, yB)          # B: bar to its contact
     _met1_hop(d, g, gm, c4, yh)          # m: bar to gm's contact
     _met1_hop(d, g, c2, c5, yAb)         # Ab: bar to c5's pfet stub
@@ -215,7 +172,7 @@ def _cell(data) -> CellPlan:
     width = snap(SITES * _site())
     bare = CellPlan(name=data.name, width=width, height=data.height)
     g = Geometry(data.height)
-    _draw(Draw(bare, g), g, data, out, mirrored)
+    _draw(Draw(bare, g), g, data, out)
     plan = _mirror(bare) if mirrored else bare
     logic_frame(plan)
     return plan

@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-84 rows.
+82 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -40,12 +40,10 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.09x (1548 / 740) |
 | splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.62x (48 / 18.3) |
 | splab130__gdi_mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 | <= 1x | 2.43x (36.4 / 15) |
-| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.14x (228 / 200) |
-| splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.07x (331 / 309) |
-| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.90x (369 / 194) |
-| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.75x (564 / 323) |
-| splab130__xor2_1 | energy tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.08x (17.1 / 15.9) |
-| splab130__xor2_1 | energy ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 1.06x (13.8 / 13) |
+| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.39x (278 / 200) |
+| splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 | <= 1x | 1.42x (439 / 309) |
+| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.10x (408 / 194) |
+| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 | <= 1x | 2.11x (681 / 323) |
 | splab130__mux4_1 | area / sky130_fd_sc_hd__mux4_1 | <= 1x | 1.14x (30.03 / 26.28) |
 | splab130__xor3_1 | area / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.16x (27.53 / 23.77) |
 | splab130__xor3_1 | delay tt / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.01x (429 / 424) |

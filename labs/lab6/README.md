@@ -20,9 +20,7 @@ swapped on the four middle devices. 8 transistors each.
 | splab130__xnor2_1 | Y = !(A ^ B) | inverter A -> Ab; transmission gate (nfet gate Ab, pfet gate A) B -> m; B inverter with pfet source A, nfet source Ab, output m; so m = A ^ B; output inverter m -> Y. 8 transistors |
 
 Label the pass node `m` on li1 in both cells: the function check measures its swing (at least
-1.5 V; m is the inverse of the output). Device sizes: xor2_1 every nfet 0.615/0.15 um and every
-pfet 0.515/0.15 um; xnor2_1 every nfet 0.515/0.15 um and every pfet 0.615/0.15 um (the widest the
-reference drawing leaves between its contact rows, for speed). Bodies on VPB / VNB.
+1.5 V; m is the inverse of the output). Device sizes: every device 0.42/0.15 um. Bodies on VPB / VNB.
 The output pins are named as the kit's: X on xor2_1, Y on xnor2_1.
 
 Truth table:
@@ -38,9 +36,8 @@ Both cells fit the kit's xor2_1 / xnor2_1 width (7 sites, 3.22 um). A layout tha
 per row for the output and A inverters sharing their supply column (X | gate m | VGND / VPWR |
 gate A | Ab), a second one for the middle devices (B | gate A (nfet) / Ab (pfet) | m | gate B |
 A (nfet) / Ab (pfet)); the gate contacts sit in the band between the rows, and the nets that
-cross others (m back to its gate, A and Ab out to the last column, B to its gate) run in met1 (the
-reference runs A over the nfets and Ab over the pfets, so only B's and m's rows sit between the
-device rows, which leaves the devices the widths above). The XNOR is the XOR drawn upside down with nfets and pfets swapped.
+cross others (m back to its gate, A and Ab out to the last column, B to its gate) run in met1. The
+XNOR is the XOR drawn upside down with nfets and pfets swapped.
 
 ## Start
 `make starter LAB=6` writes the empty frames (`.gds` and Magic `.mag`) into `build/starter/lab6/`,
