@@ -408,7 +408,8 @@ def or2_1(data) -> CellPlan:
     holds three strips: 3.24 um from the cell's left edge to its right at the least, more than
     seven sites (3.22 um), let alone the kit or2_1's five; the cell is max_sites (8) of its data wide.
     Sizes (issue 16): the restoring and output inverters share one strip per row, so one width
-    each; 0.69 / 0.70 um (were 0.65 / 1.00) put the restoring inverter's switching point lower, so
+    each; 0.65 / 0.70 um (were 0.65 / 1.00; 0.69 measured below, but the strip ends 0.17 um from the
+    right side, where the kit's n-implant level caps it at 0.65) put the restoring inverter's switching point lower, so
     it reads n1's nfet-passed 1 sooner (the slow arc, B rising with A = 0): 757 -> 709 ps at ss
     through our R+C extraction and characterization (0.1 ns, 5 fF), with less energy; a narrower
     pfet still (0.50) gains nothing more at ss and loses at tt (the output's rise).

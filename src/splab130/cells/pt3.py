@@ -19,7 +19,8 @@ Sizes (issue 16): the B inverter, the m1 inverter and the output inverter each h
 their own (cell TOML); the select inverters and pass gates keep 0.42, all the cores' contact rows
 and two met1 tracks leave (an unequal split, 0.405 / 0.48, measured faster but broke the cores'
 split-gate poly spacing). The B inverter is as wide as its strip and its input contact on the
-middle track allow (0.69 / 0.825): Bb drives the first pass pair, whose output m0 runs through the
+middle track allow (0.63 / 0.825: the nfet strip is at the left side, where the kit's
+n-implant level caps it, cells/kit_rows.toml): Bb drives the first pass pair, whose output m0 runs through the
 second pair into the output inverter on the slowest arc (B falling with A = C = 1). The m1
 inverter is only a little wider than the cores (0.48 / 0.60) since it loads m0 on that arc, and
 the output inverter's pfet narrower than lab 7's (0.62, was 0.96) so X falls as soon as mx rises.

@@ -13,9 +13,9 @@ XPI ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
 XPG n1 ab VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNG n1 ab B VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 * restoring inverter
-XNR n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XNR n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPR n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.7 l=0.15
 * output inverter
-XNO X n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XNO X n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XPO X n2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.7 l=0.15
 .ENDS

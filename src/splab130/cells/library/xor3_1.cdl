@@ -7,7 +7,7 @@
 .SUBCKT splab130__xor3_1 A B C VGND VNB VPB VPWR X
 *.PININFO A:I B:I C:I VGND:I VNB:I VPB:I VPWR:I X:O
 * input and select inverters
-XNB Bb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.69 l=0.15
+XNB Bb B VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15
 XPB Bb B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.825 l=0.15
 XNA Ab A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPA Ab A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

@@ -23,11 +23,12 @@ misread, so in both cells the pfet only ever passes VPWR. Template as in lab 1 (
 
 Label the GDI node `n1` on li1 in both: the function check measures its swing with every ordered
 pair of input vectors (at least 0.85 V in gdi_and2_1, 0.90 V in gdi_or2_1, as the cell data
-states). Device sizes: GDI nfet 0.69/0.15 (wide, so the reduced 1 gets within a vector to where the
+states). Device sizes: GDI nfet 0.63/0.15 (wide, so the reduced 1 gets within a vector to where the
 inverter after it reads it: with 0.42 it stops near 0.81 V at ss in the AND2 and X is misread), GDI
 pfet 0.42/0.15. gdi_and2_1: both inverters nfet 0.65/0.15, pfet 0.90/0.15. gdi_or2_1: input
-inverter nfet 0.69/0.15, pfet 0.90/0.15; restoring and output inverter nfet 0.69/0.15, pfet
-0.70/0.15. Bodies stay on VPB / VNB (no separate wells).
+inverter nfet 0.63/0.15, pfet 0.90/0.15; restoring and output inverter nfet 0.65/0.15, pfet
+0.70/0.15 (an nfet strip at a cell side stays under the kit's n-implant level there: 0.63, or 0.65
+where it ends 0.17 um in). Bodies stay on VPB / VNB (no separate wells).
 
 Truth tables:
 

@@ -17,7 +17,7 @@ VPWR rail. Width on the 0.46 um site grid; pins on li1; no taps.
 
 Label the second-level node `mx` on li1: the function check measures its swing (at least 1.5 V;
 mx is the inverse of X). Device sizes: 0.42/0.15 um for the A and C inverters and every pass
-gate; the B inverter nfet 0.69/0.15, pfet 0.825/0.15; the m1 inverter nfet 0.48/0.15, pfet
+gate; the B inverter nfet 0.63/0.15 (its strip is at the left side, under the kit's n-implant level), pfet 0.825/0.15; the m1 inverter nfet 0.48/0.15, pfet
 0.60/0.15; the output inverter nfet 0.69/0.15, pfet 0.62/0.15 (sized for speed: the reference's
 TOML says why). Bodies on VPB / VNB.
 
