@@ -93,7 +93,7 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | energy tt / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (14.5 / 14.2) |
 | splab130__o21ai_1 | energy ss / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.03x (11.7 / 11.4) |
 | splab130__o21ai_1 | energy ff / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (16.7 / 16.3) |
-| block gcd | fmax tt / kit | >= 0.8x | 0.65x (180 / 276 MHz) |
-| block gcd | fmax ss / kit | >= 0.8x | 0.74x (105 / 142 MHz) |
-| block gcd | fmax ff / kit | >= 0.8x | 0.58x (247 / 423 MHz) |
+| block gcd | fmax tt / kit | >= 0.8x | 0.67x (184 / 276 MHz) |
+| block gcd | fmax ss / kit | >= 0.8x | 0.75x (106 / 142 MHz) |
+| block gcd | fmax ff / kit | >= 0.8x | 0.60x (253 / 423 MHz) |
 | CI | wall time of a fresh clone | <= 45 min on 2 cores | not measured (no reports/ci.json) |
