@@ -126,6 +126,22 @@ def test_moved_lef_pins_fail_signoff(tmp_path, monkeypatch):
     assert rc == 1 and failed & {"magic_drc", "lvs"}, row["results"]
 
 
+def test_kit_tap_and_fill_beside_ours_sign_off(tmp_path):
+    """Issue 17: a synthesized block (flops, a clock) on our logic with the kit's tap and fill cells
+    in its rows, so kit cells abut ours on both sides and across rails: both DRCs clean."""
+    ensure_built()
+    rc = flow.main(["--libs", LIB, "--work", str(tmp_path / "w"), "-j", "2", *COUNTER, "--kit-physical",
+                    "--checks", "magic_drc,klayout_drc"])
+    row = json.loads((tmp_path / "w" / LIB / "flow.json").read_text())
+    failed = [(r["check"], r["figure"], r["error"], r["details"][:3]) for r in row["results"] if not r["passed"]]
+    assert rc == 0 and not failed, failed
+    kit = flow.block_settings()["kit_physical"]
+    text = (tmp_path / "w" / LIB / "results" / "6_final.def").read_text()
+    assert kit["tap"] in text and any(f in text for f in kit["fills"]), "the kit's tap and fill are in the rows"
+    _, _, insts = netlist.read_verilog(tmp_path / "w" / LIB / "results" / "6_final.v")
+    assert any(i.cell.startswith("splab130__") and "_df" in i.cell for i in insts), "our flops placed"
+
+
 @pytest.mark.parametrize("args, says", [
     (["--rtl", str(CASES / "broken.v"), "--top", "counter"], "does not parse"),
     ([*COUNTER[:2], "--top", "no_such_top"], "no_such_top"),

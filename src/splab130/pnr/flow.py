@@ -115,13 +115,15 @@ def buffer_of(wanted: list[list[str]], have: set[str], lib: str) -> list[str]:
     return next(w for w in wanted if w[0] == cell)
 
 
-def flow_lib(key: str, work: Path) -> FlowLib:
+def flow_lib(key: str, work: Path, kit_physical: bool = False) -> FlowLib:
     cfg = settings()["libs"].get(key)
     if cfg is None:
         raise InputError(f"no library {key} (known: {', '.join(settings()['libs'])})")
     if key == "ours":
         lib_cfg = block_settings()["library"]
         base = library.ours(lib_cfg)
+        if kit_physical:      # the kit's tap and fill cells in our rows (issue 17), as `block --kit-physical`
+            base = library.with_kit_physical(base, block_settings()["kit_physical"], work)
         views = library.views_dir(lib_cfg)
         corner_libs = our_corner_libs(views)
     else:
@@ -361,7 +363,7 @@ def timing(fl: Flow, corner: str) -> dict:
 
 
 def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check_names: list[str],
-            start: str = "synth") -> dict:
+            start: str = "synth", kit_physical: bool = False) -> dict:
     clock = Clock(key)
     work = root / key
     steps = ["synth", *PNR_STEPS, "signoff"]
@@ -376,7 +378,7 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
     if first and (work / "flow.json").is_file():      # a resumed run keeps the earlier steps' times
         old = json.loads((work / "flow.json").read_text())["steps"]
         clock.times.update({s: old[s] for s in steps[:first] if s in old})
-    lib = flow_lib(key, work)
+    lib = flow_lib(key, work, kit_physical and key == "ours")
     fl = Flow(design, lib, work, jobs, clock, timeout)
     clock.say(f"{design['name']} on {lib.label}: clock {design['clock']['period']} ns, "
               f"utilisation {design['floorplan']['utilization']} %")
@@ -426,6 +428,8 @@ def parse(argv: list[str]) -> argparse.Namespace:
     p.add_argument("--from", dest="start", default="synth", help="resume at this step (an earlier run's results)")
     p.add_argument("-j", "--jobs", type=int, default=cores(), help="threads")
     p.add_argument("--timeout", type=float, default=900, help="seconds per tool call")
+    p.add_argument("--kit-physical", action="store_true",
+                   help="our cells with the kit's tap and fill cells in the rows (pnr/block.toml [kit_physical])")
     p.add_argument("--report", action="store_true", help="write reports/block.md and its picture")
     return p.parse_args(argv)
 
@@ -450,7 +454,7 @@ def main(argv: list[str]) -> int:
         from ..cells.build import ensure_built
         print("[flow] our cells: building any that are stale", flush=True)
         ensure_built(a.jobs)
-    rows = [run_row(design, k, root, a.jobs, a.timeout, a.checks.split(","), a.start) for k in keys]
+    rows = [run_row(design, k, root, a.jobs, a.timeout, a.checks.split(","), a.start, a.kit_physical) for k in keys]
     (root / "rows.json").write_text(json.dumps(rows, indent=1))
     if a.report:
         from . import flow_report
