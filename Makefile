@@ -13,7 +13,7 @@ LAB ?= 1
 # text) and the shell gets it single-quoted (backticks, spaces and "$" stay text). Folder names come
 # from students: never put $(SUB), $(DIR) or $(OUT) in a recipe bare.
 shq = '$(subst ','\'',$(value $(1)))'
-REF := ../shared/reference
+REF ?= ../shared/reference
 DESIGN ?= gcd
 BLOCK_LIBS ?= ours,kit
 
