@@ -45,20 +45,19 @@ Labs 5, 12 and 13 joined after this table was measured: single grades of their r
 
 30/30 folders at full marks.
 
-## CI stages (a fresh clone on 2 cores, `taskset -c 0,1 env CI=true bash .ci/run`: 34 min 49 s in all)
+## CI stages (a fresh clone on 2 cores, `make ci-time` (`.ci/measure`): 27 min 40 s in all, commit 5fb4c4f)
 
-Wall time 2034 s on 2 workers; seconds below are summed over workers.
+Wall time 1629 s of pytest on 2 workers; seconds below are summed over workers.
 
 | stage | tests | failed | seconds |
 |---|---:|---:|---:|
-| cells (both paths) | 543 | 0 | 1744.3 |
-| synthesized block (gcd) | 7 | 0 | 448.4 |
-| CI damage suite | 4 | 0 | 29.2 |
-| datasheet | 9 | 0 | 28.9 |
-| grader | 122 | 0 | 1394.3 |
-| OpenROAD block | 24 | 0 | 170.7 |
-| rules and yield table | 28 | 0 | 1.3 |
-| unmet list | 5 | 0 | 0.1 |
-| check engine | 52 | 0 | 145.6 |
-| views (LEF, Liberty) | 143 | 0 | 60.7 |
-
+| CI damage suite | 4 | 0 | 25.0 |
+| OpenROAD block | 25 | 0 | 190.1 |
+| cells (both paths) | 485 | 0 | 1433.8 |
+| check engine | 60 | 0 | 141.9 |
+| datasheet | 22 | 0 | 37.1 |
+| grader | 124 | 0 | 1134.7 |
+| rules and yield table | 28 | 0 | 0.8 |
+| synthesized block (gcd) | 9 | 0 | 187.3 |
+| unmet list | 6 | 0 | 0.0 |
+| views (LEF, Liberty) | 179 | 0 | 82.3 |

@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-91 rows.
+90 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -96,4 +96,3 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | block gcd | fmax tt / kit | >= 0.8x | 0.67x (184 / 276 MHz) |
 | block gcd | fmax ss / kit | >= 0.8x | 0.75x (106 / 142 MHz) |
 | block gcd | fmax ff / kit | >= 0.8x | 0.60x (253 / 423 MHz) |
-| CI | wall time of a fresh clone | <= 45 min on 2 cores | not measured (no reports/ci.json) |
