@@ -17,7 +17,7 @@ REF ?= ../shared/reference
 DESIGN ?= gcd
 BLOCK_LIBS ?= ours,kit
 
-.PHONY: venv fixtures test rules cells grade grade-class starter datasheet block bench unmet release ci-time clean
+.PHONY: venv fixtures test rules cells grade grade-class starter views datasheet block bench unmet release ci-time clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -55,7 +55,13 @@ grade-class: venv fixtures
 starter: venv
 	@$(PY) -m splab130 starter --lab $(call shq,LAB)
 
-datasheet: venv
+# LEF, Liberty (tt, ss, ff) and Verilog into views/, from build/characterize/ where a result is
+# fresh (same GDS, same benches) and new simulations where not; a Liberty that breaks an invariant
+# (characterize/invariants.py) is refused, one line a problem.
+views: cells
+	@$(PY) -m splab130 views -j $(JOBS)
+
+datasheet: cells
 	@$(PY) -m splab130 datasheet -j $(JOBS)
 
 # a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md

@@ -142,3 +142,26 @@ def test_yosys_gcd_twin_without_flops_fails(tmp_path):
     problems, out, counts = stacheck.yosys_map_design(bad, GCD, "gcd", tmp_path / "run", TIE)
     assert problems, counts
     assert any("ERROR" in p for p in problems) or any(not c.startswith("splab130__") for c in counts), problems
+
+
+def test_a_copy_gives_the_same_figures_in_any_batch(tmp_path):
+    """One copy an ngspice run: dfxtp_1's clock-to-Q bench alone, and between two other benches,
+    gives the same figures to the last printed digit, and those are the committed Liberty's."""
+    from splab130.characterize import seqchar
+    b = next(b for b in seq_cells() if b.cell.short == "dfxtp_1")
+    net = netlist(b, tmp_path)
+    S = seqchar.S
+    j = S["loads"].index(S["constraint_load"])
+    bench = seqchar.Bench(b.cell, net, b.top, "tt", tmp_path / "sim")
+    alone = seqchar.clk_q(b.cell, 1, S["slews"][0], S["constraint_load"])
+    first = bench.run([alone])
+    mine = seqchar.clk_q(b.cell, 1, S["slews"][0], S["constraint_load"])
+    batch = bench.run([seqchar.hold(b.cell, 0, S["slews"][1], S["constrained_slew"], 0.05), mine,
+                       seqchar.setup(b.cell, 0, S["slews"][2], S["constrained_slew"], 0.2)])
+    a = {k[3:]: v for k, v in first.items() if k.startswith("c0_")}
+    m = {k[3:]: v for k, v in batch.items() if k.startswith("c1_")}
+    assert a and a == m, (a, m)
+    g = libparse.read_library(LIBS["tt"]).one("cell", b.cell.name)
+    arc = next(tg for tg in g.one("pin", "Q").find("timing") if tg.attrs["timing_type"] == "rising_edge")
+    committed = arc.one("cell_rise").table().values[0, j]
+    assert liberty._num(bench.delay(first, alone)) == liberty._num(committed)

@@ -121,23 +121,7 @@ def kit_area(name: str) -> float | None:
 
 def results_for(cells: list[views.Built], jobs: int) -> dict[tuple[str, str], engine.Result]:
     """Saved characterization results, characterizing the cells that have none or stale ones."""
-    corners = list(engine.CONFIG["corners"])
-    have, stale = {}, []
-    for b in cells:
-        ok = True
-        for c in corners:
-            p, stamp = views.CHAR_DIR / c / f"{b.cell.name}.json", views.gds_stamp(views.CHAR_DIR, c, b)
-            if p.is_file() and stamp.is_file() and stamp.read_text() == views.gds_hash(b):
-                have[(b.cell.name, c)] = engine.Result.load(p)
-            else:
-                ok = False
-        if not ok:
-            stale.append(b)
-    if stale:
-        print(f"[datasheet] characterizing {len(stale)} cell(s) first: "
-              + ", ".join(b.cell.name for b in stale), flush=True)
-        have.update(views.characterize_all(stale, corners, jobs))
-    return have
+    return views.characterize_all(cells, list(engine.CONFIG["corners"]), jobs)
 
 
 # ---------------------------------------------------------------- flops and latches

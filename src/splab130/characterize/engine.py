@@ -26,6 +26,7 @@ import numpy as np
 
 from ..errors import InputError, ToolError
 from ..verify import models, tools
+from ..verify.sim import model_units
 from . import libparse, logic
 
 CONFIG = tomllib.loads(resources.files(__package__).joinpath("characterize.toml").read_text())
@@ -267,7 +268,7 @@ def render(cell, netlist: Path, subckt: str, corner: str, points: list[dict],
         cell=cell.name, corner=corner, vdd=c["voltage"], temp=c["temperature"],
         models=models.lib_for([Path(netlist)]), section=c["model_section"],
         netlist=Path(netlist).resolve(), subckt=subckt, copies=copies, points=points,
-        probe=list(probe_nodes(cell, netlist).values()),
+        probe=list(probe_nodes(cell, netlist).values()), sim_options=CONFIG["sim"]["options"],
         vmid=_g(c["voltage"] * CONFIG["library"]["delay_threshold_pct"] / 100))
 
 
@@ -311,6 +312,17 @@ def _need(vals: dict[str, float], key: str, where: str) -> float:
     if key not in vals:
         raise ToolError(f"{where}: ngspice gave no {key} (a node missing, or an output that did not switch through the thresholds)")
     return vals[key]
+
+
+def monotone_in_load(table) -> list[list[float]]:
+    """A delay or transition table (slew x load) as the Liberty states it: at each load the largest
+    figure measured at that load or a lighter one, so more load is never faster for a timer. The
+    measured figure can fall with load where the output's shape changes with it: a pass-transistor
+    output that sags while a slow input ramps (fa_cpl_1's SUM at ss, 5 ns: 1.6 V -> 1.27 V before it
+    switches) crosses 80 % in the sag at light load and after it at heavier load, so its 20-80 %
+    transition measured 0.46 ns at 0.5 fF and 0.24 ns at 2.3 fF. Points not simulated stay NaN."""
+    t = np.asarray(table, dtype=float)
+    return np.where(np.isnan(t), np.nan, np.fmax.accumulate(t, axis=1)).tolist()
 
 
 def collect(cell, netlist: Path | None, corner: str, copies: list[Copy], points: list[dict], vals: dict[str, float],
@@ -361,12 +373,47 @@ def collect(cell, netlist: Path | None, corner: str, copies: list[Copy], points:
         # Input rising edge (window 1) gives the output's rise for a positive arc, fall otherwise.
         rise, fall = ("1", "2") if pos else ("2", "1")
         res.arcs.append(dict(pin=arc.pin, out=arc.out, sense=arc.sense, side=dict(arc.side),
-                             cell_rise=t["d" + rise].tolist(), cell_fall=t["d" + fall].tolist(),
-                             rise_transition=t["t" + rise].tolist(), fall_transition=t["t" + fall].tolist(),
+                             cell_rise=monotone_in_load(t["d" + rise]), cell_fall=monotone_in_load(t["d" + fall]),
+                             rise_transition=monotone_in_load(t["t" + rise]),
+                             fall_transition=monotone_in_load(t["t" + fall]),
                              rise_energy=t["e" + rise].tolist(), fall_energy=t["e" + fall].tolist()))
     for pin, qs in caps.items():
         res.input_cap[pin] = dict(rise=float(np.mean([q[0] for q in qs])),
                                   fall=float(np.mean([q[1] for q in qs])))
+    return res
+
+
+def pin_charges(cell, netlist: Path, subckt: str, corner: str, workdir: Path) -> Result:
+    """A cell with inputs and no logic (the antenna diode): each input's capacitance from the
+    charge its source gives as it alone ramps up and down (templates/pincharge.sp.j2, one run a
+    pin), at the cap_point slew; leakage from VPWR with the pin low."""
+    c = corner_cfg(corner)
+    vdd = c["voltage"]
+    index_1, index_2 = kit_index(getattr(cell, "nearest_kit", None), corner)
+    res = Result(cell.name, corner, vdd, c["temperature"], index_1, index_2)
+    sim, s = CONFIG["sim"], CONFIG["library"]
+    ramp = index_1[sim["cap_point"][0]] / ((s["slew_upper_pct"] - s["slew_lower_pct"]) / 100)
+    ports = subckt_ports(netlist, subckt)
+    netlist = model_units(netlist)      # the diode's area and perimeter in the models' units
+    leak = []
+    for pin in cell.inputs:
+        conns = ["in" if p == pin else "vp" if p in ("VPWR", "VPB") else "0" for p in ports]
+        t_r = sim["t_start_ns"]
+        t_f = t_r + ramp + sim["settle_base_ns"]
+        tstop = t_f + ramp + sim["settle_base_ns"]
+        deck = _env.get_template("pincharge.sp.j2").render(
+            cell=cell.name, pin=pin, corner=corner, vdd=vdd, temp=c["temperature"],
+            models=models.lib_for([Path(netlist)]), section=c["model_section"],
+            netlist=Path(netlist).resolve(), subckt=subckt, conns=conns, sim_options=sim["options"],
+            t_r=_g(t_r), t_r_end=_g(t_r + ramp), t_f=_g(t_f), t_f_end=_g(t_f + ramp), tstop=_g(tstop),
+            t_quiet=_g(t_r / 2), tstep=_g(tstop / sim["points_per_run"]))
+        vals = run_bench(deck, Path(workdir), f"{cell.name}_{corner}_{pin}_charge")
+        where = f"{cell.name} {corner} pin {pin}"
+        # i(v) is the current into the source's + terminal: negative while it charges the pin
+        res.input_cap[pin] = {"rise": -_need(vals, "qr", where) / vdd * 1e12,
+                              "fall": _need(vals, "qf", where) / vdd * 1e12}
+        leak.append(max(0.0, -_need(vals, "ileak", where)))
+    res.leakage = [dict(state=[], when="static", nW=float(np.mean(leak)) * vdd * 1e9 if leak else 0.0)]
     return res
 
 
@@ -382,6 +429,10 @@ def characterize(cell, netlist: Path | None, subckt: str, corner: str, workdir: 
     if netlist is None:     # no devices (tap, fill): nothing to simulate, no leakage path
         return Result(cell.name, corner, c["voltage"], c["temperature"], index_1, index_2,
                       leakage=[dict(state=[], when="", nW=0.0)])
+    if not getattr(cell, "truth", None):
+        res = pin_charges(cell, netlist, subckt, corner, workdir)
+        res.seconds = time.monotonic() - t0
+        return res
     ports = subckt_ports(netlist, subckt)
     copies = copies_for(cell, ports, c["voltage"], only, chunk)
     points = points_for(index_1, index_2)

@@ -45,12 +45,17 @@ def header(corner: str) -> list[str]:
     v = c["voltage"]
     oc = c["lib_name"].split("__", 1)[1]
     sq = CONFIG["sequential"]
+    po = f"{sq['push_out'] * 100:g} %"
     L = [f'library ("{c["lib_name"]}") {{',
          "    /* Flip-flops and latches (characterize/seqchar.py, characterize.toml [sequential]), on the",
          "       Magic R+C extraction: setup, hold and recovery are the smallest times (bisection) for",
-         f"       which the clock-to-Q delay grows by at most {sq['push_out'] * 100:g} % over its value with the input",
+         f"       which the clock-to-Q delay grows by at most {po} over its value with the input",
          "       settled long before; removal the smallest for which the clock edge captures nothing; min_pulse_width",
-         f"       the narrowest clock pulse within the same {sq['push_out'] * 100:g} % push-out. Kept small for the",
+         f"       the narrowest clock pulse within the same {po} push-out, between 50 % points (below zero: a",
+         "       pulse that never reaches 50 %). A latch's setup: D's move reaches Q within the same push-out of",
+         f"       its D-to-Q delay with D moved long before the gate closes; its hold: Q strays at most {po} of",
+         "       the supply from its value after the gate closes. A constraint's edge is the constrained pin's",
+         "       own (rise_constraint: it rises). Kept small for the",
          f"       simulation time: {len(sq['slews'])} x {len(sq['loads'])} clock-to-Q tables, constraint tables over the",
          f"       clock transition only ({len(sq['slews'])} points, the constrained pin at {sq['constrained_slew']} ns). */",
          '    technology("cmos");', '    delay_model : "table_lookup";',

@@ -92,13 +92,8 @@ def check_seq(lib_path: Path, cell, netlist: Path, subckt: str, corner: str, wor
     got = {"cell_rise": bench.delay(vals, copies[1]), "cell_fall": bench.delay(vals, copies[0]),
            "rise_transition": vals.get(f"c{copies[1].id}_t", float("nan")) * 1e9,
            "fall_transition": vals.get(f"c{copies[0].id}_t", float("nan")) * 1e9}
-    refs = {}
-    if not cell.sequential["kind"] == "latch":
-        ref = {v: seqchar.clk_q(cell, v, S["slews"][i], S["constraint_load"]) for v in (1, 0)}
-        rv = bench.run(list(ref.values()))
-        refs = {(v, i): bench.delay(rv, c) for v, c in ref.items()}
     search = next(s for s in seqchar.searches(cell) if s.key == (kind, cell.sequential["data"], edge, i, 0))
-    found, _ = seqchar.bisect(bench, [search], refs=refs, log=lambda *_: None)
+    found = seqchar.bisect(bench, [search], log=lambda *_: None)
     setup_sim = found[search.key]
     figures = {k: (got[k], cq[k]) for k in KEYS}
     figures["setup"] = (setup_sim, setup_lib)

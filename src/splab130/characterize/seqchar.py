@@ -16,7 +16,7 @@ from pathlib import Path
 
 from ..errors import InputError, ToolError
 from ..verify import models
-from .engine import CONFIG, Result, _env, _g, corner_cfg, run_bench, subckt_ports
+from .engine import CONFIG, Result, _env, _g, corner_cfg, monotone_in_load, run_bench, subckt_ports
 
 S = CONFIG["sequential"]
 FRAC = (CONFIG["library"]["slew_upper_pct"] - CONFIG["library"]["slew_lower_pct"]) / 100
@@ -36,8 +36,9 @@ class Copy:
     load: float = S["constraint_load"]
     tref: float = 0.0                            # ns, the reference edge's 50 % point
     v: int = 1                                   # the level Q must reach (or keep)
-    # switch: Q reaches v within the push-out; final: Q ends at v; hold: Q ends at v and never
-    # crosses 50 % the other way after tref; none: not judged (an input-charge copy)
+    # switch: Q reaches v within the push-out of tref; hold: Q ends at v and never crosses 50 % the
+    # other way after tref; glitch: Q ends at v and never strays more than the push-out (a fraction
+    # of the supply) from it after tref; none: not judged (an input-charge copy)
     mode: str = "switch"
     transition: bool = False
     leak: bool = False
@@ -97,7 +98,7 @@ class Bench:
         out = [f"{m}_f find {q} at={_g(tf)}n"]
         if c.mode == "switch":
             out.append(f"{m}_d when {q}={_g(vm)} {d}=1 td={_g(c.tref)}n")
-        if c.mode == "hold":
+        if c.mode in ("hold", "glitch"):
             out.append(f"{m}_x {'min' if c.v else 'max'} {q} from={_g(c.tref)}n to={_g(tf)}n")
         if c.transition:
             lo = self.vdd * CONFIG["library"]["slew_lower_pct"] / 100
@@ -113,16 +114,24 @@ class Bench:
         return out
 
     def run(self, copies: list[Copy]) -> dict[str, float]:
+        """Each copy in an ngspice run of its own, its deck the same text wherever it stands in the
+        batch: a transient shares its time steps among everything in one netlist, so a copy run
+        beside others moved in the fourth digit with what else was in the batch (0.1-0.3 % on a
+        flop's clock-to-Q). Alone, a copy gives the same figures in any batch. Its measures come
+        back under its own number (c<id>_...)."""
+        vals: dict[str, float] = {}
         for i, c in enumerate(copies):
             c.id = i
-        items = [dict(id=c.id, what=c.what, conns=self.conns(c.id), load=_g(c.load), meas=self.meas(c),
-                      pwl={p: _wave(c, p, self.vdd) for p in self.ins}) for c in copies]
-        deck = _env.get_template("seqchar.sp.j2").render(
-            cell=self.cell.name, corner=self.corner, vdd=self.vdd, temp=self.temp, run=self.runs,
-            models=models.lib_for([Path(self.netlist)]), section=self.section,
-            netlist=Path(self.netlist).resolve(), subckt=self.subckt, copies=items,
-            step=_g(S["step_ns"]), stop=_g(S["t_stop"]))
-        vals = run_bench(deck, self.workdir, f"{self.cell.name}_{self.corner}_seq{self.runs}")
+            local = Copy(**{**c.__dict__, "id": 0})
+            item = dict(id=0, what=c.what, conns=self.conns(0), load=_g(c.load), meas=self.meas(local),
+                        pwl={p: _wave(c, p, self.vdd) for p in self.ins})
+            deck = _env.get_template("seqchar.sp.j2").render(
+                cell=self.cell.name, corner=self.corner, vdd=self.vdd, temp=self.temp,
+                models=models.lib_for([Path(self.netlist)]), section=self.section,
+                netlist=Path(self.netlist).resolve(), subckt=self.subckt, copies=[item],
+                step=_g(S["step_ns"]), stop=_g(S["t_stop"]), sim_options=CONFIG["sim"]["options"])
+            got = run_bench(deck, self.workdir, f"{self.cell.name}_{self.corner}_seq{self.runs}_{i}")
+            vals.update({f"c{i}_" + k[3:]: v for k, v in got.items() if k.startswith("c0_")})
         self.runs += 1
         return vals
 
@@ -142,11 +151,11 @@ class Bench:
         if c.mode == "switch":
             d = self.delay(vals, c)
             return d is not None and ref is not None and d <= (1 + S["push_out"]) * ref
-        if c.mode == "hold":
+        if c.mode in ("hold", "glitch"):
             x = vals.get(f"c{c.id}_x")
-            vm = self.vdd * CONFIG["library"]["delay_threshold_pct"] / 100
-            return x is not None and (x > vm if c.v else x < vm)
-        return True
+            frac = CONFIG["library"]["delay_threshold_pct"] / 100 if c.mode == "hold" else S["push_out"]
+            return x is not None and (x > (1 - frac) * self.vdd if c.v else x < frac * self.vdd)
+        return c.mode == "none"
 
 
 # ------------------------------------------------------------------------------------ copies
@@ -182,26 +191,44 @@ def clk_q(cell, v: int, slew: float, load: float) -> Copy:
     return c
 
 
+def d_to_q(cell, v: int) -> Copy:
+    """A latch's D-to-Q: the gate open from t_init, D moves to v at t_set (at the constrained slew)."""
+    p, rd = _pins(cell), ramp(S["constrained_slew"])
+    c = _base(cell, v)
+    c.edges[p["ck"]] = [(S["t_init"], 1, ramp(S["init_slew"]))]
+    c.edges[p["d"]] = [(S["t_set"], v, rd)]
+    c.tref = S["t_set"] + rd / 2
+    c.what = f"D-to-Q {v}"
+    return c
+
+
 def setup(cell, v: int, sc: float, sd: float, x: float) -> Copy:
+    """D moves to v x before the clock edge (a latch's closing gate), which must capture it: a
+    flop's clock-to-Q within the push-out of its clock-to-Q; a latch's D-to-Q within the
+    push-out of its D-to-Q with the gate open (d_to_q)."""
     p, rc, rd = _pins(cell), ramp(sc), ramp(sd)
     c = _base(cell, v)
+    t_clock = S["t_edge"] + rc / 2
     if p["latch"]:      # the gate open from t_init, closing at t_edge: D moves x before it
         c.edges[p["ck"]] = [(S["t_init"], 1, ramp(S["init_slew"])), (S["t_edge"], 0, rc)]
-        c.mode = "final"
+        c.tref = t_clock - x
     else:
         c.edges[p["ck"]].append((S["t_edge"], 1, rc))
-    c.tref = S["t_edge"] + rc / 2
-    c.edges[p["d"]] = [(c.tref - x - rd / 2, v, rd)]
+        c.tref = t_clock
+    c.edges[p["d"]] = [(t_clock - x - rd / 2, v, rd)]
     c.what = f"setup D={v} clock {sc} D {sd} at {x:.4f}"
     return c
 
 
 def hold(cell, v: int, sc: float, sd: float, x: float) -> Copy:
+    """D, long at v, moves to !v x after the clock edge (a latch's closing gate), which must still
+    capture v: a flop's clock-to-Q within the push-out; a latch's Q never straying more than the
+    push-out (a fraction of the supply) from v after the gate closes."""
     p, rc, rd = _pins(cell), ramp(sc), ramp(sd)
     c = _base(cell, v)
     if p["latch"]:
         c.edges[p["ck"]] = [(S["t_init"], 1, ramp(S["init_slew"])), (S["t_edge"], 0, rc)]
-        c.mode = "hold"
+        c.mode = "glitch"
     else:
         c.edges[p["ck"]].append((S["t_edge"], 1, rc))
     c.tref = S["t_edge"] + rc / 2
@@ -219,8 +246,6 @@ def pulse_width(cell, high: bool, sc: float, x: float) -> Copy:
     if high:
         c.pulses[p["ck"]] = (S["t_edge"], x, rc, 1)
         c.tref = S["t_edge"] + rc / 2
-        if p["latch"]:
-            c.mode = "final"
     else:   # clock high from t_init until the low pulse; D moves while the master holds
         c.edges[p["ck"]] = [(S["t_init"], 1, ramp(S["init_slew"]))]
         c.pulses[p["ck"]] = (S["t_edge"] - x, x, rc, 0)
@@ -303,13 +328,25 @@ def charge(cell, pin: str) -> Copy:
 
 # ------------------------------------------------------------------------------------ driver
 
+def mpw_bottom(slew: float) -> float:
+    """The bottom of a minimum-pulse-width search at a clock slew: a pulse of -ramp is no pulse."""
+    return -ramp(slew)
+
+
+def bracket(kind: str, slew: float) -> tuple[float, float]:
+    """The (bottom, top) of a constraint's bisection (characterize.toml [sequential])."""
+    return (mpw_bottom(slew), S["mpw_max"]) if kind == "mpw" else tuple(S["bracket"])
+
+
 @dataclass
 class Search:
     key: tuple                  # (kind, pin, edge, i, j)
     build: object               # x -> Copy
     lo: float
     hi: float
-    ref: tuple | None           # key of the reference delay (v, i) or None
+    # the reference delay of the push-out: the clock-to-Q (v, i) at the constraint load, a latch's
+    # D-to-Q ("dq", v), or None (a search not judged on a delay)
+    ref: tuple | None
 
 
 def searches(cell) -> list[Search]:
@@ -318,14 +355,23 @@ def searches(cell) -> list[Search]:
     lo, hi = S["bracket"]
     out = []
     rng = [(i, a, 0, S["constrained_slew"]) for i, a in enumerate(sl)]
-    for v, edge in ((1, "rise"), (0, "fall")):
+    # The edge of a constraint is the constrained pin's own move (Liberty's rise_constraint is D
+    # rising). Setup: D moves to `new` before the clock edge, which must capture it. Hold: D moves
+    # to `new` after the clock edge, which must still capture the value D left (1 - new).
+    for edge, new in (("rise", 1), ("fall", 0)):
         for i, a, j, b in rng:
-            out.append(Search(("setup", p["d"], edge, i, j), lambda x, v=v, a=a, b=b: setup(cell, v, a, b, x), lo, hi, (v, i)))
-            out.append(Search(("hold", p["d"], edge, i, j), lambda x, v=v, a=a, b=b: hold(cell, v, a, b, x), lo, hi, (v, i)))
+            out.append(Search(("setup", p["d"], edge, i, j), lambda x, v=new, a=a, b=b: setup(cell, v, a, b, x),
+                              lo, hi, ("dq", new) if p["latch"] else (new, i)))
+            out.append(Search(("hold", p["d"], edge, i, j), lambda x, v=1 - new, a=a, b=b: hold(cell, v, a, b, x),
+                              lo, hi, None if p["latch"] else (1 - new, i)))
     for i, a in enumerate(sl):
-        out.append(Search(("mpw", p["ck"], "high", i, 0), lambda x, a=a: pulse_width(cell, True, a, x), 0.0, S["mpw_max"], (1, i)))
+        # widths between 50 % points; below zero the pulse is a triangle that never reaches 50 %,
+        # and at -ramp no pulse at all (the bottom, which never captures): a slow clock's narrowest
+        # working pulse can lie below zero, and a bracket starting at 0 clamped it there
+        w0 = mpw_bottom(a)
+        out.append(Search(("mpw", p["ck"], "high", i, 0), lambda x, a=a: pulse_width(cell, True, a, x), w0, S["mpw_max"], (1, i)))
         if not p["latch"]:
-            out.append(Search(("mpw", p["ck"], "low", i, 0), lambda x, a=a: pulse_width(cell, False, a, x), 0.0, S["mpw_max"], (1, i)))
+            out.append(Search(("mpw", p["ck"], "low", i, 0), lambda x, a=a: pulse_width(cell, False, a, x), w0, S["mpw_max"], (1, i)))
     if p["rb"]:
         for i, a, j, b in rng:
             out.append(Search(("recovery", p["rb"], "rise", i, j), lambda x, a=a, b=b: recovery(cell, a, b, x), lo, hi, (1, i)))
@@ -337,38 +383,31 @@ def searches(cell) -> list[Search]:
     return out
 
 
-def _refs(bench: Bench, vals: dict, fixed: dict) -> dict:
-    """Clock-to-Q at the constraint load per (v, clock slew index): the push-out references."""
-    j = S["loads"].index(S["constraint_load"])
+def references(bench: Bench, keys: set) -> dict:
+    """The push-out references the searches name: clock-to-Q (v, i) at the constraint load, a
+    latch's D-to-Q ("dq", v). Each copy runs alone, so these are the same figures as the clock-to-Q
+    table's own at that point."""
+    copies = {k: d_to_q(bench.cell, k[1]) if k[0] == "dq" else clk_q(bench.cell, k[0], S["slews"][k[1]], S["constraint_load"])
+              for k in sorted(keys, key=str)}
+    vals = bench.run(list(copies.values()))
     out = {}
-    for (v, i, jj), c in fixed.items():
-        if jj == j:
-            d = bench.delay(vals, c)
-            if d is None:
-                raise ToolError(f"{bench.cell.name} {bench.corner}: Q does not switch in {c.what}")
-            out[(v, i)] = d
+    for k, c in copies.items():
+        d = bench.delay(vals, c)
+        if d is None:
+            raise ToolError(f"{bench.cell.name} {bench.corner}: Q does not switch in {c.what}")
+        out[k] = d
     return out
 
 
-def bisect(bench: Bench, todo: list[Search], refs: dict | None = None, log=print) -> tuple[dict, dict]:
-    """Run the bisections (with the fixed copies in the first run when refs is None)."""
-    sl, loads = S["slews"], S["loads"]
-    fixed = {}
-    if refs is None:
-        fixed = {(v, i, j): clk_q(bench.cell, v, a, b) for v in (1, 0) for i, a in enumerate(sl) for j, b in enumerate(loads)}
-        for v in (1, 0):
-            fixed[(v, 0, 0)].leak = True        # at rest at the end of the run, holding 1 and 0
-    extra = []
-    if refs is None:
-        p = _pins(bench.cell)
-        if p["rb"]:
-            extra += [("clear", i, j, clear(bench.cell, a, b)) for i, a in enumerate(sl) for j, b in enumerate(loads)]
-        extra += [("charge", pin, 0, charge(bench.cell, pin)) for pin in bench.ins]
-    # first run: every search at the top of its bracket, which must pass
+def bisect(bench: Bench, todo: list[Search], log=print) -> dict:
+    """Each search's smallest passing time: its top must pass, then `steps` halvings."""
+    refs = references(bench, {s.ref for s in todo if s.ref})
+
+    def ref(s: Search) -> float | None:
+        return refs[s.ref] if s.ref else None
     first = [s.build(s.hi) for s in todo]
-    vals = bench.run(list(fixed.values()) + [e[3] for e in extra] + first)
-    refs = refs if refs is not None else _refs(bench, vals, fixed)
-    bad = [c.what for s, c in zip(todo, first) if not bench.passes(vals, c, refs.get(s.ref) if s.ref else None)]
+    vals = bench.run(first)
+    bad = [c.what for s, c in zip(todo, first) if not bench.passes(vals, c, ref(s))]
     if bad:
         raise ToolError(f"{bench.cell.name} {bench.corner}: fails at the top of the bracket: {bad[0]}")
     lo = {s.key: s.lo for s in todo}
@@ -378,21 +417,30 @@ def bisect(bench: Bench, todo: list[Search], refs: dict | None = None, log=print
         got = bench.run(copies)
         for s, c in zip(todo, copies):
             mid = (lo[s.key] + hi[s.key]) / 2
-            if bench.passes(got, c, refs.get(s.ref) if s.ref else None):
+            if bench.passes(got, c, ref(s)):
                 hi[s.key] = mid
             else:
                 lo[s.key] = mid
         log(f"[seqchar] {bench.cell.name} {bench.corner} halving {step + 1}/{S['steps']}")
-    return hi, dict(vals=vals, fixed=fixed, extra=extra, refs=refs)
+    return hi
 
 
 def characterize(cell, netlist: Path, subckt: str, corner: str, workdir: Path, log=print) -> Result:
     t0 = time.monotonic()
     c = CONFIG["corners"][corner]
     bench = Bench(cell, netlist, subckt, corner, Path(workdir))
-    found, first = bisect(bench, searches(cell), log=log)
-    vals, fixed, extra = first["vals"], first["fixed"], first["extra"]
     sl, loads, n = S["slews"], S["loads"], len(S["slews"])
+    # the fixed copies: clock-to-Q tables (two at rest at the end give the leakage, holding 1 and
+    # 0), the clear arc, each input's charge
+    fixed = {(v, i, j): clk_q(cell, v, a, b) for v in (1, 0) for i, a in enumerate(sl) for j, b in enumerate(loads)}
+    for v in (1, 0):
+        fixed[(v, 0, 0)].leak = True
+    extra = []
+    if cell.sequential.get("reset_b"):
+        extra += [("clear", i, j, clear(cell, a, b)) for i, a in enumerate(sl) for j, b in enumerate(loads)]
+    extra += [("charge", pin, 0, charge(cell, pin)) for pin in bench.ins]
+    vals = bench.run(list(fixed.values()) + [e[3] for e in extra])
+    found = bisect(bench, searches(cell), log=log)
     res = Result(cell.name, corner, c["voltage"], c["temperature"], list(sl), list(loads))
 
     def table(get) -> list[list[float]]:
@@ -409,21 +457,25 @@ def characterize(cell, netlist: Path, subckt: str, corner: str, workdir: Path, l
             "cell_fall": table(lambda i, j: need(bench.delay(vals, fixed[(0, i, j)]), fixed[(0, i, j)].what)),
             "rise_transition": table(lambda i, j: need(vals.get(f"c{fixed[(1, i, j)].id}_t"), "transition") * 1e9),
             "fall_transition": table(lambda i, j: need(vals.get(f"c{fixed[(0, i, j)].id}_t"), "transition") * 1e9)}
+    arcs = {k: monotone_in_load(v) for k, v in arcs.items()}
     res.arcs.append(dict(pin=ck, out=out, sense="non_unate", side={}, timing_type="rising_edge", **arcs))
     clears = {(i, j): cp for kind, i, j, cp in extra if kind == "clear"}
     if clears:
         rb = cell.sequential["reset_b"]
         res.arcs.append(dict(pin=rb, out=out, sense="positive_unate", side={}, timing_type="clear",
-                             cell_fall=table(lambda i, j: need(bench.delay(vals, clears[(i, j)]), "clear")),
-                             fall_transition=table(lambda i, j: need(vals.get(f"c{clears[(i, j)].id}_t"), "clear") * 1e9)))
+                             cell_fall=monotone_in_load(table(lambda i, j: need(bench.delay(vals, clears[(i, j)]), "clear"))),
+                             fall_transition=monotone_in_load(
+                                 table(lambda i, j: need(vals.get(f"c{clears[(i, j)].id}_t"), "clear") * 1e9))))
     for kind, pin, _, cp in extra:
         if kind == "charge":
             qr, qf = vals.get(f"c{cp.id}_qr"), vals.get(f"c{cp.id}_qf")
             if qr is None or qf is None:
                 raise ToolError(f"{cell.name} {corner}: no input charge for {pin}")
-            # a pin that idles high (reset, enable) falls first: its source's first window is the fall
-            a, b = (-qr, qf) if cp.start[pin] == 0 else (qf, -qr)
-            res.input_cap[pin] = {"rise": a / c["voltage"] * 1e12, "fall": b / c["voltage"] * 1e12}
+            # ngspice's i(v) is the current into the source's + terminal: negative while the source
+            # charges the pin (its rise), positive while the pin discharges into it (its fall). A
+            # pin idling low rises in the first window; one idling high (reset, enable) falls in it.
+            rise, fall = (-qr, qf) if cp.start[pin] == 0 else (-qf, qr)
+            res.input_cap[pin] = {"rise": rise / c["voltage"] * 1e12, "fall": fall / c["voltage"] * 1e12}
     leak = [-vals.get(f"c{cp.id}_i", 0.0) for cp in fixed.values() if cp.leak]
     constraints: dict = {}
     for (kind, pin, edge, i, j), x in found.items():

@@ -21,7 +21,7 @@ from pathlib import Path
 
 from ..cells.library import all_cells, load
 from ..errors import InputError
-from . import compare, engine, geometry, lef, liberty, seqchar, verilog
+from . import compare, engine, geometry, invariants, lef, liberty, seqchar, verilog
 
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build"
@@ -66,7 +66,8 @@ def built_cells(manifest: Path, names: list[str] | None = None, path: str = "gds
 
 
 def has_devices(netlist: Path) -> bool:
-    return any(l[:1].upper() in "XM" and "fet" in l for l in netlist.read_text().splitlines())
+    """A transistor or a diode: something to simulate (a tap or a fill has neither)."""
+    return any(l[:1].upper() in "XMD" and ("fet" in l or "diode" in l) for l in netlist.read_text().splitlines())
 
 
 def canonical(netlist: Path) -> Path:
@@ -94,7 +95,7 @@ def canonical(netlist: Path) -> Path:
 
 
 def netlist_for(b: Built, workdir: Path) -> Path | None:
-    """R+C extracted netlist of a cell, or None when it has no transistor (tap, fill)."""
+    """R+C extracted netlist of a cell, or None when it has no device (tap, fill)."""
     from ..verify.extract import extract
     net = extract(b.gds, b.top, b.cell.cdl, workdir, rc=True)
     return canonical(net) if has_devices(net) else None
@@ -108,33 +109,51 @@ def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, ch
     return engine.characterize(b.cell, netlist, b.top, corner, workdir, chunk=chunk)
 
 
-def gds_stamp(char_dir: Path, corner: str, b: Built) -> Path:
-    """The sha256 of the GDS a saved result was made from, beside it: a rebuild that writes the same
-    bytes leaves the result fresh (an mtime would not)."""
-    return char_dir / corner / f"{b.cell.name}.gds.sha256"
+def code_key(sequential: bool) -> str:
+    """What a saved characterization depends on besides its GDS: characterize.toml, the engine and
+    the bench templates of its kind (a flop's: seqchar), the extraction script and the model
+    trimming. A result made by other code is stale: reusing one made before a change of the
+    benches is how a Liberty came to differ from a fresh run of the same cells."""
+    here = Path(__file__).parent
+    own = ([here / "seqchar.py", here / "templates" / "seqchar.sp.j2"] if sequential else
+           [here / "templates" / "char.sp.j2", here / "templates" / "pincharge.sp.j2"])
+    h = hashlib.sha256()
+    for p in sorted([here / "characterize.toml", here / "engine.py", *own, here.parent / "verify" / "models.py",
+                     *(here.parent / "verify" / "templates").glob("magic_extract*")]):
+        h.update(p.read_bytes())
+    return h.hexdigest()
 
 
-def gds_hash(b: Built) -> str:
-    return hashlib.sha256(b.gds.read_bytes()).hexdigest()
+def stamp_path(char_dir: Path, corner: str, b: Built) -> Path:
+    return char_dir / corner / f"{b.cell.name}.stamp"
+
+
+def stamp(b: Built) -> str:
+    """The sha256 of the GDS a result was made from and of the code that made it: a rebuild that
+    writes the same bytes leaves a result fresh (an mtime would not), a change of the benches does not."""
+    return hashlib.sha256(b.gds.read_bytes()).hexdigest() + " " + code_key(bool(b.cell.sequential))
+
+
+def fresh_result(char_dir: Path, corner: str, b: Built) -> engine.Result | None:
+    """The saved result of a cell at a corner when it was made from this GDS by this code."""
+    p, st = char_dir / corner / f"{b.cell.name}.json", stamp_path(char_dir, corner, b)
+    if p.is_file() and st.is_file() and st.read_text() == stamp(b):
+        return engine.Result.load(p)
+    return None
 
 
 def characterize_all(cells: list[Built], corners: list[str], jobs: int,
-                     char_dir: Path = CHAR_DIR, reuse: tuple[str, ...] = ()) -> dict[tuple[str, str], engine.Result]:
-    """Extract every cell, then run (cell, corner) benches in parallel; longest cells first.
-    Cells named in reuse take their saved results (char_dir/<corner>/<cell>.json) instead, at each
-    corner that has one (a corner added later is simulated alone): a flop's
-    bisections take tens of CPU-minutes, and regenerating the library around an unchanged flop
-    should not redo them (the views tests re-simulate its points all the same)."""
+                     char_dir: Path = CHAR_DIR) -> dict[tuple[str, str], engine.Result]:
+    """Extract every cell, then run (cell, corner) benches in parallel; longest cells first. A
+    saved result still fresh (fresh_result) is taken as it is: the same GDS through the same
+    code gives the same figures, one copy an ngspice run (seqchar.Bench.run)."""
     results: dict[tuple[str, str], engine.Result] = {}
-    for b in [b for b in cells if b.cell.name in reuse]:
+    for b in cells:
         for c in corners:
-            saved = char_dir / c / f"{b.cell.name}.json"
-            if saved.is_file():
-                results[(b.cell.name, c)] = engine.Result.load(saved)
-                gds_stamp(char_dir, c, b).write_text(gds_hash(b))     # reused: taken as made from this GDS
-                print(f"[views] {b.cell.name:22} {c}  saved result reused", flush=True)
-            else:       # a corner added since (ff): simulated, the other corners still reused
-                print(f"[views] {b.cell.name:22} {c}  no saved result: simulated", flush=True)
+            saved = fresh_result(char_dir, c, b)
+            if saved is not None:
+                results[(b.cell.name, c)] = saved
+                print(f"[views] {b.cell.name:22} {c}  fresh saved result", flush=True)
     todo_pairs = [(b, c) for c in corners for b in cells if (b.cell.name, c) not in results]
     cells = [b for b in cells if any(bb is b for bb, _ in todo_pairs)]
     nets: dict[str, Path | None] = {}
@@ -161,24 +180,30 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
             if len(got) == n:
                 res = engine.merge([got[i] for i in range(n)])
                 res.save(char_dir / c / f"{b.cell.name}.json")
-                gds_stamp(char_dir, c, b).write_text(gds_hash(b))
+                stamp_path(char_dir, c, b).write_text(stamp(b))
                 results[(b.cell.name, c)] = res
     return results
 
 
 def write_views(cells: list[Built], results: dict, corners: list[str], out: Path) -> list[Path]:
+    """LEF, a Liberty per corner and Verilog. A Liberty that breaks an invariant
+    (characterize/invariants.py) is refused before anything is written: one line a problem."""
+    geoms = {b.cell.name: geometry.read(b.gds, b.top) for b in cells}
+    areas = {n: round(g.width_um * g.height_um, 6) for n, g in geoms.items()}
+    libs = {c: liberty.library(c, [(b.cell, results[(b.cell.name, c)], areas[b.cell.name]) for b in cells])
+            for c in corners}
+    problems = [m for c, text in libs.items() for m in invariants.check_text(text, c)]
+    if problems:
+        raise InputError(f"a Liberty breaks {len(problems)} invariant(s); nothing written:\n  " + "\n  ".join(problems))
     written = []
     (out / "lef").mkdir(parents=True, exist_ok=True)
     p = out / "lef" / "splab130.lef"
     p.write_text(lef.library([(b.cell, b.gds, b.top) for b in cells]))
     written.append(p)
-    geoms = {b.cell.name: geometry.read(b.gds, b.top) for b in cells}
-    areas = {n: round(g.width_um * g.height_um, 6) for n, g in geoms.items()}
     (out / "lib").mkdir(parents=True, exist_ok=True)
-    for c in corners:
+    for c, text in libs.items():
         p = out / "lib" / f"{engine.CONFIG['corners'][c]['lib_name']}.lib"
-        p.write_text(liberty.library(c, [(b.cell, results[(b.cell.name, c)], areas[b.cell.name])
-                                         for b in cells]))
+        p.write_text(text)
         written.append(p)
     written += verilog.write([b.cell for b in cells], out / "verilog")
     return written
@@ -192,14 +217,11 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--path", default="gdstk", help="generator path of the manifest to use")
     ap.add_argument("--out", type=Path, default=ROOT / "views")
     ap.add_argument("--check", action="store_true", help="regenerate into build/views and compare")
-    ap.add_argument("--reuse", default="", help="comma-separated short names whose saved results in "
-                    "build/characterize/ are used as they are (not re-simulated)")
     a = ap.parse_args(argv)
     cells = built_cells(a.manifest, a.cells.split(",") if a.cells else None, a.path)
     corners = list(engine.CONFIG["corners"])
     t0 = time.monotonic()
-    reuse = tuple(load(n).name for n in a.reuse.split(",") if n)
-    results = characterize_all(cells, corners, max(1, a.jobs), reuse=reuse)
+    results = characterize_all(cells, corners, max(1, a.jobs))
     out = BUILD / "views" if a.check else a.out
     written = write_views(cells, results, corners, out)
     print(f"[views] {len(cells)} cells, {len(corners)} corners in {time.monotonic() - t0:.0f} s: "

@@ -7,6 +7,7 @@ tech file through splab130.rules.
 """
 from __future__ import annotations
 
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -62,10 +63,15 @@ def build_cell(plan: CellPlan) -> gdstk.Cell:
     return cell
 
 
+GDS_TIMESTAMP = datetime.datetime(2000, 1, 1)
+
+
 def render(plan: CellPlan, gds_path: Path) -> None:
     """Draw the plan and write it to gds_path (one top cell named plan.name)."""
     lib = gdstk.Library("splab130", unit=UNIT, precision=GRID * UNIT / 5)
     lib.add(build_cell(plan))
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(gds_path))
+    # a fixed timestamp: the same plan writes the same bytes, so a saved characterization stays
+    # fresh across rebuilds (characterize/views.py stamps results with the GDS's sha256)
+    lib.write_gds(str(gds_path), timestamp=GDS_TIMESTAMP)
