@@ -86,3 +86,21 @@ def move_input_pins(lef_text: str, cells: set[str], dx: float) -> tuple[str, int
         last = m.end()
     out.append(lef_text[last:])
     return "".join(out), n
+
+
+# What a flow log must not hold since timing-driven placement and buffering repair_timing are back
+# (issue 22): the old fallback's mark, the resizer's "cannot reproduce solution", a crash.
+LOG_FAULTS = ("REPAIR_TIMING_FALLBACK", "RSZ-0501", "Segmentation fault", "SIGSEGV", "Signal 11",
+              "core dumped")
+
+
+def log_faults(logs) -> list[str]:
+    """Lines of a flow's logs (a folder of *.log) naming a fault of LOG_FAULTS."""
+    return [f"{p.name}: {line.strip()}" for p in sorted(logs.glob("*.log"))
+            for line in p.read_text(errors="replace").splitlines() if any(f in line for f in LOG_FAULTS)]
+
+
+def assert_timing_driven(logs) -> None:
+    """Global placement ran its timing-driven iterations (OpenROAD: "Timing-driven iteration")."""
+    text = (logs / "global_place.log").read_text(errors="replace")
+    assert "Timing-driven iteration" in text, "global placement was not timing driven"

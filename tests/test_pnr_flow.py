@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from pnr_helpers import move_input_pins, remove_routing, scale_setup
+from pnr_helpers import LOG_FAULTS, assert_timing_driven, log_faults, move_input_pins, remove_routing, scale_setup
 from splab130.cells.build import ensure_built
 from splab130.cli import main as cli
 from splab130.pnr import checks, flow, library, merge, netlist
@@ -152,3 +152,20 @@ def test_bad_input_is_one_line(tmp_path, capsys, args, says):
     rc = cli(["flow", "--libs", LIB, "--work", str(tmp_path), *args])
     err = capsys.readouterr().err
     assert rc == 2 and err.count("\n") == 1 and says in err and "Traceback" not in err, err
+
+
+def test_gcd_logs_hold_no_resizer_fallback_or_crash(gcd):
+    """Global placement timing driven and repair_timing with buffering, as ORFS runs them: the
+    logs hold no fallback, no RSZ-0501 and no crash (test_pnr_flow_kit.py: the same on the kit)."""
+    work, _, _ = gcd
+    assert log_faults(work / "logs") == []
+    assert_timing_driven(work / "logs")
+
+
+@pytest.mark.parametrize("fault", LOG_FAULTS)
+def test_log_faults_are_found(tmp_path, fault):
+    """Twin: each fault's line in a log is named; a clean log names none."""
+    (tmp_path / "cts.log").write_text("[INFO RSZ-0033] repair_timing\n")
+    assert log_faults(tmp_path) == []
+    (tmp_path / "cts.log").write_text(f"[INFO RSZ-0033] repair_timing\n{fault} somewhere\n")
+    assert log_faults(tmp_path) == [f"cts.log: {fault} somewhere"]

@@ -43,13 +43,7 @@ proc report_area_line {} {
 # small design under load: global placement 47 s, clock tree 56 s with threads).
 set_thread_count 1
 
-# repair_timing as ORFS runs it; if the resizer's rebuffering stops on RSZ-0501 ("area recovery
-# cannot reproduce solution", an OpenROAD failure met on our library), the pass is run again
-# without buffer insertion (sizing, pin swaps, cloning) and the fallback is said in the log.
+# repair_timing as ORFS runs it: sizing, buffering, pin swaps, cloning, on every violating endpoint.
 proc repair_timing_helper {} {
-  if {[catch {timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)} err]} {
-    if {![string match "*RSZ-0501*" $err]} { error $err }
-    puts "REPAIR_TIMING_FALLBACK without buffering after: $err"
-    timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT) -skip_buffering
-  }
+  timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
 }
