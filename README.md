@@ -49,6 +49,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | `make starter LAB=n` | the empty frames of a lab's cells, as GDS and Magic .mag, into `build/starter/` |
 | `make cells` | every cell by both generator paths into `build/`, and `build/manifest.json` |
 | `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules; `reports/antenna_rules.md`: the antenna rules (tech file) beside the document's thicknesses, and the one used |
+| `make views` | `views/`: LEF, Liberty (tt, ss, ff) and Verilog of every library cell, re-simulating only what is not fresh in `build/characterize/` (a result is fresh when made from the same GDS by the same benches); a Liberty that breaks an invariant (`characterize/invariants.py`) is refused, one line a problem |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour, both as the kit's Liberty states it and as the kit cell comes out of our own extraction and engine (the ratio the unmet list holds) |
 | `make block [DESIGN=gcd]` | a design (default the gcd of OpenROAD-flow-scripts) synthesized, placed, routed and signed off on our cells and, through the same scripts, on sky130_fd_sc_hd: `reports/block.md` and a PNG |
 | `make bench` | how long each step takes, and the CPU time per cell of a class of 30 folders of lab 2 beside one grade |
@@ -67,9 +68,9 @@ machine's kind (942 tests): 27 min 40 s on 2 cores (`make ci-time`: `.ci/measure
 | check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit; a flop whose master clock comes through a resistive line passes tt and fails the sequence check at ff (a hold race); a corner naming a model section the kit lacks stops in one line |
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), alone (only the tap rules LU.2, LU.3, nwell.4 allowed), between the kit's tapvpwrvgnd_1 cells and beside the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row (double height: a different kit cell in each row); its side edges are the kit's row conventions measured from the kit GDS (`cells/kit_rows.toml`, re-measured by `test_cells_edges.py`), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt, ss and ff (every corner of `verify/corners.toml`), yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks, each seed mutant loses exactly its marked criteria, the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student |
-| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); one arc per cell re-simulates within 10 % at tt and ff; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
+| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); one arc per cell re-simulates within 10 % at tt and ff; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); each sequential cell's hold, for D rising and falling, re-simulates at tt and ss on an independent bench (`tests/seq_bench.py`) within 10 % (10 ps at least) of its own edge's table and not of the other's (exchanged edges are caught); a flop's clock-to-Q bench gives the same figures alone and in a batch, and the committed Liberty's to the printed digit; every committed Liberty holds the invariants (`test_views_invariants.py`: pin capacitance > 0, tables non-decreasing in load, timing_sense derived from the function, setup + hold > 0 per edge, no constraint at its bracket's end, leakage >= 0, every `when` a state of the cell), each with its twin one step past its limit and one inside, and `views` refuses a Liberty that breaks one; Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | kit through our flow (`test_datasheet_kitflow.py`) | the datasheet's kit inv_1 tt delay through our flow is within 5 % of a fresh extraction and characterization in a tmp dir, and the kit cell extracted without parasitics is not; kit truth tables read from the kit Liberty's functions equal our hand-written ones; every flow ratio is its printed figures' quotient (an edited ratio is caught) |
-| synthesized block (`test_pnr_flow.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff (hold judged at ff); a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
+| synthesized block (`test_pnr_flow.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff (hold judged at ff); a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
 
@@ -83,12 +84,17 @@ machine's kind (942 tests): 27 min 40 s on 2 cores (`make ci-time`: `.ci/measure
   and reset release and compared with the cell's own Verilog model run by iverilog on the same
   stimulus (corners.toml `[seq]`).
 - Characterization (`characterize/seqchar.py`, characterize.toml `[sequential]`): setup, hold and
-  recovery are the smallest times, by bisection (7 halvings of a 1.5 ns bracket, 12 ps), for which
+  recovery are the smallest times, by bisection (10 halvings of a 2.4 ns bracket, 2.3 ps), for which
   the clock-to-Q delay grows by at most 10 % over its value with the input settled long before
   (the **10 % push-out criterion**, also stated in the Liberty's header); removal the smallest for
   which the edge captures nothing; min_pulse_width the narrowest clock pulse within the same
-  push-out; a latch's setup is the latest D change still held after the gate closes and its hold
-  the earliest change Q does not follow past 50 %. To keep the simulation time modest the
+  push-out (between 50 % points: below zero, a pulse that never reaches 50 %); a latch's setup the
+  smallest time before the gate closes for which D reaches Q within the push-out of its D-to-Q
+  delay, its hold the smallest time after closing for which Q strays at most 10 % of the supply.
+  A constraint's edge is the constrained pin's own (`rise_constraint`: D rises). Each bench copy
+  is an ngspice run of its own, so a figure does not depend on what else is simulated (a shared
+  transient moved clock-to-Q by 0.1-0.3 % with the batch), and `make datasheet` on a fresh clone
+  gives the committed Liberty's numbers. To keep the simulation time modest the
   clock-to-Q tables are 3 x 3 (clock slew x load) and the constraint tables have 3 points over
   the clock's transition only (the constrained pin at 0.1 ns), not the kit's 7 x 7 and 3 x 3.
 - Liberty attributes a flow reads (characterize.toml `[attributes]`): `cell_footprint` as the kit
@@ -132,14 +138,16 @@ clock-gate files, which name kit cells; and a library enters ORFS only as a plat
 ADDITIONAL_* variables, with the kit's cells still loaded. The same Tcl runs for both libraries:
 only the environment (LEF, Liberty, tap, fill, tie, diode, clock buffers: `pnr/flow.toml`) differs.
 `--from STEP` resumes a run at a step; `--rtl/--top/--clock/--period` override the design's TOML.
-Where the scripts part from ORFS's, both libraries take the same path: global placement is not
-timing driven (its rebuffering crashed OpenROAD 26Q2 on our library), repair_timing falls back to
-a pass without buffer insertion when the resizer stops on RSZ-0501 (the log says
-`REPAIR_TIMING_FALLBACK`), a tap closes each row end, the clock tree is of one clkbuf_4, and every
-step but detailed routing runs on one thread (on a busy machine threads mostly wait on each other).
+Global placement is timing driven and repair_timing buffers, sizes, swaps pins and clones, as
+ORFS runs them (a negative input capacitance in our Liberty once crashed the resizer; the Liberty
+invariants now refuse one, and the tests read every gcd log of both libraries for a crash or
+RSZ-0501). Where the scripts part from ORFS's, both libraries take the same path: a tap closes
+each row end, the clock tree is of one clkbuf_4, and every step but detailed routing runs on one
+thread (on a busy machine threads mostly wait on each other).
 
 ## Packages
 
 All named packages are served and pinned in `pyproject.toml`: pdkmaster, c4m-flexcell,
 c4m-pdk-sky130, pdkmaster-io-klayout (0.1.8: 0.1.7 does not work with KLayout 0.30), gdstk, klayout,
-numpy, jinja2, matplotlib (datasheet plots), pytest, pytest-xdist.
+numpy, jinja2, matplotlib (datasheet plots), pytest, pytest-xdist; liberty-parser (with lark and
+sympy) reads every Liberty the invariants check, a field parser beside the project's own reader.
