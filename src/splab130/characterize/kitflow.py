@@ -134,8 +134,7 @@ def settings_key(name: str, corner: str, rc: bool = True) -> str:
     h.update(json.dumps([rc, bracket(name, corner), cfg["corners"][corner]]
                         + [cfg[k] for k in ("library", "sim", "datasheet", "sequential")], sort_keys=True).encode())
     here = Path(__file__).parent
-    for p in sorted([here / "engine.py", here / "seqchar.py", here / "templates" / "char.sp.j2",
-                     here / "templates" / "seqchar.sp.j2",
+    for p in sorted([here / "engine.py", here / "seqchar.py", *(here / "templates").glob("*.sp.j2"),
                      *(here.parent / "verify" / "templates").glob("magic_extract*")]):
         h.update(p.read_bytes())
     h.update(str(kit.sc_hd("gds", "gds").stat().st_mtime_ns).encode())
