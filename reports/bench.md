@@ -1,63 +1,95 @@
 # Benchmark
 
-Measured with 3 jobs on 8 cores (load average 10.7 at the start).
+Measured with 8 jobs on 8 cores (load average 0.0 at the start).
 
-Library build (both generator paths): 20.4 s
+Library build (both generator paths): 3.1 s
 
 ## Checks on splab130__mux2_1
 
 | check | alone (s) | result |
 |---|---:|---|
-| magic_drc | 3.87 | pass |
-| klayout_drc | 15.02 | pass |
-| lvs | 0.96 | pass |
-| sim_tt | 3.23 | pass |
-| sim_ss | 4.41 | pass |
-| yield | 0.18 | pass |
-| template | 0.77 | pass |
-| kit_xor | 0.48 | pass |
-| **all, serial** | 28.91 | |
-| **all, parallel (3 jobs)** | 10.48 | |
+| magic_drc | 0.98 | pass |
+| klayout_drc | 2.78 | pass |
+| lvs | 0.33 | pass |
+| sim_tt | 1.40 | pass |
+| sim_ss | 1.41 | pass |
+| sim_ff | 1.36 | pass |
+| yield | 0.12 | pass |
+| template | 0.31 | pass |
+| kit_xor | 0.26 | pass |
+| **all, serial** | 8.95 | |
+| **all, parallel (8 jobs)** | 2.45 | |
 
 ## Grading the references
 
 | lab | cells | seconds | s/cell | score |
 |---|---:|---:|---:|---|
-| lab 1 | 7 | 39.9 | 5.7 | 57/57 |
-| lab 2 | 2 | 19.6 | 9.8 | 24/24 |
-| lab 3 | 2 | 14.3 | 7.1 | 24/24 |
-| lab 4 | 2 | 15.1 | 7.5 | 24/24 |
-| lab 6 | 2 | 17.6 | 8.8 | 24/24 |
-| lab 7 | 1 | 18.4 | 18.4 | 12/12 |
-| lab 8 | 1 | 18.7 | 18.7 | 12/12 |
-| lab 9 | 1 | 14.7 | 14.7 | 12/12 |
-| lab 10 | 1 | 13.8 | 13.8 | 11/11 |
-| lab 11 | 2 | 12.4 | 6.2 | 21/21 |
-
-Labs 5, 12 and 13 joined after this table was measured: single grades of their references took 8-80 s on the loaded machine (lab 12 80.5 s, its flops' sequence benches on 8 jobs; lab 13 32 s on 3 jobs; lab 10 23 s). The block flow's step times are in `reports/block.md`.
+| lab 1 | 7 | 4.8 | 0.7 | 57/57 |
+| lab 2 | 2 | 2.9 | 1.5 | 24/24 |
+| lab 3 | 2 | 3.0 | 1.5 | 24/24 |
+| lab 4 | 2 | 3.0 | 1.5 | 24/24 |
+| lab 5 | 1 | 2.9 | 2.9 | 12/12 |
+| lab 6 | 2 | 3.0 | 1.5 | 24/24 |
+| lab 7 | 1 | 4.9 | 4.9 | 12/12 |
+| lab 8 | 1 | 3.2 | 3.2 | 12/12 |
+| lab 9 | 1 | 5.0 | 5.0 | 12/12 |
+| lab 10 | 2 | 3.1 | 1.6 | 25/25 |
+| lab 11 | 2 | 2.9 | 1.4 | 21/21 |
+| lab 12 | 4 | 15.1 | 3.8 | 48/48 |
+| lab 13 | 11 | 9.9 | 0.9 | 105/105 |
 
 ## Grading a class (lab 2, 30 folders of the reference)
 
 | run | cells | seconds | CPU s per cell, grading | CPU s per cell, pictures |
 |---|---:|---:|---:|---:|
-| one grade (mean of 3) | 2 | 29.7 | 20.1 | - |
-| class of 30 | 60 | 438.6 | 17.8 | 0.20 |
+| one grade (mean of 3) | 2 | 3.1 | 7.8 | - |
+| class of 30 | 60 | 64.4 | 7.7 | 0.09 |
 
 30/30 folders at full marks.
 
-## CI stages (a fresh clone on 2 cores, `make ci-time` (`.ci/measure`): 27 min 40 s in all, commit 5fb4c4f)
+## Block flow (gcd, 8 jobs)
 
-Wall time 1629 s of pytest on 2 workers; seconds below are summed over workers.
+| step | splab130 | sky130_fd_sc_hd |
+|---|---:|---:|
+| synth | 0.4 | 1.1 |
+| floorplan | 0.3 | 0.7 |
+| tapcell | 0.1 | 0.9 |
+| pdn | 0.2 | 0.8 |
+| global_place | 0.5 | 1.2 |
+| resize | 0.2 | 0.9 |
+| detail_place | 0.1 | 0.8 |
+| cts | 2.3 | 4.5 |
+| global_route | 1.4 | 3.0 |
+| detail_route | 142.4 | 43.0 |
+| fillcell | 0.2 | 0.8 |
+| final_report | 0.3 | 0.9 |
+| merge | 0.1 | 0.1 |
+| signoff | 6.6 | 6.4 |
+| magic_drc | 4.8 | 5.0 |
+| klayout_drc | 6.6 | 6.4 |
+| lvs | 2.6 | 3.0 |
+| antenna | 0.0 | 0.0 |
+| sta_tt | 0.1 | 0.7 |
+| sta_ss | 0.1 | 0.8 |
+| sta_ff | 0.1 | 0.6 |
+| **total** | 155.6 | 67.1 |
+
+Sign-off passed (the checks run side by side: their times overlap).
+
+## CI stages (last `make test`)
+
+Wall time 1456 s on 2 workers; seconds below are summed over workers.
 
 | stage | tests | failed | seconds |
 |---|---:|---:|---:|
-| CI damage suite | 4 | 0 | 25.0 |
-| OpenROAD block | 25 | 0 | 190.1 |
-| cells (both paths) | 485 | 0 | 1433.8 |
-| check engine | 60 | 0 | 141.9 |
-| datasheet | 22 | 0 | 37.1 |
-| grader | 124 | 0 | 1134.7 |
-| rules and yield table | 28 | 0 | 0.8 |
-| synthesized block (gcd) | 9 | 0 | 187.3 |
+| cells (both paths) | 485 | 0 | 861.4 |
+| synthesized block (gcd) | 17 | 0 | 626.3 |
+| CI damage suite | 4 | 0 | 16.5 |
+| datasheet | 22 | 0 | 24.7 |
+| grader | 124 | 0 | 814.3 |
+| OpenROAD block | 25 | 0 | 154.7 |
+| rules and yield table | 28 | 0 | 0.7 |
 | unmet list | 6 | 0 | 0.0 |
-| views (LEF, Liberty) | 179 | 0 | 82.3 |
+| check engine | 60 | 0 | 100.8 |
+| views (LEF, Liberty) | 215 | 0 | 277.2 |
+
