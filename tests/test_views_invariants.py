@@ -30,6 +30,9 @@ def one_cell(name: str) -> str:
     return head + "\n" + body.rstrip() + "\n}\n"
 
 
+FIRST_ROW = re.compile(r'values\(\s*\\?\s*"([^"]*)"')
+
+
 def block(text: str, start: str) -> tuple[int, int]:
     """The span of the group whose header line starts at the first `start`."""
     i = text.index(start)
@@ -55,15 +58,16 @@ def with_values(text: str, marker: str, key: str, values: list[float], after: st
     grp = text[i:j]
     a, b = block(grp, f"{key} (")
     tab = grp[a:b]
-    m = re.search(r'values\(\s*\\?\s*"([^"]*)"', tab)
+    m = FIRST_ROW.search(tab)
     new = tab[:m.start(1)] + ", ".join(f"{v:.7g}" for v in values) + tab[m.end(1):]
     return text[:i] + grp[:a] + new + grp[b:] + text[j:]
 
 
 def values_of(text: str, marker: str, key: str, after: str = "") -> list[float]:
+    """The `key` table of the timing group holding `marker` (a 1-D list, or the first row)."""
     i, j = timing_group(text, marker, after)
     a, b = block(text[i:j], f"{key} (")
-    return [float(v) for v in re.search(r'values\(\s*\\?\s*"([^"]*)"', text[i:j][a:b]).group(1).split(",")]
+    return [float(v) for v in FIRST_ROW.search(text[i:j][a:b]).group(1).split(",")]
 
 
 def check(text: str) -> list[str]:
@@ -91,7 +95,7 @@ def test_delay_table_must_not_fall_with_load(factor, bad):
     """A table dipping 0.1 % with load fails; a flat step passes."""
     text = one_cell("splab130__inv_1")
     start = 'timing_sense : "negative_unate"'
-    row = values_of(text, start, "cell_rise")[:7]
+    row = values_of(text, start, "cell_rise")
     row[4] = row[3] * factor
     got = check(with_values(text, start, "cell_rise", row))
     assert bool(got) == bad, got
@@ -201,11 +205,8 @@ def test_views_refuses_a_liberty_that_breaks_an_invariant(tmp_path):
     the corner, cell and pin."""
     from splab130.characterize import liberty, libparse
     cells = [b for b in built() if b.cell.short in ("inv_1", "dfrtp_1")]
-    results = {}
-    for c in ("tt",):
-        lib = libparse.read_library(LIBS[c])
-        for b in cells:
-            results[(b.cell.name, c)] = liberty.results_from(lib, b.cell, c)[0]
+    lib = libparse.read_library(LIBS["tt"])
+    results = {(b.cell.name, "tt"): liberty.results_from(lib, b.cell, "tt")[0] for b in cells}
     assert views.write_views(cells, results, ["tt"], tmp_path / "good")
     results[("splab130__dfrtp_1", "tt")].input_cap["RESET_B"]["fall"] = -0.005
     with pytest.raises(InputError) as e:

@@ -19,7 +19,8 @@ writer and reader agree on is caught too. Each problem is one line naming the co
 - no constraint at an end of the bisection's bracket (characterize.toml [sequential]): the top
   (nothing passed below it) or one step above the bottom (everything passed): a clamp, not a figure;
 - leakage (cell_leakage_power, every leakage_power value) >= 0;
-- every `when` a state of the cell's inputs: literals of input pins, each pin once.
+- every `when` a state of the cell: literals of its pins, each pin once, an output's literal the
+  value its function gives (the kit's flops name Q and Q_N) for some stored state.
 """
 from __future__ import annotations
 

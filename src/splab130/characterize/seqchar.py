@@ -352,7 +352,7 @@ class Search:
 def searches(cell) -> list[Search]:
     """Every constraint over the clock's slews, the constrained pin at constrained_slew."""
     p, sl = _pins(cell), S["slews"]
-    lo, hi = S["bracket"]
+    lo, hi = bracket("setup", 0.0)
     out = []
     rng = [(i, a, 0, S["constrained_slew"]) for i, a in enumerate(sl)]
     # The edge of a constraint is the constrained pin's own move (Liberty's rise_constraint is D
