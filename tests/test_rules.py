@@ -24,6 +24,14 @@ def test_kit_values_come_from_the_tech_file():
     for key, rule in R.values.items():
         if rule.source.startswith("cifoutput"):
             continue
+        if rule.source.startswith("exact_overlap "):
+            # an enclosure the tech file states by no surround line: the contact's residue on that
+            # plane is the cut itself, so none is asked
+            cut = rule.source.split()[1]
+            assert rule.value == 0.0, key
+            assert any(r.kind == "exact_overlap" and cut in r.layers for r in tech.drc), key
+            assert not [r for r in tech.drc if r.kind == "surround" and cut in r.layers[0].split(",")], key
+            continue
         assert any(abs(r.value_um - rule.value) < 1e-9 for r in tech.rules_named(rule.source)), key
 
 
@@ -94,6 +102,28 @@ def test_table_follows_the_tech_file(tmp_path):
     assert rules().licon_space == pytest.approx(0.17)
     doc = REPO / "tests" / "fixtures" / "rule_criteria.html"
     assert yield_table(doc, p).enforced("defc_licon") == pytest.approx(0.205)
+
+
+def test_li1_enclosure_of_mcon_follows_the_tech_file(tmp_path):
+    """li1's enclosure of mcon (the mcon hop's room on the li1) is read from the tech file: none while
+    it states none (exact_overlap mcon/li); a surround line for mcon on li gives its value, and the
+    li1 strip that held two mcons exactly no longer does."""
+    text = default_techfile().read_text()
+    assert "\n exact_overlap mcon/li\n" in text
+    p = tmp_path / "altered.tech"
+    p.write_text(text.replace("\n exact_overlap mcon/li\n", "\n exact_overlap mcon/li\n"
+                              ' surround mcon/li *li 10 absence_illegal "Li overlap of mcon < %d (ct.4)"\n'))
+    assert rules().li_over_mcon == 0.0
+    assert rules(p).li_over_mcon == pytest.approx(0.01) and rules(p).source("li_over_mcon") == "ct.4"
+    doc = REPO / "tests" / "fixtures" / "rule_criteria.html"
+    dc = next(d for d in yield_table(doc, p).double_cuts if d.id == "mcon_per_li1_met1_hop")
+    assert dc.room("li1") == pytest.approx((0.555, 0.19))
+    assert dc.room("met1") == next(d for d in yield_table().double_cuts if d.id == dc.id).room("met1")
+    # neither stated: the table refuses to guess
+    q = tmp_path / "no_mcon_li.tech"
+    q.write_text(text.replace("\n exact_overlap mcon/li\n", "\n"))
+    with pytest.raises(InputError, match="mcon/li"):
+        rules(q)
 
 
 @pytest.mark.parametrize("what", ["tech", "doc"])

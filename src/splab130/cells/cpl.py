@@ -350,9 +350,50 @@ class Builder:
             if len(xs) < 2:
                 continue
             y = choice[n]
+            cuts = sorted(xs)
             for x in xs:
+                x2 = self._second_mcon(d, x, y, cuts)
+                if x2 is not None:
+                    cuts = sorted(cuts + [x2])
+            for x in cuts:
                 d.add("mcon", x - s, y - s, x + s, y + s)
             d.add("met1", min(xs) - s - ex, y - s - ey, max(xs) + s + ex, y + s + ey)
+
+    def _second_mcon(self, d: Draw, x: float, y: float, cuts: list[float]) -> float | None:
+        """Where a terminal's li1 runs along its met1 track (a gate contact's li1 row to a column at
+        the track's height), a second mcon beside the terminal's (yield: two cuts on a hop where they
+        fit): the centre of one a cut plus the mcon space from it, toward the track's other
+        terminals, on that li1 (li1's own enclosure of mcon), inside the track's met1 and a space
+        from every other cut; None where it does not fit."""
+        R = self.R
+        s, e, sp = R.mcon_size / 2, R.li_over_mcon, self.g.mcon_space
+        pitch = snap(2 * s + sp)
+        lo, hi = min(cuts), max(cuts)          # the met1 runs past both ends: inside it a cut is enclosed
+        runs: list[list[float]] = []            # li1 along the track, merged
+        for x0, x1 in sorted((b.x0, b.x1) for b in d.plan.shapes.get("li1", [])
+                             if b.y0 <= y - s - e + 1e-6 and b.y1 >= y + s + e - 1e-6):
+            if runs and x0 <= runs[-1][1] + 1e-6:
+                runs[-1][1] = max(runs[-1][1], x1)
+            else:
+                runs.append([x0, x1])
+        run = next((r for r in runs if r[0] <= x - s - e + 1e-6 and r[1] >= x + s + e - 1e-6), None)
+        if run is None:
+            return None
+        others = list(d.plan.shapes.get("mcon", []))
+        toward = 1 if abs(x - lo) < 1e-6 else -1
+        for side in (toward, -toward):
+            x2 = snap(x + side * pitch)
+            c = Box(x2 - s, y - s, x2 + s, y + s)
+            if (run[0] + s + e - 1e-6 <= x2 <= run[1] - s - e + 1e-6 and lo - 1e-6 <= x2 <= hi + 1e-6
+                    and all(abs(x2 - o) >= pitch - 1e-6 for o in cuts if abs(o - x) > 1e-6)
+                    and all(_gap(c, o) >= sp - 1e-6 for o in others)):
+                return x2
+        return None
+
+
+def _gap(a: Box, b: Box) -> float:
+    dx, dy = max(0.0, b.x0 - a.x1, a.x0 - b.x1), max(0.0, b.y0 - a.y1, a.y0 - b.y1)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def fa_cpl_1(data) -> CellPlan:

@@ -170,7 +170,8 @@ def mux2_1(data) -> CellPlan:
     c0 = snap(core.right0 + e + m)
     # nine sites: the mb bar is minimum-width li1 (nfet_out at the band's full height leaves two
     # cuts room above li_lo), so c1's stubs may be wide at the contacted pitch; the X column ends
-    # the strip with licon_in_diff sideways (licon.5c: the rows give the larger enclosure)
+    # the strip with licon_in_diff sideways (licon.5c: the rows give the larger enclosure; on the
+    # nfet the cuts step in to take it sideways instead, below)
     gM, c1 = c0 + g.cg, c0 + 2 * g.cg
     gX = c1 + g.cg
     c2 = snap(gX + m + ls + R.li_width / 2)                 # X bar one li space right of gX's contact
@@ -194,7 +195,10 @@ def mux2_1(data) -> CellPlan:
     d.li(mb_bar.x0, yo - R.li_width / 2, oli.x1, yo + R.li_width / 2)  # across c1's free middle
     d.sd_contact(c1, on0, on1, None, oli.y0 - ls, li_to=(-g.li_rail_half, None), li_wide=True)
     d.sd_contact(c1, op0, op1, oli.y1 + ls, None, li_to=(None, plan.height + g.li_rail_half), li_wide=True)
-    xn = d.sd_contact(c2, on0, on1, g.li_lo, None, outer=True)
+    # X's nfet cuts sit licon_in_diff_1dir in from the strip's end (licon.5c met sideways), so its
+    # top and bottom need only licon_in_diff and the nfet holds two cuts (yield: two where they
+    # fit); li1 encloses them left and right and so may reach li_lo
+    xn = d.sd_contact(snap(c2 + ee - e), on0, on1, g.li_lo, None, li_wide=True)
     xp = d.sd_contact(c2, op0, op1, None, g.li_hi, outer=True)
     d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
     return plan

@@ -75,6 +75,26 @@ def _select_cif(tech: TechFile, key: str, sel: dict) -> Rule:
     return Rule(key, nm / 1000.0, f"cifoutput {sel['layer']} {sel['op']}")
 
 
+def _select_surround(tech: TechFile, key: str, sel: dict) -> Rule:
+    """A conductor's enclosure of a cut: the value of its `surround` lines (plain or directional, as
+    `sel` asks), or zero where none is stated and the tech file says the contact's residue on that
+    plane is the cut itself (`exact_overlap`)."""
+    cut, layer, directional = sel["cut"], sel["layer"], bool(sel.get("directional", False))
+    cands = [r for r in tech.drc if r.kind == "surround" and len(r.layers) >= 2 and r.value_um is not None
+             and cut in r.layers[0].split(",") and layer in r.layers[1].split(",")
+             and ("directional" in r.layers[2:]) == directional]
+    vals = {round(r.value_um, 6) for r in cands}
+    if len(vals) > 1:
+        raise InputError(f"{tech.path}: surround {cut} by {layer} ({key}) found {len(vals)} distinct values "
+                         f"{sorted(vals)}; expected one")
+    if vals:
+        names = sorted({n for r in cands for n in r.names}) or [f"surround {cut}"]
+        return Rule(key, vals.pop(), ", ".join(names))
+    if any(r.kind == "exact_overlap" and cut in r.layers for r in tech.drc):
+        return Rule(key, 0.0, f"exact_overlap {cut}")
+    raise InputError(f"{tech.path}: no surround or exact_overlap rule for {cut} by {layer} ({key})")
+
+
 @functools.cache
 def rules(techfile: str | Path | None = None) -> RuleTable:
     tech = read_techfile(techfile)
@@ -84,4 +104,6 @@ def rules(techfile: str | Path | None = None) -> RuleTable:
         table.values[key] = _select_drc(tech, key, sel)
     for key, sel in sels["cif"].items():
         table.values[key] = _select_cif(tech, key, sel)
+    for key, sel in sels.get("surround", {}).items():
+        table.values[key] = _select_surround(tech, key, sel)
     return table

@@ -25,15 +25,23 @@ def markdown(table) -> str:
                        f"{r.enforced:g} | {r.reason} |")
     out += ["", "## Two cuts where the width allows", "",
             "Cuts are counted per hop: per connected pair of conductors a cut joins (a piece of the lower and a "
-            "piece of the upper conductor), wherever on the pair the cuts sit. A hop must hold two cuts when a box "
-            "of (2 x cut + enforced cut spacing + 2 x enclosure along) by (cut + 2 x enclosure across) fits inside "
-            "its node, in either orientation, or two of its separate overlaps each hold one cut's box; a node with "
-            "no cut is not counted (it is an uncontacted series node).", "",
-            "| requirement | node | conductors | cut (um) | spacing (um) | enclosure along / across (um) | room needed (um) |",
-            "|---|---|---|---:|---:|---:|---:|"]
+            "piece of the upper conductor), wherever on the pair the cuts sit. Room for two is judged on each "
+            "conductor that bounds it, by that conductor's own enclosure of the cut: a cut may sit where every "
+            "such conductor encloses it by its `along` figure on two opposite sides (the one-direction rule, in "
+            "x or in y) and its `across` figure on the other two. A hop must hold two cuts when two such places "
+            "lie the enforced cut spacing apart, in one overlap of its conductors or in two (for two cuts side "
+            "by side, each bounding conductor's room below); a node with no cut is not counted (it is an "
+            "uncontacted series node).", "",
+            "| requirement | node | conductors | cut (um) | spacing (um) | bounded by | enclosure along / across (um) | kit rules | room needed (um) |",
+            "|---|---|---|---:|---:|---|---:|---|---:|"]
     for c in table.double_cuts:
-        out.append(f"| {c.id} | {c.region} | {' / '.join(c.conductors)} | {c.size:g} | {c.space:g} | "
-                   f"{c.along:g} / {c.across:g} | {c.room_along:.3f} x {c.room_across:.3f} |")
+        for e in c.enclosures:
+            L, W = c.room(e.conductor)
+            out.append(f"| {c.id} | {c.region} | {' / '.join(c.conductors)} | {c.size:g} | {c.space:g} | "
+                       f"{e.conductor} | {e.along:g} / {e.across:g} | {e.along_rule} / {e.across_rule} | "
+                       f"{L:.3f} x {W:.3f} |")
+    free = [(c.id, x) for c in table.double_cuts for x in c.conductors if c.enclosure(x) is None]
+    out += ["", *[f"- {i}: {x} does not bound the room (it can grow over the node at no cost)." for i, x in free]]
     return "\n".join(out) + "\n"
 
 

@@ -29,23 +29,37 @@ class YieldRow:
 
 
 @dataclass(frozen=True)
+class Enclosure:
+    """One conductor's enclosure of a cut, by its own kit rules: `along` on two opposite sides (the
+    one-direction rule, met in either direction), `across` on the other two."""
+    conductor: str
+    along: float
+    across: float
+    along_rule: str      # the kit rules they come from (tech-file names), for the report
+    across_rule: str
+
+
+@dataclass(frozen=True)
 class DoubleCut:
     id: str
     cut: str
     region: str
     size: float
     space: float
-    along: float
-    across: float
     conductors: tuple[str, str]   # (lower, upper): the pair of conductors a cut joins
+    enclosures: tuple[Enclosure, ...]   # the conductors that bound a hop's room, each by its own rule
 
-    @property
-    def room_along(self) -> float:
-        return 2 * self.size + self.space + 2 * self.along
+    def enclosure(self, conductor: str) -> Enclosure | None:
+        return next((e for e in self.enclosures if e.conductor == conductor), None)
 
-    @property
-    def room_across(self) -> float:
-        return self.size + 2 * self.across
+    def room(self, conductor: str) -> tuple[float, float]:
+        """The box two cuts side by side need on one conductor: (2 x cut + space + 2 x along) by
+        (cut + 2 x across). A conductor that does not bound the room gets the largest of the others'."""
+        e = self.enclosure(conductor)
+        if e is None:
+            rooms = [self.room(x.conductor) for x in self.enclosures]
+            return max(r[0] for r in rooms), max(r[1] for r in rooms)
+        return 2 * self.size + self.space + 2 * e.along, self.size + 2 * e.across
 
 
 @dataclass
@@ -91,7 +105,19 @@ def yield_table(doc: str | Path | None = None, techfile: str | Path | None = Non
     grid = figures[spec["grid"]].value
     rows = [_row(f, figures, kit, grid) for f in spec["figure"]]
     by_id = {r.id: r for r in rows}
-    cuts = [DoubleCut(c["id"], c["cut"], c["region"], kit[c["size"]], by_id[c["space"]].enforced,
-                      kit[c["along"]], kit[c["across"]], tuple(c["conductors"]))
-            for c in spec["double_cut"]]
+    cuts = [_double_cut(c, kit, by_id) for c in spec["double_cut"]]
     return YieldTable(grid, rows, cuts)
+
+
+def _double_cut(c: dict, kit, by_id: dict[str, YieldRow]) -> DoubleCut:
+    conductors = tuple(c["conductors"])
+    encl = []
+    for cond, e in c.get("enclosure", {}).items():
+        if cond not in conductors:
+            raise InputError(f"yield_rules.toml: {c['id']}: enclosure by {cond}, which the cut does not join")
+        encl.append(Enclosure(cond, kit[e["along"]], kit[e["across"]], kit.source(e["along"]),
+                              kit.source(e["across"])))
+    if not encl:
+        raise InputError(f"yield_rules.toml: {c['id']}: no conductor bounds the room")
+    return DoubleCut(c["id"], c["cut"], c["region"], kit[c["size"]], by_id[c["space"]].enforced,
+                     conductors, tuple(encl))

@@ -85,23 +85,58 @@ def check_row(row: YieldRow, d: dict[str, kdb.Region], dbu: float) -> list[str]:
     return _edges_where(ep, dbu)
 
 
-def _fits(region: kdb.Region, dx: int, dy: int) -> bool:
-    """True when a dx by dy box (dbu), in either orientation, fits inside the region."""
-    for a, b in ((dx, dy), (dy, dx)):
-        # erosion by (just under) half the box in each axis leaves something iff such a box fits
-        # (Manhattan shapes); just under, so that a node of exactly the room counts as fitting
-        if not region.sized(-(a // 2 - 1), -(b // 2 - 1), 2).is_empty():
-            return True
+_TWICE = kdb.ICplxTrans(2.0, 0.0, False, 0, 0)
+
+
+def _centres(piece: kdb.Region, cut: int, along: int, across: int, axis: int) -> kdb.Region:
+    """Where one cut's centre may sit on a conductor piece with that conductor's enclosure: `along`
+    on the two sides facing `axis` (0: x, 1: y), `across` on the other two (all in dbu).
+    Worked at twice the scale so that a half cut is whole, and eroded one unit short of the box, so a
+    piece of exactly the room leaves a thin strip instead of nothing (on-grid shapes: exact)."""
+    hx, hy = cut + 2 * along, cut + 2 * across     # the half box at twice the scale
+    if axis:
+        hx, hy = hy, hx
+    return piece.transformed(_TWICE).sized(-(hx - 1), -(hy - 1), 2)
+
+
+def cut_centres(pieces: list[tuple[kdb.Region, tuple[int, int]]], cut: int) -> kdb.Region:
+    """Where one cut may sit (its centre, at twice the scale) with every bounding conductor's own
+    enclosure: each piece eroded by its conductor's (along, across), the one-direction rule met in
+    x or in y, whichever the cut takes."""
+    out = kdb.Region()
+    for axis in (0, 1):
+        room = None
+        for piece, (along, across) in pieces:
+            c = _centres(piece, cut, along, across, axis)
+            room = c if room is None else room & c
+        out += room
+    return out.merged()
+
+
+def _corners(room: kdb.Region) -> list[tuple[int, int]]:
+    pts = set()
+    for poly in room.each():
+        pts.update((pt.x, pt.y) for pt in poly.each_point_hull())
+    return sorted(pts)
+
+
+def fits_two(pieces: list[tuple[kdb.Region, tuple[int, int]]], dc: DoubleCut, dbu: float) -> bool:
+    """True when two cuts fit on a hop: two places a cut may sit (`cut_centres`) whose cuts keep the
+    yield cut spacing (Euclidean, as the spacing rows measure), in one overlap of the conductors or in
+    two (the overlaps of one hop may be apart). The gap between two cuts grows with the distance
+    between their centres in x and in y, so the farthest pair is a pair of corners of the room."""
+    cut, space = _um(dc.size, dbu), _um(dc.space, dbu)
+    pts = _corners(cut_centres(pieces, cut))
+    # at twice the scale: cuts 2 * cut wide, 2 * space apart; the room is one unit wider each side
+    # than the true centres (see _centres), so two corners are 2 farther apart in x and in y
+    need = (2 * space) ** 2
+    for i, (x1, y1) in enumerate(pts):
+        for x2, y2 in pts[i + 1:]:
+            gx = max(0, abs(x1 - x2) - 2 - 2 * cut)
+            gy = max(0, abs(y1 - y2) - 2 - 2 * cut)
+            if gx * gx + gy * gy >= need:
+                return True
     return False
-
-
-def fits_two(region: kdb.Region, dc: DoubleCut, dbu: float) -> bool:
-    """True when two cuts with the yield spacing and kit enclosures fit in the region: both in one
-    polygon, or one in each of two polygons (the overlaps of one hop may be apart)."""
-    if _fits(region, _um(dc.room_along, dbu), _um(dc.room_across, dbu)):
-        return True
-    one = (_um(dc.size + 2 * dc.along, dbu), _um(dc.room_across, dbu))
-    return sum(_fits(kdb.Region(p), *one) for p in region.each()) >= 2
 
 
 def _piece(pieces: list[kdb.Region], cut: kdb.Region) -> int | None:
@@ -125,22 +160,20 @@ def hops(dc: DoubleCut, d: dict[str, kdb.Region]):
 
 
 def check_double_cut(dc: DoubleCut, d: dict[str, kdb.Region], dbu: float) -> list[str]:
-    """Hops that hold one cut where two fit. A hop's room is the cut region (`dc.region`) on its
-    pieces: on each conductor the region lies within (li1_met1 on both li1 and met1; diff_node on
-    the diffusion piece only, as the li1 over it can grow at no cost)."""
+    """Hops that hold one cut where two fit. Room for two is judged on each conductor that bounds it
+    (`dc.enclosures`) by that conductor's own enclosure of the cut: for an mcon, li1's on the li1 piece
+    and met1's on the met1 piece (not met1's across their overlap); for a licon, the diffusion's on the
+    diffusion piece (the li1 over it can grow at no cost)."""
     short = []
-    room_all = d[dc.region]
-    within = [(room_all - d[c]).is_empty() for c in dc.conductors]
+    bounds = [(i, dc.enclosure(c)) for i, c in enumerate(dc.conductors) if dc.enclosure(c) is not None]
     groups, lower, upper = hops(dc, d)
     for (a, b), cuts in groups.items():
         if len(cuts) != 1:
             continue
-        room = room_all
-        for inside, piece in zip(within, (lower[a], upper[b])):
-            if inside:
-                room = room & piece
-        if fits_two(room, dc, dbu):
-            b_ = room.bbox()
+        piece = (lower[a], upper[b])
+        pieces = [(piece[i], (_um(e.along, dbu), _um(e.across, dbu))) for i, e in bounds]
+        if fits_two(pieces, dc, dbu):
+            b_ = (d[dc.region] & lower[a] & upper[b]).bbox()
             short.append(f"{dc.region} at ({b_.left * dbu:.3f},{b_.bottom * dbu:.3f})-({b_.right * dbu:.3f},"
                          f"{b_.top * dbu:.3f}): 1 {dc.cut} where 2 fit")
     return short

@@ -17,9 +17,12 @@ Each figure of the SKY130 rule-criteria document tied to the kit rule it bounds 
 
 ## Two cuts where the width allows
 
-Cuts are counted per hop: per connected pair of conductors a cut joins (a piece of the lower and a piece of the upper conductor), wherever on the pair the cuts sit. A hop must hold two cuts when a box of (2 x cut + enforced cut spacing + 2 x enclosure along) by (cut + 2 x enclosure across) fits inside its node, in either orientation, or two of its separate overlaps each hold one cut's box; a node with no cut is not counted (it is an uncontacted series node).
+Cuts are counted per hop: per connected pair of conductors a cut joins (a piece of the lower and a piece of the upper conductor), wherever on the pair the cuts sit. Room for two is judged on each conductor that bounds it, by that conductor's own enclosure of the cut: a cut may sit where every such conductor encloses it by its `along` figure on two opposite sides (the one-direction rule, in x or in y) and its `across` figure on the other two. A hop must hold two cuts when two such places lie the enforced cut spacing apart, in one overlap of its conductors or in two (for two cuts side by side, each bounding conductor's room below); a node with no cut is not counted (it is an uncontacted series node).
 
-| requirement | node | conductors | cut (um) | spacing (um) | enclosure along / across (um) | room needed (um) |
-|---|---|---|---:|---:|---:|---:|
-| licon_per_diff_node | diff_node | diff_node / li1 | 0.17 | 0.175 | 0.06 / 0.04 | 0.635 x 0.250 |
-| mcon_per_li1_met1_hop | li1_met1 | li1 / met1 | 0.17 | 0.195 | 0.06 / 0.03 | 0.655 x 0.230 |
+| requirement | node | conductors | cut (um) | spacing (um) | bounded by | enclosure along / across (um) | kit rules | room needed (um) |
+|---|---|---|---:|---:|---|---:|---|---:|
+| licon_per_diff_node | diff_node | diff_node / li1 | 0.17 | 0.175 | diff_node | 0.06 / 0.04 | licon.5c / licon.5a | 0.635 x 0.250 |
+| mcon_per_li1_met1_hop | li1_met1 | li1 / met1 | 0.17 | 0.195 | li1 | 0 / 0 | exact_overlap mcon/li / exact_overlap mcon/li | 0.535 x 0.170 |
+| mcon_per_li1_met1_hop | li1_met1 | li1 / met1 | 0.17 | 0.195 | met1 | 0.06 / 0.03 | met1.5 / met1.4 | 0.655 x 0.230 |
+
+- licon_per_diff_node: li1 does not bound the room (it can grow over the node at no cost).
