@@ -1,6 +1,8 @@
 """A stand-in for splab130.verify.runner.check_cell, for tests of the grader's own logic.
 
-SPLAB130_FAKE (JSON) says what to do per cell: {"CELL": {"fail": ["lvs"], "sleep": 5, "crash": true}}.
+SPLAB130_FAKE (JSON) says what to do per cell: {"CELL": {"fail": ["lvs"], "timeout": ["sim_tt"],
+"sleep": 5, "crash": true, "real": ["kit_xor"]}}: "timeout" checks come back as a tool that ran out of
+time ("<check> after 1 s"), "real" ones are run by the real engine.
 Every call is appended to SPLAB130_FAKE_LOG (one JSON line) so tests can see what was run.
 """
 from __future__ import annotations
@@ -12,7 +14,7 @@ from pathlib import Path
 
 from splab130.verify.result import CheckResult
 
-ALL = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "yield", "template", "kit_xor"]
+ALL = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "sim_ff", "yield", "template", "kit_xor"]
 
 
 def check_cell(gds, cell, data, workdir, checks=None, jobs=4, timeout=None):
@@ -28,4 +30,18 @@ def check_cell(gds, cell, data, workdir, checks=None, jobs=4, timeout=None):
         raise RuntimeError("engine blew up")
     if plan.get("die"):
         os._exit(3)
-    return [CheckResult(c, cell, c not in plan.get("fail", []), figure="fake") for c in (checks or ALL)]
+    checks = checks or ALL
+    real = [c for c in checks if c in plan.get("real", [])]
+    if real:
+        from splab130.verify.runner import check_cell as engine
+        done = {r.check: r for r in engine(gds, cell, data, workdir, checks=real, jobs=jobs, timeout=timeout)}
+    out = []
+    for c in checks:
+        if c in real:
+            out.append(done[c])
+        elif c in plan.get("timeout", []):
+            out.append(CheckResult(c, cell, False, figure="not run", error=f"{c} timed out after 1 s",
+                                   timed_out=f"{c} after 1 s"))
+        else:
+            out.append(CheckResult(c, cell, c not in plan.get("fail", []), figure="fake"))
+    return out

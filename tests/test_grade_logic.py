@@ -189,12 +189,36 @@ def test_engine_process_dies(lab, sub, tmp_path):
     assert js["cells"][1]["points"] == 0 and "crashed" in js["cells"][1]["scores"][0]["reason"]
 
 
-def test_hung_engine_is_killed_in_time(lab, sub, tmp_path):
+def test_hung_engine_is_killed_in_time_and_the_cell_is_not_graded(lab, sub, tmp_path):
+    """Killed for its time, the cell is "not graded: the machine was too slow", not 0 points earned."""
     t0 = time.monotonic()
-    _, js = run(lab, sub, tmp_path, {"splab130__t1": {"sleep": 60}}, tool_timeout=0.01)
+    report, js = run(lab, sub, tmp_path, {"splab130__t1": {"sleep": 60}}, tool_timeout=0.01)
     assert time.monotonic() - t0 < 20
-    assert js["cells"][0]["points"] == 0 and "killed after" in js["cells"][0]["scores"][0]["reason"]
+    t1, t2 = js["cells"]
+    assert t1["status"] == "not graded" and all(s["status"] == "not graded" for s in t1["scores"])
+    assert all(s["reason"].startswith("not graded: the machine was too slow (the cell's checks after ")
+               and s["reason"].endswith("grade it again") for s in t1["scores"])
+    assert t2["status"] == "graded" and t2["points"] == t2["max_points"]       # the other cell is graded
+    assert js["status"] == "incomplete" and report.not_graded == [("splab130__t1", s["criterion"]) for s in t1["scores"]]
+    md = (tmp_path / "out" / "report.md").read_text()
+    assert "not graded" in md and "incomplete" in md
     assert calls(tmp_path)[0]["timeout"] == 0.01     # the per-tool timeout reaches the engine
+
+
+def test_a_timed_out_check_is_not_graded_but_a_failed_one_beside_it_decides(lab, sub, tmp_path):
+    """Twins: one check timed out (criterion not graded), the same with the other check of the
+    criterion failing (graded: 0 earned), and nothing timed out (graded, full)."""
+    _, js = run(lab, sub, tmp_path, {"splab130__t1": {"timeout": ["magic_drc", "lvs"], "fail": ["klayout_drc"]},
+                                     "splab130__t2": {"timeout": ["lvs"]}})
+    t1 = {s["criterion"]: s for s in js["cells"][0]["scores"]}
+    t2 = {s["criterion"]: s for s in js["cells"][1]["scores"]}
+    assert t1["drc"]["status"] == "graded" and t1["drc"]["points"] == 0 and "klayout_drc" in t1["drc"]["reason"]
+    assert t1["lvs"]["status"] == t2["lvs"]["status"] == "not graded"
+    assert "(lvs after 1 s)" in t2["lvs"]["reason"]
+    assert t2["drc"]["status"] == "graded" and t2["drc"]["points"] == 2
+    assert js["status"] == "incomplete"
+    _, js = run(lab, sub, tmp_path)
+    assert js["status"] == "graded" and all(s["status"] == "graded" for c in js["cells"] for s in c["scores"])
 
 
 def test_cells_run_in_parallel(lab, sub, tmp_path):

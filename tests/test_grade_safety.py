@@ -6,6 +6,8 @@ import json
 import os
 from pathlib import Path
 
+import pytest
+
 
 import grade_gds as G
 from splab130.grade import grader
@@ -41,7 +43,7 @@ def test_submission_scripts_are_never_run(tmp_path):
     opts = grader.Options(jobs=1, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     assert not marker.exists()
-    scratch = tmp_path / "scratch" / "splab130__t1"
+    scratch = tmp_path / "scratch" / "s0001" / "splab130__t1"
     assert sorted(p.name for p in scratch.iterdir() if not p.name.startswith("_")) == ["checks", "splab130__t1.gds", "splab130__t1.mag"]
     call = json.loads((tmp_path / "calls.jsonl").read_text().splitlines()[0])
     assert call["gds"] == str(scratch / "splab130__t1.gds")
@@ -63,14 +65,16 @@ def test_mag_pointing_at_another_file_is_stripped(tmp_path):
     env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}", SPLAB130_FAKE="{}")
     opts = grader.Options(jobs=1, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
     grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
-    copied = (tmp_path / "scratch" / "splab130__t1" / "splab130__t1.mag").read_text()
+    copied = (tmp_path / "scratch" / "s0001" / "splab130__t1" / "splab130__t1.mag").read_text()
     assert "GDS_FILE" not in copied and str(secret) not in copied
     import gdstk
-    (x0, _), (x1, _) = gdstk.read_gds(str(tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds")).top_level()[0].bounding_box()
+    (x0, _), (x1, _) = gdstk.read_gds(str(tmp_path / "scratch" / "s0001" / "splab130__t1" / "splab130__t1.gds")).top_level()[0].bounding_box()
     assert x1 - x0 < 2.0     # the cell's own drawing, not the 9.2 um file it pointed at
 
 
-def test_absurdly_small_tool_timeout_fails_checks_not_the_grade(tmp_path):
+def test_a_tool_past_its_timeout_leaves_the_cell_not_graded_not_zero(tmp_path):
+    """The real engine with a timeout no tool meets: the criteria that run a tool are "not graded:
+    the machine was too slow (magic after 0.001 s), grade it again", the rest graded as usual."""
     lab = load_lab(2).only("splab130__mux2_1")
     sub = tmp_path / "sub"
     G.good(sub, "splab130__mux2_1", width=4.6)
@@ -78,9 +82,13 @@ def test_absurdly_small_tool_timeout_fails_checks_not_the_grade(tmp_path):
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     assert (out / "report.md").is_file()
     scores = {s.criterion: s for s in report.cells[0].scores}
-    assert scores["drc"].points == 0
-    for crit in ("lvs", "function"):    # extraction (Magic) times out before netgen and ngspice
-        assert scores[crit].points == 0 and "timed out" in scores[crit].reason, scores[crit]
+    for crit in ("drc", "lvs", "function", "template"):    # Magic (DRC, extraction) runs out of time
+        assert scores[crit].status == "not graded", scores[crit]
+        assert scores[crit].reason == "not graded: the machine was too slow (magic after 0.001 s), grade it again"
+    for crit in ("yield", "original"):                     # no tool: graded as usual
+        assert scores[crit].status == "graded", scores[crit]
+    js = json.loads((out / "report.json").read_text())
+    assert js["status"] == "incomplete" and js["cells"][0]["status"] == "not graded"
 
 
 # ---------------------------------------------------------------- hostile submissions (issue 18)
@@ -149,7 +157,7 @@ def test_subcell_names_never_reach_a_tool(tmp_path):
     sub = tmp_path / "sub"
     G.write(sub / "splab130__t1.gds", top, inner)
     report = _fake_grade(tmp_path, sub)
-    graded = tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds"
+    graded = tmp_path / "scratch" / "s0001" / "splab130__t1" / "splab130__t1.gds"
     lib = gdstk.read_gds(str(graded))
     assert [c.name for c in lib.cells] == ["splab130__t1"] and not lib.cells[0].references
     assert report.points == report.max_points      # the instance draws the cell: graded as that cell
@@ -203,7 +211,7 @@ def test_any_database_unit_grades_the_same_cell(tmp_path):
     lib.write_gds(str(sub / "splab130__t1.gds"))
     report = _fake_grade(tmp_path, sub)
     assert report.points == report.max_points, _faults(report)
-    graded = gdstk.read_gds(str(tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds"))
+    graded = gdstk.read_gds(str(tmp_path / "scratch" / "s0001" / "splab130__t1" / "splab130__t1.gds"))
     assert graded.unit == 1e-6
     (x0, y0), (x1, y1) = graded.top_level()[0].bounding_box()
     assert abs(x1 - x0 - 1.38 - 0.38) < 1e-6 and abs(y1 - 2.91 - 0.24 + 0.24) < 1
@@ -257,7 +265,7 @@ def test_label_text_that_is_not_a_net_name_is_dropped_and_said(tmp_path):
     _fake_grade(tmp_path, sub)
     md = (tmp_path / "out" / "report.md").read_text()
     assert "dropped" in md
-    graded = gdstk.read_gds(str(tmp_path / "scratch" / "splab130__t1" / "splab130__t1.gds"))
+    graded = gdstk.read_gds(str(tmp_path / "scratch" / "s0001" / "splab130__t1" / "splab130__t1.gds"))
     assert not graded.top_level()[0].labels
 
 
@@ -292,3 +300,31 @@ def test_a_mag_magic_cannot_read_is_said_so(tmp_path):
     report = _fake_grade(tmp_path, sub)
     assert report.points == 0
     assert "Magic could not read splab130__t1.mag" in _faults(report) and "no shapes" not in _faults(report)
+
+
+@pytest.mark.parametrize("key,what", [("max_shapes", "shapes"), ("max_vertices", "vertices"),
+                                      ("max_labels", "labels"), ("max_depth", "nested")])
+def test_every_count_bound_is_a_gate_on_both_sides(key, what, tmp_path):
+    """The work a tool gets is bounded by counts before it runs (never by seconds): a cell drawn as
+    a 3 x 2 array of a labelled subcell, two levels deep, passes with each limit at its own count
+    and fails with the limit one below it."""
+    import gdstk
+    from splab130.grade.intake import flatten
+    from splab130.grade.labdata import load_lab
+    leaf = G.frame_cell("leaf")
+    l, d = __import__("splab130.rules", fromlist=["rules"]).rules().gds("li1", "label")
+    leaf.add(gdstk.Label("A", (0.5, 0.5), layer=l, texttype=d), gdstk.FlexPath([(0.1, 1.0), (1.0, 1.0)], 0.17))
+    mid = gdstk.Cell("mid").add(gdstk.Reference(leaf, columns=3, rows=2, spacing=(1.38, 2.72)))
+    top = gdstk.Cell("splab130__t1").add(gdstk.Reference(mid))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top, mid, leaf)
+    n_leaf_polys = len(leaf.polygons)
+    path_vertices = sum(q.size for q in leaf.paths[0].to_polygons())
+    exact = {"max_shapes": 6 * (n_leaf_polys + 1), "max_vertices": 6 * (4 * n_leaf_polys + path_vertices),
+             "max_labels": 6, "max_depth": 2}
+    base = dict(load_lab(2).limits, max_extent_um=50.0)
+    for limit, ok in ((exact[key], True), (exact[key] - 1, False)):
+        flat, faults = flatten(lib, "splab130__t1", tmp_path / f"{limit}.gds", {**base, key: limit})
+        assert (flat is not None) is ok, (key, limit, [f.message for f in faults])
+        if not ok:
+            assert faults[0].kind == "too_large" and what in faults[0].message, faults[0].message

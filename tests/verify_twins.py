@@ -91,7 +91,8 @@ def copy_kit(kit_gds: Path, kit_cell: str, name: str, out: Path, trick: str = "e
     """A kit cell's shapes under our name, with a prBoundary on its areaid (a copy, made at test
     time), disguised by one trick: "exact"; "moved" (every shape 5 nm right and up, the boundary
     kept); "mirrored" (left-right, in its boundary); "extra_li1" (one more li1 square, 0.17 um, in
-    the middle of the cell)."""
+    the middle of the cell); "split_poly" (every poly shape redrawn as two pieces, cut across at its
+    middle)."""
     lib = gdstk.read_gds(str(kit_gds))
     k = next(x for x in lib.cells if x.name == kit_cell)
     al, ad = R.gds("areaid.standardc")
@@ -111,6 +112,16 @@ def copy_kit(kit_gds: Path, kit_cell: str, name: str, out: Path, trick: str = "e
         l, d = R.gds("li1")
         cx, cy = round((x0 + x1) / 2 / 0.005) * 0.005, round((y0 + y1) / 2 / 0.005) * 0.005
         shapes.append(gdstk.rectangle((cx - 0.085, cy - 0.085), (cx + 0.085, cy + 0.085), layer=l, datatype=d))
+    elif trick == "split_poly":
+        l, d = R.gds("poly")
+        poly = [p for p in shapes if (p.layer, p.datatype) == (l, d)]
+        shapes = [p for p in shapes if (p.layer, p.datatype) != (l, d)]
+        for p in poly:
+            (_, py0), (_, py1) = p.bounding_box()
+            cut = round((py0 + py1) / 2 / 0.005) * 0.005
+            pieces = [q for part in gdstk.slice(p, cut, "y") for q in part]
+            assert len(pieces) == 2
+            shapes += pieces
     elif trick != "exact":
         raise ValueError(trick)
     c = gdstk.Cell(name)
@@ -137,3 +148,32 @@ def met1_hair_inside_right_edge(gds: Path, cell: str, out: Path, hair: float = 0
     l, d = R.gds("met1")
     c.add(gdstk.rectangle((x1 - hair - side, cy - side / 2), (x1 - hair, cy + side / 2), layer=l, datatype=d))
     return _save(lib, out)
+
+
+def drop_cut_of_doubled_hop(gds: Path, cell: str, out: Path, cut: str = "mcon", lower: str = "li1",
+                            upper: str = "met1") -> tuple[Path, tuple[float, float, float, float]]:
+    """One cut of a doubled hop removed: of the cuts grouped by the (lower piece, upper piece) they
+    join, the first group (by its lowest, then leftmost cut) holding exactly two loses its first.
+    Returns the twin and the removed cut's box."""
+    lib, c = _load(gds, cell)
+
+    def polys(layer: str) -> list[gdstk.Polygon]:
+        l, d = R.gds(layer)
+        return [p for p in c.polygons if (p.layer, p.datatype) == (l, d)]
+
+    pieces = {k: gdstk.boolean(polys(k), [], "or") for k in (lower, upper)}
+    groups: dict[tuple[int, int], list[gdstk.Polygon]] = {}
+    for p in polys(cut):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        at = ((x0 + x1) / 2, (y0 + y1) / 2)
+        a, b = (next((i for i, q in enumerate(pieces[k]) if q.contain(at)), None) for k in (lower, upper))
+        if a is not None and b is not None:
+            groups.setdefault((a, b), []).append(p)
+    key = lambda p: (round(p.bounding_box()[0][1], 4), round(p.bounding_box()[0][0], 4))  # noqa: E731
+    pairs = sorted((sorted(g, key=key) for g in groups.values() if len(g) == 2), key=lambda g: key(g[0]))
+    if not pairs:
+        raise ValueError(f"{cell}: no {lower}-{upper} hop holds exactly two {cut}s")
+    gone = pairs[0][0]
+    c.remove(gone)
+    (x0, y0), (x1, y1) = gone.bounding_box()
+    return _save(lib, out), (x0, y0, x1, y1)

@@ -50,14 +50,16 @@ def grade_table(jobs: int) -> list[str]:
 
 def class_table(jobs: int) -> list[str]:
     r = bench_class(lab=2, students=30, jobs=jobs)
-    return ["## Grading a class (lab 2, 30 folders of the reference)", "",
+    return ["## Grading a class (lab 2, 30 folders named as students name them)", "",
+            "The reference in each, four handed in oddly (one folder down, as .GDS, beside a .git/, a "
+            ".zip instead of a folder); the tools see only the project's scratch names (s0001 ...).", "",
             "| run | cells | seconds | CPU s per cell, grading | CPU s per cell, pictures |",
             "|---|---:|---:|---:|---:|",
-            f"| one grade (mean of 3) | {r['cells'] // r['students']} | {r['single_seconds']:.1f} | "
+            f"| one grade (mean of 3) | {r['cells_per_folder']} | {r['single_seconds']:.1f} | "
             f"{r['single_cpu_per_cell']:.1f} | - |",
             f"| class of {r['students']} | {r['cells']} | {r['class_seconds']:.1f} | {r['class_cpu_per_cell']:.1f} | "
             f"{r['picture_cpu_per_cell']:.2f} |",
-            "", f"{r['full_marks']}/{r['students']} folders at full marks.", ""]
+            "", f"{r['full_marks']}/{r['graded_folders']} graded folders at full marks (the .zip is not graded).", ""]
 
 
 def block_table(jobs: int, design: str) -> list[str]:

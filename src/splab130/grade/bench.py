@@ -38,14 +38,17 @@ def bench_grade(labs: list[int] | None = None, jobs: int = 4, progress=print) ->
 def bench_class(lab: int = 2, students: int = 30, jobs: int = 4, singles: int = 3, progress=print) -> dict:
     """CPU and wall time of single grades of the lab's reference (the mean of `singles`), then of a
     class of `students` copies of it: the same cells, so CPU per cell compares like with like (the
-    class run must add no set-up per student). The class's pictures, which a single grade does not
-    draw, are timed apart."""
+    class run must add no set-up per student). The folders are named as students name them (every
+    name of sample_class.HOSTILE), and four hand the reference in oddly: one folder down, as .GDS,
+    beside a .git/, and a .zip instead of a folder (not graded). The class's pictures, which a
+    single grade does not draw, are timed apart."""
     ensure_built(jobs)
     L = load_lab(lab)
     where = build_dir() / "bench" / "class"
     shutil.rmtree(where, ignore_errors=True)
-    make_class(L, where / "subs", ["reference"] * students, jobs)
-    folders = sorted(p for p in (where / "subs").iterdir() if p.is_dir())
+    odd = ["nested", "upper", "git", "archive"]
+    made = make_class(L, where / "subs", ["reference"] * (students - len(odd)) + odd, jobs)
+    folders = sorted(where / "subs" / n for n, k in made.items() if k == "reference")
     t0, c0 = time.monotonic(), cpu_now()
     for i, one in enumerate(folders[:singles]):
         grade(L, one, where / "single" / str(i), Options(jobs=jobs), progress=lambda s: None)
@@ -55,15 +58,17 @@ def bench_class(lab: int = 2, students: int = 30, jobs: int = 4, singles: int = 
              f"({single_cpu / len(L.cells):.1f} per cell)")
     run = grade_class(L, where / "subs", where / "out", Options(jobs=jobs),
                       progress=lambda s: progress(s) if s.endswith(" 0 left") or "[pictures]" in s else None)
-    full = sum(1 for s in run.students if s.report and s.report.points == s.report.max_points)
+    full = sum(1 for s in run.students if s.report and s.report.cells and s.report.points == s.report.max_points)
+    graded = sum(1 for k in made.values() if k != "archive")
     grading = run.cpu_seconds - run.picture_cpu_seconds
-    res = {"lab": lab, "students": students, "cells": run.cells_graded, "jobs": jobs,
+    res = {"lab": lab, "students": students, "cells": run.cells_graded, "cells_per_folder": len(L.cells), "jobs": jobs,
            "single_seconds": round(single_wall, 1), "single_cpu_per_cell": round(single_cpu / len(L.cells), 2),
            "class_seconds": round(run.seconds, 1), "class_cpu_per_cell": round(grading / run.cells_graded, 2),
-           "picture_cpu_per_cell": round(run.picture_cpu_seconds / run.cells_graded, 2), "full_marks": full}
+           "picture_cpu_per_cell": round(run.picture_cpu_seconds / run.cells_graded, 2), "full_marks": full,
+           "graded_folders": graded}
     progress(f"[bench] class of {students} (lab {lab}): {run.seconds:.1f} s for {run.cells_graded} cells, "
              f"{res['class_cpu_per_cell']:.1f} CPU s per cell grading (one grade: {res['single_cpu_per_cell']:.1f}) "
-             f"+ {res['picture_cpu_per_cell']:.2f} drawing; {full}/{students} full marks")
+             f"+ {res['picture_cpu_per_cell']:.2f} drawing; {full}/{graded} graded folders full marks")
     return res
 
 

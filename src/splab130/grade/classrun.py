@@ -13,8 +13,12 @@ set up again per student. Then, under the output folder (default build/grade/cla
   class.md, class.json               the run: who was graded, who was not and why, times
 
 Student folders are untrusted: a link is not followed (its row says so), names are shown escaped
-and never reach a shell, a report folder's name is made from the student's (safe characters only),
-and any failure while grading or reporting one student is that student's zero, never the run's end.
+and never reach a shell or a tool (each student's scratch folder is s0001, s0002 ... in name order,
+class.json maps them back), a report folder's name is made from the student's (safe characters
+only), and any failure while grading or reporting one student is that student's zero, never the
+run's end. What the run did with a folder's oddities (the cells one folder down, hidden entries,
+archives, an upper-case .GDS) is said in that student's row. A criterion a tool ran out of time on
+is "not graded" in every output, never a 0 the student earned.
 """
 from __future__ import annotations
 
@@ -33,10 +37,10 @@ from typing import Callable
 from ..errors import InputError
 from ..jobs import cores
 from . import pictures, report as rep
-from .grader import Options, _clear_stale, grade_cell, sub_faults
-from .intake import CellIntake, Fault, printable
+from .grader import Options, grade_cell, new_scratch, scratch_id, sub_faults
+from .intake import ARCHIVE_SUFFIXES, CellIntake, Fault, holds_cells, printable, survey
 from .labdata import Lab, build_dir, load_lab
-from .scoring import CellScore, score_cell
+from .scoring import NOT_GRADED, CellScore, score_cell
 from .worker import DEFAULT_RUNNER
 
 SLUG_BAD = re.compile(r"[^A-Za-z0-9_.-]+")
@@ -49,6 +53,7 @@ class Student:
     name: str                   # the folder's name as a report shows it (escaped if not UTF-8)
     folder: Path
     slug: str                   # its report folder under the class output: safe characters only
+    scratch: str = ""           # its scratch folder, the only name the tools see (s0001, ...)
     note: str = ""              # why it is not graded ("" when it is)
     report: rep.GradeReport | None = None
     cells: dict[str, CellScore] = field(default_factory=dict)
@@ -74,7 +79,9 @@ class ClassRun:
                 "cells_graded": self.cells_graded,
                 "cpu_per_cell": round(self.cpu_seconds / self.cells_graded, 2) if self.cells_graded else None,
                 "ignored": self.ignored,
-                "students": [{"student": s.name, "report": s.slug if not s.note else None, "note": s.note,
+                "students": [{"student": s.name, "report": s.slug if not s.note else None, "scratch": s.scratch,
+                              "status": s.report.status if s.report else "graded", "note": s.note,
+                              "notes": s.report.notes if s.report else [],
                               "points": s.report.points if s.report else 0,
                               "max_points": s.report.max_points if s.report else None,
                               "error": s.error} for s in self.students]}
@@ -96,22 +103,29 @@ def slug(name: str, taken: set[str]) -> str:
     return out
 
 
-def list_students(folder: Path) -> tuple[list[Student], list[str]]:
+def list_students(folder: Path, cells: list[str]) -> tuple[list[Student], list[str]]:
     """(students, ignored entries) of DIR: each folder directly under it, in name order. A link is
-    listed with a note and never followed; loose files and hidden entries are ignored."""
+    listed with a note and never followed, and so is an archive handed in for a folder; other loose
+    files are ignored, and so are hidden entries (.git/) unless the folder holds the lab's cells (a
+    student named "..x")."""
     entries = sorted(os.scandir(folder), key=lambda e: os.fsencode(e.name))
     students, ignored, taken = [], [], set()
     for e in entries:
         name = printable(e.name)
-        if e.name.startswith("."):
-            ignored.append(f"{name}: hidden")
-        elif e.is_symlink():
+        if e.is_symlink():
             students.append(Student(name, Path(e.path), slug(e.name, taken),
                                     note="a link, not a folder: links are not followed (hand in the folder itself)"))
+        elif e.name.startswith(".") and not (e.is_dir(follow_symlinks=False) and holds_cells(Path(e.path), cells)):
+            ignored.append(f"{name}: hidden")
         elif e.is_dir(follow_symlinks=False):
             students.append(Student(name, Path(e.path), slug(e.name, taken)))
+        elif e.name.lower().endswith(ARCHIVE_SUFFIXES):     # a student who handed in the archive
+            students.append(Student(name, Path(e.path), slug(e.name, taken),
+                                    note="a file, not a folder: archives are not unpacked (hand in the folder itself)"))
         else:
             ignored.append(f"{name}: not a folder")
+    for i, s in enumerate(students, 1):
+        s.scratch = scratch_id(i)
     return students, ignored
 
 
@@ -128,23 +142,23 @@ def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options |
     if folder.is_symlink() or not folder.is_dir():
         raise InputError(f"{printable(str(folder))}: not a folder of student folders")
     out = Path(out) if out else build_dir() / "grade" / "class" / f"lab{lab.number}" / (slug(folder.resolve().name, set()))
-    students, ignored = list_students(folder)
+    students, ignored = list_students(folder, lab.cells)
     run = ClassRun(lab.number, printable(str(folder)), out, students, ignored)
     t0, cpu0 = time.monotonic(), cpu_now()
-    scratch = opts.scratch or build_dir() / "grade" / "scratch" / f"class-lab{lab.number}" / f"{out.name}-{os.getpid()}"
-    _clear_stale(scratch)
-    scratch.mkdir(parents=True)
+    scratch = new_scratch(f"class-lab{lab.number}", opts.scratch)
     out.mkdir(parents=True, exist_ok=True)
 
     tasks: list[tuple[Student, str]] = []
+    graded_folder: dict[int, Path] = {}
     for s in students:
-        s.report = rep.GradeReport(lab.number, lab.title, s.name)
+        s.report = rep.GradeReport(lab.number, lab.title, s.name, scratch=str(scratch / s.scratch))
         why = s.note or sub_faults(s.folder)
         if why:
             if not s.note:
                 s.report.messages.append(why)
-            s.cells = _not_graded(lab, "the submission folder is unusable" if not s.note else "a link is not followed")
+            s.cells = _not_graded(lab, "the submission folder is unusable" if not s.note else s.note.split(":")[0])
         else:
+            graded_folder[id(s)], s.report.notes = survey(s.folder, lab.cells)
             tasks += [(s, c) for c in lab.cells]
     progress(f"[class] lab {lab.number}: {len(students)} students ({sum(1 for s in students if not s.cells)} to grade), "
              f"{len(tasks)} cells, {opts.jobs} jobs")
@@ -156,7 +170,7 @@ def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options |
 
     def one(s: Student, cell: str) -> CellScore:
         try:
-            return grade_cell(lab, s.folder, cell, scratch / s.slug, per_cell, opts)
+            return grade_cell(lab, graded_folder[id(s)], cell, scratch / s.scratch, per_cell, opts)
         except Exception as e:   # a bug on one student's file costs that cell, never the class
             return score_cell(lab, CellIntake(cell, faults=[Fault("unreadable", f"{cell}: grading failed ({type(e).__name__}: {e})")]), [])
 
@@ -247,11 +261,15 @@ def gradescope(report: rep.GradeReport, lab: Lab) -> dict:
     tests = []
     for cs in report.cells:
         for sc in cs.scores:
-            tests.append({"name": f"{cs.cell} {lab.criteria[sc.criterion].title}", "score": sc.points,
-                          "max_score": sc.max_points,
-                          "output": sc.reason or "full marks"})
+            test = {"name": f"{cs.cell} {lab.criteria[sc.criterion].title}", "score": sc.points,
+                    "max_score": sc.max_points, "output": sc.reason or "full marks"}
+            if not sc.graded:       # the points are not known: said so, never a silent 0
+                test |= {"status": "failed", "extra_data": {"status": NOT_GRADED}}
+            tests.append(test)
+    head = report.messages + report.notes + ([rep.status_line(report)] if report.not_graded else [])
     return {"score": report.points, "execution_time": round(report.seconds, 1),
-            "output": "\n".join(report.messages) or f"lab {report.lab}: {report.points}/{report.max_points}",
+            "output": "\n".join(head) or f"lab {report.lab}: {report.points}/{report.max_points}",
+            "extra_data": {"status": report.status, "not_graded": [f"{c} {k}" for c, k in report.not_graded]},
             "tests": tests}
 
 
@@ -264,19 +282,31 @@ def _cell_text(v: str) -> str:
     return "'" + v if v.startswith(FORMULA_START) else v
 
 
+def student_note(s: Student) -> str:
+    """Why a student was not graded, or what was done with the folder, in one line."""
+    lines = [s.note] if s.note else []
+    if s.report:
+        lines += s.report.messages + s.report.notes + ([rep.status_line(s.report)] if s.report.not_graded else [])
+    return "; ".join(lines + ([s.error] if s.error else []))
+
+
 def write_gradebook(run: ClassRun, lab: Lab, path: Path) -> Path:
-    """grades.csv: student, one column per cell and criterion (points), total, max, note."""
+    """grades.csv: student, one column per cell and criterion (points, or "not graded" where a tool
+    ran out of time), total (of what was graded), max, status ("graded" or "incomplete": grade
+    again), note."""
     cols = columns(lab)
     with path.open("w", newline="") as f:
         w = csv.writer(f)
         w.writerow(["student"] + [f"{c.removeprefix('splab130__')} {lab.criteria[k].title}" for c, k in cols]
-                   + ["total", "max", "note"])
+                   + ["total", "max", "status", "note"])
         for s in run.students:
-            got = {(c, sc.criterion): sc.points for c, cs in s.cells.items() for sc in cs.scores}
-            total = sum(got.values())
+            got = {(c, sc.criterion): sc.points if sc.graded else NOT_GRADED
+                   for c, cs in s.cells.items() for sc in cs.scores}
+            total = sum(v for v in got.values() if isinstance(v, int))
             mx = sum(lab.points[c][k] for c, k in cols)
-            note = s.note or "; ".join(s.report.messages if s.report else []) or s.error
-            w.writerow([_cell_text(s.name)] + [got.get(ck, 0) for ck in cols] + [total, mx, _cell_text(note)])
+            status = s.report.status if s.report else "graded"
+            w.writerow([_cell_text(s.name)] + [got.get(ck, 0) for ck in cols]
+                       + [total, mx, status, _cell_text(student_note(s))])
     return path
 
 
@@ -290,12 +320,13 @@ def class_markdown(run: ClassRun, lab: Lab) -> str:
     out = [f"# Lab {run.lab}: class run", "", f"Folder: `{run.folder}`  ",
            f"{len(run.students)} students, {run.cells_graded} cells graded in {run.seconds:.1f} s "
            f"({run.cpu_seconds:.0f} CPU s, {run.cpu_seconds / max(run.cells_graded, 1):.1f} per cell)", "",
-           "| student | score | report | note |", "|---|---:|---|---|"]
+           "| student | score | report | scratch | note |", "|---|---:|---|---|---|"]
     for s in run.students:
         pts = f"{s.report.points}/{s.report.max_points}" if s.report and s.report.cells else "0"
+        if s.report and s.report.not_graded:
+            pts += " (incomplete)"
         link = f"[{s.slug}]({s.slug}/report.md)" if not s.note and not s.error else "-"
-        note = s.note or "; ".join(s.report.messages if s.report else []) or s.error
-        out.append(f"| {md_name(s.name)} | {pts} | {link} | {note.replace('|', '/')} |")
+        out.append(f"| {md_name(s.name)} | {pts} | {link} | {s.scratch} | {student_note(s).replace('|', '/')} |")
     if run.ignored:
         out += ["", "Not students (ignored): " + ", ".join(md_name(i) for i in run.ignored)]
     if run.pictures_failed:

@@ -2,7 +2,8 @@
 
 Prints the score per criterion and cell and the total, and writes report.md and report.json into
 the report folder (default build/grade/labN/<sub name>/). Exit 0 when graded, 2 when the
-submission folder is unusable (the report, all zeros, is written all the same), 1 with
+submission folder is unusable (the report, all zeros, is written all the same), 3 when a tool ran
+out of time and some criterion is not graded (the machine was too slow: grade again), 1 with
 --expect-full when the score is below full marks.
 """
 from __future__ import annotations
@@ -50,6 +51,8 @@ def main(argv: list[str]) -> int:
     print(f"[grade] score {report.points}/{report.max_points} in {report.seconds:.1f} s; report: {out / 'report.md'}, {out / 'report.json'}")
     if report.messages:
         raise InputError(report.messages[0])
+    if report.not_graded:
+        return 3
     if a.expect_full and report.points < report.max_points:
         return 1
     return 0

@@ -1,6 +1,7 @@
 """Grade one submission folder for one lab: intake, checks per cell in parallel, scores, report."""
 from __future__ import annotations
 
+import itertools
 import json
 import os
 import shutil
@@ -11,10 +12,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from ..errors import InputError, ToolError
+from ..errors import InputError, ToolError, ToolTimeout
 from ..verify.result import CheckResult
 from . import reference, report as rep, tools
-from .intake import CellIntake, Fault, device_evidence, printable, take_in
+from .intake import CellIntake, Fault, device_evidence, printable, survey, take_in
 from .labdata import Lab, build_dir
 from .scoring import CellScore, blocked, score_cell
 from .worker import DEFAULT_RUNNER
@@ -25,19 +26,48 @@ class Options:
     jobs: int = 4
     runner: str = DEFAULT_RUNNER        # "module:function" with check_cell's signature
     tool_timeout: float | None = None   # None: the lab's limits
-    scratch: Path | None = None         # None: build/grade/scratch/labN/<name>
+    scratch: Path | None = None         # the run's scratch folder (None: new_scratch); a submission works in <it>/s0001
     env: dict | None = None             # environment of the worker processes (tests add PYTHONPATH)
     reference: str | None = None        # grade the lab's reference cells of this generator path
+
+
+# A submission's scratch folder is named by the project, never after the student's folder: no name
+# a student chose (a space, an accent, "$(x)", "-rf") reaches Magic, netgen, ngspice, KLayout or
+# Yosys. The reports map it back (report.json "scratch", class.json per student).
+def scratch_id(n: int) -> str:
+    return f"s{n:04d}"
+
+
+_runs = itertools.count(1)
+
+
+def new_scratch(kind: str, given: Path | None = None) -> Path:
+    """An empty scratch folder for this run: GIVEN (a test's), else build/grade/scratch/<kind>/run<pid>-<n>.
+    Those of earlier runs whose process is gone are removed (the latest stays for its logs until
+    the next run)."""
+    if given is not None:
+        shutil.rmtree(given, ignore_errors=True)
+        given.mkdir(parents=True)
+        return given
+    root = build_dir() / "grade" / "scratch" / kind
+    for old in root.glob("run*-*") if root.is_dir() else []:
+        pid = old.name.removeprefix("run").partition("-")[0]
+        if pid.isdigit() and not _alive(int(pid)):
+            shutil.rmtree(old, ignore_errors=True)
+    out = root / f"run{os.getpid()}-{next(_runs)}"
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    return out
 
 
 def sub_faults(sub: Path) -> str:
     """One line if SUB as a whole cannot be graded, else ''."""
     if not sub.exists():
-        return f"submission folder {sub} does not exist"
+        return f"submission folder {printable(str(sub))} does not exist"
     if not sub.is_dir():
-        return f"submission {sub} is not a folder (hand in a folder with one GDS or .mag per cell)"
-    if not any(p.is_file() for p in sub.iterdir()):
-        return f"submission folder {sub} is empty"
+        return f"submission {printable(str(sub))} is not a folder (hand in a folder with one GDS or .mag per cell)"
+    if not any(not p.name.startswith(".") and (p.is_file() or p.is_dir()) for p in sub.iterdir()):
+        return f"submission folder {printable(str(sub))} is empty"
     return ""
 
 
@@ -62,9 +92,11 @@ def run_checks(intake: CellIntake, checks: list[str], workdir: Path, jobs: int, 
     try:
         tools.run([sys.executable, "-P", "-m", "splab130.grade.worker", str(spec_path)], workdir, budget,
                   log=workdir / "worker.log", env=opts.env)
-    except ToolError:
-        return [CheckResult(c, intake.cell, False, error=f"checks killed after {budget:g} s (cell time limit)")
-                for c in checks]
+    except ToolTimeout:
+        return [CheckResult(c, intake.cell, False, error=f"checks killed after {budget:g} s (cell time limit)",
+                            timed_out=f"the cell's checks after {budget:g} s") for c in checks]
+    except ToolError as e:
+        return [CheckResult(c, intake.cell, False, error=f"the check process did not start: {e}") for c in checks]
     try:
         got = [CheckResult(**d) for d in json.loads((workdir / "results.json").read_text())]
     except (OSError, ValueError, TypeError):
@@ -97,6 +129,8 @@ def _take_in(sub: Path, cell: str, scratch: Path, lab: Lab) -> CellIntake:
 
 
 def default_out(lab: Lab, sub: Path) -> Path:
+    """build/grade/labN/<submission folder's name>: the report is where the instructor looks for it
+    (Python writes it; no tool ever runs there)."""
     return build_dir() / "grade" / f"lab{lab.number}" / (sub.resolve().name or "submission")
 
 
@@ -109,9 +143,8 @@ def grade(lab: Lab, sub: Path, out: Path | None = None, opts: Options | None = N
     t0 = time.monotonic()
     try:
         folder = _submission_folder(lab, sub, opts, report)
-        scratch = opts.scratch or build_dir() / "grade" / "scratch" / f"lab{lab.number}" / f"{out.name}-{os.getpid()}"
-        _clear_stale(scratch)
-        scratch.mkdir(parents=True)
+        scratch = new_scratch(f"lab{lab.number}", opts.scratch) / scratch_id(1)
+        report.scratch = str(scratch)
         report.cells = _grade_cells(lab, folder, scratch, opts, progress)
     finally:
         report.seconds = time.monotonic() - t0
@@ -119,17 +152,6 @@ def grade(lab: Lab, sub: Path, out: Path | None = None, opts: Options | None = N
             report.cells = [grade_cell(lab, None, c, Path("."), 1, opts) for c in lab.cells]
         rep.write(report, lab, out)
     return report, out
-
-
-def _clear_stale(scratch: Path) -> None:
-    """Remove this scratch folder and those of earlier grades of the same name whose process is gone
-    (the latest one stays for its logs until the next grade)."""
-    shutil.rmtree(scratch, ignore_errors=True)
-    stem, _, _ = scratch.name.rpartition("-")
-    for old in scratch.parent.glob(f"{stem}-*") if scratch.parent.is_dir() else []:
-        pid = old.name.rpartition("-")[2]
-        if pid.isdigit() and not _alive(int(pid)):
-            shutil.rmtree(old, ignore_errors=True)
 
 
 def _alive(pid: int) -> bool:
@@ -155,7 +177,8 @@ def _submission_folder(lab: Lab, sub: Path, opts: Options, report: rep.GradeRepo
     if why:
         report.messages.append(why)
         return None
-    return sub
+    folder, report.notes = survey(sub, lab.cells)
+    return folder
 
 
 def _grade_cells(lab: Lab, folder: Path | None, scratch: Path, opts: Options,

@@ -6,6 +6,7 @@ off-grid). Nothing from the submission folder is run or sourced: only the cell's
 from __future__ import annotations
 
 import functools
+import os
 import re
 import shutil
 from dataclasses import dataclass, field
@@ -14,11 +15,15 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from ..errors import ToolError
+from ..errors import ToolError, ToolTimeout
 from ..rules import rules
 from . import tools
 
-GDS_SUFFIXES = (".gds", ".GDS", ".gds2", ".gdsii")
+# A cell's GDS in any letter case (.gds, .GDS, .Gds2 ...); a .mag as Magic names it, lower case.
+GDS_SUFFIXES = (".gds", ".gds2", ".gdsii")
+MAG_SUFFIX = ".mag"
+# Files a student may hand in instead of the cells: named in the report, never unpacked.
+ARCHIVE_SUFFIXES = (".zip", ".tar", ".gz", ".tgz", ".bz2", ".xz", ".7z", ".rar")
 # Names that may reach a tool (a .mag file or subcell Magic loads, a label that becomes a net name):
 # no path separator, no shell or Tcl meta-character, no space; short.
 SAFE_NAME = re.compile(r"^[A-Za-z0-9_][A-Za-z0-9_.$<>:#\[\]-]{0,63}$")
@@ -52,8 +57,10 @@ class CellIntake:
 
 
 def printable(name: str) -> str:
-    """A file name as a report can show it (a name that is not UTF-8 keeps its bytes as escapes)."""
-    return name.encode("utf-8", "backslashreplace").decode("utf-8").encode("ascii", "backslashreplace").decode()
+    """A file name as a report can show it: letters of any script as they are ("José Núñez"), a byte
+    that is not UTF-8 and a control character (a newline in a name) as escapes."""
+    text = name.encode("utf-8", "backslashreplace").decode("utf-8")
+    return "".join(c if c.isprintable() else c.encode("unicode_escape").decode() for c in text)
 
 
 def _own_file(p: Path) -> bool:
@@ -61,16 +68,82 @@ def _own_file(p: Path) -> bool:
     return not p.is_symlink() and p.is_file()
 
 
-def find_cell_file(sub: Path, cell: str) -> tuple[list[Path], str]:
-    """The cell's files in SUB (its GDS and/or .mag), or [] and a one-line hint."""
-    found = [sub / f"{cell}{suffix}" for suffix in GDS_SUFFIXES + (".mag",)]
-    found = [p for p in found if _own_file(p)]
+def is_cell_file(name: str, cell: str | None = None) -> bool:
+    """NAME is a cell's layout file: <cell>.gds in any letter case, or <cell>.mag (of CELL if given)."""
+    stem, dot, suffix = name.rpartition(".")
+    if not dot or not stem or (cell is not None and stem != cell):
+        return False
+    return f".{suffix.lower()}" in GDS_SUFFIXES or f".{suffix}" == MAG_SUFFIX
+
+
+def _entries(sub: Path) -> list[os.DirEntry]:
+    try:
+        return sorted(os.scandir(sub), key=lambda e: os.fsencode(e.name))
+    except OSError:
+        return []
+
+
+def find_cell_file(sub: Path, cell: str) -> tuple[list[Path], Fault | None]:
+    """The cell's files in SUB (its GDS and/or .mag, the GDS first), or [] and the fault with a
+    one-line hint: a link or a folder of the cell's name is said to be one."""
+    named = [e for e in _entries(sub) if is_cell_file(e.name, cell)]
+    found = sorted((Path(e.path) for e in named if e.is_file(follow_symlinks=False)),
+                   key=lambda p: (p.suffix == MAG_SUFFIX, p.suffix != ".gds", p.name))
     if found:
-        return found, ""
-    short = cell.split("__", 1)[-1]
-    near = sorted(printable(p.name) for p in sub.iterdir() if _own_file(p) and short in p.stem) if sub.is_dir() else []
+        return found, None
+    for e in named:
+        if e.is_symlink():
+            return [], Fault("link", f"{cell}: {printable(e.name)} is a link; links are not followed: hand in the file itself")
+        return [], Fault("link", f"{cell}: {printable(e.name)} is a folder, not a file: hand in the cell's file itself")
+    short = cell.split("__", 1)[-1].lower()
+    near = [printable(e.name) for e in _entries(sub) if e.is_file(follow_symlinks=False) and short in e.name.lower()]
     hint = f"; found {', '.join(near[:5])}: name it {cell}.gds (or .mag)" if near else ""
-    return [], f"{cell}: no {cell}.gds or {cell}.mag in the submission{hint}"
+    return [], Fault("missing", f"{cell}: no {cell}.gds or {cell}.mag in the submission{hint}")
+
+
+def _cell_files(entries: list[os.DirEntry], cells: list[str]) -> list[os.DirEntry]:
+    return [e for e in entries if e.is_file(follow_symlinks=False) and any(is_cell_file(e.name, c) for c in cells)]
+
+
+def holds_cells(folder: Path, cells: list[str]) -> bool:
+    """FOLDER, or one folder in it, holds a file named as one of CELLS."""
+    entries = _entries(folder)
+    return bool(_cell_files(entries, cells)) or any(
+        _cell_files(_entries(Path(e.path)), cells) for e in entries if e.is_dir(follow_symlinks=False))
+
+
+def survey(sub: Path, cells: list[str]) -> tuple[Path, list[str]]:
+    """The folder whose cell files are graded, and what was done with whatever else SUB holds (one
+    line each). The folder is SUB, or its one subfolder that holds cell files when SUB itself holds
+    none (a class folder unpacked as Jane Doe/lab2/); nothing is followed through a link and hidden
+    entries are passed over. Nothing here is read but names."""
+    entries = _entries(sub)
+    folders = [e for e in entries if e.is_dir(follow_symlinks=False) and not e.name.startswith(".")]
+    notes, chosen = [], sub
+    if not _cell_files(entries, cells):
+        holding = [e for e in folders if _cell_files(_entries(Path(e.path)), cells)]
+        if len(holding) == 1:
+            chosen = Path(holding[0].path)
+            notes.append(f"no cell file in the folder itself: graded the cells in {printable(holding[0].name)}/")
+            folders = [e for e in folders if e is not holding[0]]
+            entries = entries + _entries(chosen)
+        elif len(holding) > 1:
+            notes.append(f"cell files in {len(holding)} folders ({', '.join(printable(e.name) + '/' for e in holding[:4])}): "
+                         "none graded, hand in one folder with the cell files in it")
+    hidden = [printable(e.name) + ("/" if e.is_dir(follow_symlinks=False) else "") for e in entries if e.name.startswith(".")]
+    if hidden:
+        notes.append(f"hidden, not read: {', '.join(hidden[:5])}")
+    if folders:
+        notes.append(f"folders not read (only the cell files of the graded folder are): "
+                     f"{', '.join(printable(e.name) + '/' for e in folders[:5])}")
+    archives = [printable(e.name) for e in entries if e.is_file(follow_symlinks=False)
+                and e.name.lower().endswith(ARCHIVE_SUFFIXES)]
+    if archives:
+        notes.append(f"archives are not unpacked: {', '.join(archives[:5])} (hand in the cell files themselves)")
+    cased = [printable(e.name) for e in _cell_files(entries, cells) if e.name.rpartition(".")[2] not in ("gds", "gds2", "gdsii", "mag")]
+    if cased:
+        notes.append(f"read as GDS whatever the letter case of the suffix: {', '.join(cased[:5])}")
+    return chosen, notes
 
 
 def copy_mag_tree(sub: Path, scratch: Path, max_bytes: int) -> None:
@@ -153,22 +226,38 @@ class _TooBig(Exception):
     pass
 
 
-def _flat_size(cell: gdstk.Cell, limits: dict, depth: int = 0, memo: dict | None = None) -> int:
-    """Shapes the cell holds once flattened (arrays counted in full), without flattening it.
-    _TooBig past the limits, so a 2 kB file cannot make a flattening that fills the memory."""
+def _flat_size(cell: gdstk.Cell, limits: dict, depth: int = 0, memo: dict | None = None) -> tuple[int, int, int]:
+    """(shapes, vertices, labels) the cell holds once flattened (arrays counted in full), without
+    flattening it. _TooBig past the limits, so a 2 kB file cannot make a flattening that fills the
+    memory, and no tool is handed more than a standard cell's worth of work: the bound is a count,
+    the same on any machine, never a time."""
     memo = {} if memo is None else memo
     if depth > limits["max_depth"]:
         raise _TooBig(f"subcells nested more than {limits['max_depth']} deep (or a cell that holds itself)")
     if id(cell) in memo:
         return memo[id(cell)]
-    n = sum(_copies(e.repetition) for e in (*cell.polygons, *cell.paths, *cell.labels))
+    polys = [*cell.polygons, *(q for path in cell.paths for q in path.to_polygons())]
+    n = [sum(_copies(e.repetition) for e in (*cell.polygons, *cell.paths)),
+         sum(_copies(q.repetition) * q.size for q in polys),
+         sum(_copies(e.repetition) for e in cell.labels)]
     for ref in cell.references:
         if isinstance(ref.cell, gdstk.Cell):
-            n += _copies(ref.repetition) * _flat_size(ref.cell, limits, depth + 1, memo)
-        if n > limits["max_shapes"]:
-            raise _TooBig(f"more than {limits['max_shapes']} shapes once subcells and arrays are expanded")
-    memo[id(cell)] = n
-    return n
+            k = _copies(ref.repetition)
+            n = [a + k * b for a, b in zip(n, _flat_size(ref.cell, limits, depth + 1, memo))]
+        _bounded(n, limits)
+    _bounded(n, limits)
+    memo[id(cell)] = tuple(n)
+    return memo[id(cell)]
+
+
+# what each count is called in a fault, by its limit
+COUNTED = (("max_shapes", "shapes"), ("max_vertices", "vertices"), ("max_labels", "labels"))
+
+
+def _bounded(counts: list[int], limits: dict) -> None:
+    for n, (key, what) in zip(counts, COUNTED):
+        if n > limits[key]:
+            raise _TooBig(f"more than {limits[key]} {what} once subcells and arrays are expanded")
 
 
 def _copies(rep: gdstk.Repetition) -> int:
@@ -245,9 +334,9 @@ def _off_grid(polys, grid: float):
 def take_in(sub: Path, cell: str, scratch: Path, limits: dict, needs: str = "mos") -> CellIntake:
     """Everything above for one cell; never raises on bad input (faults say what is wrong)."""
     got = CellIntake(cell)
-    files, hint = find_cell_file(sub, cell)
+    files, fault = find_cell_file(sub, cell)
     if not files:
-        got.faults.append(Fault("missing", hint))
+        got.faults.append(fault)
         return got
     src = got.source = files[0]
     if len(files) > 1:
@@ -260,6 +349,9 @@ def take_in(sub: Path, cell: str, scratch: Path, limits: dict, needs: str = "mos
     scratch.mkdir(parents=True, exist_ok=True)
     try:
         raw = _to_scratch(src, sub, cell, scratch, limits)
+    except ToolTimeout as e:
+        got.faults.append(Fault("too_slow", f"{cell}: not graded: the machine was too slow ({e.where}), grade it again"))
+        return got
     except ToolError as e:
         got.faults.append(Fault("convert", f"{cell}: {e}"))
         return got

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .labdata import Lab
-from .scoring import CellScore
+from .scoring import GRADED, NOT_GRADED, CellScore
 
 
 @dataclass
@@ -16,7 +16,9 @@ class GradeReport:
     sub: str
     cells: list[CellScore] = field(default_factory=list)
     messages: list[str] = field(default_factory=list)   # faults of the submission as a whole
+    notes: list[str] = field(default_factory=list)      # what was done with the folder's other entries
     seconds: float = 0.0
+    scratch: str = ""       # the tools' folder for this submission, named by the project (s0001)
 
     @property
     def points(self) -> int:
@@ -26,13 +28,35 @@ class GradeReport:
     def max_points(self) -> int:
         return sum(c.max_points for c in self.cells)
 
+    @property
+    def not_graded(self) -> list[tuple[str, str]]:
+        """(cell, criterion) of every criterion a tool ran out of time on."""
+        return [(c.cell, s.criterion) for c in self.cells for s in c.scores if not s.graded]
+
+    @property
+    def status(self) -> str:
+        """"graded", or "incomplete" while a criterion is not graded (grade again)."""
+        return "incomplete" if self.not_graded else GRADED
+
     def to_dict(self) -> dict:
-        return {"lab": self.lab, "title": self.title, "submission": self.sub,
+        return {"lab": self.lab, "title": self.title, "submission": self.sub, "status": self.status,
                 "points": self.points, "max_points": self.max_points, "seconds": round(self.seconds, 2),
-                "messages": self.messages, "cells": [c.to_dict() for c in self.cells]}
+                "scratch": self.scratch, "messages": self.messages, "notes": self.notes,
+                "cells": [c.to_dict() for c in self.cells]}
 
 
-def _mark(pts: int, mx: int) -> str:
+def status_line(report: GradeReport) -> str:
+    """One line for an incomplete grade, else ''."""
+    n = len(report.not_graded)
+    if not n:
+        return ""
+    return (f"incomplete: {n} criteri{'a' if n > 1 else 'on'} not graded, the machine was too slow: "
+            f"grade again (the score counts only what was graded)")
+
+
+def _mark(pts: int, mx: int, status: str = GRADED) -> str:
+    if status == NOT_GRADED:
+        return "not graded"
     return f"{pts}/{mx}" if mx else "-"
 
 
@@ -41,8 +65,8 @@ def table(report: GradeReport, lab: Lab) -> list[list[str]]:
     rows = [["cell"] + [lab.criteria[c].title for c in crits] + ["total"]]
     for cs in report.cells:
         got = {s.criterion: s for s in cs.scores}
-        rows.append([cs.cell] + [_mark(got[c].points, got[c].max_points) if c in got else "-" for c in crits]
-                    + [_mark(cs.points, cs.max_points)])
+        rows.append([cs.cell] + [_mark(got[c].points, got[c].max_points, got[c].status) if c in got else "-"
+                                 for c in crits] + [_mark(cs.points, cs.max_points)])
     rows.append(["**total**"] + [""] * len(crits) + [f"**{report.points}/{report.max_points}**"])
     return rows
 
@@ -61,14 +85,16 @@ def lost_lines(report: GradeReport, lab: Lab) -> list[tuple[str, str, str]]:
 
 def markdown(report: GradeReport, lab: Lab) -> str:
     rows = table(report, lab)
+    slow = status_line(report)
     out = [f"# Lab {report.lab}: {report.title}", "", f"Submission: `{report.sub}`  ",
-           f"Score: **{report.points} / {report.max_points}**  ", f"Graded in {report.seconds:.1f} s", ""]
+           f"Score: **{report.points} / {report.max_points}**{' (' + slow + ')' if slow else ''}  ",
+           f"Graded in {report.seconds:.1f} s", ""]
     out += [f"- {m}" for m in report.messages] + ([""] if report.messages else [])
     out += ["| " + " | ".join(rows[0]) + " |", "|" + "---|" * len(rows[0])]
     out += ["| " + " | ".join(r) + " |" for r in rows[1:]]
     out += ["", "## Why points were lost", ""]
     out += [f"- `{cell}` {crits}: {reason}" for cell, crits, reason in lost_lines(report, lab)] or ["- none"]
-    notes = [f"- `{cs.cell}`: {f}" for cs in report.cells for f in cs.faults]
+    notes = [f"- {n}" for n in report.notes] + [f"- `{cs.cell}`: {f}" for cs in report.cells for f in cs.faults]
     out += ["", "## What was found in the files", ""] + (notes or ["- nothing to report"])
     out += ["", "## Criteria", ""]
     out += [f"- **{c.title}** ({', '.join(c.checks)}): {c.what}" for c in lab.criteria.values()]
@@ -81,7 +107,8 @@ def terminal(report: GradeReport, lab: Lab) -> str:
     lines = ["  ".join(x.ljust(w) for x, w in zip(r, widths)).rstrip() for r in rows]
     lines.insert(1, "  ".join("-" * w for w in widths))
     lost = [f"  {cell} ({crits}): {reason}" for cell, crits, reason in lost_lines(report, lab)]
-    return "\n".join(report.messages + lines + (["lost:"] + lost if lost else []))
+    slow = [status_line(report)] if report.not_graded else []
+    return "\n".join(report.messages + report.notes + lines + (["lost:"] + lost if lost else []) + slow)
 
 
 def write(report: GradeReport, lab: Lab, out: Path) -> tuple[Path, Path]:

@@ -1,9 +1,13 @@
 """A generated class of student folders, for `make bench` and the class-run test: what a real
 class hands in, with every folder's expected result known from the lab's own data.
 
-Kinds (each a folder; names include spaces, shell and spreadsheet meta-characters and a byte that
-is not UTF-8, as real folder names do):
+Kinds (each a folder; names include spaces, accents, shell, Tcl and spreadsheet meta-characters, a
+leading "-" or "..", and a byte that is not UTF-8, as real folder names do):
   reference   the lab's reference cells                       full marks
+  nested      the reference one folder down (Jane Doe/lab2/)  full marks, said in the row
+  upper       the reference as .GDS (upper-case suffix)       full marks, said in the row
+  git         the reference beside a hidden .git/ folder      full marks, said in the row
+  archive     a .zip file where the folder should be          0, "archives are not unpacked"
   starter     the empty frames (`make starter`)                what the starter honestly meets
   mutant:X    the reference with the lab's seed mutant X       loses exactly X's criteria on its cell
   broken      an empty, a truncated and a text "GDS", a wrong name   0
@@ -22,8 +26,11 @@ from .labdata import Lab
 from .reference import reference_folder
 
 # Folder names as students make them: each kind gets the next one (cycled, numbered past the list).
-HOSTILE = ["alice", "bob smith", "carol`touch pwned`", "dave$(id)", "=cmd|' -C calc'!A0", "erin'quote",
+HOSTILE = ["a b", "=cmd|' -C calc'!A0", "a;b", "$(x)", "[x]", "`x`", "José Núñez", "-rf", "..x",
+           "alice", "bob smith", "carol`touch pwned`", "dave$(id)", "erin'quote",
            b"fr\xe9d".decode("utf-8", "surrogateescape"), "gina;rm -rf x", "-hank", "ivan&&echo"]
+# kinds that hand in the reference cells in an odd shape: graded as the reference
+LIKE_REFERENCE = ("reference", "nested", "upper", "git")
 
 
 def kinds_for(lab: Lab, n: int) -> list[str]:
@@ -44,14 +51,23 @@ def make_class(lab: Lab, dest: Path, kinds: list[str], jobs: int = 4) -> dict[st
     for i, kind in enumerate(kinds):
         name = HOSTILE[i % len(HOSTILE)] + (f"_{i}" if i >= len(HOSTILE) else "")
         folder = dest / name
-        out[name] = kind
         if kind == "link":
             os.symlink(ref, folder)
+        elif kind == "archive":
+            name += ".zip"
+            (dest / name).write_bytes(b"PK\x05\x06" + bytes(18))     # an empty zip: never opened
+        out[name] = kind
+        if kind in ("link", "archive"):
             continue
         folder.mkdir()
-        if kind == "reference":
+        if kind in LIKE_REFERENCE:
+            cells_at = folder / f"lab{lab.number}" if kind == "nested" else folder
+            cells_at.mkdir(exist_ok=True)
             for c in lab.cells:
-                shutil.copyfile(ref / f"{c}.gds", folder / f"{c}.gds")
+                shutil.copyfile(ref / f"{c}.gds", cells_at / f"{c}{'.GDS' if kind == 'upper' else '.gds'}")
+            if kind == "git":
+                (folder / ".git" / "objects").mkdir(parents=True)
+                (folder / ".git" / "HEAD").write_text("ref: refs/heads/main\n")
         elif kind == "starter":
             for c in lab.cells:
                 shutil.copyfile(start / f"{c}.gds", folder / f"{c}.gds")
@@ -79,7 +95,7 @@ def expected(lab: Lab, kind: str) -> dict[tuple[str, str], int]:
     """The points a kind must get per (cell, criterion), from the lab's data. A starter's are the
     criteria a cell that needs no drawing meets by its frame (full marks), else 0."""
     full = {(c, k): p for c in lab.cells for k, p in lab.points[c].items() if p > 0}
-    if kind == "reference":
+    if kind in LIKE_REFERENCE:
         return full
     if kind.startswith("mutant:"):
         m = next(m for m in lab.mutants if m.name == kind.split(":", 1)[1])

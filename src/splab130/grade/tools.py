@@ -6,7 +6,7 @@ import signal
 import subprocess
 from pathlib import Path
 
-from ..errors import ToolError
+from ..errors import ToolError, ToolTimeout
 from ..kit import pdk_dir
 
 
@@ -33,7 +33,7 @@ def run(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
         out, _ = proc.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
         kill_group(proc)
-        raise ToolError(f"{Path(cmd[0]).name} timed out after {timeout:g} s") from None
+        raise ToolTimeout(Path(cmd[0]).name, timeout) from None
     finally:
         if proc.poll() is None:
             kill_group(proc)

@@ -257,10 +257,12 @@ def magic_antenna(gds: str | Path, cell: str, workdir: Path, timeout: float | No
     'fraction' (ratio / limit) is comparable to ours, 'ratio' is that fraction of our layer's limit."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    from ..errors import ToolError
+    from ..errors import ToolError, ToolTimeout
     try:
         script = tools.render("magic_antenna.tcl.j2", gds=Path(gds).resolve(), cell=cell)
         log = tools.magic(script, workdir, tools.timeout_for("extract", timeout), name="antenna")
+    except ToolTimeout:
+        raise          # the machine was slow: the check says nothing (guarded marks it timed out)
     except (ToolError, InputError) as e:
         return {"passed": False, "violations": [], "error": str(e).splitlines()[0]}
     if not tools.tagged(log, "done"):

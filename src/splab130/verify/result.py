@@ -14,6 +14,9 @@ class CheckResult:
     error: str = ""          # set when the check could not run (tool crash, timeout, bad input): one line
     seconds: float = 0.0
     data: dict = field(default_factory=dict)           # measured numbers (levels, swings, counts)
+    # set when a tool ran out of time ("magic after 120 s"): the check says nothing of the cell, the
+    # machine was too slow (a grade reports it as not graded, never as points lost)
+    timed_out: str = ""
 
     def line(self) -> str:
         mark = "PASS" if self.passed else "FAIL"

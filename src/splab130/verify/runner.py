@@ -10,7 +10,7 @@ import time
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
-from ..errors import InputError, ToolError
+from ..errors import InputError, ToolError, ToolTimeout
 from .celldata import as_dict
 from .common import guarded
 from .context import TAP_CELL, build_contexts, row_tap
@@ -40,9 +40,9 @@ def _extraction(pool, gds, cell, cdl, workdir, rc, timeout) -> Future:
     def run():
         t0 = time.monotonic()
         try:
-            return extract(gds, cell, cdl, workdir, rc=rc, timeout=timeout), "", time.monotonic() - t0
+            return extract(gds, cell, cdl, workdir, rc=rc, timeout=timeout), None, time.monotonic() - t0
         except (ToolError, InputError) as e:
-            return None, str(e).splitlines()[0], time.monotonic() - t0
+            return None, e, time.monotonic() - t0
     return pool.submit(run)
 
 
@@ -96,10 +96,15 @@ def _contexts(gds, cell, workdir, tap_gds, tap_cell, row):
         return None, str(e).splitlines()[0]
 
 
-def _need(fut: Future | None, what: str):
+def _need(fut: Future | None, what: str) -> tuple[Path | None, str, float]:
+    """(netlist, why there is none, seconds) of an extraction; an extraction that ran out of time
+    is raised again, so the check that waited on it is timed out too, not failed."""
     if fut is None:
         raise InputError(f"no CDL given: {what} needs one")
-    return fut.result()
+    net, err, secs = fut.result()
+    if isinstance(err, ToolTimeout):
+        raise err
+    return net, str(err).splitlines()[0] if err else "", secs
 
 
 def _one(name, gds, cell, d, cdl, workdir, timeout, plain, rcx, ctx) -> CheckResult:
@@ -140,7 +145,7 @@ def _sim(rcx, cell, d, corner, workdir, timeout) -> CheckResult:
 
 def _template(plain, gds, cell, d) -> CheckResult:
     # Devices come from the plain extraction when there is one; the layer checks need none.
-    net = plain.result()[0] if plain is not None else None
+    net = _need(plain, "template")[0] if plain is not None else None
     return check_template(gds, cell, d, net)
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import jinja2
 
-from ..errors import ToolError
+from ..errors import ToolError, ToolTimeout
 from ..kit import kit_file as kit  # noqa: F401  (the checks' name for it)
 
 TIMEOUTS: dict[str, float] = tomllib.loads(resources.files(__package__).joinpath("timeouts.toml").read_text())
@@ -46,7 +46,7 @@ def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
         out, _ = proc.communicate(stdin, timeout=timeout)
     except subprocess.TimeoutExpired:
         _kill(proc)
-        raise ToolError(f"{name} timed out after {timeout:g} s") from None
+        raise ToolTimeout(name, timeout) from None
     if log is not None:
         log.write_text(out)
     if proc.returncode < 0:

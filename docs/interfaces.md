@@ -78,16 +78,33 @@ splab130.cells.kit_rows [--check]`), which `cells/frame.py` draws every cell's e
 `kit_xor` results carry `data.nearest` (kit cell) and `data.nearest_score` (0-1; `verify/kit_xor.toml`
 holds the layers, tolerance and threshold).
 
+## A grade: `report.json` (`make grade`, and each student of a class run)
+`status` ("graded", or "incomplete" while a criterion is not graded), `points`, `max_points`,
+`scratch` (the tools' folder for this submission: `build/grade/scratch/<labN|class-labN>/run<pid>-<n>/s0001`,
+named by the project, never after the student's folder), `messages` (faults of the folder as a
+whole), `notes` (what was done with the folder's other entries: cells one folder down, hidden
+entries, archives, an upper-case `.GDS`), and `cells`: per cell `status`, `points`, `faults`,
+`checks` (CheckResult dicts) and `scores`: per criterion `criterion`, `points`, `max_points`,
+`reason`, `status` ("graded", or "not graded": a tool ran out of time, reason "not graded: the
+machine was too slow (magic after 120 s), grade it again"). A cell Own drawing finds to be a kit
+cell scores 0 in every criterion, reason "a copy of sky130_fd_sc_hd__inv_1 (score 1.00): this cell
+earns no points". CheckResult's `timed_out` ("magic after 120 s") marks a tool that ran out of time.
+`make grade` exits 3 when the grade is incomplete.
+
 ## Class run: `make grade-class LAB=n DIR=folder [OUT=folder]`
-Every folder directly under DIR is a student (links and hidden entries are not). Output (default
-`build/grade/class/labN/<DIR name>/`):
-- `grades.csv`: `student`, one column per cell and criterion (`mux2_1 DRC clean`, ...), `total`,
-  `max`, `note` (why a folder was not graded). A name a spreadsheet would run (`=`, `+`, `-`, `@`)
-  is written with a leading `'`.
+Every folder directly under DIR is a student (links are listed, not followed; an archive handed
+in for a folder is listed, not unpacked; hidden entries are not students unless they hold the
+lab's cells). Students are numbered in name order: the tools see `s0001`, `s0002`, ... only.
+Output (default `build/grade/class/labN/<DIR name>/`):
+- `grades.csv`: `student`, one column per cell and criterion (`mux2_1 DRC clean`, ...: points, or
+  `not graded`), `total` (of what was graded), `max`, `status` (`graded` or `incomplete`), `note`
+  (why a folder was not graded, what was done with its oddities). A name a spreadsheet would run
+  (`=`, `+`, `-`, `@`) is written with a leading `'`.
 - `<student>/report.md`, `report.json` (as `make grade`), `results.json` (Gradescope: `score`,
-  `execution_time`, `output`, `tests` of `name`, `score`, `max_score`, `output`),
-  `cells/<cell>.png` (the cell with its DRC error boxes in red).
-- `class.md`, `class.json`: every student, score, note, wall and CPU time.
+  `execution_time`, `output`, `extra_data` {`status`, `not_graded`}, `tests` of `name`, `score`,
+  `max_score`, `output`, and for a criterion not graded `status` "failed" with `extra_data`
+  {`status`: "not graded"}), `cells/<cell>.png` (the cell with its DRC error boxes in red).
+- `class.md`, `class.json`: every student, its scratch id, status, score, notes, wall and CPU time.
 
 ## Block flow: `build/flow/<design>/<library>/` (written by `python -m splab130 flow`)
 Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 2_1_floorplan.odb ...

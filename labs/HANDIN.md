@@ -2,13 +2,21 @@
 
 The grader reads your folder as untrusted input. What it takes and what it refuses:
 
-- **One file per cell**, named after the cell: `splab130__mux2_1.gds` or `splab130__mux2_1.mag`
-  (Magic subcells as `.mag` files beside it, by plain name: a `use` line with a path is refused).
-  If both a `.gds` and a `.mag` of a cell are there, the `.gds` is graded and the report says so.
-  Links (symlinks) are not followed; nothing else in the folder is read, and nothing in it is run.
+- **One file per cell**, named after the cell: `splab130__mux2_1.gds` (`.GDS` too, any letter case)
+  or `splab130__mux2_1.mag` (Magic subcells as `.mag` files beside it, by plain name: a `use` line
+  with a path is refused). If both a `.gds` and a `.mag` of a cell are there, the `.gds` is graded
+  and the report says so. Links (symlinks) are not followed: a cell file that is a link is reported
+  as one ("is a link; links are not followed: hand in the file itself"). Nothing else in the folder
+  is read, and nothing in it is run; archives (`.zip`, `.tar.gz`) are not unpacked.
+- **Name your folder as you like.** Spaces, accents and any other character are fine: the tools
+  never see your folder's name (they work in a scratch folder the grader names, `s0001`, and the
+  report maps it back). If your folder holds no cell file but exactly one folder inside it does
+  (`Jane Doe/lab2/`), that folder is graded and the report says so; hidden entries (`.git/`) are
+  passed over.
 - **Flat or not, the same cell.** The grader flattens your top cell before any tool sees it, so a
   cell drawn as one instance of a subcell, or as a 1x1 array, is graded as what it draws. Nesting
-  deeper than 16 levels, or more than 200 000 shapes once arrays are expanded, scores zero.
+  deeper than 16 levels, or more than 200 000 shapes, 1 000 000 vertices or 1 000 labels once
+  arrays are expanded, scores zero.
 - **Any database unit.** The GDS is read in micrometres whatever user unit it was saved in.
 - **Stay near your boundary.** Every shape lies within 50 um of the origin, and at most 1 um outside
   the prBoundary (wells and implants reach a little past it); a shape farther out costs the Template
@@ -20,7 +28,16 @@ The grader reads your folder as untrusted input. What it takes and what it refus
   starter, with or without stray shapes, scores 0.
 - **Draw your own.** Own drawing compares each of your layers with every sky130_fd_sc_hd cell of
   your cell's size, in all four orientations and aligned at best: a kit cell moved a few nm,
-  mirrored, or with a few shapes added or removed is still that kit cell and scores 0 there.
+  mirrored, with a few shapes added or removed or its gate redrawn in pieces is still that kit cell.
+  **A copied cell earns nothing**: when Own drawing finds a copy, every criterion of that cell scores
+  0, however clean its DRC, LVS and function, and the report says "a copy of
+  sky130_fd_sc_hd__inv_1 (score 1.00): this cell earns no points".
+- **Your score does not depend on the machine's speed.** The work is bounded by counts before any
+  tool runs (at most 16 levels of nesting, 200 000 shapes, 1 000 000 vertices and 1 000 labels once
+  flattened; a standard cell has a few hundred shapes). If a tool still runs out of time, the
+  criteria it decides are reported "not graded: the machine was too slow (... after N s), grade it
+  again", with a status of their own (`not graded` in report.json, results.json and grades.csv),
+  never as 0 points you earned.
 - **A class is graded in one run** (`make grade-class LAB=n DIR=...`): your folder is one folder
   directly under the class folder, named as you like; a link to a folder is not a folder and is not
   graded. Your report shows each cell drawn with its DRC errors framed in red, and the LVS

@@ -56,7 +56,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 | Function | ngspice on the extraction with parasitics, truth table at tt and ss | 2 | 2 | 2 | - | - | - | 2 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 | 1 | 1 | - | - | 1 |
 | Template | height, width on the site grid, rails, nwell, areaid, pins on li1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Own drawing | not a copy of the nearest kit cell | 1 | 1 | 1 | 1 | - | - | 1 |
+| Own drawing | not a copy of the nearest kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 | 1 | 1 | - | - | 1 |
 | **total** | | 11 | 11 | 11 | 8 | 3 | 3 | 10 |
 
 DRC also places each cell alone (there only the tap rules LU.2, LU.3 and nwell.4 may fire) and beside the kit's own cells (sky130_fd_sc_hd tapvpwrvgnd_1, fill_1, inv_1, dfxtp_1, both sides, rows flipped): a cell clean only beside our cells loses its DRC points (edges: labs/HANDIN.md).

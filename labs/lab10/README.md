@@ -91,7 +91,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 | Function | ngspice on the extraction with parasitics at tt and ss (diode_2: the DC test above; antinv_1: Y = !A) | 2 | 1 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
 | Template | height, width on the site grid, rails, areaid, pins on li1, only template devices | 1 | 1 |
-| Own drawing | not a copy of the nearest kit cell | 1 | 1 |
+| Own drawing | not a copy of the nearest kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 |
 | Antenna li1 | every gate's net: li1 ratio within its limit, by the project's check and by Magic | - | 3 |
 | Antenna met1 | every gate's net: met1 ratio within its limit, by the project's check and by Magic | - | 3 |
 | **total** | | 11 | 14 |

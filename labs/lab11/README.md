@@ -53,7 +53,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 | Function | ngspice on the extraction with parasitics at tt and ss: the tap's DC test, the switch's table above | 1 | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
 | Template | hv row height, width on the site grid, rails, areaid, pins on li1, only thick-oxide devices, every gate under hvi, no hvtp | 1 | 1 |
-| Own drawing | not a copy of a kit cell | 1 | 1 |
+| Own drawing | not a copy of a kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 |
 | **total** | | 9 | 12 |
 
 Lab total: 21 points (data: `labs/lab11/criteria.toml`).
