@@ -147,7 +147,7 @@ def test_unknown_layer_blocks_drc_template_yield(lab, sub, tmp_path):
     assert lost(js)["splab130__t1"] == {"drc", "template", "yield"}
     assert "250/7" in js["cells"][0]["faults"][0]
     t1 = next(c for c in calls(tmp_path) if c["cell"] == "splab130__t1")
-    assert set(t1["checks"]) == {"lvs", "sim_tt", "sim_ss"}
+    assert set(t1["checks"]) == {"lvs", "sim_tt", "sim_ss", "sim_ff"}
 
 
 def test_off_grid_blocks_drc_template_yield(lab, sub, tmp_path):

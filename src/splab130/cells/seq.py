@@ -353,9 +353,43 @@ def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float
     _wire(d, r.ym, [s1_bar.cx, li3.cx])                # s1 to the output inverter
     _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback inverter
     _wire(d, r.y_lo, [s3_bar.cx, s3o_bar.cx])          # s3 back to the slave's feedback gate
+    if fault == "ckb_trunk":
+        _ckb_trunk(d, g, r, [b1.c.s1, b1.rli.cx, b2.sli.cx], li4.x1)
     d.pin("Q", q_bar, "output")
     d.pin("CLK", b1.s_pin, "input")
     return {"din_bar": d_bar, "q_bar": q_bar}
+
+
+def _ckb_trunk(d: Draw, g: Geometry, r: Rows, ckb: list[float], x_end: float) -> None:
+    """Fault "ckb_trunk": ckb's met1 (the ym row from the master's select bar to the slave's
+    select input, mcons at the xs of `ckb`) widened into a trunk over the pfets, from right of
+    ckb's bar to x_end, joined to the ym row by straps through the gaps of the yh row. The netlist
+    is unchanged (LVS matches); only ckb's capacitance grows. Every added shape keeps the yield
+    met1 space from other nets' met1 and stays off ckb's li1 columns (met1 over more of an mcon's
+    li1 would make room for a second mcon there, which the yield check would then ask for)."""
+    R = g.R
+    half = snap(R.mcon_size / 2 + R.met1_over_mcon)            # a met1 row's half height (_wire)
+    sp = g.met1_space
+    y0 = snap(r.yh + half + sp)                                # a space above the yh row ...
+    y1 = snap(d.plan.height - g.rail_half - sp)                # ... and below the VPWR rail
+    met1 = d.plan.shapes.get("met1", [])
+    row = [b for b in met1 if abs(b.cy - r.ym) < 1e-6 and b.x0 < ckb[0] < b.x1]
+    if len(row) != 1 or any(b.y1 > y0 + 1e-6 and b.y0 < y1 - 1e-6 for b in met1):
+        raise ValueError(f"{d.plan.name}: no free band over the pfets for a ckb trunk")
+    keep = [(b.x0 - sp, b.x1 + sp) for b in met1 if abs(b.cy - r.yh) < 1e-6]       # the yh row
+    keep += [(x - R.li_width / 2 - sp, x + R.li_width / 2 + sp) for x in ckb]     # ckb's li1
+    end = row[0].x1
+    free, x = [], snap(ckb[0] + R.li_width / 2 + sp)           # right of ckb's bar (ckb[0])
+    for a, b in sorted(keep) + [(end, end)]:
+        a = min(snap(a), end)
+        if a - x >= 2 * half - 1e-6:
+            free.append((x, a))
+        x = max(x, snap(b))
+    if not free:
+        raise ValueError(f"{d.plan.name}: no gap in the yh row for a ckb strap")
+    for a, b in free:
+        d.add("met1", a, snap(r.ym - half), b, y1)             # strap: ym row up to the trunk
+    d.add("met1", free[0][0], y0, x_end, y1)                   # the trunk
 
 
 def slave(d: Draw, g: Geometry, r: Rows, x0: float, fault: str | None) -> tuple[Block, tuple[Box, Box, Box]]:
@@ -373,9 +407,10 @@ def slave(d: Draw, g: Geometry, r: Rows, x0: float, fault: str | None) -> tuple[
 
 
 CELLS = {"dlxtp_1": dlxtp_1, "dfxtp_1": dfxtp_1, "dfrtp_1": dfrtp_1, "edfxtp_1": edfxtp_1}
-# Circuit faults a cell can be drawn with (grade/mutants.py "redraw": the seed mutants of lab 12),
-# and the cells that have each
-FAULTS = {"slave_phase_swapped": ("dfxtp_1", "dfrtp_1", "edfxtp_1"), "reset_misses_slave": ("dfrtp_1",)}
+# Faults a cell can be drawn with (grade/mutants.py "redraw": the seed mutants of lab 12), and the
+# cells that have each: circuit faults, and ckb_trunk (the same circuit, ckb's met1 drawn wider)
+FAULTS = {"slave_phase_swapped": ("dfxtp_1", "dfrtp_1", "edfxtp_1"), "reset_misses_slave": ("dfrtp_1",),
+          "ckb_trunk": ("dfxtp_1",)}
 
 
 def plan(data, fault: str | None = None) -> CellPlan:

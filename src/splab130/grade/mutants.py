@@ -4,7 +4,8 @@ Every mutator reads src (a GDS with top cell `cell`), changes one thing and writ
 criteria each mutant must lose is data in the lab's criteria.toml ([[mutants]]), not here.
 One mutator (redraw) does not edit src: a wiring fault that moves contacts between nets (a latch
 pair steered on the wrong clock phase, an input tied off instead of reaching a stage) is drawn
-again by the cell's own generator with that fault (its family's FAULTS), on the gdstk path.
+again by the cell's own generator with that fault (its family's FAULTS), on the gdstk path; so is
+a net's met1 drawn wider (lab 12's ckb_trunk: the same circuit, more capacitance on one clock net).
 """
 from __future__ import annotations
 

@@ -3,7 +3,7 @@
 Graded SKY130 layout labs on pass-transistor and gate-diffusion-input (GDI) logic. Each lab has
 reference cells drawn by the project's own generators, a starter and a grader that scores a
 student's submission with no instructor looking: Magic and KLayout DRC alone, beside the kit's cells, in a tapped row and an
-abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at two corners (the library's own CI adds the fast one, ff),
+abutment array, netgen LVS against hand-written CDL, ngspice on the R+C extraction at tt, ss and ff (every corner the library's own CI signs off),
 a relaxed-rule yield check, the template check and an overlap score against every sky130_fd_sc_hd cell of the same size
 (moved, mirrored or edited copies included): a copied cell earns nothing, in any criterion. The
 tools never see a name a student chose (they work in the project's scratch folders `s0001`, ...),

@@ -88,7 +88,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 |---|---|---|---|
 | DRC clean | Magic full DRC (alone, between taps, abutted in two rows, also to its left-right mirror image) and the KLayout deck | 3 | 2 |
 | LVS match | netgen against the hand-written schematic | 3 | 2 |
-| Function | ngspice on the extraction with parasitics at tt and ss (diode_2: the DC test above; antinv_1: Y = !A) | 2 | 1 |
+| Function | ngspice on the extraction with parasitics at tt, ss and ff (diode_2: the DC test above; antinv_1: Y = !A) | 2 | 1 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
 | Template | height, width on the site grid, rails, areaid, pins on li1, only template devices | 1 | 1 |
 | Own drawing | not a copy of the nearest kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 |

@@ -28,12 +28,13 @@ driver) and sky130_fd_sc_hd__tapvpwrvgnd_1.
 
 ## The switch's function
 The bench supplies the hv row's own voltage, stated in each cell's data (`[vdd]`: 3.3 V at tt,
-3.0 V at ss, 100 C) instead of the corners' 1.8 / 1.6 V. A switch has no logic output of its own,
-so its truth table has a don't-care: it drives A and EN through every pair of input combinations
-and reads Z (loaded with 5 fF). With EN = 1, Z must follow A to both rails (above 0.8 VDD, below
-0.2 VDD) at tt and ss: an nfet alone would stop a threshold below VDD, a pfet alone a threshold
-above VGND. With EN = 0 the switch is open and Z only keeps its charge (an `"x"` in `[truth]`, not
-judged). The switch is symmetric (source and drain interchange), so the bench checks A -> Z only.
+3.0 V at ss, 100 C, 3.6 V at ff, -40 C) instead of the corners' 1.8 / 1.6 / 1.95 V. A switch has
+no logic output of its own, so its truth table has a don't-care: it drives A and EN through every
+pair of input combinations and reads Z (loaded with 5 fF). With EN = 1, Z must follow A to both
+rails (above 0.8 VDD, below 0.2 VDD) at tt, ss and ff: an nfet alone would stop a threshold below
+VDD, a pfet alone a threshold above VGND. With EN = 0 the switch is open and Z only keeps its
+charge (an `"x"` in `[truth]`, not judged). The switch is symmetric (source and drain interchange),
+so the bench checks A -> Z only.
 
 ## Start
 `make starter LAB=11` writes the empty frames (`.gds` and Magic `.mag`) into `build/starter/lab11/`.
@@ -50,7 +51,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 |---|---|---|---|
 | DRC clean | Magic full DRC (alone, between hv taps, abutted in two rows, also to its left-right mirror image) and the KLayout deck | 3 | 3 |
 | LVS match | netgen against the hand-written schematic (g5v0d10v5 devices) | 2 | 3 |
-| Function | ngspice on the extraction with parasitics at tt and ss: the tap's DC test, the switch's table above | 1 | 3 |
+| Function | ngspice on the extraction with parasitics at tt, ss and ff: the tap's DC test, the switch's table above | 1 | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
 | Template | hv row height, width on the site grid, rails, areaid, pins on li1, only thick-oxide devices, every gate under hvi, no hvtp | 1 | 1 |
 | Own drawing | not a copy of a kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 |

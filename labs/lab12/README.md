@@ -86,7 +86,7 @@ contact row, one midway, one below the VPWR rail).
 
 ## The function check: a clocked sequence
 For these cells the function check is a sequence, not a truth table. On the extraction with
-parasitics, at tt and ss, with 5 fF on Q, it drives a clock and Q is read just before each clock
+parasitics, at tt, ss and ff, with 5 fF on Q, it drives a clock and Q is read just before each clock
 edge and each reset release, against the cell's Verilog model run on the same stimulus (times
 from `src/splab130/verify/corners.toml` [seq]; today a 6 ns period):
 - D settles 1.5 ns before each capturing edge; every value is captured after each value;
@@ -117,7 +117,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 |---|---|---|---|---|---|
 | DRC clean | Magic full DRC (alone, between taps, abutted) and the KLayout deck | 3 | 3 | 3 | 3 |
 | LVS match | netgen against the hand-written schematic, pins by name | 3 | 3 | 3 | 3 |
-| Function | ngspice with parasitics: the clocked sequence above, against the Verilog model, at tt and ss | 3 | 3 | 3 | 3 |
+| Function | ngspice with parasitics: the clocked sequence above, against the Verilog model, at tt, ss and ff | 3 | 3 | 3 | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 | 1 | 1 |
 | Template | height (2.72 or 5.44 um), width on the site grid, rails, areaid, pins on li1 | 1 | 1 | 1 | 1 |
 | Own drawing | not a copy of the nearest kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 | 1 | 1 |
@@ -138,4 +138,7 @@ Typical mistakes the grader catches (its test suite holds them as seed mutants):
   CLK = 0. It holds its charge for far longer than the check's 500 ns stalls, so the sequence
   still passes: only LVS sees it. A cell that relies on such charge fails in a slow design;
 - RESET_B not reaching the slave's NAND (its input tied to VPWR): a reset while CLK = 0 leaves
-  Q at 1 (LVS and function lost).
+  Q at 1 (LVS and function lost);
+- ckb's met1 widened into a trunk over the pfets (dfxtp_1): LVS still matches, but ckb's 1.8 fF
+  more delays ckd on a slow falling clock edge while the master already passes the new D. s1 dips
+  and is restored at tt and ss; at ff it reaches 0 and Q flips (function lost at ff only).

@@ -92,7 +92,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | DRC clean | Magic full DRC (alone, between taps, abutted in two rows) and the kit's KLayout deck | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 1 | 1 |
 | LVS match | netgen: Magic extraction against the hand-written schematic | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 1 | 1 |
-| Function | ngspice on the extraction with parasitics, truth table at tt and ss | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | - | - |
+| Function | ngspice on the extraction with parasitics, truth table at tt, ss and ff | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 | - | - |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | - | - |
 | Template | height, width on the site grid, rails, nwell, areaid, pins on li1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | Own drawing | not a copy of the nearest kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | - | - |

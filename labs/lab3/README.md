@@ -46,7 +46,7 @@ A criterion scores its points when every check it names passes, otherwise zero.
 |---|---|---|---|
 | DRC clean | Magic full DRC (alone, between taps, abutted, also to its left-right mirror image) and the KLayout deck | 3 | 3 |
 | LVS match | netgen against the hand-written schematic, pins by name | 3 | 3 |
-| Function | ngspice with parasitics: truth table and n1 swing at tt and ss | 3 | 3 |
+| Function | ngspice with parasitics: truth table and n1 swing at tt, ss and ff | 3 | 3 |
 | Yield rules | doubled contacts, wider spacing where there is room | 1 | 1 |
 | Template | height, width on the site grid, rails, nwell, areaid, pins on li1 | 1 | 1 |
 | Own drawing | not a copy of the nearest kit cell (a copy scores 0 in every criterion of that cell) | 1 | 1 |
