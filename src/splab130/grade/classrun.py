@@ -266,9 +266,8 @@ def gradescope(report: rep.GradeReport, lab: Lab) -> dict:
             if not sc.graded:       # the points are not known: said so, never a silent 0
                 test |= {"status": "failed", "extra_data": {"status": NOT_GRADED}}
             tests.append(test)
-    head = report.messages + report.notes + ([rep.status_line(report)] if report.not_graded else [])
     return {"score": report.points, "execution_time": round(report.seconds, 1),
-            "output": "\n".join(head) or f"lab {report.lab}: {report.points}/{report.max_points}",
+            "output": "\n".join(rep.said(report)) or f"lab {report.lab}: {report.points}/{report.max_points}",
             "extra_data": {"status": report.status, "not_graded": [f"{c} {k}" for c, k in report.not_graded]},
             "tests": tests}
 
@@ -284,9 +283,7 @@ def _cell_text(v: str) -> str:
 
 def student_note(s: Student) -> str:
     """Why a student was not graded, or what was done with the folder, in one line."""
-    lines = [s.note] if s.note else []
-    if s.report:
-        lines += s.report.messages + s.report.notes + ([rep.status_line(s.report)] if s.report.not_graded else [])
+    lines = ([s.note] if s.note else []) + (rep.said(s.report) if s.report else [])
     return "; ".join(lines + ([s.error] if s.error else []))
 
 

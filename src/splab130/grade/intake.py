@@ -56,6 +56,11 @@ class CellIntake:
         return self.gds is not None
 
 
+def too_slow(where: str) -> str:
+    """Why a criterion is not graded: a tool ran out of time (WHERE: "magic after 120 s")."""
+    return f"not graded: the machine was too slow ({where}), grade it again"
+
+
 def printable(name: str) -> str:
     """A file name as a report can show it: letters of any script as they are ("José Núñez"), a byte
     that is not UTF-8 and a control character (a newline in a name) as escapes."""
@@ -140,7 +145,7 @@ def survey(sub: Path, cells: list[str]) -> tuple[Path, list[str]]:
                 and e.name.lower().endswith(ARCHIVE_SUFFIXES)]
     if archives:
         notes.append(f"archives are not unpacked: {', '.join(archives[:5])} (hand in the cell files themselves)")
-    cased = [printable(e.name) for e in _cell_files(entries, cells) if e.name.rpartition(".")[2] not in ("gds", "gds2", "gdsii", "mag")]
+    cased = [printable(e.name) for e in _cell_files(entries, cells) if not e.name.rpartition(".")[2].islower()]
     if cased:
         notes.append(f"read as GDS whatever the letter case of the suffix: {', '.join(cased[:5])}")
     return chosen, notes
@@ -350,7 +355,7 @@ def take_in(sub: Path, cell: str, scratch: Path, limits: dict, needs: str = "mos
     try:
         raw = _to_scratch(src, sub, cell, scratch, limits)
     except ToolTimeout as e:
-        got.faults.append(Fault("too_slow", f"{cell}: not graded: the machine was too slow ({e.where}), grade it again"))
+        got.faults.append(Fault("too_slow", f"{cell}: {too_slow(e.where)}"))
         return got
     except ToolError as e:
         got.faults.append(Fault("convert", f"{cell}: {e}"))

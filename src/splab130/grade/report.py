@@ -54,6 +54,12 @@ def status_line(report: GradeReport) -> str:
             f"grade again (the score counts only what was graded)")
 
 
+def said(report: GradeReport) -> list[str]:
+    """What a grade says of the submission as a whole: its faults, what was done with the folder's
+    other entries, and the incomplete line if a criterion is not graded."""
+    return report.messages + report.notes + [x for x in [status_line(report)] if x]
+
+
 def _mark(pts: int, mx: int, status: str = GRADED) -> str:
     if status == NOT_GRADED:
         return "not graded"
@@ -107,8 +113,7 @@ def terminal(report: GradeReport, lab: Lab) -> str:
     lines = ["  ".join(x.ljust(w) for x, w in zip(r, widths)).rstrip() for r in rows]
     lines.insert(1, "  ".join("-" * w for w in widths))
     lost = [f"  {cell} ({crits}): {reason}" for cell, crits, reason in lost_lines(report, lab)]
-    slow = [status_line(report)] if report.not_graded else []
-    return "\n".join(report.messages + report.notes + lines + (["lost:"] + lost if lost else []) + slow)
+    return "\n".join(lines + (["lost:"] + lost if lost else []) + said(report))
 
 
 def write(report: GradeReport, lab: Lab, out: Path) -> tuple[Path, Path]:

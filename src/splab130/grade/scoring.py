@@ -12,17 +12,13 @@ from __future__ import annotations
 from dataclasses import asdict, dataclass, field
 
 from ..verify.result import CheckResult
-from .intake import CellIntake, Fault
+from .intake import CellIntake, Fault, too_slow
 from .labdata import Lab
 
 GRADED = "graded"
 NOT_GRADED = "not graded"
 # intake faults that say the machine was too slow, not that the file is wrong
 SLOW_FAULTS = ("too_slow",)
-
-
-def too_slow(where: str) -> str:
-    return f"not graded: the machine was too slow ({where}), grade it again"
 
 
 @dataclass
