@@ -14,6 +14,8 @@ from pathlib import Path
 
 from splab130.verify.result import CheckResult
 
+HERE = Path(__file__).resolve().parent
+
 ALL = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "sim_ff", "yield", "template", "kit_xor"]
 
 
@@ -45,3 +47,14 @@ def check_cell(gds, cell, data, workdir, checks=None, jobs=4, timeout=None):
         else:
             out.append(CheckResult(c, cell, c not in plan.get("fail", []), figure="fake"))
     return out
+
+
+def fake_options(fake: dict | None = None, log: Path | None = None, **kw):
+    """grader.Options whose worker processes run this stand-in (tests/ on their path), with FAKE as
+    SPLAB130_FAKE and every call logged to LOG."""
+    from splab130.grade.grader import Options
+    env = dict(os.environ, PYTHONPATH=f"{HERE}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
+               SPLAB130_FAKE=json.dumps(fake or {}))
+    if log is not None:
+        env["SPLAB130_FAKE_LOG"] = str(log)
+    return Options(runner="grade_fake_runner:check_cell", env=env, **kw)

@@ -5,10 +5,10 @@ from __future__ import annotations
 
 import csv
 import json
-import os
 import subprocess
 from pathlib import Path
 
+from grade_fake_runner import fake_options
 from splab130.grade import classrun
 from splab130.grade import report as rep
 from splab130.grade.grader import Options
@@ -68,8 +68,7 @@ def test_a_small_class_gets_the_gradebook_its_lab_data_predicts(tmp_path):
 
 
 def _fake(tmp_path):
-    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}")
-    return Options(jobs=2, runner="grade_fake_runner:check_cell", env=env)
+    return fake_options(jobs=2)
 
 
 def _starter_class(tmp_path, names):

@@ -7,12 +7,12 @@ from __future__ import annotations
 
 import json
 import math
-import os
 from pathlib import Path
 
 import gdstk
 import pytest
 
+from grade_fake_runner import fake_options
 from verify_twins import copy_kit
 
 from splab130.grade import grader
@@ -22,7 +22,6 @@ from splab130.rules import rules
 from splab130.verify import tools
 from splab130.verify.kit_xor import THRESHOLD, check_kit_xor
 
-TESTS = Path(__file__).resolve().parent
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 CELL = "splab130__inv_1"
 KIT_CELL = "sky130_fd_sc_hd__inv_1"          # the kit cell of inv_1's size the library's inverter comes nearest to
@@ -39,9 +38,7 @@ def _grade(tmp_path: Path, gds: Path, real_engine: bool = False):
     if real_engine:
         opts = grader.Options(jobs=2, scratch=tmp_path / "scratch")
     else:
-        env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
-                   SPLAB130_FAKE=json.dumps({CELL: {"real": ["kit_xor"]}}))
-        opts = grader.Options(jobs=2, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
+        opts = fake_options({CELL: {"real": ["kit_xor"]}}, jobs=2, scratch=tmp_path / "scratch")
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     return report, out
 

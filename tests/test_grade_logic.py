@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import json
-import os
 import subprocess
 import sys
 import time
@@ -12,10 +11,10 @@ import gdstk
 import pytest
 
 import grade_gds as G
+from grade_fake_runner import fake_options
 from splab130.grade import grader
 from splab130.grade.labdata import load_lab
 
-TESTS = Path(__file__).resolve().parent
 CELLS = ["splab130__t1", "splab130__t2"]
 LAB = """
 lab = 99
@@ -47,10 +46,7 @@ def sub(tmp_path):
 
 
 def run(lab, sub, tmp_path, fake=None, **kw):
-    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
-               SPLAB130_FAKE=json.dumps(fake or {}), SPLAB130_FAKE_LOG=str(tmp_path / "calls.jsonl"))
-    opts = grader.Options(jobs=kw.pop("jobs", 2), runner="grade_fake_runner:check_cell", env=env,
-                          scratch=tmp_path / "scratch", **kw)
+    opts = fake_options(fake, tmp_path / "calls.jsonl", jobs=kw.pop("jobs", 2), scratch=tmp_path / "scratch", **kw)
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     return report, json.loads((out / "report.json").read_text())
 

@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import csv
 import json
-import os
 import re
 import shutil
 from pathlib import Path
@@ -14,13 +13,13 @@ from pathlib import Path
 import pytest
 
 import grade_gds as G
+from grade_fake_runner import fake_options
 from splab130.grade import classrun, grader
 from splab130.grade.intake import printable
 from splab130.grade.labdata import build_dir, load_lab
 from splab130.grade.reference import reference_folder
 from splab130.grade.sample_class import HOSTILE, expected, make_class
 
-TESTS = Path(__file__).resolve().parent
 CELL = "splab130__inv_1"
 # the names of the issue: a space, shell and Tcl meta-characters, an accent, a leading - and ..
 NAMES = ["a b", "a;b", "$(x)", "[x]", "`x`", "José Núñez", "-rf", "..x"]
@@ -84,9 +83,7 @@ def test_a_class_of_hostile_names_and_odd_folders_gets_the_right_gradebook(tmp_p
 
 
 def _fake_opts(tmp_path, fake=None):
-    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
-               SPLAB130_FAKE=json.dumps(fake or {}), SPLAB130_FAKE_LOG=str(tmp_path / "calls.jsonl"))
-    return grader.Options(jobs=2, runner="grade_fake_runner:check_cell", env=env)
+    return fake_options(fake, tmp_path / "calls.jsonl", jobs=2)
 
 
 def test_the_tools_see_only_the_projects_names(tmp_path):

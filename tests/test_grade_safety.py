@@ -10,6 +10,7 @@ import pytest
 
 
 import grade_gds as G
+from grade_fake_runner import fake_options
 from splab130.grade import grader
 from splab130.grade.labdata import load_lab
 from splab130.grade.magic_io import gds_to_mag
@@ -38,9 +39,7 @@ def test_submission_scripts_are_never_run(tmp_path):
     (sub / "splab130__t1.tcl").write_text(trap)
     (sub / "conftest.py").write_text(f"open({str(marker)!r}, 'w').close()\n")
     (sub / "sitecustomize.py").write_text(f"open({str(marker)!r}, 'w').close()\n")
-    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
-               SPLAB130_FAKE="{}", SPLAB130_FAKE_LOG=str(tmp_path / "calls.jsonl"))
-    opts = grader.Options(jobs=1, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
+    opts = fake_options({}, tmp_path / "calls.jsonl", jobs=1, scratch=tmp_path / "scratch")
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     assert not marker.exists()
     scratch = tmp_path / "scratch" / "s0001" / "splab130__t1"
@@ -62,8 +61,7 @@ def test_mag_pointing_at_another_file_is_stripped(tmp_path):
     G.write(secret, G.frame_cell("splab130__t1", width=9.2))
     text = mag.read_text().replace("<< end >>", f"string GDS_FILE {secret}\nstring GDS_START 0\n<< end >>")
     mag.write_text(text)
-    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}", SPLAB130_FAKE="{}")
-    opts = grader.Options(jobs=1, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
+    opts = fake_options({}, jobs=1, scratch=tmp_path / "scratch")
     grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     copied = (tmp_path / "scratch" / "s0001" / "splab130__t1" / "splab130__t1.mag").read_text()
     assert "GDS_FILE" not in copied and str(secret) not in copied
@@ -99,9 +97,7 @@ def _fake_grade(tmp_path, sub, lab=None, **fake):
         lab_toml.parent.mkdir(exist_ok=True)
         lab_toml.write_text(LAB)
         lab = load_lab(98, lab_toml)
-    env = dict(os.environ, PYTHONPATH=f"{TESTS}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
-               SPLAB130_FAKE=json.dumps(fake), SPLAB130_FAKE_LOG=str(tmp_path / "calls.jsonl"))
-    opts = grader.Options(jobs=1, runner="grade_fake_runner:check_cell", env=env, scratch=tmp_path / "scratch")
+    opts = fake_options(fake, tmp_path / "calls.jsonl", jobs=1, scratch=tmp_path / "scratch")
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     assert (out / "report.md").is_file()
     return report
