@@ -7,9 +7,8 @@ build/cells/<path>/<name>.gds and writes build/manifest.json (docs/interfaces.md
 from __future__ import annotations
 
 import argparse
-import fcntl
-import importlib
 import json
+import os
 import subprocess
 import sys
 import time
@@ -17,16 +16,16 @@ from concurrent.futures import ProcessPoolExecutor, TimeoutError as FutureTimeou
 from dataclasses import dataclass
 from pathlib import Path
 
-from .frame import fit_edges
 from ..errors import InputError, ToolError
-from . import backends
+from ..files import write_atomic
+from . import backends, png
+from .families import family_module, plan_of  # noqa: F401  (importers take them from here)
 from .library import CellData, all_cells, load
+from .report import write_lab_report
+from .store import LOCK_FD_ENV, MANIFEST, locked
+from .store import BUILD, ROOT   # module globals of their own here: tests point them at a folder of theirs
 from ..jobs import cores
 
-ROOT = Path(__file__).resolve().parents[3]
-BUILD = ROOT / "build"
-# family (cell data) -> module under splab130.cells that has plan(data) -> CellPlan
-FAMILY_MODULES = {"template": "template_cells"}
 TASK_TIMEOUT = 120.0     # s for one cell on one path (the PDKMaster import alone takes seconds)
 
 
@@ -39,27 +38,6 @@ class Built:
     gds: str = ""
     error: str = ""
     seconds: float = 0.0
-
-
-def family_module(family: str):
-    name = f"{__package__}.{FAMILY_MODULES.get(family, family)}"
-    try:
-        return importlib.import_module(name)
-    except ModuleNotFoundError as e:
-        if e.name == name:
-            raise InputError(f"no generator module {name} for family '{family}'") from None
-        raise
-
-
-def plan_of(data: CellData, fault: str | None = None):
-    """The cell's plan as its family draws it (with a named circuit fault: the family's FAULTS); a
-    standard-row cell's implants and npc then fitted to what it drew, keeping its sides the kit's
-    (cells/frame.py fit_edges)."""
-    module = family_module(data.family)
-    plan = module.plan(data) if fault is None else module.plan(data, fault=fault)
-    if data.row == "std":
-        fit_edges(plan)
-    return plan
 
 
 def gds_path(path: str, cell: str) -> Path:
@@ -112,7 +90,6 @@ def manifest(cells: list[CellData], built: list[Built]) -> dict:
     return out
 
 
-MANIFEST = BUILD / "manifest.json"
 SOURCES = (Path(__file__).parent, Path(__file__).parents[1] / "rules")   # what a cell is drawn from
 
 
@@ -126,18 +103,19 @@ def stale(manifest: Path = MANIFEST) -> bool:
 
 
 def ensure_built(jobs: int | None = None) -> Path:
-    """Build the library if stale, one builder at a time (parallel tests and grades share build/)."""
-    BUILD.mkdir(exist_ok=True)
-    with open(BUILD / ".cells.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    """Build the library if stale, one builder at a time (parallel tests and grades share build/).
+    The builder runs under this process's hold of the lock: it is handed the locked descriptor."""
+    with locked(BUILD) as fd:
         if stale():
             log = BUILD / "cells_build.log"
             cmd = [sys.executable, "-m", "splab130", "cells", "-j", str(jobs or cores())]
+            env = {**os.environ, LOCK_FD_ENV: str(fd)}
             try:
-                run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=TASK_TIMEOUT * 4)
+                run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=TASK_TIMEOUT * 4,
+                                     env=env, pass_fds=(fd,))
             except subprocess.TimeoutExpired:
                 raise ToolError(f"building the cells took over {TASK_TIMEOUT * 4:.0f} s") from None
-            log.write_text(run.stdout + run.stderr)
+            write_atomic(log, run.stdout + run.stderr)
             if run.returncode != 0:
                 # the builder's own error line is on stderr (stdout holds the progress)
                 last = ((run.stderr.strip() or run.stdout.strip()).splitlines() or ["no output"])[-1]
@@ -146,23 +124,24 @@ def ensure_built(jobs: int | None = None) -> Path:
 
 
 def write_manifest(data: dict, path: Path | None = None) -> Path:
-    """Merge into an existing manifest so a partial build (some cells, one path) keeps the rest."""
+    """Merge into an existing manifest so a partial build (some cells, one path) keeps the rest;
+    under the build's lock (read, merge and write as one), written whole (readers take no lock)."""
     path = BUILD / "manifest.json" if path is None else path   # BUILD at call time: tests move it
-    old: dict = {}
-    if path.is_file():
-        try:
-            old = json.loads(path.read_text()).get("cells", {})
-        except ValueError:
-            old = {}
-    known = {c.name for c in all_cells()}
-    old = {k: v for k, v in old.items() if k in known}   # a cell taken out of the library leaves it
-    for name, entry in data["cells"].items():
-        prev = old.get(name, {})
-        entry["gds"] = {**prev.get("gds", {}), **entry["gds"]}
-        entry["top"] = {**prev.get("top", {}), **entry["top"]}
-        old[name] = entry
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cells": dict(sorted(old.items()))}, indent=1) + "\n")
+    with locked(path.parent):
+        old: dict = {}
+        if path.is_file():
+            try:
+                old = json.loads(path.read_text()).get("cells", {})
+            except ValueError:
+                old = {}
+        known = {c.name for c in all_cells()}
+        old = {k: v for k, v in old.items() if k in known}   # a cell taken out of the library leaves it
+        for name, entry in data["cells"].items():
+            prev = old.get(name, {})
+            entry["gds"] = {**prev.get("gds", {}), **entry["gds"]}
+            entry["top"] = {**prev.get("top", {}), **entry["top"]}
+            old[name] = entry
+        write_atomic(path, json.dumps({"cells": dict(sorted(old.items()))}, indent=1) + "\n")
     return path
 
 
@@ -189,29 +168,28 @@ def main(argv: list[str]) -> int:
     tasks = [(c.short, p) for p in paths for c in cells]
     built: list[Built] = []
     t0 = time.monotonic()
-    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(tasks) or 1))) as pool:
-        futures = {pool.submit(build_one, s, p): (s, p) for s, p in tasks}
-        try:
-            for k, fut in enumerate(as_completed(futures, timeout=TASK_TIMEOUT * max(1, len(tasks))), 1):
-                b = fut.result()
-                built.append(b)
-                mark = "" if b.ok else f"  FAILED: {b.error}"
-                print(f"[cells] {k}/{len(tasks)} {b.path} {b.cell} ({b.seconds:.1f}s){mark}", flush=True)
-        except FutureTimeout:
-            for fut, (s, p) in futures.items():
-                if not fut.done():
-                    fut.cancel()
-                    built.append(Built(s, p, False, error="timed out"))
-                    print(f"[cells] {p} {s}  FAILED: timed out", flush=True)
-    where = write_manifest(manifest(cells, built))
+    with locked(BUILD):       # build/cells and the manifest: one builder at a time
+        with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(tasks) or 1))) as pool:
+            futures = {pool.submit(build_one, s, p): (s, p) for s, p in tasks}
+            try:
+                for k, fut in enumerate(as_completed(futures, timeout=TASK_TIMEOUT * max(1, len(tasks))), 1):
+                    b = fut.result()
+                    built.append(b)
+                    mark = "" if b.ok else f"  FAILED: {b.error}"
+                    print(f"[cells] {k}/{len(tasks)} {b.path} {b.cell} ({b.seconds:.1f}s){mark}", flush=True)
+            except FutureTimeout:
+                for fut, (s, p) in futures.items():
+                    if not fut.done():
+                        fut.cancel()
+                        built.append(Built(s, p, False, error="timed out"))
+                        print(f"[cells] {p} {s}  FAILED: timed out", flush=True)
+        where = write_manifest(manifest(cells, built))
     bad = [b for b in built if not b.ok]
     print(f"[cells] {len(built) - len(bad)}/{len(tasks)} built in {time.monotonic() - t0:.1f}s; manifest {_rel(where)}")
     if args.png:
-        from . import png
         png.main([c.short for c in cells])
     if args.report:
         if args.lab is None:
             raise InputError("--report needs --lab N (each lab's report is written on its own)")
-        from .report import write_lab_report
         print(f"[cells] wrote {_rel(write_lab_report(args.lab))}")
     return 1 if bad else 0

@@ -78,7 +78,7 @@ def _main(argv: list[str]) -> int:
     from pathlib import Path
 
     from ..errors import ToolError
-    from .build import BUILD, ROOT
+    from .store import BUILD, ROOT
     from .library import load
 
     manifest = BUILD / "manifest.json"

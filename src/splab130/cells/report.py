@@ -8,9 +8,11 @@ import re
 from pathlib import Path
 
 from ..errors import InputError
+from ..files import write_atomic
 from ..kit import sc_hd
-from .build import ROOT, plan_of
+from .families import plan_of
 from .library import CellData, all_cells
+from .store import ROOT
 
 MACRO = re.compile(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", re.M | re.S)
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
@@ -65,5 +67,5 @@ def write_lab_report(lab: int, out: Path | None = None) -> Path:
                      f"{r['kit_area']:.2f} | {r['area'] / r['kit_area']:.2f} | {r['devices']} |")
     lines += ["", "Pictures: `reports/png/<path>/<cell>.png` (`python -m splab130 cells --png`).", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines))
+    write_atomic(out, "\n".join(lines))
     return out

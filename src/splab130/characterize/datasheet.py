@@ -23,72 +23,12 @@ import numpy as np
 
 from ..verify import tools
 from . import engine, geometry, kitflow, libparse, plot, views
+# the figures live in figures.py so plot.py can share them without importing this module back
+from .figures import kit_cell, kit_delay, kit_energy, our_delay, our_energy
 
 CONTACTS = ("licon1", "mcon", "via")
 REPORT = views.ROOT / "reports" / "datasheet.md"
 PLOTS = views.ROOT / "reports" / "plots"
-
-
-# ---------------------------------------------------------------- figures
-
-def comb_arcs(res: engine.Result) -> list[dict]:
-    """The combinational arcs (a flop's clock-to-Q and clear arcs have a timing_type of their own)."""
-    return [a for a in res.arcs if "timing_type" not in a]
-
-
-def worst_delay_tables(res: engine.Result) -> list[libparse.Table]:
-    i1, i2 = np.array(res.index_1), np.array(res.index_2)
-    return [libparse.Table(i1, i2, np.array(a[k])) for a in comb_arcs(res) for k in ("cell_rise", "cell_fall")]
-
-
-def our_delay(res: engine.Result, slew: float, load: float) -> float | None:
-    tabs = worst_delay_tables(res)
-    return max(t.at(slew, load) for t in tabs) if tabs else None
-
-
-def our_energy(res: engine.Result, slew: float, load: float) -> float | None:
-    """Mean energy per output transition (pJ): internal (kit split model) + C V^2 / 2. The
-    internal part is averaged as the Liberty holds it: per related input (its mean over that
-    input's arcs), then over inputs and both edges - the same for the kit's tables."""
-    if not comb_arcs(res):
-        return None
-    i1, i2 = np.array(res.index_1), np.array(res.index_2)
-    per_pin = {}
-    for pin in sorted({a["pin"] for a in comb_arcs(res)}):
-        arcs = [a for a in comb_arcs(res) if a["pin"] == pin]
-        per_pin[pin] = [np.mean([libparse.Table(i1, i2, np.array(a[k])).at(slew, load) for a in arcs])
-                        for k in ("rise_energy", "fall_energy")]
-    e = np.mean([v for vs in per_pin.values() for v in vs])
-    return float(e + 0.5 * load * res.voltage ** 2)
-
-
-def kit_cell(name: str, corner: str) -> libparse.Group | None:
-    return libparse.read_cell(str(engine.kit_lib(corner)), name)
-
-
-def kit_delay(cell: libparse.Group | None, slew: float, load: float) -> float | None:
-    vals = [tg.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
-            for tg in pin.find("timing") for k in ("cell_rise", "cell_fall") if tg.one(k) is not None
-            and tg.attrs.get("timing_type", "combinational") == "combinational"]
-    return max(vals) if vals else None
-
-
-def kit_energy(cell: libparse.Group | None, slew: float, load: float, vdd: float) -> float | None:
-    vals = [ip.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
-            if pin.attrs.get("direction") == "output"
-            for ip in pin.find("internal_power") for k in ("rise_power", "fall_power")
-            if ip.one(k) and "index_1" in ip.one(k).complex]     # a "scalar" table (a flop's reset) has no point
-    return float(np.mean(vals) + 0.5 * load * vdd ** 2) if vals else None
-
-
-def kit_delay_curve(cell: libparse.Group | None, slew: float, loads: np.ndarray) -> np.ndarray | None:
-    if cell is None or kit_delay(cell, slew, loads[0]) is None:
-        return None
-    return np.array([kit_delay(cell, slew, x) for x in loads])
-
-
-def our_delay_curve(res: engine.Result, slew: float, loads: np.ndarray) -> np.ndarray | None:
-    return np.array([our_delay(res, slew, x) for x in loads]) if comb_arcs(res) else None
 
 
 @functools.cache

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import datasheet, engine  # noqa: E402
+from . import engine, figures  # noqa: E402
 
 # line style per corner, in characterize.toml order (tt solid, ss dashed, ff dotted)
 LINES = ("-", "--", ":", "-.")
@@ -19,15 +19,15 @@ def delay_plot(cell, results: dict, out: Path) -> Path | None:
     """Worst-arc delay (ps) against load (fF) at the datasheet's slew, our tables and the kit's."""
     slew = engine.CONFIG["datasheet"]["slew_ns"]
     corners = list(engine.CONFIG["corners"])
-    if not datasheet.comb_arcs(results[(cell.name, corners[0])]):
+    if not figures.comb_arcs(results[(cell.name, corners[0])]):
         return None
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for c, style in zip(corners, LINES * len(corners)):
         res = results[(cell.name, c)]
         loads = np.geomspace(res.index_2[0], res.index_2[-1], 40)
-        ax.plot(loads * 1e3, datasheet.our_delay_curve(res, slew, loads) * 1e3, style,
+        ax.plot(loads * 1e3, figures.our_delay_curve(res, slew, loads) * 1e3, style,
                 color="C0", label=f"{cell.name} {c}")
-        kit = datasheet.kit_delay_curve(datasheet.kit_cell(cell.nearest_kit, c), slew, loads)
+        kit = figures.kit_delay_curve(figures.kit_cell(cell.nearest_kit, c), slew, loads)
         if kit is not None:
             ax.plot(loads * 1e3, kit * 1e3, style, color="C1", label=f"{cell.nearest_kit} {c}")
     ax.set_xscale("log")

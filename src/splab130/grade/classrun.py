@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import io
 import json
 import os
 import re
@@ -34,6 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from .. import files
 from ..errors import InputError
 from ..jobs import cores
 from . import pictures, report as rep
@@ -195,11 +197,16 @@ def grade_class(lab: Lab, folder: Path, out: Path | None = None, opts: Options |
     run.picture_cpu_seconds = cpu_now() - c1
     run.seconds, run.cpu_seconds = time.monotonic() - t0, cpu_now() - cpu0
     write_gradebook(run, lab, out / "grades.csv")
-    (out / "class.json").write_text(json.dumps(run.to_dict(), indent=1))
-    (out / "class.md").write_text(class_markdown(run, lab))
+    write_summary(run, lab, out)
     progress(f"[class] {len(students)} students, {len(tasks)} cells in {run.seconds:.1f} s "
              f"({run.cpu_seconds:.0f} CPU s); gradebook {out / 'grades.csv'}")
     return run
+
+
+def write_summary(run: ClassRun, lab: Lab, out: Path) -> None:
+    """class.json and class.md, each whole or not at all."""
+    files.write_atomic(out / "class.json", json.dumps(run.to_dict(), indent=1))
+    files.write_atomic(out / "class.md", class_markdown(run, lab))
 
 
 def _finish(s: Student, lab: Lab, out: Path) -> None:
@@ -211,7 +218,7 @@ def _finish(s: Student, lab: Lab, out: Path) -> None:
             return          # a link: its row in the gradebook says why; nothing is written for it
         folder = out / s.slug
         rep.write(s.report, lab, folder)
-        (folder / "results.json").write_text(json.dumps(gradescope(s.report, lab), indent=1))
+        files.write_atomic(folder / "results.json", json.dumps(gradescope(s.report, lab), indent=1))
     except Exception as e:   # a report that cannot be written is noted in the class summary
         s.error = f"report not written: {type(e).__name__}: {e}"
 
@@ -225,7 +232,8 @@ def _pictures(run: ClassRun, lab: Lab, progress) -> dict:
         if s.note or s.error or s.report is None:
             continue
         try:
-            (run.out / s.slug / "report.md").write_text(rep.markdown(s.report, lab) + picture_section(s, lab, run.out, failed))
+            files.write_atomic(run.out / s.slug / "report.md",
+                               rep.markdown(s.report, lab) + picture_section(s, lab, run.out, failed))
         except Exception as e:
             s.error = f"pictures not added: {type(e).__name__}: {e}"
     return {f"{c} ({p.parent.parent.name})": why for (c, p), why in failed.items()}
@@ -292,18 +300,19 @@ def write_gradebook(run: ClassRun, lab: Lab, path: Path) -> Path:
     ran out of time), total (of what was graded), max, status ("graded" or "incomplete": grade
     again), note."""
     cols = columns(lab)
-    with path.open("w", newline="") as f:
-        w = csv.writer(f)
-        w.writerow(["student"] + [f"{c.removeprefix('splab130__')} {lab.criteria[k].title}" for c, k in cols]
-                   + ["total", "max", "status", "note"])
-        for s in run.students:
-            got = {(c, sc.criterion): sc.points if sc.graded else NOT_GRADED
-                   for c, cs in s.cells.items() for sc in cs.scores}
-            total = sum(v for v in got.values() if isinstance(v, int))
-            mx = sum(lab.points[c][k] for c, k in cols)
-            status = s.report.status if s.report else "graded"
-            w.writerow([_cell_text(s.name)] + [got.get(ck, 0) for ck in cols]
-                       + [total, mx, status, _cell_text(student_note(s))])
+    f = io.StringIO(newline="")
+    w = csv.writer(f)
+    w.writerow(["student"] + [f"{c.removeprefix('splab130__')} {lab.criteria[k].title}" for c, k in cols]
+               + ["total", "max", "status", "note"])
+    for s in run.students:
+        got = {(c, sc.criterion): sc.points if sc.graded else NOT_GRADED
+               for c, cs in s.cells.items() for sc in cs.scores}
+        total = sum(v for v in got.values() if isinstance(v, int))
+        mx = sum(lab.points[c][k] for c, k in cols)
+        status = s.report.status if s.report else "graded"
+        w.writerow([_cell_text(s.name)] + [got.get(ck, 0) for ck in cols]
+                   + [total, mx, status, _cell_text(student_note(s))])
+    files.write_atomic(path, f.getvalue())   # whole or not at all
     return path
 
 

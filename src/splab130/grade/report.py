@@ -5,6 +5,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import files
 from .labdata import Lab
 from .scoring import GRADED, NOT_GRADED, CellScore
 
@@ -119,6 +120,7 @@ def terminal(report: GradeReport, lab: Lab) -> str:
 def write(report: GradeReport, lab: Lab, out: Path) -> tuple[Path, Path]:
     out.mkdir(parents=True, exist_ok=True)
     md, js = out / "report.md", out / "report.json"
-    md.write_text(markdown(report, lab))
-    js.write_text(json.dumps(report.to_dict(), indent=1))
+    # each whole or not at all: two runs on one folder never leave half a report
+    files.write_atomic(md, markdown(report, lab))
+    files.write_atomic(js, json.dumps(report.to_dict(), indent=1))
     return md, js

@@ -27,7 +27,7 @@ from pathlib import Path
 
 from ..errors import InputError, ToolError
 from . import models, tools
-from .sim import SETUP, corner_of, rail_net
+from .corners import SETUP, corner_of, rail_net
 
 SEQ = SETUP["seq"]
 KINDS = ("flop", "latch")

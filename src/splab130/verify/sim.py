@@ -19,25 +19,19 @@ clamps it (an open pin, or one that reaches no diode, follows the pull down).
 from __future__ import annotations
 
 import itertools
-import os
 import re
-import tempfile
-import tomllib
-from importlib import resources
 from pathlib import Path
 
 from ..errors import InputError, ToolError
-from . import models, tools
+from ..files import write_atomic
+from . import models, seq, tools
 from .celldata import as_dict
 from .common import guarded
+# in corners.py, shared with seq.py (which sim drives); CORNERS also for sim's importers
+from .corners import CORNERS, SETUP, corner_of, rail_net  # noqa: F401
 from .extract import read_aliases
 from .result import CheckResult
 
-SETUP = tomllib.loads(resources.files(__package__).joinpath("corners.toml").read_text())
-# the corners every cell is simulated at, in the table's order (each is a check sim_<corner>)
-CORNERS = tuple(SETUP["corner"])
-HIGH_RAILS = ("VPWR", "VPB")
-LOW_RAILS = ("VGND", "VNB")
 MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
@@ -69,20 +63,9 @@ def model_units(netlist: Path) -> Path:
         line = re.sub(r"\barea=([-+0-9.eE]+)", lambda a: f"area={float(a.group(1)) * 1e-12:.6g}", m.group(1))
         return re.sub(r"\bperim=([-+0-9.eE]+)", lambda p: f"perim={float(p.group(1)) * 1e-6:.6g}", line)
     out = netlist.with_name(netlist.stem + "_ngspice.spice")
-    # atomic: the corners' checks run side by side on the same extraction
-    fd, tmp = tempfile.mkstemp(dir=out.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        f.write(DIODE_LINE.sub(scale, text))
-    os.replace(tmp, out)
+    # whole or not at all: the corners' checks run side by side on the same extraction
+    write_atomic(out, DIODE_LINE.sub(scale, text))
     return out
-
-
-def rail_net(port: str, vdd_net: str = "vdd") -> str | None:
-    if port in HIGH_RAILS:
-        return vdd_net
-    if port in LOW_RAILS:
-        return "0"
-    return None
 
 
 def vectors(data: dict) -> list[tuple[dict[str, int], dict[str, int]]]:
@@ -142,22 +125,6 @@ def _pwl(levels: list[int], vdd: float, period: float, slew: float) -> str:
         t = k * period
         pts += [(t, levels[k - 1] * vdd), (t + slew, levels[k] * vdd)]
     return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
-
-
-def corner_of(data: dict, corner: str) -> dict:
-    """The corner's settings, with the cell's own supply where its data states one ([vdd], e.g.
-    the 3.3 V hv row of lab 11)."""
-    if corner not in SETUP["corner"]:
-        raise InputError(f"no corner {corner!r} in verify/corners.toml (corners: {', '.join(CORNERS)})")
-    c = dict(SETUP["corner"][corner])
-    models.check_section(c["lib"], f"verify/corners.toml [corner.{corner}] lib")
-    stated = data.get("vdd") or {}
-    if stated and corner not in stated:
-        raise InputError(f"[vdd] states the supply for {', '.join(stated)} but not for corner {corner}")
-    own = stated.get(corner)
-    if own is not None:
-        c["vdd"] = float(own)
-    return c
 
 
 def dont_care(v) -> bool:
@@ -353,7 +320,6 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
             return CheckResult(name, cell, not bad, figure=f"{ok}/{n} vectors", details=bad,
                                data={"swing": swings, "vdd": vdd})
         if "sequential" in d:
-            from . import seq
             bench, st = seq.bench(cell, ports, d, net, corner)
             if not d.get("verilog"):
                 raise InputError(f"cell data of {cell} names no Verilog model")

@@ -1,0 +1,33 @@
+"""A cell's plan as its family draws it: shared by the build (build.py) and the lab report
+(report.py), which the build's command line drives."""
+from __future__ import annotations
+
+import importlib
+
+from ..errors import InputError
+from .frame import fit_edges
+from .library import CellData
+
+# family (cell data) -> module under splab130.cells that has plan(data) -> CellPlan
+FAMILY_MODULES = {"template": "template_cells"}
+
+
+def family_module(family: str):
+    name = f"{__package__}.{FAMILY_MODULES.get(family, family)}"
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as e:
+        if e.name == name:
+            raise InputError(f"no generator module {name} for family '{family}'") from None
+        raise
+
+
+def plan_of(data: CellData, fault: str | None = None):
+    """The cell's plan as its family draws it (with a named circuit fault: the family's FAULTS); a
+    standard-row cell's implants and npc then fitted to what it drew, keeping its sides the kit's
+    (cells/frame.py fit_edges)."""
+    module = family_module(data.family)
+    plan = module.plan(data) if fault is None else module.plan(data, fault=fault)
+    if data.row == "std":
+        fit_edges(plan)
+    return plan
