@@ -9,6 +9,9 @@ from __future__ import annotations
 
 import json
 import os
+import shlex
+import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -26,12 +29,27 @@ def check_cell(gds, cell, data, workdir, checks=None, jobs=4, timeout=None):
         with open(log, "a") as f:
             f.write(json.dumps({"cell": cell, "gds": str(gds), "checks": checks, "jobs": jobs,
                                 "timeout": timeout, "exists": Path(gds).is_file()}) + "\n")
+    events = os.environ.get("SPLAB130_FAKE_EVENTS")
+    if events:
+        _event(events, f"start {cell} {os.getpid()}")
+    if plan.get("meet"):
+        _meet(events, plan["meet"]["n"], plan["meet"]["s"])
+    if plan.get("spawn"):
+        _spawn(events, Path(workdir))
     if plan.get("sleep"):
         time.sleep(plan["sleep"])
     if plan.get("crash"):
         raise RuntimeError("engine blew up")
     if plan.get("die"):
         os._exit(3)
+    try:
+        return _results(gds, cell, data, workdir, checks, jobs, timeout, plan)
+    finally:
+        if events:
+            _event(events, f"end {cell} {os.getpid()}")
+
+
+def _results(gds, cell, data, workdir, checks, jobs, timeout, plan):
     checks = checks or ALL
     real = [c for c in checks if c in plan.get("real", [])]
     if real:
@@ -49,12 +67,49 @@ def check_cell(gds, cell, data, workdir, checks=None, jobs=4, timeout=None):
     return out
 
 
-def fake_options(fake: dict | None = None, log: Path | None = None, **kw):
+def _event(path: str, line: str) -> None:
+    with open(path, "a") as f:   # one short write in append mode: lines of several processes never mix
+        f.write(line + "\n")
+
+
+def _lines(path: str) -> list[str]:
+    try:
+        return Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        return []
+
+
+def _meet(events: str, n: int, seconds: float) -> None:
+    for _ in range(int(seconds / 0.05)):
+        if sum(l.startswith("start ") for l in _lines(events)) >= n:
+            return
+        time.sleep(0.05)
+
+
+def _spawn(events: str, workdir: Path) -> None:
+    from splab130.verify.tools import run_tool
+    ev = shlex.quote(events)
+    script = 'sleep 300 & echo "pid {0}-grandchild $!" >> {1}; echo "pid {0}-child $$" >> {1}; wait'
+    subprocess.Popen(["sh", "-c", script.format("group", ev)], stdin=subprocess.DEVNULL,
+                     stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    workdir.mkdir(parents=True, exist_ok=True)
+    threading.Thread(target=run_tool, args=(["sh", "-c", script.format("tool", ev)], workdir, 300),
+                     daemon=True).start()
+    _event(events, f"pid worker {os.getpid()}")
+    for _ in range(400):   # all five pid lines, so the test knows every process before the kill
+        if sum(l.startswith("pid ") for l in _lines(events)) >= 5:
+            return
+        time.sleep(0.05)
+
+
+def fake_options(fake: dict | None = None, log: Path | None = None, events: Path | None = None, **kw):
     """grader.Options whose worker processes run this stand-in (tests/ on their path), with FAKE as
-    SPLAB130_FAKE and every call logged to LOG."""
+    SPLAB130_FAKE, every call logged to LOG and start/end/pid events to EVENTS."""
     from splab130.grade.grader import Options
     env = dict(os.environ, PYTHONPATH=f"{HERE}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
                SPLAB130_FAKE=json.dumps(fake or {}))
     if log is not None:
         env["SPLAB130_FAKE_LOG"] = str(log)
+    if events is not None:
+        env["SPLAB130_FAKE_EVENTS"] = str(events)
     return Options(runner="grade_fake_runner:check_cell", env=env, **kw)

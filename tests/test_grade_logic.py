@@ -1,7 +1,10 @@
 """The grader's own logic (intake, scoring, report, bad input, time limits) with a fake check engine."""
 from __future__ import annotations
 
+import contextlib
 import json
+import os
+import signal
 import subprocess
 import sys
 import time
@@ -46,13 +49,62 @@ def sub(tmp_path):
 
 
 def run(lab, sub, tmp_path, fake=None, **kw):
-    opts = fake_options(fake, tmp_path / "calls.jsonl", jobs=kw.pop("jobs", 2), scratch=tmp_path / "scratch", **kw)
+    opts = fake_options(fake, tmp_path / "calls.jsonl", tmp_path / "events.txt", jobs=kw.pop("jobs", 2),
+                        scratch=tmp_path / "scratch", **kw)
     report, out = grader.grade(lab, sub, tmp_path / "out", opts, progress=lambda s: None)
     return report, json.loads((out / "report.json").read_text())
 
 
 def lost(js) -> dict[str, set]:
     return {c["cell"]: {s["criterion"] for s in c["scores"] if s["points"] < s["max_points"]} for c in js["cells"]}
+
+
+def events(tmp_path) -> list[list[str]]:
+    p = tmp_path / "events.txt"
+    return [l.split() for l in p.read_text().splitlines()] if p.exists() else []
+
+
+def most_at_once(tmp_path) -> int:
+    """The most cells whose checks had started and not yet ended, by the order of the fake's events."""
+    now = most = 0
+    for ev in events(tmp_path):
+        now += {"start": 1, "end": -1}.get(ev[0], 0)
+        most = max(most, now)
+    return most
+
+
+def alive(pid: int) -> bool:
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except (FileNotFoundError, ProcessLookupError):
+        return False
+    return stat.rsplit(")", 1)[1].split()[0] != "Z"     # a zombie has ended, it only waits to be reaped
+
+
+SPAWNED = {"worker", "group-child", "group-grandchild", "tool-child", "tool-grandchild"}
+
+
+@contextlib.contextmanager
+def spawned(tmp_path):
+    """Yields left(): the processes the fake's "spawn" started (by the pids it wrote) still alive
+    after grading. A failed test must not leave its sleepers behind: they are killed at the end."""
+    def pids() -> dict[str, int]:
+        return {ev[1]: int(ev[2]) for ev in events(tmp_path) if ev[0] == "pid"}
+
+    def left() -> dict[str, int]:
+        assert set(pids()) == SPAWNED
+        for _ in range(300):   # SIGKILL lands a moment after it is sent: look again, a bounded number of times
+            alive_now = {what: pid for what, pid in pids().items() if alive(pid)}
+            if not alive_now:
+                break
+            time.sleep(0.1)
+        return alive_now
+    try:
+        yield left
+    finally:
+        for pid in pids().values():
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
 
 
 def calls(tmp_path) -> list[dict]:
@@ -186,10 +238,13 @@ def test_engine_process_dies(lab, sub, tmp_path):
 
 
 def test_hung_engine_is_killed_in_time_and_the_cell_is_not_graded(lab, sub, tmp_path):
-    """Killed for its time, the cell is "not graded: the machine was too slow", not 0 points earned."""
-    t0 = time.monotonic()
-    report, js = run(lab, sub, tmp_path, {"splab130__t1": {"sleep": 60}}, tool_timeout=0.01)
-    assert time.monotonic() - t0 < 20
+    """Killed for its time, the cell is "not graded: the machine was too slow", not 0 points earned;
+    the kill reaches the hung worker and every process it started, those of a session of their own
+    (as the engine starts every tool) included."""
+    fake = {"splab130__t1": {"sleep": 300, "spawn": True}}
+    with spawned(tmp_path) as left:
+        report, js = run(lab, sub, tmp_path, fake, tool_timeout=0.01)
+        assert left() == {}
     t1, t2 = js["cells"]
     assert t1["status"] == "not graded" and all(s["status"] == "not graded" for s in t1["scores"])
     assert all(s["reason"].startswith("not graded: the machine was too slow (the cell's checks after ")
@@ -218,10 +273,19 @@ def test_a_timed_out_check_is_not_graded_but_a_failed_one_beside_it_decides(lab,
 
 
 def test_cells_run_in_parallel(lab, sub, tmp_path):
-    fake = {c: {"sleep": 2} for c in CELLS}
-    t0 = time.monotonic()
-    run(lab, sub, tmp_path, fake, jobs=2)
-    assert time.monotonic() - t0 < 3.9
+    """Counted, not timed: each cell waits after its start for the other to start too (at most 60 s,
+    so a serial grader goes on and is seen running one at a time)."""
+    run(lab, sub, tmp_path, {c: {"meet": {"n": 2, "s": 60}} for c in CELLS}, jobs=2)
+    assert most_at_once(tmp_path) == 2
+    assert [e[0] for e in events(tmp_path)].count("end") == 2
+
+
+def test_one_job_runs_cells_one_at_a_time(tmp_path, lab, sub):
+    """The twin of test_cells_run_in_parallel: with one lane the same count gives 1 (the first cell
+    waits its 2 s alone), so the count tells a serial grader from a parallel one."""
+    run(lab, sub, tmp_path, {c: {"meet": {"n": 2, "s": 2}} for c in CELLS}, jobs=1)
+    assert most_at_once(tmp_path) == 1
+    assert [e[0] for e in events(tmp_path)].count("end") == 2
 
 
 def test_cli_missing_sub_one_line_exit_2(tmp_path):

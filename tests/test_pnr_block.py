@@ -2,6 +2,7 @@
 with damaged twins: a net's wire removed, a netlist with two inputs swapped, a met1 sliver."""
 from __future__ import annotations
 
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -24,12 +25,22 @@ def routed(tmp_path_factory):
 
 def test_standin_block_passes(routed):
     work, rc = routed
-    import json
     summary = json.loads((work / "block.json").read_text())
     assert rc == 0, summary["results"]
     assert {r["check"] for r in summary["results"]} == {"magic_drc", "klayout_drc", "lvs", "antenna"}
     assert all(r["passed"] for r in summary["results"])
     assert "openroad" in summary["stages"] and "merge" in summary["stages"]
+
+
+def test_block_routes_on_the_spec_threads(routed):
+    """Detailed routing's result does not depend on the machine's cores: OpenROAD says it routed on
+    pnr/signoff.toml's [route] threads (this block runs with -j 4; the flow's gcd reads the same)."""
+    work, _ = routed
+    spec = tomllib.loads((Path(block.__file__).parent / "signoff.toml").read_text())
+    log = (work / "openroad.log").read_text()
+    before = log[:log.index("[stage] detailed_route")]
+    used = re.findall(r"ORD-0030\] Using (\d+) thread", before)
+    assert used and int(used[-1]) == spec["route"]["threads"], used
 
 
 def test_block_has_taps_and_fill(routed):
@@ -71,7 +82,12 @@ def test_lvs_catches_swapped_inputs(routed, tmp_path):
     v.write_text(swapped)
     rc = block.main(["--standin", "--work", str(tmp_path / "w"), "--netlist", str(v),
                      "--gds", str(work / f"{TOP}.gds"), "--checks", "lvs"])
-    assert rc == 1
+    # rc 1 alone is also what a missing or crashing tool gives: the result must be netgen's verdict
+    (lvs,) = json.loads((tmp_path / "w" / "block.json").read_text())["results"]
+    assert rc == 1 and lvs["check"] == "lvs" and not lvs["passed"], lvs
+    assert lvs["error"] == "" and lvs["figure"] == "mismatch", lvs["error"]
+    assert lvs["details"][0] == "final result: Netlists do not match.", lvs["details"]
+    assert any(d.startswith(f"{TOP}: ") and d.endswith(" badnets") for d in lvs["details"]), lvs["details"]
 
 
 def add_sliver(src: Path, dst: Path) -> None:
@@ -95,18 +111,26 @@ def test_drc_catches_sliver(routed, tmp_path, check):
 
 
 def test_missing_gds_is_one_line_error(tmp_path, capsys):
+    """Found before any tool starts: the line names the missing file, the netlist or the GDS."""
     from splab130.cli import main
     rc = main(["block", "--standin", "--work", str(tmp_path), "--netlist", str(tmp_path / "no.v")])
-    err = capsys.readouterr().err
-    assert rc == 2 and err.count("\n") == 1 and "no such file" in err
+    assert rc == 2 and capsys.readouterr().err == f"splab130 block: error: no such file: {tmp_path / 'no.v'}\n"
+    v = tmp_path / "block.v"
+    v.write_text("module splab130_block(); endmodule\n")
+    rc = main(["block", "--standin", "--work", str(tmp_path), "--netlist", str(v), "--gds", str(tmp_path / "no.gds")])
+    assert rc == 2 and capsys.readouterr().err == f"splab130 block: error: no such file: {tmp_path / 'no.gds'}\n"
 
 
 def test_unreadable_gds_gives_failed_result(tmp_path):
     bad = tmp_path / "junk.gds"
     bad.write_text("not a gds")
-    for fn in (checks.magic_drc, checks.klayout_drc):
-        res = fn(bad, TOP, tmp_path / fn.__name__, 60)
-        assert not res.passed
+    res = checks.magic_drc(bad, TOP, tmp_path / "magic_drc", 60)
+    assert not res.passed and res.error == f"junk.gds: no cell {TOP} (unreadable GDS or wrong top cell)", res.error
+    # klayout's one line says only that it failed; its log says why (the stream is no GDS), a crash's would not
+    res = checks.klayout_drc(bad, TOP, tmp_path / "klayout_drc", 60)
+    log = tmp_path / "klayout_drc" / "klayout_drc.log"
+    assert not res.passed and res.error == f"klayout failed with code 1 (log {log})", res.error
+    assert f"Stream has unknown format: {bad.resolve()}" in log.read_text()
 
 
 def test_io_pins_are_drawn_metal(tmp_path):

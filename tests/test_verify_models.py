@@ -91,14 +91,21 @@ def test_every_corner_names_a_kit_section():
 
 def test_twin_corner_naming_a_section_the_kit_lacks(monkeypatch):
     """Damaged twin: a corner whose model section (or kit Liberty) the kit does not have stops in
-    one line that names the table, the section and the kit's sections, before any ngspice run."""
-    monkeypatch.setitem(sim.SETUP["corner"], "fx", {"lib": "ff_typo", "vdd": 1.95, "temp": -40})
-    with pytest.raises(InputError, match=r"corners.toml \[corner.fx\] lib = 'ff_typo'.*no section 'ff_typo'.*\bff\b"):
+    one line that names the table, the section and the kit's sections, before any ngspice run.
+    InputError is what the CLI prints as its one line, with no traceback; `nokit` is made up."""
+    def one_line(exc) -> None:
+        assert exc.type is InputError and "\n" not in str(exc.value) and "nokit" in str(exc.value), exc.value
+
+    monkeypatch.setitem(sim.SETUP["corner"], "fx", {"lib": "nokit", "vdd": 1.95, "temp": -40})
+    with pytest.raises(InputError, match=r"corners.toml \[corner.fx\] lib = 'nokit'.*no section 'nokit'.*\bff\b") as e:
         sim.corner_of({}, "fx")
-    bad = dict(engine.CONFIG["corners"]["ff"], model_section="ff_typo")
+    one_line(e)
+    bad = dict(engine.CONFIG["corners"]["ff"], model_section="nokit")
     monkeypatch.setitem(engine.CONFIG["corners"], "fx", bad)
-    with pytest.raises(InputError, match=r"\[corners.fx\] model_section = 'ff_typo'.*no section"):
+    with pytest.raises(InputError, match=r"\[corners.fx\] model_section = 'nokit'.*no section 'nokit'") as e:
         engine.corner_cfg("fx")
-    monkeypatch.setitem(engine.CONFIG["corners"], "fx", dict(bad, kit_lib="sky130_fd_sc_hd__ff_n40C_9v99.lib"))
-    with pytest.raises(InputError, match=r"kit_lib: the kit has no .*ff_n40C_9v99.lib"):
+    one_line(e)
+    monkeypatch.setitem(engine.CONFIG["corners"], "fx", dict(bad, kit_lib="nokit.lib"))
+    with pytest.raises(InputError, match=r"\[corners.fx\] kit_lib: the kit has no \S*/nokit.lib$") as e:
         engine.kit_lib("fx")
+    one_line(e)

@@ -1,4 +1,4 @@
-"""Where the process kit lies: $PDK_ROOT/$PDK (sky130A). Every kit file is found through here."""
+"""Where the process kit lies: $PDK_ROOT/sky130A (PDK, if set, must say sky130A). Every kit file is found through here."""
 from __future__ import annotations
 
 import os
@@ -7,18 +7,26 @@ from pathlib import Path
 from .errors import InputError
 
 
+KIT = "sky130A"
+
+
 def pdk_dir() -> Path:
+    """$PDK_ROOT/sky130A, or one line (InputError) saying why not. PDK may name only sky130A: the
+    checks read its files by their sky130A names, so any other kit folder would fail deep in a tool."""
+    name = os.environ.get("PDK") or KIT
+    if name != KIT:
+        raise InputError(f"PDK={name}: splab130 works with the {KIT} kit only (set PDK={KIT} or leave PDK unset)")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise InputError("PDK_ROOT is not set: cannot find the sky130A kit")
-    pdk = Path(root) / os.environ.get("PDK", "sky130A")
+        raise InputError(f"PDK_ROOT is not set: cannot find the {KIT} kit")
+    pdk = Path(root) / KIT
     if not pdk.is_dir():
-        raise InputError(f"PDK_ROOT {root} has no {pdk.name}")
+        raise InputError(f"PDK_ROOT {root} has no {KIT}")
     return pdk
 
 
 def kit_file(rel: str) -> Path:
-    """A file of the kit, by its path under $PDK_ROOT/$PDK."""
+    """A file of the kit, by its path under $PDK_ROOT/sky130A."""
     return pdk_dir() / rel
 
 

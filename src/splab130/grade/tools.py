@@ -1,4 +1,4 @@
-"""Run one external tool with a hard timeout, in its own process group so a kill takes its children."""
+"""Run one external tool with a hard timeout, in its own process group; a kill takes it and all it started."""
 from __future__ import annotations
 
 import os
@@ -43,11 +43,37 @@ def run(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
 
 
 def kill_group(proc: subprocess.Popen) -> None:
-    try:
-        os.killpg(proc.pid, signal.SIGKILL)
-    except (ProcessLookupError, PermissionError):
-        pass
+    """SIGKILL proc's group and every process descended from proc, each with its group; reap proc.
+
+    The check engine starts every tool in a session of its own, which a kill of proc's group misses,
+    so the descendants are found by their parent links in /proc, all before any is killed: a killed
+    parent's children are handed to another parent and their chain back to proc is lost."""
+    targets = [(os.killpg, proc.pid)]
+    for pid, group in _descendants(proc.pid):
+        targets += [(os.kill, pid), (os.killpg, group)]
+    for kill, pid in targets:
+        try:
+            kill(pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
     try:
         proc.communicate(timeout=5)
     except (subprocess.TimeoutExpired, ValueError):
         pass
+
+
+def _descendants(root: int) -> list[tuple[int, int]]:
+    """(pid, process group) of every process below root, from each /proc/<pid>/stat's ppid and pgrp."""
+    below: dict[int, list[tuple[int, int]]] = {}
+    for name in os.listdir("/proc") if os.path.isdir("/proc") else []:
+        try:
+            _, ppid, pgrp = Path(f"/proc/{name}/stat").read_text().rsplit(")", 1)[1].split()[:3]
+            below.setdefault(int(ppid), []).append((int(name), int(pgrp)))
+        except (OSError, ValueError, IndexError):   # not a process, or gone while we looked
+            continue
+    out, todo = [], [root]
+    while todo:
+        kids = below.get(todo.pop(), [])
+        out += kids
+        todo += [pid for pid, _ in kids]
+    return out
