@@ -12,7 +12,8 @@ REPO = Path(__file__).resolve().parents[1]
 STAGES = {"test_rules": "rules and yield table", "test_verify": "check engine", "test_cells": "cells (both paths)",
           "test_grade": "grader", "test_views": "views (LEF, Liberty)", "test_datasheet": "datasheet",
           "test_pnr_flow": "synthesized block (gcd)", "test_pnr": "OpenROAD block", "test_ci": "CI damage suite",
-          "test_unmet": "unmet list"}
+          "test_unmet": "unmet list", "test_imports": "house rules", "test_repo": "house rules",
+          "test_kit": "house rules"}
 _stats = defaultdict(lambda: {"tests": 0, "failed": 0, "seconds": 0.0})
 _t0 = time.monotonic()
 
@@ -48,3 +49,19 @@ def pytest_terminal_summary(terminalreporter):
     tr.section("Figures not yet met (reports/unmet.md)")
     for line in unmet.markdown(unmet.rows()).splitlines()[4:]:
         tr.write_line(line)
+
+
+import pytest  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def gcd(tmp_path_factory):
+    """ORFS's gcd on our cells through the whole flow, once per worker: the tests that read it are
+    in xdist group flow_gcd (test_pnr_flow.py, test_pnr_signoff.py), so they share one run.
+    (work folder, exit code, flow.json's row)"""
+    from splab130.cells.build import ensure_built
+    from splab130.pnr import flow
+    ensure_built()
+    root = tmp_path_factory.mktemp("flow")
+    rc = flow.main(["--libs", "ours", "--work", str(root), "-j", "2"])
+    return root / "ours", rc, json.loads((root / "ours" / "flow.json").read_text())

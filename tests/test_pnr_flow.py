@@ -20,30 +20,20 @@ from splab130.pnr.library import REPO
 LIB = "ours"
 CASES = Path(__file__).parent / "cases" / "flow"
 COUNTER = ["--rtl", str(CASES / "counter.v"), "--top", "counter"]
-# one worker runs the gcd block once for every test that reads it
+# one worker runs the gcd block once (conftest's gcd) for every test that reads it
 pytestmark = pytest.mark.xdist_group("flow_gcd")
-
-
-@pytest.fixture(scope="module")
-def gcd(tmp_path_factory):
-    ensure_built()
-    root = tmp_path_factory.mktemp("flow")
-    rc = flow.main(["--libs", LIB, "--work", str(root), "-j", "2"])
-    row = json.loads((root / LIB / "flow.json").read_text())
-    return root / LIB, rc, row
 
 
 def test_gcd_signs_off_on_our_cells(gcd):
     work, rc, row = gcd
     failed = [(r["check"], r["figure"], r["error"], r["details"][:3]) for r in row["results"] if not r["passed"]]
     assert rc == 0 and not failed, failed
-    assert {r["check"] for r in row["results"]} == {"magic_drc", "klayout_drc", "lvs", "antenna"}
+    assert {r["check"] for r in row["results"]} == {"magic_drc", "klayout_drc", "lvs", "antenna", "constraints"}
     _, _, insts = netlist.read_verilog(work / "results" / "6_final.v")
     cells = {i.cell for i in insts}
     assert cells and all(c.startswith("splab130__") for c in cells), "no kit cell in the block"
     assert row["figures"]["flops"] > 0 and row["figures"]["cells"] > row["figures"]["flops"]
-    assert set(row["sta"]) == set(flow.CORNERS) and flow.HOLD_CORNER in row["sta"]
-    assert row["hold_corner"] == flow.HOLD_CORNER
+    assert set(row["sta"]) == set(flow.CORNERS)
     for c in flow.CORNERS:
         assert row["sta"][c]["power"] > 0 and row["sta"][c]["fmax_mhz"] > 0
     # the slower corner is slower, the fast one faster
@@ -91,11 +81,12 @@ def test_setup_halved_changes_slack(gcd, tmp_path):
 
 def test_hold_raised_at_ff_lowers_the_hold_slack(gcd, tmp_path):
     """Damaged twin: the ff Liberty with every flop's hold raised by 0.3 ns: OpenSTA on the same
-    routed block at the hold corner reports the worst hold slack lower by about that much."""
+    routed block at ff (the corner where hold paths are shortest) reports the worst hold slack lower
+    by about that much."""
     work, _, _ = gcd
     lib = flow.flow_lib(LIB, tmp_path / "lib")
     fl = flow.Flow(flow.load_design("gcd"), lib, work, 2, flow.Clock("twin"), 120)
-    hc = flow.HOLD_CORNER
+    hc = "ff"
     base = fl.sta(hc)
     src = lib.corner_libs[hc][0]
     text, n = scale_setup(src.read_text(), flow.flops_of(lib), 1.0, kind="hold_rising", add=0.3)

@@ -50,24 +50,30 @@ def test_ci_rows():
 
 def test_block_rows():
     t = unmet.targets()["block"]
-    hold = {"hold_corner": "ff", "hold_ns": {"tt": 0.05, "ss": -0.1, "ff": 0.02}}
-    good = {"ours": {"figures": {"design_area": 120}, "fmax_mhz": {"tt": 90, "ss": 50, "ff": 150}, **hold},
-            "kit": {"figures": {"design_area": 100}, "fmax_mhz": {"tt": 100, "ss": 60, "ff": 160}, **hold}}
-    assert unmet.block_rows(good, t) == []      # a negative hold slack at ss is not judged: ff is
+    clean = {c: {"max slew": 0, "max capacitance": 0, "max fanout": 0} for c in ("tt", "ss", "ff")}
+    timed = {"hold_ns": {"tt": 0.05, "ss": 0.0, "ff": 0.02}, "rc": {"tt": "nom", "ss": "max", "ff": "min"},
+             "limit_violations": clean}
+    good = {"ours": {"library": "splab130", "figures": {"design_area": 120},
+                     "fmax_mhz": {"tt": 90, "ss": 50, "ff": 150}, **timed},
+            "kit": {"library": "sky130_fd_sc_hd", "figures": {"design_area": 100},
+                    "fmax_mhz": {"tt": 100, "ss": 60, "ff": 160}, **timed}}
+    assert unmet.block_rows(good, t) == []      # hold exactly at its target is met
     slow = json.loads(json.dumps(good))
     slow["ours"]["fmax_mhz"]["ss"] = 40
     slow["ours"]["figures"]["design_area"] = 140
     assert [r.figure for r in unmet.block_rows(slow, t)] == ["design area / kit", "fmax ss / kit"]
-    # twin: the kit's block failing hold at ff is a row of its own, named after the kit
+    # twins: a negative hold slack at any corner is a row (every corner is judged), the kit's named
+    # after the kit; so is one violation of a limit, with its RC corner
     racy = json.loads(json.dumps(good))
-    racy["kit"]["hold_ns"]["ff"] = -0.03
-    racy["kit"]["library"] = "sky130_fd_sc_hd"
+    racy["kit"]["hold_ns"]["ss"] = -0.001
+    racy["ours"]["limit_violations"]["ff"]["max fanout"] = 1
     assert [(r.what, r.figure, r.measured) for r in unmet.block_rows(racy, t)] == [
-        ("block gcd sky130_fd_sc_hd", "hold slack ff", "-0.030 ns")]
-    # a block.json from before the hold corner says so instead of passing quietly
+        ("block gcd splab130", "max fanout violations ff/min", "1"),
+        ("block gcd sky130_fd_sc_hd", "hold slack ss/max", "-0.001 ns")]
+    # a block.json from before the sign-off corners says so instead of passing quietly
     old = json.loads(json.dumps(good))
-    del old["ours"]["hold_ns"]
-    assert [r.measured for r in unmet.block_rows(old, t)] == ["no hold figure in reports/block.json"]
+    del old["ours"]["limit_violations"]
+    assert [r.measured for r in unmet.block_rows(old, t)] == ["no hold or limit figures in reports/block.json"]
     assert unmet.block_rows(None, t)[0].measured.startswith("not run")
 
 

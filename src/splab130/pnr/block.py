@@ -107,7 +107,7 @@ def main(argv: list[str]) -> int:
     schematic.write_text(netlist.verilog_to_spice(verilog, lib.schematics))
     gds = args.gds.resolve() if args.gds else None
     if gds is None:
-        routed = clock.stage("openroad", route.place_and_route, lib, cfg, verilog, top, work, args.jobs, clock.say)
+        routed = clock.stage("openroad", route.place_and_route, lib, cfg, verilog, top, work, clock.say)
         gds = clock.stage("merge", merge.merge, lib, routed.def_, top, work / f"{top}.gds")
     results = clock.stage("checks", run_checks, args.checks.split(","), gds, top, schematic, work, cfg, args.jobs)
     for r in results:

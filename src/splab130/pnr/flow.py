@@ -3,11 +3,13 @@ placed, routed and signed off on one library: ours (splab130) or the kit's sky13
 
 Steps, one tool process each, laid out and named as ORFS's scripts (pnr/scripts/): Yosys synthesis,
 then OpenROAD floorplan, tapcell, pdn, global_place, resize (repair_design), detail_place, cts
-(with repair_timing), global_route (repair_design, repair_timing, repair_antennas with the
-library's diode), detail_route, fillcell, final_report (DEF, netlist, OpenRCX SPEF). Sign-off on
-the merged GDS: Magic full DRC, the kit's KLayout deck, netgen LVS of Magic's hierarchical
-extraction against the routed netlist, check_antennas, and OpenSTA at every corner of flow.toml
-[sta] (tt, ss, ff; hold judged at ff).
+(with repair_timing), global_route (repair_design, repair_timing), global_route_hold (hold repair
+at every sign-off corner, repair_antennas with the library's diode), detail_route, fillcell,
+final_report (DEF, netlist, one OpenRCX SPEF per RC corner). Sign-off on the merged GDS: Magic
+full DRC, the kit's KLayout deck, netgen LVS of Magic's hierarchical extraction against the routed
+netlist, check_antennas, and OpenSTA at every corner of signoff.toml (each Liberty corner with its
+RC corner's SPEF; setup, hold and the design-rule limits), whose own write_sdc must state what
+signoff.toml states.
 
 Direct scripts rather than ORFS's Makefile: ORFS's own LVS (`make lvs`) fails as installed and its
 DRC is not the project's, its synthesis wraps the platform's adder and latch maps, which name kit
@@ -35,7 +37,7 @@ from ..errors import InputError, ToolError
 from ..jobs import cores
 from ..kit import pdk_dir
 from ..verify.result import CheckResult
-from . import checks, library, merge, netlist
+from . import checks, library, merge, netlist, signoff
 from .library import HERE, REPO, Library, env_dir, need, platform_dir
 from .route import tap_distance
 from .tools import run
@@ -44,16 +46,19 @@ SCRIPTS = HERE / "scripts"
 DESIGNS = HERE / "designs"
 # (step, script): ORFS's step order; synth runs in Yosys, the rest in OpenROAD
 PNR_STEPS = ["floorplan", "tapcell", "pdn", "global_place", "resize", "detail_place", "cts",
-             "global_route", "detail_route", "fillcell", "final_report"]
+             "global_route", "global_route_hold", "detail_route", "fillcell", "final_report"]
+# the steps that load every sign-off corner (hold repaired there); the others load signoff.toml's
+# setup corners
+HOLD_STEPS = {"global_route_hold"}
 
 
 def settings() -> dict:
     return tomllib.loads((HERE / "flow.toml").read_text())
 
 
-# OpenSTA's corners and the one hold is judged at (flow.toml [sta])
-CORNERS = tuple(settings()["sta"]["corners"])
-HOLD_CORNER = settings()["sta"]["hold_corner"]
+# the sign-off corners (signoff.toml), each timed with its RC corner
+CORNERS = tuple(c.name for c in signoff.corners())
+RC_OF = {c.name: c.rc for c in signoff.corners()}
 
 
 def our_corner_libs(views: Path) -> dict[str, list[Path]]:
@@ -62,7 +67,7 @@ def our_corner_libs(views: Path) -> dict[str, list[Path]]:
     out = {}
     for c in CORNERS:
         if c not in CONFIG["corners"]:
-            raise InputError(f"flow.toml [sta] corner {c}: not a corner of characterize.toml")
+            raise InputError(f"signoff.toml corner {c}: not a corner of characterize.toml")
         p = views / "lib" / f"{CONFIG['corners'][c]['lib_name']}.lib"
         out[c] = [p] if p.is_file() else []
     return out
@@ -73,11 +78,14 @@ def block_settings() -> dict:
 
 
 def load_design(name: str) -> dict:
+    """A design's TOML (RTL, floorplan) with its clock from signoff.toml."""
     path = DESIGNS / f"{name}.toml"
     if not path.is_file():
         known = ", ".join(sorted(p.stem for p in DESIGNS.glob("*.toml")))
         raise InputError(f"no design {name} (known: {known})")
-    return tomllib.loads(path.read_text())
+    design = tomllib.loads(path.read_text())
+    design["clock"] = signoff.design_clock(design["name"])
+    return design
 
 
 @dataclass
@@ -148,16 +156,9 @@ def flow_lib(key: str, work: Path, kit_physical: bool = False) -> FlowLib:
                    buffer_of(cfg["min_buf"], have, cfg["label"]), list(cfg["dont_use"]), have)
 
 
-def write_sdc(design: dict, path: Path, clock_port: str) -> Path:
-    """The design's constraints, from its TOML (as ORFS's constraint.sdc states them)."""
-    c = design["clock"]
-    period = c["period"]
-    path.write_text(f"""# {design['name']}: written by splab130 flow from designs/{design['name']}.toml
-current_design {design['top']}
-create_clock -name {c['name']} -period {period} [get_ports {{{clock_port}}}]
-set_input_delay {period * c['io_pct']:.4f} -clock {c['name']} [delete_from_list [all_inputs] [get_ports {{{clock_port}}}]]
-set_output_delay {period * c['io_pct']:.4f} -clock {c['name']} [all_outputs]
-""")
+def write_sdc(design: dict, path: Path) -> Path:
+    """The design's constraints, from signoff.toml alone (the clock there, or as --period gave it)."""
+    path.write_text(signoff.sdc_text(signoff.spec(), design["clock"], design["top"], f"designs/{design['name']}.toml"))
     return path
 
 
@@ -192,6 +193,7 @@ class Flow:
         pdn, rt = blk["pdn"], blk["route"]
         template = tomllib.loads((HERE.parent / "rules" / "template.toml").read_text())
         fl = settings()["flow"]
+        spec = signoff.spec()
         e = dict(os.environ)
         e.update({
             "DESIGN_NAME": self.top, "SCRIPTS_DIR": str(SCRIPTS), "PLATFORM_DIR": str(platform_dir()),
@@ -199,6 +201,10 @@ class Flow:
             "NUM_CORES": str(self.jobs),
             "TECH_LEF": str(lib.base.tech_lef), "SC_LEF": " ".join(map(str, lib.base.cell_lefs)),
             "LIB_FILES": " ".join(map(str, lib.corner_libs["tt"])),
+            # the corners a step loads, as ORFS's read_liberty.tcl reads CORNERS (Flow.openroad sets
+            # every sign-off corner for the hold steps)
+            "CORNERS": " ".join(spec["repair"]["setup_corners"]),
+            **{f"{c.upper()}_LIB_FILES": " ".join(map(str, lib.corner_libs[c])) for c in CORNERS},
             "SYNTH_LIB": str(lib.corner_libs["tt"][0]),
             "SYNTH_MAP_FLOPS": "1" if flops_of(lib) else "0",
             "VERILOG_FILES": " ".join(str(env_dir("FLOW_HOME") / f) for f in d["rtl"]),
@@ -224,8 +230,11 @@ class Flow:
             "ROUTING_LAYER_ADJUSTMENT": str(fl["routing_layer_adjustment"]),
             "ANTENNA_ITERATIONS": str(fl["antenna_iterations"]),
             "DIODE_CELL": lib.diode, "DROUTE_END_ITER": str(rt["droute_end_iter"]),
+            "DETAIL_ROUTE_THREADS": str(spec["route"]["threads"]),
             "FILL_CELLS": " ".join(lib.base.fills),
-            "RCX_RULES": str(platform_dir() / "rcx_patterns.rules"),
+            # one SPEF per RC corner the sign-off corners name
+            "RCX_CORNERS": " ".join(dict.fromkeys(RC_OF.values())),
+            **{f"RCX_RULES_{rc.upper()}": str(signoff.rc_rules(rc, spec)) for rc in set(RC_OF.values())},
         })
         e.update(extra)
         return e
@@ -256,25 +265,39 @@ class Flow:
         _, ports, _ = netlist.read_verilog(verilog)
         if port not in ports:
             raise InputError(f"{self.top}: no clock port {port} (ports: {', '.join(p for p in ports if '[' not in p)})")
-        write_sdc(self.design, self.results / "1_synth.sdc", port)
+        write_sdc(self.design, self.results / "1_synth.sdc")
         return port
 
     # --- OpenROAD steps
     def openroad(self, step: str) -> str:
         log = self.logs / f"{step}.log"
         try:
+            extra = {"CORNERS": " ".join(CORNERS)} if step in HOLD_STEPS else {}
             out = run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPTS / f"{step}.tcl")], log,
-                      self.timeout, cwd=self.work, env=self.env())
+                      self.timeout, cwd=self.work, env=self.env(**extra))
         except ToolError as e:
             from .route import first_error
             raise ToolError(first_error(log) or str(e)) from None
         return out
 
-    def sta(self, corner: str) -> dict:
-        log = self.logs / f"sta_{corner}.log"
+    def spef(self, rc: str) -> Path:
+        return self.results / f"6_final_{rc}.spef"
+
+    def sta(self, corner: str, sdc: Path | None = None, spef: Path | None = None, tag: str = "") -> dict:
+        """OpenSTA at one corner: its Liberty, its RC corner's SPEF (or the given one), the routed
+        SDC (or the given one). `tag` names a twin's log and read-back files apart."""
+        name = f"{corner}{tag}"
+        log = self.logs / f"sta_{name}.log"
+        probe = signoff.probe_net({rc: self.spef(rc) for rc in dict.fromkeys(RC_OF.values())})
+        env = self.env(CORNER=name, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner])),
+                       STA_SDC=str(sdc or self.results / "6_final.sdc"), STA_SPEF=str(spef or self.spef(RC_OF[corner])),
+                       STA_PROBE_NET=probe)
         out = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], log, self.timeout,
-                  cwd=self.work, env=self.env(CORNER=corner, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner]))))
-        return parse_sta(out, log)
+                  cwd=self.work, env=env)
+        s = parse_sta(out, log)
+        s["probe_net"] = probe
+        s["read_back"] = str(self.reports / f"sta_{name}.sdc")
+        return s
 
 
 def yosys_error(log: Path) -> str:
@@ -293,13 +316,22 @@ def yosys_error(log: Path) -> str:
     return f"synthesis: {msg.strip()} (log {log})"
 
 
+# what sta.tcl prints, one "STA key value" line each, and the unit each is kept in
+STA_KEYS = {"wns": 1e9, "tns": 1e9, "hold": 1e9, "power": 1.0,         # OpenSTA's SI units: s to ns, W kept
+            "max_slew_violations": 1, "max_capacitance_violations": 1, "max_fanout_violations": 1,
+            "probe_cap": 1.0}                                           # report_net's pF
+
+
 def parse_sta(out: str, log: Path) -> dict:
     vals = dict(re.findall(r"^STA (\w+) (\S+)", out, re.M))
-    need_keys = {"wns", "tns", "hold", "power"}
-    if not need_keys <= set(vals):
-        raise ToolError(f"sta reported no {', '.join(sorted(need_keys - set(vals)))} (log {log})")
-    # OpenSTA's Tcl values are in SI units: seconds to ns, watts kept
-    return {k: float(v) * (1 if k == "power" else 1e9) for k, v in vals.items()}
+    # report_net's "Wire capacitance: 0.0123" (or "min-max" where they differ: the larger, max analysis)
+    wire = re.search(r"^\s*Wire capacitance:\s*([\d.eE+]+)(?:-([\d.eE+]+))?", out, re.M)
+    if wire:
+        vals["probe_cap"] = wire.group(2) or wire.group(1)
+    missing = set(STA_KEYS) - set(vals)
+    if missing:
+        raise ToolError(f"sta reported no {', '.join(sorted(missing))} (log {log})")
+    return {k: float(vals[k]) * unit for k, unit in STA_KEYS.items()}
 
 
 AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization", re.M)
@@ -337,7 +369,7 @@ def figures(fl: Flow) -> dict:
             "design_area": float(a[-1][0]), "utilization": float(a[-1][1]), "core_area": float(c.group(1))}
 
 
-def signoff(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
+def signoff_checks(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
     t = block_settings()["timeout"]
     jobs_of = {
         "magic_drc": lambda: checks.magic_drc(gds, fl.top, fl.work / "magic_drc", t["magic_drc"]),
@@ -354,12 +386,36 @@ def signoff(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[Chec
         return [f.result() for f in futures]
 
 
-def timing(fl: Flow, corner: str) -> dict:
-    s = fl.sta(corner)
+def timing(fl: Flow, corner: str, **twin) -> dict:
+    """One corner's sign-off STA, with what OpenSTA held compared with signoff.toml."""
+    s = fl.sta(corner, **twin)
     period = fl.design["clock"]["period"]
     # the worst setup slack, signed: a clock of period - slack just meets the worst path
     s["fmax_mhz"] = round(1000.0 / (period - s["wns"]), 1)
+    s["rc"] = RC_OF[corner]
+    s["constraints"] = constraint_faults(fl, corner, s)
     return s
+
+
+def constraint_faults(fl: Flow, corner: str, s: dict) -> list[str]:
+    """What OpenSTA used at this corner that signoff.toml does not state: the SDC it wrote back
+    from what it held, and the SPEF it read (the probe net's capacitance as OpenSTA saw it, against
+    each RC corner's SPEF: it must be the paired one's)."""
+    spec = signoff.spec()
+    held = signoff.parse_sdc(Path(s["read_back"]).read_text())
+    out = [f"{corner}: {p}" for p in signoff.compare(signoff.expected(spec, fl.design["clock"]), held)]
+    caps = {rc: signoff.spef_net_caps(fl.spef(rc))[s["probe_net"]] for rc in dict.fromkeys(RC_OF.values())}
+    read = min(caps, key=lambda rc: abs(caps[rc] - s["probe_cap"]))
+    if read != RC_OF[corner] or abs(caps[read] - s["probe_cap"]) > 0.01 * caps[read]:
+        out.append(f"{corner}: timed with the {read} SPEF (net {s['probe_net']} {s['probe_cap']:.6f} pF; "
+                   + ", ".join(f"{rc} {c:.6f}" for rc, c in caps.items()) + f"), spec {RC_OF[corner]}")
+    return out
+
+
+def constraints_result(top: str, sta: dict) -> CheckResult:
+    faults = [f for s in sta.values() for f in s["constraints"]]
+    return CheckResult("constraints", top, not faults, f"{len(faults)} differ from signoff.toml" if faults
+                       else "as signoff.toml", details=faults)
 
 
 def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check_names: list[str],
@@ -391,16 +447,19 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
     schematic.write_text(netlist.verilog_to_spice(fl.results / "6_final.v", lib.base.schematics))
     results = signoff_timed(clock, fl, gds, schematic, check_names)
     sta = {c: clock.step(f"sta_{c}", timing, fl, c) for c in CORNERS}
+    results.append(constraints_result(fl.top, sta))
     for r in results:
         clock.say(r.line())
         for d in r.details[:10]:
             clock.say(f"      {d}")
     for c, s in sta.items():
-        clock.say(f"sta {c}: WNS {s['wns']:.3f} ns, TNS {s['tns']:.3f} ns, hold {s['hold']:.3f} ns, "
-                  f"fmax {s['fmax_mhz']} MHz, power {s['power'] * 1e3:.3f} mW")
+        clock.say(f"sta {c}/{s['rc']}: WNS {s['wns']:.3f} ns, TNS {s['tns']:.3f} ns, hold {s['hold']:.3f} ns, "
+                  f"fmax {s['fmax_mhz']} MHz, power {s['power'] * 1e3:.3f} mW, violations: slew "
+                  f"{s['max_slew_violations']:.0f}, cap {s['max_capacitance_violations']:.0f}, "
+                  f"fanout {s['max_fanout_violations']:.0f}")
     total = round(time.monotonic() - clock.start, 2)
     row = {"library": lib.label, "key": key, "design": design["name"], "period": design["clock"]["period"],
-           "figures": figures(fl), "sta": sta, "hold_corner": HOLD_CORNER, "steps": clock.times, "total": total,
+           "figures": figures(fl), "sta": sta, "signoff": signoff.spec(), "steps": clock.times, "total": total,
            "results": [r.to_dict() for r in results], "gds": str(gds)}
     (work / "flow.json").write_text(json.dumps(row, indent=1))
     clock.say(f"total {total:.1f} s")
@@ -409,7 +468,7 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
 
 def signoff_timed(clock: Clock, fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
     """The sign-off checks side by side; each one's own time is kept as its step time."""
-    results = clock.step("signoff", signoff, fl, gds, schematic, names)
+    results = clock.step("signoff", signoff_checks, fl, gds, schematic, names)
     for r in results:
         clock.times[r.check] = round(r.seconds, 2)
     return results

@@ -11,6 +11,9 @@ from ..jobs import cores
 from .library import HERE, REPO
 
 OUT = REPO / "reports" / "block.md"
+# the design-rule limits OpenSTA counts violations of (sta.tcl), as the report names them
+LIMITS = {"max_slew_violations": "max slew", "max_capacitance_violations": "max capacitance",
+          "max_fanout_violations": "max fanout"}
 FIGURES = REPO / "reports" / "block.json"
 PNG_DIR = REPO / "reports" / "png" / "block"
 
@@ -45,13 +48,17 @@ def lines_for(rows: list[dict]) -> list[str]:
     add("utilisation (%)", f("utilization", "{:.0f}"))
     corners = list(dict.fromkeys(c for r in rows for c in r["sta"]))
     for c in corners:
-        add(f"worst setup slack {c} (ns)", lambda r, c=c: f"{r['sta'][c]['wns']:.3f}")
-        add(f"TNS {c} (ns)", lambda r, c=c: f"{r['sta'][c]['tns']:.2f}")
-        add(f"fmax {c} (MHz)", lambda r, c=c: f"{r['sta'][c]['fmax_mhz']:.0f}")
-        add(f"hold slack {c} (ns)", lambda r, c=c: f"{r['sta'][c]['hold']:.3f}")
-        add(f"total power {c} at the clock (mW)", lambda r, c=c: f"{r['sta'][c]['power'] * 1e3:.2f}")
+        at = f"{c}/{rows[0]['sta'][c]['rc']}"
+        add(f"worst setup slack {at} (ns)", lambda r, c=c: f"{r['sta'][c]['wns']:.3f}")
+        add(f"TNS {at} (ns)", lambda r, c=c: f"{r['sta'][c]['tns']:.2f}")
+        add(f"fmax {at} (MHz)", lambda r, c=c: f"{r['sta'][c]['fmax_mhz']:.0f}")
+        add(f"hold slack {at} (ns)", lambda r, c=c: f"{r['sta'][c]['hold']:.3f}")
+        for k, what in LIMITS.items():
+            add(f"{what} violations {at}", lambda r, c=c, k=k: f"{r['sta'][c][k]:.0f}")
+        add(f"total power {at} at the clock (mW)", lambda r, c=c: f"{r['sta'][c]['power'] * 1e3:.2f}")
     for name, label in (("magic_drc", "DRC Magic (full)"), ("klayout_drc", "DRC KLayout (kit deck)"),
-                        ("lvs", "LVS (netgen)"), ("antenna", "antenna (check_antennas)")):
+                        ("lvs", "LVS (netgen)"), ("antenna", "antenna (check_antennas)"),
+                        ("constraints", "constraints OpenSTA held (write_sdc, SPEF read)")):
         add(label, lambda r, n=name: check_cell(r, n))
     steps = list(dict.fromkeys(k for r in rows for k in r["steps"]))
     for s in steps:
@@ -78,13 +85,31 @@ def verdicts(rows: list[dict]) -> list[str]:
         f = ours["sta"][c]["fmax_mhz"] / kit["sta"][c]["fmax_mhz"]
         out.append(f"- fmax at {c} {f:.2f}x the kit's (target at least {t['fmax_ratio_min']}x): "
                    f"{'met' if f >= t['fmax_ratio_min'] else 'not met'}")
-    hc = ours.get("hold_corner")
-    if hc in ours["sta"]:
-        for r in (ours, kit):
-            h = r["sta"][hc]["hold"]
-            out.append(f"- hold slack at {hc} on {r['library']} {h:.3f} ns (target at least "
+    for r in (ours, kit):
+        for c, s in r["sta"].items():
+            h = s["hold"]
+            out.append(f"- hold slack at {c}/{s['rc']} on {r['library']} {h:.3f} ns (target at least "
                        f"{t['hold_slack_min_ns']} ns): {'met' if h >= t['hold_slack_min_ns'] else 'not met'}")
+            n = {LIMITS[k]: int(s[k]) for k in LIMITS if s[k]}
+            out.append(f"- design-rule limits at {c}/{s['rc']} on {r['library']}: "
+                       + (", ".join(f"{v} {k} violations" for k, v in n.items()) + ": not met" if n else "met"))
     return out
+
+
+def spec_lines(spec: dict) -> list[str]:
+    """The sign-off constraints the run used (pnr/signoff.toml), as a block designer reads them."""
+    c, d, lim = spec["clock"], spec["derate"], spec["limits"]
+    pairs = ", ".join(f"{k['name']} with {k['rc']}" for k in spec["corners"])
+    return [f"Sign-off constraints (`src/splab130/pnr/signoff.toml`, the same for both libraries): "
+            f"clock source transition {c['source_transition']} ns, uncertainty {c['uncertainty_setup']} ns setup, "
+            f"{c['uncertainty_hold']} ns hold, input and "
+            f"output delays {c['io_pct']:.0%} of the period; derates cells {d['cell_early']} early / {d['cell_late']} "
+            f"late, nets {d['net_early']} / {d['net_late']}; limits max transition {lim['max_transition']} ns, "
+            f"max capacitance {lim['max_capacitance']} pF, max fanout {lim['max_fanout']}. Corners (Liberty with "
+            f"the kit's OpenRCX corner, one SPEF each): {pairs}, each judged for setup, hold and the limits. "
+            f"Hold is repaired at every corner; placement, the clock tree, setup and the limits at "
+            f"{', '.join(spec['repair']['setup_corners'])} (why: signoff.toml [repair]). Detailed routing on "
+            f"{spec['route']['threads']} threads whatever the machine."]
 
 
 def draw(rows: list[dict]) -> list[Path]:
@@ -103,8 +128,10 @@ def write(rows: list[dict], root: Path) -> Path:
             f"Written by `make block DESIGN={d['design']}` (`python -m splab130 flow --libs "
             f"{','.join(r['key'] for r in rows)} --report`): the RTL of OpenROAD-flow-scripts, one clock, "
             "the same scripts (`src/splab130/pnr/scripts/`), utilisation and density for every library. "
-            "Slack and power from OpenSTA on the OpenRCX parasitics with each library's Liberty at that corner; "
-            "fmax is 1 / (period - worst setup slack). Sign-off on the merged GDS.",
+            "Slack and power from OpenSTA on the OpenRCX parasitics of each corner's RC corner with each "
+            "library's Liberty at that corner; fmax is 1 / (period - worst setup slack). Sign-off on the merged GDS.",
+            "",
+            *spec_lines(d["signoff"]),
             "",
             f"Wall times on a {cores()}-core machine shared with other jobs (under load, detailed routing's "
             "time is mostly waiting: see `[time]` lines and cpu times in its log). A run resumed with "
@@ -117,7 +144,9 @@ def write(rows: list[dict], root: Path) -> Path:
     FIGURES.write_text(json.dumps({r["key"]: {"library": r["library"], "design": r["design"], "figures": r["figures"],
                                                "fmax_mhz": {c: r["sta"][c]["fmax_mhz"] for c in r["sta"]},
                                                "hold_ns": {c: r["sta"][c]["hold"] for c in r["sta"]},
-                                               "hold_corner": r.get("hold_corner")}
+                                               "rc": {c: r["sta"][c]["rc"] for c in r["sta"]},
+                                               "limit_violations": {c: {LIMITS[k]: int(r["sta"][c][k]) for k in LIMITS}
+                                                                    for c in r["sta"]}}
                                    for r in rows}, indent=1) + "\n")
     print(f"[flow] wrote {OUT.relative_to(REPO)} and {len(pngs)} PNG(s)")
     return OUT

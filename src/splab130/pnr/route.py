@@ -9,6 +9,7 @@ from pathlib import Path
 import jinja2
 
 from ..errors import InputError, ToolError
+from . import signoff
 from .library import HERE, Library, platform_dir
 from .tools import run
 
@@ -29,12 +30,13 @@ def tap_distance() -> str:
     return m.group(1)
 
 
-def render(lib: Library, settings: dict, verilog: Path, top: str, work: Path, threads: int) -> str:
+def render(lib: Library, settings: dict, verilog: Path, top: str, work: Path) -> str:
     template = tomllib.loads((HERE.parent / "rules" / "template.toml").read_text())
     fp, pdn, rt = settings["floorplan"], settings["pdn"], settings["route"]
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined)
     return env.get_template("flow.tcl.j2").render(
-        threads=threads, tech_lef=lib.tech_lef, cell_lefs=lib.cell_lefs, libs=lib.libs,
+        # the detailed router's threads fixed (signoff.toml [route]): the result never depends on the cores
+        threads=signoff.spec()["route"]["threads"], tech_lef=lib.tech_lef, cell_lefs=lib.cell_lefs, libs=lib.libs,
         verilog=verilog, top=top, utilization=fp["utilization"], aspect_ratio=fp["aspect_ratio"],
         core_margin=fp["core_margin"], min_core=fp["min_core"], extra_sites=lib.extra_sites,
         make_tracks=platform_dir() / "make_tracks.tcl", pin_hor=settings["pins"]["hor_layer"],
@@ -58,10 +60,9 @@ def first_error(log: Path) -> str:
     return f"openroad: {errors[0]} (log {log})" if errors else ""
 
 
-def place_and_route(lib: Library, settings: dict, verilog: Path, top: str, work: Path,
-                    threads: int, say) -> Routed:
+def place_and_route(lib: Library, settings: dict, verilog: Path, top: str, work: Path, say) -> Routed:
     script = work / "flow.tcl"
-    script.write_text(render(lib, settings, verilog, top, work, min(threads, settings['route']['max_threads'])))
+    script.write_text(render(lib, settings, verilog, top, work))
     stages: dict[str, float] = {}
 
     def on_line(line: str) -> None:

@@ -96,17 +96,21 @@ def block_rows(block: dict | None, t: dict) -> list[Row]:
         if k and f / k < t["fmax_ratio_min"] - 1e-9:
             out.append(Row(what, f"fmax {corner} / kit", f">= {t['fmax_ratio_min']:g}x",
                            f"{f / k:.2f}x ({f:.0f} / {k:.0f} MHz)"))
-    # hold at the flow's hold corner, each library's own block (the kit's too: the same scripts)
+    # hold and the design-rule limits at every sign-off corner (pnr/signoff.toml: each is judged),
+    # each library's own block (the kit's too: the same scripts)
     for key, r in (("ours", ours), ("kit", kit)):
-        hc = r.get("hold_corner")
-        if hc is None or hc not in r.get("hold_ns", {}):
-            out.append(Row(f"{what} {r.get('library', key)}", "hold slack", "measured at the hold corner",
-                           "no hold figure in reports/block.json"))
+        name = f"{what} {r.get('library', key)}"
+        if not r.get("hold_ns") or not r.get("limit_violations"):
+            out.append(Row(name, "hold slack and limits", "measured at every sign-off corner",
+                           "no hold or limit figures in reports/block.json"))
             continue
-        h = r["hold_ns"][hc]
-        if h < t["hold_slack_min_ns"] - 1e-9:
-            out.append(Row(f"{what} {r.get('library', key)}", f"hold slack {hc}",
-                           f">= {t['hold_slack_min_ns']:g} ns", f"{h:.3f} ns"))
+        for corner, h in r["hold_ns"].items():
+            at = f"{corner}/{r.get('rc', {}).get(corner, '?')}"
+            if h < t["hold_slack_min_ns"] - 1e-9:
+                out.append(Row(name, f"hold slack {at}", f">= {t['hold_slack_min_ns']:g} ns", f"{h:.3f} ns"))
+            for limit, n in r["limit_violations"].get(corner, {}).items():
+                if n > 0:
+                    out.append(Row(name, f"{limit} violations {at}", "0 (pnr/signoff.toml [limits])", f"{n}"))
     return out
 
 

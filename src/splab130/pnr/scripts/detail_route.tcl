@@ -1,7 +1,8 @@
 # 5_2 detailed route, then the sign-off antenna check (the count the driver reads).
 source $::env(SCRIPTS_DIR)/load.tcl
-load_design 5_1_grt.odb 5_1_grt.sdc
-set_thread_count $::env(NUM_CORES)
+load_design 5_1_grt_hold.odb 5_1_grt.sdc
+# a fixed thread count (signoff.toml [route]): the routed result never depends on the machine's cores
+set_thread_count $::env(DETAIL_ROUTE_THREADS)
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 read_guides $::env(RESULTS_DIR)/route.guide
 timed detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -droute_end_iter $::env(DROUTE_END_ITER) -verbose 1

@@ -1,4 +1,5 @@
-# 5_1 global route, timing repair on the routed estimate, antenna repair with the library's diode.
+# 5_1 global route, timing repair on the routed estimate at the setup corner (signoff.toml [repair]);
+# hold at every corner and the antennas follow in global_route_hold.
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 4_1_cts.odb 4_cts.sdc
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
@@ -15,8 +16,5 @@ repair_timing_helper
 timed global_route -start_incremental
 timed detailed_placement
 timed global_route -end_incremental
-timed repair_antennas $::env(DIODE_CELL) -iterations $::env(ANTENNA_ITERATIONS)
 check_placement -verbose
-check_antennas -report_file $::env(REPORTS_DIR)/grt_antennas.log
-write_guides $::env(RESULTS_DIR)/route.guide
 write_step 5_1_grt.odb 5_1_grt.sdc

@@ -10,10 +10,17 @@ proc timed {args} {
   return $r
 }
 
+# The Liberty of every corner in CORNERS, as ORFS's read_liberty.tcl loads them: the setup corner
+# in most steps, every sign-off corner where hold is repaired (signoff.toml [repair]).
 proc read_libs {} {
   read_lef $::env(TECH_LEF)
   foreach lef $::env(SC_LEF) { read_lef $lef }
-  foreach lib $::env(LIB_FILES) { read_liberty $lib }
+  define_corners {*}$::env(CORNERS)
+  foreach corner $::env(CORNERS) {
+    foreach lib $::env([string toupper $corner]_LIB_FILES) { read_liberty -corner $corner $lib }
+  }
+  # the corners as OpenROAD holds them (the tests read this line back)
+  puts "CORNERS [sta::scenes]"
 }
 
 proc load_design {odb sdc} {
@@ -43,7 +50,16 @@ proc report_area_line {} {
 # small design under load: global placement 47 s, clock tree 56 s with threads).
 set_thread_count 1
 
-# repair_timing as ORFS runs it: sizing, buffering, pin swaps, cloning, on every violating endpoint.
+# repair_timing as ORFS runs it: sizing, buffering, pin swaps, cloning, on every violating endpoint,
+# at the corners loaded; hold after setup.
 proc repair_timing_helper {} {
-  timed repair_timing -verbose -repair_tns $::env(TNS_END_PERCENT)
+  timed repair_timing -setup -verbose -repair_tns $::env(TNS_END_PERCENT)
+  repair_hold
+}
+
+# Hold repair may cost setup slack: a hold violation fails the block at any clock, a setup one only
+# lowers its fmax. Without it, at a clock shorter than the block's (every path short of setup), the
+# resizer inserts no hold buffer at all (RSZ-0066).
+proc repair_hold {} {
+  timed repair_timing -hold -allow_setup_violations -verbose
 }

@@ -68,14 +68,15 @@ machine's kind (1044 tests): 28 min 0 s on 2 cores (`make ci-time`: `.ci/measure
 | stage (tests) | what must hold |
 |---|---|
 | rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit, counted per hop (a hop split over two overlaps) and judged on each conductor by its own enclosure of the cut (li1's of mcon from the tech file); the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
-| check engine (`test_verify_*.py`) | each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), one mcon of a doubled hop removed from buf_8, clkbuf_4, diode_2, gdi_and2_1 and hv_tap (a 0.17 um li1 strip under a wider met1) and a 0.17 um li1 strip under wide met1 one grid step each side of room for two mcons (yield, `test_verify_yield.py`), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit; a flop whose master clock comes through a resistive line passes tt and fails the sequence check at ff (a hold race); a corner naming a model section the kit lacks stops in one line |
+| check engine (`test_verify_*.py`) | bad input and tool trouble are each named in one line (a tool's timeout names the tool, an unreadable GDS says so), so a missing or crashing tool fails these tests; each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), one mcon of a doubled hop removed from buf_8, clkbuf_4, diode_2, gdi_and2_1 and hv_tap (a 0.17 um li1 strip under a wider met1) and a 0.17 um li1 strip under wide met1 one grid step each side of room for two mcons (yield, `test_verify_yield.py`), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit; a flop whose master clock comes through a resistive line passes tt and fails the sequence check at ff (a hold race); a corner naming a model section the kit lacks stops in one line |
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), alone (only the tap rules LU.2, LU.3, nwell.4 allowed), between the kit's tapvpwrvgnd_1 cells and beside the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row (double height: a different kit cell in each row); its side edges are the kit's row conventions measured from the kit GDS (`cells/kit_rows.toml`, re-measured by `test_cells_edges.py`), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt, ss and ff (every corner of `verify/corners.toml`), yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
-| grader (`test_grade_*.py`) | each lab's reference scores full marks (Function at tt, ss and ff: `test_grade_corners.py`), each seed mutant loses exactly its marked criteria (lab 12's ckb_trunk passes tt and ss and loses Function at ff alone), the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student; the reference in folders named `a b`, `a;b`, `$(x)`, `[x]`, `` `x` ``, `José Núñez`, `-rf` and `..x` scores full marks in a grade and in a class (with the cells one folder down, as `.GDS`, beside a `.git/`, and a `.zip` for a folder, each said in its row), and every path the engine gets lies in folders the project named (`test_grade_names.py`); a kit cell as is, mirrored, moved 5 nm, with an added li1 shape or its gate poly in two pieces scores 0 in every criterion, the reference (0.80) keeps its points, and the overlap threshold is a gate one grid step each side (`test_grade_copies.py`); a tool past its timeout gives "not graded" (report.json, results.json, grades.csv), not 0, and a failing check beside it still decides; each count bound (nesting, shapes, vertices, labels) passes at its count and fails one below; a linked cell file is said to be a link |
+| grader (`test_grade_*.py`) | each lab's reference scores full marks (Function at tt, ss and ff: `test_grade_corners.py`), each seed mutant loses exactly its marked criteria (lab 12's ckb_trunk passes tt and ss and loses Function at ff alone), the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student; the reference in folders named `a b`, `a;b`, `$(x)`, `[x]`, `` `x` ``, `José Núñez`, `-rf` and `..x` scores full marks in a grade and in a class (with the cells one folder down, as `.GDS`, beside a `.git/`, and a `.zip` for a folder, each said in its row), and every path the engine gets lies in folders the project named (`test_grade_names.py`); a kit cell as is, mirrored, moved 5 nm, with an added li1 shape or its gate poly in two pieces scores 0 in every criterion, the reference (0.80) keeps its points, and the overlap threshold is a gate one grid step each side (`test_grade_copies.py`); a tool past its timeout gives "not graded" (report.json, results.json, grades.csv), not 0, and a failing check beside it still decides, and the kill reaches every process the cell's checks started (tools run in sessions of their own: the grader kills the worker's whole descendant tree); cells are graded two at a time with `-j 2` and one at a time with `-j 1`, counted from the checks' start and end events, not timed; each count bound (nesting, shapes, vertices, labels) passes at its count and fails one below; a linked cell file is said to be a link |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); one arc per cell re-simulates within 10 % at tt and ff; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); each sequential cell's hold, for D rising and falling, re-simulates at tt and ss on an independent bench (`tests/seq_bench.py`) within 10 % (10 ps at least) of its own edge's table and not of the other's (exchanged edges are caught); a flop's clock-to-Q bench gives the same figures alone and in a batch, and the committed Liberty's to the printed digit; every committed Liberty holds the invariants (`test_views_invariants.py`: pin capacitance > 0, tables non-decreasing in load, timing_sense derived from the function, setup + hold > 0 per edge, no constraint at its bracket's end, leakage >= 0, every `when` a state of the cell), each with its twin one step past its limit and one inside, and `views` refuses a Liberty that breaks one; Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | kit through our flow (`test_datasheet_kitflow.py`) | the datasheet's kit inv_1 tt delay through our flow is within 5 % of a fresh extraction and characterization in a tmp dir, and the kit cell extracted without parasitics is not; kit truth tables read from the kit Liberty's functions equal our hand-written ones; every flow ratio is its printed figures' quotient (an edited ratio is caught) |
-| synthesized block (`test_pnr_flow.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff (hold judged at ff); a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
+| synthesized block (`test_pnr_flow.py`, `test_pnr_signoff.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff; the SDC the flow wrote, the one OpenROAD carried to the end and the one OpenSTA wrote back at each corner state `pnr/signoff.toml`'s values (read there with tomllib), each corner read its paired RC corner's SPEF, the limit counts are OpenSTA's (a 10 ps max transition gives violations on most nets), the router ran on the spec's threads and each step loaded the corners the spec repairs at; twins through OpenSTA: a period 1 ps off, early and late derates exchanged, a max transition 1 % looser and ss timed with the nom SPEF fail, a period inside the printed digits passes, and every value of the spec 1 ps (or 1 %) off on either side fails the comparison; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
+| house rules (`test_imports.py`, `test_repo_rules.py`, `test_kit.py`, `test_cells_lock.py`, `test_grade_atomic.py`) | no import circle in `src/splab130` (every import, top level or inside a function); `.gitignore` hides GDS, Magic and extraction output, `.spef`, `.def`, `.odb`, `.vcd` and `.log` and keeps sources, views and reports; a wrong kit (`PDK=nokit`, or a `PDK_ROOT` without sky130A) is one line, no traceback, from the library and the command line; one lock (`build/.cells.lock`) guards `build/cells` and `build/manifest.json`, and the manifest and every grade report are written whole (a temporary file renamed: a write that fails midway leaves the old report) |
 
 ## Flip-flops and latches (lab 12)
 
@@ -126,14 +127,31 @@ machine's kind (1044 tests): 28 min 0 s on 2 cores (`make ci-time`: `.ci/measure
 `python -m splab130 flow --design gcd --libs ours,kit [--report]` reads the RTL where it lies
 (`$FLOW_HOME/designs/src/gcd`), and runs one script a step, named and ordered as
 OpenROAD-flow-scripts' (`src/splab130/pnr/scripts/`: synth, floorplan, tapcell, pdn, global_place,
-resize, detail_place, cts, global_route, detail_route, fillcell, final_report), each in its own
+resize, detail_place, cts, global_route, global_route_hold, detail_route, fillcell, final_report), each in its own
 Yosys or OpenROAD process with its settings in the environment, as ORFS passes them. Results go to
 `build/flow/<design>/<library>/{results,logs,reports}` under ORFS's file names.
 Sign-off on the merged GDS: Magic full DRC, the kit's KLayout deck, netgen LVS of Magic's
 hierarchical extraction (via cells flattened, no parasitics: seconds, not minutes) against the
-routed netlist, OpenROAD's check_antennas, and OpenSTA on OpenRCX parasitics at tt, ss and ff (`pnr/flow.toml`
-[sta]; hold is judged at ff, the fast corner, for both libraries: `reports/block.md`, and a row of
-`reports/unmet.md` when negative).
+routed netlist, OpenROAD's check_antennas, and OpenSTA at every sign-off corner.
+
+**Sign-off constraints, stated once** (`src/splab130/pnr/signoff.toml`, the same for every design and both
+libraries): each design's clock (gcd: 1.1 ns, as ORFS's constraint.sdc), the clock's source
+transition, setup and hold uncertainty, IO delays, `set_timing_derate` early/late for cells and
+nets, the limits (max_transition, max_capacitance, max_fanout), the corner pairs (tt with the kit's
+nom OpenRCX rules, ss with max, ff with min: one SPEF per RC corner, `6_final_<rc>.spef`), the
+corners the resizer repairs at and the detailed router's threads (fixed: a routed result does not
+depend on the machine's cores). The flow writes the SDC from it alone; each corner's OpenSTA run
+reads that corner's Liberty and its RC corner's SPEF, writes back the SDC it held
+(`reports/sta_<corner>.sdc`) and counts the limit violations; a `constraints` check compares what
+OpenSTA held, and which SPEF it read (one net's wire capacitance against each SPEF's), with the TOML.
+Setup, hold and the limits are judged at every corner (`reports/block.md`; a negative hold slack or
+a violated limit is a row of `reports/unmet.md`). Hold is repaired at every corner (the step
+`global_route_hold` loads all three; hold repair may cost setup slack, as a hold violation fails at
+any clock); placement, the clock tree, setup and design-rule repair work at tt: setup chased at ss,
+at a clock no corner meets, filled the kit's rows past routing, and the limits repaired at ss took
+53 buffers on our gcd, whose detailed routing then ran out of its 900 s (signoff.toml says so
+where it sets `[repair]`). The limit values are the kit's own for sky130_fd_sc_hd (its
+`libs.tech/openlane/sky130_fd_sc_hd/config.tcl`: 0.75 ns, 0.2 pF, 10).
 
 Direct scripts, not ORFS's Makefile, because: ORFS's `make lvs` fails as installed and its DRC
 is not the project's sign-off; its synthesis maps through the platform's adder, latch and

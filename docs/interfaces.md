@@ -107,20 +107,27 @@ Output (default `build/grade/class/labN/<DIR name>/`):
 - `class.md`, `class.json`: every student, its scratch id, status, score, notes, wall and CPU time.
 
 ## Block flow: `build/flow/<design>/<library>/` (written by `python -m splab130 flow`)
-Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 2_1_floorplan.odb ...
-5_3_fillcell.odb, 6_final.{odb,def,v,spef,sdc,gds}, 6_final_schematic.spice), `logs/` (one per step,
-`[time] command seconds` lines for the heavy commands), `reports/`. `flow.json` is one row:
+Folders as OpenROAD-flow-scripts lays them out: `results/` (1_synth.v, 1_synth.sdc (from
+`pnr/signoff.toml`), 2_1_floorplan.odb ... 5_3_fillcell.odb, 6_final.{odb,def,v,sdc,gds},
+6_final_<rc>.spef (one per RC corner: min, nom, max), 6_final_schematic.spice), `logs/` (one per step,
+`[time] command seconds` lines for the heavy commands; `sta_<corner>.log`), `reports/`
+(`sta_<corner>.sdc`: the SDC OpenSTA wrote back from what it held). `flow.json` is one row:
 ```json
 {"library": "splab130", "key": "ours", "design": "gcd", "period": 1.1,
  "figures": {"cells": 0, "flops": 0, "diodes": 0, "design_area": 0.0, "utilization": 0.0, "core_area": 0.0},
- "sta": {"tt": {"wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0}, "ss": {}, "ff": {}},
- "hold_corner": "ff",
+ "sta": {"tt": {"rc": "nom", "wns": 0.0, "tns": 0.0, "hold": 0.0, "power": 0.0, "fmax_mhz": 0.0,
+                "max_slew_violations": 0, "max_capacitance_violations": 0, "max_fanout_violations": 0,
+                "probe_net": "_123_", "probe_cap": 0.0, "read_back": "reports/sta_tt.sdc",
+                "constraints": ["what OpenSTA held that signoff.toml does not state"]}, "ss": {}, "ff": {}},
+ "signoff": {"the signoff.toml the run used": 0},
  "steps": {"synth": 0.0, "floorplan": 0.0}, "total": 0.0, "results": [CheckResult.to_dict()], "gds": "..."}
 ```
-Times in ns, power in W, areas in um². `build/flow/<design>/rows.json` holds the rows of one run
-(what `reports/block.md` is written from). A design is `src/splab130/pnr/designs/<name>.toml`
-(RTL under `$FLOW_HOME`, top, clock port, period, IO delay, utilisation, density); a library's
-roles (tie, diode, clock buffers, buffer, dont_use) are in `src/splab130/pnr/flow.toml`.
+Times in ns, capacitance in pF, power in W, areas in um². `build/flow/<design>/rows.json` holds the
+rows of one run (what `reports/block.md` and `reports/block.json` are written from). A design is
+`src/splab130/pnr/designs/<name>.toml` (RTL under `$FLOW_HOME`, top, utilisation, density); its clock
+(port, name, period) and every sign-off constraint (clock edge and uncertainty, IO delays, derates,
+limits, corner pairs, the router's threads) are `src/splab130/pnr/signoff.toml`'s; a library's roles
+(tie, diode, clock buffers, buffer, dont_use) are in `src/splab130/pnr/flow.toml`.
 
 ## Kit cells through our flow: `build/kitflow/` (written by `make datasheet`, `characterize/kitflow.py`)
 `<kit cell>/src/<kit cell>.{gds,cdl}`: the kit cell alone, read from the kit's GDS and CDL (build/
