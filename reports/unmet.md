@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-88 rows.
+90 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -92,5 +92,7 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | energy tt / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (14.5 / 14.2) |
 | splab130__o21ai_1 | energy ss / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.03x (11.7 / 11.4) |
 | splab130__o21ai_1 | energy ff / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (16.7 / 16.3) |
-| block gcd | fmax tt / kit | >= 0.8x | 0.76x (199 / 262 MHz) |
-| block gcd | fmax ff / kit | >= 0.8x | 0.67x (271 / 405 MHz) |
+| block gcd | fmax tt / kit | >= 0.8x | 0.76x (186 / 247 MHz) |
+| block gcd | fmax ff / kit | >= 0.8x | 0.64x (243 / 379 MHz) |
+| block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 51 |
+| block gcd sky130_fd_sc_hd | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 2 |
