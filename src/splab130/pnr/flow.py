@@ -486,7 +486,9 @@ def parse(argv: list[str]) -> argparse.Namespace:
     p.add_argument("--checks", default="magic_drc,klayout_drc,lvs,antenna", help="sign-off checks")
     p.add_argument("--from", dest="start", default="synth", help="resume at this step (an earlier run's results)")
     p.add_argument("-j", "--jobs", type=int, default=cores(), help="threads")
-    p.add_argument("--timeout", type=float, default=900, help="seconds per tool call")
+    # a guard against a hung tool, not a limit on the work: detailed routing of gcd on our cells is
+    # 11 CPU-minutes (a stubborn-tiles pass of 9 on 4 threads), past 15 wall minutes on a loaded 2-core machine
+    p.add_argument("--timeout", type=float, default=1800, help="seconds per tool call")
     p.add_argument("--kit-physical", action="store_true",
                    help="our cells with the kit's tap and fill cells in the rows (pnr/block.toml [kit_physical])")
     p.add_argument("--report", action="store_true", help="write reports/block.md and its picture")

@@ -73,7 +73,7 @@ machine's kind (1044 tests): 28 min 0 s on 2 cores (`make ci-time`: `.ci/measure
 | grader (`test_grade_*.py`) | each lab's reference scores full marks (Function at tt, ss and ff: `test_grade_corners.py`), each seed mutant loses exactly its marked criteria (lab 12's ckb_trunk passes tt and ss and loses Function at ff alone), the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student; the reference in folders named `a b`, `a;b`, `$(x)`, `[x]`, `` `x` ``, `José Núñez`, `-rf` and `..x` scores full marks in a grade and in a class (with the cells one folder down, as `.GDS`, beside a `.git/`, and a `.zip` for a folder, each said in its row), and every path the engine gets lies in folders the project named (`test_grade_names.py`); a kit cell as is, mirrored, moved 5 nm, with an added li1 shape or its gate poly in two pieces scores 0 in every criterion, the reference (0.80) keeps its points, and the overlap threshold is a gate one grid step each side (`test_grade_copies.py`); a tool past its timeout gives "not graded" (report.json, results.json, grades.csv), not 0, and a failing check beside it still decides, and the kill reaches every process the cell's checks started (tools run in sessions of their own: the grader kills the worker's whole descendant tree); cells are graded two at a time with `-j 2` and one at a time with `-j 1`, counted from the checks' start and end events, not timed; each count bound (nesting, shapes, vertices, labels) passes at its count and fails one below; a linked cell file is said to be a link |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); one arc per cell re-simulates within 10 % at tt and ff; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); each sequential cell's hold, for D rising and falling, re-simulates at tt and ss on an independent bench (`tests/seq_bench.py`) within 10 % (10 ps at least) of its own edge's table and not of the other's (exchanged edges are caught); a flop's clock-to-Q bench gives the same figures alone and in a batch, and the committed Liberty's to the printed digit; every committed Liberty holds the invariants (`test_views_invariants.py`: pin capacitance > 0, tables non-decreasing in load, timing_sense derived from the function, setup + hold > 0 per edge, no constraint at its bracket's end, leakage >= 0, every `when` a state of the cell), each with its twin one step past its limit and one inside, and `views` refuses a Liberty that breaks one; Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | kit through our flow (`test_datasheet_kitflow.py`) | the datasheet's kit inv_1 tt delay through our flow is within 5 % of a fresh extraction and characterization in a tmp dir, and the kit cell extracted without parasitics is not; kit truth tables read from the kit Liberty's functions equal our hand-written ones; every flow ratio is its printed figures' quotient (an edited ratio is caught) |
-| synthesized block (`test_pnr_flow.py`, `test_pnr_signoff.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff; the SDC the flow wrote, the one OpenROAD carried to the end and the one OpenSTA wrote back at each corner state `pnr/signoff.toml`'s values (read there with tomllib), each corner read its paired RC corner's SPEF, the limit counts are OpenSTA's (a 10 ps max transition gives violations on most nets), the router ran on the spec's threads and each step loaded the corners the spec repairs at; twins through OpenSTA: a period 1 ps off, early and late derates exchanged, a max transition 1 % looser and ss timed with the nom SPEF fail, a period inside the printed digits passes, and every value of the spec 1 ps (or 1 %) off on either side fails the comparison; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
+| synthesized block (`test_pnr_flow.py`, `test_pnr_flow_signoff.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff; the SDC the flow wrote, the one OpenROAD carried to the end and the one OpenSTA wrote back at each corner state `pnr/signoff.toml`'s values (read there with tomllib), each corner read its paired RC corner's SPEF, the limit counts are OpenSTA's (a 10 ps max transition gives violations on most nets), the router ran on the spec's threads and each step loaded the corners the spec repairs at; twins through OpenSTA: a period 1 ps off, early and late derates exchanged, a max transition 1 % looser and ss timed with the nom SPEF fail, a period inside the printed digits passes, and every value of the spec 1 ps (or 1 %) off on either side fails the comparison; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
 | house rules (`test_imports.py`, `test_repo_rules.py`, `test_kit.py`, `test_cells_lock.py`, `test_grade_atomic.py`) | no import circle in `src/splab130` (every import, top level or inside a function); `.gitignore` hides GDS, Magic and extraction output, `.spef`, `.def`, `.odb`, `.vcd` and `.log` and keeps sources, views and reports; a wrong kit (`PDK=nokit`, or a `PDK_ROOT` without sky130A) is one line, no traceback, from the library and the command line; one lock (`build/.cells.lock`) guards `build/cells` and `build/manifest.json`, and the manifest and every grade report are written whole (a temporary file renamed: a write that fails midway leaves the old report) |
