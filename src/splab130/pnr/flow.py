@@ -198,9 +198,7 @@ class Flow:
         e.update({
             "DESIGN_NAME": self.top, "SCRIPTS_DIR": str(SCRIPTS), "PLATFORM_DIR": str(platform_dir()),
             "RESULTS_DIR": str(self.results), "REPORTS_DIR": str(self.reports), "LOG_DIR": str(self.logs),
-            "NUM_CORES": str(self.jobs),
             "TECH_LEF": str(lib.base.tech_lef), "SC_LEF": " ".join(map(str, lib.base.cell_lefs)),
-            "LIB_FILES": " ".join(map(str, lib.corner_libs["tt"])),
             # the corners a step loads, as ORFS's read_liberty.tcl reads CORNERS (Flow.openroad sets
             # every sign-off corner for the hold steps)
             "CORNERS": " ".join(spec["repair"]["setup_corners"]),
