@@ -63,7 +63,7 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 
 `.ci/run` runs `make test` on a clean clone; the test run ends with one line per stage (result and
 time) and writes `build/test_stages.json`, which `make bench` tabulates. Measured on fresh clones of this
-machine's kind (1044 tests): 28 min 0 s on 2 cores (`make ci-time`: `.ci/measure` holds the clone to 2 cores and writes `reports/ci.json`, the unmet list's CI row), 10 min 14 s for `make test` on 6 (beside the 2-core measure).
+machine's kind (1127 tests): 39 min 34 s on 2 cores (`make ci-time`: `.ci/measure` holds the clone to 2 cores and writes `reports/ci.json`, the unmet list's CI row); of that, gcd's detailed routing on our cells is about 11 minutes (9 CPU-minutes on its 4 threads).
 
 | stage (tests) | what must hold |
 |---|---|
