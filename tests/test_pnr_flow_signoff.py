@@ -138,12 +138,17 @@ def test_constraints_pass_in_the_signoff(gcd):
 
 
 # Twins through the tool: the routed SDC damaged, OpenSTA re-run at one corner on the same block
+def edit_number(t: str, before: str, new) -> str:
+    """The SDC text with the first number after `before` (a regex) replaced by new(value) (text)."""
+    return re.sub(rf"({before})([\d.]+)", lambda m: m.group(1) + new(float(m.group(2))), t, count=1)
+
+
 def _period(t: str) -> str:
-    return re.sub(r"(-period )([\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) + PS:.6f}", t, count=1)
+    return edit_number(t, "-period ", lambda v: f"{v + PS:.6f}")
 
 
 def _period_inside(t: str) -> str:
-    return re.sub(r"(-period )([\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.4e-6:.7f}", t, count=1)
+    return edit_number(t, "-period ", lambda v: f"{v + 0.4e-6:.7f}")
 
 
 def _derates_exchanged(t: str) -> str:
@@ -154,7 +159,7 @@ def _derates_exchanged(t: str) -> str:
 
 
 def _limit_looser(t: str) -> str:
-    return re.sub(r"(set_max_transition )([\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) * 1.01:.6f}", t)
+    return edit_number(t, "set_max_transition ", lambda v: f"{v * 1.01:.6f}")
 
 
 TWINS = {"period 1 ps off": (_period, "period"), "derates exchanged": (_derates_exchanged, "exchanged"),
@@ -198,7 +203,7 @@ def test_limits_are_checked_by_opensta(routed, gcd, tmp_path):
     fl, text = routed
     _, _, row = gcd
     tight = tmp_path / "tight.sdc"
-    tight.write_text(re.sub(r"(set_max_transition )([\d.]+)", r"\g<1>0.01", text))
+    tight.write_text(edit_number(text, "set_max_transition ", lambda v: "0.01"))
     s = fl.sta("tt", sdc=tight, tag="_tight")
     assert s["max_slew_violations"] > 100 > row["sta"]["tt"]["max_slew_violations"], s
 
