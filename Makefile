@@ -27,12 +27,14 @@ $(STAMP): pyproject.toml
 	@$(PY) -m pip install -q --disable-pip-version-check -e .
 	@rm -f $(VENV)/.installed-*; touch $@
 
-# The rule-criteria document is copied by command, never retyped.
-fixtures: tests/fixtures/rule_criteria.html
-tests/fixtures/rule_criteria.html:
-	@test -d $(REF) || { echo "missing $(REF): the reference documents sit beside the repo"; exit 1; }
+# The rule-criteria document (Design Rule Criteria & Assumptions) is copied by command under its
+# readable name, never retyped; the copy is committed, so the tests read nothing outside the repo.
+RULE_DOC := sky130-design-rule-criteria-and-assumptions.txt
+fixtures: tests/fixtures/$(RULE_DOC)
+tests/fixtures/$(RULE_DOC):
+	@test -f $(REF)/$(RULE_DOC) || { echo "missing $(REF)/$(RULE_DOC): the reference documents sit beside the repo"; exit 1; }
 	@mkdir -p tests/fixtures
-	@cp $(REF)/001_caf19dad6872f31c.txt $@
+	@cp $(REF)/$(RULE_DOC) $@ && chmod 644 $@
 
 # loadgroup: the tests that share one long run (the gcd block) stay on one worker
 test: venv fixtures

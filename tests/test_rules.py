@@ -100,7 +100,7 @@ def test_table_follows_the_tech_file(tmp_path):
     p.write_text(text)
     assert rules(p).licon_space == pytest.approx(0.20)
     assert rules().licon_space == pytest.approx(0.17)
-    doc = REPO / "tests" / "fixtures" / "rule_criteria.html"
+    doc = REPO / "tests" / "fixtures" / "sky130-design-rule-criteria-and-assumptions.txt"
     assert yield_table(doc, p).enforced("defc_licon") == pytest.approx(0.205)
 
 
@@ -115,7 +115,7 @@ def test_li1_enclosure_of_mcon_follows_the_tech_file(tmp_path):
                               ' surround mcon/li *li 10 absence_illegal "Li overlap of mcon < %d (ct.4)"\n'))
     assert rules().li_over_mcon == 0.0
     assert rules(p).li_over_mcon == pytest.approx(0.01) and rules(p).source("li_over_mcon") == "ct.4"
-    doc = REPO / "tests" / "fixtures" / "rule_criteria.html"
+    doc = REPO / "tests" / "fixtures" / "sky130-design-rule-criteria-and-assumptions.txt"
     dc = next(d for d in yield_table(doc, p).double_cuts if d.id == "mcon_per_li1_met1_hop")
     assert dc.room("li1") == pytest.approx((0.555, 0.19))
     assert dc.room("met1") == next(d for d in yield_table().double_cuts if d.id == dc.id).room("met1")

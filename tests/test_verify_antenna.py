@@ -11,7 +11,7 @@ from splab130.rules.refdoc import read_figures
 from splab130.verify.antenna import check_antenna
 
 REPO = Path(__file__).resolve().parents[1]
-DOC = REPO / "tests" / "fixtures" / "rule_criteria.html"
+DOC = REPO / "tests" / "fixtures" / "sky130-design-rule-criteria-and-assumptions.txt"
 
 
 def test_thicknesses_come_from_both_sources():

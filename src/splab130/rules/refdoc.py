@@ -12,7 +12,7 @@ from pathlib import Path
 from ..errors import InputError
 
 REPO = Path(__file__).resolve().parents[3]
-DEFAULT_DOC = REPO / "tests" / "fixtures" / "rule_criteria.html"
+DEFAULT_DOC = REPO / "tests" / "fixtures" / "sky130-design-rule-criteria-and-assumptions.txt"
 
 
 @dataclass(frozen=True)

@@ -77,7 +77,7 @@ def antenna_markdown(t: AntennaTable) -> str:
 
 def main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="splab130 rules")
-    ap.add_argument("--doc", help="rule-criteria document (default tests/fixtures/rule_criteria.html)")
+    ap.add_argument("--doc", help="rule-criteria document (default tests/fixtures/sky130-design-rule-criteria-and-assumptions.txt)")
     ap.add_argument("--tech", help="Magic tech file (default under PDK_ROOT)")
     ap.add_argument("--out", default=str(REPO / "reports" / "yield_rules.md"))
     ap.add_argument("--antenna-out", default=str(REPO / "reports" / "antenna_rules.md"))
