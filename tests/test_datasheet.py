@@ -45,6 +45,24 @@ def test_changed_figure_is_caught(corner):
     assert len(problems) == 1 and f"delay {corner} ps ours" in problems[0], problems
 
 
+@pytest.mark.parametrize("column", ["clock energy tt fJ", "clock pin energy ss fJ", "clock-to-Q ff ps"])
+def test_changed_flop_figure_is_caught(column):
+    """Twin: one of dfxtp_1's figures in the flops' table (energy beside the kit's included) moved
+    by ten of its printed units in a copy of the datasheet."""
+    md = REPORT.read_text()
+    start = md.index("## Flip-flops and latches")
+    head = next(l for l in md[start:].splitlines() if l.startswith("| cell"))
+    row = next(l for l in md[start:].splitlines() if l.startswith("| splab130__dfxtp_1 |"))
+    heads, cols = [h.strip() for h in head.split("|")], row.split("|")
+    k = heads.index(column)
+    ours, kit = cols[k].split(" / ")
+    step = 1.0 if column.endswith("fJ") else 10.0
+    cols[k] = f" {float(ours) + step:.{1 if column.endswith('fJ') else 0}f} / {kit}"
+    bad = md[:start] + md[start:].replace(row, "|".join(cols), 1)
+    problems = datasheet.check_against_liberty(bad, LIBS, [b.cell for b in built() if b.cell.name == "splab130__dfxtp_1"])
+    assert len(problems) == 1 and f"{column} ours" in problems[0], problems
+
+
 def test_contacts_and_area_match_the_gds():
     table = datasheet.parse(REPORT.read_text())
     for b in built():

@@ -32,6 +32,37 @@ def test_cell_rows_follow_the_figures():
     assert [(r.figure.split(" /")[0], r.measured) for r in rs] == [("delay tt", "kit cell not measured")]
 
 
+SEQ = """| cell | nearest kit cell | area um2 |
+|---|---|---|
+| splab130__ff | kit_ff | 20.00 / *20.00* |
+
+| cell | nearest kit cell | flow clock-to-Q tt ps | ratio clock-to-Q tt | flow data window tt ps | ratio data window tt | flow clock energy tt fJ | ratio clock energy tt |
+|---|---|---|---|---|---|---|---|
+| splab130__ff | kit_ff | 300 / *300* | 1.00x | {window} / *200* | - | {ours} / *30.0* | - |
+"""
+
+
+def test_flop_rows_follow_the_figures():
+    """A flop's clock edge energy and data window (setup + hold) against the kit flop through our
+    flow: equal is met, one printed unit more is a row (targets.toml's energy and delay ratios)."""
+    t = unmet.targets()["cells"]
+    assert unmet.cell_rows(SEQ.format(ours="30.0", window="200"), t) == []
+    rs = unmet.cell_rows(SEQ.format(ours="30.1", window="200"), t)
+    assert [(r.what, r.figure.split(" /")[0]) for r in rs] == [("splab130__ff", "clock energy tt")]
+    assert rs[0].measured.startswith("1.00x (30.1 / 30)") and "through our flow" in rs[0].figure
+    rs = unmet.cell_rows(SEQ.format(ours="30.0", window="201"), t)
+    assert [(r.figure.split(" /")[0], r.measured) for r in rs] == [("data window tt", "1.00x (201 / 200)")]
+
+
+def test_disputed_liberty_entries_are_rows():
+    """Each entry disputes.toml lists is a row naming the cell, the corner and the entry."""
+    e = dict(cell="splab130__x", corner="ss", entry="Y<-A rise_power (5 ns, 0.34)", reason="window too short")
+    rs = unmet.dispute_rows([e])
+    assert [(r.what, r.figure, r.measured) for r in rs] == [
+        ("splab130__x", "Liberty ss Y<-A rise_power (5 ns, 0.34)", "disputed: window too short")]
+    assert unmet.dispute_rows([]) == []
+
+
 def test_lab_rows_name_missing_labs_and_cells():
     rs = unmet.lab_rows({"2": "splab130__mux2_1", "3": "splab130__no_such", "99": "splab130__inv_1"})
     assert [(r.what, r.measured.split(" (")[0]) for r in rs] == [("lab 3", "offered without it"), ("lab 99", "not offered")]

@@ -152,10 +152,15 @@ def test_hold_edges_exchanged_are_caught():
 @pytest.mark.parametrize("where,offset,bad", [("top", 0.0, True), ("top", -STEP, False),
                                               ("bottom", 0.0, True), ("bottom", STEP, False)])
 def test_constraint_at_its_brackets_end_is_a_clamp(where, offset, bad):
-    """On edfxtp_1's DE hold (fall only, so no window pairs it with the setup)."""
+    """On edfxtp_1's DE hold fall, its setup fall at the same entry raised to one step below the
+    top (inside the bracket) so that the window it pairs with stays open."""
     lo, hi = engine.CONFIG["sequential"]["bracket"]
     value = (hi if where == "top" else lo + STEP) + offset
     text = one_cell("splab130__edfxtp_1")
+    setup = dict(marker='timing_type : "setup_rising"', after='pin ("DE")')
+    row = values_of(text, key="fall_constraint", **setup)
+    row[2] = hi - STEP
+    text = with_values(text, key="fall_constraint", values=row, **setup)
     at = dict(marker='timing_type : "hold_rising"', after='pin ("DE")')
     row = values_of(text, key="fall_constraint", **at)
     row[2] = value
@@ -208,7 +213,9 @@ def test_views_refuses_a_liberty_that_breaks_an_invariant(tmp_path):
     lib = libparse.read_library(LIBS["tt"])
     results = {(b.cell.name, "tt"): liberty.results_from(lib, b.cell, "tt")[0] for b in cells}
     assert views.write_views(cells, results, ["tt"], tmp_path / "good")
-    results[("splab130__dfrtp_1", "tt")].input_cap["RESET_B"]["fall"] = -0.005
+    # a fall capacitance negative enough that the pin's mean capacitance is negative too
+    cap = results[("splab130__dfrtp_1", "tt")].input_cap["RESET_B"]
+    cap["fall"] = -cap["rise"] - 0.005
     with pytest.raises(InputError) as e:
         views.write_views(cells, results, ["tt"], tmp_path / "bad")
     assert "tt splab130__dfrtp_1 pin RESET_B: capacitance" in str(e.value)

@@ -1,18 +1,21 @@
 """The committed Liberty files (views/lib/) against the cells and against ngspice.
 
 Their structure (cells, pins, functions, areas from the GDS, arcs, the kit's table indices) is
-regenerated here from the committed numbers; the numbers themselves are checked by re-simulating
-one arc per cell at one table point (within 10 %), and inv_1 (a single arc) is characterized in
-full at every corner and must equal its committed tables within float noise.
+regenerated here from the committed numbers, and inv_1 (a single arc) is characterized in full at
+every corner and must equal its committed tables within float noise. The numbers themselves are
+re-simulated by an independent bench, every entry type of every cell at every corner
+(test_views_resim.py).
 """
 from __future__ import annotations
+
+import dataclasses
 
 import numpy as np
 import pytest
 
-from splab130.characterize import compare, engine, geometry, libparse, liberty, resim
+from splab130.characterize import compare, engine, geometry, libparse, liberty
 from splab130.errors import InputError
-from views_fixtures import LIBS, built, built_names, netlist, one
+from views_fixtures import LIBS, built, netlist, one
 
 CORNERS = list(engine.CONFIG["corners"])
 
@@ -71,52 +74,6 @@ def test_table_indices_are_the_kits(corner):
                 assert t.values.shape == (7, 7)
 
 
-def timed_names() -> list[str]:
-    names = built_names()
-    return names if names[0].startswith("no-cells") else [n for n in names if one(n).cell.truth]
-
-
-TIMED = timed_names()
-
-
-# re-simulated corners: tt, and the fast corner ff (its Liberty's numbers checked the same way)
-RESIM = ["tt", "ff"]
-
-
-@pytest.mark.parametrize("corner", RESIM)
-@pytest.mark.parametrize("name", TIMED)
-def test_one_arc_resimulates_within_10_percent(name, corner, tmp_path):
-    b = one(name)
-    net = netlist(b, tmp_path)
-    problems, figures = resim.check(LIBS[corner], b.cell, net, b.top, corner, tmp_path)
-    assert figures, f"{name}: no timing arc in the Liberty"
-    assert problems == [], problems
-
-
-def _halved(text: str, cell: str, point=(3, 3)) -> str:
-    """The Liberty with the cell's first cell_rise entry at `point` halved."""
-    start = text.index(f'cell ("{cell}")')
-    t = text.index("cell_rise", start)
-    v = text.index("values(", t)
-    rows_end = text.index(");", v)
-    rows = text[v:rows_end].split('"')[1::2]
-    vals = [[float(x) for x in r.split(",")] for r in rows]
-    vals[point[0]][point[1]] /= 2
-    body = "values( \\\n" + ", \\\n".join(
-        " " * 24 + '"' + ", ".join(liberty._num(x) for x in r) + '"' for r in vals)
-    return text[:v] + body + text[rows_end:]
-
-
-def test_halved_delay_is_caught(tmp_path):
-    """Twin: inv_1's cell_rise at the checked point halved in a copy of the tt Liberty."""
-    b = one("splab130__inv_1")
-    bad = tmp_path / "damaged.lib"
-    bad.write_text(_halved(LIBS["tt"].read_text(), b.cell.name))
-    net = netlist(b, tmp_path)
-    problems, _ = resim.check(bad, b.cell, net, b.top, "tt", tmp_path / "sim")
-    assert len(problems) == 1 and "cell_rise" in problems[0], problems
-
-
 def test_inv_1_full_characterization_equals_committed(tmp_path):
     b = one("splab130__inv_1")
     net = netlist(b, tmp_path)
@@ -134,7 +91,7 @@ def test_unknown_cell_in_liberty_and_missing_file(tmp_path):
         libparse.read_library(tmp_path / "none.lib")
     lib = libparse.read_library(LIBS["tt"])
     with pytest.raises(KeyError):
-        resim.first_arc(lib, "splab130__nope")
+        liberty.results_from(lib, dataclasses.replace(one("splab130__inv_1").cell, name="splab130__nope"), "tt")
 
 
 def test_interpolation_hits_table_points_and_lines():

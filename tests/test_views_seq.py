@@ -1,7 +1,9 @@
-"""Flip-flops and latches in the committed Liberty: their ff/latch groups, clock pins and
-constraint tables; one clock-to-Q point and one setup entry re-simulate within 10 % (a Liberty
-with the setup halved is caught); the attributes a flow reads; and Yosys maps the gcd design of
-OpenROAD-flow-scripts onto splab130 cells only (a Liberty without the flops fails)."""
+"""Flip-flops and latches in the committed Liberty: their ff/latch groups, clock pins, the kit's
+table shapes (7 x 7 delays and output energies, 3 x 3 constraints over both transitions, 1-D pulse
+widths and input energies), per-state leakage; the attributes a flow reads; a copy's figures do
+not depend on its batch; and Yosys maps the gcd design of OpenROAD-flow-scripts onto splab130
+cells only (a Liberty without the flops fails). Their numbers are re-simulated by the independent
+bench (test_views_resim.py)."""
 from __future__ import annotations
 
 import os
@@ -10,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from splab130.characterize import libparse, liberty, resim, stacheck
+from splab130.characterize import libparse, liberty, stacheck
 from views_fixtures import LIBS, built, netlist
 
 GCD = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "designs" / "src" / "gcd" / "gcd.v"
@@ -41,15 +43,37 @@ def test_sequential_groups_clock_pins_and_constraints(corner):
             want |= {"recovery_rising", "removal_rising", "clear"}
             assert state.attrs["clear"] == f"!{s['reset_b']}"
         assert want <= types, (b.cell.name, want - types)
-        for tg in g.one("pin", s["data"]).find("timing"):
-            for key in ("rise_constraint", "fall_constraint"):
-                t = tg.one(key).table()
-                assert t.values.shape == (3, 1) and (abs(t.values) < 2.0).all()
+        if s.get("reset_b"):
+            mpw = [tg for tg in g.one("pin", s["reset_b"]).find("timing") if tg.attrs["timing_type"] == "min_pulse_width"]
+            assert len(mpw) == 1 and mpw[0].one("fall_constraint") is not None, b.cell.name
+        ck_mpw = next(tg for tg in ck.find("timing") if tg.attrs["timing_type"] == "min_pulse_width")
+        # a flop has both clock levels' widths; a latch the open (high) one only
+        assert (ck_mpw.one("fall_constraint") is None) == (s["kind"] == "latch"), b.cell.name
+        for pin in [s["data"]] + ([s["enable"]] if s.get("enable") else []):
+            kinds = set()
+            for tg in g.one("pin", pin).find("timing"):
+                kinds.add(tg.attrs["timing_type"])
+                for key in ("rise_constraint", "fall_constraint"):
+                    t = tg.one(key).table()
+                    assert t.values.shape == (3, 3) and (abs(t.values) < 2.5).all(), (b.cell.name, pin, key)
+            assert kinds == {f"setup_{edge}", f"hold_{edge}"}, (b.cell.name, pin, kinds)
+        for pin in b.cell.inputs:
+            ip = g.one("pin", pin).one("internal_power")
+            assert ip is not None and ip.one("rise_power").table().values.size == 7, (b.cell.name, pin)
         q = g.one("pin", s["output"])
+        related = {ip.attrs["related_pin"] for ip in q.find("internal_power")}
+        assert s["clock"] in related and (not s.get("reset_b") or s["reset_b"] in related), related
         for tg in q.find("timing"):
-            if tg.attrs["timing_type"] == "rising_edge":
-                assert tg.one("cell_rise").table().values.shape == (3, 3)
-                assert (tg.one("cell_rise").table().values > 0).all()
+            for key in ("cell_rise", "cell_fall"):
+                if tg.one(key) is not None:
+                    assert tg.one(key).table().values.shape == (7, 7)
+                    assert (tg.one(key).table().values > 0).all()
+        if s["kind"] == "latch":
+            d_arc = [tg for tg in q.find("timing") if tg.attrs["related_pin"] == s["data"]]
+            assert [(tg.attrs["timing_type"], tg.attrs["timing_sense"]) for tg in d_arc] == \
+                [("combinational", "positive_unate")], b.cell.name
+        whens = [lk.attrs["when"] for lk in g.find("leakage_power")]
+        assert whens and all(w.endswith(s["output"]) for w in whens), (b.cell.name, whens)
 
 
 def test_liberty_states_the_push_out_criterion():
@@ -85,41 +109,6 @@ def test_missing_attribute_is_caught_by_the_regenerated_text(tmp_path):
     assert compare.texts(bad, liberty.library("tt", cells), "bad.lib") != []
 
 
-def _resim(lib_path, tmp_path, corner="tt"):
-    b = next(b for b in seq_cells() if b.cell.short == "dfxtp_1")
-    net = netlist(b, tmp_path)
-    return resim.check_seq(lib_path, b.cell, net, b.top, corner, tmp_path / "sim")
-
-
-@pytest.mark.parametrize("corner", ["tt", "ff"])
-def test_flop_clock_to_q_and_setup_resimulate_within_10_percent(tmp_path, corner):
-    problems, figures = _resim(LIBS[corner], tmp_path, corner)
-    assert problems == [], (problems, figures)
-    assert figures["setup"][1] != 0
-
-
-def test_halved_setup_is_caught(tmp_path):
-    """Twin: every setup value of dfxtp_1 halved in a copy of the Liberty."""
-    text = LIBS["tt"].read_text()
-    i = text.index('cell ("splab130__dfxtp_1")')
-    j = text.index("\n    cell (", i + 1)
-    cell = text[i:j]
-
-    def halve(m):
-        return m.group(1) + '"' + ", ".join(f"{float(x) / 2:.7g}" for x in m.group(2).split(",")) + '"'
-    blocks = re.split(r"(timing \(\) \{)", cell)
-    out = []
-    for part in blocks:
-        if 'timing_type : "setup_rising"' in part:
-            part = re.sub(r'(values\()"([^"]*)"', halve, part)
-        out.append(part)
-    bad = tmp_path / "bad.lib"
-    bad.write_text(text[:i] + "".join(out) + text[j:])
-    assert bad.read_text() != text
-    problems, _ = _resim(bad, tmp_path / "r")
-    assert any("setup" in p for p in problems), problems
-
-
 def test_yosys_maps_gcd_onto_splab130_cells_only(tmp_path):
     problems, out, counts = stacheck.yosys_map_design(LIBS["tt"], GCD, "gcd", tmp_path, TIE)
     assert problems == [], problems
@@ -145,23 +134,27 @@ def test_yosys_gcd_twin_without_flops_fails(tmp_path):
 
 
 def test_a_copy_gives_the_same_figures_in_any_batch(tmp_path):
-    """One copy an ngspice run: dfxtp_1's clock-to-Q bench alone, and between two other benches,
+    """One copy an ngspice item: dfxtp_1's clock-to-Q bench alone, and between two other benches,
     gives the same figures to the last printed digit, and those are the committed Liberty's."""
     from splab130.characterize import seqchar
     b = next(b for b in seq_cells() if b.cell.short == "dfxtp_1")
     net = netlist(b, tmp_path)
     S = seqchar.S
-    j = S["loads"].index(S["constraint_load"])
+    lib = libparse.read_library(LIBS["tt"])
+    g = lib.one("cell", b.cell.name)
+    arc = next(tg for tg in g.one("pin", "Q").find("timing") if tg.attrs["timing_type"] == "rising_edge")
+    table = arc.one("cell_rise").table()
+    # the fastest clock and the table load nearest the constraints' (the datasheet's point)
+    i, j = 0, int(abs(table.index_2 - S["constraint_load"]).argmin())
+    slew, load = float(table.index_1[i]), float(table.index_2[j])
     bench = seqchar.Bench(b.cell, net, b.top, "tt", tmp_path / "sim")
-    alone = seqchar.clk_q(b.cell, 1, S["slews"][0], S["constraint_load"])
+    alone = seqchar.clk_q(b.cell, 1, slew, load)
     first = bench.run([alone])
-    mine = seqchar.clk_q(b.cell, 1, S["slews"][0], S["constraint_load"])
-    batch = bench.run([seqchar.hold(b.cell, 0, S["slews"][1], S["constrained_slew"], 0.05), mine,
-                       seqchar.setup(b.cell, 0, S["slews"][2], S["constrained_slew"], 0.2)])
+    mine = seqchar.clk_q(b.cell, 1, slew, load)
+    batch = bench.run([seqchar.hold(b.cell, 0, S["slews"][1], S["slews"][0], 0.05), mine,
+                       seqchar.setup(b.cell, 0, S["slews"][2], S["slews"][1], 0.2)])
     a = {k[3:]: v for k, v in first.items() if k.startswith("c0_")}
     m = {k[3:]: v for k, v in batch.items() if k.startswith("c1_")}
     assert a and a == m, (a, m)
-    g = libparse.read_library(LIBS["tt"]).one("cell", b.cell.name)
-    arc = next(tg for tg in g.one("pin", "Q").find("timing") if tg.attrs["timing_type"] == "rising_edge")
-    committed = arc.one("cell_rise").table().values[0, j]
+    committed = table.values[i, j]
     assert liberty._num(bench.delay(first, alone)) == liberty._num(committed)

@@ -1,14 +1,17 @@
 """`make bench`: how long each step takes, printed as a table and kept in reports/bench.md.
 
-Steps: the library build, every check on one cell (alone, then all in parallel), grading each
-lab's reference, the synthesized block (gcd on our cells and on the kit's, each step's time), and
-the CI stages as the last `make test` timed them (build/test_stages.json).
+Steps: the library build, every check on one cell (alone, then all in parallel), one flop's full
+characterization at one corner (its CPU time: characterize.toml [sequential] holds it to 10
+CPU-minutes), grading each lab's reference, the synthesized block (gcd on our cells and on the
+kit's, each step's time), and the CI stages as the last `make test` timed them
+(build/test_stages.json).
 """
 from __future__ import annotations
 
 import argparse
-import os
 import json
+import os
+import resource
 import time
 
 from .cells import build as cells_build
@@ -38,6 +41,24 @@ def checks_table(cell: str, jobs: int) -> list[str]:
     return ([f"## Checks on {data.name}", "", "| check | alone (s) | result |", "|---|---:|---|"] + rows +
             [f"| **all, serial** | {b['serial_total']:.2f} | |",
              f"| **all, parallel ({jobs} jobs)** | {b['parallel_wall']:.2f} | |", ""])
+
+
+def flop_table(cell: str, corner: str) -> list[str]:
+    """One flop characterized in full at one corner (every table of its Liberty group), from its
+    R+C extraction: the CPU time of the ngspice runs it starts (one at a time, one thread each)."""
+    from .characterize import engine, seqchar, views
+    b = views.built_cells(BUILD / "manifest.json", [cell])[0]
+    work = BUILD / "bench" / "char" / b.cell.name
+    net = views.netlist_for(b, work)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.monotonic()
+    seqchar.characterize(b.cell, net, b.top, corner, work / corner, log=lambda *_: None)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    limit = engine.CONFIG["sequential"]["cpu_minutes_max"]
+    return [f"## Characterizing one flop ({b.cell.name}, {corner}, every table)", "",
+            "| CPU minutes | wall minutes | limit (characterize.toml [sequential]) |", "|---:|---:|---:|",
+            f"| {cpu / 60:.1f} | {(time.monotonic() - t0) / 60:.1f} | {limit:g} |", ""]
 
 
 def grade_table(jobs: int) -> list[str]:
@@ -92,20 +113,23 @@ def main(argv: list[str]) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=cores())
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
     ap.add_argument("--design", default="gcd", help="design of the block flow")
+    ap.add_argument("--flop", default="dfrtp_1", help="flop characterized in full at tt")
     a = ap.parse_args(argv)
-    print(f"[bench] 1/6 library build, {a.jobs} jobs")
+    print(f"[bench] 1/7 library build, {a.jobs} jobs")
     load = os.getloadavg()[0]
     lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores (load average {load:.1f} at the start).", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
-    print(f"[bench] 2/6 checks on {a.cell}")
+    print(f"[bench] 2/7 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)
-    print("[bench] 3/6 grading each lab's reference")
+    print(f"[bench] 3/7 one flop ({a.flop}) characterized at tt")
+    lines += flop_table(a.flop, "tt")
+    print("[bench] 4/7 grading each lab's reference")
     lines += grade_table(a.jobs)
-    print("[bench] 4/6 grading a class of 30 (lab 2)")
+    print("[bench] 5/7 grading a class of 30 (lab 2)")
     lines += class_table(a.jobs)
-    print(f"[bench] 5/6 block flow ({a.design}, ours and the kit's)")
+    print(f"[bench] 6/7 block flow ({a.design}, ours and the kit's)")
     lines += block_table(a.jobs, a.design)
-    print("[bench] 6/6 CI stages")
+    print("[bench] 7/7 CI stages")
     lines += stages_table()
     out = REPO / "reports" / "bench.md"
     out.write_text("\n".join(lines) + "\n")

@@ -24,7 +24,7 @@ import numpy as np
 from ..verify import tools
 from . import engine, geometry, kitflow, libparse, plot, views
 # the figures live in figures.py so plot.py can share them without importing this module back
-from .figures import kit_cell, kit_delay, kit_energy, our_delay, our_energy
+from .figures import kit_cell, kit_delay, kit_energy, kit_pin_energy, our_delay, our_energy, our_pin_energy
 
 CONTACTS = ("licon1", "mcon", "via")
 REPORT = views.ROOT / "reports" / "datasheet.md"
@@ -66,9 +66,15 @@ def results_for(cells: list[views.Built], jobs: int) -> dict[tuple[str, str], en
 
 # ---------------------------------------------------------------- flops and latches
 # clock-to-Q at the kit's own quoted point for its flops (10 ps clock slew, 5 fF); setup and hold
-# (the data pin's worst edge) at that clock slew, the data pin switching at the constraints' slew
+# (the data pin's worst edge) at that clock slew, the data pin switching at the constraints' slew;
+# the energy of a clock edge with Q switching (Q's internal energy related to the clock, + C V^2 / 2
+# of the load) and of the clock pin alone with Q still, at the same point
 CORNERS = list(engine.CONFIG["corners"])
-SEQ_COLS = tuple(f"{k} {c} ps" for k in ("clock-to-Q", "setup", "hold") for c in CORNERS)
+SEQ_FIGURES = {"clock-to-Q": ("ps", 1000, 0), "setup": ("ps", 1000, 0), "hold": ("ps", 1000, 0),
+               "data window": ("ps", 1000, 0), "clock energy": ("fJ", 1000, 1), "clock pin energy": ("fJ", 1000, 1)}
+SEQ_COLS = tuple((f"{k} {c} {u}", s, d) for k, (u, s, d) in SEQ_FIGURES.items() for c in CORNERS)
+# the figures also beside the kit cell through our flow (its input pins are not characterized there)
+SEQ_FLOW = ("clock-to-Q", "data window", "clock energy")
 
 
 def corner_text(c: str) -> str:
@@ -77,21 +83,41 @@ def corner_text(c: str) -> str:
     return f"{c} = {cfg['voltage']:.2f} V {cfg['temperature']:g} C"
 
 
+def _constraint_figures(per_edge: dict[tuple[str, str], float]) -> dict[str, float | None]:
+    """Setup and hold, each the worse of the data pin's two edges, and the data window: the
+    longest time D must stay still around the edge, setup + hold of one edge (the figure the
+    unmet list compares: setup and hold alone may be negative)."""
+    out: dict[str, float | None] = {}
+    for kind in ("setup", "hold"):
+        vals = [v for (k, _), v in per_edge.items() if k == kind]
+        out[kind] = max(vals) if vals else None
+    sums = [per_edge[("setup", e)] + per_edge[("hold", e)] for e in ("rise", "fall")
+            if ("setup", e) in per_edge and ("hold", e) in per_edge]
+    out["data window"] = max(sums) if sums else None
+    return out
+
+
 def our_seq(res: engine.Result, cell, slew: float, load: float) -> dict[str, float | None]:
+    """SEQ_FIGURES of a flop or latch from its characterization (ns, pJ)."""
     i1, i2 = np.array(res.index_1), np.array(res.index_2)
     cq = [libparse.Table(i1, i2, np.array(a[k])).at(slew, load) for a in res.arcs
           if a.get("timing_type") == "rising_edge" for k in ("cell_rise", "cell_fall") if k in a]
     out = {"clock-to-Q": max(cq) if cq else None}
-    idx = np.array(res.seq.get("index", []))
-    for kind in ("setup", "hold"):
-        vals = [float(np.interp(slew, idx, c[e])) for c in res.seq.get("constraints", [])
-                if c["kind"] == kind and c["pin"] == cell.sequential["data"] for e in ("rise", "fall") if e in c]
-        out[kind] = max(vals) if vals else None
+    # 3 x 3 tables (clock transition x the data pin's), read at the data pin's quoted transition
+    idx, idx2 = np.array(res.seq.get("index", [])), np.array(res.seq.get("index_2", []))
+    d_slew = engine.CONFIG["sequential"]["constrained_slew"]
+    per_edge = {(kind, e): libparse.Table(idx, idx2, np.array(c[e])).at(slew, d_slew)
+                for c in res.seq.get("constraints", []) if c["pin"] == cell.sequential["data"]
+                for kind in ("setup", "hold") if c["kind"] == kind for e in ("rise", "fall") if e in c}
+    out.update(_constraint_figures(per_edge))
+    out["clock energy"] = our_energy(res, slew, load, ("rising_edge",))
+    out["clock pin energy"] = our_pin_energy(res, cell.sequential["clock"], slew)
     return out
 
 
-def kit_seq(kit: libparse.Group | None, cell, slew: float, load: float) -> dict[str, float | None]:
-    out: dict[str, float | None] = {"clock-to-Q": None, "setup": None, "hold": None}
+def kit_seq(kit: libparse.Group | None, cell, slew: float, load: float, vdd: float) -> dict[str, float | None]:
+    """SEQ_FIGURES of the kit cell as its Liberty states them."""
+    out: dict[str, float | None] = dict.fromkeys(SEQ_FIGURES)
     if kit is None:
         return out
     d_slew = engine.CONFIG["sequential"]["constrained_slew"]
@@ -99,11 +125,14 @@ def kit_seq(kit: libparse.Group | None, cell, slew: float, load: float) -> dict[
           if tg.attrs.get("timing_type") == "rising_edge" for k in ("cell_rise", "cell_fall") if tg.one(k)]
     out["clock-to-Q"] = max(cq) if cq else None
     data = kit.one("pin", cell.sequential["data"])
-    for kind in ("setup", "hold"):
-        vals = [tg.one(k).table().at(slew, d_slew) for tg in (data.find("timing") if data else [])
+    per_edge = {(kind, k.split("_")[0]): tg.one(k).table().at(slew, d_slew)
+                for tg in (data.find("timing") if data else []) for kind in ("setup", "hold")
                 if tg.attrs.get("timing_type", "").startswith(kind + "_")
-                for k in ("rise_constraint", "fall_constraint") if tg.one(k)]
-        out[kind] = max(vals) if vals else None
+                for k in ("rise_constraint", "fall_constraint") if tg.one(k)}
+    out.update(_constraint_figures(per_edge))
+    clock = cell.sequential["clock"]
+    out["clock energy"] = kit_energy(kit, slew, load, vdd, related=clock)
+    out["clock pin energy"] = kit_pin_energy(kit, clock, slew)
     return out
 
 
@@ -118,15 +147,17 @@ def seq_rows(cells: list[views.Built], results: dict, kres: dict | None = None) 
         row = dict(cell=b.cell.name, kit=b.cell.nearest_kit, area=g.width_um * g.height_um,
                    kit_area=kit_area(b.cell.nearest_kit))
         for c in engine.CONFIG["corners"]:
-            ours = our_seq(results[(b.cell.name, c)], b.cell, slew, load)
-            theirs = kit_seq(kit_cell(b.cell.nearest_kit, c), b.cell, slew, load)
-            for k in ours:
-                row[f"{k} {c} ps"] = (ours[k], theirs[k])
+            res = results[(b.cell.name, c)]
+            ours = our_seq(res, b.cell, slew, load)
+            theirs = kit_seq(kit_cell(b.cell.nearest_kit, c), b.cell, slew, load, res.voltage)
+            for k, (unit, _, _) in SEQ_FIGURES.items():
+                row[f"{k} {c} {unit}"] = (ours[k], theirs[k])
         for c in kitflow.corners():
             ours, theirs = results.get((b.cell.name, c)), (kres or {}).get((b.cell.nearest_kit, c))
-            a = our_seq(ours, b.cell, slew, load)["clock-to-Q"] if ours is not None else None
-            k = our_seq(theirs, b.cell, slew, load)["clock-to-Q"] if theirs is not None else None
-            row[f"flow clock-to-Q {c} ps"] = (a, k)
+            a = our_seq(ours, b.cell, slew, load) if ours is not None else {}
+            k = our_seq(theirs, b.cell, slew, load) if theirs is not None else {}
+            for what in SEQ_FLOW:
+                row[f"flow {what} {c} {SEQ_FIGURES[what][0]}"] = (a.get(what), k.get(what))
         out.append(row)
     return out
 
@@ -141,22 +172,29 @@ def seq_markdown(rs: list[dict]) -> list[str]:
          f"(the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's "
          f"worst edge at that clock slew, the data pin switching at {sq['constrained_slew']} ns; ours by "
          f"bisection on a {sq['push_out'] * 100:g} % clock-to-Q push-out (characterize.toml [sequential]), "
-         f"the kit's from its Liberty at the same point.", "",
-         "| cell | nearest kit cell | area um2 | " + " | ".join(SEQ_COLS) + " |",
+         f"the kit's from its Liberty at the same point. Data window: the longest time D must stay still "
+         f"around the edge, setup + hold of one edge. Clock energy: a clock edge with Q switching, the "
+         f"mean of Q rising and falling (Q's internal energy related to the clock + C V^2 / 2 of the load); "
+         f"clock pin energy: the clock pin's own internal energy with Q still (mean of its rise and fall), "
+         f"at the same clock slew. Leakage (the mean over the states at rest, each a DC operating point): "
+         f"the first table.", "",
+         "| cell | nearest kit cell | area um2 | " + " | ".join(c for c, _, _ in SEQ_COLS) + " |",
          "|---|---|---|" + "---|" * len(SEQ_COLS)]
     for r in rs:
-        cols = [f"{_f(r[c][0], 1000)} / *{_f(r[c][1], 1000)}*" for c in SEQ_COLS]
+        cols = [f"{_f(r[c][0], s, d)} / *{_f(r[c][1], s, d)}*" for c, s, d in SEQ_COLS]
         L.append(f"| {r['cell']} | {r['kit']} | {_f(r['area'], 1, 2)} / *{_f(r['kit_area'], 1, 2)}* | "
                  + " | ".join(cols) + " |")
-    flow = [k for k in rs[0] if k.startswith("flow clock-to-Q ")]
-    L += ["", "The same clock-to-Q beside the kit cell through our flow (ours / *kit through our flow*, "
-          "both by the same extraction and engine, `characterize/kitflow.py`) and the ratio:", "",
-          "| cell | nearest kit cell | " + " | ".join(f"{k} | ratio {k[5:-3]}" for k in flow) + " |",
+    flow = [k for k in rs[0] if k.startswith("flow ")]
+    L += ["", "The same clock-to-Q, data window and clock energy beside the kit cell through our flow (ours / *kit "
+          "through our flow*, both by the same extraction and engine, `characterize/kitflow.py`) and the "
+          "ratio:", "",
+          "| cell | nearest kit cell | " + " | ".join(f"{k} | ratio {k[5:].rsplit(' ', 1)[0]}" for k in flow) + " |",
           "|---|---|" + "---|---|" * len(flow)]
     for r in rs:
         cols = []
         for k in flow:
-            a, b = _f(r[k][0], 1000), _f(r[k][1], 1000)
+            _, s, d = SEQ_FIGURES[k[5:].rsplit(" ", 2)[0]]
+            a, b = _f(r[k][0], s, d), _f(r[k][1], s, d)
             cols += [f"{a} / *{b}*", ratio_text(a, b)]
         L.append(f"| {r['cell']} | {r['kit']} | " + " | ".join(cols) + " |")
     return L
@@ -222,16 +260,15 @@ def flow_figures(cell, results: dict, kres: dict) -> dict[str, dict]:
     for c in kitflow.corners():
         ours, theirs = results.get((cell.name, c)), kres.get((cell.nearest_kit, c))
         kit = kit_cell(cell.nearest_kit, c) if c in engine.CONFIG["corners"] else None
-        f = dict(delay=None, kdelay=None, energy=None, kenergy=None, kleak=None, kleak_lib=None, seq=None, kseq=None)
-        if ours is not None:
+        f = dict(delay=None, kdelay=None, energy=None, kenergy=None, kleak=None, kleak_lib=None)
+        # a flop's or latch's delay and energy through both flows are at its own point, in the
+        # flops' table (seq_rows): the kit cell's are simulated only around that point
+        if ours is not None and not cell.sequential:
             f.update(delay=our_delay(ours, slew, load), energy=our_energy(ours, slew, load))
-            if cell.sequential:
-                f["seq"] = our_seq(ours, cell, ds["seq_slew_ns"], load)
         if theirs is not None:
-            f.update(kdelay=our_delay(theirs, slew, load), kenergy=our_energy(theirs, slew, load),
-                     kleak=float(np.mean([l["nW"] for l in theirs.leakage])) if theirs.leakage else None)
-            if cell.sequential:
-                f["kseq"] = our_seq(theirs, cell, ds["seq_slew_ns"], load)
+            f["kleak"] = float(np.mean([l["nW"] for l in theirs.leakage])) if theirs.leakage else None
+            if not cell.sequential:
+                f.update(kdelay=our_delay(theirs, slew, load), kenergy=our_energy(theirs, slew, load))
         if kit is not None and "cell_leakage_power" in kit.attrs:
             f["kleak_lib"] = float(kit.attrs["cell_leakage_power"])
         out[c] = f
@@ -282,9 +319,8 @@ def flow_markdown(rs: list[dict]) -> list[str]:
          f"figures as printed; it is what the unmet list holds against its targets. Leakage: the kit "
          f"Liberty's figure beside what the kit's own models give for the kit cell (mean over input "
          f"states); \"disagree\" where they part by more than {lim:g}x. A flop's or latch's models figure is "
-         f"seqchar's, the mean supply current over the last ns of its clock-to-Q bench: the kit's flops "
-         f"are still settling then (a slowly discharging internal node), so for them it is an upper "
-         f"bound, not their leakage.", "",
+         f"seqchar's: the mean over the states it holds of a DC operating point at rest, the stored "
+         f"value selected by nodesets.", "",
          "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in rs:
         if r["delay"].get("tt") is None and not any(f["kleak"] is not None for f in r["flow"].values()):
@@ -395,12 +431,14 @@ def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[s
             res, _ = liberty.results_from(libparse.read_library(path), cell, c)
             kit = kit_cell(cell.nearest_kit, c)
             if cell.sequential:
-                ours, theirs = our_seq(res, cell, ds["seq_slew_ns"], load), kit_seq(kit, cell, ds["seq_slew_ns"], load)
-                for k in ours:
-                    got = _ours_kit(row.get(f"{k} {c} ps", "-"))
+                ours = our_seq(res, cell, ds["seq_slew_ns"], load)
+                theirs = kit_seq(kit, cell, ds["seq_slew_ns"], load, res.voltage)
+                for k, (unit, scale, digits) in SEQ_FIGURES.items():
+                    got = _ours_kit(row.get(f"{k} {c} {unit}", "-"))
+                    half = 0.5 / 10 ** digits
                     for who, want, have in (("ours", ours[k], got[0]), ("kit", theirs[k], got[1])):
-                        if (want is None) != (have is None) or (want is not None and abs(want * 1000 - have) > 0.5 + 1e-9):
-                            problems.append(f"{cell.name} {k} {c} ps {who}: datasheet {have}, Liberty {want and want * 1000}")
+                        if (want is None) != (have is None) or (want is not None and abs(want * scale - have) > half + 1e-9):
+                            problems.append(f"{cell.name} {k} {c} {unit} {who}: datasheet {have}, Liberty {want and want * scale}")
             checks = [(f"delay {c} ps", our_delay(res, slew, load), kit_delay(kit, slew, load), 1000, 0.5),
                       (f"energy {c} fJ", our_energy(res, slew, load),
                        kit_energy(kit, slew, load, res.voltage), 1000, 0.05)]

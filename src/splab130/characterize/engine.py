@@ -1,15 +1,28 @@
 """Characterize one cell at one corner with ngspice on its R+C extracted netlist.
 
-One ngspice run per (cell, corner): the bench (templates/char.sp.j2) instantiates one copy of the
-cell per arc (switching input, output, side-input state) and one per input state for leakage,
-then runs one transient per (slew, load) table point measuring every copy at once.
+One ngspice run per (cell, corner) and chunk of arcs: the bench (templates/char.sp.j2) instantiates
+one copy of the cell per arc (switching input, output, side-input state: every side state, since a
+timing group without `when` holds the worst over all of them), then runs one transient per (slew,
+load) table point measuring every copy at once; every output of a copy carries the point's load.
 
 Conventions, as the kit's Liberty states them (characterize.toml): delays 50 % to 50 %,
 transitions 20 % to 80 %, the input a linear ramp whose 20-80 % time is the table's slew.
-Internal energy follows the kit's split model: energy drawn from the copy's VPWR over the edge's
-window, less the leakage of the state after the edge, less half of C_load * V^2 (the share the
-STA tool books as switching energy) - so a rising output of a pure inverter shows about
-+C V^2 / 2 and a falling one about -C V^2 / 2, as in the kit's tables.
+
+Internal energy: the kit's single-output convention extended so that energy is conserved. Every
+output of the copy carries the table point's load. The energy of an input event is the energy drawn
+from the copy's VPWR over the edge's window, less the leakage of the state after the edge times the
+window, less 1/2 C_load V^2 for EVERY output that switched in the window (the switching energy a
+timer books per net toggle; which outputs switched is read from each output's level at the window's
+ends). When several outputs switch in one event, that internal energy is shared equally among them
+(each output's table gets its share), so a power tool summing the outputs' tables counts it once.
+A single-output inverter so shows about +C V^2 / 2 rising and -C V^2 / 2 falling, as the kit's tables.
+
+Pin capacitance, as a timer uses it: the charge the input's own source delivers over its rising
+edge (rise_capacitance) and takes back over its falling edge (fall_capacitance), divided by VDD, at
+characterize.toml's cap_point slew with every output at the table's smallest load, taken over EVERY
+state of the other inputs and reported as the largest (the load the driving cell sees at worst).
+A diffusion input (pass gate, GDI) drives what its open gate connects, so the states in which no
+output moves are benched too (capacitance copies, at that one point).
 """
 from __future__ import annotations
 
@@ -19,6 +32,7 @@ import re
 import tomllib
 from dataclasses import asdict, dataclass, field
 from importlib import resources
+from itertools import product
 from pathlib import Path
 
 import jinja2
@@ -125,6 +139,8 @@ class Copy:
     t2_to: float = 0.0
     arc: logic.Arc | None = None
     states: dict[str, tuple[int, ...]] = field(default_factory=dict)   # op "lo"/"hi" -> input state
+    pin: str = ""           # the switching input (arc and capacitance copies)
+    cap: bool = False       # a capacitance copy: the pin toggles at the cap point only, nothing timed
 
 
 def _conns(cell, ports: list[str], cid: int, values: dict[str, int | str]) -> list[str]:
@@ -147,15 +163,17 @@ def _conns(cell, ports: list[str], cid: int, values: dict[str, int | str]) -> li
 
 def merge(parts: list[Result]) -> Result:
     """One cell's result from its chunks (in chunk order): arcs in order, each input state's
-    leakage and levels once, input capacitance the mean of the chunks that switched the pin."""
+    leakage and levels once, input capacitance the largest of the chunks' (each chunk's is the
+    largest over the states it toggled the pin in, see collect)."""
     res = Result(**{k: v for k, v in asdict(parts[0]).items()
                     if k not in ("arcs", "input_cap", "leakage", "levels")})
-    caps: dict[str, list[dict]] = {}
     seen = set()
     for p in parts:
         res.arcs += p.arcs
         for pin, cap in p.input_cap.items():
-            caps.setdefault(pin, []).append(cap)
+            have = res.input_cap.setdefault(pin, dict(cap))
+            for e in ("rise", "fall"):
+                have[e] = max(have[e], cap[e])
         for lk in p.leakage:
             if tuple(lk["state"]) not in seen:
                 seen.add(tuple(lk["state"]))
@@ -164,8 +182,7 @@ def merge(parts: list[Result]) -> Result:
             res.levels.setdefault(node, {}).update(lv)
         res.seconds += p.seconds
     res.leakage.sort(key=lambda d: d["state"])
-    res.input_cap = {pin: {e: float(np.mean([c[e] for c in cs])) for e in ("rise", "fall")}
-                     for pin, cs in caps.items()}
+    res.input_cap = dict(sorted(res.input_cap.items()))
     return res
 
 
@@ -173,25 +190,47 @@ def _state(cell, values: dict) -> tuple[int, ...]:
     return tuple(int(values[p]) for p in cell.inputs)
 
 
+def cap_pairs(cell) -> list[tuple[str, tuple[tuple[str, int], ...]]]:
+    """(pin, side state) pairs that no arc toggles: the pin's move leaves every output where it is.
+    A pin's capacitance is the largest over EVERY state of the other inputs, and what a pass-gate
+    or GDI input drives depends on what its open gate connects: these states are benched too."""
+    timed = {(a.pin, a.side) for a in logic.arcs(cell)}
+    pairs = []
+    for pin in cell.inputs:
+        others = [p for p in cell.inputs if p != pin]
+        for side in product((0, 1), repeat=len(others)):
+            if (pin, tuple(zip(others, side))) not in timed:
+                pairs.append((pin, tuple(zip(others, side))))
+    return pairs
+
+
 def n_chunks(cell) -> int:
     """How many ngspice runs a cell's arcs are split into (run in parallel, merged afterwards)."""
-    n = len(logic.arcs(cell, CONFIG["sim"]["max_side_states"]))
+    n = len(logic.arcs(cell))
     return max(1, -(-n // CONFIG["sim"]["max_arcs_per_run"]))
 
 
+def _slice(items: list, chunk: tuple[int, int]) -> list:
+    k, n = chunk
+    size = -(-len(items) // n) if items else 0
+    return items[k * size:(k + 1) * size]
+
+
 def copies_for(cell, ports: list[str], vdd: float, only=None, chunk: tuple[int, int] = (0, 1)) -> list[Copy]:
-    """One copy per arc; then one per input state that no arc copy passes through (leakage).
-    only: (pin, out, sense) to bench that arc group alone (its side states), without leakage copies.
-    chunk (k, n): the k-th of n contiguous slices of the arcs; leakage-only copies go with k = 0."""
+    """One copy per arc (every side state: a timing group without `when` holds the worst over
+    all of them); one capacitance copy per (pin, side state) that no arc toggles; then one per
+    input state that no copy passes through (leakage: only a cell without inputs has one).
+    only: (pin, out, sense) to bench that arc group alone (its side states), without the others.
+    chunk (k, n): the k-th of n contiguous slices of the arcs and of the capacitance copies;
+    leakage-only copies go with k = 0."""
     s = CONFIG["library"]
     lo, hi = vdd * s["slew_lower_pct"] / 100, vdd * s["slew_upper_pct"] / 100
     out: list[Copy] = []
-    every = logic.arcs(cell, CONFIG["sim"]["max_side_states"])
-    k, n = chunk
-    size = -(-len(every) // n) if every else 0
-    mine = every[k * size:(k + 1) * size]
-    covered = {_state(cell, {**dict(a.side), a.pin: v}) for a in every for v in (0, 1)}
-    for arc in mine:
+    every = logic.arcs(cell)
+    pairs = cap_pairs(cell)
+    covered = {_state(cell, {**dict(side), pin: v}) for pin, side in
+               [(a.pin, a.side) for a in every] + pairs for v in (0, 1)}
+    for arc in _slice(every, chunk):
         if only is not None and (arc.pin, arc.out, arc.sense) != tuple(only):
             continue
         cid = len(out)
@@ -202,12 +241,22 @@ def copies_for(cell, ports: list[str], vdd: float, only=None, chunk: tuple[int, 
                         sw=True, out=arc.out, edge1="rise" if pos else "fall",
                         edge2="fall" if pos else "rise",
                         t1_from=lo if pos else hi, t1_to=hi if pos else lo,
-                        t2_from=hi if pos else lo, t2_to=lo if pos else hi, arc=arc,
+                        t2_from=hi if pos else lo, t2_to=lo if pos else hi, arc=arc, pin=arc.pin,
                         states={"lo": _state(cell, {**dict(arc.side), arc.pin: 0}),
                                 "hi": _state(cell, {**dict(arc.side), arc.pin: 1})}))
+    if only is not None:
+        return out
+    for pin, side in _slice(pairs, chunk):
+        cid = len(out)
+        values = {**dict(side), pin: f"in{cid}"}
+        key = "".join(f"{n}{v}" for n, v in side)
+        out.append(Copy(cid, f"capacitance {pin} {key}", _conns(cell, ports, cid, values),
+                        list(cell.outputs), sw=True, pin=pin, cap=True,
+                        states={"lo": _state(cell, {**dict(side), pin: 0}),
+                                "hi": _state(cell, {**dict(side), pin: 1})}))
     states = list(logic.table_of(cell)) if cell.inputs else [()]
     for state in states:
-        if state in covered or only is not None or k != 0:
+        if state in covered or chunk[0] != 0:
             continue
         cid = len(out)
         out.append(Copy(cid, f"leakage {logic.when(cell, state) or 'static'}",
@@ -245,6 +294,9 @@ def points_for(index_1: list[float], index_2: list[float], stretch: float = 1.0)
     an output that has not switched within the normal window, see characterize)."""
     sim, s = CONFIG["sim"], CONFIG["library"]
     frac = (s["slew_upper_pct"] - s["slew_lower_pct"]) / 100
+    if sim["cap_point"][1] != 0:
+        raise InputError("characterize.toml [sim] cap_point: its load index must be 0 (a pin's capacitance "
+                         "is measured with every output at the table's smallest load)")
     pts = []
     for i, slew in enumerate(index_1):
         for j, load in enumerate(index_2):
@@ -254,9 +306,14 @@ def points_for(index_1: list[float], index_2: list[float], stretch: float = 1.0)
             t_r = sim["t_start_ns"]
             t_f = t_r + ramp + pw
             tstop = t_f + ramp + pw
+            tmax = tstop / sim["points_per_run"]
             pts.append(dict(name=f"p{i}x{j}", i=i, j=j, slew=slew, load=_g(load), ramp=_g(ramp),
                             pw=_g(pw), t_r=_g(t_r), t_f=_g(t_f), tstop=_g(tstop),
-                            period=_g(2 * tstop), tstep=_g(tstop / sim["points_per_run"]),
+                            period=_g(2 * tstop), tstep=_g(tmax), tmax=_g(tmax),
+                            cap=[i, j] == list(sim["cap_point"]),
+                            # the outputs' levels are read just inside each window's end (ngspice's
+                            # find refuses a time at the run's very end)
+                            t_l1=_g(t_f - pw / 100), t_l2=_g(tstop - pw / 100),
                             load_f=load, t_f_f=t_f, tstop_f=tstop, t_r_f=t_r))
     return pts
 
@@ -269,10 +326,19 @@ def render(cell, netlist: Path, subckt: str, corner: str, points: list[dict],
         models=models.lib_for([Path(netlist)]), section=c["model_section"],
         netlist=Path(netlist).resolve(), subckt=subckt, copies=copies, points=points,
         probe=list(probe_nodes(cell, netlist).values()), sim_options=CONFIG["sim"]["options"],
+        op_options=CONFIG["sim"]["op_options"],
         vmid=_g(c["voltage"] * CONFIG["library"]["delay_threshold_pct"] / 100))
 
 
 _VALUE = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)", re.M)
+
+
+class OpNotConverged(ToolError):
+    """A DC operating point of a run did not converge; `vals` holds the run's other figures."""
+
+    def __init__(self, message: str, vals: dict[str, float]):
+        super().__init__(message)
+        self.vals = vals
 
 
 def run_bench(deck: str, workdir: Path, name: str) -> dict[str, float]:
@@ -300,12 +366,31 @@ def run_bench(deck: str, workdir: Path, name: str) -> dict[str, float]:
         if m:
             k = m.group(1).lower()
             vals[(section + k) if k.startswith(("i(", "v(")) else k] = float(m.group(2))
+    # An operating point whose gmin and source stepping both failed falls back to a pseudo-
+    # transient that can stop anywhere (o21ai_1 at ff, -40 C, A1 = A2 = 1, B1 = 0: 44 nW for a
+    # state at rest that leaks fA): no figure is taken from one. The op sections precede their marks.
+    if any("source stepping failed" in part for part in out.split("SPLAB op ")[:-1]):
+        raise OpNotConverged(f"ngspice on {sp}: a DC operating point did not converge (gmin and source "
+                             f"stepping failed)", {k: v for k, v in vals.items() if ":" not in k})
     return vals
 
 
 # ---------------------------------------------------------------- results
 
-MEASURES = ("d1", "t1", "d2", "t2", "e1", "e2", "q1", "q2")
+TIMED = ("d1", "t1", "d2", "t2", "e1", "e2")
+
+
+def measures(cp: Copy, p: dict) -> list[str]:
+    """The measure names (without the point and copy prefix) a copy gives at a point."""
+    keys = list(TIMED) + [f"l{k}_{o.lower()}" for o in cp.loads for k in range(3)] if cp.out else []
+    return keys + (["q1", "q2"] if p["cap"] else [])
+
+
+def settled(vals: dict[str, float], prefix: str, cp: Copy, vdd: float) -> bool:
+    """Every output of a timed copy within [sim] settled of a rail at both windows' ends."""
+    tol = CONFIG["sim"]["settled"] * vdd
+    return all(min(abs(v), abs(vdd - v)) <= tol for o in cp.loads for k in (1, 2)
+               if (v := vals.get(f"{prefix}l{k}_{o.lower()}")) is not None)
 
 
 def _need(vals: dict[str, float], key: str, where: str) -> float:
@@ -344,10 +429,20 @@ def collect(cell, netlist: Path | None, corner: str, copies: list[Copy], points:
                 res.levels.setdefault(n, {})[when] = _need(vals, f"{lvl}:v(x{cp.id}.{node})", cell.name)
     res.leakage.sort(key=lambda d: d["state"])
     n1, n2 = len(index_1), len(index_2)
-    caps: dict[str, list[tuple[float, float]]] = {}
-    ci, cj = CONFIG["sim"]["cap_point"]
+    vmid = vdd * CONFIG["library"]["delay_threshold_pct"] / 100
     for cp in copies:
         if not cp.sw:
+            continue
+        for p in points:
+            if p["cap"]:
+                # the charge the pin's own source gives over its rising edge and takes back over
+                # its falling one; the pin's figure is the largest over the states benched
+                m = f"{p['name']}c{cp.id}_"
+                where = f"{cell.name} {corner} pin {cp.pin} {cp.what}"
+                q = (-_need(vals, m + "q1", where) / vdd * 1e12, _need(vals, m + "q2", where) / vdd * 1e12)
+                have = res.input_cap.setdefault(cp.pin, dict(rise=q[0], fall=q[1]))
+                have["rise"], have["fall"] = max(have["rise"], q[0]), max(have["fall"], q[1])
+        if cp.cap:
             continue
         arc = cp.arc
         st_hi, st_lo = cp.states["hi"], cp.states["lo"]
@@ -361,14 +456,13 @@ def collect(cell, netlist: Path | None, corner: str, copies: list[Copy], points:
             half_cv2 = 0.5 * p["load_f"] * 1e-12 * vdd ** 2
             w1 = (p["t_f_f"] - p["t_r_f"]) * 1e-9
             w2 = (p["tstop_f"] - p["t_f_f"]) * 1e-9
-            e1 = -_need(vals, m + "e1", where) * vdd - leak_of[st_hi] * vdd * w1
-            e2 = -_need(vals, m + "e2", where) * vdd - leak_of[st_lo] * vdd * w2
-            t["e1"][p["i"], p["j"]] = (e1 - half_cv2) * 1e12
-            t["e2"][p["i"], p["j"]] = (e2 - half_cv2) * 1e12
-            if (p["i"], p["j"]) == (ci, cj):
-                q1 = -_need(vals, m + "q1", where)
-                q2 = _need(vals, m + "q2", where)
-                caps.setdefault(arc.pin, []).append((q1 / vdd * 1e12, q2 / vdd * 1e12))
+            high = [{o: _need(vals, f"{m}l{k}_{o.lower()}", where) > vmid for o in cp.loads} for k in range(3)]
+            for k, w, after in ((1, w1, st_hi), (2, w2, st_lo)):
+                # outputs that switched in the window (the arc's own output did: it was timed)
+                moved = {o for o in cp.loads if high[k - 1][o] != high[k][o]} | {cp.out}
+                internal = (-_need(vals, m + f"e{k}", where) * vdd - leak_of[after] * vdd * w
+                            - len(moved) * half_cv2)
+                t[f"e{k}"][p["i"], p["j"]] = internal / len(moved) * 1e12
         pos = arc.sense == "positive_unate"
         # Input rising edge (window 1) gives the output's rise for a positive arc, fall otherwise.
         rise, fall = ("1", "2") if pos else ("2", "1")
@@ -377,42 +471,49 @@ def collect(cell, netlist: Path | None, corner: str, copies: list[Copy], points:
                              rise_transition=monotone_in_load(t["t" + rise]),
                              fall_transition=monotone_in_load(t["t" + fall]),
                              rise_energy=t["e" + rise].tolist(), fall_energy=t["e" + fall].tolist()))
-    for pin, qs in caps.items():
-        res.input_cap[pin] = dict(rise=float(np.mean([q[0] for q in qs])),
-                                  fall=float(np.mean([q[1] for q in qs])))
+    res.input_cap = dict(sorted(res.input_cap.items()))
     return res
 
 
 def pin_charges(cell, netlist: Path, subckt: str, corner: str, workdir: Path) -> Result:
-    """A cell with inputs and no logic (the antenna diode): each input's capacitance from the
-    charge its source gives as it alone ramps up and down (templates/pincharge.sp.j2, one run a
-    pin), at the cap_point slew; leakage from VPWR with the pin low."""
+    """A cell with inputs and no logic (the antenna diode): each input's capacitance as every
+    other cell's (see collect): the charge its own source gives as it ramps up (rise) and takes
+    back as it ramps down (fall), over VDD, at the cap_point slew, every output at the table's
+    smallest load, the largest over every state of the other inputs (templates/pincharge.sp.j2,
+    one run a pin and state); leakage from VPWR with the pin low."""
     c = corner_cfg(corner)
     vdd = c["voltage"]
     index_1, index_2 = kit_index(getattr(cell, "nearest_kit", None), corner)
     res = Result(cell.name, corner, vdd, c["temperature"], index_1, index_2)
     sim, s = CONFIG["sim"], CONFIG["library"]
-    ramp = index_1[sim["cap_point"][0]] / ((s["slew_upper_pct"] - s["slew_lower_pct"]) / 100)
+    point = next(p for p in points_for(index_1, index_2) if p["cap"])
     ports = subckt_ports(netlist, subckt)
     netlist = model_units(netlist)      # the diode's area and perimeter in the models' units
     leak = []
     for pin in cell.inputs:
-        conns = ["in" if p == pin else "vp" if p in ("VPWR", "VPB") else "0" for p in ports]
-        t_r = sim["t_start_ns"]
-        t_f = t_r + ramp + sim["settle_base_ns"]
-        tstop = t_f + ramp + sim["settle_base_ns"]
-        deck = _env.get_template("pincharge.sp.j2").render(
-            cell=cell.name, pin=pin, corner=corner, vdd=vdd, temp=c["temperature"],
-            models=models.lib_for([Path(netlist)]), section=c["model_section"],
-            netlist=Path(netlist).resolve(), subckt=subckt, conns=conns, sim_options=sim["options"],
-            t_r=_g(t_r), t_r_end=_g(t_r + ramp), t_f=_g(t_f), t_f_end=_g(t_f + ramp), tstop=_g(tstop),
-            t_quiet=_g(t_r / 2), tstep=_g(tstop / sim["points_per_run"]))
-        vals = run_bench(deck, Path(workdir), f"{cell.name}_{corner}_{pin}_charge")
-        where = f"{cell.name} {corner} pin {pin}"
-        # i(v) is the current into the source's + terminal: negative while it charges the pin
-        res.input_cap[pin] = {"rise": -_need(vals, "qr", where) / vdd * 1e12,
-                              "fall": _need(vals, "qf", where) / vdd * 1e12}
-        leak.append(max(0.0, -_need(vals, "ileak", where)))
+        others = [p for p in cell.inputs if p != pin]
+        for side in product((0, 1), repeat=len(others)):
+            values = dict(zip(others, side))
+            conns = ["in" if p == pin else "vp" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB")
+                     else ("vhi" if values[p] else "0") if p in values else f"o_{p}" for p in ports]
+            outs = [p for p in ports if p in cell.outputs]
+            ramp, t_r, t_f, tstop = (point[k] for k in ("ramp", "t_r", "t_f", "tstop"))
+            deck = _env.get_template("pincharge.sp.j2").render(
+                cell=cell.name, pin=pin, corner=corner, vdd=vdd, temp=c["temperature"],
+                models=models.lib_for([Path(netlist)]), section=c["model_section"],
+                netlist=Path(netlist).resolve(), subckt=subckt, conns=conns, sim_options=sim["options"],
+                outs=outs, load=point["load"],
+                t_r=t_r, t_r_end=_g(float(t_r) + float(ramp)), t_f=t_f, t_f_end=_g(float(t_f) + float(ramp)),
+                tstop=tstop, t_quiet=_g(float(t_r) / 2), tstep=point["tstep"], tmax=point["tmax"])
+            key = "".join(f"{n}{v}" for n, v in values.items())
+            vals = run_bench(deck, Path(workdir), f"{cell.name}_{corner}_{pin}{key}_charge")
+            where = f"{cell.name} {corner} pin {pin} {key}"
+            # i(v) is the current into the source's + terminal: negative while it charges the pin
+            q = {"rise": -_need(vals, "qr", where) / vdd * 1e12, "fall": _need(vals, "qf", where) / vdd * 1e12}
+            have = res.input_cap.setdefault(pin, q)
+            for e in ("rise", "fall"):
+                have[e] = max(have[e], q[e])
+            leak.append(max(0.0, -_need(vals, "ileak", where)))
     res.leakage = [dict(state=[], when="static", nW=float(np.mean(leak)) * vdd * 1e9 if leak else 0.0)]
     return res
 
@@ -438,38 +539,55 @@ def characterize(cell, netlist: Path | None, subckt: str, corner: str, workdir: 
     points = points_for(index_1, index_2)
     if points_subset is not None:
         points = [p for p in points if (p["i"], p["j"]) in set(points_subset)]
-    if not any(cp.sw for cp in copies):
-        points = []
-    deck = render(cell, netlist, subckt, corner, points, copies)
+    timed = [cp for cp in copies if cp.sw and not cp.cap]
+    rest = [cp for cp in copies if not cp.sw or cp.cap]
     tag = f"{cell.name}_{corner}" + (f"_{chunk[0]}of{chunk[1]}" if chunk[1] > 1 else "")
-    static = [cp for cp in copies if not cp.sw]
-    if points and static:
-        # leakage-only copies would ride along every transient (a 6-input mux has dozens):
-        # their operating points come from a run of their own
-        deck = render(cell, netlist, subckt, corner, points, [cp for cp in copies if cp.sw])
-        vals = run_bench(render(cell, netlist, subckt, corner, [], static), Path(workdir), tag + "_static")
-        vals.update(run_bench(deck, Path(workdir), tag))
-    else:
-        vals = run_bench(deck, Path(workdir), tag)
+
+    def bench(points: list[dict], copies: list[Copy], name: str) -> dict[str, float]:
+        """One ngspice run; where its operating points did not converge, each copy's again in a
+        run of its own (a smaller matrix converged where the batch's did not: o21ai_1 at ff). A
+        copy whose own operating point fails stops the cell (OpNotConverged)."""
+        try:
+            return run_bench(render(cell, netlist, subckt, corner, points, copies), Path(workdir), name)
+        except OpNotConverged as e:
+            vals = dict(e.vals)
+            for cp in copies:
+                vals.update(run_bench(render(cell, netlist, subckt, corner, [], [cp]), Path(workdir),
+                                      f"{name}_op{cp.id}"))
+            return vals
+
+    vals: dict[str, float] = {}
+    if timed:
+        vals.update(bench(points, timed, tag))
+    if rest:
+        # capacitance copies run at the cap point alone (leakage-only copies, a cell without
+        # inputs, at none): riding along every table point's transient they would only cost time
+        cap = [p for p in points if p["cap"]] if any(cp.cap for cp in rest) else []
+        vals.update(bench(cap, rest, tag + ("_cap" if timed else "")))
     windows: dict[tuple[str, int], dict] = {}     # (point, copy) simulated with longer windows
     # A weak node (a GDI output passing a level through a device near its threshold) can take
-    # far longer than the normal window to flip the output: such points run again with longer
-    # windows before the cell is declared not to switch.
+    # far longer than the normal window to flip the output, and a heavily loaded output's tail
+    # (fa_1's COUT rising in 4 ns at 0.157 pF) can outlast it: such points run again with longer
+    # windows before the cell is declared not to switch. A window whose outputs have not settled
+    # at its end has not drawn the edge's whole energy.
     for stretch in CONFIG["sim"]["retry_stretch"]:
-        late = {(p["name"], cp.id) for p in points for cp in copies if cp.sw
-                for k in MEASURES if f"{p['name']}c{cp.id}_{k}" not in vals}
+        late = {(p["name"], cp.id) for p in points for cp in timed
+                if any(f"{p['name']}c{cp.id}_{k}" not in vals for k in measures(cp, p))
+                or not settled(vals, f"{p['name']}c{cp.id}_", cp, c["voltage"])}
         if not late:
             break
         names = {n for n, _ in late}
         ids = {i for _, i in late}
         longer = [p for p in points_for(index_1, index_2, stretch) if p["name"] in names]
-        deck = render(cell, netlist, subckt, corner, longer, [cp for cp in copies if cp.id in ids])
-        again = run_bench(deck, Path(workdir), f"{tag}_x{stretch:g}")
+        again = bench(longer, [cp for cp in timed if cp.id in ids], f"{tag}_x{stretch:g}")
         # only the late (point, copy) pairs take the stretched run's figures; the others keep
         # the finer time steps of the normal window
-        vals.update({f"{n}c{i}_{k}": again[f"{n}c{i}_{k}"] for n, i in late for k in MEASURES
-                     if f"{n}c{i}_{k}" in again})
-        windows.update({(n, i): next(q for q in longer if q["name"] == n) for n, i in late})
+        for n, i in late:
+            q = next(q for q in longer if q["name"] == n)
+            cp = next(cp for cp in timed if cp.id == i)
+            vals.update({f"{n}c{i}_{k}": again[f"{n}c{i}_{k}"] for k in measures(cp, q)
+                         if f"{n}c{i}_{k}" in again})
+            windows[(n, i)] = q
     res = collect(cell, netlist, corner, copies, points, vals, index_1, index_2, windows)
     res.seconds = time.monotonic() - t0
     return res

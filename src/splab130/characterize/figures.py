@@ -8,8 +8,15 @@ from . import engine, libparse
 
 
 def comb_arcs(res: engine.Result) -> list[dict]:
-    """The combinational arcs (a flop's clock-to-Q and clear arcs have a timing_type of their own)."""
-    return [a for a in res.arcs if "timing_type" not in a]
+    """The combinational arcs (a latch's D -> Q among them; a flop's clock-to-Q and clear arcs have
+    a timing_type of their own), as kit_delay reads the kit's."""
+    return [a for a in res.arcs if a.get("timing_type", "combinational") == "combinational"]
+
+
+def energy_arcs(res: engine.Result, timing_types: tuple[str, ...] = ("combinational", "rising_edge")) -> list[dict]:
+    """The arcs whose internal energy a figure averages: combinational ones and a clock's (the
+    clear arc's is left out: the kit states its reset's energy as a scalar, no table to read)."""
+    return [a for a in res.arcs if a.get("timing_type", "combinational") in timing_types and "rise_energy" in a]
 
 
 def worst_delay_tables(res: engine.Result) -> list[libparse.Table]:
@@ -22,16 +29,19 @@ def our_delay(res: engine.Result, slew: float, load: float) -> float | None:
     return max(t.at(slew, load) for t in tabs) if tabs else None
 
 
-def our_energy(res: engine.Result, slew: float, load: float) -> float | None:
+def our_energy(res: engine.Result, slew: float, load: float,
+               timing_types: tuple[str, ...] = ("combinational", "rising_edge")) -> float | None:
     """Mean energy per output transition (pJ): internal (kit split model) + C V^2 / 2. The
     internal part is averaged as the Liberty holds it: per related input (its mean over that
-    input's arcs), then over inputs and both edges - the same for the kit's tables."""
-    if not comb_arcs(res):
+    input's arcs), then over inputs and both edges - the same for the kit's tables (kit_energy).
+    A flop's is its clock edge's with Q switching."""
+    arcs_of = energy_arcs(res, timing_types)
+    if not arcs_of:
         return None
     i1, i2 = np.array(res.index_1), np.array(res.index_2)
     per_pin = {}
-    for pin in sorted({a["pin"] for a in comb_arcs(res)}):
-        arcs = [a for a in comb_arcs(res) if a["pin"] == pin]
+    for pin in sorted({a["pin"] for a in arcs_of}):
+        arcs = [a for a in arcs_of if a["pin"] == pin]
         per_pin[pin] = [np.mean([libparse.Table(i1, i2, np.array(a[k])).at(slew, load) for a in arcs])
                         for k in ("rise_energy", "fall_energy")]
     e = np.mean([v for vs in per_pin.values() for v in vs])
@@ -49,12 +59,33 @@ def kit_delay(cell: libparse.Group | None, slew: float, load: float) -> float | 
     return max(vals) if vals else None
 
 
-def kit_energy(cell: libparse.Group | None, slew: float, load: float, vdd: float) -> float | None:
+def kit_energy(cell: libparse.Group | None, slew: float, load: float, vdd: float,
+               related: str | None = None) -> float | None:
+    """As our_energy, from the kit's output internal_power tables (related: one related pin's only)."""
     vals = [ip.one(k).table().at(slew, load) for pin in (cell.find("pin") if cell else [])
             if pin.attrs.get("direction") == "output"
-            for ip in pin.find("internal_power") for k in ("rise_power", "fall_power")
+            for ip in pin.find("internal_power") if related in (None, ip.attrs.get("related_pin"))
+            for k in ("rise_power", "fall_power")
             if ip.one(k) and "index_1" in ip.one(k).complex]     # a "scalar" table (a flop's reset) has no point
     return float(np.mean(vals) + 0.5 * load * vdd ** 2) if vals else None
+
+
+def kit_pin_energy(cell: libparse.Group | None, pin: str, slew: float) -> float | None:
+    """An input pin's own internal energy (pJ, mean of its rise and fall power) at a slew."""
+    g = cell.one("pin", pin) if cell is not None else None
+    tabs = [ip.one(k).table() for ip in (g.find("internal_power") if g else [])
+            for k in ("rise_power", "fall_power") if ip.one(k) and "index_1" in ip.one(k).complex]
+    return float(np.mean([np.interp(slew, t.index_1, t.values[:, 0]) for t in tabs])) if tabs else None
+
+
+def our_pin_energy(res: engine.Result, pin: str, slew: float) -> float | None:
+    """An input pin's own internal energy (pJ, mean of its rise and fall power) at a slew, from a
+    flop's or latch's result (seqchar: the pin toggled with Q still)."""
+    got = res.seq.get("power", {}).get(pin)
+    if not got:
+        return None
+    idx = np.array(res.seq["power_index"])
+    return float(np.mean([np.interp(slew, idx, np.array(got[e])) for e in ("rise", "fall")]))
 
 
 def kit_delay_curve(cell: libparse.Group | None, slew: float, loads: np.ndarray) -> np.ndarray | None:

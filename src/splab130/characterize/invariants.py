@@ -12,7 +12,8 @@ writer and reader agree on is caught too. Each problem is one line naming the co
   one non_unate group; a pin the function ignores has none, and a pin it depends on has one. A
   clock edge arc is non_unate; a clear arc's sense follows the clear condition (!RESET_B: Q falls
   as RESET_B falls, positive_unate);
-- setup + hold > 0 for each edge of a pin, recovery + removal > 0: one move of the pin cannot be
+- setup + hold > 0 for each edge of a pin at every table entry (the same clock and constrained-pin
+  transitions), recovery + removal > 0: one move of the pin cannot be
   both early enough for the clock edge to take the new value and late enough for it to keep the
   old one. A window of zero width is no window. (Opposite edges are not a pair: each is measured
   with the other far away, and the kit's own tables sum below zero there.);
@@ -205,6 +206,8 @@ def _constraints(p: Group) -> list[str]:
             for t in tg.get_groups(key):
                 v = np.asarray(t.get_array("values"), dtype=float).ravel()
                 slews = np.asarray(t.get_array("index_1"), dtype=float).ravel()
+                # a 2-D table (related pin's transition x the constrained pin's) row by row
+                slews = np.repeat(slews, max(1, v.size // max(1, slews.size)))
                 tables[(kind, key.split("_")[0])] = v
                 for x, slew in zip(v, slews):
                     lo, hi = bracket_ends(kind, slew)
@@ -217,9 +220,12 @@ def _constraints(p: Group) -> list[str]:
             a, b = tables.get((before, e)), tables.get((after, e))
             if a is None or b is None:
                 continue
+            if a.shape != b.shape:
+                out.append(f"{before} {e} and {after} {e} tables differ in shape: {a.size} and {b.size} entries")
+                continue
             for i in np.flatnonzero(a + b <= 0):
                 out.append(f"{before} {e} {a[i]:.7g} + {after} {e} {b[i]:.7g} = {a[i] + b[i]:.4g} ns "
-                           f"at index {i}: a window of no width")
+                           f"at entry {i}: a window of no width")
     return out
 
 

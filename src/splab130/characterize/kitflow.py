@@ -5,7 +5,7 @@ ratio ours / kit Liberty mixes the layout's difference with the method's. Here e
 nearest sky130_fd_sc_hd cell is read from the kit's GDS where it lies, written alone into
 build/kitflow/<cell>/src/ (Magic reads a one-cell file; never into the repo), extracted with R and C by
 the same Magic script as ours (verify/extract.py) and characterized by the same engine
-(engine.characterize; a flop's clock-to-Q by seqchar's copies) at every corner of
+(engine.characterize; a flop's clock-to-Q, setup and hold by seqchar's) at every corner of
 verify/corners.toml.
 
 Only the table points that bracket the datasheet's point are simulated (the datasheet reads
@@ -162,39 +162,30 @@ def characterize(data: CellData, corner: str, workdir: Path, rc: bool = True,
     if net is None or not (data.truth or not data.inputs):
         c = engine.CONFIG["corners"][corner]
         return engine.Result(data.name, corner, c["voltage"], c["temperature"])
-    return engine.characterize(data, net, data.name, corner, workdir / corner, points_subset=bracket(data.name, corner))
+    # in the chunks our own cells run in (views.characterize_all): one ngspice run's size stays
+    # bounded (the kit's mux4_1 has 64 arcs)
+    n = engine.n_chunks(data)
+    return engine.merge([engine.characterize(data, net, data.name, corner, workdir / corner,
+                                             points_subset=bracket(data.name, corner), chunk=(k, n))
+                         for k in range(n)])
 
 
 def clock_to_q(data: CellData, net: Path, corner: str, workdir: Path) -> engine.Result:
-    """A flop's or latch's clock-to-Q at the table points around the datasheet's point, by the
-    same copies as seqchar's clock-to-Q tables, in one ngspice run; leakage from the copies at
-    rest holding 1 and 0, as seqchar's. Setup and hold (bisections: tens of CPU-minutes per cell
-    and corner) are not run for the kit's cells."""
-    t0 = time.monotonic()
+    """A flop's or latch's clock-to-Q at the points of its 7 x 7 table (the kit cell's own index)
+    around the datasheet's point, and the data pin's setup and hold at the points of the 3 x 3
+    constraint tables around the datasheet's (clock slew, constrained slew): the same copies and
+    searches as seqchar.characterize; leakage per state at rest, as ours."""
     S, ds = seqchar.S, engine.CONFIG["datasheet"]
-    sl, loads = S["slews"], S["loads"]
-    si = libparse._segment(np.array(sl), ds["seq_slew_ns"])
-    lj = libparse._segment(np.array(loads), ds["load_pf"])
-    pts = [(i, j) for i in (si, si + 1) for j in (lj, lj + 1)]
-    bench = seqchar.Bench(data, net, data.name, corner, Path(workdir))
-    fixed = {(v, i, j): seqchar.clk_q(data, v, sl[i], loads[j]) for v in (1, 0) for i, j in pts}
-    for v in (1, 0):
-        fixed[(v, *pts[0])].leak = True
-    vals = bench.run(list(fixed.values()))
-    c = engine.CONFIG["corners"][corner]
-    res = engine.Result(data.name, corner, c["voltage"], c["temperature"], list(sl), list(loads))
-    tabs = {k: np.full((len(sl), len(loads)), np.nan) for k in ("cell_rise", "cell_fall")}
-    for (v, i, j), cp in fixed.items():
-        d = bench.delay(vals, cp)
-        if d is None or not bench.level_ok(vals, cp):
-            raise InputError(f"{data.name} {corner}: Q does not switch in {cp.what}")
-        tabs["cell_rise" if v else "cell_fall"][i, j] = d
-    res.arcs.append(dict(pin=data.sequential["clock"], out=data.sequential["output"], sense="non_unate",
-                         side={}, timing_type="rising_edge", **{k: t.tolist() for k, t in tabs.items()}))
-    leak = [-vals.get(f"c{cp.id}_i", 0.0) for cp in fixed.values() if cp.leak]
-    res.leakage = [dict(state=[], when="static", nW=float(np.mean(leak)) * c["voltage"] * 1e9)]
-    res.seconds = time.monotonic() - t0
-    return res
+    i1, i2 = engine.kit_index(data.name, corner)
+    si = libparse._segment(np.array(i1), ds["seq_slew_ns"])
+    lj = libparse._segment(np.array(i2), ds["load_pf"])
+    ci = libparse._segment(np.array(S["slews"]), ds["seq_slew_ns"])
+    cj = libparse._segment(np.array(S["slews"]), S["constrained_slew"])
+    return seqchar.characterize(
+        data, net, data.name, corner, Path(workdir), log=lambda *_: None,
+        points=[(i, j) for i in (si, si + 1) for j in (lj, lj + 1)],
+        constraint_points=[(i, j) for i in (ci, ci + 1) for j in (cj, cj + 1)],
+        kinds=("setup", "hold"), constraint_pins=(data.sequential["data"],), pins_power=False)
 
 
 def _cached(name: str, corner: str, key: str) -> engine.Result | None:
@@ -236,7 +227,15 @@ def results(pairs: list[tuple[str, CellData | None]], jobs: int = 4,
         futs = {ex.submit(characterize, datas[n], c, DIR / n, True, nets[n]): (n, c) for n, c in todo}
         for done, f in enumerate(as_completed(futs), 1):
             n, c = futs[f]
-            res = f.result()
+            try:
+                res = f.result()
+            except engine.OpNotConverged as e:
+                # the kit cell is not measured at that corner (the datasheet prints "-", the unmet
+                # list a row "kit cell not measured"); no figure is taken from a failed operating
+                # point (the kit's mux2i_1 at ff, -40 C: gmin and source stepping fail even for
+                # one copy alone)
+                print(f"[kitflow] {n:32} {c}  not measured: {e}", flush=True)
+                continue
             res.save(DIR / c / f"{n}.json")
             (DIR / c / f"{n}.key").write_text(settings_key(n, c))
             out[(n, c)] = res

@@ -47,17 +47,48 @@ def header(corner: str) -> list[str]:
     sq = CONFIG["sequential"]
     po = f"{sq['push_out'] * 100:g} %"
     L = [f'library ("{c["lib_name"]}") {{',
+         "    /* Combinational cells (characterize/engine.py, characterize.toml [sim]), on the Magic R+C",
+         "       extraction. Timing: one group per related pin and sense, without `when`: each table the",
+         "       worst over every state of the other inputs. Capacitance: the charge the pin's own source",
+         "       delivers over its rising edge (rise_capacitance) and takes back over its falling edge",
+         "       (fall_capacitance) over VDD, at the cap point's transition (characterize.toml [sim] cap_point),",
+         "       every output at the table's smallest load, the largest over every state of the other inputs",
+         "       (the load the driving cell sees at worst). Internal power: the kit's single-output convention",
+         "       extended so that energy is conserved. Every output carries the table point's load; the energy",
+         "       of an input event is the energy drawn from VPWR over the edge's window, less the leakage of the",
+         "       state after the edge times the window, less 1/2 C_load VDD^2 for every output that switched in",
+         "       the window (the switching energy a timer books per net toggle); when several outputs switch in",
+         "       one event that internal energy is shared equally among them (each output's table gets its",
+         "       share), so a power tool summing the outputs' tables counts it once. Each table is the mean over",
+         "       the related pin's states. */",
          "    /* Flip-flops and latches (characterize/seqchar.py, characterize.toml [sequential]), on the",
-         "       Magic R+C extraction: setup, hold and recovery are the smallest times (bisection) for",
-         f"       which the clock-to-Q delay grows by at most {po} over its value with the input",
-         "       settled long before; removal the smallest for which the clock edge captures nothing; min_pulse_width",
-         f"       the narrowest clock pulse within the same {po} push-out, between 50 % points (below zero: a",
-         "       pulse that never reaches 50 %). A latch's setup: D's move reaches Q within the same push-out of",
-         f"       its D-to-Q delay with D moved long before the gate closes; its hold: Q strays at most {po} of",
-         "       the supply from its value after the gate closes. A constraint's edge is the constrained pin's",
-         "       own (rise_constraint: it rises). Kept small for the",
-         f"       simulation time: {len(sq['slews'])} x {len(sq['loads'])} clock-to-Q tables, constraint tables over the",
-         f"       clock transition only ({len(sq['slews'])} points, the constrained pin at {sq['constrained_slew']} ns). */",
+         "       Magic R+C extraction. Clock-to-Q (rising_edge; a latch's GATE opening), the clear arc and a",
+         "       latch's D -> Q through the open gate: 7 x 7 tables on the kit cell's own index, as the",
+         "       combinational cells. Constraints: 3 x 3 tables (vio_3_3_1: clock transition x the constrained",
+         "       pin's), each the smallest time on a grid of the search bracket; a constraint's edge is the",
+         "       constrained pin's own move (rise_constraint: it rises). Setup, hold and recovery: the edge",
+         f"       takes the value: Q reaches it while the clock-to-Q delay grows by at most {po} over its value",
+         "       with the input settled long before, and ends there. A latch's setup: the same push-out of its",
+         f"       D-to-Q delay (gate open, D at the same transition), timed from D; its hold: Q strays at most {po}",
+         "       of the supply from its value after the gate closes. Removal: the edge captures nothing (Q never",
+         "       crosses 50 %). The enable (DE): rising before the edge must let D be taken (the push-out), falling",
+         f"       before it must keep Q (Q strays at most {po} of the supply); after the edge, rising must keep Q,",
+         "       falling must let D be taken; each table the worse of D = 1 and D = 0. min_pulse_width: the",
+         "       narrowest pulse between 50 % points (below zero: one that never reaches 50 %) after which Q",
+         "       reaches its value within the same push-out (the reset's low pulse: of its clear delay), and at",
+         "       least one full 0-100 % ramp of its transition (a narrower pulse is a triangle that never",
+         "       reaches the rail, which no edge a timer propagates makes); a latch has a high width only",
+         "       (closed for a moment, it loses nothing). Capacitance: the charge the pin's",
+         "       own source gives over its rising edge (rise) and takes back over its falling edge (fall) over",
+         "       VDD, at the cap point's transition (characterize.toml [sim] cap_point), Q at the smallest",
+         "       table load, the largest over the states of the other inputs (clock low and high, reset off,",
+         "       enable on and off) and the stored value. Internal power: energy drawn from VPWR over the",
+         "       edge's window, less the leakage of the state after the edge times the window, less 1/2",
+         "       C_load VDD^2 when Q switched; an input's (power_inputs_1) with Q still, the mean over its",
+         "       states (the clock with D = Q; D with the clock still, a latch's gate closed; the reset with",
+         "       Q = 0; the enable with D = !Q), Q's (power_outputs_1) per related pin with Q switching.",
+         "       Leakage: DC operating points at rest, one per state the cell holds (`when` over the inputs",
+         "       and Q), the stored value selected by nodesets; cell_leakage_power their mean. */",
          '    technology("cmos");', '    delay_model : "table_lookup";',
          '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
          '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
@@ -83,11 +114,13 @@ def header(corner: str) -> list[str]:
           '    lu_table_template ("del_1_7_7") {', '        variable_1 : "input_net_transition";',
           '        variable_2 : "total_output_net_capacitance";',
           '        index_1("1, 2, 3, 4, 5, 6, 7");', '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }",
-          '    lu_table_template ("del_1_3_3") {', '        variable_1 : "input_net_transition";',
-          '        variable_2 : "total_output_net_capacitance";',
+          '    lu_table_template ("vio_3_3_1") {', '        variable_1 : "related_pin_transition";',
+          '        variable_2 : "constrained_pin_transition";',
           '        index_1("1, 2, 3");', '        index_2("1, 2, 3");', "    }",
           '    lu_table_template ("constraint_3_0_1") {', '        variable_1 : "related_pin_transition";',
           '        index_1("1, 2, 3");', "    }",
+          '    power_lut_template ("power_inputs_1") {', '        variable_1 : "input_transition_time";',
+          '        index_1("1, 2, 3, 4, 5, 6, 7");', "    }",
           '    power_lut_template ("power_outputs_1") {', '        variable_1 : "input_transition_time";',
           '        variable_2 : "total_output_net_capacitance";',
           '        index_1("1, 2, 3, 4, 5, 6, 7");', '        index_2("1, 2, 3, 4, 5, 6, 7");', "    }"]
@@ -193,6 +226,7 @@ CONSTRAINT_TYPES = {"setup": "setup_{e}", "hold": "hold_{e}", "recovery": "recov
 # which table each search edge fills: a pulse's high width is the rise constraint, its low the fall
 EDGE_TABLE = {"rise": "rise_constraint", "fall": "fall_constraint", "high": "rise_constraint",
               "low": "fall_constraint"}
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def state_group(cell) -> list[str]:
@@ -213,19 +247,24 @@ def state_group(cell) -> list[str]:
 
 
 def _constraint_groups(cell, res: Result, pin: str) -> list[str]:
+    """A pin's constraints: setup/hold/recovery/removal as vio_3_3_1 (related pin's transition x
+    the constrained pin's), min_pulse_width as constraint_3_0_1 over the pulsed pin's transition."""
     s, L = cell.sequential, []
     edge = "falling" if s["kind"] == "latch" else "rising"
-    idx = res.seq["index"]
+    i1, i2 = res.seq["index"], res.seq["index_2"]
     for c in res.seq["constraints"]:
         if c["pin"] != pin:
             continue
-        L += ["            timing () {", f'                related_pin : "{s["clock"]}";']
+        L += ["            timing () {", f'                related_pin : "{c["related"]}";']
         if c["kind"] == "mpw":
             L.append(f'                related_output_pin : "{s["output"]}";')
         L.append(f'                timing_type : "{CONSTRAINT_TYPES[c["kind"]].format(e=edge)}";')
         for e in ("rise", "fall", "high", "low"):
             if e in c:
-                L += _table(EDGE_TABLE[e], "constraint_3_0_1", idx, None, c[e], " " * 16)
+                if c["kind"] == "mpw":
+                    L += _table(EDGE_TABLE[e], "constraint_3_0_1", i1, None, c[e], " " * 16)
+                else:
+                    L += _table(EDGE_TABLE[e], "vio_3_3_1", i1, i2, c[e], " " * 16)
         L.append("            }")
     return L
 
@@ -233,40 +272,64 @@ def _constraint_groups(cell, res: Result, pin: str) -> list[str]:
 def seq_cell_group(cell, res: Result, area: float) -> list[str]:
     s = cell.sequential
     leak = res.leakage
+    # the mean of the per-state values as written, so that the text read back writes the same
     L = [f'    cell ("{cell.name}") {{', f"        area : {_num(area)};"] + flow_attributes(cell) + [
-         f"        cell_leakage_power : {_num(np.mean([l['nW'] for l in leak]) if leak else 0.0)};"]
+         f"        cell_leakage_power : {_num(np.mean([float(_num(l['nW'])) for l in leak]) if leak else 0.0)};"]
+    for lk in leak:
+        if lk["when"] and lk["when"] != "static":
+            L += ["        leakage_power () {", f'            when : "{lk["when"]}";',
+                  f"            value : {_num(lk['nW'])};", "        }"]
     L += state_group(cell)
     L += _pg_pins(cell)
+    power = res.seq.get("power", {})
     for pin in sorted(cell.inputs):
-        cap = res.input_cap.get(pin, {"rise": 0.0, "fall": 0.0})
+        # the mean of the edges as written (the text read back writes the same)
+        cap = {e: float(_num(v)) for e, v in res.input_cap.get(pin, {"rise": 0.0, "fall": 0.0}).items()}
         L += [f'        pin ("{pin}") {{', f"            capacitance : {_num((cap['rise'] + cap['fall']) / 2)};",
               f'            clock : "{"true" if pin == s["clock"] else "false"}";',
               '            direction : "input";',
-              f"            fall_capacitance : {_num(cap['fall'])};",
-              f"            max_transition : {_num(CONFIG['library']['input_max_transition'])};",
+              f"            fall_capacitance : {_num(cap['fall'])};"]
+        if pin in power:
+            L.append("            internal_power () {")
+            for e in ("rise", "fall"):
+                L += _table(f"{e}_power", "power_inputs_1", res.seq["power_index"], None, power[pin][e], " " * 16)
+            L.append("            }")
+        L += [f"            max_transition : {_num(CONFIG['library']['input_max_transition'])};",
               '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
               f"            rise_capacitance : {_num(cap['rise'])};"]
         L += _constraint_groups(cell, res, pin)
         L.append("        }")
     i1, i2 = res.index_1, res.index_2
-    L += [f'        pin ("{s["output"]}") {{', '            direction : "output";', '            function : "IQ";',
-          f"            max_capacitance : {_num(i2[-1])};",
+    L += [f'        pin ("{s["output"]}") {{', '            direction : "output";', '            function : "IQ";']
+    for a in res.arcs:
+        if any(f"{e}_energy" in a for e in ("rise", "fall")):
+            L += ["            internal_power () {", f'                related_pin : "{a["pin"]}";']
+            for e in ("rise", "fall"):
+                if f"{e}_energy" in a:
+                    L += _table(f"{e}_power", "power_outputs_1", i1, i2, a[f"{e}_energy"], " " * 16)
+            L.append("            }")
+    L += [f"            max_capacitance : {_num(i2[-1])};",
           '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
     for a in res.arcs:
         L += ["            timing () {", f'                related_pin : "{a["pin"]}";',
               f'                timing_sense : "{a["sense"]}";', f'                timing_type : "{a["timing_type"]}";']
-        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for key in DELAYS:
             if key in a:
-                L += _table(key, "del_1_3_3", i1, i2, a[key], " " * 16)
+                L += _table(key, "del_1_7_7", i1, i2, a[key], " " * 16)
         L.append("            }")
     return L + ["        }", "    }"]
 
 
 def seq_results_from(g: libparse.Group, cell, corner: str) -> Result:
-    """A sequential cell's Result read back from its Liberty group (see results_from)."""
+    """A sequential cell's Result read back from its Liberty group (see results_from): writing it
+    again gives the same text."""
     c = CONFIG["corners"][corner]
     res = Result(cell.name, corner, c["voltage"], c["temperature"])
-    res.leakage = [dict(state=[], when="static", nW=float(g.attrs.get("cell_leakage_power", 0)))]
+    for lk in g.find("leakage_power"):
+        st = [0 if t.startswith("!") else 1 for t in lk.attrs["when"].split("&")]
+        res.leakage.append(dict(state=st, when=lk.attrs["when"], nW=float(lk.attrs["value"])))
+    if not res.leakage:
+        res.leakage = [dict(state=[], when="static", nW=float(g.attrs.get("cell_leakage_power", 0)))]
     kinds = {v.format(e=e): k for k, v in CONSTRAINT_TYPES.items() for e in ("rising", "falling")}
     back = {"rise_constraint": "rise", "fall_constraint": "fall"}
     cons = []
@@ -274,27 +337,44 @@ def seq_results_from(g: libparse.Group, cell, corner: str) -> Result:
         if pin.attrs.get("direction") == "input":
             res.input_cap[pin.name] = dict(rise=float(pin.attrs["rise_capacitance"]),
                                            fall=float(pin.attrs["fall_capacitance"]))
+            for ip in pin.find("internal_power"):
+                got = {}
+                for e in ("rise", "fall"):
+                    t = ip.one(f"{e}_power").table()
+                    res.seq["power_index"] = t.index_1.tolist()
+                    got[e] = t.values.ravel().tolist()
+                res.seq.setdefault("power", {})[pin.name] = got
             for tg in pin.find("timing"):
                 kind = kinds[tg.attrs["timing_type"]]
-                entry = dict(kind=kind, pin=pin.name)
+                entry = dict(kind=kind, pin=pin.name, related=tg.attrs["related_pin"])
                 for key in ("rise_constraint", "fall_constraint"):
                     tab = tg.one(key)
                     if tab is not None:
                         t = tab.table()
                         res.seq["index"] = t.index_1.tolist()
-                        e = back[key] if kind != "mpw" else ("high" if key == "rise_constraint" else "low")
-                        entry[e] = t.values[:, 0].tolist()
+                        if kind == "mpw":
+                            entry["high" if key == "rise_constraint" else "low"] = t.values.ravel().tolist()
+                        else:
+                            res.seq["index_2"] = t.index_2.tolist()
+                            entry[back[key]] = t.values.tolist()
                 cons.append(entry)
             continue
+        power = {ip.attrs["related_pin"]: ip for ip in pin.find("internal_power")}
         for tg in pin.find("timing"):
-            arc = dict(pin=tg.attrs["related_pin"], out=pin.name, sense=tg.attrs["timing_sense"], side={},
+            rel = tg.attrs["related_pin"]
+            arc = dict(pin=rel, out=pin.name, sense=tg.attrs["timing_sense"], side={},
                        timing_type=tg.attrs["timing_type"])
-            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for key in DELAYS:
                 tab = tg.one(key)
                 if tab is not None:
                     t = tab.table()
                     res.index_1, res.index_2 = t.index_1.tolist(), t.index_2.tolist()
                     arc[key] = t.values.tolist()
+            if rel in power:
+                for e in ("rise", "fall"):
+                    tab = power[rel].one(f"{e}_power")
+                    if tab is not None:
+                        arc[f"{e}_energy"] = tab.table().values.tolist()
             res.arcs.append(arc)
     res.seq["constraints"] = sorted(cons, key=lambda d: (d["kind"], d["pin"]))
     return res

@@ -3,7 +3,8 @@
 An arc is (input, output, side inputs): holding the side inputs fixed, toggling the input toggles
 the output. Its sense is positive when the output follows the input. The Liberty gets one timing
 group per (input, output, sense), as the kit writes them (mux2's S has a positive and a negative
-one), and each table is the worst over that group's side-input states.
+one), and each table is the worst over ALL of that group's side-input states (a group has no
+`when`, so a timer takes it for any of them).
 """
 from __future__ import annotations
 
@@ -41,26 +42,8 @@ def table_of(cell) -> dict[tuple[int, ...], dict[str, int]]:
     return rows
 
 
-def arcs(cell, max_side: int | None = None) -> list[Arc]:
-    """Every sensitizing arc; with max_side, at most that many side states per (input, output,
-    sense), evenly spread over them (a 6-input mux has 8 per data input and more per select; the
-    first, last and evenly spaced ones bound the table without simulating all)."""
-    found = _all_arcs(cell)
-    if max_side is None:
-        return found
-    groups: dict[tuple[str, str, str], list[Arc]] = {}
-    for a in found:
-        groups.setdefault((a.pin, a.out, a.sense), []).append(a)
-    keep = []
-    for g in groups.values():
-        if len(g) <= max_side:
-            keep += g
-        else:
-            keep += [g[round(k * (len(g) - 1) / (max_side - 1))] for k in range(max_side)]
-    return [a for a in found if a in keep]
-
-
-def _all_arcs(cell) -> list[Arc]:
+def arcs(cell) -> list[Arc]:
+    """Every sensitizing arc: each (input, output, side-input state) whose toggle toggles the output."""
     if not getattr(cell, "truth", None):
         return []
     tt = table_of(cell)

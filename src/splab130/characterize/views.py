@@ -110,15 +110,19 @@ def _characterize(b: Built, netlist: Path | None, corner: str, workdir: Path, ch
 
 
 def code_key(sequential: bool) -> str:
-    """What a saved characterization depends on besides its GDS: characterize.toml, the engine and
-    the bench templates of its kind (a flop's: seqchar), the extraction script and the model
-    trimming. A result made by other code is stale: reusing one made before a change of the
+    """What a saved characterization depends on besides its GDS: the bench settings of
+    characterize.toml, the engine and the bench templates of its kind (a flop's: seqchar), the
+    extraction script and the model trimming. A result made by other code is stale: reusing one made before a change of the
     benches is how a Liberty came to differ from a fresh run of the same cells."""
     here = Path(__file__).parent
     own = ([here / "seqchar.py", here / "templates" / "seqchar.sp.j2"] if sequential else
            [here / "templates" / "char.sp.j2", here / "templates" / "pincharge.sp.j2"])
     h = hashlib.sha256()
-    for p in sorted([here / "characterize.toml", here / "engine.py", *own, here.parent / "verify" / "models.py",
+    # the sections of characterize.toml the benches read (the datasheet's, the attributes' and
+    # the kit flow's do not change a figure; the flops' settings only the flops')
+    sections = ["library", "corners", "sim"] + (["sequential"] if sequential else [])
+    h.update(json.dumps({s: engine.CONFIG[s] for s in sections}, sort_keys=True).encode())
+    for p in sorted([here / "engine.py", *own, here.parent / "verify" / "models.py",
                      *(here.parent / "verify" / "templates").glob("magic_extract*")]):
         h.update(p.read_bytes())
     return h.hexdigest()
@@ -146,7 +150,7 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
                      char_dir: Path = CHAR_DIR) -> dict[tuple[str, str], engine.Result]:
     """Extract every cell, then run (cell, corner) benches in parallel; longest cells first. A
     saved result still fresh (fresh_result) is taken as it is: the same GDS through the same
-    code gives the same figures, one copy an ngspice run (seqchar.Bench.run)."""
+    code gives the same figures, each flop copy on a circuit rebuilt for it (seqchar.Bench.run)."""
     results: dict[tuple[str, str], engine.Result] = {}
     for b in cells:
         for c in corners:

@@ -1,7 +1,8 @@
 """The one list of figures not yet met: reports/unmet.md.
 
 `python -m splab130 unmet [--check] [--print]` reads the measured figures the project commits
-(reports/datasheet.md, reports/block.json, reports/ci.json, the labs' criteria) against targets.toml and writes the
+(reports/datasheet.md, reports/block.json, reports/ci.json, the labs' criteria) against targets.toml,
+and the Liberty entries the independent bench disputes (disputes.toml), and writes the
 list. --check exits 1 if the committed list is not what the figures give; --print prints it.
 """
 from __future__ import annotations
@@ -16,6 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 REPORT = ROOT / "reports" / "unmet.md"
 TARGETS = Path(__file__).with_name("targets.toml")
+DISPUTES = Path(__file__).with_name("disputes.toml")
 
 
 @dataclass(frozen=True)
@@ -38,15 +40,16 @@ def _num(text: str) -> tuple[float | None, float | None]:
 
 
 def cell_rows(datasheet_md: str, t: dict) -> list[Row]:
-    """Area against the kit cell's; delay (a flop's clock-to-Q) and energy against the kit cell
-    run through our own flow (the datasheet's "flow" columns: ours / kit through our flow), at
+    """Area against the kit cell's; delay (a flop's clock-to-Q and data window: setup + hold) and
+    energy (a flop's clock edge's) against the kit cell run through our own flow (the datasheet's "flow" columns: ours / kit through our flow), at
     every corner the datasheet has."""
     from ..characterize.datasheet import parse
     out = []
     for cell, row in parse(datasheet_md).items():
         checks = [("area", "area um2", t["area_ratio_max"], "")]
         for what, unit, key in (("delay", "ps", "delay_ratio_max"), ("clock-to-Q", "ps", "delay_ratio_max"),
-                                ("energy", "fJ", "energy_ratio_max")):
+                                ("data window", "ps", "delay_ratio_max"), ("energy", "fJ", "energy_ratio_max"),
+                                ("clock energy", "fJ", "energy_ratio_max")):
             checks += [(f"{what} {c}", f"flow {what} {c} {unit}", t[key], " through our flow")
                        for c in _corners(row, f"flow {what}")]
         for name, col, limit, how in checks:
@@ -114,6 +117,16 @@ def block_rows(block: dict | None, t: dict) -> list[Row]:
     return out
 
 
+def disputes(path: Path = DISPUTES) -> list[dict]:
+    """The Liberty entries the independent bench does not confirm yet (disputes.toml)."""
+    return tomllib.loads(path.read_text()).get("entry", [])
+
+
+def dispute_rows(entries: list[dict]) -> list[Row]:
+    return [Row(e["cell"], f"Liberty {e['corner']} {e['entry']}", "confirmed by the independent bench "
+                "(tests/liberty_bench.py)", f"disputed: {e['reason']}") for e in entries]
+
+
 def ci_rows(ci: dict | None, t: dict) -> list[Row]:
     """reports/ci.json (written by `make ci-time`: a fresh clone's CI run on t["cores"] cores): its
     wall time against the budget. A run on more cores says nothing of the budget, so it is a row."""
@@ -134,6 +147,7 @@ def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
     ds = root / "reports" / "datasheet.md"
     block, ci = root / "reports" / "block.json", root / "reports" / "ci.json"
     return (lab_rows(t["labs"]) + cell_rows(ds.read_text(), t["cells"])
+            + dispute_rows(disputes())
             + block_rows(json.loads(block.read_text()) if block.is_file() else None, t["block"])
             + ci_rows(json.loads(ci.read_text()) if ci.is_file() else None, t["ci"]))
 

@@ -56,14 +56,14 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour, both as the kit's Liberty states it and as the kit cell comes out of our own extraction and engine (the ratio the unmet list holds) |
 | `make block [DESIGN=gcd]` | a design (default the gcd of OpenROAD-flow-scripts) synthesized, placed, routed and signed off on our cells and, through the same scripts, on sky130_fd_sc_hd: `reports/block.md` and a PNG |
 | `make bench` | how long each step takes, and the CPU time per cell of a class of 30 folders of lab 2 beside one grade |
-| `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`), printed at the end of every test run |
+| `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`) and every Liberty entry the independent bench does not confirm yet (`src/splab130/unmet/disputes.toml`, each with its cause), printed at the end of every test run |
 | `make release` | a version tag, refused while `reports/unmet.md` has a row |
 
 ## What CI checks
 
 `.ci/run` runs `make test` on a clean clone; the test run ends with one line per stage (result and
 time) and writes `build/test_stages.json`, which `make bench` tabulates. Measured on fresh clones of this
-machine's kind (1127 tests): 39 min 34 s on 2 cores (`make ci-time`: `.ci/measure` holds the clone to 2 cores and writes `reports/ci.json`, the unmet list's CI row); of that, gcd's detailed routing on our cells is about 11 minutes (9 CPU-minutes on its 4 threads).
+machine's kind (1127 tests, before the independent Liberty bench was added): 39 min 34 s on 2 cores (`make ci-time`: `.ci/measure` holds the clone to 2 cores and writes `reports/ci.json`, the unmet list's CI row; it is not yet measured with the bench, so the list has a row saying so); of that, gcd's detailed routing on our cells is about 11 minutes (9 CPU-minutes on its 4 threads).
 
 | stage (tests) | what must hold |
 |---|---|
@@ -71,7 +71,7 @@ machine's kind (1127 tests): 39 min 34 s on 2 cores (`make ci-time`: `.ci/measur
 | check engine (`test_verify_*.py`) | bad input and tool trouble are each named in one line (a tool's timeout names the tool, an unreadable GDS says so), so a missing or crashing tool fails these tests; each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), one mcon of a doubled hop removed from buf_8, clkbuf_4, diode_2, gdi_and2_1 and hv_tap (a 0.17 um li1 strip under a wider met1) and a 0.17 um li1 strip under wide met1 one grid step each side of room for two mcons (yield, `test_verify_yield.py`), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit; a flop whose master clock comes through a resistive line passes tt and fails the sequence check at ff (a hold race); a corner naming a model section the kit lacks stops in one line |
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), alone (only the tap rules LU.2, LU.3, nwell.4 allowed), between the kit's tapvpwrvgnd_1 cells and beside the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row (double height: a different kit cell in each row); its side edges are the kit's row conventions measured from the kit GDS (`cells/kit_rows.toml`, re-measured by `test_cells_edges.py`), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt, ss and ff (every corner of `verify/corners.toml`), yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks (Function at tt, ss and ff: `test_grade_corners.py`), each seed mutant loses exactly its marked criteria (lab 12's ckb_trunk passes tt and ss and loses Function at ff alone), the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student; the reference in folders named `a b`, `a;b`, `$(x)`, `[x]`, `` `x` ``, `José Núñez`, `-rf` and `..x` scores full marks in a grade and in a class (with the cells one folder down, as `.GDS`, beside a `.git/`, and a `.zip` for a folder, each said in its row), and every path the engine gets lies in folders the project named (`test_grade_names.py`); a kit cell as is, mirrored, moved 5 nm, with an added li1 shape or its gate poly in two pieces scores 0 in every criterion, the reference (0.80) keeps its points, and the overlap threshold is a gate one grid step each side (`test_grade_copies.py`); a tool past its timeout gives "not graded" (report.json, results.json, grades.csv), not 0, and a failing check beside it still decides, and the kill reaches every process the cell's checks started (tools run in sessions of their own: the grader kills the worker's whole descendant tree); cells are graded two at a time with `-j 2` and one at a time with `-j 1`, counted from the checks' start and end events, not timed; each count bound (nesting, shapes, vertices, labels) passes at its count and fails one below; a linked cell file is said to be a link |
-| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); one arc per cell re-simulates within 10 % at tt and ff; OpenSTA and Yosys read them; a halved delay and a moved LEF pin are caught; flops and latches have their ff/latch groups, clock pins and constraint tables, one clock-to-Q point and one setup entry re-simulate within 10 % (a halved setup is caught); each sequential cell's hold, for D rising and falling, re-simulates at tt and ss on an independent bench (`tests/seq_bench.py`) within 10 % (10 ps at least) of its own edge's table and not of the other's (exchanged edges are caught); a flop's clock-to-Q bench gives the same figures alone and in a batch, and the committed Liberty's to the printed digit; every committed Liberty holds the invariants (`test_views_invariants.py`: pin capacitance > 0, tables non-decreasing in load, timing_sense derived from the function, setup + hold > 0 per edge, no constraint at its bracket's end, leakage >= 0, every `when` a state of the cell), each with its twin one step past its limit and one inside, and `views` refuses a Liberty that breaks one; Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
+| views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); **every entry type of every cell at every corner re-simulated by an independent bench** (`tests/liberty_bench.py`: its own decks, waveforms measured in numpy, the Liberty read with liberty-parser; it shares only the extraction and the model library with the characterizer): cell_rise/cell_fall and transitions (the worst over every side state of a group without `when`), each timing_sense, internal power, leakage per `when` and cell_leakage_power (DC operating points), pin rise/fall capacitance, clock-to-Q, the clear arc, a latch's D -> Q, and setup, hold, recovery, removal and min_pulse_width bracketed at the stated value under the criterion the Liberty header states, at the four corners and the middle of each table (`test_views_resim.py`, tolerances and their reasons in the bench), an entry listed in `src/splab130/unmet/disputes.toml` (a row of the unmet list, with its cause) being the only one allowed to disagree, and a listed entry the bench confirms failing the test; the bench calibrated on the kit's own cells against the kit's Liberty (its bias stays in a stated band); twins from the committed Liberty fail it: an entry doubled, halved, rise and fall exchanged, sign flipped, index_1/index_2 transposed, a group holding its best side state, setup given as hold, a leakage exchanged between states, a sense flipped, while the entry moved just inside the tolerance passes; OpenSTA and Yosys read them; a moved LEF pin is caught; flops and latches have their ff/latch groups, clock pins and the kit's table shapes; a flop's clock-to-Q bench gives the same figures alone and in a batch, and the committed Liberty's to the printed digit; inv_1 characterized again equals its committed tables; every committed Liberty holds the invariants (`test_views_invariants.py`: pin capacitance > 0, tables non-decreasing in load, timing_sense derived from the function, setup + hold > 0 per edge and entry, no constraint at its bracket's end, leakage >= 0, every `when` a state of the cell), each with its twin one step past its limit and one inside, and `views` refuses a Liberty that breaks one; Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
 | kit through our flow (`test_datasheet_kitflow.py`) | the datasheet's kit inv_1 tt delay through our flow is within 5 % of a fresh extraction and characterization in a tmp dir, and the kit cell extracted without parasitics is not; kit truth tables read from the kit Liberty's functions equal our hand-written ones; every flow ratio is its printed figures' quotient (an edited ratio is caught) |
 | synthesized block (`test_pnr_flow.py`, `test_pnr_flow_signoff.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff; the SDC the flow wrote, the one OpenROAD carried to the end and the one OpenSTA wrote back at each corner state `pnr/signoff.toml`'s values (read there with tomllib), each corner read its paired RC corner's SPEF, the limit counts are OpenSTA's (a 10 ps max transition gives violations on most nets), the router ran on the spec's threads and each step loaded the corners the spec repairs at; twins through OpenSTA: a period 1 ps off, early and late derates exchanged, a max transition 1 % looser and ss timed with the nom SPEF fail, a period inside the printed digits passes, and every value of the spec 1 ps (or 1 %) off on either side fails the comparison; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
@@ -87,20 +87,36 @@ machine's kind (1127 tests): 39 min 34 s on 2 cores (`make ci-time`: `.ci/measur
   reset pulsed inside each clock phase and across an edge. Q is read just before every clock edge
   and reset release and compared with the cell's own Verilog model run by iverilog on the same
   stimulus (corners.toml `[seq]`).
-- Characterization (`characterize/seqchar.py`, characterize.toml `[sequential]`): setup, hold and
-  recovery are the smallest times, by bisection (10 halvings of a 2.4 ns bracket, 2.3 ps), for which
-  the clock-to-Q delay grows by at most 10 % over its value with the input settled long before
-  (the **10 % push-out criterion**, also stated in the Liberty's header); removal the smallest for
-  which the edge captures nothing; min_pulse_width the narrowest clock pulse within the same
-  push-out (between 50 % points: below zero, a pulse that never reaches 50 %); a latch's setup the
-  smallest time before the gate closes for which D reaches Q within the push-out of its D-to-Q
-  delay, its hold the smallest time after closing for which Q strays at most 10 % of the supply.
-  A constraint's edge is the constrained pin's own (`rise_constraint`: D rises). Each bench copy
-  is an ngspice run of its own, so a figure does not depend on what else is simulated (a shared
-  transient moved clock-to-Q by 0.1-0.3 % with the batch), and `make datasheet` on a fresh clone
-  gives the committed Liberty's numbers. To keep the simulation time modest the
-  clock-to-Q tables are 3 x 3 (clock slew x load) and the constraint tables have 3 points over
-  the clock's transition only (the constrained pin at 0.1 ns), not the kit's 7 x 7 and 3 x 3.
+- Characterization (`characterize/seqchar.py`, characterize.toml `[sequential]`), in the kit's
+  Liberty form: clock-to-Q (a latch's GATE -> Q and its D -> Q through the open gate) and the
+  clear arc as 7 x 7 tables on the kit cell's own index, with Q's internal power; setup, hold,
+  recovery and removal as 3 x 3 tables (clock transition x the constrained pin's, the kit's
+  `vio_3_3_1`), rise and fall each (a constraint's edge is the constrained pin's own:
+  `rise_constraint` is D rising), the enable's four included; min_pulse_width for both clock
+  levels of a flop, a latch's gate high, and the reset's low pulse; each input's capacitance and
+  internal power (`power_inputs_1`, the pin toggled with Q still); leakage per state at rest (a DC
+  operating point each, the stored value selected by nodesets; `when` over the inputs and Q, as
+  the kit's). Setup, hold and recovery are the smallest times for which Q takes the value with
+  the clock-to-Q delay at most 10 % over its value with the input settled long before (the
+  **10 % push-out criterion**, stated in the Liberty's header); removal the smallest for which the
+  edge captures nothing; min_pulse_width the narrowest pulse (between 50 % points) after which Q
+  still reaches its value within the same push-out; a latch's setup the same on its D-to-Q delay
+  at the same D slew, its hold the smallest time after closing for which Q strays at most 10 % of
+  the supply. Each search walks a 2.1 ps grid (a 4.4 ns bracket halved 11 times); the first
+  point of a table bisects the whole bracket, the others start from a narrow bracket around a
+  prediction from the points found, checked to pass at its top and fail at its bottom, and land
+  on the same grid point. Each copy is its own transient on a rebuilt circuit, so a figure does
+  not depend on what else is simulated, and `make datasheet` on a fresh clone gives the committed
+  Liberty's numbers. One flop at one corner with every table takes at most 10 CPU-minutes
+  (`[sequential] cpu_minutes_max`; `make bench` measures dfrtp_1).
+- Combinational cells (`characterize/engine.py`): every side-input state of an arc is benched (a
+  timing group without `when` holds the worst of all); internal energy is the kit's split model
+  extended so that energy is conserved (the supply's energy over the edge's window, less the
+  leakage, less C V^2 / 2 for every output that switched, shared among them); a pin's
+  capacitance is the charge its own source gives over its edge at the `cap_point` slew, the
+  largest over every state of the other inputs (a pass-gate or GDI input drives what its open
+  gate connects); a point whose outputs have not settled at a window's end runs again with longer
+  windows (`[sim] settled`, `retry_stretch`), so the edge's whole energy is counted.
 - Liberty attributes a flow reads (characterize.toml `[attributes]`): `cell_footprint` as the kit
   writes it (the name without its drive suffix, so each inverter and buffer family shares one);
   `dont_touch` and `dont_use` on fill, tap, diode and the tie cell; `is_filler_cell` and

@@ -15,89 +15,89 @@ Each cell beside its nearest `sky130_fd_sc_hd` cell (kit figures in *italics*). 
 | splab130__tap | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.25 / *1.25* | 3/2/0 / *3/2/0* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *-* | 0.0000 / *-* | 0.0000 / *-* | - |
 | splab130__mux2_1 | sky130_fd_sc_hd__mux2_1 | 11.26 / *11.26* | 27/22/0 / *23/18/0* | 261 / *341* | 390 / *740* | 203 / *211* | 19.1 / *18.3* | 15.4 / *15.0* | 22.0 / *20.6* | 0.0090 / *0.0040* | 0.0164 / *6.1278* | 0.0235 / *0.0033* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
 | splab130__mux2i_1 | sky130_fd_sc_hd__mux2i_1 | 10.01 / *10.01* | 24/20/0 / *29/16/0* | 231 / *217* | 345 / *371* | 182 / *142* | 13.0 / *14.3* | 10.4 / *11.7* | 15.0 / *15.0* | 0.0076 / *0.0059* | 0.0107 / *5.4821* | 0.0189 / *0.0079* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
-| splab130__gdi_f1 | sky130_fd_sc_hd__and2b_1 | 6.26 / *7.51* | 16/10/0 / *16/12/0* | 253 / *221* | 793 / *404* | 149 / *153* | 15.7 / *17.7* | 12.3 / *14.5* | 18.1 / *20.2* | 0.0031 / *0.0053* | 0.0345 / *6.9134* | 0.0086 / *0.0048* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
+| splab130__gdi_f1 | sky130_fd_sc_hd__and2b_1 | 6.26 / *7.51* | 16/10/0 / *16/12/0* | 253 / *221* | 793 / *404* | 149 / *153* | 15.7 / *17.7* | 13.7 / *14.5* | 18.1 / *20.2* | 0.0031 / *0.0053* | 0.0345 / *6.9134* | 0.0086 / *0.0048* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
 | splab130__gdi_f2 | sky130_fd_sc_hd__or2b_1 | 7.51 / *7.51* | 22/12/0 / *17/12/0* | 294 / *249* | 823 / *532* | 196 / *159* | 21.9 / *17.0* | 17.7 / *13.9* | 25.2 / *19.4* | 0.0039 / *0.0036* | 0.0411 / *6.9983* | 0.0111 / *0.0017* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
-| splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 6.26 / *6.26* | 19/14/0 / *12/10/0* | 350 / *186* | 909 / *349* | 194 / *131* | 20.2 / *17.8* | 17.3 / *14.6* | 23.3 / *20.3* | 0.0045 / *0.0027* | 0.0377 / *4.0915* | 0.0128 / *0.0047* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
-| splab130__gdi_or2_1 | sky130_fd_sc_hd__or2_1 | 10.01 / *6.26* | 26/16/0 / *13/10/0* | 280 / *254* | 759 / *535* | 190 / *162* | 23.0 / *17.2* | 18.6 / *14.1* | 26.5 / *19.6* | 0.0053 / *0.0018* | 0.0434 / *3.1591* | 0.0140 / *0.0016* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
-| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 17.52 / *11.26* | 36/38/0 / *23/18/0* | 1087 / *341* | 1564 / *740* | 913 / *211* | 47.9 / *18.3* | 36.4 / *15.0* | 61.1 / *20.6* | 0.0091 / *0.0040* | 0.0176 / *6.1278* | 0.0240 / *0.0033* | n1: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff; n1b: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
+| splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 6.26 / *6.26* | 19/14/0 / *12/10/0* | 350 / *186* | 909 / *349* | 194 / *131* | 20.2 / *17.8* | 17.5 / *14.6* | 23.3 / *20.3* | 0.0045 / *0.0027* | 0.0377 / *4.0915* | 0.0128 / *0.0047* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
+| splab130__gdi_or2_1 | sky130_fd_sc_hd__or2_1 | 10.01 / *6.26* | 26/16/0 / *13/10/0* | 280 / *254* | 759 / *535* | 190 / *162* | 23.0 / *17.2* | 18.6 / *14.1* | 26.5 / *19.6* | 0.0054 / *0.0018* | 0.0434 / *3.1591* | 0.0140 / *0.0016* | n1: low 0.00 / high 1.63 V tt, low 0.00 / high 1.39 V ss, low 0.00 / high 1.67 V ff |
+| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 17.52 / *11.26* | 36/38/0 / *23/18/0* | 1087 / *341* | 1564 / *740* | 913 / *211* | 47.9 / *18.3* | 36.6 / *15.0* | 61.1 / *20.6* | 0.0091 / *0.0040* | 0.0176 / *6.1278* | 0.0240 / *0.0033* | n1: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff; n1b: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
 | splab130__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 8.76 / *8.76* | 16/22/0 / *21/14/0* | 277 / *200* | 439 / *309* | 205 / *146* | 12.6 / *20.8* | 10.1 / *16.7* | 14.5 / *23.7* | 0.0082 / *0.0021* | 0.0093 / *3.1283* | 0.0186 / *0.0079* | m: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
 | splab130__xor2_1 | sky130_fd_sc_hd__xor2_1 | 8.76 / *8.76* | 16/22/0 / *23/14/0* | 408 / *194* | 682 / *323* | 287 / *144* | 15.9 / *15.9* | 12.8 / *13.0* | 18.4 / *18.1* | 0.0082 / *0.0043* | 0.0089 / *4.6948* | 0.0186 / *0.0051* | m: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
 | splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 30.03 / *26.28* | 49/45/0 / *48/51/0* | 422 / *570* | 695 / *1265* | 299 / *311* | 20.3 / *22.0* | 16.3 / *18.2* | 23.5 / *24.5* | 0.0192 / *0.0105* | 0.0251 / *19.1605* | 0.0468 / *0.0035* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
 | splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 27.53 / *23.77* | 48/46/0 / *44/45/0* | 428 / *424* | 719 / *842* | 309 / *265* | 27.3 / *41.1* | 21.8 / *33.9* | 31.7 / *46.5* | 0.0165 / *0.0152* | 0.0269 / *19.5044* | 0.0394 / *0.0294* | mx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
-| splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 30.03 / *20.02* | 48/55/0 / *41/41/0* | 561 / *561* | 969 / *1166* | 383 / *354* | 37.5 / *16.8* | 29.5 / *11.9* | 43.8 / *18.5* | 0.0225 / *0.0073* | 0.0252 / *9.6992* | 0.0511 / *0.0065* | cx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff; sx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
-| splab130__fa_cpl_1 | sky130_fd_sc_hd__fa_1 | 72.57 / *20.02* | 79/115/0 / *41/41/0* | 876 / *561* | 1545 / *1166* | 582 / *354* | 92.5 / *16.8* | 72.4 / *11.9* | 108.8 / *18.5* | 0.0269 / *0.0073* | 0.0382 / *9.6992* | 0.0604 / *0.0065* | coutb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff; sumb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
+| splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 30.03 / *20.02* | 48/55/0 / *41/41/0* | 561 / *561* | 969 / *1166* | 383 / *354* | 23.3 / *16.8* | 18.4 / *11.9* | 27.2 / *18.5* | 0.0225 / *0.0073* | 0.0252 / *9.6992* | 0.0511 / *0.0065* | cx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff; sx: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
+| splab130__fa_cpl_1 | sky130_fd_sc_hd__fa_1 | 72.57 / *20.02* | 79/115/0 / *41/41/0* | 876 / *561* | 1545 / *1166* | 582 / *354* | 58.1 / *16.8* | 46.2 / *11.9* | 68.3 / *18.5* | 0.0269 / *0.0073* | 0.0382 / *9.6992* | 0.0604 / *0.0065* | coutb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff; sumb: low 0.00 / high 1.80 V tt, low 0.00 / high 1.60 V ss, low 0.00 / high 1.95 V ff |
 | splab130__diode_2 | sky130_fd_sc_hd__diode_2 | 2.50 / *2.50* | 4/4/0 / *4/4/0* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *0.0000* | 0.0000 / *0.0014* | 0.0000 / *0.0000* | - |
-| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 57/68/0 / *50/50/0* | - / *-* | - / *-* | - / *-* | - / *24.6* | - / *20.1* | - / *28.1* | 5.1763 / *0.0117* | 5.9918 / *18.8462* | 4.2006 / *0.0140* | - |
-| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 50/60/0 / *50/38/0* | - / *-* | - / *-* | - / *-* | - / *27.3* | - / *22.6* | - / *31.1* | 0.0200 / *0.0084* | 0.0263 / *14.6520* | 0.0460 / *0.0145* | - |
-| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 27/30/0 / *37/28/0* | - / *352* | - / *704* | - / *220* | - / *27.7* | - / *22.6* | - / *31.6* | 0.0115 / *0.0079* | 0.0141 / *12.6630* | 0.0278 / *0.0184* | - |
-| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 63/79/0 / *70/58/0* | - / *-* | - / *-* | - / *-* | - / *29.5* | - / *24.1* | - / *34.6* | 0.0280 / *0.0098* | 0.0332 / *18.1612* | 0.0648 / *0.0254* | - |
-| splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / *5.00* | 21/12/0 / *14/8/0* | 216 / *189* | 296 / *290* | 181 / *140* | 14.8 / *14.0* | 11.9 / *11.3* | 17.1 / *15.3* | 0.0015 / *0.0017* | 0.0064 / *2.0551* | 0.0050 / *0.0032* | - |
-| splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 5.00 / *3.75* | 17/11/0 / *11/6/0* | 127 / *122* | 170 / *194* | 104 / *89* | 18.2 / *16.0* | 14.7 / *13.1* | 20.9 / *18.5* | 0.0029 / *0.0012* | 0.0105 / *4.3936* | 0.0099 / *0.0001* | - |
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 57/68/0 / *50/50/0* | - / *-* | - / *-* | - / *-* | 38.5 / *24.6* | 30.7 / *20.1* | 44.7 / *28.1* | 0.0206 / *0.0117* | 0.0263 / *18.8462* | 0.0502 / *0.0140* | - |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 50/60/0 / *50/38/0* | - / *-* | - / *-* | - / *-* | 36.6 / *27.3* | 29.2 / *22.6* | 42.5 / *31.1* | 0.0198 / *0.0084* | 0.0262 / *14.6520* | 0.0461 / *0.0145* | - |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 27/30/0 / *37/28/0* | 228 / *352* | 354 / *704* | 164 / *220* | 20.3 / *27.7* | 16.4 / *22.6* | 23.4 / *31.6* | 0.0089 / *0.0079* | 0.0139 / *12.6630* | 0.0213 / *0.0184* | - |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 63/79/0 / *70/58/0* | - / *-* | - / *-* | - / *-* | 42.9 / *29.5* | 34.4 / *24.1* | 49.8 / *34.6* | 0.0260 / *0.0098* | 0.0333 / *18.1612* | 0.0600 / *0.0254* | - |
+| splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / *5.00* | 21/12/0 / *14/8/0* | 216 / *189* | 296 / *290* | 181 / *140* | 15.0 / *14.0* | 12.0 / *11.3* | 17.3 / *15.3* | 0.0015 / *0.0017* | 0.0064 / *2.0551* | 0.0050 / *0.0032* | - |
+| splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 5.00 / *3.75* | 17/11/0 / *11/6/0* | 127 / *122* | 170 / *194* | 104 / *89* | 18.1 / *16.0* | 14.7 / *13.1* | 20.9 / *18.5* | 0.0029 / *0.0012* | 0.0105 / *4.3936* | 0.0099 / *0.0001* | - |
 | splab130__buf_4 | sky130_fd_sc_hd__buf_4 | 7.51 / *7.51* | 32/15/0 / *23/12/0* | 173 / *154* | 233 / *251* | 145 / *113* | 34.9 / *31.7* | 27.9 / *26.3* | 40.6 / *36.2* | 0.0073 / *0.0048* | 0.0189 / *6.9405* | 0.0247 / *0.0156* | - |
-| splab130__buf_8 | sky130_fd_sc_hd__buf_8 | 15.01 / *15.01* | 57/27/0 / *50/24/0* | 167 / *135* | 223 / *213* | 141 / *100* | 60.2 / *58.5* | 48.0 / *48.4* | 70.6 / *67.4* | 0.0146 / *0.0074* | 0.0341 / *12.2146* | 0.0494 / *0.0343* | - |
+| splab130__buf_8 | sky130_fd_sc_hd__buf_8 | 15.01 / *15.01* | 57/27/0 / *50/24/0* | 167 / *135* | 223 / *213* | 141 / *100* | 60.2 / *58.5* | 48.0 / *48.4* | 70.6 / *67.4* | 0.0145 / *0.0074* | 0.0341 / *12.2146* | 0.0494 / *0.0343* | - |
 | splab130__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 8.76 / *7.51* | 33/17/0 / *21/12/0* | 126 / *157* | 167 / *250* | 105 / *116* | 33.6 / *29.9* | 27.1 / *24.4* | 38.9 / *34.1* | 0.0085 / *0.0046* | 0.0167 / *6.4644* | 0.0296 / *0.0158* | - |
 | splab130__fill_4 | sky130_fd_sc_hd__fill_4 | 5.00 / *5.00* | 0/0/0 / *0/8/0* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *-* | 0.0000 / *-* | 0.0000 / *-* | - |
 | splab130__fill_8 | sky130_fd_sc_hd__fill_8 | 10.01 / *10.01* | 0/0/0 / *0/16/0* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | - / *-* | 0.0000 / *-* | 0.0000 / *-* | 0.0000 / *-* | - |
 | splab130__inv_4 | sky130_fd_sc_hd__inv_4 | 6.26 / *6.26* | 26/10/0 / *21/10/0* | 71 / *64* | 86 / *83* | 61 / *51* | 17.3 / *15.8* | 14.1 / *13.1* | 20.1 / *19.3* | 0.0058 / *0.0045* | 0.0136 / *6.1004* | 0.0198 / *0.0125* | - |
 | splab130__nand2_1 | sky130_fd_sc_hd__nand2_1 | 3.75 / *3.75* | 15/6/0 / *15/6/0* | 121 / *100* | 153 / *143* | 107 / *81* | 13.1 / *11.6* | 10.6 / *9.5* | 15.1 / *13.5* | 0.0015 / *0.0021* | 0.0050 / *2.2681* | 0.0049 / *0.0031* | - |
 | splab130__nor2_1 | sky130_fd_sc_hd__nor2_1 | 3.75 / *3.75* | 14/6/0 / *14/6/0* | 181 / *144* | 248 / *224* | 152 / *107* | 13.4 / *12.1* | 10.8 / *9.9* | 15.4 / *14.0* | 0.0015 / *0.0020* | 0.0055 / *2.1169* | 0.0050 / *0.0033* | - |
-| splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 5.00 / *5.00* | 18/12/0 / *14/8/0* | 217 / *173* | 300 / *273* | 180 / *128* | 14.5 / *13.6* | 11.7 / *11.0* | 16.7 / *14.8* | 0.0018 / *0.0010* | 0.0058 / *2.2211* | 0.0061 / *0.0026* | - |
+| splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 5.00 / *5.00* | 18/12/0 / *14/8/0* | 217 / *173* | 300 / *273* | 180 / *128* | 14.7 / *13.6* | 11.8 / *11.0* | 17.0 / *14.8* | 0.0018 / *0.0010* | 0.0058 / *2.2211* | 0.0061 / *0.0026* | - |
 
 ## Beside the kit cell through our flow
 
-The kit's Liberty comes from another flow. Here the nearest kit cell is read from the kit's GDS, extracted with R and C by the same Magic script and characterized by the same engine at the same point (slew 0.1 ns, load 5 fF) as ours (`characterize/kitflow.py`), at every corner of `verify/corners.toml`. "flow" columns: ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the figures as printed; it is what the unmet list holds against its targets. Leakage: the kit Liberty's figure beside what the kit's own models give for the kit cell (mean over input states); "disagree" where they part by more than 10x. A flop's or latch's models figure is seqchar's, the mean supply current over the last ns of its clock-to-Q bench: the kit's flops are still settling then (a slowly discharging internal node), so for them it is an upper bound, not their leakage.
+The kit's Liberty comes from another flow. Here the nearest kit cell is read from the kit's GDS, extracted with R and C by the same Magic script and characterized by the same engine at the same point (slew 0.1 ns, load 5 fF) as ours (`characterize/kitflow.py`), at every corner of `verify/corners.toml`. "flow" columns: ours / *the kit cell through our flow*; the ratio is ours / kit through our flow, from the figures as printed; it is what the unmet list holds against its targets. Leakage: the kit Liberty's figure beside what the kit's own models give for the kit cell (mean over input states); "disagree" where they part by more than 10x. A flop's or latch's models figure is seqchar's: the mean over the states it holds of a DC operating point at rest, the stored value selected by nodesets.
 
 | cell | nearest kit cell | flow delay tt ps | ratio delay tt | flow energy tt fJ | ratio energy tt | flow delay ss ps | ratio delay ss | flow energy ss fJ | ratio energy ss | flow delay ff ps | ratio delay ff | flow energy ff fJ | ratio energy ff | kit leakage tt nW Liberty / models | kit leakage ss nW Liberty / models | kit leakage ff nW Liberty / models |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| splab130__buf_2 | sky130_fd_sc_hd__buf_2 | 137 / *161* | 0.85x | 23.1 / *21.9* | 1.05x | 182 / *222* | 0.82x | 18.6 / *17.6* | 1.06x | 114 / *126* | 0.90x | 26.8 / *25.4* | 1.06x | 0.0039 / 0.0042 (0.93x) | 5.6221 / 0.0093: Liberty 605x the models, disagree | 0.0102 / 0.0135 (0.76x) |
+| splab130__buf_2 | sky130_fd_sc_hd__buf_2 | 137 / *161* | 0.85x | 23.1 / *21.9* | 1.05x | 182 / *222* | 0.82x | 18.6 / *17.6* | 1.06x | 114 / *126* | 0.90x | 26.8 / *25.4* | 1.06x | 0.0039 / 0.0042 (0.93x) | 5.6221 / 0.0093: Liberty 606x the models, disagree | 0.0102 / 0.0135 (0.76x) |
 | splab130__inv_1 | sky130_fd_sc_hd__inv_1 | 106 / *106* | 1.00x | 11.4 / *11.5* | 0.99x | 132 / *133* | 0.99x | 9.2 / *9.3* | 0.99x | 94 / *94* | 1.00x | 13.2 / *13.3* | 0.99x | 0.0053 / 0.0015 (3.6x) | 4.0264 / 0.0052: Liberty 776x the models, disagree | 0.0031 / 0.0049 (0.64x) |
 | splab130__inv_2 | sky130_fd_sc_hd__inv_2 | 81 / *82* | 0.99x | 12.8 / *13.0* | 0.98x | 98 / *99* | 0.99x | 10.4 / *10.6* | 0.98x | 70 / *71* | 0.99x | 14.8 / *15.1* | 0.98x | 0.0042 / 0.0029 (1.5x) | 4.5745 / 0.0068: Liberty 671x the models, disagree | 0.0062 / 0.0099 (0.63x) |
-| splab130__mux2_1 | sky130_fd_sc_hd__mux2_1 | 261 / *364* | 0.72x | 19.1 / *20.8* | 0.92x | 390 / *614* | 0.64x | 15.4 / *16.6* | 0.93x | 203 / *244* | 0.83x | 22.0 / *24.1* | 0.91x | 0.0040 / 0.0066 (0.61x) | 6.1278 / 0.0116: Liberty 529x the models, disagree | 0.0033 / 25.8837: models 7822x the Liberty, disagree |
-| splab130__mux2i_1 | sky130_fd_sc_hd__mux2i_1 | 231 / *233* | 0.99x | 13.0 / *17.4* | 0.75x | 345 / *333* | 1.04x | 10.4 / *14.0* | 0.74x | 182 / *189* | 0.96x | 15.0 / *20.0* | 0.75x | 0.0059 / 0.0037 (1.6x) | 5.4821 / 0.0130: Liberty 422x the models, disagree | 0.0079 / 0.0100 (0.79x) |
-| splab130__gdi_f1 | sky130_fd_sc_hd__and2b_1 | 253 / *242* | 1.05x | 15.7 / *19.7* | 0.80x | 793 / *370* | 2.14x | 12.3 / *15.8* | 0.78x | 149 / *187* | 0.80x | 18.1 / *22.8* | 0.79x | 0.0053 / 0.0062 (0.85x) | 6.9134 / 0.0090: Liberty 770x the models, disagree | 0.0048 / 0.0167 (0.29x) |
-| splab130__gdi_f2 | sky130_fd_sc_hd__or2b_1 | 294 / *270* | 1.09x | 21.9 / *19.3* | 1.13x | 823 / *450* | 1.83x | 17.7 / *15.4* | 1.15x | 196 / *191* | 1.03x | 25.2 / *22.3* | 1.13x | 0.0036 / 0.0050 (0.72x) | 6.9983 / 0.0105: Liberty 666x the models, disagree | 0.0017 / 0.0118 (0.15x) |
-| splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 350 / *194* | 1.80x | 20.2 / *18.0* | 1.12x | 909 / *289* | 3.15x | 17.3 / *14.4* | 1.20x | 194 / *147* | 1.32x | 23.3 / *20.8* | 1.12x | 0.0027 / 0.0041 (0.64x) | 4.0915 / 0.0075: Liberty 549x the models, disagree | 0.0047 / 0.0121 (0.39x) |
+| splab130__mux2_1 | sky130_fd_sc_hd__mux2_1 | 261 / *364* | 0.72x | 19.1 / *20.8* | 0.92x | 390 / *614* | 0.64x | 15.4 / *16.6* | 0.93x | 203 / *244* | 0.83x | 22.0 / *24.1* | 0.91x | 0.0040 / 0.0066 (0.61x) | 6.1278 / 0.0116: Liberty 529x the models, disagree | 0.0033 / 0.0166 (0.2x) |
+| splab130__mux2i_1 | sky130_fd_sc_hd__mux2i_1 | 231 / *233* | 0.99x | 13.0 / *17.4* | 0.75x | 345 / *333* | 1.04x | 10.4 / *14.0* | 0.74x | 182 / *-* | - | 15.0 / *-* | - | 0.0059 / 0.0037 (1.6x) | 5.4821 / 0.0130: Liberty 422x the models, disagree | - |
+| splab130__gdi_f1 | sky130_fd_sc_hd__and2b_1 | 253 / *242* | 1.05x | 15.7 / *19.7* | 0.80x | 793 / *370* | 2.14x | 13.7 / *15.8* | 0.87x | 149 / *187* | 0.80x | 18.1 / *22.8* | 0.79x | 0.0053 / 0.0062 (0.86x) | 6.9134 / 0.0090: Liberty 771x the models, disagree | 0.0048 / 0.0167 (0.29x) |
+| splab130__gdi_f2 | sky130_fd_sc_hd__or2b_1 | 294 / *270* | 1.09x | 21.9 / *19.3* | 1.13x | 823 / *450* | 1.83x | 17.7 / *15.4* | 1.15x | 196 / *191* | 1.03x | 25.2 / *22.3* | 1.13x | 0.0036 / 0.0050 (0.72x) | 6.9983 / 0.0105: Liberty 667x the models, disagree | 0.0017 / 0.0118 (0.15x) |
+| splab130__gdi_and2_1 | sky130_fd_sc_hd__and2_1 | 350 / *194* | 1.80x | 20.2 / *18.0* | 1.12x | 909 / *289* | 3.15x | 17.5 / *14.4* | 1.22x | 194 / *147* | 1.32x | 23.3 / *20.8* | 1.12x | 0.0027 / 0.0041 (0.64x) | 4.0915 / 0.0075: Liberty 549x the models, disagree | 0.0047 / 0.0121 (0.39x) |
 | splab130__gdi_or2_1 | sky130_fd_sc_hd__or2_1 | 280 / *273* | 1.03x | 23.0 / *17.9* | 1.28x | 759 / *443* | 1.71x | 18.6 / *14.4* | 1.29x | 190 / *193* | 0.98x | 26.5 / *20.8* | 1.27x | 0.0018 / 0.0029 (0.63x) | 3.1591 / 0.0083: Liberty 381x the models, disagree | 0.0016 / 0.0072 (0.23x) |
-| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 1087 / *364* | 2.99x | 47.9 / *20.8* | 2.30x | 1564 / *614* | 2.55x | 36.4 / *16.6* | 2.19x | 913 / *244* | 3.74x | 61.1 / *24.1* | 2.54x | 0.0040 / 0.0066 (0.61x) | 6.1278 / 0.0116: Liberty 529x the models, disagree | 0.0033 / 25.8837: models 7822x the Liberty, disagree |
-| splab130__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 277 / *210* | 1.32x | 12.6 / *17.9* | 0.70x | 439 / *289* | 1.52x | 10.1 / *14.4* | 0.70x | 205 / *175* | 1.17x | 14.5 / *20.6* | 0.70x | 0.0021 / 0.0036 (0.57x) | 3.1283 / 0.0114: Liberty 274x the models, disagree | 0.0079 / 0.0049 (1.6x) |
+| splab130__gdi_mux2_1 | sky130_fd_sc_hd__mux2_1 | 1087 / *364* | 2.99x | 47.9 / *20.8* | 2.30x | 1564 / *614* | 2.55x | 36.6 / *16.6* | 2.20x | 913 / *244* | 3.74x | 61.1 / *24.1* | 2.54x | 0.0040 / 0.0066 (0.61x) | 6.1278 / 0.0116: Liberty 529x the models, disagree | 0.0033 / 0.0166 (0.2x) |
+| splab130__xnor2_1 | sky130_fd_sc_hd__xnor2_1 | 277 / *210* | 1.32x | 12.6 / *17.9* | 0.70x | 439 / *289* | 1.52x | 10.1 / *14.4* | 0.70x | 205 / *-* | - | 14.5 / *-* | - | 0.0021 / 0.0036 (0.57x) | 3.1283 / 0.0114: Liberty 274x the models, disagree | - |
 | splab130__xor2_1 | sky130_fd_sc_hd__xor2_1 | 408 / *226* | 1.81x | 15.9 / *18.9* | 0.84x | 682 / *311* | 2.19x | 12.8 / *15.3* | 0.84x | 287 / *187* | 1.53x | 18.4 / *21.7* | 0.85x | 0.0043 / 0.0024 (1.8x) | 4.6948 / 0.0150: Liberty 312x the models, disagree | 0.0051 / 0.0076 (0.67x) |
-| splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 422 / *641* | 0.66x | 20.3 / *26.9* | 0.75x | 695 / *1131* | 0.61x | 16.3 / *20.4* | 0.80x | 299 / *416* | 0.72x | 23.5 / *31.4* | 0.75x | 0.0105 / 0.0140 (0.75x) | 19.1605 / 0.0266: Liberty 720x the models, disagree | 0.0035 / 0.0074 (0.47x) |
+| splab130__mux4_1 | sky130_fd_sc_hd__mux4_1 | 422 / *641* | 0.66x | 20.3 / *27.4* | 0.74x | 695 / *1138* | 0.61x | 16.3 / *22.0* | 0.74x | 299 / *416* | 0.72x | 23.5 / *32.0* | 0.73x | 0.0105 / 0.0139 (0.75x) | 19.1605 / 0.0266: Liberty 720x the models, disagree | 0.0035 / 0.0331 (0.1x) |
 | splab130__xor3_1 | sky130_fd_sc_hd__xor3_1 | 428 / *453* | 0.94x | 27.3 / *41.5* | 0.66x | 719 / *733* | 0.98x | 21.8 / *33.6* | 0.65x | 309 / *336* | 0.92x | 31.7 / *47.5* | 0.67x | 0.0152 / 0.0156 (0.98x) | 19.5044 / 0.0561: Liberty 348x the models, disagree | 0.0294 / 0.0483 (0.61x) |
-| splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 561 / *602* | 0.93x | 37.5 / *35.2* | 1.07x | 969 / *1003* | 0.97x | 29.5 / *27.7* | 1.06x | 383 / *428* | 0.89x | 43.8 / *40.9* | 1.07x | 0.0073 / 0.0087 (0.84x) | 9.6992 / 0.0168: Liberty 579x the models, disagree | 0.0065 / 146.6988: models 22503x the Liberty, disagree |
-| splab130__fa_cpl_1 | sky130_fd_sc_hd__fa_1 | 876 / *602* | 1.46x | 92.5 / *35.2* | 2.63x | 1545 / *1003* | 1.54x | 72.4 / *27.7* | 2.61x | 582 / *428* | 1.36x | 108.8 / *40.9* | 2.66x | 0.0073 / 0.0087 (0.84x) | 9.6992 / 0.0168: Liberty 579x the models, disagree | 0.0065 / 146.6988: models 22503x the Liberty, disagree |
-| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0117 / 9.2573: models 794x the Liberty, disagree | 18.8462 / 11.2000 (1.7x) | 0.0140 / 7.6756: models 549x the Liberty, disagree |
-| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0084 / 5.6079: models 665x the Liberty, disagree | 14.6520 / 6.5806 (2.2x) | 0.0145 / 5.1775: models 357x the Liberty, disagree |
-| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0079 / 6.3538: models 801x the Liberty, disagree | 12.6630 / 7.4849 (1.7x) | 0.0184 / 5.3178: models 289x the Liberty, disagree |
-| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0098 / 10.6737: models 1091x the Liberty, disagree | 18.1612 / 12.8528 (1.4x) | 0.0254 / 8.8013: models 346x the Liberty, disagree |
-| splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 216 / *221* | 0.98x | 14.8 / *14.7* | 1.01x | 296 / *301* | 0.98x | 11.9 / *11.9* | 1.00x | 181 / *184* | 0.98x | 17.1 / *17.0* | 1.01x | 0.0017 / 0.0015 (1.1x) | 2.0551 / 0.0065: Liberty 318x the models, disagree | 0.0032 / 0.0050 (0.65x) |
-| splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 127 / *134* | 0.95x | 18.2 / *16.2* | 1.12x | 170 / *183* | 0.93x | 14.7 / *13.0* | 1.13x | 104 / *106* | 0.98x | 20.9 / *18.7* | 1.12x | 0.0012 / 0.0028 (0.43x) | 4.3936 / 0.0068: Liberty 645x the models, disagree | 0.0001 / 0.0084: models 80x the Liberty, disagree |
-| splab130__buf_4 | sky130_fd_sc_hd__buf_4 | 173 / *170* | 1.02x | 34.9 / *33.9* | 1.03x | 233 / *229* | 1.02x | 27.9 / *27.1* | 1.03x | 145 / *143* | 1.01x | 40.6 / *39.5* | 1.03x | 0.0048 / 0.0073 (0.65x) | 6.9405 / 0.0188: Liberty 368x the models, disagree | 0.0156 / 0.0248 (0.63x) |
+| splab130__fa_1 | sky130_fd_sc_hd__fa_1 | 561 / *602* | 0.93x | 23.3 / *21.1* | 1.10x | 969 / *1005* | 0.96x | 18.4 / *16.6* | 1.11x | 383 / *428* | 0.89x | 27.2 / *24.6* | 1.11x | 0.0073 / 0.0087 (0.84x) | 9.6992 / 0.0167: Liberty 579x the models, disagree | 0.0065 / 0.0229 (0.28x) |
+| splab130__fa_cpl_1 | sky130_fd_sc_hd__fa_1 | 876 / *602* | 1.46x | 58.1 / *21.1* | 2.75x | 1545 / *1005* | 1.54x | 46.2 / *16.6* | 2.78x | 582 / *428* | 1.36x | 68.3 / *24.6* | 2.78x | 0.0073 / 0.0087 (0.84x) | 9.6992 / 0.0167: Liberty 579x the models, disagree | 0.0065 / 0.0229 (0.28x) |
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0117 / 0.0175 (0.67x) | 18.8462 / 0.0250: Liberty 754x the models, disagree | 0.0140 / 0.0448 (0.31x) |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0084 / 0.0152 (0.55x) | 14.6520 / 0.0281: Liberty 522x the models, disagree | 0.0145 / 0.0400 (0.36x) |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0079 / 0.0090 (0.88x) | 12.6630 / 0.0213: Liberty 593x the models, disagree | 0.0184 / 0.0257 (0.72x) |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | - / *-* | - | 0.0098 / 0.0153 (0.64x) | 18.1612 / 0.0327: Liberty 556x the models, disagree | 0.0254 / 16.8923: models 664x the Liberty, disagree |
+| splab130__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 216 / *221* | 0.98x | 15.0 / *14.7* | 1.02x | 296 / *301* | 0.98x | 12.0 / *11.8* | 1.02x | 181 / *184* | 0.98x | 17.3 / *16.9* | 1.02x | 0.0017 / 0.0015 (1.1x) | 2.0551 / 0.0065: Liberty 318x the models, disagree | 0.0032 / 0.0050 (0.65x) |
+| splab130__buf_1 | sky130_fd_sc_hd__buf_1 | 127 / *134* | 0.95x | 18.1 / *16.2* | 1.12x | 170 / *183* | 0.93x | 14.7 / *13.0* | 1.13x | 104 / *106* | 0.98x | 20.9 / *18.7* | 1.12x | 0.0012 / 0.0028 (0.43x) | 4.3936 / 0.0068: Liberty 645x the models, disagree | 0.0001 / 0.0084: models 80x the Liberty, disagree |
+| splab130__buf_4 | sky130_fd_sc_hd__buf_4 | 173 / *170* | 1.02x | 34.9 / *33.9* | 1.03x | 233 / *229* | 1.02x | 27.9 / *27.1* | 1.03x | 145 / *143* | 1.01x | 40.6 / *39.5* | 1.03x | 0.0048 / 0.0073 (0.66x) | 6.9405 / 0.0188: Liberty 369x the models, disagree | 0.0156 / 0.0247 (0.63x) |
 | splab130__buf_8 | sky130_fd_sc_hd__buf_8 | 167 / *140* | 1.19x | 60.2 / *61.6* | 0.98x | 223 / *185* | 1.21x | 48.0 / *49.3* | 0.97x | 141 / *117* | 1.21x | 70.6 / *71.7* | 0.98x | 0.0074 / 0.0160 (0.46x) | 12.2146 / 0.0393: Liberty 311x the models, disagree | 0.0343 / 0.0544 (0.63x) |
 | splab130__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 126 / *169* | 0.75x | 33.6 / *30.7* | 1.09x | 167 / *231* | 0.72x | 27.1 / *24.6* | 1.10x | 105 / *140* | 0.75x | 38.9 / *35.7* | 1.09x | 0.0046 / 0.0069 (0.66x) | 6.4644 / 0.0075: Liberty 865x the models, disagree | 0.0158 / 0.0247 (0.64x) |
-| splab130__inv_4 | sky130_fd_sc_hd__inv_4 | 71 / *72* | 0.99x | 17.3 / *18.1* | 0.96x | 86 / *87* | 0.99x | 14.1 / *14.8* | 0.95x | 61 / *61* | 1.00x | 20.1 / *21.0* | 0.96x | 0.0045 / 0.0058 (0.77x) | 6.1004 / 0.0136: Liberty 448x the models, disagree | 0.0125 / 0.0197 (0.63x) |
+| splab130__inv_4 | sky130_fd_sc_hd__inv_4 | 71 / *72* | 0.99x | 17.3 / *18.1* | 0.96x | 86 / *87* | 0.99x | 14.1 / *14.8* | 0.95x | 61 / *61* | 1.00x | 20.1 / *21.0* | 0.96x | 0.0045 / 0.0058 (0.77x) | 6.1004 / 0.0136: Liberty 447x the models, disagree | 0.0125 / 0.0198 (0.63x) |
 | splab130__nand2_1 | sky130_fd_sc_hd__nand2_1 | 121 / *121* | 1.00x | 13.1 / *13.2* | 0.99x | 153 / *153* | 1.00x | 10.6 / *10.7* | 0.99x | 107 / *108* | 0.99x | 15.1 / *15.3* | 0.99x | 0.0021 / 0.0015 (1.5x) | 2.2681 / 0.0050: Liberty 453x the models, disagree | 0.0031 / 0.0049 (0.63x) |
 | splab130__nor2_1 | sky130_fd_sc_hd__nor2_1 | 181 / *179* | 1.01x | 13.4 / *13.2* | 1.02x | 248 / *246* | 1.01x | 10.8 / *10.7* | 1.01x | 152 / *150* | 1.01x | 15.4 / *15.3* | 1.01x | 0.0020 / 0.0015 (1.3x) | 2.1169 / 0.0055: Liberty 388x the models, disagree | 0.0033 / 0.0050 (0.65x) |
-| splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 217 / *209* | 1.04x | 14.5 / *14.2* | 1.02x | 300 / *288* | 1.04x | 11.7 / *11.4* | 1.03x | 180 / *174* | 1.03x | 16.7 / *16.3* | 1.02x | 0.0010 / 0.0018 (0.58x) | 2.2211 / 0.0061: Liberty 365x the models, disagree | 0.0026 / 0.0054 (0.47x) |
+| splab130__o21ai_1 | sky130_fd_sc_hd__o21ai_1 | 217 / *209* | 1.04x | 14.7 / *14.4* | 1.02x | 300 / *288* | 1.04x | 11.8 / *11.6* | 1.02x | 180 / *-* | - | 17.0 / *-* | - | 0.0010 / 0.0018 (0.58x) | 2.2211 / 0.0061: Liberty 365x the models, disagree | - |
 
 ## Flip-flops and latches
 
-Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a latch's gate opening) at clock slew 10 ps and load 5 fF (the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's worst edge at that clock slew, the data pin switching at 0.1 ns; ours by bisection on a 10 % clock-to-Q push-out (characterize.toml [sequential]), the kit's from its Liberty at the same point.
+Clock-to-Q: the worst of Q rising and falling after the clock's active edge (a latch's gate opening) at clock slew 10 ps and load 5 fF (the point the kit's flop figures are usually quoted at). Setup and hold: the data pin's worst edge at that clock slew, the data pin switching at 0.1 ns; ours by bisection on a 10 % clock-to-Q push-out (characterize.toml [sequential]), the kit's from its Liberty at the same point. Data window: the longest time D must stay still around the edge, setup + hold of one edge. Clock energy: a clock edge with Q switching, the mean of Q rising and falling (Q's internal energy related to the clock + C V^2 / 2 of the load); clock pin energy: the clock pin's own internal energy with Q still (mean of its rise and fall), at the same clock slew. Leakage (the mean over the states at rest, each a DC operating point): the first table.
 
-| cell | nearest kit cell | area um2 | clock-to-Q tt ps | clock-to-Q ss ps | clock-to-Q ff ps | setup tt ps | setup ss ps | setup ff ps | hold tt ps | hold ss ps | hold ff ps |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 337 / *353* | 548 / *729* | 243 / *224* | 150 / *146* | 258 / *305* | 103 / *99* | -54 / *-51* | -59 / *-94* | -52 / *-26* |
-| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 312 / *302* | 533 / *621* | 226 / *189* | 148 / *143* | 248 / *298* | 105 / *96* | -52 / *-47* | -54 / *-89* | -52 / *-23* |
-| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 226 / *306* | 368 / *633* | 163 / *189* | 103 / *210* | 157 / *445* | 82 / *119* | -52 / *-56* | -80 / *-80* | -33 / *-38* |
-| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 356 / *359* | 566 / *797* | 263 / *212* | 248 / *279* | 459 / *564* | 171 / *170* | -112 / *-127* | -148 / *-270* | -94 / *-68* |
+| cell | nearest kit cell | area um2 | clock-to-Q tt ps | clock-to-Q ss ps | clock-to-Q ff ps | setup tt ps | setup ss ps | setup ff ps | hold tt ps | hold ss ps | hold ff ps | data window tt ps | data window ss ps | data window ff ps | clock energy tt fJ | clock energy ss fJ | clock energy ff fJ | clock pin energy tt fJ | clock pin energy ss fJ | clock pin energy ff fJ |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 37.54 / *25.02* | 336 / *353* | 547 / *729* | 242 / *224* | 154 / *146* | 274 / *305* | 101 / *99* | -48 / *-51* | -55 / *-94* | -43 / *-26* | 92 / *70* | 156 / *182* | 58 / *42* | 38.6 / *26.8* | 30.8 / *21.1* | 44.7 / *30.8* | 14.0 / *20.5* | 11.1 / *16.5* | 16.4 / *23.8* |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 26.28 / *20.02* | 311 / *302* | 532 / *621* | 225 / *189* | 154 / *143* | 256 / *298* | 105 / *96* | -47 / *-47* | -52 / *-89* | -37 / *-23* | 107 / *59* | 204 / *167* | 61 / *31* | 36.7 / *27.6* | 29.3 / *22.1* | 42.6 / *31.6* | 14.1 / *20.3* | 11.1 / *16.3* | 16.6 / *23.4* |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 13.76 / *15.01* | 226 / *306* | 368 / *633* | 163 / *189* | 105 / *210* | 166 / *445* | 75 / *119* | -46 / *-56* | -94 / *-80* | -20 / *-38* | 36 / *11* | 59 / *29* | 26 / *7* | 19.9 / *27.6* | 16.1 / *22.2* | 22.9 / *31.5* | 4.3 / *13.6* | 3.5 / *10.9* | 4.9 / *15.7* |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 45.04 / *30.03* | 356 / *359* | 566 / *797* | 263 / *212* | 265 / *279* | 487 / *564* | 175 / *170* | -117 / *-127* | -156 / *-270* | -94 / *-68* | 139 / *77* | 276 / *162* | 80 / *40* | 43.1 / *29.7* | 34.4 / *23.8* | 50.0 / *35.0* | 15.1 / *23.0* | 12.0 / *18.0* | 17.8 / *26.6* |
 
-The same clock-to-Q beside the kit cell through our flow (ours / *kit through our flow*, both by the same extraction and engine, `characterize/kitflow.py`) and the ratio:
+The same clock-to-Q, data window and clock energy beside the kit cell through our flow (ours / *kit through our flow*, both by the same extraction and engine, `characterize/kitflow.py`) and the ratio:
 
-| cell | nearest kit cell | flow clock-to-Q tt ps | ratio clock-to-Q tt | flow clock-to-Q ss ps | ratio clock-to-Q ss | flow clock-to-Q ff ps | ratio clock-to-Q ff |
-|---|---|---|---|---|---|---|---|
-| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 337 / *373* | 0.90x | 548 / *623* | 0.88x | 243 / *257* | 0.95x |
-| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 312 / *318* | 0.98x | 533 / *512* | 1.04x | 226 / *229* | 0.99x |
-| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 226 / *327* | 0.69x | 368 / *526* | 0.70x | 163 / *234* | 0.70x |
-| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 356 / *386* | 0.92x | 566 / *656* | 0.86x | 263 / *260* | 1.01x |
+| cell | nearest kit cell | flow clock-to-Q tt ps | ratio clock-to-Q tt | flow data window tt ps | ratio data window tt | flow clock energy tt fJ | ratio clock energy tt | flow clock-to-Q ss ps | ratio clock-to-Q ss | flow data window ss ps | ratio data window ss | flow clock energy ss fJ | ratio clock energy ss | flow clock-to-Q ff ps | ratio clock-to-Q ff | flow data window ff ps | ratio data window ff | flow clock energy ff fJ | ratio clock energy ff |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| splab130__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | 336 / *372* | 0.90x | 92 / *94* | 0.98x | 38.6 / *42.3* | 0.91x | 547 / *622* | 0.88x | 156 / *180* | 0.87x | 30.8 / *33.5* | 0.92x | 242 / *257* | 0.94x | 58 / *58* | 1.00x | 44.7 / *49.3* | 0.91x |
+| splab130__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 311 / *317* | 0.98x | 107 / *81* | 1.32x | 36.7 / *42.2* | 0.87x | 532 / *512* | 1.04x | 204 / *163* | 1.25x | 29.3 / *33.6* | 0.87x | 225 / *229* | 0.98x | 61 / *46* | 1.33x | 42.6 / *49.1* | 0.87x |
+| splab130__dlxtp_1 | sky130_fd_sc_hd__dlxtp_1 | 226 / *327* | 0.69x | 36 / *15* | 2.40x | 19.9 / *36.5* | 0.55x | 368 / *526* | 0.70x | 59 / *42* | 1.40x | 16.1 / *29.2* | 0.55x | 163 / *233* | 0.70x | 26 / *8* | 3.25x | 22.9 / *42.3* | 0.54x |
+| splab130__edfxtp_1 | sky130_fd_sc_hd__edfxtp_1 | 356 / *384* | 0.93x | 139 / *99* | 1.40x | 43.1 / *48.2* | 0.89x | 566 / *655* | 0.86x | 276 / *160* | 1.73x | 34.4 / *38.1* | 0.90x | 263 / *258* | 1.02x | 80 / *55* | 1.45x | 50.0 / *56.5* | 0.88x |
 
 Plots of delay against load (every corner, beside the kit cell): `reports/plots/<cell>.png`.
 
@@ -117,6 +117,7 @@ Plots of delay against load (every corner, beside the kit cell): `reports/plots/
 ![splab130__xor3_1](plots/splab130__xor3_1.png)
 ![splab130__fa_1](plots/splab130__fa_1.png)
 ![splab130__fa_cpl_1](plots/splab130__fa_cpl_1.png)
+![splab130__dlxtp_1](plots/splab130__dlxtp_1.png)
 ![splab130__a21oi_1](plots/splab130__a21oi_1.png)
 ![splab130__buf_1](plots/splab130__buf_1.png)
 ![splab130__buf_4](plots/splab130__buf_4.png)
