@@ -1,4 +1,4 @@
-"""The kit's own cells through our flow: the fair comparison of the datasheet (issue 16).
+"""The kit's own cells through our flow: the fair comparison of the datasheet.
 
 The kit's Liberty comes from another flow (another extraction, bench and model set), so a
 ratio ours / kit Liberty mixes the layout's difference with the method's. Here each cell's
