@@ -465,6 +465,9 @@ def check_flow_table(md: str) -> list[str]:
             if row.get(f"ratio {what}") != want:
                 problems.append(f"{cell} ratio {what}: datasheet {row.get(f'ratio {what}')}, figures give {want}")
             main = row.get(h[5:])
-            if main is not None and main.partition(" / ")[0] != ours:
+            # a flop's or latch's delay and energy through both flows are in the flops' table,
+            # at its own point ("-" in the table beside the kit cell through our flow)
+            flop_elsewhere = ours == "-" and any(k.startswith("flow clock-to-Q ") for k in row)
+            if main is not None and not flop_elsewhere and main.partition(" / ")[0] != ours:
                 problems.append(f"{cell} {h}: ours {ours}, the table beside the kit Liberty {main.partition(' / ')[0]}")
     return problems
