@@ -119,11 +119,15 @@ def test_mux_twin_without_its_latch_fails_at_ss_on_swing(tmp_path, tap_gds):
     assert all(v["swing"] < 0.5 for v in res.data["swing"].values()), res.data["swing"]
 
 
-def test_and2_fits_the_kit_and2_width():
-    """Lab 4's AND2 is drawn in the kit and2_1's five sites (not just its area)."""
+def test_and2_is_the_kit_and2_width_and_one_pitch():
+    """Lab 4's AND2 is drawn in the kit and2_1's five sites and one more, which the restoring
+    pfet's contacted pitch needs (its data's max_sites): no wider."""
+    from splab130.rules import rules
     d = load("gdi_and2_1")
     kw, _ = kit_sizes()[d.nearest_kit]
-    assert plan_of(d).width <= kw + 1e-6
+    site = rules().template["row"]["site_width"]
+    assert plan_of(d).width <= d.max_sites * site + 1e-6
+    assert d.max_sites * site <= kw + site + 1e-6
 
 
 @pytest.mark.parametrize("short", ["xor2_1", "xnor2_1"])

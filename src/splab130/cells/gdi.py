@@ -231,138 +231,125 @@ CELLS = {short: plan for short in FUNCTIONS}
 
 
 # ------------------------------------------------------------------------------ lab 4: GDI AND2
-AND2_SITES = 5
-
-
 def and2_1(data) -> CellPlan:
-    """X = A & B in five sites: input inverter bb = !B, GDI pair (G = A, P = VPWR, N = bb) gives
-    n1 = A ? !B : 1 = !(A & B) (its 1 passed by the nfet: reduced), output inverter n1 -> X.
+    """X = A & B in six sites (max_sites of its data): input inverter bb = !B, GDI pair (G = A,
+    P = VPWR, N = bb) gives n1 = A ? !B : 1 = !(A & B), restored by a pfet gated by B from VPWR to
+    n1 (n1's 1 for A = 1, B = 0, which the GDI nfet alone passes a threshold short, comes full
+    through it), output inverter n1 -> X.
 
-    Columns (c: licon column, g: gate), left strip = input and output inverter sharing a rail column:
-      c0 (bb / bb) | gB | c1 (VGND / VPWR) | gO | c2 (X bar)   gap   c3 (n1 bar) | gA | c4 (bb / VPWR)
-    The B contact sits in c0's free middle (pin B runs right across c1's free middle); gA runs
-    straight from the GDI nfet (full band height, for n1's reduced 1) into A's contact right of it;
-    n1's contact sits in the gap, a poly space left of gA, low in the band, and its poly runs left
-    under the X bar to gO; the X bar steps left round that contact's li1. bb: c0's two stubs and
-    c4's nfet stub are joined in met1 (an upright over c0, a bar over the nfet row), since li1 has
-    no way past B's contact or the X and n1 bars.
-    Speed (issue 16, not met): the slow arc is B falling with A = 1, where n1 rises through the GDI
-    nfet as a source follower towards VPWR - Vt (1.38 V at ss) and X falls slowly while n1 creeps
-    through the output inverter's switching point: 343 / 846 ps tt / ss through our R+C
-    extraction and characterization (0.1 ns, 5 fF) against the kit and2_1's 194 / 289 ps through
-    the same flow. Resizing within this drawing does not move it (a wider inverter nfet: 335 / 843;
-    a narrower inverter pfet, which slows bb: 361 / 863). What does: a pfet gated by B from VPWR to
-    n1 beside the GDI pfet, so n1's 1 for A = 1, B = 0 comes full through a pfet (on the
-    schematic, 620 -> 175 ps at ss); a seventh transistor needs one more contacted pitch in the
-    pfet row, which five sites do not leave with this two-strip drawing.
+    Columns (c: licon column, g: gate), left strip = output and input inverter sharing a rail column:
+      c0 (X / X) | gO | c1 (VGND / VPWR) | gB | c2 (bb / bb)   gap   [cP (- / VPWR) | gP] c3 (n1 bar) | gA | c4 (bb / VPWR)
+    The right strip's pfet row starts one contacted pitch left of its nfet row: the restoring pfet
+    (gate gP) shares n1's column with the GDI pfet. B's poly runs from gB along the band, through
+    c2's free middle and the gap, into gP; B's one contact (its pin) sits under the pfet row left
+    of gP, a li space from n1's bar. n1's contact sits in c0's free middle, its poly into gO, its
+    li1 row along the band (across c1's and c2's free middles, over B's poly) into n1's bar on c3.
+    gA runs straight from the GDI nfet (full band height) into A's contact right of it. X's stubs
+    and bb's (c2's two and c4's nfet stub) are joined in met1, which the n1 row crosses: X by an
+    upright over c0 that ends at the foot of its pfet stub (the pin, with room above for the
+    router's via), bb by an upright over c2 and a bar over the nfet row.
+    Why the restoring pfet: without it n1's 1 for A = 1, B = 0 crept up through the GDI nfet for
+    microseconds (1.1 V a few ns after B fell, 1.6 V at rest, 2.0 V pushed by A's rise at tt), so
+    X's delay on B's rise depended on how long B had been low (0.17 / 0.22 / 0.25 ns at the
+    largest slew and smallest load), and at ss the output inverter, its input near 0.9 V, drew a
+    short-circuit current for microseconds after B fell. With it n1 is at the rail in every
+    state: one delay, no static current, and B's fall no longer waits for n1 to creep through the
+    output inverter's switching point (the datasheet's worst arc at ss, R+C extraction: 909 ->
+    303 ps, the kit and2_1's 289 through the same flow). Its cost is the sixth site, which the
+    seventh transistor's contacted pitch needs.
     """
-    plan = CellPlan(name=data.name, width=snap(AND2_SITES * _site()), height=data.height)
+    plan = CellPlan(name=data.name, width=snap(data.max_sites * _site()), height=data.height)
     g = logic_frame(plan)
     d, R = Draw(plan, g), g.R
     m, ee, ls = R.licon_size / 2, R.licon_in_diff, R.li_space
     pw, top = R.poly_width, plan.height
     # ---- columns: contacted pitch 2*cg, strip ends with licon_in_diff sideways (outer columns)
     c0 = snap(g.diff_edge + ee + m)
-    gB, c1, gO, c2 = c0 + g.cg, c0 + 2 * g.cg, c0 + 3 * g.cg, c0 + 4 * g.cg
-    c3 = snap(c2 + 2 * (m + ee) + R.diff_space)
+    gO, c1, gB, c2 = c0 + g.cg, c0 + 2 * g.cg, c0 + 3 * g.cg, c0 + 4 * g.cg
+    cP = snap(c2 + 2 * (m + ee) + R.diff_space)
+    gP, c3 = cP + g.cg, cP + 2 * g.cg
     gA, c4 = c3 + g.cg, c3 + 2 * g.cg
     if c4 + m + ee > plan.width - g.diff_edge + 1e-6:
-        raise ValueError(f"{plan.name}: columns do not fit {AND2_SITES} sites")
-    # ---- strips: inverters (left, one width per row), GDI pair (right)
+        raise ValueError(f"{plan.name}: columns do not fit {data.max_sites} sites")
+    # ---- strips: inverters (left, one width per row), GDI pair and restoring pfet (right)
     wi_n, wi_p, wg_n, wg_p = _w(data, "nfet_inv"), _w(data, "pfet_inv"), _w(data, "nfet"), _w(data, "pfet")
     ln0, ln1, lp0, lp1 = g.ndiff_lo, g.ndiff_lo + wi_n, g.pdiff_hi - wi_p, g.pdiff_hi
     rn0, rn1, rp0, rp1 = g.ndiff_lo, g.ndiff_lo + wg_n, g.pdiff_hi - wg_p, g.pdiff_hi
     for y0, y1 in ((ln0, ln1), (lp0, lp1)):
         d.strip(c0 - m - ee, c2 + m + ee, y0, y1)
-    for y0, y1 in ((rn0, rn1), (rp0, rp1)):
-        d.strip(c3 - m - ee, c4 + m + ee, y0, y1)
-    # ---- B: contact in c0's free middle (left strip band), li1 pin across c1's middle
-    yb = snap(ln1 + R.polycont_to_diff + m)
-    if yb + m + R.polycont_to_pdiff > lp0 + 1e-6:
-        raise ValueError(f"{plan.name}: no room for B's contact between the inverter rows")
-    xb = max(g.npc_edge, c0)
-    bpad, bli = d.poly_contact(xb, yb, li_wide=True, pad_wide=False)
-    d.poly(bpad.x0, bpad.y0, gB + pw / 2, bpad.y1)
-    xjog = _x_jog(c2, c3, gA, R)
-    # across c1's middle, a li space clear of the X bar where it steps left round n1's contact
-    b_pin = d.li(g.li_edge, bli.y0, min(c1 + m + R.li_over_licon_1dir, c2 - m - xjog - ls), bli.y1)
-    d.pin("B", b_pin, "input")
-    d.gate("NI", "nfet", gB, ln0, ln1, "VGND", "B", "bb")
-    d.gate("PI", "pfet", gB, lp0, lp1, "VPWR", "B", "bb", cap_lo=ln1)
+    d.strip(c3 - m - ee, c4 + m + ee, rn0, rn1)
+    d.strip(cP - m - ee, c4 + m + ee, rp0, rp1)
+    # ---- n1: contact in c0's free middle (left band), poly into gO, li1 row along the band
+    yn = snap(ln1 + R.polycont_to_diff + m)
+    if yn + m + R.polycont_to_pdiff > lp0 + 1e-6:
+        raise ValueError(f"{plan.name}: no room for n1's contact between the inverter rows")
+    npad, nli = d.poly_contact(max(g.npc_edge, c0), yn, li_wide=True, pad_wide=False)
+    d.poly(npad.x0, npad.y0, gO + pw / 2, npad.y1)
+    d.gate("NO", "nfet", gO, ln0, ln1, "VGND", "n1", "X")
+    d.gate("PO", "pfet", gO, lp0, lp1, "VPWR", "n1", "X", cap_lo=ln1)
+    # ---- B: gB, a poly row along the band (poly_to_diff clear of both left rows) through c2's
+    # middle and the gap into gP; the contact under the right pfet row (licon.9), left of gP so
+    # its li1 keeps a li space from n1's bar on c3
+    d.gate("NI", "nfet", gB, ln0, ln1, "bb", "B", "VGND")
+    d.gate("PI", "pfet", gB, lp0, lp1, "bb", "B", "VPWR", cap_lo=ln1)
+    row_lo, row_hi = snap(yn - pw / 2), snap(yn + pw / 2)
+    if row_lo < max(ln1, rn1) + R.poly_to_diff - 1e-6 or row_hi > lp0 - R.poly_to_diff + 1e-6:
+        raise ValueError(f"{plan.name}: B's poly row does not fit the band")
+    d.poly(gB - pw / 2, row_lo, gP + pw / 2, row_hi)
+    ybp = snap_down(rp0 - R.polycont_to_pdiff - m)
+    xbp = snap_down(c3 - R.li_width / 2 - ls - m)
+    bpad, bli = d.poly_contact(xbp, ybp, li_wide=False, pad_wide=False)
+    if bpad.y0 < row_hi + R.poly_space - 1e-6:
+        raise ValueError(f"{plan.name}: B's contact pad is within a poly space of B's row")
+    d.gate("PB", "pfet", gP, rp0, rp1, "n1", "B", "VPWR", cap_lo=row_lo)     # through the pad
+    if bpad.x1 < gP - pw / 2 + 1e-6:
+        raise ValueError(f"{plan.name}: B's contact pad does not reach gP")
+    d.pin("B", bli, "input")
     # ---- A: contact right of gA, high in the right band (licon.9 under the GDI pfet); gA runs
     # straight from the GDI nfet up into its pad and on into the GDI pfet
     ya = snap(rp0 - R.polycont_to_pdiff - m)
-    xa = snap(plan.width - g.npc_edge)
-    apad, ali = d.poly_contact(xa, ya, li_wide=False, pad_wide=False)
+    apad, ali = d.poly_contact(snap(plan.width - g.npc_edge), ya, li_wide=False, pad_wide=False)
     d.gate("PG", "pfet", gA, rp0, rp1, "VPWR", "A", "n1", cap_lo=apad.y0)
     d.gate("NG", "nfet", gA, rn0, rn1, "bb", "A", "n1", cap_hi=apad.y0)
     d.poly(gA - pw / 2, apad.y0, apad.x1, apad.y1)
-    # ---- n1: pad in the gap left of the GDI strip, a poly space clear of gA, low in the band
-    # (polycont_to_diff above both nfet rows, licon.9 under the inverters' pfet row, which its
-    # poly row passes under to gO); the GDI nfet is as wide as that band allows
-    xn = snap_down(gA - pw / 2 - R.poly_space - m - R.licon_in_poly)
-    yn = snap_up(max(rn1, ln1) + R.polycont_to_diff + m)
-    if yn > lp0 - R.polycont_to_pdiff - m + 1e-6:
-        raise ValueError(f"{plan.name}: no room for n1's contact between the GDI nfet and the inverters' pfet row")
-    npad, nli = d.poly_contact(xn, yn, li_wide=False, pad_wide=False)
-    row_lo, row_hi = snap(yn - pw / 2), snap(yn + pw / 2)
-    if row_lo < ln1 + R.poly_to_diff - 1e-6 or row_hi > lp0 - R.poly_to_diff + 1e-6:
-        raise ValueError(f"{plan.name}: n1's poly row does not fit the left band")
-    d.poly(gO - pw / 2, row_lo, npad.x0, row_hi)
-    d.gate("NO", "nfet", gO, ln0, ln1, "X", "n1", "VGND", cap_hi=row_hi)
-    d.gate("PO", "pfet", gO, lp0, lp1, "X", "n1", "VPWR", cap_lo=row_lo)
-    # the two pads' npc closer than an npc space join into one shape: a bridge from n1's pad centre
-    # to A's pad (a rectangle over both would reach X's pfet cuts on the left)
-    npc = 2 * (m + R.npc_over_licon)
-    gap = math.hypot(max(0.0, apad.cx - npad.cx - npc), max(0.0, apad.cy - npad.cy - npc))
-    if gap < R.npc_space - 1e-6:
-        grow = m + R.npc_over_licon
-        d.add("npc", npad.cx, npad.cy - grow, apad.cx + grow, apad.cy + grow)
     d.pin("A", ali, "input")
-    # ---- li1 columns
-    # c0: bb stubs a li space clear of B's pin
-    bbn = d.sd_contact(c0, ln0, ln1, g.li_lo, b_pin.y0 - ls, outer=True, li_wide=True)
-    bbp = d.sd_contact(c0, lp0, lp1, b_pin.y1 + ls, g.li_hi, outer=True, li_to=(b_pin.y1 + ls, None))
-    # c1: supply stubs into the rails, a li space clear of B's pin
-    d.sd_contact(c1, ln0, ln1, None, b_pin.y0 - ls, li_to=(-g.li_rail_half, None))
-    d.sd_contact(c1, lp0, lp1, b_pin.y1 + ls, None, li_to=(None, top + g.li_rail_half))
-    # c2: X bar (wide round its nfet cuts, so two fit above li_lo)
-    xn = d.sd_contact(c2, ln0, ln1, g.li_lo, None, outer=True, li_wide=True)
-    xp = d.sd_contact(c2, lp0, lp1, None, g.li_hi, outer=True)
-    _x_bar(d, c2, xn, xp, nli, xjog)
-    # c3: n1 bar (its pad's li lies on it)
+    # ---- li1 columns, every stub a li space clear of n1's row
+    # c0: X stubs (joined in met1 below); the pfet stub is the pin
+    xn = d.sd_contact(c0, ln0, ln1, g.li_lo, nli.y0 - ls, outer=True, li_wide=True)
+    xp = d.sd_contact(c0, lp0, lp1, nli.y1 + ls, g.li_hi, outer=True, li_to=(nli.y1 + ls, None))
+    d.pin("X", xp, "output")
+    # c1: supply stubs into the rails
+    d.sd_contact(c1, ln0, ln1, None, nli.y0 - ls, li_to=(-g.li_rail_half, None))
+    d.sd_contact(c1, lp0, lp1, nli.y1 + ls, None, li_to=(None, top + g.li_rail_half))
+    # c2: bb stubs (joined in met1 below)
+    bbn = d.sd_contact(c2, ln0, ln1, g.li_lo, nli.y0 - ls, outer=True, li_wide=True)
+    bbp = d.sd_contact(c2, lp0, lp1, nli.y1 + ls, g.li_hi, outer=True, li_to=(nli.y1 + ls, None))
+    # cP: the restoring pfet's VPWR stub into the rail, a li space above B's contact
+    d.sd_contact(cP, rp0, rp1, bli.y1 + ls, None, li_to=(None, top + g.li_rail_half), outer=True)
+    # c3: n1 bar, which n1's row from c0 reaches
     nn = d.sd_contact(c3, rn0, rn1, g.li_lo, None, outer=True)
-    np_ = d.sd_contact(c3, rp0, rp1, None, g.li_hi, outer=True)
+    np_ = d.sd_contact(c3, rp0, rp1, None, g.li_hi)
     n1_bar = d.li_col(c3, nn.y0, np_.y1)
-    d.li(nli.x0, nli.y0, n1_bar.x1, nli.y1)                      # n1's pad li into the bar
+    d.li(nli.x0, nli.y0, n1_bar.x1, nli.y1)
     plan.pins.append(Pin("n1", "li1", n1_bar, "internal", "internal"))
     # c4: bb stub (nfet) a li space under A's pin, VPWR stub (pfet) into the rail
     bbr = d.sd_contact(c4, rn0, rn1, g.li_lo, None, outer=True)
     d.sd_contact(c4, rp0, rp1, ali.y1 + ls, None, li_to=(None, top + g.li_rail_half), outer=True, li_wide=True)
-    # ---- bb in met1: bar over the nfet row from c0 to c4, upright over c0 up to its pfet stub
-    _bb_met1(d, g, c0, c4, bbn, bbp, bbr)
+    # ---- met1: X's upright over c0, bb's upright over c2 and bar over the nfet row to c4
+    _x_met1(d, c0, xn, xp)
+    _bb_met1(d, g, c2, c4, bbn, bbp, bbr)
     return plan
 
 
-def _x_jog(c2: float, c3: float, gA: float, R) -> float:
-    """How far the X bar steps left so n1's contact (a poly space left of gA) keeps a li space."""
-    m = R.licon_size / 2
-    xn = snap_down(gA - R.poly_width / 2 - R.poly_space - m - R.licon_in_poly)
-    return max(0.0, snap_up(c2 + m + R.li_space - (xn - m)))
-
-
-def _x_bar(d: Draw, c2: float, xn, xp, nli, jog: float) -> None:
-    """X's bar on c2; beside n1's contact (a li space each way) it runs `jog` further left.
-    The pin is the longer straight part."""
-    ls, m = d.R.li_space, d.R.licon_size / 2
-    if jog <= 0:
-        d.pin("X", d.li_col(c2, xn.y0, xp.y1), "output")
-        return
-    j0, j1 = max(xn.y1, nli.y0 - ls), min(xp.y0, nli.y1 + ls)
-    lo, hi = d.li_col(c2, xn.y0, j0), d.li_col(c2, j1, xp.y1)
-    # overlapping the straight parts by a li width, so no neck forms where they meet
-    d.li(c2 - m - jog, j0 - d.R.li_width, c2 + m - jog, j1 + d.R.li_width)
-    d.pin("X", max(lo, hi, key=lambda b: b.h), "output")
+def _x_met1(d: Draw, x: float, lower, upper) -> None:
+    """X's two stubs joined by an upright: an mcon at the top of the nfet stub and one at the foot
+    of the pfet stub (the pin), which keeps the rest of the pin free for the router's via."""
+    R = d.R
+    h, ey, ex = R.mcon_size / 2, R.met1_over_mcon, R.met1_over_mcon_1dir
+    lo, hi = snap_down(lower.y1 - R.mcon_size), upper.y0
+    for y in (lo, hi):
+        d.add("mcon", x - h, y, x + h, y + R.mcon_size)
+    d.add("met1", x - h - ey, lo - ex, x + h + ey, hi + R.mcon_size + ex)
 
 
 def _site() -> float:
@@ -407,7 +394,7 @@ def or2_1(data) -> CellPlan:
     the three inverter nfets two more (only two of them can share a VGND column), so the nfet row
     holds three strips: 3.24 um from the cell's left edge to its right at the least, more than
     seven sites (3.22 um), let alone the kit or2_1's five; the cell is max_sites (8) of its data wide.
-    Sizes (issue 16): the restoring and output inverters share one strip per row, so one width
+    Sizes (for speed at ss): the restoring and output inverters share one strip per row, so one width
     each; 0.65 / 0.70 um (were 0.65 / 1.00; 0.69 measured below, but the strip ends 0.17 um from the
     right side, where the kit's n-implant level caps it at 0.65) put the restoring inverter's switching point lower, so
     it reads n1's nfet-passed 1 sooner (the slow arc, B rising with A = 0): 757 -> 709 ps at ss

@@ -386,11 +386,22 @@ def measures(cp: Copy, p: dict) -> list[str]:
     return keys + (["q1", "q2"] if p["cap"] else [])
 
 
-def settled(vals: dict[str, float], prefix: str, cp: Copy, vdd: float) -> bool:
-    """Every output of a timed copy within [sim] settled of a rail at both windows' ends."""
-    tol = CONFIG["sim"]["settled"] * vdd
-    return all(min(abs(v), abs(vdd - v)) <= tol for o in cp.loads for k in (1, 2)
-               if (v := vals.get(f"{prefix}l{k}_{o.lower()}")) is not None)
+def settled(vals: dict[str, float], prefix: str, cp: Copy, vdd: float, load_pf: float) -> bool:
+    """Every output of a timed copy within [sim] settled of a rail at both windows' ends, and
+    the energy an output ending high has still to draw from VPWR into its load,
+    C V (V - v), at most [sim] settled_fJ (the window's energy is then whole)."""
+    sim = CONFIG["sim"]
+    tol, e_max = sim["settled"] * vdd, sim["settled_fJ"] * 1e-15
+    for o in cp.loads:
+        for k in (1, 2):
+            v = vals.get(f"{prefix}l{k}_{o.lower()}")
+            if v is None:
+                continue
+            if min(abs(v), abs(vdd - v)) > tol:
+                return False
+            if v > vdd / 2 and load_pf * 1e-12 * vdd * (vdd - v) > e_max:
+                return False
+    return True
 
 
 def _need(vals: dict[str, float], key: str, where: str) -> float:
@@ -573,7 +584,7 @@ def characterize(cell, netlist: Path | None, subckt: str, corner: str, workdir: 
     for stretch in CONFIG["sim"]["retry_stretch"]:
         late = {(p["name"], cp.id) for p in points for cp in timed
                 if any(f"{p['name']}c{cp.id}_{k}" not in vals for k in measures(cp, p))
-                or not settled(vals, f"{p['name']}c{cp.id}_", cp, c["voltage"])}
+                or not settled(vals, f"{p['name']}c{cp.id}_", cp, c["voltage"], p["load_f"])}
         if not late:
             break
         names = {n for n, _ in late}

@@ -161,6 +161,9 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
     todo_pairs = [(b, c) for c in corners for b in cells if (b.cell.name, c) not in results]
     cells = [b for b in cells if any(bb is b for bb, _ in todo_pairs)]
     nets: dict[str, Path | None] = {}
+    # each result is stamped with the GDS its netlist was extracted from (a rebuild during the run
+    # would otherwise stamp a result of the old layout with the new layout's hash)
+    stamps = {b.cell.name: stamp(b) for b in cells}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(netlist_for, b, char_dir / b.cell.name): b for b in cells}
         for f in as_completed(futs):
@@ -184,7 +187,7 @@ def characterize_all(cells: list[Built], corners: list[str], jobs: int,
             if len(got) == n:
                 res = engine.merge([got[i] for i in range(n)])
                 res.save(char_dir / c / f"{b.cell.name}.json")
-                stamp_path(char_dir, c, b).write_text(stamp(b))
+                stamp_path(char_dir, c, b).write_text(stamps[b.cell.name])
                 results[(b.cell.name, c)] = res
     return results
 

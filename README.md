@@ -115,8 +115,9 @@ machine's kind (1127 tests, before the independent Liberty bench was added): 39 
   leakage, less C V^2 / 2 for every output that switched, shared among them); a pin's
   capacitance is the charge its own source gives over its edge at the `cap_point` slew, the
   largest over every state of the other inputs (a pass-gate or GDI input drives what its open
-  gate connects); a point whose outputs have not settled at a window's end runs again with longer
-  windows (`[sim] settled`, `retry_stretch`), so the edge's whole energy is counted.
+  gate connects); a point whose outputs have not settled at a window's end (each within
+  `[sim] settled` of a rail, and one ending high with at most `settled_fJ` still to draw into its
+  load) runs again with longer windows (`retry_stretch`), so the edge's whole energy is counted.
 - Liberty attributes a flow reads (characterize.toml `[attributes]`): `cell_footprint` as the kit
   writes it (the name without its drive suffix, so each inverter and buffer family shares one);
   `dont_touch` and `dont_use` on fill, tap, diode and the tie cell; `is_filler_cell` and

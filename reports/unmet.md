@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-109 rows.
+105 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -20,12 +20,13 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__gdi_f2 | energy tt / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.13x (21.9 / 19.3) |
 | splab130__gdi_f2 | energy ss / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.15x (17.7 / 15.4) |
 | splab130__gdi_f2 | energy ff / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.13x (25.2 / 22.3) |
-| splab130__gdi_and2_1 | delay tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.80x (350 / 194) |
-| splab130__gdi_and2_1 | delay ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 3.15x (909 / 289) |
-| splab130__gdi_and2_1 | delay ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.32x (194 / 147) |
-| splab130__gdi_and2_1 | energy tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.12x (20.2 / 18) |
-| splab130__gdi_and2_1 | energy ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.22x (17.5 / 14.4) |
-| splab130__gdi_and2_1 | energy ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.12x (23.3 / 20.8) |
+| splab130__gdi_and2_1 | area / sky130_fd_sc_hd__and2_1 | <= 1x | 1.20x (7.51 / 6.26) |
+| splab130__gdi_and2_1 | delay tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.03x (200 / 194) |
+| splab130__gdi_and2_1 | delay ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.05x (303 / 289) |
+| splab130__gdi_and2_1 | delay ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.03x (151 / 147) |
+| splab130__gdi_and2_1 | energy tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.17x (21.1 / 18) |
+| splab130__gdi_and2_1 | energy ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.18x (17 / 14.4) |
+| splab130__gdi_and2_1 | energy ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.17x (24.3 / 20.8) |
 | splab130__gdi_or2_1 | area / sky130_fd_sc_hd__or2_1 | <= 1x | 1.60x (10.01 / 6.26) |
 | splab130__gdi_or2_1 | delay tt / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.03x (280 / 273) |
 | splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.71x (759 / 443) |
@@ -34,9 +35,9 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__gdi_or2_1 | energy ff / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.27x (26.5 / 20.8) |
 | splab130__gdi_mux2_1 | area / sky130_fd_sc_hd__mux2_1 | <= 1x | 1.56x (17.52 / 11.26) |
 | splab130__gdi_mux2_1 | delay tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.99x (1087 / 364) |
-| splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.55x (1564 / 614) |
+| splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.55x (1566 / 614) |
 | splab130__gdi_mux2_1 | delay ff / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 3.74x (913 / 244) |
-| splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.30x (47.9 / 20.8) |
+| splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.31x (48 / 20.8) |
 | splab130__gdi_mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.20x (36.6 / 16.6) |
 | splab130__gdi_mux2_1 | energy ff / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.54x (61.1 / 24.1) |
 | splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 through our flow | <= 1x | 1.32x (277 / 210) |
@@ -105,11 +106,6 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | energy tt / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (14.7 / 14.4) |
 | splab130__o21ai_1 | energy ss / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (11.8 / 11.6) |
 | splab130__o21ai_1 | energy ff / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | kit cell not measured |
-| splab130__gdi_and2_1 | Liberty tt X<-B positive_unate cell_rise (1.5 ns, 0.0005) | confirmed by the independent bench (tests/liberty_bench.py) | disputed: history-dependent GDI node: 0.2205 ns from the DC state (stated), 0.169 ns a few ns after B fell, 0.251 ns after A rose with B low |
-| splab130__gdi_and2_1 | Liberty ss X<-B positive_unate cell_rise (5 ns, 0.0005) | confirmed by the independent bench (tests/liberty_bench.py) | disputed: history-dependent GDI node: 0.570 ns from the DC state (stated), 0.440 ns a few ns after B fell |
-| splab130__gdi_and2_1 | Liberty ff X<-B positive_unate cell_rise (1.5 ns, 0.0005) | confirmed by the independent bench (tests/liberty_bench.py) | disputed: history-dependent GDI node: 0.0724 ns from the DC state (stated), 0.0399 ns a few ns after B fell |
-| splab130__gdi_and2_1 | Liberty ss X<-B fall_power (0.223607 ns, 0.0129705) | confirmed by the independent bench (tests/liberty_bench.py) | disputed: energy depends on the window: a slowly settling GDI node draws a static current above the state's leakage after the edge (0.00625 stated, 0.00284 on the bench's window) |
-| splab130__fa_1 | Liberty ss COUT<-CIN rise_power (5 ns, 0.341044) | confirmed by the independent bench (tests/liberty_bench.py) | disputed: the characterizer's window ends within 1 % of the rail but 5.5 fJ short on 0.34 pF (stated 0.000055 pJ, settled 0.0023) |
 | block gcd | fmax tt / kit | >= 0.8x | 0.76x (186 / 247 MHz) |
 | block gcd | fmax ff / kit | >= 0.8x | 0.64x (243 / 379 MHz) |
 | block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 51 |

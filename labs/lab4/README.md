@@ -7,8 +7,12 @@ misread, so in both cells the pfet only ever passes VPWR. Template as in lab 1 (
 
 - AND2: with G = A and N = bb = !B (an input inverter) n1 = !(A & B): a NAND in two transistors
   plus the inverter. For A = 1, B = 0 the 1 reaches n1 through the nfet, reduced (for A = 0 it
-  comes through the pfet from VPWR, full). The output inverter n1 -> X restores the level and gives
-  the AND. The cell fits the kit's and2_1 width (5 sites).
+  comes through the pfet from VPWR, full), and left alone it keeps creeping up for microseconds,
+  so X's delay depends on how long ago B fell, and at ss the output inverter, its input near
+  0.9 V, draws current the whole time. A restoring pfet gated by B, from VPWR to n1, brings that
+  1 to the rail: n1 is at a rail in every state. The output inverter n1 -> X gives the AND.
+  7 transistors in 6 sites: the kit's and2_1 width (5 sites) and one contacted pitch for the
+  restoring pfet.
 - OR2: with G = ab = !A (an input inverter) and N = B, n1 = ab ? B : 1 = A | B (reduced 1 for
   A = 0, B = 1). An OR's complement cannot come out of such a node (its pfet would have to pass a
   0), so as in gdi_f2 a restoring inverter n1 -> n2 and an output inverter n2 -> X follow.
@@ -18,14 +22,14 @@ misread, so in both cells the pfet only ever passes VPWR. Template as in lab 1 (
 ## Cells to draw
 | cell | function | structure |
 |---|---|---|
-| splab130__gdi_and2_1 | X = A & B | input inverter B -> bb; GDI pair (G = A, P = VPWR, N = bb) -> n1 = !(A & B) (reduced 1); output inverter n1 -> X. 6 transistors |
+| splab130__gdi_and2_1 | X = A & B | input inverter B -> bb; GDI pair (G = A, P = VPWR, N = bb) -> n1 = !(A & B) (reduced 1); restoring pfet (gate B, VPWR -> n1); output inverter n1 -> X. 7 transistors, 6 sites |
 | splab130__gdi_or2_1 | X = A \| B | input inverter A -> ab; GDI pair (G = ab, P = VPWR, N = B) -> n1 = A \| B (reduced 1); restoring inverter n1 -> n2; output inverter n2 -> X. 8 transistors, 8 sites |
 
 Label the GDI node `n1` on li1 in both: the function check measures its swing with every ordered
-pair of input vectors (at least 0.85 V in gdi_and2_1, 0.90 V in gdi_or2_1, as the cell data
-states). Device sizes: GDI nfet 0.63/0.15 (wide, so the reduced 1 gets within a vector to where the
+pair of input vectors (at least 1.5 V in gdi_and2_1, whose restoring pfet brings n1 to the
+rail; 0.90 V in gdi_or2_1; as the cell data states). Device sizes: GDI nfet 0.63/0.15 (wide, so the reduced 1 gets within a vector to where the
 inverter after it reads it: with 0.42 it stops near 0.81 V at ss in the AND2 and X is misread), GDI
-pfet 0.42/0.15. gdi_and2_1: both inverters nfet 0.65/0.15, pfet 0.90/0.15. gdi_or2_1: input
+pfet 0.42/0.15. gdi_and2_1: restoring pfet 0.42/0.15 (on the GDI pfet's strip); both inverters nfet 0.65/0.15, pfet 0.90/0.15. gdi_or2_1: input
 inverter nfet 0.63/0.15, pfet 0.90/0.15; restoring and output inverter nfet 0.65/0.15, pfet
 0.70/0.15 (an nfet strip at a cell side stays under the kit's n-implant level there: 0.63, or 0.65
 where it ends 0.17 um in). Bodies stay on VPB / VNB (no separate wells).
