@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 import time
 from collections import defaultdict
@@ -13,7 +14,7 @@ STAGES = {"test_rules": "rules and yield table", "test_verify": "check engine", 
           "test_grade": "grader", "test_views": "views (LEF, Liberty)", "test_datasheet": "datasheet",
           "test_pnr_flow": "synthesized block (gcd)", "test_pnr": "OpenROAD block", "test_ci": "CI damage suite",
           "test_unmet": "unmet list", "test_imports": "house rules", "test_repo": "house rules",
-          "test_kit": "house rules"}
+          "test_kit": "house rules", "test_house": "house rules"}
 _stats = defaultdict(lambda: {"tests": 0, "failed": 0, "seconds": 0.0})
 _t0 = time.monotonic()
 
@@ -32,7 +33,8 @@ def pytest_runtest_logreport(report):
 
 
 def pytest_terminal_summary(terminalreporter):
-    if hasattr(terminalreporter.config, "workerinput") or not _stats:
+    # a run started by a test (test_house_negative_tests.py) leaves the outer run's stages alone
+    if hasattr(terminalreporter.config, "workerinput") or not _stats or os.environ.get("SPLAB130_INNER_RUN"):
         return
     wall = time.monotonic() - _t0
     tr = terminalreporter

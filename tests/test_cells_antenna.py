@@ -17,6 +17,7 @@ from splab130.cells.report import kit_sizes
 from splab130.characterize import antenna, lef
 from splab130.rules import rules
 from splab130.verify.runner import CHECKS, check_cell
+from verdicts import caught
 
 PATHS = sorted(available())
 
@@ -113,6 +114,8 @@ def test_paths_draw_the_same_diode(tmp_path):
 
 
 # ------------------------------------------------------------------------------ damaged twins
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_twin_without_the_diode_fails_lvs(tmp_path, tap):
     """Diffusion and marker gone (the licons stay on nothing but li1): no device to match."""
     plan = family.plan(load("diode_2"))
@@ -123,26 +126,32 @@ def test_twin_without_the_diode_fails_lvs(tmp_path, tap):
                              if not (box.x0 < c.cx < box.x1 and box.y0 < c.cy < box.y1)]
     plan.diodes = []
     res = _check(plan, tmp_path, tap["gdstk"], checks=["lvs", "template"])
-    assert not res["lvs"].passed, res["lvs"].details
+    caught(res["lvs"], "has no elements")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_twin_without_the_marker_fails_lvs(tmp_path, tap):
     """areaid.diode left out: the n+ diffusion is plain diffusion, no diode is extracted."""
     plan = family.plan(load("diode_2"))
     plan.shapes["areaid.diode"] = []
     res = _check(plan, tmp_path, tap["gdstk"], checks=["lvs"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], "has no elements")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_twin_with_a_smaller_diode_fails_lvs(tmp_path, tap):
     """A diode 20 % narrower than the schematic's: netgen's area/perimeter tolerance is 2 %."""
     d = load("diode_2")
     d = dataclasses.replace(d, devices={"diode": {"w": 0.52, "l": 0.69}})
     res = _check(family.plan(d), tmp_path, tap["gdstk"], checks=["lvs"])
-    assert not res["lvs"].passed
-    assert any("property" in x for x in res["lvs"].details), res["lvs"].details
+    caught(res["lvs"], "property errors")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
+@pytest.mark.uses_ngspice
 def test_twin_with_the_pin_off_its_li1_fails_template_and_lvs(tmp_path, tap):
     """The DIODE label moved onto bare substrate between the diode and the nwell."""
     plan = family.plan(load("diode_2"))
@@ -151,11 +160,13 @@ def test_twin_with_the_pin_off_its_li1_fails_template_and_lvs(tmp_path, tap):
     off = Box(0.0, pin.box.y0 + 1.0, 0.05, pin.box.y0 + 1.05)
     plan.pins = [dataclasses.replace(q, box=off) if q.name == "DIODE" else q for q in plan.pins]
     res = _check(plan, tmp_path, tap["gdstk"], checks=["template", "lvs", "sim_tt"])
-    assert not res["template"].passed
-    assert not res["lvs"].passed
-    assert not res["sim_tt"].passed
+    caught(res["template"], "pin label DIODE .* is not on a li1 shape")
+    caught(res["lvs"], "failed pin matching")
+    caught(res["sim_tt"], r"^DIODE pulled to -VDD .* want a clamp")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_twin_with_the_diode_tied_to_vpwr_fails_the_dc_test(tmp_path, tap):
     """DIODE's li1 joined to the VPWR li1 rail: Magic merges the ports, and pulled to VGND the
     pin no longer follows (it is the rail)."""
@@ -165,8 +176,8 @@ def test_twin_with_the_diode_tied_to_vpwr_fails_the_dc_test(tmp_path, tap):
     res = _check(plan, tmp_path, tap["gdstk"], checks=["sim_tt", "lvs"])
     # Magic's extresist crashes on this layout (signal 11, measured), so sim fails as "not run";
     # the merged-port judgement itself is tested on a written netlist below
-    assert not res["sim_tt"].passed
-    assert not res["lvs"].passed
+    assert not res["sim_tt"].passed, res["sim_tt"].error
+    caught(res["lvs"], "failed pin matching", "pin lists differ")
 
 
 def test_dc_judges_a_port_merged_into_a_rail(tmp_path):
@@ -247,7 +258,7 @@ def test_missing_diode_diff_area_is_caught(built_lef):
     assert any("no ANTENNADIFFAREA" in p for p in antenna.check(damaged, dio))
 
 
-# ------------------------------------------------------------------------------ li1 partial side area (issue 15)
+# ------------------------------------------------------------------------------ li1 partial side area
 def test_lef_states_the_li1_partial_side_area(built_lef, tmp_path):
     text, cells = built_lef
     for c in cells:
@@ -291,7 +302,7 @@ def test_long_li1_spur_on_an_input_is_caught(tmp_path):
     assert antenna.li_ratio_problems(short, gds2) == []
 
 
-# ------------------------------------------------------------------------------ lab 10's exercise (issue 15)
+# ------------------------------------------------------------------------------ lab 10's exercise
 @pytest.fixture(scope="module")
 def lab10_rows(tmp_path_factory):
     from splab130.cells import lab10_report

@@ -14,6 +14,7 @@ from splab130.cells.build import plan_of
 from splab130.cells.library import all_cells, load, port_mismatches, verilog_mismatches
 from splab130.rules import rules
 from splab130.verify.runner import CHECKS, check_cell
+from verdicts import caught
 
 CELLS = ["hv_tap", "hv_tg_1"]
 PATHS = sorted(available())
@@ -91,17 +92,23 @@ def test_switch_passes_full_levels(tmp_path, tap):
 
 
 # ------------------------------------------------------------------------------ damaged twins
+@pytest.mark.uses_magic
+@pytest.mark.uses_klayout
+@pytest.mark.uses_netgen
 def test_twin_without_hvi_is_caught(tmp_path, tap):
     """hvi removed: the devices are no longer thick-oxide; DRC (the tap's hvi now meets a 1.8 V
     nwell: Magic diff/tap.21, KLayout nwell.9) and the template's hvi and device checks catch it."""
     p = plan_of(load("hv_tg_1"))
     del p.shapes["hvi"]
     res = _check(p, "hv_tg_1", tmp_path, tap["gdstk"], checks=["magic_drc", "klayout_drc", "template", "lvs"])
-    assert not res["magic_drc"].passed and not res["klayout_drc"].passed
-    assert not res["template"].passed
-    assert not res["lvs"].passed
+    caught(res["magic_drc"], r"^diff/tap\.21")
+    caught(res["klayout_drc"], r"^nwell\.9")
+    caught(res["template"], "hvi")
+    caught(res["lvs"], "^final result", "^badelements")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_twin_with_swapped_pins_fails_lvs(tmp_path, tap):
     """A and EN labels swapped: LVS must fail. (A and Z are interchangeable in a switch: source and
     drain are symmetric, so swapping those two is not a fault netgen could see.)"""
@@ -109,4 +116,4 @@ def test_twin_with_swapped_pins_fails_lvs(tmp_path, tap):
     swap = {"A": "EN", "EN": "A"}
     p.pins = [dataclasses.replace(q, name=swap.get(q.name, q.name)) for q in p.pins]
     res = _check(p, "hv_tg_1", tmp_path, tap["gdstk"], checks=["lvs"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], "failed pin matching")

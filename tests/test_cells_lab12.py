@@ -18,6 +18,7 @@ from splab130.cells.library import _read, all_cells, load, port_mismatches
 from splab130.errors import InputError
 from splab130.grade import mutants
 from splab130.kit import sc_hd
+from hang import HANG_S
 
 LAB12 = [c.short for c in all_cells(12)]
 
@@ -92,8 +93,8 @@ def run_model(verilog, cell: str, inputs: list[str], steps: list[dict], tmp_path
     tb = tmp_path / "tb.v"
     tb.write_text("\n".join(lines) + "\n")
     subprocess.run(["iverilog", "-o", str(tmp_path / "tb.vvp"), str(tb), str(verilog)], check=True,
-                   capture_output=True, text=True, timeout=60)
-    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True, timeout=60)
+                   capture_output=True, text=True, timeout=HANG_S)
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True, timeout=HANG_S)
     return [None if b in "xz" else int(b) for b in re.findall(r"^([01xz])$", run.stdout, re.M)]
 
 

@@ -10,7 +10,7 @@ from splab130.cells import template_cells
 from splab130.cells.backends import gdstk_backend
 from splab130.cells.library import load
 from splab130.verify.runner import check_cell
-
+from verdicts import caught
 
 
 @pytest.fixture(scope="module")
@@ -27,6 +27,7 @@ def _checked(plan, data, tmp_path, tap_gds, checks=None):
                                            jobs=4, cdl=data.cdl, tap_gds=tap_gds)}
 
 
+@pytest.mark.uses_magic
 def test_twin_with_gate_on_a_contact_fails_drc(tmp_path, tap_gds):
     data = load("inv_1")
     plan = template_cells.plan(data)
@@ -34,17 +35,21 @@ def test_twin_with_gate_on_a_contact_fails_drc(tmp_path, tap_gds):
     # the nfet gate slid onto its source licon column: licon.11 and more
     plan.mos[0] = dataclasses.replace(m, gate_x=m.gate_x - 0.1)
     res = _checked(plan, data, tmp_path, tap_gds, checks=["magic_drc", "klayout_drc"])
-    assert not res["magic_drc"].passed
+    caught(res["magic_drc"], r"^licon\.11")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_twin_with_swapped_pins_fails_lvs(tmp_path, tap_gds):
     data = load("inv_1")
     plan = template_cells.plan(data)
     plan.pins = [dataclasses.replace(p, name={"A": "Y", "Y": "A"}.get(p.name, p.name)) for p in plan.pins]
     res = _checked(plan, data, tmp_path, tap_gds, checks=["lvs"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], "failed pin matching", "pins without a match", "^final result")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_ngspice
 def test_twin_without_output_contacts_fails_simulation(tmp_path, tap_gds):
     data = load("buf_2")
     plan = template_cells.plan(data)
@@ -52,4 +57,4 @@ def test_twin_without_output_contacts_fails_simulation(tmp_path, tap_gds):
     # every licon under the X wire gone: X floats, the truth table fails
     plan.shapes["licon1"] = [b for b in plan.shapes["licon1"] if not (x.x0 <= b.cx <= x.x1 and x.y0 <= b.cy <= x.y1)]
     res = _checked(plan, data, tmp_path, tap_gds, checks=["sim_tt"])
-    assert not res["sim_tt"].passed
+    caught(res["sim_tt"], r"^vector \d+: X = ")

@@ -8,6 +8,7 @@ from __future__ import annotations
 import dataclasses
 
 import pytest
+from verdicts import caught
 from cell_twins import results, tap_gds  # noqa: F401  (fixture)
 
 from splab130.cells import gdi, tg
@@ -106,14 +107,19 @@ def _swap_pins(p, a: str, b: str) -> None:
     p.pins = [dataclasses.replace(q, name={a: b, b: a}.get(q.name, q.name)) for q in p.pins]
 
 
-def test_twin_swapped_inputs_fails_lvs_or_sim(tmp_path, tap_gds):
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
+@pytest.mark.uses_ngspice
+def test_twin_swapped_inputs_fails_lvs_and_sim(tmp_path, tap_gds):
     d, p = _damaged("mux2i_1", lambda p: _swap_pins(p, "A0", "A1"))
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
-    assert not res["lvs"].passed and not res["sim_tt"].passed
+    caught(res["lvs"], "failed pin matching")
+    caught(res["sim_tt"], r"^vector \d+: Y = ")
 
 
+@pytest.mark.uses_magic
 def test_twin_unlabelled_swing_node_fails_sim(tmp_path, tap_gds):
     d, p = _damaged("gdi_f1", lambda p: setattr(p, "pins", [q for q in p.pins if q.use != "internal"]))
     gds = tmp_path / "twin.gds"
@@ -122,6 +128,8 @@ def test_twin_unlabelled_swing_node_fails_sim(tmp_path, tap_gds):
     assert not res["sim_tt"].passed and "n1" in (res["sim_tt"].error or "")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_ngspice
 def test_twin_swing_below_the_stated_minimum_fails_sim(tmp_path, tap_gds):
     """gdi_f2's n1 loses a threshold at its 1 level: stating a full-rail minimum must fail."""
     d = load("gdi_f2")
@@ -144,9 +152,12 @@ def test_twin_missing_cut_fails_yield(tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["yield", "lvs"])
-    assert res["lvs"].passed and not res["yield"].passed
+    assert res["lvs"].passed, res["lvs"].details or res["lvs"].error
+    caught(res["yield"], r"^licon_per_diff_node: .* 1 licon1 where 2 fit")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_klayout
 def test_twin_shifted_gate_fails_drc(tmp_path, tap_gds):
     def shift(p):
         # the mx contact's poly pushed onto the t2 column's diffusion side: spacing broken
@@ -158,4 +169,5 @@ def test_twin_shifted_gate_fails_drc(tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc", "klayout_drc"])
-    assert not res["magic_drc"].passed
+    caught(res["magic_drc"], r"^licon\.8 ")      # the pad moved off its cut
+    caught(res["klayout_drc"], r"^poly\.1a ")    # a sliver of poly left between pad and gate

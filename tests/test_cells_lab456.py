@@ -12,6 +12,7 @@ import itertools
 
 import pytest
 from cell_functions import FUNCTION
+from verdicts import caught
 from cell_twins import results, tap_gds  # noqa: F401  (fixture)
 
 from splab130.cells.backends.gdstk_backend import render
@@ -35,6 +36,9 @@ SWAPS = {"gdi_mux2_1": ("A0", "A1"), "gdi_and2_1": ("A", "B"), "gdi_or2_1": ("A"
          "xor2_1": ("A", "B"), "xnor2_1": ("A", "B")}
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
+@pytest.mark.uses_ngspice
 @pytest.mark.parametrize("short", CELLS)
 def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
     d = load(short)
@@ -44,7 +48,7 @@ def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], "failed pin matching")
     # a symmetric function (xor, and, or) keeps its truth table under swapped inputs: only the
     # asymmetric ones must lose the simulation too
     ia, ib = d.inputs.index(a), d.inputs.index(b)
@@ -55,9 +59,13 @@ def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
         return out
     rows = list(itertools.product((0, 1), repeat=len(d.inputs)))
     if any(FUNCTION[short](*bits) != FUNCTION[short](*swapped(bits)) for bits in rows):
-        assert not res["sim_tt"].passed
+        caught(res["sim_tt"], rf"^vector \d+: {d.outputs[0]} = ")
+    else:       # the truth table holds: LVS alone sees the fault
+        assert res["sim_tt"].passed, res["sim_tt"].details or res["sim_tt"].error
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_ngspice
 @pytest.mark.parametrize("short", CELLS)
 def test_twin_swing_above_what_the_node_reaches_fails_sim(short, tmp_path, tap_gds):
     d = load(short)
@@ -68,10 +76,11 @@ def test_twin_swing_above_what_the_node_reaches_fails_sim(short, tmp_path, tap_g
     # state each node's minimum just above what it reaches at ss
     d2 = dataclasses.replace(d, swing=[dict(s, min_swing=round(reached[s["node"]] + 0.02, 3)) for s in d.swing])
     res = results(gds, d2, tmp_path / "w1", tap_gds, checks=["sim_ss"])["sim_ss"]
-    assert not res.passed
-    assert any(x.startswith("swing ") for x in res.details), res.details
+    caught(res, r"^swing \w+: worst 0 .* V < ")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
     """Damaged twin: the AND2's bb reaches the GDI nfet's source only through met1; drop the met1
     and LVS must see bb split in two."""
@@ -83,9 +92,11 @@ def test_and2_twin_without_the_bb_met1_fails_lvs(tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], "^badnets: ")          # nets split where the met1 joined them
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_or2_twin_without_the_ab_link_fails_lvs(tmp_path, tap_gds):
     """Damaged twin: the OR2's ab reaches the GDI gate only through the li1 run from the input
     inverter's bar to G's contact; cut it and LVS must see ab split in two."""
@@ -100,9 +111,11 @@ def test_or2_twin_without_the_ab_link_fails_lvs(tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], r"^badnets: .*\bab\b")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_ngspice
 def test_mux_twin_without_its_latch_fails_at_ss_on_swing(tmp_path, tap_gds):
     """Damaged twin: lab 5's GDI mux with its restoring latch unpowered (the latch's supply contacts
     removed): n1 and n1b keep the pass devices' weak levels, which overlap at ss, so the swing check
@@ -114,8 +127,7 @@ def test_mux_twin_without_its_latch_fails_at_ss_on_swing(tmp_path, tap_gds):
     twin = mutants.make("unpower", gds, d.name, tmp_path / "twin" / f"{d.name}.gds",
                         gates=["n1", "n1b"], drains=["n1", "n1b"])
     res = results(twin, d, tmp_path / "work", tap_gds, checks=["sim_ss"])["sim_ss"]
-    assert not res.passed
-    assert any(x.startswith("swing n1") for x in res.details), res.details
+    caught(res, r"^swing n1: ")
     assert all(v["swing"] < 0.5 for v in res.data["swing"].values()), res.data["swing"]
 
 
@@ -130,6 +142,8 @@ def test_and2_is_the_kit_and2_width_and_one_pitch():
     assert d.max_sites * site <= kw + site + 1e-6
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 @pytest.mark.parametrize("short", ["xor2_1", "xnor2_1"])
 def test_xor2_twin_without_the_a_met1_fails_lvs(short, tmp_path, tap_gds):
     """Damaged twin: lab 6's A pin (the last column's stub) reaches A's gate contact only through a
@@ -143,7 +157,7 @@ def test_xor2_twin_without_the_a_met1_fails_lvs(short, tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs"])
-    assert not res["lvs"].passed
+    caught(res["lvs"], r"^badnets: .*\bA\b")
 
 
 def test_xor2_xnor2_fit_the_kit_width():

@@ -9,6 +9,7 @@ from __future__ import annotations
 import dataclasses
 
 import pytest
+from verdicts import caught
 from cell_twins import results, tap_gds  # noqa: F401  (fixture)
 
 from splab130.cells.backends.gdstk_backend import render
@@ -23,7 +24,7 @@ CELLS = [c.short for lab in LABS for c in all_cells(lab)]
 
 # ------------------------------------------------------------------------------ plans
 def test_xor3_b_inverter_is_as_wide_as_its_input_contact_allows():
-    """xor3_1's B inverter (issue 16: speed) takes the pfet row as far down as licon.9 under its
+    """xor3_1's B inverter (sized for speed) takes the pfet row as far down as licon.9 under its
     input contact on the middle track allows: one grid step more must not draw."""
     d = load("xor3_1")
     plan_of(d)
@@ -55,6 +56,9 @@ TWIN_SWAP = {"mux4_1": ("A0", "A3"), "xor3_1": ("A", "X"), "fa_1": ("SUM", "COUT
              "fa_cpl_1": ("SUM", "COUT")}
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
+@pytest.mark.uses_ngspice
 @pytest.mark.parametrize("short", CELLS)
 def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
     d = load(short)
@@ -63,7 +67,8 @@ def test_twin_swapped_inputs_fails_lvs_and_sim(short, tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["lvs", "sim_tt"])
-    assert not res["lvs"].passed and not res["sim_tt"].passed
+    caught(res["lvs"], "failed pin matching")
+    caught(res["sim_tt"], r"^vector \d+: ")
 
 
 def test_twin_vpwr_on_the_outer_rail_fails_template(tmp_path):
@@ -78,6 +83,7 @@ def test_twin_vpwr_on_the_outer_rail_fails_template(tmp_path):
     assert not res.passed and any("VGND rail" in x for x in res.details), res.details
 
 
+@pytest.mark.uses_magic
 def test_twin_middle_rail_cut_fails_drc(tmp_path, tap_gds):
     """An li1 crossing one li space short of the middle rail's open end is caught by DRC."""
     d = load(CELLS[0])
@@ -91,9 +97,12 @@ def test_twin_middle_rail_cut_fails_drc(tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc"])
-    assert not res["magic_drc"].passed
+    caught(res["magic_drc"], r"^li\.3 ")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
+@pytest.mark.uses_ngspice
 def test_twin_fa_gate_crossing_cut_fails_lvs_and_sim(tmp_path, tap_gds):
     """fa_1's two pairs of transmission gates share their pfet gate pieces (m, mb) through the middle
     rail; cut each a poly space short of it (end caps still legal) and the top pair's mb gate floats."""
@@ -112,9 +121,13 @@ def test_twin_fa_gate_crossing_cut_fails_lvs_and_sim(tmp_path, tap_gds):
     gds = tmp_path / "twin.gds"
     render(p, gds)
     res = results(gds, d, tmp_path / "work", tap_gds, checks=["magic_drc", "lvs", "sim_tt"])
-    assert res["magic_drc"].passed and not res["lvs"].passed and not res["sim_tt"].passed
+    assert res["magic_drc"].passed, res["magic_drc"].details or res["magic_drc"].error
+    caught(res["lvs"], "^badnets: ", "^badelements: ")
+    caught(res["sim_tt"], r"^vector \d+: ")
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_ngspice
 def test_twin_cpl_pullup_unpowered_fails_swing_at_ss(tmp_path, tap_gds):
     """fa_cpl_1 with one cross-coupled pMOS taken out (COUTb's pull-up, gated by cp, its supply
     contacts removed): COUTb's 1 is the pass nfet's, a threshold short; the ss bench sees the swing."""
@@ -124,5 +137,4 @@ def test_twin_cpl_pullup_unpowered_fails_swing_at_ss(tmp_path, tap_gds):
     render(plan_of(d), gds)
     twin = unpower(gds, d.name, tmp_path / "twin.gds", gates=["cp"], drains=["COUTb"])
     res = results(twin, d, tmp_path / "work", tap_gds, checks=["sim_ss"])
-    assert not res["sim_ss"].passed
-    assert any(x.startswith("swing COUTb") for x in res["sim_ss"].details), res["sim_ss"].details
+    caught(res["sim_ss"], r"^swing COUTb: ")

@@ -1,4 +1,4 @@
-"""Grading a class (#18): every student folder under DIR graded in one run, a gradebook the lab's
+"""Grading a class: every student folder under DIR graded in one run, a gradebook the lab's
 data predicts, a report with pictures and Gradescope results per student; one broken, hostile or
 crashing folder never stops the run."""
 from __future__ import annotations
@@ -15,6 +15,7 @@ from splab130.grade.grader import Options
 from splab130.grade.intake import printable
 from splab130.grade.labdata import load_lab
 from splab130.grade.sample_class import expected, make_class
+from hang import HANG_S
 
 TESTS = Path(__file__).resolve().parent
 
@@ -115,7 +116,7 @@ def test_make_grade_class_keeps_hostile_folder_names_as_text(tmp_path):
     (d / "s`touch splab130_pwn5`").mkdir(parents=True)
     out = tmp_path / "out $(shell touch splab130_pwn6)"
     res = subprocess.run(["make", "-s", "-C", str(root), "grade-class", "LAB=2", f"DIR={d}", f"OUT={out}", "JOBS=1"],
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True, timeout=HANG_S)
     assert not list(root.glob("splab130_pwn*")) and not list(Path.cwd().glob("splab130_pwn*"))
     assert res.returncode == 0, res.stdout + res.stderr
     assert "is empty" in (out / "class.md").read_text()

@@ -17,6 +17,7 @@ import grade_gds as G
 from grade_fake_runner import fake_options
 from splab130.grade import grader
 from splab130.grade.labdata import load_lab
+from hang import HANG_S
 
 CELLS = ["splab130__t1", "splab130__t2"]
 LAB = """
@@ -291,7 +292,7 @@ def test_one_job_runs_cells_one_at_a_time(tmp_path, lab, sub):
 def test_cli_missing_sub_one_line_exit_2(tmp_path):
     out = tmp_path / "rep"
     p = subprocess.run([sys.executable, "-m", "splab130", "grade", "--lab", "1", "--sub", str(tmp_path / "nope"),
-                        "--out", str(out), "-j", "2"], capture_output=True, text=True, timeout=120)
+                        "--out", str(out), "-j", "2"], capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 2
     assert p.stderr.strip().count("\n") == 0 and "does not exist" in p.stderr and "Traceback" not in p.stderr
     assert json.loads((out / "report.json").read_text())["points"] == 0
@@ -299,5 +300,5 @@ def test_cli_missing_sub_one_line_exit_2(tmp_path):
 
 def test_cli_unknown_lab_one_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "splab130", "grade", "--lab", "77", "--sub", str(tmp_path)],
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 2 and "lab 77" in p.stderr and "Traceback" not in p.stderr

@@ -14,6 +14,7 @@ from grade_fake_runner import fake_options
 from splab130.grade import grader
 from splab130.grade.labdata import load_lab
 from splab130.grade.magic_io import gds_to_mag
+from hang import HANG_S
 
 TESTS = Path(__file__).resolve().parent
 LAB = """
@@ -89,7 +90,7 @@ def test_a_tool_past_its_timeout_leaves_the_cell_not_graded_not_zero(tmp_path):
     assert js["status"] == "incomplete" and js["cells"][0]["status"] == "not graded"
 
 
-# ---------------------------------------------------------------- hostile submissions (issue 18)
+# ---------------------------------------------------------------- hostile submissions
 def _fake_grade(tmp_path, sub, lab=None, **fake):
     """Grade SUB on the stand-in engine (every check it is asked for passes): what intake lets through."""
     if lab is None:
@@ -283,7 +284,7 @@ def test_make_grade_keeps_a_hostile_folder_name_as_text(tmp_path):
     sub = tmp_path / "a b`touch splab130_pwn1`$(shell touch splab130_pwn2)"
     sub.mkdir()
     res = subprocess.run(["make", "-s", "-C", str(root), "grade", "LAB=2", f"SUB={sub}", "JOBS=1"],
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True, timeout=HANG_S)
     assert not list(root.glob("splab130_pwn*")) and not list(Path.cwd().glob("splab130_pwn*"))
     assert res.returncode != 0 and "is empty" in res.stdout + res.stderr, res.stdout + res.stderr
 

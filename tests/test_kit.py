@@ -11,6 +11,7 @@ import pytest
 
 from splab130 import kit
 from splab130.errors import InputError
+from hang import HANG_S
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -61,7 +62,7 @@ def test_cli_wrong_kit_is_one_line_exit_2(tmp_path, which):
     (tmp_path / "nokit").mkdir()
     env = {"PDK": "nokit"} if which == "PDK" else {"PDK_ROOT": str(tmp_path / "nokit")}   # a folder, no kit in it
     p = subprocess.run([sys.executable, "-m", "splab130", "block", "--standin", "--work", str(tmp_path / "w")],
-                       cwd=ROOT, capture_output=True, text=True, timeout=120, env={**os.environ, **env})
+                       cwd=ROOT, capture_output=True, text=True, timeout=HANG_S, env={**os.environ, **env})
     assert p.returncode == 2, p.stdout + p.stderr
     assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1, p.stderr
     assert p.stderr.startswith("splab130 block: error: ") and "nokit" in p.stderr, p.stderr

@@ -16,6 +16,7 @@ from splab130.cells.build import ensure_built
 from splab130.cli import main as cli
 from splab130.pnr import checks, flow, library, merge, netlist
 from splab130.pnr.library import REPO
+from hang import HANG_S
 
 LIB = "ours"
 CASES = Path(__file__).parent / "cases" / "flow"
@@ -66,7 +67,7 @@ def test_setup_halved_changes_slack(gcd, tmp_path):
     work, _, _ = gcd
     design = flow.load_design("gcd")
     lib = flow.flow_lib(LIB, tmp_path / "lib")
-    fl = flow.Flow(design, lib, work, 2, flow.Clock("twin"), 120)
+    fl = flow.Flow(design, lib, work, 2, flow.Clock("twin"), HANG_S)
     base = fl.sta("tt")
     src = lib.corner_libs["tt"][0]
     text, n = scale_setup(src.read_text(), flow.flops_of(lib), 0.5)
@@ -85,7 +86,7 @@ def test_hold_raised_at_ff_lowers_the_hold_slack(gcd, tmp_path):
     by about that much."""
     work, _, _ = gcd
     lib = flow.flow_lib(LIB, tmp_path / "lib")
-    fl = flow.Flow(flow.load_design("gcd"), lib, work, 2, flow.Clock("twin"), 120)
+    fl = flow.Flow(flow.load_design("gcd"), lib, work, 2, flow.Clock("twin"), HANG_S)
     hc = "ff"
     base = fl.sta(hc)
     src = lib.corner_libs[hc][0]
@@ -118,7 +119,7 @@ def test_moved_lef_pins_fail_signoff(tmp_path, monkeypatch):
 
 
 def test_kit_tap_and_fill_beside_ours_sign_off(tmp_path):
-    """Issue 17: a synthesized block (flops, a clock) on our logic with the kit's tap and fill cells
+    """A synthesized block (flops, a clock) on our logic with the kit's tap and fill cells
     in its rows, so kit cells abut ours on both sides and across rails: both DRCs clean."""
     ensure_built()
     rc = flow.main(["--libs", LIB, "--work", str(tmp_path / "w"), "-j", "2", *COUNTER, "--kit-physical",

@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from splab130.pnr import flow, signoff
+from hang import HANG_S
 
 SPEC = tomllib.loads((Path(signoff.__file__).parent / "signoff.toml").read_text())
 GCD = SPEC["designs"]["gcd"]
@@ -169,7 +170,7 @@ TWINS = {"period 1 ps off": (_period, "period"), "derates exchanged": (_derates_
 @pytest.fixture
 def routed(gcd, tmp_path):
     work, _, _ = gcd
-    fl = flow.Flow(flow.load_design("gcd"), flow.flow_lib("ours", tmp_path / "lib"), work, 2, flow.Clock("twin"), 120)
+    fl = flow.Flow(flow.load_design("gcd"), flow.flow_lib("ours", tmp_path / "lib"), work, 2, flow.Clock("twin"), HANG_S)
     return fl, (work / "results" / "6_final.sdc").read_text()
 
 

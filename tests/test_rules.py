@@ -1,4 +1,4 @@
-"""Issue 2: the kit rule table and the relaxed yield table, with pass/fail shapes for every row."""
+"""The kit rule table and the relaxed yield table, with pass/fail shapes for every row."""
 import re
 import subprocess
 import sys
@@ -12,6 +12,7 @@ from splab130.rules import rules
 from splab130.rules.techfile import default_techfile, read_techfile
 from splab130.rules.yield_table import yield_table
 from splab130.verify.yield_check import check_yield
+from hang import HANG_S
 
 ENFORCED = [r.id for r in yield_table().rows if r.enforced is not None]
 REPO = Path(__file__).resolve().parents[1]
@@ -58,7 +59,7 @@ def test_two_cuts_where_they_fit(dc):
 
 @pytest.mark.parametrize("dc", [d.id for d in yield_table().double_cuts])
 def test_a_hop_split_over_two_overlaps_is_counted_as_one_hop(dc):
-    """Damaged twin (#18 item 12): a hop's two cuts sit in separate overlap polygons of one pair of
+    """Damaged twin (yield hops): a hop's two cuts sit in separate overlap polygons of one pair of
     conductors. Losing one leaves a single-cut hop that a count per overlap polygon never saw."""
     assert check_yield(split_hop_case(dc, 2), f"{dc}_split_2").passed
     one = check_yield(split_hop_case(dc, 1), f"{dc}_split_1")
@@ -66,7 +67,7 @@ def test_a_hop_split_over_two_overlaps_is_counted_as_one_hop(dc):
 
 
 def test_a_node_with_two_single_cut_hops_falls_short():
-    """Damaged twin (#18 item 12): two licons on one diffusion node, but each joins it to a
+    """Damaged twin (yield hops): two licons on one diffusion node, but each joins it to a
     different li1 piece; each hop has one cut where the node has room for two (a licon's room is
     the diffusion node: the li1 over it can grow)."""
     dc = "licon_per_diff_node"
@@ -130,14 +131,14 @@ def test_li1_enclosure_of_mcon_follows_the_tech_file(tmp_path):
 def test_bad_input_gives_one_line(tmp_path, what):
     bad = tmp_path / "missing.file"
     args = [sys.executable, "-m", "splab130", "rules", f"--{what}", str(bad), "--out", str(tmp_path / "o.md")]
-    p = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(args, capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 2
     assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
     assert str(bad) in p.stderr
     garbage = tmp_path / "garbage.txt"
     garbage.write_text("not a tech file\n")
     args[5] = str(garbage)
-    p = subprocess.run(args, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(args, capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 2 and "Traceback" not in p.stderr and str(garbage) in p.stderr
 
 

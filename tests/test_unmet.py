@@ -116,3 +116,57 @@ def test_release_refuses_while_rows_remain(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(unmet, "rows", lambda: [])
     assert unmet.main(["--release"]) == 0
     assert "every target is met" in (tmp_path / "unmet.md").read_text()
+
+
+def _root(tmp_path, cells_in_libs: list[set[str]], data: list[str]):
+    """A repository copy with the given cell data files and committed Liberty files."""
+    lib_dir = tmp_path / "src" / "splab130" / "cells" / "library"
+    lib_dir.mkdir(parents=True)
+    for short in data:
+        (lib_dir / f"{short}.toml").write_text(f'name = "splab130__{short}"\n')
+    (tmp_path / "views" / "lib").mkdir(parents=True)
+    for k, cells in enumerate(cells_in_libs):
+        (tmp_path / "views" / "lib" / f"lib{k}.lib").write_text(
+            "library (x) {\n" + "".join(f'  cell ("{c}") {{\n  }}\n' for c in sorted(cells)) + "}\n")
+    return tmp_path
+
+
+def test_planned_cells_not_built_are_rows(tmp_path):
+    """A planned cell with no data is a row; with its data but missing from one committed Liberty
+    it is a row; with its data and in every Liberty it is not (its figures are then the targets')."""
+    plan = {"cells": [{"goal": "g", "names": ["x_1", "y_1", "z_1"]}]}
+    both = {"splab130__x_1", "splab130__y_1"}
+    root = _root(tmp_path, [both, {"splab130__x_1"}], data=["x_1", "y_1"])
+    rs = unmet.planned_rows(plan, root)
+    assert [(r.what, r.measured) for r in rs] == [("splab130__y_1", "not in every committed Liberty"),
+                                                  ("splab130__z_1", "not built")]
+    assert all(r.target == "built" and r.figure == "cell: g" for r in rs)
+
+
+def test_planned_corners_and_items(tmp_path):
+    """A planned corner is built when characterize.toml has it and its Liberty is committed; an item
+    when its path exists. The shipped tt corner and an existing file are not rows."""
+    from splab130.characterize.engine import CONFIG
+    tt = CONFIG["corners"]["tt"]["lib_name"]
+    root = _root(tmp_path, [], data=[])
+    (root / "views" / "lib" / f"{tt}.lib").write_text("library (x) {\n}\n")
+    (root / "reports").mkdir()
+    (root / "reports" / "made.md").write_text("x")
+    plan = {"corners": [{"goal": "g", "names": [tt.split("__", 1)[1], "ss_n40C_1v60"]}],
+            "items": [{"goal": "g", "name": "made", "path": "reports/made.md"},
+                      {"goal": "g", "name": "missing", "path": "reports/missing.md"}]}
+    assert [r.what for r in unmet.planned_rows(plan, root)] == ["corner ss_n40C_1v60", "missing"]
+    (root / "views" / "lib" / f"{tt}.lib").unlink()
+    assert [r.what for r in unmet.planned_rows(plan, root)] == [f"corner {tt.split('__', 1)[1]}",
+                                                                 "corner ss_n40C_1v60", "missing"]
+
+
+def test_every_planned_name_is_a_row_until_built():
+    """The shipped plan: each of its cells is a row exactly when the library lacks it."""
+    plan = unmet.planned()
+    rs = {r.what for r in unmet.planned_rows(plan)}
+    from splab130.cells.library import all_cells
+    have = {c.name for c in all_cells()}
+    for group in plan["cells"]:
+        for short in group["names"]:
+            assert (f"splab130__{short}" in rs) == (f"splab130__{short}" not in have), short

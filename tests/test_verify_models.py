@@ -10,6 +10,7 @@ import pytest
 from splab130.characterize import engine
 from splab130.errors import InputError
 from splab130.verify import models, sim, tools
+from hang import HANG_S
 
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
@@ -39,7 +40,7 @@ C1 y 0 5f
 .measure tran tfall TRIG v(a) VAL=0.9 RISE=1 TARG v(y) VAL=0.9 FALL=1
 .end
 """)
-    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=HANG_S,
                          cwd=work, env=tools.TOOL_ENV).stdout
     return {k: float(v) for k, v in re.findall(r"^(vmid|tfall)\s+=\s+([-+0-9.eE]+)", out, re.M)}
 

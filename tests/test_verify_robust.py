@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from verify_fixtures import ROOT, run, subjects  # noqa: F401  (fixture)
+from hang import HANG_S
 
 ALL = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "template", "kit_xor"]
 
@@ -71,12 +72,12 @@ def test_cli_runs_writes_report_and_rejects_bad_input(subjects, tmp_path):
     cmd = [sys.executable, "-m", "splab130", "check", str(s["gds"]), "--cell", s["cell"], "--cdl", str(s["cdl"]),
            "--data", str(s["data"]), "--tap", str(subjects["tap"]["gds"]), "--workdir", str(tmp_path),
            "--checks", "lvs,template,kit_xor"]
-    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, timeout=HANG_S)
     assert p.returncode == 0, p.stdout + p.stderr
     assert len([l for l in p.stdout.splitlines() if l.startswith("PASS")]) == 3
     assert "| lvs | pass |" in (tmp_path / "report.md").read_text()
     for bad in (cmd[:4] + ["/nonexistent.gds"] + cmd[5:],
                 [sys.executable, "-m", "splab130", "check", "/nonexistent.gds", "--cell", "x", "--cdl", "y"]):
-        p = subprocess.run(bad, cwd=ROOT, capture_output=True, text=True, timeout=60)
+        p = subprocess.run(bad, cwd=ROOT, capture_output=True, text=True, timeout=HANG_S)
         assert p.returncode == 2 and "Traceback" not in p.stderr
         assert p.stderr.strip().splitlines() == ["splab130 check: error: /nonexistent.gds: no such GDS file"], p.stderr

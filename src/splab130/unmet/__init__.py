@@ -2,8 +2,8 @@
 
 `python -m splab130 unmet [--check] [--print]` reads the measured figures the project commits
 (reports/datasheet.md, reports/block.json, reports/ci.json, the labs' criteria) against targets.toml,
-and the Liberty entries the independent bench disputes (disputes.toml), and writes the
-list. --check exits 1 if the committed list is not what the figures give; --print prints it.
+the Liberty entries the independent bench disputes (disputes.toml) and what planned.toml names that
+is not built yet (cells, corners, views, checks), and writes the list. --check exits 1 if the committed list is not what the figures give; --print prints it.
 """
 from __future__ import annotations
 
@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[3]
 REPORT = ROOT / "reports" / "unmet.md"
 TARGETS = Path(__file__).with_name("targets.toml")
 DISPUTES = Path(__file__).with_name("disputes.toml")
+PLANNED = Path(__file__).with_name("planned.toml")
 
 
 @dataclass(frozen=True)
@@ -142,6 +143,45 @@ def ci_rows(ci: dict | None, t: dict) -> list[Row]:
     return []
 
 
+def planned(path: Path = PLANNED) -> dict:
+    return tomllib.loads(path.read_text())
+
+
+def _liberty_cells(root: Path) -> dict[str, set[str]]:
+    """Committed Liberty file stem -> the cell names it holds."""
+    import re
+    return {p.stem: set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", p.read_text(), re.M))
+            for p in sorted((root / "views" / "lib").glob("*.lib"))}
+
+
+def planned_rows(plan: dict, root: Path = ROOT) -> list[Row]:
+    """A "not built" row for every planned cell, corner, view or check the repository lacks
+    (planned.toml says what built means for each)."""
+    from ..characterize.engine import CONFIG
+    from ..rules import rules
+    prefix = rules().template["row"]["library_prefix"]
+    libs = _liberty_cells(root)
+    out = []
+    for group in plan.get("cells", []):
+        for short in group["names"]:
+            name = prefix + short
+            have_data = (root / "src" / "splab130" / "cells" / "library" / f"{short}.toml").is_file()
+            if not have_data or not libs or any(name not in cells for cells in libs.values()):
+                out.append(Row(name, f"cell: {group['goal']}", "built",
+                               "not built" if not have_data else "not in every committed Liberty"))
+    lib_names = [c["lib_name"] for c in CONFIG["corners"].values()]
+    for group in plan.get("corners", []):
+        for corner in group["names"]:
+            have = [n for n in lib_names if n.endswith("__" + corner)]
+            if not have or not all(n in libs for n in have):
+                out.append(Row(f"corner {corner}", f"Liberty of every cell: {group['goal']}", "built",
+                               "not built"))
+    for item in plan.get("items", []):
+        if not (root / item["path"]).exists():
+            out.append(Row(item["name"], f"{item['path']}: {item['goal']}", "built", "not built"))
+    return out
+
+
 def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
     t = t or targets()
     ds = root / "reports" / "datasheet.md"
@@ -149,13 +189,15 @@ def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
     return (lab_rows(t["labs"]) + cell_rows(ds.read_text(), t["cells"])
             + dispute_rows(disputes())
             + block_rows(json.loads(block.read_text()) if block.is_file() else None, t["block"])
-            + ci_rows(json.loads(ci.read_text()) if ci.is_file() else None, t["ci"]))
+            + ci_rows(json.loads(ci.read_text()) if ci.is_file() else None, t["ci"])
+            + planned_rows(planned(), root))
 
 
 def markdown(rs: list[Row]) -> str:
     L = ["# Figures not yet met", "",
          "Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, "
-         "reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. "
+         "reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what "
+         "`src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. "
          "CI prints it at the end of every run; `make release` refuses while it has a row.", ""]
     if not rs:
         return "\n".join(L + ["None: every target is met.", ""])

@@ -4,6 +4,10 @@ netgen exits 0 whatever it finds, so the verdict is read from its report and JSO
 a match is a last "Final result:" of "Circuits match uniquely.", no property errors, no bad
 nets or elements, equal pin lists with no "(no matching pin)", and no "failed pin matching"
 (what swapped inputs give: the netlists match as graphs but the pins land on the wrong nets).
+netgen matches pins by name, so a CDL whose .subckt line lists two ports swapped still matches;
+every netlist that instantiates the cell by position (the characterization decks, a block's SPICE
+netlist) would then connect the wrong pins. The verdict so also holds the CDL's port order to the
+cell's (its data's `ports`, the order the LEF, Liberty, Verilog and decks use).
 """
 from __future__ import annotations
 
@@ -104,17 +108,31 @@ def deviceless(layout: Path, cell: str, cdl: Path) -> tuple[bool, list[str]]:
     return not why, why
 
 
-def check_lvs(layout: Path | None, cell: str, cdl: Path, workdir: Path, timeout: float | None = None,
-              extract_error: str = "") -> CheckResult:
+def port_order(cdl: Path, cell: str, ports: list[str]) -> list[str]:
+    """Why the CDL's .subckt port order is not the cell's (empty when it is)."""
+    if not ports:
+        return ["port order: the cell's data states no ports to hold the CDL's .subckt line to"]
+    have = _body(cdl, cell)[0]
+    if have == list(ports):
+        return []
+    return [f"port order: the CDL's .subckt line has {' '.join(have)}, the cell's views {' '.join(ports)}"]
+
+
+def check_lvs(layout: Path | None, cell: str, cdl: Path, workdir: Path, ports: list[str],
+              timeout: float | None = None, extract_error: str = "") -> CheckResult:
+    """ports: the cell's port order (its data's), which the CDL's .subckt line must follow."""
     def body() -> CheckResult:
         if layout is None:
             raise ToolError(f"no extraction: {extract_error}")
+        order = port_order(cdl, cell, ports)
         if not _body(cdl, cell)[1]:
             ok, why = deviceless(layout, cell, cdl)
             merged = ", ".join(f"{a}={b}" for a, b in read_aliases(layout).items())
+            ok, why = ok and not order, why + order
             return CheckResult(NAME, cell, ok, figure=("match" if ok else "mismatch") + " (no devices)",
                                details=why + ([f"merged ports {merged}"] if merged else []))
         text, data = run_lvs(layout, cell, cdl, workdir, timeout)
         ok, why = verdict(text, data)
+        ok, why = ok and not order, why + order
         return CheckResult(NAME, cell, ok, figure="match" if ok else "mismatch", details=why)
     return guarded(NAME, cell, body)

@@ -115,7 +115,7 @@ def _one(name, gds, cell, d, cdl, workdir, timeout, plain, rcx, ctx) -> CheckRes
         fn = check_magic_drc if name == "magic_drc" else check_klayout_drc
         return fn(c, cell, workdir / name, timeout)
     if name == "lvs":
-        return guarded(name, cell, lambda: _lvs(plain, cell, cdl, workdir, timeout))
+        return guarded(name, cell, lambda: _lvs(plain, cell, cdl, d.get("ports") or [], workdir, timeout))
     if name in SIMS:
         return guarded(name, cell, lambda: _sim(rcx, cell, d, name[4:], workdir, timeout))
     if name == "template":
@@ -129,9 +129,9 @@ def _one(name, gds, cell, d, cdl, workdir, timeout, plain, rcx, ctx) -> CheckRes
     return _yield(gds, cell)
 
 
-def _lvs(plain, cell, cdl, workdir, timeout) -> CheckResult:
+def _lvs(plain, cell, cdl, ports, workdir, timeout) -> CheckResult:
     net, err, secs = _need(plain, "lvs")
-    res = check_lvs(net, cell, cdl, workdir, timeout, extract_error=err)
+    res = check_lvs(net, cell, cdl, workdir, ports, timeout, extract_error=err)
     res.data["extract_seconds"] = round(secs, 3)
     return res
 

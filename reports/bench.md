@@ -87,9 +87,18 @@ Sign-off passed (the checks run side by side: their times overlap).
 
 ## CI stages (last `make test`)
 
-Wall time 4 s on 3 workers; seconds below are summed over workers.
+Wall time 869 s on 8 workers; seconds below are summed over workers.
 
 | stage | tests | failed | seconds |
 |---|---:|---:|---:|
-| views (LEF, Liberty) | 3 | 0 | 7.1 |
-
+| cells (both paths) | 489 | 0 | 1131.8 |
+| CI damage suite | 4 | 0 | 26.8 |
+| datasheet | 25 | 0 | 64.5 |
+| grader | 171 | 0 | 1139.7 |
+| house rules | 27 | 0 | 4.1 |
+| OpenROAD block | 26 | 0 | 217.1 |
+| synthesized block (gcd) | 65 | 0 | 896.6 |
+| rules and yield table | 29 | 0 | 1.3 |
+| unmet list | 8 | 0 | 0.0 |
+| check engine | 73 | 0 | 139.1 |
+| views (LEF, Liberty) | 316 | 0 | 2891.4 |

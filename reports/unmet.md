@@ -1,8 +1,8 @@
 # Figures not yet met
 
-Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
+Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-105 rows.
+178 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -111,3 +111,76 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 51 |
 | block gcd sky130_fd_sc_hd | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 2 |
 | CI | wall time of a fresh clone | <= 45 min on 2 cores | not measured (no reports/ci.json) |
+| splab130__nand2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nand2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nand3_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nand3_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nand4_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nor2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nor2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nor3_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nor3_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__nor4_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__and2_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__and2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__and2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__and3_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__and4_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__or2_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__or2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__or2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__or3_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__or4_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
+| splab130__dfxtp_2 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__dfxtp_4 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__dfrtp_2 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__dfstp_1 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__dfbbp_1 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__sdfxtp_1 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__dfxbp_1 | cell: the flip-flop family: drives, set, set and reset, scan, both outputs | built | not built |
+| splab130__a21o_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a21oi_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a22o_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a22oi_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a22oi_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a211oi_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a31oi_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a32oi_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o21a_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o21ai_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o22a_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o22ai_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o211ai_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o31ai_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__a221oi_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__o221ai_1 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__mux2_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__mux2i_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__xor2_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__xnor2_2 | cell: the synthesis set, part 2: complex gates, and muxes and XORs of drive 2 | built | not built |
+| splab130__dlxtn_1 | cell: the cells an OpenROAD-flow-scripts platform maps: a latch transparent low, a clock gate, a half adder | built | not built |
+| splab130__dlclkp_1 | cell: the cells an OpenROAD-flow-scripts platform maps: a latch transparent low, a clock gate, a half adder | built | not built |
+| splab130__ha_1 | cell: the cells an OpenROAD-flow-scripts platform maps: a latch transparent low, a clock gate, a half adder | built | not built |
+| splab130__clkbuf_1 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__clkbuf_2 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__clkbuf_8 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__clkbuf_16 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__clkinv_1 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__clkinv_2 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__clkinv_4 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__inv_8 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__inv_16 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__buf_16 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__dlygate4sd3_1 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__decap_3 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__decap_4 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__decap_6 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__decap_8 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| splab130__decap_12 | cell: clock, buffer, delay and decap cells for clock trees, hold repair and the power grid | built | not built |
+| corner ss_n40C_1v60 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
+| corner ff_100C_1v95 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
+| corner tt_100C_1v80 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
+| corner ss_n40C_1v44 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
+| corner ss_100C_1v40 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
+| pin-access report | reports/pin_access.md: pin access: the router's access points per pin and each cell's met1 obstruction share, beside the kit's | built | not built |
+| ORFS platform | src/splab130/platform: splab130 as an OpenROAD-flow-scripts platform folder, generated from committed sources | built | not built |
