@@ -56,6 +56,16 @@ def pytest_terminal_summary(terminalreporter):
 import pytest  # noqa: E402
 
 
+@pytest.fixture(autouse=True)
+def _environment_restored():
+    """Whatever a test sets in os.environ (the fake grading engine, tests/grade_fake_runner.py)
+    ends with it."""
+    saved = dict(os.environ)
+    yield
+    os.environ.clear()
+    os.environ.update(saved)
+
+
 @pytest.fixture(scope="session")
 def gcd(tmp_path_factory):
     """ORFS's gcd on our cells through the whole flow, once per worker: the tests that read it are

@@ -19,6 +19,8 @@ from splab130.verify.result import CheckResult
 
 HERE = Path(__file__).resolve().parent
 
+# the verify engine this stand-in replaced (set by tests/fake_engine/sitecustomize.py)
+REAL_ENGINE = None
 ALL = ["magic_drc", "klayout_drc", "lvs", "sim_tt", "sim_ss", "sim_ff", "yield", "template", "kit_xor"]
 
 
@@ -53,8 +55,7 @@ def _results(gds, cell, data, workdir, checks, jobs, timeout, plan):
     checks = checks or ALL
     real = [c for c in checks if c in plan.get("real", [])]
     if real:
-        from splab130.verify.runner import check_cell as engine
-        done = {r.check: r for r in engine(gds, cell, data, workdir, checks=real, jobs=jobs, timeout=timeout)}
+        done = {r.check: r for r in REAL_ENGINE(gds, cell, data, workdir, checks=real, jobs=jobs, timeout=timeout)}
     out = []
     for c in checks:
         if c in real:
@@ -103,13 +104,17 @@ def _spawn(events: str, workdir: Path) -> None:
 
 
 def fake_options(fake: dict | None = None, log: Path | None = None, events: Path | None = None, **kw):
-    """grader.Options whose worker processes run this stand-in (tests/ on their path), with FAKE as
-    SPLAB130_FAKE, every call logged to LOG and start/end/pid events to EVENTS."""
+    """grader.Options, and this process's environment set so the grader's worker processes run this
+    stand-in (tests/fake_engine/sitecustomize.py, tests/ on their path), with FAKE as
+    SPLAB130_FAKE, every call logged to LOG and start/end/pid events to EVENTS. The environment is
+    restored after each test (conftest.py)."""
     from splab130.grade.grader import Options
-    env = dict(os.environ, PYTHONPATH=f"{HERE}{os.pathsep}{os.environ.get('PYTHONPATH', '')}",
-               SPLAB130_FAKE=json.dumps(fake or {}))
-    if log is not None:
-        env["SPLAB130_FAKE_LOG"] = str(log)
-    if events is not None:
-        env["SPLAB130_FAKE_EVENTS"] = str(events)
-    return Options(runner="grade_fake_runner:check_cell", env=env, **kw)
+    os.environ["PYTHONPATH"] = os.pathsep.join(
+        [str(HERE / "fake_engine"), str(HERE)] + [p for p in [os.environ.get("PYTHONPATH")] if p])
+    os.environ["SPLAB130_FAKE"] = json.dumps(fake or {})
+    for key, value in (("SPLAB130_FAKE_LOG", log), ("SPLAB130_FAKE_EVENTS", events)):
+        if value is not None:
+            os.environ[key] = str(value)
+        else:
+            os.environ.pop(key, None)
+    return Options(**kw)

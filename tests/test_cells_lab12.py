@@ -137,36 +137,38 @@ def test_model_twin_on_the_wrong_edge_is_caught(tmp_path):
     assert not _agree(reference_q(d.sequential, steps), run_model(bad, d.name, d.inputs, steps, tmp_path))
 
 
-# ------------------------------------------------------------------ faults drawn for the mutants
-def _mos(plan) -> set:
-    return {(m.kind, m.d, m.g, m.s) for m in plan.mos}
+# ------------------------------------------------------------------ lab 12's seed mutants: patches
+def _patch_mutants():
+    from splab130.grade.labdata import load_lab
+    return [m for m in load_lab(12).mutants if m.mutator == "patched"]
 
 
-@pytest.mark.parametrize("fault,short", [(f, c) for f, cells in seq.FAULTS.items() for c in cells])
-def test_a_drawn_fault_changes_the_circuit(fault, short):
-    d = load(short)
-    good, bad = seq.plan(d), seq.plan(d, fault=fault)
-    assert (good.width, good.height) == (bad.width, bad.height)
-    assert good.shapes != bad.shapes
-
-
-def test_slave_phase_swapped_puts_m2_on_the_masters_phase():
-    d = load("dfxtp_1")
-    good, bad = _mos(seq.plan(d)), _mos(seq.plan(d, fault="slave_phase_swapped"))
-    # intact: m2 passes onto s1 through the nfet steered by ckd (CLK = 1); the fault: by ckb
-    assert {("nfet", "s1", "ckd", "m2")} <= good and ("nfet", "s1", "ckd", "m2") not in bad
-    assert any(m[0] == "nfet" and m[2] == "ckb" and "m2" in (m[1], m[3]) and "s1" in (m[1], m[3]) for m in bad)
-
-
-def test_unknown_fault_and_a_family_without_faults_are_refused(tmp_path):
-    with pytest.raises(ValueError, match="no fault"):
-        seq.plan(load("dlxtp_1"), fault="reset_misses_slave")
-    src = tmp_path / "inv.gds"
+@pytest.mark.parametrize("mutant", _patch_mutants(), ids=lambda m: m.name)
+def test_a_mutant_patch_draws_the_cell_changed(mutant, tmp_path):
+    """Each patch applies to a copy of the package, and the copy draws the cell at the reference's
+    size with other shapes (what each loses is the grader's test: tests/test_grade_labs.py)."""
+    import gdstk
     from splab130.cells.backends import gdstk_backend
     from splab130.cells.build import plan_of
+    ref = tmp_path / "ref.gds"
+    gdstk_backend.render(plan_of(load(mutant.cell)), ref)
+    bad = mutants.make(mutant.mutator, ref, mutant.cell, tmp_path / "bad" / ref.name, **mutant.args)
+    a, b = (next(c for c in gdstk.read_gds(str(p)).top_level() if c.name == mutant.cell) for p in (ref, bad))
+    assert [list(x) for x in a.bounding_box()] == [list(x) for x in b.bounding_box()]
+    assert ref.read_bytes() != bad.read_bytes()
+
+
+def test_a_patch_that_does_not_apply_or_is_missing_is_refused(tmp_path):
+    from splab130.cells.backends import gdstk_backend
+    from splab130.cells.build import plan_of
+    src = tmp_path / "inv.gds"
     gdstk_backend.render(plan_of(load("inv_1")), src)
-    with pytest.raises(InputError, match="draws no faults"):
-        mutants.make("redraw", src, "splab130__inv_1", tmp_path / "x" / "inv.gds", fault="slave_phase_swapped")
+    bad = tmp_path / "bad.patch"
+    bad.write_text("--- a/cells/seq.py\n+++ b/cells/seq.py\n@@ -1,1 +1,1 @@\n-no such line\n+other\n")
+    with pytest.raises(InputError, match="does not apply"):
+        mutants.make("patched", src, "splab130__inv_1", tmp_path / "x" / "inv.gds", patch=str(bad))
+    with pytest.raises(InputError, match="no such patch"):
+        mutants.make("patched", src, "splab130__inv_1", tmp_path / "x" / "inv.gds", patch="labs/lab12/mutants/nokit.patch")
 
 
 def test_cell_data_read_from_its_toml_names_the_model_beside_it(tmp_path):

@@ -20,21 +20,28 @@ def _committed() -> float:
     return float(row[f"flow delay {CORNER} ps"].partition(" / ")[2].strip("*")) / 1000
 
 
-def _fresh(tmp_path, rc: bool) -> float:
+def _fresh(tmp_path, net=None) -> float:
+    """The kit cell through our flow, on its R+C extraction or on the netlist given."""
     ds = engine.CONFIG["datasheet"]
-    res = kitflow.characterize(kitflow.kit_data(KIT), CORNER, tmp_path, rc=rc)
+    data = kitflow.kit_data(KIT)
+    res = (kitflow.characterize(data, CORNER, tmp_path) if net is None
+           else kitflow.characterize(data, CORNER, tmp_path, net=net))
     return datasheet.our_delay(res, ds["slew_ns"], ds["load_pf"])
 
 
 def test_kit_cell_through_our_flow_reruns_within_5_percent(tmp_path):
     """A fresh extraction (R+C) and characterization in a tmp dir, not the cached figure."""
-    want, got = _committed(), _fresh(tmp_path, rc=True)
+    want, got = _committed(), _fresh(tmp_path)
     assert got == pytest.approx(want, rel=TOL), (got, want)
 
 
 def test_kit_cell_without_parasitics_differs(tmp_path):
     """Twin: the kit cell extracted without parasitics (the plain extraction) is not the figure."""
-    want, got = _committed(), _fresh(tmp_path, rc=False)
+    from splab130.characterize import views
+    from splab130.verify.extract import extract
+    gds, cdl = kitflow.kit_source(KIT, tmp_path / "src")
+    plain = views.canonical(extract(gds, KIT, cdl, tmp_path / "plain", rc=False))
+    want, got = _committed(), _fresh(tmp_path, net=plain)
     assert abs(got - want) > TOL * want, (got, want)
 
 

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import pytest
 
-from splab130.cells import seq
 from splab130.cells.library import load
 from splab130.grade import mutants
 from splab130.grade.grader import Options, grade
@@ -21,19 +20,30 @@ def test_function_checks_every_corner_the_library_signs_off(n):
     assert set(function.checks) == set(SIMS) == {"sim_tt", "sim_ss", "sim_ff"}
 
 
-def test_ckb_trunk_changes_only_ckb_met1():
-    """The fault adds met1 on ckb and nothing else: the same devices on the same nets (LVS sees
-    no change), the other layers untouched."""
-    d = load("dfxtp_1")
-    good, bad = seq.plan(d), seq.plan(d, fault="ckb_trunk")
+def test_ckb_trunk_changes_only_met1(tmp_path):
+    """The patch adds met1 and nothing else: every other layer of the drawn cell as the reference's
+    (the same devices on the same nets: the grader's LVS sees no change, tests/test_grade_labs.py)."""
+    import gdstk
+    from splab130.cells.backends.gdstk_backend import render
+    from splab130.cells.build import plan_of
+    mutant = next(m for m in load_lab(12).mutants if m.name == "ckb_trunk")
+    ref = tmp_path / "ref.gds"
+    render(plan_of(load(mutant.cell)), ref)
+    bad = mutants.make(mutant.mutator, ref, mutant.cell, tmp_path / "bad" / ref.name, **mutant.args)
+    met1 = (68, 20)
 
-    def devices(plan):
-        return {(m.kind, m.d, m.g, m.s, m.w, m.l) for m in plan.mos}
+    def layers(path):
+        cell = next(c for c in gdstk.read_gds(str(path)).top_level() if c.name == mutant.cell)
+        out = {}
+        for poly in cell.get_polygons():
+            out.setdefault((poly.layer, poly.datatype), set()).add(tuple(map(tuple, poly.points.round(4))))
+        return out
+    good, worse = layers(ref), layers(bad)
+    assert {k: v for k, v in good.items() if k != met1} == {k: v for k, v in worse.items() if k != met1}
 
-    def other_layers(plan):
-        return {k: v for k, v in plan.shapes.items() if k != "met1"}
-    assert devices(good) == devices(bad) and other_layers(good) == other_layers(bad)
-    assert set(good.shapes["met1"]) < set(bad.shapes["met1"])
+    def area(points):
+        return sum(gdstk.Polygon(list(p)).area() for p in points)
+    assert good[met1] != worse[met1] and area(worse[met1]) > area(good[met1]) + 0.5     # a trunk, um2
 
 
 def test_ckb_trunk_loses_function_at_ff_only(tmp_path):

@@ -16,6 +16,8 @@ import pytest
 from splab130.pnr import flow, signoff
 from hang import HANG_S
 
+ROOT = Path(__file__).resolve().parents[1]
+
 SPEC = tomllib.loads((Path(signoff.__file__).parent / "signoff.toml").read_text())
 GCD = SPEC["designs"]["gcd"]
 pytestmark = pytest.mark.xdist_group("flow_gcd")
@@ -167,45 +169,70 @@ TWINS = {"period 1 ps off": (_period, "period"), "derates exchanged": (_derates_
          "max transition 1 % looser": (_limit_looser, "max_transition")}
 
 
+def _copy_of(work: Path, into: Path, sdc_text: str | None = None) -> Path:
+    """The routed block's folder for a twin: every result linked, the SDC replaced when given, its
+    own logs and reports (so a twin's STA writes nothing into the shared run)."""
+    (into / "results").mkdir(parents=True)
+    for f in (work / "results").iterdir():
+        (into / "results" / f.name).symlink_to(f)
+    if sdc_text is not None:
+        (into / "results" / "6_final.sdc").unlink()
+        (into / "results" / "6_final.sdc").write_text(sdc_text)
+    return into
+
+
 @pytest.fixture
 def routed(gcd, tmp_path):
     work, _, _ = gcd
-    fl = flow.Flow(flow.load_design("gcd"), flow.flow_lib("ours", tmp_path / "lib"), work, 2, flow.Clock("twin"), HANG_S)
-    return fl, (work / "results" / "6_final.sdc").read_text()
+    return work, (work / "results" / "6_final.sdc").read_text()
+
+
+def _flow(work: Path, tmp_path: Path) -> flow.Flow:
+    return flow.Flow(flow.load_design("gcd"), flow.flow_lib("ours", tmp_path / "lib"), work, 2, flow.Clock("twin"), HANG_S)
 
 
 @pytest.mark.parametrize("twin", list(TWINS))
 def test_damaged_sdc_is_caught_through_opensta(routed, tmp_path, twin):
-    fl, text = routed
+    work, text = routed
     damage, says = TWINS[twin]
-    sdc = tmp_path / "twin.sdc"
-    sdc.write_text(damage(text))
-    s = flow.timing(fl, "ss", sdc=sdc, tag="_" + re.sub(r"\W+", "_", twin))
+    fl = _flow(_copy_of(work, tmp_path / "twin", damage(text)), tmp_path)
+    s = flow.timing(fl, "ss")
     assert any(says in f for f in s["constraints"]), s["constraints"]
 
 
 def test_period_inside_the_printed_digits_passes_through_opensta(routed, tmp_path):
-    fl, text = routed
-    sdc = tmp_path / "inside.sdc"
-    sdc.write_text(_period_inside(text))
-    assert sdc.read_text() != text
-    assert flow.timing(fl, "ss", sdc=sdc, tag="_inside")["constraints"] == []
+    work, text = routed
+    assert _period_inside(text) != text
+    fl = _flow(_copy_of(work, tmp_path / "twin", _period_inside(text)), tmp_path)
+    assert flow.timing(fl, "ss")["constraints"] == []
 
 
-def test_ss_timed_with_the_nom_spef_is_caught(routed):
-    fl, _ = routed
-    s = flow.timing(fl, "ss", spef=fl.spef("nom"), tag="_nomspef")
-    assert any("timed with the nom SPEF" in f and "spec max" in f for f in s["constraints"]), s["constraints"]
+def test_ss_timed_with_the_nom_spef_is_caught(routed, tmp_path):
+    """Planted bug (tests/cases/patches/sta_reads_the_nom_spef.patch, applied to a copy of the
+    package): the sign-off STA reads the nom SPEF; the SPEF check names it at ss."""
+    import json
+    from splab130 import patched
+    work, _ = routed
+    into = tmp_path / "checkout"
+    into.mkdir()
+    (into / "build").symlink_to(ROOT / "build")       # the built cells the flow's library reads
+    code = ("import json, sys; from pathlib import Path; from splab130.pnr import flow; "
+            "fl = flow.Flow(flow.load_design('gcd'), flow.flow_lib('ours', Path(sys.argv[2])), Path(sys.argv[1]), 2, "
+            "flow.Clock('twin'), float(sys.argv[3])); print(json.dumps(flow.timing(fl, 'ss')['constraints']))")
+    r = patched.run(ROOT / "tests" / "cases" / "patches" / "sta_reads_the_nom_spef.patch", into, code,
+                    str(_copy_of(work, tmp_path / "twin")), str(tmp_path / "lib"), str(HANG_S), timeout=HANG_S)
+    assert r.returncode == 0, r.stderr[-2000:]
+    faults = json.loads(r.stdout.strip().splitlines()[-1])
+    assert any("timed with the nom SPEF" in f and "spec max" in f for f in faults), faults
 
 
 def test_limits_are_checked_by_opensta(routed, gcd, tmp_path):
     """The violation counts are OpenSTA's own: the spec's limits give the row's counts, and a max
     transition tightened to 10 ps gives slew violations on almost every net."""
-    fl, text = routed
+    work, text = routed
     _, _, row = gcd
-    tight = tmp_path / "tight.sdc"
-    tight.write_text(edit_number(text, "set_max_transition ", lambda v: "0.01"))
-    s = fl.sta("tt", sdc=tight, tag="_tight")
+    fl = _flow(_copy_of(work, tmp_path / "twin", edit_number(text, "set_max_transition ", lambda v: "0.01")), tmp_path)
+    s = fl.sta("tt")
     assert s["max_slew_violations"] > 100 > row["sta"]["tt"]["max_slew_violations"], s
 
 

@@ -36,3 +36,29 @@ def test_nothing_ignored_is_tracked():
     tracked = subprocess.run(["git", "ls-files"], cwd=REPO, capture_output=True, text=True, check=True).stdout.split()
     assert tracked, "git lists the repository's files"
     assert not ignored(tracked), "tracked files that .gitignore hides"
+
+
+# A planted fault is a patch a test (or a lab's mutant data) applies to a copy; the product holds no
+# switch for one: no fault parameter, no hidden engine option, no parameter only a twin sets.
+SWITCHES = [r"\bfault\s*:\s*str\s*\|\s*None", r"\bfault\s*=\s*fault\b", r"\bFAULTS\b", r"--runner",
+            r"argparse\.SUPPRESS", r"\*\*twin\b", r"\btag\s*:\s*str\s*=\s*\"\""]
+
+
+def test_no_fault_switch_in_the_product():
+    import re
+    hits = []
+    for path in sorted((REPO / "src" / "splab130").rglob("*.py")):
+        for n, line in enumerate(path.read_text().splitlines(), 1):
+            if any(re.search(p, line) for p in SWITCHES):
+                hits.append(f"{path.relative_to(REPO)}:{n}: {line.strip()}")
+    assert not hits, "\n".join(hits)
+
+
+def test_the_switch_check_sees_a_planted_switch(tmp_path):
+    """Twin: each pattern finds the line it stands for."""
+    import re
+    lines = ["def plan(data, fault: str | None = None):", "plan(data, fault=fault)", "FAULTS = {}",
+             'p.add_argument("--runner")', "help=argparse.SUPPRESS", "def timing(fl, corner, **twin):",
+             'def sta(self, corner, tag: str = ""):']
+    assert all(any(re.search(p, l) for p in SWITCHES) for l in lines)
+    assert not any(re.search(p, l) for p in SWITCHES for l in ["faults = []", "files, fault = find(sub)"])

@@ -22,12 +22,11 @@ def family_module(family: str):
         raise
 
 
-def plan_of(data: CellData, fault: str | None = None):
-    """The cell's plan as its family draws it (with a named circuit fault: the family's FAULTS); a
-    standard-row cell's implants and npc then fitted to what it drew, keeping its sides the kit's
-    (cells/frame.py fit_edges)."""
+def plan_of(data: CellData):
+    """The cell's plan as its family draws it; a standard-row cell's implants and npc then fitted
+    to what it drew, keeping its sides the kit's (cells/frame.py fit_edges)."""
     module = family_module(data.family)
-    plan = module.plan(data) if fault is None else module.plan(data, fault=fault)
+    plan = module.plan(data)
     if data.row == "std":
         fit_edges(plan)
     return plan

@@ -157,7 +157,7 @@ def _strip_end(g: Geometry, bar: Box) -> float:
     return snap(bar.cx + R.licon_size / 2 + R.licon_in_diff_1dir)
 
 
-def dlxtp_1(data, fault: str | None = None) -> CellPlan:
+def dlxtp_1(data) -> CellPlan:
     plan, g, d, r = _new(data)
     b = block(d, g, r, 0.0, "GATE", "gn", "Q", "D", "n1")
     q_bar, n1_bar, d_bar = b.bars
@@ -173,9 +173,9 @@ def dlxtp_1(data, fault: str | None = None) -> CellPlan:
     return plan
 
 
-def dfxtp_1(data, fault: str | None = None) -> CellPlan:
+def dfxtp_1(data) -> CellPlan:
     plan, g, d, r = _new(data)
-    m = _master_slave(plan, g, d, r, data, 0.0, "D", fault)
+    m = _master_slave(plan, g, d, r, data, 0.0, "D")
     d.pin("D", m["din_bar"], "input")
     return plan
 
@@ -219,7 +219,7 @@ def _next_col(g: Geometry, x: float) -> float:
     return snap(x + g.R.li_width + g.R.li_space)
 
 
-def dfrtp_1(data, fault: str | None = None) -> CellPlan:
+def dfrtp_1(data) -> CellPlan:
     """Double height: the master (block CLK -> ckb, NAND m1, RESET_B -> m2, inverter m2 -> m3) in
     the bottom row, the slave (block ckb -> ckd, inverter s1 -> Q, NAND Q, RESET_B -> s3) in the
     top row; ckb, m2 and RESET_B cross the middle rail in li1 columns."""
@@ -251,7 +251,7 @@ def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     db.pin("D", d_bar, "input")
     db.pin("RESET_B", rb, "input")
     # ---- top row: slave
-    b2, (m2_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
+    b2, (m2_bar, s1_bar, s3_bar) = slave(dt, g, r, x0)
     li3, q_bar = inverter(dt, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     n2 = nand(dt, g, r, _after(g, q_bar), r.yl, r.yl, "Q", "RESET_B", "s3")
     if n2.b_li.x1 + R.li_space > xr_ - R.li_width / 2 + 1e-6:
@@ -262,11 +262,8 @@ def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     _wire(dt, r.ym, [s1_bar.cx, li3.cx])                      # s1
     _wire(dt, r.yl, [q_bar.cx, n2.a_li.cx])                   # Q
     _wire(dt, r.y_lo, [s3_bar.cx, n2.out_x])                  # s3
-    if fault == "reset_misses_slave":       # the slave's NAND input on VPWR: RESET_B stops at the master
-        dt.li_col(n2.b_li.cx, n2.b_li.y0, top.height)
-    else:
-        dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
-        _wire(dt, r.yh, [n2.b_li.cx, xr_])                    # RESET_B from its crossing
+    dt.li_col(n2.b_li.cx, n2.b_li.y0, snap(r.yh + hm))
+    _wire(dt, r.yh, [n2.b_li.cx, xr_])                        # RESET_B from its crossing
     _cross(dt, xr_, r.yh)
     _wire(dt, r.yt, [m2_bar.cx, xm])                          # m2 from its crossing
     _cross(dt, xm, r.yt)
@@ -276,7 +273,7 @@ def dfrtp_1(data, fault: str | None = None) -> CellPlan:
     return plan
 
 
-def edfxtp_1(data, fault: str | None = None) -> CellPlan:
+def edfxtp_1(data) -> CellPlan:
     """Double height: the enable mux (block DE -> deb: Q -> dm while DE = 0, D -> dm while DE = 1),
     the master (block CLK -> ckb, inverters m1 -> m2 -> m3) in the bottom row; the slave (block
     ckb -> ckd, inverters s1 -> Q -> s3) in the top row. ckb crosses the middle rail at the left
@@ -308,7 +305,7 @@ def edfxtp_1(data, fault: str | None = None) -> CellPlan:
     db.pin("D", d_bar, "input")
     db.pin("CLK", b1.s_pin, "input")
     # ---- top row: slave
-    b2, (m2s_bar, s1_bar, s3_bar) = slave(dt, g, r, x0, fault)
+    b2, (m2s_bar, s1_bar, s3_bar) = slave(dt, g, r, x0)
     li3, q_bar = inverter(dt, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     li4, s3o_bar = inverter(dt, g, r, _after(g, q_bar), r.yl, "Q", "s3")
     if s3o_bar.x1 + R.li_space > xq - R.li_width / 2 + 1e-6:
@@ -328,8 +325,7 @@ def edfxtp_1(data, fault: str | None = None) -> CellPlan:
     return plan
 
 
-def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float, din: str,
-                  fault: str | None) -> dict:
+def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float, din: str) -> dict:
     """The single-row flip-flop from x0: master block, its two inverters, slave block, output
     and feedback inverters. din: the master's input net (a pin, or the enable mux's node)."""
     R = g.R
@@ -338,7 +334,7 @@ def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float
     d_bar, m1_bar, m3_bar = b1.bars
     li1, m2_bar = inverter(d, g, r, b1.right0, r.yh, "m1", "m2")
     li2, m3o_bar = inverter(d, g, r, _after(g, m2_bar), r.yl, "m2", "m3")
-    b2, (m2s_bar, s1_bar, s3_bar) = slave(d, g, r, _after(g, m3o_bar), fault)
+    b2, (m2s_bar, s1_bar, s3_bar) = slave(d, g, r, _after(g, m3o_bar))
     li3, q_bar = inverter(d, g, out_rows(g, r, data), b2.right0, r.ym, "s1", "Q")
     li4, s3o_bar = inverter(d, g, r, _after(g, q_bar), r.yl, "Q", "s3")
     _fits(plan, g, _strip_end(g, s3o_bar))
@@ -353,71 +349,23 @@ def _master_slave(plan: CellPlan, g: Geometry, d: Draw, r: Rows, data, x0: float
     _wire(d, r.ym, [s1_bar.cx, li3.cx])                # s1 to the output inverter
     _wire(d, r.yl, [q_bar.cx, li4.cx])                 # Q to the slave's feedback inverter
     _wire(d, r.y_lo, [s3_bar.cx, s3o_bar.cx])          # s3 back to the slave's feedback gate
-    if fault == "ckb_trunk":
-        _ckb_trunk(d, g, r, [b1.c.s1, b1.rli.cx, b2.sli.cx], li4.x1)
     d.pin("Q", q_bar, "output")
     d.pin("CLK", b1.s_pin, "input")
     return {"din_bar": d_bar, "q_bar": q_bar}
 
 
-def _ckb_trunk(d: Draw, g: Geometry, r: Rows, ckb: list[float], x_end: float) -> None:
-    """Fault "ckb_trunk": ckb's met1 (the ym row from the master's select bar to the slave's
-    select input, mcons at the xs of `ckb`) widened into a trunk over the pfets, from right of
-    ckb's bar to x_end, joined to the ym row by straps through the gaps of the yh row. The netlist
-    is unchanged (LVS matches); only ckb's capacitance grows. Every added shape keeps the yield
-    met1 space from other nets' met1 and stays off ckb's li1 columns (met1 over more of an mcon's
-    li1 would make room for a second mcon there, which the yield check would then ask for)."""
-    R = g.R
-    half = snap(R.mcon_size / 2 + R.met1_over_mcon)            # a met1 row's half height (_wire)
-    sp = g.met1_space
-    y0 = snap(r.yh + half + sp)                                # a space above the yh row ...
-    y1 = snap(d.plan.height - g.rail_half - sp)                # ... and below the VPWR rail
-    met1 = d.plan.shapes.get("met1", [])
-    row = [b for b in met1 if abs(b.cy - r.ym) < 1e-6 and b.x0 < ckb[0] < b.x1]
-    if len(row) != 1 or any(b.y1 > y0 + 1e-6 and b.y0 < y1 - 1e-6 for b in met1):
-        raise ValueError(f"{d.plan.name}: no free band over the pfets for a ckb trunk")
-    keep = [(b.x0 - sp, b.x1 + sp) for b in met1 if abs(b.cy - r.yh) < 1e-6]       # the yh row
-    keep += [(x - R.li_width / 2 - sp, x + R.li_width / 2 + sp) for x in ckb]     # ckb's li1
-    end = row[0].x1
-    free, x = [], snap(ckb[0] + R.li_width / 2 + sp)           # right of ckb's bar (ckb[0])
-    for a, b in sorted(keep) + [(end, end)]:
-        a = min(snap(a), end)
-        if a - x >= 2 * half - 1e-6:
-            free.append((x, a))
-        x = max(x, snap(b))
-    if not free:
-        raise ValueError(f"{d.plan.name}: no gap in the yh row for a ckb strap")
-    for a, b in free:
-        d.add("met1", a, snap(r.ym - half), b, y1)             # strap: ym row up to the trunk
-    d.add("met1", free[0][0], y0, x_end, y1)                   # the trunk
-
-
-def slave(d: Draw, g: Geometry, r: Rows, x0: float, fault: str | None) -> tuple[Block, tuple[Box, Box, Box]]:
+def slave(d: Draw, g: Geometry, r: Rows, x0: float) -> tuple[Block, tuple[Box, Box, Box]]:
     """The slave's block at x0 (ckb -> ckd; m2 -> s1 while CLK = 1, s3 -> s1 while CLK = 0) and
-    the bars m2, s1, s3 (s3 labelled on li1). Fault "slave_phase_swapped": m2 and s3 trade
-    gates, so the slave is transparent while CLK = 0, on the master's phase."""
-    if fault == "slave_phase_swapped":
-        b = block(d, g, r, x0, "ckb", "ckd", "s3", "m2", "s1")
-        s3_bar, s1_bar, m2_bar = b.bars
-    else:
-        b = block(d, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
-        m2_bar, s1_bar, s3_bar = b.bars
+    the bars m2, s1, s3 (s3 labelled on li1)."""
+    b = block(d, g, r, x0, "ckb", "ckd", "m2", "s3", "s1")
+    m2_bar, s1_bar, s3_bar = b.bars
     d.plan.pins.append(Pin("s3", "li1", s3_bar, "internal", "internal"))
     return b, (m2_bar, s1_bar, s3_bar)
 
 
 CELLS = {"dlxtp_1": dlxtp_1, "dfxtp_1": dfxtp_1, "dfrtp_1": dfrtp_1, "edfxtp_1": edfxtp_1}
-# Faults a cell can be drawn with (grade/mutants.py "redraw": the seed mutants of lab 12), and the
-# cells that have each: circuit faults, and ckb_trunk (the same circuit, ckb's met1 drawn wider)
-FAULTS = {"slave_phase_swapped": ("dfxtp_1", "dfrtp_1", "edfxtp_1"), "reset_misses_slave": ("dfrtp_1",),
-          "ckb_trunk": ("dfxtp_1",)}
 
 
-def plan(data, fault: str | None = None) -> CellPlan:
-    """The drawing plan of one seq-family cell (data: a library CellData), with a fault if named."""
-    if fault is None:
-        return plan_by_name(CELLS, "seq", data)
-    if data.short not in FAULTS.get(fault, ()):
-        raise ValueError(f"seq family: no fault {fault!r} for {data.short}; known: "
-                         + ", ".join(f"{f} ({', '.join(c)})" for f, c in FAULTS.items()))
-    return CELLS[data.short](data, fault)
+def plan(data) -> CellPlan:
+    """The drawing plan of one seq-family cell (data: a library CellData)."""
+    return plan_by_name(CELLS, "seq", data)

@@ -125,13 +125,14 @@ def bracket(name: str, corner: str) -> list[tuple[int, int]]:
     return [(i, j) for i in (si, si + 1) for j in (lj, lj + 1)]
 
 
-def settings_key(name: str, corner: str, rc: bool = True) -> str:
+def settings_key(name: str, corner: str) -> str:
     """What a cached result depends on: the engine's settings for that corner, its sources and
     bench templates, the extraction script and the kit's GDS (another corner added to
     characterize.toml leaves the others' results valid)."""
     cfg = engine.CONFIG
     h = hashlib.sha256()
-    h.update(json.dumps([rc, bracket(name, corner), cfg["corners"][corner]]
+    # True: the R+C extraction (kept in the key so results cached before stay valid)
+    h.update(json.dumps([True, bracket(name, corner), cfg["corners"][corner]]
                         + [cfg[k] for k in ("library", "sim", "datasheet", "sequential")], sort_keys=True).encode())
     here = Path(__file__).parent
     for p in sorted([here / "engine.py", here / "seqchar.py", *(here / "templates").glob("*.sp.j2"),
@@ -141,20 +142,20 @@ def settings_key(name: str, corner: str, rc: bool = True) -> str:
     return h.hexdigest()[:16]
 
 
-def netlist(data: CellData, workdir: Path, rc: bool = True) -> Path | None:
+def netlist(data: CellData, workdir: Path) -> Path | None:
     gds, cdl = kit_source(data.name, workdir / "src")
-    net = extract(gds, data.name, cdl, workdir, rc=rc)
+    net = extract(gds, data.name, cdl, workdir, rc=True)
     return views.canonical(net) if views.has_devices(net) else None
 
 
 _EXTRACT = object()
 
 
-def characterize(data: CellData, corner: str, workdir: Path, rc: bool = True,
+def characterize(data: CellData, corner: str, workdir: Path,
                  net: Path | None | object = _EXTRACT) -> engine.Result:
     """One kit cell at one corner through our flow (net: its extraction, None for a cell without
     transistors; made here if not given)."""
-    net = netlist(data, workdir, rc) if net is _EXTRACT else net
+    net = netlist(data, workdir) if net is _EXTRACT else net
     if data.sequential:
         if net is None:
             raise InputError(f"{data.name}: the extraction has no transistor")

@@ -43,7 +43,6 @@ from .grader import Options, grade_cell, new_scratch, scratch_id, sub_faults
 from .intake import ARCHIVE_SUFFIXES, CellIntake, Fault, holds_cells, printable, survey
 from .labdata import Lab, build_dir, load_lab
 from .scoring import NOT_GRADED, CellScore, score_cell
-from .worker import DEFAULT_RUNNER
 
 SLUG_BAD = re.compile(r"[^A-Za-z0-9_.-]+")
 # A spreadsheet runs a cell that starts with one of these as a formula: such a name is quoted.
@@ -348,11 +347,10 @@ def main(argv: list[str]) -> int:
     p.add_argument("-j", "--jobs", type=int, default=cores())
     p.add_argument("--out", type=Path, help="output folder (default build/grade/class/labN/<DIR name>)")
     p.add_argument("--timeout", type=float, help="seconds per tool call (default: the lab's limit)")
-    p.add_argument("--runner", default=DEFAULT_RUNNER, help=argparse.SUPPRESS)   # tests inject a fake engine
     a = p.parse_args(argv)
     if a.jobs < 1:
         raise InputError(f"-j {a.jobs}: need at least one job")
     lab = load_lab(a.lab)
-    run = grade_class(lab, a.dir, a.out, Options(jobs=a.jobs, runner=a.runner, tool_timeout=a.timeout))
+    run = grade_class(lab, a.dir, a.out, Options(jobs=a.jobs, tool_timeout=a.timeout))
     print(f"[class] reports in {run.out}; class.md lists every student")
     return 0

@@ -17,7 +17,6 @@ from .grader import Options, grade
 from .labdata import labs_dir, load_lab
 from .reference import DEFAULT_BACKEND
 from ..cells.backends import PATHS
-from .worker import DEFAULT_RUNNER
 from ..jobs import cores
 
 
@@ -32,7 +31,6 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--out", type=Path, help="report folder (default build/grade/labN/<sub name>)")
     p.add_argument("--timeout", type=float, help="seconds per tool call (default: the lab's limit)")
     p.add_argument("--expect-full", action="store_true", help="exit 1 unless the score is full marks")
-    p.add_argument("--runner", default=DEFAULT_RUNNER, help=argparse.SUPPRESS)   # tests inject a fake engine
     return p
 
 
@@ -45,7 +43,7 @@ def main(argv: list[str]) -> int:
     lab = load_lab(a.lab)
     sub = a.sub if a.sub is not None else labs_dir() / f"lab{lab.number}" / "reference"
     print(f"[grade] lab {lab.number} ({lab.title}): {len(lab.cells)} cells from {'the reference (' + a.reference + ')' if a.reference else sub}, {a.jobs} jobs")
-    report, out = grade(lab, sub, a.out, Options(jobs=a.jobs, runner=a.runner, tool_timeout=a.timeout,
+    report, out = grade(lab, sub, a.out, Options(jobs=a.jobs, tool_timeout=a.timeout,
                                               reference=a.reference))
     print(rep.terminal(report, lab))
     print(f"[grade] score {report.points}/{report.max_points} in {report.seconds:.1f} s; report: {out / 'report.md'}, {out / 'report.json'}")

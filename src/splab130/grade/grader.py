@@ -18,16 +18,13 @@ from . import reference, report as rep, tools
 from .intake import CellIntake, Fault, device_evidence, printable, survey, take_in
 from .labdata import Lab, build_dir
 from .scoring import CellScore, blocked, score_cell
-from .worker import DEFAULT_RUNNER
 
 
 @dataclass
 class Options:
     jobs: int = 4
-    runner: str = DEFAULT_RUNNER        # "module:function" with check_cell's signature
     tool_timeout: float | None = None   # None: the lab's limits
     scratch: Path | None = None         # the run's scratch folder (None: new_scratch); a submission works in <it>/s0001
-    env: dict | None = None             # environment of the worker processes (tests add PYTHONPATH)
     reference: str | None = None        # grade the lab's reference cells of this generator path
 
 
@@ -84,14 +81,14 @@ def run_checks(intake: CellIntake, checks: list[str], workdir: Path, jobs: int, 
                opts: Options, slack: float) -> list[CheckResult]:
     """check_cell in a child process group, killed whole if it outlives its budget."""
     workdir.mkdir(parents=True, exist_ok=True)
-    spec = {"runner": opts.runner, "gds": str(intake.gds), "cell": intake.cell, "workdir": str(workdir),
+    spec = {"gds": str(intake.gds), "cell": intake.cell, "workdir": str(workdir),
             "checks": checks, "jobs": jobs, "timeout": timeout, "out": str(workdir / "results.json")}
     spec_path = workdir / "spec.json"
     spec_path.write_text(json.dumps(spec))
     budget = timeout * len(checks) + slack
     try:
         tools.run([sys.executable, "-P", "-m", "splab130.grade.worker", str(spec_path)], workdir, budget,
-                  log=workdir / "worker.log", env=opts.env)
+                  log=workdir / "worker.log")
     except ToolTimeout:
         return [CheckResult(c, intake.cell, False, error=f"checks killed after {budget:g} s (cell time limit)",
                             timed_out=f"the cell's checks after {budget:g} s") for c in checks]

@@ -2,10 +2,12 @@
 
 Every mutator reads src (a GDS with top cell `cell`), changes one thing and writes dst. Which
 criteria each mutant must lose is data in the lab's criteria.toml ([[mutants]]), not here.
-One mutator (redraw) does not edit src: a wiring fault that moves contacts between nets (a latch
-pair steered on the wrong clock phase, an input tied off instead of reaching a stage) is drawn
-again by the cell's own generator with that fault (its family's FAULTS), on the gdstk path; so is
-a net's met1 drawn wider (lab 12's ckb_trunk: the same circuit, more capacitance on one clock net).
+One mutator (patched) does not edit src: a wiring fault that moves contacts between nets (a latch
+pair steered on the wrong clock phase, an input tied off instead of reaching a stage), or a net's
+met1 drawn wider (lab 12's ckb_trunk: the same circuit, more capacitance on one clock net), is a
+patch kept with the lab's mutant data (labs/labN/mutants/*.patch): applied to a copy of the
+package, whose generator then draws the cell (gdstk path) in a Python of its own. The generators
+themselves hold no fault.
 """
 from __future__ import annotations
 
@@ -333,30 +335,31 @@ def add_part(src: Path, cell: str, dst: Path, part: str) -> Path:
 
 
 
-def redraw(src: Path, cell: str, dst: Path, fault: str) -> Path:
-    """The cell drawn by its generator with a named circuit fault (the family's FAULTS); src is
-    only checked to hold the cell."""
-    from ..cells import build
-    from ..cells.backends import gdstk_backend
-    from ..cells.library import load
-    _open(src, cell)
-    data = load(cell)
-    module = build.family_module(data.family)
-    if not hasattr(module, "FAULTS"):
-        raise InputError(f"{cell}: its family {data.family} draws no faults")
-    try:
-        plan = build.plan_of(data, fault=fault)
-    except ValueError as e:
-        raise InputError(str(e)) from None
-    gdstk_backend.render(plan, dst)
-    return dst
+def patched(src: Path, cell: str, dst: Path, patch: str) -> Path:
+    """The cell drawn by a copy of the package with `patch` applied (a unified diff against
+    src/splab130, its path relative to the repository); src is only checked to hold the cell."""
+    import tempfile
 
+    from .. import patched as copies
+    from ..verify.tools import timeout_for
+    from .labdata import repo_root
+    _open(src, cell)
+    draw = ("import sys; from pathlib import Path; from splab130.cells.library import load; "
+            "from splab130.cells.build import plan_of; from splab130.cells.backends.gdstk_backend import render; "
+            "render(plan_of(load(sys.argv[1])), Path(sys.argv[2]))")
+    with tempfile.TemporaryDirectory() as tmp:
+        r = copies.run(repo_root() / patch, Path(tmp), draw, cell, str(Path(dst).resolve()),
+                       timeout=timeout_for("magic_drc", None))
+    if r.returncode:
+        raise InputError(f"{patch}: the patched generator does not draw {cell}: "
+                         f"{(r.stderr or r.stdout).strip().splitlines()[-1:]}")
+    return dst
 
 
 MUTATORS = {"space_cut": space_cut, "swap_labels": swap_labels, "move_pin_off": move_pin_off,
             "single_licon": single_licon, "open_node": open_node, "remove_diode": remove_diode,
             "add_part": add_part, "contact_series_node": contact_series_node, "open_column": open_column,
-            "unpower": unpower, "redraw": redraw}
+            "unpower": unpower, "patched": patched}
 
 
 def make(mutator: str, src: Path, cell: str, dst: Path, **args) -> Path:

@@ -2,12 +2,11 @@
 
 The grader runs each cell in its own process group so a hung tool can be killed with everything it
 started, and a crash in one cell's checks cannot take the others or the report down.
-SPEC holds runner ("module:function" with check_cell's signature), gds, cell, workdir, checks,
-jobs, timeout and out (where the list of CheckResult dicts is written).
+SPEC holds gds, cell, workdir, checks, jobs, timeout and out (where the list of CheckResult dicts
+is written); the checks are the verify engine's (splab130.verify.runner.check_cell).
 """
 from __future__ import annotations
 
-import importlib
 import inspect
 import json
 import sys
@@ -17,14 +16,6 @@ import traceback
 from pathlib import Path
 
 from ..verify.result import CheckResult
-
-DEFAULT_RUNNER = "splab130.verify.runner:check_cell"
-
-
-def load_runner(spec: str):
-    module, _, attr = spec.partition(":")
-    return getattr(importlib.import_module(module), attr or "check_cell")
-
 
 def cell_data(cell: str):
     """The cell's CellData from the cells library, else its TOML with the CDL beside it (None if neither)."""
@@ -69,8 +60,8 @@ def failed(spec: dict, why: str, seconds: float = 0.0) -> list[CheckResult]:
 def run_spec(spec: dict) -> list[CheckResult]:
     t0 = time.monotonic()
     try:
-        runner = load_runner(spec.get("runner") or DEFAULT_RUNNER)
-        return call_runner(runner, spec)
+        from ..verify import runner
+        return call_runner(runner.check_cell, spec)
     except Exception as e:   # any failure inside the engine is a failed check, never a lost report
         Path(spec["workdir"]).mkdir(parents=True, exist_ok=True)
         (Path(spec["workdir"]) / "worker_traceback.txt").write_text(traceback.format_exc())

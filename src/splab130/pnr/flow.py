@@ -130,7 +130,7 @@ def flow_lib(key: str, work: Path, kit_physical: bool = False) -> FlowLib:
     if key == "ours":
         lib_cfg = block_settings()["library"]
         base = library.ours(lib_cfg)
-        if kit_physical:      # the kit's tap and fill cells in our rows (issue 17), as `block --kit-physical`
+        if kit_physical:      # the kit's tap and fill cells in our rows, as `block --kit-physical`
             base = library.with_kit_physical(base, block_settings()["kit_physical"], work)
         views = library.views_dir(lib_cfg)
         corner_libs = our_corner_libs(views)
@@ -281,14 +281,13 @@ class Flow:
     def spef(self, rc: str) -> Path:
         return self.results / f"6_final_{rc}.spef"
 
-    def sta(self, corner: str, sdc: Path | None = None, spef: Path | None = None, tag: str = "") -> dict:
-        """OpenSTA at one corner: its Liberty, its RC corner's SPEF (or the given one), the routed
-        SDC (or the given one). `tag` names a twin's log and read-back files apart."""
-        name = f"{corner}{tag}"
+    def sta(self, corner: str) -> dict:
+        """OpenSTA at one corner: its Liberty, its RC corner's SPEF, the routed SDC."""
+        name = corner
         log = self.logs / f"sta_{name}.log"
         probe = signoff.probe_net({rc: self.spef(rc) for rc in dict.fromkeys(RC_OF.values())})
         env = self.env(CORNER=name, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner])),
-                       STA_SDC=str(sdc or self.results / "6_final.sdc"), STA_SPEF=str(spef or self.spef(RC_OF[corner])),
+                       STA_SDC=str(self.results / "6_final.sdc"), STA_SPEF=str(self.spef(RC_OF[corner])),
                        STA_PROBE_NET=probe)
         out = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], log, self.timeout,
                   cwd=self.work, env=env)
@@ -384,9 +383,9 @@ def signoff_checks(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> li
         return [f.result() for f in futures]
 
 
-def timing(fl: Flow, corner: str, **twin) -> dict:
+def timing(fl: Flow, corner: str) -> dict:
     """One corner's sign-off STA, with what OpenSTA held compared with signoff.toml."""
-    s = fl.sta(corner, **twin)
+    s = fl.sta(corner)
     period = fl.design["clock"]["period"]
     # the worst setup slack, signed: a clock of period - slack just meets the worst path
     s["fmax_mhz"] = round(1000.0 / (period - s["wns"]), 1)

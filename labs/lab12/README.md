@@ -130,7 +130,8 @@ Lab total: 48 points (data: `labs/lab12/criteria.toml`).
 **What the starter scores as handed out:** 0. A cell holding no shape beyond the frame's layers
 scores nothing on any criterion, however clean the empty frame is.
 
-Typical mistakes the grader catches (its test suite holds them as seed mutants):
+Typical mistakes the grader catches (its test suite holds them as seed mutants; the wiring faults
+are patches in `labs/lab12/mutants/`, applied to a copy of the generator, which then draws the cell):
 - the slave's phases swapped (its input gate on m2 steered like the master's, its feedback gate
   like the master's feedback): both latches transparent while CLK = 0, so Q follows D and changes
   on the falling edge (LVS and function lost);
