@@ -169,3 +169,13 @@ def test_antenna_report_lists_figures_with_source_kit_and_used(tmp_path):
     assert t.layer("met1").kit_thickness == 0.30 and t.layer("met1").thickness == 0.35
     assert t.layer("met1").used_from == "document"
     assert read_techfile(p).extract.rule_for("m1").ratio == 400
+
+
+def test_a_figure_names_its_section_of_the_document():
+    """The rule-criteria document is cited by title and section: a figure carries the caption of the
+    table it sits in, without the page's permalink mark."""
+    from splab130.rules.refdoc import read_figures
+    figs = read_figures()
+    assert figs["NPNWLU"].table == "3. Semiconductor Criteria - Latch-up/ESD Criteria"
+    assert figs["DEFC"].table == "4. Physical Criteria"
+    assert all(f.table and f.table[-1].isalnum() or f.table.endswith(")") for f in figs.values())

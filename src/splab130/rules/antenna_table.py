@@ -32,6 +32,7 @@ class AntennaLayer:
     doc_thickness: float | None
     doc_text: str
     tech_line: int
+    doc_section: str = ""    # the document's table the figure sits in (its section title)
 
     @property
     def thickness(self) -> float | None:
@@ -103,5 +104,5 @@ def antenna_table(doc: str | Path | None = None, techfile: str | Path | None = N
                 raise InputError(f"rule-criteria document has no figure {row['doc']}") from None
         out.append(AntennaLayer(row["kit"], row["magic"], line.model, line.ratio, line.diff_const,
                                 line.diff_slope, int(row["level"]), kit_t, d.name if d else None,
-                                d.value if d else None, d.text if d else "", line.line))
+                                d.value if d else None, d.text if d else "", line.line, d.table if d else ""))
     return AntennaTable(ext.model, ext.tiedown, out)

@@ -32,9 +32,12 @@ class _Tables(HTMLParser):
         self.tables: list[tuple[str, list[list[str]]]] = []
         self._caption, self._rows, self._row, self._cell = "", [], None, None
         self._in_caption = False
+        self._in_headerlink = False      # the page's permalink mark after a caption: not its text
 
     def handle_starttag(self, tag, attrs):
-        if tag == "table":
+        if tag == "a" and "headerlink" in (dict(attrs).get("class") or ""):
+            self._in_headerlink = True
+        elif tag == "table":
             self._caption, self._rows = "", []
         elif tag == "caption":
             self._in_caption = True
@@ -44,7 +47,9 @@ class _Tables(HTMLParser):
             self._cell = ""
 
     def handle_endtag(self, tag):
-        if tag == "caption":
+        if tag == "a":
+            self._in_headerlink = False
+        elif tag == "caption":
             self._in_caption = False
         elif tag in ("td", "th") and self._cell is not None:
             self._row.append(" ".join(self._cell.split()))
@@ -56,6 +61,8 @@ class _Tables(HTMLParser):
             self.tables.append((re.sub(r"[^\w)]+$", "", self._caption.strip()), self._rows))
 
     def handle_data(self, data):
+        if self._in_headerlink:
+            return
         if self._in_caption:
             self._caption += data
         elif self._cell is not None:

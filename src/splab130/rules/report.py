@@ -12,16 +12,17 @@ from .yield_table import yield_table
 
 def markdown(table) -> str:
     out = ["# Relaxed yield rules", "",
-           "Each figure of the SKY130 rule-criteria document tied to the kit rule it bounds (read from "
-           "the Magic tech file). Enforced: the stricter of the two plus one grid step "
-           f"({table.grid:g} um, the document's GSF).", "",
-           "| figure | what | document (um) | kit rule | kit (um) | enforced (um) | why |",
-           "|---|---|---:|---|---:|---:|---|"]
+           "Each figure of the SKY130 document *Design Rule Criteria & Assumptions* (its section named "
+           "beside it) tied to the kit rule it bounds (read from the Magic tech file). Enforced: the stricter "
+           f"of the two plus one grid step ({table.grid:g} um, the document's GSF).", "",
+           "| figure | section of the document | what | document (um) | kit rule | kit (um) | enforced (um) | why |",
+           "|---|---|---|---:|---|---:|---:|---|"]
     for r in table.rows:
         if r.enforced is None:
-            out.append(f"| {r.doc} | {r.note} | {r.doc_value:g} | - | - | reported, not enforced | {r.reason} |")
+            out.append(f"| {r.doc} | {r.doc_section} | {r.note} | {r.doc_value:g} | - | - | reported, not enforced | "
+                       f"{r.reason} |")
         else:
-            out.append(f"| {r.doc} | {r.note} | {r.doc_value:g} | {r.kit_rule} | {r.kit_value:g} | "
+            out.append(f"| {r.doc} | {r.doc_section} | {r.note} | {r.doc_value:g} | {r.kit_rule} | {r.kit_value:g} | "
                        f"{r.enforced:g} | {r.reason} |")
     out += ["", "## Two cuts where the width allows", "",
             "Cuts are counted per hop: per connected pair of conductors a cut joins (a piece of the lower and a "
@@ -52,8 +53,9 @@ def _g(v) -> str:
 def antenna_markdown(t: AntennaTable) -> str:
     out = ["# Antenna rules", "",
            "Each layer's antenna rule as the Magic tech file states it (extract section: `antenna` and "
-           "`height` lines), beside the rule-criteria document's thickness figure for antenna ratio "
-           f"calculations where it gives one. Model: **{t.model}** (each layer judged on what reaches the "
+           "`height` lines), beside the thickness figure for antenna ratio calculations of the document "
+           "*Design Rule Criteria & Assumptions* (its section named with it) "
+           f"where it gives one. Model: **{t.model}** (each layer judged on what reaches the "
            "gate through it and the layers below); diffusion that counts: "
            f"`{', '.join(t.tiedown)}`.", "",
            "A wire's antenna area is its side wall: perimeter x thickness. The check uses the larger "
@@ -63,7 +65,7 @@ def antenna_markdown(t: AntennaTable) -> str:
            "kit height (um) | used (um) | from | tech line |",
            "|---|---|---:|---:|---:|---|---:|---:|---:|---|---:|"]
     for l in t.layers:
-        doc = f"{l.doc} ({l.doc_text})" if l.doc else "-"
+        doc = f"{l.doc} ({l.doc_text}; {l.doc_section})" if l.doc else "-"
         out.append(f"| {l.kit} | {l.model} | {l.ratio:g} | {_g(l.diff_const)} | {_g(l.diff_slope)} | {doc} | "
                    f"{_g(l.doc_thickness)} | {_g(l.kit_thickness)} | {_g(l.thickness)} | {l.used_from} | "
                    f"{l.tech_line} |")

@@ -26,6 +26,7 @@ class YieldRow:
     reason: str
     measure: dict
     note: str
+    doc_section: str = ""      # the document's table the figure sits in (its section title)
 
 
 @dataclass(frozen=True)
@@ -83,7 +84,7 @@ def _row(fig: dict, figures, kit, grid: float) -> YieldRow:
         raise InputError(f"rule-criteria document has no figure {fig['doc']}") from None
     if "reported" in fig:
         return YieldRow(fig["id"], d.name, d.value, d.text, None, None, None, None,
-                        " ".join(fig["reported"].split()), {}, fig["note"])
+                        " ".join(fig["reported"].split()), {}, fig["note"], d.table)
     k = fig["kit"]
     kv, src = kit[k], kit.source(k)
     stricter = max(d.value, kv) if fig.get("sense") != "overlap_max" else max(-d.value, kv)
@@ -94,7 +95,8 @@ def _row(fig: dict, figures, kit, grid: float) -> YieldRow:
     else:
         reason = f"{who} is stricter"
     enforced = snap_up(stricter + grid, grid)
-    return YieldRow(fig["id"], d.name, d.value, d.text, k, src, kv, enforced, reason, fig["measure"], fig["note"])
+    return YieldRow(fig["id"], d.name, d.value, d.text, k, src, kv, enforced, reason, fig["measure"], fig["note"],
+                    d.table)
 
 
 @functools.cache
