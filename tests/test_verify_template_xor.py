@@ -5,6 +5,7 @@ import pytest
 
 from verify_fixtures import run, subjects  # noqa: F401  (fixture)
 from verify_twins import copy_kit, label_off_li
+from verdicts import caught
 
 from splab130.verify import tools
 from splab130.verify.kit_xor import check_kit_xor
@@ -19,6 +20,8 @@ def test_good_cells_fit_the_template_and_are_own_work(subjects, tmp_path):
     assert res["kit_xor"].data["compared"] > 0      # there are kit cells of the tap's size
 
 
+@pytest.mark.uses_magic
+@pytest.mark.uses_netgen
 def test_label_off_li_is_caught_by_template_and_lvs(subjects, tmp_path):
     s = subjects["inv"]
     import tomllib
@@ -27,7 +30,7 @@ def test_label_off_li_is_caught_by_template_and_lvs(subjects, tmp_path):
     res = run(s, subjects["tap"], tmp_path / "w", ["template", "lvs"], gds=twin)
     assert not res["template"].passed, res["template"].line()
     assert any("not on a li1 shape" in d for d in res["template"].details), res["template"].details
-    assert not res["lvs"].passed, res["lvs"].line()
+    caught(res["lvs"], "failed pin matching", "pins without a match", "pin lists differ")
 
 
 def test_kit_copy_is_caught_by_xor(tmp_path):

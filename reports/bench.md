@@ -87,18 +87,18 @@ Sign-off passed (the checks run side by side: their times overlap).
 
 ## CI stages (last `make test`)
 
-Wall time 869 s on 8 workers; seconds below are summed over workers.
+Wall time 3502 s on 2 workers; seconds below are summed over workers.
 
 | stage | tests | failed | seconds |
 |---|---:|---:|---:|
-| cells (both paths) | 489 | 0 | 1131.8 |
-| CI damage suite | 4 | 0 | 26.8 |
-| datasheet | 25 | 0 | 64.5 |
-| grader | 171 | 0 | 1139.7 |
-| house rules | 27 | 0 | 4.1 |
-| OpenROAD block | 26 | 0 | 217.1 |
-| synthesized block (gcd) | 65 | 0 | 896.6 |
-| rules and yield table | 29 | 0 | 1.3 |
-| unmet list | 8 | 0 | 0.0 |
-| check engine | 73 | 0 | 139.1 |
-| views (LEF, Liberty) | 316 | 0 | 2891.4 |
+| cells (both paths) | 486 | 0 | 900.5 |
+| CI damage suite | 4 | 0 | 23.3 |
+| datasheet | 25 | 0 | 67.3 |
+| grader | 171 | 0 | 1212.2 |
+| synthesized block (gcd) | 65 | 0 | 1784.3 |
+| house rules | 33 | 0 | 132.9 |
+| OpenROAD block | 26 | 0 | 160.3 |
+| rules and yield table | 30 | 0 | 0.8 |
+| unmet list | 11 | 0 | 0.1 |
+| check engine | 146 | 0 | 147.6 |
+| views (LEF, Liberty) | 316 | 0 | 2426.9 |

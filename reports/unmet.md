@@ -110,7 +110,7 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | block gcd | fmax ff / kit | >= 0.8x | 0.64x (243 / 379 MHz) |
 | block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 51 |
 | block gcd sky130_fd_sc_hd | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 2 |
-| CI | wall time of a fresh clone | <= 45 min on 2 cores | not measured (no reports/ci.json) |
+| CI | wall time of a fresh clone | <= 45 min on 2 cores | 59.0 min, 0 failed (a741c78) |
 | splab130__nand2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
 | splab130__nand2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
 | splab130__nand3_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
