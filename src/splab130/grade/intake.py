@@ -339,9 +339,9 @@ def _off_grid(polys, grid: float):
 def take_in(sub: Path, cell: str, scratch: Path, limits: dict, needs: str = "mos") -> CellIntake:
     """Everything above for one cell; never raises on bad input (faults say what is wrong)."""
     got = CellIntake(cell)
-    files, fault = find_cell_file(sub, cell)
+    files, missing = find_cell_file(sub, cell)
     if not files:
-        got.faults.append(fault)
+        got.faults.append(missing)
         return got
     src = got.source = files[0]
     if len(files) > 1:

@@ -18,7 +18,7 @@ from .labdata import Lab
 GRADED = "graded"
 NOT_GRADED = "not graded"
 # intake faults that say the machine was too slow, not that the file is wrong
-SLOW_FAULTS = ("too_slow",)
+SLOW_KINDS = ("too_slow",)
 
 
 @dataclass
@@ -84,7 +84,7 @@ def blocked(lab: Lab, intake: CellIntake) -> dict[str, Fault]:
 def score_criterion(name: str, checks: tuple[str, ...], pts: int, results: dict[str, CheckResult],
                     block: Fault | None) -> CriterionScore:
     if block:
-        return CriterionScore(name, 0, pts, block.message, NOT_GRADED if block.kind in SLOW_FAULTS else GRADED)
+        return CriterionScore(name, 0, pts, block.message, NOT_GRADED if block.kind in SLOW_KINDS else GRADED)
     got = [results.get(c) for c in checks]
     for c, r in zip(checks, got):
         if r is None:
