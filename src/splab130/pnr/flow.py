@@ -283,17 +283,16 @@ class Flow:
 
     def sta(self, corner: str) -> dict:
         """OpenSTA at one corner: its Liberty, its RC corner's SPEF, the routed SDC."""
-        name = corner
-        log = self.logs / f"sta_{name}.log"
+        log = self.logs / f"sta_{corner}.log"
         probe = signoff.probe_net({rc: self.spef(rc) for rc in dict.fromkeys(RC_OF.values())})
-        env = self.env(CORNER=name, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner])),
+        env = self.env(CORNER=corner, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner])),
                        STA_SDC=str(self.results / "6_final.sdc"), STA_SPEF=str(self.spef(RC_OF[corner])),
                        STA_PROBE_NET=probe)
         out = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], log, self.timeout,
                   cwd=self.work, env=env)
         s = parse_sta(out, log)
         s["probe_net"] = probe
-        s["read_back"] = str(self.reports / f"sta_{name}.sdc")
+        s["read_back"] = str(self.reports / f"sta_{corner}.sdc")
         return s
 
 

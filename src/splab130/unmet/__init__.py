@@ -3,12 +3,14 @@
 `python -m splab130 unmet [--check] [--print]` reads the measured figures the project commits
 (reports/datasheet.md, reports/block.json, reports/ci.json, the labs' criteria) against targets.toml,
 the Liberty entries the independent bench disputes (disputes.toml) and what planned.toml names that
-is not built yet (cells, corners, views, checks), and writes the list. --check exits 1 if the committed list is not what the figures give; --print prints it.
+is not built yet (cells, corners, views, checks), and writes the list. --check exits 1 if the
+committed list is not what the figures give; --print prints it.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -149,7 +151,6 @@ def planned(path: Path = PLANNED) -> dict:
 
 def _liberty_cells(root: Path) -> dict[str, set[str]]:
     """Committed Liberty file stem -> the cell names it holds."""
-    import re
     return {p.stem: set(re.findall(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)", p.read_text(), re.M))
             for p in sorted((root / "views" / "lib").glob("*.lib"))}
 

@@ -128,11 +128,10 @@ def check_lvs(layout: Path | None, cell: str, cdl: Path, workdir: Path, ports: l
         if not _body(cdl, cell)[1]:
             ok, why = deviceless(layout, cell, cdl)
             merged = ", ".join(f"{a}={b}" for a, b in read_aliases(layout).items())
-            ok, why = ok and not order, why + order
-            return CheckResult(NAME, cell, ok, figure=("match" if ok else "mismatch") + " (no devices)",
-                               details=why + ([f"merged ports {merged}"] if merged else []))
-        text, data = run_lvs(layout, cell, cdl, workdir, timeout)
-        ok, why = verdict(text, data)
-        ok, why = ok and not order, why + order
-        return CheckResult(NAME, cell, ok, figure="match" if ok else "mismatch", details=why)
+            note, more = " (no devices)", [f"merged ports {merged}"] if merged else []
+        else:
+            ok, why = verdict(*run_lvs(layout, cell, cdl, workdir, timeout))
+            note, more = "", []
+        ok = ok and not order
+        return CheckResult(NAME, cell, ok, figure=("match" if ok else "mismatch") + note, details=why + order + more)
     return guarded(NAME, cell, body)
