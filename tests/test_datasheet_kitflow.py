@@ -35,6 +35,17 @@ def test_kit_cell_through_our_flow_reruns_within_5_percent(tmp_path):
     assert got == pytest.approx(want, rel=TOL), (got, want)
 
 
+def test_kit_cells_not_cached_run_through_our_flow(tmp_path, monkeypatch):
+    """The datasheet's first run on a clean machine: what the cache lacks runs side by side (the
+    path a warm cache never takes), saved and keyed, and gives the committed figure."""
+    monkeypatch.setattr(kitflow, "DIR", tmp_path)
+    got = kitflow.results([(KIT, None)], jobs=1, which=[CORNER])
+    assert set(got) == {(KIT, CORNER)}
+    assert (tmp_path / CORNER / f"{KIT}.json").is_file()
+    ds = engine.CONFIG["datasheet"]
+    assert datasheet.our_delay(got[KIT, CORNER], ds["slew_ns"], ds["load_pf"]) == pytest.approx(_committed(), rel=TOL)
+
+
 def test_kit_cell_without_parasitics_differs(tmp_path):
     """Twin: the kit cell extracted without parasitics (the plain extraction) is not the figure."""
     from splab130.characterize import views

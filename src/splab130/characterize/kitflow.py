@@ -225,7 +225,7 @@ def results(pairs: list[tuple[str, CellData | None]], jobs: int = 4,
         nets[name] = netlist(datas[name], DIR / name)
     todo.sort(key=lambda t: (not datas[t[0]].sequential, -len(datas[t[0]].inputs)))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(characterize, datas[n], c, DIR / n, True, nets[n]): (n, c) for n, c in todo}
+        futs = {ex.submit(characterize, datas[n], c, DIR / n, nets[n]): (n, c) for n, c in todo}
         for done, f in enumerate(as_completed(futs), 1):
             n, c = futs[f]
             try:
