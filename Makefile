@@ -16,8 +16,9 @@ shq = '$(subst ','\'',$(value $(1)))'
 REF ?= ../shared/reference
 DESIGN ?= gcd
 BLOCK_LIBS ?= ours,kit
+UTILS ?= 40,50,60,70,80
 
-.PHONY: venv fixtures test rules cells grade grade-class starter views datasheet block bench unmet release ci-time clean
+.PHONY: venv fixtures test rules cells grade grade-class starter views datasheet pin-access block block-sweep bench unmet release ci-time clean
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml
@@ -66,9 +67,19 @@ views: cells
 datasheet: cells
 	@$(PY) -m splab130 datasheet -j $(JOBS)
 
+# OpenROAD's access points on each cell's pins and each cell's met1 obstruction share, beside the
+# kit cell of the same function: reports/pin_access.md (and .json, which the unmet list reads)
+pin-access: venv
+	@$(PY) -m splab130 pin-access -j $(JOBS)
+
 # a design synthesized, placed, routed and signed off on our cells and the kit's: reports/block.md
+# (DESIGN=gcd: the whole table; any design: its routing effort, reports/routing.json)
 block: venv fixtures
 	@$(PY) -m splab130 flow --design $(call shq,DESIGN) --libs $(call shq,BLOCK_LIBS) -j $(JOBS) --report
+
+# the highest utilisation at which DESIGN global-routes without congestion on each library
+block-sweep: venv fixtures
+	@$(PY) -m splab130 flow --design $(call shq,DESIGN) --libs $(call shq,BLOCK_LIBS) --sweep $(call shq,UTILS) -j $(JOBS) --report
 
 bench: venv fixtures
 	@$(PY) -m splab130 bench -j $(JOBS)

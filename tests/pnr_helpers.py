@@ -88,8 +88,8 @@ def move_input_pins(lef_text: str, cells: set[str], dx: float) -> tuple[str, int
     return "".join(out), n
 
 
-# What a flow log must not hold since timing-driven placement and buffering repair_timing are back
-# (issue 22): the old fallback's mark, the resizer's "cannot reproduce solution", a crash.
+# What a flow log must not hold now that placement is timing driven and repair_timing buffers: the
+# old fallback's mark, the resizer's "cannot reproduce solution", a crash.
 LOG_FAULTS = ("REPAIR_TIMING_FALLBACK", "RSZ-0501", "Segmentation fault", "SIGSEGV", "Signal 11",
               "core dumped")
 
@@ -104,3 +104,21 @@ def assert_timing_driven(logs) -> None:
     """Global placement ran its timing-driven iterations (OpenROAD: "Timing-driven iteration")."""
     text = (logs / "global_place.log").read_text(errors="replace")
     assert "Timing-driven iteration" in text, "global placement was not timing driven"
+
+
+def def_wire_length(def_text: str) -> float:
+    """Routed wire length (um) of a DEF's signal nets, summed segment by segment from its ROUTED /
+    NEW paths (a point's * repeats the previous coordinate; vias and RECT patches add no length):
+    a count of the routed result independent of the router's own total."""
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
+    nets = def_text[def_text.index("\nNETS "): def_text.index("END NETS")]
+    total = 0.0
+    for path in re.findall(r"(?:ROUTED|NEW)\s+\S+\s+((?:\(\s*[\d*]+\s+[\d*]+(?:\s+\d+)?\s*\)\s*)+)", nets):
+        pts, prev = [], None
+        for x, y in re.findall(r"\(\s*([\d*]+)\s+([\d*]+)", path):
+            px = prev[0] if x == "*" else float(x)
+            py = prev[1] if y == "*" else float(y)
+            prev = (px, py)
+            pts.append(prev)
+        total += sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:]))
+    return total / units

@@ -1,6 +1,7 @@
 """CI: every cell of the library, rebuilt from source by both generator paths, passes every check:
 Magic full DRC and the KLayout deck in the tapped and abutted contexts, LVS against its hand-written
 CDL, the R+C extraction against its truth table (or DC test) at tt and ss, yield, template, kit XOR.
+The router's access to its pins is OpenROAD's count (test_pnr_pin_access.py).
 """
 from __future__ import annotations
 
@@ -11,12 +12,8 @@ import pytest
 from splab130.cells.backends import PATHS
 from splab130.cells.build import ROOT, ensure_built
 from splab130.cells.library import all_cells
-from splab130.cells.build import plan_of
-from splab130.cells.library import load
-from splab130.cells.plan import Box
 from splab130.rules import rules
 from splab130.verify.runner import CHECKS, check_cell
-from pin_access import access_points
 
 CELLS = [c.short for c in all_cells()]
 
@@ -34,21 +31,3 @@ def test_cell_passes_every_check(short, path, tmp_path):
     assert {r.check for r in res} == set(CHECKS)
     failed = [r.line() + " " + "; ".join(r.details[:3]) for r in res if not r.passed]
     assert not failed, "\n".join(failed)
-
-
-@pytest.mark.parametrize("short", CELLS)
-def test_every_signal_pin_has_router_access(short):
-    d = load(short)
-    p = plan_of(d)
-    for pin in d.inputs + d.outputs:
-        assert access_points(p, pin), pin
-
-
-def test_access_twin_met1_over_a_pin_is_caught():
-    """Damaged twin: met1 laid over an input pin leaves no place for a via."""
-    d = load("inv_1")
-    p = plan_of(d)
-    assert access_points(p, "A")
-    b = next(q.box for q in p.pins if q.name == "A")
-    p.add("met1", Box(b.x0 - 0.3, b.y0 - 0.3, b.x1 + 0.3, b.y1 + 0.3))
-    assert not access_points(p, "A")

@@ -1,7 +1,7 @@
 """House rule: a negative test fails when its tool is missing.
 
 Every negative test marks the tools its verdict comes from (`uses_magic`, `uses_netgen`,
-`uses_ngspice`, `uses_klayout`; pyproject.toml) and asserts the reason it expects (tests/verdicts.py),
+`uses_ngspice`, `uses_klayout`, `uses_openroad`; pyproject.toml) and asserts the reason it expects (tests/verdicts.py),
 so "tool not found" cannot pass for a caught fault. Here each tool in turn is taken off PATH (a PATH
 of links to every other program on it) and the tests marked for it run in a pytest of their own:
 each one must fail, none pass or skip.
@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TOOLS = ["magic", "netgen", "ngspice", "klayout"]
+TOOLS = ["magic", "netgen", "ngspice", "klayout", "openroad"]
 
 
 def path_without(tool: str, where: Path) -> str:

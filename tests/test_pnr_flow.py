@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from pnr_helpers import LOG_FAULTS, assert_timing_driven, log_faults, move_input_pins, remove_routing, scale_setup
+from pnr_helpers import (LOG_FAULTS, assert_timing_driven, def_wire_length, log_faults, move_input_pins,
+                         remove_routing, scale_setup)
 from splab130.cells.build import ensure_built
 from splab130.cli import main as cli
 from splab130.pnr import checks, flow, library, merge, netlist
@@ -40,6 +41,53 @@ def test_gcd_signs_off_on_our_cells(gcd):
     # the slower corner is slower, the fast one faster
     assert row["sta"]["ss"]["fmax_mhz"] < row["sta"]["tt"]["fmax_mhz"] < row["sta"]["ff"]["fmax_mhz"]
     assert all(s in row["steps"] for s in ["synth", *flow.PNR_STEPS, "lvs", *(f"sta_{c}" for c in flow.CORNERS)])
+
+
+def test_routing_effort_is_the_routers(gcd):
+    """The routing-effort figures (reports/routing.json) as the routed block shows them: the wire
+    length the DEF's paths add up to, iterations that end clean, the step's own wall time."""
+    work, _, row = gcd
+    r = row["routing"]
+    assert r["iterations"] == len(r["violations"]) >= 1 and r["violations"][-1] == 0, r
+    assert r["wall_s"] == row["steps"]["detail_route"] and r["cpu_s"] is not None and r["vias"] > 0
+    counted = def_wire_length((work / "results" / "6_final.def").read_text())
+    assert abs(r["wire_um"] - counted) <= 0.01 * counted, (r["wire_um"], counted)
+
+
+def test_routing_effort_reads_each_iteration_and_the_first_run(tmp_path):
+    """A detailed-route log written here: four iterations (the last of another kind), then an
+    antenna repair's second run, whose iterations are not the first run's; CPU of both runs, the
+    totals of the last."""
+    log = tmp_path / "detail_route.log"
+    log.write_text("\n".join([
+        "[INFO DRT-0267] cpu time = 00:00:21, elapsed time = 00:00:06, memory = 1 (MB), peak = 1 (MB)",
+        "[INFO DRT-0194] Start detail routing.", "[INFO DRT-0195] Start 0th optimization iteration.",
+        "[INFO DRT-0199]   Number of violations = 540.",
+        "[INFO DRT-0267] cpu time = 00:00:30, elapsed time = 00:00:10, memory = 1 (MB), peak = 1 (MB)",
+        "[INFO DRT-0195] Start 1st optimization iteration.", "[INFO DRT-0199]   Number of violations = 12.",
+        "[INFO DRT-0195] Start 2nd optimization iteration.", "[INFO DRT-0199]   Number of violations = 3.",
+        "[INFO DRT-0199]   Number of violations = 0.", "[INFO DRT-0198] Complete detail routing.",
+        "Total wire length = 1000 um.", "Total number of vias = 50.",
+        "[INFO DRT-0267] cpu time = 00:01:05, elapsed time = 00:00:20, memory = 1 (MB), peak = 1 (MB)",
+        "[INFO DRT-0194] Start detail routing.", "[INFO DRT-0195] Start 0th optimization iteration.",
+        "[INFO DRT-0199]   Number of violations = 3.", "[INFO DRT-0198] Complete detail routing.",
+        "Total wire length = 1010 um.", "Total number of vias = 52.",
+        "[INFO DRT-0267] cpu time = 01:00:02, elapsed time = 00:00:20, memory = 1 (MB), peak = 1 (MB)"]))
+    r = flow.routing_effort(log, 30.0)
+    assert (r["iterations"], r["violations"], r["reroutes"]) == (4, [540, 12, 3, 0], 1)
+    assert (r["wire_um"], r["vias"], r["cpu_s"], r["wall_s"]) == (1010.0, 52, 65 + 3602, 30.0)
+
+
+def test_a_sweep_reports_the_highest_utilisation_that_routes():
+    """Unequal settings in both orders: the greatest utilisation reached among those that route,
+    never a congested or unplaced one's, and none when none routes."""
+    runs = {"40": {"verdict": "routes", "reached": 61.0}, "50": {"verdict": "routes", "reached": 74.0},
+            "55": {"verdict": "congested", "error": "GRT-0116"}, "60": {"verdict": "does not place", "error": "DPL-0036"}}
+    assert flow.highest_routed(runs) == 74.0
+    assert flow.highest_routed(dict(reversed(list(runs.items())))) == 74.0
+    runs["50"]["reached"], runs["40"]["reached"] = 61.0, 74.0
+    assert flow.highest_routed(runs) == 74.0
+    assert flow.highest_routed({"40": {"verdict": "congested", "error": "GRT-0116"}}) is None
 
 
 def test_routed_net_cut_fails_lvs(gcd, tmp_path):

@@ -108,6 +108,36 @@ def test_block_rows():
     assert unmet.block_rows(None, t)[0].measured.startswith("not run")
 
 
+def _routed(ours_s: float, ours_um: float, designs=("gcd", "dsp_core")) -> dict:
+    """reports/routing.json with both libraries routed: the kit at 100 s and 1000 um."""
+    route = lambda s, um: {"route": {"iterations": 3, "violations": [9, 1, 0], "cpu_s": s, "wall_s": 1.0,  # noqa: E731
+                                     "wire_um": um}}
+    return {d: {"ours": route(ours_s, ours_um), "kit": route(100.0, 1000.0)} for d in designs}
+
+
+def test_routing_rows():
+    t = unmet.targets()["block"]
+    limit = t["route_time_ratio_max"]
+    assert t["wire_length_ratio_max"] == limit, "the twins below hold both figures to one limit"
+    assert unmet.routing_rows(_routed(100 * limit, 1000 * limit), t) == []      # at the limit: met
+    # just past it, in one design and one figure at a time
+    for design in t["routed_designs"]:
+        for figure, key in (("detailed routing CPU time", "cpu_s"), ("routed wire length", "wire_um")):
+            data = _routed(100.0, 1000.0)
+            data[design]["ours"]["route"][key] *= limit + 0.01
+            rows = unmet.routing_rows(data, t)
+            assert [(r.what, r.figure) for r in rows] == [(f"block {design}", f"{figure} / kit")], rows
+    # ours and the kit the other way round: our routing faster is no row
+    fast = _routed(100.0, 1000.0)
+    fast["gcd"]["kit"]["route"]["cpu_s"] = 1000.0
+    assert unmet.routing_rows(fast, t) == []
+    # a design routed on one library only, or not at all, is a row of its own
+    half = _routed(100.0, 1000.0, designs=t["routed_designs"][:1])
+    del half[t["routed_designs"][0]]["kit"]
+    assert {r.what for r in unmet.routing_rows(half, t)} == {f"block {d}" for d in t["routed_designs"]}
+    assert all(r.measured == "not routed" for r in unmet.routing_rows(None, t))
+
+
 def test_release_refuses_while_rows_remain(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(unmet, "REPORT", tmp_path / "unmet.md")
     monkeypatch.setattr(unmet, "rows", lambda: [unmet.Row("lab 5", "offered", "yes", "no")])

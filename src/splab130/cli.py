@@ -20,6 +20,7 @@ COMMANDS = {
     "views": ("splab130.characterize.views", "write LEF, Liberty and Verilog views"),
     "datasheet": ("splab130.characterize.datasheet", "write reports/datasheet.md beside sky130_fd_sc_hd"),
     "block": ("splab130.pnr.block", "place and route a block of every cell with OpenROAD, then DRC and LVS it"),
+    "pin-access": ("splab130.pnr.pin_access", "write reports/pin_access.md: the router's access points per pin and met1 share, beside the kit"),
     "flow": ("splab130.pnr.flow", "synthesize, place, route and sign off a design (default gcd) on our cells or the kit's"),
     "unmet": ("splab130.unmet", "write reports/unmet.md: the figures not yet met, from the measured ones"),
     "bench": ("splab130.bench", "time each step: checks, grading, CI stages"),

@@ -84,6 +84,9 @@ def load_design(name: str) -> dict:
         known = ", ".join(sorted(p.stem for p in DESIGNS.glob("*.toml")))
         raise InputError(f"no design {name} (known: {known})")
     design = tomllib.loads(path.read_text())
+    # `rtl` lies under $FLOW_HOME; `rtl_here` is RTL in the repository, relative to this TOML's
+    # folder, taken as absolute paths (which Flow.env keeps as they are, as it does --rtl's)
+    design["rtl"] = design.get("rtl", []) + [str((path.parent / f).resolve()) for f in design.pop("rtl_here", [])]
     design["clock"] = signoff.design_clock(design["name"])
     return design
 
@@ -205,6 +208,7 @@ class Flow:
             **{f"{c.upper()}_LIB_FILES": " ".join(map(str, lib.corner_libs[c])) for c in CORNERS},
             "SYNTH_LIB": str(lib.corner_libs["tt"][0]),
             "SYNTH_MAP_FLOPS": "1" if flops_of(lib) else "0",
+            # relative paths under $FLOW_HOME; an absolute one (rtl_here, --rtl) replaces the base
             "VERILOG_FILES": " ".join(str(env_dir("FLOW_HOME") / f) for f in d["rtl"]),
             "SDC_FILE": str(self.results / "1_synth.sdc"),
             "ABC_CLOCK_PERIOD_IN_PS": str(int(d["clock"]["period"] * 1000)),
@@ -365,6 +369,36 @@ def figures(fl: Flow) -> dict:
             "design_area": float(a[-1][0]), "utilization": float(a[-1][1]), "core_area": float(c.group(1))}
 
 
+# detailed_route's log: each iteration ends in its violation count (the first few say "Start Nth
+# optimization iteration", the later ones other kinds); a run ends "Complete detail routing" and
+# then its CPU and wall time; the totals follow
+DR_START = re.compile(r"Start detail routing")
+DR_VIOLATIONS = re.compile(r"Number of violations = (\d+)")
+DR_DONE = re.compile(r"Complete detail routing")
+DR_WIRE = re.compile(r"Total wire length = ([\d.]+) um")
+DR_VIAS = re.compile(r"Total number of vias = (\d+)")
+DR_CPU = re.compile(r"cpu time = (\d+):(\d+):(\d+), elapsed time = (\d+):(\d+):(\d+)")
+
+
+def routing_effort(log: Path, wall_s: float) -> dict:
+    """The detailed router's effort on the block, from its log: the iterations of its first run
+    and the violations each left (antenna repair may route again: counted as reroutes), the CPU
+    time of every run (its threads summed: unlike the wall time, no other job on the machine moves
+    it), the routed wire length and vias of the last run, and the step's wall time."""
+    text = log.read_text(errors="replace")
+    runs = [m.end() for m in DR_DONE.finditer(text)]
+    start = DR_START.search(text)
+    if not runs or not start:
+        raise ToolError(f"detailed routing did not complete (log {log})")
+    violations = [int(v) for v in DR_VIOLATIONS.findall(text[start.end(): runs[0]])]
+    cpu = [DR_CPU.search(text, end) for end in runs]
+    wire, vias = DR_WIRE.findall(text), DR_VIAS.findall(text)
+    return {"iterations": len(violations), "violations": violations, "reroutes": len(runs) - 1,
+            "wire_um": float(wire[-1]) if wire else None, "vias": int(vias[-1]) if vias else None,
+            "cpu_s": sum(int(c[1]) * 3600 + int(c[2]) * 60 + int(c[3]) for c in cpu) if all(cpu) else None,
+            "wall_s": wall_s}
+
+
 def signoff_checks(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
     t = block_settings()["timeout"]
     jobs_of = {
@@ -415,12 +449,15 @@ def constraints_result(top: str, sta: dict) -> CheckResult:
 
 
 def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check_names: list[str],
-            start: str = "synth", kit_physical: bool = False) -> dict:
+            start: str = "synth", kit_physical: bool = False, stop: str | None = None,
+            work: Path | None = None) -> dict:
+    """One library's run of the design, from `start` to the end (or through `stop`: a partial row)."""
     clock = Clock(key)
-    work = root / key
+    work = work or root / key
     steps = ["synth", *PNR_STEPS, "signoff"]
-    if start not in steps:
-        raise InputError(f"no step {start} (steps: {', '.join(steps)})")
+    for s in (start, stop):
+        if s is not None and s not in steps:
+            raise InputError(f"no step {s} (steps: {', '.join(steps)})")
     first = steps.index(start)
     if first == 0 and work.exists():
         shutil.rmtree(work)
@@ -437,7 +474,12 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
     if first == 0:
         fl.check_clock(clock.step("synth", fl.synth))
     for step in PNR_STEPS[max(0, first - 1):]:
+        if stop and steps.index(step) > steps.index(stop):
+            break
         clock.step(step, fl.openroad, step)
+    if stop and steps.index(stop) < steps.index("signoff"):
+        return {"library": lib.label, "key": key, "design": design["name"], "stopped_after": stop,
+                "steps": clock.times}
     gds = clock.step("merge", merge.merge, lib.base, fl.results / "6_final.def", fl.top, fl.results / "6_final.gds")
     schematic = fl.results / "6_final_schematic.spice"
     schematic.write_text(netlist.verilog_to_spice(fl.results / "6_final.v", lib.base.schematics))
@@ -453,13 +495,70 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
                   f"fmax {s['fmax_mhz']} MHz, power {s['power'] * 1e3:.3f} mW, violations: slew "
                   f"{s['max_slew_violations']:.0f}, cap {s['max_capacitance_violations']:.0f}, "
                   f"fanout {s['max_fanout_violations']:.0f}")
-    total = round(time.monotonic() - clock.start, 2)
+    # a resumed run's total counts the earlier steps it kept
+    total = round(time.monotonic() - clock.start + sum(clock.times[s] for s in steps[:first] if s in clock.times), 2)
     row = {"library": lib.label, "key": key, "design": design["name"], "period": design["clock"]["period"],
-           "figures": figures(fl), "sta": sta, "signoff": signoff.spec(), "steps": clock.times, "total": total,
+           "figures": figures(fl), "routing": routing_effort(fl.logs / "detail_route.log", clock.times["detail_route"]),
+           "sta": sta, "signoff": signoff.spec(), "steps": clock.times, "total": total,
            "results": [r.to_dict() for r in results], "gds": str(gds)}
     (work / "flow.json").write_text(json.dumps(row, indent=1))
     clock.say(f"total {total:.1f} s")
     return row
+
+
+def at_utilization(design: dict, util: float) -> dict:
+    """The design at another utilisation; placement density kept above it (global placement cannot
+    spread cells thinner than they cover the core), as ORFS adds a margin to its density."""
+    d = json.loads(json.dumps(design))
+    d["floorplan"]["utilization"] = util
+    d["place"]["density"] = round(min(1.0, max(design["place"]["density"], util / 100 + settings()["flow"]["density_over_utilization"])), 2)
+    return d
+
+
+def highest_routed(runs: dict[str, dict]) -> float | None:
+    """The highest utilisation reached among a sweep's settings that route (None: none routes)."""
+    ok = [r["reached"] for r in runs.values() if r["verdict"] == "routes"]
+    return max(ok) if ok else None
+
+
+def sweep(design: dict, keys: list[str], utils: list[float], root: Path, jobs: int, timeout: float) -> dict:
+    """Each library's block placed and globally routed at each utilisation (synthesis once, then one
+    run per utilisation side by side, each in a folder of its own). A run either routes (global
+    routing ends without congestion: a congested route stops the step with GRT's error), is
+    congested, or does not place (the cells, grown by timing repair, do not fit the core). The
+    utilisation a block reaches is what its cells cover of the core after repair (report_design_area
+    at global routing), not the floorplan's setting: timing repair grows the two libraries apart."""
+    out: dict = {}
+    for k in keys:
+        run_row(design, k, root, jobs, timeout, [], stop="synth", work=root / "sweep" / k / "synth")
+
+    def one(k: str, u: float) -> dict:
+        work = root / "sweep" / k / f"u{u:g}"
+        if work.exists():
+            shutil.rmtree(work)
+        shutil.copytree(root / "sweep" / k / "synth" / "results", work / "results")
+        try:
+            run_row(at_utilization(design, u), k, root, 1, timeout, [], start="floorplan", stop="global_route", work=work)
+        except (ToolError, InputError) as e:
+            why = str(e)
+            verdict = ("congested" if "GRT-" in why else "does not place" if "DPL-" in why or "GPL-" in why
+                       else "fails")
+            return {"verdict": verdict, "error": why}
+        reached = AREA.findall((work / "logs" / "global_route.log").read_text())
+        if not reached:
+            return {"verdict": "fails", "error": f"global routing printed no design area ({work / 'logs'})"}
+        return {"verdict": "routes", "reached": float(reached[-1][1])}
+
+    tasks = [(k, u) for k in keys for u in utils]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = dict(zip(tasks, pool.map(lambda t: one(*t), tasks)))
+    for k in keys:
+        tried = {f"{u:g}": runs[k, u] for u in utils}
+        out[k] = {"utilizations": tried, "max_util": highest_routed(tried)}
+        print(f"[flow sweep] {design['name']} {k}: routes without congestion up to "
+              f"{out[k]['max_util']} % of the core ({', '.join(f'{u:g}: ' + runs[k, u]['verdict'] for u in utils)})",
+              flush=True)
+    return out
 
 
 def signoff_timed(clock: Clock, fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
@@ -488,6 +587,8 @@ def parse(argv: list[str]) -> argparse.Namespace:
     p.add_argument("--kit-physical", action="store_true",
                    help="our cells with the kit's tap and fill cells in the rows (pnr/block.toml [kit_physical])")
     p.add_argument("--report", action="store_true", help="write reports/block.md and its picture")
+    p.add_argument("--sweep", help="comma list of utilisations (%%): place and globally route at each "
+                   "instead of the flow, for the highest that routes without congestion")
     return p.parse_args(argv)
 
 
@@ -511,6 +612,12 @@ def main(argv: list[str]) -> int:
         from ..cells.build import ensure_built
         print("[flow] our cells: building any that are stale", flush=True)
         ensure_built(a.jobs)
+    if a.sweep:
+        found = sweep(design, keys, [float(u) for u in a.sweep.split(",")], root, a.jobs, a.timeout)
+        if a.report:
+            from . import flow_report
+            flow_report.record_routing(design["name"], {k: {"sweep": v} for k, v in found.items()})
+        return 0
     rows = [run_row(design, k, root, a.jobs, a.timeout, a.checks.split(","), a.start, a.kit_physical) for k in keys]
     (root / "rows.json").write_text(json.dumps(rows, indent=1))
     if a.report:

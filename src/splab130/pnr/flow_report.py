@@ -15,6 +15,8 @@ OUT = REPO / "reports" / "block.md"
 LIMITS = {"max_slew_violations": "max slew", "max_capacitance_violations": "max capacitance",
           "max_fanout_violations": "max fanout"}
 FIGURES = REPO / "reports" / "block.json"
+ROUTING = REPO / "reports" / "routing.json"
+ROUTING_HEAD = "## Routing effort"
 PNG_DIR = REPO / "reports" / "png" / "block"
 
 
@@ -70,7 +72,7 @@ def lines_for(rows: list[dict]) -> list[str]:
 
 
 def verdicts(rows: list[dict]) -> list[str]:
-    """The issue's targets, splab130 against the kit, as measured."""
+    """The block's targets (targets.toml [block]), splab130 against the kit, as measured."""
     ours = next((r for r in rows if r["key"] == "ours"), None)
     kit = next((r for r in rows if r["key"] == "kit"), None)
     if not (ours and kit):
@@ -120,7 +122,95 @@ def draw(rows: list[dict]) -> list[Path]:
     return [p for _, p in pairs]
 
 
+def record_routing(design: str, found: dict) -> None:
+    """Merge one design's routing figures (per library: the routed run's effort, or a sweep's
+    utilisations) into reports/routing.json and rewrite block.md's routing section from it."""
+    data = json.loads(ROUTING.read_text()) if ROUTING.is_file() else {}
+    for key, figures in found.items():
+        data.setdefault(design, {}).setdefault(key, {}).update(figures)
+    ROUTING.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    text = OUT.read_text() if OUT.is_file() else ""
+    head = text.split(ROUTING_HEAD)[0].rstrip("\n")
+    OUT.write_text((head + "\n\n" if head else "") + "\n".join(routing_lines(data)) + "\n")
+
+
+def _ratio(a, b) -> float | None:
+    return a / b if a is not None and b else None
+
+
+def routing_verdicts(data: dict) -> list[tuple[str, str, float, float, str]]:
+    """(design, figure, ratio, limit, measured) for the routing targets of targets.toml [block],
+    ours against the kit where both were routed."""
+    t, out = targets(), []
+    for design, libs in sorted(data.items()):
+        ours, kit = (libs.get(k, {}).get("route") for k in ("ours", "kit"))
+        if not (ours and kit):
+            continue
+        for figure, key, limit in (("detailed routing CPU time", "cpu_s", t["route_time_ratio_max"]),
+                                   ("routed wire length", "wire_um", t["wire_length_ratio_max"])):
+            r = _ratio(ours[key], kit[key])
+            if r is not None:
+                out.append((design, figure, r, limit, f"{ours[key]:.0f} / {kit[key]:.0f}"))
+    return out
+
+
+def _setting(util: str, run: dict) -> str:
+    """One point of a sweep: the floorplan's setting and what came of it."""
+    return f"{util}: {run['reached']:.0f} %" if run["verdict"] == "routes" and run.get("reached") else f"{util}: {run['verdict']}"
+
+
+def routing_lines(data: dict) -> list[str]:
+    L = [ROUTING_HEAD, "",
+         "Each design on both libraries through the same scripts (`python -m splab130 flow --design D "
+         "--libs ours,kit --report`): the detailed router's iterations on its first run and the "
+         "violations each left (first iterations, then the last), further runs for antenna repair, "
+         "its CPU time (every stage and run, its 4 threads summed: what the routing costs, whatever "
+         "else the machine runs) and the step's wall time, the routed wire length and vias, and the "
+         "sign-off checks that failed (Magic and KLayout DRC, LVS, antennas, constraints). The highest "
+         "utilisation at which the block global-routes without congestion comes from `make block-sweep` "
+         "(placed, repaired and globally routed at each floorplan setting, density the setting plus "
+         "flow.toml's margin): the utilisation its cells reach after repair at the best setting that "
+         "routes, then each setting and what came of it (the utilisation reached; congested; does not "
+         "place: the cells, grown by timing repair, do not fit). Targets "
+         "(`src/splab130/unmet/targets.toml` [block]): routing CPU time and wire length at most the kit's "
+         "times the limit; a miss is a row of reports/unmet.md.", "",
+         "| design | library | cells | utilisation (%) | iterations | violations per iteration | antenna reroutes | "
+         "detailed route wall (s) | CPU (s) | wire length (um) | vias | sign-off | highest uncongested utilisation (%) |",
+         "|---|---|---:|---:|---:|---|---:|---:|---:|---:|---:|---|---:|"]
+    for design, libs in sorted(data.items(), key=lambda kv: (kv[0] != "gcd", kv[0])):
+        for key in ("ours", "kit"):
+            r = libs.get(key)
+            if not r:
+                continue
+            route, sw = r.get("route"), r.get("sweep")
+            v = route["violations"] if route else []
+            shown = ", ".join(map(str, v if len(v) <= 8 else v[:5] + ["..."] + v[-2:]))
+            tried = "not swept"
+            if sw:
+                points = "; ".join(_setting(u, v) for u, v in sw["utilizations"].items())
+                tried = f"{'none' if sw['max_util'] is None else format(sw['max_util'], '.0f')} ({points})"
+            cell = (lambda k, f="{}": f.format(route[k]) if route and route.get(k) is not None else "-")
+            L.append(f"| {design} | {r.get('library', key)} | {r.get('cells', '-')} | {r.get('utilization', '-')} | "
+                     f"{cell('iterations')} | {shown or '-'} | {cell('reroutes')} | {cell('wall_s', '{:.0f}')} | "
+                     f"{cell('cpu_s')} | {cell('wire_um', '{:.0f}')} | {cell('vias')} | "
+                     f"{'; '.join(r['signoff_failed']) + ' (FAIL)' if r.get('signoff_failed') else 'clean' if route else '-'} | {tried} |")
+    L.append("")
+    for design, figure, r, limit, measured in routing_verdicts(data):
+        L.append(f"- {design}: {figure} {r:.2f}x the kit's ({measured}; target at most {limit:g}x): "
+                 f"{'met' if r <= limit + 1e-9 else 'not met'}")
+    return L
+
+
 def write(rows: list[dict], root: Path) -> Path:
+    record_routing(rows[0]["design"], {r["key"]: {"library": r["library"], "cells": r["figures"]["cells"],
+                                                  "utilization": r["figures"]["utilization"], "route": r["routing"],
+                                                  "signoff_failed": [f"{c['check']} {c['figure']}" for c in r["results"]
+                                                                     if not c["passed"]]}
+                                       for r in rows})
+    if rows[0]["design"] != targets()["design"]:
+        print(f"[flow] wrote {rows[0]['design']}'s routing figures into {ROUTING.relative_to(REPO)} and "
+              f"{OUT.relative_to(REPO)}")
+        return OUT
     pngs = draw(rows)
     d = rows[0]
     text = [f"# The {d['design']} block on splab130 cells beside the kit",
@@ -139,6 +229,7 @@ def write(rows: list[dict], root: Path) -> Path:
             "",
             *lines_for(rows), "", *verdicts(rows), ""]
     text += [f"![{p.stem}](png/block/{p.name})" for p in pngs] + [""]
+    text += routing_lines(json.loads(ROUTING.read_text())) + [""]
     OUT.write_text("\n".join(text))
     # the figures reports/unmet.md reads, beside the table a person reads
     FIGURES.write_text(json.dumps({r["key"]: {"library": r["library"], "design": r["design"], "figures": r["figures"],

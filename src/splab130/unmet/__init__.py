@@ -1,10 +1,10 @@
 """The one list of figures not yet met: reports/unmet.md.
 
 `python -m splab130 unmet [--check] [--print]` reads the measured figures the project commits
-(reports/datasheet.md, reports/block.json, reports/ci.json, the labs' criteria) against targets.toml,
-the Liberty entries the independent bench disputes (disputes.toml) and what planned.toml names that
-is not built yet (cells, corners, views, checks), and writes the list. --check exits 1 if the
-committed list is not what the figures give; --print prints it.
+(reports/datasheet.md, reports/pin_access.json, reports/block.json, reports/routing.json,
+reports/ci.json, the labs' criteria) against targets.toml, the Liberty entries the independent bench
+disputes (disputes.toml) and what planned.toml names that is not built yet (cells, corners, views,
+checks), and writes the list. --check exits 1 if the committed list is not what the figures give; --print prints it.
 """
 from __future__ import annotations
 
@@ -120,6 +120,29 @@ def block_rows(block: dict | None, t: dict) -> list[Row]:
     return out
 
 
+def pin_rows(report: dict | None, t: dict) -> list[Row]:
+    """reports/pin_access.json (written by `python -m splab130 pin-access`): each cell's pins and met1
+    share against the kit cell's (pnr/pin_access.py judges them by targets.toml [pins])."""
+    if report is None:
+        return [Row("pin access", "access points and met1 share beside the kit", "measured",
+                    "not run (no reports/pin_access.json)")]
+    from ..pnr.pin_access import misses
+    return [Row(m.cell, m.figure, m.target, m.measured) for m in misses(report, t)]
+
+
+def routing_rows(data: dict | None, t: dict) -> list[Row]:
+    """reports/routing.json (written by `python -m splab130 flow --report` for each design): routing
+    time and wire length ours / the kit's, and a row for each design not yet routed on both."""
+    from ..pnr.flow_report import routing_verdicts
+    data = data or {}
+    out = [Row(f"block {d}", "routing effort beside the kit", "routed on both libraries", "not routed")
+           for d in t["routed_designs"] if not all(data.get(d, {}).get(k, {}).get("route") for k in ("ours", "kit"))]
+    for design, figure, r, limit, measured in routing_verdicts(data):
+        if r > limit + 1e-9:
+            out.append(Row(f"block {design}", f"{figure} / kit", f"<= {limit:g}x", f"{r:.2f}x ({measured})"))
+    return out
+
+
 def disputes(path: Path = DISPUTES) -> list[dict]:
     """The Liberty entries the independent bench does not confirm yet (disputes.toml)."""
     return tomllib.loads(path.read_text()).get("entry", [])
@@ -187,9 +210,12 @@ def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
     t = t or targets()
     ds = root / "reports" / "datasheet.md"
     block, ci = root / "reports" / "block.json", root / "reports" / "ci.json"
+    pins, routing = root / "reports" / "pin_access.json", root / "reports" / "routing.json"
     return (lab_rows(t["labs"]) + cell_rows(ds.read_text(), t["cells"])
+            + pin_rows(json.loads(pins.read_text()) if pins.is_file() else None, t["pins"])
             + dispute_rows(disputes())
             + block_rows(json.loads(block.read_text()) if block.is_file() else None, t["block"])
+            + routing_rows(json.loads(routing.read_text()) if routing.is_file() else None, t["block"])
             + ci_rows(json.loads(ci.read_text()) if ci.is_file() else None, t["ci"])
             + planned_rows(planned(), root))
 
@@ -197,7 +223,7 @@ def rows(root: Path = ROOT, t: dict | None = None) -> list[Row]:
 def markdown(rs: list[Row]) -> str:
     L = ["# Figures not yet met", "",
          "Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, "
-         "reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what "
+         "reports/pin_access.json, reports/block.json, reports/routing.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what "
          "`src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. "
          "CI prints it at the end of every run; `make release` refuses while it has a row.", ""]
     if not rs:

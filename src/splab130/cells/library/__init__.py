@@ -51,6 +51,12 @@ class CellData:
     # a lab's exercise layout (lab 10's antinv_1), not a cell for routers: out of views, datasheet, block
     exercise: bool = False
     route: dict | None = None      # an exercise's route sizes (lab 10's antinv_1)
+    # our pin -> the nearest kit cell's pin of the same role, where the names differ (gdi_f1's B is
+    # and2b's A_N); a pin not named here has the kit pin of its own name
+    kit_pins: dict = field(default_factory=dict)
+    # false where nearest_kit is only the nearest in size, not a cell of the same function: the pin
+    # gates then hold the cell to unmet/targets.toml's floors instead of the kit cell's figures
+    kit_same_function: bool = True
     toml: Path = HERE
     cdl: Path = HERE
     verilog: Path = HERE
@@ -82,7 +88,7 @@ def _read(path: Path) -> CellData:
     short = path.stem
     if raw["name"] != prefix() + short:
         raise InputError(f"{path}: name {raw['name']} does not match the file name (expected {prefix() + short})")
-    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "sequential", "max_sites", "row", "vdd", "exercise", "route") if k in raw}
+    known = {k: raw[k] for k in ("inputs", "outputs", "devices", "truth", "dc", "sequential", "max_sites", "row", "vdd", "exercise", "route", "kit_pins", "kit_same_function") if k in raw}
     return CellData(name=raw["name"], short=short, lab=int(raw["lab"]), family=raw["family"],
                     height=float(raw["height"]), nearest_kit=raw["nearest_kit"], ports=list(raw["ports"]),
                     description=raw["description"], swing=list(raw.get("swing", [])),

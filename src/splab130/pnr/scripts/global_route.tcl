@@ -17,4 +17,5 @@ timed global_route -start_incremental
 timed detailed_placement
 timed global_route -end_incremental
 check_placement -verbose
+report_area_line
 write_step 5_1_grt.odb 5_1_grt.sdc

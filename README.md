@@ -54,7 +54,9 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 | `make rules` | `reports/yield_rules.md`: the relaxed yield table tied to the kit rules; `reports/antenna_rules.md`: the antenna rules (tech file) beside the document's thicknesses, and the one used |
 | `make views` | `views/`: LEF, Liberty (tt, ss, ff) and Verilog of every library cell, re-simulating only what is not fresh in `build/characterize/` (a result is fresh when made from the same GDS by the same benches); a Liberty that breaks an invariant (`characterize/invariants.py`) is refused, one line a problem |
 | `make datasheet` | `reports/datasheet.md`: every cell beside its sky130_fd_sc_hd neighbour, both as the kit's Liberty states it and as the kit cell comes out of our own extraction and engine (the ratio the unmet list holds) |
-| `make block [DESIGN=gcd]` | a design (default the gcd of OpenROAD-flow-scripts) synthesized, placed, routed and signed off on our cells and, through the same scripts, on sky130_fd_sc_hd: `reports/block.md` and a PNG |
+| `make block [DESIGN=gcd]` | a design (default the gcd of OpenROAD-flow-scripts; `DESIGN=dsp_core` the project's own) synthesized, placed, routed and signed off on our cells and, through the same scripts, on sky130_fd_sc_hd: `reports/block.md` and a PNG (gcd), and each design's routing effort (`reports/routing.json`, the routing table of `reports/block.md`) |
+| `make block-sweep [DESIGN=gcd] [UTILS=40,50,60,70,80]` | the design placed and globally routed at each utilisation on both libraries: the highest that routes without congestion, into the routing table |
+| `make pin-access` | `reports/pin_access.md` (and `.json`): OpenROAD's access points on every pin of every cell, on the grid and in all, with the pin's area and the tracks crossing it, and each cell's met1 obstruction share, beside the kit cell of the same function |
 | `make bench` | how long each step takes, and the CPU time per cell of a class of 30 folders of lab 2 beside one grade |
 | `make unmet` | `reports/unmet.md`: every figure not yet met (targets in `src/splab130/unmet/targets.toml`) and every Liberty entry the independent bench does not confirm yet (`src/splab130/unmet/disputes.toml`, each with its cause), and every planned cell, corner, view or check not built yet (`src/splab130/unmet/planned.toml`), printed at the end of every test run |
 | `make release` | a version tag, refused while `reports/unmet.md` has a row |
@@ -75,6 +77,7 @@ machine's kind (1127 tests, before the independent Liberty bench was added): 39 
 | kit through our flow (`test_datasheet_kitflow.py`) | the datasheet's kit inv_1 tt delay through our flow is within 5 % of a fresh extraction and characterization in a tmp dir, and the kit cell extracted without parasitics is not; kit truth tables read from the kit Liberty's functions equal our hand-written ones; every flow ratio is its printed figures' quotient (an edited ratio is caught) |
 | synthesized block (`test_pnr_flow.py`, `test_pnr_flow_signoff.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff; the SDC the flow wrote, the one OpenROAD carried to the end and the one OpenSTA wrote back at each corner state `pnr/signoff.toml`'s values (read there with tomllib), each corner read its paired RC corner's SPEF, the limit counts are OpenSTA's (a 10 ps max transition gives violations on most nets), the router ran on the spec's threads and each step loaded the corners the spec repairs at; twins through OpenSTA: a period 1 ps off, early and late derates exchanged, a max transition 1 % looser and ss timed with the nom SPEF fail, a period inside the printed digits passes, and every value of the spec 1 ps (or 1 %) off on either side fails the comparison; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
+| pin access (`test_pnr_pin_access.py`, `test_cells_grid_reach.py`) | `reports/pin_access.json` is what OpenROAD counts now on the committed LEF and the kit's (so a cell added or redrawn is measured, its misses rows of the unmet list), every library cell and signal pin is in it, and pins are matched by role (`kit_pins`); the gates on planted figures: a pin at the kit's count passes and one short fails, alone, in each orientation and pin, a cell without a kit cell of its function is held to the floor, a met1 share at the kit's passes and one just above fails, a miss is an unmet row; OpenROAD's count on a probe cell: a pin with no point on the grid and one a point short of the floor fail, one at the floor passes (without OpenROAD these fail: the house rule); the generator's grid is the platform's make_tracks.tcl; a pin between the tracks gains li1 until vias fit, one hemmed in by other nets at one li1 space gains none, one that holds its points gains nothing; routing effort is read from the router's log (iterations of every kind, the first run, every run's CPU) and its wire length is what the routed DEF's paths add up to (`test_pnr_flow.py`) |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
 | house rules (`test_imports.py`, `test_repo_rules.py`, `test_kit.py`, `test_cells_lock.py`, `test_grade_atomic.py`, `test_house_negative_tests.py`) | every negative test asserts the reason it expects (`tests/verdicts.py`) and, run with its tool (magic, netgen, ngspice, klayout) taken off PATH, fails; a test's timeout guards only against a hang (`tests/hang.py`, an hour); no import circle in `src/splab130` (every import, top level or inside a function); `.gitignore` hides GDS, Magic and extraction output, `.spef`, `.def`, `.odb`, `.vcd` and `.log` and keeps sources, views and reports; a wrong kit (`PDK=nokit`, or a `PDK_ROOT` without sky130A) is one line, no traceback, from the library and the command line; one lock (`build/.cells.lock`) guards `build/cells` and `build/manifest.json`, and the manifest and every grade report are written whole (a temporary file renamed: a write that fails midway leaves the old report) |
 
@@ -182,6 +185,39 @@ invariants now refuse one, and the tests read every gcd log of both libraries fo
 RSZ-0501). Where the scripts part from ORFS's, both libraries take the same path: a tap closes
 each row end, the clock tree is of one clkbuf_4, and every step but detailed routing runs on one
 thread (on a busy machine threads mostly wait on each other).
+
+## Pin access and routing effort
+
+A library whose pins are hard to reach costs every block routing time. Two cell checks hold every
+cell, and every cell added later, to the kit's cell of the same function (its TOML's `nearest_kit`,
+pins matched by `kit_pins`), with the gates in `src/splab130/unmet/targets.toml` [pins]; a miss is
+a row of `reports/unmet.md`:
+
+- **access points on the grid** (`src/splab130/pnr/pin_access.py`): OpenROAD's own detailed-router
+  pin_access stage, run on a block of every cell alone, placed as drawn and flipped, with the
+  platform's tracks and vias; a point is on the grid when its x is on an li1 track and its y on a
+  met1 track (the router's first choice: a via with no jog). The router's total is reported too,
+  but it is no measure of ease: the router takes every grid point first and off-grid kinds only
+  until a pin has a few, so a hard pin can show more points than an easy one.
+- **met1 kept for the router**: the share of the cell's area its LEF obstructs on met1 (internal
+  wiring on met1), at most the kit cell's.
+
+The generator grows every signal pin onto the grid where its li1 can (`cells/grid_reach.py`, after
+the family has drawn the cell, frame.toml [pins] says how many points): a widening over a track or a
+tab to a grid point, an li1 space from every other net and the kit's keep-off at the sides, where the
+router's via (mcon and its met1 pad) fits. It changes no net, and every cell stays DRC and LVS clean
+on both paths (`test_cells_library.py`). Cells whose internal wiring runs on met1 (the buffers,
+a21oi_1, o21ai_1, the pass-transistor XORs, the muxes, the adders, the flops) keep pins the met1
+blocks: their rows in the unmet list say which, and redrawing them without met1 is the remedy.
+
+The routing effort of each design on both libraries, the same scripts and utilisation, is the
+routing table of `reports/block.md` (`reports/routing.json`): the detailed router's iterations and
+the violations each left, its CPU time (what the routing costs, whatever else the machine runs) and
+wall time, wire length and vias, and the highest utilisation at which the block global-routes
+without congestion (`make block-sweep`). The designs are ORFS's gcd and the project's own
+`dsp_core` (`src/splab130/pnr/designs/dsp_core/`: a 4-tap FIR with a 24-bit accumulator, LFSR
+dither and saturation, a CRC-8 and two counters; about 2,200 cells on the kit, 2,700 on ours, with
+117 asynchronous-reset and 80 load-enable flops), whose clock is `signoff.toml`'s.
 
 ## Packages
 

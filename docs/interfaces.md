@@ -37,6 +37,10 @@ follows = "Y"                     # the output whose logic value the node carrie
 # a [truth] output column for a state that is not judged (a switch that is open)
 # a lab's exercise layout (lab 10's antinv_1): exercise = true (out of the views, datasheet and
 # block), [route] its route sizes; its family's STARTERS table draws the handed-out variant
+# pin access (pnr/pin_access.py) compares each pin with the nearest kit cell's pin of its name;
+# where the names differ, kit_pins = { A = "B", B = "A_N", Y = "X" } (our pin = the kit's pin of
+# the same role); kit_same_function = false where nearest_kit is only near in size: the pins are
+# then held to unmet/targets.toml [pins]'s floor
 ```
 Bodies: every cell has the kit's VPB (nwell) and VNB (substrate) pins; pfet bodies are on VPB,
 nfet bodies on VNB, and the tap cell ties VPB to VPWR and VNB to VGND in the row.

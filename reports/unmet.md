@@ -1,74 +1,82 @@
 # Figures not yet met
 
-Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/block.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
+Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/pin_access.json, reports/block.json, reports/routing.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-178 rows.
+232 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
 | splab130__buf_2 | energy tt / sky130_fd_sc_hd__buf_2 through our flow | <= 1x | 1.05x (23.1 / 21.9) |
 | splab130__buf_2 | energy ss / sky130_fd_sc_hd__buf_2 through our flow | <= 1x | 1.06x (18.6 / 17.6) |
 | splab130__buf_2 | energy ff / sky130_fd_sc_hd__buf_2 through our flow | <= 1x | 1.06x (26.8 / 25.4) |
-| splab130__mux2i_1 | delay ss / sky130_fd_sc_hd__mux2i_1 through our flow | <= 1x | 1.04x (345 / 333) |
+| splab130__inv_1 | delay tt / sky130_fd_sc_hd__inv_1 through our flow | <= 1x | 1.01x (107 / 106) |
+| splab130__inv_1 | delay ss / sky130_fd_sc_hd__inv_1 through our flow | <= 1x | 1.01x (134 / 133) |
+| splab130__inv_1 | delay ff / sky130_fd_sc_hd__inv_1 through our flow | <= 1x | 1.01x (95 / 94) |
+| splab130__inv_1 | energy tt / sky130_fd_sc_hd__inv_1 through our flow | <= 1x | 1.01x (11.6 / 11.5) |
+| splab130__inv_1 | energy ss / sky130_fd_sc_hd__inv_1 through our flow | <= 1x | 1.01x (9.4 / 9.3) |
+| splab130__inv_1 | energy ff / sky130_fd_sc_hd__inv_1 through our flow | <= 1x | 1.02x (13.5 / 13.3) |
+| splab130__mux2i_1 | delay tt / sky130_fd_sc_hd__mux2i_1 through our flow | <= 1x | 1.01x (235 / 233) |
+| splab130__mux2i_1 | delay ss / sky130_fd_sc_hd__mux2i_1 through our flow | <= 1x | 1.05x (351 / 333) |
 | splab130__mux2i_1 | delay ff / sky130_fd_sc_hd__mux2i_1 through our flow | <= 1x | kit cell not measured |
 | splab130__mux2i_1 | energy ff / sky130_fd_sc_hd__mux2i_1 through our flow | <= 1x | kit cell not measured |
-| splab130__gdi_f1 | delay tt / sky130_fd_sc_hd__and2b_1 through our flow | <= 1x | 1.05x (253 / 242) |
-| splab130__gdi_f1 | delay ss / sky130_fd_sc_hd__and2b_1 through our flow | <= 1x | 2.14x (793 / 370) |
+| splab130__gdi_f1 | delay tt / sky130_fd_sc_hd__and2b_1 through our flow | <= 1x | 1.08x (261 / 242) |
+| splab130__gdi_f1 | delay ss / sky130_fd_sc_hd__and2b_1 through our flow | <= 1x | 2.22x (821 / 370) |
 | splab130__gdi_f2 | delay tt / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.09x (294 / 270) |
-| splab130__gdi_f2 | delay ss / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.83x (823 / 450) |
+| splab130__gdi_f2 | delay ss / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.83x (824 / 450) |
 | splab130__gdi_f2 | delay ff / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.03x (196 / 191) |
-| splab130__gdi_f2 | energy tt / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.13x (21.9 / 19.3) |
-| splab130__gdi_f2 | energy ss / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.15x (17.7 / 15.4) |
-| splab130__gdi_f2 | energy ff / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.13x (25.2 / 22.3) |
+| splab130__gdi_f2 | energy tt / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.14x (22 / 19.3) |
+| splab130__gdi_f2 | energy ss / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.16x (17.8 / 15.4) |
+| splab130__gdi_f2 | energy ff / sky130_fd_sc_hd__or2b_1 through our flow | <= 1x | 1.13x (25.3 / 22.3) |
 | splab130__gdi_and2_1 | area / sky130_fd_sc_hd__and2_1 | <= 1x | 1.20x (7.51 / 6.26) |
-| splab130__gdi_and2_1 | delay tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.03x (200 / 194) |
-| splab130__gdi_and2_1 | delay ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.05x (303 / 289) |
-| splab130__gdi_and2_1 | delay ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.03x (151 / 147) |
-| splab130__gdi_and2_1 | energy tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.17x (21.1 / 18) |
-| splab130__gdi_and2_1 | energy ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.18x (17 / 14.4) |
-| splab130__gdi_and2_1 | energy ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.17x (24.3 / 20.8) |
+| splab130__gdi_and2_1 | delay tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.04x (202 / 194) |
+| splab130__gdi_and2_1 | delay ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.06x (307 / 289) |
+| splab130__gdi_and2_1 | delay ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.03x (152 / 147) |
+| splab130__gdi_and2_1 | energy tt / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.18x (21.2 / 18) |
+| splab130__gdi_and2_1 | energy ss / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.19x (17.2 / 14.4) |
+| splab130__gdi_and2_1 | energy ff / sky130_fd_sc_hd__and2_1 through our flow | <= 1x | 1.18x (24.5 / 20.8) |
 | splab130__gdi_or2_1 | area / sky130_fd_sc_hd__or2_1 | <= 1x | 1.60x (10.01 / 6.26) |
 | splab130__gdi_or2_1 | delay tt / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.03x (280 / 273) |
-| splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.71x (759 / 443) |
-| splab130__gdi_or2_1 | energy tt / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.28x (23 / 17.9) |
-| splab130__gdi_or2_1 | energy ss / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.29x (18.6 / 14.4) |
-| splab130__gdi_or2_1 | energy ff / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.27x (26.5 / 20.8) |
+| splab130__gdi_or2_1 | delay ss / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.72x (760 / 443) |
+| splab130__gdi_or2_1 | energy tt / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.29x (23.1 / 17.9) |
+| splab130__gdi_or2_1 | energy ss / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.30x (18.7 / 14.4) |
+| splab130__gdi_or2_1 | energy ff / sky130_fd_sc_hd__or2_1 through our flow | <= 1x | 1.28x (26.6 / 20.8) |
 | splab130__gdi_mux2_1 | area / sky130_fd_sc_hd__mux2_1 | <= 1x | 1.56x (17.52 / 11.26) |
-| splab130__gdi_mux2_1 | delay tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.99x (1087 / 364) |
-| splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.55x (1566 / 614) |
-| splab130__gdi_mux2_1 | delay ff / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 3.74x (913 / 244) |
-| splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.31x (48 / 20.8) |
-| splab130__gdi_mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.20x (36.6 / 16.6) |
-| splab130__gdi_mux2_1 | energy ff / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.54x (61.1 / 24.1) |
-| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 through our flow | <= 1x | 1.32x (277 / 210) |
+| splab130__gdi_mux2_1 | delay tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 3.01x (1094 / 364) |
+| splab130__gdi_mux2_1 | delay ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.57x (1575 / 614) |
+| splab130__gdi_mux2_1 | delay ff / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 3.76x (917 / 244) |
+| splab130__gdi_mux2_1 | energy tt / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.33x (48.5 / 20.8) |
+| splab130__gdi_mux2_1 | energy ss / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.23x (37 / 16.6) |
+| splab130__gdi_mux2_1 | energy ff / sky130_fd_sc_hd__mux2_1 through our flow | <= 1x | 2.56x (61.8 / 24.1) |
+| splab130__xnor2_1 | delay tt / sky130_fd_sc_hd__xnor2_1 through our flow | <= 1x | 1.32x (278 / 210) |
 | splab130__xnor2_1 | delay ss / sky130_fd_sc_hd__xnor2_1 through our flow | <= 1x | 1.52x (439 / 289) |
 | splab130__xnor2_1 | delay ff / sky130_fd_sc_hd__xnor2_1 through our flow | <= 1x | kit cell not measured |
 | splab130__xnor2_1 | energy ff / sky130_fd_sc_hd__xnor2_1 through our flow | <= 1x | kit cell not measured |
-| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 through our flow | <= 1x | 1.81x (408 / 226) |
-| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 through our flow | <= 1x | 2.19x (682 / 311) |
+| splab130__xor2_1 | delay tt / sky130_fd_sc_hd__xor2_1 through our flow | <= 1x | 1.81x (409 / 226) |
+| splab130__xor2_1 | delay ss / sky130_fd_sc_hd__xor2_1 through our flow | <= 1x | 2.20x (683 / 311) |
 | splab130__xor2_1 | delay ff / sky130_fd_sc_hd__xor2_1 through our flow | <= 1x | 1.53x (287 / 187) |
 | splab130__mux4_1 | area / sky130_fd_sc_hd__mux4_1 | <= 1x | 1.14x (30.03 / 26.28) |
 | splab130__xor3_1 | area / sky130_fd_sc_hd__xor3_1 | <= 1x | 1.16x (27.53 / 23.77) |
 | splab130__fa_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 1.50x (30.03 / 20.02) |
 | splab130__fa_1 | energy tt / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.10x (23.3 / 21.1) |
-| splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.11x (18.4 / 16.6) |
+| splab130__fa_1 | energy ss / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.11x (18.5 / 16.6) |
 | splab130__fa_1 | energy ff / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.11x (27.2 / 24.6) |
 | splab130__fa_cpl_1 | area / sky130_fd_sc_hd__fa_1 | <= 1x | 3.62x (72.57 / 20.02) |
-| splab130__fa_cpl_1 | delay tt / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.46x (876 / 602) |
-| splab130__fa_cpl_1 | delay ss / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.54x (1545 / 1005) |
+| splab130__fa_cpl_1 | delay tt / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.46x (877 / 602) |
+| splab130__fa_cpl_1 | delay ss / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.54x (1546 / 1005) |
 | splab130__fa_cpl_1 | delay ff / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 1.36x (582 / 428) |
-| splab130__fa_cpl_1 | energy tt / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 2.75x (58.1 / 21.1) |
-| splab130__fa_cpl_1 | energy ss / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 2.78x (46.2 / 16.6) |
-| splab130__fa_cpl_1 | energy ff / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 2.78x (68.3 / 24.6) |
+| splab130__fa_cpl_1 | energy tt / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 2.76x (58.2 / 21.1) |
+| splab130__fa_cpl_1 | energy ss / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 2.79x (46.3 / 16.6) |
+| splab130__fa_cpl_1 | energy ff / sky130_fd_sc_hd__fa_1 through our flow | <= 1x | 2.78x (68.4 / 24.6) |
 | splab130__dfrtp_1 | area / sky130_fd_sc_hd__dfrtp_1 | <= 1x | 1.50x (37.54 / 25.02) |
+| splab130__dfrtp_1 | data window ff / sky130_fd_sc_hd__dfrtp_1 through our flow | <= 1x | 1.03x (60 / 58) |
 | splab130__dfxtp_1 | area / sky130_fd_sc_hd__dfxtp_1 | <= 1x | 1.31x (26.28 / 20.02) |
-| splab130__dfxtp_1 | clock-to-Q ss / sky130_fd_sc_hd__dfxtp_1 through our flow | <= 1x | 1.04x (532 / 512) |
+| splab130__dfxtp_1 | clock-to-Q ss / sky130_fd_sc_hd__dfxtp_1 through our flow | <= 1x | 1.04x (533 / 512) |
 | splab130__dfxtp_1 | data window tt / sky130_fd_sc_hd__dfxtp_1 through our flow | <= 1x | 1.32x (107 / 81) |
 | splab130__dfxtp_1 | data window ss / sky130_fd_sc_hd__dfxtp_1 through our flow | <= 1x | 1.25x (204 / 163) |
 | splab130__dfxtp_1 | data window ff / sky130_fd_sc_hd__dfxtp_1 through our flow | <= 1x | 1.33x (61 / 46) |
 | splab130__dlxtp_1 | data window tt / sky130_fd_sc_hd__dlxtp_1 through our flow | <= 1x | 2.40x (36 / 15) |
-| splab130__dlxtp_1 | data window ss / sky130_fd_sc_hd__dlxtp_1 through our flow | <= 1x | 1.40x (59 / 42) |
-| splab130__dlxtp_1 | data window ff / sky130_fd_sc_hd__dlxtp_1 through our flow | <= 1x | 3.25x (26 / 8) |
+| splab130__dlxtp_1 | data window ss / sky130_fd_sc_hd__dlxtp_1 through our flow | <= 1x | 1.43x (60 / 42) |
+| splab130__dlxtp_1 | data window ff / sky130_fd_sc_hd__dlxtp_1 through our flow | <= 1x | 3.38x (27 / 8) |
 | splab130__edfxtp_1 | area / sky130_fd_sc_hd__edfxtp_1 | <= 1x | 1.50x (45.04 / 30.03) |
 | splab130__edfxtp_1 | clock-to-Q ff / sky130_fd_sc_hd__edfxtp_1 through our flow | <= 1x | 1.02x (263 / 258) |
 | splab130__edfxtp_1 | data window tt / sky130_fd_sc_hd__edfxtp_1 through our flow | <= 1x | 1.40x (139 / 99) |
@@ -78,9 +86,9 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__a21oi_1 | energy ss / sky130_fd_sc_hd__a21oi_1 through our flow | <= 1x | 1.02x (12 / 11.8) |
 | splab130__a21oi_1 | energy ff / sky130_fd_sc_hd__a21oi_1 through our flow | <= 1x | 1.02x (17.3 / 16.9) |
 | splab130__buf_1 | area / sky130_fd_sc_hd__buf_1 | <= 1x | 1.33x (5 / 3.75) |
-| splab130__buf_1 | energy tt / sky130_fd_sc_hd__buf_1 through our flow | <= 1x | 1.12x (18.1 / 16.2) |
-| splab130__buf_1 | energy ss / sky130_fd_sc_hd__buf_1 through our flow | <= 1x | 1.13x (14.7 / 13) |
-| splab130__buf_1 | energy ff / sky130_fd_sc_hd__buf_1 through our flow | <= 1x | 1.12x (20.9 / 18.7) |
+| splab130__buf_1 | energy tt / sky130_fd_sc_hd__buf_1 through our flow | <= 1x | 1.13x (18.3 / 16.2) |
+| splab130__buf_1 | energy ss / sky130_fd_sc_hd__buf_1 through our flow | <= 1x | 1.14x (14.8 / 13) |
+| splab130__buf_1 | energy ff / sky130_fd_sc_hd__buf_1 through our flow | <= 1x | 1.13x (21.1 / 18.7) |
 | splab130__buf_4 | delay tt / sky130_fd_sc_hd__buf_4 through our flow | <= 1x | 1.02x (173 / 170) |
 | splab130__buf_4 | delay ss / sky130_fd_sc_hd__buf_4 through our flow | <= 1x | 1.02x (233 / 229) |
 | splab130__buf_4 | delay ff / sky130_fd_sc_hd__buf_4 through our flow | <= 1x | 1.01x (145 / 143) |
@@ -91,9 +99,9 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__buf_8 | delay ss / sky130_fd_sc_hd__buf_8 through our flow | <= 1x | 1.21x (223 / 185) |
 | splab130__buf_8 | delay ff / sky130_fd_sc_hd__buf_8 through our flow | <= 1x | 1.21x (141 / 117) |
 | splab130__clkbuf_4 | area / sky130_fd_sc_hd__clkbuf_4 | <= 1x | 1.17x (8.76 / 7.51) |
-| splab130__clkbuf_4 | energy tt / sky130_fd_sc_hd__clkbuf_4 through our flow | <= 1x | 1.09x (33.6 / 30.7) |
+| splab130__clkbuf_4 | energy tt / sky130_fd_sc_hd__clkbuf_4 through our flow | <= 1x | 1.10x (33.7 / 30.7) |
 | splab130__clkbuf_4 | energy ss / sky130_fd_sc_hd__clkbuf_4 through our flow | <= 1x | 1.10x (27.1 / 24.6) |
-| splab130__clkbuf_4 | energy ff / sky130_fd_sc_hd__clkbuf_4 through our flow | <= 1x | 1.09x (38.9 / 35.7) |
+| splab130__clkbuf_4 | energy ff / sky130_fd_sc_hd__clkbuf_4 through our flow | <= 1x | 1.09x (39 / 35.7) |
 | splab130__nor2_1 | delay tt / sky130_fd_sc_hd__nor2_1 through our flow | <= 1x | 1.01x (181 / 179) |
 | splab130__nor2_1 | delay ss / sky130_fd_sc_hd__nor2_1 through our flow | <= 1x | 1.01x (248 / 246) |
 | splab130__nor2_1 | delay ff / sky130_fd_sc_hd__nor2_1 through our flow | <= 1x | 1.01x (152 / 150) |
@@ -106,10 +114,57 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | splab130__o21ai_1 | energy tt / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (14.7 / 14.4) |
 | splab130__o21ai_1 | energy ss / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | 1.02x (11.8 / 11.6) |
 | splab130__o21ai_1 | energy ff / sky130_fd_sc_hd__o21ai_1 through our flow | <= 1x | kit cell not measured |
-| block gcd | fmax tt / kit | >= 0.8x | 0.76x (186 / 247 MHz) |
-| block gcd | fmax ff / kit | >= 0.8x | 0.64x (243 / 379 MHz) |
-| block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 51 |
+| splab130__a21oi_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__a21oi_1's per pin | A1 R0 1 < 3; A1 MX 1 < 3; B1 R0 1 < 2; B1 MX 1 < 2; Y R0 1 < 2; Y MX 1 < 2 |
+| splab130__a21oi_1 | met1 obstruction share / sky130_fd_sc_hd__a21oi_1 | <= 0.0 % | 12.3 % |
+| splab130__buf_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__buf_1's per pin | A R0 0 < 1; A MX 0 < 1; X R0 2 < 3; X MX 2 < 3 |
+| splab130__buf_1 | met1 obstruction share / sky130_fd_sc_hd__buf_1 | <= 0.0 % | 15.8 % |
+| splab130__buf_2 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__buf_2's per pin | A R0 0 < 1; A MX 0 < 1; X R0 1 < 3; X MX 1 < 3 |
+| splab130__buf_2 | met1 obstruction share / sky130_fd_sc_hd__buf_2 | <= 0.0 % | 15.8 % |
+| splab130__buf_4 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__buf_4's per pin | A R0 0 < 1; A MX 0 < 1; X R0 1 < 4; X MX 1 < 4 |
+| splab130__buf_4 | met1 obstruction share / sky130_fd_sc_hd__buf_4 | <= 0.0 % | 15.7 % |
+| splab130__buf_8 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__buf_8's per pin | A R0 1 < 3; A MX 1 < 3; X R0 1 < 8; X MX 1 < 8 |
+| splab130__buf_8 | met1 obstruction share / sky130_fd_sc_hd__buf_8 | <= 0.0 % | 13.4 % |
+| splab130__clkbuf_4 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__clkbuf_4's per pin | X R0 1 < 9; X MX 1 < 9 |
+| splab130__clkbuf_4 | met1 obstruction share / sky130_fd_sc_hd__clkbuf_4 | <= 0.0 % | 14.1 % |
+| splab130__conb_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__conb_1's per pin | HI R0 2 < 4; HI MX 2 < 4; LO R0 1 < 4; LO MX 1 < 4 |
+| splab130__dfrtp_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__dfrtp_1's per pin | Q R0 1 < 4; Q MX 1 < 4; RESET_B R0 2 < 7; RESET_B MX 2 < 7 |
+| splab130__dfrtp_1 | met1 obstruction share / sky130_fd_sc_hd__dfrtp_1 | <= 6.8 % | 21.1 % |
+| splab130__dfxtp_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__dfxtp_1's per pin | Q R0 2 < 3; Q MX 2 < 3 |
+| splab130__dfxtp_1 | met1 obstruction share / sky130_fd_sc_hd__dfxtp_1 | <= 6.3 % | 16.6 % |
+| splab130__dlxtp_1 | met1 obstruction share / sky130_fd_sc_hd__dlxtp_1 | <= 4.7 % | 13.5 % |
+| splab130__edfxtp_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__edfxtp_1's per pin | CLK R0 0 < 2; CLK MX 0 < 2 |
+| splab130__edfxtp_1 | met1 obstruction share / sky130_fd_sc_hd__edfxtp_1 | <= 12.6 % | 23.0 % |
+| splab130__fa_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__fa_1's per pin | A R0 1 < 8; A MX 1 < 8; B R0 1 < 10; B MX 1 < 10; COUT R0 2 < 3; COUT MX 2 < 3; SUM R0 1 < 6; SUM MX 1 < 6 |
+| splab130__fa_1 | met1 obstruction share / sky130_fd_sc_hd__fa_1 | <= 3.0 % | 23.2 % |
+| splab130__fa_cpl_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__fa_1's per pin | A R0 1 < 8; A MX 1 < 8; B R0 2 < 10; B MX 2 < 10; COUT R0 0 < 3; COUT MX 0 < 3; SUM R0 1 < 6; SUM MX 1 < 6 |
+| splab130__fa_cpl_1 | met1 obstruction share / sky130_fd_sc_hd__fa_1 | <= 3.0 % | 30.9 % |
+| splab130__gdi_and2_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__and2_1's per pin | X R0 1 < 6; X MX 1 < 6 |
+| splab130__gdi_and2_1 | met1 obstruction share / sky130_fd_sc_hd__and2_1 | <= 0.0 % | 13.5 % |
+| splab130__gdi_f1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__and2b_1's per pin | A R0 1 < 2; A MX 1 < 2 |
+| splab130__gdi_mux2_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__mux2_1's per pin | A0 R0 0 < 3; A0 MX 0 < 3; A1 R0 2 < 4; A1 MX 2 < 4; S R0 0 < 2; S MX 0 < 2 |
+| splab130__gdi_mux2_1 | met1 obstruction share / sky130_fd_sc_hd__mux2_1 | <= 0.0 % | 17.7 % |
+| splab130__gdi_or2_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__or2_1's per pin | A R0 1 < 2; A MX 1 < 2 |
+| splab130__inv_4 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__inv_4's per pin | A R0 1 < 4; A MX 1 < 4; Y R0 4 < 9; Y MX 4 < 9 |
+| splab130__mux2_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__mux2_1's per pin | A0 R0 2 < 3; A0 MX 2 < 3 |
+| splab130__mux2_1 | met1 obstruction share / sky130_fd_sc_hd__mux2_1 | <= 0.0 % | 6.3 % |
+| splab130__mux2i_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__mux2i_1's per pin | Y R0 3 < 4; Y MX 3 < 4 |
+| splab130__mux2i_1 | met1 obstruction share / sky130_fd_sc_hd__mux2i_1 | <= 0.0 % | 7.1 % |
+| splab130__mux4_1 | met1 obstruction share / sky130_fd_sc_hd__mux4_1 | <= 8.6 % | 15.5 % |
+| splab130__o21ai_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__o21ai_1's per pin | A2 R0 1 < 4; A2 MX 1 < 4; B1 R0 0 < 1; B1 MX 0 < 1; Y R0 0 < 4; Y MX 0 < 4 |
+| splab130__o21ai_1 | met1 obstruction share / sky130_fd_sc_hd__o21ai_1 | <= 0.0 % | 12.0 % |
+| splab130__xnor2_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__xnor2_1's per pin | B R0 0 < 3; B MX 0 < 3 |
+| splab130__xnor2_1 | met1 obstruction share / sky130_fd_sc_hd__xnor2_1 | <= 0.0 % | 17.8 % |
+| splab130__xor2_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__xor2_1's per pin | B R0 0 < 3; B MX 0 < 3 |
+| splab130__xor2_1 | met1 obstruction share / sky130_fd_sc_hd__xor2_1 | <= 0.0 % | 17.8 % |
+| splab130__xor3_1 | on-grid access points (OpenROAD pin_access) | >= sky130_fd_sc_hd__xor3_1's per pin | X R0 4 < 6; X MX 4 < 6 |
+| splab130__xor3_1 | met1 obstruction share / sky130_fd_sc_hd__xor3_1 | <= 5.9 % | 17.4 % |
+| block gcd | fmax tt / kit | >= 0.8x | 0.73x (181 / 247 MHz) |
+| block gcd | fmax ff / kit | >= 0.8x | 0.66x (252 / 379 MHz) |
+| block gcd splab130 | hold slack ss/max | >= 0 ns | -0.046 ns |
+| block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 37 |
 | block gcd sky130_fd_sc_hd | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 2 |
+| block dsp_core | detailed routing CPU time / kit | <= 1.2x | 7.50x (2070 / 276) |
+| block dsp_core | routed wire length / kit | <= 1.2x | 1.34x (79675 / 59458) |
 | CI | wall time of a fresh clone | <= 45 min on 2 cores | 59.0 min, 0 failed (a741c78) |
 | splab130__nand2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
 | splab130__nand2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
@@ -182,5 +237,4 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | corner tt_100C_1v80 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
 | corner ss_n40C_1v44 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
 | corner ss_100C_1v40 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
-| pin-access report | reports/pin_access.md: pin access: the router's access points per pin and each cell's met1 obstruction share, beside the kit's | built | not built |
 | ORFS platform | src/splab130/platform: splab130 as an OpenROAD-flow-scripts platform folder, generated from committed sources | built | not built |
