@@ -8,6 +8,7 @@ from __future__ import annotations
 import json
 import re
 import shutil
+import tempfile
 from pathlib import Path
 
 from ..errors import InputError, ToolError
@@ -25,13 +26,24 @@ def extract(gds: Path, cell: str, cdl: Path, workdir: Path, rc: bool = False,
     where = Path(workdir).resolve() / ("extract_rc" if rc else "extract")
     shutil.rmtree(where, ignore_errors=True)
     where.mkdir(parents=True)
-    # Magic's readspice wants a .spice-looking file; a copy keeps the CDL itself untouched.
-    sch = where / f"{cell}.sch.spice"
-    shutil.copyfile(cdl, sch)
     out = where / (f"{cell}_rc.spice" if rc else f"{cell}.spice")
-    script = tools.render("magic_extract.tcl.j2", gds=gds, cell=cell, cdl=sch, rc=rc, out=out.name)
-    log = tools.magic(script, where, tools.timeout_for("extract", timeout),
-                      name="extract_rc" if rc else "extract")
+    # Magic runs in a folder whose path is as long wherever the caller works (the heap it lays
+    # out, and so its sums, follow the path's length: verify/tools.py STEADY_ENV), on the inputs
+    # under fixed names; its files are then copied to `where`.
+    with tempfile.TemporaryDirectory(prefix="splab130-magic-") as scratch:
+        run = Path(scratch)
+        (run / f"{cell}.gds").symlink_to(gds)
+        # Magic's readspice wants a .spice-looking file; a copy keeps the CDL itself untouched.
+        shutil.copyfile(cdl, run / f"{cell}.sch.spice")
+        script = tools.render("magic_extract.tcl.j2", gds=f"{cell}.gds", cell=cell, cdl=f"{cell}.sch.spice",
+                              rc=rc, out=out.name)
+        try:
+            log = tools.magic(script, run, tools.timeout_for("extract", timeout),
+                              name="extract_rc" if rc else "extract")
+        finally:
+            for f in run.iterdir():
+                if f.is_file() and not f.is_symlink():
+                    shutil.copyfile(f, where / f.name)
     if not tools.tagged(log, "done"):
         raise ToolError(f"magic extraction stopped early (see {where / (out.stem + '.log')})")
     tools.need_output(out, "magic ext2spice")

@@ -6,6 +6,7 @@ becomes a ToolError with one line, which the checks turn into a failed CheckResu
 from __future__ import annotations
 
 import os
+import platform
 import shutil
 import signal
 import subprocess
@@ -32,7 +33,7 @@ TOOL_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
 
 
 def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
-             stdin: str | None = None) -> str:
+             stdin: str | None = None, env: dict | None = None) -> str:
     """Run one tool to completion in cwd; return its stdout+stderr. Raise ToolError on failure."""
     name = Path(cmd[0]).name
     if shutil.which(cmd[0]) is None:
@@ -41,7 +42,7 @@ def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
     # A session of its own so a timeout can end the tool and everything it started.
     proc = subprocess.Popen(cmd, cwd=cwd, stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            errors="replace", start_new_session=True, env=TOOL_ENV)
+                            errors="replace", start_new_session=True, env=env or TOOL_ENV)
     try:
         out, _ = proc.communicate(stdin, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -76,14 +77,35 @@ def render(template: str, **values) -> str:
     return _env.get_template(template).render(**values)
 
 
+# Magic walks some tables in the order of their memory addresses (the coupling capacitances of an
+# extraction, the sums extresist makes of them): where the heap lies moves a node's capacitance in
+# its last printed digit (measured: 176.704 or 176.705 aF on one node of dfxtp_1, run to run).
+# Magic therefore runs with address randomization off, in a fixed environment, and (extract.py) in
+# a working folder of a fixed name length: the same input gives the same netlist in every run.
+STEADY_ENV = {"PATH": os.pathsep.join(["/usr/local/bin", "/usr/bin", "/bin"]), "HOME": "/",
+              "OMP_NUM_THREADS": "1", "LANG": "C"}
+
+
+def steady(cmd: list[str]) -> tuple[list[str], dict]:
+    """cmd run with address randomization off (setarch -R) and a fixed environment; the tool is
+    named by its full path, and PDK_ROOT / PDK passed on as given."""
+    exe = shutil.which(cmd[0])
+    if exe is None:
+        raise ToolError(f"{Path(cmd[0]).name} not found on PATH")
+    env = {**STEADY_ENV, **{k: os.environ[k] for k in ("PDK_ROOT", "PDK") if k in os.environ}}
+    env["PATH"] = os.pathsep.join([str(Path(exe).parent), env["PATH"]])
+    return ["setarch", platform.machine(), "-R", exe, *cmd[1:]], env
+
+
 def magic(script: str, cwd: Path, timeout: float, name: str = "magic") -> str:
-    """Run a Magic Tcl script headless with the kit's rc file; return its output."""
+    """Run a Magic Tcl script headless with the kit's rc file (steady: see STEADY_ENV); return its
+    output."""
     tcl = cwd / f"{name}.tcl"
     cwd.mkdir(parents=True, exist_ok=True)
     tcl.write_text(script)
     rc = kit("libs.tech/magic/sky130A.magicrc")
-    return run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)], cwd, timeout,
-                    log=cwd / f"{name}.log")
+    cmd, env = steady(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name])
+    return run_tool(cmd, cwd, timeout, log=cwd / f"{name}.log", env=env)
 
 
 def tagged(out: str, tag: str) -> list[str]:

@@ -70,7 +70,7 @@ machine's kind (1127 tests, before the independent Liberty bench was added): 39 
 | stage (tests) | what must hold |
 |---|---|
 | rules and yield table (`test_rules.py`) | kit rules equal the tech file's; every yield row's pass shape passes and its fail shape (one grid step inside) fails; two cuts where they fit, counted per hop (a hop split over two overlaps) and judged on each conductor by its own enclosure of the cut (li1's of mcon from the tech file); the table follows an altered tech file; bad files give one line; the antenna table lists each document thickness with the kit height it meets and the one used, and follows an altered tech file |
-| check engine (`test_verify_*.py`) | bad input and tool trouble are each named in one line (a tool's timeout names the tool, an unreadable GDS says so), so a missing or crashing tool fails these tests; each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), on one cell of every family two ports swapped in the CDL's .subckt line and one transistor's W or L moved just past the kit netgen setup's tolerance, both signs (LVS alone; just inside passes: `test_verify_lvs_twins.py`), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), one mcon of a doubled hop removed from buf_8, clkbuf_4, diode_2, gdi_and2_1 and hv_tap (a 0.17 um li1 strip under a wider met1) and a 0.17 um li1 strip under wide met1 one grid step each side of room for two mcons (yield, `test_verify_yield.py`), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit; a flop whose master clock comes through a resistive line passes tt and fails the sequence check at ff (a hold race); a corner naming a model section the kit lacks stops in one line |
+| check engine (`test_verify_*.py`) | bad input and tool trouble are each named in one line (a tool's timeout names the tool, an unreadable GDS says so), so a missing or crashing tool fails these tests; each check catches its damaged twin: spacing cut (both DRCs), open contact (LVS, sim), swapped inputs (LVS, sim), label off its shape (template, LVS), on one cell of every family two ports swapped in the CDL's .subckt line and one transistor's W or L moved just past the kit netgen setup's tolerance, both signs (LVS alone; just inside passes: `test_verify_lvs_twins.py`), kit copy exact, moved 5 nm, mirrored or with an added li1 shape (Own drawing), a met1 shape a hair inside the right edge (both DRCs, in the mirrored neighbour), a hop split over two overlaps (yield), one mcon of a doubled hop removed from buf_8, clkbuf_4, diode_2, gdi_and2_1 and hv_tap (a 0.17 um li1 strip under a wider met1) and a 0.17 um li1 strip under wide met1 one grid step each side of room for two mcons (yield, `test_verify_yield.py`), tool timeout; the antenna check (`test_verify_antenna.py`) passes and fails one grid step each side of the li1, met1 and met2 limits, agreeing with Magic's antennacheck, and a diode brings a failing net back under its limit; a flop whose master clock comes through a resistive line passes tt and fails the sequence check at ff (a hold race); a corner naming a model section the kit lacks stops in one line; Magic's R+C extraction of a cell gives the same netlist byte for byte from any working folder and environment (`test_verify_extract_steady.py`: Magic runs with address randomization off, a fixed environment and a working folder of a fixed name length, as its sums follow where its heap lies) |
 | cells (`test_cells_*.py`) | every cell rebuilt from source by both generator paths passes Magic full DRC and the KLayout deck in a tapped row, an abutment array mirrored up-down with a left-right mirrored copy in each row and a staggered row pair (diagonal neighbours across a rail), alone (only the tap rules LU.2, LU.3, nwell.4 allowed), between the kit's tapvpwrvgnd_1 cells and beside the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row (double height: a different kit cell in each row); its side edges are the kit's row conventions measured from the kit GDS (`cells/kit_rows.toml`, re-measured by `test_cells_edges.py`), LVS against its hand-written CDL, the R+C extraction against its truth table (and stated swing) at tt, ss and ff (every corner of `verify/corners.toml`), yield, template and own drawing (no kit cell within the overlap threshold); the two paths agree in size, pins and netlist |
 | grader (`test_grade_*.py`) | each lab's reference scores full marks (Function at tt, ss and ff: `test_grade_corners.py`), each seed mutant loses exactly its marked criteria (lab 12's ckb_trunk passes tt and ss and loses Function at ff alone), the starter scores only what it honestly meets, bad input and unsafe submissions are handled; a class of generated folders (reference, starter, mutant, broken, empty, link, hostile names) gets the gradebook the lab's data predicts, and a student crashing the grader costs only that student; the reference in folders named `a b`, `a;b`, `$(x)`, `[x]`, `` `x` ``, `José Núñez`, `-rf` and `..x` scores full marks in a grade and in a class (with the cells one folder down, as `.GDS`, beside a `.git/`, and a `.zip` for a folder, each said in its row), and every path the engine gets lies in folders the project named (`test_grade_names.py`); a kit cell as is, mirrored, moved 5 nm, with an added li1 shape or its gate poly in two pieces scores 0 in every criterion, the reference (0.80) keeps its points, and the overlap threshold is a gate one grid step each side (`test_grade_copies.py`); a tool past its timeout gives "not graded" (report.json, results.json, grades.csv), not 0, and a failing check beside it still decides, and the kill reaches every process the cell's checks started (tools run in sessions of their own: the grader kills the worker's whole descendant tree); cells are graded two at a time with `-j 2` and one at a time with `-j 1`, counted from the checks' start and end events, not timed; each count bound (nesting, shapes, vertices, labels) passes at its count and fails one below; a linked cell file is said to be a link |
 | views, datasheet (`test_views_*.py`, `test_datasheet.py`) | committed LEF and Liberty (tt, ss and ff) equal the regenerated ones, each holding every cell (a ff Liberty missing a flop is caught); **every entry type of every cell at every corner re-simulated by an independent bench** (`tests/liberty_bench.py`: its own decks, waveforms measured in numpy, the Liberty read with liberty-parser; it shares only the extraction and the model library with the characterizer): cell_rise/cell_fall and transitions (the worst over every side state of a group without `when`), each timing_sense, internal power, leakage per `when` and cell_leakage_power (DC operating points), pin rise/fall capacitance, clock-to-Q, the clear arc, a latch's D -> Q, and setup, hold, recovery, removal and min_pulse_width bracketed at the stated value under the criterion the Liberty header states, at the four corners and the middle of each table (`test_views_resim.py`, tolerances and their reasons in the bench), an entry listed in `src/splab130/unmet/disputes.toml` (a row of the unmet list, with its cause) being the only one allowed to disagree, and a listed entry the bench confirms failing the test; the bench calibrated on the kit's own cells against the kit's Liberty (its bias stays in a stated band); twins from the committed Liberty fail it: an entry doubled, halved, rise and fall exchanged, sign flipped, index_1/index_2 transposed, a group holding its best side state, setup given as hold, a leakage exchanged between states, a sense flipped, while the entry moved just inside the tolerance passes; OpenSTA and Yosys read them; a moved LEF pin is caught; flops and latches have their ff/latch groups, clock pins and the kit's table shapes; a flop's clock-to-Q bench gives the same figures alone and in a batch, and the committed Liberty's to the printed digit; inv_1 characterized again equals its committed tables; every committed Liberty holds the invariants (`test_views_invariants.py`: pin capacitance > 0, tables non-decreasing in load, timing_sense derived from the function, setup + hold > 0 per edge and entry, no constraint at its bracket's end, leakage >= 0, every `when` a state of the cell), each with its twin one step past its limit and one inside, and `views` refuses a Liberty that breaks one; Yosys maps ORFS's gcd onto splab130 cells only (a Liberty without flops fails) |
