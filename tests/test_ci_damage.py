@@ -40,8 +40,10 @@ def _assert_caught(lib, short, twin, checks, tmp_path):
 
 
 def test_spacing_cut_below_the_rule(lib, tmp_path):
-    twin = make("space_cut", _src(lib, "mux2_1"), load("mux2_1").name, tmp_path / "twin.gds")
-    _assert_caught(lib, "mux2_1", twin, ["magic_drc", "klayout_drc"], tmp_path)
+    # a cell with room beside its li1 for one more shape (pins grown onto the router's grid fill
+    # most of mux2_1's)
+    twin = make("space_cut", _src(lib, "xor2_1"), load("xor2_1").name, tmp_path / "twin.gds")
+    _assert_caught(lib, "xor2_1", twin, ["magic_drc", "klayout_drc"], tmp_path)
 
 
 def _only_contact(gds: Path, cell: str) -> kdb.Box:

@@ -22,7 +22,7 @@ PNG_DIR = REPO / "reports" / "png" / "block"
 
 def targets() -> dict:
     """The block's targets: the project's one table of them (src/splab130/unmet/targets.toml)."""
-    from ..unmet import targets as all_targets
+    from ..unmet.targets import targets as all_targets
     return all_targets()["block"]
 
 

@@ -41,8 +41,8 @@ def settings() -> dict:
 
 
 def targets() -> dict:
-    from ..unmet import targets as unmet_targets
-    return unmet_targets()["pins"]
+    from ..unmet.targets import targets as all_targets
+    return all_targets()["pins"]
 
 
 # ------------------------------------------------------------------------------ LEF geometry

@@ -16,9 +16,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .targets import targets
+
 ROOT = Path(__file__).resolve().parents[3]
 REPORT = ROOT / "reports" / "unmet.md"
-TARGETS = Path(__file__).with_name("targets.toml")
 DISPUTES = Path(__file__).with_name("disputes.toml")
 PLANNED = Path(__file__).with_name("planned.toml")
 
@@ -29,10 +30,6 @@ class Row:
     figure: str       # which figure
     target: str
     measured: str
-
-
-def targets(path: Path = TARGETS) -> dict:
-    return tomllib.loads(path.read_text())
 
 
 def _num(text: str) -> tuple[float | None, float | None]:
