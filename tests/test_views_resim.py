@@ -418,15 +418,15 @@ CONSTRAINT_TWINS = [
 
 # A swap is seen only where the two entries differ by more than the bracket's half-width: the
 # flop's high and low pulse widths at tt are 24 ps apart (inside it), at ss 42 ps
-TWIN_CORNER = {"min_pulse_width-high-low-exchanged": "ss"}
+SWAP_CORNER = {"min_pulse_width-high-low-exchanged": "ss"}
 
 
 @pytest.mark.parametrize("tid,mutate,group", [(t[0], t[1], t[2:]) for t in CONSTRAINT_TWINS],
                          ids=[t[0] for t in CONSTRAINT_TWINS])
 def test_twin_constraint_fails(tid, mutate, group, work):
-    corner = TWIN_CORNER.get(tid, FLOP_CORNER)
+    corner = SWAP_CORNER.get(tid, FLOP_CORNER)
     lib = library(corner)
-    if tid in TWIN_CORNER:
+    if tid in SWAP_CORNER:
         t = _mpw(lib.cells[FLOP]).tables
         apart = abs(t["rise_constraint"].values.flat[0] - t["fall_constraint"].values.flat[0])
         assert apart > lb._tol_c(t["rise_constraint"].values.flat[0]), f"{tid}: entries {apart:.4f} ns apart at {corner}"

@@ -33,11 +33,12 @@ TOOL_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
 
 
 def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
-             stdin: str | None = None, env: dict | None = None) -> str:
-    """Run one tool to completion in cwd; return its stdout+stderr. Raise ToolError on failure."""
-    name = Path(cmd[0]).name
+             stdin: str | None = None, env: dict | None = None, tool: str | None = None) -> str:
+    """Run one tool to completion in cwd; return its stdout+stderr. Raise ToolError on failure,
+    naming `tool` (default: the command's program; a tool run under a wrapper names itself)."""
+    name = tool or Path(cmd[0]).name
     if shutil.which(cmd[0]) is None:
-        raise ToolError(f"{name} not found on PATH")
+        raise ToolError(f"{Path(cmd[0]).name} not found on PATH")
     cwd.mkdir(parents=True, exist_ok=True)
     # A session of its own so a timeout can end the tool and everything it started.
     proc = subprocess.Popen(cmd, cwd=cwd, stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
@@ -105,7 +106,7 @@ def magic(script: str, cwd: Path, timeout: float, name: str = "magic") -> str:
     tcl.write_text(script)
     rc = kit("libs.tech/magic/sky130A.magicrc")
     cmd, env = steady(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name])
-    return run_tool(cmd, cwd, timeout, log=cwd / f"{name}.log", env=env)
+    return run_tool(cmd, cwd, timeout, log=cwd / f"{name}.log", env=env, tool="magic")
 
 
 def tagged(out: str, tag: str) -> list[str]:
