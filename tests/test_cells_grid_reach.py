@@ -5,6 +5,7 @@ grown pins is test_cells_library.py's; OpenROAD's count of the result is test_pn
 from __future__ import annotations
 
 from splab130.cells import grid_reach as G
+from splab130.cells.backends.plan_nets import overlap
 from splab130.cells.frame import FRAME
 from splab130.cells.plan import Box, CellPlan, Pin
 from splab130.rules import rules
@@ -35,7 +36,7 @@ def test_a_pin_between_the_tracks_gains_li1_until_vias_fit_on_the_grid():
     got = _points(p)
     assert len(got) == WANT, got
     added = [b for b in p.shapes["li1"] if b not in _plan(pin).shapes["li1"]]
-    assert added and all(G._overlap(b, pin) or any(G._overlap(b, a) for a in added if a != b) for b in added)
+    assert added and all(overlap(b, pin) or any(overlap(b, a) for a in added if a != b) for b in added)
     for b in added:                                 # clear of the rails' li1 and inside the sides
         assert b.y0 >= R.li_width / 2 + R.li_space - 1e-6 and b.y1 <= 2.72 - R.li_width / 2 - R.li_space + 1e-6
         assert b.x0 >= R.li_space / 2 - 1e-6 and b.x1 <= 1.84 - R.li_space / 2 + 1e-6

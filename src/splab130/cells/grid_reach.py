@@ -19,10 +19,9 @@ from __future__ import annotations
 import math
 
 from ..rules import rules
+from .backends.plan_nets import EPS, inside, overlap, touch
 from .frame import FRAME, snap
 from .plan import Box, CellPlan
-
-EPS = 1e-6
 
 
 def grid() -> tuple[tuple[float, float], tuple[float, float]]:
@@ -38,21 +37,13 @@ def _dist(a: Box, b: Box) -> float:
     return math.hypot(dx, dy)
 
 
-def _overlap(a: Box, b: Box) -> bool:
-    return min(a.x1, b.x1) - max(a.x0, b.x0) > EPS and min(a.y1, b.y1) - max(a.y0, b.y0) > EPS
-
-
-def _inside(a: Box, b: Box) -> bool:
-    return a.x0 >= b.x0 - EPS and a.y0 >= b.y0 - EPS and a.x1 <= b.x1 + EPS and a.y1 <= b.y1 + EPS
-
-
 def _component(li: list[Box], seed: Box) -> list[Box]:
     """The li1 shapes joined to seed by overlap (one net's li1 around a pin)."""
     out, todo = [seed], [seed]
     while todo:
         b = todo.pop()
         for c in li:
-            if c not in out and (_overlap(b, c) or _dist(b, c) < EPS):
+            if c not in out and touch(b, c):
                 out.append(c)
                 todo.append(c)
     return out
@@ -66,8 +57,9 @@ class Reach:
         (self.xo, self.xp), (self.yo, self.yp) = grid()
         # li1 keep-offs: the kit's half space at the sides, a space from the rails' li1
         self.x_lo, self.x_hi = snap(R.li_space / 2), snap(plan.width - R.li_space / 2)
-        li_rail = max(R.li_width / 2, 0.0)
-        self.y_lo, self.y_hi = li_rail + R.li_space, plan.height - li_rail - R.li_space
+        # (the middle rail of a double-height cell is li1 of another net: kept clear as any other)
+        rail = R.li_width / 2
+        self.y_lo, self.y_hi = rail + R.li_space, plan.height - rail - R.li_space
 
     def points(self) -> list[tuple[float, float]]:
         xs = [self.xo + k * self.xp for k in range(int(self.plan.width / self.xp) + 1)]
@@ -78,7 +70,7 @@ class Reach:
         """The router's via at (x, y): its mcon on the pin's li1, its met1 pad and mcon clear."""
         R, h = self.R, self.h
         cut = Box(x - h, y - h, x + h, y + h)
-        if not any(_inside(cut, b) for b in own):
+        if not any(inside(cut, b) for b in own):
             return False
         if any(_dist(cut, m) < R.mcon_space - EPS for m in self.plan.shapes.get("mcon", [])):
             return False
@@ -95,11 +87,11 @@ class Reach:
             return False
         if patch.y0 < self.y_lo - EPS or patch.y1 > self.y_hi + EPS:
             return False
-        if not any(_overlap(patch, b) for b in own):
+        if not any(overlap(patch, b) for b in own):
             return False
         for b in self.plan.shapes.get("li1", []):
             if b in own:
-                if not _overlap(patch, b) and _dist(patch, b) < R.li_space - EPS:
+                if not overlap(patch, b) and _dist(patch, b) < R.li_space - EPS:
                     return False           # a notch in the pin's own li1
             elif _dist(patch, b) < R.li_space - EPS:
                 return False

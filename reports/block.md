@@ -4,7 +4,7 @@ Written by `make block DESIGN=gcd` (`python -m splab130 flow --libs ours,kit --r
 
 Sign-off constraints (`src/splab130/pnr/signoff.toml`, the same for both libraries): clock source transition 0.15 ns, uncertainty 0.1 ns setup, 0.05 ns hold, input and output delays 20% of the period; derates cells 0.95 early / 1.05 late, nets 0.97 / 1.03; limits max transition 0.75 ns, max capacitance 0.2 pF, max fanout 10. Corners (Liberty with the kit's OpenRCX corner, one SPEF each): tt with nom, ss with max, ff with min, each judged for setup, hold and the limits. Hold is repaired at every corner; placement, the clock tree, setup and the limits at tt (why: signoff.toml [repair]). Detailed routing on 4 threads whatever the machine.
 
-Wall times on a 8-core machine shared with other jobs (under load, detailed routing's time is mostly waiting: see `[time]` lines and cpu times in its log). A run resumed with `--from` keeps the earlier steps' times.
+Wall times on a 6-core machine shared with other jobs (under load, detailed routing's time is mostly waiting: see `[time]` lines and cpu times in its log). A run resumed with `--from` keeps the earlier steps' times.
 
 | | splab130 | sky130_fd_sc_hd |
 |---|---:|---:|
@@ -44,29 +44,29 @@ Wall times on a 8-core machine shared with other jobs (under load, detailed rout
 | LVS (netgen) | match | match |
 | antenna (check_antennas) | 0 nets, 0 pins | 0 nets, 0 pins |
 | constraints OpenSTA held (write_sdc, SPEF read) | as signoff.toml | as signoff.toml |
-| time: synth (s) | 0.7 | 1.4 |
-| time: floorplan (s) | 0.3 | 1.0 |
-| time: tapcell (s) | 0.3 | 0.9 |
-| time: pdn (s) | 0.2 | 1.1 |
-| time: global_place (s) | 0.8 | 1.5 |
-| time: resize (s) | 0.4 | 1.1 |
-| time: detail_place (s) | 0.3 | 0.8 |
-| time: cts (s) | 2.8 | 4.0 |
-| time: global_route (s) | 1.8 | 2.3 |
-| time: global_route_hold (s) | 1.6 | 2.5 |
-| time: detail_route (s) | 187.7 | 102.9 |
-| time: fillcell (s) | 0.2 | 0.8 |
-| time: final_report (s) | 0.4 | 1.1 |
+| time: synth (s) | 0.6 | 2.1 |
+| time: floorplan (s) | 0.3 | 1.2 |
+| time: tapcell (s) | 0.3 | 1.3 |
+| time: pdn (s) | 0.3 | 1.3 |
+| time: global_place (s) | 0.8 | 1.8 |
+| time: resize (s) | 0.4 | 1.3 |
+| time: detail_place (s) | 0.2 | 1.0 |
+| time: cts (s) | 2.9 | 4.7 |
+| time: global_route (s) | 1.7 | 3.4 |
+| time: global_route_hold (s) | 1.6 | 3.2 |
+| time: detail_route (s) | 231.9 | 128.1 |
+| time: fillcell (s) | 0.3 | 1.0 |
+| time: final_report (s) | 0.5 | 1.5 |
 | time: merge (s) | 0.1 | 0.1 |
-| time: signoff (s) | 8.0 | 7.6 |
-| time: magic_drc (s) | 5.7 | 6.2 |
-| time: klayout_drc (s) | 8.0 | 7.6 |
-| time: lvs (s) | 2.6 | 3.7 |
+| time: signoff (s) | 10.7 | 9.8 |
+| time: magic_drc (s) | 6.2 | 6.0 |
+| time: klayout_drc (s) | 10.7 | 9.3 |
+| time: lvs (s) | 2.9 | 3.9 |
 | time: antenna (s) | 0.0 | 0.0 |
-| time: sta_tt (s) | 0.2 | 0.7 |
-| time: sta_ss (s) | 0.2 | 0.8 |
-| time: sta_ff (s) | 0.2 | 0.9 |
-| time: total (s) | 206 | 132 |
+| time: sta_tt (s) | 0.3 | 1.3 |
+| time: sta_ss (s) | 0.3 | 1.2 |
+| time: sta_ff (s) | 0.3 | 1.1 |
+| time: total (s) | 254 | 166 |
 
 - design area 0.94x the kit's (target at most 1.3x): met
 - fmax at tt 0.73x the kit's (target at least 0.8x): not met
@@ -94,12 +94,12 @@ Each design on both libraries through the same scripts (`python -m splab130 flow
 
 | design | library | cells | utilisation (%) | iterations | violations per iteration | antenna reroutes | detailed route wall (s) | CPU (s) | wire length (um) | vias | sign-off | highest uncongested utilisation (%) |
 |---|---|---:|---:|---:|---|---:|---:|---:|---:|---:|---|---:|
-| gcd | splab130 | 441 | 61.0 | 8 | 502, 346, 342, 44, 7, 1, 1, 0 | 0 | 188 | 236 | 9048 | 3061 | clean | 88 (30: 44 %; 35: 53 %; 40: 60 %; 45: 67 %; 50: 75 %; 55: congested; 60: 88 %; 65: does not place; 70: does not place) |
-| gcd | sky130_fd_sc_hd | 336 | 80.0 | 10 | 286, 129, 132, 49, 40, ..., 1, 0 | 0 | 103 | 216 | 11547 | 2563 | clean | 80 (30: 60 %; 35: 70 %; 40: 80 %; 45: does not place; 50: does not place; 55: does not place; 60: does not place; 65: does not place; 70: does not place) |
-| dsp_core | splab130 | 4528 | 59.0 | 12 | 5129, 3793, 3576, 765, 270, ..., 1, 0 | 1 | 778 | 2070 | 79675 | 31393 | clean | 79 (30: 44 %; 35: 51 %; 40: 59 %; 45: 65 %; 50: 72 %; 55: 79 %; 60: congested; 65: congested; 70: does not place) |
-| dsp_core | sky130_fd_sc_hd | 3042 | 57.0 | 7 | 855, 447, 482, 25, 3, 3, 0 | 1 | 143 | 276 | 59458 | 19040 | klayout_drc 1 errors (FAIL) | 89 (30: 44 %; 35: 51 %; 40: 57 %; 45: 65 %; 50: 71 %; 55: 78 %; 60: 89 %; 65: congested; 70: does not place) |
+| gcd | splab130 | 441 | 61.0 | 8 | 502, 346, 342, 44, 7, 1, 1, 0 | 0 | 232 | 302 | 9048 | 3061 | clean | 88 (30: 44 %; 35: 53 %; 40: 60 %; 45: 67 %; 50: 75 %; 55: congested; 60: 88 %; 65: does not place; 70: does not place) |
+| gcd | sky130_fd_sc_hd | 336 | 80.0 | 10 | 286, 129, 132, 49, 40, ..., 1, 0 | 0 | 128 | 270 | 11547 | 2563 | clean | 80 (30: 60 %; 35: 70 %; 40: 80 %; 45: does not place; 50: does not place; 55: does not place; 60: does not place; 65: does not place; 70: does not place) |
+| dsp_core | splab130 | 4430 | 51.0 | 9 | 4465, 3247, 3099, 547, 102, ..., 14, 0 | 0 | 678 | 1833 | 73293 | 29237 | clean | 72 (30: 44 %; 35: 51 %; 40: congested; 45: 65 %; 50: 72 %; 55: congested; 60: congested; 65: congested; 70: does not place) |
+| dsp_core | sky130_fd_sc_hd | 3060 | 51.0 | 5 | 934, 506, 419, 11, 0 | 1 | 158 | 260 | 62360 | 19318 | clean | 89 (30: 44 %; 35: 51 %; 40: 57 %; 45: 65 %; 50: 71 %; 55: 78 %; 60: 89 %; 65: congested; 70: does not place) |
 
-- dsp_core: detailed routing CPU time 7.50x the kit's (2070 / 276; target at most 1.2x): not met
-- dsp_core: routed wire length 1.34x the kit's (79675 / 59458; target at most 1.2x): not met
-- gcd: detailed routing CPU time 1.09x the kit's (236 / 216; target at most 1.2x): met
+- dsp_core: detailed routing CPU time 7.05x the kit's (1833 / 260; target at most 1.2x): not met
+- dsp_core: routed wire length 1.18x the kit's (73293 / 62360; target at most 1.2x): met
+- gcd: detailed routing CPU time 1.12x the kit's (302 / 270; target at most 1.2x): met
 - gcd: routed wire length 0.78x the kit's (9048 / 11547; target at most 1.2x): met

@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/pin_access.json, reports/block.json, reports/routing.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
 
-232 rows.
+231 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -163,9 +163,8 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | block gcd splab130 | hold slack ss/max | >= 0 ns | -0.046 ns |
 | block gcd splab130 | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 37 |
 | block gcd sky130_fd_sc_hd | max slew violations ss/max | 0 (pnr/signoff.toml [limits]) | 2 |
-| block dsp_core | detailed routing CPU time / kit | <= 1.2x | 7.50x (2070 / 276) |
-| block dsp_core | routed wire length / kit | <= 1.2x | 1.34x (79675 / 59458) |
-| CI | wall time of a fresh clone | <= 45 min on 2 cores | 59.0 min, 0 failed (a741c78) |
+| block dsp_core | detailed routing CPU time / kit | <= 1.2x | 7.05x (1833 / 260) |
+| CI | wall time of a fresh clone | <= 45 min on 2 cores | 52.9 min, 0 failed (84aea7a) |
 | splab130__nand2_2 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
 | splab130__nand2_4 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
 | splab130__nand3_1 | cell: the synthesis set, part 1: NAND, NOR, AND and OR in the drives a synthesizer reaches for | built | not built |
