@@ -270,10 +270,14 @@ def limit(cell: dict, pin: dict, orient: str, t: dict) -> int:
     return pin["kit"]["access"][orient]["on_grid"] if cell["kit_same_function"] else t["access_points_min_without_kit"]
 
 
+def short_sides(cell: dict, pin: dict, t: dict) -> list[str]:
+    """The orientations in which a pin has fewer points on the grid than its limit."""
+    return [o for o in ORIENTS if pin["ours"]["access"][o]["on_grid"] < limit(cell, pin, o, t)]
+
+
 def short_pins(cell: dict, t: dict) -> list[str]:
     return [f"{p} {o} {d['ours']['access'][o]['on_grid']} < {limit(cell, d, o, t)}"
-            for p, d in cell["pins"].items() for o in ORIENTS
-            if d["ours"]["access"][o]["on_grid"] < limit(cell, d, o, t)]
+            for p, d in cell["pins"].items() for o in short_sides(cell, d, t)]
 
 
 def met1_over(cell: dict, t: dict) -> bool:
@@ -337,7 +341,7 @@ def markdown(report: dict, t: dict | None = None) -> str:
         first = True
         for p, d in c["pins"].items():
             o, k = d["ours"], d["kit"]
-            short = any(o["access"][x]["on_grid"] < limit(c, d, x, t) for x in ORIENTS)
+            short = short_sides(c, d, t)
             share = (f"{100 * c['met1_share']['ours']:.1f} %", f"{100 * c['met1_share']['kit']:.1f} %") if first else ("", "")
             if first and met1_over(c, t):
                 share = (f"**{share[0]}**", share[1])

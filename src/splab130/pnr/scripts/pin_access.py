@@ -9,7 +9,6 @@
 import json
 import os
 
-import odb
 from openroad import Design, Tech
 
 env = os.environ
