@@ -81,8 +81,9 @@ block: venv fixtures
 block-sweep: venv fixtures
 	@$(PY) -m splab130 flow --design $(call shq,DESIGN) --libs $(call shq,BLOCK_LIBS) --sweep $(call shq,UTILS) -j $(JOBS) --report
 
+# the report names the commit it measured (and says so when the tree had changes beside it)
 bench: venv fixtures
-	@$(PY) -m splab130 bench -j $(JOBS)
+	@$(PY) -m splab130 bench -j $(JOBS) --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
 # reports/unmet.md from the measured figures; a release (a version tag) refuses while it has a row.
 unmet: venv

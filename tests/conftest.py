@@ -48,8 +48,14 @@ def pytest_terminal_summary(terminalreporter):
     out.write_text(json.dumps({"wall": wall, "workers": workers, "stages": dict(_stats)}, indent=1))
     # The one list of figures not yet met, from the measured figures, last in every run (CI prints it).
     from splab130 import unmet
+    from splab130.errors import InputError
     tr.section("Figures not yet met (reports/unmet.md)")
-    for line in unmet.markdown(unmet.rows()).splitlines()[4:]:
+    try:
+        text = unmet.markdown(unmet.rows())
+    except InputError as e:      # a file that sets the targets cannot be read: one line, no traceback
+        tr.write_line(f"the list cannot be made: {e}")
+        return
+    for line in text.splitlines()[4:]:
         tr.write_line(line)
 
 
@@ -77,3 +83,14 @@ def gcd(tmp_path_factory):
     root = tmp_path_factory.mktemp("flow")
     rc = flow.main(["--libs", "ours", "--work", str(root), "-j", "2"])
     return root / "ours", rc, json.loads((root / "ours" / "flow.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def routed(tmp_path_factory):
+    """The block of every kit stand-in cell through OpenROAD and its sign-off (block.main --standin),
+    once per worker: the tests that read it are in xdist group standin_block (test_pnr_block.py,
+    test_pnr_garbled.py), so they share one run. (work folder, exit code)"""
+    from splab130.pnr import block
+    work = tmp_path_factory.mktemp("block")
+    rc = block.main(["--standin", "--work", str(work), "-j", "4"])
+    return work, rc

@@ -88,7 +88,7 @@ def _meet(events: str, n: int, seconds: float) -> None:
 
 
 def _spawn(events: str, workdir: Path) -> None:
-    from splab130.verify.tools import run_tool
+    from splab130.tools import run as run_tool
     ev = shlex.quote(events)
     script = 'sleep 300 & echo "pid {0}-grandchild $!" >> {1}; echo "pid {0}-child $$" >> {1}; wait'
     subprocess.Popen(["sh", "-c", script.format("group", ev)], stdin=subprocess.DEVNULL,

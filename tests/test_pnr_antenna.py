@@ -77,5 +77,6 @@ def test_verbose_report_parses_the_worst_pin():
     Layer: met1
       Partial area ratio:   30.00
       Required ratio: 2600.00 (Side area)
+END_OF_ANTENNA_REPORT
 """
     assert antenna_cross.parse_verbose(text) == {"n1": {"met1": (10.0, 400.0)}}

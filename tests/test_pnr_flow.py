@@ -66,6 +66,7 @@ def test_routing_effort_reads_each_iteration_and_the_first_run(tmp_path):
         "[INFO DRT-0267] cpu time = 00:00:30, elapsed time = 00:00:10, memory = 1 (MB), peak = 1 (MB)",
         "[INFO DRT-0195] Start 1st optimization iteration.", "[INFO DRT-0199]   Number of violations = 12.",
         "[INFO DRT-0195] Start 2nd optimization iteration.", "[INFO DRT-0199]   Number of violations = 3.",
+        "[INFO DRT-0195] Start 3rd stubborn tiles iteration.",
         "[INFO DRT-0199]   Number of violations = 0.", "[INFO DRT-0198] Complete detail routing.",
         "Total wire length = 1000 um.", "Total number of vias = 50.",
         "[INFO DRT-0267] cpu time = 00:01:05, elapsed time = 00:00:20, memory = 1 (MB), peak = 1 (MB)",

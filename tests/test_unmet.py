@@ -18,17 +18,19 @@ DS = """| cell | nearest kit cell | area um2 | delay tt ps | energy tt fJ |
 | cell | nearest kit cell | flow delay tt ps | ratio delay tt | flow energy tt fJ | ratio energy tt |
 |---|---|---|---|---|---|
 | splab130__x | kit_x | {delay} / *{kit}* | - | 10 / *10* | 1.00x |
+
+Plots of delay against load: none.
 """
 
 
 def test_cell_rows_follow_the_figures():
     """Delay against the kit through our flow (100 ps), not its Liberty (90 ps); area against the kit cell."""
     t = unmet.targets()["cells"]
-    assert unmet.cell_rows(DS.format(area="5.00", delay="100", kit="100"), t) == []
-    rs = unmet.cell_rows(DS.format(area="6.26", delay="131", kit="100"), t)
+    assert unmet.cell_rows(DS.format(area="5.00", delay="100", kit="100"), t, expect={}) == []
+    rs = unmet.cell_rows(DS.format(area="6.26", delay="131", kit="100"), t, expect={})
     assert [r.figure.split(" /")[0] for r in rs] == ["area", "delay tt"]
     assert rs[1].measured.startswith("1.31x") and "through our flow" in rs[1].figure
-    rs = unmet.cell_rows(DS.format(area="5.00", delay="100", kit="-"), t)
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="100", kit="-"), t, expect={})
     assert [(r.figure.split(" /")[0], r.measured) for r in rs] == [("delay tt", "kit cell not measured")]
 
 
@@ -39,6 +41,8 @@ SEQ = """| cell | nearest kit cell | area um2 |
 | cell | nearest kit cell | flow clock-to-Q tt ps | ratio clock-to-Q tt | flow data window tt ps | ratio data window tt | flow clock energy tt fJ | ratio clock energy tt |
 |---|---|---|---|---|---|---|---|
 | splab130__ff | kit_ff | 300 / *300* | 1.00x | {window} / *200* | - | {ours} / *30.0* | - |
+
+Plots of delay against load: none.
 """
 
 
@@ -46,12 +50,49 @@ def test_flop_rows_follow_the_figures():
     """A flop's clock edge energy and data window (setup + hold) against the kit flop through our
     flow: equal is met, one printed unit more is a row (targets.toml's energy and delay ratios)."""
     t = unmet.targets()["cells"]
-    assert unmet.cell_rows(SEQ.format(ours="30.0", window="200"), t) == []
-    rs = unmet.cell_rows(SEQ.format(ours="30.1", window="200"), t)
+    assert unmet.cell_rows(SEQ.format(ours="30.0", window="200"), t, expect={}) == []
+    rs = unmet.cell_rows(SEQ.format(ours="30.1", window="200"), t, expect={})
     assert [(r.what, r.figure.split(" /")[0]) for r in rs] == [("splab130__ff", "clock energy tt")]
     assert rs[0].measured.startswith("1.00x (30.1 / 30)") and "through our flow" in rs[0].figure
-    rs = unmet.cell_rows(SEQ.format(ours="30.0", window="201"), t)
+    rs = unmet.cell_rows(SEQ.format(ours="30.0", window="201"), t, expect={})
     assert [(r.figure.split(" /")[0], r.measured) for r in rs] == [("data window tt", "1.00x (201 / 200)")]
+
+
+def test_a_figure_the_cell_should_have_and_lacks_is_a_row():
+    """A figure the cell's kind has (expected_figures) given as '-', a corner the flow table lacks
+    and a cell with no row at all are rows, never skipped; a cell with no such figure (fill, tap) is none."""
+    t = unmet.targets()["cells"]
+    expect = {"splab130__x": ["area", "delay tt", "energy tt"], "splab130__gone": ["area"]}
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="-", kit="100"), t, expect=expect)
+    assert [(r.what, r.figure.split(" /")[0], r.measured) for r in rs] == [
+        ("splab130__gone", "its row in reports/datasheet.md", "not measured: no row in reports/datasheet.md"),
+        ("splab130__x", "delay tt", "not measured: delay tt")]
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="100", kit="100"), t,
+                         expect={"splab130__x": ["area", "delay tt", "delay ss"]})
+    assert [(r.figure, r.measured) for r in rs] == [("delay ss / kit_x through our flow", "not measured: delay ss")]
+    assert unmet.cell_rows(DS.format(area="5.00", delay="-", kit="-"), t, expect={"splab130__x": ["area"]}) == []
+
+
+def test_expected_figures_follow_the_cell_kind():
+    e = unmet.expected_figures(corners=["tt"])
+    assert e["splab130__inv_1"] == ["area", "delay tt", "energy tt"]
+    assert e["splab130__dfxtp_1"] == ["area", "clock-to-Q tt", "data window tt", "clock energy tt"]
+    assert e["splab130__fill_1"] == e["splab130__conb_1"] == e["splab130__tap"] == ["area"]
+    # another row's cells and a lab's exercise layout are not in the datasheet
+    assert "splab130__hv_tg_1" not in e and "splab130__antinv_1" not in e
+
+
+def test_a_kit_figure_no_ratio_can_take_is_a_row():
+    """A kit figure of 0 (or a figure that is no number) cannot be a ratio's base: a row, not a pass."""
+    t = unmet.targets()["cells"]
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="100", kit="0"), t, expect={})
+    assert [(r.figure.split(" /")[0], r.measured) for r in rs] == [("delay tt", "not measured: kit figure 0")]
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="100", kit="fast"), t, expect={})
+    assert [r.measured for r in rs] == [
+        "not measured: reports/datasheet.md: flow delay tt ps '100 / *fast*' is not a figure"]
+    rs = unmet.cell_rows(DS.format(area="5.00", delay="nan", kit="100"), t, expect={})
+    assert [r.measured for r in rs] == [
+        "not measured: reports/datasheet.md: flow delay tt ps 'nan / *100*' is not a figure"]
 
 
 def test_disputed_liberty_entries_are_rows():
@@ -76,7 +117,6 @@ def test_ci_rows():
     assert unmet.ci_rows({**run, "wall_s": 50 * 60}, t)[0].measured.startswith("50.0 min")
     assert unmet.ci_rows({**run, "failed": 1}, t)[0].measured.startswith("33.3 min, 1 failed")
     assert unmet.ci_rows({**run, "cores": 8}, t)[0].measured == "measured on 8 cores"
-    assert unmet.ci_rows(None, t)[0].measured.startswith("not measured")
 
 
 def test_block_rows():
@@ -84,9 +124,9 @@ def test_block_rows():
     clean = {c: {"max slew": 0, "max capacitance": 0, "max fanout": 0} for c in ("tt", "ss", "ff")}
     timed = {"hold_ns": {"tt": 0.05, "ss": 0.0, "ff": 0.02}, "rc": {"tt": "nom", "ss": "max", "ff": "min"},
              "limit_violations": clean}
-    good = {"ours": {"library": "splab130", "figures": {"design_area": 120},
+    good = {"ours": {"library": "splab130", "design": "gcd", "figures": {"design_area": 120},
                      "fmax_mhz": {"tt": 90, "ss": 50, "ff": 150}, **timed},
-            "kit": {"library": "sky130_fd_sc_hd", "figures": {"design_area": 100},
+            "kit": {"library": "sky130_fd_sc_hd", "design": "gcd", "figures": {"design_area": 100},
                     "fmax_mhz": {"tt": 100, "ss": 60, "ff": 160}, **timed}}
     assert unmet.block_rows(good, t) == []      # hold exactly at its target is met
     slow = json.loads(json.dumps(good))
@@ -104,14 +144,68 @@ def test_block_rows():
     # a block.json from before the sign-off corners says so instead of passing quietly
     old = json.loads(json.dumps(good))
     del old["ours"]["limit_violations"]
-    assert [r.measured for r in unmet.block_rows(old, t)] == ["no hold or limit figures in reports/block.json"]
-    assert unmet.block_rows(None, t)[0].measured.startswith("not run")
+    assert [r.measured for r in unmet.block_rows(old, t)] == [
+        "not measured: reports/block.json: ours limit_violations missing"]
+
+
+def _block() -> dict:
+    """reports/block.json with every sign-off corner on both libraries, every target met."""
+    clean = {c: {"max slew": 0, "max capacitance": 0, "max fanout": 0} for c in ("tt", "ss", "ff")}
+    timed = {"hold_ns": {"tt": 0.05, "ss": 0.0, "ff": 0.02}, "rc": {"tt": "nom", "ss": "max", "ff": "min"},
+             "limit_violations": clean}
+    return {"ours": {"library": "splab130", "design": "gcd", "figures": {"design_area": 120},
+                     "fmax_mhz": {"tt": 90, "ss": 50, "ff": 150}, **json.loads(json.dumps(timed))},
+            "kit": {"library": "sky130_fd_sc_hd", "design": "gcd", "figures": {"design_area": 100},
+                    "fmax_mhz": {"tt": 100, "ss": 60, "ff": 160}, **json.loads(json.dumps(timed))}}
+
+
+def test_every_signoff_corner_is_judged_on_both_libraries():
+    """pnr/signoff.toml's corners (tt/nom, ss/max, ff/min) for fmax, hold and the limits on both
+    libraries: a corner the report lacks, or one timed with another RC corner, is a row."""
+    t = unmet.targets()["block"]
+    assert unmet.signoff_corners() == [("tt", "nom"), ("ss", "max"), ("ff", "min")]
+    assert unmet.block_rows(_block(), t) == []
+    gone = _block()
+    del gone["ours"]["fmax_mhz"]["ss"]
+    gone["ours"]["rc"]["tt"] = "max"
+    del gone["kit"]["limit_violations"]["tt"]
+    del gone["kit"]["hold_ns"]["ff"]
+    assert [(r.what, r.figure, r.measured) for r in unmet.block_rows(gone, t)] == [
+        ("block gcd", "fmax ss / kit", "not measured: reports/block.json: ours fmax_mhz ss missing"),
+        ("block gcd splab130", "sign-off corner tt", "timed with RC max"),
+        ("block gcd sky130_fd_sc_hd", "design-rule limits tt/nom",
+         "not measured: reports/block.json: kit limit_violations tt missing"),
+        ("block gcd sky130_fd_sc_hd", "hold slack ff/min", "not measured: reports/block.json: kit hold_ns ff missing")]
+    # a corner signoff.toml adds is judged the same way before any report holds it
+    rs = unmet.block_rows(_block(), t, corners=unmet.signoff_corners() + [("sf", "max")])
+    assert sorted({(r.what, r.figure) for r in rs}) == sorted(
+        [("block gcd", "fmax sf / kit")] + [(f"block gcd {lib}", f) for lib in ("splab130", "sky130_fd_sc_hd")
+                                            for f in ("sign-off corner sf", "hold slack sf/max", "design-rule limits sf/max")])
+    assert all(r.measured.startswith("not measured: reports/block.json: ") for r in rs)
+
+
+def test_a_kit_block_figure_of_zero_is_a_row():
+    t = unmet.targets()["block"]
+    zero = _block()
+    zero["kit"]["figures"]["design_area"] = 0
+    zero["kit"]["fmax_mhz"]["ff"] = 0.0
+    assert [(r.figure, r.measured) for r in unmet.block_rows(zero, t)] == [
+        ("design area / kit", "not measured: kit figure 0"), ("fmax ff / kit", "not measured: kit figure 0")]
+
+
+def test_each_block_signoff_failure_is_a_row():
+    t = unmet.targets()["block"]
+    failed = _block()
+    failed["ours"]["signoff_failed"] = ["lvs 2 nets differ", "magic_drc 3 errors"]
+    assert [(r.what, r.figure, r.measured) for r in unmet.block_rows(failed, t)] == [
+        ("block gcd splab130", "sign-off", "lvs 2 nets differ (FAIL)"),
+        ("block gcd splab130", "sign-off", "magic_drc 3 errors (FAIL)")]
 
 
 def _routed(ours_s: float, ours_um: float, designs=("gcd", "dsp_core")) -> dict:
     """reports/routing.json with both libraries routed: the kit at 100 s and 1000 um."""
     route = lambda s, um: {"route": {"iterations": 3, "violations": [9, 1, 0], "cpu_s": s, "wall_s": 1.0,  # noqa: E731
-                                     "wire_um": um}}
+                                     "wire_um": um}, "signoff_failed": []}
     return {d: {"ours": route(ours_s, ours_um), "kit": route(100.0, 1000.0)} for d in designs}
 
 
@@ -135,7 +229,37 @@ def test_routing_rows():
     half = _routed(100.0, 1000.0, designs=t["routed_designs"][:1])
     del half[t["routed_designs"][0]]["kit"]
     assert {r.what for r in unmet.routing_rows(half, t)} == {f"block {d}" for d in t["routed_designs"]}
-    assert all(r.measured == "not routed" for r in unmet.routing_rows(None, t))
+    assert all(r.measured == "not routed" for r in unmet.routing_rows({}, t))
+
+
+def test_a_routing_figure_that_cannot_be_read_is_a_row():
+    """A routing figure the router's log did not give (null), one that is no number, and a kit
+    figure of 0: each a row, where they were skipped."""
+    t = unmet.targets()["block"]
+    data = _routed(100.0, 1000.0)
+    data["gcd"]["ours"]["route"]["cpu_s"] = None
+    data["gcd"]["kit"]["route"]["wire_um"] = "long"
+    data["dsp_core"]["kit"]["route"]["cpu_s"] = 0
+    assert [(r.what, r.figure, r.measured) for r in unmet.routing_rows(data, t)] == [
+        ("block dsp_core", "detailed routing CPU time / kit", "not measured: kit figure 0"),
+        ("block gcd", "detailed routing CPU time / kit",
+         "not measured: reports/routing.json: gcd ours route cpu_s = null is not a number"),
+        ("block gcd", "routed wire length / kit",
+         'not measured: reports/routing.json: gcd kit route wire_um = "long" is not a number')]
+
+
+def test_each_routed_signoff_failure_is_a_row():
+    """Each sign-off check a routed design failed is a row (not only printed in block.md); a routed
+    design with no sign-off verdict is a row too."""
+    t = unmet.targets()["block"]
+    data = _routed(100.0, 1000.0)
+    data["gcd"]["ours"]["library"] = "splab130"
+    data["gcd"]["ours"]["signoff_failed"] = ["lvs 2 nets differ", "antenna 1 violation"]
+    del data["dsp_core"]["kit"]["signoff_failed"]
+    assert [(r.what, r.figure, r.measured) for r in unmet.routing_rows(data, t)] == [
+        ("block dsp_core kit", "sign-off", "not measured: reports/routing.json: dsp_core kit signoff_failed missing"),
+        ("block gcd splab130", "sign-off", "lvs 2 nets differ (FAIL)"),
+        ("block gcd splab130", "sign-off", "antenna 1 violation (FAIL)")]
 
 
 def test_release_refuses_while_rows_remain(monkeypatch, capsys, tmp_path):

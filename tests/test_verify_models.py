@@ -9,6 +9,7 @@ import pytest
 
 from splab130.characterize import engine
 from splab130.errors import InputError
+from splab130.tools import tool_env
 from splab130.verify import models, sim, tools
 from hang import HANG_S
 
@@ -41,7 +42,7 @@ C1 y 0 5f
 .end
 """)
     out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=HANG_S,
-                         cwd=work, env=tools.TOOL_ENV).stdout
+                         cwd=work, env=tool_env()).stdout
     return {k: float(v) for k, v in re.findall(r"^(vmid|tfall)\s+=\s+([-+0-9.eE]+)", out, re.M)}
 
 

@@ -9,7 +9,6 @@ import stat
 import pytest
 
 from splab130.characterize import engine
-from splab130.verify import tools
 from views_fixtures import netlist, one
 
 
@@ -29,22 +28,37 @@ def test_o21ai_1_at_ff_leaks_what_a_lone_operating_point_gives(tmp_path):
     assert 0 < leak["A1&!A2&!B1"] < 1e-4, leak
 
 
-def test_a_failed_operating_point_is_named(tmp_path, monkeypatch):
-    """An ngspice that reports failed gmin and source stepping before an op mark: the run is
-    refused in one line, and the transient figures it gave are kept for the caller."""
+STUB_DECK = """* a bench: one operating point, one transient measure
+.control
+op
+echo "SPLAB op lo"
+print i(vdd0)
+tran 1p 1n
+meas tran p0x0c0_d1 trig v(in0) val=0.9 rise=1 targ v(o0_Y) val=0.9 fall=1
+echo "SPLAB done"
+.endc
+"""
+
+
+@pytest.mark.parametrize("code", [0, 1])
+def test_a_failed_operating_point_is_named(tmp_path, monkeypatch, code):
+    """An ngspice that reports failed gmin and source stepping before an op mark (exit 0: its
+    pseudo-transient finished; exit 1: it aborted the op): the run is refused in one line, and the
+    transient figures it gave are kept for the caller."""
     stub = tmp_path / "bin" / "ngspice"
     stub.parent.mkdir()
-    stub.write_text("#!/bin/sh\necho 'Warning: source stepping failed'\necho 'SPLAB op lo'\n"
-                    "echo 'i(vdd0) = -4.4e-08'\necho 'p0x0c0_d1 = 1.5e-11'\necho 'SPLAB done'\n")
+    # ngspice -b -o LOG DECK: what it says goes to LOG
+    stub.write_text("#!/bin/sh\ncat > \"$3\" <<'EOF'\nWarning: source stepping failed\nSPLAB op lo\n"
+                    "i(vdd0) = -4.4e-08\np0x0c0_d1 = 1.5e-11\nSPLAB done\nEOF\n"
+                    f"exit {code}\n")
     stub.chmod(stub.stat().st_mode | stat.S_IEXEC)
-    path = f"{stub.parent}{os.pathsep}{os.environ['PATH']}"
-    monkeypatch.setenv("PATH", path)
-    monkeypatch.setitem(tools.TOOL_ENV, "PATH", path)       # the tools' environment, read at import
+    monkeypatch.setenv("PATH", f"{stub.parent}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(engine.OpNotConverged, match="a DC operating point did not converge") as e:
-        engine.run_bench("* deck\n", tmp_path / "run", "x")
+        engine.run_bench(STUB_DECK, tmp_path / "run", "x")
     assert e.value.vals == {"p0x0c0_d1": 1.5e-11}
-    stub.write_text(stub.read_text().replace("source stepping failed", "gmin stepping failed"))
-    assert engine.run_bench("* deck\n", tmp_path / "run", "y")["lo:i(vdd0)"] == -4.4e-08
+    stub.write_text(stub.read_text().replace("source stepping failed", "gmin stepping failed").replace(
+        f"exit {code}", "exit 0"))
+    assert engine.run_bench(STUB_DECK, tmp_path / "run", "y")["lo:i(vdd0)"] == -4.4e-08
 
 
 # ---- the settling gate: a window's figures are taken only when every output ends within

@@ -1,18 +1,23 @@
 """`make bench`: how long each step takes, printed as a table and kept in reports/bench.md.
 
 Steps: the library build, every check on one cell (alone, then all in parallel), one flop's full
-characterization at one corner (its CPU time: characterize.toml [sequential] holds it to 10
-CPU-minutes), grading each lab's reference, the synthesized block (gcd on our cells and on the
+characterization at one corner (its CPU time, judged against characterize.toml [sequential]
+cpu_minutes_max: a flop over it, or one whose CPU time was not measured, fails `make bench`, which
+exits 1 naming it), grading each lab's reference, the synthesized block (gcd on our cells and on the
 kit's, each step's time), and the CI stages as the last `make test` timed them
 (build/test_stages.json).
 """
 from __future__ import annotations
 
 import argparse
+import datetime
 import json
+import math
 import os
 import resource
+import sys
 import time
+from pathlib import Path
 
 from .cells import build as cells_build
 from .cells.library import load
@@ -43,10 +48,11 @@ def checks_table(cell: str, jobs: int) -> list[str]:
              f"| **all, parallel ({jobs} jobs)** | {b['parallel_wall']:.2f} | |", ""])
 
 
-def flop_table(cell: str, corner: str) -> list[str]:
+def measure_flop(cell: str, corner: str) -> tuple[float, float]:
     """One flop characterized in full at one corner (every table of its Liberty group), from its
-    R+C extraction: the CPU time of the ngspice runs it starts (one at a time, one thread each)."""
-    from .characterize import engine, seqchar, views
+    R+C extraction: (CPU seconds of the ngspice runs it starts, one at a time, one thread each;
+    wall seconds)."""
+    from .characterize import seqchar, views
     b = views.built_cells(BUILD / "manifest.json", [cell])[0]
     work = BUILD / "bench" / "char" / b.cell.name
     net = views.netlist_for(b, work)
@@ -55,10 +61,43 @@ def flop_table(cell: str, corner: str) -> list[str]:
     seqchar.characterize(b.cell, net, b.top, corner, work / corner, log=lambda *_: None)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    limit = engine.CONFIG["sequential"]["cpu_minutes_max"]
-    return [f"## Characterizing one flop ({b.cell.name}, {corner}, every table)", "",
-            "| CPU minutes | wall minutes | limit (characterize.toml [sequential]) |", "|---:|---:|---:|",
-            f"| {cpu / 60:.1f} | {(time.monotonic() - t0) / 60:.1f} | {limit:g} |", ""]
+    return cpu, time.monotonic() - t0
+
+
+def cpu_limit() -> float:
+    """characterize.toml [sequential] cpu_minutes_max: the CPU minutes one flop at one corner may take."""
+    from .characterize import engine
+    try:
+        limit = float(engine.CONFIG["sequential"]["cpu_minutes_max"])
+    except (KeyError, TypeError, ValueError):
+        raise SystemExit("characterize.toml: [sequential] cpu_minutes_max missing or not a number") from None
+    if not limit > 0:
+        raise SystemExit(f"characterize.toml: [sequential] cpu_minutes_max = {limit:g} is no limit")
+    return limit
+
+
+def cpu_verdict(cell: str, corner: str, cpu_s: float, limit_min: float) -> str:
+    """'' when the flop's CPU time is within the limit (at the limit counts as within); else the
+    failure line. A figure that is not a positive number was not measured: a failure too."""
+    what = f"characterizing {cell} at {corner}"
+    if not (isinstance(cpu_s, (int, float)) and math.isfinite(cpu_s) and cpu_s > 0):
+        return f"FAIL {what}: no CPU time measured ({cpu_s!r})"
+    if cpu_s > limit_min * 60:
+        return (f"FAIL {what} took {cpu_s:.1f} CPU-seconds ({cpu_s / 60:.2f} min), over characterize.toml "
+                f"[sequential] cpu_minutes_max = {limit_min:g} ({limit_min * 60:g} s)")
+    return ""
+
+
+def flop_table(cell: str, corner: str) -> tuple[list[str], list[str]]:
+    """The flop's CPU and wall time beside the limit, and the failure ([] when within it)."""
+    limit = cpu_limit()
+    cpu, wall = measure_flop(cell, corner)
+    fail = cpu_verdict(cell, corner, cpu, limit)
+    lines = [f"## Characterizing one flop ({load(cell).name}, {corner}, every table)", "",
+             "| CPU minutes | wall minutes | limit (characterize.toml [sequential]) | verdict |",
+             "|---:|---:|---:|---|",
+             f"| {cpu / 60:.2f} | {wall / 60:.1f} | {limit:g} | {'FAIL: over the limit' if fail else 'within'} |", ""]
+    return lines, [fail] if fail else []
 
 
 def grade_table(jobs: int) -> list[str]:
@@ -114,15 +153,21 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--cell", default="mux2_1", help="cell whose checks are timed")
     ap.add_argument("--design", default="gcd", help="design of the block flow")
     ap.add_argument("--flop", default="dfrtp_1", help="flop characterized in full at tt")
+    ap.add_argument("--out", type=Path, default=REPO / "reports" / "bench.md", help="where the table goes")
+    ap.add_argument("--commit", default="an unnamed commit",
+                    help="the commit measured, as the report names it (make bench passes git's)")
     a = ap.parse_args(argv)
     print(f"[bench] 1/7 library build, {a.jobs} jobs")
     load = os.getloadavg()[0]
-    lines = ["# Benchmark", "", f"Measured with {a.jobs} jobs on {cores()} cores (load average {load:.1f} at the start).", "",
+    lines = ["# Benchmark", "", f"Made by `make bench` (`python -m splab130 bench -j {a.jobs}`) on "
+             f"{datetime.date.today().isoformat()} at commit {a.commit}.", "",
+             f"Measured with {a.jobs} jobs on {cores()} cores (load average {load:.1f} at the start).", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
     print(f"[bench] 2/7 checks on {a.cell}")
     lines += checks_table(a.cell, a.jobs)
     print(f"[bench] 3/7 one flop ({a.flop}) characterized at tt")
-    lines += flop_table(a.flop, "tt")
+    flop, failures = flop_table(a.flop, "tt")
+    lines += flop
     print("[bench] 4/7 grading each lab's reference")
     lines += grade_table(a.jobs)
     print("[bench] 5/7 grading a class of 30 (lab 2)")
@@ -131,7 +176,9 @@ def main(argv: list[str]) -> int:
     lines += block_table(a.jobs, a.design)
     print("[bench] 7/7 CI stages")
     lines += stages_table()
-    out = REPO / "reports" / "bench.md"
-    out.write_text("\n".join(lines) + "\n")
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    a.out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0
+    for f in failures:
+        print(f, file=sys.stderr)
+    return 1 if failures else 0

@@ -7,10 +7,22 @@ to reports/png/<path>/ (small reports, kept in the tree).
 from __future__ import annotations
 
 import os
+import struct
 import sys
+import zlib
+from pathlib import Path
+
+if __package__:      # imported as splab130.cells.png
+    from ..errors import ToolError
+    from ..tools import need_marker, reads_output, run
+else:                # run by KLayout as a script (-r): only _draw runs there, and the package is not on its path
+    def reads_output(what):
+        return lambda fn: fn
 
 PX = 900          # image width in pixels; height follows the cell's aspect
 MARKER_COLOR = 0xFF0000   # error markers (see draw): red frames over the kit's colours
+DONE = "SPLAB png drawn"  # what _draw prints after its last image: KLayout ran the whole job list
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 
 def _draw(jobs: str, lyp: str, marker: str = "") -> None:
@@ -36,19 +48,17 @@ def _draw(jobs: str, lyp: str, marker: str = "") -> None:
         box = view.box()
         h = max(1, int(PX * box.height() / max(box.width(), 1e-9)))
         view.save_image(png, PX, h)
+    print(f"{DONE} {len(list(filter(None, jobs.split(';'))))}", flush=True)
 
 
-def draw(jobs: list[tuple], marker: tuple[int, int] | None = None, timeout: float | None = None) -> None:
-    """Draw each (gds, png) in one KLayout run (one start-up for all). ToolError unless every PNG
-    is written. The paths must not hold ';' or '|' (the job list's separators)."""
-    import subprocess
-    from pathlib import Path
-
-    from ..errors import ToolError
+def draw(jobs: list[tuple], marker: tuple[int, int] | None = None, timeout: float | None = None) -> str:
+    """Draw each (gds, png) in one KLayout run (one start-up for all); return KLayout's output.
+    ToolError unless KLayout ran to its end and every PNG is whole (`drawn`). The paths must not hold
+    ';' or '|' (the job list's separators)."""
     from ..kit import pdk_dir
 
     if not jobs:
-        return
+        return ""
     bad = [str(p) for job in jobs for p in job if set(str(p)) & set(";|")]
     if bad:
         raise ToolError(f"cannot draw {bad[0]}: ';' or '|' in the path")
@@ -60,24 +70,58 @@ def draw(jobs: list[tuple], marker: tuple[int, int] | None = None, timeout: floa
         cmd += ["-rd", f"marker={marker[0]}/{marker[1]}"]
     for _, png in jobs:
         Path(png).unlink(missing_ok=True)
-    try:
-        run = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout or 60 + 5 * len(jobs))
-    except subprocess.TimeoutExpired:
-        raise ToolError("klayout timed out drawing the PNGs") from None
-    except FileNotFoundError:
-        raise ToolError("klayout is not on PATH") from None
-    missing = [png for _, png in jobs if not Path(png).is_file()]
-    if run.returncode != 0 or missing:
-        why = (run.stderr or run.stdout).strip().splitlines()[-1:] or ["no output"]
-        raise ToolError(f"klayout drew {len(jobs) - len(missing)}/{len(jobs)} PNGs ({why[0]})")
+    out = run(cmd, None, timeout or 60 + 5 * len(jobs))
+    drawn(out, jobs)
+    return out
+
+
+@reads_output("KLayout's PNGs (each whole: signature, IHDR, chunks whose CRCs hold, IEND) and its "
+              f"'{DONE} N' line")
+def drawn(out: str, jobs: list[tuple]) -> None:
+    """ToolError unless KLayout printed that it drew the whole list and each job's PNG is a whole
+    image PX pixels wide."""
+    need_marker(out, f"{DONE} {len(jobs)}", "klayout")
+    for _, png in jobs:
+        width, _ = png_size(Path(png))
+        if width != PX:
+            raise ToolError(f"klayout drew {Path(png).name} {width} pixels wide, not {PX}")
+
+
+def png_size(path: Path) -> tuple[int, int]:
+    """(width, height) of a PNG read chunk by chunk; ToolError naming what is wrong with it."""
+    if not path.is_file():
+        raise ToolError(f"klayout wrote no {path.name}")
+    data = path.read_bytes()
+    if not data.startswith(PNG_SIGNATURE):
+        raise ToolError(f"{path.name} is not a PNG (no PNG signature)")
+    at, size, kinds = len(PNG_SIGNATURE), None, []
+    while at < len(data):
+        if at + 12 > len(data):
+            raise ToolError(f"{path.name} is cut short (a chunk header at byte {at} runs past the end)")
+        n, kind = struct.unpack(">I4s", data[at:at + 8])
+        end = at + 12 + n
+        if end > len(data):
+            raise ToolError(f"{path.name} is cut short (chunk {kind!r} at byte {at} runs past the end)")
+        body = data[at + 8:end - 4]
+        if zlib.crc32(kind + body) != struct.unpack(">I", data[end - 4:end])[0]:
+            raise ToolError(f"{path.name} is garbled (chunk {kind.decode('latin-1')!r} at byte {at} fails its CRC)")
+        if kind == b"IHDR":
+            size = struct.unpack(">II", body[:8])
+        kinds.append(kind)
+        at = end
+        if kind == b"IEND":
+            break
+    if not kinds or kinds[0] != b"IHDR" or size is None:
+        raise ToolError(f"{path.name} has no IHDR chunk first")
+    if kinds[-1] != b"IEND":
+        raise ToolError(f"{path.name} is cut short (no IEND chunk)")
+    return size
 
 
 def _main(argv: list[str]) -> int:
     import json
     import shutil
-    from pathlib import Path
 
-    from ..errors import ToolError
     from .store import BUILD, ROOT
     from .library import load
 

@@ -15,12 +15,14 @@ from __future__ import annotations
 
 import argparse
 import functools
+import re
 import time
 from pathlib import Path
 
 import gdstk
 import numpy as np
 
+from ..errors import InputError
 from ..verify import tools
 from . import engine, geometry, kitflow, libparse, plot, views
 # the figures live in figures.py so plot.py can share them without importing this module back
@@ -51,7 +53,6 @@ def kit_area(name: str) -> float | None:
     cell = kit_cell(name, "tt")
     if cell is not None and "area" in cell.attrs:
         return float(cell.attrs["area"])
-    import re
     text = tools.kit("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef").read_text()
     m = re.search(r"^MACRO %s\s*\n(?:.*\n){0,6}?\s*SIZE ([\d.]+) BY ([\d.]+)" % re.escape(name), text, re.M)
     return float(m.group(1)) * float(m.group(2)) if m else None
@@ -392,25 +393,78 @@ def main(argv: list[str]) -> int:
 
 # ---------------------------------------------------------------- consistency (for the tests)
 
-def parse(md: str) -> dict[str, dict[str, str]]:
+# markdown() writes this section last: a datasheet without it was cut short
+END = "Plots of delay against load"
+
+
+def _rule(line: str) -> bool:
+    """A table's |---| line."""
+    return set(line.strip()) <= set("|-: ")
+
+
+@tools.reads_output("reports/datasheet.md: every cell's figures beside the kit cell's")
+def parse(md: str, source: str = "reports/datasheet.md") -> dict[str, dict[str, str]]:
     """The datasheet's tables: cell -> column header -> cell text (a cell in two tables, e.g. a
-    flop in the main one and in the flops' one, has the columns of both)."""
+    flop in the main one and in the flops' one, has the columns of both).
+
+    Refuses what it cannot read whole (InputError naming `source` and the line): an empty text, one
+    cut short (no closing plots line, END), a table header without its |---| line or a |---| line
+    without its header, a row of another number of columns than its header (cut mid-row), and a line
+    inside a table that is no row (a garbled one: a table ends only at a blank line). The cells'
+    text is returned as written; a figure in it that is no number is the reader's to refuse."""
+    if not md.strip():
+        raise InputError(f"{source}: empty")
+    lines = md.splitlines()
     out: dict[str, dict[str, str]] = {}
-    head, prev = None, ""
-    for l in md.splitlines():
+    head: list[str] = []
+    want_rule, prev = False, ""
+    for n, l in enumerate(lines, 1):
         if l.startswith("|"):
-            cols = [c.strip() for c in l.strip("|").split("|")]
+            cols = [c.strip() for c in l.rstrip().strip("|").split("|")]
             if not prev.startswith("|"):
-                head = cols
-            elif not set(l) <= set("|-: "):
+                if _rule(l):
+                    raise InputError(f"{source}: line {n}: a |---| line without its table header")
+                head, want_rule = cols, True
+            elif len(cols) != len(head):
+                raise InputError(f"{source}: line {n}: {len(cols)} columns under a header of {len(head)} "
+                                 f"(a row cut short or garbled)")
+            elif want_rule:
+                if not _rule(l):
+                    raise InputError(f"{source}: line {n - 1}: a table header without its |---| line")
+                want_rule = False
+            elif not _rule(l):
                 out.setdefault(cols[0], {}).update(zip(head, cols))
+        elif prev.startswith("|") and (want_rule or l.strip()):
+            raise InputError(f"{source}: line {n}: {l.strip()[:40]!r} inside a table is no row (garbled)"
+                             if l.strip() else f"{source}: line {n - 1}: a table header without its |---| line")
         prev = l
+    if want_rule:
+        raise InputError(f"{source}: line {len(lines)}: a table header without its |---| line")
+    if not any(l.startswith(END) for l in lines):
+        raise InputError(f"{source}: cut short: no '{END}' line (the datasheet's last section)")
     return out
 
 
-def _ours_kit(text: str) -> tuple[float | None, float | None]:
-    a, _, b = text.partition(" / ")
-    num = lambda s: None if s.strip("* ") in ("-", "") else float(s.strip("* "))
+FIGURE = re.compile(r"-?\d+(?:\.\d+)?")
+
+
+def ours_kit(text: str) -> tuple[float | None, float | None]:
+    """'343 / *186*' -> (343.0, 186.0); a '-' side (or a lone '-') -> None. ValueError for text
+    that is not the two figures the datasheet prints: a word, NaN or a lone figure is never read
+    as a number (float() would take 'nan' and let every comparison with it pass)."""
+    if text.strip() == "-":
+        return None, None
+    a, sep, b = text.partition(" / ")
+    if not sep:
+        raise ValueError(f"{text!r} is not a figure")
+
+    def num(s: str) -> float | None:
+        s = s.strip("* ")
+        if s == "-":
+            return None
+        if not FIGURE.fullmatch(s):
+            raise ValueError(f"{text!r} is not a figure")
+        return float(s)
     return num(a), num(b)
 
 
@@ -427,6 +481,13 @@ def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[s
         if row is None:
             problems.append(f"{cell.name}: no row in the datasheet")
             continue
+
+        def figures(col: str, row=row, cell=cell) -> tuple[float | None, float | None] | None:
+            try:
+                return ours_kit(row.get(col, "-"))
+            except ValueError as e:
+                problems.append(f"{cell.name} {col}: datasheet {e}")
+                return None
         for c, path in libs.items():
             res, _ = liberty.results_from(libparse.read_library(path), cell, c)
             kit = kit_cell(cell.nearest_kit, c)
@@ -434,7 +495,9 @@ def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[s
                 ours = our_seq(res, cell, ds["seq_slew_ns"], load)
                 theirs = kit_seq(kit, cell, ds["seq_slew_ns"], load, res.voltage)
                 for k, (unit, scale, digits) in SEQ_FIGURES.items():
-                    got = _ours_kit(row.get(f"{k} {c} {unit}", "-"))
+                    got = figures(f"{k} {c} {unit}")
+                    if got is None:
+                        continue
                     half = 0.5 / 10 ** digits
                     for who, want, have in (("ours", ours[k], got[0]), ("kit", theirs[k], got[1])):
                         if (want is None) != (have is None) or (want is not None and abs(want * scale - have) > half + 1e-9):
@@ -443,7 +506,9 @@ def check_against_liberty(md: str, libs: dict[str, Path], cells: list) -> list[s
                       (f"energy {c} fJ", our_energy(res, slew, load),
                        kit_energy(kit, slew, load, res.voltage), 1000, 0.05)]
             for col, ours, theirs, scale, half in checks:
-                got = _ours_kit(row.get(col, "-"))
+                got = figures(col)
+                if got is None:
+                    continue
                 for who, want, have in (("ours", ours, got[0]), ("kit", theirs, got[1])):
                     if (want is None) != (have is None) or (
                             want is not None and abs(want * scale - have) > half + 1e-9):

@@ -38,9 +38,9 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from ..errors import InputError, ToolError
+from ..errors import InputError, ToolError, ToolTimeout
 from ..verify import models, tools
-from ..verify.sim import model_units
+from ..verify.sim import DONE, asked, measured, model_units, ngspice_cmd, ngspice_failed, ngspice_log
 from . import libparse, logic
 
 CONFIG = tomllib.loads(resources.files(__package__).joinpath("characterize.toml").read_text())
@@ -330,9 +330,6 @@ def render(cell, netlist: Path, subckt: str, corner: str, points: list[dict],
         vmid=_g(c["voltage"] * CONFIG["library"]["delay_threshold_pct"] / 100))
 
 
-_VALUE = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)", re.M)
-
-
 class OpNotConverged(ToolError):
     """A DC operating point of a run did not converge; `vals` holds the run's other figures."""
 
@@ -341,38 +338,75 @@ class OpNotConverged(ToolError):
         self.vals = vals
 
 
+_OP_MARK = re.compile(r'^\s*echo\s+"SPLAB op (\w+)"\s*$', re.M)     # a deck's operating-point section
+_PRINT = re.compile(r"^\s*print\s+(\S+)\s*$", re.M | re.I)
+
+
+def op_failed(text: str) -> bool:
+    """An operating point of the log whose gmin and source stepping both failed: ngspice then
+    falls back to a pseudo-transient that can stop anywhere (o21ai_1 at ff, -40 C, A1 = A2 = 1,
+    B1 = 0: 44 nW for a state at rest that leaks fA), or aborts the op. Each op's text precedes
+    its 'SPLAB op' mark."""
+    return any("source stepping failed" in part for part in text.split("SPLAB op ")[:-1])
+
+
+@tools.reads_output("ngspice's log of a characterization bench: the values printed in its 'SPLAB op' "
+                    "sections, every measure the deck asks for, and 'SPLAB done'")
+def read_bench(text: str, deck: str, what: str = "ngspice") -> dict[str, float]:
+    """The figures of a bench run: each operating-point section's printed values keyed with the
+    section ("lo:i(vdd3)"), every measure under its own name. Refused (ToolError): a log cut short
+    (no 'SPLAB done'), a value or measure whose line is garbled or missing, a measure ngspice
+    reports failed but for a crossing (trig/targ, when: an output that did not switch in its
+    window, left out of the figures for characterize to take again in longer windows).
+    OpNotConverged: an operating point that did not converge (op_failed); its `vals` hold the
+    run's measures, its operating points are to be taken again."""
+    tools.need_marker(text, DONE, "ngspice")
+    ask = asked(deck)
+    if op_failed(text):
+        # the run's measures, read as strictly; a failed one is left for characterize's checks
+        vals, _ = measured(text, ask, may_fail=set(ask), what=what)
+        raise OpNotConverged(f"{what}: a DC operating point did not converge (gmin and source stepping failed)", vals)
+    vals, _ = measured(text, ask, may_fail={n for n, crossing in ask.items() if crossing}, what=what)
+    # each section's prints, from the deck's text after its mark; in the log, after the same mark
+    marks = list(_OP_MARK.finditer(deck))
+    logged = dict(re.findall(r"^SPLAB op (\w+)\s*\n(.*?)(?=^SPLAB op |\Z)", text, re.M | re.S))
+    for k, m in enumerate(marks):
+        body = deck[m.end():marks[k + 1].start() if k + 1 < len(marks) else len(deck)]
+        prints = [p.lower() for p in _PRINT.findall(body)]
+        if not prints:
+            continue
+        label = m.group(1)
+        if label not in logged:
+            raise ToolError(f"{what}: no 'SPLAB op {label}' section in the log")
+        got, _ = measured(logged[label], prints, what=f"{what} (operating point {label})")
+        vals.update({f"{label}:{n}": v for n, v in got.items()})
+    return vals
+
+
 def run_bench(deck: str, workdir: Path, name: str) -> dict[str, float]:
+    """Run a deck (char.sp.j2, pincharge.sp.j2); its figures (read_bench)."""
     workdir.mkdir(parents=True, exist_ok=True)
     # ngspice is built with OpenMP and would start a thread per core in every run; the runs are
     # already parallel (one per cell and corner), and on a 2-core CI runner the extra threads
     # only spin against each other (measured: 3.5x the CPU time). One thread per run.
     os.environ["OMP_NUM_THREADS"] = "1"
-    sp = workdir / f"{name}.sp"
+    sp, log = workdir / f"{name}.sp", workdir / f"{name}.log"
     sp.write_text(deck)
-    out = tools.run_tool(["ngspice", "-b", sp.name], workdir, CONFIG["sim"]["timeout_s"],
-                         log=workdir / f"{name}.log")
-    if "SPLAB done" not in out:
-        err = next((l for l in out.splitlines() if "rror" in l), "no 'done' mark")
-        raise ToolError(f"ngspice on {sp} stopped: {err.strip()}")
-    vals: dict[str, float] = {}
-    # Static operating points print between the 'SPLAB op lo' / 'SPLAB op hi' marks; keys get
-    # the section as a prefix ("lo:i(vdd3)"), transient measures keep their own names.
-    section = ""
-    for line in out.splitlines():
-        if line.startswith("SPLAB op "):
-            section = line.split()[2] + ":"
-            continue
-        m = _VALUE.match(line)
-        if m:
-            k = m.group(1).lower()
-            vals[(section + k) if k.startswith(("i(", "v(")) else k] = float(m.group(2))
-    # An operating point whose gmin and source stepping both failed falls back to a pseudo-
-    # transient that can stop anywhere (o21ai_1 at ff, -40 C, A1 = A2 = 1, B1 = 0: 44 nW for a
-    # state at rest that leaks fA): no figure is taken from one. The op sections precede their marks.
-    if any("source stepping failed" in part for part in out.split("SPLAB op ")[:-1]):
-        raise OpNotConverged(f"ngspice on {sp}: a DC operating point did not converge (gmin and source "
-                             f"stepping failed)", {k: v for k, v in vals.items() if ":" not in k})
-    return vals
+    log.unlink(missing_ok=True)          # a log of an earlier run is never read as this one's
+    what = f"ngspice on {sp}"
+    try:
+        tools.run(ngspice_cmd(sp, log), workdir, CONFIG["sim"]["timeout_s"], tool="ngspice")
+    except ToolError as e:
+        # ngspice exits 1 when an analysis aborts. An operating point whose gmin stepping, source
+        # stepping and pseudo-transient all failed aborts its `op` so (a pseudo-transient that
+        # finishes exits 0): such a run is refused as OpNotConverged, and characterize takes each
+        # copy's operating point again in a run of its own. Any other failure (a transient
+        # aborted, a crash, a time-out) is refused as it is.
+        text = "" if isinstance(e, ToolTimeout) or not log.is_file() else log.read_text(errors="replace")
+        if op_failed(text) and "tran simulation(s) aborted" not in text:
+            read_bench(text, deck, what)          # raises OpNotConverged with the run's measures
+        raise ngspice_failed(e, log) from None
+    return read_bench(ngspice_log(log), deck, what)
 
 
 # ---------------------------------------------------------------- results

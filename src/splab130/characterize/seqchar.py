@@ -28,13 +28,13 @@ import numpy as np
 
 from ..errors import ToolError
 from ..verify import models, tools
+from ..verify.sim import DONE, asked, measured, ngspice_cmd, ngspice_failed, ngspice_log, reported_failed
 from .engine import CONFIG, Result, _env, _g, corner_cfg, kit_index, monotone_in_load, subckt_ports
 
 S = CONFIG["sequential"]
 LIB = CONFIG["library"]
 FRAC = (LIB["slew_upper_pct"] - LIB["slew_lower_pct"]) / 100
 NPTS = 12           # points of every input's piecewise-linear source (the deck's fixed shape)
-_VALUE = re.compile(r"^\s*(\S+)\s+=\s+([-+0-9.eE]+)\s*$", re.M)
 
 
 def ramp(slew: float) -> float:
@@ -107,6 +107,25 @@ def internal_nodes(netlist: Path, subckt: str) -> list[str]:
         elif k == "m":
             nodes.update(tok[1:5])
     return sorted(n.lower() for n in nodes if n.lower() not in ports and n != "0")
+
+
+_PRINTED = re.compile(r"^\s*print\s+(\S+)\s*>>", re.M | re.I)
+
+
+@tools.reads_output("a sequential bench's values file (name = number lines its deck prints) with ngspice's "
+                    "log ('SPLAB done' and the measures it reports failed)")
+def read_vals(deck: str, vals: str, log: str, what: str = "ngspice") -> dict[str, float]:
+    """Every value the deck prints into its values file, each a number. The log must end with
+    'SPLAB done'; a measure of a crossing (trig/targ, when) that ngspice reports failed in the log
+    is left out (Q did not cross: the copy's verdict reads it so); any other value without a
+    number (failed, garbled, missing) is refused, named."""
+    tools.need_marker(log, DONE, "ngspice")
+    names = list(dict.fromkeys(p.lower() for p in _PRINTED.findall(deck)))
+    if not names:
+        raise ToolError(f"{what}: the deck prints no value")
+    crossing = {n for n, c in asked(deck).items() if c}
+    got, _ = measured(vals, names, may_fail=crossing, what=what, failed=reported_failed(log))
+    return got
 
 
 class Bench:
@@ -209,21 +228,20 @@ class Bench:
         return vals
 
     def _bench(self, deck: str, name: str) -> dict[str, float]:
-        """Run a deck; its measures read from the file it prints them into (name.vals)."""
-        out = self.workdir / f"{name}.vals"
+        """Run a deck; its measures read from the file it prints them into (name.vals, read_vals)."""
+        out, log = self.workdir / f"{name}.vals", self.workdir / f"{name}.log"
         out.unlink(missing_ok=True)
+        log.unlink(missing_ok=True)
         self.workdir.mkdir(parents=True, exist_ok=True)
         sp = self.workdir / f"{name}.sp"
         sp.write_text(deck)
-        # one thread a run (tools.TOOL_ENV), as engine.run_bench; its terminal text is not parsed
-        log = tools.run_tool(["ngspice", "-b", sp.name], self.workdir, CONFIG["sim"]["timeout_s"],
-                             log=self.workdir / f"{name}.log")
-        if "SPLAB done" not in log:
-            err = next((line for line in log.splitlines() if "rror" in line), "no 'done' mark")
-            raise ToolError(f"ngspice on {sp} stopped: {err.strip()}")
-        if not out.is_file():
-            raise ToolError(f"ngspice on {self.workdir / name}.sp wrote no {out.name}")
-        return {m.group(1).lower(): float(m.group(2)) for m in _VALUE.finditer(out.read_text())}
+        # one thread a run (the deck's num_threads), as engine.run_bench
+        try:
+            tools.run(ngspice_cmd(sp, log), self.workdir, CONFIG["sim"]["timeout_s"], tool="ngspice")
+        except ToolError as e:
+            raise ngspice_failed(e, log) from None
+        return read_vals(deck, tools.need_output(out, "ngspice").read_text(errors="replace"), ngspice_log(log),
+                         f"ngspice on {sp}")
 
     def op(self, levels: dict[str, int], nodeset: dict[str, float], name: str) -> dict[str, float]:
         """A DC operating point with the inputs at `levels` and nodesets (node -> V): the supply

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import jinja2
 
+from ..errors import ToolError
 from ..verify import tools
 from . import engine, libparse
 
@@ -53,25 +54,80 @@ def sta_paths(lib_path: Path, workdir: Path) -> tuple[list[str], str]:
         lib=Path(lib_path).resolve(), netlist=(workdir / "top.v").resolve(), top="top",
         slew=ds["slew_ns"], load=ds["load_pf"], through=through, clocks=clocks, inputs=inputs)
     (workdir / "sta.tcl").write_text(script)
-    out = tools.run_tool(["sta", "-no_init", "-exit", "sta.tcl"], workdir, TIMEOUT, log=workdir / "sta.log")
+    try:
+        failed, out = [], tools.run(["sta", "-no_init", "-exit", "sta.tcl"], workdir, TIMEOUT, log=workdir / "sta.log")
+    except ToolError as e:
+        failed, out = exit_problem(e)
+    return failed + path_problems(out, through), out
+
+
+def exit_problem(e: ToolError) -> tuple[list[str], str]:
+    """([the runner's failure], the tool's output) of a run that failed. sta and yosys exit 1 at the
+    first Error or ERROR of their script (a Liberty it cannot read, a proof that fails): that line
+    is the check's finding, reported among its problems with the exit; a tool not on PATH or out
+    of time printed nothing to judge and stays an error."""
+    if getattr(e, "output", None) is None:
+        raise e
+    return [str(e).split("; its last lines:")[0]], e.output
+
+
+@tools.reads_output("OpenSTA's paths through every timed cell (sta_paths.tcl.j2: 'SPLAB path' sections, "
+                    "'SPLAB done')")
+def path_problems(out: str, through: list[tuple[str, str]]) -> list[str]:
+    """What is wrong with sta's report: its warnings and errors, an output that stops before
+    'SPLAB done', and every timed output with no section of its own, no path through it or no
+    slack line (the path's report cut short)."""
     problems = [l.strip() for l in out.splitlines() if re.match(r"\s*(Warning|Error)", l)]
     if "SPLAB done" not in out:
-        problems.append("sta stopped before the end (see sta.log)")
+        problems.append("sta stopped before the end (no 'SPLAB done' in sta.log)")
     for inst, pin in through:
-        section = out.split(f"SPLAB path {inst}/{pin}", 1)[-1].split("SPLAB ", 1)[0]
+        head = f"SPLAB path {inst}/{pin}\n"
+        if head not in out:
+            problems.append(f"no section 'SPLAB path {inst}/{pin}' in sta.log")
+            continue
+        section = out.split(head, 1)[1].split("SPLAB ", 1)[0]
         if not re.search(rf"\b{inst}/{pin} \(", section):
             problems.append(f"no path reported through {inst}/{pin}")
-    return problems, out
+        elif not re.search(r"^\s*-?[\d.]+\s+slack \((MET|VIOLATED)\)\s*$", section, re.M):
+            problems.append(f"no slack of the path through {inst}/{pin}")
+    return problems
 
 
 def yosys(script: str, workdir: Path) -> tuple[list[str], str]:
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "run.ys").write_text(script)
-    out = tools.run_tool(["yosys", "-s", "run.ys"], workdir, TIMEOUT, log=workdir / "yosys.log")
+    try:
+        failed, out = [], tools.run(["yosys", "-s", "run.ys"], workdir, TIMEOUT, log=workdir / "yosys.log")
+    except ToolError as e:
+        failed, out = exit_problem(e)
+    return failed + yosys_problems(out, "stat -liberty" in script), out
+
+
+# Yosys's stat: the count of cells ("14 cells", with -liberty "14 138.883 cells" or "262 2.63E+03
+# cells") and with -liberty the chip area the Liberty gives them, which it prints last
+STAT_CELLS = re.compile(r"^\s*\d+\s+(?:[\d.]+(?:[eE][+-]?\d+)?\s+)?cells\s*$", re.M)
+STAT_AREA = re.compile(r"^\s*Chip area for module '[^']*':\s*[\d.]+\s*$", re.M)
+STAT_HEAD = re.compile(r"^[\d.]+ Printing statistics\.\s*$", re.M)
+
+
+@tools.reads_output("Yosys's log of a script that ends in stat (its cell count, with -liberty its chip "
+                    "area; 'End of script')")
+def yosys_problems(out: str, liberty: bool) -> list[str]:
+    """What is wrong with a Yosys run: its warnings and errors, a log that stops before 'End of
+    script', and a stat that printed no cell count (or, with -liberty, no chip area)."""
     problems = [l.strip() for l in out.splitlines() if re.match(r"\s*(Warning|ERROR)", l)]
     if "End of script" not in out:
-        problems.append("yosys stopped before the end (see yosys.log)")
-    return problems, out
+        problems.append("yosys stopped before the end (no 'End of script' in yosys.log)")
+    # the script's own stat is the last one (synth prints one of its own before it)
+    heads = list(STAT_HEAD.finditer(out))
+    last = out[heads[-1].end():] if heads else ""
+    if not heads or not STAT_CELLS.search(last):
+        problems.append("yosys's stat printed no cell count (no '<n> cells' line after the last "
+                        "'Printing statistics.' in yosys.log)")
+    if liberty and not STAT_AREA.search(last):
+        problems.append("yosys's stat printed no chip area (no 'Chip area for module' line after the last "
+                        "'Printing statistics.' in yosys.log)")
+    return problems
 
 
 def verilog_expr(func: str, names: dict[str, str]) -> str:

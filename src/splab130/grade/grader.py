@@ -14,6 +14,7 @@ from typing import Callable
 
 from ..errors import InputError, ToolError, ToolTimeout
 from ..verify.result import CheckResult
+from ..tools import need_output, reads_output, tail
 from . import reference, report as rep, tools
 from .intake import CellIntake, Fault, device_evidence, printable, survey, take_in
 from .labdata import Lab, build_dir
@@ -93,13 +94,30 @@ def run_checks(intake: CellIntake, checks: list[str], workdir: Path, jobs: int, 
         return [CheckResult(c, intake.cell, False, error=f"checks killed after {budget:g} s (cell time limit)",
                             timed_out=f"the cell's checks after {budget:g} s") for c in checks]
     except ToolError as e:
-        return [CheckResult(c, intake.cell, False, error=f"the check process did not start: {e}") for c in checks]
+        return [CheckResult(c, intake.cell, False, error=f"the check process crashed: {e}") for c in checks]
     try:
-        got = [CheckResult(**d) for d in json.loads((workdir / "results.json").read_text())]
-    except (OSError, ValueError, TypeError):
-        tail = (workdir / "worker.log").read_text(errors="replace").strip().splitlines()[-1:] if (workdir / "worker.log").exists() else []
-        why = f"the check process crashed{': ' + tail[0][:200] if tail else ''}"
+        return read_results(workdir / "results.json", checks)
+    except ToolError as e:
+        log = workdir / "worker.log"
+        said = tail(log.read_text(errors="replace"), 1) if log.is_file() else ""
+        why = f"the check process wrote no usable results ({e}){'; its last line: ' + said if said else ''}"
         return [CheckResult(c, intake.cell, False, error=why) for c in checks]
+
+
+@reads_output("the grader's check process results (results.json)")
+def read_results(path: Path, checks: list[str]) -> list[CheckResult]:
+    """Every requested check's result, as the worker wrote them; ToolError when the file is missing,
+    cut short or garbled, or lacks a check that was asked for."""
+    need_output(path, "the check process")
+    try:
+        got = [CheckResult(**d) for d in json.loads(path.read_text())]
+    except (ValueError, TypeError) as e:
+        raise ToolError(f"{path.name} unreadable: {str(e).splitlines()[0][:160]}") from None
+    if any(not isinstance(r.check, str) or not isinstance(r.passed, bool) for r in got):
+        raise ToolError(f"{path.name} holds a result without a check name or a verdict")
+    lacking = [c for c in checks if c not in {r.check for r in got}]
+    if lacking:
+        raise ToolError(f"{path.name} has no result for {', '.join(lacking)}")
     return got
 
 

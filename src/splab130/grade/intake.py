@@ -17,6 +17,7 @@ import numpy as np
 
 from ..errors import ToolError, ToolTimeout
 from ..rules import rules
+from ..tools import reads_output
 from . import tools
 
 # A cell's GDS in any letter case (.gds, .GDS, .Gds2 ...); a .mag as Magic names it, lower case.
@@ -168,6 +169,9 @@ def copy_mag_tree(sub: Path, scratch: Path, max_bytes: int) -> None:
         (scratch / p.name).write_text("\n".join(l for l in lines if not MAG_UNSAFE_PROPS.match(l)) + "\n")
 
 
+CONVERTED = "SPLAB130 converted"   # the conversion script's last line: Magic ran it to the end
+
+
 def mag_to_gds(cell: str, scratch: Path, timeout: float) -> Path:
     """Magic reads scratch/<cell>.mag and writes scratch/<cell>.gds. ToolError if it does not."""
     script = scratch / f"_convert_{cell}.tcl"
@@ -175,19 +179,29 @@ def mag_to_gds(cell: str, scratch: Path, timeout: float) -> Path:
         "# .mag -> GDS for grading\n"
         f"if {{[catch {{load {cell} -silent}} err]}} {{ puts \"SPLAB130-ERROR $err\"; quit -noprompt }}\n"
         f"gds write {cell}.gds\n"
+        f"puts \"{CONVERTED}\"\n"
         "quit -noprompt\n")
     gds = scratch / f"{cell}.gds"
     gds.unlink(missing_ok=True)
-    res = tools.run(tools.magic_cmd(script), scratch, timeout, log=scratch / f"_convert_{cell}.log")
+    out = tools.run(tools.magic_cmd(script), scratch, timeout, log=scratch / f"_convert_{cell}.log")
+    return read_conversion(out, gds, cell)
+
+
+@reads_output("Magic's .mag -> GDS conversion (its output and the GDS)")
+def read_conversion(out: str, gds: Path, cell: str) -> Path:
+    """The GDS Magic wrote from <cell>.mag, if Magic read the file without complaint and ran the
+    script to its end; ToolError naming what Magic said otherwise."""
     # what Magic says of the file itself (after it starts on our script): a .mag it could not parse
     # reads as an empty cell, which is a fault of the file, not "no shapes"
-    said = res.stdout.split("from command line.", 1)[-1].splitlines()
+    said = out.split("from command line.", 1)[-1].splitlines()
     bad = next((l.strip() for l in said if MAG_READ_ERROR.search(l)), "")
     if bad:
         raise ToolError(f"Magic could not read {cell}.mag: {bad[:160]}")
     if not gds.is_file() or gds.stat().st_size == 0:
-        why = next((l for l in res.stdout.splitlines() if "SPLAB130-ERROR" in l or "rror" in l), "")
+        why = next((l for l in out.splitlines() if "SPLAB130-ERROR" in l or "rror" in l), "")
         raise ToolError(f"Magic wrote no GDS from {cell}.mag{': ' + why.strip() if why else ''}")
+    if not any(l.strip() == CONVERTED for l in out.splitlines()):
+        raise ToolError(f"Magic did not finish converting {cell}.mag (no '{CONVERTED}' line)")
     return gds
 
 

@@ -12,6 +12,7 @@ from importlib import resources
 from pathlib import Path
 
 from ..errors import InputError
+from ..tools import reads_output
 from ..verify.runner import CHECKS, ON_REQUEST
 
 # the check engine's names (one sim_<corner> per corner of verify/corners.toml), and the ones it
@@ -107,23 +108,36 @@ def _merge(base: dict, over: dict) -> dict:
     return out
 
 
-def _criteria(table: dict) -> dict[str, Criterion]:
+def _criteria(where: str, table: dict) -> dict[str, Criterion]:
+    """The criteria, each with the checks that judge it. A criterion with no check would score its
+    points with nothing run: refused, as is a check the engine does not know."""
     out = {}
     for name, c in table.items():
-        bad = [x for x in c["checks"] if x not in KNOWN_CHECKS]
+        checks = c.get("checks") if isinstance(c, dict) else None
+        if not isinstance(checks, list) or not all(isinstance(x, str) for x in checks):
+            raise InputError(f"{where}: criterion {name} has no `checks` list")
+        if not checks:
+            raise InputError(f"{where}: criterion {name} lists no checks: nothing would judge its points")
+        bad = [x for x in checks if x not in KNOWN_CHECKS]
         if bad:
-            raise InputError(f"criterion {name}: unknown check(s) {', '.join(bad)}; known: {', '.join(KNOWN_CHECKS)}")
-        out[name] = Criterion(name, tuple(c["checks"]), c.get("title", name), c.get("what", ""))
+            raise InputError(f"{where}: criterion {name}: unknown check(s) {', '.join(bad)}; "
+                             f"known: {', '.join(KNOWN_CHECKS)}")
+        out[name] = Criterion(name, tuple(checks), c.get("title", name), c.get("what", ""))
     return out
 
 
 def _points(path: Path, cells: dict, criteria: dict) -> tuple[dict, dict]:
     points, drawn = {}, {}
     for cell, spec in cells.items():
-        pts = spec.get("points", {})
+        pts = spec.get("points") if isinstance(spec, dict) else None
+        if not isinstance(pts, dict) or not any(isinstance(v, int) and v > 0 for v in pts.values()):
+            raise InputError(f"{path}: cell {cell} has no points (a `points` table with one criterion above 0)")
         bad = [k for k in pts if k not in criteria]
         if bad:
             raise InputError(f"{path}: cell {cell}: unknown criteria {', '.join(bad)}")
+        wrong = [k for k, v in pts.items() if not isinstance(v, int) or isinstance(v, bool) or v < 0]
+        if wrong:
+            raise InputError(f"{path}: cell {cell}: points of {', '.join(wrong)} are not whole numbers >= 0")
         points[cell] = {k: int(pts.get(k, 0)) for k in criteria}
         drawn[cell] = bool(spec.get("needs_drawing", True))
     return points, drawn
@@ -132,6 +146,9 @@ def _points(path: Path, cells: dict, criteria: dict) -> tuple[dict, dict]:
 def _mutants(path: Path, table: list, criteria: dict, cells: dict) -> list[Mutant]:
     out = []
     for m in table:
+        lacks = [k for k in MUTANT_KEYS if k not in m]
+        if lacks:
+            raise InputError(f"{path}: mutant {m.get('name', '(unnamed)')} lacks {', '.join(lacks)}")
         if m["cell"] not in cells or any(x not in criteria for x in m["loses"]):
             raise InputError(f"{path}: mutant {m.get('name')}: unknown cell or criterion")
         out.append(Mutant(m["name"], m["cell"], m["mutator"], dict(m.get("args", {})),
@@ -139,11 +156,19 @@ def _mutants(path: Path, table: list, criteria: dict, cells: dict) -> list[Mutan
     return out
 
 
+# what a [[mutants]] entry must give (a file cut short inside one lacks the last of them)
+MUTANT_KEYS = ("name", "cell", "mutator", "loses")
+
+
 def lab_path(number: int) -> Path:
     return labs_dir() / f"lab{number}" / "criteria.toml"
 
 
+@reads_output("a lab's criteria (labs/labN/criteria.toml over grade/policy.toml)")
 def load_lab(number: int, path: Path | None = None) -> Lab:
+    """Lab `number` from its criteria.toml. InputError, naming the file, on a file missing or not
+    valid TOML, a criterion without checks, a cell without points, a [[mutants]] entry lacking a key
+    (a file cut short inside a table) and on names it does not know."""
     path = path or lab_path(number)
     try:
         data = tomllib.loads(path.read_text())
@@ -152,7 +177,7 @@ def load_lab(number: int, path: Path | None = None) -> Lab:
     except tomllib.TOMLDecodeError as e:
         raise InputError(f"{path}: not valid TOML ({e})") from None
     merged = _merge(_policy(), {k: v for k, v in data.items() if k not in ("cells", "mutants")})
-    criteria = _criteria(merged["criteria"])
+    criteria = _criteria(f"lab {number} ({path})", merged["criteria"])
     cells = data.get("cells", {})
     if not cells:
         raise InputError(f"{path}: no [cells.NAME] tables")

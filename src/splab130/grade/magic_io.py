@@ -4,6 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..errors import ToolError
+from ..tools import need_output, reads_output
 from . import tools
 
 
@@ -17,11 +18,26 @@ def gds_to_mag(gds: Path, cell: str, outdir: Path, timeout: float = 60.0) -> Pat
         f"gds read {Path(gds).resolve()}\n"
         f"load {cell}\n"
         f"save {cell}\n"
+        f"puts \"{SAVED}\"\n"
         "quit -noprompt\n")
     mag = outdir / f"{cell}.mag"
     mag.unlink(missing_ok=True)
-    tools.run(tools.magic_cmd(script), outdir, timeout, log=outdir / f"_mag_{cell}.log")
+    out = tools.run(tools.magic_cmd(script), outdir, timeout, log=outdir / f"_mag_{cell}.log")
     script.unlink(missing_ok=True)
-    if not mag.is_file():
-        raise ToolError(f"Magic wrote no {mag.name} from {Path(gds).name}")
+    return read_saved_mag(out, mag, Path(gds).name)
+
+
+SAVED = "SPLAB130 saved"   # the script's last line: Magic ran it to the end
+
+
+@reads_output("Magic's GDS -> .mag conversion (its output and the .mag)")
+def read_saved_mag(out: str, mag: Path, source: str) -> Path:
+    """The .mag Magic saved, if the script ran to its end and the file is whole (Magic ends every
+    .mag with '<< end >>'); ToolError otherwise."""
+    if not any(l.strip() == SAVED for l in out.splitlines()):
+        raise ToolError(f"Magic did not finish saving {mag.name} from {source} (no '{SAVED}' line)")
+    need_output(mag, "Magic")
+    lines = mag.read_text(errors="replace").splitlines()
+    if not lines or lines[0].strip() != "magic" or lines[-1].strip() != "<< end >>":
+        raise ToolError(f"Magic wrote {mag.name} from {source} without its 'magic' header or '<< end >>' line")
     return mag

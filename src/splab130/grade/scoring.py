@@ -1,6 +1,7 @@
 """Turn one cell's intake faults and check results into points per criterion.
 
-Three rules beyond "a criterion scores its points when every check it lists passed":
+A criterion scores its points only when it lists at least one check and every check it lists ran
+and passed (a result with an error did not run, whatever its pass mark says). Three rules beyond that:
 - a check whose tool ran out of time says nothing of the cell: its criterion is not graded (the
   machine was too slow, grade it again), which is not a 0 the student earned;
 - a cell that the copy criterion (policy [drawing] copy_criterion, Own drawing) finds to be a kit
@@ -85,13 +86,16 @@ def score_criterion(name: str, checks: tuple[str, ...], pts: int, results: dict[
                     block: Fault | None) -> CriterionScore:
     if block:
         return CriterionScore(name, 0, pts, block.message, NOT_GRADED if block.kind in SLOW_KINDS else GRADED)
+    if not checks:
+        # labdata refuses such a lab; a criterion nothing judges must still never score
+        return CriterionScore(name, 0, pts, f"{name}: no check judges this criterion")
     got = [results.get(c) for c in checks]
     for c, r in zip(checks, got):
         if r is None:
             return CriterionScore(name, 0, pts, f"{c}: gave no result")
     # a check that failed on the cell decides, even beside one that ran out of time
     for r in got:
-        if not r.passed and not r.timed_out:
+        if (not r.passed or r.error) and not r.timed_out:
             return CriterionScore(name, 0, pts, check_reason(r))
     slow = [r for r in got if r.timed_out]
     if slow:

@@ -22,7 +22,7 @@ from ..rules import rules
 from ..verify.antenna import net_ratios
 from .checks import guarded
 from ..verify.result import CheckResult
-from .tools import run
+from ..tools import reads_output, run
 
 METALS = ("met1", "met2", "met3", "met4", "met5")
 
@@ -34,31 +34,60 @@ def openroad_ratios(odb: Path, work: Path, timeout: float) -> dict[str, dict[str
     work.mkdir(parents=True, exist_ok=True)
     rpt = work / "antenna_verbose.rpt"
     tcl = work / "antenna_verbose.tcl"
-    tcl.write_text(f"read_db {odb}\ncheck_antennas -verbose -report_file {rpt}\n")
-    run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], work / "antenna_verbose.log", timeout, cwd=work)
+    rpt.unlink(missing_ok=True)
+    # the report has no last line of its own: one is appended once check_antennas has returned
+    tcl.write_text(f"read_db {odb}\ncheck_antennas -verbose -report_file {rpt}\n"
+                   f"set f [open {rpt} a]\nputs $f \"{REPORT_END}\"\nclose $f\n")
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], work, timeout, work / "antenna_verbose.log")
     if not rpt.is_file():
         raise ToolError(f"check_antennas wrote no report {rpt}")
-    return parse_verbose(rpt.read_text())
+    return parse_verbose(rpt.read_text(errors="replace"))
 
 
+REPORT_END = "END_OF_ANTENNA_REPORT"
+# the lines of check_antennas -verbose: a net, its pins, each pin's layers, and per layer pairs of a
+# ratio and the ratio required of its kind (gate area, side area, cumulative)
+_NUMBER = r"(-?[\d.]+(?:[eE][+-]?\d+)?)"
+RATIO = re.compile(rf"(Partial|Cumulative) area ratio:\s*{_NUMBER}$")
+REQUIRED = re.compile(rf"Required ratio:\s*{_NUMBER} \(([\w ]+)\)( \(VIOLATED\))?$")
+
+
+@reads_output("OpenROAD's check_antennas -verbose report (net, pin, layer, each ratio and the one "
+              "required of it; END_OF_ANTENNA_REPORT appended last)")
 def parse_verbose(text: str) -> dict[str, dict[str, tuple[float, float]]]:
+    """net -> layer -> (worst partial side-area ratio over the net's pins, its required ratio).
+    ToolError when the report stops before its last line, a line is none of the report's kinds or
+    has a number it cannot read, or a required ratio comes without the ratio it judges."""
+    lines = [l.strip() for l in text.splitlines()]
+    while lines and not lines[-1]:
+        lines.pop()
+    if not lines or lines[-1] != REPORT_END:
+        raise ToolError(f"check_antennas report cut short (no '{REPORT_END}' line after it)")
     out: dict[str, dict[str, tuple[float, float]]] = {}
     net = layer = None
-    ratio = None
-    for line in text.splitlines():
-        s = line.strip()
-        if s.startswith("Net:"):
-            net, layer = s.split()[1], None
+    ratio: tuple[str, float] | None = None
+    for s in lines[:-1]:
+        if not s:
+            continue
+        if s.startswith("Net:") and len(s.split()) == 2:
+            net, layer, ratio = s.split()[1], None, None
             out.setdefault(net, {})
-        elif s.startswith("Layer:"):
-            layer = s.split()[1]
-        elif s.startswith("Partial area ratio:"):
-            ratio = float(s.split(":")[1])
-        elif s.startswith("Required ratio:") and "(Side area)" in s and net and layer:
-            req = float(s.split(":")[1].split()[0])
-            prev = out[net].get(layer)
-            if prev is None or (req and ratio / req > prev[0] / (prev[1] or 1)):
-                out[net][layer] = (ratio, req)
+        elif s.startswith("Pin:") and net:
+            layer, ratio = None, None
+        elif s.startswith("Layer:") and len(s.split()) == 2 and net:
+            layer, ratio = s.split()[1], None
+        elif (m := RATIO.fullmatch(s)) and layer:
+            ratio = (m.group(1), float(m.group(2)))
+        elif (m := REQUIRED.fullmatch(s)) and ratio:
+            kind, value = ratio
+            ratio = None
+            if m.group(2) == "Side area" and kind == "Partial":
+                req = float(m.group(1))
+                prev = out[net].get(layer)
+                if prev is None or (req and value / req > prev[0] / (prev[1] or 1)):
+                    out[net][layer] = (value, req)
+        else:
+            raise ToolError(f"check_antennas report: unreadable line '{s[:80]}'")
     return out
 
 

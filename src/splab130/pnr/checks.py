@@ -3,7 +3,6 @@ against the Verilog netlist in SPICE form, compared by netgen). Each returns a C
 never raises: a tool that fails gives a failed result with a one-line error."""
 from __future__ import annotations
 
-import json
 import re
 import time
 import xml.etree.ElementTree as ET
@@ -14,9 +13,11 @@ import jinja2
 
 from ..errors import InputError, ToolError
 from ..kit import kit_file
+from ..verify.extract import read_netlist
+from ..verify.lvs import read_lvs, verdict
 from ..verify.result import CheckResult
 from .library import HERE
-from .tools import run
+from ..tools import need_marker, need_output, reads_output, run
 
 KLAYOUT_SWITCHES = ("feol", "beol", "offgrid")
 
@@ -57,21 +58,46 @@ def magic_drc(gds: Path, top: str, work: Path, timeout: float) -> CheckResult:
     def go() -> CheckResult:
         work.mkdir(parents=True, exist_ok=True)
         script = render("magic_drc.tcl.j2", work / "magic_drc.tcl", gds=gds.resolve(), top=top)
-        out = run(magic_cmd(script), work / "magic_drc.log", timeout, cwd=work)
+        out = run(magic_cmd(script), work, timeout, work / "magic_drc.log")
         no_top(out, gds, top)
-        m = re.search(r"^DRC_COUNT (\d+)", out, re.M)
-        if not m:
-            raise ToolError(f"magic printed no DRC count (log {work / 'magic_drc.log'})")
-        rules = [l.split(" ", 2)[1:] for l in out.splitlines() if l.startswith("DRC_RULE ")]
-        n = int(m.group(1))
+        n, rules = drc_count(out, work / "magic_drc.log")
         return CheckResult("magic_drc", top, n == 0, f"{n} errors",
                            details=[f"{why} ({k} boxes)" for k, why in rules], data={"count": n})
     return go()
 
 
-ANTENNA = re.compile(r"Found (\d+) (net|pin) violations")
+DRC_DONE = "DRC_DONE"
 
 
+@reads_output("Magic's full DRC of the merged block (magic_drc.tcl.j2: DRC_COUNT, DRC_RULE lines, DRC_DONE)")
+def drc_count(out: str, log: Path) -> tuple[int, list[tuple[int, str]]]:
+    """(error count, [(boxes, rule)]) of Magic's output; ToolError when it stops before DRC_DONE,
+    has no count or one it cannot read, a rule line it cannot read, or a count that its rule list
+    contradicts (errors with no rule named, or rules named with no error)."""
+    need_marker(out, DRC_DONE, "magic drc")
+    counts = re.findall(r"^DRC_COUNT\b(.*)$", out, re.M)
+    if len(counts) != 1 or not counts[0].strip().isdigit():
+        raise ToolError(f"magic printed {'no' if not counts else 'an unreadable'} DRC count (log {log})")
+    n = int(counts[0])
+    rules = []
+    for line in out.splitlines():
+        if line.startswith("DRC_RULE"):
+            m = re.fullmatch(r"DRC_RULE (\d+) (.+)", line.strip())
+            if not m:
+                raise ToolError(f"magic: unreadable rule line '{line.strip()[:80]}' (log {log})")
+            rules.append((int(m.group(1)), m.group(2)))
+    if bool(n) != bool(rules):
+        raise ToolError(f"magic counted {n} DRC errors but listed {len(rules)} rules (log {log})")
+    return n, rules
+
+
+ANTENNA = re.compile(r"^\[INFO ANT-000[12]\] Found (\d+) (net|pin) violations\.\s*$", re.M)
+# the line the flow's scripts print after the sign-off check_antennas (flow.tcl.j2, detail_route.tcl):
+# the log may hold earlier counts (antenna repair checks in a loop), the sign-off ones come just before
+ANTENNA_CHECKED = "ANTENNA_CHECKED"
+
+
+@reads_output("check_antennas's sign-off counts in the routing log (the net and pin counts before ANTENNA_CHECKED)")
 def antenna(log: Path, top: str) -> CheckResult:
     """OpenROAD's check_antennas on the routed block (its lines in the flow's log): the ratios of
     metal to the gate area each LEF input states, against the tech LEF's antenna rules."""
@@ -79,9 +105,19 @@ def antenna(log: Path, top: str) -> CheckResult:
     def go() -> CheckResult:
         if not log.is_file():
             raise InputError(f"no OpenROAD log {log}: the antenna check reads the routed run's")
-        found = {kind: int(n) for n, kind in ANTENNA.findall(log.read_text())}
+        text = log.read_text(errors="replace")
+        mark = text.rfind(f"\n{ANTENNA_CHECKED}")
+        if mark < 0:
+            raise ToolError(f"check_antennas did not finish (no '{ANTENNA_CHECKED}' line in log {log})")
+        before = text[:mark].rstrip("\n").splitlines()[-2:]
+        found = {}
+        for line in before:
+            m = ANTENNA.match(line)
+            if m:
+                found[m.group(2)] = int(m.group(1))
         if set(found) != {"net", "pin"}:
-            raise ToolError(f"check_antennas reported nothing (log {log})")
+            missing = " and ".join(k for k in ("net", "pin") if k not in found)
+            raise ToolError(f"check_antennas printed no {missing} count before '{ANTENNA_CHECKED}' (log {log})")
         n = found["net"] + found["pin"]
         return CheckResult("antenna", top, n == 0, f"{found['net']} nets, {found['pin']} pins",
                            data={"count": n, **found})
@@ -99,8 +135,8 @@ def klayout_drc(gds: Path, top: str, work: Path, timeout: float, threads: int = 
                "-rd", f"report={report}", "-rd", f"thr={threads}"]
         for s in KLAYOUT_SWITCHES:
             cmd += ["-rd", f"{s}=1"]
-        run(cmd, work / "klayout_drc.log", timeout, cwd=work)
-        counts = lyrdb_counts(report)
+        run(cmd, work, timeout, work / "klayout_drc.log")
+        counts = lyrdb_counts(report, top)
         n = sum(counts.values())
         return CheckResult("klayout_drc", top, n == 0, f"{n} errors",
                            details=[f"{k}: {v}" for k, v in sorted(counts.items())],
@@ -108,12 +144,28 @@ def klayout_drc(gds: Path, top: str, work: Path, timeout: float, threads: int = 
     return go()
 
 
-def lyrdb_counts(report: Path) -> Counter:
+@reads_output("the kit deck's KLayout report database (.lyrdb) of the merged block")
+def lyrdb_counts(report: Path, top: str) -> Counter:
+    """Errors per rule; ToolError when the report is missing, empty, not whole XML, of another top
+    cell, without its categories or items, or with an item of no declared rule."""
+    need_output(report, "klayout")
     try:
         root = ET.parse(report).getroot()
-    except (OSError, ET.ParseError):
-        raise ToolError(f"KLayout wrote no readable report {report}") from None
-    return Counter((item.findtext("category") or "?").strip("'") for item in root.iter("item"))
+    except ET.ParseError as e:
+        raise ToolError(f"KLayout's report {report.name} is not whole XML ({e}): the run did not finish") from None
+    if root.tag != "report-database":
+        raise ToolError(f"{report.name} is no KLayout report database (root <{root.tag}>)")
+    if (root.findtext("top-cell") or "").strip() != top:
+        raise ToolError(f"{report.name} reports top cell '{(root.findtext('top-cell') or '').strip()}', not {top}")
+    declared = {(c.findtext("name") or "").strip("'") for c in root.iter("category")}
+    items = root.find("items")
+    if not declared or items is None:
+        raise ToolError(f"{report.name} has no {'categories' if not declared else 'items'} section: the run did not finish")
+    counts = Counter((item.findtext("category") or "").strip("'") for item in items.iter("item"))
+    unknown = sorted(c for c in counts if c not in declared)
+    if unknown:
+        raise ToolError(f"{report.name}: items of no declared rule: {', '.join(unknown[:3])}")
+    return counts
 
 
 def extract(gds: Path, top: str, work: Path, timeout: float) -> Path:
@@ -122,9 +174,17 @@ def extract(gds: Path, top: str, work: Path, timeout: float) -> Path:
     spice.unlink(missing_ok=True)
     script = render("extract.tcl.j2", work / "extract.tcl", gds=gds.resolve(), top=top,
                     work=work.resolve(), spice=spice)
-    no_top(run(magic_cmd(script), work / "extract.log", timeout, cwd=work), gds, top)
-    if not spice.is_file():
-        raise ToolError(f"magic wrote no netlist (log {work / 'extract.log'})")
+    out = run(magic_cmd(script), work, timeout, work / "extract.log")
+    no_top(out, gds, top)
+    return extracted(out, spice, top)
+
+
+@reads_output("Magic's extraction of the merged block: its EXTRACTED line and the netlist's .subckt blocks")
+def extracted(out: str, spice: Path, top: str) -> Path:
+    """spice, when Magic reached the script's last line and wrote a netlist holding the top cell
+    whole (verify.extract.read_netlist refuses one cut short or with a line it cannot read)."""
+    need_marker(out, f"EXTRACTED {spice}", "magic extraction")
+    read_netlist(spice, top)
     return spice
 
 
@@ -137,33 +197,28 @@ def lvs(gds: Path, top: str, schematic: Path, work: Path, timeouts: dict) -> Che
         report.unlink(missing_ok=True)
         report.with_suffix(".json").unlink(missing_ok=True)
         run(["netgen", "-batch", "lvs", f"{layout} {top}", f"{schematic.resolve()} {top}", str(setup),
-             str(report), "-json"], work / "netgen.log", timeouts["netgen"], cwd=work)
+             str(report), "-json"], work, timeouts["netgen"], work / "netgen.log")
         return judge(top, report)
     return go()
 
 
+@reads_output("netgen's LVS report and JSON of the merged block")
 def judge(top: str, report: Path) -> CheckResult:
-    """netgen's exit code is always 0: the verdict is read from its report and JSON."""
-    try:
-        text = report.read_text()
-        blocks = json.loads(report.with_suffix(".json").read_text())
-    except (OSError, ValueError):
-        raise ToolError(f"netgen wrote no readable report {report}") from None
-    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
-    why = []
-    if not finals or finals[-1].strip() != "Circuits match uniquely.":
-        why.append(f"final result: {finals[-1] if finals else 'none'}")
-    if "Property errors" in text:
-        why.append("property errors")
-    if "failed pin matching" in text or "(no matching pin)" in text:
-        why.append("pin mismatch")
+    """netgen's exit code is always 0: the verdict is read from its report and JSON, which must be
+    whole (verify.lvs.read_lvs) and end in the block's own comparison."""
+    text, blocks = read_lvs(report, report.with_suffix(".json"))
+    _, why = verdict(text, blocks)
+    names = blocks[-1].get("name")
+    if names != [top, top]:
+        why.append(f"the last comparison is of {names}, not of {top}")
     for b in blocks:
+        name = (b.get("name") or ["a device class"])[0]
         for key in ("badnets", "badelements", "properties"):
             if b.get(key):
-                why.append(f"{b['name'][0]}: {len(b[key])} {key}")
+                why.append(f"{name}: {len(b[key])} {key}")
         pins = b.get("pins")
         if pins and sorted(pins[0]) != sorted(pins[1]):
-            why.append(f"{b['name'][0]}: pin lists differ")
+            why.append(f"{name}: pin lists differ")
     ok = not why
     top_block = blocks[-1] if blocks else {}
     return CheckResult("lvs", top, ok, "match" if ok else "mismatch", details=why,

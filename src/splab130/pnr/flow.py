@@ -24,6 +24,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -33,14 +34,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..errors import InputError, ToolError
+from ..errors import InputError, ToolError, ToolTimeout
 from ..jobs import cores
 from ..kit import pdk_dir
 from ..verify.result import CheckResult
 from . import checks, library, merge, netlist, signoff
 from .library import HERE, REPO, Library, env_dir, need, platform_dir
-from .route import tap_distance
-from .tools import run
+from .route import detail_route_figures, tap_distance
+from ..tools import need_marker, need_output, reads_output, run
 
 SCRIPTS = HERE / "scripts"
 DESIGNS = HERE / "designs"
@@ -245,14 +246,23 @@ class Flow:
     def synth(self) -> Path:
         log = self.logs / "1_synth.log"
         try:
-            run(["yosys", "-q", "-c", str(SCRIPTS / "synth.tcl")], log, self.timeout, cwd=self.work,
+            run(["yosys", "-q", "-c", str(SCRIPTS / "synth.tcl")], self.work, self.timeout, log,
                 env=self.env())
-        except ToolError:
-            raise InputError(yosys_error(log)) from None
-        out = self.results / "1_synth.v"
-        if not out.is_file():
-            raise ToolError(f"yosys wrote no netlist (log {log})")
-        used = {i.cell for i in netlist.read_verilog(out)[2]}
+        except ToolTimeout:
+            raise
+        except ToolError as e:
+            # Yosys stops at the first ERROR of its script with exit 1: that line (bad RTL, a missing
+            # top) says what is wrong with the input; without one the runner's own message stands
+            said = yosys_error(log)
+            raise (InputError(said) if said else e) from None
+        out = need_output(self.results / "1_synth.v", "yosys")
+        stat = synth_stat(self.reports / "synth_stat.txt")
+        insts = netlist.read_verilog(out)[2]
+        # stat is printed just before write_verilog, on the same design: a netlist of another
+        # count was cut short or is not this run's
+        if stat["cells"] != len(insts):
+            raise ToolError(f"yosys's stat counts {stat['cells']} cells, its netlist {out.name} holds {len(insts)}")
+        used = {i.cell for i in insts}
         generic = sorted(c for c in used if c.startswith("$"))
         if generic:
             raise InputError(f"{self.lib.label} has no cell for {', '.join(generic[:3])} "
@@ -275,12 +285,12 @@ class Flow:
         log = self.logs / f"{step}.log"
         try:
             extra = {"CORNERS": " ".join(CORNERS)} if step in HOLD_STEPS else {}
-            out = run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPTS / f"{step}.tcl")], log,
-                      self.timeout, cwd=self.work, env=self.env(**extra))
+            out = run(["openroad", "-no_init", "-no_splash", "-exit", str(SCRIPTS / f"{step}.tcl")], self.work,
+                      self.timeout, log, env=self.env(**extra))
         except ToolError as e:
             from .route import first_error
             raise ToolError(first_error(log) or str(e)) from None
-        return out
+        return step_done(out, step)
 
     def spef(self, rc: str) -> Path:
         return self.results / f"6_final_{rc}.spef"
@@ -292,9 +302,9 @@ class Flow:
         env = self.env(CORNER=corner, STA_LIBS=" ".join(map(str, self.lib.corner_libs[corner])),
                        STA_SDC=str(self.results / "6_final.sdc"), STA_SPEF=str(self.spef(RC_OF[corner])),
                        STA_PROBE_NET=probe)
-        out = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], log, self.timeout,
-                  cwd=self.work, env=env)
-        s = parse_sta(out, log)
+        out = run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPTS / "sta.tcl")], self.work, self.timeout,
+                  log, env=env)
+        s = parse_sta(out, log, corner)
         s["probe_net"] = probe
         s["read_back"] = str(self.reports / f"sta_{corner}.sdc")
         return s
@@ -302,11 +312,11 @@ class Flow:
 
 def yosys_error(log: Path) -> str:
     """Yosys's own first error, said once: RTL that does not parse (file:line), a missing top, a
-    Liberty without a flip-flop for dfflibmap."""
+    Liberty without a flip-flop for dfflibmap. Empty when the log holds no ERROR line."""
     text = log.read_text(errors="replace") if log.is_file() else ""
     m = re.search(r"^(?:(\S+?):(\d+): )?ERROR: (.*)$", text, re.M)
     if not m:
-        return f"synthesis: yosys failed (log {log})"
+        return ""
     where, line, msg = m.groups()
     if where:
         return f"RTL does not parse: {where}:{line}: {msg.strip()}"
@@ -316,26 +326,82 @@ def yosys_error(log: Path) -> str:
     return f"synthesis: {msg.strip()} (log {log})"
 
 
+# Yosys's stat (tee -o reports/synth_stat.txt in synth.tcl): the count of cells ("14 138.883 cells",
+# with -liberty the area between, which it may print as "2.63E+03") and, last, the chip area the
+# Liberty gives them
+STAT_CELLS = re.compile(r"^\s*(\d+)\s+(?:[\d.]+(?:[eE][+-]?\d+)?\s+)?cells\s*$", re.M)
+STAT_AREA = re.compile(r"^\s*Chip area for module '([^']*)':\s*([\d.]+)\s*$", re.M)
+
+
+@reads_output("Yosys's stat of the synthesized netlist (reports/synth_stat.txt: the cell count, "
+              "then the chip area)")
+def synth_stat(path: Path) -> dict:
+    """{"cells": n, "area": um2} of Yosys's stat -liberty; ToolError naming the line that is missing
+    (the file cut short loses the chip area, which stat prints last) or that it cannot read."""
+    text = need_output(path, "yosys stat").read_text(errors="replace")
+    cells = STAT_CELLS.findall(text)
+    if len(cells) != 1:
+        raise ToolError(f"yosys stat {path.name}: {'no' if not cells else len(cells)} cell count line"
+                        f"{'' if len(cells) < 2 else 's'} ('<n> cells'; one design, flattened)")
+    area = STAT_AREA.search(text)
+    if not area:
+        raise ToolError(f"yosys stat {path.name}: no 'Chip area for module' line (stat stopped before its end)")
+    return {"cells": int(cells[0]), "area": float(area.group(2))}
+
+
 # what sta.tcl prints, one "STA key value" line each, and the unit each is kept in
 STA_KEYS = {"wns": 1e9, "tns": 1e9, "hold": 1e9, "power": 1.0,         # OpenSTA's SI units: s to ns, W kept
             "max_slew_violations": 1, "max_capacitance_violations": 1, "max_fanout_violations": 1,
             "probe_cap": 1.0}                                           # report_net's pF
+COUNTS = {"max_slew_violations", "max_capacitance_violations", "max_fanout_violations"}
+# the line sta.tcl prints last: an output without it stopped before every figure was printed
+STA_DONE = "STA done"
+# OpenSTA's infinity (1e30 s) is the worst slack of a check that has no path at all: no timed path
+# is no constraint met, and read as a slack it would pass any target
+STA_INF = 1e29
+SLACKS = {"wns": "setup", "tns": "setup", "hold": "hold"}
 
 
-def parse_sta(out: str, log: Path) -> dict:
-    vals = dict(re.findall(r"^STA (\w+) (\S+)", out, re.M))
+@reads_output("OpenSTA's sign-off figures at one corner (pnr/scripts/sta.tcl: 'STA key value' lines, "
+              "report_net's wire capacitance, 'STA done')")
+def parse_sta(out: str, log: Path, corner: str) -> dict:
+    """Every figure sta.tcl prints, in the flow's units. ToolError naming the corner when the output
+    stops before 'STA done', lacks a figure or has one it cannot read, or when a slack is OpenSTA's
+    infinity (the design has no path of that check: nothing was timed)."""
+    where = f"sta at {corner}"
+    need_marker(out, STA_DONE, where)
+    vals: dict[str, str] = {}
+    for k, v in re.findall(r"^STA (\w+) (.*?)\s*$", out, re.M):
+        if k in vals and vals[k] != v:
+            raise ToolError(f"{where}: two values of {k} ({vals[k]}, {v}; log {log})")
+        vals[k] = v
     # report_net's "Wire capacitance: 0.0123" (or "min-max" where they differ: the larger, max analysis)
-    wire = re.search(r"^\s*Wire capacitance:\s*([\d.eE+]+)(?:-([\d.eE+]+))?", out, re.M)
+    num = r"(\d[\d.]*(?:[eE][+-]?\d+)?)"
+    wire = re.search(rf"^\s*Wire capacitance:\s*{num}(?:-{num})?\s*$", out, re.M)
     if wire:
         vals["probe_cap"] = wire.group(2) or wire.group(1)
-    missing = set(STA_KEYS) - set(vals)
+    missing = [k for k in STA_KEYS if k not in vals]
     if missing:
-        raise ToolError(f"sta reported no {', '.join(sorted(missing))} (log {log})")
-    return {k: float(vals[k]) * unit for k, unit in STA_KEYS.items()}
+        raise ToolError(f"{where} reported no {', '.join(missing)} (log {log})")
+    got = {}
+    for k, unit in STA_KEYS.items():
+        try:
+            v = float(vals[k])
+        except ValueError:
+            raise ToolError(f"{where}: unreadable {k} '{vals[k]}' (log {log})") from None
+        if k in SLACKS and (math.isinf(v) or abs(v) >= STA_INF):
+            raise ToolError(f"{where}: {k} is {vals[k]}: the design has no {SLACKS[k]} path, and no path is "
+                            f"not a met constraint (log {log})")
+        if math.isnan(v) or math.isinf(v) or (k in COUNTS and (v < 0 or v != int(v))):
+            raise ToolError(f"{where}: unreadable {k} '{vals[k]}' (log {log})")
+        got[k] = v * unit
+    return got
 
 
-AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization", re.M)
-CORE = re.compile(r"^CORE_AREA ([\d.]+)", re.M)
+AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.?\s*$", re.M)
+CORE = re.compile(r"^CORE_AREA ([\d.]+)\s*$", re.M)
+# the line write_step prints last (pnr/scripts/load.tcl): the step wrote its database and SDC
+STEP_DONE = "STEP_DONE"
 
 
 def flops_of(lib: FlowLib) -> set[str]:
@@ -351,52 +417,62 @@ def flops_of(lib: FlowLib) -> set[str]:
     return names
 
 
+@reads_output("an OpenROAD step's log: its completion line (write_step in pnr/scripts/load.tcl)")
+def step_done(out: str, step: str) -> str:
+    """out, if the step reached write_step's last line; ToolError naming the step otherwise (a step
+    that stopped early leaves the previous step's database for the next one to read)."""
+    m = re.search(rf"^{STEP_DONE} (\S+)\s*$", out, re.M)
+    if not m:
+        need_marker(out, STEP_DONE, f"openroad {step}")
+        raise ToolError(f"openroad {step}: unreadable '{STEP_DONE}' line (log {step}.log)")
+    return out
+
+
+@reads_output("report_area_line's figures in an OpenROAD step's log (pnr/scripts/load.tcl: "
+              "'Design area ... utilization', then CORE_AREA)")
+def area_figures(text: str, where: str) -> dict:
+    """The design area, utilisation and core area of the last report_area_line in a log. ToolError
+    naming what is missing: the area line, its CORE_AREA line (printed after it), or a figure."""
+    cores = list(CORE.finditer(text))
+    if not cores:
+        raise ToolError(f"no CORE_AREA line in {where}: report_area_line did not run or finish")
+    last = cores[-1]
+    areas = list(AREA.finditer(text, 0, last.start()))
+    if not areas:
+        raise ToolError(f"no 'Design area' line before the last CORE_AREA in {where}")
+    a = areas[-1]
+    between = text[a.end(): last.start()].strip()
+    if between:      # report_area_line prints the two lines one after the other
+        raise ToolError(f"unreadable lines between 'Design area' and CORE_AREA in {where}: {between[:80]!r}")
+    return {"design_area": float(a.group(1)), "utilization": float(a.group(2)), "core_area": float(last.group(1))}
+
+
 def figures(fl: Flow) -> dict:
     """Cell, flop and area figures of the routed block, before fill (report_design_area in the
     detail_route step: design area counts the cells and taps, not the fill)."""
-    out = (fl.logs / "detail_route.log").read_text()
+    log = need_output(fl.logs / "detail_route.log", "openroad detail_route")
     lib = fl.lib
     _, _, insts = netlist.read_verilog(fl.results / "6_final.v")
     physical = {lib.base.tap, *lib.base.fills}
     logic = [i for i in insts if i.cell not in physical]
     flop_cells = flops_of(lib)
-    a = AREA.findall(out)
-    c = CORE.search(out)
-    if not a or not c:
-        raise ToolError(f"detail_route printed no area (log {fl.logs / 'detail_route.log'})")
+    area = area_figures(log.read_text(errors="replace"), f"log {log}")
     return {"cells": len(logic), "flops": sum(i.cell in flop_cells for i in logic),
-            "diodes": sum(i.cell == lib.diode for i in logic),
-            "design_area": float(a[-1][0]), "utilization": float(a[-1][1]), "core_area": float(c.group(1))}
+            "diodes": sum(i.cell == lib.diode for i in logic), **area}
 
 
-# detailed_route's log: each iteration ends in its violation count (the first few say "Start Nth
-# optimization iteration", the later ones other kinds); a run ends "Complete detail routing" and
-# then its CPU and wall time; the totals follow
-DR_START = re.compile(r"Start detail routing")
-DR_VIOLATIONS = re.compile(r"Number of violations = (\d+)")
-DR_DONE = re.compile(r"Complete detail routing")
-DR_WIRE = re.compile(r"Total wire length = ([\d.]+) um")
-DR_VIAS = re.compile(r"Total number of vias = (\d+)")
-DR_CPU = re.compile(r"cpu time = (\d+):(\d+):(\d+), elapsed time = (\d+):(\d+):(\d+)")
+# a figure the run could not measure, said so in flow.json (a run resumed with --from after a run
+# that kept no step times has no wall time of detailed routing)
+NOT_MEASURED = "not measured"
 
 
-def routing_effort(log: Path, wall_s: float) -> dict:
-    """The detailed router's effort on the block, from its log: the iterations of its first run
-    and the violations each left (antenna repair may route again: counted as reroutes), the CPU
-    time of every run (its threads summed: unlike the wall time, no other job on the machine moves
-    it), the routed wire length and vias of the last run, and the step's wall time."""
-    text = log.read_text(errors="replace")
-    runs = [m.end() for m in DR_DONE.finditer(text)]
-    start = DR_START.search(text)
-    if not runs or not start:
-        raise ToolError(f"detailed routing did not complete (log {log})")
-    violations = [int(v) for v in DR_VIOLATIONS.findall(text[start.end(): runs[0]])]
-    cpu = [DR_CPU.search(text, end) for end in runs]
-    wire, vias = DR_WIRE.findall(text), DR_VIAS.findall(text)
-    return {"iterations": len(violations), "violations": violations, "reroutes": len(runs) - 1,
-            "wire_um": float(wire[-1]) if wire else None, "vias": int(vias[-1]) if vias else None,
-            "cpu_s": sum(int(c[1]) * 3600 + int(c[2]) * 60 + int(c[3]) for c in cpu) if all(cpu) else None,
-            "wall_s": wall_s}
+def routing_effort(log: Path, wall_s: float | str) -> dict:
+    """The detailed router's effort on the block, from its log (route.detail_route_figures), and
+    the step's wall time (NOT_MEASURED when the step ran in an earlier run that kept no time)."""
+    text = need_output(log, "openroad detail_route").read_text(errors="replace")
+    figures = detail_route_figures(text, f"log {log}")
+    figures.pop("violations_left")      # the block's sign-off judges what is left, not this table
+    return {**figures, "wall_s": wall_s}
 
 
 def signoff_checks(fl: Flow, gds: Path, schematic: Path, names: list[str]) -> list[CheckResult]:
@@ -432,9 +508,17 @@ def constraint_faults(fl: Flow, corner: str, s: dict) -> list[str]:
     from what it held, and the SPEF it read (the probe net's capacitance as OpenSTA saw it, against
     each RC corner's SPEF: it must be the paired one's)."""
     spec = signoff.spec()
-    held = signoff.parse_sdc(Path(s["read_back"]).read_text())
-    out = [f"{corner}: {p}" for p in signoff.compare(signoff.expected(spec, fl.design["clock"]), held)]
-    caps = {rc: signoff.spef_net_caps(fl.spef(rc))[s["probe_net"]] for rc in dict.fromkeys(RC_OF.values())}
+    held = signoff.read_back_faults(Path(s["read_back"]), signoff.expected(spec, fl.design["clock"]))
+    out = [f"{corner}: {p}" for p in held]
+    caps = {}
+    for rc in dict.fromkeys(RC_OF.values()):
+        net_caps = signoff.spef_net_caps(fl.spef(rc))
+        if s["probe_net"] not in net_caps:
+            out.append(f"{corner}: the {rc} SPEF has no net {s['probe_net']}: which RC corner was read is not known")
+        else:
+            caps[rc] = net_caps[s["probe_net"]]
+    if len(caps) < len(dict.fromkeys(RC_OF.values())):
+        return out
     read = min(caps, key=lambda rc: abs(caps[rc] - s["probe_cap"]))
     if read != RC_OF[corner] or abs(caps[read] - s["probe_cap"]) > 0.01 * caps[read]:
         out.append(f"{corner}: timed with the {read} SPEF (net {s['probe_net']} {s['probe_cap']:.6f} pF; "
@@ -498,7 +582,7 @@ def run_row(design: dict, key: str, root: Path, jobs: int, timeout: float, check
     # a resumed run's total counts the earlier steps it kept
     total = round(time.monotonic() - clock.start + sum(clock.times[s] for s in steps[:first] if s in clock.times), 2)
     row = {"library": lib.label, "key": key, "design": design["name"], "period": design["clock"]["period"],
-           "figures": figures(fl), "routing": routing_effort(fl.logs / "detail_route.log", clock.times["detail_route"]),
+           "figures": figures(fl), "routing": routing_effort(fl.logs / "detail_route.log", clock.times.get("detail_route", NOT_MEASURED)),
            "sta": sta, "signoff": signoff.spec(), "steps": clock.times, "total": total,
            "results": [r.to_dict() for r in results], "gds": str(gds)}
     (work / "flow.json").write_text(json.dumps(row, indent=1))
@@ -544,10 +628,12 @@ def sweep(design: dict, keys: list[str], utils: list[float], root: Path, jobs: i
             verdict = ("congested" if "GRT-" in why else "does not place" if "DPL-" in why or "GPL-" in why
                        else "fails")
             return {"verdict": verdict, "error": why}
-        reached = AREA.findall((work / "logs" / "global_route.log").read_text())
-        if not reached:
-            return {"verdict": "fails", "error": f"global routing printed no design area ({work / 'logs'})"}
-        return {"verdict": "routes", "reached": float(reached[-1][1])}
+        log = work / "logs" / "global_route.log"
+        try:
+            reached = area_figures(log.read_text(errors="replace") if log.is_file() else "", f"log {log}")
+        except ToolError as e:
+            return {"verdict": "fails", "error": str(e)}
+        return {"verdict": "routes", "reached": reached["utilization"]}
 
     tasks = [(k, u) for k in keys for u in utils]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:

@@ -138,19 +138,44 @@ def _ratio(a, b) -> float | None:
     return a / b if a is not None and b else None
 
 
+# the routing targets of targets.toml [block]: (figure, key of the route's figures, target key)
+ROUTING_TARGETS = (("detailed routing CPU time", "cpu_s", "route_time_ratio_max"),
+                   ("routed wire length", "wire_um", "wire_length_ratio_max"))
+NOT_MEASURED = "not measured"
+
+
 def routing_verdicts(data: dict) -> list[tuple[str, str, float, float, str]]:
     """(design, figure, ratio, limit, measured) for the routing targets of targets.toml [block],
-    ours against the kit where both were routed."""
+    ours against the kit where both were routed and both figures measured (routing_unmeasured
+    names the others)."""
     t, out = targets(), []
     for design, libs in sorted(data.items()):
         ours, kit = (libs.get(k, {}).get("route") for k in ("ours", "kit"))
         if not (ours and kit):
             continue
-        for figure, key, limit in (("detailed routing CPU time", "cpu_s", t["route_time_ratio_max"]),
-                                   ("routed wire length", "wire_um", t["wire_length_ratio_max"])):
-            r = _ratio(ours[key], kit[key])
+        for figure, key, limit in ROUTING_TARGETS:
+            r = _ratio(ours.get(key), kit.get(key))
             if r is not None:
-                out.append((design, figure, r, limit, f"{ours[key]:.0f} / {kit[key]:.0f}"))
+                out.append((design, figure, r, t[limit], f"{ours[key]:.0f} / {kit[key]:.0f}"))
+    return out
+
+
+def routing_unmeasured(data: dict) -> list[tuple[str, str, str, str]]:
+    """(design, library, figure, why) of every routed run whose figure a routing target needs is
+    not measured (absent, or null in an older reports/routing.json), or is 0 on the kit's run (no
+    ratio can be formed): such a target is undecided, never met."""
+    out = []
+    for design, libs in sorted(data.items()):
+        for key in ("ours", "kit"):
+            route = libs.get(key, {}).get("route")
+            if not route:
+                continue
+            for figure, k, _ in ROUTING_TARGETS:
+                v = route.get(k)
+                if not isinstance(v, (int, float)) or isinstance(v, bool):
+                    out.append((design, libs[key].get("library", key), figure, NOT_MEASURED))
+                elif key == "kit" and v == 0:
+                    out.append((design, libs[key].get("library", key), figure, "0: no ratio to the kit's"))
     return out
 
 
@@ -189,7 +214,8 @@ def routing_lines(data: dict) -> list[str]:
             if sw:
                 points = "; ".join(_setting(u, v) for u, v in sw["utilizations"].items())
                 tried = f"{'none' if sw['max_util'] is None else format(sw['max_util'], '.0f')} ({points})"
-            cell = (lambda k, f="{}": f.format(route[k]) if route and route.get(k) is not None else "-")
+            cell = (lambda k, f="{}": (f.format(route[k]) if isinstance(route.get(k), (int, float))
+                                       else NOT_MEASURED) if route else "-")
             L.append(f"| {design} | {r.get('library', key)} | {r.get('cells', '-')} | {r.get('utilization', '-')} | "
                      f"{cell('iterations')} | {shown or '-'} | {cell('reroutes')} | {cell('wall_s', '{:.0f}')} | "
                      f"{cell('cpu_s')} | {cell('wire_um', '{:.0f}')} | {cell('vias')} | "
@@ -198,6 +224,8 @@ def routing_lines(data: dict) -> list[str]:
     for design, figure, r, limit, measured in routing_verdicts(data):
         L.append(f"- {design}: {figure} {r:.2f}x the kit's ({measured}; target at most {limit:g}x): "
                  f"{'met' if r <= limit + 1e-9 else 'not met'}")
+    for design, lib, figure, why in routing_unmeasured(data):
+        L.append(f"- {design}: {figure} on {lib} {why}: its target is undecided")
     return L
 
 

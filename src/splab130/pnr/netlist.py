@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import InputError
+from ..tools import reads_output
 
 # body and supply pins of the template, tied to the two supplies of the block
 SUPPLY_OF = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
@@ -97,17 +98,54 @@ def _statements(text: str) -> list[list[str]]:
     return out
 
 
+_IDENT = re.compile(r"[A-Za-z_][\w$]*|\\\S+\s?")
+
+
+def _instance(st: list[str], path: Path) -> Instance:
+    """One instance statement, `cell name ( .pin(net), ... )`: named connections only. Anything else
+    is an InputError quoting it (a connection lost to a garbled line would leave a pin open unseen)."""
+    def bad() -> InputError:
+        return InputError(f"{path}: unreadable statement '{' '.join(st)[:100]}'")
+    if len(st) < 4 or st[2] != "(" or st[-1] != ")" or not all(_IDENT.fullmatch(t) for t in st[:2]):
+        raise bad()
+    body, pins, i = st[3:-1], {}, 0
+    while i < len(body):
+        if body[i] != "." or i + 2 >= len(body) or not _IDENT.fullmatch(body[i + 1]) or body[i + 2] != "(":
+            raise bad()
+        pin, j, net = body[i + 1], i + 3, ""
+        while j < len(body) and body[j] != ")":
+            net += body[j]
+            j += 1
+        if j == len(body):
+            raise bad()
+        if re.match(r"\d+'", net):
+            raise InputError(f"{path}: constant {net} on {st[1]}.{pin}: no tie cell")
+        if net:
+            pins[pin] = _net(net)
+        i = j + 1
+        if i < len(body):
+            if body[i] != "," or i + 1 == len(body):
+                raise bad()
+            i += 1
+    return Instance(_net(st[1]), _net(st[0]), pins)
+
+
+@reads_output("a structural Verilog netlist (ours, Yosys's or OpenROAD's write_verilog): ports, wires, "
+              "aliases, instances with named connections, to endmodule")
 def read_verilog(path: Path) -> tuple[str, list[str], list[Instance]]:
     """Parse a structural netlist: the subset we write, and what Yosys and OpenROAD write (bus
     ports expanded to bits, escaped names, named connections). `assign a = b;` joins two names of one
-    net; a constant (on a pin or assigned) has no cell to stand for it in the layout: an InputError."""
+    net; a constant (on a pin or assigned) has no cell to stand for it in the layout: an InputError.
+    So is a netlist without its endmodule (cut short) and a statement of none of these kinds."""
     try:
         text = re.sub(r"/\*.*?\*/", "", re.sub(r"//.*", "", path.read_text()), flags=re.S)
     except OSError as e:
         raise InputError(f"cannot read netlist {path}: {e.strerror}") from None
+    if not text.strip():
+        raise InputError(f"netlist {path} is empty")
     m = re.search(r"\bmodule\b(.*?)\bendmodule\b", text, re.S)
     if not m:
-        raise InputError(f"{path}: no module found")
+        raise InputError(f"{path}: no module found (no 'module ... endmodule': cut short?)")
     stmts = _statements(m.group(1))
     head = stmts[0]
     top = head[0]
@@ -135,25 +173,8 @@ def read_verilog(path: Path) -> tuple[str, list[str], list[Instance]]:
             aliases[_net(st[3])] = _net(st[1])
         elif kind in _KEYWORDS:
             continue
-        elif len(st) >= 3 and st[2] == "(":
-            pins: dict[str, str] = {}
-            i = 3
-            while i < len(st):
-                if st[i] == "." and i + 2 < len(st) and st[i + 2] == "(":
-                    pin = st[i + 1]
-                    j = i + 3
-                    net = ""
-                    while st[j] != ")":
-                        net += st[j]
-                        j += 1
-                    if re.match(r"\d+'", net):
-                        raise InputError(f"{path}: constant {net} on {st[1]}.{pin}: no tie cell")
-                    if net:
-                        pins[pin] = _net(net)
-                    i = j + 1
-                else:
-                    i += 1
-            insts.append(Instance(_net(st[1]), _net(st[0]), pins))
+        else:
+            insts.append(_instance(st, path))
     ports = [b for p in order for b in widths.get(p, [p])]
     for i in insts:
         i.pins = {p: aliases.get(n, n) for p, n in i.pins.items()}

@@ -26,7 +26,7 @@ from ..errors import InputError, ToolError
 from ..kit import pdk_dir
 from ..rules import rules
 from .library import HERE, REPO, need, platform_dir
-from .tools import run
+from ..tools import need_output, reads_output, run
 
 SCRIPT = HERE / "scripts" / "pin_access.py"
 REPORT = REPO / "reports" / "pin_access.md"
@@ -185,16 +185,46 @@ def count(lefs: list[Path], macros: list[Macro], orient: str, work: Path, timeou
                 "ADDITIONAL_SITES": " ".join(extra),
                 "MIN_ROUTING_LAYER": rt["min_layer"], "MAX_ROUTING_LAYER": rt["max_layer"]})
     log = work / "pin_access.log"
-    run(["openroad", "-python", "-no_splash", "-exit", str(SCRIPT)], log, timeout, cwd=work, env=env)
-    raw = json.loads((work / "access_points.json").read_text())
-    data, dbu, grid = raw["access_points"], raw["dbu"], tracks()
-    out = {}
+    (work / "access_points.json").unlink(missing_ok=True)
+    run(["openroad", "-python", "-no_splash", "-exit", str(SCRIPT)], work, timeout, log, env=env)
+    return read_access_points(work / "access_points.json", macros, orient, log)
+
+
+def _point(q) -> bool:
+    return isinstance(q, list) and len(q) == 2 and all(isinstance(v, int) and not isinstance(v, bool) for v in q)
+
+
+@reads_output("OpenROAD's access points per pin (scripts/pin_access.py's JSON: orient, dbu, every "
+              "instance's signal pins with their points, 'complete')")
+def read_access_points(path: Path, macros: list[Macro], orient: str, log: Path) -> dict[str, dict[str, dict]]:
+    """Per macro and signal pin of the LEF: the access points OpenROAD found, all and on the grid.
+    Refused (ToolError) when the JSON is missing, empty, not whole, lacks 'complete', is of another
+    orientation, or lacks a cell or a pin the LEF gives it (a pin the output does not list is not a
+    pin without access: counted as 0 it would pass against a kit pin also read as 0)."""
+    need_output(path, "openroad pin_access")
+    try:
+        raw = json.loads(path.read_text(errors="replace"))
+    except ValueError as e:
+        raise ToolError(f"pin_access wrote an unreadable {path.name} ({e.msg}, line {e.lineno}; log {log})") from None
+    if not isinstance(raw, dict) or raw.get("complete") is not True:
+        raise ToolError(f"pin_access did not finish {path.name} (no 'complete' in it; log {log})")
+    data, dbu = raw.get("access_points"), raw.get("dbu")
+    if raw.get("orient") != orient or not isinstance(data, dict) or not isinstance(dbu, int) or dbu <= 0:
+        raise ToolError(f"pin_access: {path.name} has no access points, database unit or orientation {orient} "
+                        f"(log {log})")
+    grid, out = tracks(), {}
     for m in macros:
         got = data.get(m.name)
-        if got is None:
+        if not isinstance(got, dict):
             raise ToolError(f"pin_access reported nothing for {m.name} (log {log})")
-        out[m.name] = {p: {"all": len(got.get(p, [])), "on_grid": sum(on_grid(q, dbu, grid) for q in got.get(p, []))}
-                       for p in m.pins}
+        out[m.name] = {}
+        for p in m.pins:
+            points = got.get(p)
+            if points is None:
+                raise ToolError(f"pin_access reported no pin {p} of {m.name}, which its LEF has (log {log})")
+            if not isinstance(points, list) or not all(_point(q) for q in points):
+                raise ToolError(f"pin_access: unreadable access points of {m.name} pin {p} (log {log})")
+            out[m.name][p] = {"all": len(points), "on_grid": sum(on_grid(q, dbu, grid) for q in points)}
     return out
 
 

@@ -13,8 +13,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import InputError
+from ..errors import InputError, ToolError
 from ..kit import pdk_dir
+from ..tools import need_output, reads_output
 
 HERE = Path(__file__).parent
 SPEC_FILE = HERE / "signoff.toml"
@@ -117,7 +118,7 @@ def _ports(words: str) -> set[str]:
 
 
 def _commands(text: str):
-    """(command, flags, values) of each line: flags that take no value are True."""
+    """(command, flags, values, line) of each line: flags that take no value are True."""
     takes_value = {"-name", "-period", "-clock", "-early", "-late"}
     for raw in re.sub(r"\\\n", " ", text).splitlines():
         line = raw.strip()
@@ -135,7 +136,7 @@ def _commands(text: str):
             else:
                 values.append(w[i])
             i += 1
-        yield w[0], flags, values
+        yield w[0], flags, values, line
 
 
 def parse_sdc(text: str) -> dict:
@@ -144,29 +145,50 @@ def parse_sdc(text: str) -> dict:
     got: dict = {"period": {}, "uncertainty": {}, "clock_transition": None, "input_delay": [],
                  "output_delay": [], "derate": {}, "limits": {}}
     clock_ports: set[str] = set()
-    for cmd, flags, vals in _commands(text):
-        num = lambda: float(vals[0])      # noqa: E731  the command's value, its first plain word
-        if cmd == "create_clock":
-            got["period"][flags.get("-name", "?")] = float(flags["-period"])
-            clock_ports |= _ports(" ".join(vals))
-        elif cmd == "set_clock_uncertainty":
-            for kind in ("setup", "hold"):
-                if f"-{kind}" in flags or not ({"-setup", "-hold"} & set(flags)):
-                    got["uncertainty"][kind] = num()
-        elif cmd == "set_input_transition" and vals[1:] and _ports(vals[1]) & clock_ports:
-            got["clock_transition"] = num()
-        elif cmd in ("set_input_delay", "set_output_delay"):
-            got[cmd[4:]].append(num())
-        elif cmd == "set_timing_derate":
-            kinds = [k for k in ("cell", "net") if f"-{k}_delay" in flags] or ["cell", "net"]
-            for k in kinds:
-                for edge in ("early", "late"):
-                    if f"-{edge}" in flags:
-                        v = flags[f"-{edge}"]
-                        got["derate"][f"{k}_{edge}"] = float(v if v is not True else vals[0])
-        elif cmd in ("set_max_transition", "set_max_capacitance", "set_max_fanout"):
-            got["limits"][cmd[4:]] = num()
+    for cmd, flags, vals, line in _commands(text):
+        try:
+            _state(got, clock_ports, cmd, flags, vals)
+        except (ValueError, IndexError, KeyError):
+            raise InputError(f"SDC: unreadable line '{line[:100]}'") from None
     return got
+
+
+def _state(got: dict, clock_ports: set[str], cmd: str, flags: dict, vals: list[str]) -> None:
+    """What one SDC command states, into got (parse_sdc's shape)."""
+    num = lambda: float(vals[0])      # noqa: E731  the command's value, its first plain word
+    if cmd == "create_clock":
+        got["period"][flags.get("-name", "?")] = float(flags["-period"])
+        clock_ports |= _ports(" ".join(vals))
+    elif cmd == "set_clock_uncertainty":
+        for kind in ("setup", "hold"):
+            if f"-{kind}" in flags or not ({"-setup", "-hold"} & set(flags)):
+                got["uncertainty"][kind] = num()
+    elif cmd == "set_input_transition" and vals[1:] and _ports(vals[1]) & clock_ports:
+        got["clock_transition"] = num()
+    elif cmd in ("set_input_delay", "set_output_delay"):
+        got[cmd[4:]].append(num())
+    elif cmd == "set_timing_derate":
+        kinds = [k for k in ("cell", "net") if f"-{k}_delay" in flags] or ["cell", "net"]
+        for k in kinds:
+            for edge in ("early", "late"):
+                if f"-{edge}" in flags:
+                    v = flags[f"-{edge}"]
+                    got["derate"][f"{k}_{edge}"] = float(v if v is not True else vals[0])
+    elif cmd in ("set_max_transition", "set_max_capacitance", "set_max_fanout"):
+        got["limits"][cmd[4:]] = num()
+
+
+# OpenSTA's write_sdc writes its sections in one order; the design rules (the limits) come last
+WRITE_SDC_LAST = "# Design Rules"
+
+
+@reads_output("the SDC OpenSTA writes back from what it held (write_sdc; its '# Design Rules' section last)")
+def read_back_faults(path: Path, want: dict) -> list[str]:
+    """Every value of `want` (expected()) that the SDC OpenSTA wrote back states otherwise or not at
+    all. ToolError when the file is missing, empty or stops before its last section; a line lost to
+    garbling leaves its value unstated, which is a fault."""
+    text = need_output(path, "sta write_sdc", WRITE_SDC_LAST).read_text(errors="replace")
+    return compare(want, parse_sdc(text))
 
 
 def compare(want: dict, got: dict, tol: float = TOL) -> list[str]:
@@ -199,21 +221,79 @@ def compare(want: dict, got: dict, tol: float = TOL) -> list[str]:
     return out
 
 
+# a SPEF's *C_UNIT: the multiplier and unit of every capacitance in it, here in pF
+C_UNITS = {"PF": 1.0, "FF": 1e-3, "NF": 1e3, "UF": 1e6, "F": 1e12}
+
+
+@reads_output("a SPEF's total net capacitances (OpenRCX's write_spef: header with *C_UNIT, *NAME_MAP, "
+              "*D_NET ... *END blocks)")
 def spef_net_caps(path: Path) -> dict[str, float]:
-    """Total capacitance (pF) of each net of a SPEF, by the net's name."""
-    text = path.read_text()
-    unit = re.search(r"^\*C_UNIT\s+([\d.]+)\s+(\w+)", text, re.M)
-    scale = float(unit.group(1)) * {"PF": 1.0, "FF": 1e-3, "F": 1e12}[unit.group(2).upper()] if unit else 1.0
-    names = dict(re.findall(r"^(\*\d+)\s+(\S+)", text[text.find("*NAME_MAP"):text.find("*PORTS")]
-                            if "*NAME_MAP" in text else "", re.M))
-    return {names.get(n, n): float(c) * scale for n, c in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", text, re.M)}
+    """Total capacitance (pF) of each net of a SPEF, by the net's name. Refused (ToolError) when the
+    file is missing or empty, states no capacitance unit or one not known (a value of unknown unit
+    is no capacitance), has no net, a net block cut short or without its *D_NET line, a net whose
+    capacitance it cannot read, or a mapped name the *NAME_MAP lacks."""
+    text = need_output(path, "OpenRCX write_spef").read_text(errors="replace")
+    where = f"SPEF {Path(path).name}"
+    if not text.startswith("*SPEF"):
+        raise ToolError(f"{where}: no *SPEF header line")
+    unit = re.findall(r"^\*C_UNIT\b(.*)$", text, re.M)
+    if not unit:
+        raise ToolError(f"{where}: no *C_UNIT line: the unit of its capacitances is not stated")
+    m = re.fullmatch(r"\s*([\d.]+(?:[eE][+-]?\d+)?)\s+([A-Za-z]+)\s*", unit[0])
+    if len(unit) > 1 or not m or m.group(2).upper() not in C_UNITS:
+        raise ToolError(f"{where}: unreadable *C_UNIT '{unit[0].strip()}' (known units: {', '.join(C_UNITS)})")
+    scale = float(m.group(1)) * C_UNITS[m.group(2).upper()]
+    names: dict[str, str] = {}
+    caps: dict[str, float] = {}
+    section, net = None, None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "*NAME_MAP":
+            section = "map"
+        elif w[0] == "*D_NET":
+            if net is not None:
+                raise ToolError(f"{where}: net {net} has no *END before the next *D_NET")
+            if len(w) != 3:
+                raise ToolError(f"{where}: unreadable line '{line.strip()[:80]}'")
+            try:
+                cap = float(w[2])
+            except ValueError:
+                raise ToolError(f"{where}: unreadable capacitance in '{line.strip()[:80]}'") from None
+            if w[1].startswith("*") and w[1] not in names:
+                raise ToolError(f"{where}: net {w[1]} is not in its *NAME_MAP")
+            net, section = names.get(w[1], w[1]), "net"
+            caps[net] = cap * scale
+        elif w[0] == "*END":
+            if net is None:
+                raise ToolError(f"{where}: an *END without its *D_NET line")
+            net = None
+        elif section == "map" and w[0].startswith("*") and w[0][1:].isdigit():
+            if len(w) != 2:
+                raise ToolError(f"{where}: unreadable *NAME_MAP line '{line.strip()[:80]}'")
+            names[w[0]] = w[1]
+        elif section == "map" and w[0].startswith("*") and not w[0][1:].isdigit():
+            section = None      # the next header keyword (*PORTS, ...) ends the map
+    if net is not None:
+        raise ToolError(f"{where} stops inside net {net} (no *END: cut short)")
+    if not caps:
+        raise ToolError(f"{where}: no *D_NET (no net's capacitance)")
+    return caps
 
 
 def probe_net(spefs: dict[str, Path]) -> str:
     """A net whose capacitance tells the RC corners apart best: of plain-named nets, the one with the
     largest nominal capacitance among those whose corners differ by over 2 % from each other."""
     caps = {rc: spef_net_caps(p) for rc, p in spefs.items()}
-    common = set.intersection(*(set(c) for c in caps.values()))
+    # one routed database, one SPEF per RC corner: the same nets in each, or one was cut short
+    every = set.union(*(set(c) for c in caps.values()))
+    for rc, c in caps.items():
+        if set(c) != every:
+            lost = sorted(every - set(c))
+            raise ToolError(f"the {rc} SPEF {spefs[rc].name} lacks {len(lost)} nets the other corners' have "
+                            f"({', '.join(lost[:3])}): cut short")
+    common = every
     plain = [n for n in common if re.fullmatch(r"[\w]+", n)]
 
     def apart(n: str) -> bool:

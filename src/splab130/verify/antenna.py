@@ -29,9 +29,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..errors import InputError
+from ..errors import InputError, ToolError, ToolTimeout
 from ..rules import LAYERS, rules
 from ..rules.antenna_table import AntennaLayer, antenna_table
+from ..tools import tail
 from . import tools
 from .result import CheckResult
 
@@ -246,43 +247,90 @@ def check_antenna(gds: str | Path, cell: str, magic: bool = False, workdir: Path
     return res
 
 
-VIOLATION = re.compile(r"Antenna violation detected at plane (\S+)( contact)?\s*\n"
-                       r"Effective antenna ratio ([-0-9.e+]+) > limit ([-0-9.e+]+)\s*\n"
-                       r"Gate rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)")
+# Magic's antennacheck (extflat/EFantenna.c) prints, between its start and end lines, a count every
+# 100 gates and, for each violation with `antennacheck debug`, one block of 4 or 5 lines; nothing else.
+ANT_START, ANT_END = "Running antenna checks.", "antennacheck finished."
+ANT_PROGRESS = re.compile(r"^\d+ gates analyzed\.$")
+ANT_CELL = re.compile(r"^Cell: \S+$")
+ANT_BLOCK = (re.compile(r"^Antenna violation detected at plane (\S+)( contact)?$"),
+             re.compile(r"^Effective antenna ratio (\S+) > limit (\S+)$"),
+             re.compile(r"^Gate rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)$"),
+             re.compile(r"^Antenna rect \((-?\d+) (-?\d+)\) to \((-?\d+) (-?\d+)\)$"))
 
 
 def magic_antenna(gds: str | Path, cell: str, workdir: Path, timeout: float | None = None) -> dict:
     """Magic's antennacheck: {"passed", "violations": [{layer, ratio, limit, fraction, gate}]}.
     Magic prints a ratio only where it finds a violation, scaled to the largest limit of its table;
-    'fraction' (ratio / limit) is comparable to ours, 'ratio' is that fraction of our layer's limit."""
+    'fraction' (ratio / limit) is comparable to ours, 'ratio' is that fraction of our layer's limit.
+    Output the reader refuses gives {"passed": False, "error": why}: never a pass."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    from ..errors import ToolError, ToolTimeout
     try:
         script = tools.render("magic_antenna.tcl.j2", gds=Path(gds).resolve(), cell=cell)
         log = tools.magic(script, workdir, tools.timeout_for("extract", timeout), name="antenna")
+        found = read_antennacheck(log)
     except ToolTimeout:
         raise          # the machine was slow: the check says nothing (guarded marks it timed out)
     except (ToolError, InputError) as e:
         return {"passed": False, "violations": [], "error": str(e).splitlines()[0]}
-    if not tools.tagged(log, "done"):
-        return {"passed": False, "violations": [], "error": f"stopped early (see {workdir / 'antenna.log'})"}
     table = antenna_table()
     out = []
-    for m in VIOLATION.finditer(log):
-        plane, contact, ratio, limit = m.group(1), bool(m.group(2)), float(m.group(3)), float(m.group(4))
-        layer = MAGIC_PLANES.get(plane, plane)
-        if contact:
-            layer = MAGIC_CUT_OF.get(layer, layer + " cut")
-        frac = ratio / limit if limit else math.inf
-        try:
-            ours = table.layer(layer).ratio
-        except KeyError:
-            ours = None
-        out.append({"layer": layer, "magic_ratio": ratio, "magic_limit": limit, "fraction": round(frac, 7),
-                    "ratio": round(frac * ours, 3) if ours else None,
-                    "gate": [int(m.group(i)) for i in range(5, 9)]})
+    for v in found:
+        frac = v["magic_ratio"] / v["magic_limit"] if v["magic_limit"] else math.inf
+        ours = table.layer(v["layer"]).ratio
+        out.append({**v, "fraction": round(frac, 7), "ratio": round(frac * ours, 3)})
     return {"passed": not out, "violations": out}
+
+
+@tools.reads_output("Magic's antennacheck output (antennacheck debug)")
+def read_antennacheck(log: str) -> list[dict]:
+    """Every violation Magic's antennacheck printed: {layer, magic_ratio, magic_limit, gate}, the
+    layer a kit layer of the antenna table. Refused (ToolError) unless the check started and
+    finished (its own lines, then the script's 'SPLAB done'), every line between them is one Magic
+    prints there, every violation block is whole, and its plane is one the table judges: an
+    unread line could be a violation, and a violation not read is a pass that was never earned."""
+    lines = [l.strip() for l in log.splitlines()]
+    if ANT_START not in lines:
+        raise ToolError(f"magic antennacheck did not start (no '{ANT_START}'); its last lines: {tail(log)}")
+    first = lines.index(ANT_START) + 1
+    if ANT_END not in lines[first:]:
+        raise ToolError(f"magic antennacheck did not finish (no '{ANT_END}'); its last lines: {tail(log)}")
+    last = lines.index(ANT_END, first)
+    if "SPLAB done" not in lines[last:]:
+        raise ToolError("magic antenna script stopped after antennacheck (no 'SPLAB done')")
+    body = [l for l in lines[first:last] if l and not ANT_PROGRESS.match(l) and not ANT_CELL.match(l)]
+    found, i = [], 0
+    while i < len(body):
+        m = ANT_BLOCK[0].match(body[i])
+        if not m:
+            raise ToolError(f"magic antennacheck printed a line this check cannot read: '{body[i][:120]}'")
+        parts = [m]
+        for k, pat in enumerate(ANT_BLOCK[1:], 1):
+            got = pat.match(body[i + k]) if i + k < len(body) else None
+            if got is None and k < 3:           # ratio and gate are required; the antenna rect not
+                said = body[i + k][:120] if i + k < len(body) else "nothing"
+                raise ToolError(f"magic antennacheck violation at plane {m.group(1)} is not whole: "
+                                f"'{said}' where its {('ratio', 'gate rect')[k - 1]} line belongs")
+            parts.append(got)
+        i += 1 + sum(1 for p in parts[1:] if p is not None)
+        plane, contact = m.group(1), bool(m.group(2))
+        if plane not in MAGIC_PLANES:
+            raise ToolError(f"magic antennacheck reports plane '{plane}', which no layer of the antenna table maps to")
+        layer = MAGIC_PLANES[plane]
+        if contact:
+            layer = MAGIC_CUT_OF[layer]
+        try:
+            antenna_table().layer(layer)
+        except KeyError:
+            raise ToolError(f"magic antennacheck reports layer {layer}, which the antenna table does not judge") from None
+        ratio, limit = parts[1].groups()
+        try:
+            ratio, limit = float(ratio), float(limit)
+        except ValueError:
+            raise ToolError(f"magic antennacheck ratio unreadable: '{parts[1].group(0)}'") from None
+        found.append({"layer": layer, "magic_ratio": ratio, "magic_limit": limit,
+                      "gate": [int(g) for g in parts[2].groups()]})
+    return found
 
 
 def pin_side_areas(gds: str | Path, cell: str, pins: list[str], layer: str = "li1") -> dict[str, float]:

@@ -7,10 +7,16 @@ cell is the lowest layer's, at the best of four orientations and, per layer, the
 alignments (boundary corners, or the layer's own bounding boxes), so shifting or mirroring a copy,
 whole or layer by layer, does not lower it, and a few added shapes lower it only a little. A score
 at the threshold or above is a copy: fail. The kit library is loaded once per process, by size.
+
+A cell of a size no kit cell has scores 0 against the kit by construction, but only if the kit's cell
+list is known whole: the kit GDS is read only beside the kit LEF, every MACRO of which must be a cell of
+the GDS at the LEF's SIZE. An unreadable, cut short or empty kit fails the check (it compared nothing),
+and every verdict states how many kit cells were read and how many compared.
 """
 from __future__ import annotations
 
 import functools
+import re
 import threading
 import tomllib
 from importlib import resources
@@ -21,11 +27,13 @@ import klayout.db as kdb
 from ..errors import InputError
 from ..rules import rules
 from . import tools
+from .tools import reads_output
 from .common import guarded
 from .result import CheckResult
 
 NAME = "kit_xor"
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+KIT_LEF = "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 SPEC = tomllib.loads(resources.files(__package__).joinpath("kit_xor.toml").read_text())
 LAYERS: tuple[str, ...] = tuple(SPEC["layers"])
 THRESHOLD: float = float(SPEC["threshold"])
@@ -112,14 +120,12 @@ def score(kit: Side, mine: dict[str, Side]) -> tuple[float, str, dict[str, float
 class KitIndex:
     """The kit standard-cell library, by boundary size; layers computed on first use."""
 
-    def __init__(self, path: Path):
-        self.ly = kdb.Layout()
-        self.ly.read(str(path))
+    def __init__(self, ly: kdb.Layout, cells: list[int]):
+        self.ly = ly
+        self.cells = len(cells)
         self.by_size: dict[tuple[int, int], list[int]] = {}
-        for cell in self.ly.each_cell():
-            if cell.is_empty():
-                continue
-            self.by_size.setdefault(_size(self.ly, _boundary(self.ly, cell)), []).append(cell.cell_index())
+        for ci in cells:
+            self.by_size.setdefault(_size(ly, _boundary(ly, ly.cell(ci))), []).append(ci)
         self._sides: dict[int, Side] = {}
 
     def same_size(self, size: tuple[int, int]) -> list[tuple[str, Side]]:
@@ -132,17 +138,96 @@ class KitIndex:
         return out
 
 
+# the kit LEF's lines at the left margin: a macro opens and closes there, the library ends there
+_MACRO_LINE = re.compile(r"^MACRO\s+(\S+)\s*$", re.M)
+_END_LINE = re.compile(r"^END\s+(\S+)\s*$", re.M)
+_SIZE_LINE = re.compile(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;\s*$", re.M)
+
+
+@reads_output("the kit's LEF (sky130_fd_sc_hd.lef): every MACRO with its SIZE, to END LIBRARY")
+def kit_macros(lef: Path) -> dict[str, tuple[int, int]]:
+    """Every macro of the kit's LEF -> its SIZE in nm. InputError unless the list is whole: the file
+    ends with END LIBRARY, every MACRO line has its END line and one SIZE line, and no END line
+    closes a macro that was never opened (a MACRO line garbled)."""
+    lef = Path(lef)
+    try:
+        text = lef.read_text()
+    except FileNotFoundError:
+        raise InputError(f"{lef}: no kit LEF: the kit's cell list cannot be read") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(f"{lef}: unreadable kit LEF ({e})") from None
+    closed = _END_LINE.findall(text)
+    ends = [n for n in closed if n != "LIBRARY"]
+    if "LIBRARY" not in closed:
+        raise InputError(f"{lef}: the kit LEF is cut short (no END LIBRARY): its cell list is not whole")
+    opened = _MACRO_LINE.findall(text)
+    if not opened:
+        raise InputError(f"{lef}: the kit LEF lists no MACRO")
+    orphans = sorted(set(ends) - set(opened))
+    if orphans:
+        raise InputError(f"{lef}: END {orphans[0]} closes no MACRO (a MACRO line unreadable)")
+    out: dict[str, tuple[int, int]] = {}
+    for m in _MACRO_LINE.finditer(text):
+        name = m.group(1)
+        end = re.compile(rf"^END\s+{re.escape(name)}\s*$", re.M).search(text, m.end())
+        if end is None:
+            raise InputError(f"{lef}: MACRO {name} has no END {name}")
+        if name in out:
+            raise InputError(f"{lef}: MACRO {name} is listed twice")
+        sizes = _SIZE_LINE.findall(text, m.end(), end.start())
+        if len(sizes) != 1:
+            raise InputError(f"{lef}: MACRO {name} has {len(sizes) or 'no'} readable SIZE line"
+                             f"{'s' if len(sizes) > 1 else ''}")
+        out[name] = (round(float(sizes[0][0]) * 1000), round(float(sizes[0][1]) * 1000))
+    return out
+
+
+@reads_output("the kit's GDS (sky130_fd_sc_hd.gds), held to the kit LEF's cell list and sizes")
+def read_kit(gds: Path, lef: Path) -> KitIndex:
+    """The kit's cells from its GDS: every macro of the LEF (kit_macros) must be a cell there whose
+    boundary is the LEF's SIZE, so the cells compared by size are known to be all the kit has.
+    InputError on a GDS missing, unreadable, cut short, or short of a cell or off in a size."""
+    macros = kit_macros(lef)
+    gds = Path(gds)
+    if not gds.is_file():
+        raise InputError(f"{gds}: no kit GDS: the kit's cells cannot be compared")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise InputError(f"{gds}: unreadable kit GDS ({str(e).splitlines()[0]})") from None
+    cells = [c.cell_index() for c in ly.each_cell() if not c.is_empty()]
+    if not cells:
+        raise InputError(f"{gds}: the kit GDS holds no cell")
+    missing = sorted(set(macros) - {ly.cell(ci).name for ci in cells})
+    if missing:
+        raise InputError(f"{gds}: the kit GDS lacks {len(missing)} of the {len(macros)} cells the kit LEF "
+                         f"lists ({', '.join(missing[:3])}{' ...' if len(missing) > 3 else ''})")
+    for ci in cells:
+        c = ly.cell(ci)
+        size = _size(ly, _boundary(ly, c))
+        if c.name in macros and size != macros[c.name]:
+            w, h = macros[c.name]
+            raise InputError(f"{gds}: kit cell {c.name} is {size[0] / 1000:g}x{size[1] / 1000:g} um, "
+                             f"its LEF SIZE {w / 1000:g}x{h / 1000:g}")
+    return KitIndex(ly, cells)
+
+
 @functools.cache
-def _kit_index_cached(path: str) -> KitIndex:
-    return KitIndex(Path(path))
+def _kit_index_cached(gds: str, lef: str) -> KitIndex:
+    return read_kit(Path(gds), Path(lef))
 
 
 def kit_index() -> KitIndex:
     with _lock:
-        return _kit_index_cached(str(tools.kit(KIT_GDS)))
+        return _kit_index_cached(str(tools.kit(KIT_GDS)), str(tools.kit(KIT_LEF)))
 
 
+@reads_output("the cell's GDS (its boundary and the compared layers)")
 def read_layers(gds: Path, cell: str) -> tuple[tuple[int, int], dict[str, kdb.Region]]:
+    """The cell's boundary size (nm) and compared layers. InputError on a GDS missing, unreadable or
+    cut short (KLayout stops at the record it cannot read), without the cell, or with none of the
+    compared layers (nothing to hold against the kit)."""
     gds = Path(gds)
     if not gds.is_file():
         raise InputError(f"{gds}: no such GDS file")
@@ -154,7 +239,10 @@ def read_layers(gds: Path, cell: str) -> tuple[tuple[int, int], dict[str, kdb.Re
     if not ly.has_cell(cell):
         raise InputError(f"{gds}: no cell named {cell}")
     c = ly.cell(cell)
-    return _size(ly, _boundary(ly, c)), _layers(ly, c)
+    layers = _layers(ly, c)
+    if all(r.is_empty() for r in layers.values()):
+        raise InputError(f"{gds}: {cell} has none of the layers {', '.join(LAYERS)}")
+    return _size(ly, _boundary(ly, c)), layers
 
 
 def orientations(size: tuple[int, int], layers: dict[str, kdb.Region]) -> dict[str, Side]:
@@ -166,20 +254,22 @@ def orientations(size: tuple[int, int], layers: dict[str, kdb.Region]) -> dict[s
 def check_kit_xor(gds: Path, cell: str, timeout: float | None = None) -> CheckResult:
     def body() -> CheckResult:
         size, mine = read_layers(gds, cell)
-        if all(r.is_empty() for r in mine.values()):
-            raise InputError(f"{cell} has none of the layers {', '.join(LAYERS)}")
-        kits = kit_index().same_size(size)
+        kit = kit_index()
+        kits = kit.same_size(size)
         sides = orientations(size, mine)
         scores = {name: score(theirs, sides) for name, theirs in kits}
         copies = sorted((n for n, s in scores.items() if s[0] >= THRESHOLD), key=lambda n: -scores[n][0])
         near = max(scores, key=lambda n: scores[n][0]) if scores else ""
-        figure = (f"{len(copies)} of {len(kits)} kit cells {size[0] / 1000:g}x{size[1] / 1000:g} score >= "
-                  f"{THRESHOLD:g} (nearest {scores[near][0]:.2f})" if near else
-                  f"no kit cell {size[0] / 1000:g}x{size[1] / 1000:g}")
+        dims = f"{size[0] / 1000:g}x{size[1] / 1000:g}"
+        # no kit cell of the size: the overlap is 0 by construction, which the kit's whole cell list
+        # (read_kit) makes a finding; the figure says how many cells were read and none compared
+        figure = (f"{len(copies)} of {len(kits)} kit cells {dims} score >= {THRESHOLD:g} "
+                  f"(nearest {scores[near][0]:.2f}; {kit.cells} kit cells read)" if near else
+                  f"0 of {kit.cells} kit cells read are {dims}: none to compare")
         details = [f"a copy of {n} ({scores[n][1]}): score {scores[n][0]:.2f} >= {THRESHOLD:g}; "
                    + ", ".join(f"{k} {v:.2f}" for k, v in scores[n][2].items()) for n in copies]
         return CheckResult(NAME, cell, not copies, figure=figure, details=details,
-                           data={"compared": len(kits), "nearest": near,
+                           data={"compared": len(kits), "kit_cells": kit.cells, "nearest": near,
                                  "nearest_score": round(scores[near][0], 4) if near else None,
                                  "threshold": THRESHOLD})
     return guarded(NAME, cell, body)

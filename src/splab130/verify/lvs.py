@@ -1,4 +1,4 @@
-"""netgen LVS of the plain extraction against the hand-written CDL (4-terminal: bodies count).
+"""netgen LVS of the plain extraction against the cell's CDL (4-terminal: bodies count).
 
 netgen exits 0 whatever it finds, so the verdict is read from its report and JSON:
 a match is a last "Final result:" of "Circuits match uniquely.", no property errors, no bad
@@ -8,6 +8,8 @@ netgen matches pins by name, so a CDL whose .subckt line lists two ports swapped
 every netlist that instantiates the cell by position (the characterization decks, a block's SPICE
 netlist) would then connect the wrong pins. The verdict so also holds the CDL's port order to the
 cell's (its data's `ports`, the order the LEF, Liberty, Verilog and decks use).
+A report without its "Final result:" line or a JSON that is not whole means netgen did not finish:
+the check then has no verdict and fails as not run (read_lvs).
 """
 from __future__ import annotations
 
@@ -19,11 +21,12 @@ from pathlib import Path
 from ..errors import InputError, ToolError
 from . import tools
 from .common import guarded
-from .extract import read_aliases
+from .extract import read_aliases, read_netlist
 from .result import CheckResult
 
 NAME = "lvs"
 SETUP = "libs.tech/netgen/sky130A_setup.tcl"
+FINAL = re.compile(r"^Final result:\s*(.*\S)\s*$", re.M)
 
 
 def run_lvs(layout: Path, cell: str, cdl: Path, workdir: Path, timeout: float | None = None) -> tuple[str, list]:
@@ -41,19 +44,31 @@ def run_lvs(layout: Path, cell: str, cdl: Path, workdir: Path, timeout: float | 
     js.unlink(missing_ok=True)
     cmd = ["netgen", "-batch", "lvs", f"{Path(layout).resolve()} {cell}", f"{sch} {cell}",
            str(tools.kit(SETUP)), str(report), "-json"]
-    tools.run_tool(cmd, where, tools.timeout_for("lvs", timeout), log=where / "netgen.log")
+    tools.run(cmd, where, tools.timeout_for("lvs", timeout), log=where / "netgen.log")
+    return read_lvs(report, js)
+
+
+@tools.reads_output("netgen's LVS report and its JSON")
+def read_lvs(report: Path, js: Path) -> tuple[str, list]:
+    """(report text, JSON list) of one netgen run. netgen exits 0 whatever happened, so what it
+    wrote must show that the comparison finished: the report its "Final result:" line (netgen
+    writes it last), the JSON whole and a non-empty list of circuit records. ToolError otherwise."""
     text = tools.need_output(report, "netgen").read_text(errors="replace")
+    if not FINAL.search(text):
+        raise ToolError(f"netgen report {Path(report).name} has no 'Final result:' line: the comparison did not finish")
     try:
-        data = json.loads(tools.need_output(js, "netgen").read_text())
+        data = json.loads(tools.need_output(js, "netgen").read_text(errors="replace"))
     except ValueError as e:
-        raise ToolError(f"netgen JSON unreadable: {e}") from None
+        raise ToolError(f"netgen JSON {Path(js).name} unreadable: {e}") from None
+    if not isinstance(data, list) or not data or not all(isinstance(d, dict) for d in data):
+        raise ToolError(f"netgen JSON {Path(js).name} is not a list of circuit records")
     return text, data
 
 
 def verdict(text: str, data: list) -> tuple[bool, list[str]]:
     """(match, reasons it is not a match)."""
     why = []
-    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    finals = FINAL.findall(text)
     if not finals:
         why.append("no final result in the netgen report")
     elif finals[-1].strip() != "Circuits match uniquely.":
@@ -85,14 +100,8 @@ def _names(entries) -> str:
 
 
 def _body(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
-    """(ports, element lines) of a .subckt."""
-    text = Path(netlist).read_text(errors="replace").replace("\n+", " ")
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise ToolError(f"{Path(netlist).name} has no .subckt {cell}")
-    head, *lines = m.group(1).splitlines()
-    elements = [l for l in lines if l.strip() and l.strip()[0].upper() in "XMRCDQ"]
-    return head.split(), elements
+    """(ports, element lines) of a .subckt (extract.read_netlist: refused unless whole)."""
+    return read_netlist(netlist, cell)[cell]
 
 
 def deviceless(layout: Path, cell: str, cdl: Path) -> tuple[bool, list[str]]:

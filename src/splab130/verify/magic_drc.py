@@ -17,18 +17,35 @@ MAX_MARKERS = 200     # error boxes kept per check for the report's picture (a b
 
 
 def run_magic_drc(ctx: Contexts, workdir: Path, timeout: float | None = None) -> dict:
-    """Run Magic on the context GDS; return {'count': int, 'errors': [(rule, context, why, box)]}
-    with box the error's box in the cell's own coordinates (None if it maps to no copy)."""
+    """Run Magic on the context GDS; return read_magic_drc's reading of what it printed."""
     script = tools.render("magic_drc.tcl.j2", gds=ctx.gds, top=ctx.top)
     out = tools.magic(script, workdir, tools.timeout_for("magic_drc", timeout), name="magic_drc")
-    if not tools.tagged(out, "done"):
-        raise ToolError(f"magic stopped before the end of DRC (see {workdir / 'magic_drc.log'})")
-    scale = float(tools.tagged(out, "scale")[0])
-    count = int(tools.tagged(out, "count")[0])
+    return read_magic_drc(out, ctx)
+
+
+@tools.reads_output("Magic DRC's SPLAB-tagged lines (scale, count, box, boxes, done)")
+def read_magic_drc(out: str, ctx: Contexts) -> dict:
+    """{'count': int, 'errors': [(rule, context, why, box)], 'allowed': int} from the lines the DRC
+    script printed, with box the error's box in the cell's own coordinates (None if it maps to no
+    copy). Refused (ToolError) unless the script reached its done line and printed one scale, one
+    count and as many readable box lines as its own tally says: a zero read from output that lacks
+    them would pass a cell that was never checked."""
+    tools.need_marker(out, "SPLAB done", "magic DRC")
+    scale = _one_number(out, "scale", float)
+    count = _one_number(out, "count", int)
+    stated = _one_number(out, "boxes", int)
+    boxes = tools.tagged(out, "box")
+    if len(boxes) != stated:
+        raise ToolError(f"magic DRC listed {len(boxes)} error boxes where its tally says {stated}")
     errors, allowed = [], 0
-    for line in tools.tagged(out, "box"):
-        coords, why = line.split(" | ", 1)
-        x0, y0, x1, y1 = (float(v) * scale for v in coords.split())
+    for line in boxes:
+        coords, bar, why = line.partition(" | ")
+        try:
+            x0, y0, x1, y1 = (float(v) * scale for v in coords.split())
+        except ValueError:
+            bar = ""
+        if not bar or not why.strip():
+            raise ToolError(f"magic DRC box line unreadable: 'SPLAB box {line}'")
         m = RULE.search(why)
         rule, where = m.group(1) if m else why, ctx.where((x0 + x1) / 2, (y0 + y1) / 2)
         if ctx.allowed(rule, where):      # a tap rule in the alone placement (context.ALLOWED_ALONE)
@@ -37,6 +54,19 @@ def run_magic_drc(ctx: Contexts, workdir: Path, timeout: float | None = None) ->
         errors.append((rule, where, why, ctx.in_cell((x0, y0, x1, y1))))
     # Magic's count holds the allowed boxes too: take them off, never below the boxes listed
     return {"count": max(count - allowed, len(errors)), "errors": errors, "allowed": allowed}
+
+
+def _one_number(out: str, tag: str, kind: type):
+    """The value of the one 'SPLAB <tag> <number>' line; ToolError if it is missing, repeated or not
+    a number."""
+    found = tools.tagged(out, tag)
+    if len(found) != 1:
+        raise ToolError(f"magic DRC printed {len(found)} 'SPLAB {tag}' lines, not one" if found
+                        else f"magic DRC printed no {tag} ('SPLAB {tag}' missing)")
+    try:
+        return kind(found[0])
+    except ValueError:
+        raise ToolError(f"magic DRC {tag} is not a number: 'SPLAB {tag} {found[0]}'") from None
 
 
 def check_magic_drc(ctx: Contexts, cell: str, workdir: Path, timeout: float | None = None) -> CheckResult:

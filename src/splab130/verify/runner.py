@@ -144,9 +144,13 @@ def _sim(rcx, cell, d, corner, workdir, timeout) -> CheckResult:
 
 
 def _template(plain, gds, cell, d) -> CheckResult:
-    # Devices come from the plain extraction when there is one; the layer checks need none.
-    net = _need(plain, "template")[0] if plain is not None else None
-    return check_template(gds, cell, d, net)
+    # The template's devices come from the plain extraction: without one (no CDL to extract
+    # against, or the extraction failed) the check still reports the layers but fails as not run,
+    # naming why, since a device outside the template would go unseen.
+    if plain is None:
+        return check_template(gds, cell, d, None, no_netlist="no CDL given to extract against")
+    net, err, _ = _need(plain, "template")
+    return check_template(gds, cell, d, net, no_netlist=None if net is not None else f"extraction failed: {err}")
 
 
 def bench(gds, cell: str, data, workdir, cdl=None, jobs: int = 4, tap_gds=None,

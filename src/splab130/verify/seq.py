@@ -17,7 +17,8 @@ a phase after it:
     edge with D = 1.
 Q is read `sample_before` each clock edge and each reset release. The expected value at each
 instant is what the Verilog model gives there (iverilog, inputs switching at the middle of their
-ramps); an x (a state the model has not reached) is not judged.
+ramps). Before the first capturing edge or reset the model holds no state yet and gives x, which is
+not judged; from then on the stimulus defines Q, and an x or z from the model fails the sample.
 """
 from __future__ import annotations
 
@@ -41,6 +42,9 @@ class Stimulus:
     events: list[tuple[float, str, int, float | None]] = field(default_factory=list)
     samples: list[tuple[str, float, str]] = field(default_factory=list)  # (name, s, what it tests)
     stop: float = 0.0
+    # s, the first capturing edge or reset: from here on the stimulus defines Q (before it the
+    # model may hold x, the flop's state at power-up)
+    defined: float = 0.0
 
     def levels(self, pin: str) -> list[tuple[float, int, float]]:
         """The pin's level changes (time, level, ramp) in time order, repeats dropped."""
@@ -133,6 +137,8 @@ def stimulus(s: dict, cfg: dict = SEQ, slew: float = SETUP["bench"]["slew"]) -> 
         cycle(1, reset="across")
         cycle(1)
     st.stop = t
+    # the first capturing edge (the clock's move away from `before`) or reset (RESET_B low)
+    st.defined = min(e for e, p, v, _ in st.events if (p == ck and v != before) or (p == rb and v == 0))
     return st
 
 
@@ -144,9 +150,13 @@ def pwl(levels: list[tuple[float, int, float]], v0: int, vdd: float) -> str:
     return " ".join(f"{t:.12g} {v:.4g}" for t, v in pts)
 
 
+SAMPLE = re.compile(r"^SPLAB (\w+) (\S+)\s*$", re.M)
+SEQ_DONE = "SPLAB seq done"       # the testbench's last line: vvp ran it to the end
+
+
 def expected(verilog: Path, module: str, s: dict, st: Stimulus, workdir: Path,
              timeout: float | None = None) -> dict[str, str]:
-    """Q at every sample instant as the Verilog model gives it ('0', '1' or 'x'), by iverilog.
+    """Q at every sample instant as the Verilog model gives it ('0', '1', 'x' or 'z'), by iverilog.
     Inputs switch at the middle of their analog ramps; times in ps."""
     workdir.mkdir(parents=True, exist_ok=True)
     ps = lambda x: int(round(x * 1e12))             # noqa: E731
@@ -161,21 +171,36 @@ def expected(verilog: Path, module: str, s: dict, st: Stimulus, workdir: Path,
     tb = "\n".join(["`timescale 1ps / 1ps", "module splab_seq_tb;",
                     "  reg " + ", ".join(f"{p} = 1'b{st.start[p]}" for p in inputs) + ";",
                     f"  wire {s['output']};", f"  {module} dut ({conns});",
-                    "  initial begin"] + body + ["    $finish;", "  end", "endmodule", ""])
+                    "  initial begin"] + body + [f'    $display("{SEQ_DONE}");', "    $finish;", "  end",
+                                                 "endmodule", ""])
     (workdir / "seq_tb.v").write_text(tb)
-    out = tools.run_tool(["iverilog", "-g2012", "-o", "seq_tb.vvp", "-s", "splab_seq_tb", "seq_tb.v",
-                          str(Path(verilog).resolve())], workdir, tools.timeout_for("iverilog", timeout),
-                         log=workdir / "iverilog.log")
-    if not (workdir / "seq_tb.vvp").is_file():
-        raise ToolError(f"iverilog could not compile the model {Path(verilog).name}: "
-                        + (out.strip().splitlines() or ["no output"])[0])
-    out = tools.run_tool(["vvp", "-n", "seq_tb.vvp"], workdir, tools.timeout_for("iverilog", timeout),
-                         log=workdir / "vvp.log")
-    got = dict(re.findall(r"^SPLAB (\w+) (\S+)$", out, re.M))
-    missing = [n for n, _, _ in st.samples if n not in got]
+    vvp = workdir / "seq_tb.vvp"
+    vvp.unlink(missing_ok=True)           # a model that no longer compiles must not run the last one that did
+    tools.run(["iverilog", "-g2012", "-o", vvp.name, "-s", "splab_seq_tb", "seq_tb.v",
+               str(Path(verilog).resolve())], workdir, tools.timeout_for("iverilog", timeout),
+              log=workdir / "iverilog.log")
+    tools.need_output(vvp, "iverilog")
+    out = tools.run(["vvp", "-n", vvp.name], workdir, tools.timeout_for("iverilog", timeout),
+                    log=workdir / "vvp.log")
+    return read_samples(out, [n for n, _, _ in st.samples])
+
+
+@tools.reads_output("vvp's run of the sequence testbench: 'SPLAB <sample> <0|1|x|z>' lines and 'SPLAB seq done'")
+def read_samples(out: str, names: list[str]) -> dict[str, str]:
+    """The model's Q at every sample, from vvp's output: a run cut short (no 'SPLAB seq done'), a
+    sample line with a value that is no logic level, or a sample without a line is refused."""
+    tools.need_marker(out, SEQ_DONE, "vvp")
+    got: dict[str, str] = {}
+    for name, value in SAMPLE.findall(out):
+        got.setdefault(name, value.lower())
+    bad = [f"{n} = {got[n]!r}" for n in names if n in got and got[n] not in ("0", "1", "x", "z")]
+    if bad:
+        raise ToolError(f"vvp: the Verilog model's value is no logic level at {', '.join(bad[:3])}")
+    missing = [n for n in names if n not in got]
     if missing:
-        raise ToolError(f"the Verilog model gave no value at {', '.join(missing[:3])} (see {workdir / 'vvp.log'})")
-    return {n: got[n].lower() for n, _, _ in st.samples}
+        raise ToolError(f"vvp: the Verilog model gave no value at {', '.join(missing[:3])}"
+                        + (f" and {len(missing) - 3} more" if len(missing) > 3 else ""))
+    return {n: got[n] for n in names}
 
 
 def bench(cell: str, ports: list[str], d: dict, netlist: Path, corner: str) -> tuple[str, Stimulus]:
@@ -200,19 +225,24 @@ def bench(cell: str, ports: list[str], d: dict, netlist: Path, corner: str) -> t
 
 
 def judge(meas: dict[str, float], want: dict[str, str], st: Stimulus, vdd: float) -> tuple[list[str], int, int]:
-    """Problems, samples passed, samples judged."""
+    """Problems, samples passed, samples judged. A sample before the stimulus defines Q (st.defined)
+    where the model gives x is not judged; after it, an x or z from the model fails the sample."""
     lv = SETUP["levels"]
-    bad, judged = [], 0
+    bad, judged, wrong = [], 0, 0
     for name, t, why in st.samples:
         w = want[name]
         if w not in ("0", "1"):
+            if t >= st.defined:
+                bad.append(f"{why}: the Verilog model gives {w} at {t * 1e9:.2f} ns (sample {name}), "
+                           "where the stimulus defines Q")
             continue
         judged += 1
         v = meas.get(name.lower())
         if v is None:
             raise ToolError(f"ngspice did not measure {name}")
         if not (v > lv["high"] * vdd if w == "1" else v < lv["low"] * vdd):
+            wrong += 1
             bad.append(f"{why}: Q = {v:.3f} V at {t * 1e9:.2f} ns, the model gives {w}")
     if judged == 0:
         raise InputError("the Verilog model never gives a 0 or 1 at the sample instants")
-    return bad, judged - len(bad), judged
+    return bad, judged - wrong, judged

@@ -15,15 +15,22 @@ the other, and must reach within `margin` of each, i.e. draw no more than margin
 (a reverse-biased diode only leaks; a short or a forward path does not hold). In a third copy it
 is pulled to -VDD and must stay above `clamp` volts: the diode's forward junction to the substrate
 clamps it (an open pin, or one that reaches no diode, follows the pull down).
+
+Every measure a bench asks for must come back from ngspice as a number, and its log must end with
+the bench's 'SPLAB done' line (read_measures): a measure ngspice reports failed, a garbled or a
+missing line, or a run cut short fails the check, naming the measure. A [truth] table whose every
+expected output is x judges no vector and fails.
 """
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from pathlib import Path
 
-from ..errors import InputError, ToolError
+from ..errors import InputError, ToolError, ToolTimeout
 from ..files import write_atomic
+from ..tools import tail
 from . import models, seq, tools
 from .celldata import as_dict
 from .common import guarded
@@ -32,7 +39,19 @@ from .corners import CORNERS, SETUP, corner_of, rail_net  # noqa: F401
 from .extract import read_aliases
 from .result import CheckResult
 
-MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+# The line every ngspice deck of the project echoes after its last measure: a log without it is
+# of a run cut short.
+DONE = "SPLAB done"
+# what a deck asks for: a measure card (.measure) or control command (meas), its name, the rest
+_ASK = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s+(.*)$", re.I | re.M)
+# what ngspice prints: "name = number", a trig/targ or integ measure followed by "key= number" pairs
+_VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)(.*)$")
+_TRAILER = re.compile(r"^(?:\s+\w+=\s*[-+0-9.eE]+)*\s*$")
+# how ngspice reports a measure it could not take (a card's or a control command's)
+_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+)\s.*\bfailed!\s*$", re.I | re.M)
+# a measure of a crossing (trig/targ, when): where the crossing does not happen, ngspice reports
+# the measure failed, which is a figure of its own for a caller that asks for it (may_fail)
+_CROSSING = re.compile(r"\b(?:trig|when)\b", re.I)
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -212,16 +231,109 @@ def dc_bench(cell: str, ports: list[str], data: dict, netlist: Path, corner: str
     return text, fixed
 
 
+def ngspice_cmd(deck: Path, log: Path) -> list[str]:
+    """ngspice in batch mode on deck, everything it prints written to log (-o) in the order it
+    printed it. On a pipe its terminal text is not that: stdout is buffered in blocks and stderr
+    is not, so a measure's error (stderr) lands inside a half-flushed measure line (stdout)
+    and cuts a number in two (measured: 3 of 600 lines of a deck with failing measures)."""
+    return ["ngspice", "-b", "-o", str(Path(log).resolve()), str(Path(deck).resolve())]
+
+
+def ngspice_log(log: Path) -> str:
+    """The text of a log ngspice wrote with -o (need_output: present and not empty)."""
+    return tools.need_output(log, "ngspice").read_text(errors="replace")
+
+
+def ngspice_failed(e: ToolError, log: Path) -> ToolError:
+    """e (ngspice exited non-zero or crashed) quoting the end of its log, where ngspice -o writes
+    what it says (its terminal shows only its banner); e.output holds the log. A time-out is
+    returned as it is."""
+    if isinstance(e, ToolTimeout) or not log.is_file():
+        return e
+    text = log.read_text(errors="replace")
+    said = tail(text)
+    what = str(e).split("; its last lines:")[0].removesuffix(" and printed nothing")    # the runner's two forms
+    err = ToolError(f"{what}; {log.name} ends: {said}" if said else str(e))
+    err.output = text
+    return err
+
+
+def asked(deck: str) -> dict[str, bool]:
+    """Every measure the deck asks for (lower case, as ngspice prints it) -> whether it times a
+    crossing (trig/targ, when), which ngspice reports failed where the crossing does not happen."""
+    return {m.group(1).lower(): bool(_CROSSING.search(m.group(2))) for m in _ASK.finditer(deck)}
+
+
+def reported_failed(text: str) -> set[str]:
+    """The measures (lower case) that ngspice's text reports it could not take."""
+    return {m.group(1).lower() for m in _FAILED.finditer(text)}
+
+
+def measured(text: str, names, may_fail=frozenset(), what: str = "ngspice",
+             failed: set[str] | None = None) -> tuple[dict[str, float], set[str]]:
+    """The number text gives for each of names ("name = number", lines of other names ignored),
+    and those of may_fail that ngspice reports failed (in text, or the set `failed` read from its
+    log). Every other name without a number is refused (ToolError) naming it and why: ngspice
+    reported it failed, its line is garbled (no finite number, or trailing text that is not
+    "key= number"), or text has no line for it."""
+    names = [n.lower() for n in names]
+    want = set(names)
+    vals: dict[str, float] = {}
+    garbled: dict[str, str] = {}
+    for line in text.splitlines():
+        m = _VALUE.match(line)
+        if not m or m.group(1).lower() not in want:
+            continue
+        name = m.group(1).lower()
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            v = math.nan
+        if math.isfinite(v) and _TRAILER.match(m.group(3)):
+            vals.setdefault(name, v)
+        else:
+            garbled[name] = line.strip()[:60]
+    failed = (reported_failed(text) if failed is None else set(failed)) & want
+    bad = []
+    for n in names:
+        if n in garbled:
+            bad.append(f"{n} garbled ({garbled[n]!r})")
+        elif n in vals:
+            continue
+        elif n in failed:
+            if n not in may_fail:
+                bad.append(f"{n} failed")
+        else:
+            bad.append(f"{n} missing (no line gives it)")
+    if bad:
+        more = f" and {len(bad) - 4} more" if len(bad) > 4 else ""
+        raise ToolError(f"{what}: {len(bad)} of {len(names)} measures without a number: "
+                        f"{'; '.join(bad[:4])}{more}")
+    return vals, failed - set(vals)
+
+
+@tools.reads_output("ngspice's log of a check's bench: every measure the deck asks for (name = number) and 'SPLAB done'")
+def read_measures(text: str, deck: str) -> dict[str, float]:
+    """Every measure deck asks for, each a number: a run cut short (no 'SPLAB done' after the last
+    measure), a measure ngspice reports failed, a garbled or a missing line is refused."""
+    names = asked(deck)
+    if not names:
+        raise ToolError("ngspice: the bench asks for no measure")
+    tools.need_marker(text, DONE, "ngspice")
+    return measured(text, names)[0]
+
+
 def run_ngspice(bench: str, workdir: Path, name: str, timeout: float | None) -> dict[str, float]:
+    """Run a bench (truth.sp.j2); its measures, every one a number (read_measures)."""
     workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / f"{name}.sp"
+    path, log = workdir / f"{name}.sp", workdir / f"{name}.log"
     path.write_text(bench)
-    out = tools.run_tool(["ngspice", "-b", str(path)], workdir, tools.timeout_for("ngspice", timeout),
-                         log=workdir / f"{name}.log")
-    found = {k.lower(): float(v) for k, v in MEAS.findall(out)}
-    if not found:
-        raise ToolError(f"ngspice measured nothing (see {workdir / (name + '.log')})")
-    return found
+    log.unlink(missing_ok=True)          # a log of an earlier run is never read as this one's
+    try:
+        tools.run(ngspice_cmd(path, log), workdir, tools.timeout_for("ngspice", timeout), tool="ngspice")
+    except ToolError as e:
+        raise ngspice_failed(e, log) from None
+    return read_measures(ngspice_log(log), bench)
 
 
 def node_value(swing: dict, want_of: dict, k: int) -> int:
@@ -236,22 +348,24 @@ def node_value(swing: dict, want_of: dict, k: int) -> int:
         raise InputError(f"swing node {swing['node']} follows {f}, which is not an output") from None
 
 
-def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[str], int, dict]:
+def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[str], int, int, dict]:
+    """Problems, vectors passed, vectors judged (those with an output not "x"), swing levels. A
+    table that judges no vector (every expected output "x") decides nothing and fails."""
     lv = SETUP["levels"]
-    bad, ok_vecs = [], set()
-    failed_vecs = set()
+    bad, judged, failed_vecs = [], set(), set()
     for key, k, out, want in expect:
         if key not in meas:
             raise ToolError(f"ngspice did not measure {key}")
         v = meas[key]
         if dont_care(want):
-            ok_vecs.add(k)
             continue
+        judged.add(k)
         good = v > lv["high"] * vdd if int(want) else v < lv["low"] * vdd
         if not good:
             failed_vecs.add(k)
             bad.append(f"vector {k}: {out} = {v:.3f} V, want {want}")
-        ok_vecs.add(k)
+    if not judged:
+        bad.append("no vector judged: every expected output of the [truth] table is x")
     want_of = {(k, out): int(want) for _, k, out, want in expect if not dont_care(want)}
     swings = {}
     for s in data.get("swing", []):
@@ -271,7 +385,7 @@ def judge_truth(meas: dict, expect: list, data: dict, vdd: float) -> tuple[list[
         swings[node] = {"high": hi, "low": lo, "swing": hi - lo}
         if hi - lo < s["min_swing"]:
             bad.append(f"swing {node}: worst 0 {lo:.3f} V, worst 1 {hi:.3f} V = {hi - lo:.3f} V < {s['min_swing']} V")
-    return bad, len(ok_vecs) - len(failed_vecs), swings
+    return bad, len(judged) - len(failed_vecs), len(judged), swings
 
 
 def judge_dc(meas: dict, data: dict, vdd: float) -> list[str]:
@@ -315,8 +429,7 @@ def check_sim(netlist: Path | None, cell: str, data, corner: str, workdir: Path,
         if "truth" in d:
             bench, expect = truth_bench(cell, ports, d, net, corner)
             meas = run_ngspice(bench, where, name, timeout)
-            bad, ok, swings = judge_truth(meas, expect, d, vdd)
-            n = len({k for _, k, _, _ in expect})
+            bad, ok, n, swings = judge_truth(meas, expect, d, vdd)
             return CheckResult(name, cell, not bad, figure=f"{ok}/{n} vectors", details=bad,
                                data={"swing": swings, "vdd": vdd})
         if "sequential" in d:

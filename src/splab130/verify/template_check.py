@@ -7,12 +7,12 @@
 - every signal pin (inputs and outputs of the cell data) labelled on li1 (text on li1 pin or
   label purpose) inside a li1 drawing shape, and no li1 shape carrying two different pin names;
 - areaid.standardc covering the whole boundary;
-- devices only the template's nfet, pfet and antenna diode (from the plain extraction when given), and hvtp over
-  every pfet gate (the hvt pull-up needs it; from the layers).
+- devices only the template's nfet, pfet and antenna diode (from the plain extraction, read whole; a
+  check asked for them that got no extraction fails as not run, naming why), and hvtp over every
+  pfet gate (the hvt pull-up needs it; from the layers).
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -21,6 +21,7 @@ from ..errors import InputError
 from ..rules import rules
 from .celldata import as_dict
 from .common import guarded
+from .extract import read_netlist
 from .result import CheckResult
 
 NAME = "template"
@@ -177,16 +178,24 @@ def check_hvi(L: Layout) -> list[str]:
     return bad
 
 
-def check_devices(netlist: Path | None, row: str = "std") -> list[str]:
-    if netlist is None:
-        return []
+def check_devices(netlist: Path, cell: str, row: str = "std") -> list[str]:
+    """Devices of the cell's extraction that are not the row's template devices. The netlist is
+    read whole (extract.read_netlist refuses one cut short or garbled); an X line's model is its
+    last word before the parameters, and one that names another .subckt of the file is a
+    subcell, not a device."""
     T = rules().template["row"]
     # the antenna diode is a template device too (lab 10's diode_2); nothing else is
     allowed = {T["device_nfet"], T["device_pfet"], T["device_diode"]}
     if row == "hv":         # the hv row has the thick-oxide pair only
         H = rules().template["thick_oxide"]
         allowed = {H["device_nfet"], H["device_pfet"]}
-    models = set(re.findall(r"^X\S*\s.*?\s(sky130_\w+)", netlist.read_text(), re.M))
+    subckts = read_netlist(netlist, cell)
+    models = set()
+    for _, elements in subckts.values():
+        for line in elements:
+            words = [w for w in line.split(" $", 1)[0].split() if "=" not in w]
+            if line[0] in "Xx" and words[-1] not in subckts:
+                models.add(words[-1])
     return [f"device {m} is not a template device" for m in sorted(models - allowed)]
 
 
@@ -194,7 +203,12 @@ def signal_pins(data: dict) -> list[str]:
     return [p for p in list(data.get("inputs") or []) + list(data.get("outputs") or [])]
 
 
-def check_template(gds: Path, cell: str, data=None, netlist: Path | None = None) -> CheckResult:
+def check_template(gds: Path, cell: str, data=None, netlist: Path | None = None,
+                   no_netlist: str | None = None) -> CheckResult:
+    """The template on the drawn layers, and the devices from the plain extraction: `netlist` when
+    given; `no_netlist` says why there is none when the caller asked for the devices (the runner
+    always does), and the check then fails as not run, naming it, whatever the layers show.
+    Without either, only the layers are checked."""
     def body() -> CheckResult:
         L = Layout(gds, cell)
         b = boundary(L)
@@ -205,9 +219,17 @@ def check_template(gds: Path, cell: str, data=None, netlist: Path | None = None)
         parts["rails"] = check_rails(L, b, row) if not parts["size"] else ["rails not checked: size wrong"]
         parts["pins"] = check_pins(L, signal_pins(as_dict(data)))
         parts["areaid"] = check_areaid(L, b)
-        parts["devices"] = check_devices(netlist, row) + (check_hvi(L) if row == "hv" else check_hvtp(L))
+        layers = check_hvi(L) if row == "hv" else check_hvtp(L)
+        unread = ""
+        if netlist is not None:
+            parts["devices"] = check_devices(netlist, cell, row) + layers
+        elif no_netlist is not None:
+            unread = f"devices not checked: {no_netlist or 'no netlist'}"
+            parts["devices"] = [unread] + layers
+        else:
+            parts["devices"] = layers
         bad = [f"{k}: {m}" for k, ms in parts.items() for m in ms]
         ok = [k for k, ms in parts.items() if not ms]
-        return CheckResult(NAME, cell, not bad, figure=f"{len(ok)}/{len(parts)} ok", details=bad,
+        return CheckResult(NAME, cell, not bad, figure=f"{len(ok)}/{len(parts)} ok", details=bad, error=unread,
                            data={"width": L.um(b.width()), "height": L.um(b.height())})
     return guarded(NAME, cell, body)

@@ -1,73 +1,29 @@
-"""Running the EDA tools: one place that owns timeouts, logs and the 'tool wrote nothing' rule.
+"""The cell checks' side of the tool runner (splab130.tools): timeouts by tool, Magic started
+steady with the kit's rc file, Jinja templates for decks and scripts, and Magic's tagged lines.
 
-Every tool call of every check goes through run_tool(); a timeout, a missing binary or a crash
-becomes a ToolError with one line, which the checks turn into a failed CheckResult.
+A ToolError from the runner (a missing tool, a non-zero exit, a signal, a time-out, an output file
+missing, empty or unfinished) becomes a failed CheckResult in verify/common.guarded.
 """
 from __future__ import annotations
 
 import os
 import platform
 import shutil
-import signal
-import subprocess
 import tomllib
 from importlib import resources
 from pathlib import Path
 
 import jinja2
 
-from ..errors import ToolError, ToolTimeout
+from ..errors import ToolError
 from ..kit import kit_file as kit  # noqa: F401  (the checks' name for it)
+from ..tools import need_marker, need_output, reads_output, run  # noqa: F401  (the checks reach the runner here)
 
 TIMEOUTS: dict[str, float] = tomllib.loads(resources.files(__package__).joinpath("timeouts.toml").read_text())
 
 
 def timeout_for(tool: str, override: float | None = None) -> float:
     return float(override) if override is not None else float(TIMEOUTS[tool])
-
-
-# Tools built with OpenMP start a thread per core in every run; checks already run tools side by
-# side, so one thread each (on 2 cores the extra threads only thrash). ngspice sets its own count
-# and ignores this: its benches say `.options num_threads=1` (verify/templates/truth.sp.j2).
-TOOL_ENV = {**os.environ, "OMP_NUM_THREADS": "1"}
-
-
-def run_tool(cmd: list[str], cwd: Path, timeout: float, log: Path | None = None,
-             stdin: str | None = None, env: dict | None = None, tool: str | None = None) -> str:
-    """Run one tool to completion in cwd; return its stdout+stderr. Raise ToolError on failure,
-    naming `tool` (default: the command's program; a tool run under a wrapper names itself)."""
-    name = tool or Path(cmd[0]).name
-    if shutil.which(cmd[0]) is None:
-        raise ToolError(f"{Path(cmd[0]).name} not found on PATH")
-    cwd.mkdir(parents=True, exist_ok=True)
-    # A session of its own so a timeout can end the tool and everything it started.
-    proc = subprocess.Popen(cmd, cwd=cwd, stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            errors="replace", start_new_session=True, env=env or TOOL_ENV)
-    try:
-        out, _ = proc.communicate(stdin, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        _kill(proc)
-        raise ToolTimeout(name, timeout) from None
-    if log is not None:
-        log.write_text(out)
-    if proc.returncode < 0:
-        raise ToolError(f"{name} crashed (signal {-proc.returncode})")
-    return out
-
-
-def _kill(proc: subprocess.Popen) -> None:
-    try:
-        os.killpg(proc.pid, signal.SIGKILL)
-    except ProcessLookupError:
-        pass
-    proc.communicate()
-
-
-def need_output(path: Path, tool: str) -> Path:
-    if not path.is_file() or path.stat().st_size == 0:
-        raise ToolError(f"{tool} wrote no {path.name}")
-    return path
 
 
 _env = jinja2.Environment(loader=jinja2.PackageLoader("splab130.verify", "templates"),
@@ -106,7 +62,7 @@ def magic(script: str, cwd: Path, timeout: float, name: str = "magic") -> str:
     tcl.write_text(script)
     rc = kit("libs.tech/magic/sky130A.magicrc")
     cmd, env = steady(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl.name])
-    return run_tool(cmd, cwd, timeout, log=cwd / f"{name}.log", env=env, tool="magic")
+    return run(cmd, cwd, timeout, log=cwd / f"{name}.log", env=env, tool="magic")
 
 
 def tagged(out: str, tag: str) -> list[str]:

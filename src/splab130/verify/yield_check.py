@@ -1,6 +1,8 @@
 """The yield check: the relaxed rules of the yield table and two cuts per node where the width allows.
 
-Reads one cell's GDS with klayout.db; lists every place that falls short.
+Reads one cell's GDS with klayout.db; lists every place that falls short. A cut whose hop cannot be
+told (on no piece of a conductor it joins, or on two) is a place that falls short too, named; a GDS
+with none of the table's layers is refused (nothing measured is no pass).
 """
 from __future__ import annotations
 
@@ -13,12 +15,22 @@ from ..errors import InputError
 from ..rules import rules
 from ..rules.yield_table import DoubleCut, YieldRow, yield_table
 from .result import CheckResult
+from .tools import reads_output
 
 KIT_LAYERS = ("nwell", "diff", "tap", "nsdm", "psdm", "poly", "licon1", "li1", "mcon", "met1")
+# What a cut may stand on besides its double-cut rule's lower conductor: a licon1 on poly is a gate
+# contact, a hop the diffusion node's rule does not judge (the table has no rule for poly hops). A cut
+# on none of these, or on two pieces at once, joins no hop that can be told: it is reported.
+ALSO_LANDS = {"licon1": ("poly",)}
 
 
+@reads_output("the cell's GDS (the yield table's layers, flattened)")
 def read_layers(gds: str | Path, cell: str) -> tuple[dict[str, kdb.Region], float]:
-    """Flattened regions of the kit layers the yield rules use, keyed by kit name."""
+    """Flattened regions of the kit layers the yield rules use, keyed by kit name. InputError on a GDS
+    missing, unreadable or cut short (KLayout stops at the record it cannot read), without the cell,
+    or with none of the layers (no rule would measure anything)."""
+    if not Path(gds).is_file():
+        raise InputError(f"{gds}: no such GDS file")
     layout = kdb.Layout()
     try:
         layout.read(str(gds))
@@ -35,6 +47,9 @@ def read_layers(gds: str | Path, cell: str) -> tuple[dict[str, kdb.Region], floa
         if li is not None:
             region.insert(top.begin_shapes_rec(li))  # a flat copy: the layout is gone after return
         regions[name] = region.merged()
+    if all(r.is_empty() for r in regions.values()):
+        raise InputError(f"{gds}: {cell} has no yield layers (none of {', '.join(KIT_LAYERS)}): "
+                         "nothing for the yield rules to measure")
     return regions, layout.dbu
 
 
@@ -139,34 +154,58 @@ def fits_two(pieces: list[tuple[kdb.Region, tuple[int, int]]], dc: DoubleCut, db
     return False
 
 
-def _piece(pieces: list[kdb.Region], cut: kdb.Region) -> int | None:
-    """The index of the one piece a cut lands on (None when on none or, oddly, on two)."""
-    hit = [i for i, p in enumerate(pieces) if not p.interacting(cut).is_empty()]
-    return hit[0] if len(hit) == 1 else None
+def _landing(sides: list[tuple[str, list[kdb.Region]]], cut: kdb.Region) -> list[tuple[str, int]]:
+    """(conductor, piece index) of every piece, of every conductor listed, that the cut lands on."""
+    return [(name, i) for name, pieces in sides for i, p in enumerate(pieces) if not p.interacting(cut).is_empty()]
+
+
+def _pieces(d: dict[str, kdb.Region], layer: str) -> list[kdb.Region]:
+    return [kdb.Region(p) for p in d[layer].each()]
 
 
 def hops(dc: DoubleCut, d: dict[str, kdb.Region]):
     """Cuts grouped by the connected pair of conductor pieces they join: ({(lower, upper): cuts},
-    lower pieces, upper pieces).
-    A cut that does not join one piece of each is no hop (it is not counted)."""
-    lower, upper = ([kdb.Region(p) for p in d[c].each()] for c in dc.conductors)
+    lower pieces, upper pieces, undecided). A cut on a piece of what it may also stand on
+    (ALSO_LANDS: a licon1 on poly) and one piece of the upper conductor is another kind of hop, not
+    counted here; a cut on no piece of either side, or on two, is undecided: (cut, why) in the list."""
+    low, up = dc.conductors
+    lower, upper = _pieces(d, low), _pieces(d, up)
+    below = [(low, lower)] + [(x, _pieces(d, x)) for x in ALSO_LANDS.get(dc.cut, ())]
     out: dict[tuple[int, int], list] = {}
+    undecided: list[tuple[kdb.Polygon, str]] = []
     for cut in d[dc.cut].each():
         r = kdb.Region(cut)
-        a, b = _piece(lower, r), _piece(upper, r)
-        if a is not None and b is not None:
-            out.setdefault((a, b), []).append(cut)
-    return out, lower, upper
+        a, b = _landing(below, r), _landing([(up, upper)], r)
+        why = [_lands(a, [n for n, _ in below]), _lands(b, [up])]
+        if any(why):
+            undecided.append((cut, "; ".join(w for w in why if w)))
+        elif a[0][0] == low:
+            out.setdefault((a[0][1], b[0][1]), []).append(cut)
+    return out, lower, upper, undecided
+
+
+def _lands(hits: list[tuple[str, int]], names: list[str]) -> str:
+    """'' when the cut stands on exactly one piece; else why its hop cannot be told."""
+    if len(hits) == 1:
+        return ""
+    if not hits:
+        return f"on no {' or '.join(names)} piece"
+    return f"on {len(hits)} pieces ({', '.join(n for n, _ in hits)}) at once"
 
 
 def check_double_cut(dc: DoubleCut, d: dict[str, kdb.Region], dbu: float) -> list[str]:
-    """Hops that hold one cut where two fit. Room for two is judged on each conductor that bounds it
-    (`dc.enclosures`) by that conductor's own enclosure of the cut: for an mcon, li1's on the li1 piece
-    and met1's on the met1 piece (not met1's across their overlap); for a licon, the diffusion's on the
-    diffusion piece (the li1 over it can grow at no cost)."""
+    """Hops that hold one cut where two fit, and cuts whose hop cannot be told (`hops`). Room for two
+    is judged on each conductor that bounds it (`dc.enclosures`) by that conductor's own enclosure of
+    the cut: for an mcon, li1's on the li1 piece and met1's on the met1 piece (not met1's across their
+    overlap); for a licon, the diffusion's on the diffusion piece (the li1 over it can grow at no
+    cost)."""
     short = []
     bounds = [(i, dc.enclosure(c)) for i, c in enumerate(dc.conductors) if dc.enclosure(c) is not None]
-    groups, lower, upper = hops(dc, d)
+    groups, lower, upper, undecided = hops(dc, d)
+    for cut, why in undecided:
+        b_ = cut.bbox()
+        short.append(f"{dc.cut} at ({b_.left * dbu:.3f},{b_.bottom * dbu:.3f})-({b_.right * dbu:.3f},"
+                     f"{b_.top * dbu:.3f}) {why}: its hop cannot be judged")
     for (a, b), cuts in groups.items():
         if len(cuts) != 1:
             continue

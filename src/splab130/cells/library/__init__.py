@@ -6,12 +6,14 @@
 """
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ...errors import InputError
+from ...errors import InputError, ToolError
 from ...rules import rules
+from ...tools import need_marker, reads_output, run
 
 HERE = Path(__file__).resolve().parent
 REQUIRED = ("name", "lab", "family", "height", "nearest_kit", "ports", "description")
@@ -139,40 +141,49 @@ def _expected_rows(c: CellData) -> list[tuple[dict[str, int], dict[str, int]]]:
     return [({}, outs)] if outs else []
 
 
-def verilog_mismatches(c: CellData, timeout: float = 60.0) -> list[str]:
-    """Rows where the Verilog model disagrees with the cell data, evaluated by yosys (one run)."""
-    import re
-    import subprocess
+# yosys's last line of a script that ran to its end, and the line each `eval` pass prints
+YOSYS_DONE = "End of script."
+EVAL_PASS = re.compile(r"^\d+\. Executing EVAL pass", re.M)
+EVAL_RESULT = re.compile(r"^Eval result: \\?(\S+) = (\d+)'([01xz]+)\.$", re.M)
 
-    from ...errors import ToolError
+
+@reads_output("yosys's eval results ('Eval result: \\Y = 1'0.' after each EVAL pass, then 'End of script.')")
+def eval_results(out: str, outputs: list[str], what: str) -> list[str]:
+    """The value ('0', '1', 'x' or 'z') yosys gave each evaluated output, in order. ToolError unless
+    yosys finished its script and every EVAL pass printed one readable result for the output asked."""
+    need_marker(out, YOSYS_DONE, "yosys")
+    passes = EVAL_PASS.findall(out)
+    got = EVAL_RESULT.findall(out)
+    if len(passes) != len(outputs) or len(got) != len(outputs):
+        raise ToolError(f"yosys ran {len(passes)} EVAL passes with {len(got)} readable results for the "
+                        f"{len(outputs)} evaluations of {what}")
+    for (name, width, bits), want in zip(got, outputs):
+        if name != want or int(width) != len(bits) or len(bits) != 1:
+            raise ToolError(f"yosys gave {name} = {width}'{bits} where one bit of {want} was asked ({what})")
+    return [bits for _, _, bits in got]
+
+
+def verilog_mismatches(c: CellData, timeout: float = 60.0) -> list[str]:
+    """Rows where the Verilog model disagrees with the cell data, evaluated by yosys (one run); an x
+    or z where the data gives 0 or 1 is a disagreement."""
     rows = _expected_rows(c)
     cmds = [f"read_verilog {c.verilog}", f"hierarchy -top {c.name}"]
     order = []
     for ins, outs in rows:
         sets = " ".join(f"-set {k} {v}" for k, v in ins.items())
-        for out, want in outs.items():
+        for pin, want in outs.items():
             if isinstance(want, str) and want.lower() == "x":
                 continue        # not judged (a switch's open state): the model may give z
-            cmds.append(f"eval {sets} -show {out}")
-            order.append((ins, out, want))
-    try:
-        run = subprocess.run(["yosys", "-p", "; ".join(cmds)], capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ToolError(f"yosys timed out evaluating {c.verilog.name}") from None
-    except FileNotFoundError:
-        raise ToolError("yosys is not on PATH") from None
-    if run.returncode != 0:
-        raise ToolError(f"yosys could not evaluate {c.verilog.name}: {(run.stderr or run.stdout).strip().splitlines()[-1:]}")
-    got = [int(b[-1]) for b in re.findall(r"Eval result: \S+ = \d+'([01xz]+)\.", run.stdout) if b[-1] in "01"]
-    if len(got) != len(order):
-        raise ToolError(f"yosys gave {len(got)} results for {len(order)} evaluations of {c.verilog.name}")
-    return [f"{c.name}: {ins} -> {out} = {g} in the Verilog model, {want} in the data"
-            for (ins, out, want), g in zip(order, got) if g != int(want)]
+            cmds.append(f"eval {sets} -show {pin}")
+            order.append((ins, pin, want))
+    said = run(["yosys", "-p", "; ".join(cmds)], None, timeout)
+    got = eval_results(said, [o for _, o, _ in order], c.verilog.name)
+    return [f"{c.name}: {ins} -> {o} = {g} in the Verilog model, {want} in the data"
+            for (ins, o, want), g in zip(order, got) if g != str(int(want))]
 
 
 def port_mismatches(c: CellData) -> list[str]:
     """Disagreements between the TOML's ports and the CDL's .subckt line."""
-    import re
     try:
         text = c.cdl.read_text()
     except OSError as e:

@@ -13,7 +13,8 @@ while {[check_antennas] > 0 && $iters < $::env(ANTENNA_ITERATIONS)} {
   timed detailed_route -output_drc $::env(REPORTS_DIR)/5_route_drc.rpt -droute_end_iter $::env(DROUTE_END_ITER) -verbose 1
   incr iters
 }
-# the sign-off count (the driver reads this, the last check_antennas of the log)
+# the sign-off count (the driver reads this one: the two counts just before ANTENNA_CHECKED)
 check_antennas -report_file $::env(REPORTS_DIR)/drt_antennas.log
+puts "ANTENNA_CHECKED"
 report_area_line
 write_step 5_2_route.odb 5_1_grt.sdc

@@ -33,9 +33,11 @@ proc load_design {odb sdc} {
   }
 }
 
+# the step's last line (the driver requires it: a step that stopped early wrote no database)
 proc write_step {odb sdc} {
   write_db $::env(RESULTS_DIR)/$odb
   write_sdc $::env(RESULTS_DIR)/$sdc
+  puts "STEP_DONE $odb"
 }
 
 # one line the driver reads for the report: the design's area and utilisation now

@@ -76,5 +76,6 @@ for inst in insts:
         mt = it.getMTerm()
         if mt.getSigType() not in ("POWER", "GROUND"):
             pins.setdefault(mt.getName(), [])
+# "complete": the reader takes the file only with it (every instance's pins were listed above)
 with open(env["PA_JSON"], "w") as f:
-    json.dump({"orient": orient, "dbu": dbu, "access_points": out}, f, indent=1, sort_keys=True)
+    json.dump({"orient": orient, "dbu": dbu, "access_points": out, "complete": True}, f, indent=1, sort_keys=True)

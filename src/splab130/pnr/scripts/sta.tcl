@@ -1,6 +1,6 @@
 # OpenSTA at one sign-off corner (sta -no_init -exit sta.tcl): the routed netlist, the corner's
 # Liberty, its RC corner's OpenRCX SPEF, the routed SDC. Prints one "STA key value" line per figure
-# the driver reads, and writes back the SDC as OpenSTA holds it (what the spec test compares).
+# the driver reads ("STA done" last), and writes back the SDC as OpenSTA holds it (what the spec test compares).
 foreach lib $::env(STA_LIBS) { read_liberty $lib }
 read_verilog $::env(RESULTS_DIR)/6_final.v
 link_design $::env(DESIGN_NAME)
@@ -21,3 +21,5 @@ set p [sta::design_power [sta::cmd_scene]]
 puts "STA power [lindex $p 3]"
 # the RC corner read, as OpenSTA saw it: one net's wire capacitance from the parasitics it holds
 report_net -digits 6 $::env(STA_PROBE_NET)
+# the last line: an output without it stopped before every figure above was printed
+puts "STA done"

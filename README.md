@@ -17,12 +17,35 @@ make grade LAB=1                           # the main job: builds the venv, the 
 make test                                  # what CI runs (.ci/run calls it)
 ```
 
-Both make `.venv` (Python 3.11) and install the pinned packages of `pyproject.toml`. The EDA tools
-(magic, netgen, ngspice, klayout, openroad, sta, yosys) are expected on PATH and the kit under
-`$PDK_ROOT/sky130A`. The rule-criteria document is copied from `../shared/reference/` into
+Both make `.venv` with python3.11 (its venv module) and install the pinned packages of
+`pyproject.toml`. The rule-criteria document is copied from `../shared/reference/` into
 `tests/fixtures/` by `make fixtures` (a prerequisite of the targets that read it).
+
+What the machine must have, listed in `.ci/tools` and checked by `.ci/check-tools` (which `.ci/run`
+runs before `make test`: it names each one missing and stops, exit 1, before any test runs):
+
+- the EDA tools on PATH: magic, netgen, ngspice, klayout, openroad, sta (OpenSTA), yosys, and
+  iverilog with vvp (the cells' Verilog models, run against the sequence check);
+- setarch (Magic runs with address randomization off), bash, make, git, md5sum, and python3.11
+  with its venv and ensurepip modules;
+- the kit: `$PDK_ROOT/sky130A` (PDK unset or sky130A), with its Magic, netgen, KLayout and ngspice
+  set-up files and sky130_fd_sc_hd's GDS, LEF and tt Liberty;
+- OpenROAD-flow-scripts: `$FLOW_HOME` (its sky130hd platform and gcd's RTL).
+
+`.ci/install-tools`, the first step of `.ci/run`, installs from Debian (one `apt-get update`, only
+when something is missing) the package of each listed program that is not on PATH, where Debian
+serves one: bash, make, git, coreutils (md5sum), util-linux (setarch), iverilog (iverilog, vvp), ngspice,
+yosys, klayout and opensta (sta). A program already on PATH is never replaced. Debian serves no
+magic, netgen (its netgen-lvs installs as `netgen-lvs`), openroad or Python 3.11, nor the kit or
+the flow: they come with the machine's kind (`/usr/local/bin`, pyenv, `PDK_ROOT=/opt/pdk`,
+`FLOW_HOME=/opt/orfs/flow`). Debian 13's builds are older (ngspice 44.2, Yosys 0.52, KLayout
+0.30.0, Icarus Verilog 12.0, an OpenSTA of 2019: `apt-cache policy`, December 2026) than those
+every figure here was made with (Magic 8.3.629, netgen 1.5.321, ngspice-45, KLayout 0.30.8,
+OpenROAD 26Q2, OpenSTA 3.1.0, Yosys 0.69, Icarus Verilog 13.0, as each prints its version).
+
 ngspice loads a model library derived at run time from the kit's (`build/models/`, only the FETs a
-netlist names: `src/splab130/verify/models.py`), which gives the kit's figures in a fifth of the time.
+netlist names: `src/splab130/verify/models.py`), which gives the kit's figures in a fifth of the CPU
+time a run (measured when it came in, commit 23f70f1; the timing run itself is not kept).
 
 ## Labs
 
@@ -63,9 +86,16 @@ netlist names: `src/splab130/verify/models.py`), which gives the kit's figures i
 
 ## What CI checks
 
-`.ci/run` runs `make test` on a clean clone; the test run ends with one line per stage (result and
-time) and writes `build/test_stages.json`, which `make bench` tabulates. Measured on fresh clones of this
-machine's kind (1127 tests, before the independent Liberty bench was added): 39 min 34 s on 2 cores (`make ci-time`: `.ci/measure` holds the clone to 2 cores and writes `reports/ci.json`, the unmet list's CI row; it is not yet measured with the bench, so the list has a row saying so); of that, gcd's detailed routing on our cells is about 11 minutes (9 CPU-minutes on its 4 threads).
+`.ci/run` on a clean clone installs what is missing and checks the tools, the kit and the flow
+(Set-up, above), then runs `make test`; the test run ends with one line per stage (result and time)
+and writes `build/test_stages.json`, which `make bench` tabulates. CI's time, as `make ci-time`
+measured it (`.ci/measure`: `.ci/run` on a fresh clone held to 2 cores; `reports/ci.json`) at
+commit 84aea7a on 2026-12-17: 52.9 min on 2 cores, 1295 tests, 0 failed, over the 45-minute
+budget (`src/splab130/unmet/targets.toml` [ci], a row of the unmet list). Its longest stages, in
+seconds summed over the workers: views (LEF, Liberty) 1922.1 s, grader 1611.2 s, cells (both
+paths) 1227.0 s, synthesized block (gcd) 847.2 s. Of the gcd block, detailed routing on our cells
+took 231.9 s wall and 302 CPU-s (`make block DESIGN=gcd`, `reports/routing.json`, committed in
+604db56).
 
 | stage (tests) | what must hold |
 |---|---|
@@ -78,8 +108,53 @@ machine's kind (1127 tests, before the independent Liberty bench was added): 39 
 | synthesized block (`test_pnr_flow.py`, `test_pnr_flow_signoff.py`) | gcd on our cells through Yosys and OpenROAD is DRC-clean in Magic and KLayout, matches in LVS, has no antenna violation and has timing at tt, ss and ff; the SDC the flow wrote, the one OpenROAD carried to the end and the one OpenSTA wrote back at each corner state `pnr/signoff.toml`'s values (read there with tomllib), each corner read its paired RC corner's SPEF, the limit counts are OpenSTA's (a 10 ps max transition gives violations on most nets), the router ran on the spec's threads and each step loaded the corners the spec repairs at; twins through OpenSTA: a period 1 ps off, early and late derates exchanged, a max transition 1 % looser and ss timed with the nom SPEF fail, a period inside the printed digits passes, and every value of the spec 1 ps (or 1 %) off on either side fails the comparison; a routed net cut fails LVS, the flops' LEF pins moved fail DRC or LVS, their setup halved in the Liberty changes the slack, their hold raised in the ff Liberty lowers the hold slack; RTL that does not parse, a missing top and a missing clock give one line; the logs of gcd on our cells and on the kit's (`test_pnr_flow_kit.py`) show timing-driven global placement and hold no resizer fallback, RSZ-0501 or crash; a synthesized block with the kit's tap and fill cells in its rows (`flow --kit-physical`) is clean in both DRCs |
 | OpenROAD block (`test_pnr_*.py`) | a block of every cell, placed and routed with taps and fill, is clean in Magic and KLayout DRC (also with the kit's tap and fill cells in its rows: `block --kit-physical`), matches its netlist in LVS and has no antenna violation (OpenROAD's check_antennas on the LEF's gate areas), and OpenROAD's per-net ratios agree with the project's antenna check on the merged GDS (`test_pnr_antenna.py`); a cut net, a swapped netlist and gate areas stated too small are caught |
 | pin access (`test_pnr_pin_access.py`, `test_cells_grid_reach.py`) | `reports/pin_access.json` is what OpenROAD counts now on the committed LEF and the kit's (so a cell added or redrawn is measured, its misses rows of the unmet list), every library cell and signal pin is in it, and pins are matched by role (`kit_pins`); the gates on planted figures: a pin at the kit's count passes and one short fails, alone, in each orientation and pin, a cell without a kit cell of its function is held to the floor, a met1 share at the kit's passes and one just above fails, a miss is an unmet row; OpenROAD's count on a probe cell: a pin with no point on the grid and one a point short of the floor fail, one at the floor passes (without OpenROAD these fail: the house rule); the generator's grid is the platform's make_tracks.tcl; a pin between the tracks gains li1 until vias fit, one hemmed in by other nets at one li1 space gains none, one that holds its points gains nothing; routing effort is read from the router's log (iterations of every kind, the first run, every run's CPU) and its wire length is what the routed DEF's paths add up to (`test_pnr_flow.py`) |
+| readers of tool output (`test_house_parsers.py`, `test_*_garbled*.py`) | every function that reads a tool's output or a report a tool wrote is registered (`splab130.tools.reads_output`) and has three tests (`tests/garble.py`): its input removed, cut short, and one line garbled, each refused with the reason it names; every function that starts a tool through the runner is a reader or hands the output to one; only the runner starts a tool (`subprocess` in three modules, none of which starts an EDA tool) |
 | CI damage suite (`test_ci_damage.py`) | damaged copies of built cells fail the library stage's own checks |
-| house rules (`test_imports.py`, `test_repo_rules.py`, `test_kit.py`, `test_cells_lock.py`, `test_grade_atomic.py`, `test_house_negative_tests.py`) | every negative test asserts the reason it expects (`tests/verdicts.py`) and, run with its tool (magic, netgen, ngspice, klayout) taken off PATH, fails; a test's timeout guards only against a hang (`tests/hang.py`, an hour); no import circle in `src/splab130` (every import, top level or inside a function); `.gitignore` hides GDS, Magic and extraction output, `.spef`, `.def`, `.odb`, `.vcd` and `.log` and keeps sources, views and reports; a wrong kit (`PDK=nokit`, or a `PDK_ROOT` without sky130A) is one line, no traceback, from the library and the command line; one lock (`build/.cells.lock`) guards `build/cells` and `build/manifest.json`, and the manifest and every grade report are written whole (a temporary file renamed: a write that fails midway leaves the old report) |
+| house rules (`test_imports.py`, `test_repo_rules.py`, `test_kit.py`, `test_cells_lock.py`, `test_grade_atomic.py`, `test_house_negative_tests.py`, `test_house_ci_tools.py`, `test_repo_figures.py`) | every negative test asserts the reason it expects (`tests/verdicts.py`) and, run with its tool (magic, netgen, ngspice, klayout, openroad) taken off PATH, fails; a test's timeout guards only against a hang (`tests/hang.py`, an hour); no import circle in `src/splab130` (every import, top level or inside a function); `.gitignore` hides GDS, Magic and extraction output, `.spef`, `.def`, `.odb`, `.vcd` and `.log` and keeps sources, views and reports; a wrong kit (`PDK=nokit`, or a `PDK_ROOT` without sky130A) is one line, no traceback, from the library and the command line; one lock (`build/.cells.lock`) guards `build/cells` and `build/manifest.json`, and the manifest and every grade report are written whole (a temporary file renamed: a write that fails midway leaves the old report); with any program of `.ci/tools` off PATH, `PDK_ROOT` without sky130A, another `PDK` or `FLOW_HOME` unset or wrong, `.ci/check-tools` names it and stops, and `.ci/run` never reaches `make test` (a stand-in make), while here it passes with an empty HOME; `.ci/install-tools` asks Debian (a stand-in apt) only for what is missing, once, and never for what Debian does not serve; pytest's exit 5 fails `.ci/run`; the README's CI figures are `reports/ci.json`'s, lab 5's table and lab 9's areas the datasheet's, and every commit a document cites is in the repository (`test_repo_figures.py`) |
+
+## A verdict that cannot run fails
+
+Every tool the cell checks, the characterization, the grader and the block flow start runs through
+one runner (`src/splab130/tools.py`): a tool not on PATH, a non-zero exit, a signal, a time-out and
+an output file that is missing, empty or unfinished are each an error that names the tool and
+quotes its last lines, and the check fails (a time-out in a grade is "not graded", never points
+lost). Every reader of a tool's output requires the tool's completion line and the figure itself:
+
+- Magic DRC ends with the script's `SPLAB done` and one count whose box lines add up to it; Magic
+  extraction with `SPLAB done` and a netlist holding the cell's `.subckt` and `.ends`; Magic's
+  antennacheck with its "antennacheck finished." line, every line between of a form Magic prints;
+- the kit's KLayout deck runs inside `verify/templates/klayout_drc_wrapper.drc.j2`, which prints
+  `SPLAB klayout_drc done` after the deck's last rule; the report is read only after exit 0 and
+  that line, and only as a whole report database;
+- netgen's report must hold its "Final result:" line and its JSON a record of every circuit;
+- every ngspice run writes its log with `-o` (lines whole and in order) and its deck ends with
+  `SPLAB done`; each measure a deck asks for must come back as a number (a failed, garbled or
+  missing measure names itself); in the characterization a crossing that does not happen is taken
+  again in longer windows, any other failed measure stops the run; a truth table with no vector
+  judged fails; in the sequence check an x or z from the Verilog model after the first capturing
+  edge or reset fails the sample, and the testbench is compiled afresh and must print
+  `SPLAB seq done`;
+- the yield check names a cut it cannot judge (on no piece, or on two) and fails a cell with none
+  of its layers; the own-drawing check reads the kit's whole cell list (every LEF macro a kit GDS
+  cell of its size) and says how many kit cells it compared; a grading criterion must list a
+  check, or the lab is refused when loaded; the template check fails when it has no extraction to
+  read the cell's devices from;
+- in the block flow each OpenROAD step ends in `STEP_DONE`, OpenSTA in `STA done` (a design with
+  no timed path, OpenSTA's infinite slack, fails), Magic DRC in `DRC_DONE`, the antenna count is
+  followed by `ANTENNA_CHECKED`, the pin-access JSON carries `"complete": true` and every pin of
+  the LEF, a DEF ends in `END DESIGN` with every component placed, a SPEF states its `*C_UNIT`,
+  Yosys's stat gives the cell count and area, and the detailed router's every run its completion
+  line, violation counts, CPU time, wire length and vias;
+- `reports/unmet.md` drops nothing it cannot read: a report missing, cut short or garbled
+  (`reports/datasheet.md`, `block.json`, `routing.json`, `pin_access.json`, `ci.json`, a committed
+  Liberty) is a row `not measured: <file>: <why>`, and so is every figure that should be measured
+  and is not (a cell's datasheet figure, a sign-off corner of `pnr/signoff.toml` for fmax, hold or
+  the limits on either library, a routing figure, a kit figure of 0); each sign-off check a routed
+  design failed is a row. The files that set the targets (`unmet/targets.toml`, `planned.toml`,
+  `disputes.toml`, each ending in `[end]`, and `pnr/signoff.toml`) are required: one that cannot
+  be read stops `python -m splab130 unmet` with one line naming it;
+- `make bench` exits 1 when the flop characterized at tt takes more than
+  `characterize.toml [sequential] cpu_minutes_max` CPU-minutes (at the limit passes).
 
 ## Flip-flops and latches (lab 12)
 
@@ -169,7 +244,8 @@ a violated limit is a row of `reports/unmet.md`). Hold is repaired at every corn
 `global_route_hold` loads all three; hold repair may cost setup slack, as a hold violation fails at
 any clock); placement, the clock tree, setup and design-rule repair work at tt: setup chased at ss,
 at a clock no corner meets, filled the kit's rows past routing, and the limits repaired at ss took
-53 buffers on our gcd, whose detailed routing then ran out of its 900 s (signoff.toml says so
+53 buffers on our gcd, whose detailed routing then ran out of its 900 s (a `make block` run with
+`[repair]` at ss, in the work committed as 59d7df6; its report is not kept; signoff.toml says so
 where it sets `[repair]`). The limit values are the kit's own for sky130_fd_sc_hd (its
 `libs.tech/openlane/sky130_fd_sc_hd/config.tcl`: 0.75 ns, 0.2 pF, 10).
 
@@ -216,8 +292,11 @@ the violations each left, its CPU time (what the routing costs, whatever else th
 wall time, wire length and vias, and the highest utilisation at which the block global-routes
 without congestion (`make block-sweep`). The designs are ORFS's gcd and the project's own
 `dsp_core` (`src/splab130/pnr/designs/dsp_core/`: a 4-tap FIR with a 24-bit accumulator, LFSR
-dither and saturation, a CRC-8 and two counters; about 2,200 cells on the kit, 2,700 on ours, with
-117 asynchronous-reset and 80 load-enable flops), whose clock is `signoff.toml`'s.
+dither and saturation, a CRC-8 and two counters: 117 asynchronous-reset and 80 load-enable flops,
+as `yosys -p "read_verilog dsp_core.v; synth -top dsp_core -flatten; stat"` counts them in the RTL
+of commit 89bb2dc; routed at 51 % utilisation, 3,060 cells on the kit and 4,430 on ours, without
+taps and fill, `make block DESIGN=dsp_core`, `reports/routing.json` as committed in 604db56),
+whose clock is `signoff.toml`'s.
 
 ## Packages
 

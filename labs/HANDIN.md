@@ -49,7 +49,8 @@ The grader reads your folder as untrusted input. What it takes and what it refus
   rules LU.2, LU.3 and nwell.4 may fire there), between the kit's tapvpwrvgnd_1 cells, and beside
   the kit's fill_1, inv_1 and dfxtp_1 on either side under a flipped kit row: a cell that is clean
   only beside our own cells loses its DRC points. Draw the edges as the kit does (measured from its
-  GDS: `src/splab130/cells/kit_rows.toml`): nwell from y = 1.305 um to 0.19 um past the top and
+  GDS: `src/splab130/cells/kit_rows.toml`, which `tests/test_cells_edges.py` measures again from the
+  kit's GDS at every test run): nwell from y = 1.305 um to 0.19 um past the top and
   0.19 um past both sides; nsdm up to 1.015 um and psdm from 1.355 um at the sides (nothing
   between), hvtp from 1.25 um to the top edge; npc that comes within 0.27 um of a side runs to it
   over 0.975 to 1.345 um.

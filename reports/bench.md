@@ -1,5 +1,8 @@
 # Benchmark
 
+Made by `make bench` (`python -m splab130 bench -j 8`) on 2026-12-17, committed in a90d971; the CI stages
+table at the end is `make ci-time`'s run of commit a741c78 on 2026-12-17, committed in 9006ee8.
+
 Measured with 8 jobs on 8 cores (load average 2.2 at the start).
 
 Library build (both generator paths): 3.7 s
@@ -86,6 +89,9 @@ The reference in each, four handed in oddly (one folder down, as .GDS, beside a 
 Sign-off passed (the checks run side by side: their times overlap).
 
 ## CI stages (last `make test`)
+
+From `make ci-time` on commit a741c78 (2026-12-17): its clone's build/test_stages.json. The CI run measured
+since (its total, commit and date) is in reports/ci.json.
 
 Wall time 3502 s on 2 workers; seconds below are summed over workers.
 

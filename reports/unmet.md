@@ -1,6 +1,6 @@
 # Figures not yet met
 
-Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/pin_access.json, reports/block.json, reports/routing.json, reports/ci.json, labs/) against `src/splab130/unmet/targets.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. CI prints it at the end of every run; `make release` refuses while it has a row.
+Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/pin_access.json, reports/block.json, reports/routing.json, reports/ci.json, views/lib, labs/) against `src/splab130/unmet/targets.toml` and the sign-off corners of `src/splab130/pnr/signoff.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. A figure that cannot be read is a row (`not measured`). CI prints it at the end of every run; `make release` refuses while it has a row.
 
 231 rows.
 

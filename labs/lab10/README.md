@@ -108,3 +108,11 @@ Typical mistakes the grader catches (its test suite holds them as seed mutants):
 off its li1 (LVS, function and template lost); the diode's contacts left out (LVS and function
 lost); antinv_1's diode removed again (LVS and antenna met1 lost); the li1 run put back on the
 gate's stub (antenna li1 lost: the diode does not help, it reaches the gate only through met1).
+
+## Where the measured figures come from
+
+- The antenna tables: `python -m splab130.cells.lab10_report --write` (written with commit f9bff5b);
+  `tests/test_cells_antenna.py` writes them again from the layouts of the commit under test and
+  fails when they differ.
+- The layers' limits and thicknesses also stand in `reports/antenna_rules.md` (`make rules`,
+  committed in a741c78).

@@ -143,3 +143,9 @@ are patches in `labs/lab12/mutants/`, applied to a copy of the generator, which 
 - ckb's met1 widened into a trunk over the pfets (dfxtp_1): LVS still matches, but ckb's 1.8 fF
   more delays ckd on a slow falling clock edge while the master already passes the new D. s1 dips
   and is restored at tt and ss; at ff it reaches 0 and Q flips (function lost at ff only).
+
+## Where the measured figures come from
+
+- "ckb's 1.8 fF more" (the ckb_trunk mutant): the extraction of that mutant when it was made (commit
+  4b26af4); no report keeps the figure. The times of the sequence check (6 ns period, 1.5 ns, 0.3
+  ns, 500 ns, 2.5 ns) are settings of `src/splab130/verify/corners.toml` [seq], not measurements.

@@ -69,8 +69,10 @@ inv_4: Y = !A; buf_1, buf_4, buf_8, clkbuf_4: X = A.
   0.36 to 0.65 um, because the hvt pfet lifts n1 slowly: a second input pfet finger, whose gate
   ends at the poly bar in the band over no nfet, fixes the input stage. In the output stage the
   last finger is a pfet alone (three nfets, four pfets), so the pull-up keeps pace as the load
-  grows. Rise / fall on the reference's R+C extraction at tt: 121 / 126 ps at 5 fF (-4 %),
-  154 / 149 ps at 20 fF (+3 %), 215 / 188 ps at 50 fF (+14 %); at ss 167 / 164 ps at 5 fF.
+  grows. Rise / fall of the reference (its R+C extraction characterized: the tt Liberty of
+  `make views`, views/lib as committed in bdc3548, at 0.1 ns input slew, linear between the
+  table's loads): 121 / 126 ps at 5 fF (-4 %), 154 / 150 ps at 20 fF (+3 %), 217 / 189 ps at
+  50 fF (+15 %); at ss 167 / 165 ps at 5 fF.
 - **o21ai_1** has two drain columns side by side on its nfet strip (n2, Y), the right one under
   B1's contact. Its pfets are 0.98 um so the contact row sits 20 nm higher and both columns keep
   two contacts.
@@ -115,3 +117,11 @@ and B1 labels swapped (LVS and function lost).
 ## Bad input
 As lab 1: a missing cell, a file that is not GDS, a wrong or second top cell, an empty cell, or a
 file over 20 MB scores zero for that cell, with a one-line reason in the report.
+
+## Where the measured figures come from
+
+- clkbuf_4 with one input pfet, "17 to 28 % later": a sweep of that layout's nfet width (commit
+  8a127e4, where the figure came in); the reference is not built that way, and no command of the
+  project repeats it.
+- clkbuf_4's rise and fall: the Liberty of `make views` (views/lib, committed in bdc3548), as said
+  where they stand.

@@ -61,3 +61,12 @@ scores nothing on any criterion).
 
 A mistake the grader is tested on: A and B labels swapped in gdi_f1 (Y = B AND NOT A): LVS and
 function lost, the rest kept.
+
+## Where the measured figures come from
+
+- "stops near 0.9 V" (F1's own node, its 0 passed by the hvt pfet): a simulation of that node, made
+  while gdi_f1 was drawn (the figure came in with commit 36f0cfd); no command of the project
+  repeats it, since the cell is not built that way.
+- The swings the function check measures on the references' R+C extraction: `reports/lab23.md`
+  (`python -m splab130.cells.lab23_report --labs 2 3`, committed in 36f0cfd). The 0.85 V above is
+  the cell data's `min_swing`, a limit, not a measurement.

@@ -75,3 +75,12 @@ scores nothing on any criterion).
 Typical mistakes the grader catches (its test suite holds them as seed mutants), in each cell: A
 and B labels swapped (LVS lost: both functions are symmetric, so the truth table still holds); the
 contacts of the node n1 left out (LVS and function lost).
+
+## Where the measured figures come from
+
+- "near 0.9 V at ss" (a 0 passed by the hvt pfet; commit fb9dc58) and "near 0.81 V at ss" (the AND2's
+  GDI nfet at 0.42 um; commit 36f0cfd): simulations of layouts the references do not use, made
+  while the cells were drawn; no command of the project repeats them.
+- The swings the function check measures on the references' R+C extraction: `reports/lab456.md`
+  (`python -m splab130.cells.lab23_report --labs 4 5 6`, committed in a90d971). The 1.5 V and
+  0.90 V above are the cell data's `min_swing`, limits, not measurements.

@@ -47,16 +47,16 @@ both; output inverter nfet 0.42/0.15, pfet 0.80/0.15. Bodies stay on VPB / VNB.
 | 1 | 1 | 1 | 1 |
 
 ## What GDI buys and costs here
-Measured on the R+C extraction (`reports/datasheet.md`: worst arc at the datasheet's slew and
-load; the kit's figures from its Liberty), beside the kit's mux2_1 and lab 2's transmission-gate
-mux:
+Measured on the R+C extraction (`make datasheet`: `reports/datasheet.md` as committed in 89bb2dc,
+worst arc at the datasheet's slew and load; the kit's figures from its Liberty), beside the kit's
+mux2_1 and lab 2's transmission-gate mux:
 
 | | splab130__gdi_mux2_1 | splab130__mux2_1 (lab 2) | sky130_fd_sc_hd__mux2_1 |
 |---|---|---|---|
 | transistors | 14 | 10 | 12 |
 | area (um2) | 17.52 (14 sites) | 11.26 (9 sites) | 11.26 (9 sites) |
-| delay tt / ss (ps) | 1082 / 1548 | 262 / 390 | 341 / 740 |
-| energy per transition tt / ss (fJ) | 48.0 / 36.4 | 19.4 / 15.6 | 18.3 / 15.0 |
+| delay tt / ss (ps) | 1094 / 1575 | 262 / 391 | 341 / 740 |
+| energy per transition tt / ss (fJ) | 48.5 / 37.0 | 19.2 / 15.4 | 18.3 / 15.0 |
 
 What GDI buys: the selecting itself is two transistors per data polarity with no select inverter
 (S drives both devices of each pair directly), and the GDI node is a pass node, so a mux tree of
@@ -64,8 +64,8 @@ GDI cells has few devices per level. What it costs here, with hvt pfets at 1.6 V
 level can be read, so the cell needs the inverted data (two inverters), a second GDI pair and a
 latch that the pass devices must overpower. That makes it 1.6 times the kit cell's area, 3.2
 times slower than the kit cell at tt and 2.1 times at ss, four times slower than lab 2's mux (each
-change of X waits for the pass devices to win the fight with the latch), and 2.4 to 2.6 times the
-energy. The transmission-gate mux of lab 2, which never loses a threshold,
+change of X waits for the pass devices to win the fight with the latch), and 2.5 to 2.7 times the
+energy (the table's quotients). The transmission-gate mux of lab 2, which never loses a threshold,
 is smaller and faster than both. GDI pays off where its reduced levels can be read (lab 3's F2,
 lab 4's AND2, where only the nfet passes a weak 1), not in a multiplexer at this supply.
 
@@ -111,3 +111,13 @@ diffusion terminal instead of the GDI gates (S and A0 swapped: LVS and function 
 restoring latch left without its supply contacts (LVS lost, and the function: at ss n1 and n1b
 keep the pass devices' overlapping weak levels, their swing below zero, and X is misread); the
 contacts of the node n1 left out (LVS and function lost).
+
+## Where the measured figures come from
+
+- The plain GDI mux's weak levels at ss (0.76-0.85 V and 0.85-0.93 V): a simulation of its
+  schematic with every ordered pair of vectors (commit 2c57611, where the figures came in); the
+  plain mux is not built, and no command of the project repeats it.
+- n1 and n1b on the reference's R+C extraction: `reports/lab456.md` (`python -m
+  splab130.cells.lab23_report --labs 4 5 6`, committed in a90d971).
+- Area, delay and energy, and the ratios drawn from them: `make datasheet` (`reports/datasheet.md`,
+  committed in 89bb2dc).

@@ -96,3 +96,10 @@ Typical mistakes the grader catches (its test suite holds them as seed mutants):
 input pair swapped (the A label on Ab's wire: LVS and function lost); one cross-coupled pMOS taken
 out (COUTb's pull-up unpowered: COUTb's swing falls short at ss, LVS and function lost); SUM and
 SUMb labels swapped (LVS and function lost).
+
+## Where the measured figures come from
+
+- SUMb without its pull-up (1.08 V at tt, 0.85 V at ss): a simulation of the schematic with that
+  pull-up taken out (commit dbdd520, where the figures came in); no command of the project repeats it.
+- The areas (72.57 um2 for splab130__fa_cpl_1, 30.03 um2 for splab130__fa_1, 20.02 um2 for the
+  kit's fa_1): `make datasheet` (`reports/datasheet.md`, committed in 89bb2dc).
