@@ -75,7 +75,8 @@ def _environment_restored():
 @pytest.fixture(scope="session")
 def gcd(tmp_path_factory):
     """ORFS's gcd on our cells through the whole flow, once per worker: the tests that read it are
-    in xdist group flow_gcd (test_pnr_flow.py, test_pnr_flow_signoff.py), so they share one run.
+    in xdist group flow_gcd (test_pnr_flow.py, test_pnr_flow_signoff.py, test_pnr_flow_garbled.py), so
+    they share one run.
     (work folder, exit code, flow.json's row)"""
     from splab130.cells.build import ensure_built
     from splab130.pnr import flow

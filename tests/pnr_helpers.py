@@ -1,8 +1,19 @@
-"""Damage helpers shared by the block tests: they edit a routed DEF, a LEF or a Liberty as a test's
-damaged twin needs, and nothing else."""
+"""Damage helpers shared by the block tests: they edit a routed DEF, a merged GDS, a LEF or a Liberty
+as a test's damaged twin needs, and nothing else."""
 from __future__ import annotations
 
 import re
+from pathlib import Path
+
+import klayout.db as kdb
+
+
+def add_sliver(src: Path, dst: Path, top: str = "splab130_block") -> None:
+    """A met1 square far smaller than met1's minimum width, in the routed block's empty corner."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    ly.cell(top).shapes(ly.layer(68, 20)).insert(kdb.Box(500, 500, 560, 560))
+    ly.write(str(dst))
 
 
 def remove_routing(def_text: str, net: str) -> str:

@@ -10,19 +10,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from pnr_helpers import remove_routing
+from pnr_helpers import add_sliver, remove_routing
 from splab130.pnr import block, checks, library, merge, netlist
 
 TOP = "splab130_block"
+# the tests that read conftest's stand-in block (routed) share its one run on one worker
+STANDIN = pytest.mark.xdist_group("standin_block")
 
 
-@pytest.fixture(scope="module")
-def routed(tmp_path_factory):
-    work = tmp_path_factory.mktemp("block")
-    rc = block.main(["--standin", "--work", str(work), "-j", "4"])
-    return work, rc
-
-
+@STANDIN
 def test_standin_block_passes(routed):
     work, rc = routed
     summary = json.loads((work / "block.json").read_text())
@@ -32,6 +28,7 @@ def test_standin_block_passes(routed):
     assert "openroad" in summary["stages"] and "merge" in summary["stages"]
 
 
+@STANDIN
 def test_block_routes_on_the_spec_threads(routed):
     """Detailed routing's result does not depend on the machine's cores: OpenROAD says it routed on
     pnr/signoff.toml's [route] threads (this block runs with -j 4; the flow's gcd reads the same)."""
@@ -43,6 +40,7 @@ def test_block_routes_on_the_spec_threads(routed):
     assert used and int(used[-1]) == spec["route"]["threads"], used
 
 
+@STANDIN
 def test_block_has_taps_and_fill(routed):
     work, _ = routed
     data = tomllib.loads((Path(block.HERE) / "standin.toml").read_text())
@@ -54,6 +52,7 @@ def test_block_has_taps_and_fill(routed):
     assert {c["name"] for c in data["cells"]} <= used
 
 
+@STANDIN
 def test_lvs_catches_removed_wire(routed, tmp_path):
     work, _ = routed
     lib = library.standin(tmp_path)
@@ -72,6 +71,7 @@ def test_lvs_catches_removed_wire(routed, tmp_path):
                       {"extract": 120, "netgen": 60}).passed
 
 
+@STANDIN
 def test_lvs_catches_swapped_inputs(routed, tmp_path):
     work, _ = routed
     text = (work / f"{TOP}.v").read_text()
@@ -90,15 +90,7 @@ def test_lvs_catches_swapped_inputs(routed, tmp_path):
     assert any(d.startswith(f"{TOP}: ") and d.endswith(" badnets") for d in lvs["details"]), lvs["details"]
 
 
-def add_sliver(src: Path, dst: Path) -> None:
-    """A met1 square far smaller than met1's minimum width, in the routed block's empty corner."""
-    ly = kdb.Layout()
-    ly.read(str(src))
-    top = ly.cell(TOP)
-    top.shapes(ly.layer(68, 20)).insert(kdb.Box(500, 500, 560, 560))
-    ly.write(str(dst))
-
-
+@STANDIN
 @pytest.mark.parametrize("check", ["magic_drc", "klayout_drc"])
 def test_drc_catches_sliver(routed, tmp_path, check):
     work, _ = routed
@@ -126,10 +118,10 @@ def test_unreadable_gds_gives_failed_result(tmp_path):
     bad.write_text("not a gds")
     res = checks.magic_drc(bad, TOP, tmp_path / "magic_drc", 60)
     assert not res.passed and res.error == f"junk.gds: no cell {TOP} (unreadable GDS or wrong top cell)", res.error
-    # klayout's one line says only that it failed; its log says why (the stream is no GDS), a crash's would not
+    # klayout's one line names the tool and its exit code; its log says why (the stream is no GDS), a crash's would not
     res = checks.klayout_drc(bad, TOP, tmp_path / "klayout_drc", 60)
     log = tmp_path / "klayout_drc" / "klayout_drc.log"
-    assert not res.passed and res.error == f"klayout failed with code 1 (log {log})", res.error
+    assert not res.passed and res.error.startswith("klayout exited with code 1; its last lines: "), res.error
     assert f"Stream has unknown format: {bad.resolve()}" in log.read_text()
 
 
