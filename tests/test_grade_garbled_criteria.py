@@ -39,8 +39,8 @@ def test_the_copy_loads(lab2):
 
 
 REASON = {"removed": r"lab 2: no .*lab2/criteria\.toml",
-          # cut inside the first [[mutants]] table: it keeps its name, the rest is gone
-          "truncated": r"lab2/criteria\.toml: mutant swap_a0_a1 lacks cell, mutator, loses",
+          # cut inside the first [[mutants]] table: the file's closing [end] table is gone
+          "truncated": r"lab2/criteria\.toml: cut short: no \[end\] table",
           "garbled": r"lab2/criteria\.toml: not valid TOML \(Found invalid character"}
 
 
@@ -49,6 +49,26 @@ REASON = {"removed": r"lab 2: no .*lab2/criteria\.toml",
 def test_a_damaged_criteria_file_is_refused(kind, lab2):
     garble.damage(lab2, kind, r"^points = ")
     with pytest.raises(InputError, match=REASON[kind]):
+        load_lab(2, lab2)
+
+
+@pytest.mark.garbled("splab130.grade.labdata.load_lab", "truncated")
+def test_a_file_cut_between_two_tables_is_refused(lab2):
+    """Cut at the line before a [[mutants]] table: what is left is valid TOML of a lab without its
+    mutants, refused for the [end] table it lacks."""
+    text = lab2.read_text()
+    lab2.write_text(text[:text.index("[[mutants]]")])
+    with pytest.raises(InputError, match=r"lab2/criteria\.toml: cut short: no \[end\] table"):
+        load_lab(2, lab2)
+
+
+def test_a_mutant_entry_lacking_its_keys_is_refused(lab2):
+    """A [[mutants]] table that keeps its name alone (the rest of it lost inside the file)."""
+    text = lab2.read_text()
+    start = text.index("[[mutants]]")
+    end = text.index("\n\n", start)
+    lab2.write_text(text[:start] + '[[mutants]]\nname = "swap_a0_a1"' + text[end:])
+    with pytest.raises(InputError, match=r"lab2/criteria\.toml: mutant swap_a0_a1 lacks cell, mutator"):
         load_lab(2, lab2)
 
 

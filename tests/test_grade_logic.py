@@ -30,6 +30,7 @@ max_file_bytes = 200_000
 points = { drc = 2, lvs = 1, function = 1, yield = 1, template = 1 }
 [cells.splab130__t2]
 points = { drc = 2, lvs = 1, template = 1 }
+[end]
 """
 
 

@@ -22,6 +22,7 @@ lab = 98
 title = "safety"
 [cells.splab130__t1]
 points = { drc = 1, lvs = 1, template = 1 }
+[end]
 """
 
 

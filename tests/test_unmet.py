@@ -4,7 +4,10 @@ from __future__ import annotations
 
 import json
 
+import pytest
+
 from splab130 import unmet
+from splab130.errors import InputError
 
 
 def test_committed_list_is_current():
@@ -313,6 +316,20 @@ def test_planned_corners_and_items(tmp_path):
     (root / "views" / "lib" / f"{tt}.lib").unlink()
     assert [r.what for r in unmet.planned_rows(plan, root)] == [f"corner {tt.split('__', 1)[1]}",
                                                                  "corner ss_n40C_1v60", "missing"]
+
+
+def test_each_open_gap_is_a_row_and_one_without_its_reason_is_refused(tmp_path):
+    """A weakness found in a check and not mended ([[gaps]]) is an "open" row; an entry that does not
+    say why it is open is refused with the file named."""
+    root = _root(tmp_path, [], data=[])
+    plan = {"gaps": [{"what": "check x", "check": "misses y", "reason": "z not built"}]}
+    assert [(r.what, r.figure, r.target, r.measured) for r in unmet.planned_rows(plan, root)] == \
+        [("check x", "misses y", "mended", "open: z not built")]
+    assert unmet.planned_rows({}, root) == []
+    bad = tmp_path / "planned.toml"
+    bad.write_text('[[gaps]]\nwhat = "check x"\ncheck = "misses y"\n\n[end]\n')
+    with pytest.raises(InputError, match=r"planned\.toml: a \[\[gaps\]\] without its reason"):
+        unmet.planned(bad)
 
 
 def test_every_planned_name_is_a_row_until_built():

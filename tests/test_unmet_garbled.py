@@ -266,7 +266,7 @@ def _copy(tmp_path: Path, src: Path) -> Path:
 
 
 TOML_WHY = {"removed": r"{}: missing$", "truncated": r"{}: cut short: no \[end\] table",
-            "garbled": r"{}: not TOML: .*\(at line \d+"}
+            "garbled": r"{}: not valid TOML \(.*\(at line \d+"}
 
 
 @pytest.mark.garbled("splab130.unmet.targets.targets", "removed", "truncated", "garbled")

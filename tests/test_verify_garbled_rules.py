@@ -10,6 +10,7 @@
 """
 from __future__ import annotations
 
+import json
 import shutil
 import struct
 from pathlib import Path
@@ -414,7 +415,7 @@ def test_make_bench_fails_on_a_flop_over_the_cpu_limit(cpu_s, code, tmp_path, mo
     monkeypatch.setattr(bench, "measure_flop", lambda cell, corner: (cpu_s, 700.0))
     monkeypatch.setattr(bench, "time_build", lambda jobs: 1.0)
     for step in ("checks_table", "grade_table", "class_table", "block_table"):
-        monkeypatch.setattr(bench, step, lambda *a: [])
+        monkeypatch.setattr(bench, step, lambda *a: ([], []))
     monkeypatch.setattr(bench, "stages_table", lambda: [])
     out = tmp_path / "bench.md"
     assert bench.main(["-j", "1", "--out", str(out)]) == code
@@ -423,3 +424,68 @@ def test_make_bench_fails_on_a_flop_over_the_cpu_limit(cpu_s, code, tmp_path, mo
     assert (line in err) == bool(code), err
     assert ("| 10.01 | 11.7 | 10 | FAIL: over the limit |" if code else "| 10.00 | 11.7 | 10 | within |") \
         in out.read_text()
+
+
+def _quiet_bench(monkeypatch, **tables):
+    """bench.main with every step standing in by an empty table without failures, but `tables`."""
+    monkeypatch.setattr(bench, "time_build", lambda jobs: 1.0)
+    for step in ("checks_table", "flop_table", "grade_table", "class_table", "block_table"):
+        monkeypatch.setattr(bench, step, tables.get(step, lambda *a: ([], [])))
+    monkeypatch.setattr(bench, "stages_table", lambda: [])
+
+
+@pytest.mark.parametrize("step", ["checks_table", "flop_table", "grade_table", "class_table", "block_table"])
+def test_make_bench_fails_when_one_step_fails(step, tmp_path, monkeypatch, capsys):
+    """One step's failure alone makes `make bench` exit 1, naming it; none, exit 0."""
+    _quiet_bench(monkeypatch, **{step: lambda *a: (["| row |"], [f"FAIL planted in {step}"])})
+    assert bench.main(["-j", "1", "--out", str(tmp_path / "b.md")]) == 1
+    assert f"FAIL planted in {step}" in capsys.readouterr().err
+    _quiet_bench(monkeypatch)
+    assert bench.main(["-j", "1", "--out", str(tmp_path / "b.md")]) == 0
+
+
+@pytest.mark.parametrize("points, fails", [(57, 0), (56, 1)])
+def test_a_reference_short_of_full_marks_fails_the_bench(points, fails, monkeypatch):
+    monkeypatch.setattr(bench, "bench_grade", lambda jobs: {
+        1: {"cells": 7, "seconds": 1.0, "per_cell": 0.1, "points": 57, "max_points": 57},
+        2: {"cells": 2, "seconds": 1.0, "per_cell": 0.5, "points": points, "max_points": 57}})
+    _, got = bench.grade_table(1)
+    assert len(got) == fails and all("lab 2's reference scored 56/57" in f for f in got)
+
+
+@pytest.mark.parametrize("full, fails", [(29, 0), (28, 1)])
+def test_a_class_folder_short_of_full_marks_fails_the_bench(full, fails, monkeypatch):
+    r = {"cells_per_folder": 2, "single_seconds": 1.0, "single_cpu_per_cell": 1.0, "students": 30, "cells": 60,
+         "class_seconds": 9.0, "class_cpu_per_cell": 1.0, "picture_cpu_per_cell": 0.1, "full_marks": full,
+         "graded_folders": 29}
+    monkeypatch.setattr(bench, "bench_class", lambda **kw: r)
+    _, got = bench.class_table(1)
+    assert len(got) == fails and all("1 of 29 graded class folders short of full marks" in f for f in got)
+
+
+@pytest.mark.parametrize("passed, fails", [(True, 0), (False, 1)])
+def test_a_failed_check_fails_the_bench(passed, fails, monkeypatch):
+    monkeypatch.setattr(bench, "bench_checks", lambda *a, **kw: {
+        "serial": {"magic_drc": {"wall": 1.0, "passed": True}, "lvs": {"wall": 0.5, "passed": passed}},
+        "serial_total": 1.5, "parallel_wall": 1.0})
+    lines, got = bench.checks_table("mux2_1", 1)
+    assert got == ([] if passed else ["FAIL lvs on splab130__mux2_1"])
+    assert ("| lvs | 0.50 | FAIL |" in lines) == (not passed)
+
+
+@pytest.mark.parametrize("rc, fails", [(0, 0), (1, 1)])
+def test_a_failed_block_signoff_fails_the_bench_and_a_step_not_run_is_no_zero(rc, fails, monkeypatch, tmp_path):
+    from splab130.pnr import flow
+
+    def fake_flow(argv):
+        root = Path(argv[argv.index("--work") + 1])
+        root.mkdir(parents=True, exist_ok=True)
+        (root / "rows.json").write_text(json.dumps([
+            {"library": "ours", "steps": {"synth": 2.0, "cts": 3.0}, "total": 5.0},
+            {"library": "kit", "steps": {"synth": 1.5}, "total": 1.5}]))
+        return rc
+    monkeypatch.setattr(flow, "main", fake_flow)
+    monkeypatch.setattr(bench, "BUILD", tmp_path)
+    lines, got = bench.block_table(1, "gcd")
+    assert len(got) == fails and all("FAIL the block flow on gcd (exit 1)" in f for f in got)
+    assert "| cts | 3.0 | - |" in lines

@@ -37,15 +37,18 @@ def time_build(jobs: int) -> float:
     return time.monotonic() - t0
 
 
-def checks_table(cell: str, jobs: int) -> list[str]:
+def checks_table(cell: str, jobs: int) -> tuple[list[str], list[str]]:
+    """Each check of one cell timed alone and all of them side by side; a check that fails is a
+    failure of the bench (the timing of a failed check times something else)."""
     data = load(cell)
     gds = BUILD / "cells" / "gdstk" / f"{data.name}.gds"
     tap = BUILD / "cells" / "gdstk" / f"{load('tap').name}.gds"
     b = bench_checks(gds, data.name, data, BUILD / "bench" / "checks", jobs=jobs, tap_gds=tap)
     rows = [f"| {k} | {v['wall']:.2f} | {'pass' if v['passed'] else 'FAIL'} |" for k, v in b["serial"].items()]
+    fails = [f"FAIL {k} on {data.name}" for k, v in b["serial"].items() if not v["passed"]]
     return ([f"## Checks on {data.name}", "", "| check | alone (s) | result |", "|---|---:|---|"] + rows +
             [f"| **all, serial** | {b['serial_total']:.2f} | |",
-             f"| **all, parallel ({jobs} jobs)** | {b['parallel_wall']:.2f} | |", ""])
+             f"| **all, parallel ({jobs} jobs)** | {b['parallel_wall']:.2f} | |", ""]), fails
 
 
 def measure_flop(cell: str, corner: str) -> tuple[float, float]:
@@ -100,16 +103,22 @@ def flop_table(cell: str, corner: str) -> tuple[list[str], list[str]]:
     return lines, [fail] if fail else []
 
 
-def grade_table(jobs: int) -> list[str]:
+def grade_table(jobs: int) -> tuple[list[str], list[str]]:
+    """Each lab's reference graded; a reference short of full marks is a failure of the bench."""
     res = bench_grade(jobs=jobs)
     rows = [f"| lab {n} | {r['cells']} | {r['seconds']:.1f} | {r['per_cell']:.1f} | {r['points']}/{r['max_points']} |"
             for n, r in res.items()]
+    fails = [f"FAIL lab {n}'s reference scored {r['points']}/{r['max_points']}" for n, r in res.items()
+             if r["points"] != r["max_points"]]
     return ["## Grading the references", "", "| lab | cells | seconds | s/cell | score |",
-            "|---|---:|---:|---:|---|"] + rows + [""]
+            "|---|---:|---:|---:|---|"] + rows + [""], fails
 
 
-def class_table(jobs: int) -> list[str]:
+def class_table(jobs: int) -> tuple[list[str], list[str]]:
+    """A class of folders each holding the reference; one graded short of full marks is a failure."""
     r = bench_class(lab=2, students=30, jobs=jobs)
+    fails = ([f"FAIL {r['graded_folders'] - r['full_marks']} of {r['graded_folders']} graded class folders "
+              "short of full marks"] if r["full_marks"] != r["graded_folders"] else [])
     return ["## Grading a class (lab 2, 30 folders named as students name them)", "",
             "The reference in each, four handed in oddly (one folder down, as .GDS, beside a .git/, a "
             ".zip instead of a folder); the tools see only the project's scratch names (s0001 ...).", "",
@@ -119,11 +128,12 @@ def class_table(jobs: int) -> list[str]:
             f"{r['single_cpu_per_cell']:.1f} | - |",
             f"| class of {r['students']} | {r['cells']} | {r['class_seconds']:.1f} | {r['class_cpu_per_cell']:.1f} | "
             f"{r['picture_cpu_per_cell']:.2f} |",
-            "", f"{r['full_marks']}/{r['graded_folders']} graded folders at full marks (the .zip is not graded).", ""]
+            "", f"{r['full_marks']}/{r['graded_folders']} graded folders at full marks (the .zip is not graded).", ""], fails
 
 
-def block_table(jobs: int, design: str) -> list[str]:
-    """Run the block flow on both libraries and tabulate each step's wall time."""
+def block_table(jobs: int, design: str) -> tuple[list[str], list[str]]:
+    """Run the block flow on both libraries and tabulate each step's wall time (a step a library
+    did not run is '-', never 0); a failed sign-off is a failure of the bench."""
     from .pnr import flow
     root = BUILD / "bench" / "flow"
     rc = flow.main(["--design", design, "--libs", "ours,kit", "-j", str(jobs), "--work", str(root)])
@@ -131,10 +141,11 @@ def block_table(jobs: int, design: str) -> list[str]:
     steps = list(dict.fromkeys(k for r in rows for k in r["steps"]))
     out = [f"## Block flow ({design}, {jobs} jobs)", "", "| step | " + " | ".join(r["library"] for r in rows) + " |",
            "|---|" + "---:|" * len(rows)]
-    out += [f"| {s} | " + " | ".join(f"{r['steps'].get(s, 0):.1f}" for r in rows) + " |" for s in steps]
+    out += [f"| {s} | " + " | ".join(f"{r['steps'][s]:.1f}" if s in r["steps"] else "-" for r in rows) + " |"
+            for s in steps]
     out += ["| **total** | " + " | ".join(f"{r['total']:.1f}" for r in rows) + " |", "",
             f"Sign-off {'passed' if rc == 0 else 'FAILED'} (the checks run side by side: their times overlap).", ""]
-    return out
+    return out, [] if rc == 0 else [f"FAIL the block flow on {design} (exit {rc}): see {root}"]
 
 
 def stages_table() -> list[str]:
@@ -163,17 +174,16 @@ def main(argv: list[str]) -> int:
              f"{datetime.date.today().isoformat()} at commit {a.commit}.", "",
              f"Measured with {a.jobs} jobs on {cores()} cores (load average {load:.1f} at the start).", "",
              f"Library build (both generator paths): {time_build(a.jobs):.1f} s", ""]
-    print(f"[bench] 2/7 checks on {a.cell}")
-    lines += checks_table(a.cell, a.jobs)
-    print(f"[bench] 3/7 one flop ({a.flop}) characterized at tt")
-    flop, failures = flop_table(a.flop, "tt")
-    lines += flop
-    print("[bench] 4/7 grading each lab's reference")
-    lines += grade_table(a.jobs)
-    print("[bench] 5/7 grading a class of 30 (lab 2)")
-    lines += class_table(a.jobs)
-    print(f"[bench] 6/7 block flow ({a.design}, ours and the kit's)")
-    lines += block_table(a.jobs, a.design)
+    failures: list[str] = []
+    for step, what, table in ((2, f"checks on {a.cell}", lambda: checks_table(a.cell, a.jobs)),
+                              (3, f"one flop ({a.flop}) characterized at tt", lambda: flop_table(a.flop, "tt")),
+                              (4, "grading each lab's reference", lambda: grade_table(a.jobs)),
+                              (5, "grading a class of 30 (lab 2)", lambda: class_table(a.jobs)),
+                              (6, f"block flow ({a.design}, ours and the kit's)", lambda: block_table(a.jobs, a.design))):
+        print(f"[bench] {step}/7 {what}")
+        got, fails = table()
+        lines += got
+        failures += fails
     print("[bench] 7/7 CI stages")
     lines += stages_table()
     a.out.parent.mkdir(parents=True, exist_ok=True)

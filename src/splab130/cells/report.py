@@ -4,18 +4,13 @@ Kit sizes are read from the kit's LEF at run time; ours come from the cell's pla
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
-from ..errors import InputError
 from ..files import write_atomic
 from ..kit import sc_hd
 from .families import plan_of
 from .library import CellData, all_cells
 from .store import ROOT
-
-MACRO = re.compile(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", re.M | re.S)
-SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
 
 def kit_lef() -> Path:
@@ -23,17 +18,10 @@ def kit_lef() -> Path:
 
 
 def kit_sizes(lef: Path | None = None) -> dict[str, tuple[float, float]]:
-    lef = lef or kit_lef()
-    try:
-        text = lef.read_text()
-    except OSError as e:
-        raise InputError(f"{lef}: cannot read the kit LEF ({e.strerror or e})") from None
-    out = {}
-    for name, body in MACRO.findall(text):
-        m = SIZE.search(body)
-        if m:
-            out[name] = (float(m.group(1)), float(m.group(2)))
-    return out
+    """Every kit cell's size in um, from the kit LEF read whole (verify/kit_xor.kit_macros refuses a
+    list cut short or a macro without its one SIZE line)."""
+    from ..verify.kit_xor import kit_macros
+    return {name: (w / 1000, h / 1000) for name, (w, h) in kit_macros(lef or kit_lef()).items()}
 
 
 def devices_text(c: CellData) -> str:

@@ -12,6 +12,7 @@ from importlib import resources
 from pathlib import Path
 
 from ..errors import InputError
+from ..files import toml_whole
 from ..tools import reads_output
 from ..verify.runner import CHECKS, ON_REQUEST
 
@@ -166,16 +167,15 @@ def lab_path(number: int) -> Path:
 
 @reads_output("a lab's criteria (labs/labN/criteria.toml over grade/policy.toml)")
 def load_lab(number: int, path: Path | None = None) -> Lab:
-    """Lab `number` from its criteria.toml. InputError, naming the file, on a file missing or not
-    valid TOML, a criterion without checks, a cell without points, a [[mutants]] entry lacking a key
+    """Lab `number` from its criteria.toml. InputError, naming the file, on a file missing, not
+    valid TOML or cut short (no [end] table: the file's last line), a criterion without checks, a cell without points, a [[mutants]] entry lacking a key
     (a file cut short inside a table) and on names it does not know."""
     path = path or lab_path(number)
     try:
-        data = tomllib.loads(path.read_text())
+        data = toml_whole(path.read_text(), str(path))
     except FileNotFoundError:
         raise InputError(f"lab {number}: no {path} (labs are folders labs/labN with a criteria.toml)") from None
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{path}: not valid TOML ({e})") from None
+    data.pop("end")
     merged = _merge(_policy(), {k: v for k, v in data.items() if k not in ("cells", "mutants")})
     criteria = _criteria(f"lab {number} ({path})", merged["criteria"])
     cells = data.get("cells", {})

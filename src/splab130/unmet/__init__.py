@@ -472,7 +472,8 @@ def ci_rows(ci: dict, t: dict) -> list[Row]:
 def planned(path: Path = PLANNED) -> dict:
     data, text, name = load_toml(path)
     shapes = {"cells": {"goal": TEXT, "names": TEXTS}, "corners": {"goal": TEXT, "names": TEXTS},
-              "items": {"goal": TEXT, "name": TEXT, "path": TEXT}}
+              "items": {"goal": TEXT, "name": TEXT, "path": TEXT},
+              "gaps": {"what": TEXT, "check": TEXT, "reason": TEXT}}
     for group, keys in shapes.items():
         entries = data.get(group, [])
         if not isinstance(entries, list):
@@ -518,7 +519,8 @@ def _liberty_cells(root: Path) -> tuple[dict[str, set[str] | None], list[Row]]:
 
 def planned_rows(plan: dict, root: Path = ROOT) -> list[Row]:
     """A "not built" row for every planned cell, corner, view or check the repository lacks
-    (planned.toml says what built means for each)."""
+    (planned.toml says what built means for each), and an "open" row for each weakness found in a
+    check and not mended yet ([[gaps]])."""
     from ..characterize.engine import CONFIG
     from ..rules import rules
     prefix = rules().template["row"]["library_prefix"]
@@ -540,6 +542,7 @@ def planned_rows(plan: dict, root: Path = ROOT) -> list[Row]:
     for item in plan.get("items", []):
         if not (root / item["path"]).exists():
             out.append(Row(item["name"], f"{item['path']}: {item['goal']}", "built", "not built"))
+    out += [Row(g["what"], g["check"], "mended", f"open: {g['reason']}") for g in plan.get("gaps", [])]
     return out
 
 

@@ -12,10 +12,10 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
 from ..errors import InputError
+from ..files import toml_whole
 from ..tools import reads_output
 
 TARGETS = Path(__file__).with_name("targets.toml")
@@ -86,13 +86,7 @@ def load_toml(path: Path) -> tuple[dict, str, str]:
     without it was cut short (a TOML file cut at a line boundary still parses)."""
     name = shown(path)
     text = read_text(path, name)
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{name}: not TOML: {e}") from None
-    if not isinstance(data.get("end"), dict):
-        raise InputError(f"{name}: cut short: no [end] table (the file's last line)")
-    return data, text, name
+    return toml_whole(text, name), text, name
 
 
 def need(value, kind: str, where: str, text: str, key: str, name: str) -> None:

@@ -2,7 +2,7 @@
 
 Written by `python -m splab130 unmet` from the measured figures (reports/datasheet.md, reports/pin_access.json, reports/block.json, reports/routing.json, reports/ci.json, views/lib, labs/) against `src/splab130/unmet/targets.toml` and the sign-off corners of `src/splab130/pnr/signoff.toml`, and what `src/splab130/unmet/planned.toml` names that is not built yet; do not edit by hand. A figure that cannot be read is a row (`not measured`). CI prints it at the end of every run; `make release` refuses while it has a row.
 
-231 rows.
+232 rows.
 
 | what | figure | target | measured |
 |---|---|---|---|
@@ -237,3 +237,4 @@ Written by `python -m splab130 unmet` from the measured figures (reports/datashe
 | corner ss_n40C_1v44 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
 | corner ss_100C_1v40 | Liberty of every cell: the corners a sign-off needs: temperature inversion, low voltage, hot fast, hot typical | built | not built |
 | ORFS platform | src/splab130/platform: splab130 as an OpenROAD-flow-scripts platform folder, generated from committed sources | built | not built |
+| own-drawing check (verify/kit_xor.py) | a kit cell copied into a frame wider by a site or more scores as own work | mended | open: the overlap is measured only against kit cells of the same size, so a copy widened to another size is compared with none of the cells it came from (the kit's inv_1 with its boundary widened to 4 sites, check_kit_xor run on it: PASS, nearest of 16 kit cells 1.84x2.72 at 0.33); comparing every kit cell of the row's height at every offset is a redesign of the criterion, not made yet |
