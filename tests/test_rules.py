@@ -146,7 +146,7 @@ def test_yield_check_bad_gds(tmp_path):
     f = tmp_path / "x.gds"
     f.write_bytes(b"nonsense")
     r = check_yield(f, "x")
-    assert not r.passed and "cannot read GDS" in r.error
+    assert not r.passed and "unreadable GDS" in r.error
 
 
 def test_antenna_report_lists_figures_with_source_kit_and_used(tmp_path):

@@ -34,6 +34,7 @@ from ..rules import LAYERS, rules
 from ..rules.antenna_table import AntennaLayer, antenna_table
 from ..tools import tail
 from . import tools
+from .common import read_gds
 from .result import CheckResult
 
 # kit layers read from the GDS; each conductor's cut to the one below (None: bottom)
@@ -75,13 +76,7 @@ class NetRatios:
 
 
 def _read(gds: Path, cell: str) -> tuple[kdb.Layout, kdb.Cell]:
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except Exception as e:
-        raise InputError(f"{gds}: cannot read GDS ({str(e).splitlines()[0]})") from None
-    if not layout.has_cell(cell):
-        raise InputError(f"{gds}: no cell named {cell}")
+    layout = read_gds(gds, cell)
     top = layout.cell(cell)
     top.flatten(True)          # a routed block is hierarchical: its cells' nets join the routing's
     for c in [layout.cell(i) for i in layout.each_top_cell()]:

@@ -1,8 +1,12 @@
-"""What every check shares: timing, and turning a tool failure into a failed result."""
+"""What every check shares: timing, turning a tool failure into a failed result, and reading a
+cell's GDS."""
 from __future__ import annotations
 
 import time
 from collections.abc import Callable
+from pathlib import Path
+
+import klayout.db as kdb
 
 from ..errors import InputError, ToolError, ToolTimeout
 from .result import CheckResult
@@ -28,3 +32,19 @@ def guarded(check: str, cell: str, body: Callable[[], CheckResult]) -> CheckResu
 def _one_line(e: object) -> str:
     text = str(e).strip().splitlines()
     return text[0] if text else type(e).__name__
+
+
+def read_gds(gds: Path | str, cell: str) -> kdb.Layout:
+    """The layout of gds, holding cell. InputError on a file missing, unreadable or cut short
+    (KLayout stops at the record it cannot read: its first line is quoted), or without the cell."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise InputError(f"{gds}: no such GDS file")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise InputError(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})") from None
+    if not ly.has_cell(cell):
+        raise InputError(f"{gds}: no cell named {cell}")
+    return ly

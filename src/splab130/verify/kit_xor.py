@@ -28,7 +28,7 @@ from ..errors import InputError
 from ..rules import rules
 from . import tools
 from .tools import reads_output
-from .common import guarded
+from .common import guarded, read_gds
 from .result import CheckResult
 
 NAME = "kit_xor"
@@ -228,16 +228,7 @@ def read_layers(gds: Path, cell: str) -> tuple[tuple[int, int], dict[str, kdb.Re
     """The cell's boundary size (nm) and compared layers. InputError on a GDS missing, unreadable or
     cut short (KLayout stops at the record it cannot read), without the cell, or with none of the
     compared layers (nothing to hold against the kit)."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise InputError(f"{gds}: no such GDS file")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise InputError(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})") from None
-    if not ly.has_cell(cell):
-        raise InputError(f"{gds}: no cell named {cell}")
+    ly = read_gds(gds, cell)
     c = ly.cell(cell)
     layers = _layers(ly, c)
     if all(r.is_empty() for r in layers.values()):

@@ -20,7 +20,7 @@ import klayout.db as kdb
 from ..errors import InputError
 from ..rules import rules
 from .celldata import as_dict
-from .common import guarded
+from .common import guarded, read_gds
 from .extract import read_netlist
 from .result import CheckResult
 
@@ -32,16 +32,7 @@ class Layout:
     """One cell's layers as merged regions (dbu) and its texts, with um helpers."""
 
     def __init__(self, gds: Path, cell: str):
-        gds = Path(gds)
-        if not gds.is_file():
-            raise InputError(f"{gds}: no such GDS file")
-        self.ly = kdb.Layout()
-        try:
-            self.ly.read(str(gds))
-        except RuntimeError as e:
-            raise InputError(f"{gds}: unreadable GDS ({str(e).splitlines()[0]})") from None
-        if not self.ly.has_cell(cell):
-            raise InputError(f"{gds}: no cell named {cell}")
+        self.ly = read_gds(gds, cell)
         self.cell = self.ly.cell(cell)
         self.dbu = self.ly.dbu
 

@@ -14,6 +14,7 @@ import klayout.db as kdb
 from ..errors import InputError
 from ..rules import rules
 from ..rules.yield_table import DoubleCut, YieldRow, yield_table
+from .common import read_gds
 from .result import CheckResult
 from .tools import reads_output
 
@@ -29,15 +30,7 @@ def read_layers(gds: str | Path, cell: str) -> tuple[dict[str, kdb.Region], floa
     """Flattened regions of the kit layers the yield rules use, keyed by kit name. InputError on a GDS
     missing, unreadable or cut short (KLayout stops at the record it cannot read), without the cell,
     or with none of the layers (no rule would measure anything)."""
-    if not Path(gds).is_file():
-        raise InputError(f"{gds}: no such GDS file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except Exception as e:  # klayout raises RuntimeError with a long message
-        raise InputError(f"{gds}: cannot read GDS ({str(e).splitlines()[0]})") from None
-    if not layout.has_cell(cell):
-        raise InputError(f"{gds}: no cell named {cell}")
+    layout = read_gds(gds, cell)
     top = layout.cell(cell)
     R = rules()
     regions = {}
